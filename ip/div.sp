@@ -1,0 +1,236 @@
+* lovat_div: TSPC 2/3 prescaler and program counter of 6 with a decoded swallow, restart from a retimed ref edge
+.subckt lovat_div clk_dco ref restart s0 s1 s2 div_clk vdd vss
+
+* Every flop is a TSPC flop on a rising edge. Node suffixes: _x first stage, _y second stage,
+* _s1 to _s3 first-stage stack, _e second-stage stack, _h output stack.
+
+* clock buffer
+Nckbp clk_b clk_dco vdd vdd pmos_lvt l=20n nfin=2 $ small load on the DCO restorer
+Nckbn clk_b clk_dco vss vss nmos_lvt l=20n nfin=2
+Nckp clk clk_b vdd vdd pmos_lvt l=20n nfin=4 $ drives 16 clocked gates with edges near 10 ps
+Nckn clk clk_b vss vss nmos_lvt l=20n nfin=4
+
+* ref sampler, ref_low is high while the retimed ref is low
+Nrsp1 ref_low_s1 ref vdd vdd pmos_lvt l=20n nfin=1
+Nrsp2 ref_low_x clk ref_low_s1 vdd pmos_lvt l=20n nfin=1
+Nrsn1 ref_low_x ref vss vss nmos_lvt l=20n nfin=1
+Nrsp3 ref_low_y clk vdd vdd pmos_lvt l=20n nfin=1
+Nrsn2 ref_low_y ref_low_x ref_low_e vss nmos_lvt l=20n nfin=1
+Nrsn3 ref_low_e clk vss vss nmos_lvt l=20n nfin=1
+Nrsp4 ref_low ref_low_y vdd vdd pmos_lvt l=20n nfin=1
+Nrsn4 ref_low ref_low_y ref_low_h vss nmos_lvt l=20n nfin=1
+Nrsn5 ref_low_h clk vss vss nmos_lvt l=20n nfin=1
+
+* restart gate: fire = retimed ref high, restart high, not yet done
+Nrip restart_n restart vdd vdd pmos_lvt l=20n nfin=1
+Nrin restart_n restart vss vss nmos_lvt l=20n nfin=1
+Nfip1 fire_s1 restart_n vdd vdd pmos_lvt l=20n nfin=2 $ three-high stack, settles within one clock
+Nfip2 fire_s2 done fire_s1 vdd pmos_lvt l=20n nfin=2
+Nfip3 fire ref_low fire_s2 vdd pmos_lvt l=20n nfin=2
+Nfin1 fire restart_n vss vss nmos_lvt l=20n nfin=1
+Nfin2 fire done vss vss nmos_lvt l=20n nfin=1
+Nfin3 fire ref_low vss vss nmos_lvt l=20n nfin=1
+Nfbp fire_n fire vdd vdd pmos_lvt l=20n nfin=1
+Nfbn fire_n fire vss vss nmos_lvt l=20n nfin=1
+
+* load pulse, low for the one clock after fire
+Nldp1 load_n_s1 fire vdd vdd pmos_lvt l=20n nfin=1
+Nldp2 load_n_x clk load_n_s1 vdd pmos_lvt l=20n nfin=1
+Nldn1 load_n_x fire vss vss nmos_lvt l=20n nfin=1
+Nldp3 load_n_y clk vdd vdd pmos_lvt l=20n nfin=1
+Nldn2 load_n_y load_n_x load_n_e vss nmos_lvt l=20n nfin=1
+Nldn3 load_n_e clk vss vss nmos_lvt l=20n nfin=1
+Nldp4 load_n load_n_y vdd vdd pmos_lvt l=20n nfin=1
+Nldn4 load_n load_n_y load_n_h vss nmos_lvt l=20n nfin=1
+Nldn5 load_n_h clk vss vss nmos_lvt l=20n nfin=1
+
+* done latch, set by the load pulse and cleared while restart is low
+Ndap1 done load_n vdd vdd pmos_lvt l=20n nfin=1
+Ndap2 done done_n vdd vdd pmos_lvt l=20n nfin=1
+Ndan1 done load_n done_s1 vss nmos_lvt l=20n nfin=1
+Ndan2 done_s1 done_n vss vss nmos_lvt l=20n nfin=1
+Ndbp1 done_n restart vdd vdd pmos_lvt l=20n nfin=1
+Ndbp2 done_n done vdd vdd pmos_lvt l=20n nfin=1
+Ndbn1 done_n restart done_n_s1 vss nmos_lvt l=20n nfin=1
+Ndbn2 done_n_s1 done vss vss nmos_lvt l=20n nfin=1
+
+* prescaler flop a: pre_a = not (pre_a or pre_b or fire)
+Npap1 pre_a_s1 fire vdd vdd pmos_lvt l=20n nfin=3 $ four-high stack must charge pre_a_x within half a clock at ss
+Npap2 pre_a_s2 pre_b pre_a_s1 vdd pmos_lvt l=20n nfin=3
+Npap3 pre_a_s3 pre_a pre_a_s2 vdd pmos_lvt l=20n nfin=3
+Npap4 pre_a_x clk pre_a_s3 vdd pmos_lvt l=20n nfin=3
+Npan1 pre_a_x pre_a vss vss nmos_lvt l=20n nfin=1
+Npan2 pre_a_x pre_b vss vss nmos_lvt l=20n nfin=1
+Npan3 pre_a_x fire vss vss nmos_lvt l=20n nfin=1
+Npap5 pre_a_y clk vdd vdd pmos_lvt l=20n nfin=1
+Npan4 pre_a_y pre_a_x pre_a_e vss nmos_lvt l=20n nfin=2 $ fast evaluate keeps the output glitch small
+Npan5 pre_a_e clk vss vss nmos_lvt l=20n nfin=2
+Npap6 pre_a pre_a_y vdd vdd pmos_lvt l=20n nfin=2
+Npan6 pre_a pre_a_y pre_a_h vss nmos_lvt l=20n nfin=2
+Npan7 pre_a_h clk vss vss nmos_lvt l=20n nfin=2
+
+* prescaler flop b: pre_b = pre_a and swallow, or fire
+Npbp1 pre_b_s1 swallow_n vdd vdd pmos_lvt l=20n nfin=3
+Npbp2 pre_b_s2 pre_a_n pre_b_s1 vdd pmos_lvt l=20n nfin=3
+Npbp3 pre_b_s2 fire_n vdd vdd pmos_lvt l=20n nfin=2
+Npbp4 pre_b_x clk pre_b_s2 vdd pmos_lvt l=20n nfin=3
+Npbn1 pre_b_x fire_n pre_b_s3 vss nmos_lvt l=20n nfin=2
+Npbn2 pre_b_s3 pre_a_n vss vss nmos_lvt l=20n nfin=2
+Npbn3 pre_b_s3 swallow_n vss vss nmos_lvt l=20n nfin=2
+Npbp5 pre_b_y clk vdd vdd pmos_lvt l=20n nfin=1
+Npbn4 pre_b_y pre_b_x pre_b_e vss nmos_lvt l=20n nfin=2
+Npbn5 pre_b_e clk vss vss nmos_lvt l=20n nfin=2
+Npbp6 pre_b pre_b_y vdd vdd pmos_lvt l=20n nfin=2
+Npbn6 pre_b pre_b_y pre_b_h vss nmos_lvt l=20n nfin=2
+Npbn7 pre_b_h clk vss vss nmos_lvt l=20n nfin=2
+
+* prescaler output to the counter clock
+Npip pre_a_n pre_a vdd vdd pmos_lvt l=20n nfin=2
+Npin pre_a_n pre_a vss vss nmos_lvt l=20n nfin=2
+Nccp count_clk pre_a_n vdd vdd pmos_lvt l=20n nfin=2 $ twelve counter clock gates
+Nccn count_clk pre_a_n vss vss nmos_lvt l=20n nfin=2
+
+* program counter: cnt0 = not cnt1, cnt1 = cnt2, cnt2 = cnt0 and not (cnt1 and cnt2_n)
+Nc0p1 cnt0_s1 cnt1 vdd vdd pmos_lvt l=20n nfin=1
+Nc0p2 cnt0_x count_clk cnt0_s1 vdd pmos_lvt l=20n nfin=1
+Nc0n1 cnt0_x cnt1 vss vss nmos_lvt l=20n nfin=1
+Nc0p3 cnt0_y count_clk vdd vdd pmos_lvt l=20n nfin=1
+Nc0n2 cnt0_y cnt0_x cnt0_e vss nmos_lvt l=20n nfin=1
+Nc0n3 cnt0_e count_clk vss vss nmos_lvt l=20n nfin=1
+Nc0p4 cnt0 cnt0_y vdd vdd pmos_lvt l=20n nfin=1
+Nc0n4 cnt0 cnt0_y cnt0_h vss nmos_lvt l=20n nfin=1
+Nc0n5 cnt0_h count_clk vss vss nmos_lvt l=20n nfin=1
+
+Nc1p1 cnt1_s1 cnt2_n vdd vdd pmos_lvt l=20n nfin=1
+Nc1p2 cnt1_x count_clk cnt1_s1 vdd pmos_lvt l=20n nfin=1
+Nc1n1 cnt1_x cnt2_n vss vss nmos_lvt l=20n nfin=1
+Nc1p3 cnt1_y count_clk vdd vdd pmos_lvt l=20n nfin=1
+Nc1n2 cnt1_y cnt1_x cnt1_e vss nmos_lvt l=20n nfin=1
+Nc1n3 cnt1_e count_clk vss vss nmos_lvt l=20n nfin=1
+Nc1p4 cnt1 cnt1_y vdd vdd pmos_lvt l=20n nfin=1
+Nc1n4 cnt1 cnt1_y cnt1_h vss nmos_lvt l=20n nfin=1
+Nc1n5 cnt1_h count_clk vss vss nmos_lvt l=20n nfin=1
+
+Nc2p1 cnt2_s1 cnt0_n vdd vdd pmos_lvt l=20n nfin=1
+Nc2p2 cnt2_s2 cnt1 cnt2_s1 vdd pmos_lvt l=20n nfin=1
+Nc2p3 cnt2_s2 cnt2_n cnt2_s1 vdd pmos_lvt l=20n nfin=1
+Nc2p4 cnt2_x count_clk cnt2_s2 vdd pmos_lvt l=20n nfin=1
+Nc2n1 cnt2_x cnt0_n vss vss nmos_lvt l=20n nfin=1
+Nc2n2 cnt2_x cnt1 cnt2_s3 vss nmos_lvt l=20n nfin=1
+Nc2n3 cnt2_s3 cnt2_n vss vss nmos_lvt l=20n nfin=1
+Nc2p5 cnt2_y count_clk vdd vdd pmos_lvt l=20n nfin=1
+Nc2n4 cnt2_y cnt2_x cnt2_e vss nmos_lvt l=20n nfin=1
+Nc2n5 cnt2_e count_clk vss vss nmos_lvt l=20n nfin=1
+Nc2p6 cnt2 cnt2_y vdd vdd pmos_lvt l=20n nfin=1
+Nc2n6 cnt2 cnt2_y cnt2_h vss nmos_lvt l=20n nfin=1
+Nc2n7 cnt2_h count_clk vss vss nmos_lvt l=20n nfin=1
+
+* Restart load to 111. The output stages float while count_clk is low, so one device each sets them.
+Nc0l cnt0 load_n vdd vdd pmos_lvt l=20n nfin=1
+Nc1l cnt1 load_n vdd vdd pmos_lvt l=20n nfin=1
+Nc2l cnt2 load_n vdd vdd pmos_lvt l=20n nfin=1
+
+Nc0ip cnt0_n cnt0 vdd vdd pmos_lvt l=20n nfin=1
+Nc0in cnt0_n cnt0 vss vss nmos_lvt l=20n nfin=1
+Nc2ip cnt2_n cnt2 vdd vdd pmos_lvt l=20n nfin=1
+Nc2in cnt2_n cnt2 vss vss nmos_lvt l=20n nfin=1
+
+* swallow decode: s0 on state 100, s1 on 010 and 011, s2 on all but 101 and 111
+Nswn1 swallow_n cnt2_n sw_s1 vss nmos_lvt l=20n nfin=1
+Nswn2 sw_s1 cnt0 sw_s2 vss nmos_lvt l=20n nfin=1
+Nswn3 sw_s2 s0 vss vss nmos_lvt l=20n nfin=1
+Nswn4 swallow_n cnt1 sw_s3 vss nmos_lvt l=20n nfin=1
+Nswn5 sw_s3 cnt0_n sw_s4 vss nmos_lvt l=20n nfin=1
+Nswn6 sw_s4 s1 vss vss nmos_lvt l=20n nfin=1
+Nswn7 swallow_n cnt0_n sw_s5 vss nmos_lvt l=20n nfin=1
+Nswn8 swallow_n cnt2_n sw_s5 vss nmos_lvt l=20n nfin=1
+Nswn9 sw_s5 s2 vss vss nmos_lvt l=20n nfin=1
+Nswp1 sw_s6 s0 vdd vdd pmos_lvt l=20n nfin=1
+Nswp2 sw_s6 cnt0 vdd vdd pmos_lvt l=20n nfin=1
+Nswp3 sw_s6 cnt2_n vdd vdd pmos_lvt l=20n nfin=1
+Nswp4 sw_s7 s1 sw_s6 vdd pmos_lvt l=20n nfin=1
+Nswp5 sw_s7 cnt0_n sw_s6 vdd pmos_lvt l=20n nfin=1
+Nswp6 sw_s7 cnt1 sw_s6 vdd pmos_lvt l=20n nfin=1
+Nswp7 swallow_n s2 sw_s7 vdd pmos_lvt l=20n nfin=1
+Nswp8 sw_s8 cnt0_n sw_s7 vdd pmos_lvt l=20n nfin=1
+Nswp9 swallow_n cnt2_n sw_s8 vdd pmos_lvt l=20n nfin=1
+
+* output driver
+Nodp div_clk cnt2_n vdd vdd pmos_lvt l=20n nfin=3 $ INVx2 input and a flop clock pin
+Nodn div_clk cnt2_n vss vss nmos_lvt l=20n nfin=3
+
+* wire loads
+Cw_clk_b clk_b vss {cw*cfac}
+Cw_clk clk vss {cw*cfac}
+Cw_ref_low_s1 ref_low_s1 vss {cw*cfac}
+Cw_ref_low_x ref_low_x vss {cw*cfac}
+Cw_ref_low_y ref_low_y vss {cw*cfac}
+Cw_ref_low_e ref_low_e vss {cw*cfac}
+Cw_ref_low_h ref_low_h vss {cw*cfac}
+Cw_ref_low ref_low vss {cw*cfac}
+Cw_restart_n restart_n vss {cw*cfac}
+Cw_fire_s1 fire_s1 vss {cw*cfac}
+Cw_fire_s2 fire_s2 vss {cw*cfac}
+Cw_fire fire vss {cw*cfac}
+Cw_fire_n fire_n vss {cw*cfac}
+Cw_load_n_s1 load_n_s1 vss {cw*cfac}
+Cw_load_n_x load_n_x vss {cw*cfac}
+Cw_load_n_y load_n_y vss {cw*cfac}
+Cw_load_n_e load_n_e vss {cw*cfac}
+Cw_load_n_h load_n_h vss {cw*cfac}
+Cw_load_n load_n vss {cw*cfac}
+Cw_done done vss {cw*cfac}
+Cw_done_s1 done_s1 vss {cw*cfac}
+Cw_done_n done_n vss {cw*cfac}
+Cw_done_n_s1 done_n_s1 vss {cw*cfac}
+Cw_pre_a_s1 pre_a_s1 vss {cw*cfac}
+Cw_pre_a_s2 pre_a_s2 vss {cw*cfac}
+Cw_pre_a_s3 pre_a_s3 vss {cw*cfac}
+Cw_pre_a_x pre_a_x vss {cw*cfac}
+Cw_pre_a_y pre_a_y vss {cw*cfac}
+Cw_pre_a_e pre_a_e vss {cw*cfac}
+Cw_pre_a_h pre_a_h vss {cw*cfac}
+Cw_pre_a pre_a vss {cw*cfac}
+Cw_pre_b_s1 pre_b_s1 vss {cw*cfac}
+Cw_pre_b_s2 pre_b_s2 vss {cw*cfac}
+Cw_pre_b_s3 pre_b_s3 vss {cw*cfac}
+Cw_pre_b_x pre_b_x vss {cw*cfac}
+Cw_pre_b_y pre_b_y vss {cw*cfac}
+Cw_pre_b_e pre_b_e vss {cw*cfac}
+Cw_pre_b_h pre_b_h vss {cw*cfac}
+Cw_pre_b pre_b vss {cw*cfac}
+Cw_pre_a_n pre_a_n vss {cw*cfac}
+Cw_count_clk count_clk vss {cw*cfac}
+Cw_cnt0_s1 cnt0_s1 vss {cw*cfac}
+Cw_cnt0_x cnt0_x vss {cw*cfac}
+Cw_cnt0_y cnt0_y vss {cw*cfac}
+Cw_cnt0_e cnt0_e vss {cw*cfac}
+Cw_cnt0_h cnt0_h vss {cw*cfac}
+Cw_cnt0 cnt0 vss {cw*cfac}
+Cw_cnt1_s1 cnt1_s1 vss {cw*cfac}
+Cw_cnt1_x cnt1_x vss {cw*cfac}
+Cw_cnt1_y cnt1_y vss {cw*cfac}
+Cw_cnt1_e cnt1_e vss {cw*cfac}
+Cw_cnt1_h cnt1_h vss {cw*cfac}
+Cw_cnt1 cnt1 vss {cw*cfac}
+Cw_cnt2_s1 cnt2_s1 vss {cw*cfac}
+Cw_cnt2_s2 cnt2_s2 vss {cw*cfac}
+Cw_cnt2_s3 cnt2_s3 vss {cw*cfac}
+Cw_cnt2_x cnt2_x vss {cw*cfac}
+Cw_cnt2_y cnt2_y vss {cw*cfac}
+Cw_cnt2_e cnt2_e vss {cw*cfac}
+Cw_cnt2_h cnt2_h vss {cw*cfac}
+Cw_cnt2 cnt2 vss {cw*cfac}
+Cw_cnt0_n cnt0_n vss {cw*cfac}
+Cw_cnt2_n cnt2_n vss {cw*cfac}
+Cw_sw_s1 sw_s1 vss {cw*cfac}
+Cw_sw_s2 sw_s2 vss {cw*cfac}
+Cw_sw_s3 sw_s3 vss {cw*cfac}
+Cw_sw_s4 sw_s4 vss {cw*cfac}
+Cw_sw_s5 sw_s5 vss {cw*cfac}
+Cw_sw_s6 sw_s6 vss {cw*cfac}
+Cw_sw_s7 sw_s7 vss {cw*cfac}
+Cw_sw_s8 sw_s8 vss {cw*cfac}
+Cw_swallow_n swallow_n vss {cw*cfac}
+Cw_div_clk div_clk vss {cw*cfac}
+.ends lovat_div

@@ -1,0 +1,423 @@
+* lovat_ladder: 128-tap reference ladder from vdd with a bypassed RC filter on vref
+
+* one tap switch with its own select inverter
+.subckt lovat_ladder_tap sel tap common vdd vss
+Ninv_p selb sel vdd vdd pmos_lvt l=20n nfin=1 $ drives one switch gate only
+Ninv_n selb sel vss vss nmos_lvt l=20n nfin=1 $ drives one switch gate only
+Npass_p common selb tap vdd pmos_lvt l=20n nfin=8 nf=12 $ carries most of the charge at the upper taps
+Npass_n common sel tap vss nmos_lvt l=20n nfin=8 nf=6 $ helps at the lower taps
+Cw_selb selb vss {cw*cfac}
+.ends lovat_ladder_tap
+
+.subckt lovat_ladder sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47
++ sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
++ sel64 sel65 sel66 sel67 sel68 sel69 sel70 sel71 sel72 sel73 sel74 sel75 sel76 sel77 sel78 sel79
++ sel80 sel81 sel82 sel83 sel84 sel85 sel86 sel87 sel88 sel89 sel90 sel91 sel92 sel93 sel94 sel95
++ sel96 sel97 sel98 sel99 sel100 sel101 sel102 sel103 sel104 sel105 sel106 sel107 sel108 sel109 sel110 sel111
++ sel112 sel113 sel114 sel115 sel116 sel117 sel118 sel119 sel120 sel121 sel122 sel123 sel124 sel125 sel126 sel127
++ bypass vref vdd vss
+
+* string, 800 ohm from vdd to vss, taps from 0.54 to 0.82 of vdd
+Rbottom vss t0 {432*rfac}
+Rstep1 t0 t1 {1.764*rfac}
+Rstep2 t1 t2 {1.764*rfac}
+Rstep3 t2 t3 {1.764*rfac}
+Rstep4 t3 t4 {1.764*rfac}
+Rstep5 t4 t5 {1.764*rfac}
+Rstep6 t5 t6 {1.764*rfac}
+Rstep7 t6 t7 {1.764*rfac}
+Rstep8 t7 t8 {1.764*rfac}
+Rstep9 t8 t9 {1.764*rfac}
+Rstep10 t9 t10 {1.764*rfac}
+Rstep11 t10 t11 {1.764*rfac}
+Rstep12 t11 t12 {1.764*rfac}
+Rstep13 t12 t13 {1.764*rfac}
+Rstep14 t13 t14 {1.764*rfac}
+Rstep15 t14 t15 {1.764*rfac}
+Rstep16 t15 t16 {1.764*rfac}
+Rstep17 t16 t17 {1.764*rfac}
+Rstep18 t17 t18 {1.764*rfac}
+Rstep19 t18 t19 {1.764*rfac}
+Rstep20 t19 t20 {1.764*rfac}
+Rstep21 t20 t21 {1.764*rfac}
+Rstep22 t21 t22 {1.764*rfac}
+Rstep23 t22 t23 {1.764*rfac}
+Rstep24 t23 t24 {1.764*rfac}
+Rstep25 t24 t25 {1.764*rfac}
+Rstep26 t25 t26 {1.764*rfac}
+Rstep27 t26 t27 {1.764*rfac}
+Rstep28 t27 t28 {1.764*rfac}
+Rstep29 t28 t29 {1.764*rfac}
+Rstep30 t29 t30 {1.764*rfac}
+Rstep31 t30 t31 {1.764*rfac}
+Rstep32 t31 t32 {1.764*rfac}
+Rstep33 t32 t33 {1.764*rfac}
+Rstep34 t33 t34 {1.764*rfac}
+Rstep35 t34 t35 {1.764*rfac}
+Rstep36 t35 t36 {1.764*rfac}
+Rstep37 t36 t37 {1.764*rfac}
+Rstep38 t37 t38 {1.764*rfac}
+Rstep39 t38 t39 {1.764*rfac}
+Rstep40 t39 t40 {1.764*rfac}
+Rstep41 t40 t41 {1.764*rfac}
+Rstep42 t41 t42 {1.764*rfac}
+Rstep43 t42 t43 {1.764*rfac}
+Rstep44 t43 t44 {1.764*rfac}
+Rstep45 t44 t45 {1.764*rfac}
+Rstep46 t45 t46 {1.764*rfac}
+Rstep47 t46 t47 {1.764*rfac}
+Rstep48 t47 t48 {1.764*rfac}
+Rstep49 t48 t49 {1.764*rfac}
+Rstep50 t49 t50 {1.764*rfac}
+Rstep51 t50 t51 {1.764*rfac}
+Rstep52 t51 t52 {1.764*rfac}
+Rstep53 t52 t53 {1.764*rfac}
+Rstep54 t53 t54 {1.764*rfac}
+Rstep55 t54 t55 {1.764*rfac}
+Rstep56 t55 t56 {1.764*rfac}
+Rstep57 t56 t57 {1.764*rfac}
+Rstep58 t57 t58 {1.764*rfac}
+Rstep59 t58 t59 {1.764*rfac}
+Rstep60 t59 t60 {1.764*rfac}
+Rstep61 t60 t61 {1.764*rfac}
+Rstep62 t61 t62 {1.764*rfac}
+Rstep63 t62 t63 {1.764*rfac}
+Rstep64 t63 t64 {1.764*rfac}
+Rstep65 t64 t65 {1.764*rfac}
+Rstep66 t65 t66 {1.764*rfac}
+Rstep67 t66 t67 {1.764*rfac}
+Rstep68 t67 t68 {1.764*rfac}
+Rstep69 t68 t69 {1.764*rfac}
+Rstep70 t69 t70 {1.764*rfac}
+Rstep71 t70 t71 {1.764*rfac}
+Rstep72 t71 t72 {1.764*rfac}
+Rstep73 t72 t73 {1.764*rfac}
+Rstep74 t73 t74 {1.764*rfac}
+Rstep75 t74 t75 {1.764*rfac}
+Rstep76 t75 t76 {1.764*rfac}
+Rstep77 t76 t77 {1.764*rfac}
+Rstep78 t77 t78 {1.764*rfac}
+Rstep79 t78 t79 {1.764*rfac}
+Rstep80 t79 t80 {1.764*rfac}
+Rstep81 t80 t81 {1.764*rfac}
+Rstep82 t81 t82 {1.764*rfac}
+Rstep83 t82 t83 {1.764*rfac}
+Rstep84 t83 t84 {1.764*rfac}
+Rstep85 t84 t85 {1.764*rfac}
+Rstep86 t85 t86 {1.764*rfac}
+Rstep87 t86 t87 {1.764*rfac}
+Rstep88 t87 t88 {1.764*rfac}
+Rstep89 t88 t89 {1.764*rfac}
+Rstep90 t89 t90 {1.764*rfac}
+Rstep91 t90 t91 {1.764*rfac}
+Rstep92 t91 t92 {1.764*rfac}
+Rstep93 t92 t93 {1.764*rfac}
+Rstep94 t93 t94 {1.764*rfac}
+Rstep95 t94 t95 {1.764*rfac}
+Rstep96 t95 t96 {1.764*rfac}
+Rstep97 t96 t97 {1.764*rfac}
+Rstep98 t97 t98 {1.764*rfac}
+Rstep99 t98 t99 {1.764*rfac}
+Rstep100 t99 t100 {1.764*rfac}
+Rstep101 t100 t101 {1.764*rfac}
+Rstep102 t101 t102 {1.764*rfac}
+Rstep103 t102 t103 {1.764*rfac}
+Rstep104 t103 t104 {1.764*rfac}
+Rstep105 t104 t105 {1.764*rfac}
+Rstep106 t105 t106 {1.764*rfac}
+Rstep107 t106 t107 {1.764*rfac}
+Rstep108 t107 t108 {1.764*rfac}
+Rstep109 t108 t109 {1.764*rfac}
+Rstep110 t109 t110 {1.764*rfac}
+Rstep111 t110 t111 {1.764*rfac}
+Rstep112 t111 t112 {1.764*rfac}
+Rstep113 t112 t113 {1.764*rfac}
+Rstep114 t113 t114 {1.764*rfac}
+Rstep115 t114 t115 {1.764*rfac}
+Rstep116 t115 t116 {1.764*rfac}
+Rstep117 t116 t117 {1.764*rfac}
+Rstep118 t117 t118 {1.764*rfac}
+Rstep119 t118 t119 {1.764*rfac}
+Rstep120 t119 t120 {1.764*rfac}
+Rstep121 t120 t121 {1.764*rfac}
+Rstep122 t121 t122 {1.764*rfac}
+Rstep123 t122 t123 {1.764*rfac}
+Rstep124 t123 t124 {1.764*rfac}
+Rstep125 t124 t125 {1.764*rfac}
+Rstep126 t125 t126 {1.764*rfac}
+Rstep127 t126 t127 {1.764*rfac}
+Rtop t127 vdd {144*rfac}
+
+* tap switches
+Xtap0 sel0 t0 common vdd vss lovat_ladder_tap
+Xtap1 sel1 t1 common vdd vss lovat_ladder_tap
+Xtap2 sel2 t2 common vdd vss lovat_ladder_tap
+Xtap3 sel3 t3 common vdd vss lovat_ladder_tap
+Xtap4 sel4 t4 common vdd vss lovat_ladder_tap
+Xtap5 sel5 t5 common vdd vss lovat_ladder_tap
+Xtap6 sel6 t6 common vdd vss lovat_ladder_tap
+Xtap7 sel7 t7 common vdd vss lovat_ladder_tap
+Xtap8 sel8 t8 common vdd vss lovat_ladder_tap
+Xtap9 sel9 t9 common vdd vss lovat_ladder_tap
+Xtap10 sel10 t10 common vdd vss lovat_ladder_tap
+Xtap11 sel11 t11 common vdd vss lovat_ladder_tap
+Xtap12 sel12 t12 common vdd vss lovat_ladder_tap
+Xtap13 sel13 t13 common vdd vss lovat_ladder_tap
+Xtap14 sel14 t14 common vdd vss lovat_ladder_tap
+Xtap15 sel15 t15 common vdd vss lovat_ladder_tap
+Xtap16 sel16 t16 common vdd vss lovat_ladder_tap
+Xtap17 sel17 t17 common vdd vss lovat_ladder_tap
+Xtap18 sel18 t18 common vdd vss lovat_ladder_tap
+Xtap19 sel19 t19 common vdd vss lovat_ladder_tap
+Xtap20 sel20 t20 common vdd vss lovat_ladder_tap
+Xtap21 sel21 t21 common vdd vss lovat_ladder_tap
+Xtap22 sel22 t22 common vdd vss lovat_ladder_tap
+Xtap23 sel23 t23 common vdd vss lovat_ladder_tap
+Xtap24 sel24 t24 common vdd vss lovat_ladder_tap
+Xtap25 sel25 t25 common vdd vss lovat_ladder_tap
+Xtap26 sel26 t26 common vdd vss lovat_ladder_tap
+Xtap27 sel27 t27 common vdd vss lovat_ladder_tap
+Xtap28 sel28 t28 common vdd vss lovat_ladder_tap
+Xtap29 sel29 t29 common vdd vss lovat_ladder_tap
+Xtap30 sel30 t30 common vdd vss lovat_ladder_tap
+Xtap31 sel31 t31 common vdd vss lovat_ladder_tap
+Xtap32 sel32 t32 common vdd vss lovat_ladder_tap
+Xtap33 sel33 t33 common vdd vss lovat_ladder_tap
+Xtap34 sel34 t34 common vdd vss lovat_ladder_tap
+Xtap35 sel35 t35 common vdd vss lovat_ladder_tap
+Xtap36 sel36 t36 common vdd vss lovat_ladder_tap
+Xtap37 sel37 t37 common vdd vss lovat_ladder_tap
+Xtap38 sel38 t38 common vdd vss lovat_ladder_tap
+Xtap39 sel39 t39 common vdd vss lovat_ladder_tap
+Xtap40 sel40 t40 common vdd vss lovat_ladder_tap
+Xtap41 sel41 t41 common vdd vss lovat_ladder_tap
+Xtap42 sel42 t42 common vdd vss lovat_ladder_tap
+Xtap43 sel43 t43 common vdd vss lovat_ladder_tap
+Xtap44 sel44 t44 common vdd vss lovat_ladder_tap
+Xtap45 sel45 t45 common vdd vss lovat_ladder_tap
+Xtap46 sel46 t46 common vdd vss lovat_ladder_tap
+Xtap47 sel47 t47 common vdd vss lovat_ladder_tap
+Xtap48 sel48 t48 common vdd vss lovat_ladder_tap
+Xtap49 sel49 t49 common vdd vss lovat_ladder_tap
+Xtap50 sel50 t50 common vdd vss lovat_ladder_tap
+Xtap51 sel51 t51 common vdd vss lovat_ladder_tap
+Xtap52 sel52 t52 common vdd vss lovat_ladder_tap
+Xtap53 sel53 t53 common vdd vss lovat_ladder_tap
+Xtap54 sel54 t54 common vdd vss lovat_ladder_tap
+Xtap55 sel55 t55 common vdd vss lovat_ladder_tap
+Xtap56 sel56 t56 common vdd vss lovat_ladder_tap
+Xtap57 sel57 t57 common vdd vss lovat_ladder_tap
+Xtap58 sel58 t58 common vdd vss lovat_ladder_tap
+Xtap59 sel59 t59 common vdd vss lovat_ladder_tap
+Xtap60 sel60 t60 common vdd vss lovat_ladder_tap
+Xtap61 sel61 t61 common vdd vss lovat_ladder_tap
+Xtap62 sel62 t62 common vdd vss lovat_ladder_tap
+Xtap63 sel63 t63 common vdd vss lovat_ladder_tap
+Xtap64 sel64 t64 common vdd vss lovat_ladder_tap
+Xtap65 sel65 t65 common vdd vss lovat_ladder_tap
+Xtap66 sel66 t66 common vdd vss lovat_ladder_tap
+Xtap67 sel67 t67 common vdd vss lovat_ladder_tap
+Xtap68 sel68 t68 common vdd vss lovat_ladder_tap
+Xtap69 sel69 t69 common vdd vss lovat_ladder_tap
+Xtap70 sel70 t70 common vdd vss lovat_ladder_tap
+Xtap71 sel71 t71 common vdd vss lovat_ladder_tap
+Xtap72 sel72 t72 common vdd vss lovat_ladder_tap
+Xtap73 sel73 t73 common vdd vss lovat_ladder_tap
+Xtap74 sel74 t74 common vdd vss lovat_ladder_tap
+Xtap75 sel75 t75 common vdd vss lovat_ladder_tap
+Xtap76 sel76 t76 common vdd vss lovat_ladder_tap
+Xtap77 sel77 t77 common vdd vss lovat_ladder_tap
+Xtap78 sel78 t78 common vdd vss lovat_ladder_tap
+Xtap79 sel79 t79 common vdd vss lovat_ladder_tap
+Xtap80 sel80 t80 common vdd vss lovat_ladder_tap
+Xtap81 sel81 t81 common vdd vss lovat_ladder_tap
+Xtap82 sel82 t82 common vdd vss lovat_ladder_tap
+Xtap83 sel83 t83 common vdd vss lovat_ladder_tap
+Xtap84 sel84 t84 common vdd vss lovat_ladder_tap
+Xtap85 sel85 t85 common vdd vss lovat_ladder_tap
+Xtap86 sel86 t86 common vdd vss lovat_ladder_tap
+Xtap87 sel87 t87 common vdd vss lovat_ladder_tap
+Xtap88 sel88 t88 common vdd vss lovat_ladder_tap
+Xtap89 sel89 t89 common vdd vss lovat_ladder_tap
+Xtap90 sel90 t90 common vdd vss lovat_ladder_tap
+Xtap91 sel91 t91 common vdd vss lovat_ladder_tap
+Xtap92 sel92 t92 common vdd vss lovat_ladder_tap
+Xtap93 sel93 t93 common vdd vss lovat_ladder_tap
+Xtap94 sel94 t94 common vdd vss lovat_ladder_tap
+Xtap95 sel95 t95 common vdd vss lovat_ladder_tap
+Xtap96 sel96 t96 common vdd vss lovat_ladder_tap
+Xtap97 sel97 t97 common vdd vss lovat_ladder_tap
+Xtap98 sel98 t98 common vdd vss lovat_ladder_tap
+Xtap99 sel99 t99 common vdd vss lovat_ladder_tap
+Xtap100 sel100 t100 common vdd vss lovat_ladder_tap
+Xtap101 sel101 t101 common vdd vss lovat_ladder_tap
+Xtap102 sel102 t102 common vdd vss lovat_ladder_tap
+Xtap103 sel103 t103 common vdd vss lovat_ladder_tap
+Xtap104 sel104 t104 common vdd vss lovat_ladder_tap
+Xtap105 sel105 t105 common vdd vss lovat_ladder_tap
+Xtap106 sel106 t106 common vdd vss lovat_ladder_tap
+Xtap107 sel107 t107 common vdd vss lovat_ladder_tap
+Xtap108 sel108 t108 common vdd vss lovat_ladder_tap
+Xtap109 sel109 t109 common vdd vss lovat_ladder_tap
+Xtap110 sel110 t110 common vdd vss lovat_ladder_tap
+Xtap111 sel111 t111 common vdd vss lovat_ladder_tap
+Xtap112 sel112 t112 common vdd vss lovat_ladder_tap
+Xtap113 sel113 t113 common vdd vss lovat_ladder_tap
+Xtap114 sel114 t114 common vdd vss lovat_ladder_tap
+Xtap115 sel115 t115 common vdd vss lovat_ladder_tap
+Xtap116 sel116 t116 common vdd vss lovat_ladder_tap
+Xtap117 sel117 t117 common vdd vss lovat_ladder_tap
+Xtap118 sel118 t118 common vdd vss lovat_ladder_tap
+Xtap119 sel119 t119 common vdd vss lovat_ladder_tap
+Xtap120 sel120 t120 common vdd vss lovat_ladder_tap
+Xtap121 sel121 t121 common vdd vss lovat_ladder_tap
+Xtap122 sel122 t122 common vdd vss lovat_ladder_tap
+Xtap123 sel123 t123 common vdd vss lovat_ladder_tap
+Xtap124 sel124 t124 common vdd vss lovat_ladder_tap
+Xtap125 sel125 t125 common vdd vss lovat_ladder_tap
+Xtap126 sel126 t126 common vdd vss lovat_ladder_tap
+Xtap127 sel127 t127 common vdd vss lovat_ladder_tap
+
+* filter and bypass
+Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=1 $ drives one switch gate only
+Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=1 $ drives one switch gate only
+Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=12 $ same as a tap switch
+Nbyp_n vref bypass common vss nmos_lvt l=20n nfin=8 nf=6 $ same as a tap switch
+Rfilter common vref {50meg*rfac}
+Cfilter vref vss {2p*cfac}
+
+* wire loads
+Cw_t0 t0 vss {cw*cfac}
+Cw_t1 t1 vss {cw*cfac}
+Cw_t2 t2 vss {cw*cfac}
+Cw_t3 t3 vss {cw*cfac}
+Cw_t4 t4 vss {cw*cfac}
+Cw_t5 t5 vss {cw*cfac}
+Cw_t6 t6 vss {cw*cfac}
+Cw_t7 t7 vss {cw*cfac}
+Cw_t8 t8 vss {cw*cfac}
+Cw_t9 t9 vss {cw*cfac}
+Cw_t10 t10 vss {cw*cfac}
+Cw_t11 t11 vss {cw*cfac}
+Cw_t12 t12 vss {cw*cfac}
+Cw_t13 t13 vss {cw*cfac}
+Cw_t14 t14 vss {cw*cfac}
+Cw_t15 t15 vss {cw*cfac}
+Cw_t16 t16 vss {cw*cfac}
+Cw_t17 t17 vss {cw*cfac}
+Cw_t18 t18 vss {cw*cfac}
+Cw_t19 t19 vss {cw*cfac}
+Cw_t20 t20 vss {cw*cfac}
+Cw_t21 t21 vss {cw*cfac}
+Cw_t22 t22 vss {cw*cfac}
+Cw_t23 t23 vss {cw*cfac}
+Cw_t24 t24 vss {cw*cfac}
+Cw_t25 t25 vss {cw*cfac}
+Cw_t26 t26 vss {cw*cfac}
+Cw_t27 t27 vss {cw*cfac}
+Cw_t28 t28 vss {cw*cfac}
+Cw_t29 t29 vss {cw*cfac}
+Cw_t30 t30 vss {cw*cfac}
+Cw_t31 t31 vss {cw*cfac}
+Cw_t32 t32 vss {cw*cfac}
+Cw_t33 t33 vss {cw*cfac}
+Cw_t34 t34 vss {cw*cfac}
+Cw_t35 t35 vss {cw*cfac}
+Cw_t36 t36 vss {cw*cfac}
+Cw_t37 t37 vss {cw*cfac}
+Cw_t38 t38 vss {cw*cfac}
+Cw_t39 t39 vss {cw*cfac}
+Cw_t40 t40 vss {cw*cfac}
+Cw_t41 t41 vss {cw*cfac}
+Cw_t42 t42 vss {cw*cfac}
+Cw_t43 t43 vss {cw*cfac}
+Cw_t44 t44 vss {cw*cfac}
+Cw_t45 t45 vss {cw*cfac}
+Cw_t46 t46 vss {cw*cfac}
+Cw_t47 t47 vss {cw*cfac}
+Cw_t48 t48 vss {cw*cfac}
+Cw_t49 t49 vss {cw*cfac}
+Cw_t50 t50 vss {cw*cfac}
+Cw_t51 t51 vss {cw*cfac}
+Cw_t52 t52 vss {cw*cfac}
+Cw_t53 t53 vss {cw*cfac}
+Cw_t54 t54 vss {cw*cfac}
+Cw_t55 t55 vss {cw*cfac}
+Cw_t56 t56 vss {cw*cfac}
+Cw_t57 t57 vss {cw*cfac}
+Cw_t58 t58 vss {cw*cfac}
+Cw_t59 t59 vss {cw*cfac}
+Cw_t60 t60 vss {cw*cfac}
+Cw_t61 t61 vss {cw*cfac}
+Cw_t62 t62 vss {cw*cfac}
+Cw_t63 t63 vss {cw*cfac}
+Cw_t64 t64 vss {cw*cfac}
+Cw_t65 t65 vss {cw*cfac}
+Cw_t66 t66 vss {cw*cfac}
+Cw_t67 t67 vss {cw*cfac}
+Cw_t68 t68 vss {cw*cfac}
+Cw_t69 t69 vss {cw*cfac}
+Cw_t70 t70 vss {cw*cfac}
+Cw_t71 t71 vss {cw*cfac}
+Cw_t72 t72 vss {cw*cfac}
+Cw_t73 t73 vss {cw*cfac}
+Cw_t74 t74 vss {cw*cfac}
+Cw_t75 t75 vss {cw*cfac}
+Cw_t76 t76 vss {cw*cfac}
+Cw_t77 t77 vss {cw*cfac}
+Cw_t78 t78 vss {cw*cfac}
+Cw_t79 t79 vss {cw*cfac}
+Cw_t80 t80 vss {cw*cfac}
+Cw_t81 t81 vss {cw*cfac}
+Cw_t82 t82 vss {cw*cfac}
+Cw_t83 t83 vss {cw*cfac}
+Cw_t84 t84 vss {cw*cfac}
+Cw_t85 t85 vss {cw*cfac}
+Cw_t86 t86 vss {cw*cfac}
+Cw_t87 t87 vss {cw*cfac}
+Cw_t88 t88 vss {cw*cfac}
+Cw_t89 t89 vss {cw*cfac}
+Cw_t90 t90 vss {cw*cfac}
+Cw_t91 t91 vss {cw*cfac}
+Cw_t92 t92 vss {cw*cfac}
+Cw_t93 t93 vss {cw*cfac}
+Cw_t94 t94 vss {cw*cfac}
+Cw_t95 t95 vss {cw*cfac}
+Cw_t96 t96 vss {cw*cfac}
+Cw_t97 t97 vss {cw*cfac}
+Cw_t98 t98 vss {cw*cfac}
+Cw_t99 t99 vss {cw*cfac}
+Cw_t100 t100 vss {cw*cfac}
+Cw_t101 t101 vss {cw*cfac}
+Cw_t102 t102 vss {cw*cfac}
+Cw_t103 t103 vss {cw*cfac}
+Cw_t104 t104 vss {cw*cfac}
+Cw_t105 t105 vss {cw*cfac}
+Cw_t106 t106 vss {cw*cfac}
+Cw_t107 t107 vss {cw*cfac}
+Cw_t108 t108 vss {cw*cfac}
+Cw_t109 t109 vss {cw*cfac}
+Cw_t110 t110 vss {cw*cfac}
+Cw_t111 t111 vss {cw*cfac}
+Cw_t112 t112 vss {cw*cfac}
+Cw_t113 t113 vss {cw*cfac}
+Cw_t114 t114 vss {cw*cfac}
+Cw_t115 t115 vss {cw*cfac}
+Cw_t116 t116 vss {cw*cfac}
+Cw_t117 t117 vss {cw*cfac}
+Cw_t118 t118 vss {cw*cfac}
+Cw_t119 t119 vss {cw*cfac}
+Cw_t120 t120 vss {cw*cfac}
+Cw_t121 t121 vss {cw*cfac}
+Cw_t122 t122 vss {cw*cfac}
+Cw_t123 t123 vss {cw*cfac}
+Cw_t124 t124 vss {cw*cfac}
+Cw_t125 t125 vss {cw*cfac}
+Cw_t126 t126 vss {cw*cfac}
+Cw_t127 t127 vss {cw*cfac}
+Cw_common common vss {cw*cfac}
+Cw_bypassb bypassb vss {cw*cfac}
+Cw_vref vref vss {cw*cfac}
+.ends lovat_ladder

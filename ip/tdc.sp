@@ -1,0 +1,343 @@
+* lovat flash TDC, 40 steps, zero at 20 passed stages
+*
+* q_k is the QN of the flop on line node k, and the line inverts at every stage, so
+* passed_k = q_k xor (k odd). For even k, q_k = 1 once the div_clk rising edge has
+* passed stage k when the delayed ref edge samples; for odd k, q_k = 0.
+.subckt lovat_tdc ref div_clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 vdd vss
+
+* div_clk clock buffer
+* Each clock buffer copies the other. The div_clk one carries a dummy of the 40 flop clock
+* pins, so both edges see the same delay and the zero holds at every corner.
+Ndivan divmid div_clk vss vss nmos_lvt l=20n nfin=4 $ same input load as the ref pin
+Ndivap divmid div_clk vdd vdd pmos_lvt l=20n nfin=4 $ same input load as the ref pin
+Ndivbn divbuf divmid vss vss nmos_lvt l=20n nfin=4 nf=4 $ drives 40 clock pins
+Ndivbp divbuf divmid vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ drives 40 clock pins
+Ndummyn clkdummy divbuf vss vss nmos_lvt l=20n nfin=2 nf=56 $ 40 flop clock pins, sized up for their Miller and cell wiring load
+Ndummyp clkdummy divbuf vdd vdd pmos_lvt l=20n nfin=2 nf=56 $ 40 flop clock pins, sized up for their Miller and cell wiring load
+
+* delay line
+* 4 fins hold the step between 8 ps at ss and 3.75 ps at ff with a flop D input on every tap
+Nline0n line0 divbuf vss vss nmos_lvt l=20n nfin=4
+Nline0p line0 divbuf vdd vdd pmos_lvt l=20n nfin=4
+Nline1n line1 line0 vss vss nmos_lvt l=20n nfin=4
+Nline1p line1 line0 vdd vdd pmos_lvt l=20n nfin=4
+Nline2n line2 line1 vss vss nmos_lvt l=20n nfin=4
+Nline2p line2 line1 vdd vdd pmos_lvt l=20n nfin=4
+Nline3n line3 line2 vss vss nmos_lvt l=20n nfin=4
+Nline3p line3 line2 vdd vdd pmos_lvt l=20n nfin=4
+Nline4n line4 line3 vss vss nmos_lvt l=20n nfin=4
+Nline4p line4 line3 vdd vdd pmos_lvt l=20n nfin=4
+Nline5n line5 line4 vss vss nmos_lvt l=20n nfin=4
+Nline5p line5 line4 vdd vdd pmos_lvt l=20n nfin=4
+Nline6n line6 line5 vss vss nmos_lvt l=20n nfin=4
+Nline6p line6 line5 vdd vdd pmos_lvt l=20n nfin=4
+Nline7n line7 line6 vss vss nmos_lvt l=20n nfin=4
+Nline7p line7 line6 vdd vdd pmos_lvt l=20n nfin=4
+Nline8n line8 line7 vss vss nmos_lvt l=20n nfin=4
+Nline8p line8 line7 vdd vdd pmos_lvt l=20n nfin=4
+Nline9n line9 line8 vss vss nmos_lvt l=20n nfin=4
+Nline9p line9 line8 vdd vdd pmos_lvt l=20n nfin=4
+Nline10n line10 line9 vss vss nmos_lvt l=20n nfin=4
+Nline10p line10 line9 vdd vdd pmos_lvt l=20n nfin=4
+Nline11n line11 line10 vss vss nmos_lvt l=20n nfin=4
+Nline11p line11 line10 vdd vdd pmos_lvt l=20n nfin=4
+Nline12n line12 line11 vss vss nmos_lvt l=20n nfin=4
+Nline12p line12 line11 vdd vdd pmos_lvt l=20n nfin=4
+Nline13n line13 line12 vss vss nmos_lvt l=20n nfin=4
+Nline13p line13 line12 vdd vdd pmos_lvt l=20n nfin=4
+Nline14n line14 line13 vss vss nmos_lvt l=20n nfin=4
+Nline14p line14 line13 vdd vdd pmos_lvt l=20n nfin=4
+Nline15n line15 line14 vss vss nmos_lvt l=20n nfin=4
+Nline15p line15 line14 vdd vdd pmos_lvt l=20n nfin=4
+Nline16n line16 line15 vss vss nmos_lvt l=20n nfin=4
+Nline16p line16 line15 vdd vdd pmos_lvt l=20n nfin=4
+Nline17n line17 line16 vss vss nmos_lvt l=20n nfin=4
+Nline17p line17 line16 vdd vdd pmos_lvt l=20n nfin=4
+Nline18n line18 line17 vss vss nmos_lvt l=20n nfin=4
+Nline18p line18 line17 vdd vdd pmos_lvt l=20n nfin=4
+Nline19n line19 line18 vss vss nmos_lvt l=20n nfin=4
+Nline19p line19 line18 vdd vdd pmos_lvt l=20n nfin=4
+Nline20n line20 line19 vss vss nmos_lvt l=20n nfin=4
+Nline20p line20 line19 vdd vdd pmos_lvt l=20n nfin=4
+Nline21n line21 line20 vss vss nmos_lvt l=20n nfin=4
+Nline21p line21 line20 vdd vdd pmos_lvt l=20n nfin=4
+Nline22n line22 line21 vss vss nmos_lvt l=20n nfin=4
+Nline22p line22 line21 vdd vdd pmos_lvt l=20n nfin=4
+Nline23n line23 line22 vss vss nmos_lvt l=20n nfin=4
+Nline23p line23 line22 vdd vdd pmos_lvt l=20n nfin=4
+Nline24n line24 line23 vss vss nmos_lvt l=20n nfin=4
+Nline24p line24 line23 vdd vdd pmos_lvt l=20n nfin=4
+Nline25n line25 line24 vss vss nmos_lvt l=20n nfin=4
+Nline25p line25 line24 vdd vdd pmos_lvt l=20n nfin=4
+Nline26n line26 line25 vss vss nmos_lvt l=20n nfin=4
+Nline26p line26 line25 vdd vdd pmos_lvt l=20n nfin=4
+Nline27n line27 line26 vss vss nmos_lvt l=20n nfin=4
+Nline27p line27 line26 vdd vdd pmos_lvt l=20n nfin=4
+Nline28n line28 line27 vss vss nmos_lvt l=20n nfin=4
+Nline28p line28 line27 vdd vdd pmos_lvt l=20n nfin=4
+Nline29n line29 line28 vss vss nmos_lvt l=20n nfin=4
+Nline29p line29 line28 vdd vdd pmos_lvt l=20n nfin=4
+Nline30n line30 line29 vss vss nmos_lvt l=20n nfin=4
+Nline30p line30 line29 vdd vdd pmos_lvt l=20n nfin=4
+Nline31n line31 line30 vss vss nmos_lvt l=20n nfin=4
+Nline31p line31 line30 vdd vdd pmos_lvt l=20n nfin=4
+Nline32n line32 line31 vss vss nmos_lvt l=20n nfin=4
+Nline32p line32 line31 vdd vdd pmos_lvt l=20n nfin=4
+Nline33n line33 line32 vss vss nmos_lvt l=20n nfin=4
+Nline33p line33 line32 vdd vdd pmos_lvt l=20n nfin=4
+Nline34n line34 line33 vss vss nmos_lvt l=20n nfin=4
+Nline34p line34 line33 vdd vdd pmos_lvt l=20n nfin=4
+Nline35n line35 line34 vss vss nmos_lvt l=20n nfin=4
+Nline35p line35 line34 vdd vdd pmos_lvt l=20n nfin=4
+Nline36n line36 line35 vss vss nmos_lvt l=20n nfin=4
+Nline36p line36 line35 vdd vdd pmos_lvt l=20n nfin=4
+Nline37n line37 line36 vss vss nmos_lvt l=20n nfin=4
+Nline37p line37 line36 vdd vdd pmos_lvt l=20n nfin=4
+Nline38n line38 line37 vss vss nmos_lvt l=20n nfin=4
+Nline38p line38 line37 vdd vdd pmos_lvt l=20n nfin=4
+Nline39n line39 line38 vss vss nmos_lvt l=20n nfin=4
+Nline39p line39 line38 vdd vdd pmos_lvt l=20n nfin=4
+* end stage, so the last tap sees a line load
+Nendn lineend line39 vss vss nmos_lvt l=20n nfin=4
+Nendp lineend line39 vdd vdd pmos_lvt l=20n nfin=4
+
+* reference delay
+* Every node carries a kit INVx1 input in place of the flop D input (3 fins each side, as in
+* the flop), so a reference stage has the delay of a line stage.
+Nref1n refdelay1 ref vss vss nmos_lvt l=20n nfin=4
+Nref1p refdelay1 ref vdd vdd pmos_lvt l=20n nfin=4
+Xrefload1 vss vdd refdelay1 refload1 INVx1_ASAP7_75t_L
+Nref2n refdelay2 refdelay1 vss vss nmos_lvt l=20n nfin=4
+Nref2p refdelay2 refdelay1 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload2 vss vdd refdelay2 refload2 INVx1_ASAP7_75t_L
+Nref3n refdelay3 refdelay2 vss vss nmos_lvt l=20n nfin=4
+Nref3p refdelay3 refdelay2 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload3 vss vdd refdelay3 refload3 INVx1_ASAP7_75t_L
+Nref4n refdelay4 refdelay3 vss vss nmos_lvt l=20n nfin=4
+Nref4p refdelay4 refdelay3 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload4 vss vdd refdelay4 refload4 INVx1_ASAP7_75t_L
+Nref5n refdelay5 refdelay4 vss vss nmos_lvt l=20n nfin=4
+Nref5p refdelay5 refdelay4 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload5 vss vdd refdelay5 refload5 INVx1_ASAP7_75t_L
+Nref6n refdelay6 refdelay5 vss vss nmos_lvt l=20n nfin=4
+Nref6p refdelay6 refdelay5 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload6 vss vdd refdelay6 refload6 INVx1_ASAP7_75t_L
+Nref7n refdelay7 refdelay6 vss vss nmos_lvt l=20n nfin=4
+Nref7p refdelay7 refdelay6 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload7 vss vdd refdelay7 refload7 INVx1_ASAP7_75t_L
+Nref8n refdelay8 refdelay7 vss vss nmos_lvt l=20n nfin=4
+Nref8p refdelay8 refdelay7 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload8 vss vdd refdelay8 refload8 INVx1_ASAP7_75t_L
+Nref9n refdelay9 refdelay8 vss vss nmos_lvt l=20n nfin=4
+Nref9p refdelay9 refdelay8 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload9 vss vdd refdelay9 refload9 INVx1_ASAP7_75t_L
+Nref10n refdelay10 refdelay9 vss vss nmos_lvt l=20n nfin=4
+Nref10p refdelay10 refdelay9 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload10 vss vdd refdelay10 refload10 INVx1_ASAP7_75t_L
+Nref11n refdelay11 refdelay10 vss vss nmos_lvt l=20n nfin=4
+Nref11p refdelay11 refdelay10 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload11 vss vdd refdelay11 refload11 INVx1_ASAP7_75t_L
+Nref12n refdelay12 refdelay11 vss vss nmos_lvt l=20n nfin=4
+Nref12p refdelay12 refdelay11 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload12 vss vdd refdelay12 refload12 INVx1_ASAP7_75t_L
+Nref13n refdelay13 refdelay12 vss vss nmos_lvt l=20n nfin=4
+Nref13p refdelay13 refdelay12 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload13 vss vdd refdelay13 refload13 INVx1_ASAP7_75t_L
+Nref14n refdelay14 refdelay13 vss vss nmos_lvt l=20n nfin=4
+Nref14p refdelay14 refdelay13 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload14 vss vdd refdelay14 refload14 INVx1_ASAP7_75t_L
+Nref15n refdelay15 refdelay14 vss vss nmos_lvt l=20n nfin=4
+Nref15p refdelay15 refdelay14 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload15 vss vdd refdelay15 refload15 INVx1_ASAP7_75t_L
+Nref16n refdelay16 refdelay15 vss vss nmos_lvt l=20n nfin=4
+Nref16p refdelay16 refdelay15 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload16 vss vdd refdelay16 refload16 INVx1_ASAP7_75t_L
+Nref17n refdelay17 refdelay16 vss vss nmos_lvt l=20n nfin=4
+Nref17p refdelay17 refdelay16 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload17 vss vdd refdelay17 refload17 INVx1_ASAP7_75t_L
+Nref18n refdelay18 refdelay17 vss vss nmos_lvt l=20n nfin=4
+Nref18p refdelay18 refdelay17 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload18 vss vdd refdelay18 refload18 INVx1_ASAP7_75t_L
+Nref19n refdelay19 refdelay18 vss vss nmos_lvt l=20n nfin=4
+Nref19p refdelay19 refdelay18 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload19 vss vdd refdelay19 refload19 INVx1_ASAP7_75t_L
+Nref20n refdelay20 refdelay19 vss vss nmos_lvt l=20n nfin=4
+Nref20p refdelay20 refdelay19 vdd vdd pmos_lvt l=20n nfin=4
+Xrefload20 vss vdd refdelay20 refload20 INVx1_ASAP7_75t_L
+
+* ref clock buffer
+Nrefan refmid refdelay20 vss vss nmos_lvt l=20n nfin=4 $ copy of the div_clk buffer
+Nrefap refmid refdelay20 vdd vdd pmos_lvt l=20n nfin=4 $ copy of the div_clk buffer
+Nrefbn sample refmid vss vss nmos_lvt l=20n nfin=4 nf=4 $ copy of the div_clk buffer
+Nrefbp sample refmid vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ copy of the div_clk buffer
+
+* retiming flops
+Xflop0 vss vdd sample line0 q0 DFFHQNx1_ASAP7_75t_L
+Xflop1 vss vdd sample line1 q1 DFFHQNx1_ASAP7_75t_L
+Xflop2 vss vdd sample line2 q2 DFFHQNx1_ASAP7_75t_L
+Xflop3 vss vdd sample line3 q3 DFFHQNx1_ASAP7_75t_L
+Xflop4 vss vdd sample line4 q4 DFFHQNx1_ASAP7_75t_L
+Xflop5 vss vdd sample line5 q5 DFFHQNx1_ASAP7_75t_L
+Xflop6 vss vdd sample line6 q6 DFFHQNx1_ASAP7_75t_L
+Xflop7 vss vdd sample line7 q7 DFFHQNx1_ASAP7_75t_L
+Xflop8 vss vdd sample line8 q8 DFFHQNx1_ASAP7_75t_L
+Xflop9 vss vdd sample line9 q9 DFFHQNx1_ASAP7_75t_L
+Xflop10 vss vdd sample line10 q10 DFFHQNx1_ASAP7_75t_L
+Xflop11 vss vdd sample line11 q11 DFFHQNx1_ASAP7_75t_L
+Xflop12 vss vdd sample line12 q12 DFFHQNx1_ASAP7_75t_L
+Xflop13 vss vdd sample line13 q13 DFFHQNx1_ASAP7_75t_L
+Xflop14 vss vdd sample line14 q14 DFFHQNx1_ASAP7_75t_L
+Xflop15 vss vdd sample line15 q15 DFFHQNx1_ASAP7_75t_L
+Xflop16 vss vdd sample line16 q16 DFFHQNx1_ASAP7_75t_L
+Xflop17 vss vdd sample line17 q17 DFFHQNx1_ASAP7_75t_L
+Xflop18 vss vdd sample line18 q18 DFFHQNx1_ASAP7_75t_L
+Xflop19 vss vdd sample line19 q19 DFFHQNx1_ASAP7_75t_L
+Xflop20 vss vdd sample line20 q20 DFFHQNx1_ASAP7_75t_L
+Xflop21 vss vdd sample line21 q21 DFFHQNx1_ASAP7_75t_L
+Xflop22 vss vdd sample line22 q22 DFFHQNx1_ASAP7_75t_L
+Xflop23 vss vdd sample line23 q23 DFFHQNx1_ASAP7_75t_L
+Xflop24 vss vdd sample line24 q24 DFFHQNx1_ASAP7_75t_L
+Xflop25 vss vdd sample line25 q25 DFFHQNx1_ASAP7_75t_L
+Xflop26 vss vdd sample line26 q26 DFFHQNx1_ASAP7_75t_L
+Xflop27 vss vdd sample line27 q27 DFFHQNx1_ASAP7_75t_L
+Xflop28 vss vdd sample line28 q28 DFFHQNx1_ASAP7_75t_L
+Xflop29 vss vdd sample line29 q29 DFFHQNx1_ASAP7_75t_L
+Xflop30 vss vdd sample line30 q30 DFFHQNx1_ASAP7_75t_L
+Xflop31 vss vdd sample line31 q31 DFFHQNx1_ASAP7_75t_L
+Xflop32 vss vdd sample line32 q32 DFFHQNx1_ASAP7_75t_L
+Xflop33 vss vdd sample line33 q33 DFFHQNx1_ASAP7_75t_L
+Xflop34 vss vdd sample line34 q34 DFFHQNx1_ASAP7_75t_L
+Xflop35 vss vdd sample line35 q35 DFFHQNx1_ASAP7_75t_L
+Xflop36 vss vdd sample line36 q36 DFFHQNx1_ASAP7_75t_L
+Xflop37 vss vdd sample line37 q37 DFFHQNx1_ASAP7_75t_L
+Xflop38 vss vdd sample line38 q38 DFFHQNx1_ASAP7_75t_L
+Xflop39 vss vdd sample line39 q39 DFFHQNx1_ASAP7_75t_L
+
+* wire loads
+Cw_divmid divmid vss {cw*cfac}
+Cw_divbuf divbuf vss {cw*cfac}
+Cw_clkdummy clkdummy vss {cw*cfac}
+Cw_line0 line0 vss {cw*cfac}
+Cw_line1 line1 vss {cw*cfac}
+Cw_line2 line2 vss {cw*cfac}
+Cw_line3 line3 vss {cw*cfac}
+Cw_line4 line4 vss {cw*cfac}
+Cw_line5 line5 vss {cw*cfac}
+Cw_line6 line6 vss {cw*cfac}
+Cw_line7 line7 vss {cw*cfac}
+Cw_line8 line8 vss {cw*cfac}
+Cw_line9 line9 vss {cw*cfac}
+Cw_line10 line10 vss {cw*cfac}
+Cw_line11 line11 vss {cw*cfac}
+Cw_line12 line12 vss {cw*cfac}
+Cw_line13 line13 vss {cw*cfac}
+Cw_line14 line14 vss {cw*cfac}
+Cw_line15 line15 vss {cw*cfac}
+Cw_line16 line16 vss {cw*cfac}
+Cw_line17 line17 vss {cw*cfac}
+Cw_line18 line18 vss {cw*cfac}
+Cw_line19 line19 vss {cw*cfac}
+Cw_line20 line20 vss {cw*cfac}
+Cw_line21 line21 vss {cw*cfac}
+Cw_line22 line22 vss {cw*cfac}
+Cw_line23 line23 vss {cw*cfac}
+Cw_line24 line24 vss {cw*cfac}
+Cw_line25 line25 vss {cw*cfac}
+Cw_line26 line26 vss {cw*cfac}
+Cw_line27 line27 vss {cw*cfac}
+Cw_line28 line28 vss {cw*cfac}
+Cw_line29 line29 vss {cw*cfac}
+Cw_line30 line30 vss {cw*cfac}
+Cw_line31 line31 vss {cw*cfac}
+Cw_line32 line32 vss {cw*cfac}
+Cw_line33 line33 vss {cw*cfac}
+Cw_line34 line34 vss {cw*cfac}
+Cw_line35 line35 vss {cw*cfac}
+Cw_line36 line36 vss {cw*cfac}
+Cw_line37 line37 vss {cw*cfac}
+Cw_line38 line38 vss {cw*cfac}
+Cw_line39 line39 vss {cw*cfac}
+Cw_lineend lineend vss {cw*cfac}
+Cw_refdelay1 refdelay1 vss {cw*cfac}
+Cw_refdelay2 refdelay2 vss {cw*cfac}
+Cw_refdelay3 refdelay3 vss {cw*cfac}
+Cw_refdelay4 refdelay4 vss {cw*cfac}
+Cw_refdelay5 refdelay5 vss {cw*cfac}
+Cw_refdelay6 refdelay6 vss {cw*cfac}
+Cw_refdelay7 refdelay7 vss {cw*cfac}
+Cw_refdelay8 refdelay8 vss {cw*cfac}
+Cw_refdelay9 refdelay9 vss {cw*cfac}
+Cw_refdelay10 refdelay10 vss {cw*cfac}
+Cw_refdelay11 refdelay11 vss {cw*cfac}
+Cw_refdelay12 refdelay12 vss {cw*cfac}
+Cw_refdelay13 refdelay13 vss {cw*cfac}
+Cw_refdelay14 refdelay14 vss {cw*cfac}
+Cw_refdelay15 refdelay15 vss {cw*cfac}
+Cw_refdelay16 refdelay16 vss {cw*cfac}
+Cw_refdelay17 refdelay17 vss {cw*cfac}
+Cw_refdelay18 refdelay18 vss {cw*cfac}
+Cw_refdelay19 refdelay19 vss {cw*cfac}
+Cw_refdelay20 refdelay20 vss {cw*cfac}
+Cw_refload1 refload1 vss {cw*cfac}
+Cw_refload2 refload2 vss {cw*cfac}
+Cw_refload3 refload3 vss {cw*cfac}
+Cw_refload4 refload4 vss {cw*cfac}
+Cw_refload5 refload5 vss {cw*cfac}
+Cw_refload6 refload6 vss {cw*cfac}
+Cw_refload7 refload7 vss {cw*cfac}
+Cw_refload8 refload8 vss {cw*cfac}
+Cw_refload9 refload9 vss {cw*cfac}
+Cw_refload10 refload10 vss {cw*cfac}
+Cw_refload11 refload11 vss {cw*cfac}
+Cw_refload12 refload12 vss {cw*cfac}
+Cw_refload13 refload13 vss {cw*cfac}
+Cw_refload14 refload14 vss {cw*cfac}
+Cw_refload15 refload15 vss {cw*cfac}
+Cw_refload16 refload16 vss {cw*cfac}
+Cw_refload17 refload17 vss {cw*cfac}
+Cw_refload18 refload18 vss {cw*cfac}
+Cw_refload19 refload19 vss {cw*cfac}
+Cw_refload20 refload20 vss {cw*cfac}
+Cw_refmid refmid vss {cw*cfac}
+Cw_sample sample vss {cw*cfac}
+Cw_q0 q0 vss {cw*cfac}
+Cw_q1 q1 vss {cw*cfac}
+Cw_q2 q2 vss {cw*cfac}
+Cw_q3 q3 vss {cw*cfac}
+Cw_q4 q4 vss {cw*cfac}
+Cw_q5 q5 vss {cw*cfac}
+Cw_q6 q6 vss {cw*cfac}
+Cw_q7 q7 vss {cw*cfac}
+Cw_q8 q8 vss {cw*cfac}
+Cw_q9 q9 vss {cw*cfac}
+Cw_q10 q10 vss {cw*cfac}
+Cw_q11 q11 vss {cw*cfac}
+Cw_q12 q12 vss {cw*cfac}
+Cw_q13 q13 vss {cw*cfac}
+Cw_q14 q14 vss {cw*cfac}
+Cw_q15 q15 vss {cw*cfac}
+Cw_q16 q16 vss {cw*cfac}
+Cw_q17 q17 vss {cw*cfac}
+Cw_q18 q18 vss {cw*cfac}
+Cw_q19 q19 vss {cw*cfac}
+Cw_q20 q20 vss {cw*cfac}
+Cw_q21 q21 vss {cw*cfac}
+Cw_q22 q22 vss {cw*cfac}
+Cw_q23 q23 vss {cw*cfac}
+Cw_q24 q24 vss {cw*cfac}
+Cw_q25 q25 vss {cw*cfac}
+Cw_q26 q26 vss {cw*cfac}
+Cw_q27 q27 vss {cw*cfac}
+Cw_q28 q28 vss {cw*cfac}
+Cw_q29 q29 vss {cw*cfac}
+Cw_q30 q30 vss {cw*cfac}
+Cw_q31 q31 vss {cw*cfac}
+Cw_q32 q32 vss {cw*cfac}
+Cw_q33 q33 vss {cw*cfac}
+Cw_q34 q34 vss {cw*cfac}
+Cw_q35 q35 vss {cw*cfac}
+Cw_q36 q36 vss {cw*cfac}
+Cw_q37 q37 vss {cw*cfac}
+Cw_q38 q38 vss {cw*cfac}
+Cw_q39 q39 vss {cw*cfac}
+.ends lovat_tdc

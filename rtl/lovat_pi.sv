@@ -1,0 +1,84 @@
+// Proportional-integral filter from the TDC code to the fine word.
+// Both paths share one product e * kp_mant * norm << kp_shift, taken at 2^-10
+// fine LSB for the proportional term and at 2^-16 for the integral step, which
+// makes Ki = Kp/64 exact. The fraction of integrator plus proportional term
+// passes a first-order sigma-delta whose carry adds one fine LSB.
+module lovat_pi (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              closed,
+  input  logic              load,
+  input  logic [6:0]        load_value,
+  input  logic              nudge_valid,
+  input  logic signed [7:0] nudge,
+  input  logic signed [5:0] e,
+  input  logic              e_valid,
+  input  logic [2:0]        kp_mant,
+  input  logic [2:0]        kp_shift,
+  input  logic [7:0]        norm,
+  output logic [6:0]        fine,
+  output logic [6:0]        integral_word
+);
+
+  localparam int FRAC = 16;
+  localparam logic signed [31:0] TOP = 32'sd128 <<< FRAC;
+
+  logic signed [31:0] integral, integral_next, nudged, product, proportional;
+  logic [FRAC+6:0]    sum;
+  logic [FRAC-1:0]    residue, residue_next;
+  logic [FRAC:0]      residue_sum;
+  logic [7:0]         word;
+  logic [6:0]         fine_next;
+
+  function automatic logic signed [31:0] clamp_word(input logic signed [31:0] value);
+    if (value < 0) return 32'sd0;
+    if (value >= TOP) return TOP - 1;
+    return value;
+  endfunction
+
+  // |e * mant * norm| is at most 20 * 7 * 255, within 17 bits, before up to 7 shifts
+  logic signed [17:0] gain;
+
+  assign gain    = $signed({{12{e[5]}}, e}) * $signed({15'd0, kp_mant}) * $signed({10'd0, norm});
+  assign product = $signed({{14{gain[17]}}, gain}) <<< kp_shift;
+
+  assign nudged = integral + ($signed({{24{nudge[7]}}, nudge}) <<< FRAC);
+
+  always_comb begin
+    integral_next = integral;
+    proportional  = '0;
+    if (nudge_valid) integral_next = clamp_word(nudged);
+    if (closed && e_valid) begin
+      integral_next = clamp_word(integral_next + product);
+      proportional  = product <<< 6;
+    end
+  end
+
+  // sigma-delta on the fraction, rails pass straight through
+  always_comb begin
+    sum          = (FRAC + 7)'(clamp_word(integral_next + proportional));
+    residue_sum  = {1'b0, residue} + {1'b0, sum[FRAC-1:0]};
+    residue_next = residue_sum[FRAC-1:0];
+    word         = {1'b0, sum[FRAC+6:FRAC]} + {7'd0, residue_sum[FRAC]};
+    fine_next    = word[7] ? 7'd127 : word[6:0];
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integral <= '0;
+      residue  <= '0;
+      fine     <= '0;
+    end else if (load) begin
+      integral <= $signed({9'd0, load_value, 16'd0});
+      residue  <= '0;
+      fine     <= load_value;
+    end else if (closed) begin
+      integral <= integral_next;
+      residue  <= residue_next;
+      fine     <= fine_next;
+    end
+  end
+
+  assign integral_word = integral[FRAC+6:FRAC];
+
+endmodule

@@ -1,0 +1,153 @@
+"""Corner set-up and ngspice runs for the benches and the loop."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lovat.limits.toml"
+DONE = "lovat_run_complete"
+# The kit cells' extracted wiring holds milliohm-scale RC nodes that never meet the default 1 pA current
+# tolerance, so every time point took some twenty Newton iterations. 0.1 nA moved an edge by 0.01 ps.
+OPTIONS = "method=trap abstol=1e-10"
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
+
+
+class SimError(RuntimeError):
+    """A run that did not give trustworthy figures."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rfac: float
+    cfac: float
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  float(entry["params"]["rfac"]), float(entry["params"]["cfac"])) for entry in table["corner"]}
+
+
+def corner(name=None, vdd=None, temp=None):
+    """The named corner, or the one that signoff set, with the supply or temperature changed if asked."""
+    if name is None and "SIGNOFF_CORNER" in os.environ:
+        found = Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_RFAC"]), float(os.environ["SIGNOFF_CFAC"]))
+    else:
+        table = corners()
+        if (name or "tt") not in table:
+            raise SimError(f"no corner {name!r}: the corners are {', '.join(table)}")
+        found = table[name or "tt"]
+    return Corner(found.name, found.process, found.vdd if vdd is None else vdd, found.temp if temp is None else temp,
+                  found.rfac, found.cfac)
+
+
+def under_signoff():
+    return "SIGNOFF_HEADER" in os.environ and "SIGNOFF_NETLIST" in os.environ
+
+
+def kit_root():
+    if "PDK_ROOT" not in os.environ:
+        raise SimError("PDK_ROOT is not set, so the ASAP7 models can't be found")
+    return Path(os.environ["PDK_ROOT"]) / "asap7"
+
+
+def kit_cells(build):
+    """The kit's L cells with device names that ngspice gives to the OSDI model, written once into build/."""
+    source = kit_root() / "netlist" / "asap7sc7p5t_28_L.sp"
+    target = Path(build) / "kit" / "asap7sc7p5t_28_L.ngspice.sp"
+    if not target.exists() or target.stat().st_mtime < source.stat().st_mtime:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        lines = []
+        for line in source.read_text().split("\n"):
+            line = re.sub(r"\s\$[XY]=\S+", "", line)
+            if re.match(r"^M\w+\s", line):
+                line = "N" + re.sub(r"\sW=\S+", "", line)
+            lines.append(line)
+        scratch = target.with_suffix(".tmp")
+        scratch.write_text("\n".join(lines))
+        scratch.replace(target)
+    return target
+
+
+def header(point, wire="wire"):
+    models = kit_root() / "models" / "ngspice" / f"7nm_{point.process.upper()}.pm"
+    return "\n".join([f"* {point.name}", f".include {models}", f".option {OPTIONS}", f".temp {point.temp}", f".param vdd={point.vdd}",
+                      f".param rfac={point.rfac} cfac={point.cfac}", f'.include "{ROOT / "ip" / (wire + ".spice")}"', ""])
+
+
+def prepare(folder, point, wire="wire"):
+    """Write header.spice and cells.spice into the run folder. Under signoff they point at its own files."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if under_signoff() and point.name == os.environ.get("SIGNOFF_CORNER") and _same_conditions(point):
+        (folder / "header.spice").write_text(f'.include "{os.environ["SIGNOFF_HEADER"]}"\n')
+        (folder / "cells.spice").write_text(f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n')
+    else:
+        (folder / "header.spice").write_text(header(point, wire))
+        cells = [f'.include "{path}"' for path in sorted((ROOT / "ip").glob("*.sp"))]
+        cells.append(f'.include "{kit_cells(ROOT / "build")}"')
+        (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    return folder
+
+
+def _same_conditions(point):
+    return abs(point.vdd - float(os.environ["SIGNOFF_VDD"])) < 1e-9 and abs(point.temp - float(os.environ["SIGNOFF_TEMP"])) < 1e-9
+
+
+def environment(folder):
+    """ngspice reads the start-up file that signoff made, or one written here with the same lines."""
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                 f"osdi {kit_root() / 'models' / 'osdi' / 'bsimcmg.osdi'}"]
+        (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
+def run(deck, folder, minutes=30, may_fail=()):
+    """Run a deck in its folder and return the log. Any ngspice error, a failed measure or a missing end fails."""
+    folder = Path(folder)
+    deck = Path(deck)
+    log = folder / (deck.stem + ".log")
+    try:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{deck.name}: ngspice took over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    check(text, deck.name, may_fail)
+    if done.returncode != 0:
+        raise SimError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    return text
+
+
+def check(text, name, may_fail=()):
+    if match := ERROR.search(text):
+        raise SimError(f"{name}: ngspice printed '{match.group(0).strip()}'")
+    failed = [first or second for first, second in FAILED_MEASURE.findall(text)]
+    if failed := [one for one in failed if one.lower() not in may_fail]:
+        raise SimError(f"{name}: the measure {failed[0]} failed")
+    if DONE not in text:
+        raise SimError(f"{name}: the run never reached its end ({DONE} is missing)")
+
+
+def values(text):
+    """Every 'name = number' line of a log, the last one of each name."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(text)}

@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim test unit lock bench loop-full signoff pending clean
+.PHONY: all venv cosim test unit lock bench blocks signoff clean
 
 all: venv cosim
 
@@ -25,23 +25,24 @@ test: venv cosim unit signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
+	bash tests/logic/run.sh
 
 signoff: venv cosim
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	signoff run signoff/lovat.toml
 
-# closed loop at one corner, as the sign-off bench runs it
+# closed loop at one corner: tuning on transistors, then the settling run, which takes hours
 lock: venv cosim
 	$(PYTHON) -m sim.loop --corner $(CORNER)
+
+# the sign-off blocks bench at one corner
+blocks: venv
+	$(PYTHON) -m sim.blocks --corner $(CORNER)
 
 # one block bench at one corner: make bench B=dco CORNER=ss
 bench: venv
 	$(PYTHON) -m sim.deck tb/$(B).sp --corner $(CORNER)
-
-# the whole loop on transistors for 250 ns at tt, outside CI; its log and time go to doc/full-loop.md by hand of the run
-loop-full: venv cosim
-	$(PYTHON) -m sim.loop --corner tt --full
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ Nring5p ring1 ring5 vreg vreg pmos_lvt l=40n nfin=16 nf=105
 Nring5n ring1 ring5 vss vss nmos_lvt l=40n nfin=16 nf=105
 
 * fixed load
-* Sets band 0 at F = 64 near 4.3 GHz with vreg = 0.545 V at ss. ring1 also carries the restorer's coupling capacitor.
+* Sets band 0 at F = 64 near 4.4 GHz with vreg = 0.545 V at ss. ring1 also carries the restorer's coupling capacitor.
 Cfix1 ring1 vss {430f*cfac}
 Cfix2 ring2 vss {438f*cfac}
 Cfix3 ring3 vss {438f*cfac}
@@ -47,24 +47,24 @@ Cband1_4 band1_4 vss {343f*cfac}
 Cband1_5 band1_5 vss {343f*cfac}
 
 * fine bank
-* MOS capacitors, channel on the ring node. Every bit is built from identical 18-fin fingers and
+* MOS capacitors, channel on the ring node. Every bit is built from identical 15-fin fingers and
 * weighted by nf, because a finger's fringe capacitance does not scale with nfin.
-Nfine_t0 ring1 fine_t0_gate ring1 vss nmos_lvt l=40n nfin=18 nf=16
-Nfine_t5 ring1 fine_t5_gate ring1 vss nmos_lvt l=40n nfin=18 nf=16
-Nfine_t1 ring2 fine_t1_gate ring2 vss nmos_lvt l=40n nfin=18 nf=16
-Nfine_t6 ring2 fine_t6_gate ring2 vss nmos_lvt l=40n nfin=18 nf=16
-Nfine_t2 ring3 fine_t2_gate ring3 vss nmos_lvt l=40n nfin=18 nf=16
-Nfine_b3 ring3 fine_b3_gate ring3 vss nmos_lvt l=40n nfin=18 nf=8
-Nfine_b0 ring3 fine_b0_gate ring3 vss nmos_lvt l=40n nfin=18 nf=1
-Nfine_t3 ring4 fine_t3_gate ring4 vss nmos_lvt l=40n nfin=18 nf=16
-Nfine_b2 ring4 fine_b2_gate ring4 vss nmos_lvt l=40n nfin=18 nf=4
-Nfine_t4 ring5 fine_t4_gate ring5 vss nmos_lvt l=40n nfin=18 nf=16
-Nfine_b1 ring5 fine_b1_gate ring5 vss nmos_lvt l=40n nfin=18 nf=2
+Nfine_t0 ring1 fine_t0_gate ring1 vss nmos_lvt l=40n nfin=15 nf=16
+Nfine_t5 ring1 fine_t5_gate ring1 vss nmos_lvt l=40n nfin=15 nf=16
+Nfine_t1 ring2 fine_t1_gate ring2 vss nmos_lvt l=40n nfin=15 nf=16
+Nfine_t6 ring2 fine_t6_gate ring2 vss nmos_lvt l=40n nfin=15 nf=16
+Nfine_t2 ring3 fine_t2_gate ring3 vss nmos_lvt l=40n nfin=15 nf=16
+Nfine_b3 ring3 fine_b3_gate ring3 vss nmos_lvt l=40n nfin=15 nf=8
+Nfine_b0 ring3 fine_b0_gate ring3 vss nmos_lvt l=40n nfin=15 nf=1
+Nfine_t3 ring4 fine_t3_gate ring4 vss nmos_lvt l=40n nfin=15 nf=16
+Nfine_b2 ring4 fine_b2_gate ring4 vss nmos_lvt l=40n nfin=15 nf=4
+Nfine_t4 ring5 fine_t4_gate ring5 vss nmos_lvt l=40n nfin=15 nf=16
+Nfine_b1 ring5 fine_b1_gate ring5 vss nmos_lvt l=40n nfin=15 nf=2
 
 * fine gate filters
 * The ring pushes about 0.1 mA of displacement current into each thermometer gate, which bounced the
 * kit buffer's output and left a thermometer bit worth less than the 15 binary LSBs below it. Each gate
-* is held by a capacitor of about ten times its own, fed through a resistor, with RC = 0.84 ns on
+* is held by a capacitor of about twelve times its own, fed through a resistor, with RC = 0.84 ns on
 * every bit so that all bits lose the same fraction.
 Rfine_t0 fine_t0 fine_t0_gate {3k*rfac}
 Rfine_t1 fine_t1 fine_t1_gate {3k*rfac}
@@ -91,7 +91,9 @@ Cfine_b3 fine_b3_gate vss {140f*cfac}
 
 * level restorer
 * AC coupling with a self-biased first inverter, so the restorer needs no dc level from the ring and
-* works at any vreg. The feedback resistor holds the input at the inverter's trip point.
+* works at any vreg. The feedback resistor holds the input at the inverter's trip point. The first
+* stage is small to keep the coupling capacitor's load on ring1 low, and the last drives an INVx2 and
+* the prescaler input.
 Ccouple ring1 restore_in {8f*cfac}
 Rbias restore_in restore_1 {40k*rfac}
 Nrestore1p restore_1 restore_in vdd vdd pmos_lvt l=20n nfin=2

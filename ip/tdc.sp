@@ -2,7 +2,8 @@
 *
 * q_k is the QN of the flop on line node k, and the line inverts at every stage, so
 * passed_k = q_k xor (k odd). For even k, q_k = 1 once the div_clk rising edge has
-* passed stage k when the delayed ref edge samples; for odd k, q_k = 0.
+* passed stage k when the delayed ref edge samples; for odd k, q_k = 0. The word has a
+* one-deep bubble at its edge, so the logic must count the passed bits.
 .subckt lovat_tdc ref div_clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 vdd vss
 
 * div_clk clock buffer
@@ -12,8 +13,8 @@ Ndivan divmid div_clk vss vss nmos_lvt l=20n nfin=4 $ same input load as the ref
 Ndivap divmid div_clk vdd vdd pmos_lvt l=20n nfin=4 $ same input load as the ref pin
 Ndivbn divbuf divmid vss vss nmos_lvt l=20n nfin=4 nf=4 $ drives 40 clock pins
 Ndivbp divbuf divmid vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ drives 40 clock pins
-Ndummyn clkdummy divbuf vss vss nmos_lvt l=20n nfin=2 nf=56 $ 40 flop clock pins, sized up for their Miller and cell wiring load
-Ndummyp clkdummy divbuf vdd vdd pmos_lvt l=20n nfin=2 nf=56 $ 40 flop clock pins, sized up for their Miller and cell wiring load
+Ndummyn clkdummy divbuf vss vss nmos_lvt l=20n nfin=2 nf=72 $ 40 flop clock pins with their Miller and cell wiring load, set by simulation
+Ndummyp clkdummy divbuf vdd vdd pmos_lvt l=20n nfin=2 nf=72 $ 40 flop clock pins with their Miller and cell wiring load, set by simulation
 
 * delay line
 * 4 fins hold the step between 8 ps at ss and 3.75 ps at ff with a flop D input on every tap
@@ -102,8 +103,8 @@ Nendn lineend line39 vss vss nmos_lvt l=20n nfin=4
 Nendp lineend line39 vdd vdd pmos_lvt l=20n nfin=4
 
 * reference delay
-* Every node carries a kit INVx1 input in place of the flop D input (3 fins each side, as in
-* the flop), so a reference stage has the delay of a line stage.
+* 4 fins as in the line. Every node carries a kit INVx1 input in place of the flop D input
+* (3 fins each side, as in the flop), so a reference stage has the delay of a line stage.
 Nref1n refdelay1 ref vss vss nmos_lvt l=20n nfin=4
 Nref1p refdelay1 ref vdd vdd pmos_lvt l=20n nfin=4
 Xrefload1 vss vdd refdelay1 refload1 INVx1_ASAP7_75t_L

@@ -57,7 +57,7 @@ Cprescaler clk_dco vss {3f*cfac}
 
 .control
 * Every point gives its frequency from rise 2 to the last rise in fghz, and results are kept in the const plot
-* at full precision.
+* at full precision, because $& prints only six digits.
 let vddv = @vsup[dc]
 let vbottom = 0.54*vddv
 let vtop = 0.82*vddv
@@ -185,14 +185,13 @@ echo lsb_first_pct = $&lsb_first
 echo lsb_boundary_pct = $&lsb_boundary
 echo lsb_mean_pct = $&lsb_mean
 
-* restorer at the lowest vreg it must take, half of vdd
-alterparam band=3
+* restorer at the lowest vreg it must take, half of vdd, in band 0
 alterparam vreg_set=$&vhalf
 reset
-tran 1p 3n
+tran 1p 4n
 meas tran tfirst when v(clk_dco)=$half rise=2
 meas tran tsecond when v(clk_dco)=$half rise=3
-let last = 2 + floor((2.9n - tfirst)/(tsecond - tfirst))
+let last = 2 + floor((3.9n - tfirst)/(tsecond - tfirst))
 meas tran tlast when v(clk_dco)=$half rise=$&last
 let period = (tlast - tfirst)/(last - 2)
 let tprevious = tlast - period

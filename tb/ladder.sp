@@ -40,65 +40,67 @@ xbufen vss vdd in_en en BUFx2_ASAP7_75t_L
 xldo vref en vreg vdd vss lovat_ldo
 rload vreg vss 150
 
-* a kit buffer that holds its line low stalls Newton on pA leakage currents at the default abstol
-.options method=trap abstol=1e-10
-.tran 1p 10n
-.meas tran vfinal avg v(xladder.t64) from=8n to=10n
-.meas tran vstart avg v(vref) from=1n to=2n
-.meas tran vref_2p5 find v(vref) at=4.5n
-.meas tran vref_open avg v(vref) from=9n to=10n
+.options method=trap
 
 .control
 set noaskquit
 op
 let vs = v(vdd)
+set supply = $&vs
 let lsb = 0.28/127*vs
+set step = $&lsb
 alter vdc63 dc=0
-alter vdc0 dc=$&vs
+alter vdc0 dc=$supply
 op
-let frac_tap0 = v(vref)/v(vdd)
+let frac = v(vref)/v(vdd)
+echo frac_tap0 = $&frac
 alter vdc0 dc=0
-alter vdc64 dc=$&vs
+alter vdc64 dc=$supply
 op
-let frac_tap64 = v(vref)/v(vdd)
+let frac = v(vref)/v(vdd)
+echo frac_tap64 = $&frac
 alter vdc64 dc=0
-alter vdc127 dc=$&vs
+alter vdc127 dc=$supply
 op
-let frac_tap127 = v(vref)/v(vdd)
-let vreg_tap127 = v(vreg)
-print frac_tap0 frac_tap64 frac_tap127
+let frac = v(vref)/v(vdd)
+echo frac_tap127 = $&frac
 alter vdc127 dc=0
-alter vdc63 dc=$&vs
+alter vdc63 dc=$supply
 op
 let vref_offset_mv = 1000*(v(vref)-v(xladder.t63))
 print vref_offset_mv
 
 alter vsup ac=1
-ac dec 20 1e5 1e8
+ac dec 20 10 1e8
 meas ac ripple_vref_db max vdb(vref) from=1e6 to=1e7
 meas ac ripple_vreg_db max vdb(vreg) from=1e6 to=1e7
-meas ac pole_khz when vdb(vref)=-3.0103 fall=1
+let relative = vdb(vref) - vdb(vref)[0]
+meas ac pole_hz when relative=-3.0103 fall=1
 let ripple_1m = vdb(vref)
 meas ac ripple_vref_1mhz_db find ripple_1m at=1e6
-print ripple_vref_db ripple_vref_1mhz_db ripple_vreg_db
+print ripple_vref_db ripple_vref_1mhz_db ripple_vreg_db pole_hz
 alter vsup ac=0
 
+* spectra from 10 kHz at ten points a decade, so index 10 is 100 kHz and index 20 is 1 MHz
 noise v(vref) vsup dec 10 1e4 1e8
 setplot previous
-meas noise noise_vref_1mhz find onoise_spectrum at=1e6
-meas noise noise_vref_above_1mhz max onoise_spectrum from=1e6 to=1e8
-let noise_vref_nv = noise_vref_1mhz*1e9
-let noise_vref_max_nv = noise_vref_above_1mhz*1e9
+let noise_vref_nv = onoise_spectrum[20]*1e9
+let noise_vref_max_nv = vecmax(onoise_spectrum[20,40])*1e9
 print noise_vref_nv noise_vref_max_nv
 noise v(vreg) vsup dec 10 1e4 1e8
 setplot previous
-meas noise nreg_100k find onoise_spectrum at=1e5
-meas noise nreg_1m find onoise_spectrum at=1e6
-let noise_vreg_chain_100khz_nv = nreg_100k*1e9
-let noise_vreg_chain_1mhz_nv = nreg_1m*1e9
+let noise_vreg_chain_100khz_nv = onoise_spectrum[10]*1e9
+let noise_vreg_chain_1mhz_nv = onoise_spectrum[20]*1e9
 print noise_vreg_chain_100khz_nv noise_vreg_chain_1mhz_nv
 
+* a kit buffer that holds its line low stalls Newton on pA leakage currents at the default abstol
+option abstol=1e-10
 tran 1p 10n
+meas tran vfinal avg v(xladder.t64) from=8n to=10n
+meas tran vstart avg v(vref) from=1n to=2n
+meas tran vref_2p5 find v(vref) at=4.5n
+meas tran vref_open avg v(vref) from=9n to=10n
+let lsb = $step
 let err = abs(v(vref)-vfinal)/lsb
 meas tran settle_01 when err=0.1 cross=last
 meas tran settle_025 when err=0.25 cross=last

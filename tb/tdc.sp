@@ -1,16 +1,17 @@
 lovat TDC bench
 .include header.spice
 .include cells.spice
-.options method=trap klu gminsteps=0
+.options method=trap klu
 
-* Every run starts from rest and sees one rising edge of each clock, which is the steady state
-* at 250 MHz because the line settles within a quarter of the period. The flops hold their
-* sample until the run ends.
+* Every run powers up from 0 V and sees one rising edge of each clock, which is the steady
+* state at 250 MHz because the line settles within a quarter of the period. The supply ramp
+* with uic stands in for an operating point, which the 40 latches keep ngspice from finding
+* at ff.
 .param offset=0
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 0 50p {vdd})
 vss vss 0 0
-vref refsource 0 pulse(0 {vdd} 230p 20p 20p 1980p 4n)
-vdiv divsource 0 pulse(0 {vdd} {230p+offset} 20p 20p 1980p 4n)
+vref refsource 0 pulse(0 {vdd} 330p 20p 20p 1980p 4n)
+vdiv divsource 0 pulse(0 {vdd} {330p+offset} 20p 20p 1980p 4n)
 xrefdriver vss vdd refsource ref BUFx2_ASAP7_75t_L
 xdivdriver vss vdd divsource div_clk BUFx2_ASAP7_75t_L
 
@@ -58,7 +59,7 @@ xload37 vss vdd q37 qload37 INVx1_ASAP7_75t_L
 xload38 vss vdd q38 qload38 INVx1_ASAP7_75t_L
 xload39 vss vdd q39 qload39 INVx1_ASAP7_75t_L
 
-.tran 1p 560p
+.tran 1p 660p uic
 
 .control
 let offsets = vector(6)*0
@@ -77,17 +78,17 @@ foreach planned -160p -40p -12p 8p 30p 160p
   alterparam offset = $planned
   reset
   run
-  let half = v(vdd)[0]/2
-  meas tran tref when v(ref)=$&half rise=1
-  meas tran tdiv when v(div_clk)=$&half rise=1
+  let half = v(vdd)[length(time) - 1]/2
+  meas tran tref when v(ref)=$&half rise=1 td=150p
+  meas tran tdiv when v(div_clk)=$&half rise=1 td=150p
 
   * line and buffer timing, from the run with div_clk earliest
   if sample eq 0
-    meas tran tdivbuf when v(xtdc.divbuf)=$&half rise=1
-    meas tran tline19 when v(xtdc.line19)=$&half rise=1
-    meas tran tline39 when v(xtdc.line39)=$&half rise=1
-    meas tran trefdelay when v(xtdc.refdelay20)=$&half rise=1
-    meas tran tsample when v(xtdc.sample)=$&half rise=1
+    meas tran tdivbuf when v(xtdc.divbuf)=$&half rise=1 td=150p
+    meas tran tline19 when v(xtdc.line19)=$&half rise=1 td=150p
+    meas tran tline39 when v(xtdc.line39)=$&half rise=1 td=150p
+    meas tran trefdelay when v(xtdc.refdelay20)=$&half rise=1 td=150p
+    meas tran tsample when v(xtdc.sample)=$&half rise=1 td=150p
     let step_ps[0] = (tline39 - tdivbuf)/40*1e12
     let range_late_ps[0] = (tline19 - tdivbuf)*1e12
     let range_early_ps[0] = (tline39 - tline19)*1e12
@@ -99,6 +100,7 @@ foreach planned -160p -40p -12p 8p 30p 160p
   let last = length(time) - 1
   let count = 0
   let before = 1
+  set pattern = ""
   let k = 0
   foreach bit q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39
     let odd = k - 2*floor(k/2)
@@ -107,6 +109,7 @@ foreach planned -160p -40p -12p 8p 30p 160p
     let bubbles = bubbles + (passed gt before)
     let count = count + passed
     let before = passed
+    set pattern = "$pattern$&passed"
     let k = k + 1
   end
   let reversals = reversals + (count gt previous)
@@ -114,7 +117,7 @@ foreach planned -160p -40p -12p 8p 30p 160p
   let offsets[sample] = (tdiv - tref)*1e12
   let counts[sample] = count
   let shown = offsets[sample]
-  echo sample $&sample offset_ps $&shown count $&count
+  echo sample $&sample offset_ps $&shown count $&count passed $pattern
   let sample = sample + 1
 end
 
@@ -133,11 +136,14 @@ let range_ps = range_late_ps
 if range_early_ps lt range_late_ps
   let range_ps = range_early_ps
 end
-let monotonic = (bubbles eq 0) and (reversals eq 0)
+let monotonic = reversals eq 0
 let fitted = n
 
-print step_ps code_step_ps zero_ps range_ps range_early_ps range_late_ps
-print ref_step_ps buffer_mismatch_ps bubbles reversals monotonic fitted
+foreach figure step_ps code_step_ps zero_ps range_ps range_early_ps range_late_ps ref_step_ps buffer_mismatch_ps bubbles reversals monotonic fitted
+  let shown = $figure
+  echo $figure = $&shown
+end
 echo lovat_run_complete
+quit
 .endc
 .end

@@ -1,0 +1,25 @@
+# Closed loop: simulation time
+
+## What failed
+
+The closed loop has not yet locked in a simulation. Both runs that the specification allows in place of the whole transistor loop are too slow for CI on this machine, and the whole transistor deck has no operating point.
+
+| run | what was measured | figure | deck |
+|---|---|---|---|
+| settling run, no logic, 2 ps steps | 4 ns of TDC (1,132 devices) with both clocks | 108 s (2,020 time points, 4,340 iterations) | `build/runs/lead/settle_dbg/speedA.sp` |
+| the same at 3 ps | 4 ns | 68 s | `speed3p.sp` |
+| the same at 4 and 5 ps | 4 ns | stopped with 'Timestep too small' at a kit buffer's input behind a 20 ps bridge edge | `speed4p.sp`, `speedB.sp` |
+| settling run with the logic co-simulated, 2 ps | 4 ns, one reference edge | 116 s | `speedC.sp` |
+| settling run with the logic, 2 ps | 13 ns, three reference edges | over 11 minutes of CPU and not finished | `settle_dbg2` |
+
+The settling run must reach past 160 ns, so at the measured rates it takes between one and several hours a corner.
+
+The whole transistor deck (ladder, LDO, DCO, divider, TDC, buffer) found no operating point. The DCO's level restorer biases its input at its own trip point, so clk_dco sits at mid-rail at dc, and the divider and the spine buffer behind it stopped gmin and source stepping in every form tried (with and without KLU, with `.ic` on the ring and the restorer, with the ring's supply off). The LDO and the DCO alone converge in under a second. Starting from zero with `uic` works, but 12 ns of the regulator, DCO, divider and buffer took 274 s.
+
+## Cause
+
+Device evaluation dominates. Each BSIM-CMG instance costs about 8 to 12 us per Newton iteration, and the TDC's 40 kit flops (960 devices with their extracted wiring) are most of the settling run. The kit cells also limit the time step: runs above 3 ps stop at a kit buffer's input.
+
+## What comes next
+
+The loop bench (`sim/loop.py`, `tb/loop_settle.sp`, `tb/loop_tune.sp`) is built but is not in the sign-off configuration, and its rows stand in `signoff/pending`. The ways forward that we see are a settling run that starts closer to lock, a warm start of the whole deck from a saved state in place of an operating point, and a DCO restorer with a dc-defined input.

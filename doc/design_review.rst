@@ -20,7 +20,7 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - high
      - A two-bit band chosen by the SAR ahead of the tap. Taps span 0.54 to 0.82 of vdd, set from opposite supply
        ends. The range is judged with the fine word at mid-range at both supplies and temperatures, and codes clamp.
-     - ``tb/dco.sp`` band and tap ends; range rows at every corner and the crossing runs (*planned*, blocks bench)
+     - range_low, range_high and coarse_overlap rows of the ``blocks`` bench at tt, ss and ff; crossing runs at 0.735 V hot and 0.665 V cold (*planned*)
    * - R2
      - With 45 mV of dropout at ss the pass device is in triode and the LDO gives 21 to 27 dB, not 38.
      - high
@@ -50,7 +50,7 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - high
      - The specification's two runs in CI: the settling run with a fitted behavioural oscillator and divider, and
        ten reference cycles on transistors started in lock. The full 250 ns run is a make target.
-     - settling run in ``sim/loop.py``; the ten-cycle transistor run and the full run (*planned*)
+     - settling run in ``sim/loop.py``, built but too slow for CI so far (``doc/notes/loop-simulation-time.md``); the ten-cycle transistor run and the full run (*planned*)
    * - R7
      - After the linear steps the DCO is up to 1% off at an arbitrary phase, so a saturating TDC with a
        loss-of-lock rule re-enters for ever.

@@ -125,15 +125,18 @@ def registers(tuned, mantissa, shift):
             "lock_count": 8}
 
 
-def settle(point, folder, tuned, mantissa, shift, tstep="2p"):
-    """The settling run. Returns its edge record's phase errors and the figures."""
+def settle(point, folder, tuned, mantissa, shift, tstep="2p", offset=0.0, cycles=None, release=True):
+    """The settling run. Returns its phase errors and the figures.
+
+    offset is subtracted from the divided clock's starting phase, so that the error at the TDC pins starts at 60 ps."""
     folder = spice.prepare(folder, point)
     first_edge = 1e-9
     f_preset = tuned["f_mid"] + tuned["gain"] * (tuned["word"] - 64)
-    stop = first_edge + LOCK_BY + 10 * T_REF + 0.5e-9
-    params = {"p_fref": F_REF, "p_ndiv": N, "p_sharp": 20, "p_ref_phase": first_edge * F_REF,
-              "p_div_phase": (first_edge + PHASE_STEP) * F_REF, "p_f0": f_preset, "p_kfine": tuned["gain"],
-              "p_fpreset": tuned["word"], "p_release": "0.2n", "p_tstep": tstep, "p_tstop": f"{stop * 1e9:.3f}n"}
+    stop = first_edge + (cycles * T_REF if cycles else LOCK_BY + 2 * T_REF) + 0.5e-9
+    params = {"p_fref": F_REF, "p_ndiv": N, "p_ref_phase": first_edge * F_REF,
+              "p_div_phase": (first_edge + PHASE_STEP - offset) * F_REF, "p_f0": f_preset, "p_kfine": tuned["gain"],
+              "p_fpreset": tuned["word"], "p_release": "0.2n" if release else f"{stop * 1e9 + 1:.3f}n", "p_tstep": tstep,
+              "p_tstop": f"{stop * 1e9:.3f}n"}
     (folder / "loop.params").write_text(".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n")
     (folder / "logic.spice").write_text(cosim.block(
         registers(tuned, mantissa, shift),
@@ -141,20 +144,21 @@ def settle(point, folder, tuned, mantissa, shift, tstep="2p"):
         {"fine_t": ("BUFx2_ASAP7_75t_L", [f"fine_t{k}" for k in range(7)]),
          "fine_b": ("BUFx2_ASAP7_75t_L", [f"fine_b{k}" for k in range(4)])}))
     shutil.copy(spice.ROOT / "tb" / "loop_settle.sp", folder / "loop_settle.sp")
-    spice.run(folder / "loop_settle.sp", folder, minutes=100)
+    spice.run(folder / "loop_settle.sp", folder, minutes=240)
     times, (ref, div, word) = edges.read_table(folder / "edges.txt", 3)
-    return figures(times, ref, div, word, point.vdd)
+    return figures(times, ref, div, word, point.vdd, judge=release)
 
 
-def figures(times, ref, div, word, vdd):
+def figures(times, ref, div, word, vdd, judge=True):
     ref_edges = edges.crossings(times, ref, vdd / 2)
     div_edges = edges.crossings(times, div, vdd / 2)
     at, errors = edges.phase_errors(ref_edges, div_edges, T_REF)
-    start = ref_edges[0]
-    lock = edges.lock_time(at, errors, LOCK_WINDOW, start=start)
-    worst = edges.worst_error(at, errors, start + LOCK_BY)
-    return {"edges": at, "errors": errors, "lock_ns": lock * 1e9, "lock_err_ps": worst * 1e12,
-            "first_err_ps": errors[0] * 1e12}
+    found = {"edges": at, "errors": errors, "first_err_ps": errors[0] * 1e12}
+    if judge:
+        start = ref_edges[0]
+        found["lock_ns"] = edges.lock_time(at, errors, LOCK_WINDOW, start=start) * 1e9
+        found["lock_err_ps"] = edges.worst_error(at, errors, start + LOCK_BY) * 1e12
+    return found
 
 
 def main(argv=None):
@@ -175,7 +179,11 @@ def main(argv=None):
         print(f"tuning: band {tuned['band']}, tap {tuned['tap']}, fine word {tuned['word']}, "
               f"{tuned['gain'] / 1e6:.3f} MHz per fine LSB, TDC step {step * 1e12:.2f} ps, "
               f"Kp {mantissa}x2^{shift}/16 for {wanted:.3f}")
-        found = settle(point, folder / "settle", tuned, mantissa, shift, args.tstep)
+        # The two clocks' paths differ by a few ps at the pins, so a run held in reset measures that first.
+        held = settle(point, folder / "offset", tuned, mantissa, shift, args.tstep, cycles=2, release=False)
+        offset = held["first_err_ps"] * 1e-12 - PHASE_STEP
+        print(f"offset run (logic held in reset): the clocks' paths add {offset * 1e12:.2f} ps at the TDC pins")
+        found = settle(point, folder / "settle", tuned, mantissa, shift, args.tstep, offset=offset)
     except (spice.SimError, edges.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

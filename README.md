@@ -20,13 +20,13 @@ Every analog block exists as a first-cut transistor subcircuit with its own benc
 
 ## Results
 
-The sign-off bench `blocks` runs the LDO and the DCO on transistors at each corner, with vref at the ladder tap's dc level and the fine word at mid-range, and takes the frequency from 10 to 14 ns after the start. The figures below come from `.venv/bin/python -m sim.blocks --corner tt` (schematic).
+The sign-off bench `blocks` runs the LDO and the DCO on transistors at each corner, with vref at the ladder tap's dc level and the fine word at mid-range, and takes the frequency from 10 to 14 ns after the start. The overlap is taken at two pairs of adjacent taps, the ones nearest 3.0 GHz and 4.0 GHz, and not at every pair in between or across a band change. The figures below come from `.venv/bin/python -m sim.blocks --corner C` (schematic), one run a corner.
 
-| figure | tt | limit |
-|---|---|---|
-| highest frequency, band 0 at tap 127 (GHz) | 7.015 | at least 4.0 |
-| lowest frequency, band 3 at tap 0 (GHz) | 1.415 | at most 3.0 |
-| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 67.0 | at least 25 |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| highest frequency, band 0 at tap 127 (GHz) | 7.015 | 4.559 | 11.166 | at least 4.0 |
+| lowest frequency, band 3 at tap 0 (GHz) | 1.415 | 1.067 | 2.222 | at most 3.0 |
+| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 67.0 | 66.8 | 56.4 | at least 25 |
 
 The block benches give the figures below, each from `make bench B=NAME CORNER=C` (that is, `.venv/bin/python -m sim.deck tb/NAME.sp --corner C`), at schematic level. The DCO bench measures within 2.5 ns of the start while the ring is still settling (`doc/notes/dco-startup-drift.md`), so its frequencies read high by several percent.
 

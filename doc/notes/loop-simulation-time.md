@@ -10,9 +10,13 @@ The closed loop has not yet locked in a simulation. Both runs that the specifica
 | the same at 3 ps | 4 ns | 68 s | `speed3p.sp` |
 | the same at 4 and 5 ps | 4 ns | stopped with 'Timestep too small' at a kit buffer's input behind a 20 ps bridge edge | `speed4p.sp`, `speedB.sp` |
 | settling run with the logic co-simulated, 2 ps | 4 ns, one reference edge | 116 s | `speedC.sp` |
-| settling run with the logic, 2 ps | 13 ns, three reference edges | over 11 minutes of CPU and not finished | `settle_dbg2` |
+| settling run with the logic, 2 ps | 49.5 ns, twelve reference edges | 1,581 s | `settle_dbg2` |
 
-The settling run must reach past 160 ns, so at the measured rates it takes between one and several hours a corner.
+The decks named above are scratch variants of `tb/loop_settle.sp` in `build/runs/lead/settle_dbg/`, which is not committed. `speedA`, `speed3p`, `speed4p` and `speedB` replace the logic with fixed fine lines, and `speedC` is the deck itself cut at 4 ns.
+
+The settling run must reach past 160 ns, so at these rates it takes between one and two hours a corner.
+
+The 49.5 ns run used round figures for the oscillator (4.0 GHz at F = 64 and -1.05 MHz per LSB, not measured at the corner) with Kp = 0.5, so it checks the loop's sense and gives no lock figure. The error at the TDC pins was 75.5 ps for the first three edges (the first sample after reset is dropped and the PI has two cycles of latency), then fell at every edge: 66.1, 57.7, 49.3, 41.0, 34.7, 28.4, 23.2, 18.9 and 14.7 ps. The start was 15.5 ps later than the 60 ps that the deck set, from the two clocks' paths, so the bench now measures that offset first in a run with the logic held in reset.
 
 The whole transistor deck (ladder, LDO, DCO, divider, TDC, buffer) found no operating point. The DCO's level restorer biases its input at its own trip point, so clk_dco sits at mid-rail at dc, and the divider and the spine buffer behind it stopped gmin and source stepping in every form tried (with and without KLU, with `.ic` on the ring and the restorer, with the ring's supply off). The LDO and the DCO alone converge in under a second. Starting from zero with `uic` works, but 12 ns of the regulator, DCO, divider and buffer took 274 s.
 

@@ -1,0 +1,38 @@
+"""Lock transient plot from a loop bench's record: python3 -m sim.plot build/loop/tt/loop.json doc/lock_tt.png"""
+
+import json
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main(argv=None):
+    argv = argv if argv is not None else sys.argv[1:]
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    record = json.loads(open(argv[0]).read())
+    settling = record["settling"]
+    times = [t - settling["edges_ns"][0] for t in settling["edges_ns"]]
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(times, settling["errors_ps"], marker=".", linewidth=1)
+    for level in (20, -20):
+        axes.axhline(level, color="grey", linewidth=0.8, linestyle="--")
+    axes.axvline(160, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("time from the first reference edge (ns)")
+    axes.set_ylabel("phase error at the TDC pins (ps)")
+    axes.set_title(f"Settling run at {record['corner']}: behavioural oscillator and divider, TDC on transistors,"
+                   " logic co-simulated", fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.text(0.99, 0.01, "made by sim/plot.py from the loop bench's record", fontsize=6, ha="right")
+    figure.tight_layout()
+    figure.savefig(argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -35,12 +35,16 @@ The firing edge is the ref edge that launched restart, as long as restart settle
 
 ## Results
 
-Every figure below comes from `.venv/bin/python -m sim.deck tb/div.sp --corner CORNER --out build/runs/div/div-CORNER`. The bench counts each N over one whole div_clk period at 4 GHz, then restarts at N = 16 from a ref edge with restart arriving 40 ps after it, then repeats the same run at 4.8 and 6.0 GHz until a count goes wrong.
+The figures below come from `.venv/bin/python -m sim.deck tb/div.sp --corner CORNER --out build/runs/div/div-CORNER` (first 4 GHz run of the bench). The bench counts each N over one whole div_clk period at 4 GHz, then restarts at N = 16 from a ref edge, with restart arriving 40 ps after that edge.
 
-| figure | tt |
-|---|---|
-| count, N = 12 to 16 at 4 GHz | 11.9995, 13.0005, 13.9995, 15, 16 |
-| duty, N = 12 to 16 (%) | 49.8, 45.9, 49.9, 46.5, 43.6 |
-| supply current at 4 GHz, N = 16 (µA) | 16.4 (11.5 µW) |
+| figure | tt | ss |
+|---|---|---|
+| count, N = 12 to 16 at 4 GHz | 11.9995, 13.0005, 13.9995, 15, 16 | 12, 13.0003, 14, 14.9997, 16 |
+| duty, N = 12 to 16 (%) | 49.8, 45.9, 49.9, 46.5, 43.6 | 49.8, 45.9, 49.9, 46.5, 43.6 |
+| supply current at 4 GHz, N = 16 (µA) | 16.4 (11.5 µW) | 19.2 (12.8 µW) |
 
-The bench drives clk_dco through an INVx2 and INVx3 pair, ref, s0 to s2 and restart through HB1xp67, and loads div_clk with an INVx2 input and the clock pin of a DFFHQNx1. It runs about 5.3 minutes per 54 ns run at tt.
+The restart check of the bench failed at both corners, so neither run went on to the faster clocks and the bench gives no restart figure and no highest frequency yet. A separate tt run with N = 16 fixed and restart 40 ps after the ref edge at 9.05 ns (build/runs/div/rs-tt, scratch deck build/runs/div/scratch/rs.sp) loaded the counter 478 ps after that ref edge, kept counting 16 while restart stayed high, and put the first div_clk edge 28.5 ps after the next ref edge. That is one sample of the offset, since the DCO phase against ref was fixed in that run.
+
+Each 54 ns run of the bench takes about 15 minutes, of which most is the edge search in the control loops, so the full bench at ss does not finish inside the runner's 30 minutes.
+
+The bench drives clk_dco through an INVx2 and INVx3 pair, ref, s0 to s2 and restart through HB1xp67, and loads div_clk with an INVx2 input and the clock pin of a DFFHQNx1.

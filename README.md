@@ -47,10 +47,10 @@ The block benches give the figures below, each from `make bench B=NAME CORNER=C`
 | tdc | step (ps) | 5.09 | 7.02 | 3.86 | at most 8 at ss | tb/tdc.sp |
 | tdc | range early / late (ps) | 99.4 / 104.3 | 137.3 / 143.4 | 75.4 / 78.8 | at least 75 at ff | tb/tdc.sp |
 | tdc | zero (ps) | -1.0 | 3.7 | 0.4 | within 10 | tb/tdc.sp |
-| div | count, N = 12 to 16 at 4 GHz | 12, 13, 14, 15, 16 | | | exact | tb/div.sp |
+| div | count, N = 12 to 16 at 4 GHz | 12, 13, 14, 15, 16 | 12, 13, 14, 15, 16 | | exact | tb/div.sp |
 | buf | duty at the 100 fF spine (%) | 50.2 | 50.1 | 50.2 | 45 to 55 | tb/buf.sp |
 
-The misses at ss (LDO gm, rejection and headroom), the ladder's span and the TDC's paired codes are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
+The misses at ss (LDO gm, rejection and headroom), the ladder's span, the TDC's paired codes and the divider's unmeasured speed margin are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
 
 ## Using it
 

@@ -31,7 +31,7 @@ A TSPC flop samples ref on clk_dco. The fire gate is true when the retimed ref i
 
 Let c0 be the first clk_dco edge that samples ref high. The first div_clk rising edge after the restart then comes N − 1 cycles after c0, plus the clock-to-output delay of the prescaler, counter and driver. That puts it within one DCO period of the next ref edge (one ref period after the firing edge), and the residual offset depends only on where c0 falls in the DCO period. The start state 111 lies in the high half of div_clk, so when div_clk was low at the restart it rises once early, about one clock after c0. The first counted edge comes after that.
 
-The firing edge is the ref edge that launched restart, as long as restart settles within one DCO period after that edge (see div-restart-timing.md). Restart from a ref-domain flop arrives about 0.1 ns after the edge.
+The firing edge is the ref edge that launched restart, as long as restart settles within one DCO period after that edge (see the note on restart timing). Restart from a ref-domain flop arrives about 0.1 ns after the edge.
 
 ## Results
 

@@ -16,7 +16,7 @@ ref_clk ─► ref buffer ─┬────────────────
 
 ## Status
 
-Every analog block exists as a first-cut transistor subcircuit with its own bench, and the loop's logic runs in ngspice through d_cosim and Verilator. The closed loop has not yet locked in a simulation, so no lock figure is given here. The settling run (behavioural oscillator and divider, the TDC on transistors, the logic co-simulated) is built, but with the logic it runs at about half a minute of CPU per simulated nanosecond at tt, and it must reach past 160 ns. The whole transistor deck has no DC operating point yet. Both are described in `doc/notes/loop-simulation-time.md` and stand in `signoff/pending`, which CI prints with every other open item.
+Every analog block exists as a first-cut transistor subcircuit with its own bench, and the loop's logic runs in ngspice through d_cosim and Verilator. The closed loop has not yet locked in a simulation, so no lock figure is given here. The loop bench's settling run at tt, with its codes and gain from transistor runs at the corner, took the phase error from 60.1 ps to 30.2 ps over its first eight reference edges before ngspice stopped at 33 ns (`doc/notes/loop-simulation-time.md`). The settling run (behavioural oscillator and divider, the TDC on transistors, the logic co-simulated) is built, but with the logic it runs at about half a minute of CPU per simulated nanosecond at tt, and it must reach past 160 ns. The whole transistor deck has no DC operating point yet. Both are described in `doc/notes/loop-simulation-time.md` and stand in `signoff/pending`, which CI prints with every other open item.
 
 ## Results
 

@@ -20,6 +20,14 @@ The 49.5 ns run used round figures for the oscillator (4.0 GHz at F = 64 and -1.
 
 The whole transistor deck (ladder, LDO, DCO, divider, TDC, buffer) found no operating point. The DCO's level restorer biases its input at its own trip point, so clk_dco sits at mid-rail at dc, and the divider and the spine buffer behind it stopped gmin and source stepping in every form tried (with and without KLU, with `.ic` on the ring and the restorer, with the ring's supply off). The LDO and the DCO alone converge in under a second. Starting from zero with `uic` works, but 12 ns of the regulator, DCO, divider and buffer took 274 s.
 
+The loop bench itself was then run at tt outside CI (`.venv/bin/python -m sim.loop --corner tt --tstep 3p --out build/loop/tt`). The tuning points chose band 1, tap 65 and fine word 60, with -0.831 MHz per fine LSB. The TDC bench gave a 5.09 ps step, so Kp was set to 5 x 2^1 / 16. The run with the logic held in reset measured the clocks' paths at 11.73 ps, and the settling run then started at 60.1 ps. It stopped at 33 ns with 'Timestep too small' at 3 ps steps, after 24 minutes of CPU, so 3 ps is not a safe step for this deck and the bench's default stays at 2 ps. Up to then the error at the TDC pins was as follows:
+
+| edge (ns) | 3.0 | 7.0 | 11.0 | 15.0 | 19.0 | 23.0 | 27.0 | 31.0 |
+|---|---|---|---|---|---|---|---|---|
+| error (ps) | 60.1 | 60.4 | 60.4 | 54.0 | 47.8 | 41.4 | 35.8 | 30.2 |
+
+The fine word moved from 60 to 52 at the third edge and then back up by one LSB every few cycles as the error fell. This run gives no lock figure.
+
 ## Cause
 
 Device evaluation dominates. Each BSIM-CMG instance costs about 8 to 12 us per Newton iteration, and the TDC's 40 kit flops (960 devices with their extracted wiring) are most of the settling run. The kit cells also limit the time step: runs above 3 ps stop at a kit buffer's input.

@@ -4,9 +4,9 @@ PYTHON := .venv/bin/python
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim test unit lock bench blocks signoff clean
+.PHONY: all venv cosim kit test unit lock full-loop bench blocks signoff clean
 
-all: venv cosim
+all: venv cosim kit
 
 venv: .venv/ready
 
@@ -20,28 +20,36 @@ cosim: build/cosim/lovat_cosim.so
 build/cosim/lovat_cosim.so: $(wildcard rtl/*.sv) rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
 
+# the kit cells as schematics, for the runner and for signoff's netlist key
+kit: venv
+	$(PYTHON) -m sim.spice
+
 # every test of the project's own code, then sign-off
-test: venv cosim unit signoff
+test: venv cosim kit unit signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 	bash tests/logic/run.sh
 
-signoff: venv cosim
+signoff: venv cosim kit
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	signoff run signoff/lovat.toml
 
-# closed loop at one corner: tuning on transistors, then the settling run, which takes hours
-lock: venv cosim
+# closed loop at one corner: tuning on transistors, then the settling run and the ten-cycle transistor run
+lock: venv cosim kit
 	$(PYTHON) -m sim.loop --corner $(CORNER)
 
+# the whole loop on transistors for 250 ns at tt, about two CPU-hours; not in CI
+full-loop: venv cosim kit
+	$(PYTHON) -m sim.loop --corner tt --full --out build/loop/full-tt
+
 # the sign-off blocks bench at one corner
-blocks: venv
+blocks: venv kit
 	$(PYTHON) -m sim.blocks --corner $(CORNER)
 
 # one block bench at one corner: make bench B=dco CORNER=ss
-bench: venv
+bench: venv kit
 	$(PYTHON) -m sim.deck tb/$(B).sp --corner $(CORNER)
 
 clean:

@@ -122,3 +122,91 @@ A second reading of the plan against the specification gave four more cases.
      - Not built yet: ref_lost will clear lock asynchronously and set the sticky loss-of-lock bit once
        lovat_refmon exists.
      - missing-reference case (*planned*)
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a design review, and the loop's run cost was measured on this machine. Each case
+below names the change that answers it and the run that shows it; runs marked *planned* stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R12
+     - ``.tran 2p`` pins every reference period at 2,000 time points, the kit cells' extracted RC netlists double
+       the cost, and larger steps stop with 'Timestep too small'. The settling run would take about 90 CPU-minutes.
+     - high
+     - Every transient sets its own largest step: 2 ps where a flop sits in the deck (no larger step ran), and
+       50 steps a DCO cycle in the regulator and DCO runs. The kit cells are their extracted netlists with every
+       resistor shorted, which halves the cost; the schematics cost the same but stopped ngspice at the TDC's
+       flops in 4 of 17 short runs, and signoff's own capacitance-only extraction has no asap7 deck. The
+       reference is a pulse source into a kit buffer.
+     - ``doc/notes/loop-run-cost.md`` (lever table at tt); the loop bench prints each run's CPU seconds and time
+       points a ns, and ``cpu_s``; the blocks bench prints ``cpu_s``
+   * - R13
+     - The free-running ring and the self-biased restorer leave the whole transistor deck with no operating point.
+     - high
+     - The ring's last stage is a NAND with ``en``, ring1 is held at vreg and clk_dco at vss while ``en`` is low,
+       and a ballast gives the LDO the ring's current while it is held. The whole deck still defeats gmin and
+       source stepping, so the transistor run powers up from 0 V with the ring held and releases it at a set time.
+     - ``tb/dco.sp`` (started by ``en``); the ten-cycle transistor run in the loop bench
+   * - R14
+     - The band capacitors' bottom plates float while off, so the frequency falls for about 10 ns after a start.
+     - high
+     - Each off plate is held at vss by a 2-fin device on the inverted band bit.
+     - ``tb/dco.sp``: 2 to 4 ns against 10 to 14 ns within 0.004% at tt and 0.001% at ff
+   * - R15
+     - The codes reach frequencies that the divider has not been shown to count.
+     - high
+     - The divider counts right up to 11.15 GHz at tt, 7.9 at ss and 14.4 at ff, above 1.2 times the top
+       reachable frequency (6.77, 4.32 and 10.7 GHz). The FD counter's timing at the div_clk that this allows
+       waits for the logic's flow.
+     - ``tb/div_speed.sp`` at tt, ss and ff; search case against a failing divider and the flow's SDC (*planned*)
+   * - R16
+     - Leakage on the vref filter node undoes a tap change.
+     - high
+     - The leaking device was the bypass NMOS held off at vss (gate tunnelling); the bypass is a PMOS alone with
+       charge compensation, and the filter is 33 MΩ and 2.3 pF. The error after the bypass opens still misses
+       0.1 step at ss and ff, and the filter stays far from 1 MΩ (``doc/notes/regulator-filter-sizing.md``).
+     - ``tb/ladder.sp`` tap up and down at tt, ss and ff; open parts in ``signoff/pending``
+   * - R17
+     - No loss-of-lock path, and a saturated TDC reads its sign from the level of div_clk.
+     - high
+     - Not built yet: it belongs to the sequencer and the TDC decode of the logic's next stage.
+     - logic bench cases (*planned*)
+   * - R18
+     - The LDO bench loaded vreg with a quarter of the ring's current.
+     - medium
+     - ``tb/ldo.sp`` loads the LDO with lovat_dco at the band and fine word each tap needs; the LDO was resized for
+       the real load (pass device 51,200 fins).
+     - ``tb/ldo.sp`` at tt, ss and ff
+   * - R19
+     - The divider's restart leaves up to a DCO period of phase error, beyond the TDC's range.
+     - medium
+     - The restart spread is measured (-151 to +68 ps at N = 16 at tt, -173 to +46 ps at ff). A restart on the
+       nearer DCO edge would move the window by half a period and centre it worse, so it was not built. The
+       integrator freeze in the PI is not built yet.
+     - ``tb/div.sp`` restarts at eight DCO phases, N = 12 and 16, three corners; logic bench cold starts (*planned*)
+   * - R20
+     - The TDC counts in pairs, so its effective step is two line steps.
+     - medium
+     - Each clock buffer is split into even and odd halves, and the even half carries a trim, so both edge
+       directions sample at the same time.
+     - ``tb/tdc_sweep.sp`` at tt, ss and ff: DNL within ±0.21 step, widest code 7.28 ps at ss
+   * - R21
+     - The loop carries more delay than the bandwidth budget assumed.
+     - medium
+     - The model is not built yet; it will carry the two cycles of latency and the fine gates' RC as built.
+     - bandwidth and peaking rows (*planned*, model)
+   * - R22
+     - An out-of-range N is silently clamped.
+     - low
+     - Not built yet: the register block that refuses the write does not exist.
+     - logic bench register case (*planned*)

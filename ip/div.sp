@@ -18,8 +18,8 @@ Nrsp3 ref_low_y clk vdd vdd pmos_lvt l=20n nfin=1
 Nrsn2 ref_low_y ref_low_x ref_low_e vss nmos_lvt l=20n nfin=1
 Nrsn3 ref_low_e clk vss vss nmos_lvt l=20n nfin=1
 Nrsp4 ref_low ref_low_y vdd vdd pmos_lvt l=20n nfin=1
-Nrsn4 ref_low ref_low_y ref_low_h vss nmos_lvt l=20n nfin=1
-Nrsn5 ref_low_h clk vss vss nmos_lvt l=20n nfin=1
+Nrsn4 ref_low clk ref_low_h vss nmos_lvt l=20n nfin=1
+Nrsn5 ref_low_h ref_low_y vss vss nmos_lvt l=20n nfin=1
 
 * restart gate: fire = retimed ref high, restart high, not yet done
 Nrip restart_n restart vdd vdd pmos_lvt l=20n nfin=1
@@ -33,16 +33,19 @@ Nfin3 fire ref_low vss vss nmos_lvt l=20n nfin=1
 Nfbp fire_n fire vdd vdd pmos_lvt l=20n nfin=1
 Nfbn fire_n fire vss vss nmos_lvt l=20n nfin=1
 
-* load pulse, low for the one clock after fire
-Nldp1 load_n_s1 fire vdd vdd pmos_lvt l=20n nfin=1
-Nldp2 load_n_x clk load_n_s1 vdd pmos_lvt l=20n nfin=1
-Nldn1 load_n_x fire vss vss nmos_lvt l=20n nfin=1
-Nldp3 load_n_y clk vdd vdd pmos_lvt l=20n nfin=1
-Nldn2 load_n_y load_n_x load_n_e vss nmos_lvt l=20n nfin=1
-Nldn3 load_n_e clk vss vss nmos_lvt l=20n nfin=1
-Nldp4 load_n load_n_y vdd vdd pmos_lvt l=20n nfin=1
-Nldn4 load_n load_n_y load_n_h vss nmos_lvt l=20n nfin=1
-Nldn5 load_n_h clk vss vss nmos_lvt l=20n nfin=1
+* load pulse, high for the one clock after fire
+* The flop output rests low, where a TSPC output stage cannot glitch on the rising clock edge.
+Nldp1 load_s1 fire_n vdd vdd pmos_lvt l=20n nfin=1
+Nldp2 load_x clk load_s1 vdd pmos_lvt l=20n nfin=1
+Nldn1 load_x fire_n vss vss nmos_lvt l=20n nfin=1
+Nldp3 load_y clk vdd vdd pmos_lvt l=20n nfin=1
+Nldn2 load_y load_x load_e vss nmos_lvt l=20n nfin=1
+Nldn3 load_e clk vss vss nmos_lvt l=20n nfin=1
+Nldp4 load load_y vdd vdd pmos_lvt l=20n nfin=1
+Nldn4 load clk load_h vss nmos_lvt l=20n nfin=1
+Nldn5 load_h load_y vss vss nmos_lvt l=20n nfin=1
+Nlip load_n load vdd vdd pmos_lvt l=20n nfin=1 $ three load gates and the done latch
+Nlin load_n load vss vss nmos_lvt l=20n nfin=1
 
 * done latch, set by the load pulse and cleared while restart is low
 Ndap1 done load_n vdd vdd pmos_lvt l=20n nfin=1
@@ -66,8 +69,8 @@ Npap5 pre_a_y clk vdd vdd pmos_lvt l=20n nfin=1
 Npan4 pre_a_y pre_a_x pre_a_e vss nmos_lvt l=20n nfin=2 $ fast evaluate keeps the output glitch small
 Npan5 pre_a_e clk vss vss nmos_lvt l=20n nfin=2
 Npap6 pre_a pre_a_y vdd vdd pmos_lvt l=20n nfin=2
-Npan6 pre_a pre_a_y pre_a_h vss nmos_lvt l=20n nfin=2
-Npan7 pre_a_h clk vss vss nmos_lvt l=20n nfin=2
+Npan6 pre_a clk pre_a_h vss nmos_lvt l=20n nfin=2
+Npan7 pre_a_h pre_a_y vss vss nmos_lvt l=20n nfin=2
 
 * prescaler flop b: pre_b = pre_a and swallow, or fire
 Npbp1 pre_b_s1 swallow_n vdd vdd pmos_lvt l=20n nfin=3
@@ -81,8 +84,8 @@ Npbp5 pre_b_y clk vdd vdd pmos_lvt l=20n nfin=1
 Npbn4 pre_b_y pre_b_x pre_b_e vss nmos_lvt l=20n nfin=2
 Npbn5 pre_b_e clk vss vss nmos_lvt l=20n nfin=2
 Npbp6 pre_b pre_b_y vdd vdd pmos_lvt l=20n nfin=2
-Npbn6 pre_b pre_b_y pre_b_h vss nmos_lvt l=20n nfin=2
-Npbn7 pre_b_h clk vss vss nmos_lvt l=20n nfin=2
+Npbn6 pre_b clk pre_b_h vss nmos_lvt l=20n nfin=2
+Npbn7 pre_b_h pre_b_y vss vss nmos_lvt l=20n nfin=2
 
 * prescaler output to the counter clock
 Npip pre_a_n pre_a vdd vdd pmos_lvt l=20n nfin=2
@@ -98,8 +101,8 @@ Nc0p3 cnt0_y count_clk vdd vdd pmos_lvt l=20n nfin=1
 Nc0n2 cnt0_y cnt0_x cnt0_e vss nmos_lvt l=20n nfin=1
 Nc0n3 cnt0_e count_clk vss vss nmos_lvt l=20n nfin=1
 Nc0p4 cnt0 cnt0_y vdd vdd pmos_lvt l=20n nfin=1
-Nc0n4 cnt0 cnt0_y cnt0_h vss nmos_lvt l=20n nfin=1
-Nc0n5 cnt0_h count_clk vss vss nmos_lvt l=20n nfin=1
+Nc0n4 cnt0 count_clk cnt0_h vss nmos_lvt l=20n nfin=1
+Nc0n5 cnt0_h cnt0_y vss vss nmos_lvt l=20n nfin=1
 
 Nc1p1 cnt1_s1 cnt2_n vdd vdd pmos_lvt l=20n nfin=1
 Nc1p2 cnt1_x count_clk cnt1_s1 vdd pmos_lvt l=20n nfin=1
@@ -108,8 +111,8 @@ Nc1p3 cnt1_y count_clk vdd vdd pmos_lvt l=20n nfin=1
 Nc1n2 cnt1_y cnt1_x cnt1_e vss nmos_lvt l=20n nfin=1
 Nc1n3 cnt1_e count_clk vss vss nmos_lvt l=20n nfin=1
 Nc1p4 cnt1 cnt1_y vdd vdd pmos_lvt l=20n nfin=1
-Nc1n4 cnt1 cnt1_y cnt1_h vss nmos_lvt l=20n nfin=1
-Nc1n5 cnt1_h count_clk vss vss nmos_lvt l=20n nfin=1
+Nc1n4 cnt1 count_clk cnt1_h vss nmos_lvt l=20n nfin=1
+Nc1n5 cnt1_h cnt1_y vss vss nmos_lvt l=20n nfin=1
 
 Nc2p1 cnt2_s1 cnt0_n vdd vdd pmos_lvt l=20n nfin=1
 Nc2p2 cnt2_s2 cnt1 cnt2_s1 vdd pmos_lvt l=20n nfin=1
@@ -122,10 +125,11 @@ Nc2p5 cnt2_y count_clk vdd vdd pmos_lvt l=20n nfin=1
 Nc2n4 cnt2_y cnt2_x cnt2_e vss nmos_lvt l=20n nfin=1
 Nc2n5 cnt2_e count_clk vss vss nmos_lvt l=20n nfin=1
 Nc2p6 cnt2 cnt2_y vdd vdd pmos_lvt l=20n nfin=1
-Nc2n6 cnt2 cnt2_y cnt2_h vss nmos_lvt l=20n nfin=1
-Nc2n7 cnt2_h count_clk vss vss nmos_lvt l=20n nfin=1
+Nc2n6 cnt2 count_clk cnt2_h vss nmos_lvt l=20n nfin=1
+Nc2n7 cnt2_h cnt2_y vss vss nmos_lvt l=20n nfin=1
 
-* Restart load to 111. The output stages float while count_clk is low, so one device each sets them.
+* Restart load to 111. The output stages float while count_clk is low, so one device each
+* sets them against the keepers.
 Nc0l cnt0 load_n vdd vdd pmos_lvt l=20n nfin=1
 Nc1l cnt1 load_n vdd vdd pmos_lvt l=20n nfin=1
 Nc2l cnt2 load_n vdd vdd pmos_lvt l=20n nfin=1
@@ -135,7 +139,9 @@ Nc0in cnt0_n cnt0 vss vss nmos_lvt l=20n nfin=1
 Nc2ip cnt2_n cnt2 vdd vdd pmos_lvt l=20n nfin=1
 Nc2in cnt2_n cnt2 vss vss nmos_lvt l=20n nfin=1
 
-* swallow decode: s0 on state 100, s1 on 010 and 011, s2 on all but 101 and 111
+* Swallow decode: s0 on state 100, s1 on 010 and 011, s2 on all but 101 and 111.
+* Every swallowed state lies between the restart state (111) and the div_clk edge (into 101),
+* which keeps the restart latency at N - 1 clocks for every N.
 Nswn1 swallow_n cnt2_n sw_s1 vss nmos_lvt l=20n nfin=1
 Nswn2 sw_s1 cnt0 sw_s2 vss nmos_lvt l=20n nfin=1
 Nswn3 sw_s2 s0 vss vss nmos_lvt l=20n nfin=1
@@ -155,6 +161,29 @@ Nswp7 swallow_n s2 sw_s7 vdd pmos_lvt l=20n nfin=1
 Nswp8 sw_s8 cnt0_n sw_s7 vdd pmos_lvt l=20n nfin=1
 Nswp9 swallow_n cnt2_n sw_s8 vdd pmos_lvt l=20n nfin=1
 
+* Weak keepers hold the flop outputs while their clock is low. They give the divider a dc
+* operating point with clk_dco stopped low, which the floating TSPC outputs alone do not.
+Nkpap pre_a pre_a_n vdd vdd pmos_lvt l=100n nfin=1 $ long channel, well below the 2-fin output stage
+Nkpan pre_a pre_a_n vss vss nmos_lvt l=100n nfin=1
+Nkpbip pre_b_n pre_b vdd vdd pmos_lvt l=20n nfin=1 $ drives its keeper only
+Nkpbin pre_b_n pre_b vss vss nmos_lvt l=20n nfin=1
+Nkpbp pre_b pre_b_n vdd vdd pmos_lvt l=100n nfin=1
+Nkpbn pre_b pre_b_n vss vss nmos_lvt l=100n nfin=1
+Nkc0p cnt0 cnt0_n vdd vdd pmos_lvt l=100n nfin=1
+Nkc0n cnt0 cnt0_n vss vss nmos_lvt l=100n nfin=1
+Nkc1ip cnt1_n cnt1 vdd vdd pmos_lvt l=20n nfin=1 $ drives its keeper only
+Nkc1in cnt1_n cnt1 vss vss nmos_lvt l=20n nfin=1
+Nkc1p cnt1 cnt1_n vdd vdd pmos_lvt l=100n nfin=1
+Nkc1n cnt1 cnt1_n vss vss nmos_lvt l=100n nfin=1
+Nkc2p cnt2 cnt2_n vdd vdd pmos_lvt l=100n nfin=1
+Nkc2n cnt2 cnt2_n vss vss nmos_lvt l=100n nfin=1
+Nkldp load load_n vdd vdd pmos_lvt l=100n nfin=1
+Nkldn load load_n vss vss nmos_lvt l=100n nfin=1
+Nkrsip ref_high ref_low vdd vdd pmos_lvt l=20n nfin=1 $ drives its keeper only
+Nkrsin ref_high ref_low vss vss nmos_lvt l=20n nfin=1
+Nkrsp ref_low ref_high vdd vdd pmos_lvt l=100n nfin=1
+Nkrsn ref_low ref_high vss vss nmos_lvt l=100n nfin=1
+
 * output driver
 Nodp div_clk cnt2_n vdd vdd pmos_lvt l=20n nfin=3 $ INVx2 input and a flop clock pin
 Nodn div_clk cnt2_n vss vss nmos_lvt l=20n nfin=3
@@ -173,11 +202,12 @@ Cw_fire_s1 fire_s1 vss {cw*cfac}
 Cw_fire_s2 fire_s2 vss {cw*cfac}
 Cw_fire fire vss {cw*cfac}
 Cw_fire_n fire_n vss {cw*cfac}
-Cw_load_n_s1 load_n_s1 vss {cw*cfac}
-Cw_load_n_x load_n_x vss {cw*cfac}
-Cw_load_n_y load_n_y vss {cw*cfac}
-Cw_load_n_e load_n_e vss {cw*cfac}
-Cw_load_n_h load_n_h vss {cw*cfac}
+Cw_load_s1 load_s1 vss {cw*cfac}
+Cw_load_x load_x vss {cw*cfac}
+Cw_load_y load_y vss {cw*cfac}
+Cw_load_e load_e vss {cw*cfac}
+Cw_load_h load_h vss {cw*cfac}
+Cw_load load vss {cw*cfac}
 Cw_load_n load_n vss {cw*cfac}
 Cw_done done vss {cw*cfac}
 Cw_done_s1 done_s1 vss {cw*cfac}
@@ -232,5 +262,8 @@ Cw_sw_s6 sw_s6 vss {cw*cfac}
 Cw_sw_s7 sw_s7 vss {cw*cfac}
 Cw_sw_s8 sw_s8 vss {cw*cfac}
 Cw_swallow_n swallow_n vss {cw*cfac}
+Cw_ref_high ref_high vss {cw*cfac}
+Cw_pre_b_n pre_b_n vss {cw*cfac}
+Cw_cnt1_n cnt1_n vss {cw*cfac}
 Cw_div_clk div_clk vss {cw*cfac}
 .ends lovat_div

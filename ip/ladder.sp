@@ -19,136 +19,138 @@ Cw_selb selb vss {cw*cfac}
 + sel112 sel113 sel114 sel115 sel116 sel117 sel118 sel119 sel120 sel121 sel122 sel123 sel124 sel125 sel126 sel127
 + bypass vref vdd vss
 
-* string, 800 ohm from vdd to vss, taps from 0.54 to 0.82 of vdd
-Rbottom vss t0 {432*rfac}
-Rstep1 t0 t1 {1.764*rfac}
-Rstep2 t1 t2 {1.764*rfac}
-Rstep3 t2 t3 {1.764*rfac}
-Rstep4 t3 t4 {1.764*rfac}
-Rstep5 t4 t5 {1.764*rfac}
-Rstep6 t5 t6 {1.764*rfac}
-Rstep7 t6 t7 {1.764*rfac}
-Rstep8 t7 t8 {1.764*rfac}
-Rstep9 t8 t9 {1.764*rfac}
-Rstep10 t9 t10 {1.764*rfac}
-Rstep11 t10 t11 {1.764*rfac}
-Rstep12 t11 t12 {1.764*rfac}
-Rstep13 t12 t13 {1.764*rfac}
-Rstep14 t13 t14 {1.764*rfac}
-Rstep15 t14 t15 {1.764*rfac}
-Rstep16 t15 t16 {1.764*rfac}
-Rstep17 t16 t17 {1.764*rfac}
-Rstep18 t17 t18 {1.764*rfac}
-Rstep19 t18 t19 {1.764*rfac}
-Rstep20 t19 t20 {1.764*rfac}
-Rstep21 t20 t21 {1.764*rfac}
-Rstep22 t21 t22 {1.764*rfac}
-Rstep23 t22 t23 {1.764*rfac}
-Rstep24 t23 t24 {1.764*rfac}
-Rstep25 t24 t25 {1.764*rfac}
-Rstep26 t25 t26 {1.764*rfac}
-Rstep27 t26 t27 {1.764*rfac}
-Rstep28 t27 t28 {1.764*rfac}
-Rstep29 t28 t29 {1.764*rfac}
-Rstep30 t29 t30 {1.764*rfac}
-Rstep31 t30 t31 {1.764*rfac}
-Rstep32 t31 t32 {1.764*rfac}
-Rstep33 t32 t33 {1.764*rfac}
-Rstep34 t33 t34 {1.764*rfac}
-Rstep35 t34 t35 {1.764*rfac}
-Rstep36 t35 t36 {1.764*rfac}
-Rstep37 t36 t37 {1.764*rfac}
-Rstep38 t37 t38 {1.764*rfac}
-Rstep39 t38 t39 {1.764*rfac}
-Rstep40 t39 t40 {1.764*rfac}
-Rstep41 t40 t41 {1.764*rfac}
-Rstep42 t41 t42 {1.764*rfac}
-Rstep43 t42 t43 {1.764*rfac}
-Rstep44 t43 t44 {1.764*rfac}
-Rstep45 t44 t45 {1.764*rfac}
-Rstep46 t45 t46 {1.764*rfac}
-Rstep47 t46 t47 {1.764*rfac}
-Rstep48 t47 t48 {1.764*rfac}
-Rstep49 t48 t49 {1.764*rfac}
-Rstep50 t49 t50 {1.764*rfac}
-Rstep51 t50 t51 {1.764*rfac}
-Rstep52 t51 t52 {1.764*rfac}
-Rstep53 t52 t53 {1.764*rfac}
-Rstep54 t53 t54 {1.764*rfac}
-Rstep55 t54 t55 {1.764*rfac}
-Rstep56 t55 t56 {1.764*rfac}
-Rstep57 t56 t57 {1.764*rfac}
-Rstep58 t57 t58 {1.764*rfac}
-Rstep59 t58 t59 {1.764*rfac}
-Rstep60 t59 t60 {1.764*rfac}
-Rstep61 t60 t61 {1.764*rfac}
-Rstep62 t61 t62 {1.764*rfac}
-Rstep63 t62 t63 {1.764*rfac}
-Rstep64 t63 t64 {1.764*rfac}
-Rstep65 t64 t65 {1.764*rfac}
-Rstep66 t65 t66 {1.764*rfac}
-Rstep67 t66 t67 {1.764*rfac}
-Rstep68 t67 t68 {1.764*rfac}
-Rstep69 t68 t69 {1.764*rfac}
-Rstep70 t69 t70 {1.764*rfac}
-Rstep71 t70 t71 {1.764*rfac}
-Rstep72 t71 t72 {1.764*rfac}
-Rstep73 t72 t73 {1.764*rfac}
-Rstep74 t73 t74 {1.764*rfac}
-Rstep75 t74 t75 {1.764*rfac}
-Rstep76 t75 t76 {1.764*rfac}
-Rstep77 t76 t77 {1.764*rfac}
-Rstep78 t77 t78 {1.764*rfac}
-Rstep79 t78 t79 {1.764*rfac}
-Rstep80 t79 t80 {1.764*rfac}
-Rstep81 t80 t81 {1.764*rfac}
-Rstep82 t81 t82 {1.764*rfac}
-Rstep83 t82 t83 {1.764*rfac}
-Rstep84 t83 t84 {1.764*rfac}
-Rstep85 t84 t85 {1.764*rfac}
-Rstep86 t85 t86 {1.764*rfac}
-Rstep87 t86 t87 {1.764*rfac}
-Rstep88 t87 t88 {1.764*rfac}
-Rstep89 t88 t89 {1.764*rfac}
-Rstep90 t89 t90 {1.764*rfac}
-Rstep91 t90 t91 {1.764*rfac}
-Rstep92 t91 t92 {1.764*rfac}
-Rstep93 t92 t93 {1.764*rfac}
-Rstep94 t93 t94 {1.764*rfac}
-Rstep95 t94 t95 {1.764*rfac}
-Rstep96 t95 t96 {1.764*rfac}
-Rstep97 t96 t97 {1.764*rfac}
-Rstep98 t97 t98 {1.764*rfac}
-Rstep99 t98 t99 {1.764*rfac}
-Rstep100 t99 t100 {1.764*rfac}
-Rstep101 t100 t101 {1.764*rfac}
-Rstep102 t101 t102 {1.764*rfac}
-Rstep103 t102 t103 {1.764*rfac}
-Rstep104 t103 t104 {1.764*rfac}
-Rstep105 t104 t105 {1.764*rfac}
-Rstep106 t105 t106 {1.764*rfac}
-Rstep107 t106 t107 {1.764*rfac}
-Rstep108 t107 t108 {1.764*rfac}
-Rstep109 t108 t109 {1.764*rfac}
-Rstep110 t109 t110 {1.764*rfac}
-Rstep111 t110 t111 {1.764*rfac}
-Rstep112 t111 t112 {1.764*rfac}
-Rstep113 t112 t113 {1.764*rfac}
-Rstep114 t113 t114 {1.764*rfac}
-Rstep115 t114 t115 {1.764*rfac}
-Rstep116 t115 t116 {1.764*rfac}
-Rstep117 t116 t117 {1.764*rfac}
-Rstep118 t117 t118 {1.764*rfac}
-Rstep119 t118 t119 {1.764*rfac}
-Rstep120 t119 t120 {1.764*rfac}
-Rstep121 t120 t121 {1.764*rfac}
-Rstep122 t121 t122 {1.764*rfac}
-Rstep123 t122 t123 {1.764*rfac}
-Rstep124 t123 t124 {1.764*rfac}
-Rstep125 t124 t125 {1.764*rfac}
-Rstep126 t125 t126 {1.764*rfac}
-Rstep127 t126 t127 {1.764*rfac}
-Rtop t127 vdd {144*rfac}
+* string, 800 ohm from vdd to vss, taps from 0.5394 to 0.8205 of vdd
+* The ends sit outside 0.54 and 0.82 because at ss the filter's leakage holds vref up to 0.0005 of vdd
+* above its tap at the bottom, and the off tap switches pull it about 0.0001 of vdd below at the top.
+Rbottom vss t0 {431.52*rfac}
+Rstep1 t0 t1 {1.7707*rfac}
+Rstep2 t1 t2 {1.7707*rfac}
+Rstep3 t2 t3 {1.7707*rfac}
+Rstep4 t3 t4 {1.7707*rfac}
+Rstep5 t4 t5 {1.7707*rfac}
+Rstep6 t5 t6 {1.7707*rfac}
+Rstep7 t6 t7 {1.7707*rfac}
+Rstep8 t7 t8 {1.7707*rfac}
+Rstep9 t8 t9 {1.7707*rfac}
+Rstep10 t9 t10 {1.7707*rfac}
+Rstep11 t10 t11 {1.7707*rfac}
+Rstep12 t11 t12 {1.7707*rfac}
+Rstep13 t12 t13 {1.7707*rfac}
+Rstep14 t13 t14 {1.7707*rfac}
+Rstep15 t14 t15 {1.7707*rfac}
+Rstep16 t15 t16 {1.7707*rfac}
+Rstep17 t16 t17 {1.7707*rfac}
+Rstep18 t17 t18 {1.7707*rfac}
+Rstep19 t18 t19 {1.7707*rfac}
+Rstep20 t19 t20 {1.7707*rfac}
+Rstep21 t20 t21 {1.7707*rfac}
+Rstep22 t21 t22 {1.7707*rfac}
+Rstep23 t22 t23 {1.7707*rfac}
+Rstep24 t23 t24 {1.7707*rfac}
+Rstep25 t24 t25 {1.7707*rfac}
+Rstep26 t25 t26 {1.7707*rfac}
+Rstep27 t26 t27 {1.7707*rfac}
+Rstep28 t27 t28 {1.7707*rfac}
+Rstep29 t28 t29 {1.7707*rfac}
+Rstep30 t29 t30 {1.7707*rfac}
+Rstep31 t30 t31 {1.7707*rfac}
+Rstep32 t31 t32 {1.7707*rfac}
+Rstep33 t32 t33 {1.7707*rfac}
+Rstep34 t33 t34 {1.7707*rfac}
+Rstep35 t34 t35 {1.7707*rfac}
+Rstep36 t35 t36 {1.7707*rfac}
+Rstep37 t36 t37 {1.7707*rfac}
+Rstep38 t37 t38 {1.7707*rfac}
+Rstep39 t38 t39 {1.7707*rfac}
+Rstep40 t39 t40 {1.7707*rfac}
+Rstep41 t40 t41 {1.7707*rfac}
+Rstep42 t41 t42 {1.7707*rfac}
+Rstep43 t42 t43 {1.7707*rfac}
+Rstep44 t43 t44 {1.7707*rfac}
+Rstep45 t44 t45 {1.7707*rfac}
+Rstep46 t45 t46 {1.7707*rfac}
+Rstep47 t46 t47 {1.7707*rfac}
+Rstep48 t47 t48 {1.7707*rfac}
+Rstep49 t48 t49 {1.7707*rfac}
+Rstep50 t49 t50 {1.7707*rfac}
+Rstep51 t50 t51 {1.7707*rfac}
+Rstep52 t51 t52 {1.7707*rfac}
+Rstep53 t52 t53 {1.7707*rfac}
+Rstep54 t53 t54 {1.7707*rfac}
+Rstep55 t54 t55 {1.7707*rfac}
+Rstep56 t55 t56 {1.7707*rfac}
+Rstep57 t56 t57 {1.7707*rfac}
+Rstep58 t57 t58 {1.7707*rfac}
+Rstep59 t58 t59 {1.7707*rfac}
+Rstep60 t59 t60 {1.7707*rfac}
+Rstep61 t60 t61 {1.7707*rfac}
+Rstep62 t61 t62 {1.7707*rfac}
+Rstep63 t62 t63 {1.7707*rfac}
+Rstep64 t63 t64 {1.7707*rfac}
+Rstep65 t64 t65 {1.7707*rfac}
+Rstep66 t65 t66 {1.7707*rfac}
+Rstep67 t66 t67 {1.7707*rfac}
+Rstep68 t67 t68 {1.7707*rfac}
+Rstep69 t68 t69 {1.7707*rfac}
+Rstep70 t69 t70 {1.7707*rfac}
+Rstep71 t70 t71 {1.7707*rfac}
+Rstep72 t71 t72 {1.7707*rfac}
+Rstep73 t72 t73 {1.7707*rfac}
+Rstep74 t73 t74 {1.7707*rfac}
+Rstep75 t74 t75 {1.7707*rfac}
+Rstep76 t75 t76 {1.7707*rfac}
+Rstep77 t76 t77 {1.7707*rfac}
+Rstep78 t77 t78 {1.7707*rfac}
+Rstep79 t78 t79 {1.7707*rfac}
+Rstep80 t79 t80 {1.7707*rfac}
+Rstep81 t80 t81 {1.7707*rfac}
+Rstep82 t81 t82 {1.7707*rfac}
+Rstep83 t82 t83 {1.7707*rfac}
+Rstep84 t83 t84 {1.7707*rfac}
+Rstep85 t84 t85 {1.7707*rfac}
+Rstep86 t85 t86 {1.7707*rfac}
+Rstep87 t86 t87 {1.7707*rfac}
+Rstep88 t87 t88 {1.7707*rfac}
+Rstep89 t88 t89 {1.7707*rfac}
+Rstep90 t89 t90 {1.7707*rfac}
+Rstep91 t90 t91 {1.7707*rfac}
+Rstep92 t91 t92 {1.7707*rfac}
+Rstep93 t92 t93 {1.7707*rfac}
+Rstep94 t93 t94 {1.7707*rfac}
+Rstep95 t94 t95 {1.7707*rfac}
+Rstep96 t95 t96 {1.7707*rfac}
+Rstep97 t96 t97 {1.7707*rfac}
+Rstep98 t97 t98 {1.7707*rfac}
+Rstep99 t98 t99 {1.7707*rfac}
+Rstep100 t99 t100 {1.7707*rfac}
+Rstep101 t100 t101 {1.7707*rfac}
+Rstep102 t101 t102 {1.7707*rfac}
+Rstep103 t102 t103 {1.7707*rfac}
+Rstep104 t103 t104 {1.7707*rfac}
+Rstep105 t104 t105 {1.7707*rfac}
+Rstep106 t105 t106 {1.7707*rfac}
+Rstep107 t106 t107 {1.7707*rfac}
+Rstep108 t107 t108 {1.7707*rfac}
+Rstep109 t108 t109 {1.7707*rfac}
+Rstep110 t109 t110 {1.7707*rfac}
+Rstep111 t110 t111 {1.7707*rfac}
+Rstep112 t111 t112 {1.7707*rfac}
+Rstep113 t112 t113 {1.7707*rfac}
+Rstep114 t113 t114 {1.7707*rfac}
+Rstep115 t114 t115 {1.7707*rfac}
+Rstep116 t115 t116 {1.7707*rfac}
+Rstep117 t116 t117 {1.7707*rfac}
+Rstep118 t117 t118 {1.7707*rfac}
+Rstep119 t118 t119 {1.7707*rfac}
+Rstep120 t119 t120 {1.7707*rfac}
+Rstep121 t120 t121 {1.7707*rfac}
+Rstep122 t121 t122 {1.7707*rfac}
+Rstep123 t122 t123 {1.7707*rfac}
+Rstep124 t123 t124 {1.7707*rfac}
+Rstep125 t124 t125 {1.7707*rfac}
+Rstep126 t125 t126 {1.7707*rfac}
+Rstep127 t126 t127 {1.7707*rfac}
+Rtop t127 vdd {143.6*rfac}
 
 * tap switches
 Xtap0 sel0 t0 common vdd vss lovat_ladder_tap
@@ -280,13 +282,25 @@ Xtap125 sel125 t125 common vdd vss lovat_ladder_tap
 Xtap126 sel126 t126 common vdd vss lovat_ladder_tap
 Xtap127 sel127 t127 common vdd vss lovat_ladder_tap
 
-* filter and bypass
-Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=1 $ drives one switch gate only
-Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=1 $ drives one switch gate only
-Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=12 $ same as a tap switch
-Nbyp_n vref bypass common vss nmos_lvt l=20n nfin=8 nf=6 $ same as a tap switch
-Rfilter common vref {50meg*rfac}
-Cfilter vref vss {2p*cfac}
+* bypass
+* The bypass is a PMOS alone. An NMOS switch held off with its gate at vss and its drain on vref draws
+* gate tunnelling current of 1 to 4 pA a fin out of vref, which was most of the 73 pA that pulled vref
+* below its tap. The PMOS pushes 2 to 5 pA into vref, against the LDO input's 1 to 11 pA out of it.
+Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=2 $ drives the 192-fin switch gate
+Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=2 $ drives the 192-fin switch gate
+Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=24 $ 45 to 140 ohm; larger pushes more junction leakage into vref at the bottom taps
+
+* injection compensation
+* The switch's channel charge, about 7 fF times vref, lands on vref when the bypass opens. An inverter
+* supplied from the tap node swings 6 fF from the tap voltage to vss just after, which takes back a charge
+* that tracks vref without a device on vref that could leak.
+Ncomp_p comp bypassb common vdd pmos_lvt l=20n nfin=1 $ 6 fF load only
+Ncomp_n comp bypassb vss vss nmos_lvt l=20n nfin=1 $ 6 fF load only
+Ccomp vref comp {6f*cfac} $ matches the switch's channel charge at tt
+
+* filter
+Rfilter common vref {33meg*rfac} $ with 2.3 pF, under 2 nV/rtHz at 1 MHz and a pole under 10 kHz at ff
+Cfilter vref vss {2.3p*cfac} $ the most that settles through 400 to 550 ohm in the 4 ns bypass
 
 * wire loads
 Cw_t0 t0 vss {cw*cfac}
@@ -419,5 +433,6 @@ Cw_t126 t126 vss {cw*cfac}
 Cw_t127 t127 vss {cw*cfac}
 Cw_common common vss {cw*cfac}
 Cw_bypassb bypassb vss {cw*cfac}
+Cw_comp comp vss {cw*cfac}
 Cw_vref vref vss {cw*cfac}
 .ends lovat_ladder

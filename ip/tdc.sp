@@ -4,220 +4,306 @@
 * passed_k = q_k xor (k odd). For even k, q_k = 1 once the div_clk rising edge has
 * passed stage k when the delayed ref edge samples; for odd k, q_k = 0. The word has a
 * one-deep bubble at its edge, so the logic must count the passed bits.
+*
+* Even taps fall and odd taps rise at the flop D pins, and the kit flop takes the two at
+* different times. The even flops have their own half of the clock buffer, slowed by a trim
+* load until the even taps sample four line steps later than the odd ones. The two sets then
+* interleave and the count moves one code a step instead of two.
 .subckt lovat_tdc ref div_clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 vdd vss
 
 * div_clk clock buffer
-* Each clock buffer copies the other. The div_clk one carries a dummy of the 40 flop clock
-* pins, so both edges see the same delay and the zero holds at every corner.
-Ndivan divmid div_clk vss vss nmos_lvt l=20n nfin=4 $ same input load as the ref pin
-Ndivap divmid div_clk vdd vdd pmos_lvt l=20n nfin=4 $ same input load as the ref pin
-Ndivbn divbuf divmid vss vss nmos_lvt l=20n nfin=4 nf=4 $ drives 40 clock pins
-Ndivbp divbuf divmid vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ drives 40 clock pins
-Ndummyn clkdummy divbuf vss vss nmos_lvt l=20n nfin=2 nf=72 $ 40 flop clock pins with their Miller and cell wiring load, set by simulation
-Ndummyp clkdummy divbuf vdd vdd pmos_lvt l=20n nfin=2 nf=72 $ 40 flop clock pins with their Miller and cell wiring load, set by simulation
+* A copy of the ref clock buffer, half for half. The even half drives the line and the odd half
+* only its dummy, so both clocks see the same input load and the same delay.
+Ndivevenan divmid_even div_clk vss vss nmos_lvt l=20n nfin=2 $ half of the ref pin load
+Ndivevenap divmid_even div_clk vdd vdd pmos_lvt l=20n nfin=2 $ half of the ref pin load
+Ndivtrimn vss divmid_even vss vss nmos_lvt l=20n nfin=5 $ copy of the even clock trim
+Ndivtrimp vdd divmid_even vdd vdd pmos_lvt l=20n nfin=5 $ copy of the even clock trim
+Cdivtrim divmid_even vss {0.3f*cfac}
+Ndivevenbn divbuf_even divmid_even vss vss nmos_lvt l=20n nfin=4 nf=2 $ drives 20 clock pins
+Ndivevenbp divbuf_even divmid_even vdd vdd pmos_lvt l=20n nfin=4 nf=2 $ drives 20 clock pins
+Ndivevendn clkdummy_even divbuf_even vss vss nmos_lvt l=20n nfin=2 nf=34 $ 20 clock pins less the line input, checked by buffer_mismatch_ps
+Ndivevendp clkdummy_even divbuf_even vdd vdd pmos_lvt l=20n nfin=2 nf=34 $ 20 clock pins less the line input, checked by buffer_mismatch_ps
+Ndivoddan divmid_odd div_clk vss vss nmos_lvt l=20n nfin=2 $ half of the ref pin load
+Ndivoddap divmid_odd div_clk vdd vdd pmos_lvt l=20n nfin=2 $ half of the ref pin load
+Ndivoddbn divbuf_odd divmid_odd vss vss nmos_lvt l=20n nfin=4 nf=2 $ drives 20 clock pins
+Ndivoddbp divbuf_odd divmid_odd vdd vdd pmos_lvt l=20n nfin=4 nf=2 $ drives 20 clock pins
+Ndivodddn clkdummy_odd divbuf_odd vss vss nmos_lvt l=20n nfin=2 nf=38 $ 20 clock pins, as the even dummy plus the line input
+Ndivodddp clkdummy_odd divbuf_odd vdd vdd pmos_lvt l=20n nfin=2 nf=38 $ 20 clock pins, as the even dummy plus the line input
 
 * delay line
-* 4 fins hold the step between 8 ps at ss and 3.75 ps at ff with a flop D input on every tap
-Nline0n line0 divbuf vss vss nmos_lvt l=20n nfin=4
-Nline0p line0 divbuf vdd vdd pmos_lvt l=20n nfin=4
-Nline1n line1 line0 vss vss nmos_lvt l=20n nfin=4
-Nline1p line1 line0 vdd vdd pmos_lvt l=20n nfin=4
-Nline2n line2 line1 vss vss nmos_lvt l=20n nfin=4
-Nline2p line2 line1 vdd vdd pmos_lvt l=20n nfin=4
-Nline3n line3 line2 vss vss nmos_lvt l=20n nfin=4
-Nline3p line3 line2 vdd vdd pmos_lvt l=20n nfin=4
-Nline4n line4 line3 vss vss nmos_lvt l=20n nfin=4
-Nline4p line4 line3 vdd vdd pmos_lvt l=20n nfin=4
-Nline5n line5 line4 vss vss nmos_lvt l=20n nfin=4
-Nline5p line5 line4 vdd vdd pmos_lvt l=20n nfin=4
-Nline6n line6 line5 vss vss nmos_lvt l=20n nfin=4
-Nline6p line6 line5 vdd vdd pmos_lvt l=20n nfin=4
-Nline7n line7 line6 vss vss nmos_lvt l=20n nfin=4
-Nline7p line7 line6 vdd vdd pmos_lvt l=20n nfin=4
-Nline8n line8 line7 vss vss nmos_lvt l=20n nfin=4
-Nline8p line8 line7 vdd vdd pmos_lvt l=20n nfin=4
-Nline9n line9 line8 vss vss nmos_lvt l=20n nfin=4
-Nline9p line9 line8 vdd vdd pmos_lvt l=20n nfin=4
-Nline10n line10 line9 vss vss nmos_lvt l=20n nfin=4
-Nline10p line10 line9 vdd vdd pmos_lvt l=20n nfin=4
-Nline11n line11 line10 vss vss nmos_lvt l=20n nfin=4
-Nline11p line11 line10 vdd vdd pmos_lvt l=20n nfin=4
-Nline12n line12 line11 vss vss nmos_lvt l=20n nfin=4
-Nline12p line12 line11 vdd vdd pmos_lvt l=20n nfin=4
-Nline13n line13 line12 vss vss nmos_lvt l=20n nfin=4
-Nline13p line13 line12 vdd vdd pmos_lvt l=20n nfin=4
-Nline14n line14 line13 vss vss nmos_lvt l=20n nfin=4
-Nline14p line14 line13 vdd vdd pmos_lvt l=20n nfin=4
-Nline15n line15 line14 vss vss nmos_lvt l=20n nfin=4
-Nline15p line15 line14 vdd vdd pmos_lvt l=20n nfin=4
-Nline16n line16 line15 vss vss nmos_lvt l=20n nfin=4
-Nline16p line16 line15 vdd vdd pmos_lvt l=20n nfin=4
-Nline17n line17 line16 vss vss nmos_lvt l=20n nfin=4
-Nline17p line17 line16 vdd vdd pmos_lvt l=20n nfin=4
-Nline18n line18 line17 vss vss nmos_lvt l=20n nfin=4
-Nline18p line18 line17 vdd vdd pmos_lvt l=20n nfin=4
-Nline19n line19 line18 vss vss nmos_lvt l=20n nfin=4
-Nline19p line19 line18 vdd vdd pmos_lvt l=20n nfin=4
-Nline20n line20 line19 vss vss nmos_lvt l=20n nfin=4
-Nline20p line20 line19 vdd vdd pmos_lvt l=20n nfin=4
-Nline21n line21 line20 vss vss nmos_lvt l=20n nfin=4
-Nline21p line21 line20 vdd vdd pmos_lvt l=20n nfin=4
-Nline22n line22 line21 vss vss nmos_lvt l=20n nfin=4
-Nline22p line22 line21 vdd vdd pmos_lvt l=20n nfin=4
-Nline23n line23 line22 vss vss nmos_lvt l=20n nfin=4
-Nline23p line23 line22 vdd vdd pmos_lvt l=20n nfin=4
-Nline24n line24 line23 vss vss nmos_lvt l=20n nfin=4
-Nline24p line24 line23 vdd vdd pmos_lvt l=20n nfin=4
-Nline25n line25 line24 vss vss nmos_lvt l=20n nfin=4
-Nline25p line25 line24 vdd vdd pmos_lvt l=20n nfin=4
-Nline26n line26 line25 vss vss nmos_lvt l=20n nfin=4
-Nline26p line26 line25 vdd vdd pmos_lvt l=20n nfin=4
-Nline27n line27 line26 vss vss nmos_lvt l=20n nfin=4
-Nline27p line27 line26 vdd vdd pmos_lvt l=20n nfin=4
-Nline28n line28 line27 vss vss nmos_lvt l=20n nfin=4
-Nline28p line28 line27 vdd vdd pmos_lvt l=20n nfin=4
-Nline29n line29 line28 vss vss nmos_lvt l=20n nfin=4
-Nline29p line29 line28 vdd vdd pmos_lvt l=20n nfin=4
-Nline30n line30 line29 vss vss nmos_lvt l=20n nfin=4
-Nline30p line30 line29 vdd vdd pmos_lvt l=20n nfin=4
-Nline31n line31 line30 vss vss nmos_lvt l=20n nfin=4
-Nline31p line31 line30 vdd vdd pmos_lvt l=20n nfin=4
-Nline32n line32 line31 vss vss nmos_lvt l=20n nfin=4
-Nline32p line32 line31 vdd vdd pmos_lvt l=20n nfin=4
-Nline33n line33 line32 vss vss nmos_lvt l=20n nfin=4
-Nline33p line33 line32 vdd vdd pmos_lvt l=20n nfin=4
-Nline34n line34 line33 vss vss nmos_lvt l=20n nfin=4
-Nline34p line34 line33 vdd vdd pmos_lvt l=20n nfin=4
-Nline35n line35 line34 vss vss nmos_lvt l=20n nfin=4
-Nline35p line35 line34 vdd vdd pmos_lvt l=20n nfin=4
-Nline36n line36 line35 vss vss nmos_lvt l=20n nfin=4
-Nline36p line36 line35 vdd vdd pmos_lvt l=20n nfin=4
-Nline37n line37 line36 vss vss nmos_lvt l=20n nfin=4
-Nline37p line37 line36 vdd vdd pmos_lvt l=20n nfin=4
-Nline38n line38 line37 vss vss nmos_lvt l=20n nfin=4
-Nline38p line38 line37 vdd vdd pmos_lvt l=20n nfin=4
-Nline39n line39 line38 vss vss nmos_lvt l=20n nfin=4
-Nline39p line39 line38 vdd vdd pmos_lvt l=20n nfin=4
+* Each node carries a 1-fin gate as a trim load, which centres the step between its
+* limits of 8 ps at ss and 3.75 ps at ff.
+Nline0n line0 divbuf_even vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline0p line0 divbuf_even vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline0t vss line0 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline1n line1 line0 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline1p line1 line0 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline1t vss line1 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline2n line2 line1 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline2p line2 line1 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline2t vss line2 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline3n line3 line2 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline3p line3 line2 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline3t vss line3 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline4n line4 line3 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline4p line4 line3 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline4t vss line4 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline5n line5 line4 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline5p line5 line4 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline5t vss line5 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline6n line6 line5 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline6p line6 line5 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline6t vss line6 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline7n line7 line6 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline7p line7 line6 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline7t vss line7 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline8n line8 line7 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline8p line8 line7 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline8t vss line8 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline9n line9 line8 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline9p line9 line8 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline9t vss line9 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline10n line10 line9 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline10p line10 line9 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline10t vss line10 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline11n line11 line10 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline11p line11 line10 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline11t vss line11 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline12n line12 line11 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline12p line12 line11 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline12t vss line12 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline13n line13 line12 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline13p line13 line12 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline13t vss line13 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline14n line14 line13 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline14p line14 line13 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline14t vss line14 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline15n line15 line14 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline15p line15 line14 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline15t vss line15 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline16n line16 line15 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline16p line16 line15 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline16t vss line16 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline17n line17 line16 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline17p line17 line16 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline17t vss line17 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline18n line18 line17 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline18p line18 line17 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline18t vss line18 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline19n line19 line18 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline19p line19 line18 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline19t vss line19 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline20n line20 line19 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline20p line20 line19 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline20t vss line20 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline21n line21 line20 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline21p line21 line20 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline21t vss line21 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline22n line22 line21 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline22p line22 line21 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline22t vss line22 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline23n line23 line22 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline23p line23 line22 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline23t vss line23 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline24n line24 line23 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline24p line24 line23 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline24t vss line24 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline25n line25 line24 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline25p line25 line24 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline25t vss line25 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline26n line26 line25 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline26p line26 line25 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline26t vss line26 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline27n line27 line26 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline27p line27 line26 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline27t vss line27 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline28n line28 line27 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline28p line28 line27 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline28t vss line28 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline29n line29 line28 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline29p line29 line28 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline29t vss line29 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline30n line30 line29 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline30p line30 line29 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline30t vss line30 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline31n line31 line30 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline31p line31 line30 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline31t vss line31 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline32n line32 line31 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline32p line32 line31 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline32t vss line32 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline33n line33 line32 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline33p line33 line32 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline33t vss line33 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline34n line34 line33 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline34p line34 line33 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline34t vss line34 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline35n line35 line34 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline35p line35 line34 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline35t vss line35 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline36n line36 line35 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline36p line36 line35 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline36t vss line36 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline37n line37 line36 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline37p line37 line36 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline37t vss line37 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline38n line38 line37 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline38p line38 line37 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline38t vss line38 vss vss nmos_lvt l=20n nfin=1 $ step trim
+Nline39n line39 line38 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nline39p line39 line38 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nline39t vss line39 vss vss nmos_lvt l=20n nfin=1 $ step trim
 * end stage, so the last tap sees a line load
-Nendn lineend line39 vss vss nmos_lvt l=20n nfin=4
-Nendp lineend line39 vdd vdd pmos_lvt l=20n nfin=4
+Nendn lineend line39 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nendp lineend line39 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
 
 * reference delay
-* 4 fins as in the line. Every node carries a kit INVx1 input in place of the flop D input
-* (3 fins each side, as in the flop), so a reference stage has the delay of a line stage.
-Nref1n refdelay1 ref vss vss nmos_lvt l=20n nfin=4
-Nref1p refdelay1 ref vdd vdd pmos_lvt l=20n nfin=4
+* Copies of the line stage. Every node carries the same trim gate and a kit INVx1 input in place
+* of the flop D input (3 fins each side, as in the flop), so a reference stage has the delay of a
+* line stage.
+Nref1n refdelay1 ref vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref1p refdelay1 ref vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref1t vss refdelay1 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload1 vss vdd refdelay1 refload1 INVx1_ASAP7_75t_L
-Nref2n refdelay2 refdelay1 vss vss nmos_lvt l=20n nfin=4
-Nref2p refdelay2 refdelay1 vdd vdd pmos_lvt l=20n nfin=4
+Nref2n refdelay2 refdelay1 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref2p refdelay2 refdelay1 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref2t vss refdelay2 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload2 vss vdd refdelay2 refload2 INVx1_ASAP7_75t_L
-Nref3n refdelay3 refdelay2 vss vss nmos_lvt l=20n nfin=4
-Nref3p refdelay3 refdelay2 vdd vdd pmos_lvt l=20n nfin=4
+Nref3n refdelay3 refdelay2 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref3p refdelay3 refdelay2 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref3t vss refdelay3 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload3 vss vdd refdelay3 refload3 INVx1_ASAP7_75t_L
-Nref4n refdelay4 refdelay3 vss vss nmos_lvt l=20n nfin=4
-Nref4p refdelay4 refdelay3 vdd vdd pmos_lvt l=20n nfin=4
+Nref4n refdelay4 refdelay3 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref4p refdelay4 refdelay3 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref4t vss refdelay4 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload4 vss vdd refdelay4 refload4 INVx1_ASAP7_75t_L
-Nref5n refdelay5 refdelay4 vss vss nmos_lvt l=20n nfin=4
-Nref5p refdelay5 refdelay4 vdd vdd pmos_lvt l=20n nfin=4
+Nref5n refdelay5 refdelay4 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref5p refdelay5 refdelay4 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref5t vss refdelay5 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload5 vss vdd refdelay5 refload5 INVx1_ASAP7_75t_L
-Nref6n refdelay6 refdelay5 vss vss nmos_lvt l=20n nfin=4
-Nref6p refdelay6 refdelay5 vdd vdd pmos_lvt l=20n nfin=4
+Nref6n refdelay6 refdelay5 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref6p refdelay6 refdelay5 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref6t vss refdelay6 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload6 vss vdd refdelay6 refload6 INVx1_ASAP7_75t_L
-Nref7n refdelay7 refdelay6 vss vss nmos_lvt l=20n nfin=4
-Nref7p refdelay7 refdelay6 vdd vdd pmos_lvt l=20n nfin=4
+Nref7n refdelay7 refdelay6 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref7p refdelay7 refdelay6 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref7t vss refdelay7 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload7 vss vdd refdelay7 refload7 INVx1_ASAP7_75t_L
-Nref8n refdelay8 refdelay7 vss vss nmos_lvt l=20n nfin=4
-Nref8p refdelay8 refdelay7 vdd vdd pmos_lvt l=20n nfin=4
+Nref8n refdelay8 refdelay7 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref8p refdelay8 refdelay7 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref8t vss refdelay8 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload8 vss vdd refdelay8 refload8 INVx1_ASAP7_75t_L
-Nref9n refdelay9 refdelay8 vss vss nmos_lvt l=20n nfin=4
-Nref9p refdelay9 refdelay8 vdd vdd pmos_lvt l=20n nfin=4
+Nref9n refdelay9 refdelay8 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref9p refdelay9 refdelay8 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref9t vss refdelay9 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload9 vss vdd refdelay9 refload9 INVx1_ASAP7_75t_L
-Nref10n refdelay10 refdelay9 vss vss nmos_lvt l=20n nfin=4
-Nref10p refdelay10 refdelay9 vdd vdd pmos_lvt l=20n nfin=4
+Nref10n refdelay10 refdelay9 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref10p refdelay10 refdelay9 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref10t vss refdelay10 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload10 vss vdd refdelay10 refload10 INVx1_ASAP7_75t_L
-Nref11n refdelay11 refdelay10 vss vss nmos_lvt l=20n nfin=4
-Nref11p refdelay11 refdelay10 vdd vdd pmos_lvt l=20n nfin=4
+Nref11n refdelay11 refdelay10 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref11p refdelay11 refdelay10 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref11t vss refdelay11 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload11 vss vdd refdelay11 refload11 INVx1_ASAP7_75t_L
-Nref12n refdelay12 refdelay11 vss vss nmos_lvt l=20n nfin=4
-Nref12p refdelay12 refdelay11 vdd vdd pmos_lvt l=20n nfin=4
+Nref12n refdelay12 refdelay11 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref12p refdelay12 refdelay11 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref12t vss refdelay12 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload12 vss vdd refdelay12 refload12 INVx1_ASAP7_75t_L
-Nref13n refdelay13 refdelay12 vss vss nmos_lvt l=20n nfin=4
-Nref13p refdelay13 refdelay12 vdd vdd pmos_lvt l=20n nfin=4
+Nref13n refdelay13 refdelay12 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref13p refdelay13 refdelay12 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref13t vss refdelay13 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload13 vss vdd refdelay13 refload13 INVx1_ASAP7_75t_L
-Nref14n refdelay14 refdelay13 vss vss nmos_lvt l=20n nfin=4
-Nref14p refdelay14 refdelay13 vdd vdd pmos_lvt l=20n nfin=4
+Nref14n refdelay14 refdelay13 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref14p refdelay14 refdelay13 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref14t vss refdelay14 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload14 vss vdd refdelay14 refload14 INVx1_ASAP7_75t_L
-Nref15n refdelay15 refdelay14 vss vss nmos_lvt l=20n nfin=4
-Nref15p refdelay15 refdelay14 vdd vdd pmos_lvt l=20n nfin=4
+Nref15n refdelay15 refdelay14 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref15p refdelay15 refdelay14 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref15t vss refdelay15 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload15 vss vdd refdelay15 refload15 INVx1_ASAP7_75t_L
-Nref16n refdelay16 refdelay15 vss vss nmos_lvt l=20n nfin=4
-Nref16p refdelay16 refdelay15 vdd vdd pmos_lvt l=20n nfin=4
+Nref16n refdelay16 refdelay15 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref16p refdelay16 refdelay15 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref16t vss refdelay16 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload16 vss vdd refdelay16 refload16 INVx1_ASAP7_75t_L
-Nref17n refdelay17 refdelay16 vss vss nmos_lvt l=20n nfin=4
-Nref17p refdelay17 refdelay16 vdd vdd pmos_lvt l=20n nfin=4
+Nref17n refdelay17 refdelay16 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref17p refdelay17 refdelay16 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref17t vss refdelay17 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload17 vss vdd refdelay17 refload17 INVx1_ASAP7_75t_L
-Nref18n refdelay18 refdelay17 vss vss nmos_lvt l=20n nfin=4
-Nref18p refdelay18 refdelay17 vdd vdd pmos_lvt l=20n nfin=4
+Nref18n refdelay18 refdelay17 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref18p refdelay18 refdelay17 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref18t vss refdelay18 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload18 vss vdd refdelay18 refload18 INVx1_ASAP7_75t_L
-Nref19n refdelay19 refdelay18 vss vss nmos_lvt l=20n nfin=4
-Nref19p refdelay19 refdelay18 vdd vdd pmos_lvt l=20n nfin=4
+Nref19n refdelay19 refdelay18 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref19p refdelay19 refdelay18 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref19t vss refdelay19 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload19 vss vdd refdelay19 refload19 INVx1_ASAP7_75t_L
-Nref20n refdelay20 refdelay19 vss vss nmos_lvt l=20n nfin=4
-Nref20p refdelay20 refdelay19 vdd vdd pmos_lvt l=20n nfin=4
+Nref20n refdelay20 refdelay19 vss vss nmos_lvt l=20n nfin=4 $ line stage
+Nref20p refdelay20 refdelay19 vdd vdd pmos_lvt l=20n nfin=4 $ line stage
+Nref20t vss refdelay20 vss vss nmos_lvt l=20n nfin=1 $ step trim
 Xrefload20 vss vdd refdelay20 refload20 INVx1_ASAP7_75t_L
 
 * ref clock buffer
-Nrefan refmid refdelay20 vss vss nmos_lvt l=20n nfin=4 $ copy of the div_clk buffer
-Nrefap refmid refdelay20 vdd vdd pmos_lvt l=20n nfin=4 $ copy of the div_clk buffer
-Nrefbn sample refmid vss vss nmos_lvt l=20n nfin=4 nf=4 $ copy of the div_clk buffer
-Nrefbp sample refmid vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ copy of the div_clk buffer
+Nrefevenan refmid_even refdelay20 vss vss nmos_lvt l=20n nfin=2 $ copy of the div_clk buffer
+Nrefevenap refmid_even refdelay20 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the div_clk buffer
+Nreftrimn vss refmid_even vss vss nmos_lvt l=20n nfin=5 $ even clock trim, set by the code-width sweep
+Nreftrimp vdd refmid_even vdd vdd pmos_lvt l=20n nfin=5 $ even clock trim, set by the code-width sweep
+Creftrim refmid_even vss {0.3f*cfac}
+Nrefevenbn sample_even refmid_even vss vss nmos_lvt l=20n nfin=4 nf=2 $ copy of the div_clk buffer
+Nrefevenbp sample_even refmid_even vdd vdd pmos_lvt l=20n nfin=4 nf=2 $ copy of the div_clk buffer
+Nrefoddan refmid_odd refdelay20 vss vss nmos_lvt l=20n nfin=2 $ copy of the div_clk buffer
+Nrefoddap refmid_odd refdelay20 vdd vdd pmos_lvt l=20n nfin=2 $ copy of the div_clk buffer
+Nrefoddbn sample_odd refmid_odd vss vss nmos_lvt l=20n nfin=4 nf=2 $ copy of the div_clk buffer
+Nrefoddbp sample_odd refmid_odd vdd vdd pmos_lvt l=20n nfin=4 nf=2 $ copy of the div_clk buffer
 
 * retiming flops
-Xflop0 vss vdd sample line0 q0 DFFHQNx1_ASAP7_75t_L
-Xflop1 vss vdd sample line1 q1 DFFHQNx1_ASAP7_75t_L
-Xflop2 vss vdd sample line2 q2 DFFHQNx1_ASAP7_75t_L
-Xflop3 vss vdd sample line3 q3 DFFHQNx1_ASAP7_75t_L
-Xflop4 vss vdd sample line4 q4 DFFHQNx1_ASAP7_75t_L
-Xflop5 vss vdd sample line5 q5 DFFHQNx1_ASAP7_75t_L
-Xflop6 vss vdd sample line6 q6 DFFHQNx1_ASAP7_75t_L
-Xflop7 vss vdd sample line7 q7 DFFHQNx1_ASAP7_75t_L
-Xflop8 vss vdd sample line8 q8 DFFHQNx1_ASAP7_75t_L
-Xflop9 vss vdd sample line9 q9 DFFHQNx1_ASAP7_75t_L
-Xflop10 vss vdd sample line10 q10 DFFHQNx1_ASAP7_75t_L
-Xflop11 vss vdd sample line11 q11 DFFHQNx1_ASAP7_75t_L
-Xflop12 vss vdd sample line12 q12 DFFHQNx1_ASAP7_75t_L
-Xflop13 vss vdd sample line13 q13 DFFHQNx1_ASAP7_75t_L
-Xflop14 vss vdd sample line14 q14 DFFHQNx1_ASAP7_75t_L
-Xflop15 vss vdd sample line15 q15 DFFHQNx1_ASAP7_75t_L
-Xflop16 vss vdd sample line16 q16 DFFHQNx1_ASAP7_75t_L
-Xflop17 vss vdd sample line17 q17 DFFHQNx1_ASAP7_75t_L
-Xflop18 vss vdd sample line18 q18 DFFHQNx1_ASAP7_75t_L
-Xflop19 vss vdd sample line19 q19 DFFHQNx1_ASAP7_75t_L
-Xflop20 vss vdd sample line20 q20 DFFHQNx1_ASAP7_75t_L
-Xflop21 vss vdd sample line21 q21 DFFHQNx1_ASAP7_75t_L
-Xflop22 vss vdd sample line22 q22 DFFHQNx1_ASAP7_75t_L
-Xflop23 vss vdd sample line23 q23 DFFHQNx1_ASAP7_75t_L
-Xflop24 vss vdd sample line24 q24 DFFHQNx1_ASAP7_75t_L
-Xflop25 vss vdd sample line25 q25 DFFHQNx1_ASAP7_75t_L
-Xflop26 vss vdd sample line26 q26 DFFHQNx1_ASAP7_75t_L
-Xflop27 vss vdd sample line27 q27 DFFHQNx1_ASAP7_75t_L
-Xflop28 vss vdd sample line28 q28 DFFHQNx1_ASAP7_75t_L
-Xflop29 vss vdd sample line29 q29 DFFHQNx1_ASAP7_75t_L
-Xflop30 vss vdd sample line30 q30 DFFHQNx1_ASAP7_75t_L
-Xflop31 vss vdd sample line31 q31 DFFHQNx1_ASAP7_75t_L
-Xflop32 vss vdd sample line32 q32 DFFHQNx1_ASAP7_75t_L
-Xflop33 vss vdd sample line33 q33 DFFHQNx1_ASAP7_75t_L
-Xflop34 vss vdd sample line34 q34 DFFHQNx1_ASAP7_75t_L
-Xflop35 vss vdd sample line35 q35 DFFHQNx1_ASAP7_75t_L
-Xflop36 vss vdd sample line36 q36 DFFHQNx1_ASAP7_75t_L
-Xflop37 vss vdd sample line37 q37 DFFHQNx1_ASAP7_75t_L
-Xflop38 vss vdd sample line38 q38 DFFHQNx1_ASAP7_75t_L
-Xflop39 vss vdd sample line39 q39 DFFHQNx1_ASAP7_75t_L
+Xflop0 vss vdd sample_even line0 q0 DFFHQNx1_ASAP7_75t_L
+Xflop1 vss vdd sample_odd line1 q1 DFFHQNx1_ASAP7_75t_L
+Xflop2 vss vdd sample_even line2 q2 DFFHQNx1_ASAP7_75t_L
+Xflop3 vss vdd sample_odd line3 q3 DFFHQNx1_ASAP7_75t_L
+Xflop4 vss vdd sample_even line4 q4 DFFHQNx1_ASAP7_75t_L
+Xflop5 vss vdd sample_odd line5 q5 DFFHQNx1_ASAP7_75t_L
+Xflop6 vss vdd sample_even line6 q6 DFFHQNx1_ASAP7_75t_L
+Xflop7 vss vdd sample_odd line7 q7 DFFHQNx1_ASAP7_75t_L
+Xflop8 vss vdd sample_even line8 q8 DFFHQNx1_ASAP7_75t_L
+Xflop9 vss vdd sample_odd line9 q9 DFFHQNx1_ASAP7_75t_L
+Xflop10 vss vdd sample_even line10 q10 DFFHQNx1_ASAP7_75t_L
+Xflop11 vss vdd sample_odd line11 q11 DFFHQNx1_ASAP7_75t_L
+Xflop12 vss vdd sample_even line12 q12 DFFHQNx1_ASAP7_75t_L
+Xflop13 vss vdd sample_odd line13 q13 DFFHQNx1_ASAP7_75t_L
+Xflop14 vss vdd sample_even line14 q14 DFFHQNx1_ASAP7_75t_L
+Xflop15 vss vdd sample_odd line15 q15 DFFHQNx1_ASAP7_75t_L
+Xflop16 vss vdd sample_even line16 q16 DFFHQNx1_ASAP7_75t_L
+Xflop17 vss vdd sample_odd line17 q17 DFFHQNx1_ASAP7_75t_L
+Xflop18 vss vdd sample_even line18 q18 DFFHQNx1_ASAP7_75t_L
+Xflop19 vss vdd sample_odd line19 q19 DFFHQNx1_ASAP7_75t_L
+Xflop20 vss vdd sample_even line20 q20 DFFHQNx1_ASAP7_75t_L
+Xflop21 vss vdd sample_odd line21 q21 DFFHQNx1_ASAP7_75t_L
+Xflop22 vss vdd sample_even line22 q22 DFFHQNx1_ASAP7_75t_L
+Xflop23 vss vdd sample_odd line23 q23 DFFHQNx1_ASAP7_75t_L
+Xflop24 vss vdd sample_even line24 q24 DFFHQNx1_ASAP7_75t_L
+Xflop25 vss vdd sample_odd line25 q25 DFFHQNx1_ASAP7_75t_L
+Xflop26 vss vdd sample_even line26 q26 DFFHQNx1_ASAP7_75t_L
+Xflop27 vss vdd sample_odd line27 q27 DFFHQNx1_ASAP7_75t_L
+Xflop28 vss vdd sample_even line28 q28 DFFHQNx1_ASAP7_75t_L
+Xflop29 vss vdd sample_odd line29 q29 DFFHQNx1_ASAP7_75t_L
+Xflop30 vss vdd sample_even line30 q30 DFFHQNx1_ASAP7_75t_L
+Xflop31 vss vdd sample_odd line31 q31 DFFHQNx1_ASAP7_75t_L
+Xflop32 vss vdd sample_even line32 q32 DFFHQNx1_ASAP7_75t_L
+Xflop33 vss vdd sample_odd line33 q33 DFFHQNx1_ASAP7_75t_L
+Xflop34 vss vdd sample_even line34 q34 DFFHQNx1_ASAP7_75t_L
+Xflop35 vss vdd sample_odd line35 q35 DFFHQNx1_ASAP7_75t_L
+Xflop36 vss vdd sample_even line36 q36 DFFHQNx1_ASAP7_75t_L
+Xflop37 vss vdd sample_odd line37 q37 DFFHQNx1_ASAP7_75t_L
+Xflop38 vss vdd sample_even line38 q38 DFFHQNx1_ASAP7_75t_L
+Xflop39 vss vdd sample_odd line39 q39 DFFHQNx1_ASAP7_75t_L
 
 * wire loads
-Cw_divmid divmid vss {cw*cfac}
-Cw_divbuf divbuf vss {cw*cfac}
-Cw_clkdummy clkdummy vss {cw*cfac}
+Cw_divmid_even divmid_even vss {cw*cfac}
+Cw_divbuf_even divbuf_even vss {cw*cfac}
+Cw_clkdummy_even clkdummy_even vss {cw*cfac}
+Cw_divmid_odd divmid_odd vss {cw*cfac}
+Cw_divbuf_odd divbuf_odd vss {cw*cfac}
+Cw_clkdummy_odd clkdummy_odd vss {cw*cfac}
 Cw_line0 line0 vss {cw*cfac}
 Cw_line1 line1 vss {cw*cfac}
 Cw_line2 line2 vss {cw*cfac}
@@ -299,8 +385,10 @@ Cw_refload17 refload17 vss {cw*cfac}
 Cw_refload18 refload18 vss {cw*cfac}
 Cw_refload19 refload19 vss {cw*cfac}
 Cw_refload20 refload20 vss {cw*cfac}
-Cw_refmid refmid vss {cw*cfac}
-Cw_sample sample vss {cw*cfac}
+Cw_refmid_even refmid_even vss {cw*cfac}
+Cw_sample_even sample_even vss {cw*cfac}
+Cw_refmid_odd refmid_odd vss {cw*cfac}
+Cw_sample_odd sample_odd vss {cw*cfac}
 Cw_q0 q0 vss {cw*cfac}
 Cw_q1 q1 vss {cw*cfac}
 Cw_q2 q2 vss {cw*cfac}

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import edges, spice
-from .loop import _parallel, _tune_point
+from .tuning import cpu_seconds, parallel, tune_point
 
 LOW, HIGH = 3.0e9, 4.0e9
 
@@ -40,9 +40,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     point = spice.corner(args.corner)
     folder = Path(args.out or (os.environ["SIGNOFF_DIR"] if spice.under_signoff() else spice.ROOT / "build" / "blocks" / point.name))
-    run = lambda band, tap, word: (lambda: _tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word))
+    run = lambda band, tap, word, guess=None: (lambda: tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word, guess))
+    started = cpu_seconds()
     try:
-        ends = _parallel([run(0, 0, 64), run(0, 127, 64), run(3, 0, 64), run(3, 127, 64)])
+        ends = parallel([run(0, 0, 64), run(0, 127, 64), run(3, 0, 64), run(3, 127, 64)])
         fast_bottom, fmax, fmin, slow_top = (one["f"] for one in ends)
         if fmax < HIGH or fmin > LOW:
             raise spice.SimError(f"the codes span {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz, which misses 3.0 to 4.0 GHz")
@@ -50,9 +51,9 @@ def main(argv=None):
         high_tap = tap_for(HIGH, 0, fast_bottom, 127, fmax)
         low_band = 3 if fast_bottom > LOW else 0
         low_tap = tap_for(LOW, 0, fmin, 127, slow_top) if low_band == 3 else tap_for(LOW, 0, fast_bottom, 127, fmax)
-        points = [run(band, tap + step, word) for band, tap in ((high_band, high_tap), (low_band, low_tap))
+        points = [run(band, tap + step, word, 1.1 * target) for band, tap, target in ((high_band, high_tap, HIGH), (low_band, low_tap, LOW))
                   for step in (0, 1) for word in (127, 0)]
-        found = [one["f"] for one in _parallel(points)]
+        found = [one["f"] for one in parallel(points)]
         shares = [overlap(*found[0:4]), overlap(*found[4:8])]
     except (spice.SimError, edges.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -63,6 +64,7 @@ def main(argv=None):
     print(f"overlap of taps {high_tap} and {high_tap + 1} in band {high_band} (near 4.0 GHz): {shares[0] * 100:.1f}%; "
           f"of taps {low_tap} and {low_tap + 1} in band {low_band} (near 3.0 GHz): {shares[1] * 100:.1f}%")
     print(f"overlap_pct = {min(shares) * 100:.2f}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
     return 0
 
 

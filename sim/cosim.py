@@ -26,12 +26,14 @@ def _bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def block(registers, analog_inputs, drivers, text=None):
+def block(registers, analog_inputs, drivers, text=None, initial=None):
     """SPICE lines for the logic.
 
     registers: {field: value} for every din field that is not an analog input.
     analog_inputs: {field: node or [nodes]} for rst_n, ref_clk, div_clk and tdc_q.
-    drivers: {field: (kit cell, [analog nodes])}; each bit passes a dac_bridge into its own kit cell."""
+    drivers: {field: (kit cell, [analog nodes])}; each bit passes a dac_bridge into its own kit cell.
+    initial: {field: value} of driven fields at the operating point, where the logic has not run yet and every
+    bridge would give its undefined level; a bit set here starts high, every other bit low."""
     din, dout = fields("DIN", text), fields("DOUT", text)
     names = [""] * sum(width for _, width in din.values())
     bridged = []
@@ -55,7 +57,8 @@ def block(registers, analog_inputs, drivers, text=None):
     outputs = [f"o_{k}" for k in range(sum(width for _, width in dout.values()))]
     lines = ["* logic", "vlogic_one logic_one 0 {vdd}", "vlogic_zero logic_zero 0 0",
              ".model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)",
-             ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10p t_fall=10p input_load=1f)",
+             ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p input_load=1f)",
+             ".model logic_out_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=10p t_fall=10p input_load=1f)",
              f'.model lovat_cosim d_cosim simulation="{LIBRARY}" delay=10p queue_size=256',
              "alogic_consts [logic_one logic_zero] [d_one d_zero] logic_in"]
     lines += _wrap("alogic_in", [bridged, [f"d_{node}" for node in bridged]], "logic_in")
@@ -64,8 +67,11 @@ def block(registers, analog_inputs, drivers, text=None):
         first, width = dout[field]
         if len(nodes) != width:
             raise SimError(f"dout field {field} drives {width} nodes, not {len(nodes)}")
-        analog = [f"a_{node}" for node in nodes]
-        lines += _wrap(f"alogic_{field}", [outputs[first:first + width], analog], "logic_out")
+        start = (initial or {}).get(field, 0)
+        for level, model in ((0, "logic_out"), (1, "logic_out_high")):
+            bits = [k for k in range(width) if (start >> k) & 1 == level]
+            if bits:
+                lines += _wrap(f"alogic_{field}_{level}", [[outputs[first + k] for k in bits], [f"a_{nodes[k]}" for k in bits]], model)
         lines += [f"xdrive_{node} vss vdd a_{node} {node} {cell}" for node in nodes]
     return "\n".join(lines) + "\n"
 

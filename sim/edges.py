@@ -115,4 +115,13 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: {error}") from None
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise MeasureError(f"{path}: expected {2 * columns} columns of two or more rows, found {data.shape}")
+    # After a breakpoint ngspice can take steps far below the ten digits that it prints, so several rows show the
+    # same time. Only the last of them is kept; a time that falls is a garbled record and fails.
+    times = data[:, 0]
+    if np.any(np.diff(times) < 0):
+        raise MeasureError(f"{path}: the time column falls")
+    kept = np.append(np.diff(times) > 0, True)
+    data = data[kept]
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]

@@ -1,20 +1,25 @@
 """Closed-loop bench at one corner.
 
-The oscillator is tuned on its transistors (regulator and DCO) at the corner, the preset codes and Kp follow from
-those runs and the TDC bench, and the settling run closes the loop with a behavioural oscillator and divider
-fitted to them, the TDC on transistors and the logic co-simulated. python3 -m sim.loop [--corner tt]"""
+The oscillator is tuned on its transistors (regulator and DCO) at the corner, and the preset codes and Kp follow from
+those runs and the TDC bench. Two runs then stand in for the whole transistor loop: the settling run closes the loop
+from a 60 ps phase error with a behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors
+and the logic co-simulated; the transistor run puts every analog block on transistors for ten reference cycles,
+started in lock. python3 -m sim.loop [--corner tt]"""
 
 import argparse
 import concurrent.futures
 import json
 import math
+import os
+import re
+import resource
 import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import cosim, edges, spice
+from . import cosim, edges, spice, tuning
 
 N = 16
 F_REF = 250e6
@@ -24,80 +29,30 @@ PHASE_STEP = 60e-12
 LOCK_WINDOW = 20e-12
 LOCK_BY = 160e-9
 LOOP_GAIN = 0.11
-TAP_LOW, TAP_HIGH = 0.54, 0.82
-WORKERS = 4
-# The ring's frequency falls by about 5% over its first 10 ns while the band capacitors' switch nodes settle,
-# so a tuning point is measured from 10 to 14 ns.
-TUNE_STOP = 14e-9
+# The TDC's flops stop ngspice at their first edge with a largest step of 3 ps or more.
+TSTEP = "2p"
+# The logic takes two reference cycles from a TDC sample to the fine word that it sets.
+LATENCY = 2
+# Where the transistor run starts the divided clock against the reference, inside the lock window.
+START_ERROR = 16e-12
+TRANSISTOR_CYCLES = 10
+FULL_RUN = 250e-9
+# Corners at which the two runs are in CI. The others stand open in signoff/pending.
+LOOP_CORNERS = ("tt",)
+
+RUSAGE_TIME = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
+RUSAGE_POINTS = re.compile(r"^Transient timepoints = (\d+)", re.M)
 
 
-def tap_voltage(vdd, tap):
-    return vdd * (TAP_LOW + (TAP_HIGH - TAP_LOW) * tap / 127)
-
-
-def fine_lines(word, vdd):
-    """Volts for fine_t0..6 and fine_b0..3 of a fine word."""
-    if not 0 <= word <= 127:
-        raise spice.SimError(f"fine word {word} is outside 0 to 127")
-    upper = [vdd if word // 16 > k else 0.0 for k in range(7)]
-    lower = [vdd if (word >> k) & 1 else 0.0 for k in range(4)]
-    return upper, lower
-
-
-def _tune_point(point, folder, band, tap, word):
-    folder = spice.prepare(folder, point)
-    upper, lower = fine_lines(word, point.vdd)
-    names = {"p_vtap": tap_voltage(point.vdd, tap), "p_band0": point.vdd * (band & 1), "p_band1": point.vdd * (band >> 1),
-             "p_tstop": f"{TUNE_STOP * 1e9:g}n"} | {f"p_ft{k}": v for k, v in enumerate(upper)} | {f"p_fb{k}": v for k, v in enumerate(lower)}
-    (folder / "loop.params").write_text(".param " + " ".join(f"{k}={v}" for k, v in names.items()) + "\n")
-    shutil.copy(spice.ROOT / "tb" / "loop_tune.sp", folder / "loop_tune.sp")
-    found = spice.values(spice.run(folder / "loop_tune.sp", folder, minutes=20))
-    for name in ("vreg_avg", "ivdd"):
-        if name not in found:
-            raise spice.SimError(f"{folder}: the tuning run printed no {name}")
-    times, (clock,) = edges.read_table(folder / "clock.txt", 1)
-    return {"band": band, "tap": tap, "word": word, "f": frequency(times, clock, point.vdd, TUNE_STOP - 4e-9),
-            "vreg": found["vreg_avg"], "power": -found["ivdd"] * point.vdd}
-
-
-def frequency(times, clock, vdd, after):
-    """Mean frequency over the whole periods between rising edges after a time."""
-    rising = edges.crossings(times, clock, vdd / 2)
-    rising = rising[rising >= after]
-    if len(rising) < 4:
-        raise edges.MeasureError(f"only {len(rising)} rising edges after {after * 1e9:.1f} ns, too few for a frequency")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
-
-
-def _parallel(jobs):
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda job: job(), jobs))
-
-
-def tune(point, folder):
-    """Band, tap and fine word for N x fref at this corner, and the fine gain there, from transistor runs."""
-    folder = Path(folder)
-    run = lambda band, tap, word: (lambda: _tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word))
-    middle = _parallel([run(band, 64, 64) for band in range(4)])
-    slow_enough = [one for one in middle if one["f"] <= TARGET] or [max(middle, key=lambda one: -one["f"])]
-    band = min(slow_enough, key=lambda one: TARGET - one["f"])["band"]
-    ends = _parallel([run(band, 0, 64), run(band, 127, 64)])
-    curve = sorted([ends[0], ends[1], next(one for one in middle if one["band"] == band)], key=lambda one: one["tap"])
-    taps = np.array([one["tap"] for one in curve])
-    freqs = np.array([one["f"] for one in curve])
-    if not freqs[0] <= TARGET <= freqs[-1]:
-        raise spice.SimError(f"band {band} spans {freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz, which misses {TARGET / 1e9:.2f} GHz")
-    tap = int(round(float(np.interp(TARGET, freqs, taps))))
-    near = _parallel([run(band, tap, 64), run(band, tap, 40), run(band, tap, 88)])
-    centre, low_word, high_word = near
-    gain = (high_word["f"] - low_word["f"]) / (high_word["word"] - low_word["word"])
-    if gain >= 0:
-        raise spice.SimError(f"the fine word raises the frequency ({gain / 1e6:.2f} MHz per LSB); it must lower it")
-    word = int(round(64 + (TARGET - centre["f"]) / gain))
-    if not 8 <= word <= 119:
-        raise spice.SimError(f"tap {tap} needs fine word {word} for {TARGET / 1e9:.2f} GHz, too near a rail")
-    return {"band": band, "tap": tap, "word": word, "gain": gain, "f_mid": centre["f"], "vreg": centre["vreg"],
-            "power_mw": centre["power"] * 1e3, "points": middle + ends + near}
+def run_cost(log, simulated):
+    """CPU seconds and time points of one ngspice run, from its rusage lines, and their rate a simulated ns."""
+    seconds, points = RUSAGE_TIME.search(log), RUSAGE_POINTS.search(log)
+    if not seconds or not points:
+        raise spice.SimError("the run's log has no rusage lines, so its cost can't be given")
+    cost = {"cpu_s": float(seconds.group(1)), "points": int(points.group(1))}
+    cost["cpu_s_per_ns"] = cost["cpu_s"] / (simulated * 1e9)
+    cost["points_per_ns"] = cost["points"] / (simulated * 1e9)
+    return cost
 
 
 def tdc_step(point, folder):
@@ -125,28 +80,52 @@ def registers(tuned, mantissa, shift):
             "lock_count": 8}
 
 
-def settle(point, folder, tuned, mantissa, shift, tstep="2p", offset=0.0, cycles=None, release=True):
-    """The settling run. Returns its phase errors and the figures.
+def reset_outputs(tuned):
+    """The logic's driven outputs while it is held in reset, which the bridges give at the operating point."""
+    word = tuned["word"]
+    return {"ldo_en": 1, "bypass": 1, "restart": 0, "band": tuned["band"], "s": N - 12, "sel": 1 << tuned["tap"],
+            "fine_t": sum(1 << k for k in range(7) if word // 16 > k), "fine_b": word & 15}
+
+
+def _loads(folder):
+    shutil.copy(spice.ROOT / "tb" / "loop_loads.spice", folder / "loop_loads.spice")
+
+
+def _params(folder, params):
+    (folder / "loop.params").write_text(".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n")
+
+
+def divider_phase(first_rise):
+    """d_osc's init_phase in degrees for a first rising edge at first_rise, in reference periods of the model.
+
+    d_osc's output is low from phase 0 to half a cycle and high from there, so its output rises at 180 degrees."""
+    return (180 - 360 * first_rise * F_REF) % 360
+
+
+def settle(point, folder, tuned, mantissa, shift, offset=0.0, cycles=None, release=True):
+    """The settling run. Returns its phase errors, the figures and the run's cost.
 
     offset is subtracted from the divided clock's starting phase, so that the error at the TDC pins starts at 60 ps."""
     folder = spice.prepare(folder, point)
     first_edge = 1e-9
     f_preset = tuned["f_mid"] + tuned["gain"] * (tuned["word"] - 64)
     stop = first_edge + (cycles * T_REF if cycles else LOCK_BY + 2 * T_REF) + 0.5e-9
-    params = {"p_fref": F_REF, "p_ndiv": N, "p_ref_phase": first_edge * F_REF,
-              "p_div_phase": (first_edge + PHASE_STEP - offset) * F_REF, "p_f0": f_preset, "p_kfine": tuned["gain"],
-              "p_fpreset": tuned["word"], "p_release": "0.2n" if release else f"{stop * 1e9 + 1:.3f}n", "p_tstep": tstep,
-              "p_tstop": f"{stop * 1e9:.3f}n"}
-    (folder / "loop.params").write_text(".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n")
+    _params(folder, {"p_fref": F_REF, "p_ndiv": N, "p_ref_first": f"{first_edge * 1e9:g}n",
+                     "p_div_phase": divider_phase(first_edge + PHASE_STEP - offset), "p_f0": f_preset, "p_kfine": tuned["gain"],
+                     "p_fpreset": tuned["word"], "p_release": "0.2n" if release else f"{stop * 1e9 + 1:.3f}n",
+                     "p_tstep": TSTEP, "p_tstop": f"{stop * 1e9:.3f}n"})
     (folder / "logic.spice").write_text(cosim.block(
         registers(tuned, mantissa, shift),
         {"rst_n": "rst_n", "ref_clk": "ref", "div_clk": "div_clk", "tdc_q": [f"q{k}" for k in range(40)]},
         {"fine_t": ("BUFx2_ASAP7_75t_L", [f"fine_t{k}" for k in range(7)]),
-         "fine_b": ("BUFx2_ASAP7_75t_L", [f"fine_b{k}" for k in range(4)])}))
+         "fine_b": ("BUFx2_ASAP7_75t_L", [f"fine_b{k}" for k in range(4)])}, initial=reset_outputs(tuned)))
     shutil.copy(spice.ROOT / "tb" / "loop_settle.sp", folder / "loop_settle.sp")
-    spice.run(folder / "loop_settle.sp", folder, minutes=240)
+    _loads(folder)
+    log = spice.run(folder / "loop_settle.sp", folder, minutes=120)
     times, (ref, div, word) = edges.read_table(folder / "edges.txt", 3)
-    return figures(times, ref, div, word, point.vdd, judge=release)
+    found = figures(times, ref, div, word, point.vdd, judge=release and cycles is None)
+    found["cost"] = run_cost(log, stop)
+    return found
 
 
 def figures(times, ref, div, word, vdd, judge=True):
@@ -161,43 +140,188 @@ def figures(times, ref, div, word, vdd, judge=True):
     return found
 
 
+def fine_words(times, lines, vdd):
+    """The fine word at each time point from the eleven lines at the DCO's pins (seven thermometer, four binary)."""
+    if len(lines) != 11:
+        raise edges.MeasureError(f"a fine word needs 11 lines, not {len(lines)}")
+    high = [np.asarray(line) > vdd / 2 for line in lines]
+    return 16 * sum(high[:7]).astype(int) + sum(bit.astype(int) << k for k, bit in enumerate(high[7:]))
+
+
+def transistor_figures(times, ref, div, clock, word_times, words, vdd, first, cycles, least):
+    """Count and sign figures of the transistor run from the reference edge at first on.
+
+    Each divided period must hold N DCO cycles. The correction to the phase error at a reference edge is the fine word
+    LATENCY periods later, against the word in force at first."""
+    ref_edges = edges.crossings(times, ref, vdd / 2)
+    div_edges = edges.crossings(times, div, vdd / 2)
+    fast_edges = edges.crossings(times, clock, vdd / 2)
+    at, errors = edges.phase_errors(ref_edges, div_edges, T_REF)
+    chosen = at >= first - T_REF / 4
+    at, errors = at[chosen], errors[chosen]
+    if len(at) < cycles + 1:
+        raise edges.MeasureError(f"the run has {len(at)} reference edges from {first * 1e9:.1f} ns on, fewer than {cycles + 1}")
+    at, errors = at[:cycles + 1], errors[:cycles + 1]
+    paired = div_edges[np.argmin(np.abs(div_edges[None, :] - at[:, None]), axis=1)]
+    wrong_counts, counts = edges.count_errors(fast_edges, paired, N)
+    sample = lambda t: words[min(np.searchsorted(word_times, t), len(words) - 1)]
+    start_word = sample(first - T_REF / 2)
+    judged_at = at + (LATENCY + 0.5) * T_REF
+    inside = judged_at < word_times[-1]
+    corrections = np.array([sample(t) - start_word for t in judged_at[inside]], dtype=float)
+    wrong_signs, judged = edges.sign_errors(errors[inside], corrections, least)
+    return {"edges": at, "errors": errors, "counts": counts, "count_errors": wrong_counts, "corrections": corrections,
+            "sign_errors": wrong_signs, "judged": judged, "start_word": int(start_word)}
+
+
+def transistor(point, folder, tuned, mantissa, shift, enable, release, stop):
+    """One run of the whole transistor deck, powered up with the ring held, the ring released by its enable at enable."""
+    folder = spice.prepare(folder, point)
+    _params(folder, {"p_fref": F_REF, "p_ref_first": "2n", "p_ramp": "0.5n", "p_enable": f"{enable * 1e9:.4f}n", "p_release": f"{release * 1e9:.4f}n",
+                     "p_tstep": TSTEP, "p_tstop": f"{stop * 1e9:.4f}n", "p_power_from": f"{(stop - T_REF) * 1e9:.4f}n"})
+    (folder / "logic.spice").write_text(cosim.block(
+        registers(tuned, mantissa, shift),
+        {"rst_n": "rst_n", "ref_clk": "ref", "div_clk": "div_clk", "tdc_q": [f"q{k}" for k in range(40)]},
+        {field: ("BUFx2_ASAP7_75t_L", nodes) for field, nodes in {
+            "ldo_en": ["ldo_en"], "bypass": ["bypass"], "restart": ["restart"], "band": ["band0", "band1"],
+            "fine_t": [f"fine_t{k}" for k in range(7)], "fine_b": [f"fine_b{k}" for k in range(4)],
+            "s": ["s0", "s1", "s2"], "sel": [f"sel{k}" for k in range(128)]}.items()}, initial=reset_outputs(tuned)))
+    shutil.copy(spice.ROOT / "tb" / "loop_transistor.sp", folder / "loop_transistor.sp")
+    _loads(folder)
+    log = spice.run(folder / "loop_transistor.sp", folder, minutes=90)
+    found = spice.values(log)
+    if "ianalog" not in found:
+        raise spice.SimError(f"{folder}: the transistor run printed no ianalog")
+    times, (ref, div, clock) = edges.read_table(folder / "edges.txt", 3)
+    word_times, lines = edges.read_table(folder / "fine.txt", 11)
+    return {"times": times, "ref": ref, "div": div, "clock": clock, "word_times": word_times,
+            "words": fine_words(word_times, lines, point.vdd), "power_mw": -found["ianalog"] * point.vdd * 1e3,
+            "cost": run_cost(log, stop)}
+
+
+def transistor_run(point, folder, tuned, mantissa, shift, step, start_error=START_ERROR, cycles=TRANSISTOR_CYCLES):
+    """Reference cycles on transistors, from the lock codes and a set phase error.
+
+    A first run with the logic held in reset finds where the ring, released at a set time, puts the divided edge
+    against the reference. The second run releases the ring earlier or later by the difference, so that the divided
+    clock starts start_error late, and lets the logic close the loop on the lock codes (track start)."""
+    enable, judged_edge = 2.7e-9, 10e-9
+    probe = transistor(point, folder / "probe", tuned, mantissa, shift, enable, 1e-6, judged_edge + 0.5e-9)
+    ref_edges = edges.crossings(probe["times"], probe["ref"], point.vdd / 2)
+    div_edges = edges.crossings(probe["times"], probe["div"], point.vdd / 2)
+    at, errors = edges.phase_errors(ref_edges, div_edges, T_REF)
+    if not np.any(np.abs(at - judged_edge) < 1e-10):
+        raise edges.MeasureError(f"the probe run has no divided edge near the reference edge at {judged_edge * 1e9:.0f} ns")
+    probe_error = float(errors[np.argmin(np.abs(at - judged_edge))])
+    enable -= probe_error - start_error
+    release = judged_edge - T_REF / 2
+    stop = judged_edge + cycles * T_REF + 0.5e-9
+    run = transistor(point, folder / "run", tuned, mantissa, shift, enable, release, stop)
+    kp = mantissa * 2 ** shift / 16
+    least = max(1.5 / kp, 1.0) * step
+    found = transistor_figures(run["times"], run["ref"], run["div"], run["clock"], run["word_times"], run["words"],
+                               point.vdd, judged_edge, cycles, least)
+    found.update(probe_error_ps=probe_error * 1e12, enable_ns=enable * 1e9, least_ps=least * 1e12, power_mw=run["power_mw"],
+                 cost=[probe["cost"], run["cost"]])
+    return found
+
+
+def full_run(point, folder, tuned, mantissa, shift, step, used):
+    """The whole loop on transistors from the lock codes and a 60 ps phase error, for 250 ns. A make target, not in CI."""
+    cycles = int(round(FULL_RUN / T_REF))
+    found = transistor_run(point, folder / "full", tuned, mantissa, shift, step, start_error=PHASE_STEP, cycles=cycles)
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = found["edges"][0]
+    lock = edges.lock_time(found["edges"], found["errors"], LOCK_WINDOW, start=start)
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in found.items()}
+    (folder / "full.json").write_text(json.dumps(record, indent=1))
+    print(f"whole loop on transistors for {cycles} reference cycles from a {PHASE_STEP * 1e12:.0f} ps phase error: first error "
+          f"{found['errors'][0] * 1e12:.1f} ps; run cost {found['cost'][1]['cpu_s']:.0f} CPU-s "
+          f"({found['cost'][1]['cpu_s_per_ns']:.1f} a simulated ns), probe {found['cost'][0]['cpu_s']:.0f} CPU-s")
+    print(f"full_lock_ns = {lock * 1e9:.3f}" if math.isfinite(lock) else "the phase error was still outside 20 ps at the end")
+    print(f"full_lock_err_ps = {edges.worst_error(found['edges'], found['errors'], start + LOCK_BY) * 1e12:.3f}")
+    print(f"full_count_errors = {found['count_errors']}")
+    print(f"full_sign_errors = {found['sign_errors']}")
+    print(f"cpu_s = {now.ru_utime + now.ru_stime - used.ru_utime - used.ru_stime:.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--out", default=None)
-    parser.add_argument("--tstep", default="2p")
+    parser.add_argument("--only", choices=["settle", "transistor"], default=None, help="one of the two runs, while designing")
+    parser.add_argument("--full", action="store_true", help="in place of the two runs, the whole loop on transistors for 250 ns")
     args = parser.parse_args(argv)
     point = spice.corner(args.corner)
-    folder = Path(args.out or (Path(__import__("os").environ["SIGNOFF_DIR"]) if spice.under_signoff() else spice.ROOT / "build" / "loop" / point.name))
+    folder = Path(args.out or (os.environ["SIGNOFF_DIR"] if spice.under_signoff() else spice.ROOT / "build" / "loop" / point.name))
     folder.mkdir(parents=True, exist_ok=True)
+    if point.name not in LOOP_CORNERS:
+        print(f"error: the closed loop is run at {', '.join(LOOP_CORNERS)} only; at {point.name} it is open in signoff/pending",
+              file=sys.stderr)
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             stepping = pool.submit(tdc_step, point, folder / "tdc")
-            tuned = tune(point, folder / "tune")
+            tuned = tuning.tune(point, folder / "tune", TARGET)
             step = stepping.result()
         mantissa, shift, wanted = proportional_gain(step, tuned["gain"], TARGET)
-        print(f"tuning: band {tuned['band']}, tap {tuned['tap']}, fine word {tuned['word']}, "
-              f"{tuned['gain'] / 1e6:.3f} MHz per fine LSB, TDC step {step * 1e12:.2f} ps, "
-              f"Kp {mantissa}x2^{shift}/16 for {wanted:.3f}")
-        # The two clocks' paths differ by a few ps at the pins, so a run held in reset measures that first.
-        held = settle(point, folder / "offset", tuned, mantissa, shift, args.tstep, cycles=2, release=False)
-        offset = held["first_err_ps"] * 1e-12 - PHASE_STEP
-        print(f"offset run (logic held in reset): the clocks' paths add {offset * 1e12:.2f} ps at the TDC pins")
-        found = settle(point, folder / "settle", tuned, mantissa, shift, args.tstep, offset=offset)
+        print(f"tuning (regulator and DCO on transistors): band {tuned['band']}, tap {tuned['tap']}, fine word {tuned['word']}, "
+              f"{tuned['gain'] / 1e6:.3f} MHz per fine LSB; TDC step {step * 1e12:.2f} ps; Kp {mantissa}x2^{shift}/16 for {wanted:.3f}")
+
+        if args.full:
+            return full_run(point, folder, tuned, mantissa, shift, step, used)
+
+        def settling():
+            # The two clocks' paths differ by a few ps at the pins, so a run held in reset measures that first.
+            held = settle(point, folder / "offset", tuned, mantissa, shift, cycles=2, release=False)
+            offset = held["first_err_ps"] * 1e-12 - PHASE_STEP
+            return held, offset, settle(point, folder / "settle", tuned, mantissa, shift, offset=offset)
+
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            settling_job = pool.submit(settling) if args.only != "transistor" else None
+            transistor_job = pool.submit(transistor_run, point, folder / "transistor", tuned, mantissa, shift, step) \
+                if args.only != "settle" else None
+            settled = settling_job.result() if settling_job else None
+            locked = transistor_job.result() if transistor_job else None
     except (spice.SimError, edges.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = now.ru_utime + now.ru_stime - used.ru_utime - used.ru_stime
+
     summary = {"corner": point.name, "tuning": {k: v for k, v in tuned.items() if k != "points"}, "tuning_points": tuned["points"],
-               "tdc_step_ps": step * 1e12, "kp": [mantissa, shift], "settling": {
-                   "edges_ns": list(found["edges"] * 1e9), "errors_ps": list(found["errors"] * 1e12)}}
+               "tdc_step_ps": step * 1e12, "kp": [mantissa, shift]}
+    if settled:
+        held, offset, found = settled
+        summary["settling"] = {"edges_ns": list(found["edges"] * 1e9), "errors_ps": list(found["errors"] * 1e12),
+                               "offset_ps": offset * 1e12, "cost": [held["cost"], found["cost"]]}
+        print(f"offset run (logic held in reset): the clocks' paths add {offset * 1e12:.2f} ps at the TDC pins")
+        print(f"settling run (behavioural oscillator and divider, TDC on transistors, logic co-simulated): first error "
+              f"{found['first_err_ps']:.1f} ps, {found['cost']['cpu_s']:.0f} CPU-s, {found['cost']['cpu_s_per_ns']:.1f} CPU-s and "
+              f"{found['cost']['points_per_ns']:.0f} time points a simulated ns")
+        if math.isinf(found["lock_ns"]):
+            print("the phase error was still outside 20 ps at the end of the settling run; lock_ns is given as the run's length")
+            found["lock_ns"] = (found["edges"][-1] - found["edges"][0]) * 1e9
+        print(f"lock_ns = {found['lock_ns']:.3f}")
+        print(f"lock_err_ps = {found['lock_err_ps']:.3f}")
+    if locked:
+        summary["transistor"] = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in locked.items()}
+        cost = locked["cost"][1]
+        print(f"transistor run (every analog block on transistors, logic co-simulated, {TRANSISTOR_CYCLES} reference cycles): "
+              f"the probe run put the divided edge {locked['probe_error_ps']:.1f} ps from the reference, so the ring is released "
+              f"at {locked['enable_ns']:.3f} ns; errors {', '.join(f'{e * 1e12:.1f}' for e in locked['errors'])} ps; "
+              f"counts {', '.join(str(c) for c in locked['counts'])}; corrections {', '.join(f'{c:+.0f}' for c in locked['corrections'])} "
+              f"LSB against the start word {locked['start_word']}; {locked['judged']} cycles judged (|error| at least "
+              f"{locked['least_ps']:.1f} ps); {cost['cpu_s']:.0f} CPU-s, {cost['cpu_s_per_ns']:.1f} CPU-s and "
+              f"{cost['points_per_ns']:.0f} time points a simulated ns")
+        print(f"count_errors = {locked['count_errors']}")
+        print(f"sign_errors = {locked['sign_errors']}")
+        print(f"power_mw = {locked['power_mw']:.3f}")
     (folder / "loop.json").write_text(json.dumps(summary, indent=1))
-    print(f"settling run (behavioural oscillator and divider, TDC on transistors, logic in RTL): "
-          f"first error {found['first_err_ps']:.1f} ps")
-    if math.isinf(found["lock_ns"]):
-        print("the phase error was still outside 20 ps at the end of the settling run; lock_ns is given as the run's length")
-        found["lock_ns"] = (found["edges"][-1] - found["edges"][0]) * 1e9
-    print(f"lock_ns = {found['lock_ns']:.3f}")
-    print(f"lock_err_ps = {found['lock_err_ps']:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -66,21 +67,109 @@ def kit_root():
     return Path(os.environ["PDK_ROOT"]) / "asap7"
 
 
+def _subcircuits(text):
+    """{name: (pins, element lines)} of a SPICE netlist, with continuation lines joined and comments dropped."""
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I):
+        lines = [line.strip() for line in match.group(3).split("\n")]
+        found[match.group(1)] = (match.group(2).split(), [line for line in lines if line and not line.startswith("*")])
+    return found
+
+
+def _flatten(name, subcircuits, prefix="", nets=None):
+    """Devices, resistors and capacitors of a kit cell with its parasitic subcircuits expanded: (kind, name, nodes, rest)."""
+    pins, lines = subcircuits[name]
+    nets = nets or {pin: pin for pin in pins}
+    node = lambda net: nets.get(net, prefix + net)
+    elements = []
+    for line in lines:
+        words = re.sub(r"\s\$\S+", "", line).split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            inner, inner_nets = words[-1], words[1:-1]
+            elements += _flatten(inner, subcircuits, f"{prefix}{words[0]}.",
+                                 {pin: node(net) for pin, net in zip(subcircuits[inner][0], inner_nets)})
+        elif kind == "m":
+            elements.append(("m", prefix + words[0], [node(net) for net in words[1:5]], words[5:]))
+        elif kind in "rc":
+            elements.append((kind, prefix + words[0], [node(net) for net in words[1:3]], words[3:]))
+        else:
+            raise SimError(f"{name}: the kit's netlist has an element that the reduction does not know: {line}")
+    return elements
+
+
+def _capacitance_only(name, subcircuits):
+    """One kit cell with every parasitic resistor shorted and every capacitor kept, parallel ones summed."""
+    pins = subcircuits[name][0]
+    elements = _flatten(name, subcircuits)
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for kind, _, nodes, _ in elements:
+        if kind != "r":
+            continue
+        first, second = root(nodes[0]), root(nodes[1])
+        if first == second:
+            continue
+        if first in pins and second in pins:
+            raise SimError(f"{name}: resistors join its pins {first} and {second}")
+        if second in pins:
+            first, second = second, first
+        parent[second] = first
+
+    lines = [f".subckt {name} {' '.join(pins)}"]
+    capacitors = {}
+    for kind, element, nodes, rest in elements:
+        if kind == "m":
+            sizes = " ".join(word for word in rest if not word.upper().startswith("W="))
+            lines.append(f"N{element.replace('.', '_')} {' '.join(root(net) for net in nodes)} {sizes}")
+        elif kind == "c":
+            ends = tuple(sorted(root(net).lower() for net in nodes))
+            if ends[0] != ends[1]:
+                value = float(rest[0].lower().removesuffix("f")) * (1e-15 if rest[0].lower().endswith("f") else 1.0)
+                capacitors[ends] = capacitors.get(ends, 0.0) + value
+    lines += [f"C{index} {first} {second} {value:.6g}" for index, ((first, second), value) in enumerate(sorted(capacitors.items()), 1)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def _reduced_cells():
+    """{cell: SPICE text} of the kit's L cells, reduced to their devices and capacitances."""
+    subcircuits = _subcircuits((kit_root() / "netlist" / "asap7sc7p5t_28_L.sp").read_text())
+    cells = {name: _capacitance_only(name, subcircuits) for name in subcircuits if not name.startswith("PM_")}
+    if not cells:
+        raise SimError("no cell was read from the kit's SPICE netlist")
+    return cells
+
+
+def _write(target, text):
+    scratch = target.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    scratch.write_text(text)
+    scratch.replace(target)
+
+
 def kit_cells(build):
-    """The kit's L cells with device names that ngspice gives to the OSDI model, written once into build/."""
+    """The kit's L cells with only the capacitance of their extracted wiring, in one file for the runner and one
+    file a cell for signoff's netlist key.
+
+    The kit's extracted netlists double a loop run's cost with their resistors, and its schematics leave the nodes
+    inside the flops with no capacitance, where ngspice stopped ('Timestep too small') at a flop whose clock met a
+    moving D. Generated into build/kit by this function; nothing of it is committed."""
     source = kit_root() / "netlist" / "asap7sc7p5t_28_L.sp"
-    target = Path(build) / "kit" / "asap7sc7p5t_28_L.ngspice.sp"
+    folder = Path(build) / "kit"
+    target = folder / "asap7sc7p5t_28_L.c.sp"
     if not target.exists() or target.stat().st_mtime < source.stat().st_mtime:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        lines = []
-        for line in source.read_text().split("\n"):
-            line = re.sub(r"\s\$[XY]=\S+", "", line)
-            if re.match(r"^M\w+\s", line):
-                line = "N" + re.sub(r"\sW=\S+", "", line)
-            lines.append(line)
-        scratch = target.with_suffix(".tmp")
-        scratch.write_text("\n".join(lines))
-        scratch.replace(target)
+        (folder / "cells").mkdir(parents=True, exist_ok=True)
+        cells = _reduced_cells()
+        note = "capacitance-only reduction of the kit's extracted netlist, written by sim/spice.py"
+        for name, text in cells.items():
+            _write(folder / "cells" / f"{name}.sp", f"* {name}: {note}\n" + text)
+        _write(target, f"* kit L cells: {note}\n" + "\n".join(cells.values()))
     return target
 
 
@@ -151,3 +240,7 @@ def check(text, name, may_fail=()):
 def values(text):
     """Every 'name = number' line of a log, the last one of each name."""
     return {name.lower(): float(number) for name, number in VALUE.findall(text)}
+
+
+if __name__ == "__main__":
+    print(f"wrote {kit_cells(ROOT / 'build')}")

@@ -1,4 +1,4 @@
-lovat DCO bench: range, fine step, power and duty cycle
+lovat DCO bench: range, start-up, fine step, power and duty cycle
 .include header.spice
 .include cells.spice
 
@@ -13,6 +13,8 @@ Rvreg vreg_source vreg {0.5*rfac}
 Cvreg vreg vss {10p*cfac}
 
 * control lines, each from a kit buffer
+* The ring is held through the operating point and released at 100 ps.
+ven en_in 0 pwl(0 0 100p 0 120p {vdd})
 vband0 band0_in 0 {vdd*(band - 2*floor(band/2))}
 vband1 band1_in 0 {vdd*floor(band/2)}
 vfine_t0 fine_t0_in 0 {vdd*(floor(fword/16) > 0 ? 1 : 0)}
@@ -26,6 +28,7 @@ vfine_b0 fine_b0_in 0 {vdd*(fword - 2*floor(fword/2))}
 vfine_b1 fine_b1_in 0 {vdd*(floor(fword/2) - 2*floor(fword/4))}
 vfine_b2 fine_b2_in 0 {vdd*(floor(fword/4) - 2*floor(fword/8))}
 vfine_b3 fine_b3_in 0 {vdd*(floor(fword/8) - 2*floor(fword/16))}
+xbuf_en vss vdd en_in en BUFx2_ASAP7_75t_L
 xbuf_band0 vss vdd band0_in band0 BUFx2_ASAP7_75t_L
 xbuf_band1 vss vdd band1_in band1 BUFx2_ASAP7_75t_L
 xbuf_t0 vss vdd fine_t0_in fine_t0 BUFx2_ASAP7_75t_L
@@ -40,7 +43,7 @@ xbuf_b1 vss vdd fine_b1_in fine_b1 BUFx2_ASAP7_75t_L
 xbuf_b2 vss vdd fine_b2_in fine_b2 BUFx2_ASAP7_75t_L
 xbuf_b3 vss vdd fine_b3_in fine_b3 BUFx2_ASAP7_75t_L
 
-xdco vreg band0 band1 fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6
+xdco vreg en band0 band1 fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6
 + fine_b0 fine_b1 fine_b2 fine_b3 clk_dco vdd vss lovat_dco
 
 * next stages: output buffer input and prescaler input
@@ -48,16 +51,19 @@ xload vss vdd clk_dco buffer_1 INVx2_ASAP7_75t_L
 Cbuffer_1 buffer_1 vss {4f*cfac}
 Cprescaler clk_dco vss {3f*cfac}
 
-* ring start
-.ic v(xdco.ring1)=0 v(xdco.ring2)=0.3 v(xdco.ring3)=0 v(xdco.ring4)=0.3
-
 * KLU: with SPARSE the thirteen kit buffers cost about 20 Newton iterations a step
 .options method=trap klu
-.tran 1p 2.5n
+.tran 2p 5n 0 2p
 
 .control
-* Every point gives its frequency from rise 2 to the last rise in fghz, and results are kept in the const plot
-* at full precision, because $& prints only six digits.
+* Gmin and source stepping fail at about one vreg in ten (doc/notes/dco-operating-point.md). Where they do, the
+* operating point comes from a 20 ns transient with the supplies ramped over 2 ns and the ring held by en.
+optran 1 1 1 20p 20n 2n
+
+* Every run starts from the operating point with the ring held, and its frequency is taken from the first
+* rising edge after 2 ns to the last one before the run ends. Results are kept in the const plot at full
+* precision, because $& prints only six digits. The runs at the 4 GHz point take 1 ps steps, because at
+* 50 steps a cycle the frequency reads about 0.1% low and the fine steps are 0.02%.
 let vddv = @vsup[dc]
 let vbottom = 0.54*vddv
 let vtop = 0.82*vddv
@@ -66,8 +72,29 @@ let vhalf = 0.5*vddv
 let half = vddv/2
 set half = "$&half"
 
-* band and tap ends, fine word at mid-range
+* fastest point first, which sets the largest step of the other range ends
 alterparam fword=64
+alterparam band=0
+alterparam vreg_set=$&vtop
+reset
+tran 1p 5n 0 1.6p
+meas tran clk_held find v(clk_dco) at=0
+meas tran tfirst when v(clk_dco)=$half rise=1 td=2n
+meas tran tsecond when v(clk_dco)=$half rise=2 td=2n
+let last = 1 + floor((4.9n - tfirst)/(tsecond - tfirst))
+meas tran tlast when v(clk_dco)=$half rise=$&last td=2n
+let fghz = (last - 1)/(tlast - tfirst)/1e9
+let held = clk_held
+echo clk_dco_held_v = $&held
+echo f_top_ghz_band0 = $&fghz
+let step_ends = 1/(50*fghz*1e9)
+set step_ends = "$&step_ends"
+set here = $curplot
+setplot const
+let f_top0 = {$here}.fghz
+setplot $here
+
+* band and tap ends, fine word at mid-range
 foreach b 0 1 2 3
   alterparam band=$b
   foreach tap 0 1
@@ -78,18 +105,20 @@ foreach b 0 1 2 3
       alterparam vreg_set=$&vtop
       set tapname = top
     end
-    reset
-    tran 1p 3n
-    meas tran tfirst when v(clk_dco)=$half rise=2
-    meas tran tsecond when v(clk_dco)=$half rise=3
-    let last = 2 + floor((2.9n - tfirst)/(tsecond - tfirst))
-    meas tran tlast when v(clk_dco)=$half rise=$&last
-    let fghz = (last - 2)/(tlast - tfirst)/1e9
-    echo f_{$tapname}_ghz_band$b = $&fghz
-    set here = $curplot
-    setplot const
-    let f_{$tapname}$b = {$here}.fghz
-    setplot $here
+    if ($b > 0) | ($tap = 0)
+      reset
+      tran 1p 5n 0 $step_ends
+      meas tran tfirst when v(clk_dco)=$half rise=1 td=2n
+      meas tran tsecond when v(clk_dco)=$half rise=2 td=2n
+      let last = 1 + floor((4.9n - tfirst)/(tsecond - tfirst))
+      meas tran tlast when v(clk_dco)=$half rise=$&last td=2n
+      let fghz = (last - 1)/(tlast - tfirst)/1e9
+      echo f_{$tapname}_ghz_band$b = $&fghz
+      set here = $curplot
+      setplot const
+      let f_{$tapname}$b = {$here}.fghz
+      setplot $here
+    end
   end
 end
 echo fmin_ghz = $&f_bottom3
@@ -107,12 +136,12 @@ foreach step 1 2 3
   let vnew = va + (4 - fa)*(vb - va)/(fb - fa)
   alterparam vreg_set=$&vnew
   reset
-  tran 1p 2n
-  meas tran tfirst when v(clk_dco)=$half rise=2
-  meas tran tsecond when v(clk_dco)=$half rise=3
-  let last = 2 + floor((1.9n - tfirst)/(tsecond - tfirst))
-  meas tran tlast when v(clk_dco)=$half rise=$&last
-  let fghz = (last - 2)/(tlast - tfirst)/1e9
+  tran 1p 5n 0 1p
+  meas tran tfirst when v(clk_dco)=$half rise=1 td=2n
+  meas tran tsecond when v(clk_dco)=$half rise=2 td=2n
+  let last = 1 + floor((4.9n - tfirst)/(tsecond - tfirst))
+  meas tran tlast when v(clk_dco)=$half rise=$&last td=2n
+  let fghz = (last - 1)/(tlast - tfirst)/1e9
   set here = $curplot
   setplot const
   let va = vb
@@ -123,7 +152,7 @@ foreach step 1 2 3
 end
 
 * power, duty cycle and vreg at the 4 GHz point
-let period = (tlast - tfirst)/(last - 2)
+let period = (tlast - tfirst)/(last - 1)
 let tprevious = tlast - period
 meas tran tfall when v(clk_dco)=$half fall=1 td=$&tprevious
 meas tran ireg avg i(vvreg) from=$&tfirst to=$&tlast
@@ -138,17 +167,52 @@ echo ireg_ma = $&ima
 echo ring_power_mw = $&pmw
 echo duty_pct = $&duty
 
-* fine word steps at the 4 GHz point
+* start-up at the 4 GHz point: 2 to 4 ns against 10 to 14 ns, and the time from en until every period
+* stays within 0.1% of the late one
 alterparam vreg_set=$&vb
+reset
+tran 1p 14n 0 1p
+meas tran ten when v(en)=$half rise=1
+meas tran tearly when v(clk_dco)=$half rise=1 td=2n
+meas tran tearly2 when v(clk_dco)=$half rise=2 td=2n
+let nearly = 1 + floor((4n - tearly)/(tearly2 - tearly))
+meas tran tearlyend when v(clk_dco)=$half rise=$&nearly td=2n
+meas tran tlate when v(clk_dco)=$half rise=1 td=10n
+meas tran tlate2 when v(clk_dco)=$half rise=2 td=10n
+let nlate = 1 + floor((13.95n - tlate)/(tlate2 - tlate))
+meas tran tlateend when v(clk_dco)=$half rise=$&nlate td=10n
+let fearly = (nearly - 1)/(tearlyend - tearly)/1e9
+let flate = (nlate - 1)/(tlateend - tlate)/1e9
+let drift = 100*(fearly - flate)/flate
+echo f_2_4ns_ghz = $&fearly
+echo f_10_14ns_ghz = $&flate
+echo start_drift_pct = $&drift
+let plate = (tlateend - tlate)/(nlate - 1)
+let tsteady = 0
+meas tran tedge when v(clk_dco)=$half rise=1
+let k = 1
+while k <= 40
+  let knext = k + 1
+  meas tran tnext when v(clk_dco)=$half rise=$&knext
+  if abs((tnext - tedge)/plate - 1) > 0.001
+    let tsteady = tnext - ten
+  end
+  let tedge = tnext
+  let k = k + 1
+end
+let tsteady_ns = tsteady*1e9
+echo steady_after_en_ns = $&tsteady_ns
+
+* fine word steps at the 4 GHz point
 foreach word 0 1 15 16 127
   alterparam fword=$word
   reset
-  tran 1p 2.5n
-  meas tran tfirst when v(clk_dco)=$half rise=2
-  meas tran tsecond when v(clk_dco)=$half rise=3
-  let last = 2 + floor((2.4n - tfirst)/(tsecond - tfirst))
-  meas tran tlast when v(clk_dco)=$half rise=$&last
-  let fghz = (last - 2)/(tlast - tfirst)/1e9
+  tran 1p 5n 0 1p
+  meas tran tfirst when v(clk_dco)=$half rise=1 td=2n
+  meas tran tsecond when v(clk_dco)=$half rise=2 td=2n
+  let last = 1 + floor((4.9n - tfirst)/(tsecond - tfirst))
+  meas tran tlast when v(clk_dco)=$half rise=$&last td=2n
+  let fghz = (last - 1)/(tlast - tfirst)/1e9
   echo f_ghz_fine$word = $&fghz
   set here = $curplot
   setplot const
@@ -161,12 +225,12 @@ let vup = vb + pitch
 alterparam fword=64
 alterparam vreg_set=$&vup
 reset
-tran 1p 2.5n
-meas tran tfirst when v(clk_dco)=$half rise=2
-meas tran tsecond when v(clk_dco)=$half rise=3
-let last = 2 + floor((2.4n - tfirst)/(tsecond - tfirst))
-meas tran tlast when v(clk_dco)=$half rise=$&last
-let fup = (last - 2)/(tlast - tfirst)/1e9
+tran 1p 5n 0 1p
+meas tran tfirst when v(clk_dco)=$half rise=1 td=2n
+meas tran tsecond when v(clk_dco)=$half rise=2 td=2n
+let last = 1 + floor((4.9n - tfirst)/(tsecond - tfirst))
+meas tran tlast when v(clk_dco)=$half rise=$&last td=2n
+let fup = (last - 1)/(tlast - tfirst)/1e9
 let coarse = fup - fb
 let range = f_fine0 - f_fine127
 let coarse_pct = 100*coarse/fb
@@ -188,12 +252,12 @@ echo lsb_mean_pct = $&lsb_mean
 * restorer at the lowest vreg it must take, half of vdd, in band 0
 alterparam vreg_set=$&vhalf
 reset
-tran 1p 4n
-meas tran tfirst when v(clk_dco)=$half rise=2
-meas tran tsecond when v(clk_dco)=$half rise=3
-let last = 2 + floor((3.9n - tfirst)/(tsecond - tfirst))
-meas tran tlast when v(clk_dco)=$half rise=$&last
-let period = (tlast - tfirst)/(last - 2)
+tran 1p 6n 0 4.5p
+meas tran tfirst when v(clk_dco)=$half rise=1 td=2n
+meas tran tsecond when v(clk_dco)=$half rise=2 td=2n
+let last = 1 + floor((5.9n - tfirst)/(tsecond - tfirst))
+meas tran tlast when v(clk_dco)=$half rise=$&last td=2n
+let period = (tlast - tfirst)/(last - 1)
 let tprevious = tlast - period
 meas tran tfall when v(clk_dco)=$half fall=1 td=$&tprevious
 let fhalf = 1/period/1e9

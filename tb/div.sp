@@ -1,272 +1,280 @@
 lovat divider bench
 .include header.spice
 .include cells.spice
-.options method=trap abstol=1e-10
+.options method=trap abstol=1e-10 rshunt=1e10
 
-* Every run: N = 12 to 16 for 9 ns each, then a restart launched from the ref edge at 45 ns.
-* The first run is at 4 GHz; the next ones raise the clock until a count goes wrong.
+* At -40 C ngspice finds no operating point for the divider without help (gmin and source
+* stepping end in NaN). 10 GOhm from every node to ground (74 pA at full swing) lets it
+* through and moves no level measurably.
 
+* Operating points with clk_dco low and restart at each rail, the count and duty of N = 12 to 16
+* at 4 GHz, then restarts at eight clk_dco phases against ref for N = 12 (3 GHz) and
+* N = 16 (4 GHz). Every transient starts from its operating point with the clock low.
+
+.param period=250p phase=0 clock_rest=0 restart_rest=0 restart_at=1u
+.param swallow0=0 swallow1=0 swallow2=0
 vsup vdd 0 {vdd}
 vdiv vdd_div 0 {vdd}
 vgnd vss 0 0
 
-* clk_dco through a kit inverter chain
-vclk clk_src 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
+* clk_dco through a kit inverter pair
+vclk clk_src 0 pulse({clock_rest*vdd} {vdd-clock_rest*vdd} {period+phase} {period/10} {period/10} {0.4*period} {period})
 xclk1 vss vdd clk_src clk_mid INVx2_ASAP7_75t_L
 xclk2 vss vdd clk_mid clk_dco INVx3_ASAP7_75t_L
 
-* 250 MHz reference
-vref ref_src 0 pulse(0 {vdd} 1.03n 20p 20p 1.98n 4n)
+* 250 MHz reference, first rising edge at 1 ns
+vref ref_src 0 pulse(0 {vdd} 0.99n 20p 20p 1.98n 4n)
 xref vss vdd ref_src ref HB1xp67_ASAP7_75t_L
 
-* swallow lines, S = 0 to 4 in 9 ns steps
-vs0 s0_src 0 pwl(0 0 9n 0 9.02n {vdd} 18n {vdd} 18.02n 0 27n 0 27.02n {vdd} 36n {vdd} 36.02n 0)
-vs1 s1_src 0 pwl(0 0 18n 0 18.02n {vdd} 36n {vdd} 36.02n 0)
-vs2 s2_src 0 pwl(0 0 36n 0 36.02n {vdd})
+* restart as a ref-domain flop launches it, about 40 ps after the ref edge at the pins
+vrs restart_src 0 pwl(0 {restart_rest*vdd} {restart_at} {restart_rest*vdd} {restart_at+20p} {vdd})
+xrs vss vdd restart_src restart HB1xp67_ASAP7_75t_L
+
+vs0 s0_src 0 {swallow0*vdd}
+vs1 s1_src 0 {swallow1*vdd}
+vs2 s2_src 0 {swallow2*vdd}
 xs0 vss vdd s0_src s0 HB1xp67_ASAP7_75t_L
 xs1 vss vdd s1_src s1 HB1xp67_ASAP7_75t_L
 xs2 vss vdd s2_src s2 HB1xp67_ASAP7_75t_L
 
-* restart as a ref-domain flop would launch it, 40 ps after the ref edge, held for two cycles
-vrs restart_src 0 pwl(0 0 45.07n 0 45.09n {vdd} 53.07n {vdd} 53.09n 0)
-xrs vss vdd restart_src restart HB1xp67_ASAP7_75t_L
-
 xdiv clk_dco ref restart s0 s1 s2 div_clk vdd_div vss lovat_div
 
-* next stages: TDC clock buffer input and the FD counter flop
-xtdc vss vdd div_clk tdc_in INVx2_ASAP7_75t_L
+* next stages: the TDC's div_clk inverter (4 fins each side, into its 16-fin buffer) and the FD flop
+Ntdcn tdc_mid div_clk vss vss nmos_lvt l=20n nfin=4 $ the TDC's div_clk input
+Ntdcp tdc_mid div_clk vdd vdd pmos_lvt l=20n nfin=4 $ the TDC's div_clk input
+Ntdcbn tdc_buf tdc_mid vss vss nmos_lvt l=20n nfin=4 nf=4 $ the TDC's clock buffer
+Ntdcbp tdc_buf tdc_mid vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ the TDC's clock buffer
+Cw_tdc_mid tdc_mid vss {cw*cfac}
+Cw_tdc_buf tdc_buf vss {cw*cfac}
 xfd vss vdd div_clk fd_q fd_q DFFHQNx1_ASAP7_75t_L
 
 .control
 set noaskquit
-let window = 9n
-let restart_ref = 45.03n
-let fastest = 0
-let restarts_good = 0
-let offset_low = 1e9
-let offset_high = -1e9
-let failed = 0
-let pass = 0
-* clock periods: 4.0 GHz, then 4.8 and 6.0 GHz
-let periods = vector(3)
-let periods[0] = 250p
-let periods[1] = 208.333p
-let periods[2] = 166.667p
+* every vector that outlives a run is made here, in the constant plot
+let supply = 0
+let half = 0
+let value = 0
+let n = 0
+let period = 0
+let tstop = 0
+let tmax = 0
+let rises = 0
+let first = 0
+let second = 0
+let k = 0
+let good = 0
+let count_errors = 0
+let duty = 0
+let current_ua = 0
+let shift = 0
+let step = 0
+let tref = 0
+let tload = 0
+let landing = 0
+let after = 0
+let early = 0
+let restart_errors = 0
+let ref_low_dip = 0
+let early_edges = 0
+let load_low = 1e9
+let load_high = -1e9
+let landing_low = 1e9
+let landing_high = -1e9
+let counts = vector(3)
+let count_a = 0
+let count_b = 0
+let count_c = 0
+let rising = 0
+let moment = 0
 
-while pass < 3
-  if failed = 0
-    let period = periods[pass]
-    let width = period/2 - 15p
-    if pass > 0
-      alter @vclk[pulse] = [ 0 $&supply 0 15p 15p $&width $&period ]
-    end
-*   start from zero: the dynamic TSPC nodes leave no DC operating point
-    tran 1p 54n uic
-    if pass = 0
-      let supply = v(vdd)[0]
-      let half = supply/2
-    end
+* operating points with clk_dco low, where the DCO holds it while stopped
+op
+let supply = v(vdd)
+let half = supply/2
+let value = v(div_clk)
+echo "op_div_clk_restart_low_v = $&value"
+alterparam restart_rest = 1
+reset
+op
+let value = v(div_clk)
+echo "op_div_clk_restart_high_v = $&value"
+alterparam restart_rest = 0
 
-*   div_clk rising and falling edges
-    let level = v(div_clk)
-    let moment = time
-    let points = length(moment)
-    let rises = vector(64)
-    let falls = vector(64)
-    let nrise = 0
-    let nfall = 0
-    let k = 1
-    while k < points
-      if level[k] >= half
-        if level[k-1] < half
-          if nrise < 64
-            let rises[nrise] = moment[k-1] + (half-level[k-1])*(moment[k]-moment[k-1])/(level[k]-level[k-1])
-          end
-          let nrise = nrise + 1
-        end
-      end
-      if level[k] < half
-        if level[k-1] >= half
-          if nfall < 64
-            let falls[nfall] = moment[k-1] + (half-level[k-1])*(moment[k]-moment[k-1])/(level[k]-level[k-1])
-          end
-          let nfall = nfall + 1
-        end
+* count and duty at 4 GHz: the last three whole periods of five
+foreach code 0 1 2 3 4
+  let n = 12 + $code
+  let period = 250p
+  alterparam swallow0 = 0
+  alterparam swallow1 = 0
+  alterparam swallow2 = 0
+  if $code = 1
+    alterparam swallow0 = 1
+  end
+  if $code = 2
+    alterparam swallow1 = 1
+  end
+  if $code = 3
+    alterparam swallow0 = 1
+    alterparam swallow1 = 1
+  end
+  if $code = 4
+    alterparam swallow2 = 1
+  end
+  reset
+  let tstop = 5.5*n*period + 2*period
+  tran 1p $&tstop 0 2p
+
+  let points = length(v(div_clk))
+  let above = v(div_clk) gt half
+  let rises = mean((above[1,points-1] - above[0,points-2]) gt 0.5)*(points-1)
+  let good = 1
+  if rises < 5
+    let good = 0
+  else
+    let k = 0
+    while k < 3
+      let first = rises - 3 + k
+      let second = first + 1
+      meas tran edge_a when v(div_clk)=$&half rise=$&first
+      meas tran edge_b when v(div_clk)=$&half rise=$&second
+      let counts[k] = (edge_b - edge_a)/period
+      if abs(counts[k] - n) > 0.05
+        let good = 0
       end
       let k = k + 1
     end
+    meas tran edge_fall when v(div_clk)=$&half fall=last
+    let duty = 100*(edge_fall - edge_a)/(edge_b - edge_a)
+    if edge_fall > edge_b
+      let duty = 100*(edge_fall - edge_b)/(edge_b - edge_a)
+    end
+    let count_c = counts[2]
+    echo "count_$&n = $&count_c"
+    echo "duty_pct_$&n = $&duty"
+  end
+  if good = 0
+    let count_errors = count_errors + 1
+    let count_a = counts[0]
+    let count_b = counts[1]
+    let count_c = counts[2]
+    echo "count check failed at N = $&n: $&rises rising edges, last periods $&count_a $&count_b $&count_c"
+  end
+  if n = 16
+    meas tran idiv avg i(vdiv) from=$&edge_a to=$&edge_b
+    let current_ua = -1e6*idiv
+    echo "supply_current_4ghz_n16_ua = $&current_ua"
 
-*   count of the last whole period in each window
-    let count = vector(5)
-    let duty = vector(5)
-    let s = 0
-    while s < 5
-      let start = s*window + 0.5n
-      let stop = (s+1)*window
-      let last = -1
-      let j = 1
-      while j < nrise
-        if rises[j-1] > start
-          if rises[j] < stop
-            let last = j
-          end
-        end
-        let j = j + 1
-      end
-      if last < 1
-        let count[s] = 0
-      else
-        let count[s] = (rises[last]-rises[last-1])/period
-        let high = 0
-        let j = 0
-        while j < nfall
-          if falls[j] > rises[last-1]
-            if high = 0
-              let high = falls[j] - rises[last-1]
-            end
-          end
-          let j = j + 1
-        end
-        let duty[s] = 100*high/(rises[last]-rises[last-1])
-      end
-      if abs(count[s] - 12 - s) > 0.05
-        let failed = 1
-      end
-      let s = s + 1
-    end
+*   div_clk and cnt2 between their edges: TSPC outputs that hold high may dip at each clock
+    meas tran edge_down when v(div_clk)=$&half fall=1 td=$&edge_a
+    let first = edge_a + 30p
+    let second = edge_down - 30p
+    meas tran div_clk_low_point min v(div_clk) from=$&first to=$&second
+    let first = edge_a - 150p
+    meas tran cnt2_up when v(xdiv.cnt2)=$&half rise=1 td=$&first
+    meas tran cnt2_down when v(xdiv.cnt2)=$&half fall=1 td=$&cnt2_up
+    let first = cnt2_up + 30p
+    let second = cnt2_down - 30p
+    meas tran cnt2_low_point min v(xdiv.cnt2) from=$&first to=$&second
+    let first = edge_down + 30p
+    let second = edge_b - 30p
+    meas tran div_clk_high_point max v(div_clk) from=$&first to=$&second
+    let value = 1e3*(supply - div_clk_low_point)
+    echo "div_clk_high_dip_mv = $&value"
+    let value = 1e3*div_clk_high_point
+    echo "div_clk_low_bump_mv = $&value"
+    let value = 1e3*(supply - cnt2_low_point)
+    echo "cnt2_high_dip_mv = $&value"
+  end
+end
+echo "count_errors_4ghz = $&count_errors"
 
-    let count_bad = failed
+* restarts: restart rises about 40 ps after the ref edge at 1 ns and stays high, with clk_dco
+* in lock (N times 250 MHz) at eight phases against ref
+alterparam restart_at = 1.03n
+foreach code 0 4
+  let n = 12 + $code
+  let period = 4n/n
+  alterparam swallow0 = 0
+  alterparam swallow1 = 0
+  alterparam swallow2 = 0
+  if $code = 4
+    alterparam swallow2 = 1
+  end
+  alterparam period = $&period
+  foreach eighth 0 1 2 3 4 5 6 7
+    let shift = $eighth*period/8
+    alterparam phase = $&shift
+    reset
+    tran 1p 9.6n 0 2p
 
-*   restart: firing ref edge and load pulse
-    let restart_bad = 0
-    let reference = v(ref)
-    let tref = 0
-    let k = 1
-    while k < points
-      if moment[k] > restart_ref - 0.5n
-        if tref = 0
-          if reference[k] >= half
-            if reference[k-1] < half
-              let tref = moment[k-1] + (half-reference[k-1])*(moment[k]-moment[k-1])/(reference[k]-reference[k-1])
-            end
-          end
-        end
-      end
-      let k = k + 1
+    meas tran tref when v(ref)=$&half rise=1
+    meas tran trestart when v(restart)=$&half rise=1
+
+*   the retimed ref while ref is low, where it holds high for up to 16 clocks
+    meas tran ref_low_point min v(xdiv.ref_low) from=3.5n to=4.9n
+    let value = 1e3*(supply - ref_low_point)
+    if value > ref_low_dip
+      let ref_low_dip = value
     end
-    let load = v(xdiv.load_n)
-    let tload = 0
-    let k = 1
-    while k < points
-      if moment[k] > tref
-        if tload = 0
-          if load[k] < half
-            if load[k-1] >= half
-              let tload = moment[k-1] + (half-load[k-1])*(moment[k]-moment[k-1])/(load[k]-load[k-1])
-            end
-          end
-        end
-      end
-      let k = k + 1
-    end
-*   restart: the load forces div_clk high, so the first counted edge comes later
-    let first = -1
-    let early = 0
-    let j = 0
-    while j < nrise
-      if rises[j] > tload
-        if rises[j] < tload + 150p
-          let early = 1
-        else
-          if first < 0
-            let first = j
-          end
-        end
-      end
-      let j = j + 1
-    end
-    if first < 0
-      let restart_bad = 1
+    let good = 1
+    if vecmax(v(xdiv.load)) < half
+      let good = 0
+      let tload = 0
     else
-      if first + 1 >= nrise
-        let restart_bad = 1
-      else
-        let offset = rises[first] - tref - 16*period
-        let after = (rises[first+1]-rises[first])/period
-        if abs(after - 16) > 0.05
-          let restart_bad = 1
-        end
-      end
-    end
-    if tload = 0
-      let restart_bad = 1
-    end
-    if restart_bad = 1
-      let tl = 1e9*tload
-      let tr = 1e9*tref
-      echo "restart check failed: ref edge at $&tr ns, load at $&tl ns"
-      let j = 0
-      while j < nrise
-        let edge = 1e9*rises[j]
-        if edge > 40
-          echo "  div_clk rise at $&edge ns"
-        end
-        let j = j + 1
-      end
+      meas tran tload when v(xdiv.load)=$&half rise=1
     end
 
-    if pass = 0
-      meas tran idiv avg i(vdiv) from=40n to=44n
-      let current_ua = -1e6*idiv
-      let power_uw = current_ua*supply
-      let s = 0
-      while s < 5
-        let n = 12 + s
-        let value = count[s]
-        let high = duty[s]
-        if value > 0
-          echo "count_$&n = $&value"
-          echo "duty_pct_$&n = $&high"
-        end
-        let s = s + 1
-      end
-      echo "supply_current_4ghz_ua = $&current_ua"
-      echo "power_4ghz_uw = $&power_uw"
-      echo "count_errors_4ghz = $&count_bad"
-      echo "restart_errors_4ghz = $&restart_bad"
-    end
-    if failed = 0
-      let fastest = 1e-9/period
-    end
-    if restart_bad = 0
-      let load_ps = 1e12*(tload - tref)
-      let offset_ps = 1e12*offset
-      let restarts_good = restarts_good + 1
-      if pass = 0
-        echo "restart_load_ps = $&load_ps"
-        echo "restart_offset_ps = $&offset_ps"
-        echo "restart_after_count = $&after"
-        echo "restart_early_edge = $&early"
-      end
-      if offset_ps < offset_low
-        let offset_low = offset_ps
-      end
-      if offset_ps > offset_high
-        let offset_high = offset_ps
+*   rising edges of div_clk up to 2 ns after the ref edge are early, the next ones are counted
+    let points = length(v(div_clk))
+    let above = v(div_clk) gt half
+    let rising = (above[1,points-1] - above[0,points-2]) gt 0.5
+    let moment = time[1,points-1]
+    let early = mean(rising*(moment gt tref)*(moment lt tref + 2n))*(points-1)
+    let rises = mean(rising*(moment gt tref + 2n))*(points-1)
+    if rises < 2
+      let good = 0
+    else
+      let first = tref + 2n
+      meas tran land_a when v(div_clk)=$&half rise=1 td=$&first
+      meas tran land_b when v(div_clk)=$&half rise=2 td=$&first
+      let landing = 1e12*(land_a - tref - 4n)
+      let after = (land_b - land_a)/period
+      if abs(after - n) > 0.05
+        let good = 0
       end
     end
-    if failed = 1
-      let ghz = 1e-9/period
-      echo "first_failing_ghz = $&ghz"
+    let step = 1e12*(tload - tref)
+    let shift = 1e12*(trestart - tref)
+    if good = 1
+      echo "restart N $&n phase $eighth/8: restart $&shift ps and load $&step ps after ref, $&early early edge, first edge at $&landing ps, then $&after cycles"
+      let early_edges = early_edges + early
+      if landing < landing_low
+        let landing_low = landing
+      end
+      if landing > landing_high
+        let landing_high = landing
+      end
+      if step < load_low
+        let load_low = step
+      end
+      if step > load_high
+        let load_high = step
+      end
+    else
+      let restart_errors = restart_errors + 1
+      echo "restart check failed at N $&n phase $eighth/8: $&rises counted edges, load $&step ps after ref"
     end
   end
-  let pass = pass + 1
+  echo "restart_landing_min_ps_$&n = $&landing_low"
+  echo "restart_landing_max_ps_$&n = $&landing_high"
+  let landing_low = 1e9
+  let landing_high = -1e9
 end
-echo "fmax_ghz = $&fastest"
-if restarts_good > 0
-  echo "restart_offset_min_ps = $&offset_low"
-  echo "restart_offset_max_ps = $&offset_high"
-end
+echo "restart_load_min_ps = $&load_low"
+echo "restart_load_max_ps = $&load_high"
+echo "restart_early_edges = $&early_edges"
+echo "restart_errors = $&restart_errors"
+echo "ref_low_high_dip_mv = $&ref_low_dip"
 echo lovat_run_complete
 .endc
 .end

@@ -10,106 +10,177 @@ vgnd vss 0 0
 * one of that name exists, so the supply node of the ladder must not be called vdd
 vmeas_ladder vdd vdd_ladder 0
 
-* select lines through kit buffers; idle lines are held low
-vdc0 in0 0 0
-vdc127 in127 0 0
-vdc64 in64_dc 0 0
-vstep64 in64 in64_dc pulse(0 {vdd} 2n 20p 20p 1u 2u)
+* select lines through kit buffers; each line is a dc level plus a step, both set in the control block
+vdc0 in0_dc 0 0
+vstep0 in0 in0_dc pulse(0 0 2n 20p 20p 1 2)
+vdc1 in1_dc 0 0
+vstep1 in1 in1_dc pulse(0 0 2n 20p 20p 1 2)
 vdc63 in63_dc 0 {vdd}
-vstep63 in63 in63_dc pulse(0 {-vdd} 2n 20p 20p 1u 2u)
-vbypass in_bypass 0 pulse(0 {vdd} 2n 20p 20p 4n 1u)
+vstep63 in63 in63_dc pulse(0 0 2n 20p 20p 1 2)
+vdc64 in64_dc 0 0
+vstep64 in64 in64_dc pulse(0 0 2n 20p 20p 1 2)
+vdc126 in126_dc 0 0
+vstep126 in126 in126_dc pulse(0 0 2n 20p 20p 1 2)
+vdc127 in127_dc 0 0
+vstep127 in127 in127_dc pulse(0 0 2n 20p 20p 1 2)
+vbypass in_bypass 0 pulse(0 {vdd} 2n 20p 20p 4n 1)
 xbuf0 vss vdd in0 line0 BUFx2_ASAP7_75t_L
+xbuf1 vss vdd in1 line1 BUFx2_ASAP7_75t_L
 xbuf63 vss vdd in63 line63 BUFx2_ASAP7_75t_L
 xbuf64 vss vdd in64 line64 BUFx2_ASAP7_75t_L
+xbuf126 vss vdd in126 line126 BUFx2_ASAP7_75t_L
 xbuf127 vss vdd in127 line127 BUFx2_ASAP7_75t_L
 xbufbyp vss vdd in_bypass bypass BUFx2_ASAP7_75t_L
 
-xladder line0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+xladder line0 line1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss line63
 + line64 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss line127
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss line126 line127
 + bypass vref vdd_ladder vss lovat_ladder
 
-* next stage: the LDO with a load near that of the ring
+* next stage: the LDO, loaded by a resistor that draws the ring's current at 4 GHz
 ven in_en 0 {vdd}
 xbufen vss vdd in_en en BUFx2_ASAP7_75t_L
 xldo vref en vreg vdd vss lovat_ldo
-rload vreg vss 150
-
-.options method=trap
+rload vreg vss 65
 
 .control
 set noaskquit
+
+* tap fractions at the default current tolerance, since the offsets come from pA leakage currents
+option abstol=1e-12
 op
 let vs = v(vdd)
 set supply = $&vs
-let lsb = 0.28/127*vs
+let lsb = (0.8205-0.5394)/127*vs
 set step = $&lsb
+let tau = @r.xladder.rfilter[resistance]*@c.xladder.cfilter[capacitance]
+set tau_filter = $&tau
+let tau_us = tau*1e6
+echo tau_filter_us = $&tau_us
+let offset = 1000*(v(vref)-v(xladder.t63))
+echo vref_offset_mv_tap63 = $&offset
+let offset_lsb = (v(vref)-v(xladder.t63))/lsb
+echo vref_offset_lsb_tap63 = $&offset_lsb
 alter vdc63 dc=0
-alter vdc0 dc=$supply
-op
-let frac = v(vref)/v(vdd)
-echo frac_tap0 = $&frac
-alter vdc0 dc=0
-alter vdc64 dc=$supply
-op
-let frac = v(vref)/v(vdd)
-echo frac_tap64 = $&frac
-alter vdc64 dc=0
-alter vdc127 dc=$supply
-op
-let frac = v(vref)/v(vdd)
-echo frac_tap127 = $&frac
-alter vdc127 dc=0
-alter vdc63 dc=$supply
-op
-let vref_offset_mv = 1000*(v(vref)-v(xladder.t63))
-print vref_offset_mv
+foreach tap 0 64 127
+  alter vdc$tap dc=$supply
+  op
+  let frac = v(vref)/v(vdd)
+  let offset = (v(vref)-v(xladder.t$tap))/$step
+  echo frac_tap$tap = $&frac
+  echo vref_offset_lsb_tap$tap = $&offset
+  alter vdc$tap dc=0
+end
+let ladder_ua = -i(vmeas_ladder)*1e6
+echo ladder_current_ua = $&ladder_ua
+* ripple, pole and noise at the ends and the middle of the range; spectra from 10 kHz at ten points a
+* decade, so index 10 is 100 kHz and index 20 is 1 MHz
+alter vdc63 dc=0
+foreach tap 0 63 127
+  alter vdc$tap dc=$supply
+  alter vsup ac=1
+  ac dec 20 10 1e8
+  meas ac ripple_vref max vdb(vref) from=1e6 to=1e7
+  meas ac ripple_vreg max vdb(vreg) from=1e6 to=1e7
+  let relative = vdb(vref) - vdb(vref)[0]
+  meas ac pole when relative=-3.0103 fall=1
+  echo ripple_vref_db_tap$tap = $&ripple_vref
+  echo ripple_vreg_db_tap$tap = $&ripple_vreg
+  echo pole_hz_tap$tap = $&pole
+  alter vsup ac=0
+  noise v(vref) vsup dec 10 1e4 1e8
+  setplot previous
+  let noise_1m = onoise_spectrum[20]*1e9
+  let noise_max = vecmax(onoise_spectrum[20,40])*1e9
+  echo noise_vref_1mhz_nv_tap$tap = $&noise_1m
+  echo noise_vref_max_nv_tap$tap = $&noise_max
+  noise v(vreg) vsup dec 10 1e4 1e8
+  setplot previous
+  let noise_100k = onoise_spectrum[10]*1e9
+  let noise_1m = onoise_spectrum[20]*1e9
+  echo noise_vreg_chain_100khz_nv_tap$tap = $&noise_100k
+  echo noise_vreg_chain_1mhz_nv_tap$tap = $&noise_1m
+  alter vdc$tap dc=0
+end
 
-alter vsup ac=1
-ac dec 20 10 1e8
-meas ac ripple_vref_db max vdb(vref) from=1e6 to=1e7
-meas ac ripple_vreg_db max vdb(vreg) from=1e6 to=1e7
-let relative = vdb(vref) - vdb(vref)[0]
-meas ac pole_hz when relative=-3.0103 fall=1
-let ripple_1m = vdb(vref)
-meas ac ripple_vref_1mhz_db find ripple_1m at=1e6
-print ripple_vref_db ripple_vref_1mhz_db ripple_vreg_db pole_hz
-alter vsup ac=0
+* tap changes: up 63 to 64 and 0 to 1, down 64 to 63 and 127 to 126
+* A kit buffer that holds its line low stalls Newton on pA leakage currents at the default abstol, so the
+* edges run at 0.1 nA. The long runs go back to 1 pA because the drift after release is set by pA currents.
+let tstop = 5*$tau_filter+10n
+set tstop_long = $&tstop
+let tmax = $tau_filter/500
+set tmax_long = $&tmax
+let tend = 5*$tau_filter
+set tend_long = $&tend
+foreach index 1 2 3 4
+  alter vdc0 dc=0
+  alter @vstep0[pulse] = [ 0 0 2n 20p 20p 1 2 ]
+  alter vdc1 dc=0
+  alter @vstep1[pulse] = [ 0 0 2n 20p 20p 1 2 ]
+  alter vdc63 dc=0
+  alter @vstep63[pulse] = [ 0 0 2n 20p 20p 1 2 ]
+  alter vdc64 dc=0
+  alter @vstep64[pulse] = [ 0 0 2n 20p 20p 1 2 ]
+  alter vdc126 dc=0
+  alter @vstep126[pulse] = [ 0 0 2n 20p 20p 1 2 ]
+  alter vdc127 dc=0
+  alter @vstep127[pulse] = [ 0 0 2n 20p 20p 1 2 ]
+  if $index = 1
+    set case = up_mid
+    set to = 64
+    alter vdc63 dc=$supply
+    alter @vstep63[pulse] = [ 0 -$supply 2n 20p 20p 1 2 ]
+    alter @vstep64[pulse] = [ 0 $supply 2n 20p 20p 1 2 ]
+  end
+  if $index = 2
+    set case = down_mid
+    set to = 63
+    alter vdc64 dc=$supply
+    alter @vstep64[pulse] = [ 0 -$supply 2n 20p 20p 1 2 ]
+    alter @vstep63[pulse] = [ 0 $supply 2n 20p 20p 1 2 ]
+  end
+  if $index = 3
+    set case = up_bottom
+    set to = 1
+    alter vdc0 dc=$supply
+    alter @vstep0[pulse] = [ 0 -$supply 2n 20p 20p 1 2 ]
+    alter @vstep1[pulse] = [ 0 $supply 2n 20p 20p 1 2 ]
+  end
+  if $index = 4
+    set case = down_top
+    set to = 126
+    alter vdc127 dc=$supply
+    alter @vstep127[pulse] = [ 0 -$supply 2n 20p 20p 1 2 ]
+    alter @vstep126[pulse] = [ 0 $supply 2n 20p 20p 1 2 ]
+  end
 
-* spectra from 10 kHz at ten points a decade, so index 10 is 100 kHz and index 20 is 1 MHz
-noise v(vref) vsup dec 10 1e4 1e8
-setplot previous
-let noise_vref_nv = onoise_spectrum[20]*1e9
-let noise_vref_max_nv = vecmax(onoise_spectrum[20,40])*1e9
-print noise_vref_nv noise_vref_max_nv
-noise v(vreg) vsup dec 10 1e4 1e8
-setplot previous
-let noise_vreg_chain_100khz_nv = onoise_spectrum[10]*1e9
-let noise_vreg_chain_1mhz_nv = onoise_spectrum[20]*1e9
-print noise_vreg_chain_100khz_nv noise_vreg_chain_1mhz_nv
+* edges and release at a 5 ps step
+  option abstol=1e-10
+  tran 1p 12n 0 5p
+  meas tran tap_new avg v(xladder.t$to) from=10n to=12n
+  meas tran vref_release find v(vref) at=5.95n
+  meas tran vref_after find v(vref) at=10n
+  meas tran vref_2p5 find v(vref) at=4.5n
+  let error_release = (vref_release-tap_new)/$step
+  let error_after = (vref_after-tap_new)/$step
+  let error_2p5 = (vref_2p5-tap_new)/$step
+  echo error_release_lsb_$case = $&error_release
+  echo error_opened_lsb_$case = $&error_after
+  echo error_2p5ns_lsb_$case = $&error_2p5
 
-* a kit buffer that holds its line low stalls Newton on pA leakage currents at the default abstol
-option abstol=1e-10
-tran 1p 10n
-meas tran vfinal avg v(xladder.t64) from=8n to=10n
-meas tran vstart avg v(vref) from=1n to=2n
-meas tran vref_2p5 find v(vref) at=4.5n
-meas tran vref_open avg v(vref) from=9n to=10n
-let lsb = $step
-let err = abs(v(vref)-vfinal)/lsb
-meas tran settle_01 when err=0.1 cross=last
-meas tran settle_025 when err=0.25 cross=last
-let settle_ns_10pct = (settle_01-2e-9)*1e9
-let settle_ns_25pct = (settle_025-2e-9)*1e9
-let error_2p5ns_lsb = abs(vref_2p5-vfinal)/lsb
-let error_open_lsb = abs(vref_open-vfinal)/lsb
-let step_lsb = (vfinal-vstart)/lsb
-print step_lsb settle_ns_10pct settle_ns_25pct error_2p5ns_lsb error_open_lsb
+* five filter time constants with the step opened up once the edges have passed
+  option abstol=1e-12
+  tran 1p $tstop_long 0 $tmax_long
+  meas tran tap_end find v(xladder.t$to) at=$tend_long
+  meas tran vref_end find v(vref) at=$tend_long
+  let error_end = (vref_end-tap_end)/$step
+  echo error_5tau_lsb_$case = $&error_end
+end
 echo lovat_run_complete
 .endc
 .end

@@ -2,78 +2,105 @@ lovat ldo bench
 .include header.spice
 .include cells.spice
 
-* stand-in for the DCO ring: five stages near 4 mA and 3 GHz at vreg = 0.55 V
-.subckt ring_stage in out supply vss
-Np out in supply supply pmos_lvt l=20n nfin=16 nf=20
-Nn out in vss vss nmos_lvt l=20n nfin=12 nf=20
-Cnode out vss {400f*cfac}
-.ends ring_stage
+.param vref_level={0.68*vdd} band0_level=0 band1_level=0
 
-.options method=trap
-
-* supplies and inputs
-vsup vdd 0 {vdd} ac 0
+* supplies, with a ripple tone on vdd that is switched on for the rejection run
+vsup vdd_dc 0 {vdd} ac 0
+vripple3 vdd vdd_dc sin(0 0 10meg 0 0 0)
 vgnd vss 0 0
-vref_dc vref_base 0 {0.68*vdd} ac 0
-vref_step vref vref_base pulse(0 0 1u 20p 20p 1u 2u)
-ven in_en 0 {vdd}
-xbufen vss vdd in_en en BUFx2_ASAP7_75t_L
+
+* reference and its step
+vref_dc vref_base 0 {vref_level} ac 0
+vref_step vref vref_base pulse(0 0 1 20p 20p 1 2)
 
 * regulator, its supply current measured apart from the bench cells
 vmeas_ldo vdd vdd_ldo 0
-xldo vref en vreg vdd_ldo vss lovat_ldo
+ven ldo_en_in 0 {vdd}
+xbuf_ldo_en vss vdd ldo_en_in ldo_en BUFx2_ASAP7_75t_L
+xldo vref ldo_en vreg vdd_ldo vss lovat_ldo
 
-* ring load, switched in for transients
-rring vreg ring_top 1e9
-vmeas_ring ring_top ring_supply 0
-x1 r1 r2 ring_supply vss ring_stage
-x2 r2 r3 ring_supply vss ring_stage
-x3 r3 r4 ring_supply vss ring_stage
-x4 r4 r5 ring_supply vss ring_stage
-x5 r5 r1 ring_supply vss ring_stage
-ikick r1 vss pulse(0 2m 100p 10p 10p 30p 1)
+* the DCO as the load, its ring current measured at its supply pin
+* The ring is held through the operating point and released at 100 ps. Fine word 64 (fine_t0 to fine_t3 high).
+vmeas_ring vreg vreg_dco 0
+vdco_en dco_en_in 0 pwl(0 0 100p 0 120p {vdd})
+vband0 band0_in 0 {band0_level}
+vband1 band1_in 0 {band1_level}
+vfine_t0 fine_t0_in 0 {vdd}
+vfine_t1 fine_t1_in 0 {vdd}
+vfine_t2 fine_t2_in 0 {vdd}
+vfine_t3 fine_t3_in 0 {vdd}
+vfine_t4 fine_t4_in 0 0
+vfine_t5 fine_t5_in 0 0
+vfine_t6 fine_t6_in 0 0
+vfine_b0 fine_b0_in 0 0
+vfine_b1 fine_b1_in 0 0
+vfine_b2 fine_b2_in 0 0
+vfine_b3 fine_b3_in 0 0
+xbuf_dco_en vss vdd dco_en_in dco_en BUFx2_ASAP7_75t_L
+xbuf_band0 vss vdd band0_in band0 BUFx2_ASAP7_75t_L
+xbuf_band1 vss vdd band1_in band1 BUFx2_ASAP7_75t_L
+xbuf_t0 vss vdd fine_t0_in fine_t0 BUFx2_ASAP7_75t_L
+xbuf_t1 vss vdd fine_t1_in fine_t1 BUFx2_ASAP7_75t_L
+xbuf_t2 vss vdd fine_t2_in fine_t2 BUFx2_ASAP7_75t_L
+xbuf_t3 vss vdd fine_t3_in fine_t3 BUFx2_ASAP7_75t_L
+xbuf_t4 vss vdd fine_t4_in fine_t4 BUFx2_ASAP7_75t_L
+xbuf_t5 vss vdd fine_t5_in fine_t5 BUFx2_ASAP7_75t_L
+xbuf_t6 vss vdd fine_t6_in fine_t6 BUFx2_ASAP7_75t_L
+xbuf_b0 vss vdd fine_b0_in fine_b0 BUFx2_ASAP7_75t_L
+xbuf_b1 vss vdd fine_b1_in fine_b1 BUFx2_ASAP7_75t_L
+xbuf_b2 vss vdd fine_b2_in fine_b2 BUFx2_ASAP7_75t_L
+xbuf_b3 vss vdd fine_b3_in fine_b3 BUFx2_ASAP7_75t_L
+xdco vreg_dco dco_en band0 band1 fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6
++ fine_b0 fine_b1 fine_b2 fine_b3 clk_dco vdd vss lovat_dco
 
-* resistive equivalent of the ring, switched in for small-signal runs
-rlin vreg lin_top 1e9
-vmeas_lin lin_top vss 0
+* next stages of the DCO: output buffer input and prescaler input
+xload vss vdd clk_dco buffer_1 INVx2_ASAP7_75t_L
+cbuffer_1 buffer_1 vss {4f*cfac}
+cprescaler clk_dco vss {3f*cfac}
+
+* KLU misses the held operating point at some taps and breaks .noise, so every run uses the sparse
+* solver. Gmin and source stepping still fail now and then on this deck; a 1 pS shunt on every node,
+* against currents of uA and more, lets them through.
+.options method=trap sparse rshunt=1e12
 
 .control
 set noaskquit
-op
-let vs = v(vdd)
+let vs = @vsup[dc]
 set supply = $&vs
+let half = vs/2
+set half = $&half
 
-* each tap: ring load in a transient, then its resistive equivalent for the small-signal runs
+* Each tap runs with the band that brings the ring nearest 3 to 4 GHz at that corner. The tap fractions
+* are the ladder's. Every analysis starts from a fresh parse (reset), because an operating point that
+* starts from the state an earlier analysis left behind often ends in NaN on this deck.
 foreach tap 0 64 127
-  let vr = (0.54+0.28*$tap/127)*$supply
+  let vr = (0.5394+0.2811*$tap/127)*$supply
   set vref_value = $&vr
-  alter vref_dc dc=$vref_value
-  alter rring resistance=1e-3
-  alter rlin resistance=1e9
-  tran 1p 10n
-  meas tran vreg_avg avg v(vreg) from=6n to=10n
-  meas tran iring_avg avg i(vmeas_ring) from=6n to=10n
-  meas tran ring_t1 when v(r1)=0.15 rise=1 from=4n
-  meas tran ring_t2 when v(r1)=0.15 rise=3 from=4n
-  let vreg_mv = vreg_avg*1000
-  let offset_mv = (vreg_avg-$vref_value)*1000
-  let iring_ma = iring_avg*1000
-  let fring_ghz = 2/(ring_t2-ring_t1)/1e9
-  let rlv = vreg_avg/iring_avg
-  set rl = $&rlv
-  echo vreg_mv_tap$tap = $&vreg_mv
-  echo offset_mv_tap$tap = $&offset_mv
-  echo iring_ma_tap$tap = $&iring_ma
-  echo fring_ghz_tap$tap = $&fring_ghz
+  alterparam vref_level=$vref_value
+  alterparam band0_level=0
+  alterparam band1_level=0
+  if $tap = 64
+    alterparam band0_level=$supply
+  end
+  if ($tap = 127) & ($supply > 0.68)
+    alterparam band0_level=$supply
+    alterparam band1_level=$supply
+  end
+  reset
 
-  alter rring resistance=1e9
-  alter rlin resistance=$rl
+* small-signal figures at the held ring, whose ballast draws near the running ring's current
   op
+  let vreg_held_mv = v(vreg)*1000
+  let iheld_ma = i(vmeas_ring)*1000
+  set iheld = $&iheld_ma
   let gm_ms = @n.xldo.nin_ref[gm]*1000
-  let iq_ua = (i(vmeas_ldo)-i(vmeas_lin))*1e6
+  let iq_ua = (i(vmeas_ldo)-i(vmeas_ring))*1e6
+  echo vreg_held_mv_tap$tap = $&vreg_held_mv
+  echo iring_held_ma_tap$tap = $&iheld_ma
   echo gm_pair_ms_tap$tap = $&gm_ms
   echo iq_ua_tap$tap = $&iq_ua
 
+  reset
   alter vref_dc ac=1
   ac dec 40 1e5 1e10
   let closed = v(vreg)
@@ -85,8 +112,8 @@ foreach tap 0 64 127
   let fu_mhz = fu/1e6
   echo fu_mhz_tap$tap = $&fu_mhz
   echo pm_deg_tap$tap = $&pm
-  alter vref_dc ac=0
 
+  reset
   alter vsup ac=1
   ac dec 20 5e5 2e7
   let rejection = -vdb(vreg)
@@ -94,47 +121,67 @@ foreach tap 0 64 127
   meas ac psrr2 find rejection at=2.5e6
   meas ac psrr10 find rejection at=1e7
   echo psrr_1mhz_db_tap$tap = $&psrr1
-  echo psrr_2p5mhz_db_tap$tap = $&psrr2
-  echo psrr_10mhz_db_tap$tap = $&psrr10
-  alter vsup ac=0
+  echo psrr_held_2p5mhz_db_tap$tap = $&psrr2
+  echo psrr_held_10mhz_db_tap$tap = $&psrr10
+
+* spectra from 10 kHz at ten points a decade, so index 10 is 100 kHz and index 20 is 1 MHz
+  reset
+  noise v(vreg) vref_dc dec 10 1e4 1e8
+  setplot previous
+  let noise_100k = onoise_spectrum[10]*1e9
+  let noise_1m = onoise_spectrum[20]*1e9
+  echo noise_vreg_100khz_nv_tap$tap = $&noise_100k
+  echo noise_vreg_1mhz_nv_tap$tap = $&noise_1m
+
+* running ring: level, current and frequency, then a 10 mV step on vref at 10 ns. The time constant is
+* the area between vreg and its final value over the step, which the ring's own ripple does not bias.
+  reset
+  alter @vref_step[pulse] = [ 0 10m 10n 20p 20p 1 2 ]
+  tran 5p 16n 0 5p
+  meas tran vreg_avg avg v(vreg) from=6n to=10n
+  meas tran iring_avg avg i(vmeas_ring) from=6n to=10n
+  meas tran ring_t1 when v(clk_dco)=$half rise=1 td=6n
+  meas tran ring_t2 when v(clk_dco)=$half rise=9 td=6n
+  meas tran base avg v(vreg) from=8n to=10n
+  meas tran top avg v(vreg) from=13n to=16n
+  meas tran settling avg v(vreg) from=10.01n to=13n
+  let vreg_mv = vreg_avg*1000
+  let offset_mv = (vreg_avg-$vref_value)*1000
+  let iring_ma = iring_avg*1000
+  let fring_ghz = 8/(ring_t2-ring_t1)/1e9
+  let held_ratio = $iheld/iring_ma
+  let tau_ns = (top-settling)*(13n-10.01n)/(top-base)*1e9
+  let step_gain = (top-base)/10m
+  echo vreg_mv_tap$tap = $&vreg_mv
+  echo offset_mv_tap$tap = $&offset_mv
+  echo iring_ma_tap$tap = $&iring_ma
+  echo held_over_running_tap$tap = $&held_ratio
+  echo fring_ghz_tap$tap = $&fring_ghz
+  echo tau_ns_tap$tap = $&tau_ns
+  echo step_gain_tap$tap = $&step_gain
 end
 
-* noise at the middle tap with its resistive load; index 10 is 100 kHz, index 20 is 1 MHz
-let vr = 0.68*$supply
-alter vref_dc dc=$&vr
-noise v(vreg) vref_dc dec 10 1e4 1e8
-setplot previous
-let noise_vreg_100khz_nv = onoise_spectrum[10]*1e9
-let noise_vreg_1mhz_nv = onoise_spectrum[20]*1e9
-print noise_vreg_100khz_nv noise_vreg_1mhz_nv
+* rejection with the ring running at the top tap, where the dropout is least and the load largest: a
+* 2 mV tone at 10 MHz on vdd and a Hann window over two of its periods, which keeps both the level of
+* vreg and the ring's own ripple near 4 GHz out of the tone's bin
+reset
+alter @vripple3[sin] = [ 0 2m 10meg 0 0 0 ]
+tran 5p 210n 0 5p
+linearize v(vreg)
+let window = v(vreg)[2000,41999]
+let t = time[2000,41999]-10n
+let hann = 1-cos(2*pi*t/200n)
+let w3 = 2*pi*1e7*t
+let a3 = 2*sqrt(mean(window*hann*sin(w3))^2+mean(window*hann*cos(w3))^2)/mean(hann)
+let psrr3 = 20*log10(2m/a3)
+echo psrr_10mhz_db_tap127 = $&psrr3
 
-* monotonic over the tap range and beyond
+* monotonic over the tap range and beyond, ring held
+reset
 dc vref_dc 0.3 0.65 0.005
 let slope = deriv(v(vreg))
 let slope_min = vecmin(slope)
 print slope_min
-
-* 20 mV step on vref at the middle tap, resistive load
-alter @vref_step[pulse] = [ 0 0.02 12n 20p 20p 1u 2u ]
-tran 1p 18n
-meas tran base avg v(vreg) from=10n to=12n
-meas tran top avg v(vreg) from=16n to=18n
-let mark = base + 0.632*(top-base)
-meas tran t63 when v(vreg)=mark rise=1 from=12n
-let tau_ns = (t63-12e-9)*1e9
-let step_res_mv = (top-base)*1000
-print tau_ns step_res_mv
-
-* the same step with the ring
-alter rring resistance=1e-3
-alter rlin resistance=1e9
-tran 1p 18n
-meas tran base avg v(vreg) from=9n to=12n
-meas tran top avg v(vreg) from=15n to=18n
-meas tran ripple_pp pp v(vreg) from=9n to=12n
-let step_ring_mv = (top-base)*1000
-let ripple_ring_mv = ripple_pp*1000
-print step_ring_mv ripple_ring_mv
 echo lovat_run_complete
 .endc
 .end

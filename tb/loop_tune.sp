@@ -10,7 +10,10 @@ vgnd vss 0 0
 vtap vref 0 {p_vtap}
 
 * control lines from kit buffers
-vctl_en en_src 0 {vdd}
+* The regulator is enabled from the start. The ring is held by en through the operating point and
+* released at 100 ps, so every run starts the same way.
+vctl_ldo_en ldo_en_src 0 {vdd}
+vctl_en en_src 0 pwl(0 0 100p 0 120p {vdd})
 vctl_b0 band0_src 0 {p_band0}
 vctl_b1 band1_src 0 {p_band1}
 vctl_t0 ft0_src 0 {p_ft0}
@@ -24,6 +27,7 @@ vctl_f0 fb0_src 0 {p_fb0}
 vctl_f1 fb1_src 0 {p_fb1}
 vctl_f2 fb2_src 0 {p_fb2}
 vctl_f3 fb3_src 0 {p_fb3}
+xdrv_ldo_en vss vdd ldo_en_src ldo_en BUFx2_ASAP7_75t_L
 xdrv_en vss vdd en_src en BUFx2_ASAP7_75t_L
 xdrv_b0 vss vdd band0_src band0 BUFx2_ASAP7_75t_L
 xdrv_b1 vss vdd band1_src band1 BUFx2_ASAP7_75t_L
@@ -39,26 +43,27 @@ xdrv_f1 vss vdd fb1_src fine_b1 BUFx2_ASAP7_75t_L
 xdrv_f2 vss vdd fb2_src fine_b2 BUFx2_ASAP7_75t_L
 xdrv_f3 vss vdd fb3_src fine_b3 BUFx2_ASAP7_75t_L
 
-xldo vref en vreg vdd vss lovat_ldo
-xdco vreg band0 band1 fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6
+xldo vref ldo_en vreg vdd vss lovat_ldo
+xdco vreg en band0 band1 fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6
 + fine_b0 fine_b1 fine_b2 fine_b3 clk_dco vdd vss lovat_dco
 
 * next stages: the spine buffer's and the prescaler's inputs
-* The divider and spine buffer themselves stop ngspice's operating point behind the restorer's
-* self-biased input, so their input stages stand here.
 xload vss vdd clk_dco buffer_1 INVx2_ASAP7_75t_L
 cbuffer_1 buffer_1 vss {4f*cfac}
 cprescaler clk_dco vss {3f*cfac}
 
-.ic v(xdco.ring1)=0 v(xdco.ring2)=0.3 v(xdco.ring3)=0 v(xdco.ring4)=0.3
 .options klu
-.tran 1p {p_tstop}
+.tran 1p {p_tstop} 0 {p_tmax}
 
-.meas tran vreg_avg avg v(vreg) from={p_tstop-4n} to={p_tstop}
-.meas tran ivdd avg i(vsup) from={p_tstop-4n} to={p_tstop}
+.meas tran clk_dco_held find v(clk_dco) at=0
+.meas tran vreg_held find v(vreg) at=0
+.meas tran vreg_avg avg v(vreg) from={p_tfrom} to={p_tstop}
+.meas tran ivdd avg i(vsup) from={p_tfrom} to={p_tstop}
 .control
+* a supply ramp with the ring held where gmin and source stepping fail (doc/notes/dco-operating-point.md)
+optran 1 1 1 20p 20n 2n
 run
-wrdata clock.txt v(clk_dco)
+wrdata clock.txt v(clk_dco) v(vreg)
 echo lovat_run_complete
 .endc
 .end

@@ -59,7 +59,7 @@ xload37 vss vdd q37 qload37 INVx1_ASAP7_75t_L
 xload38 vss vdd q38 qload38 INVx1_ASAP7_75t_L
 xload39 vss vdd q39 qload39 INVx1_ASAP7_75t_L
 
-.tran 1p 660p uic
+.tran 1p 660p 0 1p uic
 
 .control
 let offsets = vector(6)*0
@@ -70,6 +70,7 @@ let range_late_ps = 0
 let range_early_ps = 0
 let ref_step_ps = 0
 let buffer_mismatch_ps = 0
+let clock_skew_ps = 0
 let bubbles = 0
 let reversals = 0
 let previous = 41
@@ -83,17 +84,22 @@ foreach planned -160p -40p -12p 8p 30p 160p
   meas tran tdiv when v(div_clk)=$&half rise=1 td=150p
 
   * line and buffer timing, from the run with div_clk earliest
+  * The whole line switches before the sample in this run, which is the step the flops decide
+  * on (a flop loads its D pin less once it has sampled). The last edge of each node is taken,
+  * so the power-up swing of the line is never measured.
   if sample eq 0
-    meas tran tdivbuf when v(xtdc.divbuf)=$&half rise=1 td=150p
-    meas tran tline19 when v(xtdc.line19)=$&half rise=1 td=150p
-    meas tran tline39 when v(xtdc.line39)=$&half rise=1 td=150p
-    meas tran trefdelay when v(xtdc.refdelay20)=$&half rise=1 td=150p
-    meas tran tsample when v(xtdc.sample)=$&half rise=1 td=150p
+    meas tran tdivbuf when v(xtdc.divbuf_even)=$&half rise=last
+    meas tran tline19 when v(xtdc.line19)=$&half rise=last
+    meas tran tline39 when v(xtdc.line39)=$&half rise=last
+    meas tran trefdelay when v(xtdc.refdelay20)=$&half rise=last
+    meas tran tsample when v(xtdc.sample_even)=$&half rise=last
+    meas tran tsampleodd when v(xtdc.sample_odd)=$&half rise=last
     let step_ps[0] = (tline39 - tdivbuf)/40*1e12
     let range_late_ps[0] = (tline19 - tdivbuf)*1e12
     let range_early_ps[0] = (tline39 - tline19)*1e12
     let ref_step_ps[0] = (trefdelay - tref)/20*1e12
     let buffer_mismatch_ps[0] = ((tsample - trefdelay) - (tdivbuf - tdiv))*1e12
+    let clock_skew_ps[0] = (tsample - tsampleodd)*1e12
   end
 
   * decode: passed_k = q_k xor (k odd)
@@ -139,7 +145,7 @@ end
 let monotonic = reversals eq 0
 let fitted = n
 
-foreach figure step_ps code_step_ps zero_ps range_ps range_early_ps range_late_ps ref_step_ps buffer_mismatch_ps bubbles reversals monotonic fitted
+foreach figure step_ps code_step_ps zero_ps range_ps range_early_ps range_late_ps ref_step_ps buffer_mismatch_ps clock_skew_ps bubbles reversals monotonic fitted
   let shown = $figure
   echo $figure = $&shown
 end

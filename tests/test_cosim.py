@@ -36,3 +36,12 @@ def test_block_refuses_wrong_widths_missing_fields_and_unknown_names():
         cosim.block({"preset": 1}, {"rst_n": "rst", "ref_clk": "ref"}, {"fine": ("BUFx2_ASAP7_75t_L", ["f0"])}, WRAPPER)
     with pytest.raises(spice.SimError):
         cosim.fields("DIN", "module nothing; endmodule")
+
+
+def test_block_starts_each_driven_bit_at_its_reset_level():
+    text = cosim.block({"preset": 5}, {"rst_n": "rst", "ref_clk": "ref"}, {"fine": ("BUFx2_ASAP7_75t_L", ["f0", "f1", "f2"])}, WRAPPER,
+                       initial={"fine": 0b101})
+    high = text.split("alogic_fine_1\n")[1].split("logic_out_high")[0].replace("\n+ ", " ")
+    low = text.split("alogic_fine_0\n")[1].split("logic_out")[0].replace("\n+ ", " ")
+    assert "[o_0 o_2] [a_f0 a_f2]" in high and "[o_1] [a_f1]" in low
+    assert "out_undef=0 " in text and "out_undef={vdd}" in text

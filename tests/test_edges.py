@@ -117,3 +117,14 @@ def test_read_table_refuses_missing_and_garbled_files(tmp_path):
         edges.read_table(garbled, 2)
     with pytest.raises(edges.MeasureError):
         edges.read_table(good, 3)
+
+
+def test_read_table_keeps_the_last_of_equal_times_and_refuses_falling_time(tmp_path):
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("0 0.0 0 1.0\n1e-9 0.1 1e-9 1.1\n1e-9 0.2 1e-9 1.2\n2e-9 0.3 2e-9 1.3\n")
+    times, (first, second) = edges.read_table(repeated, 2)
+    assert list(times) == [0, 1e-9, 2e-9] and list(first) == [0.0, 0.2, 0.3] and list(second) == [1.0, 1.2, 1.3]
+    falling = tmp_path / "falling.txt"
+    falling.write_text("0 0.0\n2e-9 0.1\n1e-9 0.2\n")
+    with pytest.raises(edges.MeasureError):
+        edges.read_table(falling, 1)

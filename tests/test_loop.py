@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sim import edges, loop, spice
+from sim import edges, loop, spice, tuning
 from tests.test_edges import square
 
 PERIOD = 4e-9
@@ -10,17 +10,17 @@ PERIOD = 4e-9
 def test_frequency_of_a_known_clock():
     times = np.arange(0, 6e-9, 1e-12)
     clock = 0.35 + 0.35 * np.sin(2 * np.pi * 4.0e9 * times)
-    assert loop.frequency(times, clock, 0.7, 2e-9) == pytest.approx(4.0e9, rel=1e-4)
-    assert loop.frequency(times, clock, 0.7, 2e-9) != pytest.approx(2.0e9, rel=0.1)
+    assert tuning.frequency(times, clock, 0.7, 2e-9) == pytest.approx(4.0e9, rel=1e-4)
+    assert tuning.frequency(times, clock, 0.7, 2e-9) != pytest.approx(2.0e9, rel=0.1)
     with pytest.raises(edges.MeasureError):
-        loop.frequency(times, clock, 0.7, 5.5e-9)
+        tuning.frequency(times, clock, 0.7, 5.5e-9)
 
 
 def test_fine_lines_split_the_word():
-    upper, lower = loop.fine_lines(0x35, 0.7)
+    upper, lower = tuning.fine_lines(0x35, 0.7)
     assert upper == [0.7, 0.7, 0.7, 0, 0, 0, 0] and lower == [0.7, 0, 0.7, 0]
     with pytest.raises(spice.SimError):
-        loop.fine_lines(128, 0.7)
+        tuning.fine_lines(128, 0.7)
 
 
 def test_proportional_gain_picks_the_nearest_setting():
@@ -42,3 +42,83 @@ def test_figures_of_a_known_settling_record():
     assert found["lock_err_ps"] == pytest.approx(60 * 0.85 ** 40, abs=0.01)
     late = loop.figures(t_ref, v_div, v_ref, np.zeros_like(t_ref), 0.7)
     assert late["first_err_ps"] == pytest.approx(-60, abs=0.01)
+
+
+def test_fine_words_read_the_lines():
+    vdd = 0.7
+    # three thermometer lines and binary 0101 make 0x35; all seven and 1111 make 127
+    lines = [[vdd, vdd], [vdd, vdd], [vdd, vdd], [0, vdd], [0, vdd], [0, vdd], [0, vdd], [vdd, vdd], [0, vdd], [vdd, vdd], [0, vdd]]
+    assert list(loop.fine_words([0.0, 1.0], lines, vdd)) == [0x35, 127]
+    with pytest.raises(edges.MeasureError):
+        loop.fine_words([0.0, 1.0], lines[:10], vdd)
+
+
+def _transistor_record(errors, counts, corrections, start_word=64, n=16):
+    """A synthetic transistor run: reference edges every period, divided edges at the given errors, a fast clock that
+    fits counts[k] edges in period k, and a fine word that takes start_word + corrections[k] two periods after edge k."""
+    first = 2e-9
+    ref = first + np.arange(len(errors)) * PERIOD
+    div = ref + np.asarray(errors)
+    fast = [div[0] - PERIOD / n + 30e-12]
+    for k in range(len(div) - 1):
+        fast += list(np.linspace(div[k], div[k + 1], counts[k] + 1)[:-1] + 30e-12)
+    fast += list(div[-1] + np.arange(1, 3) * PERIOD / n)
+    stop = ref[-1] + 3 * PERIOD
+    t_ref, v_ref = square(ref, stop)
+    t_div, v_div = square(div, stop)
+    t_fast = t_ref
+    v_fast = np.zeros_like(t_fast)
+    for edge in fast:
+        v_fast += 0.7 * ((t_fast >= edge) & (t_fast < edge + PERIOD / (2 * n)))
+    word_times = np.arange(0, stop, PERIOD / 8)
+    words = np.full(len(word_times), start_word)
+    for k, correction in enumerate(corrections):
+        words[word_times >= ref[k] + loop.LATENCY * PERIOD + 0.1e-9] = start_word + correction
+    return t_ref, v_ref, v_div, v_fast, word_times, words, ref[0]
+
+
+def test_transistor_figures_known_record():
+    errors = [16e-12, 14e-12, 12e-12, 10e-12, 8e-12, 6e-12]
+    record = _transistor_record(errors, [16] * 5, [-3, -3, -2, -2, -1, -1])
+    found = loop.transistor_figures(*record[:6], 0.7, record[6], 5, 7e-12)
+    assert found["count_errors"] == 0 and list(found["counts"]) == [16] * 5
+    assert found["errors"] * 1e12 == pytest.approx([16, 14, 12, 10, 8, 6], abs=0.01)
+    assert found["sign_errors"] == 0 and found["judged"] == 5
+
+
+def test_transistor_figures_catch_a_dropped_pulse_and_a_wrong_sign():
+    errors = [16e-12, 14e-12, 12e-12, 10e-12, 8e-12, 6e-12]
+    record = _transistor_record(errors, [16, 15, 16, 16, 16], [-3, +3, -2, -2, -1, -1])
+    found = loop.transistor_figures(*record[:6], 0.7, record[6], 5, 7e-12)
+    assert found["count_errors"] == 1 and list(found["counts"]) == [16, 15, 16, 16, 16]
+    assert found["sign_errors"] == 1
+
+
+def test_transistor_figures_refuse_a_short_run():
+    errors = [16e-12, 14e-12, 12e-12]
+    record = _transistor_record(errors, [16] * 2, [-3, -3, -2])
+    with pytest.raises(edges.MeasureError):
+        loop.transistor_figures(*record[:6], 0.7, record[6], 5, 7e-12)
+
+
+def test_run_cost_reads_rusage_and_fails_without_it():
+    log = "Transient timepoints = 20000\nTotal analysis time (seconds) = 125.5\n"
+    cost = loop.run_cost(log, 10e-9)
+    assert cost["cpu_s"] == pytest.approx(125.5) and cost["points_per_ns"] == pytest.approx(2000)
+    assert cost["cpu_s_per_ns"] == pytest.approx(12.55)
+    with pytest.raises(spice.SimError):
+        loop.run_cost("Total analysis time (seconds) = 1.0\n", 10e-9)
+
+
+def test_divider_phase_puts_the_first_rise_where_asked():
+    # d_osc rises at 180 degrees: a rise 1.06 ns after the start, at 250 MHz, starts it 95.4 degrees short of that
+    assert loop.divider_phase(1.06e-9) == pytest.approx(84.6)
+    assert loop.divider_phase(0.0) == pytest.approx(180.0)
+    assert loop.divider_phase(3e-9) == pytest.approx(270.0)
+
+
+def test_reset_outputs_of_the_lock_codes():
+    found = loop.reset_outputs({"band": 2, "tap": 65, "word": 0x35})
+    assert found["sel"] == 1 << 65 and found["band"] == 2 and found["s"] == 4
+    assert found["fine_t"] == 0b0000111 and found["fine_b"] == 0b0101
+    assert found["ldo_en"] == 1 and found["bypass"] == 1 and found["restart"] == 0

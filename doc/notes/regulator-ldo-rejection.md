@@ -15,4 +15,4 @@ Two things added up. At 126 mV of dropout a pass device in moderate inversion (V
 - The pair and mirror use l=40n, which raises the OTA gain (it was 12 with l=20n at tap 127).
 - The 20 pF compensation capacitor goes from the pass gate to vdd, not to vss, so the gate follows vdd above the loop bandwidth. A 10 Ω resistor in series with it adds a zero that keeps at least 50° of phase margin down to a 1 mA resistive load.
 
-After these changes a scratch run at tt with a 200 Ω load gave 45.3 dB at 1 MHz and 40.3 dB at 10 MHz at tap 127. The rejection at the top tap still falls with load current, as the tables of the ldo testbench show.
+After these changes a scratch run at tt with a 200 Ω load gave 45.3 dB at 1 MHz and 40.3 dB at 10 MHz at tap 127. The rejection at the top tap still fell with load current, and with the DCO itself as the load the LDO dropped out at the top tap (regulator-ldo-dropout.md).

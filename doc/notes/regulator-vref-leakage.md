@@ -1,15 +1,30 @@
 # vref offset from leakage through the filter resistor
 
-## What is seen
+## What failed
 
-With the bypass open, vref settles 3.67 mV below its tap (tap 63 at tt, from the operating point of tb/ladder.sp). That is 2.4 tap steps. The 50 MΩ filter resistor carries about 73 pA. Only two things on vref can draw it: the gate leakage of the LDO's input pair (200 fins at l=40n) and the junction and GIDL leakage of the bypass switch. We have not yet separated the two.
+With the bypass open, vref settled 3.67 mV below its tap (tap 63 at tt), 2.4 tap steps, because about 73 pA flowed through the 50 MΩ filter resistor. A one-tap change looked like a step of 3.4 taps at the LDO while the bypass was closed, followed by a drift of 2.4 taps the other way over the filter's 100 µs.
 
-## Why it matters
+## Cause
 
-While the bypass is closed, vref is pulled onto the tap and the offset vanishes. After the bypass opens, vref drifts back to the offset with the filter's time constant (about 100 µs). A one-tap change therefore looks like a step of about 3.4 tap steps at the LDO (measured as `step_lsb` in the transient of tb/ladder.sp), followed by a slow drift of 2.4 steps the other way. The offset is a smooth function of the tap, so vreg stays monotonic, but the handover and its ratio calibration see this drift.
+We split the current on vref with a scratch deck that holds each device at the tap voltage from its own source (build/runs/regulator/scratch/leak.sp and leak2.sp, run with `.venv/bin/python -m sim.deck build/runs/regulator/scratch/leak2.sp --corner tt --out build/runs/regulator/leak2-tt`, and the same at ss and ff).
 
-## Options, not yet taken
+| source of current on vref | tt | ss | ff |
+|---|---|---|---|
+| bypass NMOS, 48 fins, gate at vss (pA a fin, vref = 0.45 V) | 1.25 | 1.02 | 1.65 |
+| bypass NMOS, pA a fin at vref = 0.60 V | 3.6 | 2.8 | 4.8 |
+| LDO input device, 200 fins at 40 nm (pA, vref = 0.476 V) | 3.6 | 6.4 | 2.1 |
 
-- A lower filter resistance with a larger capacitor for the same noise. 20 MΩ and 3 pF would keep the noise near 1.5 nV/√Hz at 1 MHz and halve the offset, but the settling time constant grows by half unless the tap switches grow too.
-- A smaller input pair, which costs noise margin at 125 °C.
-- Holding the bypass closed longer than one reference cycle does not help, because the drift comes back after it opens.
+The bypass NMOS was the leaking device. It is held off with its gate at vss while its drain sits at vref, and the edge tunnelling current from drain to gate grows steeply with that voltage. That is why it was worst at ff and cold, and why the span came out short at the top (0.811 of vdd) more than at the bottom. The PMOS half of the old switch pushes 1 to 5 pA into vref, which is also why the sign of the net current changed between corners.
+
+## Fix
+
+- The bypass is a PMOS alone (192 fins). Its channel charge lands on vref when it opens, about 7 fF times vref. An inverter supplied from the tap node swings 6 fF from the tap voltage to vss just after the switch opens, so the correction tracks vref and adds no device on vref that could leak.
+- The filter is 33 MΩ and 2.3 pF, against 50 MΩ and 2 pF, so the same current makes a third less drop. Why it is not near 1 MΩ is in regulator-filter-sizing.md.
+- The ends of the string moved out to 0.5394 and 0.8205 of vdd, to leave room for the offsets that remain at ss.
+- The LDO input pair went to 300 fins at 30 nm (9000 fin·nm of gate, against 8000 before) for gm at ss, so its gate current stayed where it was.
+
+The ladder testbench now runs a tap up and a tap down in the middle of the range, a tap up at the bottom and a tap down at the top, and measures vref against the new tap just before the bypass opens, 4 ns after, and five filter time constants after. The results are in regulator-design.md.
+
+## What remains
+
+Five time constants after a tap change, vref is within 0.06 step of its tap at tt and within 0.03 step at ff. At ss it is not. At the bottom tap the bypass PMOS's junction leakage, about 9 pA at 125 °C, holds vref 0.24 step above the tap, and at the top taps the off switches hold it 0.11 to 0.13 step below (regulator-bypass-off-state.md). A smaller bypass would push less current but settle more slowly, and the 4 ns bypass leaves no room for that (regulator-filter-sizing.md).

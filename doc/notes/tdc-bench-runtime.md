@@ -14,6 +14,6 @@ The flops are bistable, so gmin stepping has no easy path to a solution. Every t
 
 Each offset is a run of its own through `alterparam`, which sees one rising edge of each clock. This is the steady state at 250 MHz, because the line settles within a quarter of the period and nothing in the TDC remembers the previous edge except the flop outputs, which the sample rewrites. The bench uses six offsets, and the step and range come from the line's own edge times, so they need no dense sweep.
 
-We first set `gminsteps=0`, which sends ngspice to source stepping and then its transient operating point. That converged at tt and ss in about 40 s a run, but at ff both failed (`Transient op failed, timestep too small`). The bench now skips the operating point. It ramps vdd from 0 V in 50 ps with `uic`, and the clocks start at 330 ps, after every node has settled. Every edge time is measured after 150 ps, so the power-up swing of the line is never taken for an edge. A run of 660 ps takes about a minute and a corner about 7 minutes (`--minutes 45` is passed to the runner for margin).
+We first set `gminsteps=0`, which sends ngspice to source stepping and then its transient operating point. That converged at tt and ss in about 40 s a run, but at ff both failed (`Transient op failed, timestep too small`). The bench now skips the operating point. It ramps vdd from 0 V in 50 ps with `uic`, and the clocks start at 330 ps. The edges of the line and the clock buffers are taken as each node's last crossing of the run, so the power-up swing of the line is never taken for an edge (see the time-step note). A run of 660 ps at a largest step of 1 ps takes about 30 s, and a corner about 3 minutes.
 
 Figures that are made inside a run's plot are lost when the next run opens its own, so the bench creates them in the constant plot before the first run and writes them by index. The figures are printed with `echo name = value`, because `print` shows them as `const.name`, which the runner does not read.

@@ -1,0 +1,35 @@
+# Closed loop: what each simulation lever costs
+
+The settling run is the loop's most expensive deck, and the TDC's 40 kit flops are most of it. We timed its first 10 ns at tt, with the logic co-simulated and one ngspice thread, one lever at a time. The figures are ngspice's own `rusage` (analysis time and transient time points). The runs shared the machine with other benches, and the CPU seconds of one deck doubled between a quiet machine and a load of 13 on its eight cores, so only runs made side by side are compared below.
+
+| lever | largest step | result | CPU-s for 10 ns | time points |
+|---|---|---|---|---|
+| kit cells as their extracted RC netlists, reference from an XSPICE oscillator | 2 ps | ran | 291.1 | 5,041 |
+| kit cells as their schematics (the kit's CDL), reference from an XSPICE oscillator, run beside the row above | 2 ps | ran | 138.7 | 5,041 |
+| schematics, reference from a pulse source into a kit buffer, with the logic's input loads on the TDC bits (quiet machine) | 2 ps | ran | 155.7 | 5,061 |
+| the same, under a load of 13 | 2 ps | ran | 330.5 | 5,068 |
+| kit cells with only the capacitance of their extraction, otherwise the same, run beside the row above | 2 ps | ran | 325.5 | 5,069 |
+| schematics, XSPICE oscillator reference | 3 ps | stopped at 3.124 ns, 'Timestep too small' | | |
+| schematics, XSPICE oscillator reference | 10 ps | stopped at 3.025 ns, 'Timestep too small' | | |
+| schematics, pulse reference behind 100 Ω | 10 ps | stopped at 1.035 ns, the first reference edge | | |
+| schematics, pulse reference behind 100 Ω | 50 ps | stopped at 1.031 ns, the first reference edge | | |
+| kit cells as signoff's capacitance-only extraction | | can't run: `signoff sim` answers that asap7 has no deck for drawn layouts | | |
+
+The TDC alone, without the logic, with both clocks from pulse sources into kit buffers and the kit cells as schematics, took 163.1 CPU-s for 13 ns at a 2 ps largest step (12.5 CPU-s a simulated ns). At 4, 10 and 25 ps it stopped at the first reference edge ('trouble with node ref'), and at 10 ps it stopped there too with `method=gear`, with `chgtol=1e-12 trtol=20`, with `xmu=0.2` and with `reltol=1e-2`. The largest step therefore stays at 2 ps in every deck that holds a flop.
+
+## The schematics stopped at the TDC's flops
+
+The schematics halve the cost, but a settling run with them stopped at 1.124 ns with 'Timestep too small' (cause unrecorded, step 2.5e-24 s), while the same deck with the divided clock 0.1 ps away ran, and a second one stopped at 61.1 ns, both where the reference edge clocks the TDC's flops. To see how often, the TDC alone was run to 0.7 ns with the divided clock from 0 to 46 ps behind the reference, in 2 ps steps, one run each:
+
+| kit cells | runs that stopped |
+|---|---|
+| schematics | 4 of 17 |
+| schematics with `cshunt=1e-18` (1 aF on every node) | 4 of 17 |
+| extracted RC netlists | 0 of 15 |
+| extracted netlists with every resistor shorted, every capacitor kept | 0 of 24 |
+
+The schematics leave the nodes inside each flop's device stacks with only the devices' own charge, and a flop whose clock meets a moving D can leave ngspice with no solution at some step. The wiring capacitance of the extraction removes that, and its resistors are what cost the time. So the kit cells are now the kit's extracted netlists with every parasitic resistor shorted and every capacitor kept, parallel ones summed: `make kit` writes them into build/kit (sim/spice.py), the runner includes them, and signoff gets them through the `netlist` key of each kit cell. This is the capacitance-only view that signoff would extract itself, built here from the kit's own extraction because signoff's extraction has no asap7 deck. The scratch decks of these runs were not kept.
+
+## The loop bench
+
+The loop bench prints each run's CPU seconds and time points a simulated ns, and its whole CPU time as `cpu_s`. The settling run at tt runs 169.5 ns at a 2 ps largest step.

@@ -36,6 +36,8 @@ LATENCY = 2
 # Where the transistor run starts the divided clock against the reference, inside the lock window.
 START_ERROR = 16e-12
 TRANSISTOR_CYCLES = 10
+# The transistor deck powers up over 0.5 ns with the ring held, and releases it here.
+ENABLE = 2.7e-9
 FULL_RUN = 250e-9
 # Corners at which the two runs are in CI. The others stand open in signoff/pending.
 LOOP_CORNERS = ("tt",)
@@ -174,10 +176,13 @@ def transistor_figures(times, ref, div, clock, word_times, words, vdd, first, cy
             "sign_errors": wrong_signs, "judged": judged, "start_word": int(start_word)}
 
 
-def transistor(point, folder, tuned, mantissa, shift, enable, release, stop):
-    """One run of the whole transistor deck, powered up with the ring held, the ring released by its enable at enable."""
+def transistor(point, folder, tuned, mantissa, shift, reference, release, stop):
+    """One run of the whole transistor deck, powered up with the ring held and the ring released at ENABLE.
+
+    reference is the time of the first reference edge, and release that of the logic's reset."""
     folder = spice.prepare(folder, point)
-    _params(folder, {"p_fref": F_REF, "p_ref_first": "2n", "p_ramp": "0.5n", "p_enable": f"{enable * 1e9:.4f}n", "p_release": f"{release * 1e9:.4f}n",
+    _params(folder, {"p_fref": F_REF, "p_ref_first": f"{reference * 1e9:.4f}n", "p_ramp": "0.5n", "p_enable": f"{ENABLE * 1e9:.4f}n",
+                     "p_release": f"{release * 1e9:.4f}n",
                      "p_tstep": TSTEP, "p_tstop": f"{stop * 1e9:.4f}n", "p_power_from": f"{(stop - T_REF) * 1e9:.4f}n"})
     (folder / "logic.spice").write_text(cosim.block(
         registers(tuned, mantissa, shift),
@@ -202,26 +207,27 @@ def transistor(point, folder, tuned, mantissa, shift, enable, release, stop):
 def transistor_run(point, folder, tuned, mantissa, shift, step, start_error=START_ERROR, cycles=TRANSISTOR_CYCLES):
     """Reference cycles on transistors, from the lock codes and a set phase error.
 
-    A first run with the logic held in reset finds where the ring, released at a set time, puts the divided edge
-    against the reference. The second run releases the ring earlier or later by the difference, so that the divided
-    clock starts start_error late, and lets the logic close the loop on the lock codes (track start)."""
-    enable, judged_edge = 2.7e-9, 10e-9
-    probe = transistor(point, folder / "probe", tuned, mantissa, shift, enable, 1e-6, judged_edge + 0.5e-9)
+    A first run with the logic held in reset finds where the divided edge falls against the reference once the ring
+    has settled. The second run moves the reference by the difference, so that the divided clock starts start_error
+    late, and lets the logic close the loop on the lock codes (track start). The ring's start is left where it was,
+    because the regulator's power-up makes it depend on the time of the release."""
+    reference, judged_edge = 2e-9, 14e-9
+    probe = transistor(point, folder / "probe", tuned, mantissa, shift, reference, 1e-6, judged_edge + T_REF / 2 + 0.1e-9)
     ref_edges = edges.crossings(probe["times"], probe["ref"], point.vdd / 2)
     div_edges = edges.crossings(probe["times"], probe["div"], point.vdd / 2)
     at, errors = edges.phase_errors(ref_edges, div_edges, T_REF)
-    if not np.any(np.abs(at - judged_edge) < 1e-10):
+    if not np.any(np.abs(at - judged_edge) < 0.1e-9):
         raise edges.MeasureError(f"the probe run has no divided edge near the reference edge at {judged_edge * 1e9:.0f} ns")
     probe_error = float(errors[np.argmin(np.abs(at - judged_edge))])
-    enable -= probe_error - start_error
-    release = judged_edge - T_REF / 2
+    moved = probe_error - start_error
+    judged_edge += moved
     stop = judged_edge + cycles * T_REF + 0.5e-9
-    run = transistor(point, folder / "run", tuned, mantissa, shift, enable, release, stop)
+    run = transistor(point, folder / "run", tuned, mantissa, shift, reference + moved, judged_edge - T_REF / 2, stop)
     kp = mantissa * 2 ** shift / 16
     least = max(1.5 / kp, 1.0) * step
     found = transistor_figures(run["times"], run["ref"], run["div"], run["clock"], run["word_times"], run["words"],
                                point.vdd, judged_edge, cycles, least)
-    found.update(probe_error_ps=probe_error * 1e12, enable_ns=enable * 1e9, least_ps=least * 1e12, power_mw=run["power_mw"],
+    found.update(probe_error_ps=probe_error * 1e12, moved_ns=moved * 1e9, least_ps=least * 1e12, power_mw=run["power_mw"],
                  cost=[probe["cost"], run["cost"]])
     return found
 
@@ -311,8 +317,8 @@ def main(argv=None):
         summary["transistor"] = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in locked.items()}
         cost = locked["cost"][1]
         print(f"transistor run (every analog block on transistors, logic co-simulated, {TRANSISTOR_CYCLES} reference cycles): "
-              f"the probe run put the divided edge {locked['probe_error_ps']:.1f} ps from the reference, so the ring is released "
-              f"at {locked['enable_ns']:.3f} ns; errors {', '.join(f'{e * 1e12:.1f}' for e in locked['errors'])} ps; "
+              f"the probe run put the divided edge {locked['probe_error_ps']:.1f} ps from the reference, so the reference moves "
+              f"by {locked['moved_ns']:.3f} ns; errors {', '.join(f'{e * 1e12:.1f}' for e in locked['errors'])} ps; "
               f"counts {', '.join(str(c) for c in locked['counts'])}; corrections {', '.join(f'{c:+.0f}' for c in locked['corrections'])} "
               f"LSB against the start word {locked['start_word']}; {locked['judged']} cycles judged (|error| at least "
               f"{locked['least_ps']:.1f} ps); {cost['cpu_s']:.0f} CPU-s, {cost['cpu_s_per_ns']:.1f} CPU-s and "

@@ -1,7 +1,9 @@
-"""Lock transient plot from a loop bench's record: python3 -m sim.plot build/loop/tt/loop.json doc/lock_tt.png"""
+"""Lock transient plot from a loop bench's record or its settling run's folder:
+python3 -m sim.plot build/loop/tt/loop.json doc/lock_tt.png, or python3 -m sim.plot build/loop/tt/settle doc/lock_tt.png tt"""
 
 import json
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -11,10 +13,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
-    if len(argv) != 2:
+    source = Path(argv[0]) if argv else None
+    if not source or len(argv) != (3 if source.is_dir() else 2):
         print(__doc__, file=sys.stderr)
         return 2
-    record = json.loads(open(argv[0]).read())
+    if source.is_dir():
+        from . import edges, loop, spice
+
+        times, (ref, div, word) = edges.read_table(source / "edges.txt", 3)
+        found = loop.figures(times, ref, div, word, spice.corner(argv[2]).vdd)
+        record = {"corner": argv[2], "settling": {"edges_ns": list(found["edges"] * 1e9), "errors_ps": list(found["errors"] * 1e12)}}
+    else:
+        record = json.loads(source.read_text())
     settling = record["settling"]
     times = [t - settling["edges_ns"][0] for t in settling["edges_ns"]]
 

@@ -15,7 +15,7 @@ xrestore2 vss driver restored clk_dco INVx2_ASAP7_75t_L
 xbuf clk_dco clk_out vdd vss lovat_buf
 cspine clk_out vss {100f*cfac}
 
-.tran 1p 2.6n
+.tran 1p 2.6n 0 1p
 
 .control
 run

@@ -103,7 +103,7 @@ xfb2 vss vdd a_fine_b2 fb2 INVx2_ASAP7_75t_L
 xfb3 vss vdd a_fine_b3 fb3 INVx2_ASAP7_75t_L
 
 .options method=trap
-.tran 1p 61n
+.tran 1p 61n 0 1p
 
 .control
 run

@@ -14,12 +14,12 @@ vanalog vdd_analog 0 pwl(0 0 {p_ramp} {vdd})
 vgnd vss 0 0
 
 * reference
+* The bench sets the first edge so that the divided clock starts near its lock phase.
 vref_src ref_src 0 pulse(0 {vdd} {p_ref_first} 20p 20p {0.5/p_fref-20p} {1/p_fref})
 xref_drv vss vdd ref_src ref BUFx2_ASAP7_75t_L
 
 * oscillator enable and logic reset
-* The ring is held stopped through the power-up and released at p_enable, which the bench sets so that
-* the divided clock starts near its lock phase.
+* The ring is held stopped through the power-up and released at p_enable.
 ven en_src 0 pwl(0 0 {p_enable} 0 {p_enable+20p} {vdd})
 xen_drv vss vdd en_src en BUFx2_ASAP7_75t_L
 vrst rst_src 0 pwl(0 0 {p_release} 0 {p_release+20p} {vdd})
@@ -54,7 +54,10 @@ cspine clk_out vss {100f*cfac}
 run
 rusage all
 wrdata edges.txt v(ref) v(div_clk) v(clk_dco)
+wrdata supply.txt v(vreg)
 wrdata fine.txt v(fine_t0) v(fine_t1) v(fine_t2) v(fine_t3) v(fine_t4) v(fine_t5) v(fine_t6) v(fine_b0) v(fine_b1) v(fine_b2) v(fine_b3)
 echo lovat_run_complete
+* ends here, or batch mode runs the deck's analyses a second time for its .meas lines
+quit
 .endc
 .end

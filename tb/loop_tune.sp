@@ -65,5 +65,7 @@ optran 1 1 1 20p 20n 2n
 run
 wrdata clock.txt v(clk_dco) v(vreg)
 echo lovat_run_complete
+* ends here, or batch mode runs the deck's analyses a second time for its .meas lines
+quit
 .endc
 .end

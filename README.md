@@ -16,41 +16,50 @@ ref_clk ─► ref buffer ─┬────────────────
 
 ## Status
 
-Every analog block exists as a first-cut transistor subcircuit with its own bench, and the loop's logic runs in ngspice through d_cosim and Verilator. The closed loop has not yet locked in a simulation, so no lock figure is given here. The loop bench's settling run at tt, with its codes and gain from transistor runs at the corner, took the phase error from 60.1 ps to 30.2 ps over its first eight reference edges before ngspice stopped at 33 ns (`doc/notes/loop-simulation-time.md`). The settling run (behavioural oscillator and divider, the TDC on transistors, the logic co-simulated) is built, but with the logic it runs at about half a minute of CPU per simulated nanosecond at tt, and it must reach past 160 ns. The whole transistor deck has no DC operating point yet. Both are described in `doc/notes/loop-simulation-time.md` and stand in `signoff/pending`, which CI prints with every other open item.
+Every analog block is a transistor subcircuit with its own bench, and the loop's logic runs in ngspice through d_cosim and Verilator. The loop bench (`sim/loop.py`, the sign-off bench `loop`) tunes the oscillator on its transistors at the corner, takes Kp from the TDC bench, and then makes the specification's two runs in place of the whole transistor loop: the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, started in lock. Both run at tt only for now, because the settling run alone costs about 40 CPU-minutes a corner (`doc/notes/loop-run-cost.md`); ss and ff stand in `signoff/pending` with every other open item, which CI prints.
+
+The settling run has locked once at tt so far, in a scratch run of `sim.loop.settle` made with fixed oscillator figures (4.0004 GHz at fine word 60, -0.831 MHz per LSB) and the TDC as it was before its even and odd taps were aligned: from 60.2 ps at the first edge, the phase error at the TDC pins stayed within 20 ps from 36.0 ns on, and its largest value after 160 ns was 11.4 ps. That run cost 2,439 CPU-seconds for 169.5 ns (14.4 a simulated ns, 505 time points a ns). The sign-off run of the loop bench replaces these figures with its own, from tuning runs at the corner.
 
 ## Results
 
-The sign-off bench `blocks` runs the LDO and the DCO on transistors at each corner, with vref at the ladder tap's dc level and the fine word at mid-range, and takes the frequency from 10 to 14 ns after the start. The overlap is taken at two pairs of adjacent taps, the ones nearest 3.0 GHz and 4.0 GHz, and not at every pair in between or across a band change. The figures below come from `.venv/bin/python -m sim.blocks --corner C` (schematic), one run a corner.
+The sign-off bench `blocks` runs the LDO and the DCO on transistors at each corner, with vref at the ladder tap's dc level and the fine word at mid-range, and takes each frequency from 2 to 6 ns after the ring's enable rises. The overlap is taken at two pairs of adjacent taps, the ones nearest 3.0 GHz and 4.0 GHz. The figures below come from `.venv/bin/python -m sim.blocks --corner C` (schematic, kit cells as described under Layout), one run a corner.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| highest frequency, band 0 at tap 127 (GHz) | 7.015 | 4.559 | 11.166 | at least 4.0 |
-| lowest frequency, band 3 at tap 0 (GHz) | 1.415 | 1.067 | 2.222 | at most 3.0 |
-| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 67.0 | 66.8 | 56.4 | at least 25 |
+| highest frequency, band 0 at tap 127 (GHz) | 6.768 | 4.315 | 10.70 | at least 4.0 |
+| lowest frequency, band 3 at tap 0 (GHz) | 1.361 | 1.032 | 2.126 | at most 3.0 |
+| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 66.84 | 69.86 | 57.17 | at least 25 |
+| CPU seconds of the bench | 183.0 | 153.4 | 264.0 | |
 
-The block benches give the figures below, each from `make bench B=NAME CORNER=C` (that is, `.venv/bin/python -m sim.deck tb/NAME.sp --corner C`), at schematic level. The DCO bench measures within 2.5 ns of the start while the ring is still settling (`doc/notes/dco-startup-drift.md`), so its frequencies read high by several percent.
+The CPU seconds were taken before the tuning deck stopped running its analyses twice (`doc/notes/sim-batch-rerun.md`).
 
-| block | figure | tt | ss | ff | budget | bench |
-|---|---|---|---|---|---|---|
-| dco | band 0, top tap, F = 64, start-up (GHz) | 6.96 | 4.435 | 11.0 | at least 4.0 at ss | tb/dco.sp |
-| dco | band 3, bottom tap, F = 64, start-up (GHz) | 1.40 | 1.03 | 2.186 | at most 3.0 at ff | tb/dco.sp |
-| dco | ring power at 4.0 GHz (mW) | 2.98 | 4.37 | 2.25 | about 3 at tt | tb/dco.sp |
-| dco | largest fine step (% of f) | 0.028 | 0.016 | 0.043 | at most 0.05 | tb/dco.sp |
-| dco | fine range (coarse steps) | 3.86 | 5.12 | 3.56 | at least 1.33 | tb/dco.sp |
-| dco | clk_dco duty at 4.0 GHz (%) | 49.6 | 49.2 | 49.4 | near 50 | tb/dco.sp |
-| ldo | input-pair gm (mS), taps 0 / 64 / 127 | 7.19 / 8.01 / 8.07 | 4.6 to 5.4 | | at least 7 | tb/ldo.sp |
-| ldo | vdd rejection at 10 MHz (dB), worst tap | 40.7 | 30.1 | | at least 38 | tb/ldo.sp |
-| ldo | phase margin (°), worst tap | 54.6 | | | at least 45 | tb/ldo.sp |
-| ldo | vreg at the top tap (mV) | 575.5 | 548.8 | | at most 545 at ss | tb/ldo.sp |
-| ladder | vref span (fraction of vdd) | 0.538 to 0.811 | | | 0.54 to 0.82 | tb/ladder.sp |
-| ladder | vref noise at 1 MHz (nV/√Hz) | 1.45 | | | at most 2 | tb/ladder.sp |
-| tdc | step (ps) | 5.09 | 7.02 | 3.86 | at most 8 at ss | tb/tdc.sp |
-| tdc | range early / late (ps) | 99.4 / 104.3 | 137.3 / 143.4 | 75.4 / 78.8 | at least 75 at ff | tb/tdc.sp |
-| tdc | zero (ps) | -1.0 | 3.7 | 0.4 | within 10 | tb/tdc.sp |
-| div | count, N = 12 to 16 at 4 GHz | 12, 13, 14, 15, 16 | 12, 13, 14, 15, 16 | | exact | tb/div.sp |
-| buf | duty at the 100 fF spine (%) | 50.2 | 50.1 | 50.2 | 45 to 55 | tb/buf.sp |
+The block benches give the figures below, each from `.venv/bin/python -m sim.deck tb/NAME.sp --corner C` (`make bench B=NAME CORNER=C`), at schematic level.
 
-The misses at ss (LDO gm, rejection and headroom), the ladder's span, the TDC's paired codes and the divider's unmeasured speed margin are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
+| block | figure | tt | ss | ff | budget |
+|---|---|---|---|---|---|
+| dco | band 0 top / bottom tap, F = 64 (GHz) | 6.681 / 2.417 | 4.274 / 1.831 | 10.51 / 3.630 | at least 4.0 at ss |
+| dco | band 3 top / bottom tap, F = 64 (GHz) | 4.336 / 1.366 | 2.674 / 1.011 | 7.159 / 2.133 | at most 3.0 at ff |
+| dco | ring power at 4.0 GHz (mW) | 3.07 | 4.60 | 2.29 | about 3 at tt |
+| dco | mean fine step (% of f) | 0.025 | 0.015 | 0.040 | at most 0.05 |
+| dco | fine range (coarse steps) | 3.71 | 4.08 | 3.57 | at least 1.33 |
+| dco | frequency 2 to 4 ns against 10 to 14 ns after en (%) | +0.004 | +0.011 | +0.001 | within 0.1 |
+| dco | clk_dco duty at 4.0 GHz (%) | 49.6 | 49.2 | 49.6 | near 50 |
+| ldo | input-pair gm, taps 0 / 64 / 127 (mS) | 11.4 / 12.4 / 12.5 | 7.23 / 8.13 / 8.35 | 17.5 / 18.7 / 18.7 | at least 7 |
+| ldo | vdd rejection at 1 / 2.5 / 10 MHz, worst tap (dB) | 64.8 / 60.2 / 48.3 | 42.8 / 42.7 / 41.0 | 63.0 / 60.8 / 51.8 | at least 38 |
+| ldo | phase margin, worst tap (°) | 63.2 | 73.0 | 56.8 | at least 45 |
+| ldo | vreg at tap 127, ring running (mV) | 571.5 | 543.5 | 600.1 | at most 545 at ss |
+| ldo | vreg noise at 100 kHz, LDO alone (nV/√Hz) | 2.91 | 3.89 | 2.20 | at most 4 |
+| ladder | tap 0 / tap 127 (fraction of vdd) | 0.53951 / 0.82038 | 0.53998 / 0.82015 | 0.53942 / 0.82043 | 0.54 to 0.82 |
+| ladder | worst error 4 ns after the bypass opens (tap steps) | -0.08 | -0.33 | +0.40 | within 0.1 |
+| tdc | step / widest code (ps) | 5.28 / 5.69 | 7.24 / 7.28 | 4.01 / 4.67 | at most 8 at ss |
+| tdc | range early / late (ps) | 103.2 / 108.0 | 142.0 / 147.6 | 78.6 / 82.0 | at least 75 at ff |
+| tdc | zero (ps) | -2.2 | 1.7 | -0.6 | within 10 |
+| div | count, N = 12 to 16 at 4 GHz | 12 to 16 | 12 to 16 | 12 to 16 | exact |
+| div | highest counting frequency (GHz) | 11.15 | 7.9 | 14.4 | 1.2 times the top code |
+| div | duty at N = 16 (%) | 43.4 | 43.2 | 43.6 | near 50 |
+| buf | duty at the 100 fF spine (%) | 50.22 | 50.11 | 50.23 | 45 to 55 |
+
+The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's widest code from `tb/tdc_sweep.sp`, and the divider's speed from `tb/div_speed.sp`. The misses (the ladder at its top taps hot and after the bypass opens, the vreg noise through the ladder, the divider's duty at N = 16, the TDC's step with doubled wire loads) are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
 
 ## Using it
 
@@ -58,7 +67,8 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 
 | command | what it does |
 |---|---|
-| `make lock` | builds the co-simulation library and runs the closed-loop bench at tt (`CORNER=ss` or `ff` for another): the tuning points on transistors, the TDC bench for Kp, then the settling run, which takes hours and has not yet been run to its end |
+| `make lock` | builds the co-simulation library and runs the closed-loop bench at tt: the tuning points on transistors, the TDC bench for Kp, then the settling run and the ten-cycle transistor run side by side, about an hour |
+| `make full-loop` | the whole loop on transistors for 250 ns at tt, about three CPU-hours; not in CI and not yet run |
 | `make blocks` | the sign-off blocks bench at one corner |
 | `make test` | runs the project's own tests, then `signoff run signoff/lovat.toml`, and prints the open items |
 | `make bench B=dco CORNER=ss` | one block bench at one corner |
@@ -70,6 +80,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | folder | contents |
 |---|---|
 | ip/ | one hand-written subcircuit a block, with `wire.spice` (0.15 fF on every local net) and `wire_double.spice` |
+| build/kit/ | the kit's cells with only the capacitance of their extracted wiring, written by `make kit` from the kit's SPICE netlist and given to signoff through each kit cell's `netlist` key (`doc/notes/loop-run-cost.md`); not committed |
 | tb/ | ngspice benches, one a block, and the loop decks |
 | rtl/ | the logic and the d_cosim wrapper, with `build_cosim.sh` |
 | sim/ | the bench runner, the edge measurements and the closed-loop bench |

@@ -50,7 +50,8 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - high
      - The specification's two runs in CI: the settling run with a fitted behavioural oscillator and divider, and
        ten reference cycles on transistors started in lock. The full 250 ns run is a make target.
-     - settling run in ``sim/loop.py``, built but too slow for CI so far (``doc/notes/loop-simulation-time.md``); the ten-cycle transistor run and the full run (*planned*)
+     - the loop bench in CI at tt: settling run (lock_time_tt and lock_error_tt rows) and ten-cycle transistor run
+       (transistor_count and transistor_sign rows); ss and ff and the 250 ns run (``make full-loop``) are *planned*
    * - R7
      - After the linear steps the DCO is up to 1% off at an arbitrary phase, so a saturating TDC with a
        loss-of-lock rule re-enters for ever.

@@ -155,12 +155,12 @@ def transistor_figures(times, ref, div, clock, word_times, words, vdd, first, cy
 
     Each divided period must hold N DCO cycles. The correction to the phase error at a reference edge is the fine word
     LATENCY periods later, against the word in force at first."""
+    # The divided clock gives a stray edge as the supplies come up, and the ring starts later, so only edges from
+    # half a period before first on are paired.
     ref_edges = edges.crossings(times, ref, vdd / 2)
     div_edges = edges.crossings(times, div, vdd / 2)
     fast_edges = edges.crossings(times, clock, vdd / 2)
-    at, errors = edges.phase_errors(ref_edges, div_edges, T_REF)
-    chosen = at >= first - T_REF / 4
-    at, errors = at[chosen], errors[chosen]
+    at, errors = edges.phase_errors(ref_edges[ref_edges >= first - T_REF / 4], div_edges[div_edges >= first - T_REF / 2], T_REF)
     if len(at) < cycles + 1:
         raise edges.MeasureError(f"the run has {len(at)} reference edges from {first * 1e9:.1f} ns on, fewer than {cycles + 1}")
     at, errors = at[:cycles + 1], errors[:cycles + 1]
@@ -221,7 +221,9 @@ def transistor_run(point, folder, tuned, mantissa, shift, step, start_error=STAR
     probe_error = float(errors[np.argmin(np.abs(at - judged_edge))])
     moved = probe_error - start_error
     judged_edge += moved
-    stop = judged_edge + cycles * T_REF + 0.5e-9
+    # The run goes half a period past the last judged edge, so that its divided edge is in the run even when the
+    # run does not start as close to lock as the probe meant it to.
+    stop = judged_edge + cycles * T_REF + T_REF / 2 + 0.2e-9
     run = transistor(point, folder / "run", tuned, mantissa, shift, reference + moved, judged_edge - T_REF / 2, stop)
     kp = mantissa * 2 ** shift / 16
     least = max(1.5 / kp, 1.0) * step
@@ -323,6 +325,9 @@ def main(argv=None):
               f"LSB against the start word {locked['start_word']}; {locked['judged']} cycles judged (|error| at least "
               f"{locked['least_ps']:.1f} ps); {cost['cpu_s']:.0f} CPU-s, {cost['cpu_s_per_ns']:.1f} CPU-s and "
               f"{cost['points_per_ns']:.0f} time points a simulated ns")
+        if abs(locked["errors"][0]) > LOCK_WINDOW:
+            print(f"the transistor run started {locked['errors'][0] * 1e12:.1f} ps from the reference, outside the lock window: "
+                  "its count and sign figures hold, but it did not start in lock")
         print(f"count_errors = {locked['count_errors']}")
         print(f"sign_errors = {locked['sign_errors']}")
         print(f"power_mw = {locked['power_mw']:.3f}")

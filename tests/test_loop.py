@@ -122,3 +122,11 @@ def test_reset_outputs_of_the_lock_codes():
     assert found["sel"] == 1 << 65 and found["band"] == 2 and found["s"] == 4
     assert found["fine_t"] == 0b0000111 and found["fine_b"] == 0b0101
     assert found["ldo_en"] == 1 and found["bypass"] == 1 and found["restart"] == 0
+
+
+def test_transistor_figures_skip_a_stray_edge_before_the_first_judged_edge():
+    errors = [16e-12, 14e-12, 12e-12, 10e-12, 8e-12, 6e-12]
+    t_ref, v_ref, v_div, v_fast, word_times, words, first = _transistor_record(errors, [16] * 5, [-3, -3, -2, -2, -1, -1])
+    v_div = v_div + 0.7 * ((t_ref > 0.3e-9) & (t_ref < 0.35e-9))
+    found = loop.transistor_figures(t_ref, v_ref, v_div, v_fast, word_times, words, 0.7, first, 5, 7e-12)
+    assert found["count_errors"] == 0 and found["errors"][0] * 1e12 == pytest.approx(16, abs=0.01)

@@ -61,6 +61,10 @@ The block benches give the figures below, each from `.venv/bin/python -m sim.dec
 
 The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's widest code from `tb/tdc_sweep.sp`, and the divider's speed from `tb/div_speed.sp`. The misses (the ladder at its top taps hot and after the bypass opens, the vreg noise through the ladder, the divider's duty at N = 16, the TDC's step with doubled wire loads) are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
 
+## Run time
+
+`bash .ci/run` on a clean clone of commit 5dcd2c7, on this machine's eight cores, took 57 minutes of wall time and 107 CPU-minutes (`/usr/bin/time`). The loop bench at tt sets the wall time: tuning and the TDC bench take a few minutes, then the settling run (about 40 CPU-minutes) and the transistor run (probe and run, about 53 CPU-minutes) go side by side. The blocks bench took 112, 98 and 158 CPU-seconds at tt, ss and ff. On two cores the same work needs at least an hour.
+
 ## Using it
 
 The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges what the project builds. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.

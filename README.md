@@ -18,7 +18,7 @@ ref_clk ─► ref buffer ─┬────────────────
 
 Every analog block is a transistor subcircuit with its own bench, and the loop's logic runs in ngspice through d_cosim and Verilator. The loop bench (`sim/loop.py`, the sign-off bench `loop`) tunes the oscillator on its transistors at the corner, takes Kp from the TDC bench, and then makes the specification's two runs in place of the whole transistor loop: the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, started in lock. Both run at tt only for now, because the settling run alone costs about 40 CPU-minutes a corner (`doc/notes/loop-run-cost.md`); ss and ff stand in `signoff/pending` with every other open item, which CI prints.
 
-The loop bench at tt (`.venv/bin/python -m sim.loop --corner tt --out build/loop/tt`, whose transistor run was stopped by hand before its end and made again on its own) tuned the oscillator to band 1, tap 70 and fine word 46 with -0.796 MHz a fine LSB, read a 5.28 ps TDC step and set Kp to 3 x 2^2 / 16. Its settling run started 60.1 ps late at the TDC pins, stayed within 20 ps from 36.0 ns on, and its largest error after 160 ns was 6.7 ps (`doc/lock_tt.png`, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`). That run cost 2,515 CPU-seconds for 169.5 ns (14.8 a simulated ns, 505 time points a ns), and the run with the logic held in reset that measures the clocks' path offset another 181. The CI run of commit 5dcd2c7 gave the same settling figures (60.1 ps, 36.0 ns, 6.7 ps) for 2,388 CPU-seconds. Its ten-cycle transistor run did not start in lock: the divided edge fell 1.78 ns after the reference edge, because the divider takes its phase from the reference at power-up (`doc/notes/loop-transistor-phase.md`). Read from that run's files with the bench's own functions, every one of its ten divided periods held 16 DCO cycles, the fine word moved from 46 by -15 to -17 LSBs against the late divided clock, and the analog blocks drew 11.92 mA from 0.7 V (8.35 mW) over the run's last reference period, with the DCO near 4.01 GHz. The bench printed none of these, because its measurement stopped on a stray divided edge from the power-up; that is mended, and the start in lock stands open in `signoff/pending`. The probe run cost 641 CPU-seconds for 16.1 ns and the run 2,550 for 56.3 ns (about 40 and 45 CPU-seconds a simulated ns). The spec check of that CI run took 56 minutes.
+The loop bench at tt (`.venv/bin/python -m sim.loop --corner tt --out build/loop/tt`, whose transistor run was stopped by hand before its end) tuned the oscillator to band 1, tap 70 and fine word 46 with -0.796 MHz a fine LSB, read a 5.28 ps TDC step and set Kp to 3 x 2^2 / 16. Its settling run started 60.1 ps late at the TDC pins, stayed within 20 ps from 36.0 ns on, and its largest error after 160 ns was 6.7 ps (`doc/lock_tt.png`, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`). That run cost 2,515 CPU-seconds for 169.5 ns (14.8 a simulated ns, 505 time points a ns), and the run with the logic held in reset that measures the clocks' path offset another 181. The CI run of commit 5dcd2c7 gave the same settling figures (60.1 ps, 36.0 ns, 6.7 ps) for 2,388 CPU-seconds. Its ten-cycle transistor run did not start in lock: the divided edge fell 1.78 ns after the reference edge, because the divider takes its phase from the reference at power-up (`doc/notes/loop-transistor-phase.md`). Read from that run's files with the bench's own functions, every one of its ten divided periods held 16 DCO cycles, the fine word moved from 46 by -15 to -17 LSBs against the late divided clock, and the analog blocks drew 11.92 mA from 0.7 V (8.35 mW) over the run's last reference period, with the DCO near 4.01 GHz. The bench printed none of these, because its measurement stopped on a stray divided edge from the power-up; that is mended, and the start in lock stands open in `signoff/pending`. The probe run cost 641 CPU-seconds for 16.1 ns and the run 2,550 for 56.3 ns (about 40 and 45 CPU-seconds a simulated ns). The spec check of that CI run took 56 minutes.
 
 ## Results
 

@@ -156,7 +156,8 @@ below names the change that answers it and the run that shows it; runs marked *p
      - high
      - The ring's last stage is a NAND with ``en``, ring1 is held at vreg and clk_dco at vss while ``en`` is low,
        and a ballast gives the LDO the ring's current while it is held. The whole deck still defeats gmin and
-       source stepping, so the transistor run powers up from 0 V with the ring held and releases it at a set time.
+       source stepping, so the transistor run powers up from 0 V with the ring held, releases it at 2.7 ns, and
+       places the reference against the settled ring's divided clock from its own control lines.
      - ``tb/dco.sp`` (started by ``en``); the ten-cycle transistor run in the loop bench
    * - R14
      - The band capacitors' bottom plates float while off, so the frequency falls for about 10 ns after a start.

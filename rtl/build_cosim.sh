@@ -16,9 +16,12 @@ cp "$root/rtl/cosim/verilator_shim.cpp" "$out/work/shim/"
 echo "set sourcepath = ( $out/work/shim \$sourcepath )" > "$out/work/.spiceinit"
 
 cd "$out/work"
+# --x-initial-edge: Verilator gives every input 0 before the first step, so a reset held low from time 0
+# is no edge, and the logic's flops kept Verilator's zeros until the first clock; an event-driven simulator
+# and the silicon see the reset at once (doc/notes/logic-cosim-reset.md)
 sources=()
 for file in "$root"/rtl/*.sv; do sources+=("$file"); done
-SPICE_USERINIT_DIR="$out/work" ngspice vlnggen -- -Wall --top-module lovat_cosim -O3 "${sources[@]}" > vlnggen.log 2>&1 || true
+SPICE_USERINIT_DIR="$out/work" ngspice vlnggen -- -Wall --x-initial-edge --top-module lovat_cosim -O3 "${sources[@]}" > vlnggen.log 2>&1 || true
 
 # vlnggen names its output after a .v source, so with .sv it writes .so
 if [ ! -f .so ]; then

@@ -38,6 +38,8 @@ START_ERROR = 16e-12
 TRANSISTOR_CYCLES = 10
 # The transistor deck powers up over 0.5 ns with the ring held, and releases it here.
 ENABLE = 2.7e-9
+# The ring has settled by here, and the transistor run places the reference against its divided clock.
+PROBE = 12e-9
 FULL_RUN = 250e-9
 # Corners at which the two runs are in CI. The others stand open in signoff/pending.
 LOOP_CORNERS = ("tt",)
@@ -176,14 +178,20 @@ def transistor_figures(times, ref, div, clock, word_times, words, vdd, first, cy
             "sign_errors": wrong_signs, "judged": judged, "start_word": int(start_word)}
 
 
-def transistor(point, folder, tuned, mantissa, shift, reference, release, stop):
-    """One run of the whole transistor deck, powered up with the ring held and the ring released at ENABLE.
+def transistor(point, folder, tuned, mantissa, shift, start_error, cycles):
+    """The whole transistor deck for cycles judged reference periods, started start_error from lock.
 
-    reference is the time of the first reference edge, and release that of the logic's reset."""
+    The deck powers up with no reference and the ring held, releases the ring at ENABLE and lets it settle until
+    PROBE. Its control lines then place a first reference edge start_error ahead of a coming divided edge, correct the
+    reference by that edge's delay to the TDC's pins, and release the logic half a period before the next reference
+    edge, the first judged one."""
     folder = spice.prepare(folder, point)
-    _params(folder, {"p_fref": F_REF, "p_ref_first": f"{reference * 1e9:.4f}n", "p_ramp": "0.5n", "p_enable": f"{ENABLE * 1e9:.4f}n",
-                     "p_release": f"{release * 1e9:.4f}n",
-                     "p_tstep": TSTEP, "p_tstop": f"{stop * 1e9:.4f}n", "p_power_from": f"{(stop - T_REF) * 1e9:.4f}n"})
+    bound = PROBE + (cycles + 4) * T_REF + 1e-9
+    _params(folder, {"p_fref": F_REF, "p_ramp": "0.5n", "p_enable": f"{ENABLE * 1e9:.4f}n",
+                     "p_tstep": TSTEP, "p_tstop": f"{bound * 1e9:.4f}n"})
+    control = {"c_probe": PROBE, "c_tref": T_REF, "c_vdd": point.vdd, "c_vmid": point.vdd / 2, "c_rise": 20e-12,
+               "c_high": T_REF / 2 - 20e-12, "c_start_error": start_error, "c_cycles": cycles}
+    (folder / "loop_control.spice").write_text("".join(f"let {name} = {value:.9g}\n" for name, value in control.items()))
     (folder / "logic.spice").write_text(cosim.block(
         registers(tuned, mantissa, shift),
         {"rst_n": "rst_n", "ref_clk": "ref", "div_clk": "div_clk", "tdc_q": [f"q{k}" for k in range(40)]},
@@ -193,44 +201,31 @@ def transistor(point, folder, tuned, mantissa, shift, reference, release, stop):
             "s": ["s0", "s1", "s2"], "sel": [f"sel{k}" for k in range(128)]}.items()}, initial=reset_outputs(tuned)))
     shutil.copy(spice.ROOT / "tb" / "loop_transistor.sp", folder / "loop_transistor.sp")
     _loads(folder)
-    log = spice.run(folder / "loop_transistor.sp", folder, minutes=90)
+    log = spice.run(folder / "loop_transistor.sp", folder, minutes=150)
     found = spice.values(log)
-    if "ianalog" not in found:
-        raise spice.SimError(f"{folder}: the transistor run printed no ianalog")
+    missing = [name for name in ("ianalog", "lovat_period", "lovat_shift", "lovat_judged", "lovat_finish") if name not in found]
+    if missing:
+        raise spice.SimError(f"{folder}: the transistor run printed no {', '.join(missing)}")
+    if abs(found["lovat_period"] - T_REF) > 0.01 * T_REF:
+        raise edges.MeasureError(f"{folder}: the divided period before the reference started was "
+                                 f"{found['lovat_period'] * 1e9:.4f} ns, so the ring had not settled")
     times, (ref, div, clock) = edges.read_table(folder / "edges.txt", 3)
     word_times, lines = edges.read_table(folder / "fine.txt", 11)
     return {"times": times, "ref": ref, "div": div, "clock": clock, "word_times": word_times,
             "words": fine_words(word_times, lines, point.vdd), "power_mw": -found["ianalog"] * point.vdd * 1e3,
-            "cost": run_cost(log, stop)}
+            "period": found["lovat_period"], "shift": found["lovat_shift"], "judged": found["lovat_judged"],
+            "cost": run_cost(log, found["lovat_finish"])}
 
 
 def transistor_run(point, folder, tuned, mantissa, shift, step, start_error=START_ERROR, cycles=TRANSISTOR_CYCLES):
-    """Reference cycles on transistors, from the lock codes and a set phase error.
-
-    A first run with the logic held in reset finds where the divided edge falls against the reference once the ring
-    has settled. The second run moves the reference by the difference, so that the divided clock starts start_error
-    late, and lets the logic close the loop on the lock codes (track start). The ring's start is left where it was,
-    because the regulator's power-up makes it depend on the time of the release."""
-    reference, judged_edge = 2e-9, 14e-9
-    probe = transistor(point, folder / "probe", tuned, mantissa, shift, reference, 1e-6, judged_edge + T_REF / 2 + 0.1e-9)
-    ref_edges = edges.crossings(probe["times"], probe["ref"], point.vdd / 2)
-    div_edges = edges.crossings(probe["times"], probe["div"], point.vdd / 2)
-    at, errors = edges.phase_errors(ref_edges, div_edges, T_REF)
-    if not np.any(np.abs(at - judged_edge) < 0.1e-9):
-        raise edges.MeasureError(f"the probe run has no divided edge near the reference edge at {judged_edge * 1e9:.0f} ns")
-    probe_error = float(errors[np.argmin(np.abs(at - judged_edge))])
-    moved = probe_error - start_error
-    judged_edge += moved
-    # The run goes half a period past the last judged edge, so that its divided edge is in the run even when the
-    # run does not start as close to lock as the probe meant it to.
-    stop = judged_edge + cycles * T_REF + T_REF / 2 + 0.2e-9
-    run = transistor(point, folder / "run", tuned, mantissa, shift, reference + moved, judged_edge - T_REF / 2, stop)
+    """Reference cycles on transistors, from the lock codes and a set phase error, in one run."""
+    run = transistor(point, folder, tuned, mantissa, shift, start_error, cycles)
     kp = mantissa * 2 ** shift / 16
     least = max(1.5 / kp, 1.0) * step
     found = transistor_figures(run["times"], run["ref"], run["div"], run["clock"], run["word_times"], run["words"],
-                               point.vdd, judged_edge, cycles, least)
-    found.update(probe_error_ps=probe_error * 1e12, moved_ns=moved * 1e9, least_ps=least * 1e12, power_mw=run["power_mw"],
-                 cost=[probe["cost"], run["cost"]])
+                               point.vdd, run["judged"], cycles, least)
+    found.update(divided_period_ns=run["period"] * 1e9, path_shift_ps=run["shift"] * 1e12, least_ps=least * 1e12,
+                 power_mw=run["power_mw"], cost=run["cost"])
     return found
 
 
@@ -244,8 +239,8 @@ def full_run(point, folder, tuned, mantissa, shift, step, used):
     record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in found.items()}
     (folder / "full.json").write_text(json.dumps(record, indent=1))
     print(f"whole loop on transistors for {cycles} reference cycles from a {PHASE_STEP * 1e12:.0f} ps phase error: first error "
-          f"{found['errors'][0] * 1e12:.1f} ps; run cost {found['cost'][1]['cpu_s']:.0f} CPU-s "
-          f"({found['cost'][1]['cpu_s_per_ns']:.1f} a simulated ns), probe {found['cost'][0]['cpu_s']:.0f} CPU-s")
+          f"{found['errors'][0] * 1e12:.1f} ps; run cost {found['cost']['cpu_s']:.0f} CPU-s "
+          f"({found['cost']['cpu_s_per_ns']:.1f} a simulated ns)")
     print(f"full_lock_ns = {lock * 1e9:.3f}" if math.isfinite(lock) else "the phase error was still outside 20 ps at the end")
     print(f"full_lock_err_ps = {edges.worst_error(found['edges'], found['errors'], start + LOCK_BY) * 1e12:.3f}")
     print(f"full_count_errors = {found['count_errors']}")
@@ -317,10 +312,10 @@ def main(argv=None):
         print(f"lock_err_ps = {found['lock_err_ps']:.3f}")
     if locked:
         summary["transistor"] = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in locked.items()}
-        cost = locked["cost"][1]
+        cost = locked["cost"]
         print(f"transistor run (every analog block on transistors, logic co-simulated, {TRANSISTOR_CYCLES} reference cycles): "
-              f"the probe run put the divided edge {locked['probe_error_ps']:.1f} ps from the reference, so the reference moves "
-              f"by {locked['moved_ns']:.3f} ns; errors {', '.join(f'{e * 1e12:.1f}' for e in locked['errors'])} ps; "
+              f"divided period {locked['divided_period_ns']:.4f} ns before the reference started, reference path "
+              f"{locked['path_shift_ps']:+.1f} ps from its first edge; errors {', '.join(f'{e * 1e12:.1f}' for e in locked['errors'])} ps; "
               f"counts {', '.join(str(c) for c in locked['counts'])}; corrections {', '.join(f'{c:+.0f}' for c in locked['corrections'])} "
               f"LSB against the start word {locked['start_word']}; {locked['judged']} cycles judged (|error| at least "
               f"{locked['least_ps']:.1f} ps); {cost['cpu_s']:.0f} CPU-s, {cost['cpu_s_per_ns']:.1f} CPU-s and "

@@ -45,3 +45,34 @@ def test_block_starts_each_driven_bit_at_its_reset_level():
     low = text.split("alogic_fine_0\n")[1].split("logic_out")[0].replace("\n+ ", " ")
     assert "[o_0 o_2] [a_f0 a_f2]" in high and "[o_1] [a_f1]" in low
     assert "out_undef=0 " in text and "out_undef={vdd}" in text
+
+
+def test_logic_drives_its_reset_levels_before_the_first_clock(tmp_path):
+    """With the reset held low from time 0 and the first reference edge at 2 ns, every driven line at 1 ns must stand
+    at the logic's reset level. Before the library was built with --x-initial-edge, the bypass stayed low until the
+    first reference edge, because the logic's flops never saw the reset."""
+    from sim import loop
+
+    if not cosim.LIBRARY.exists():
+        pytest.fail(f"{cosim.LIBRARY} is missing; make cosim builds it")
+    point = spice.corner("tt")
+    folder = spice.prepare(tmp_path, point)
+    tuned = {"band": 1, "tap": 70, "word": 46}
+    levels = loop.reset_outputs(tuned)
+    lines = {"bypass": ["bypass"], "ldo_en": ["ldo_en"], "restart": ["restart"], "band": ["band0", "band1"],
+             "fine_t": [f"fine_t{k}" for k in range(7)], "fine_b": [f"fine_b{k}" for k in range(4)]}
+    (folder / "logic.spice").write_text(cosim.block(
+        loop.registers(tuned, 3, 2), {"rst_n": "rst_n", "ref_clk": "ref", "div_clk": "div_clk", "tdc_q": [f"q{k}" for k in range(40)]},
+        {field: ("BUFx2_ASAP7_75t_L", nodes) for field, nodes in lines.items()}, initial={field: 0 for field in lines}))
+    nodes = [node for group in lines.values() for node in group]
+    deck = ["logic reset levels", ".include header.spice", ".include cells.spice", "vsup vdd 0 {vdd}", "vgnd vss 0 0",
+            "vref_src ref_src 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)", "xref_drv vss vdd ref_src ref BUFx2_ASAP7_75t_L",
+            "vrst rst_n 0 0", "vdiv div_clk 0 0"] + [f"vq{k} q{k} 0 0" for k in range(40)] + [
+            ".include logic.spice", ".tran 2p 1.5n 0 10p", ".control", "run"] + [
+            f"meas tran at_{node} find v({node}) at=1n" for node in nodes] + ["echo lovat_run_complete", "quit", ".endc", ".end"]
+    (folder / "reset.sp").write_text("\n".join(deck) + "\n")
+    found = spice.values(spice.run(folder / "reset.sp", folder, minutes=2))
+    for field, group in lines.items():
+        for k, node in enumerate(group):
+            want = point.vdd if (levels[field] >> k) & 1 else 0.0
+            assert abs(found[f"at_{node}"] - want) < 0.05 * point.vdd, (node, found[f"at_{node}"], want)

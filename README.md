@@ -18,7 +18,20 @@ ref_clk ─► ref buffer ─┬────────────────
 
 Every analog block is a transistor subcircuit with its own bench, and the loop's logic runs in ngspice through d_cosim and Verilator. The loop bench (`sim/loop.py`, the sign-off bench `loop`) tunes the oscillator on its transistors at the corner, takes Kp from the TDC bench, and then makes the specification's two runs in place of the whole transistor loop: the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, started in lock. Both run at tt only for now, because the settling run alone costs about 40 CPU-minutes a corner (`doc/notes/loop-run-cost.md`); ss and ff stand in `signoff/pending` with every other open item, which CI prints.
 
-The loop bench at tt (`.venv/bin/python -m sim.loop --corner tt --out build/loop/tt`, whose transistor run was stopped by hand before its end) tuned the oscillator to band 1, tap 70 and fine word 46 with -0.796 MHz a fine LSB, read a 5.28 ps TDC step and set Kp to 3 x 2^2 / 16. Its settling run started 60.1 ps late at the TDC pins, stayed within 20 ps from 36.0 ns on, and its largest error after 160 ns was 6.7 ps (`doc/lock_tt.png`, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`). That run cost 2,515 CPU-seconds for 169.5 ns (14.8 a simulated ns, 505 time points a ns), and the run with the logic held in reset that measures the clocks' path offset another 181. The CI run of commit 5dcd2c7 gave the same settling figures (60.1 ps, 36.0 ns, 6.7 ps) for 2,388 CPU-seconds. Its ten-cycle transistor run did not start in lock: the divided edge fell 1.78 ns after the reference edge, because the divider takes its phase from the reference at power-up (`doc/notes/loop-transistor-phase.md`). Read from that run's files with the bench's own functions, every one of its ten divided periods held 16 DCO cycles, the fine word moved from 46 by -15 to -17 LSBs against the late divided clock, and the analog blocks drew 11.92 mA from 0.7 V (8.35 mW) over the run's last reference period, with the DCO near 4.01 GHz. The bench printed none of these, because its measurement stopped on a stray divided edge from the power-up; that is mended, and the start in lock stands open in `signoff/pending`. The probe run cost 641 CPU-seconds for 16.1 ns and the run 2,550 for 56.3 ns (about 40 and 45 CPU-seconds a simulated ns). The spec check of that CI run took 56 minutes.
+### The loop at tt
+
+| figure | value | limit | run |
+|---|---|---|---|
+| lock time from a 60 ps phase error (ns) | 36.0 | at most 160 | settling run, A |
+| largest phase error after 160 ns (ps) | 6.7 | at most 20 | settling run, A |
+| divided periods that did not hold 16 DCO cycles | 0 of 10 | none | transistor run, B |
+| corrections of the wrong sign | 0 of 4 judged | none | transistor run, B |
+| analog power over the last reference period (mW) | 8.342 | at most 32 | transistor run, B |
+
+- Run A: `.venv/bin/python -m sim.loop --corner tt --only settle`, made with the co-simulation library of this tree. It tuned the oscillator to band 1, tap 70 and fine word 46 with -0.796 MHz a fine LSB, read a 5.28 ps TDC step and set Kp to 3 x 2^2 / 16. The settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) started 60.1 ps late at the TDC pins, stayed within 20 ps from 36.0 ns on, and its largest error after 160 ns was 6.7 ps, for 3,050 CPU-seconds (169.5 ns, 18.0 CPU-seconds and 505 time points a simulated ns). The earlier runs with the library built before the reset fix gave the same three figures (`doc/lock_tt.png` is from one of them, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`).
+- Run B: `.venv/bin/python -m sim.loop --corner tt --only transistor`, every analog block on transistors and the logic co-simulated. It started with the divided edge 12.9 ps after the reference edge, inside the 20 ps lock window, and the errors then ran to -32.6 ps over ten periods (`doc/notes/loop-transistor-phase.md`). It cost 2,853 CPU-seconds for 60.8 ns (46.9 a simulated ns).
+
+The sign-off run in CI makes both runs again and judges its own figures; these tables give the runs named above.
 
 ## Results
 
@@ -63,7 +76,7 @@ The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 5dcd2c7, on this machine's eight cores, took 57 minutes of wall time and 107 CPU-minutes (`/usr/bin/time`). The loop bench at tt sets the wall time: tuning and the TDC bench take a few minutes, then the settling run (about 40 CPU-minutes) and the transistor run (probe and run, about 53 CPU-minutes) go side by side. The blocks bench took 112, 98 and 158 CPU-seconds at tt, ss and ff. On two cores the same work needs at least an hour.
+`bash .ci/run` on a clean clone of commit 5dcd2c7, on this machine's eight cores, took 57 minutes of wall time and 107 CPU-minutes (`/usr/bin/time`), and the CI run of commit a175c8e 68 minutes (as the issue tracker reported it). The loop bench at tt sets the wall time: tuning and the TDC bench take about five minutes, then the settling run (40 to 50 CPU-minutes) and the transistor run (about 48 CPU-minutes, one run since the probe run was dropped) go side by side. The blocks bench took 112, 98 and 158 CPU-seconds at tt, ss and ff. On two cores the same work needs at least an hour.
 
 ## Using it
 
@@ -72,7 +85,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | command | what it does |
 |---|---|
 | `make lock` | builds the co-simulation library and runs the closed-loop bench at tt: the tuning points on transistors, the TDC bench for Kp, then the settling run and the ten-cycle transistor run side by side, about an hour |
-| `make full-loop` | the whole loop on transistors for 250 ns at tt, about three CPU-hours; not in CI and not yet run |
+| `make full-loop` | the whole loop on transistors for 250 ns at tt from a 60 ps phase error, about 3.5 CPU-hours; not in CI |
 | `make blocks` | the sign-off blocks bench at one corner |
 | `make test` | runs the project's own tests, then `signoff run signoff/lovat.toml`, and prints the open items |
 | `make bench B=dco CORNER=ss` | one block bench at one corner |

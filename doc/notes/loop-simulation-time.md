@@ -12,8 +12,8 @@ Device evaluation dominates: each BSIM-CMG instance costs about 10 µs a Newton 
 
 The levers and their measured costs are in `loop-run-cost.md`. The kit cells are now their extracted netlists with every resistor shorted, which halves the cost and runs through the TDC's flops where the schematics stopped. The settling run keeps its 2 ps largest step and runs 169.5 ns.
 
-The DCO got an enable that holds the ring stopped, with clk_dco at vss, and a ballast that gives the LDO its working load while held (`dco-operating-point.md`). The ten-cycle transistor deck (`tb/loop_transistor.sp`) powers up from 0 V over 0.5 ns with the ring held and the logic in reset, in place of a dc operating point, and releases the ring at 2.7 ns. Every control line of the logic starts at its reset level, so the ladder, the regulator and the divider power up at the lock codes. A first run with the logic held in reset finds where the divided edge falls against the reference once the ring has settled, and the run proper moves the reference by that much less 16 ps, so the loop closes on the lock codes with a small phase error.
+The DCO got an enable that holds the ring stopped, with clk_dco at vss, and a ballast that gives the LDO its working load while held (`dco-operating-point.md`). The ten-cycle transistor deck (`tb/loop_transistor.sp`) powers up from 0 V over 0.5 ns with the ring held and the logic in reset, in place of a dc operating point, and releases the ring at 2.7 ns. Every control line of the logic starts at its reset level, so the ladder, the regulator and the divider power up at the lock codes. The run places the reference against the settled ring's divided clock from its own control lines, so the loop closes on the lock codes with a small phase error (`loop-transistor-phase.md`).
 
-In a probe run at tt (`.venv/bin/python -m sim.loop --corner tt --only transistor`, made while the bench still moved the ring's release rather than the reference; its folder was not kept), the ring was within 0.01% of 4.004 GHz from 12 ns on. vreg stayed near 0.18 V until the ring was released and reached 0.49 V only by about 8 ns, which stands in `signoff/pending` as ldo-power-up.
+In a probe run at tt (`.venv/bin/python -m sim.loop --corner tt --only transistor`, made while the bench still moved the ring's release rather than the reference; its folder was not kept), the ring was within 0.01% of 4.004 GHz from 12 ns on. vreg stayed near 0.18 V until the ring was released and reached 0.49 V only by about 8 ns. That was the co-simulated logic's bypass standing low until the first reference edge (`logic-cosim-reset.md`); with the reset acting from time 0, vreg reached 0.41 V at 2.5 ns, before the ring's release at 2.7 ns, and the ring was within 0.03% of 4.004 GHz by 8 ns (the transistor run of `loop-transistor-phase.md`).
 
-The 250 ns run of the whole loop on transistors is `make full-loop`. At 30 to 40 CPU-seconds a simulated ns it takes about three CPU-hours, and it has not been run.
+The 250 ns run of the whole loop on transistors is `make full-loop`. At the transistor deck's 47 CPU-seconds a simulated ns it takes about 3.5 CPU-hours.

@@ -13,8 +13,14 @@ In the run the loop then worked on a saturated TDC. Every divided period from 15
 
 ## Cause
 
-The divided clock keeps a fixed distance from the first reference edge, so the divider takes its phase from the reference at power-up, and moving the reference moves the divider with it. The mechanism inside the divider (its reference sampler and restart gate while the ring is held) was not traced. The measurement failed on the stray power-up edge, which put a divided edge at the start of the record and left the early reference edges without a partner.
+The divided clock followed the reference because the ring's start did. The logic's flops never saw the held reset in the co-simulation, so the ladder's bypass stood low until the first reference edge, vref and vreg stayed near their power-up levels until then, and the ring started some 1.5 to 2 ns after that edge, wherever the bench put it (`logic-cosim-reset.md`). The divider itself does not look at the reference while restart is low. The measurement failed on the stray power-up edge, which put a divided edge at the start of the record and left the early reference edges without a partner.
 
 ## Fix
 
-The count and sign figures now pair only edges from half a period before the first judged edge, and the run goes half a period past its last judged edge, so a run that starts away from lock still gives its figures. Re-timing the run of that CI from its saved deck with the longer stop was started but had not finished when this note was written. The start in lock is open (transistor-run-phase in `signoff/pending`): the ring's release or a restart by the logic must set the divider's phase, and the regulator's slow power-up (ldo-power-up) makes the ring's start depend on when it is released.
+- The co-simulation library is built with `--x-initial-edge`, so the reset acts from time 0; vreg now rises before the ring's release, and the ring's start no longer depends on the reference.
+- The transistor run is one run. The deck powers up with no reference and the ring held, releases the ring at 2.7 ns and lets it settle with the logic in reset. At 12 ns its control lines (`tb/loop_transistor.sp`) read the divided clock's phase and period from its last two edges, place a first reference edge 16 ps ahead of the next divided edge, read that edge's delay through the reference buffer at the TDC's pins, move the reference by it and by the divided clock's drift over a period, and release the logic half a period before the next reference edge, the first judged one. The separate probe run is gone.
+- The count and sign figures pair only edges from half a period before the first judged edge, and the run goes half a period past its last judged edge.
+
+The run of `.venv/bin/python -m sim.loop --corner tt --only transistor` with this deck and bench: the divided period was 3.9990 ns before the reference started, the reference path moved the first edge by -18.7 ps, and the first judged error was +12.9 ps, inside the 20 ps lock window. The errors then ran 12.9, 9.3, 6.3, 1.1, -4.6, -9.2, -13.3, -16.8, -20.7, -27.0 and -32.6 ps, every divided period held 16 DCO cycles, the corrections two periods on were -3, -2, -2, -1, 0, -1, +2, +1 and +2 LSB against the start word 46, with 0 sign errors in the 4 cycles whose error was at least 10.6 ps, and the analog blocks drew 8.342 mW over the last reference period. The run cost 2,853 CPU-seconds for 60.8 ns (46.9 a simulated ns, 516 time points a ns); the bench with its tuning took 3,195.
+
+The drift of 45 ps over ten periods is larger than the 10 ps that the ring's 3.9990 ns period alone would give. Whether it comes from the ladder's bypass, which opens when the logic leaves reset (R16), or from the PI's first steps was not traced in this run; the 250 ns run (`make full-loop`) shows where the loop settles.

@@ -29,7 +29,7 @@ Every analog block is a transistor subcircuit with its own bench, and the loop's
 | analog power over the last reference period (mW) | 8.342 | at most 32 | transistor run, B |
 
 - Run A: `.venv/bin/python -m sim.loop --corner tt --only settle`, made with the co-simulation library of this tree. It tuned the oscillator to band 1, tap 70 and fine word 46 with -0.796 MHz a fine LSB, read a 5.28 ps TDC step and set Kp to 3 x 2^2 / 16. The settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) started 60.1 ps late at the TDC pins, stayed within 20 ps from 36.0 ns on, and its largest error after 160 ns was 6.7 ps, for 3,050 CPU-seconds (169.5 ns, 18.0 CPU-seconds and 505 time points a simulated ns). The earlier runs with the library built before the reset fix gave the same three figures (`doc/lock_tt.png` is from one of them, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`).
-- Run B: `.venv/bin/python -m sim.loop --corner tt --only transistor`, every analog block on transistors and the logic co-simulated. It started with the divided edge 12.9 ps after the reference edge, inside the 20 ps lock window, and the errors then ran to -32.6 ps over ten periods (`doc/notes/loop-transistor-phase.md`). It cost 2,853 CPU-seconds for 60.8 ns (46.9 a simulated ns).
+- Run B: `.venv/bin/python -m sim.loop --corner tt --only transistor`, every analog block on transistors and the logic co-simulated. It started with the divided edge 12.9 ps after the reference edge, inside the 20 ps lock window, and the errors then ran to -32.6 ps over ten periods, because the ring ran about 4 MHz (five fine LSBs) above the tuning runs' figure for the preset word and the PI's integrator had not caught up (`doc/notes/loop-transistor-phase.md`). It cost 2,853 CPU-seconds for 60.8 ns (46.9 a simulated ns).
 
 The sign-off run in CI makes both runs again and judges its own figures; these tables give the runs named above.
 
@@ -76,7 +76,7 @@ The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 5dcd2c7, on this machine's eight cores, took 57 minutes of wall time and 107 CPU-minutes (`/usr/bin/time`), and the CI run of commit a175c8e 68 minutes (as the issue tracker reported it). The loop bench at tt sets the wall time: tuning and the TDC bench take about five minutes, then the settling run (40 to 50 CPU-minutes) and the transistor run (about 48 CPU-minutes, one run since the probe run was dropped) go side by side. The blocks bench took 112, 98 and 158 CPU-seconds at tt, ss and ff. On two cores the same work needs at least an hour.
+`bash .ci/run` on a clean clone of commit 14f6993 with an empty HOME, on this machine's eight cores, took 45 minutes 50 seconds of wall time and 92 CPU-minutes (`/usr/bin/time`), with the verdict SIGNOFF OPEN; the 250 ns transistor run of `make full-loop` shared the machine with it. The loop bench at tt sets the wall time: tuning and the TDC bench take about five minutes, then the settling run (2,345 CPU-seconds in that run) and the ten-cycle transistor run (2,557 CPU-seconds for 60.8 ns, 42.0 a simulated ns) go side by side; the bench's own `cpu_s` was 5,238.6. On two cores the same work needs about an hour.
 
 ## Using it
 

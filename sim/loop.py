@@ -201,7 +201,9 @@ def transistor(point, folder, tuned, mantissa, shift, start_error, cycles):
             "s": ["s0", "s1", "s2"], "sel": [f"sel{k}" for k in range(128)]}.items()}, initial=reset_outputs(tuned)))
     shutil.copy(spice.ROOT / "tb" / "loop_transistor.sp", folder / "loop_transistor.sp")
     _loads(folder)
-    log = spice.run(folder / "loop_transistor.sp", folder, minutes=150)
+    # about 50 CPU-seconds a simulated ns, and twice that on a loaded machine: 150 minutes for ten cycles, 670 for
+    # the 250 ns run
+    log = spice.run(folder / "loop_transistor.sp", folder, minutes=10 * (cycles + 5))
     found = spice.values(log)
     missing = [name for name in ("ianalog", "lovat_period", "lovat_shift", "lovat_judged", "lovat_finish") if name not in found]
     if missing:

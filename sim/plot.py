@@ -1,5 +1,6 @@
-"""Lock transient plot from a loop bench's record or its settling run's folder:
-python3 -m sim.plot build/loop/tt/loop.json doc/lock_tt.png, or python3 -m sim.plot build/loop/tt/settle doc/lock_tt.png tt"""
+"""Lock transient plot from a loop bench's record, its settling run's folder, or the whole transistor run's record:
+python3 -m sim.plot build/loop/tt/loop.json doc/lock_tt.png, python3 -m sim.plot build/loop/tt/settle doc/lock_tt.png tt,
+or python3 -m sim.plot build/loop/full-tt/full.json doc/lock_full_tt.png"""
 
 import json
 import sys
@@ -25,6 +26,13 @@ def main(argv=None):
         record = {"corner": argv[2], "settling": {"edges_ns": list(found["edges"] * 1e9), "errors_ps": list(found["errors"] * 1e12)}}
     else:
         record = json.loads(source.read_text())
+    title = (f"Settling run at {record.get('corner')}: behavioural oscillator and divider, TDC on transistors,"
+             " logic co-simulated")
+    if "settling" not in record:
+        # make full-loop's record: edges and errors in seconds, at tt
+        record = {"corner": "tt", "settling": {"edges_ns": [t * 1e9 for t in record["edges"]],
+                                               "errors_ps": [e * 1e12 for e in record["errors"]]}}
+        title = "Whole loop on transistors at tt, logic co-simulated, from a 60 ps phase error"
     settling = record["settling"]
     times = [t - settling["edges_ns"][0] for t in settling["edges_ns"]]
 
@@ -35,8 +43,7 @@ def main(argv=None):
     axes.axvline(160, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("time from the first reference edge (ns)")
     axes.set_ylabel("phase error at the TDC pins (ps)")
-    axes.set_title(f"Settling run at {record['corner']}: behavioural oscillator and divider, TDC on transistors,"
-                   " logic co-simulated", fontsize=7)
+    axes.set_title(title, fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.text(0.99, 0.01, "made by sim/plot.py from the loop bench's record", fontsize=6, ha="right")
     figure.tight_layout()

@@ -40,7 +40,7 @@ signoff: venv cosim kit
 lock: venv cosim kit
 	$(PYTHON) -m sim.loop --corner $(CORNER)
 
-# the whole loop on transistors for 250 ns at tt, about two CPU-hours; not in CI
+# the whole loop on transistors for 250 ns at tt, about 3.3 CPU-hours; not in CI (doc/full-loop.md)
 full-loop: venv cosim kit
 	$(PYTHON) -m sim.loop --corner tt --full --out build/loop/full-tt
 

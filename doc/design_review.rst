@@ -51,7 +51,8 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - The specification's two runs in CI: the settling run with a fitted behavioural oscillator and divider, and
        ten reference cycles on transistors started in lock. The full 250 ns run is a make target.
      - the loop bench in CI at tt: settling run (lock_time_tt and lock_error_tt rows) and ten-cycle transistor run
-       (transistor_count and transistor_sign rows); ss and ff and the 250 ns run (``make full-loop``) are *planned*
+       (transistor_count and transistor_sign rows); ``make full-loop`` ran once at tt (``doc/full-loop.md``, lock time and
+       error missed); ss and ff are *planned*
    * - R7
      - After the linear steps the DCO is up to 1% off at an arbitrary phase, so a saturating TDC with a
        loss-of-lock rule re-enters for ever.

@@ -31,7 +31,7 @@ Every analog block is a transistor subcircuit with its own bench, and the loop's
 - Run A: `.venv/bin/python -m sim.loop --corner tt --only settle`, made with the co-simulation library of this tree. It tuned the oscillator to band 1, tap 70 and fine word 46 with -0.796 MHz a fine LSB, read a 5.28 ps TDC step and set Kp to 3 x 2^2 / 16. The settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) started 60.1 ps late at the TDC pins, stayed within 20 ps from 36.0 ns on, and its largest error after 160 ns was 6.7 ps, for 3,050 CPU-seconds (169.5 ns, 18.0 CPU-seconds and 505 time points a simulated ns). The earlier runs with the library built before the reset fix gave the same three figures (`doc/lock_tt.png` is from one of them, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`).
 - Run B: `.venv/bin/python -m sim.loop --corner tt --only transistor`, every analog block on transistors and the logic co-simulated. It started with the divided edge 12.9 ps after the reference edge, inside the 20 ps lock window, and the errors then ran to -32.6 ps over ten periods, because the ring ran about 4 MHz (five fine LSBs) above the tuning runs' figure for the preset word and the PI's integrator had not caught up (`doc/notes/loop-transistor-phase.md`). It cost 2,853 CPU-seconds for 60.8 ns (46.9 a simulated ns).
 
-The sign-off run in CI makes both runs again and judges its own figures; these tables give the runs named above.
+The sign-off run in CI makes both runs again and judges its own figures; these tables give the runs named above. The whole loop on transistors for 250 ns (`make full-loop`, one run, `doc/full-loop.md`, `doc/lock_full_tt.png`) counted right and corrected with the right sign in every period but stayed within 20 ps only from 212 ns, with 24.6 ps after 160 ns, because the ring runs about 4 MHz above the tuning runs' figure for the preset word; that miss is in `signoff/pending`.
 
 ## Results
 
@@ -85,7 +85,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | command | what it does |
 |---|---|
 | `make lock` | builds the co-simulation library and runs the closed-loop bench at tt: the tuning points on transistors, the TDC bench for Kp, then the settling run and the ten-cycle transistor run side by side, about an hour |
-| `make full-loop` | the whole loop on transistors for 250 ns at tt from a 60 ps phase error, about 3.5 CPU-hours; not in CI |
+| `make full-loop` | the whole loop on transistors for 250 ns at tt from a 60 ps phase error, about 3.3 CPU-hours; not in CI. Its one run missed the lock time and error (`doc/full-loop.md`) |
 | `make blocks` | the sign-off blocks bench at one corner |
 | `make test` | runs the project's own tests, then `signoff run signoff/lovat.toml`, and prints the open items |
 | `make bench B=dco CORNER=ss` | one block bench at one corner |

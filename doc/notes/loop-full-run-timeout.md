@@ -10,4 +10,4 @@
 
 ## Fix
 
-The time-out now follows the run's length: ten minutes a reference cycle plus fifty, which keeps 150 minutes for the ten-cycle run and gives the 250 ns run 670. The run already under way was not restarted: its bench process was paused (SIGSTOP) at 1 h 45 min into the ngspice run, so that it could not act on the time-out, ngspice ran on to its end and wrote its record files, and its log is to be read from the paused process's pipe, with the figures taken from the run's files by the bench's own functions (`transistor_figures`, `lock_time`, `worst_error`, `run_cost`).
+The time-out now follows the run's length: ten minutes a reference cycle plus fifty, which keeps 150 minutes for the ten-cycle run and gives the 250 ns run 670. The run already under way was not restarted: its bench process was paused (SIGSTOP) at 1 h 45 min into the ngspice run, so that it could not act on the time-out, ngspice ran on to its end and wrote its record files, its log was read from the paused process's pipe, and the figures were taken from the run's files by the bench's own functions (`transistor_figures`, `lock_time`, `worst_error`, `run_cost`), as `doc/full-loop.md` says. ngspice ended at 06:51 after 11,957 CPU-seconds.

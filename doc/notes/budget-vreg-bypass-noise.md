@@ -16,4 +16,4 @@ At the top taps and 125 °C the off bypass conducts like about 1.4 MΩ across th
 
 ## Effect and fix
 
-Through the loop's error transfer it gives about 1.07 ps of the 1.52 ps vreg term. The term still meets its 1.8 ps allocation, and the total is 1.74 ps. Nothing was changed here. A bypass that stays off at 125 °C, which ladder-top-tap-hot already asks for, would take the vreg term to about 1.08 ps.
+Through the loop's error transfer it gives about 1.07 ps of the 1.52 ps vreg term. The term still meets its 1.8 ps allocation, and the total is 1.74 ps. Nothing was changed here. A bypass that stays off at 125 °C, which ladder-top-tap-hot already asks for, would leave the LDO's own 1.04 ps and about 0.3 ps from the filter resistor, near 1.1 ps in all. That figure is worked from the resistor's thermal noise and the filter's pole at ss (1.46 kHz), not from a run.

@@ -38,7 +38,7 @@ NODES = 5
 # regulator sensitivity, taps either side of the tuned one
 TAP_SPAN = 3
 
-# Not simulated: the divider's and the TDC's own device noise, carried at its allocation.
+# The divider's and the TDC's own device noise is not simulated and is carried at its allocation.
 DEVICE_ALLOWANCE = 0.5e-12
 
 GENERATORS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
@@ -266,7 +266,7 @@ def vreg_gain(point, folder, codes):
     runs = [tuning.tune_point(point, Path(folder) / f"t{tap}", codes["band"], tap, codes["word"], 1.1 * TARGET) for tap in (low, high)]
     if runs[1]["vreg"] - runs[0]["vreg"] < 1e-3:
         raise spice.SimError(f"vreg moved {1e3 * (runs[1]['vreg'] - runs[0]['vreg']):.2f} mV from tap {low} to {high}")
-    return (runs[1]["f"] - runs[0]["f"]) / (runs[1]["vreg"] - runs[0]["vreg"]), runs
+    return (runs[1]["f"] - runs[0]["f"]) / (runs[1]["vreg"] - runs[0]["vreg"])
 
 
 def estimate(point, folder, loop, codes=None):
@@ -281,8 +281,7 @@ def estimate(point, folder, loop, codes=None):
     vreg = codes["vreg"]
 
     def regulator():
-        gain, _ = vreg_gain(point, folder / "vreg_gain", codes)
-        return gain, vreg_run(point, folder / "vreg_noise", codes, vreg)
+        return vreg_gain(point, folder / "vreg_gain", codes), vreg_run(point, folder / "vreg_noise", codes, vreg)
 
     (kicks, samples, nodes), (kv, (fv, sv)) = tuning.parallel([lambda: kick_run(point, folder / "kicks", codes, vreg), regulator])
 

@@ -145,3 +145,21 @@ def test_missing_or_garbled_noise_output_fails(tmp_path):
     only_total = {"onoise_spectrum": spectra(frequency)["onoise_spectrum"]}
     with pytest.raises(edges.MeasureError):
         budget.device_spectra(write_raw(tmp_path / "no_devices.raw", frequency, only_total))
+
+
+def test_each_kick_carries_its_charge():
+    times = np.array([3e-9, 4.5e-9])
+    words = budget.kick_source(times).split("pwl(")[1].rstrip(")\n").split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(len(times) * budget.KICK_CHARGE, rel=1e-6)
+    assert points[np.argmax(points[:, 1]), 0] == pytest.approx(times[0])
+
+
+def test_node_delay_is_read_late_not_early():
+    period = 250e-12
+    samples = np.linspace(0, 40 * period, 40001)
+    reference = edges.crossings(samples, np.sin(2 * np.pi * samples / period), 0.0)
+    late = np.sin(2 * np.pi * (samples / period - 0.3))
+    assert budget.rising_phase(samples, late, reference, period, 0.0) == pytest.approx(0.3, abs=1e-4)
+    early = np.sin(2 * np.pi * (samples / period + 0.2))
+    assert budget.rising_phase(samples, early, reference, period, 0.0) == pytest.approx(0.8, abs=1e-4)

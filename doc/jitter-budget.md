@@ -33,7 +33,7 @@ The figure shows each source's phase noise at the output, through its transfer, 
 
 The ring runs at the codes for 4.0 GHz with vreg from a stiff source at the tuning run's level (0.520 V), so a kick's phase shift is the ring's own and not the regulator's. It runs at 4.011 GHz there. A current source puts a 4 fC triangle of 2 ps into ring3 every six periods, each one 1/24 of a period later in the cycle than the one before, in one transient of 100 steps a cycle (`tb/ring_kicks.sp`). We read the shifts from ring1's rising edges with one least-squares line that has a step at each kick, leaving out the three periods after each kick. A shift divided by the charge is the impulse sensitivity h (s/C) at the kick's phase, and a fit of seven harmonics smooths it. At ss its rms is 38 s/C, its peak 75 s/C and its mean -3.4 s/C.
 
-The other nodes get ring3's curve, moved by their own delay from the same run: ring2, ring3, ring4 and ring5 rise 0.611, 0.193, 0.807 and 0.388 of a period after ring1. This assumes that the nodes differ in timing only, and they do not quite. The nodes carry different fine bits, and ring1 also carries the enable's series device and the restorer's coupling capacitor. One run with the kicks on ring1 instead gave a curve whose rms is 18% above ring3's moved curve (44.7 against 38.0 s/C), lined up at the same delay and 9 s/C rms apart once scaled. ring1 carries no fine bit and is the lightest node, so if every node were like it the ring term would grow by about 18%, to 0.45 ps, and the total to 1.76 ps. We kick ring3 alone because a run for each node would add about 210 CPU-seconds.
+The other nodes get ring3's curve, moved by their own delay from the same run: ring2, ring3, ring4 and ring5 rise 0.611, 0.193, 0.807 and 0.388 of a period after ring1. This assumes that the nodes differ in timing only, and they do not quite. The nodes carry different fine bits, and ring1 also carries the enable's series device and the restorer's coupling capacitor. One run with the kicks on ring1 instead gave a curve whose rms is 18% above ring3's moved curve (44.7 against 38.0 s/C), lined up at the same delay and 9 s/C rms apart once scaled. If every node's curve were 18% larger, the ring term would grow to about 0.45 ps and the total to 1.76 ps. We kick ring3 alone because a run for each node would add about 210 CPU-seconds.
 
 For the noise we freeze the ring at 16 instants of the last whole period before the first kick (`tb/ring_frozen.sp`). Each ring node is held by a source at its level, and .noise gives the current into each source with every device's own spectrum. For each device and node we keep the white density at 4 GHz and the flicker coefficient of its 1/f part at 1 MHz. White noise adds through the mean of h²S over the cycle, and flicker through the square of the mean of h√S, device by device, so that only the part of the sensitivity that the device sees is upconverted.
 

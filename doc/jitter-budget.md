@@ -14,16 +14,16 @@ The specification's jitter row is a model estimate. ngspice's devices are silent
 
 Made by `.venv/bin/python -m model.budget --corner ss --plot doc/phase_noise_ss.png` (ss, 0.665 V, 125 °C, schematic with the kit cells as described in the README). The bench tuned the oscillator on its transistors to band 0, tap 111 and fine word 78 (0.610 MHz a fine LSB), read a 7.24 ps TDC step from `tb/tdc.sp` and set Kp to 5 x 2^2 / 16. At 0.9 of that Kp the loop has 6.22 MHz of bandwidth and 1.08 dB of peaking.
 
-| source | estimate (ps rms) | allocation (ps rms) |
-|---|---|---|
-| ring | 0.38 | 2.5 |
-| vreg | 1.52 | 1.8 |
-| TDC quantisation | 0.56 | 0.8 |
-| fine quantisation and sigma-delta | 0.14 | 1.0 |
-| divider and TDC devices | 0.5, not simulated | 0.5 |
-| total | 1.74 | 3.4 |
+| source | ss (ps rms) | tt (ps rms) | allocation at ss (ps rms) |
+|---|---|---|---|
+| ring | 0.38 | 0.37 | 2.5 |
+| vreg | 1.52 | 1.23 | 1.8 |
+| TDC quantisation | 0.56 | 0.42 | 0.8 |
+| fine quantisation and sigma-delta | 0.14 | 0.20 | 1.0 |
+| divider and TDC devices | 0.5, not simulated | 0.5, not simulated | 0.5 |
+| total | 1.74 | 1.46 | 3.4 |
 
-The run took 335 CPU-seconds, of which 108 were the estimate's own runs (kicks, frozen instants, regulator noise and the two tuning runs for its sensitivity) and the rest the nine tuning runs and the TDC bench. The total is against the specification's 5 ps and its 4 ps stretch. No other corner was run, and the divider's and TDC's own device noise was never simulated.
+The run at ss took 335 CPU-seconds, of which 108 were the estimate's own runs (kicks, frozen instants, regulator noise and the two tuning runs for its sensitivity) and the rest the nine tuning runs and the TDC bench. The total is against the specification's 5 ps and its 4 ps stretch, which hold at ss only. The tt column comes from the same command with `--corner tt` (band 1, tap 70, fine word 46, 5.28 ps TDC step, Kp 3 x 2^2 / 16, 338 CPU-seconds) and is there for comparison. ff was not run, and the divider's and TDC's own device noise was never simulated.
 
 ![Output phase noise by source at ss](phase_noise_ss.png)
 
@@ -43,7 +43,7 @@ Two checks were run once at ss. Kicks of 8 fC moved the edges by 1.98 times as m
 
 ## vreg
 
-`tb/vreg_noise.sp` holds the ladder at the tuned tap with its bypass open, the LDO, and the DCO held by en at the tuned band and fine word, as `tb/ldo.sp` and `tb/ladder.sp` do. The DCO's own devices are left out of the spectrum, because the held ring's ballast and its driver add about 22 nV/√Hz that the running ring does not have. Two tuning runs three taps either side of the tuned one give the DCO's sensitivity, 13.26 GHz a volt at ss.
+`tb/vreg_noise.sp` holds the ladder at the tuned tap with its bypass open, the LDO, and the DCO held by en at the tuned band and fine word, as `tb/ldo.sp` and `tb/ladder.sp` do. The DCO's own devices are left out of the spectrum, because the held ring's ballast and its driver add about 22 nV/√Hz that the running ring does not have. Two tuning runs three taps either side of the tuned one give the DCO's sensitivity, 13.26 GHz a volt at ss. At tt the deck gives 15.6 nV/√Hz at 100 kHz, which is the figure that `tb/ladder.sp` gives through the ladder and LDO.
 
 | offset | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|---|

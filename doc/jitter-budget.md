@@ -39,7 +39,7 @@ For the noise we freeze the ring at 16 instants of the last whole period before 
 
 The ring comes out at -100.6 dBc/Hz at 1 MHz free running, with its 1/f³ corner near 100 kHz. That corner is far inside the loop's bandwidth, so white noise gives 0.376 of the 0.383 ps. Nine of the ten ring devices carry 9 to 12% of the white part each. Nring5n, in series with the enable's foot device, carries 5% and the foot 2%. The PMOS devices carry most of the flicker. As a rough hand check, the usual white-noise figure for a ring of equal inverters, (8/3η)(kT/P)(V_DD/V_char)(f0/Δf)², gives -99 dBc/Hz with the ring's 4.6 mW at ss, η = 0.75 and V_DD/V_char = 2, the last two assumed.
 
-Three checks were run once at ss, each a call of `kick_run` from a Python session with one setting of `model/budget.py` changed (the kick charge, the kicked node, or the steps a cycle); no command of the project makes them again. The ring1 run is the one above. Kicks of 8 fC moved the edges by 1.98 times as much as kicks of 4 fC (rms over 24 kicks), so the kicks are small enough. With 200 steps a cycle the fitted sensitivity moved by 1.7 s/C rms, less than the 2.2 s/C between two 200-step runs with different kick schedules, and the run cost 112 CPU-seconds against 53.
+Three checks were run once at ss, each a call of `kick_run` from a Python session with one setting of `model/budget.py` changed (the kick charge, the kicked node, or the steps a cycle); no command of the project makes them again. The ring1 run is the one above. Kicks of 8 fC moved the edges by 1.98 times as much as kicks of 4 fC (rms over 24 kicks), so the kicks are small enough. The fitted sensitivity of the 100-step run was 1.7 s/C rms from that of a 200-step run with 30 kicks every eight periods, and a 200-step run with the 100-step run's own schedule was 2.2 s/C from it, so the step size does not limit the fit. The 200-step runs cost 112 and 185 CPU-seconds against 53.
 
 ## vreg
 

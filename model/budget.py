@@ -19,6 +19,8 @@ TARGET = 4.0e9
 BAND = (10e3, 125e6)
 # The loop-gain normalisation leaves about 10% either way, and the low end lets the most oscillator noise through.
 LOWEST_GAIN = 0.9
+# Half the usual 200 steps a cycle for jitter: the fitted sensitivity moved less than it does between two 200-step runs
+# with different kick schedules, at half the cost (doc/jitter-budget.md).
 STEPS_A_CYCLE = 100
 
 # kicks on ring3

@@ -19,8 +19,8 @@ TARGET = 4.0e9
 BAND = (10e3, 125e6)
 # The loop-gain normalisation leaves about 10% either way, and the low end lets the most oscillator noise through.
 LOWEST_GAIN = 0.9
-# Half the usual 200 steps a cycle for jitter: the fitted sensitivity moved less than it does between two 200-step runs
-# with different kick schedules, at half the cost (doc/jitter-budget.md).
+# Half the usual 200 steps a cycle for jitter, because the fitted sensitivity moved less than it does between two
+# 200-step runs with different kick schedules (doc/jitter-budget.md).
 STEPS_A_CYCLE = 100
 
 # kicks on ring3
@@ -256,7 +256,7 @@ def vreg_run(point, folder, codes, vreg):
     shutil.copy(spice.ROOT / "tb" / "vreg_noise.sp", folder / "vreg_noise.sp")
     spice.run(folder / "vreg_noise.sp", folder, minutes=10)
     frequency, _, devices = device_spectra(folder / "vreg.raw")
-    # The held ring's devices, its ballast above all, are left out: they are the ring's noise, not the regulator's.
+    # The held ring's devices are left out, its ballast above all, because the running ring has no such noise on vreg.
     kept = {name: total for name, (total, _) in devices.items() if ".xdco." not in name}
     return frequency, sum(total ** 2 for total in kept.values())
 

@@ -256,7 +256,7 @@ def vreg_run(point, folder, codes, vreg):
     shutil.copy(spice.ROOT / "tb" / "vreg_noise.sp", folder / "vreg_noise.sp")
     spice.run(folder / "vreg_noise.sp", folder, minutes=10)
     frequency, _, devices = device_spectra(folder / "vreg.raw")
-    # The held ring's devices are left out, its ballast above all, because the running ring has no such noise on vreg.
+    # The held DCO's devices are left out, its ballast above all, because in lock the ring runs and its noise is the ring term's.
     kept = {name: total for name, (total, _) in devices.items() if ".xdco." not in name}
     return frequency, sum(total ** 2 for total in kept.values())
 

@@ -43,7 +43,7 @@ Three checks were run once at ss, each a call of `kick_run` from a Python sessio
 
 ## vreg
 
-`tb/vreg_noise.sp` holds the ladder at the tuned tap with its bypass open, the LDO, and the DCO held by en at the tuned band and fine word, as `tb/ldo.sp` and `tb/ladder.sp` do. The DCO's own devices are left out of the spectrum, because the held ring's ballast and its driver add about 22 nV/√Hz that the running ring does not have. Two tuning runs three taps either side of the tuned one give the DCO's sensitivity, 13.26 GHz a volt at ss. At tt the deck gives 15.6 nV/√Hz at 100 kHz, within the 15.6 to 16.9 nV/√Hz that `tb/ladder.sp` gives at tt through the ladder and LDO.
+`tb/vreg_noise.sp` holds the ladder at the tuned tap with its bypass open, the LDO, and the DCO held by en at the tuned band and fine word, as `tb/ldo.sp` and `tb/ladder.sp` do. The DCO's own devices are left out of the spectrum, because the held ring's ballast and its driver add about 22 nV/√Hz that the running ring does not have, and the running ring's own noise is the ring term. Two tuning runs three taps either side of the tuned one give the DCO's sensitivity, 13.26 GHz a volt at ss. At tt the deck gives 15.6 nV/√Hz at 100 kHz, within the 15.6 to 16.9 nV/√Hz that `tb/ladder.sp` gives at tt through the ladder and LDO.
 
 | offset | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|---|

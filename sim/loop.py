@@ -41,7 +41,7 @@ ENABLE = 2.7e-9
 # The ring has settled by here, and the transistor run places the reference against its divided clock.
 PROBE = 12e-9
 FULL_RUN = 250e-9
-# Corners at which the two runs are in CI. The others stand open in signoff/pending.
+# Corners at which sign-off runs the two runs. The others stand open in signoff/pending and run outside CI by make lock.
 LOOP_CORNERS = ("tt",)
 
 RUSAGE_TIME = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
@@ -116,7 +116,7 @@ def settle(point, folder, tuned, mantissa, shift, offset=0.0, cycles=None, relea
     stop = first_edge + (cycles * T_REF if cycles else LOCK_BY + 2 * T_REF) + 0.5e-9
     _params(folder, {"p_fref": F_REF, "p_ndiv": N, "p_ref_first": f"{first_edge * 1e9:g}n",
                      "p_div_phase": divider_phase(first_edge + PHASE_STEP - offset), "p_f0": f_preset, "p_kfine": tuned["gain"],
-                     "p_fpreset": tuned["word"], "p_release": "0.2n" if release else f"{stop * 1e9 + 1:.3f}n",
+                     "p_fpreset": tuned["word"], "p_release": "0.7n" if release else f"{stop * 1e9 + 1:.3f}n",
                      "p_tstep": TSTEP, "p_tstop": f"{stop * 1e9:.3f}n"})
     (folder / "logic.spice").write_text(cosim.block(
         registers(tuned, mantissa, shift),
@@ -261,8 +261,8 @@ def main(argv=None):
     point = spice.corner(args.corner)
     folder = Path(args.out or (os.environ["SIGNOFF_DIR"] if spice.under_signoff() else spice.ROOT / "build" / "loop" / point.name))
     folder.mkdir(parents=True, exist_ok=True)
-    if point.name not in LOOP_CORNERS:
-        print(f"error: the closed loop is run at {', '.join(LOOP_CORNERS)} only; at {point.name} it is open in signoff/pending",
+    if spice.under_signoff() and point.name not in LOOP_CORNERS:
+        print(f"error: sign-off runs the closed loop at {', '.join(LOOP_CORNERS)} only; at {point.name} it is open in signoff/pending",
               file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,7 +4,8 @@ lovat closed loop, settling run: behavioural oscillator and divider, TDC on tran
 .include loop.params
 .include logic.spice
 
-vsup vdd 0 {vdd}
+* powers up from 0 V: at ff and -40 C the TDC's trim devices leave no operating point
+vsup vdd 0 pwl(0 0 0.5n {vdd})
 vgnd vss 0 0
 
 * reference
@@ -36,7 +37,7 @@ xrst_drv vss vdd rst_src rst_n BUFx2_ASAP7_75t_L
 * The TDC's flops stop the run at their first edge with a largest step of 3 ps or more.
 .options klu gminsteps=0 xtrtol=7
 .save v(ref) v(div_clk) v(fine_word)
-.tran {p_tstep} {p_tstop} 0 {p_tstep}
+.tran {p_tstep} {p_tstop} 0 {p_tstep} uic
 
 .control
 run

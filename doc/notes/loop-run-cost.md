@@ -33,3 +33,20 @@ The schematics leave the nodes inside each flop's device stacks with only the de
 ## The loop bench
 
 The loop bench prints each run's CPU seconds and time points a simulated ns, and its whole CPU time as `cpu_s`. The settling run at tt runs 169.5 ns at a 2 ps largest step.
+
+## The ten-cycle transistor run
+
+The whole transistor deck holds about 2,930 devices: the TDC 1,206, the ladder 517, the logic's 147 output buffers 882, the divider 150, the TDC bits' input loads 80, the DCO 57 and the rest a few dozen. The run costs about 47 CPU-seconds a simulated ns at a 2 ps largest step, and 60.8 ns in all (2,853 CPU-s at tt, about 48 CPU-minutes, against the plan's 15). Ten reference cycles alone are 40 ns, so 15 CPU-minutes needs about 21 CPU-seconds a ns. These levers were tried at tt on this deck or on its parts, one run each, with the kit cells as capacitance-only netlists:
+
+| lever | result |
+|---|---|
+| the TDC bench with a largest step of 5 or 10 ps | stopped with 'Timestep too small' at 57.5 ps, as the supplies come up, with a singular matrix at a node inside a flop's device stack |
+| the same at 5 ps with `rshunt=1e9`, with `cshunt=1e-17`, and with both | stopped at the same point |
+| the same at 5 ps with a 200 ps supply ramp, with and without KLU | stopped at 417.5 ps, at the first clock edge into the line |
+| the settling run's first 10.5 ns with a largest step of 5 and 10 ps | stopped at 1.127 and 1.045 ns, the first reference edge |
+| `bypass=1` on the settling run at 2 ps | the same 12,566 Newton iterations and 5,315 time points, no saving |
+| `reltol=3e-3` on the settling run at 2 ps | 12,447 iterations, within the machine's spread |
+| the whole transistor deck's operating point with the ring held, supplies at dc, with and without `rshunt=1e12` | no answer after 10 CPU-minutes each, stopped |
+| an earlier probe of the divided clock | the ring's period falls from 292 to 250 ps over 5 ns after the enable, as vreg settles, and reaches 0.001% of its final value only by 12 ns, so the probe stays at 12 ns |
+
+So the ten-cycle run stays near 47 CPU-minutes at tt and is held to tt in sign-off. The logic's output buffers are a quarter of its devices, and driving the lines that stay still during the run from the bridges would save about a quarter, but the plan has every control line pass a kit buffer, so that was not done.

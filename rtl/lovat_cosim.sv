@@ -45,9 +45,13 @@ module lovat_cosim #(
   localparam int DOUT_TAP     = 34;
   localparam int DOUT_SEL     = 41;
 
+  // The inputs that the loop decks do not drive are tied to a plain track
+  // start: no calibration, no reference loss or N change, and no loss-of-lock
+  // rule but the fine word at a rail.
   // Only Verilator builds the wrapper with the logic inside. Yosys flattens
   // from the top, so an empty wrapper leaves lovat_logic a top of its own.
 `ifdef VERILATOR
+  /* verilator lint_off PINCONNECTEMPTY */
   lovat_logic logic_top (
     .rst_n(din[DIN_RST_N]),
     .ref_clk(din[DIN_REF_CLK]),
@@ -71,6 +75,16 @@ module lovat_cosim #(
     .fd_deadzone(din[DIN_FD_DEADZONE +: 8]),
     .lock_window(din[DIN_LOCK_WINDOW +: 5]),
     .lock_count(din[DIN_LOCK_COUNT +: 8]),
+    .enable(1'b1),
+    .restart_request(1'b0),
+    .ndiv_load(1'b0),
+    .ref_lost(1'b0),
+    .norm_enable(1'b0),
+    .ratio_load(1'b0),
+    .fd_outer(8'd255),
+    .fd_sleep(12'd4095),
+    .slip_limit(3'd0),
+    .saturation_limit(4'd0),
     .ldo_en(dout[DOUT_LDO_EN]),
     .bypass(dout[DOUT_BYPASS]),
     .restart(dout[DOUT_RESTART]),
@@ -82,8 +96,16 @@ module lovat_cosim #(
     .status(dout[DOUT_STATUS +: 7]),
     .fine(dout[DOUT_FINE +: 7]),
     .tap(dout[DOUT_TAP +: 7]),
-    .sel(dout[DOUT_SEL +: 128])
+    .sel(dout[DOUT_SEL +: 128]),
+    .lock_lost(),
+    .lost_cause(),
+    .cal_failed(),
+    .state(),
+    .ratio_up_tracked(),
+    .ratio_down_tracked(),
+    .norm_used()
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 `else
   assign dout = '0;
 `endif

@@ -1,8 +1,8 @@
 // Counter frequency detector with a three-comparator deadzone.
-// A Gray counter runs on div_clk, its count is synchronised into ref_clk and
-// differenced over a window of 2^log2m reference cycles. In lock div_clk runs
-// at the reference rate, so the count is held against 2^log2m (middle) and
-// that target plus or minus the deadzone.
+// A short Gray counter runs on div_clk, is synchronised into ref_clk, extended
+// there and differenced over a window of 2^log2m reference cycles. In lock
+// div_clk runs at the reference rate, so the count is held against 2^log2m
+// (middle) and that target plus or minus the deadzone.
 module lovat_fd #(
   parameter int W = 22
 ) (
@@ -22,10 +22,15 @@ module lovat_fd #(
 );
 
   logic         div_reset_meta, div_rst_n;
-  logic [W-1:0] div_binary, div_gray;
-  logic [W-1:0] gray_meta, gray_sync, binary, snapshot;
+  logic [3:0]   div_gray, div_gray_next, div_binary;
+  logic [3:0]   gray_meta, gray_sync, sync_binary, last_binary, advance;
+  logic [W-1:0] binary, snapshot;
   logic [15:0]  timer;
   logic [W-1:0] target, measured;
+
+  function automatic logic [3:0] gray_to_binary(input logic [3:0] gray);
+    for (int k = 3; k >= 0; k--) gray_to_binary[k] = ^(gray >> k);
+  endfunction
 
   // div_clk domain
   always_ff @(posedge div_clk or negedge rst_n) begin
@@ -38,31 +43,35 @@ module lovat_fd #(
     end
   end
 
+  // Only four Gray bits run on div_clk, a few gates deep, so the domain
+  // closes at the top code's div_clk (about 930 MHz at ff, N = 12). The
+  // ref_clk side extends the count, which holds while fewer than 16 div_clk
+  // edges fall in one reference cycle.
+  assign div_binary    = gray_to_binary(div_gray);
+  assign div_gray_next = (div_binary + 1'b1) ^ ((div_binary + 1'b1) >> 1);
+
   always_ff @(posedge div_clk or negedge div_rst_n) begin
-    if (!div_rst_n) begin
-      div_binary <= '0;
-      div_gray   <= '0;
-    end else begin
-      div_binary <= div_binary + 1'b1;
-      div_gray   <= (div_binary + 1'b1) ^ ((div_binary + 1'b1) >> 1);
-    end
+    if (!div_rst_n) div_gray <= '0;
+    else            div_gray <= div_gray_next;
   end
 
-  // into ref_clk. Above the reference rate a sample can catch two Gray
-  // steps half done, which reads one count off at a window edge.
+  // into ref_clk. A sample can catch one Gray step half done, which reads
+  // one count late and is made up at the next sample.
+  assign sync_binary = gray_to_binary(gray_sync);
+  assign advance     = sync_binary - last_binary;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
+      gray_meta   <= '0;
+      gray_sync   <= '0;
+      last_binary <= '0;
+      binary      <= '0;
     end else begin
-      gray_meta <= div_gray;
-      gray_sync <= gray_meta;
+      gray_meta   <= div_gray;
+      gray_sync   <= gray_meta;
+      last_binary <= sync_binary;
+      binary      <= binary + W'(advance);
     end
-  end
-
-  always_comb begin
-    binary[W-1] = gray_sync[W-1];
-    for (int k = W - 2; k >= 0; k--) binary[k] = binary[k+1] ^ gray_sync[k];
   end
 
   // window

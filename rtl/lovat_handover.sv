@@ -1,38 +1,146 @@
 // Coarse handover: steps the tap when the integrator leaves the inner window
 // and moves the integrator by the ratio so that the frequency is kept. The
 // integrator rather than the fine output is watched, because the proportional
-// term and the sigma-delta move the output by several LSBs every cycle.
+// term and the sigma-delta move the output by several LSBs every cycle. The
+// up and down ratios are tracked separately: TRACK_CYCLES after a step the
+// integrator's own correction, less its drift over the cycles before the step,
+// moves the ratio used by 2^-TRACK_SHIFT of it.
 module lovat_handover #(
-  parameter int HOLDOFF = 16
+  parameter int HOLDOFF      = 16,
+  parameter int TRACK_CYCLES = 256,
+  parameter int TRACK_SHIFT  = 2
 ) (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              enable,
-  input  logic [6:0]        integral_word,
-  input  logic [6:0]        window_low,
-  input  logic [6:0]        window_high,
-  input  logic [6:0]        ratio_up,
-  input  logic [6:0]        ratio_down,
-  input  logic [6:0]        tap,
-  output logic              step_up,
-  output logic              step_down,
-  output logic              nudge_valid,
-  output logic signed [7:0] nudge
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic               track,
+  input  logic [10:0]        integral_fine,
+  input  logic [6:0]         window_low,
+  input  logic [6:0]         window_high,
+  input  logic [6:0]         ratio_up,
+  input  logic [6:0]         ratio_down,
+  input  logic               ratio_load,
+  input  logic               cal_load,
+  input  logic [10:0]        cal_ratio_up,
+  input  logic [10:0]        cal_ratio_down,
+  input  logic               cal_step_up,
+  input  logic               cal_step_down,
+  input  logic [6:0]         tap,
+  output logic               step_up,
+  output logic               step_down,
+  output logic               nudge_valid,
+  output logic signed [11:0] nudge,
+  output logic [6:0]         ratio_up_tracked,
+  output logic [6:0]         ratio_down_tracked
 );
 
-  logic [4:0] holdoff;
+  localparam logic [10:0] RATIO_MIN = 11'd16;
+  localparam logic [10:0] RATIO_MAX = 11'd2032;
+
+  logic [4:0]         holdoff;
+  logic               loaded;
+  logic [10:0]        up_q, down_q;
+  logic [6:0]         integral_word;
+  logic               auto_up, auto_down;
+  logic [8:0]         period;
+  logic [1:0]         snapshots;
+  logic [10:0]        snapshot_new, snapshot_old;
+  logic               measuring, measured_up;
+  logic [8:0]         elapsed;
+  logic signed [12:0] expected, drift, correction, step_size;
+  logic signed [13:0] moved;
+
+  // values in 1/16 fine LSB, loaded from the register inputs after reset
+  assign integral_word = integral_fine[10:4];
 
   // fine word high: the coarse code is too fast, so the tap goes down
-  assign step_down   = enable && holdoff == 0 && integral_word > window_high && tap != 7'd0;
-  assign step_up     = enable && holdoff == 0 && integral_word < window_low && tap != 7'd127;
+  assign auto_down   = enable && holdoff == 0 && integral_word > window_high && tap != 7'd0;
+  assign auto_up     = enable && holdoff == 0 && integral_word < window_low && tap != 7'd127;
+  assign step_down   = (auto_down || cal_step_down) && tap != 7'd0;
+  assign step_up     = (auto_up || cal_step_up) && !step_down && tap != 7'd127;
   assign nudge_valid = step_up || step_down;
-  assign nudge       = step_down ? -$signed({1'b0, ratio_down}) : $signed({1'b0, ratio_up});
+  assign nudge       = step_down ? -$signed({1'b0, down_q}) : $signed({1'b0, up_q});
 
   // let the LDO and the integrator settle before the next step
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)           holdoff <= '0;
-    else if (nudge_valid) holdoff <= 5'(HOLDOFF);
+    if (!rst_n)            holdoff <= '0;
+    else if (nudge_valid)  holdoff <= 5'(HOLDOFF);
     else if (holdoff != 0) holdoff <= holdoff - 1'b1;
   end
+
+  // drift of the integrator over the last full period before a step
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      period       <= '0;
+      snapshots    <= '0;
+      snapshot_new <= '0;
+      snapshot_old <= '0;
+    end else if (nudge_valid || measuring || !track) begin
+      period    <= '0;
+      snapshots <= '0;
+    end else if (period == 9'(TRACK_CYCLES - 1)) begin
+      period       <= '0;
+      snapshot_new <= integral_fine;
+      snapshot_old <= snapshot_new;
+      if (snapshots != 2'd2) snapshots <= snapshots + 1'b1;
+    end else begin
+      period <= period + 1'b1;
+    end
+  end
+
+  // tracking
+  assign correction = $signed({2'b00, integral_fine}) - expected - drift;
+  assign step_size  = correction >>> TRACK_SHIFT;
+  assign moved      = $signed({3'b000, measured_up ? up_q : down_q}) + 14'(measured_up ? step_size : -step_size);
+
+  function automatic logic [10:0] clamp_ratio(input logic signed [13:0] value);
+    if (value < $signed({3'b000, RATIO_MIN})) return RATIO_MIN;
+    if (value > $signed({3'b000, RATIO_MAX})) return RATIO_MAX;
+    return value[10:0];
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      loaded      <= 1'b0;
+      up_q        <= '0;
+      down_q      <= '0;
+      measuring   <= 1'b0;
+      measured_up <= 1'b0;
+      elapsed     <= '0;
+      expected    <= '0;
+      drift       <= '0;
+    end else begin
+      loaded <= 1'b1;
+      if (!loaded || ratio_load) begin
+        up_q      <= {ratio_up, 4'd0};
+        down_q    <= {ratio_down, 4'd0};
+        measuring <= 1'b0;
+      end else if (cal_load) begin
+        up_q      <= cal_ratio_up;
+        down_q    <= cal_ratio_down;
+        measuring <= 1'b0;
+      end else if (nudge_valid) begin
+        measuring   <= track;
+        measured_up <= step_up;
+        elapsed     <= '0;
+        expected    <= $signed({2'b00, integral_fine}) + nudge;
+        drift       <= snapshots == 2'd2 ? $signed({2'b00, snapshot_new}) - $signed({2'b00, snapshot_old}) : '0;
+      end else if (measuring) begin
+        if (!track) begin
+          measuring <= 1'b0;
+        end else if (elapsed == 9'(TRACK_CYCLES - 1)) begin
+          measuring <= 1'b0;
+          if (measured_up) up_q   <= clamp_ratio(moved);
+          else             down_q <= clamp_ratio(moved);
+        end else begin
+          elapsed <= elapsed + 1'b1;
+        end
+      end
+    end
+  end
+
+  // readback rounds to whole fine LSBs
+  assign ratio_up_tracked   = up_q[10:4] + 7'(up_q[3] && up_q[10:4] != 7'd127);
+  assign ratio_down_tracked = down_q[10:4] + 7'(down_q[3] && down_q[10:4] != 7'd127);
 
 endmodule

@@ -2,22 +2,25 @@
 // Both paths share one product e * kp_mant * norm << kp_shift, taken at 2^-10
 // fine LSB for the proportional term and at 2^-16 for the integral step, which
 // makes Ki = Kp/64 exact. The fraction of integrator plus proportional term
-// passes a first-order sigma-delta whose carry adds one fine LSB.
+// passes a first-order sigma-delta whose carry adds one fine LSB. While freeze
+// is high the integrator holds and the proportional path still acts.
 module lovat_pi (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              closed,
+  input  logic              freeze,
   input  logic              load,
   input  logic [6:0]        load_value,
   input  logic              nudge_valid,
-  input  logic signed [7:0] nudge,
+  input  logic signed [11:0] nudge,
   input  logic signed [5:0] e,
   input  logic              e_valid,
   input  logic [2:0]        kp_mant,
   input  logic [2:0]        kp_shift,
   input  logic [7:0]        norm,
   output logic [6:0]        fine,
-  output logic [6:0]        integral_word
+  output logic [6:0]        integral_word,
+  output logic [10:0]       integral_fine
 );
 
   localparam int FRAC = 16;
@@ -42,15 +45,16 @@ module lovat_pi (
   assign gain    = $signed({{12{e[5]}}, e}) * $signed({15'd0, kp_mant}) * $signed({10'd0, norm});
   assign product = $signed({{14{gain[17]}}, gain}) <<< kp_shift;
 
-  assign nudged = integral + ($signed({{24{nudge[7]}}, nudge}) <<< FRAC);
+  // nudges come in 1/16 fine LSB
+  assign nudged = integral + ($signed({{20{nudge[11]}}, nudge}) <<< (FRAC - 4));
 
   always_comb begin
     integral_next = integral;
     proportional  = '0;
     if (nudge_valid) integral_next = clamp_word(nudged);
     if (closed && e_valid) begin
-      integral_next = clamp_word(integral_next + product);
-      proportional  = product <<< 6;
+      if (!freeze) integral_next = clamp_word(integral_next + product);
+      proportional = product <<< 6;
     end
   end
 
@@ -80,5 +84,6 @@ module lovat_pi (
   end
 
   assign integral_word = integral[FRAC+6:FRAC];
+  assign integral_fine = integral[FRAC+6:FRAC-4];
 
 endmodule

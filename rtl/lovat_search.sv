@@ -3,7 +3,9 @@
 // single-LSB tap steps until the middle comparator toggles, keeping the nearer
 // of the two bracketing taps, then a SAR on the fine word over the long window.
 // A fine result outside the inner window moves the tap one step and repeats the
-// fine SAR. Outside a search the tap follows the handover's steps.
+// fine SAR, and a re-entry can start at the linear steps from the codes in use.
+// A faster code that reads slower than the last sound reading comes from a
+// divider past its limit, so it counts as too fast and the search turns back.
 module lovat_search #(
   parameter int W       = 22,
   parameter int SETTLE  = 4,
@@ -12,6 +14,9 @@ module lovat_search #(
   input  logic         clk,
   input  logic         rst_n,
   input  logic         start,
+  input  logic         start_linear,
+  input  logic         cancel,
+  input  logic         preset,
   input  logic [1:0]   preset_band,
   input  logic [6:0]   preset_tap,
   input  logic [6:0]   preset_fine,
@@ -25,7 +30,9 @@ module lovat_search #(
   output logic [3:0]   fd_log2m,
   input  logic         fd_done,
   input  logic         fd_faster,
+  input  logic [W-1:0] fd_count,
   input  logic [W-1:0] fd_distance,
+  input  logic [7:0]   fd_deadzone,
   output logic [1:0]   band,
   output logic [6:0]   tap,
   output logic [6:0]   fine,
@@ -51,6 +58,13 @@ module lovat_search #(
   logic [1:0]   retries, retries_next;
   logic         done_next;
   logic [6:0]   fine_trial;
+  logic [1:0]   last_band, last_band_next;
+  logic [6:0]   last_code, last_code_next;
+  logic         faster_code;
+  logic [W-1:0] last_count, last_count_next;
+  logic         have_last, have_last_next;
+  logic         implausible, faster;
+  logic [W-1:0] distance;
 
   assign band = loaded ? band_q : preset_band;
   assign tap  = loaded ? tap_q : preset_tap;
@@ -58,6 +72,13 @@ module lovat_search #(
 
   assign fd_log2m = step == FINE ? log2m_long : log2m;
   assign phase    = step;
+
+  // Bands overlap, so two codes are ordered only when neither band nor tap
+  // says otherwise: a band no higher and a tap no lower is the faster code.
+  assign faster_code = band_q <= last_band && tap_q >= last_code && {band_q, tap_q} != {last_band, last_code};
+  assign implausible = have_last && faster_code && fd_count + W'(fd_deadzone) < last_count;
+  assign faster      = fd_faster || implausible;
+  assign distance    = implausible ? '1 : fd_distance;
 
   always_comb begin
     state_next         = state;
@@ -72,6 +93,10 @@ module lovat_search #(
     last_distance_next = last_distance;
     last_tap_next      = last_tap;
     retries_next       = retries;
+    last_band_next     = last_band;
+    last_code_next     = last_code;
+    last_count_next    = last_count;
+    have_last_next     = have_last;
     done_next          = 1'b0;
     fd_start           = 1'b0;
     fine_trial         = fine_q;
@@ -87,6 +112,14 @@ module lovat_search #(
           fine_next      = 7'd64;
           bit_index_next = 3'd1;
           settle_next    = 3'(SETTLE);
+          have_last_next = 1'b0;
+        end else if (start_linear) begin
+          state_next     = SETTLING;
+          step_next      = LINEAR;
+          first_next     = 1'b1;
+          fine_next      = 7'd64;
+          settle_next    = 3'(SETTLE);
+          have_last_next = 1'b0;
         end else if (step_up && tap != 7'd127) begin
           tap_next = tap + 1'b1;
         end else if (step_down && tap != 7'd0) begin
@@ -107,10 +140,16 @@ module lovat_search #(
         if (fd_done) begin
           state_next  = SETTLING;
           settle_next = 3'(SETTLE);
+          if (step != FINE && !implausible) begin
+            last_band_next  = band_q;
+            last_code_next  = tap_q;
+            last_count_next = fd_count;
+            have_last_next  = 1'b1;
+          end
           case (step)
             // band up is slower: keep the trial bit while too fast
             BAND: begin
-              band_next[bit_index[0]] = fd_faster;
+              band_next[bit_index[0]] = faster;
               if (bit_index == 0) begin
                 step_next      = TAP;
                 bit_index_next = 3'd6;
@@ -122,7 +161,7 @@ module lovat_search #(
 
             // tap up is faster: drop the trial bit while too fast
             TAP: begin
-              tap_next[bit_index] = !fd_faster;
+              tap_next[bit_index] = !faster;
               if (bit_index == 0) begin
                 step_next  = LINEAR;
                 first_next = 1'b1;
@@ -134,18 +173,18 @@ module lovat_search #(
 
             LINEAR: begin
               first_next         = 1'b0;
-              was_faster_next    = fd_faster;
-              last_distance_next = fd_distance;
+              was_faster_next    = faster;
+              last_distance_next = distance;
               last_tap_next      = tap_q;
-              if (!first && fd_faster != was_faster) begin
-                if (last_distance < fd_distance) tap_next = last_tap;
+              if (!first && faster != was_faster) begin
+                if (last_distance < distance) tap_next = last_tap;
                 step_next      = FINE;
                 fine_next      = 7'd64;
                 bit_index_next = 3'd6;
                 retries_next   = 2'(RETRIES);
-              end else if (fd_faster && tap_q != 7'd0) begin
+              end else if (faster && tap_q != 7'd0) begin
                 tap_next = tap_q - 1'b1;
-              end else if (!fd_faster && tap_q != 7'd127) begin
+              end else if (!faster && tap_q != 7'd127) begin
                 tap_next = tap_q + 1'b1;
               end else begin
                 step_next      = FINE;
@@ -199,8 +238,21 @@ module lovat_search #(
       last_distance <= '0;
       last_tap      <= '0;
       retries       <= '0;
+      last_band     <= '0;
+      last_code     <= '0;
+      last_count    <= '0;
+      have_last     <= 1'b0;
       tap_changed   <= 1'b0;
       done          <= 1'b0;
+    end else if (preset) begin
+      state       <= IDLE;
+      loaded      <= 1'b0;
+      tap_changed <= tap != preset_tap;
+      done        <= 1'b0;
+    end else if (cancel && state != IDLE && !start && !start_linear) begin
+      state       <= IDLE;
+      tap_changed <= 1'b0;
+      done        <= 1'b0;
     end else begin
       state         <= state_next;
       step          <= step_next;
@@ -215,6 +267,10 @@ module lovat_search #(
       last_distance <= last_distance_next;
       last_tap      <= last_tap_next;
       retries       <= retries_next;
+      last_band     <= last_band_next;
+      last_code     <= last_code_next;
+      last_count    <= last_count_next;
+      have_last     <= have_last_next;
       tap_changed   <= tap_next != tap;
       done          <= done_next;
     end

@@ -1,44 +1,184 @@
-// Start-up sequencer and lock detector.
-// Cold start holds the ladder bypass for bypass_cycles, runs the search,
-// restarts the divider and closes the PI on the searched fine word. Track
-// start closes the PI at the first reference edge on the preset fine word.
-// Lock is asserted after lock_count cycles in a row with |e| within
-// lock_window and dropped when |e| exceeds twice that window.
+// Start-up sequencer, lock and loss of lock.
+// Cold start holds the ladder bypass, searches, restarts the divider and
+// closes the PI, which slews with its integrator frozen while the TDC is
+// saturated. Calibration runs at the first run of lock_count cycles within
+// lock_window, and lock follows the next such run. Once locked, a slip count,
+// the integrator at a rail, a long saturation or the duty-cycled FD outside
+// its outer deadzone ends the lock: the FD then measures the drift and the
+// loop re-enters with a divider restart at the PI alone, the linear steps or
+// the SAR. An N change and the end of a reference outage re-enter the same way.
 module lovat_seq #(
+  parameter int W              = 22,
   parameter int RESTART_CYCLES = 2,
-  parameter int CLOSE_DELAY    = 2
+  parameter int CLOSE_DELAY    = 2,
+  parameter int SLEW_CYCLES    = 64,
+  parameter int MEASURE_DELAY  = 4,
+  parameter int ACQUIRE_CYCLES = 4096
 ) (
   input  logic              clk,
   input  logic              rst_n,
+  input  logic              enable,
+  input  logic              restart_request,
+  input  logic              ndiv_load,
+  input  logic              ref_lost,
   input  logic              track_start,
   input  logic [7:0]        bypass_cycles,
   input  logic              tap_changed,
   input  logic              search_done,
   input  logic signed [5:0] e,
   input  logic              e_valid,
+  input  logic              saturated,
+  input  logic              slip,
+  input  logic [6:0]        integral_word,
   input  logic [4:0]        lock_window,
   input  logic [7:0]        lock_count,
+  input  logic [2:0]        slip_limit,
+  input  logic [3:0]        saturation_limit,
+  input  logic              fd_done,
+  input  logic [W-1:0]      fd_distance,
+  input  logic [7:0]        fd_deadzone,
+  input  logic [7:0]        fd_outer,
+  input  logic [11:0]       fd_sleep,
+  input  logic              cal_done,
   output logic              bypass,
   output logic              search_start,
+  output logic              search_linear,
+  output logic              search_cancel,
+  output logic              search_preset,
   output logic              restart,
   output logic              pi_load,
   output logic              pi_closed,
+  output logic              pi_selected,
+  output logic              freeze,
+  output logic              cal_start,
+  output logic              cal_cancel,
+  output logic              handover_enable,
+  output logic              fd_start,
+  output logic              fd_owned,
   output logic              lock,
+  output logic              lock_lost,
+  output logic [2:0]        lost_cause,
+  output logic [3:0]        state_full,
   output logic [2:0]        state_code
 );
 
-  typedef enum logic [2:0] {START, HOLD, SEARCH, RESTART, CLOSING, TRACK} state_t;
+  typedef enum logic [3:0] {
+    START, HOLD, SEARCH, RESTART, CLOSING, TRACK, CAL, MEASURE, OUTAGE, OFF
+  } state_t;
 
-  state_t     state;
+  typedef enum logic [2:0] {
+    CAUSE_PHASE, CAUSE_SLIP, CAUSE_RAIL, CAUSE_SATURATION, CAUSE_FD, CAUSE_ACQUIRE, CAUSE_REFERENCE, CAUSE_NDIV
+  } cause_t;
+
+  state_t     state, state_next;
+  cause_t     cause, cause_next;
   logic       hold;
   logic [7:0] hold_count;
-  logic [1:0] timer;
+  logic [3:0] timer;
   logic [7:0] run;
   logic [5:0] magnitude;
+  logic       in_window, run_complete, armed, reload, cal_pending, measuring;
+  logic [7:0] slew;
+  logic [2:0] slips;
+  logic [3:0] saturated_run;
+  logic [12:0] acquire;
+  logic [11:0] sleep;
+  logic       rules, lost, lost_slip, lost_rail, lost_saturation, lost_fd, lost_acquire;
+  logic       pi_alone, lock_next, running;
 
-  // bypass from reset until the ladder filter and the LDO have settled
+  // from the search on, which a lost reference or an N change interrupts
+  assign running = state >= SEARCH && state <= OUTAGE;
+
+  assign magnitude    = e[5] ? 6'(-e) : 6'(e);
+  assign in_window    = magnitude <= {1'b0, lock_window};
+  assign run_complete = e_valid && in_window && {1'b0, run} + 9'd1 >= {1'b0, lock_count};
+
+  // loss-of-lock rules, masked until the first lock and while slewing
+  assign rules           = state == TRACK && armed && slew == 0;
+  assign lost_slip       = rules && slip && slip_limit != 0 && {1'b0, slips} + 4'd1 >= {1'b0, slip_limit};
+  assign lost_rail       = rules && (integral_word == 7'd0 || integral_word == 7'd127);
+  assign lost_saturation = rules && e_valid && saturated && saturation_limit != 0 && saturated_run >= saturation_limit;
+  assign lost_fd         = rules && fd_owned && fd_done && fd_distance > W'(fd_outer);
+  assign lost_acquire    = state == TRACK && !armed && acquire == 13'(ACQUIRE_CYCLES - 1);
+  assign lost            = lost_slip || lost_rail || lost_saturation || lost_fd || lost_acquire;
+
+  // re-entry level from the drift; a rail needs the coarse code to move
+  assign pi_alone = pi_selected && cause != CAUSE_RAIL && fd_distance <= W'(fd_deadzone);
+
+  // next state
+  always_comb begin
+    state_next    = state;
+    cause_next    = cause;
+    search_start  = 1'b0;
+    search_linear = 1'b0;
+
+    if (!enable) begin
+      state_next = OFF;
+    end else if (restart_request) begin
+      state_next = START;
+    end else if (ref_lost && running) begin
+      state_next = OUTAGE;
+      if (state != OUTAGE) cause_next = CAUSE_REFERENCE;
+    end else if (ndiv_load && running && state != OUTAGE) begin
+      state_next = MEASURE;
+      cause_next = CAUSE_NDIV;
+    end else begin
+      case (state)
+        OFF:     state_next = START;
+        START:   if (!ref_lost && track_start) state_next = TRACK;
+                 else if (!ref_lost)         state_next = HOLD;
+        HOLD:    if (!hold && !ref_lost) begin
+                   state_next   = SEARCH;
+                   search_start = 1'b1;
+                 end
+        SEARCH:  if (search_done) state_next = RESTART;
+        RESTART: if (timer == 0) state_next = CLOSING;
+        CLOSING: if (timer == 0) state_next = TRACK;
+        TRACK:   if (lost) begin
+                   state_next = MEASURE;
+                   if (lost_slip)            cause_next = CAUSE_SLIP;
+                   else if (lost_rail)       cause_next = CAUSE_RAIL;
+                   else if (lost_saturation) cause_next = CAUSE_SATURATION;
+                   else if (lost_fd)         cause_next = CAUSE_FD;
+                   else                      cause_next = CAUSE_ACQUIRE;
+                 end else if (cal_pending && slew == 0 && run_complete) begin
+                   state_next = CAL;
+                 end
+        CAL:     if (cal_done) state_next = TRACK;
+        MEASURE: if (measuring && fd_owned && fd_done) begin
+                   if (pi_alone) begin
+                     state_next = RESTART;
+                   end else begin
+                     state_next    = SEARCH;
+                     search_linear = fd_distance <= W'(fd_outer);
+                     search_start  = !search_linear;
+                   end
+                 end
+        OUTAGE:  state_next = MEASURE;
+        default: state_next = START;
+      endcase
+    end
+  end
+
+  assign search_cancel = state_next != SEARCH;
+  assign search_preset = state == OFF || state == START;
+  assign pi_closed     = state == TRACK || state == CAL;
+  assign pi_load       = (state == START && state_next == TRACK) || (state == CLOSING && state_next == TRACK && reload);
+  assign cal_start     = state == TRACK && state_next == CAL;
+  assign cal_cancel    = state == CAL && state_next != CAL;
+  assign freeze        = state == TRACK && slew != 0 && saturated;
+  assign bypass        = hold || tap_changed;
+  assign state_full    = 4'(state);
+  assign state_code    = state > MEASURE ? 3'd7 : 3'(state);
+
+  assign handover_enable = state == TRACK && slew == 0;
+
+  // bypass after reset, enable or a restart request, until the ladder filter and the LDO have settled
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      hold       <= 1'b1;
+      hold_count <= '0;
+    end else if (state_next == START && state != START) begin
       hold       <= 1'b1;
       hold_count <= '0;
     end else if (hold) begin
@@ -47,61 +187,118 @@ module lovat_seq #(
     end
   end
 
-  assign bypass = hold || tap_changed;
-
   // sequence; restart leaves a flop of its own, so the divider never sees a decode glitch
-  assign search_start = state == HOLD && !hold;
-  assign pi_load      = (state == START && track_start) || (state == CLOSING && timer == 0);
-  assign pi_closed    = state == TRACK;
-  assign state_code   = 3'(state);
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state   <= START;
-      timer   <= '0;
-      restart <= 1'b0;
+      state       <= START;
+      cause       <= CAUSE_PHASE;
+      timer       <= '0;
+      restart     <= 1'b0;
+      reload      <= 1'b0;
+      cal_pending <= 1'b0;
+      pi_selected <= 1'b0;
+      measuring   <= 1'b0;
     end else begin
-      case (state)
-        START:   if (track_start) state <= TRACK;
-                 else             state <= HOLD;
-        HOLD:    if (!hold) state <= SEARCH;
-        SEARCH:  if (search_done) begin
-                   state   <= RESTART;
-                   restart <= 1'b1;
-                   timer   <= 2'(RESTART_CYCLES - 1);
-                 end
-        RESTART: if (timer == 0) begin
-                   state   <= CLOSING;
-                   restart <= 1'b0;
-                   timer   <= 2'(CLOSE_DELAY - 1);
-                 end else begin
-                   timer <= timer - 1'b1;
-                 end
-        CLOSING: if (timer == 0) state <= TRACK;
-                 else            timer <= timer - 1'b1;
-        TRACK:   ;
-        default: state <= START;
-      endcase
+      state <= state_next;
+      cause <= cause_next;
+
+      if (state_next == RESTART && state != RESTART) begin
+        restart <= 1'b1;
+        timer   <= 4'(RESTART_CYCLES - 1);
+        reload  <= state == SEARCH;
+      end else if (state_next == CLOSING && state != CLOSING) begin
+        restart <= 1'b0;
+        timer   <= 4'(CLOSE_DELAY - 1);
+      end else if (state_next == MEASURE && state != MEASURE) begin
+        restart <= 1'b0;
+        timer   <= 4'(MEASURE_DELAY - 1);
+      end else if (timer != 0) begin
+        timer <= timer - 1'b1;
+      end
+
+      if (state == START || state == OFF) cal_pending <= !track_start;
+      else if (state_next == MEASURE)     cal_pending <= !track_start;
+      else if (state_next == CAL)         cal_pending <= 1'b0;
+
+      if (pi_load)                                           pi_selected <= 1'b1;
+      else if (search_start || search_linear || search_preset) pi_selected <= 1'b0;
+
+      measuring <= state_next == MEASURE && (measuring || (state == MEASURE && timer == 0));
+      if (restart_request || !enable) restart <= 1'b0;
     end
   end
 
-  // lock
-  assign magnitude = e[5] ? 6'(-e) : 6'(e);
+  // the FD belongs to the sequencer while it measures a drift and in lock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fd_owned <= 1'b0;
+      fd_start <= 1'b0;
+      sleep    <= '0;
+    end else begin
+      fd_start <= 1'b0;
+      if (fd_done) fd_owned <= 1'b0;
+      if (state_next == MEASURE) begin
+        if (state == MEASURE && timer == 0 && !measuring) begin
+          fd_start <= 1'b1;
+          fd_owned <= 1'b1;
+        end
+      end else if (state_next == TRACK && armed) begin
+        if (fd_owned) begin
+          sleep <= fd_sleep;
+        end else if (sleep == 0) begin
+          fd_start <= 1'b1;
+          fd_owned <= 1'b1;
+        end else begin
+          sleep <= sleep - 1'b1;
+        end
+      end else begin
+        fd_owned <= 1'b0;
+        sleep    <= fd_sleep;
+      end
+    end
+  end
+
+  // lock, slew and rule counters
+  always_comb begin
+    lock_next = lock;
+    if (state_next != TRACK || state != TRACK) lock_next = 1'b0;
+    else if (e_valid && !in_window && magnitude > {lock_window, 1'b0}) lock_next = 1'b0;
+    else if (run_complete && !cal_pending) lock_next = 1'b1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      run  <= '0;
-      lock <= 1'b0;
-    end else if (state != TRACK) begin
-      run  <= '0;
-      lock <= 1'b0;
-    end else if (e_valid) begin
-      if (magnitude <= {1'b0, lock_window}) begin
-        if (run != 8'hff) run <= run + 1'b1;
-        if ({1'b0, run} + 9'd1 >= {1'b0, lock_count}) lock <= 1'b1;
+      lock          <= 1'b0;
+      lock_lost     <= 1'b0;
+      lost_cause    <= CAUSE_PHASE;
+      run           <= '0;
+      armed         <= 1'b0;
+      slew          <= '0;
+      slips         <= '0;
+      saturated_run <= '0;
+      acquire       <= '0;
+    end else begin
+      lock      <= lock_next;
+      lock_lost <= lock && !lock_next && enable && !restart_request;
+      if (lock && !lock_next && state_next == TRACK)                  lost_cause <= CAUSE_PHASE;
+      else if (pi_closed && (state_next == MEASURE || state_next == OUTAGE)) lost_cause <= cause_next;
+
+      if (state_next != TRACK || state != TRACK) begin
+        run           <= '0;
+        armed         <= 1'b0;
+        slips         <= '0;
+        saturated_run <= '0;
+        acquire       <= '0;
+        slew          <= state == CLOSING ? 8'(SLEW_CYCLES) : 8'd0;
       end else begin
-        run <= '0;
-        if (magnitude > {lock_window, 1'b0}) lock <= 1'b0;
+        if (slew != 0) slew <= slew - 1'b1;
+        if (lock_next) armed <= 1'b1;
+        if (!armed) acquire <= acquire + 1'b1;
+        if (rules && slip) slips <= slips + 1'b1;
+        if (e_valid) begin
+          run           <= in_window ? (run == 8'hff ? run : run + 1'b1) : 8'd0;
+          saturated_run <= saturated ? (saturated_run == 4'hf ? saturated_run : saturated_run + 1'b1) : 4'd0;
+        end
       end
     end
   end

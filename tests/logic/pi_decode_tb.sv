@@ -31,7 +31,9 @@ module pi_decode_tb;
   logic [6:0]        tap_code;
   logic [127:0]      tap_sel;
 
-  lovat_tdc_decode decode (.clk(ref_clk), .rst_n, .tdc_q(decode_q), .e(decode_e), .valid(decode_valid));
+  lovat_tdc_decode decode (
+    .clk(ref_clk), .rst_n, .clear(1'b0), .tdc_q(decode_q), .e(decode_e), .valid(decode_valid), .saturated(), .slip()
+  );
   lovat_tap_decode tap_decode (.tap(tap_code), .sel(tap_sel));
 
   lovat_logic dut (
@@ -39,7 +41,10 @@ module pi_decode_tb;
     .preset_band(2'd1), .preset_tap(7'd64), .preset_fine, .kp_mant, .kp_shift, .norm,
     .window_low, .window_high, .ratio_up(7'd40), .ratio_down(7'd40), .bypass_cycles(8'd4),
     .fd_log2m(4'd4), .fd_log2m_long(4'd8), .fd_deadzone(8'd2), .lock_window(5'd3), .lock_count(8'd8),
-    .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart, .lock, .status, .fine, .tap
+    .enable(1'b1), .restart_request(1'b0), .ndiv_load(1'b0), .ref_lost(1'b0), .norm_enable(1'b0), .ratio_load(1'b0),
+    .fd_outer(8'd255), .fd_sleep(12'd4095), .slip_limit(3'd0), .saturation_limit(4'd0),
+    .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart, .lock, .status, .fine, .tap,
+    .lock_lost(), .lost_cause(), .cal_failed(), .state(), .ratio_up_tracked(), .ratio_down_tracked(), .norm_used()
   );
 
   always #2 ref_clk = !ref_clk;
@@ -136,6 +141,8 @@ module pi_decode_tb;
     repeat (20) cycle(20);
     #0.1 check("top rail F", fine, 127);
     check("top rail integrator", dut.integral_word, 127);
+    // a saturated word keeps the side it left by, so the phase crosses the range first
+    cycle(-10);
     repeat (40) cycle(-20);
     #0.1 check("bottom rail F", fine, 0);
     check("bottom rail integrator", dut.integral_word, 0);

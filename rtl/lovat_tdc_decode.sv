@@ -17,7 +17,7 @@ module lovat_tdc_decode (
   logic [1:0]  primed;
   logic [39:0] passed;
   logic [5:0]  count;
-  logic        in_range, known, early, early_now, was_saturated;
+  logic        in_range, known, early, early_now, was_saturated, clearing;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -49,12 +49,19 @@ module lovat_tdc_decode (
   // half a period and the nearer edge is then the right one.
   assign early_now = known ? early : passed[0];
 
+  // The word taken at the last restart edge is registered one cycle later, so
+  // the history stays clear for one cycle after clear falls.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) clearing <= 1'b0;
+    else        clearing <= clear;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       known         <= 1'b0;
       early         <= 1'b0;
       was_saturated <= 1'b0;
-    end else if (clear) begin
+    end else if (clear || clearing) begin
       known         <= 1'b0;
       was_saturated <= 1'b0;
     end else if (valid) begin

@@ -90,19 +90,23 @@ module loop_harness;
     ref_clk = ref_running ? !ref_clk : 1'b0;
   end
 
-  // divider, free-running from power-up; a kick delays its next edge
+  // divider, free-running from power-up; a restart retires the running loop and
+  // a kick delays its next edge
   real last_rise = 0.0;
   real div_period = 4.0;
   real kick_pending = 0.0;
+  int  generation = 0;
 
-  task automatic divide();
+  task automatic divide(input int mine);
     real kick;
-    forever begin
+    while (mine == generation) begin
       div_clk = 1'b1;
       last_rise = $realtime;
       div_period = 1.0e9 * (12 + s) / codes_hz();
       if (codes_hz() > divider_limit) div_period = 2.0 * div_period;
-      #(div_period / 2.0) div_clk = 1'b0;
+      #(div_period / 2.0);
+      if (mine != generation) break;
+      div_clk = 1'b0;
       kick = kick_pending;
       kick_pending = 0.0;
       #(div_period / 2.0 + kick);
@@ -113,20 +117,21 @@ module loop_harness;
     kick_pending = ns;
   endtask
 
-  initial begin : divider
-    #1.3 divide();
-  end
+  initial #1.3 divide(0);
 
   logic restart_seen = 1'b0;
 
   always @(posedge ref_clk) begin
     restart_seen <= restart;
     if (restart && !restart_seen) begin
-      disable divider;
+      generation++;
+      div_clk = 1'b0;
       fork
-        begin
-          div_clk = 1'b0;
-          #(ref_period + restart_offset) divide();
+        begin : restarted
+          int mine;
+          mine = generation;
+          #(ref_period + restart_offset);
+          if (mine == generation) divide(mine);
         end
       join_none
     end

@@ -67,7 +67,7 @@ module lovat_seq #(
   } state_t;
 
   typedef enum logic [2:0] {
-    CAUSE_PHASE, CAUSE_SLIP, CAUSE_RAIL, CAUSE_SATURATION, CAUSE_FD, CAUSE_ACQUIRE, CAUSE_REFERENCE, CAUSE_NDIV
+    CAUSE_NONE, CAUSE_SLIP, CAUSE_RAIL, CAUSE_SATURATION, CAUSE_FD, CAUSE_ACQUIRE, CAUSE_REFERENCE, CAUSE_NDIV
   } cause_t;
 
   state_t     state, state_next;
@@ -191,7 +191,7 @@ module lovat_seq #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= START;
-      cause       <= CAUSE_PHASE;
+      cause       <= CAUSE_NONE;
       timer       <= '0;
       restart     <= 1'b0;
       reload      <= 1'b0;
@@ -270,7 +270,7 @@ module lovat_seq #(
     if (!rst_n) begin
       lock          <= 1'b0;
       lock_lost     <= 1'b0;
-      lost_cause    <= CAUSE_PHASE;
+      lost_cause    <= CAUSE_NONE;
       run           <= '0;
       armed         <= 1'b0;
       slew          <= '0;
@@ -278,10 +278,11 @@ module lovat_seq #(
       saturated_run <= '0;
       acquire       <= '0;
     end else begin
+      // A phase error past twice the lock window only lowers lock until the next
+      // run; lock_lost and the cause mark the losses that re-enter.
       lock      <= lock_next;
-      lock_lost <= lock && !lock_next && enable && !restart_request;
-      if (lock && !lock_next && state_next == TRACK)                  lost_cause <= CAUSE_PHASE;
-      else if (pi_closed && (state_next == MEASURE || state_next == OUTAGE)) lost_cause <= cause_next;
+      lock_lost <= armed && state == TRACK && (state_next == MEASURE || state_next == OUTAGE);
+      if (pi_closed && (state_next == MEASURE || state_next == OUTAGE)) lost_cause <= cause_next;
 
       if (state_next != TRACK || state != TRACK) begin
         run           <= '0;

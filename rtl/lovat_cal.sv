@@ -1,5 +1,5 @@
-// Loop-gain normalisation and ratio calibration, run with the PI closed and
-// settled. The gain step opens the loop: the integrator is frozen, a fixed
+// Loop-gain normalisation and ratio calibration, run with the PI closed once
+// its integrator has settled. The gain step opens the loop: the integrator is frozen, a fixed
 // phase code drives the proportional path at unit norm, and the cycles taken by
 // the phase to ramp across SPAN TDC LSBs give the norm for GAIN_TARGET. The
 // ratio step reads the settled integrator, steps the tap one way and back, and
@@ -49,7 +49,7 @@ module lovat_cal #(
   localparam logic signed [12:0] MOVE_MAX  = 13'(RATIO_MAX * 16);
 
   typedef enum logic [3:0] {
-    IDLE, GAIN_DOWN, GAIN_UP, GAIN_BACK, RATIO_FIRST, RATIO_OUT, RATIO_SECOND, RATIO_BACK, RATIO_LAST, FINISH
+    IDLE, SETTLE, GAIN_DOWN, GAIN_UP, GAIN_BACK, RATIO_FIRST, RATIO_OUT, RATIO_SECOND, RATIO_BACK, RATIO_LAST, FINISH
   } state_t;
 
   state_t      state;
@@ -64,7 +64,7 @@ module lovat_cal #(
   logic [AVERAGE_LOG2+10:0]   sum;
   logic [10:0]                average, previous, first, second;
   logic [1:0]                 windows;
-  logic                       settled;
+  logic                       settled, steady, averaging;
   logic signed [12:0]         move_out, move_back;
 
   assign busy = state != IDLE;
@@ -74,7 +74,10 @@ module lovat_cal #(
   assign forced_e = state == GAIN_UP ? -PUSH : PUSH;
   assign scaled   = 10'((18'(cycles) * 18'(NORM_SCALE)) >> 8);
 
-  // ratio: an average within SETTLED of the one before counts as settled
+  // Settled means two averages in a row within SETTLED of the one before, so
+  // that two windows on either side of a slow peak do not pass for it.
+  assign averaging = state == SETTLE || state == RATIO_FIRST || state == RATIO_SECOND || state == RATIO_LAST;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       average_count <= '0;
@@ -82,17 +85,19 @@ module lovat_cal #(
       average       <= '0;
       previous      <= '0;
       windows       <= '0;
+      steady        <= 1'b0;
       settled       <= 1'b0;
-    end else if (state != RATIO_FIRST && state != RATIO_SECOND && state != RATIO_LAST) begin
+    end else if (!averaging) begin
       average_count <= '0;
       sum           <= '0;
       windows       <= '0;
+      steady        <= 1'b0;
       settled       <= 1'b0;
     end else begin
       average_count <= average_count + 1'b1;
       settled       <= 1'b0;
       if (&average_count) begin
-        average <= 11'((sum + (AVERAGE_LOG2 + 11)'(integral_fine)) >> AVERAGE_LOG2);
+        average  <= 11'((sum + (AVERAGE_LOG2 + 11)'(integral_fine)) >> AVERAGE_LOG2);
         previous <= average;
         sum      <= '0;
         if (windows != 2'd2) windows <= windows + 1'b1;
@@ -100,7 +105,8 @@ module lovat_cal #(
         sum <= sum + (AVERAGE_LOG2 + 11)'(integral_fine);
       end
       if (average_count == 0 && windows == 2'd2) begin
-        settled <= (average > previous ? average - previous : previous - average) <= 11'(SETTLED);
+        steady  <= (average > previous ? average - previous : previous - average) <= 11'(SETTLED);
+        settled <= steady && (average > previous ? average - previous : previous - average) <= 11'(SETTLED);
       end
     end
   end
@@ -148,6 +154,12 @@ module lovat_cal #(
             timer    <= '0;
             cycles   <= '0;
             counting <= 1'b0;
+            state    <= SETTLE;
+          end
+
+          // the open-loop ramp needs the integrator at the DCO's frequency
+          SETTLE: if (settled) begin
+            timer <= '0;
             if (norm_enable) state <= GAIN_DOWN;
             else             state <= RATIO_FIRST;
           end
@@ -228,8 +240,8 @@ module lovat_cal #(
           default: state <= IDLE;
         endcase
 
-        // the three ratio readings share one time-out
-        if ((state == RATIO_FIRST || state == RATIO_SECOND || state == RATIO_LAST) && timer == 14'(RATIO_TIMEOUT)) begin
+        // the settling and the three ratio readings share one time-out
+        if (averaging && timer == 14'(RATIO_TIMEOUT)) begin
           failed <= 1'b1;
           state  <= FINISH;
         end

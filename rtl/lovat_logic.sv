@@ -72,7 +72,7 @@ module lovat_logic (
   logic [6:0]         pi_fine, search_fine, integral_word;
   logic [2:0]         state_code;
   logic [1:0]         phase;
-  logic               handover_enable;
+  logic               handover_enable, ratio_tracking;
   logic               fd_start, seq_fd_start, search_fd_start, fd_owned;
   logic               fd_done, fd_above, fd_below, fd_faster;
   logic [3:0]         fd_window, search_window;
@@ -95,7 +95,7 @@ module lovat_logic (
     .tap_changed, .search_done, .e, .e_valid, .saturated, .slip, .integral_word, .lock_window, .lock_count,
     .slip_limit, .saturation_limit, .fd_done, .fd_distance, .fd_deadzone, .fd_outer, .fd_sleep, .cal_done,
     .bypass, .search_start, .search_linear, .search_cancel, .search_preset, .restart, .pi_load, .pi_closed,
-    .pi_selected, .freeze, .cal_start, .cal_cancel, .handover_enable, .fd_start(seq_fd_start), .fd_owned, .lock,
+    .pi_selected, .freeze, .cal_start, .cal_cancel, .handover_enable, .ratio_tracking, .fd_start(seq_fd_start), .fd_owned, .lock,
     .lock_lost, .lost_cause, .state_full(state), .state_code
   );
 
@@ -136,7 +136,7 @@ module lovat_logic (
   );
 
   lovat_handover handover (
-    .clk(ref_clk), .rst_n, .enable(handover_enable), .track(lock), .integral_fine, .window_low, .window_high,
+    .clk(ref_clk), .rst_n, .enable(handover_enable), .track(ratio_tracking), .integral_fine, .window_low, .window_high,
     .ratio_up, .ratio_down, .ratio_load, .cal_load(ratio_valid), .cal_ratio_up, .cal_ratio_down, .cal_step_up,
     .cal_step_down, .tap, .step_up, .step_down, .nudge_valid, .nudge, .ratio_up_tracked, .ratio_down_tracked
   );

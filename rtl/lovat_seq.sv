@@ -53,6 +53,7 @@ module lovat_seq #(
   output logic              cal_start,
   output logic              cal_cancel,
   output logic              handover_enable,
+  output logic              ratio_tracking,
   output logic              fd_start,
   output logic              fd_owned,
   output logic              lock,
@@ -172,6 +173,7 @@ module lovat_seq #(
   assign state_code    = state > MEASURE ? 3'd7 : 3'(state);
 
   assign handover_enable = state == TRACK && slew == 0;
+  assign ratio_tracking  = rules;
 
   // bypass after reset, enable or a restart request, until the ladder filter and the LDO have settled
   always_ff @(posedge clk or negedge rst_n) begin

@@ -1,0 +1,96 @@
+// Handover ratios tracked up and down from wrong presets over a drift ramp each way, and the override load
+`timescale 1ns/1fs
+
+module handover_tb;
+
+  localparam int RAMP_CYCLES = 40000;
+  localparam real RAMP = 0.03;
+
+  loop_harness h ();
+
+  int   handovers = 0;
+  int   worst_first = 0;
+  int   worst_late = 0;
+  int   since_step = 1000;
+  int   losses = 0;
+  logic [6:0] tap_before;
+
+  // phase error after each tap step, first step and the rest apart
+  always @(negedge h.ref_clk) begin
+    if (h.lock_lost) losses++;
+    if (h.tap != tap_before) begin
+      handovers++;
+      since_step = 0;
+    end
+    tap_before = h.tap;
+    if (since_step < 100) begin
+      since_step++;
+      if (handovers == 1 && (h.true_e > worst_first || -h.true_e > worst_first)) worst_first = h.true_e < 0 ? -h.true_e : h.true_e;
+      if (handovers > 4 && (h.true_e > worst_late || -h.true_e > worst_late)) worst_late = h.true_e < 0 ? -h.true_e : h.true_e;
+    end
+  end
+
+  // fine LSBs that one tap step moves the frequency by, at the tap in use
+  function automatic real true_ratio(input int from, input int to);
+    return (h.dco_hz(h.band, 7'(to), 7'd64) / h.dco_hz(h.band, 7'(from), 7'd64) - 1.0) / h.fine_gain;
+  endfunction
+
+  task automatic ramp(input real total);
+    handovers = 0;
+    worst_first = 0;
+    worst_late = 0;
+    for (int i = 0; i < RAMP_CYCLES; i++) begin
+      @(posedge h.ref_clk);
+      h.drift += total / RAMP_CYCLES;
+    end
+    repeat (2000) @(posedge h.ref_clk);
+  endtask
+
+  int  cycles;
+  real wanted;
+
+  initial begin
+    // track start at the codes for 4.0 GHz, with ratios 25% off each way and the inner window wider than either
+    h.track_start = 1'b1;
+    h.preset_band = 2'd0;
+    h.preset_tap = 7'd52;
+    h.preset_fine = 7'd59;
+    h.ratio_up = 7'd38;
+    h.ratio_down = 7'd66;
+    h.window_low = 7'd24;
+    h.window_high = 7'd103;
+    tap_before = 7'd52;
+    h.power_up();
+    h.wait_lock(4000, cycles);
+    h.check("track start locks", cycles >= 0);
+    h.check("presets in use before any handover", h.ratio_up_tracked == 38 && h.ratio_down_tracked == 66);
+
+    // faster: the tap steps down and the down ratio is tracked
+    ramp(RAMP);
+    wanted = true_ratio(h.tap + 1, h.tap);
+    $display("up ramp: %0d handovers, ratio down %0d (the DCO's %0.1f), worst phase error %0d LSB at the first, %0d later",
+             handovers, h.ratio_down_tracked, -wanted, worst_first, worst_late);
+    h.check("down ratio within 10% of the DCO's", h.ratio_down_tracked > -0.9 * wanted && h.ratio_down_tracked < -1.1 * wanted);
+    h.check("up ratio untouched by down steps", h.ratio_up_tracked == 38);
+    h.check("phase error within 60 ps after tracked handovers", worst_late <= 12);
+
+    // slower: the tap steps up and the up ratio is tracked
+    ramp(-RAMP);
+    wanted = true_ratio(h.tap - 1, h.tap);
+    $display("down ramp: %0d handovers, ratio up %0d (the DCO's %0.1f), worst phase error %0d LSB at the first, %0d later",
+             handovers, h.ratio_up_tracked, wanted, worst_first, worst_late);
+    h.check("up ratio within 10% of the DCO's", h.ratio_up_tracked > 0.9 * wanted && h.ratio_up_tracked < 1.1 * wanted);
+    h.check("phase error within 60 ps after tracked handovers", worst_late <= 12);
+    h.check("lock held over both ramps", h.lock === 1'b1 && losses == 0);
+
+    // override load
+    h.ratio_up = 7'd40;
+    h.ratio_down = 7'd45;
+    @(negedge h.ref_clk) h.ratio_load = 1'b1;
+    @(negedge h.ref_clk) h.ratio_load = 1'b0;
+    h.check("override loads both ratios", h.ratio_up_tracked == 40 && h.ratio_down_tracked == 45);
+
+    h.finish("logic_handover");
+  end
+
+endmodule

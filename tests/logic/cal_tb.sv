@@ -53,9 +53,9 @@ module cal_tb;
     gain = loop_gain();
     $display("fine gain x1.3: norm %0d, loop gain %0.4f against %0.4f, ratio %0d/%0d against %0.1f", h.norm_used, gain,
              GAIN_TARGET, h.ratio_up_tracked, h.ratio_down_tracked, tap_ratio());
-    h.check("locks after calibration", cycles >= 0 && h.cal_failed == 1'b0);
-    h.check("normalised loop gain within 10%", gain > 0.9 * GAIN_TARGET && gain < 1.1 * GAIN_TARGET);
-    h.check("ratio up within 10%", h.ratio_up_tracked > 0.9 * tap_ratio() && h.ratio_up_tracked < 1.1 * tap_ratio());
+    h.result.check("locks after calibration", cycles >= 0 && h.cal_failed == 1'b0);
+    h.result.check("normalised loop gain within 10%", gain > 0.9 * GAIN_TARGET && gain < 1.1 * GAIN_TARGET);
+    h.result.check("ratio up within 10%", h.ratio_up_tracked > 0.9 * tap_ratio() && h.ratio_up_tracked < 1.1 * tap_ratio());
 
     // a Kp register 30% low
     h.fine_gain = FINE_GAIN;
@@ -65,14 +65,14 @@ module cal_tb;
     h.wait_lock(60000, cycles);
     gain = loop_gain();
     $display("Kp mantissa 5: norm %0d, loop gain %0.4f against %0.4f", h.norm_used, gain, GAIN_TARGET);
-    h.check("locks after calibration", cycles >= 0 && h.cal_failed == 1'b0);
-    h.check("normalised loop gain within 10%", gain > 0.9 * GAIN_TARGET && gain < 1.1 * GAIN_TARGET);
+    h.result.check("locks after calibration", cycles >= 0 && h.cal_failed == 1'b0);
+    h.result.check("normalised loop gain within 10%", gain > 0.9 * GAIN_TARGET && gain < 1.1 * GAIN_TARGET);
 
     // without normalisation the register's norm stands
     h.norm_enable = 1'b0;
     h.kp_mant = 3'd7;
     repeat (10) @(posedge h.ref_clk);
-    h.check("register norm without normalisation", h.norm_used == h.norm);
+    h.result.check("register norm without normalisation", h.norm_used == h.norm);
 
     // an integrator that never settles: the ratio step times out, the ratios stay and the loop relocks
     up_before = h.ratio_up_tracked;
@@ -83,10 +83,10 @@ module cal_tb;
     h.wait_lock(20000, cycles);
     $display("wandering DCO: calibration ended after %0d cycles, failed %0d, lock after %0d more", cal_cycles,
              h.cal_failed, cycles);
-    h.check("calibration that cannot converge fails", h.cal_failed == 1'b1);
-    h.check("ratio time-out of 8192 cycles", cal_cycles >= 8192 && cal_cycles < 8300);
-    h.check("ratios kept after the failure", h.ratio_up_tracked == up_before && h.ratio_down_tracked == down_before);
-    h.check("the loop locks after the failure", cycles >= 0);
+    h.result.check("calibration that cannot converge fails", h.cal_failed == 1'b1);
+    h.result.check("ratio time-out of 8192 cycles", cal_cycles >= 8192 && cal_cycles < 8300);
+    h.result.check("ratios kept after the failure", h.ratio_up_tracked == up_before && h.ratio_down_tracked == down_before);
+    h.result.check("the loop locks after the failure", cycles >= 0);
     wander = 1'b0;
     h.drift = 0.0;
 
@@ -99,11 +99,11 @@ module cal_tb;
     h.tap_gain = 0.004;
     h.wait_lock(20000, cycles);
     $display("dead tap: calibration ended after %0d cycles, failed %0d", cal_cycles, h.cal_failed);
-    h.check("a ratio out of range fails", h.cal_failed == 1'b1);
-    h.check("ratios kept after the failure", h.ratio_up_tracked == up_before && h.ratio_down_tracked == down_before);
-    h.check("the loop locks after the failure", cycles >= 0);
+    h.result.check("a ratio out of range fails", h.cal_failed == 1'b1);
+    h.result.check("ratios kept after the failure", h.ratio_up_tracked == up_before && h.ratio_down_tracked == down_before);
+    h.result.check("the loop locks after the failure", cycles >= 0);
 
-    h.finish("logic_cal");
+    h.result.finish("logic_cal");
   end
 
 endmodule

@@ -62,35 +62,35 @@ module handover_tb;
     tap_before = 7'd52;
     h.power_up();
     h.wait_lock(4000, cycles);
-    h.check("track start locks", cycles >= 0);
-    h.check("presets in use before any handover", h.ratio_up_tracked == 38 && h.ratio_down_tracked == 66);
+    h.result.check("track start locks", cycles >= 0);
+    h.result.check("presets in use before any handover", h.ratio_up_tracked == 38 && h.ratio_down_tracked == 66);
 
     // faster: the tap steps down and the down ratio is tracked
     ramp(RAMP);
     wanted = true_ratio(h.tap + 1, h.tap);
     $display("up ramp: %0d handovers, ratio down %0d (the DCO's %0.1f), worst phase error %0d LSB at the first, %0d later",
              handovers, h.ratio_down_tracked, -wanted, worst_first, worst_late);
-    h.check("down ratio within 10% of the DCO's", h.ratio_down_tracked > -0.9 * wanted && h.ratio_down_tracked < -1.1 * wanted);
-    h.check("up ratio untouched by down steps", h.ratio_up_tracked == 38);
-    h.check("phase error within 60 ps after tracked handovers", worst_late <= 12);
+    h.result.check("down ratio within 10% of the DCO's", h.ratio_down_tracked > -0.9 * wanted && h.ratio_down_tracked < -1.1 * wanted);
+    h.result.check("up ratio untouched by down steps", h.ratio_up_tracked == 38);
+    h.result.check("phase error within 60 ps after tracked handovers", worst_late <= 12);
 
     // slower: the tap steps up and the up ratio is tracked
     ramp(-RAMP);
     wanted = true_ratio(h.tap - 1, h.tap);
     $display("down ramp: %0d handovers, ratio up %0d (the DCO's %0.1f), worst phase error %0d LSB at the first, %0d later",
              handovers, h.ratio_up_tracked, wanted, worst_first, worst_late);
-    h.check("up ratio within 10% of the DCO's", h.ratio_up_tracked > 0.9 * wanted && h.ratio_up_tracked < 1.1 * wanted);
-    h.check("phase error within 60 ps after tracked handovers", worst_late <= 12);
-    h.check("lock held over both ramps", h.lock === 1'b1 && losses == 0);
+    h.result.check("up ratio within 10% of the DCO's", h.ratio_up_tracked > 0.9 * wanted && h.ratio_up_tracked < 1.1 * wanted);
+    h.result.check("phase error within 60 ps after tracked handovers", worst_late <= 12);
+    h.result.check("lock held over both ramps", h.lock === 1'b1 && losses == 0);
 
     // override load
     h.ratio_up = 7'd40;
     h.ratio_down = 7'd45;
     @(negedge h.ref_clk) h.ratio_load = 1'b1;
     @(negedge h.ref_clk) h.ratio_load = 1'b0;
-    h.check("override loads both ratios", h.ratio_up_tracked == 40 && h.ratio_down_tracked == 45);
+    h.result.check("override loads both ratios", h.ratio_up_tracked == 40 && h.ratio_down_tracked == 45);
 
-    h.finish("logic_handover");
+    h.result.finish("logic_handover");
   end
 
 endmodule

@@ -164,16 +164,7 @@ module loop_harness;
   end
 
   // helpers for the benches
-  int failures = 0;
-  int checks = 0;
-
-  task automatic check(input string what, input bit ok);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL %s at %0t", what, $time);
-    end
-  endtask
+  bench_checks result ();
 
   task automatic power_up();
     rst_n = 1'b0;
@@ -203,11 +194,5 @@ module loop_harness;
   function automatic real error_ppm();
     return 1.0e6 * (codes_hz() / ((12 + s) * 1.0e9 / ref_period) - 1.0);
   endfunction
-
-  task automatic finish(input string name);
-    $display("%s.checks = %0d", name, checks);
-    $display("%s.failures = %0d", name, failures);
-    $finish;
-  endtask
 
 endmodule

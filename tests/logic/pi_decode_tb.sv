@@ -21,8 +21,7 @@ module pi_decode_tb;
   logic [3:0]   fine_b;
   logic [2:0]   s;
 
-  int failures = 0;
-  int checks = 0;
+  bench_checks result ();
 
   // stand-alone decodes
   logic [39:0]       decode_q;
@@ -56,14 +55,6 @@ module pi_decode_tb;
     return word ^ ODD;
   endfunction
 
-  task automatic check(input string what, input int got, input int want);
-    checks++;
-    if (got != want) begin
-      failures++;
-      $display("FAIL %s: got %0d, want %0d", what, got, want);
-    end
-  endtask
-
   // one reference cycle, the TDC word changing just after the rising edge
   task automatic cycle(input int e);
     @(posedge ref_clk);
@@ -89,64 +80,64 @@ module pi_decode_tb;
     #1 rst_n = 1'b1;
     for (int p = 0; p <= 40; p += 5) begin
       @(posedge ref_clk) #0.2 decode_q = tdc_word(p);
-      @(posedge ref_clk) #0.2 check($sformatf("decode passed=%0d", p), decode_e, p - 20);
+      @(posedge ref_clk) #0.2 result.check_value($sformatf("decode passed=%0d", p), decode_e, p - 20);
     end
     @(posedge ref_clk) #0.2 decode_q = tdc_word(27) ^ (40'd1 << 22);
-    @(posedge ref_clk) #0.2 check("decode bubble", decode_e, 6);
+    @(posedge ref_clk) #0.2 result.check_value("decode bubble", decode_e, 6);
 
     // tap decode
     for (int t = 0; t < 128; t++) begin
       tap_code = 7'(t);
       #0.1;
-      check($sformatf("one-hot tap %0d", t), int'(tap_sel[t]) + 10 * $countones(tap_sel), 11);
+      result.check_value($sformatf("one-hot tap %0d", t), int'(tap_sel[t]) + 10 * $countones(tap_sel), 11);
     end
 
     // preset codes and ldo_en straight from reset
     rst_n = 1'b0;
     #1;
-    check("ldo_en in reset", ldo_en, 1);
-    check("bypass in reset", bypass, 1);
-    check("fine in reset", fine, 64);
-    check("tap in reset", tap, 64);
-    check("band in reset", band, 1);
-    check("sel in reset", int'(sel[64]) + 10 * $countones(sel), 11);
-    check("s for N=16", s, 4);
+    result.check_value("ldo_en in reset", ldo_en, 1);
+    result.check_value("bypass in reset", bypass, 1);
+    result.check_value("fine in reset", fine, 64);
+    result.check_value("tap in reset", tap, 64);
+    result.check_value("band in reset", band, 1);
+    result.check_value("sel in reset", int'(sel[64]) + 10 * $countones(sel), 11);
+    result.check_value("s for N=16", s, 4);
 
     // positive e: Kp = 4 * 16 / 16 = 4, Ki = 4/64, so F = 64 + 5/16 + 20
     restart_track(7'd64);
     cycle(5);
-    @(posedge ref_clk) #0.1 check("F one cycle after e=+5", fine, 64);
-    @(posedge ref_clk) #0.1 check("F two cycles after e=+5", fine, 84);
-    check("fine_t of 84", fine_t, 7'b001_1111);
-    check("fine_b of 84", fine_b, 4);
+    @(posedge ref_clk) #0.1 result.check_value("F one cycle after e=+5", fine, 64);
+    @(posedge ref_clk) #0.1 result.check_value("F two cycles after e=+5", fine, 84);
+    result.check_value("fine_t of 84", fine_t, 7'b001_1111);
+    result.check_value("fine_b of 84", fine_b, 4);
 
     // negative e: F = 64 - 5/16 - 20 = 43.6875, no carry yet
     restart_track(7'd64);
     cycle(-5);
     repeat (2) @(posedge ref_clk);
-    #0.1 check("F two cycles after e=-5", fine, 43);
-    check("integrator after e=-5", dut.integral_word, 63);
+    #0.1 result.check_value("F two cycles after e=-5", fine, 43);
+    result.check_value("integrator after e=-5", dut.integral_word, 63);
 
     // the integral path alone is Kp/64: e=+4 with Kp=4 gives 0.25 LSB a cycle
     restart_track(7'd64);
     repeat (8) cycle(4);
     cycle(0);
     repeat (4) @(posedge ref_clk);
-    #0.1 check("integrator after 8 cycles of e=+4", dut.integral_word, 66);
+    #0.1 result.check_value("integrator after 8 cycles of e=+4", dut.integral_word, 66);
 
     // rails
     kp_shift = 3'd7;
     kp_mant = 3'd7;
     restart_track(7'd100);
     repeat (20) cycle(20);
-    #0.1 check("top rail F", fine, 127);
-    check("top rail integrator", dut.integral_word, 127);
+    #0.1 result.check_value("top rail F", fine, 127);
+    result.check_value("top rail integrator", dut.integral_word, 127);
     // a saturated word keeps the side it left by, so the phase crosses the range first
     cycle(-10);
     repeat (40) cycle(-20);
-    #0.1 check("bottom rail F", fine, 0);
-    check("bottom rail integrator", dut.integral_word, 0);
-    check("bottom rail fine_t", fine_t, 0);
+    #0.1 result.check_value("bottom rail F", fine, 0);
+    result.check_value("bottom rail integrator", dut.integral_word, 0);
+    result.check_value("bottom rail fine_t", fine_t, 0);
 
     // sigma-delta: one cycle of e=+1 at Ki = 1 * 128 * 2 / 1024 leaves 0.25 in the integrator
     kp_mant = 3'd1;
@@ -165,8 +156,8 @@ module pi_decode_tb;
       if (fine > 65) high++;
       if (fine < 64) low++;
     end
-    check("sigma-delta sum of 400 words at 64.25", sum, 400 * 64 + 100);
-    check("sigma-delta words outside 64..65", high + low, 0);
+    result.check_value("sigma-delta sum of 400 words at 64.25", sum, 400 * 64 + 100);
+    result.check_value("sigma-delta words outside 64..65", high + low, 0);
 
     // a wider fraction, 0.75, with e=+3
     restart_track(7'd20);
@@ -178,11 +169,9 @@ module pi_decode_tb;
       @(posedge ref_clk) #0.1;
       sum += fine;
     end
-    check("sigma-delta sum of 400 words at 20.75", sum, 400 * 20 + 300);
+    result.check_value("sigma-delta sum of 400 words at 20.75", sum, 400 * 20 + 300);
 
-    $display("logic_unit.checks = %0d", checks);
-    $display("logic_unit.failures = %0d", failures);
-    $finish;
+    result.finish("logic_unit");
   end
 
 endmodule

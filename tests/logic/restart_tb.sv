@@ -42,7 +42,7 @@ module restart_tb;
   initial begin
     h.power_up();
     h.wait_lock(60000, cycles);
-    h.check("cold start locks", cycles >= 0);
+    h.result.check("cold start locks", cycles >= 0);
 
     for (int i = 0; i < RESTARTS; i++) begin
       offset = EARLIEST + i * (LATEST - EARLIEST) / (RESTARTS - 1);
@@ -64,18 +64,18 @@ module restart_tb;
 
       $display("restart at %0.0f ps: first word %s, %0d frozen cycles, relock %0d cycles after the restart",
                offset * 1000.0, first_saturated ? "saturated" : "in range", frozen_cycles - frozen_start, cycles);
-      h.check($sformatf("lock dropped once, by the N load (%0d, cause %0d)", losses, cause), losses == 1 && cause == 3'd7);
-      h.check("re-entry at the PI alone, no search", searches == 0);
-      h.check("integrator never moved while frozen", moved_while_frozen == 0);
-      h.check("proportional path acts while frozen", proportional_idle == 0);
-      h.check("a saturated start freezes the integrator", !first_saturated || frozen_cycles > frozen_start);
-      h.check("phase back in range within the slew time", frozen_cycles - frozen_start < 64);
-      h.check("relock within 4000 cycles of the restart", cycles >= 0);
-      h.check("lock held 500 cycles after", h.lock === 1'b1);
-      h.check("calibration passed", h.cal_failed === 1'b0);
+      h.result.check($sformatf("lock dropped once, by the N load (%0d, cause %0d)", losses, cause), losses == 1 && cause == 3'd7);
+      h.result.check("re-entry at the PI alone, no search", searches == 0);
+      h.result.check("integrator never moved while frozen", moved_while_frozen == 0);
+      h.result.check("proportional path acts while frozen", proportional_idle == 0);
+      h.result.check("a saturated start freezes the integrator", !first_saturated || frozen_cycles > frozen_start);
+      h.result.check("phase back in range within the slew time", frozen_cycles - frozen_start < 64);
+      h.result.check("relock within 4000 cycles of the restart", cycles >= 0);
+      h.result.check("lock held 500 cycles after", h.lock === 1'b1);
+      h.result.check("calibration passed", h.cal_failed === 1'b0);
     end
 
-    h.finish("logic_restart");
+    h.result.finish("logic_restart");
   end
 
 endmodule

@@ -19,8 +19,8 @@ module search_tb;
     h.wait_lock(60000, cycles);
     $display("divider limit %0.2f GHz: band %0d tap %0d fine %0d, %0.0f ppm, %0d readings set aside, lock after %0d cycles",
              limit / 1.0e9, h.band, h.tap, h.fine, h.error_ppm(), flagged, cycles);
-    h.check("search ends below the top tap", h.tap != 7'd127);
-    h.check("locked within 0.1%", cycles >= 0 && h.error_ppm() < 1000.0 && h.error_ppm() > -1000.0);
+    h.result.check("search ends below the top tap", h.tap != 7'd127);
+    h.result.check("locked within 0.1%", cycles >= 0 && h.error_ppm() < 1000.0 && h.error_ppm() > -1000.0);
   endtask
 
   initial begin
@@ -28,19 +28,19 @@ module search_tb;
 
     // tap 64 of band 0 (4.2 GHz) is the first code past the limit
     cold_start(4.1e9);
-    h.check("the failing codes were set aside", flagged > 0);
+    h.result.check("the failing codes were set aside", flagged > 0);
 
     // a slower DCO whose 4.0 GHz sits at tap 117, with the divider failing from tap 120 up
     h.f_top = 3.3e9;
     cold_start(4.02e9);
-    h.check("the failing codes were set aside", flagged > 0);
+    h.result.check("the failing codes were set aside", flagged > 0);
 
     // a divider that counts everything
     h.f_top = 4.2e9;
     cold_start(1.0e12);
-    h.check("no reading set aside with a sound divider", flagged == 0);
+    h.result.check("no reading set aside with a sound divider", flagged == 0);
 
-    h.finish("logic_search");
+    h.result.finish("logic_search");
   end
 
 endmodule

@@ -67,15 +67,15 @@ module seq_tb;
     clear_counts();
     h.power_up();
     h.wait_lock(60000, cycles);
-    h.check("cold start locks", cycles >= 0);
+    h.result.check("cold start locks", cycles >= 0);
 
     // FD duty-cycling in lock: a window of 256 cycles after every 1024 asleep
     clear_counts();
     repeat (4000) @(posedge h.ref_clk);
     $display("in lock: %0d FD windows in 4000 cycles, shortest gap %0d", fd_windows, shortest_gap);
-    h.check("FD wakes in lock", fd_windows == 3);
-    h.check("FD sleeps fd_sleep cycles between windows", shortest_gap >= 1024 + 256);
-    h.check("no loss in a quiet lock", losses == 0);
+    h.result.check("FD wakes in lock", fd_windows == 3);
+    h.result.check("FD sleeps fd_sleep cycles between windows", shortest_gap >= 1024 + 256);
+    h.result.check("no loss in a quiet lock", losses == 0);
 
     // a 3% frequency kick makes the phase wrap; the second slip ends the lock, and with the
     // kick gone the FD finds no drift and the PI alone relocks
@@ -86,10 +86,10 @@ module seq_tb;
     h.drift = 0.0;
     h.wait_lock(4000, cycles);
     $display("slips: cause %0d, relock %0d cycles after the loss, %0d searches", cause, cycles, searches);
-    h.check("two slips end the lock", losses == 1 && cause == SLIP);
-    h.check("re-entry at the PI alone after slips", searches == 0 && restarts == 1);
-    h.check("relock within 4000 cycles of a slip loss", cycles >= 0);
-    h.check("calibrated again after the re-entry", calibrations == 1 && h.cal_failed == 1'b0);
+    h.result.check("two slips end the lock", losses == 1 && cause == SLIP);
+    h.result.check("re-entry at the PI alone after slips", searches == 0 && restarts == 1);
+    h.result.check("relock within 4000 cycles of a slip loss", cycles >= 0);
+    h.result.check("calibrated again after the re-entry", calibrations == 1 && h.cal_failed == 1'b0);
     h.saturation_limit = 4'd4;
 
     // a long saturation: the FD wakes at once and the PI alone relocks
@@ -100,10 +100,10 @@ module seq_tb;
     h.wait_lock(4000, cycles);
     $display("saturation: cause %0d, FD %0d cycles after the loss, relock after %0d cycles", cause,
              measured_at - lost_at, cycles);
-    h.check("a long saturation ends the lock", losses == 1 && cause == SATURATION);
-    h.check("the FD measures within 8 cycles of the loss", measured_at >= 0 && measured_at - lost_at <= 8);
-    h.check("re-entry at the PI alone after a saturation", searches == 0 && restarts == 1);
-    h.check("relock within 4000 cycles of a saturation loss", cycles >= 0);
+    h.result.check("a long saturation ends the lock", losses == 1 && cause == SATURATION);
+    h.result.check("the FD measures within 8 cycles of the loss", measured_at >= 0 && measured_at - lost_at <= 8);
+    h.result.check("re-entry at the PI alone after a saturation", searches == 0 && restarts == 1);
+    h.result.check("relock within 4000 cycles of a saturation loss", cycles >= 0);
 
     // reference outage of 2 us: lock drops at once and the loop re-enters with a restart when it ends
     repeat (500) @(posedge h.ref_clk);
@@ -112,34 +112,34 @@ module seq_tb;
     band_before = h.band;
     @(negedge h.ref_clk) h.ref_lost = 1'b1;
     @(posedge h.ref_clk);
-    #1 h.check("lock drops at the first edge of ref_lost", h.lock == 1'b0);
+    #1 h.result.check("lock drops at the first edge of ref_lost", h.lock == 1'b0);
     repeat (2) @(posedge h.ref_clk);
     h.ref_running = 1'b0;
     #2000;
-    h.check("codes held and the LDO on through the outage", h.ldo_en && h.tap == tap_before && h.band == band_before);
+    h.result.check("codes held and the LDO on through the outage", h.ldo_en && h.tap == tap_before && h.band == band_before);
     h.ref_running = 1'b1;
     repeat (20) @(posedge h.ref_clk);
-    h.check("waits in the outage state while ref_lost is high", h.state == OUTAGE);
+    h.result.check("waits in the outage state while ref_lost is high", h.state == OUTAGE);
     @(negedge h.ref_clk) h.ref_lost = 1'b0;
     h.wait_lock(4000, cycles);
     $display("outage: cause %0d, relock %0d cycles after ref_lost fell", cause, cycles);
-    h.check("outage flagged as a reference loss", losses == 1 && cause == REFERENCE && outages == 1);
-    h.check("re-entry with a divider restart after the outage", restarts == 1);
-    h.check("relock within 4000 cycles of the reference's return", cycles >= 0);
+    h.result.check("outage flagged as a reference loss", losses == 1 && cause == REFERENCE && outages == 1);
+    h.result.check("re-entry with a divider restart after the outage", restarts == 1);
+    h.result.check("relock within 4000 cycles of the reference's return", cycles >= 0);
 
     // N from 16 to 15 in lock: lock drops on the load and the SAR finds 3.75 GHz
     repeat (500) @(posedge h.ref_clk);
     clear_counts();
     h.pulse_ndiv(5'd15);
-    #1 h.check("lock drops on an N load", h.lock == 1'b0);
+    #1 h.result.check("lock drops on an N load", h.lock == 1'b0);
     h.wait_lock(60000, cycles);
     $display("N 16 to 15: cause %0d, relock after %0d cycles at %0.0f ppm, band %0d tap %0d", cause, cycles,
              h.error_ppm(), h.band, h.tap);
-    h.check("N load reported as the cause", losses == 1 && cause == NDIV);
-    h.check("6% of drift re-enters at the SAR", full_searches == 1 && linear_searches == 0);
-    h.check("relock at N = 15 within 60000 cycles", cycles >= 0);
-    h.check("locked within 0.1% of 3.75 GHz", h.error_ppm() < 1000.0 && h.error_ppm() > -1000.0 && h.s == 3'd3);
-    h.check("recalibrated after the N change", calibrations == 1 && h.cal_failed == 1'b0);
+    h.result.check("N load reported as the cause", losses == 1 && cause == NDIV);
+    h.result.check("6% of drift re-enters at the SAR", full_searches == 1 && linear_searches == 0);
+    h.result.check("relock at N = 15 within 60000 cycles", cycles >= 0);
+    h.result.check("locked within 0.1% of 3.75 GHz", h.error_ppm() < 1000.0 && h.error_ppm() > -1000.0 && h.s == 3'd3);
+    h.result.check("recalibrated after the N change", calibrations == 1 && h.cal_failed == 1'b0);
 
     // no handovers and a 1.5% drift: the integrator reaches its rail and the linear steps move the tap
     repeat (500) @(posedge h.ref_clk);
@@ -156,10 +156,10 @@ module seq_tb;
     join
     h.wait_lock(60000, cycles);
     $display("rail: cause %0d, relock after %0d cycles, tap %0d to %0d", cause, cycles, tap_before, h.tap);
-    h.check("integrator at its rail ends the lock", losses == 1 && cause == RAIL);
-    h.check("a rail re-enters at the linear steps", linear_searches == 1 && full_searches == 0);
-    h.check("the tap moved down", h.tap < tap_before);
-    h.check("relock within 60000 cycles of a rail loss", cycles >= 0);
+    h.result.check("integrator at its rail ends the lock", losses == 1 && cause == RAIL);
+    h.result.check("a rail re-enters at the linear steps", linear_searches == 1 && full_searches == 0);
+    h.result.check("the tap moved down", h.tap < tap_before);
+    h.result.check("relock within 60000 cycles of a rail loss", cycles >= 0);
     h.window_low = 7'd32;
     h.window_high = 7'd95;
 
@@ -169,22 +169,22 @@ module seq_tb;
     @(negedge h.ref_clk) h.enable = 1'b0;
     repeat (10) @(posedge h.ref_clk);
     #1;
-    h.check("enable low: LDO off, lock low", h.ldo_en == 1'b0 && h.lock == 1'b0 && h.state == OFF);
-    h.check("enable low: preset codes", h.tap == h.preset_tap && h.band == h.preset_band && h.fine == h.preset_fine);
-    h.check("enable low raises no loss flag", losses == 0);
+    h.result.check("enable low: LDO off, lock low", h.ldo_en == 1'b0 && h.lock == 1'b0 && h.state == OFF);
+    h.result.check("enable low: preset codes", h.tap == h.preset_tap && h.band == h.preset_band && h.fine == h.preset_fine);
+    h.result.check("enable low raises no loss flag", losses == 0);
     @(negedge h.ref_clk) h.enable = 1'b1;
     h.wait_lock(60000, cycles);
-    h.check("a cold start after enable locks", cycles >= 0 && full_searches == 1);
+    h.result.check("a cold start after enable locks", cycles >= 0 && full_searches == 1);
 
     // a restart request runs the cold start again
     clear_counts();
     @(negedge h.ref_clk) h.restart_request = 1'b1;
     @(negedge h.ref_clk) h.restart_request = 1'b0;
-    #1 h.check("restart request drops lock and holds the bypass", h.lock == 1'b0 && h.bypass == 1'b1);
+    #1 h.result.check("restart request drops lock and holds the bypass", h.lock == 1'b0 && h.bypass == 1'b1);
     h.wait_lock(60000, cycles);
-    h.check("a restart request relocks through the cold start", cycles >= 0 && full_searches == 1 && losses == 0);
+    h.result.check("a restart request relocks through the cold start", cycles >= 0 && full_searches == 1 && losses == 0);
 
-    h.finish("logic_seq");
+    h.result.finish("logic_seq");
   end
 
 endmodule

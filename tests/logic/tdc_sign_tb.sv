@@ -14,20 +14,11 @@ module tdc_sign_tb;
   logic signed [5:0] e;
   logic              valid, saturated, slip;
 
-  int failures = 0;
-  int checks = 0;
+  bench_checks result ();
 
   lovat_tdc_decode decode (.clk, .rst_n, .clear, .tdc_q, .e, .valid, .saturated, .slip);
 
   always #2 clk = !clk;
-
-  task automatic check(input string what, input int got, input int want);
-    checks++;
-    if (got != want) begin
-      failures++;
-      $display("FAIL %s: got %0d, want %0d", what, got, want);
-    end
-  endtask
 
   // the line at the delayed reference edge, div_clk rising `early` ns before it and high for `duty` of a
   // period; the half step keeps stage boundaries off the test phases
@@ -69,46 +60,46 @@ module tdc_sign_tb;
 
     // in range, both signs
     feed_phase(0.050);
-    check("e at 50 ps early", e, 10);
-    check("in range", saturated, 0);
+    result.check_value("e at 50 ps early", e, 10);
+    result.check_value("in range", saturated, 0);
     feed_phase(-0.075);
-    check("e at 75 ps late", e, -15);
+    result.check_value("e at 75 ps late", e, -15);
 
     // left on the early side: every saturated word reads +20, whatever the level
     feed_phase(0.090);
     feed_phase(0.300);
-    check("early, div_clk high", e, 20);
-    check("saturated", saturated, 1);
+    result.check_value("early, div_clk high", e, 20);
+    result.check_value("saturated", saturated, 1);
     feed_phase(-1.5);
-    check("early side kept with div_clk low (level would read -20)", e, 20);
+    result.check_value("early side kept with div_clk low (level would read -20)", e, 20);
     feed_phase(2.010);
-    check("falling edge in the line is saturated", saturated, 1);
-    check("falling edge keeps the early side", e, 20);
-    check("no slip while saturated", slip, 0);
+    result.check_value("falling edge in the line is saturated", saturated, 1);
+    result.check_value("falling edge keeps the early side", e, 20);
+    result.check_value("no slip while saturated", slip, 0);
 
     // back on the same side: no slip
     feed_phase(0.080);
-    check("back early", e, 16);
-    check("no slip on the side it left by", slip, 0);
+    result.check_value("back early", e, 16);
+    result.check_value("no slip on the side it left by", slip, 0);
 
     // out late, back early: a slip
     feed_phase(-0.090);
     feed_phase(-0.300);
-    check("late side", e, -20);
+    result.check_value("late side", e, -20);
     feed_phase(1.5);
-    check("late side kept with div_clk high (level would read +20)", e, -20);
+    result.check_value("late side kept with div_clk high (level would read +20)", e, -20);
     @(posedge clk) #0.2 tdc_q = line(0.080, 0.5);
     @(posedge clk) #0.1;
-    check("back in range on the other side", e, 16);
-    check("slip flagged", slip, 1);
+    result.check_value("back in range on the other side", e, 16);
+    result.check_value("slip flagged", slip, 1);
 
     // a restart clears the history, and the first saturated word takes the level once
     feed_cleared(-0.300);
-    check("after clear, div_clk low reads late", e, -20);
+    result.check_value("after clear, div_clk low reads late", e, -20);
     feed_phase(1.5);
-    check("and keeps it", e, -20);
+    result.check_value("and keeps it", e, -20);
     feed_cleared(0.300);
-    check("after clear, div_clk high reads early", e, 20);
+    result.check_value("after clear, div_clk high reads early", e, 20);
 
     // Phase running early by 30 ps a cycle at 46.5% duty, as in a slip after an
     // N change: the edge-order sign averages positive, the level would not.
@@ -131,13 +122,11 @@ module tdc_sign_tb;
     end
     $display("wrapping phase: mean e %0.2f, level rule %0.2f over %0d saturated cycles, %0d slips",
              sum_edge / 400.0, sum_level / 400.0, saturated_cycles, slips);
-    check("edge-order sign follows the drift", sum_edge > 15 * 400 ? 1 : 0, 1);
-    check("level rule would have read the wrong sign", sum_level < 0 ? 1 : 0, 1);
-    check("one slip a wrap", slips, 3);
+    result.check_value("edge-order sign follows the drift", sum_edge > 15 * 400 ? 1 : 0, 1);
+    result.check_value("level rule would have read the wrong sign", sum_level < 0 ? 1 : 0, 1);
+    result.check_value("one slip a wrap", slips, 3);
 
-    $display("logic_tdc_sign.checks = %0d", checks);
-    $display("logic_tdc_sign.failures = %0d", failures);
-    $finish;
+    result.finish("logic_tdc_sign");
   end
 
 endmodule

@@ -166,6 +166,13 @@ module loop_harness;
   // helpers for the benches
   bench_checks result ();
 
+  // A bench that waits on an event that never comes stops here, with no summary line.
+  initial begin
+    #2.0e6;
+    $display("FAIL the bench ran past 2 ms of simulated time");
+    $finish;
+  end
+
   task automatic power_up();
     rst_n = 1'b0;
     #10 rst_n = 1'b1;

@@ -1,5 +1,5 @@
-// Loss of lock and re-entry: slips, an N change, a reference outage, a long saturation, the fine word at a rail,
-// FD duty-cycling in lock, and the enable and restart controls
+// Loss of lock and re-entry: slips, N changes with and without a load, a reference outage, a long saturation,
+// the fine word at a rail, FD duty-cycling in lock, and the enable and restart controls
 `timescale 1ns/1fs
 
 module seq_tb;
@@ -140,6 +140,19 @@ module seq_tb;
     h.result.check("relock at N = 15 within 60000 cycles", cycles >= 0);
     h.result.check("locked within 0.1% of 3.75 GHz", h.error_ppm() < 1000.0 && h.error_ppm() > -1000.0 && h.s == 3'd3);
     h.result.check("recalibrated after the N change", calibrations == 1 && h.cal_failed == 1'b0);
+
+    // N back to 16 with no load pulse: the phase runs through the TDC every 15 cycles, and the
+    // saturation or the second slip must end the lock where the first landing stayed locked
+    repeat (500) @(posedge h.ref_clk);
+    clear_counts();
+    @(negedge h.ref_clk) h.ndiv = 5'd16;
+    repeat (100) @(posedge h.ref_clk);
+    $display("N 15 to 16 unannounced: lock lost %0d cycles after the change", lost_at - cycle_count + 100);
+    h.wait_lock(60000, cycles);
+    $display("N 15 to 16 unannounced: cause %0d, relock after %0d cycles at %0.0f ppm", cause, cycles, h.error_ppm());
+    h.result.check("an unannounced N change ends the lock", losses == 1 && (cause == SATURATION || cause == SLIP));
+    h.result.check("and re-enters at the SAR", full_searches == 1);
+    h.result.check("relock at N = 16 within 0.1%", cycles >= 0 && h.error_ppm() < 1000.0 && h.error_ppm() > -1000.0);
 
     // no handovers and a 1.5% drift: the integrator reaches its rail and the linear steps move the tap
     repeat (500) @(posedge h.ref_clk);

@@ -47,7 +47,7 @@ module lovat_cosim #(
 
   // The inputs that the loop decks do not drive are tied to a plain track
   // start: no calibration, no reference loss or N change, and no loss-of-lock
-  // rule but the fine word at a rail.
+  // rule but the fine word at a rail and the acquisition time-out.
   // Only Verilator builds the wrapper with the logic inside. Yosys flattens
   // from the top, so an empty wrapper leaves lovat_logic a top of its own.
 `ifdef VERILATOR

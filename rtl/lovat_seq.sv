@@ -2,18 +2,19 @@
 // Cold start holds the ladder bypass, searches, restarts the divider and
 // closes the PI, which slews with its integrator frozen while the TDC is
 // saturated. Calibration runs at the first run of lock_count cycles within
-// lock_window, and lock follows the next such run. Once locked, a slip count,
-// the integrator at a rail, a long saturation or the duty-cycled FD outside
-// its outer deadzone ends the lock: the FD then measures the drift and the
-// loop re-enters with a divider restart at the PI alone, the linear steps or
-// the SAR. An N change and the end of a reference outage re-enter the same way.
+// lock_window, and lock follows the next such run. In lock a slip count, the
+// integrator at a rail, a long saturation or the duty-cycled FD outside its
+// outer deadzone ends the lock, and a few saturated cycles wake the FD at once.
+// The FD then measures the drift and the loop re-enters with a divider restart
+// at the PI alone, the linear steps or the SAR, as after an N change or an outage.
 module lovat_seq #(
   parameter int W              = 22,
   parameter int RESTART_CYCLES = 2,
   parameter int CLOSE_DELAY    = 2,
   parameter int SLEW_CYCLES    = 64,
   parameter int MEASURE_DELAY  = 4,
-  parameter int ACQUIRE_CYCLES = 4096
+  parameter int ACQUIRE_CYCLES = 4096,
+  parameter int WAKE_CYCLES    = 4
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -84,7 +85,7 @@ module lovat_seq #(
   logic [3:0] saturated_run;
   logic [12:0] acquire;
   logic [11:0] sleep;
-  logic       rules, lost, lost_slip, lost_rail, lost_saturation, lost_fd, lost_acquire;
+  logic       rules, wake, lost, lost_slip, lost_rail, lost_saturation, lost_fd, lost_acquire;
   logic       pi_alone, lock_next, running;
 
   // from the search on, which a lost reference or an N change interrupts
@@ -101,6 +102,7 @@ module lovat_seq #(
   assign lost_saturation = rules && e_valid && saturated && saturation_limit != 0 && saturated_run >= saturation_limit;
   assign lost_fd         = rules && fd_owned && fd_done && fd_distance > W'(fd_outer);
   assign lost_acquire    = state == TRACK && !armed && acquire == 13'(ACQUIRE_CYCLES - 1);
+  assign wake            = rules && e_valid && saturated && saturated_run >= 4'(WAKE_CYCLES);
   assign lost            = lost_slip || lost_rail || lost_saturation || lost_fd || lost_acquire;
 
   // re-entry level from the drift; a rail needs the coarse code to move
@@ -247,7 +249,7 @@ module lovat_seq #(
       end else if (state_next == TRACK && armed) begin
         if (fd_owned) begin
           sleep <= fd_sleep;
-        end else if (sleep == 0) begin
+        end else if (sleep == 0 || wake) begin
           fd_start <= 1'b1;
           fd_owned <= 1'b1;
         end else begin

@@ -11,7 +11,7 @@ module seq_tb;
 
   // what happened since the last clear
   int   losses, searches, full_searches, linear_searches, calibrations, restarts, outages, offs, fd_windows;
-  int   cycle_count, last_window, shortest_gap, lost_at, measured_at;
+  int   cycle_count, last_window, shortest_gap, lost_at, measured_at, kicked_at, woken_at;
   logic [2:0] cause;
   logic [3:0] state_before = '0;
 
@@ -29,6 +29,8 @@ module seq_tb;
     shortest_gap = 1 << 30;
     lost_at = -1;
     measured_at = -1;
+    kicked_at = -1;
+    woken_at = -1;
   endtask
 
   always @(negedge h.ref_clk) begin
@@ -47,6 +49,8 @@ module seq_tb;
       if (h.state == OFF) offs++;
     end
     if (h.restart && h.state != state_before) restarts++;
+    if (h.dut.saturated && kicked_at < 0) kicked_at = cycle_count;
+    if (h.dut.seq_fd_start && h.state == 4'd5 && kicked_at >= 0 && woken_at < 0) woken_at = cycle_count;
     if (h.dut.seq_fd_start) begin
       if (h.state == MEASURE && measured_at < 0) measured_at = cycle_count;
       if (h.lock) begin
@@ -90,6 +94,17 @@ module seq_tb;
     h.result.check("re-entry at the PI alone after slips", searches == 0 && restarts == 1);
     h.result.check("relock within 4000 cycles of a slip loss", cycles >= 0);
     h.result.check("calibrated again after the re-entry", calibrations == 1 && h.cal_failed == 1'b0);
+    h.saturation_limit = 4'd4;
+
+    // with the saturation rule off, a few saturated cycles still wake the FD, which finds no drift
+    repeat (500) @(posedge h.ref_clk);
+    clear_counts();
+    h.saturation_limit = 4'd0;
+    h.kick(0.3);
+    repeat (1000) @(posedge h.ref_clk);
+    $display("saturation with the rule off: FD woken %0d cycles after the kick", woken_at - kicked_at);
+    h.result.check("a few saturated cycles wake the FD", woken_at > kicked_at && woken_at - kicked_at <= 10);
+    h.result.check("and with no drift the lock stands", losses == 0);
     h.saturation_limit = 4'd4;
 
     // a long saturation: the FD wakes at once and the PI alone relocks

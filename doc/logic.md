@@ -68,7 +68,7 @@ A phase error past twice the lock window only lowers lock until the next run in 
 
 After a loss the PI holds its fine word, and the FD measures the drift over 2^fd_log2m cycles, starting four cycles after the loss. Within `fd_deadzone` counts the loop re-enters at the PI alone, with a divider restart and the integrator as it was. Within `fd_outer` it re-enters at the linear steps from the tap in use, and beyond that at the SAR. A loss at a rail always moves the tap, so it re-enters no finer than the linear steps. `lock_lost` pulses for one cycle on every loss from lock, and `lost_cause` keeps the code of the last re-entry. An N load re-enters the same way with its new N, and so does the end of an outage. Lock drops at the first reference edge that sees `ref_lost`, and the codes hold until it falls.
 
-In lock the FD sleeps `fd_sleep` reference cycles between windows. A long saturation ends lock at once, so the FD is measuring four cycles later.
+In lock the FD sleeps `fd_sleep` reference cycles between windows, and more than four saturated cycles in a row wake it at once, with the saturation rule off too. With the rule on, a long saturation ends lock at once and the FD is measuring four cycles later. The acquisition time-out cannot be turned off.
 
 ## Ports added to lovat_logic
 
@@ -112,9 +112,9 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | tdc_sign_tb | saturated sign kept through saturation, falling edge, clear, slips, a phase wrapping at 46.5% duty | mean e +19.05 where the level would give -2.35 |
 | cold_start_tb | cold start, calibration, lock, handovers under a 1.5% drift | ratios 52/52, lock 1,643 cycles after closing |
 | restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 13 frozen cycles, relock within 1,515 cycles |
-| seq_tb | slips, saturation, outage, N 16 to 15, rail, FD duty-cycling, enable, restart request | every cause and re-entry level as in the table above |
+| seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above; lock lost 9 cycles after the unannounced N change |
 | handover_tb | ratios 25% off each way, a 3% drift ramp each way | 66 to 55 (DCO 53.9) and 38 to 51 (DCO 52.7), 2 LSB of phase error after the fourth step |
 | cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.107 and 0.109 against 0.109, both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
 
-The run of this tree gave 0 failures in 475 checks for 84 CPU-seconds. A change in the first landing's bench was made on purpose: `pi_decode_tb` now takes the phase through the range before it reads the bottom rail, because a word that jumps from +20 to -20 keeps its side.
+The run of this tree gave 0 failures in 480 checks for 83 CPU-seconds. A change in the first landing's bench was made on purpose: `pi_decode_tb` now takes the phase through the range before it reads the bottom rail, because a word that jumps from +20 to -20 keeps its side.

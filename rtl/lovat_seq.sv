@@ -86,7 +86,7 @@ module lovat_seq #(
   logic [12:0] acquire;
   logic [11:0] sleep;
   logic       rules, wake, lost, lost_slip, lost_rail, lost_saturation, lost_fd, lost_acquire;
-  logic       pi_alone, lock_next, running;
+  logic       pi_alone, lock_next, running, measure_entry;
 
   // from the search on, which a lost reference or an N change interrupts
   assign running = state >= SEARCH && state <= OUTAGE;
@@ -104,6 +104,9 @@ module lovat_seq #(
   assign lost_acquire    = state == TRACK && !armed && acquire == 13'(ACQUIRE_CYCLES - 1);
   assign wake            = rules && e_valid && saturated && saturated_run >= 4'(WAKE_CYCLES);
   assign lost            = lost_slip || lost_rail || lost_saturation || lost_fd || lost_acquire;
+
+  // an N load during a measurement starts it again
+  assign measure_entry = state_next == MEASURE && (state != MEASURE || ndiv_load);
 
   // re-entry level from the drift; a rail needs the coarse code to move
   assign pi_alone = pi_selected && cause != CAUSE_RAIL && fd_distance <= W'(fd_deadzone);
@@ -206,16 +209,14 @@ module lovat_seq #(
       state <= state_next;
       cause <= cause_next;
 
+      restart <= state_next == RESTART;
       if (state_next == RESTART && state != RESTART) begin
-        restart <= 1'b1;
-        timer   <= 4'(RESTART_CYCLES - 1);
-        reload  <= state == SEARCH;
+        timer  <= 4'(RESTART_CYCLES - 1);
+        reload <= state == SEARCH;
       end else if (state_next == CLOSING && state != CLOSING) begin
-        restart <= 1'b0;
-        timer   <= 4'(CLOSE_DELAY - 1);
-      end else if (state_next == MEASURE && state != MEASURE) begin
-        restart <= 1'b0;
-        timer   <= 4'(MEASURE_DELAY - 1);
+        timer <= 4'(CLOSE_DELAY - 1);
+      end else if (measure_entry) begin
+        timer <= 4'(MEASURE_DELAY - 1);
       end else if (timer != 0) begin
         timer <= timer - 1'b1;
       end
@@ -227,8 +228,7 @@ module lovat_seq #(
       if (pi_load)                                           pi_selected <= 1'b1;
       else if (search_start || search_linear || search_preset) pi_selected <= 1'b0;
 
-      measuring <= state_next == MEASURE && (measuring || (state == MEASURE && timer == 0));
-      if (restart_request || !enable) restart <= 1'b0;
+      measuring <= state_next == MEASURE && !measure_entry && (measuring || timer == 0);
     end
   end
 
@@ -242,7 +242,7 @@ module lovat_seq #(
       fd_start <= 1'b0;
       if (fd_done) fd_owned <= 1'b0;
       if (state_next == MEASURE) begin
-        if (state == MEASURE && timer == 0 && !measuring) begin
+        if (state == MEASURE && !measure_entry && timer == 0 && !measuring) begin
           fd_start <= 1'b1;
           fd_owned <= 1'b1;
         end

@@ -1,10 +1,10 @@
 // Loop-gain normalisation and ratio calibration, run with the PI closed once
-// its integrator has settled. The gain step opens the loop: the integrator is frozen, a fixed
-// phase code drives the proportional path at unit norm, and the cycles taken by
-// the phase to ramp across SPAN TDC LSBs give the norm for GAIN_TARGET. The
-// ratio step reads the settled integrator, steps the tap one way and back, and
-// takes each ratio from the integrator's move. Either step that times out or
-// lands out of range raises failed and leaves its preset value in use.
+// its integrator has settled. The gain step opens the loop: the integrator is
+// frozen, a fixed phase code drives the proportional path at unit norm, and
+// the cycles the phase takes to ramp across SPAN TDC LSBs give the norm for
+// GAIN_TARGET. The ratio step reads the settled integrator, steps the tap one
+// way and back, and takes each ratio from the integrator's move. A step that
+// times out or lands out of range raises failed and leaves the value in use.
 module lovat_cal #(
   parameter int GAIN_TARGET    = 28,    // loop gain a reference cycle, in 1/256
   parameter int DRIVE          = 4,     // TDC LSBs fed to the proportional path
@@ -240,7 +240,7 @@ module lovat_cal #(
           default: state <= IDLE;
         endcase
 
-        // the settling and the three ratio readings share one time-out
+        // the settling has a time-out of its own, and the three ratio readings share one
         if (averaging && timer == 14'(RATIO_TIMEOUT)) begin
           failed <= 1'b1;
           state  <= FINISH;

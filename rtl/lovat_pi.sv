@@ -5,22 +5,22 @@
 // passes a first-order sigma-delta whose carry adds one fine LSB. While freeze
 // is high the integrator holds and the proportional path still acts.
 module lovat_pi (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              closed,
-  input  logic              freeze,
-  input  logic              load,
-  input  logic [6:0]        load_value,
-  input  logic              nudge_valid,
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               closed,
+  input  logic               freeze,
+  input  logic               load,
+  input  logic [6:0]         load_value,
+  input  logic               nudge_valid,
   input  logic signed [11:0] nudge,
-  input  logic signed [5:0] e,
-  input  logic              e_valid,
-  input  logic [2:0]        kp_mant,
-  input  logic [2:0]        kp_shift,
-  input  logic [7:0]        norm,
-  output logic [6:0]        fine,
-  output logic [6:0]        integral_word,
-  output logic [10:0]       integral_fine
+  input  logic signed [5:0]  e,
+  input  logic               e_valid,
+  input  logic [2:0]         kp_mant,
+  input  logic [2:0]         kp_shift,
+  input  logic [7:0]         norm,
+  output logic [6:0]         fine,
+  output logic [6:0]         integral_word,
+  output logic [10:0]        integral_fine
 );
 
   localparam int FRAC = 16;

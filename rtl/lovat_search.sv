@@ -1,11 +1,12 @@
 // Frequency search on the coarse and fine codes, and the holder of band and tap.
-// A SAR on the band (tap and fine at mid) is followed by a SAR on the tap, then
-// single-LSB tap steps until the middle comparator toggles, keeping the nearer
-// of the two bracketing taps, then a SAR on the fine word over the long window.
-// A fine result outside the inner window moves the tap one step and repeats the
-// fine SAR, and a re-entry can start at the linear steps from the codes in use.
-// A faster code that reads slower than the last sound reading comes from a
-// divider past its limit, so it counts as too fast and the search turns back.
+// A SAR on the band (tap and fine at mid) is followed by a SAR on the tap,
+// single-LSB tap steps until the middle comparator toggles (keeping the nearer
+// of the two bracketing taps) and a SAR on the fine word over the long window,
+// which moves the tap and runs again if it ends outside the inner window. A
+// re-entry can start at the linear steps from the codes in use, and outside a
+// search the tap follows the handover's steps. A faster code that reads slower
+// than the last sound reading comes from a divider past its limit, so it counts
+// as too fast and the search turns back.
 module lovat_search #(
   parameter int W       = 22,
   parameter int SETTLE  = 4,

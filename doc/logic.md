@@ -98,7 +98,7 @@ The unit benches run with enable 1, fd_outer 8, fd_sleep 1024, slip_limit 2 and 
 
 ## Frequency detector timing
 
-Only the FD's four-bit Gray counter and its reset synchroniser run on div_clk, a few gates deep. The ref_clk side synchronises the Gray code through two flops and extends it to 22 bits, which holds while fewer than 16 div_clk edges fall in a reference cycle. The top code (band 0, tap 127) runs near 11.2 GHz at ff, which is div_clk near 930 MHz at N = 12. The flow must declare div_clk at 1,075 ps, make ref_clk and div_clk asynchronous clock groups, and hold the four Gray bits from their div_clk flops to the first ref_clk flops within one div_clk period (a data-path-only max delay), so that a sample never sees two of them change. The reference watchdog on div_clk must meet the same clock.
+Only the FD's four-bit Gray counter and its reset synchroniser run on div_clk, a few gates deep. The ref_clk side synchronises the Gray code through two flops and extends it to 22 bits, which holds while fewer than 16 div_clk edges fall in a reference cycle. The top code (band 0, tap 127) runs at 10.7 GHz at ff as the divider bench measured it (11.2 GHz as first built), which is div_clk at 890 to 930 MHz at N = 12. The flow must declare div_clk at 1,075 ps (930 MHz), make ref_clk and div_clk asynchronous clock groups, and hold the four Gray bits from their div_clk flops to the first ref_clk flops within one div_clk period (a data-path-only max delay), so that a sample never sees two of them change. The reference watchdog on div_clk must meet the same clock.
 
 The search does not trust a divider past its limit. A faster code (band no higher, tap no lower) that counts more than `fd_deadzone` below the last sound reading is taken as too fast and set aside, so the SAR and the linear steps turn back instead of running to the top code. Bands overlap, so two codes that differ the other way in band and tap are never compared.
 

@@ -1,4 +1,5 @@
 // Check counts and the closing lines of a unit bench
+`timescale 1ns/1ps
 module bench_checks;
 
   int failures = 0;

@@ -10,7 +10,7 @@ cd "$root"
 verilator --lint-only -Wall --top-module lovat_cosim rtl/*.sv
 echo "logic_lint.warnings = 0"
 
-for bench in ${BENCHES:-pi_decode_tb tdc_sign_tb cold_start_tb restart_tb seq_tb handover_tb cal_tb search_tb}; do
+for bench in ${BENCHES:-pi_decode_tb tdc_sign_tb fd_tb cold_start_tb restart_tb seq_tb handover_tb cal_tb search_tb}; do
   iverilog -g2012 -o "$out/$bench.vvp" -s "$bench" rtl/*.sv tests/logic/bench_checks.sv tests/logic/loop_harness.sv \
     "tests/logic/$bench.sv" 2> "$out/$bench.build.log" \
     || { cat "$out/$bench.build.log" >&2; exit 1; }

@@ -110,6 +110,7 @@ The search does not trust a divider past its limit. A faster code (band no highe
 |---|---|---|
 | pi_decode_tb | decode, tap decode, PI gains, rails, sigma-delta | 160 checks |
 | tdc_sign_tb | saturated sign kept through saturation, falling edge, clear, slips, a phase wrapping at 46.5% duty | mean e +19.05 where the level would give -2.35 |
+| fd_tb | FD counts at 250, 234, 930 and 3,704 MHz of div_clk over 256 cycles | 256, 240, 952 and 3,792, each within an edge |
 | cold_start_tb | cold start, calibration, lock, handovers under a 1.5% drift | ratios 52/52, lock 1,643 cycles after closing |
 | restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 13 frozen cycles, relock within 1,515 cycles |
 | seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above; lock lost 9 cycles after the unannounced N change |
@@ -117,4 +118,4 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.107 and 0.109 against 0.109, both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
 
-The run of this tree gave 0 failures in 480 checks for 83 CPU-seconds. A change in the first landing's bench was made on purpose: `pi_decode_tb` now takes the phase through the range before it reads the bottom rail, because a word that jumps from +20 to -20 keeps its side.
+The run of this tree gave 0 failures in 487 checks for 95 CPU-seconds, with an ngspice run beside it on the machine. A change in the first landing's bench was made on purpose: `pi_decode_tb` now takes the phase through the range before it reads the bottom rail, because a word that jumps from +20 to -20 keeps its side.

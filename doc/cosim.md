@@ -25,7 +25,7 @@ Every register is on the rising edge of ref_clk except the frequency detector's 
 
 From reset, `ldo_en` is high, `bypass` is high and band, tap and fine show the preset codes, before any ref_clk edge. In track mode the integrator is loaded with `preset_fine` at the first edge and the PI acts on the TDC sample of that edge. `bypass` falls at the `bypass_cycles`-th edge after reset (at the first edge when it is 0), and it is high again for one cycle at every tap change. `restart` comes from a flop and is high for two cycles at the end of a cold search. The PI closes two cycles after it falls.
 
-The wrapper ties the inputs that `lovat_logic` gained with the loss-of-lock path and calibration (`doc/logic.md`) to their inactive values: enable high, no restart request, N load, reference loss, normalisation or ratio load, the outer deadzone at 255, the FD asleep for 4,095 cycles, and the slip and saturation rules off. The integrator at a rail and no lock within 4,096 cycles still lead to a re-entry, as they cannot be turned off. The loop decks therefore see the track start of the first landing. A run in Icarus of this `lovat_logic` and that of ee89e55 in the same behavioural loop, in track start from 60 ps early, 250 ps early and 300 ps late with a 0.2% frequency step after 6 µs (a throwaway bench, not kept), gave the same fine word, lock, bypass, restart, tap and band for all 3,000 cycles of each.
+The wrapper ties the inputs that `lovat_logic` gained with the loss-of-lock path and calibration (`doc/logic.md`) to their inactive values: enable high, no restart request, N load, reference loss, normalisation or ratio load, the outer deadzone at 255, the FD asleep for 4,095 cycles, and the slip and saturation rules off. The integrator at a rail and no lock within 4,096 cycles still lead to a re-entry, as they cannot be turned off. The loop decks therefore see the track start of the first landing. A run in Icarus of this `lovat_logic` and that of ee89e55 in the same behavioural loop, in track start from 60 ps early, 250 ps early and 300 ps late with a 0.2% frequency step after 6 µs (a throwaway bench, not kept), gave the same fine word, lock, bypass, restart, tap and band for all 3,000 cycles of each. The smoke deck below, run again with the library built from this `lovat_logic`, gave the same figures as before (64, 86 and 45, latency 2.008 cycles, one-hot select); its CPU time was not recorded.
 
 A positive e (div_clk early, DCO fast) raises the fine word, which slows the DCO.
 

@@ -41,18 +41,18 @@ Calibration first waits for the integrator to settle: averages over 128 cycles, 
 |---|---|
 | gain step time-out | 1,024 cycles |
 | accepted norm | 24 to 192 |
-| settling and ratio time-out | 8,192 cycles |
+| settling time-out, and the ratio readings' time-out | 8,192 cycles each |
 | accepted ratio | 2 to 120 fine LSBs |
 
 A step that times out or lands out of range raises `cal_failed` and leaves the value in use before it (the register's `norm`, the ratios in use), and the loop goes on to lock. `cal_failed` stays until the next calibration starts. The gain step runs only with `norm_enable` high. Calibration runs after a cold start, after an N load and after every re-entry, and never in track start.
 
 ## Handover
 
-When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over the 256 cycles before the step, moves the ratio used by a quarter of it. The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. The inner window must be wider than the larger ratio with some margin, because a preload that lands outside the window steps the tap straight back.
+When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over a 256-cycle period just before the step, moves the ratio used by a quarter of it. The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. The inner window must be wider than the larger ratio with some margin, because a preload that lands outside the window steps the tap straight back.
 
 ## Loss of lock and re-entry
 
-Once lock has been asserted in a TRACK stay, and outside the slew time, these end it:
+The sequencer leaves TRACK (or CAL, for the last two) for a drift measurement on any of these. The first four act only once lock has been asserted in the TRACK stay, and outside the slew time.
 
 | rule | cause code |
 |---|---|
@@ -76,7 +76,7 @@ The ports of the first landing are listed in `doc/cosim.md`. The inactive value 
 
 | port | direction | width | meaning | inactive value |
 |---|---|---|---|---|
-| enable | in | 1 | loop and LDO on; low holds the preset codes with the LDO off, and high again starts as from reset | 1 |
+| enable | in | 1 | loop and LDO on. Low holds the preset codes with the LDO off, and high again starts as from reset | 1 |
 | restart_request | in | 1 | one-cycle pulse: start again as from reset | 0 |
 | ndiv_load | in | 1 | one-cycle pulse: an NDIV write was accepted | 0 |
 | ref_lost | in | 1 | level, already in the ref_clk domain | 0 |

@@ -1,6 +1,6 @@
 # Loop logic
 
-`lovat_logic` is the loop core. It runs on ref_clk except for a four-bit Gray counter on div_clk, and it takes its configuration as plain input ports that the register block holds. Under it sit the TDC decode (`lovat_tdc_decode`), the frequency detector (`lovat_fd`), the search (`lovat_search`), the PI (`lovat_pi`), the handover (`lovat_handover`), the calibration (`lovat_cal`) and the sequencer (`lovat_seq`). This page covers what the core does as built; `doc/cosim.md` covers the co-simulation wrapper and the older ports.
+`lovat_logic` is the loop core. It runs on ref_clk except for a four-bit Gray counter on div_clk, and it takes its configuration as plain input ports that the register block holds. Under it sit the TDC decode (`lovat_tdc_decode`), the frequency detector (`lovat_fd`), the search (`lovat_search`), the PI (`lovat_pi`), the handover (`lovat_handover`), the calibration (`lovat_cal`) and the sequencer (`lovat_seq`). This page covers what the core does as built, and `doc/cosim.md` covers the co-simulation wrapper and the older ports.
 
 ## Cold start
 
@@ -113,7 +113,7 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | fd_tb | FD counts at 250, 234, 930 and 3,704 MHz of div_clk over 256 cycles | 256, 240, 952 and 3,792, each within an edge |
 | cold_start_tb | cold start, calibration, lock, handovers under a 1.5% drift | ratios 52/52, lock 1,643 cycles after closing |
 | restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 13 frozen cycles, relock within 1,515 cycles |
-| seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above; lock lost 9 cycles after the unannounced N change |
+| seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above, and lock lost 9 cycles after the unannounced N change |
 | handover_tb | ratios 25% off each way, a 3% drift ramp each way | 66 to 55 (DCO 53.9) and 38 to 51 (DCO 52.7), 2 LSB of phase error after the fourth step |
 | cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.107 and 0.109 against 0.109, both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |

@@ -1,7 +1,7 @@
 // Loop logic on ref_clk: start-up sequence, frequency search, PI, handover,
 // calibration and loss of lock. The analog sees preset codes and ldo_en from
 // reset, so the DCO and divider run before the first reference edge. Cold
-// start searches, closes the PI and calibrates; track start closes the PI at
+// start searches, closes the PI and calibrates, and track start closes the PI at
 // once on the preset codes and never calibrates.
 module lovat_logic (
   input  logic         ref_clk,
@@ -144,7 +144,7 @@ module lovat_logic (
   lovat_tap_decode tap_decode (.tap, .sel);
 
   // The measured norm holds from a good gain step until the next calibration
-  // starts; the register value serves before it and after a failed one.
+  // starts. The register value serves before it and after a failed one.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)          norm_measured <= 1'b0;
     else if (cal_start)  norm_measured <= 1'b0;

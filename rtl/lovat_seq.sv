@@ -108,7 +108,7 @@ module lovat_seq #(
   // an N load during a measurement starts it again
   assign measure_entry = state_next == MEASURE && (state != MEASURE || ndiv_load);
 
-  // re-entry level from the drift; a rail needs the coarse code to move
+  // re-entry level from the drift, no finer than the linear steps after a rail
   assign pi_alone = pi_selected && cause != CAUSE_RAIL && fd_distance <= W'(fd_deadzone);
 
   // next state
@@ -194,7 +194,7 @@ module lovat_seq #(
     end
   end
 
-  // sequence; restart leaves a flop of its own, so the divider never sees a decode glitch
+  // sequence, with restart from a flop of its own so the divider never sees a decode glitch
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= START;
@@ -283,7 +283,7 @@ module lovat_seq #(
       acquire       <= '0;
     end else begin
       // A phase error past twice the lock window only lowers lock until the next
-      // run; lock_lost and the cause mark the losses that re-enter.
+      // run. lock_lost and the cause mark the losses that re-enter.
       lock      <= lock_next;
       lock_lost <= armed && state == TRACK && (state_next == MEASURE || state_next == OUTAGE);
       if (pi_closed && (state_next == MEASURE || state_next == OUTAGE)) lost_cause <= cause_next;

@@ -90,7 +90,7 @@ module loop_harness;
     ref_clk = ref_running ? !ref_clk : 1'b0;
   end
 
-  // divider, free-running from power-up; a restart retires the running loop and
+  // divider, free-running from power-up. A restart retires the running loop and
   // a kick delays its next edge
   real last_rise = 0.0;
   real div_period = 4.0;

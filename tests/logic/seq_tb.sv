@@ -81,7 +81,7 @@ module seq_tb;
     h.result.check("FD sleeps fd_sleep cycles between windows", shortest_gap >= 1024 + 256);
     h.result.check("no loss in a quiet lock", losses == 0);
 
-    // a 3% frequency kick makes the phase wrap; the second slip ends the lock, and with the
+    // a 3% frequency kick makes the phase wrap, the second slip ends the lock, and with the
     // kick gone the FD finds no drift and the PI alone relocks
     clear_counts();
     h.saturation_limit = 4'd0;

@@ -21,7 +21,7 @@ module tdc_sign_tb;
   always #2 clk = !clk;
 
   // the line at the delayed reference edge, div_clk rising `early` ns before it and high for `duty` of a
-  // period; the half step keeps stage boundaries off the test phases
+  // period. The half step keeps stage boundaries off the test phases.
   function automatic logic [39:0] line(input real early, input real duty);
     logic [39:0] word;
     real age;

@@ -118,4 +118,4 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.107 and 0.109 against 0.109, both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
 
-Runs of this tree gave 0 failures in 487 checks, for 95 to 116 CPU-seconds on the shared machine. A change in the first landing's bench was made on purpose: `pi_decode_tb` now takes the phase through the range before it reads the bottom rail, because a word that jumps from +20 to -20 keeps its side.
+Runs of this tree gave 0 failures in 487 checks, for 95 to 116 CPU-seconds on the shared machine. Two of the first landing's benches changed on purpose. `pi_decode_tb` now takes the phase through the range before it reads the bottom rail, because a word that jumps from +20 to -20 keeps its side. `cold_start_tb` runs in the shared harness and waits up to 80 µs for lock instead of 4 µs, because calibration now comes first, and it checks the calibrated ratios.

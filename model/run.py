@@ -1,0 +1,130 @@
+"""Builds the loop model in Verilator and runs one of its cases.
+
+python -m model.run --params FILE [--params FILE ...] --out DIR --case phase_step"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sim import loop
+from sim.tuning import cpu_seconds
+
+from . import params
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+COMPLETE = "lovat_model_complete"
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$", re.M)
+PHASE_STEP = 60e-12
+PHASE_STEP_CYCLES = 63
+N = 16
+
+
+class ModelError(RuntimeError):
+    """A model build or run that gave no trustworthy result."""
+
+
+def sources():
+    """The parameter package first, then the logic's RTL and the model. The d_cosim wrapper stays out."""
+    logic = sorted(path for path in (ROOT / "rtl").glob("lovat_*.sv") if path.name != "lovat_cosim.sv")
+    blocks = sorted(MODEL.glob("lovat_*_model.sv"))
+    return [MODEL / "lovat_params.sv", *logic, *blocks, MODEL / "lovat_model.sv", MODEL / "lovat_model_tb.sv"]
+
+
+def build(out):
+    """Verilator binary of the model's testbench in out/obj. Returns its path."""
+    work = Path(out) / "obj"
+    work.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+               "--top-module", "lovat_model_tb", "-Mdir", str(work), "-o", "lovat_model", *map(str, sources())]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ModelError("verilator is not on the PATH, so the model can't be built") from None
+    (Path(out) / "build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        errors = [line for line in (done.stdout + done.stderr).splitlines() if "%Error" in line]
+        raise ModelError("the model's build failed: " + ("; ".join(errors[:5]) or f"see {out}/build.log"))
+    return work / "lovat_model"
+
+
+def simulate(binary, files, case, out, options=None):
+    """One case in its own folder. Returns its printed figures; a run that stops early or breaks an assertion fails."""
+    tables = params.read_all(files)
+    folder = Path(out)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for k, table in enumerate(tables):
+        written.append(folder / f"params{k}.txt")
+        params.write(written[-1], table)
+    arguments = [f"+params{k}={path}" for k, path in enumerate(written)] + [f"+case={case}", f"+errors={folder / 'errors.txt'}"]
+    arguments += [f"+{name}={value}" for name, value in (options or {}).items()]
+    done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    stated = [line[len("error: "):] for line in log.splitlines() if line.startswith("error: ")]
+    if stated:
+        raise ModelError(f"{case}: {stated[0]}")
+    if done.returncode != 0 or COMPLETE not in log:
+        raise ModelError(f"{case}: the simulation did not finish (exit {done.returncode}, see {folder / 'run.log'})")
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    if figures.get("assertions", 1) != 0:
+        raise ModelError(f"{case}: {int(figures.get('assertions', 0))} assertions failed (see {folder / 'run.log'})")
+    return figures
+
+
+def read_errors(path):
+    """Reference edge times and phase errors (s) that the model wrote, one reference cycle a row."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise ModelError(f"{path}: expected two columns of two or more rows, found {data.shape}")
+    return data[:, 0], data[:, 1]
+
+
+def phase_step(files, out, codes=None, kp=None, binary=None):
+    """The 60 ps phase step from lock at N = 16, at the codes for 16 x f_ref unless given. Errors are t_div - t_ref."""
+    table = params.read_all(files)[0]
+    target = N * table["f_ref"]
+    band, tap, fine = codes or params.codes(table, target)
+    gain = params.frequency(table, band, tap, fine) * table["dco_fine_rel"]
+    mantissa, shift, _ = kp or loop.proportional_gain(table["tdc_step"], gain, target)
+    binary = binary or build(out)
+    options = {"band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "ndiv": N,
+               "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES}
+    figures = simulate(binary, files, "phase_step", Path(out) / "phase_step", options)
+    if figures.get("unpaired", 1) != 0:
+        raise ModelError("phase_step: a reference edge had no divided edge within half a period")
+    times, errors = read_errors(Path(out) / "phase_step" / "errors.txt")
+    return {"times": times, "errors": errors, "codes": (band, tap, fine), "kp": (mantissa, shift), "gain": gain}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", action="append", required=True, help="parameter file; several for a temperature range")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--case", choices=["phase_step"], default="phase_step")
+    args = parser.parse_args(argv)
+    started = cpu_seconds()
+    try:
+        found = phase_step(args.params, args.out)
+    except (ModelError, params.ParamError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    band, tap, fine = found["codes"]
+    print(f"model phase step of {PHASE_STEP * 1e12:.0f} ps from lock at N = {N}: band {band}, tap {tap}, fine word {fine}, "
+          f"{found['gain'] / 1e6:.3f} MHz a fine LSB, Kp {found['kp'][0]}x2^{found['kp'][1]}/16; errors per reference cycle in "
+          f"{Path(args.out) / 'phase_step' / 'errors.txt'}")
+    print("errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in found["errors"]))
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,6 +19,10 @@ module lovat_div_model (
   bit  restart_seen = 1'b0;
   bit  skip = 1'b0;
 
+  // for the bench: when the last restart was seen and loaded
+  real armed_at = 0.0;
+  real loaded_at = 0.0;
+
   // The first divided edge after a restart lands from div_restart_early to one DCO
   // period above it against the next reference edge, so the output delay is that
   // period plus the earliest landing. The measured late end must lie in the window.
@@ -45,7 +49,10 @@ module lovat_div_model (
   always @(s) assert (s <= 3'd4) else violation($sformatf("s = %0d is above 4", s));
 
   always @(posedge ref_clk) begin
-    if (restart && !restart_seen) armed = 1'b1;
+    if (restart && !restart_seen) begin
+      armed    = 1'b1;
+      armed_at = seconds();
+    end
     restart_seen = restart;
   end
 
@@ -58,8 +65,9 @@ module lovat_div_model (
     last_rise = now;
     skip = fast && !skip;
     if (armed) begin
-      armed = 1'b0;
-      count = 1;
+      armed     = 1'b0;
+      count     = 1;
+      loaded_at = now;
     end else if (!skip) begin
       count = count + 1;
       if (count >= n) count = 0;

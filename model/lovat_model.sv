@@ -55,10 +55,9 @@ module lovat_model (
   // lock, once asserted in a clean run, is held
   bit locked_once = 1'b0;
 
-  always @(posedge ref_clk) begin
-    if (lock === 1'b1) locked_once = 1'b1;
-    if (clean) assert (!(locked_once && lock !== 1'b1)) else violation("lock fell in a clean run");
-  end
+  always @(posedge lock) locked_once = 1'b1;
+
+  always @(negedge lock) assert (!(clean && locked_once)) else violation("lock fell in a clean run");
 
   // Phase error at every reference edge: the nearest divided edge, looked for up to
   // half a period on either side, less the reference edge (s, positive when late).
@@ -73,7 +72,19 @@ module lovat_model (
     half_period = 0.5 / value("f_ref", temp_c);
   end
 
+  // After the first lock, every reference period must hold exactly one divided edge.
+  // Periods are counted between falling reference edges, so an edge right at the
+  // rising one is never split across two.
+  int  slips = 0;
+  int  rises_in_period = 0;
+
+  always @(negedge ref_clk) begin
+    if (locked_once && rises_in_period != 1) slips++;
+    rises_in_period = 0;
+  end
+
   always @(posedge div_clk) begin
+    rises_in_period++;
     div_rises.push_back(seconds());
     if (div_rises.size() > 4) void'(div_rises.pop_front());
   end

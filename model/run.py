@@ -52,8 +52,9 @@ def build(out):
     return work / "lovat_model"
 
 
-def simulate(binary, files, case, out, options=None):
-    """One case in its own folder. Returns its printed figures; a run that stops early or breaks an assertion fails."""
+def simulate(binary, files, case, out, options=None, allow_assertions=False):
+    """One case in its own folder. Returns its printed figures; a run that stops early fails, and so does one that
+    breaks an assertion unless the caller judges them."""
     tables = params.read_all(files)
     folder = Path(out)
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,7 +73,9 @@ def simulate(binary, files, case, out, options=None):
     if done.returncode != 0 or COMPLETE not in log:
         raise ModelError(f"{case}: the simulation did not finish (exit {done.returncode}, see {folder / 'run.log'})")
     figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    if figures.get("assertions", 1) != 0:
+    if "assertions" not in figures:
+        raise ModelError(f"{case}: the run gave no assertion count (see {folder / 'run.log'})")
+    if figures["assertions"] != 0 and not allow_assertions:
         raise ModelError(f"{case}: {int(figures.get('assertions', 0))} assertions failed (see {folder / 'run.log'})")
     return figures
 

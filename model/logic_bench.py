@@ -1,0 +1,202 @@
+"""The logic's self-checking bench: the logic's RTL in closed loop around the block models.
+
+The blocks take the round values below, not a corner's, so the bench runs once. Every case prints one line, passed or a
+listed miss with each condition that failed, and the bench ends with failures, cases, the reset test's reset_x_bits
+and its CPU seconds. python -m model.logic_bench [--out DIR]"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from sim.tuning import cpu_seconds
+
+from . import params
+from .run import ROOT, ModelError, build, simulate
+
+# Round values near tt, stated here for the bench alone: 4.0 GHz sits at band 0, tap 52 and band 1, tap 74; a tap is
+# 0.74% (37 fine LSBs) at 4.0 GHz, and the fine range is 3.4 taps.
+ROUND = {"corner": "round", "vdd": 0.7, "temp_c": 25, "f_ref": 250e6, "ladder_v0": 0.378, "ladder_v_step": 0.00155,
+         "ladder_tau": 16e-6, "ladder_drift_v": 1e-4, "ldo_offset": -0.03, "ldo_tau": 2.5e-9,
+         "dco_b0_a0": 4.4e9, "dco_b0_a1": 1.9e10, "dco_b0_a2": 0.0, "dco_b1_a0": 3.8e9, "dco_b1_a1": 1.6e10, "dco_b1_a2": 0.0,
+         "dco_b2_a0": 3.2e9, "dco_b2_a1": 1.4e10, "dco_b2_a2": 0.0, "dco_b3_a0": 2.7e9, "dco_b3_a1": 1.2e10, "dco_b3_a2": 0.0,
+         "dco_fine_rel": -2e-4, "dco_fine_tau": 0.84e-9, "div_fmax": 11e9, "div_restart_early": -151e-12,
+         "div_restart_late": 68e-12, "tdc_step": 5e-12, "tdc_zero": 0.0, "tdc_range": 20, "tdc_paired": 0}
+
+# The ramp's DCO: 4% faster at -40 C and 5% slower at 125 C than at 25 C, with a tap worth 1.7 times more fine LSBs
+# cold than hot, as the review's ratio finding has it
+RAMP = {-40: (1.04, 1.3), 25: (1.0, 1.0), 125: (0.95, 0.77)}
+
+# Register values for a cold start at N = 16 (Kp from sim.loop.proportional_gain for these blocks)
+REGISTERS = {"ndiv": 16, "band": 1, "tap": 100, "fine": 64, "kp_mant": 3, "kp_shift": 2, "norm": 64, "window_low": 32,
+             "window_high": 95, "ratio_up": 37, "ratio_down": 37, "bypass_cycles": 64, "fd_log2m": 8, "fd_log2m_long": 11,
+             "fd_deadzone": 2, "lock_window": 4, "lock_count": 32}
+
+# Pass conditions
+COLD_LOCK_US = 250       # bypass, band and tap SARs, linear steps and up to three fine SARs of 2^11 cycles
+LOCK_ERROR_PS = 20
+RESTART_LOCK_US = 1.0    # from a restart landing anywhere in its spread to lock
+REENTRY_US = 20          # relock after an outage or a slip, with the frequency unchanged
+SLIP_RELOCK_US = 5
+DROP_CYCLES = 16
+RAMP_ERROR_PS = 60
+RAMP_HANDOVERS = 3
+FREQUENCY_TOLERANCE = 1e-3
+LANDING_TOLERANCE_PS = 2
+STOP_US = 1500
+
+RESET_FIGURE = re.compile(r"^reset_x_bits = (\d+)$", re.M)
+
+
+@dataclass
+class Case:
+    name: str
+    case: str
+    checks: list
+    options: dict = field(default_factory=dict)
+    changes: dict = field(default_factory=dict)
+    ramp: bool = False
+
+
+def at_most(limit):
+    return lambda value: value <= limit, f"at most {limit:g}"
+
+
+def at_least(limit):
+    return lambda value: value >= limit, f"at least {limit:g}"
+
+
+def equal(wanted):
+    return lambda value: value == wanted, f"{wanted:g}"
+
+
+def near(wanted, tolerance):
+    return lambda value: abs(value - wanted) <= tolerance, f"{wanted:g} within {tolerance:g}"
+
+
+def cold_checks():
+    return [("locked", equal(1)), ("lock_us", at_most(COLD_LOCK_US)), ("error_ps", at_most(LOCK_ERROR_PS)),
+            ("lock_falls", equal(0)), ("dco_mhz", near(4000, 4000 * FREQUENCY_TOLERANCE))]
+
+
+def cases():
+    spread = (ROUND["div_restart_early"], ROUND["div_restart_late"])
+    found = [Case(f"cold_start_phase_{k:02d}", "cold_start", cold_checks(), {"phase": k}) for k in range(16)]
+    for k in range(8):
+        landing = spread[0] + (spread[1] - spread[0]) * k / 7
+        found.append(Case(f"restart_landing_{landing * 1e12:+.0f}ps", "restart_landing",
+                          cold_checks() + [("landing_ps", near(landing * 1e12, LANDING_TOLERANCE_PS)),
+                                           ("restart_to_lock_us", at_most(RESTART_LOCK_US))],
+                          {"landing_fs": round(landing * 1e15)}))
+    reentry = [("lock_fell", equal(1)), ("relock_us", at_most(REENTRY_US)), ("error_ps", at_most(LOCK_ERROR_PS))]
+    found += [
+        Case("reference_missing_at_power_up", "reference_missing",
+             [("ref_lost_seen", equal(1)), ("relock_us", at_most(COLD_LOCK_US)), ("error_ps", at_most(LOCK_ERROR_PS))]),
+        Case("reference_outage_in_lock", "reference_outage", [("ref_lost_seen", equal(1))] + reentry),
+        # Every tap gives the same vref, at which band 1 runs 0.44% above 4.0 GHz: the search still locks at a
+        # fine word of 86, but a tap step moves the fine word by nothing, so the ratio has no usable value.
+        Case("ratio_calibration_fails", "cold_start",
+             [("cal_failed", equal(1)), ("locked", equal(1)), ("lock_us", at_most(COLD_LOCK_US)),
+              ("error_ps", at_most(LOCK_ERROR_PS))], changes={"ladder_v_step": 0.0, "ladder_v0": 0.4937}),
+        Case("ndiv_16_to_15_in_lock", "ndiv_change",
+             [("lock_drop_cycles", at_most(DROP_CYCLES)), ("locked", equal(1)), ("lock_us", at_most(COLD_LOCK_US)),
+              ("error_ps", at_most(LOCK_ERROR_PS)), ("dco_mhz", near(3750, 3750 * FREQUENCY_TOLERANCE))]),
+        Case("forced_slip_relock", "forced_slip",
+             [("lock_drop_cycles", at_most(DROP_CYCLES)), ("relock_us", at_most(SLIP_RELOCK_US)), ("band_moved", equal(0)),
+              ("tap_moved", equal(0)), ("error_ps", at_most(LOCK_ERROR_PS))]),
+        Case("register_writes_out_of_range", "register_writes",
+             [("refused", equal(4)), ("write_refused_flag", equal(1)), ("changed", equal(0)), ("lock_falls", equal(0))]),
+        # the first tap trial in band 0 runs at 4.35 GHz, which this divider reads as half
+        Case("search_with_divider_limit", "cold_start", cold_checks(), changes={"div_fmax": 4.2e9}),
+        Case("temperature_ramp_handovers", "temperature_ramp",
+             [("slips", equal(0)), ("phase_err_ps", at_most(RAMP_ERROR_PS)), ("handovers", at_least(RAMP_HANDOVERS)),
+              ("lock_falls", equal(0))], ramp=True),
+    ]
+    return found
+
+
+def files_for(case, folder):
+    """Parameter files of one case in its folder: the round values with its changes, or three for the ramp."""
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for temp, (speed, slope) in (RAMP.items() if case.ramp else [(ROUND["temp_c"], (1.0, 1.0))]):
+        table = dict(ROUND, temp_c=temp, **case.changes)
+        for band in range(params.BANDS):
+            table[f"dco_b{band}_a0"] *= speed
+            table[f"dco_b{band}_a1"] *= slope
+        written.append(folder / f"round{len(written)}.txt")
+        params.write(written[-1], table)
+    return written
+
+
+def judge(case, figures):
+    """Misses of one case, each as text; an empty list is a pass."""
+    misses = []
+    if figures.get("assertions", 0):
+        misses.append(f"{int(figures['assertions'])} model assertions failed")
+    for name, (rule, wanted) in case.checks:
+        if name not in figures:
+            misses.append(f"{name} not reported")
+        elif not rule(figures[name]):
+            misses.append(f"{name} = {figures[name]:g}, wanted {wanted}")
+    return misses
+
+
+def run_case(binary, case, folder):
+    options = dict(REGISTERS, **case.options, stop_us=STOP_US, limit_us=COLD_LOCK_US + 150)
+    try:
+        figures = simulate(binary, files_for(case, folder), case.case, folder, options, allow_assertions=True)
+    except (ModelError, params.ParamError) as error:
+        return [str(error)]
+    return judge(case, figures)
+
+
+def reset_test(folder):
+    """reset_x_bits from the logic's Icarus reset test, or the reason it gave none."""
+    script = ROOT / "tests" / "logic" / "reset.sh"
+    if not script.exists():
+        return None, f"{script.relative_to(ROOT)} is not in this tree"
+    done = subprocess.run(["bash", str(script), str(folder)], cwd=ROOT, capture_output=True, text=True)
+    found = RESET_FIGURE.search(done.stdout)
+    if done.returncode != 0 or not found:
+        return None, f"the reset test failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-300:]}"
+    return int(found.group(1)), None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--only", default=None, help="run the cases whose name holds this text")
+    args = parser.parse_args(argv)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
+    folder.mkdir(parents=True, exist_ok=True)
+    started = cpu_seconds()
+    chosen = [case for case in cases() if not args.only or args.only in case.name]
+    try:
+        binary = build(folder)
+    except ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"logic RTL in closed loop around the block models with the bench's round values (not a corner's); "
+          f"{len(chosen)} cases")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda case: run_case(binary, case, folder / case.name), chosen))
+    for case, misses in zip(chosen, results):
+        print(f"{case.name}: " + ("passed" if not misses else "miss: " + "; ".join(misses)))
+    print(f"failures = {sum(1 for misses in results if misses)}")
+    print(f"cases = {len(chosen)}")
+    x_bits, reason = reset_test(folder / "reset")
+    if x_bits is None:
+        print(f"reset test: no figure, because {reason}")
+    else:
+        print(f"reset_x_bits = {x_bits}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

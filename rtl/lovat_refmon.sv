@@ -1,0 +1,114 @@
+// Missing-reference watchdog. It runs on div_clk, which the DCO drives from
+// reset at the preset codes, so it works when no reference ever arrives. Each
+// reference edge steps a two-bit Gray counter that div_clk samples through two
+// flops; lost is raised after LIMIT div_clk cycles without a steady edge and is
+// held until the reference has been steady for RECOVER edges and the ref_clk
+// domain has acknowledged the flag.
+//
+// A runt on ref_clk either clocks the Gray counter or it does not. The counter
+// has no illegal state, so a runt that leaves it anywhere costs at most a false
+// edge. An edge only counts as steady when it follows the one before within
+// GAP div_clk cycles, so isolated runts neither hold lost off nor clear it.
+module lovat_refmon #(
+  parameter int LIMIT   = 32,
+  parameter int GAP     = 8,
+  parameter int RECOVER = 16
+) (
+  input  logic ref_clk,
+  input  logic div_clk,
+  input  logic rst_n,
+  output logic lost,
+  output logic ref_lost
+);
+
+  logic [1:0] ref_gray;
+  logic       lost_meta, lost_sync, ack;
+  logic       div_reset_meta, div_rst_n;
+  logic [1:0] gray_meta, gray_sync, gray_last;
+  logic       ack_meta, ack_sync;
+  logic       edge_seen, steady;
+  localparam int SW = $clog2(GAP + 1);
+  localparam int MW = $clog2(LIMIT + 1);
+  localparam int RW = $clog2(RECOVER + 1);
+
+  logic [SW-1:0] since_edge;
+  logic [MW-1:0] missing;
+  logic [RW-1:0] run;
+
+  // ref_clk domain
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) ref_gray <= '0;
+    else        ref_gray <= {ref_gray[0], !ref_gray[1]};
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lost_meta <= 1'b0;
+      lost_sync <= 1'b0;
+      ack       <= 1'b0;
+    end else begin
+      lost_meta <= lost;
+      lost_sync <= lost_meta;
+      ack       <= lost_sync;
+    end
+  end
+
+  assign ref_lost = lost_sync;
+
+  // div_clk domain reset, released on div_clk
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      div_reset_meta <= 1'b0;
+      div_rst_n      <= 1'b0;
+    end else begin
+      div_reset_meta <= 1'b1;
+      div_rst_n      <= div_reset_meta;
+    end
+  end
+
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+      gray_last <= '0;
+      ack_meta  <= 1'b0;
+      ack_sync  <= 1'b0;
+    end else begin
+      gray_meta <= ref_gray;
+      gray_sync <= gray_meta;
+      gray_last <= gray_sync;
+      ack_meta  <= ack;
+      ack_sync  <= ack_meta;
+    end
+  end
+
+  assign edge_seen = gray_sync != gray_last;
+  assign steady    = edge_seen && since_edge < SW'(GAP);
+
+  // edge spacing, missing count and steady run
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      since_edge <= '0;
+      missing    <= '0;
+      run        <= '0;
+      lost       <= 1'b0;
+    end else begin
+      if (edge_seen)                   since_edge <= '0;
+      else if (since_edge != SW'(GAP)) since_edge <= since_edge + 1'b1;
+
+      if (steady)                       missing <= '0;
+      else if (missing != MW'(LIMIT))   missing <= missing + 1'b1;
+
+      if (steady) begin
+        if (run != RW'(RECOVER)) run <= run + 1'b1;
+      end else if (since_edge == SW'(GAP)) begin
+        run <= '0;
+      end
+
+      // RECOVER steady edges outlast the ref_clk synchroniser, so the core has seen ref_lost before it falls
+      if (missing == MW'(LIMIT))                          lost <= 1'b1;
+      else if (ack_sync && steady && run == RW'(RECOVER)) lost <= 1'b0;
+    end
+  end
+
+endmodule

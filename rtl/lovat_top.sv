@@ -1,0 +1,65 @@
+// Logic top for synthesis and the model bench: registers, watchdog and loop core
+module lovat_top (
+  input  logic         pclk,
+  input  logic         presetn,
+  input  logic         psel,
+  input  logic         penable,
+  input  logic         pwrite,
+  input  logic [7:0]   paddr,
+  input  logic [31:0]  pwdata,
+  output logic [31:0]  prdata,
+  output logic         pready,
+  output logic         pslverr,
+
+  input  logic         ref_clk,
+  input  logic         div_clk,
+  input  logic         rst_n,
+  input  logic [39:0]  tdc_q,
+
+  output logic         ldo_en,
+  output logic         bypass,
+  output logic [1:0]   band,
+  output logic [127:0] sel,
+  output logic [6:0]   fine_t,
+  output logic [3:0]   fine_b,
+  output logic [2:0]   s,
+  output logic         restart,
+  output logic         lock
+);
+
+  logic       enable, track_start, restart_request, ndiv_load, norm_enable, ratio_load;
+  logic [4:0] ndiv, lock_window;
+  logic [1:0] preset_band;
+  logic [6:0] preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
+  logic [7:0] bypass_cycles, norm, fd_deadzone, fd_deadzone_outer, fd_sleep, lock_count;
+  logic [2:0] kp_mant, kp_shift;
+  logic [3:0] fd_log2m, fd_log2m_long, slip_count;
+  logic [6:0] status, fine, tap;
+  logic       lost, ref_lost;
+
+  // not yet taken by the loop core
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       unused;
+  assign unused = &{enable, restart_request, ndiv_load, norm_enable, ratio_load, fd_deadzone_outer, fd_sleep,
+                    slip_count, ref_lost};
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  lovat_regs regs (
+    .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .ref_clk, .rst_n, .enable, .track_start, .restart_request, .ndiv, .ndiv_load, .preset_band, .preset_tap,
+    .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .norm_enable, .norm, .fd_log2m, .fd_log2m_long, .fd_deadzone,
+    .fd_deadzone_outer, .fd_sleep, .window_low, .window_high, .ratio_up, .ratio_down, .ratio_load, .lock_window,
+    .lock_count, .slip_count, .lock, .lock_lost(1'b0), .cal_failed(1'b0), .state(status), .band, .tap, .fine,
+    .ratio_up_tracked(ratio_up), .ratio_down_tracked(ratio_down), .ref_lost(lost)
+  );
+
+  lovat_refmon refmon (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);
+
+  lovat_logic core (
+    .ref_clk, .rst_n, .div_clk, .tdc_q, .track_start, .ndiv, .preset_band, .preset_tap, .preset_fine, .kp_mant,
+    .kp_shift, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles, .fd_log2m, .fd_log2m_long,
+    .fd_deadzone, .lock_window, .lock_count, .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart, .lock,
+    .status, .fine, .tap
+  );
+
+endmodule

@@ -1,0 +1,179 @@
+// Unit bench for lovat_refmon: power-up without reference, outages, runts and div_clk from 0.6 to 3.6 times ref
+`timescale 1ns/1ps
+
+module refmon_tb;
+
+  localparam int LIMIT = 32;
+  localparam int RECOVER = 16;
+
+  logic ref_clk = 1'b0;
+  logic div_clk = 1'b0;
+  logic rst_n;
+  logic lost, ref_lost;
+
+  bit   ref_on = 1'b0;
+  real  div_half = 2.13;
+
+  int failures = 0;
+  int checks = 0;
+
+  lovat_refmon dut (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);
+
+  always #(div_half) div_clk = !div_clk;
+
+  // reference at 250 MHz while ref_on
+  always begin
+    wait (ref_on);
+    #2 ref_clk = 1'b1;
+    #2 ref_clk = 1'b0;
+  end
+
+  task automatic check(input string what, input bit ok);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s at %0t", what, $time);
+    end
+  endtask
+
+  // a pulse too short to clock a flop reliably reaches RTL as one edge, or none
+  task automatic runt();
+    ref_clk = 1'b1;
+    #0.02 ref_clk = 1'b0;
+  endtask
+
+  task automatic div_cycles(input int n);
+    repeat (n) @(posedge div_clk);
+  endtask
+
+  // ref_clk cycles while lost is high, and div_clk cycles from the first reference edge to its fall
+  int ref_lost_cycles;
+  always @(posedge ref_clk) if (ref_lost) ref_lost_cycles++;
+
+  task automatic recover(input string what);
+    int cycles;
+    ref_lost_cycles = 0;
+    cycles = 0;
+    ref_on = 1'b1;
+    while (lost && cycles < 400) begin
+      @(posedge div_clk);
+      cycles++;
+    end
+    $display("%s: lost clears after %0d div_clk cycles", what, cycles);
+    check($sformatf("%s: lost clears after %0d div_clk cycles", what, cycles), !lost && cycles >= RECOVER);
+    repeat (6) @(posedge ref_clk);
+    check($sformatf("%s: ref_lost high for %0d ref_clk cycles", what, ref_lost_cycles),
+          ref_lost_cycles >= 3 && !ref_lost);
+  endtask
+
+  // lost must rise within LIMIT plus the synchroniser of the last edge
+  task automatic outage(input string what);
+    int cycles;
+    ref_on = 1'b0;
+    @(negedge ref_clk);
+    cycles = 0;
+    while (!lost && cycles < 200) begin
+      @(posedge div_clk);
+      cycles++;
+    end
+    $display("%s: lost after %0d div_clk cycles", what, cycles);
+    check($sformatf("%s: lost after %0d div_clk cycles", what, cycles), lost && cycles >= LIMIT && cycles <= LIMIT + 5);
+  endtask
+
+  task automatic steady_run(input string what, input int n);
+    int raised;
+    raised = 0;
+    for (int i = 0; i < n; i++) begin
+      @(posedge div_clk);
+      if (lost) raised++;
+    end
+    check($sformatf("%s: lost never raised", what), raised == 0);
+  endtask
+
+  initial begin
+    // power-up with no reference, div_clk running from the preset codes
+    #1 rst_n = 1'b0;
+    #20;
+    check("lost and ref_lost low in reset", lost === 1'b0 && ref_lost === 1'b0);
+    rst_n = 1'b1;
+    div_cycles(LIMIT + 5);
+    check("lost at power-up without reference", lost === 1'b1);
+    check("ref_lost holds its reset value with no ref_clk", ref_lost === 1'b0);
+
+    // runts a few div_clk cycles further apart than GAP neither clear lost nor clock it away
+    for (int i = 0; i < 20; i++) begin
+      div_cycles(12);
+      runt();
+    end
+    div_cycles(4);
+    check("lost held through spaced runts", lost === 1'b1);
+
+    // a short burst of runts gets the acknowledge through but not the steady run
+    for (int i = 0; i < 6; i++) begin
+      #4 runt();
+    end
+    div_cycles(20);
+    check("acknowledge seen after a runt burst", dut.ack_sync === 1'b1);
+    check("lost held after a six-edge burst", lost === 1'b1);
+
+    // a runt can leave the Gray counter in any state
+    dut.ref_gray = 2'b11;
+    div_cycles(10);
+    check("lost held after a Gray jump", lost === 1'b1);
+
+    recover("first reference");
+
+    // normal running at three div_clk rates
+    steady_run("div_clk near ref", 3000);
+    div_half = 0.56;
+    steady_run("div_clk at 3.6 times ref", 6000);
+    div_half = 3.3;
+    steady_run("div_clk at 0.6 times ref", 2000);
+    div_half = 2.13;
+
+    // outage in lock and its return
+    outage("outage at ref rate");
+    div_cycles(100);
+    recover("return at ref rate");
+
+    div_half = 0.56;
+    outage("outage at 3.6 times ref");
+    recover("return at 3.6 times ref");
+    div_half = 2.13;
+
+    // spaced runts while running do not hold lost off
+    ref_on = 1'b0;
+    @(negedge ref_clk);
+    fork
+      begin
+        repeat (12) begin
+          div_cycles(12);
+          runt();
+        end
+      end
+      begin
+        div_cycles(LIMIT + 6);
+        check("lost rises through spaced runts", lost === 1'b1);
+      end
+    join
+    recover("return after runts");
+
+    // a Gray jump while running costs no more than one edge
+    dut.ref_gray = dut.ref_gray ^ 2'b11;
+    steady_run("Gray jump in a steady reference", 200);
+
+    // reset while lost
+    outage("outage before reset");
+    rst_n = 1'b0;
+    #5 check("reset clears lost", lost === 1'b0);
+    rst_n = 1'b1;
+    div_cycles(LIMIT + 5);
+    check("lost again after reset with no reference", lost === 1'b1);
+    recover("return after reset");
+
+    $display("logic_refmon.checks = %0d", checks);
+    $display("logic_refmon.failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,312 @@
+// Unit bench for lovat_regs: reset values, transfers into ref_clk, refused writes, STATUS and lone resets
+`timescale 1ns/1ps
+
+module regs_tb;
+
+  localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, PRESET = 8'h08, LOOP = 8'h0c;
+  localparam logic [7:0] FD = 8'h10, HANDOVER = 8'h14, LOCK = 8'h18, STATUS = 8'h1c;
+
+  logic        pclk = 1'b0, ref_clk = 1'b0;
+  logic        presetn, rst_n;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0, prdata;
+  logic        pready, pslverr;
+
+  logic        enable, track_start, restart_request, ndiv_load, norm_enable, ratio_load;
+  logic [4:0]  ndiv, lock_window;
+  logic [1:0]  preset_band;
+  logic [6:0]  preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
+  logic [7:0]  bypass_cycles, norm, fd_deadzone, fd_deadzone_outer, fd_sleep, lock_count;
+  logic [2:0]  kp_mant, kp_shift;
+  logic [3:0]  fd_log2m, fd_log2m_long, slip_count;
+
+  logic        lock = 1'b0, lock_lost = 1'b0, cal_failed = 1'b0, ref_lost = 1'b0;
+  logic [6:0]  state = 7'h15, tap = 7'd70, fine = 7'd64, ratio_up_tracked = 7'd41, ratio_down_tracked = 7'd37;
+  logic [1:0]  band = 2'd1;
+
+  bit ref_on = 1'b1;
+
+  int failures = 0;
+  int checks = 0;
+
+  lovat_regs dut (.*);
+
+  always #5 pclk = !pclk;
+
+  always begin
+    wait (ref_on);
+    #2 ref_clk = 1'b1;
+    #2 ref_clk = 1'b0;
+  end
+
+  task automatic check(input string what, input bit ok);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s at %0t", what, $time);
+    end
+  endtask
+
+  // APB transfers, no wait states
+  logic error;
+
+  task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data, output logic [31:0] read);
+    @(posedge pclk);
+    #1 psel = 1'b1;
+    pwrite = write;
+    paddr = address;
+    pwdata = data;
+    @(posedge pclk);
+    #1 penable = 1'b1;
+    #1 read = prdata;
+    error = pslverr;
+    check("pready in the access phase", pready === 1'b1);
+    @(posedge pclk);
+    #1 psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  task automatic write(input logic [7:0] address, input logic [31:0] data);
+    logic [31:0] ignored;
+    apb(1'b1, address, data, ignored);
+  endtask
+
+  logic [31:0] value;
+
+  task automatic read(input logic [7:0] address);
+    apb(1'b0, address, 32'd0, value);
+  endtask
+
+  task automatic expect_read(input string what, input logic [7:0] address, input logic [31:0] want);
+    read(address);
+    check($sformatf("%s: read %08h, want %08h", what, value, want), value === want && !error);
+  endtask
+
+  // pulses in ref_clk
+  int ndiv_loads = 0, restarts = 0, ratio_loads = 0, wide_pulses = 0;
+  logic [4:0] ndiv_at_load;
+  logic ndiv_load_before = 1'b0;
+
+  always @(posedge ref_clk) begin
+    if (ndiv_load) begin
+      ndiv_loads++;
+      ndiv_at_load = ndiv;
+      if (ndiv_load_before) wide_pulses++;
+    end
+    ndiv_load_before = ndiv_load;
+    if (restart_request) restarts++;
+    if (ratio_load) ratio_loads++;
+  end
+
+  // every ref_clk edge sees either the old or the new configuration, never a mix
+  logic [196:0] config_old, config_new;
+  bit watching = 1'b0;
+  int mixed = 0;
+
+  always @(posedge ref_clk) begin
+    #0.1;
+    if (watching && dut.config_ref !== config_old && dut.config_ref !== config_new) mixed++;
+  end
+
+  task automatic wait_ref(input int n);
+    repeat (n) @(posedge ref_clk);
+    #0.5;
+  endtask
+
+  task automatic refused_write(input string what, input logic [7:0] address, input logic [31:0] data);
+    logic [196:0] config_before;
+    int loads;
+    write(STATUS, 32'h10);
+    config_before = dut.config_ref;
+    loads = ndiv_loads;
+    write(address, data);
+    check($sformatf("%s: pslverr", what), error === 1'b1);
+    wait_ref(20);
+    check($sformatf("%s: ref_clk side unchanged", what), dut.config_ref === config_before);
+    check($sformatf("%s: no ndiv_load", what), ndiv_loads == loads);
+    read(STATUS);
+    check($sformatf("%s: write_refused set", what), value[4] === 1'b1);
+  endtask
+
+  initial begin
+    #1 presetn = 1'b0;
+    rst_n = 1'b0;
+    #30 presetn = 1'b1;
+    rst_n = 1'b1;
+    wait_ref(20);
+
+    // reset values on both sides
+    expect_read("CTRL reset", CTRL, 32'h0000_0001);
+    expect_read("NDIV reset", NDIV, 32'h0000_0010);
+    expect_read("PRESET reset", PRESET, 32'h4040_4601);
+    expect_read("LOOP reset", LOOP, 32'h0040_0123);
+    expect_read("FD reset", FD, 32'h4010_02b8);
+    expect_read("HANDOVER reset with tracked ratios", HANDOVER, 32'h2529_5f20);
+    expect_read("LOCK reset", LOCK, 32'h0002_2003);
+    expect_read("STATUS reset", STATUS, 32'h4046_1540);
+    check("ref_clk fields at reset", enable && !track_start && ndiv == 16 && preset_band == 1 && preset_tap == 70 &&
+          preset_fine == 64 && bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && norm_enable && norm == 64 &&
+          fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_deadzone_outer == 16 && fd_sleep == 64 &&
+          window_low == 32 && window_high == 95 && ratio_up == 50 && ratio_down == 50 && lock_window == 3 &&
+          lock_count == 32 && slip_count == 2);
+    check("no pulses after reset", ndiv_loads == 0 && restarts == 0 && ratio_loads == 0);
+
+    // accepted writes reach ref_clk whole
+    config_old = dut.config_ref;
+    watching = 1'b1;
+    write(PRESET, 32'h0823_7a02);
+    check("PRESET write accepted", error === 1'b0);
+    config_new = config_old;
+    config_new[128 +: 32] = 32'h0823_7a02;
+    wait_ref(20);
+    check("PRESET fields in ref_clk", preset_band == 2 && preset_tap == 122 && preset_fine == 35 && bypass_cycles == 8);
+    expect_read("PRESET read back", PRESET, 32'h0823_7a02);
+
+    config_old = dut.config_ref;
+    write(FD, 32'h2008_0394);
+    config_new = config_old;
+    config_new[64 +: 32] = 32'h2008_0394;
+    wait_ref(20);
+    check("FD fields in ref_clk", fd_log2m == 4 && fd_log2m_long == 9 && fd_deadzone == 3 && fd_deadzone_outer == 8 &&
+          fd_sleep == 32);
+    watching = 1'b0;
+    check($sformatf("no mixed configuration at a ref_clk edge (%0d)", mixed), mixed == 0);
+
+    write(LOOP, 32'h0050_0047);
+    write(LOCK, 32'h000f_ff14);
+    write(CTRL, 32'h0000_0002);
+    wait_ref(20);
+    check("LOOP fields in ref_clk", kp_mant == 7 && kp_shift == 4 && !norm_enable && norm == 80);
+    check("LOCK fields at their ends", lock_window == 20 && lock_count == 255 && slip_count == 15);
+    check("CTRL track start, disabled", track_start && !enable);
+    write(CTRL, 32'h0000_0001);
+
+    // N change gives one ndiv_load with the new N
+    write(NDIV, 32'd15);
+    wait_ref(20);
+    check($sformatf("one ndiv_load after N = 15 (%0d)", ndiv_loads), ndiv_loads == 1 && ndiv_at_load == 15 && ndiv == 15);
+    write(NDIV, 32'd15);
+    wait_ref(20);
+    check("an accepted write of the same N loads again", ndiv_loads == 2);
+    write(NDIV, 32'd12);
+    write(NDIV, 32'd13);
+    write(NDIV, 32'd14);
+    wait_ref(20);
+    check("back-to-back N writes end at the last", ndiv == 14 && ndiv_at_load == 14);
+    check("ndiv_load one cycle wide", wide_pulses == 0);
+    write(NDIV, 32'd16);
+    wait_ref(20);
+
+    // restart and ratio override pulses
+    write(CTRL, 32'h0000_0005);
+    wait_ref(20);
+    check("restart request pulse", restarts == 1);
+    expect_read("restart bit reads 0", CTRL, 32'h0000_0001);
+    write(HANDOVER, 32'h2d30_6010);
+    wait_ref(20);
+    check("ratio override pulse and values", ratio_loads == 1 && ratio_up == 48 && ratio_down == 45 &&
+          window_low == 16 && window_high == 96);
+    expect_read("HANDOVER reads the tracked ratios", HANDOVER, 32'h2529_6010);
+
+    // refused writes
+    refused_write("N = 11", NDIV, 32'd11);
+    refused_write("N = 17", NDIV, 32'd17);
+    refused_write("N = 0", NDIV, 32'd0);
+    refused_write("N = 31", NDIV, 32'd31);
+    refused_write("NDIV reserved bit", NDIV, 32'h0000_0110);
+    refused_write("Kp mantissa 0", LOOP, 32'h0040_0020);
+    refused_write("norm 0", LOOP, 32'h0000_0123);
+    refused_write("FD window below 16", FD, 32'h4010_0233);
+    refused_write("FD long window shorter", FD, 32'h4010_0278);
+    refused_write("FD outer deadzone inside", FD, 32'h4001_02b8);
+    refused_write("HANDOVER window inverted", HANDOVER, 32'h3232_2060);
+    refused_write("HANDOVER window empty", HANDOVER, 32'h3232_4040);
+    refused_write("lock window 21", LOCK, 32'h0002_2015);
+    refused_write("lock count 0", LOCK, 32'h0002_0003);
+    refused_write("slip count 0", LOCK, 32'h0000_2003);
+    refused_write("PRESET reserved bit", PRESET, 32'h4040_4681);
+    refused_write("CTRL reserved bit", CTRL, 32'h0000_0009);
+    refused_write("address 0x20", 8'h20, 32'd0);
+    refused_write("address 0x44", 8'h44, 32'd0);
+    refused_write("misaligned 0x06", 8'h06, 32'd16);
+    expect_read("NDIV unchanged by refusals", NDIV, 32'd16);
+    expect_read("LOOP unchanged by refusals", LOOP, 32'h0050_0047);
+    expect_read("FD unchanged by refusals", FD, 32'h2008_0394);
+
+    // write_refused clears by writing 1 only
+    write(STATUS, 32'h0);
+    read(STATUS);
+    check("write_refused stays on a 0", value[4] === 1'b1);
+    write(STATUS, 32'h10);
+    check("STATUS write accepted", error === 1'b0);
+    read(STATUS);
+    check("write_refused cleared by a 1", value[4] === 1'b0);
+
+    // reads of an undefined address
+    read(8'h24);
+    check("undefined read gives pslverr and 0", error === 1'b1 && value === 32'd0);
+    read(STATUS);
+    check("an undefined read is not a refused write", value[4] === 1'b0);
+
+    // STATUS from ref_clk
+    lock = 1'b1;
+    state = 7'h5a;
+    band = 2'd3;
+    tap = 7'd99;
+    fine = 7'd17;
+    cal_failed = 1'b1;
+    wait_ref(40);
+    expect_read("STATUS follows the core", STATUS, 32'h1163_5ac9);
+    @(posedge ref_clk) #0.5 lock_lost = 1'b1;
+    @(posedge ref_clk) #0.5 lock_lost = 1'b0;
+    lock = 1'b0;
+    wait_ref(40);
+    read(STATUS);
+    check("a one-cycle lock_lost sets the sticky bit", value[1:0] === 2'b10);
+    write(STATUS, 32'h1);
+    read(STATUS);
+    check("writing 1 to lock only leaves lock_lost", value[1] === 1'b1);
+    write(STATUS, 32'h2);
+    read(STATUS);
+    check("lock_lost cleared by a 1", value[1] === 1'b0);
+    ref_lost = 1'b1;
+    read(STATUS);
+    check("ref_lost in STATUS", value[2] === 1'b1);
+    ref_lost = 1'b0;
+    cal_failed = 1'b0;
+
+    // writes with ref_clk stopped land when it returns, and STATUS still shows ref_lost
+    ref_on = 1'b0;
+    #20 ref_lost = 1'b1;
+    write(NDIV, 32'd13);
+    check("write accepted with ref_clk stopped", error === 1'b0);
+    read(STATUS);
+    check("ref_lost read with ref_clk stopped", value[2] === 1'b1);
+    #200 check("N waits for ref_clk", ndiv == 16);
+    ref_on = 1'b1;
+    ref_lost = 1'b0;
+    wait_ref(20);
+    check("N lands when ref_clk returns", ndiv == 13 && ndiv_at_load == 13);
+
+    // a lone ref_clk reset is refilled from the pclk copy
+    rst_n = 1'b0;
+    #10 check("ref_clk side at reset values", ndiv == 16 && kp_mant == 3);
+    rst_n = 1'b1;
+    wait_ref(20);
+    check("ref_clk side refilled after its reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122);
+
+    // a lone pclk reset returns both sides to reset values, with an N load
+    ndiv_at_load = 0;
+    presetn = 1'b0;
+    #20 presetn = 1'b1;
+    wait_ref(20);
+    check("ref_clk side follows a pclk reset", ndiv == 16 && kp_mant == 3 && preset_tap == 70 && ndiv_at_load == 16);
+
+    $display("logic_regs.checks = %0d", checks);
+    $display("logic_regs.failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,68 @@
+// Reset test of lovat_top: counts output bits that are X or Z in reset and after it
+`timescale 1ns/1ps
+
+module reset_tb;
+
+  logic         pclk = 1'b0, ref_clk = 1'b0, div_clk = 1'b0;
+  logic         presetn, rst_n;
+  logic         psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]   paddr = 8'h00;
+  logic [31:0]  pwdata = 32'd0;
+  logic [39:0]  tdc_q = {20{2'b10}};
+  logic [31:0]  prdata;
+  logic         pready, pslverr;
+  logic         ldo_en, bypass, restart, lock;
+  logic [1:0]   band;
+  logic [127:0] sel;
+  logic [6:0]   fine_t;
+  logic [3:0]   fine_b;
+  logic [2:0]   s;
+
+  lovat_top dut (.*);
+
+  always #5 pclk = !pclk;
+  always #2 ref_clk = !ref_clk;
+  always #2.07 div_clk = !div_clk;
+
+  logic [181:0] outputs;
+  int           total = 0;
+
+  assign outputs = {prdata, pready, pslverr, ldo_en, bypass, band, sel, fine_t, fine_b, s, restart, lock};
+
+  task automatic sample(input string point);
+    int count;
+    count = 0;
+    for (int k = 0; k < $bits(outputs); k++) if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) count++;
+    $display("%s: %0d unknown output bits", point, count);
+    total += count;
+  endtask
+
+  initial begin
+    // resets go low from unknown, so every flop sees the edge
+    #1 presetn = 1'b0;
+    rst_n = 1'b0;
+    #50 sample("in reset");
+
+    #2 presetn = 1'b1;
+    rst_n = 1'b1;
+    @(posedge ref_clk) #0.5 sample("one ref_clk cycle after reset");
+    repeat (3) @(posedge ref_clk);
+    #0.5 sample("four ref_clk cycles after reset");
+    repeat (3) @(posedge pclk);
+    #0.5 sample("three pclk cycles after reset");
+    repeat (40) @(posedge ref_clk);
+    #0.5 sample("44 ref_clk cycles after reset");
+
+    // a read of STATUS puts the status path on prdata
+    @(posedge pclk) #1 psel = 1'b1;
+    paddr = 8'h1c;
+    @(posedge pclk) #1 penable = 1'b1;
+    #1 sample("STATUS read");
+    @(posedge pclk) #1 psel = 1'b0;
+    penable = 1'b0;
+
+    $display("reset_x_bits = %0d", total);
+    $finish;
+  end
+
+endmodule

@@ -118,7 +118,7 @@ module lovat_regs (
   logic [31:0] ctrl_q, ndiv_q, preset_q, loop_q, fd_q, handover_q, lock_q;
   logic [2:0]  index;
   logic        defined, access, write, legal, accepted, refused;
-  logic [31:0] mask, status_word;
+  logic [31:0] mask, status_word, handover_word;
 
   logic        pending, pending_ndiv, pending_restart, pending_ratio;
   logic        send, config_ready, config_loaded;
@@ -151,17 +151,18 @@ module lovat_regs (
   end
 
   // field ranges
-  always_comb begin
-    legal = defined && (pwdata & ~mask) == 32'd0;
-    case (index)
-      NDIV:     if (pwdata[4:0] < 5'd12 || pwdata[4:0] > 5'd16) legal = 1'b0;
-      LOOP:     if (pwdata[2:0] == 3'd0 || pwdata[23:16] == 8'd0) legal = 1'b0;
-      FD:       if (pwdata[3:0] < 4'd4 || pwdata[7:4] < pwdata[3:0] || pwdata[23:16] < pwdata[15:8]) legal = 1'b0;
-      HANDOVER: if (pwdata[6:0] >= pwdata[14:8]) legal = 1'b0;
-      LOCK:     if (pwdata[4:0] > 5'd20 || pwdata[15:8] == 8'd0 || pwdata[19:16] == 4'd0) legal = 1'b0;
-      default:  ;
+  function automatic logic in_range(input logic [2:0] register, input logic [23:0] data);
+    case (register)
+      NDIV:     return data[4:0] >= 5'd12 && data[4:0] <= 5'd16;
+      LOOP:     return data[2:0] != 3'd0 && data[23:16] != 8'd0;
+      FD:       return data[3:0] >= 4'd4 && data[7:4] >= data[3:0] && data[23:16] >= data[15:8];
+      HANDOVER: return data[6:0] < data[14:8];
+      LOCK:     return data[4:0] <= 5'd20 && data[15:8] != 8'd0 && data[19:16] != 4'd0;
+      default:  return 1'b1;
     endcase
-  end
+  endfunction
+
+  assign legal = defined && (pwdata & ~mask) == 32'd0 && in_range(index, pwdata[23:0]);
 
   assign accepted = write && legal;
   assign refused  = write && !legal;
@@ -219,6 +220,8 @@ module lovat_regs (
                         status_pclk[STATE_AT +: 7], status_pclk[BAND_AT +: 2], 1'b0, sticky_refused,
                         status_pclk[CAL_AT], ref_lost_sync, sticky_lock_lost, status_pclk[LOCKED_AT]};
 
+  assign handover_word = {1'b0, status_pclk[DOWN_AT +: 7], 1'b0, status_pclk[UP_AT +: 7], handover_q[15:0]};
+
   // read
   always_comb begin
     prdata = 32'd0;
@@ -229,7 +232,7 @@ module lovat_regs (
         PRESET:   prdata = preset_q;
         LOOP:     prdata = loop_q;
         FD:       prdata = fd_q;
-        HANDOVER: prdata = {1'b0, status_pclk[DOWN_AT +: 7], 1'b0, status_pclk[UP_AT +: 7], handover_q[15:0]};
+        HANDOVER: prdata = handover_word;
         LOCK:     prdata = lock_q;
         STATUS:   prdata = status_word;
         default:  ;

@@ -89,8 +89,21 @@ module regs_tb;
   logic [4:0] ndiv_at_load;
   logic ndiv_load_before = 1'b0;
 
+  // transfer times: from the write's access edge to ndiv_load, and between STATUS snapshots
+  realtime written_at, loaded_at, snapshot_at;
+  real     snapshot_gap = 0.0;
+
+  always @(posedge pclk) begin
+    if (dut.accepted && dut.index == 3'd1) written_at = $realtime;
+    if (dut.status_loaded) begin
+      if (snapshot_at > 0.0 && $realtime - snapshot_at > snapshot_gap) snapshot_gap = $realtime - snapshot_at;
+      snapshot_at = $realtime;
+    end
+  end
+
   always @(posedge ref_clk) begin
     if (ndiv_load) begin
+      loaded_at = $realtime;
       ndiv_loads++;
       ndiv_at_load = ndiv;
       if (ndiv_load_before) wide_pulses++;
@@ -187,9 +200,11 @@ module regs_tb;
     write(NDIV, 32'd15);
     wait_ref(20);
     check($sformatf("one ndiv_load after N = 15 (%0d)", ndiv_loads), ndiv_loads == 1 && ndiv_at_load == 15 && ndiv == 15);
+    $display("NDIV write to ndiv_load behind a CTRL transfer: %0.1f ns", loaded_at - written_at);
     write(NDIV, 32'd15);
     wait_ref(20);
     check("an accepted write of the same N loads again", ndiv_loads == 2);
+    $display("NDIV write to ndiv_load with the handshake idle: %0.1f ns", loaded_at - written_at);
     write(NDIV, 32'd12);
     write(NDIV, 32'd13);
     write(NDIV, 32'd14);
@@ -276,6 +291,8 @@ module regs_tb;
     check("ref_lost in STATUS", value[2] === 1'b1);
     ref_lost = 1'b0;
     cal_failed = 1'b0;
+
+    $display("longest gap between STATUS snapshots: %0.1f ns", snapshot_gap);
 
     // writes with ref_clk stopped land when it returns, and STATUS still shows ref_lost
     ref_on = 1'b0;

@@ -35,8 +35,8 @@ module lovat_regs (
   output logic [3:0]   fd_log2m,
   output logic [3:0]   fd_log2m_long,
   output logic [7:0]   fd_deadzone,
-  output logic [7:0]   fd_deadzone_outer,
-  output logic [7:0]   fd_sleep,
+  output logic [7:0]   fd_outer,
+  output logic [11:0]  fd_sleep,
   output logic [6:0]   window_low,
   output logic [6:0]   window_high,
   output logic [6:0]   ratio_up,
@@ -44,17 +44,20 @@ module lovat_regs (
   output logic         ratio_load,
   output logic [4:0]   lock_window,
   output logic [7:0]   lock_count,
-  output logic [3:0]   slip_count,
+  output logic [2:0]   slip_limit,
+  output logic [3:0]   saturation_limit,
 
   input  logic         lock,
   input  logic         lock_lost,
   input  logic         cal_failed,
-  input  logic [6:0]   state,
+  input  logic [2:0]   lost_cause,
+  input  logic [3:0]   state,
   input  logic [1:0]   band,
   input  logic [6:0]   tap,
   input  logic [6:0]   fine,
   input  logic [6:0]   ratio_up_tracked,
   input  logic [6:0]   ratio_down_tracked,
+  input  logic [7:0]   norm_used,
 
   // watchdog flag, div_clk domain
   input  logic         ref_lost
@@ -77,16 +80,16 @@ module lovat_regs (
   localparam logic [31:0] LOOP_MASK     = 32'h00ff_0177;
   localparam logic [31:0] FD_MASK       = 32'hffff_ffff;
   localparam logic [31:0] HANDOVER_MASK = 32'h7f7f_7f7f;
-  localparam logic [31:0] LOCK_MASK     = 32'h000f_ff1f;
+  localparam logic [31:0] LOCK_MASK     = 32'h00f7_ff1f;
 
   // reset values: a cold start at N = 16
   localparam logic [31:0] CTRL_RESET     = 32'h0000_0001;
   localparam logic [31:0] NDIV_RESET     = 32'h0000_0010;
   localparam logic [31:0] PRESET_RESET   = 32'h4040_4601;
   localparam logic [31:0] LOOP_RESET     = 32'h0040_0123;
-  localparam logic [31:0] FD_RESET       = 32'h4010_02b8;
+  localparam logic [31:0] FD_RESET       = 32'h4008_02b8;
   localparam logic [31:0] HANDOVER_RESET = 32'h3232_5f20;
-  localparam logic [31:0] LOCK_RESET     = 32'h0002_2003;
+  localparam logic [31:0] LOCK_RESET     = 32'h0042_2003;
 
   // config_word and status word layouts
   localparam int LOCK_AT     = 0;
@@ -103,14 +106,16 @@ module lovat_regs (
 
   localparam int DOWN_AT     = 0;
   localparam int UP_AT       = 7;
-  localparam int FINE_AT     = 14;
-  localparam int TAP_AT      = 21;
-  localparam int BAND_AT     = 28;
-  localparam int STATE_AT    = 30;
-  localparam int CAL_AT      = 37;
-  localparam int LOST_AT     = 38;
-  localparam int LOCKED_AT   = 39;
-  localparam int SW          = 40;
+  localparam int NORM_AT     = 14;
+  localparam int FINE_AT     = 22;
+  localparam int TAP_AT      = 29;
+  localparam int BAND_AT     = 36;
+  localparam int STATE_AT    = 38;
+  localparam int CAUSE_AT    = 42;
+  localparam int CAL_AT      = 45;
+  localparam int LOST_AT     = 46;
+  localparam int LOCKED_AT   = 47;
+  localparam int SW          = 48;
 
   localparam logic [CW-1:0] CONFIG_RESET = {3'b000, CTRL_RESET[1:0], NDIV_RESET, PRESET_RESET, LOOP_RESET,
                                             FD_RESET, HANDOVER_RESET, LOCK_RESET};
@@ -118,7 +123,7 @@ module lovat_regs (
   logic [31:0] ctrl_q, ndiv_q, preset_q, loop_q, fd_q, handover_q, lock_q;
   logic [2:0]  index;
   logic        defined, access, write, legal, accepted, refused;
-  logic [31:0] mask, status_word, handover_word;
+  logic [31:0] mask, status_word, handover_word, loop_word;
 
   logic        pending, pending_ndiv, pending_restart, pending_ratio;
   logic        send, config_ready, config_loaded;
@@ -157,7 +162,7 @@ module lovat_regs (
       LOOP:     return data[2:0] != 3'd0 && data[23:16] != 8'd0;
       FD:       return data[3:0] >= 4'd4 && data[7:4] >= data[3:0] && data[23:16] >= data[15:8];
       HANDOVER: return data[6:0] < data[14:8];
-      LOCK:     return data[4:0] <= 5'd20 && data[15:8] != 8'd0 && data[19:16] != 4'd0;
+      LOCK:     return data[4:0] <= 5'd20 && data[15:8] != 8'd0;
       default:  return 1'b1;
     endcase
   endfunction
@@ -216,10 +221,11 @@ module lovat_regs (
     end
   end
 
-  assign status_word = {1'b0, status_pclk[FINE_AT +: 7], 1'b0, status_pclk[TAP_AT +: 7], 1'b0,
-                        status_pclk[STATE_AT +: 7], status_pclk[BAND_AT +: 2], 1'b0, sticky_refused,
-                        status_pclk[CAL_AT], ref_lost_sync, sticky_lock_lost, status_pclk[LOCKED_AT]};
+  assign status_word = {1'b0, status_pclk[FINE_AT +: 7], 1'b0, status_pclk[TAP_AT +: 7], 2'b00,
+                        status_pclk[BAND_AT +: 2], status_pclk[STATE_AT +: 4], status_pclk[CAUSE_AT +: 3],
+                        sticky_refused, status_pclk[CAL_AT], ref_lost_sync, sticky_lock_lost, status_pclk[LOCKED_AT]};
 
+  assign loop_word     = {8'd0, status_pclk[NORM_AT +: 8], loop_q[15:0]};
   assign handover_word = {1'b0, status_pclk[DOWN_AT +: 7], 1'b0, status_pclk[UP_AT +: 7], handover_q[15:0]};
 
   // read
@@ -230,7 +236,7 @@ module lovat_regs (
         CTRL:     prdata = ctrl_q;
         NDIV:     prdata = ndiv_q;
         PRESET:   prdata = preset_q;
-        LOOP:     prdata = loop_q;
+        LOOP:     prdata = loop_word;
         FD:       prdata = fd_q;
         HANDOVER: prdata = handover_word;
         LOCK:     prdata = lock_q;
@@ -294,15 +300,16 @@ module lovat_regs (
   assign fd_log2m          = config_ref[FD_AT +: 4];
   assign fd_log2m_long     = config_ref[FD_AT + 4 +: 4];
   assign fd_deadzone       = config_ref[FD_AT + 8 +: 8];
-  assign fd_deadzone_outer = config_ref[FD_AT + 16 +: 8];
-  assign fd_sleep          = config_ref[FD_AT + 24 +: 8];
+  assign fd_outer          = config_ref[FD_AT + 16 +: 8];
+  assign fd_sleep          = {config_ref[FD_AT + 24 +: 8], 4'd0};
   assign window_low        = config_ref[HANDOVER_AT +: 7];
   assign window_high       = config_ref[HANDOVER_AT + 8 +: 7];
   assign ratio_up          = config_ref[HANDOVER_AT + 16 +: 7];
   assign ratio_down        = config_ref[HANDOVER_AT + 24 +: 7];
   assign lock_window       = config_ref[LOCK_AT +: 5];
   assign lock_count        = config_ref[LOCK_AT + 8 +: 8];
-  assign slip_count        = config_ref[LOCK_AT + 16 +: 4];
+  assign slip_limit        = config_ref[LOCK_AT + 16 +: 3];
+  assign saturation_limit  = config_ref[LOCK_AT + 20 +: 4];
 
   // one-cycle pulses on the load; N also loads after a lone reset of either side changed it
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -321,10 +328,11 @@ module lovat_regs (
     else if (lock_lost)    lost_pending <= 1'b1;
   end
 
-  assign status_src = {lock, lost_pending || lock_lost, cal_failed, state, band, tap, fine, ratio_up_tracked,
-                       ratio_down_tracked};
+  assign status_src = {lock, lost_pending || lock_lost, cal_failed, lost_cause, state, band, tap, fine, norm_used,
+                       ratio_up_tracked, ratio_down_tracked};
 
-  lovat_word_sync #(.W(SW), .RESET({{(SW-14){1'b0}}, HANDOVER_RESET[22:16], HANDOVER_RESET[30:24]})) status_sync (
+  lovat_word_sync #(.W(SW), .RESET({{(SW-22){1'b0}}, LOOP_RESET[23:16], HANDOVER_RESET[22:16], HANDOVER_RESET[30:24]}))
+  status_sync (
     .src_clk(ref_clk), .src_rst_n(rst_n), .send(1'b1), .src_word(status_src), .ready(status_ready),
     .dst_clk(pclk), .dst_rst_n(presetn), .dst_word(status_pclk), .loaded(status_loaded)
   );

@@ -31,26 +31,28 @@ module lovat_top (
   logic [4:0] ndiv, lock_window;
   logic [1:0] preset_band;
   logic [6:0] preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
-  logic [7:0] bypass_cycles, norm, fd_deadzone, fd_deadzone_outer, fd_sleep, lock_count;
-  logic [2:0] kp_mant, kp_shift;
-  logic [3:0] fd_log2m, fd_log2m_long, slip_count;
+  logic [7:0]  bypass_cycles, norm, fd_deadzone, fd_outer, lock_count;
+  logic [11:0] fd_sleep;
+  logic [2:0] kp_mant, kp_shift, slip_limit;
+  logic [3:0] fd_log2m, fd_log2m_long, saturation_limit;
   logic [6:0] status, fine, tap;
   logic       lost, ref_lost;
 
   // not yet taken by the loop core
   /* verilator lint_off UNUSEDSIGNAL */
   logic       unused;
-  assign unused = &{enable, restart_request, ndiv_load, norm_enable, ratio_load, fd_deadzone_outer, fd_sleep,
-                    slip_count, ref_lost};
+  assign unused = &{enable, restart_request, ndiv_load, norm_enable, ratio_load, fd_outer, fd_sleep, slip_limit,
+                    saturation_limit, ref_lost, status[6:3]};
   /* verilator lint_on UNUSEDSIGNAL */
 
   lovat_regs regs (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .ref_clk, .rst_n, .enable, .track_start, .restart_request, .ndiv, .ndiv_load, .preset_band, .preset_tap,
     .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .norm_enable, .norm, .fd_log2m, .fd_log2m_long, .fd_deadzone,
-    .fd_deadzone_outer, .fd_sleep, .window_low, .window_high, .ratio_up, .ratio_down, .ratio_load, .lock_window,
-    .lock_count, .slip_count, .lock, .lock_lost(1'b0), .cal_failed(1'b0), .state(status), .band, .tap, .fine,
-    .ratio_up_tracked(ratio_up), .ratio_down_tracked(ratio_down), .ref_lost(lost)
+    .fd_outer, .fd_sleep, .window_low, .window_high, .ratio_up, .ratio_down, .ratio_load, .lock_window,
+    .lock_count, .slip_limit, .saturation_limit, .lock, .lock_lost(1'b0), .cal_failed(1'b0), .lost_cause(3'd0),
+    .state({1'b0, status[2:0]}), .band, .tap, .fine, .ratio_up_tracked(ratio_up), .ratio_down_tracked(ratio_down),
+    .norm_used(norm), .ref_lost(lost)
   );
 
   lovat_refmon refmon (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);

@@ -17,12 +17,16 @@ module regs_tb;
   logic [4:0]  ndiv, lock_window;
   logic [1:0]  preset_band;
   logic [6:0]  preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
-  logic [7:0]  bypass_cycles, norm, fd_deadzone, fd_deadzone_outer, fd_sleep, lock_count;
-  logic [2:0]  kp_mant, kp_shift;
-  logic [3:0]  fd_log2m, fd_log2m_long, slip_count;
+  logic [7:0]  bypass_cycles, norm, fd_deadzone, fd_outer, lock_count;
+  logic [11:0] fd_sleep;
+  logic [2:0]  kp_mant, kp_shift, slip_limit;
+  logic [3:0]  fd_log2m, fd_log2m_long, saturation_limit;
 
   logic        lock = 1'b0, lock_lost = 1'b0, cal_failed = 1'b0, ref_lost = 1'b0;
-  logic [6:0]  state = 7'h15, tap = 7'd70, fine = 7'd64, ratio_up_tracked = 7'd41, ratio_down_tracked = 7'd37;
+  logic [2:0]  lost_cause = 3'd0;
+  logic [3:0]  state = 4'h5;
+  logic [6:0]  tap = 7'd70, fine = 7'd64, ratio_up_tracked = 7'd41, ratio_down_tracked = 7'd37;
+  logic [7:0]  norm_used = 8'd70;
   logic [1:0]  band = 2'd1;
 
   bit ref_on = 1'b1;
@@ -154,16 +158,16 @@ module regs_tb;
     expect_read("CTRL reset", CTRL, 32'h0000_0001);
     expect_read("NDIV reset", NDIV, 32'h0000_0010);
     expect_read("PRESET reset", PRESET, 32'h4040_4601);
-    expect_read("LOOP reset", LOOP, 32'h0040_0123);
-    expect_read("FD reset", FD, 32'h4010_02b8);
+    expect_read("LOOP reset with the norm in use", LOOP, 32'h0046_0123);
+    expect_read("FD reset", FD, 32'h4008_02b8);
     expect_read("HANDOVER reset with tracked ratios", HANDOVER, 32'h2529_5f20);
-    expect_read("LOCK reset", LOCK, 32'h0002_2003);
-    expect_read("STATUS reset", STATUS, 32'h4046_1540);
+    expect_read("LOCK reset", LOCK, 32'h0042_2003);
+    expect_read("STATUS reset", STATUS, 32'h4046_1500);
     check("ref_clk fields at reset", enable && !track_start && ndiv == 16 && preset_band == 1 && preset_tap == 70 &&
           preset_fine == 64 && bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && norm_enable && norm == 64 &&
-          fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_deadzone_outer == 16 && fd_sleep == 64 &&
+          fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_outer == 8 && fd_sleep == 1024 &&
           window_low == 32 && window_high == 95 && ratio_up == 50 && ratio_down == 50 && lock_window == 3 &&
-          lock_count == 32 && slip_count == 2);
+          lock_count == 32 && slip_limit == 2 && saturation_limit == 4);
     check("no pulses after reset", ndiv_loads == 0 && restarts == 0 && ratio_loads == 0);
 
     // accepted writes reach ref_clk whole
@@ -182,17 +186,17 @@ module regs_tb;
     config_new = config_old;
     config_new[64 +: 32] = 32'h2008_0394;
     wait_ref(20);
-    check("FD fields in ref_clk", fd_log2m == 4 && fd_log2m_long == 9 && fd_deadzone == 3 && fd_deadzone_outer == 8 &&
-          fd_sleep == 32);
+    check("FD fields in ref_clk", fd_log2m == 4 && fd_log2m_long == 9 && fd_deadzone == 3 && fd_outer == 8 &&
+          fd_sleep == 512);
     watching = 1'b0;
     check($sformatf("no mixed configuration at a ref_clk edge (%0d)", mixed), mixed == 0);
 
     write(LOOP, 32'h0050_0047);
-    write(LOCK, 32'h000f_ff14);
+    write(LOCK, 32'h00f7_ff14);
     write(CTRL, 32'h0000_0002);
     wait_ref(20);
     check("LOOP fields in ref_clk", kp_mant == 7 && kp_shift == 4 && !norm_enable && norm == 80);
-    check("LOCK fields at their ends", lock_window == 20 && lock_count == 255 && slip_count == 15);
+    check("LOCK fields at their ends", lock_window == 20 && lock_count == 255 && slip_limit == 7 && saturation_limit == 15);
     check("CTRL track start, disabled", track_start && !enable);
     write(CTRL, 32'h0000_0001);
 
@@ -240,14 +244,14 @@ module regs_tb;
     refused_write("HANDOVER window empty", HANDOVER, 32'h3232_4040);
     refused_write("lock window 21", LOCK, 32'h0002_2015);
     refused_write("lock count 0", LOCK, 32'h0002_0003);
-    refused_write("slip count 0", LOCK, 32'h0000_2003);
+    refused_write("LOCK reserved bit", LOCK, 32'h0048_2003);
     refused_write("PRESET reserved bit", PRESET, 32'h4040_4681);
     refused_write("CTRL reserved bit", CTRL, 32'h0000_0009);
     refused_write("address 0x20", 8'h20, 32'd0);
     refused_write("address 0x44", 8'h44, 32'd0);
     refused_write("misaligned 0x06", 8'h06, 32'd16);
     expect_read("NDIV unchanged by refusals", NDIV, 32'd16);
-    expect_read("LOOP unchanged by refusals", LOOP, 32'h0050_0047);
+    expect_read("LOOP unchanged by refusals, norm in use", LOOP, 32'h0046_0047);
     expect_read("FD unchanged by refusals", FD, 32'h2008_0394);
 
     // write_refused clears by writing 1 only
@@ -267,13 +271,14 @@ module regs_tb;
 
     // STATUS from ref_clk
     lock = 1'b1;
-    state = 7'h5a;
+    state = 4'ha;
+    lost_cause = 3'd5;
     band = 2'd3;
     tap = 7'd99;
     fine = 7'd17;
     cal_failed = 1'b1;
     wait_ref(40);
-    expect_read("STATUS follows the core", STATUS, 32'h1163_5ac9);
+    expect_read("STATUS follows the core", STATUS, 32'h1163_3aa9);
     @(posedge ref_clk) #0.5 lock_lost = 1'b1;
     @(posedge ref_clk) #0.5 lock_lost = 1'b0;
     lock = 1'b0;

@@ -90,14 +90,21 @@ module refmon_tb;
     check($sformatf("%s: lost never raised", what), raised == 0);
   endtask
 
+  int power_up;
+
   initial begin
     // power-up with no reference, div_clk running from the preset codes
     #1 rst_n = 1'b0;
     #20;
     check("lost and ref_lost low in reset", lost === 1'b0 && ref_lost === 1'b0);
     rst_n = 1'b1;
-    div_cycles(LIMIT + 5);
-    check("lost at power-up without reference", lost === 1'b1);
+    power_up = 0;
+    while (!lost && power_up < 200) begin
+      @(posedge div_clk);
+      power_up++;
+    end
+    $display("power-up without reference: lost after %0d div_clk cycles", power_up);
+    check("lost at power-up without reference", lost === 1'b1 && power_up >= LIMIT && power_up <= LIMIT + 5);
     check("ref_lost holds its reset value with no ref_clk", ref_lost === 1'b0);
 
     // runts a few div_clk cycles further apart than GAP neither clear lost nor clock it away

@@ -1,0 +1,135 @@
+# Registers and reference watchdog
+
+The logic's top, `lovat_top`, holds three parts: the APB register block `lovat_regs` on pclk, the missing-reference watchdog `lovat_refmon` on div_clk, and the loop core `lovat_logic` on ref_clk. Software talks only to the register block. It keeps its own copy of the configuration on pclk and moves the whole of it into ref_clk at once, and it brings the core's status back the same way, so a field is never seen half written in the other domain.
+
+## Top ports
+
+| port | direction | width | clock | meaning |
+|---|---|---|---|---|
+| pclk | in | 1 | | APB clock |
+| presetn | in | 1 | | APB reset, active low, asynchronous |
+| psel, penable, pwrite | in | 1 each | pclk | APB3 control |
+| paddr | in | 8 | pclk | byte address |
+| pwdata | in | 32 | pclk | write data |
+| prdata | out | 32 | pclk | read data, 0 outside a read |
+| pready | out | 1 | pclk | always high (no wait states) |
+| pslverr | out | 1 | pclk | refused write or undefined address, in the access phase |
+| ref_clk | in | 1 | | 250 MHz reference |
+| div_clk | in | 1 | | divider output |
+| rst_n | in | 1 | | loop reset, active low, asynchronous |
+| tdc_q | in | 40 | ref_clk | TDC retiming flops |
+| ldo_en | out | 1 | ref_clk | regulator enable |
+| bypass | out | 1 | ref_clk | ladder filter bypass |
+| band | out | 2 | ref_clk | DCO band |
+| sel | out | 128 | ref_clk | ladder tap, one-hot |
+| fine_t | out | 7 | ref_clk | fine word, thermometer part |
+| fine_b | out | 4 | ref_clk | fine word, binary part |
+| s | out | 3 | ref_clk | swallow count, N - 12 |
+| restart | out | 1 | ref_clk | divider restart |
+| lock | out | 1 | ref_clk | lock indicator |
+
+## Register map
+
+Every register is 32 bits wide. Reserved bits read 0. The reset values give a cold start at N = 16.
+
+| address | register | access |
+|---|---|---|
+| 0x00 | CTRL | read, write |
+| 0x04 | NDIV | read, write |
+| 0x08 | PRESET | read, write |
+| 0x0C | LOOP | read, write |
+| 0x10 | FD | read, write |
+| 0x14 | HANDOVER | read, write |
+| 0x18 | LOCK | read, write |
+| 0x1C | STATUS | read, write 1 to clear |
+
+| register | bits | field | reset | legal values | meaning |
+|---|---|---|---|---|---|
+| CTRL | 0 | enable | 1 | 0, 1 | loop enabled; low turns the regulator and the loop off |
+| CTRL | 1 | track | 0 | 0, 1 | start mode: 0 runs the cold search, 1 tracks from the preset codes |
+| CTRL | 2 | restart | 0 | 0, 1 | writing 1 requests a restart of the sequence; reads 0 |
+| NDIV | 4:0 | n | 16 | 12 to 16 | division ratio N |
+| PRESET | 1:0 | band | 1 | 0 to 3 | preset band |
+| PRESET | 14:8 | tap | 70 | 0 to 127 | preset ladder tap |
+| PRESET | 22:16 | fine | 64 | 0 to 127 | preset fine word |
+| PRESET | 31:24 | settle | 64 | 0 to 255 | ladder bypass after reset, in reference cycles |
+| LOOP | 2:0 | kp_mant | 3 | 1 to 7 | Kp mantissa |
+| LOOP | 6:4 | kp_shift | 2 | 0 to 7 | Kp shift |
+| LOOP | 8 | norm_en | 1 | 0, 1 | loop-gain normalisation by calibration |
+| LOOP | 23:16 | norm | 64 | 1 to 255 | normalisation factor, 64 = 1.0; reads the factor in use |
+| FD | 3:0 | log2m | 8 | 4 to 15 | FD window, 2^log2m reference cycles |
+| FD | 7:4 | log2m_long | 11 | log2m to 15 | FD window of the fine search |
+| FD | 15:8 | deadzone | 2 | 0 to 255 | inner deadzone half-width, in counts |
+| FD | 23:16 | outer | 8 | deadzone to 255 | outer deadzone half-width, in counts |
+| FD | 31:24 | sleep | 64 | 0 to 255 | T_dc, in units of 16 reference cycles |
+| HANDOVER | 6:0 | window_low | 32 | below window_high | inner window, low end |
+| HANDOVER | 14:8 | window_high | 95 | 1 to 127 | inner window, high end |
+| HANDOVER | 22:16 | ratio_up | 50 | 0 to 127 | fine LSBs per tap step up; reads the tracked value |
+| HANDOVER | 30:24 | ratio_down | 50 | 0 to 127 | fine LSBs per tap step down; reads the tracked value |
+| LOCK | 4:0 | window | 3 | 0 to 20 | lock window, in TDC LSBs |
+| LOCK | 15:8 | count | 32 | 1 to 255 | cycles in a row within the window for lock |
+| LOCK | 18:16 | slips | 2 | 0 to 7 | slips that end lock |
+| LOCK | 23:20 | saturation | 4 | 0 to 15 | saturated cycles in a row that wake the FD |
+| STATUS | 0 | lock | 0 | | lock |
+| STATUS | 1 | lock_lost | 0 | | lock was lost (sticky) |
+| STATUS | 2 | ref_lost | 0 | | reference missing, from the watchdog |
+| STATUS | 3 | cal_failed | 0 | | a calibration timed out or gave an out-of-range result |
+| STATUS | 4 | write_refused | 0 | | a write was refused (sticky) |
+| STATUS | 7:5 | cause | 0 | | cause of the last loss of lock |
+| STATUS | 11:8 | state | 0 | | sequencer state |
+| STATUS | 13:12 | band | | | band in use |
+| STATUS | 22:16 | tap | | | tap in use |
+| STATUS | 30:24 | fine | | | fine word in use |
+
+The sticky bits of STATUS are cleared by writing 1 to them. Writing 0, or writing to a read-only bit, does nothing, so STATUS can be written back with the value just read.
+
+A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. A write to LOOP loads the normalisation factor, which calibration replaces when norm_en is set.
+
+## Refused writes
+
+A write is refused when its address is not one of the eight above (paddr 0x20 and up, or not a multiple of 4), when it sets a reserved bit, or when a field is outside the legal values in the table. For example, writing 17 to NDIV, 0x00400020 to LOOP (mantissa 0) or 0x32322060 to HANDOVER (window low above high) is refused. A refused write raises pslverr in its access phase, sets write_refused and changes nothing, on either side of the clock crossing. A read of an undefined address returns 0 with pslverr and does not set write_refused.
+
+## Clock crossing
+
+Every accepted write marks the configuration as pending. When the handshake is free, the whole configuration is captured into a hold register, and a request crosses into ref_clk through two flops. The ref_clk side then loads the held word in one cycle and answers with an acknowledge that crosses back the same way. Writes that arrive while a transfer is under way are merged into the next one. An accepted NDIV write gives the core a one-cycle ndiv_load pulse on the cycle that the new N arrives, as do the CTRL restart bit (restart_request) and a HANDOVER write (ratio_load). Back-to-back NDIV writes can merge, in which case the core sees one ndiv_load with the last N.
+
+The status snapshot (lock, loss of lock, cause, state, codes, tracked ratios and the norm in use) returns to pclk through a second handshake that runs all the time. A one-cycle lock_lost pulse from the core is held until the next snapshot has taken it, so the sticky bit never misses one. The ref_lost bit of STATUS comes straight from the watchdog's flag on div_clk through two pclk flops, because the ref_clk side stops with the reference.
+
+Each side can be reset alone. A reset of the ref_clk side is seen on pclk and queues a new transfer, and a pclk reset queues one too, so both sides agree again afterwards. When the transfer after a pclk reset changes N, the core gets an ndiv_load.
+
+The times below come from `tests/logic/regs_tb.sv` (run by `bash tests/logic/run.sh`) with pclk at 100 MHz and ref_clk at 250 MHz.
+
+| figure | value |
+|---|---|
+| NDIV write to ndiv_load, handshake idle | 35 ns |
+| NDIV write to ndiv_load, behind another transfer | 65 ns |
+| longest gap between STATUS snapshots | 80 ns |
+
+While the reference is missing, writes are still accepted on pclk and STATUS still answers, with ref_lost set and the rest as it was when ref_clk stopped. The pending configuration reaches the core when ref_clk returns.
+
+For the flow, the hold registers of `lovat_word_sync` feed the other clock's flops directly. These paths, and the two-flop synchronisers, need a maximum delay of one period of the receiving clock instead of a full timing check between unrelated clocks.
+
+## Reference watchdog
+
+The watchdog runs on div_clk, which the DCO drives from reset at the preset codes, so it also works when no reference has ever arrived. Every reference edge steps a two-bit Gray counter on ref_clk, and div_clk samples the counter through two flops. A change of the sampled value is a reference edge. We use a Gray counter rather than a single toggle because a toggle sampled by a div_clk near half the reference rate can alias and look still, while the Gray counter repeats only every four reference edges.
+
+An edge counts as steady when it follows the previous one within GAP = 8 div_clk cycles. The flag `lost` is set when LIMIT = 32 div_clk cycles pass without a steady edge. It is held until the reference has given RECOVER = 16 steady edges in a row and the ref_clk side has acknowledged the flag. The acknowledge is the flag itself, taken into ref_clk by two flops and returned by two flops on div_clk. The core sees the flag as ref_lost, on ref_clk, from the first few reference edges after the return until the flag clears, and it re-enters with a divider restart when ref_lost falls.
+
+A runt on ref_clk, a pulse too short to clock a flop reliably, either clocks the Gray counter or it does not. Every state of a two-bit counter is legal, so a runt that leaves the counter in any state costs at most one false edge. Isolated runts are not steady edges, so they neither keep `lost` from rising nor clear it. A burst of a few runts can pass the acknowledge through, but it cannot give 16 steady edges, so `lost` stays set.
+
+The figures below come from `tests/logic/refmon_tb.sv` (run by `bash tests/logic/run.sh`).
+
+| case | result |
+|---|---|
+| power-up with no reference | lost set 36 div_clk cycles after rst_n rises, held through 20 spaced runts, a burst of six runts and a jump of the Gray counter |
+| reference stops, div_clk near ref_clk | lost after 35 to 37 div_clk cycles |
+| reference stops, div_clk at 3.6 times ref_clk | lost after 35 div_clk cycles |
+| reference returns, div_clk near ref_clk | lost clears after 21 div_clk cycles, ref_lost high for at least 3 ref_clk cycles |
+| reference returns, div_clk at 3.6 times ref_clk | lost clears after 66 div_clk cycles |
+| steady reference, div_clk at 0.6, 1 and 3.6 times ref_clk | lost never set |
+
+## Reset test
+
+`tests/logic/reset.sh` builds `tests/logic/reset_tb.sv` with every RTL file in Icarus (`iverilog -g2012`) and runs it. The testbench holds both resets low with the three clocks running and every input at a known level, releases them, and counts the output bits of `lovat_top` that are X or Z: in reset, one and four ref_clk cycles after it, three pclk cycles after it, 44 ref_clk cycles after it and during a read of STATUS. It prints the sum as `reset_x_bits = N`. The script fails when the testbench does not build or prints no figure, and sign-off judges the figure itself.
+
+On the design as committed the figure is 0. A copy of the RTL outside the project with pready left undriven and the core's tap left unconnected from the register block gave 13, and a copy whose divider restart flop had no reset value gave 6.

@@ -21,12 +21,10 @@ module lovat_refmon #(
   output logic ref_lost
 );
 
-  logic [1:0] ref_gray;
-  logic       lost_meta, lost_sync, ack;
-  logic       div_reset_meta, div_rst_n;
-  logic [1:0] gray_meta, gray_sync, gray_last;
-  logic       ack_meta, ack_sync;
+  logic [1:0] ref_gray, gray_sync, gray_last;
+  logic       lost_sync, ack, ack_sync, div_rst_n;
   logic       edge_seen, steady;
+
   localparam int SW = $clog2(GAP + 1);
   localparam int MW = $clog2(LIMIT + 1);
   localparam int RW = $clog2(RECOVER + 1);
@@ -41,45 +39,23 @@ module lovat_refmon #(
     else        ref_gray <= {ref_gray[0], !ref_gray[1]};
   end
 
+  lovat_sync lost_flops (.clk(ref_clk), .rst_n, .d(lost), .q(lost_sync));
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      lost_meta <= 1'b0;
-      lost_sync <= 1'b0;
-      ack       <= 1'b0;
-    end else begin
-      lost_meta <= lost;
-      lost_sync <= lost_meta;
-      ack       <= lost_sync;
-    end
+    if (!rst_n) ack <= 1'b0;
+    else        ack <= lost_sync;
   end
 
   assign ref_lost = lost_sync;
 
-  // div_clk domain reset, released on div_clk
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      div_reset_meta <= 1'b0;
-      div_rst_n      <= 1'b0;
-    end else begin
-      div_reset_meta <= 1'b1;
-      div_rst_n      <= div_reset_meta;
-    end
-  end
+  // div_clk domain, its reset released on div_clk
+  lovat_sync div_reset (.clk(div_clk), .rst_n, .d(1'b1), .q(div_rst_n));
+  lovat_sync #(.W(2)) gray_flops (.clk(div_clk), .rst_n(div_rst_n), .d(ref_gray), .q(gray_sync));
+  lovat_sync ack_flops (.clk(div_clk), .rst_n(div_rst_n), .d(ack), .q(ack_sync));
 
   always_ff @(posedge div_clk or negedge div_rst_n) begin
-    if (!div_rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-      gray_last <= '0;
-      ack_meta  <= 1'b0;
-      ack_sync  <= 1'b0;
-    end else begin
-      gray_meta <= ref_gray;
-      gray_sync <= gray_meta;
-      gray_last <= gray_sync;
-      ack_meta  <= ack;
-      ack_sync  <= ack_meta;
-    end
+    if (!div_rst_n) gray_last <= '0;
+    else            gray_last <= gray_sync;
   end
 
   assign edge_seen = gray_sync != gray_last;

@@ -18,7 +18,9 @@ module lovat_regs (
 
   // ref_clk domain
   input  logic         ref_clk,
+  /* verilator lint_off SYNCASYNCNET */
   input  logic         rst_n,
+  /* verilator lint_on SYNCASYNCNET */
   output logic         enable,
   output logic         track_start,
   output logic         restart_request,
@@ -134,7 +136,7 @@ module lovat_regs (
   logic [SW-1:0] status_src, status_pclk;
   logic        status_loaded;
   logic        sticky_lock_lost, sticky_refused;
-  logic        ref_lost_meta, ref_lost_sync, rst_meta, rst_sync;
+  logic        ref_lost_sync, rst_sync;
 
   // decode
   assign index   = paddr[4:2];
@@ -211,15 +213,7 @@ module lovat_regs (
     end
   end
 
-  always_ff @(posedge pclk or negedge presetn) begin
-    if (!presetn) begin
-      ref_lost_meta <= 1'b0;
-      ref_lost_sync <= 1'b0;
-    end else begin
-      ref_lost_meta <= ref_lost;
-      ref_lost_sync <= ref_lost_meta;
-    end
-  end
+  lovat_sync ref_lost_flops (.clk(pclk), .rst_n(presetn), .d(ref_lost), .q(ref_lost_sync));
 
   assign status_word = {1'b0, status_pclk[FINE_AT +: 7], 1'b0, status_pclk[TAP_AT +: 7], 2'b00,
                         status_pclk[BAND_AT +: 2], status_pclk[STATE_AT +: 4], status_pclk[CAUSE_AT +: 3],
@@ -249,17 +243,7 @@ module lovat_regs (
 
   // configuration into ref_clk. A reset of the ref_clk side alone is seen
   // here and queues a fresh copy, so both sides agree again afterwards.
-  /* verilator lint_off SYNCASYNCNET */
-  always_ff @(posedge pclk or negedge presetn) begin
-    if (!presetn) begin
-      rst_meta <= 1'b0;
-      rst_sync <= 1'b0;
-    end else begin
-      rst_meta <= rst_n;
-      rst_sync <= rst_meta;
-    end
-  end
-  /* verilator lint_on SYNCASYNCNET */
+  lovat_sync rst_flops (.clk(pclk), .rst_n(presetn), .d(rst_n), .q(rst_sync));
 
   assign send = pending && config_ready;
 

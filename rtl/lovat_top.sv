@@ -13,7 +13,10 @@ module lovat_top (
 
   input  logic         ref_clk,
   input  logic         div_clk,
+  // the register block samples rst_n on pclk to see a lone reset of the loop
+  /* verilator lint_off SYNCASYNCNET */
   input  logic         rst_n,
+  /* verilator lint_on SYNCASYNCNET */
   input  logic [39:0]  tdc_q,
 
   output logic         ldo_en,

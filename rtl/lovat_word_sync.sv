@@ -18,19 +18,10 @@ module lovat_word_sync #(
 );
 
   logic [W-1:0] hold;
-  logic         req, ack;
-  logic         ack_meta, ack_sync, req_meta, req_sync;
+  logic         req, ack, ack_sync, req_sync;
 
   // source side
-  always_ff @(posedge src_clk or negedge src_rst_n) begin
-    if (!src_rst_n) begin
-      ack_meta <= 1'b0;
-      ack_sync <= 1'b0;
-    end else begin
-      ack_meta <= ack;
-      ack_sync <= ack_meta;
-    end
-  end
+  lovat_sync ack_sync_flops (.clk(src_clk), .rst_n(src_rst_n), .d(ack), .q(ack_sync));
 
   assign ready = !req && !ack_sync;
 
@@ -47,18 +38,16 @@ module lovat_word_sync #(
   end
 
   // destination side
+  lovat_sync req_sync_flops (.clk(dst_clk), .rst_n(dst_rst_n), .d(req), .q(req_sync));
+
   always_ff @(posedge dst_clk or negedge dst_rst_n) begin
     if (!dst_rst_n) begin
-      req_meta <= 1'b0;
-      req_sync <= 1'b0;
       ack      <= 1'b0;
       dst_word <= RESET;
       loaded   <= 1'b0;
     end else begin
-      req_meta <= req;
-      req_sync <= req_meta;
-      ack      <= req_sync;
-      loaded   <= req_sync && !ack;
+      ack    <= req_sync;
+      loaded <= req_sync && !ack;
       if (req_sync && !ack) dst_word <= hold;
     end
   end

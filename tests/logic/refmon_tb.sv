@@ -14,27 +14,11 @@ module refmon_tb;
   bit   ref_on = 1'b0;
   real  div_half = 2.13;
 
-  int failures = 0;
-  int checks = 0;
-
   lovat_refmon dut (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);
 
   always #(div_half) div_clk = !div_clk;
 
-  // reference at 250 MHz while ref_on
-  always begin
-    wait (ref_on);
-    #2 ref_clk = 1'b1;
-    #2 ref_clk = 1'b0;
-  end
-
-  task automatic check(input string what, input bit ok);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL %s at %0t", what, $time);
-    end
-  endtask
+  `include "bench.svh"
 
   // a pulse too short to clock a flop reliably reaches RTL as one edge, or none
   task automatic runt();

@@ -31,26 +31,11 @@ module regs_tb;
 
   bit ref_on = 1'b1;
 
-  int failures = 0;
-  int checks = 0;
-
   lovat_regs dut (.*);
 
   always #5 pclk = !pclk;
 
-  always begin
-    wait (ref_on);
-    #2 ref_clk = 1'b1;
-    #2 ref_clk = 1'b0;
-  end
-
-  task automatic check(input string what, input bit ok);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL %s at %0t", what, $time);
-    end
-  endtask
+  `include "bench.svh"
 
   // APB transfers, no wait states
   logic error;

@@ -1,14 +1,7 @@
-// Missing-reference watchdog. It runs on div_clk, which the DCO drives from
-// reset at the preset codes, so it works when no reference ever arrives. Each
-// reference edge steps a two-bit Gray counter that div_clk samples through two
-// flops; lost is raised after LIMIT div_clk cycles without a steady edge and is
-// held until the reference has been steady for RECOVER edges and the ref_clk
-// domain has acknowledged the flag.
-//
-// A runt on ref_clk either clocks the Gray counter or it does not. The counter
-// has no illegal state, so a runt that leaves it anywhere costs at most a false
-// edge. An edge only counts as steady when it follows the one before within
-// GAP div_clk cycles, so isolated runts neither hold lost off nor clear it.
+// Missing-reference watchdog on div_clk, which the DCO drives from reset at the
+// preset codes, so it works when no reference ever arrives. It raises lost
+// after LIMIT div_clk cycles without a steady reference edge and holds it until
+// RECOVER steady edges have come and the ref_clk side has acknowledged the flag.
 module lovat_refmon #(
   parameter int LIMIT   = 32,
   parameter int GAP     = 8,
@@ -33,12 +26,15 @@ module lovat_refmon #(
   logic [MW-1:0] missing;
   logic [RW-1:0] run;
 
-  // ref_clk domain
+  // A Gray counter rather than a toggle, because a toggle sampled by a div_clk
+  // near half the reference rate can alias and look still. Every state is
+  // legal, so a runt that clocks one flop and not the other costs one edge.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) ref_gray <= '0;
     else        ref_gray <= {ref_gray[0], !ref_gray[1]};
   end
 
+  // ref_clk side
   lovat_sync lost_flops (.clk(ref_clk), .rst_n, .d(lost), .q(lost_sync));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -58,6 +54,9 @@ module lovat_refmon #(
     else            gray_last <= gray_sync;
   end
 
+  // An edge is steady only when it follows the one before within GAP cycles,
+  // so isolated runts neither hold lost off nor clear it, and a short burst of
+  // them cannot make RECOVER steady edges.
   assign edge_seen = gray_sync != gray_last;
   assign steady    = edge_seen && since_edge < SW'(GAP);
 

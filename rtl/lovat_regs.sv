@@ -103,7 +103,7 @@ module lovat_regs (
   localparam int CTRL_AT     = 192;
   localparam int RATIO_AT    = 194;
   localparam int RESTART_AT  = 195;
-  localparam int NLOAD_AT    = 196;
+  localparam int NDIV_LOAD_AT = 196;
   localparam int CW          = 197;
 
   localparam int DOWN_AT     = 0;
@@ -206,10 +206,10 @@ module lovat_regs (
       sticky_lock_lost <= 1'b0;
       sticky_refused   <= 1'b0;
     end else begin
-      if (status_loaded && status_pclk[LOST_AT])                 sticky_lock_lost <= 1'b1;
-      else if (accepted && index == STATUS && pwdata[1])      sticky_lock_lost <= 1'b0;
-      if (refused)                                            sticky_refused <= 1'b1;
-      else if (accepted && index == STATUS && pwdata[4])      sticky_refused <= 1'b0;
+      if (status_loaded && status_pclk[LOST_AT])         sticky_lock_lost <= 1'b1;
+      else if (accepted && index == STATUS && pwdata[1]) sticky_lock_lost <= 1'b0;
+      if (refused)                                       sticky_refused <= 1'b1;
+      else if (accepted && index == STATUS && pwdata[4]) sticky_refused <= 1'b0;
     end
   end
 
@@ -301,7 +301,7 @@ module lovat_regs (
     else        ndiv_before <= ndiv;
   end
 
-  assign ndiv_load       = config_loaded && (config_ref[NLOAD_AT] || ndiv != ndiv_before);
+  assign ndiv_load       = config_loaded && (config_ref[NDIV_LOAD_AT] || ndiv != ndiv_before);
   assign restart_request = config_loaded && config_ref[RESTART_AT];
   assign ratio_load      = config_loaded && config_ref[RATIO_AT];
 

@@ -136,7 +136,7 @@ module lovat_regs (
   logic [SW-1:0] status_src, status_pclk;
   logic        status_loaded;
   logic        sticky_lock_lost, sticky_refused;
-  logic        ref_lost_sync, rst_sync;
+  logic        ref_lost_sync, ref_lost_before, lock_stopped, rst_sync;
 
   // decode
   assign index   = paddr[4:2];
@@ -207,17 +207,29 @@ module lovat_regs (
       sticky_refused   <= 1'b0;
     end else begin
       if (status_loaded && status_pclk[LOST_AT])         sticky_lock_lost <= 1'b1;
+      else if (lock_stopped)                             sticky_lock_lost <= 1'b1;
       else if (accepted && index == STATUS && pwdata[1]) sticky_lock_lost <= 1'b0;
       if (refused)                                       sticky_refused <= 1'b1;
       else if (accepted && index == STATUS && pwdata[4]) sticky_refused <= 1'b0;
     end
   end
 
+  // The core stops with ref_clk and cannot report its own loss of lock, so a
+  // reference lost while the last snapshot showed lock sets lock_lost here and
+  // masks the stale lock bit.
   lovat_sync ref_lost_flops (.clk(pclk), .rst_n(presetn), .d(ref_lost), .q(ref_lost_sync));
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) ref_lost_before <= 1'b0;
+    else          ref_lost_before <= ref_lost_sync;
+  end
+
+  assign lock_stopped = ref_lost_sync && !ref_lost_before && status_pclk[LOCKED_AT];
 
   assign status_word = {1'b0, status_pclk[FINE_AT +: 7], 1'b0, status_pclk[TAP_AT +: 7], 2'b00,
                         status_pclk[BAND_AT +: 2], status_pclk[STATE_AT +: 4], status_pclk[CAUSE_AT +: 3],
-                        sticky_refused, status_pclk[CAL_AT], ref_lost_sync, sticky_lock_lost, status_pclk[LOCKED_AT]};
+                        sticky_refused, status_pclk[CAL_AT], ref_lost_sync, sticky_lock_lost,
+                        status_pclk[LOCKED_AT] && !ref_lost_sync};
 
   assign loop_word     = {8'd0, status_pclk[NORM_AT +: 8], loop_q[15:0]};
   assign handover_word = {1'b0, status_pclk[DOWN_AT +: 7], 1'b0, status_pclk[UP_AT +: 7], handover_q[15:0]};

@@ -39,7 +39,7 @@ module lovat_top (
   logic [2:0] kp_mant, kp_shift, slip_limit;
   logic [3:0] fd_log2m, fd_log2m_long, saturation_limit;
   logic [6:0] status, fine, tap;
-  logic       lost, ref_lost;
+  logic       lost, ref_lost, core_lock;
 
   // not yet taken by the loop core
   /* verilator lint_off UNUSEDSIGNAL */
@@ -53,18 +53,22 @@ module lovat_top (
     .ref_clk, .rst_n, .enable, .track_start, .restart_request, .ndiv, .ndiv_load, .preset_band, .preset_tap,
     .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .norm_enable, .norm, .fd_log2m, .fd_log2m_long, .fd_deadzone,
     .fd_outer, .fd_sleep, .window_low, .window_high, .ratio_up, .ratio_down, .ratio_load, .lock_window,
-    .lock_count, .slip_limit, .saturation_limit, .lock, .lock_lost(1'b0), .cal_failed(1'b0), .lost_cause(3'd0),
-    .state({1'b0, status[2:0]}), .band, .tap, .fine, .ratio_up_tracked(ratio_up), .ratio_down_tracked(ratio_down),
-    .norm_used(norm), .ref_lost(lost)
+    .lock_count, .slip_limit, .saturation_limit, .lock(core_lock), .lock_lost(1'b0), .cal_failed(1'b0),
+    .lost_cause(3'd0), .state({1'b0, status[2:0]}), .band, .tap, .fine, .ratio_up_tracked(ratio_up),
+    .ratio_down_tracked(ratio_down), .norm_used(norm), .ref_lost(lost)
   );
 
+
   lovat_refmon refmon (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);
+
+  // lock falls with the watchdog's flag, because the core stops with ref_clk
+  assign lock = core_lock && !lost;
 
   lovat_logic core (
     .ref_clk, .rst_n, .div_clk, .tdc_q, .track_start, .ndiv, .preset_band, .preset_tap, .preset_fine, .kp_mant,
     .kp_shift, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles, .fd_log2m, .fd_log2m_long,
-    .fd_deadzone, .lock_window, .lock_count, .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart, .lock,
-    .status, .fine, .tap
+    .fd_deadzone, .lock_window, .lock_count, .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart,
+    .lock(core_lock), .status, .fine, .tap
   );
 
 endmodule

@@ -284,9 +284,19 @@ module regs_tb;
 
     $display("longest gap between STATUS snapshots: %0.1f ns", snapshot_gap);
 
+    // a reference lost in lock sets lock_lost and masks the frozen lock bit
+    lock = 1'b1;
+    wait_ref(40);
+    write(STATUS, 32'h12);
+    read(STATUS);
+    check("lock before the outage", value[1:0] === 2'b01);
+
     // writes with ref_clk stopped land when it returns, and STATUS still shows ref_lost
     ref_on = 1'b0;
     #20 ref_lost = 1'b1;
+    #40 read(STATUS);
+    check("reference lost in lock: lock masked, lock_lost set", value[2:0] === 3'b110);
+    lock = 1'b0;
     write(NDIV, 32'd13);
     check("write accepted with ref_clk stopped", error === 1'b0);
     read(STATUS);

@@ -21,6 +21,7 @@ module lovat_regs (
   /* verilator lint_off SYNCASYNCNET */
   input  logic         rst_n,
   /* verilator lint_on SYNCASYNCNET */
+  output logic         configured,
   output logic         enable,
   output logic         track_start,
   output logic         restart_request,
@@ -104,7 +105,8 @@ module lovat_regs (
   localparam int RATIO_AT    = 194;
   localparam int RESTART_AT  = 195;
   localparam int NDIV_LOAD_AT = 196;
-  localparam int CW          = 197;
+  localparam int CURRENT_AT  = 197;
+  localparam int CW          = 198;
 
   localparam int DOWN_AT     = 0;
   localparam int UP_AT       = 7;
@@ -117,9 +119,10 @@ module lovat_regs (
   localparam int CAL_AT      = 45;
   localparam int LOST_AT     = 46;
   localparam int LOCKED_AT   = 47;
-  localparam int SW          = 48;
+  localparam int READY_AT    = 48;
+  localparam int SW          = 49;
 
-  localparam logic [CW-1:0] CONFIG_RESET = {3'b000, CTRL_RESET[1:0], NDIV_RESET, PRESET_RESET, LOOP_RESET,
+  localparam logic [CW-1:0] CONFIG_RESET = {4'b0000, CTRL_RESET[1:0], NDIV_RESET, PRESET_RESET, LOOP_RESET,
                                             FD_RESET, HANDOVER_RESET, LOCK_RESET};
 
   logic [31:0] ctrl_q, ndiv_q, preset_q, loop_q, fd_q, handover_q, lock_q;
@@ -253,8 +256,10 @@ module lovat_regs (
     end
   end
 
-  // configuration into ref_clk. A reset of the ref_clk side alone is seen
-  // here and queues a fresh copy, so both sides agree again afterwards.
+  // Configuration into ref_clk. A copy taken while rst_n was low, as seen
+  // here, is marked stale: it is loaded but does not release the core. Each
+  // side can be reset alone, and a snapshot from an unconfigured ref_clk side
+  // queues a new copy, so both sides agree again afterwards.
   lovat_sync rst_flops (.clk(pclk), .rst_n(presetn), .d(rst_n), .q(rst_sync));
 
   assign send = pending && config_ready;
@@ -266,14 +271,15 @@ module lovat_regs (
       pending_restart <= 1'b0;
       pending_ratio   <= 1'b0;
     end else begin
-      pending         <= (pending && !send) || (accepted && index != STATUS) || !rst_sync;
+      pending         <= (pending && !send) || (accepted && index != STATUS) || !rst_sync ||
+                         (status_loaded && !status_pclk[READY_AT]);
       pending_ndiv    <= (pending_ndiv && !send) || (accepted && index == NDIV);
       pending_restart <= (pending_restart && !send) || (accepted && index == CTRL && pwdata[2]);
       pending_ratio   <= (pending_ratio && !send) || (accepted && index == HANDOVER);
     end
   end
 
-  assign config_word = {pending_ndiv, pending_restart, pending_ratio, ctrl_q[1:0], ndiv_q, preset_q, loop_q,
+  assign config_word = {rst_sync, pending_ndiv, pending_restart, pending_ratio, ctrl_q[1:0], ndiv_q, preset_q, loop_q,
                         fd_q, handover_q, lock_q};
 
   lovat_word_sync #(.W(CW), .RESET(CONFIG_RESET)) config_sync (
@@ -307,6 +313,13 @@ module lovat_regs (
   assign slip_limit        = config_ref[LOCK_AT + 16 +: 3];
   assign saturation_limit  = config_ref[LOCK_AT + 20 +: 4];
 
+  // The core is held in reset until the first current copy has arrived, so
+  // that its start-up sees what software wrote while rst_n was low.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)                                       configured <= 1'b0;
+    else if (config_loaded && config_ref[CURRENT_AT]) configured <= 1'b1;
+  end
+
   // one-cycle pulses on the load; N also loads after a lone reset of either side changed it
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) ndiv_before <= NDIV_RESET[4:0];
@@ -324,7 +337,7 @@ module lovat_regs (
     else if (lock_lost)    lost_pending <= 1'b1;
   end
 
-  assign status_src = {lock, lost_pending || lock_lost, cal_failed, lost_cause, state, band, tap, fine, norm_used,
+  assign status_src = {configured, lock, lost_pending || lock_lost, cal_failed, lost_cause, state, band, tap, fine, norm_used,
                        ratio_up_tracked, ratio_down_tracked};
 
   lovat_word_sync #(.W(SW), .RESET({{(SW-22){1'b0}}, LOOP_RESET[23:16], HANDOVER_RESET[22:16], HANDOVER_RESET[30:24]}))

@@ -30,7 +30,7 @@ module lovat_top (
   output logic         lock
 );
 
-  logic       enable, track_start, restart_request, ndiv_load, norm_enable, ratio_load;
+  logic       configured, enable, track_start, restart_request, ndiv_load, norm_enable, ratio_load;
   logic [4:0] ndiv, lock_window;
   logic [1:0] preset_band;
   logic [6:0] preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
@@ -50,14 +50,13 @@ module lovat_top (
 
   lovat_regs regs (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .ref_clk, .rst_n, .enable, .track_start, .restart_request, .ndiv, .ndiv_load, .preset_band, .preset_tap,
-    .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .norm_enable, .norm, .fd_log2m, .fd_log2m_long, .fd_deadzone,
-    .fd_outer, .fd_sleep, .window_low, .window_high, .ratio_up, .ratio_down, .ratio_load, .lock_window,
+    .ref_clk, .rst_n, .configured, .enable, .track_start, .restart_request, .ndiv, .ndiv_load, .preset_band,
+    .preset_tap, .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .norm_enable, .norm, .fd_log2m, .fd_log2m_long,
+    .fd_deadzone, .fd_outer, .fd_sleep, .window_low, .window_high, .ratio_up, .ratio_down, .ratio_load, .lock_window,
     .lock_count, .slip_limit, .saturation_limit, .lock(core_lock), .lock_lost(1'b0), .cal_failed(1'b0),
     .lost_cause(3'd0), .state({1'b0, status[2:0]}), .band, .tap, .fine, .ratio_up_tracked(ratio_up),
     .ratio_down_tracked(ratio_down), .norm_used(norm), .ref_lost(lost)
   );
-
 
   lovat_refmon refmon (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);
 
@@ -65,10 +64,10 @@ module lovat_top (
   assign lock = core_lock && !lost;
 
   lovat_logic core (
-    .ref_clk, .rst_n, .div_clk, .tdc_q, .track_start, .ndiv, .preset_band, .preset_tap, .preset_fine, .kp_mant,
-    .kp_shift, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles, .fd_log2m, .fd_log2m_long,
-    .fd_deadzone, .lock_window, .lock_count, .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart,
-    .lock(core_lock), .status, .fine, .tap
+    .ref_clk, .rst_n(configured), .div_clk, .tdc_q, .track_start, .ndiv, .preset_band, .preset_tap, .preset_fine,
+    .kp_mant, .kp_shift, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles, .fd_log2m,
+    .fd_log2m_long, .fd_deadzone, .lock_window, .lock_count, .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s,
+    .restart, .lock(core_lock), .status, .fine, .tap
   );
 
 endmodule

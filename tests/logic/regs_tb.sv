@@ -13,7 +13,7 @@ module regs_tb;
   logic [31:0] pwdata = '0, prdata;
   logic        pready, pslverr;
 
-  logic        enable, track_start, restart_request, ndiv_load, norm_enable, ratio_load;
+  logic        configured, enable, track_start, restart_request, ndiv_load, norm_enable, ratio_load;
   logic [4:0]  ndiv, lock_window;
   logic [1:0]  preset_band;
   logic [6:0]  preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
@@ -36,42 +36,7 @@ module regs_tb;
   always #5 pclk = !pclk;
 
   `include "bench.svh"
-
-  // APB transfers, no wait states
-  logic error;
-
-  task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data, output logic [31:0] read);
-    @(posedge pclk);
-    #1 psel = 1'b1;
-    pwrite = write;
-    paddr = address;
-    pwdata = data;
-    @(posedge pclk);
-    #1 penable = 1'b1;
-    #1 read = prdata;
-    error = pslverr;
-    check("pready in the access phase", pready === 1'b1);
-    @(posedge pclk);
-    #1 psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
-  endtask
-
-  task automatic write(input logic [7:0] address, input logic [31:0] data);
-    logic [31:0] ignored;
-    apb(1'b1, address, data, ignored);
-  endtask
-
-  logic [31:0] value;
-
-  task automatic read(input logic [7:0] address);
-    apb(1'b0, address, 32'd0, value);
-  endtask
-
-  task automatic expect_read(input string what, input logic [7:0] address, input logic [31:0] want);
-    read(address);
-    check($sformatf("%s: read %08h, want %08h", what, value, want), value === want && !error);
-  endtask
+  `include "apb.svh"
 
   // pulses in ref_clk
   int ndiv_loads = 0, restarts = 0, ratio_loads = 0, wide_pulses = 0;
@@ -79,7 +44,7 @@ module regs_tb;
   logic ndiv_load_before = 1'b0;
 
   // transfer times: from the write's access edge to ndiv_load, and between STATUS snapshots
-  realtime written_at, loaded_at, snapshot_at;
+  realtime written_at, loaded_at, snapshot_at, released_at;
   real     snapshot_gap = 0.0;
 
   always @(posedge pclk) begin
@@ -103,7 +68,7 @@ module regs_tb;
   end
 
   // every ref_clk edge sees either the old or the new configuration, never a mix
-  logic [196:0] config_old, config_new;
+  logic [$bits(dut.config_ref)-1:0] config_old, config_new;
   bit watching = 1'b0;
   int mixed = 0;
 
@@ -117,8 +82,14 @@ module regs_tb;
     #0.5;
   endtask
 
+  task automatic wait_configured(input string what);
+    for (int i = 0; i < 200 && !configured; i++) @(posedge ref_clk);
+    $display("%s: %0.1f ns", what, $realtime - released_at);
+    check(what, configured === 1'b1);
+  endtask
+
   task automatic refused_write(input string what, input logic [7:0] address, input logic [31:0] data);
-    logic [196:0] config_before;
+    logic [$bits(dut.config_ref)-1:0] config_before;
     int loads;
     write(STATUS, 32'h10);
     config_before = dut.config_ref;
@@ -137,7 +108,9 @@ module regs_tb;
     rst_n = 1'b0;
     #30 presetn = 1'b1;
     rst_n = 1'b1;
-    wait_ref(20);
+    released_at = $realtime;
+    check("not configured before the first copy", configured === 1'b0);
+    wait_configured("rst_n release to configured");
 
     // reset values on both sides
     expect_read("CTRL reset", CTRL, 32'h0000_0001);
@@ -181,14 +154,16 @@ module regs_tb;
     write(CTRL, 32'h0000_0002);
     wait_ref(20);
     check("LOOP fields in ref_clk", kp_mant == 7 && kp_shift == 4 && !norm_enable && norm == 80);
-    check("LOCK fields at their ends", lock_window == 20 && lock_count == 255 && slip_limit == 7 && saturation_limit == 15);
+    check("LOCK fields at their ends",
+          lock_window == 20 && lock_count == 255 && slip_limit == 7 && saturation_limit == 15);
     check("CTRL track start, disabled", track_start && !enable);
     write(CTRL, 32'h0000_0001);
 
     // N change gives one ndiv_load with the new N
     write(NDIV, 32'd15);
     wait_ref(20);
-    check($sformatf("one ndiv_load after N = 15 (%0d)", ndiv_loads), ndiv_loads == 1 && ndiv_at_load == 15 && ndiv == 15);
+    check($sformatf("one ndiv_load after N = 15 (%0d)", ndiv_loads),
+          ndiv_loads == 1 && ndiv_at_load == 15 && ndiv == 15);
     $display("NDIV write to ndiv_load behind a CTRL transfer: %0.1f ns", loaded_at - written_at);
     write(NDIV, 32'd15);
     wait_ref(20);
@@ -309,10 +284,17 @@ module regs_tb;
 
     // a lone ref_clk reset is refilled from the pclk copy
     rst_n = 1'b0;
-    #10 check("ref_clk side at reset values", ndiv == 16 && kp_mant == 3);
+    #10 check("ref_clk side at reset values", ndiv == 16 && kp_mant == 3 && !configured);
     rst_n = 1'b1;
-    wait_ref(20);
-    check("ref_clk side refilled after its reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122);
+    wait_ref(40);
+    check("ref_clk side refilled after its reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122 && configured);
+
+    // a ref_clk reset too short for pclk to see is refilled through the status snapshot
+    @(posedge ref_clk) #0.5 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+    released_at = $realtime;
+    wait_configured("rst_n pulse of 1 ns to configured");
+    #0.5 check("ref_clk side refilled after a 1 ns reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122);
 
     // a lone pclk reset returns both sides to reset values, with an N load
     ndiv_at_load = 0;

@@ -11,7 +11,7 @@ verilator --lint-only -Wall --top-module lovat_cosim rtl/*.sv
 verilator --lint-only -Wall --top-module lovat_top rtl/*.sv
 echo "logic_lint.warnings = 0"
 
-for bench in pi_decode_tb cold_start_tb refmon_tb regs_tb; do
+for bench in pi_decode_tb cold_start_tb refmon_tb regs_tb top_tb; do
   iverilog -g2012 -I tests/logic -o "$out/$bench.vvp" -s "$bench" rtl/*.sv "tests/logic/$bench.sv" 2> "$out/$bench.build.log" \
     || { cat "$out/$bench.build.log" >&2; exit 1; }
   vvp -n "$out/$bench.vvp" | tee "$out/$bench.log" | grep -E "^(FAIL|logic_)"

@@ -1,0 +1,103 @@
+// Unit bench for lovat_top with ideal clocks: configuration under reset, lock pin, N writes and a reference outage
+`timescale 1ns/1ps
+
+module top_tb;
+
+  localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, LOCK = 8'h18, STATUS = 8'h1c;
+
+  logic         pclk = 1'b0, ref_clk = 1'b0, div_clk = 1'b0;
+  logic         presetn, rst_n;
+  logic         psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]   paddr = '0;
+  logic [31:0]  pwdata = '0, prdata;
+  logic         pready, pslverr;
+  logic [39:0]  tdc_q = {20{2'b10}} ^ {20'd0, 20'hfffff};
+  logic         ldo_en, bypass, restart, lock;
+  logic [1:0]   band;
+  logic [127:0] sel;
+  logic [6:0]   fine_t;
+  logic [3:0]   fine_b;
+  logic [2:0]   s;
+
+  bit ref_on = 1'b1;
+
+  lovat_top dut (.*);
+
+  always #5 pclk = !pclk;
+
+  // div_clk runs on through an outage, as the DCO does
+  always #2 div_clk = !div_clk;
+
+  `include "bench.svh"
+  `include "apb.svh"
+
+  int onehot_bad = 0;
+  always @(posedge div_clk) if ($countones(sel) != 1) onehot_bad++;
+
+  task automatic wait_ref(input int n);
+    repeat (n) @(posedge ref_clk);
+    #0.5;
+  endtask
+
+  // div_clk cycles, at most limit, until lock reads want
+  task automatic wait_lock(input string what, input logic want, input int limit);
+    int cycles;
+    cycles = 0;
+    while (lock !== want && cycles < limit) begin
+      @(posedge div_clk);
+      cycles++;
+    end
+    $display("%s after %0d div_clk cycles", what, cycles);
+    check(what, lock === want);
+  endtask
+
+  initial begin
+    #1 presetn = 1'b0;
+    rst_n = 1'b0;
+    #30 presetn = 1'b1;
+
+    // track start and a short lock count, written while the loop is held in reset
+    write(CTRL, 32'h3);
+    write(LOCK, 32'h0042_0803);
+    #100 check("analog lines at the preset codes in reset", ldo_en === 1'b1 && bypass === 1'b1 && band === 2'd1 &&
+                sel[70] === 1'b1 && s === 3'd4 && lock === 1'b0);
+    rst_n = 1'b1;
+    wait_lock("lock in track start", 1'b1, 100);
+    wait_ref(40);
+    read(STATUS);
+    check("STATUS shows lock", value[2:0] === 3'b001);
+
+    // an accepted N reaches s, a refused one changes nothing
+    write(NDIV, 32'd13);
+    check("N = 13 accepted", error === 1'b0);
+    wait_ref(20);
+    check("s for N = 13", s === 3'd1);
+    write(STATUS, 32'h12);
+    write(NDIV, 32'd17);
+    check("N = 17 refused", error === 1'b1);
+    wait_ref(20);
+    read(STATUS);
+    check("s kept and write_refused set", s === 3'd1 && value[4] === 1'b1);
+    write(NDIV, 32'd16);
+    write(STATUS, 32'h12);
+    wait_lock("lock after the N writes", 1'b1, 5000);
+
+    // outage: the lock pin falls with the watchdog although ref_clk has stopped
+    ref_on = 1'b0;
+    wait_lock("lock pin low in an outage", 1'b0, 40);
+    #100 read(STATUS);
+    check("STATUS in an outage: ref_lost and lock_lost, no lock", value[2:0] === 3'b110);
+
+    ref_on = 1'b1;
+    wait_ref(60);
+    read(STATUS);
+    check("ref_lost clears after the return", value[2] === 1'b0);
+    wait_lock("lock after the return", 1'b1, 5000);
+    check("one-hot tap on every div_clk edge", onehot_bad == 0);
+
+    $display("logic_top.checks = %0d", checks);
+    $display("logic_top.failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -26,7 +26,7 @@ The logic's top, `lovat_top`, holds three parts: the APB register block `lovat_r
 | fine_b | out | 4 | ref_clk | fine word, binary part |
 | s | out | 3 | ref_clk | swallow count, N - 12 |
 | restart | out | 1 | ref_clk | divider restart |
-| lock | out | 1 | ref_clk | lock indicator |
+| lock | out | 1 | ref_clk | lock indicator, low while the reference is missing |
 
 ## Register map
 
@@ -45,9 +45,9 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 
 | register | bits | field | reset | legal values | meaning |
 |---|---|---|---|---|---|
-| CTRL | 0 | enable | 1 | 0, 1 | loop enabled; low turns the regulator and the loop off |
+| CTRL | 0 | enable | 1 | 0, 1 | loop enabled, low turns the regulator and the loop off |
 | CTRL | 1 | track | 0 | 0, 1 | start mode: 0 runs the cold search, 1 tracks from the preset codes |
-| CTRL | 2 | restart | 0 | 0, 1 | writing 1 requests a restart of the sequence; reads 0 |
+| CTRL | 2 | restart | 0 | 0, 1 | writing 1 requests a restart of the sequence, reads 0 |
 | NDIV | 4:0 | n | 16 | 12 to 16 | division ratio N |
 | PRESET | 1:0 | band | 1 | 0 to 3 | preset band |
 | PRESET | 14:8 | tap | 70 | 0 to 127 | preset ladder tap |
@@ -56,7 +56,7 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 | LOOP | 2:0 | kp_mant | 3 | 1 to 7 | Kp mantissa |
 | LOOP | 6:4 | kp_shift | 2 | 0 to 7 | Kp shift |
 | LOOP | 8 | norm_en | 1 | 0, 1 | loop-gain normalisation by calibration |
-| LOOP | 23:16 | norm | 64 | 1 to 255 | normalisation factor, 64 = 1.0; reads the factor in use |
+| LOOP | 23:16 | norm | 64 | 1 to 255 | normalisation factor (64 is 1.0), read back as the factor in use |
 | FD | 3:0 | log2m | 8 | 4 to 15 | FD window, 2^log2m reference cycles |
 | FD | 7:4 | log2m_long | 11 | log2m to 15 | FD window of the fine search |
 | FD | 15:8 | deadzone | 2 | 0 to 255 | inner deadzone half-width, in counts |
@@ -64,13 +64,13 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 | FD | 31:24 | sleep | 64 | 0 to 255 | T_dc, in units of 16 reference cycles |
 | HANDOVER | 6:0 | window_low | 32 | below window_high | inner window, low end |
 | HANDOVER | 14:8 | window_high | 95 | 1 to 127 | inner window, high end |
-| HANDOVER | 22:16 | ratio_up | 50 | 0 to 127 | fine LSBs per tap step up; reads the tracked value |
-| HANDOVER | 30:24 | ratio_down | 50 | 0 to 127 | fine LSBs per tap step down; reads the tracked value |
+| HANDOVER | 22:16 | ratio_up | 50 | 0 to 127 | fine LSBs per tap step up, read back as the tracked value |
+| HANDOVER | 30:24 | ratio_down | 50 | 0 to 127 | fine LSBs per tap step down, read back as the tracked value |
 | LOCK | 4:0 | window | 3 | 0 to 20 | lock window, in TDC LSBs |
 | LOCK | 15:8 | count | 32 | 1 to 255 | cycles in a row within the window for lock |
 | LOCK | 18:16 | slips | 2 | 0 to 7 | slips that end lock |
 | LOCK | 23:20 | saturation | 4 | 0 to 15 | saturated cycles in a row that wake the FD |
-| STATUS | 0 | lock | 0 | | lock |
+| STATUS | 0 | lock | 0 | | lock, read as 0 while ref_lost is set |
 | STATUS | 1 | lock_lost | 0 | | lock was lost (sticky) |
 | STATUS | 2 | ref_lost | 0 | | reference missing, from the watchdog |
 | STATUS | 3 | cal_failed | 0 | | a calibration timed out or gave an out-of-range result |
@@ -95,7 +95,9 @@ Every accepted write marks the configuration as pending. When the handshake is f
 
 The status snapshot (lock, loss of lock, cause, state, codes, tracked ratios and the norm in use) returns to pclk through a second handshake that runs all the time. A one-cycle lock_lost pulse from the core is held until the next snapshot has taken it, so the sticky bit never misses one. The ref_lost bit of STATUS comes straight from the watchdog's flag on div_clk through two pclk flops, because the ref_clk side stops with the reference.
 
-Each side can be reset alone. A reset of the ref_clk side is seen on pclk and queues a new transfer, and a pclk reset queues one too, so both sides agree again afterwards. When the transfer after a pclk reset changes N, the core gets an ndiv_load.
+The core is held in reset after rst_n rises until a copy arrives that was taken after pclk saw rst_n high. Software can therefore hold rst_n low, write the configuration (track start, for example) and release rst_n, and the core starts on what was written. With pclk at 100 MHz the core leaves reset about 100 ns after rst_n rises. Note that pclk must run for the loop to start.
+
+Each side can be reset alone. A reset of the ref_clk side is seen on pclk and queues a new copy, and so does a status snapshot from a ref_clk side that has not been configured yet, which covers a reset pulse too short for pclk to see. A pclk reset queues a copy too, so both sides agree again afterwards. When the copy after a pclk reset changes N, the core gets an ndiv_load.
 
 The times below come from `tests/logic/regs_tb.sv` (run by `bash tests/logic/run.sh`) with pclk at 100 MHz and ref_clk at 250 MHz.
 
@@ -104,8 +106,10 @@ The times below come from `tests/logic/regs_tb.sv` (run by `bash tests/logic/run
 | NDIV write to ndiv_load, handshake idle | 35 ns |
 | NDIV write to ndiv_load, behind another transfer | 65 ns |
 | longest gap between STATUS snapshots | 80 ns |
+| rst_n rising to the core's reset release | 103 ns |
+| 1 ns rst_n pulse to the core's reset release | 67 ns |
 
-While the reference is missing, writes are still accepted on pclk and STATUS still answers, with ref_lost set and the rest as it was when ref_clk stopped. The pending configuration reaches the core when ref_clk returns.
+While the reference is missing, writes are still accepted on pclk and STATUS still answers, with ref_lost set and the rest as it was when ref_clk stopped. The core stops with ref_clk and cannot drop lock itself, so the lock pin of `lovat_top` is the core's lock gated by the watchdog's flag, the STATUS lock bit reads 0 while ref_lost is set, and a reference lost while the last snapshot showed lock sets lock_lost. The pending configuration reaches the core when ref_clk returns.
 
 For the flow, the hold registers of `lovat_word_sync` feed the other clock's flops directly. These paths, and the two-flop synchronisers, need a maximum delay of one period of the receiving clock instead of a full timing check between unrelated clocks.
 

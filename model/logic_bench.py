@@ -34,14 +34,17 @@ RAMP = {-40: (1.04, 1.3), 25: (1.0, 1.0), 125: (0.95, 0.77)}
 # Register values for a cold start at N = 16 (Kp from sim.loop.proportional_gain for these blocks)
 REGISTERS = {"ndiv": 16, "band": 1, "tap": 100, "fine": 64, "kp_mant": 3, "kp_shift": 2, "norm": 64, "window_low": 32,
              "window_high": 95, "ratio_up": 37, "ratio_down": 37, "bypass_cycles": 64, "fd_log2m": 8, "fd_log2m_long": 11,
-             "fd_deadzone": 2, "lock_window": 4, "lock_count": 32}
+             "fd_deadzone": 2, "lock_window": 3, "lock_count": 32, "fd_outer": 8, "fd_sleep": 64, "slip_limit": 2,
+             "saturation_limit": 4, "norm_enable": 1}
 
 # Pass conditions
 COLD_LOCK_US = 250       # bypass, band and tap SARs, linear steps and up to three fine SARs of 2^11 cycles
 LOCK_ERROR_PS = 20
-RESTART_LOCK_US = 1.0    # from a restart landing anywhere in its spread to lock
-REENTRY_US = 20          # relock after an outage or a slip, with the frequency unchanged
-SLIP_RELOCK_US = 5
+SETTLE_CYCLES = 250      # from a restart landing until the phase stays within 20 ps for 32 cycles
+SLIP_SETTLE_CYCLES = 2 ** REGISTERS["fd_log2m"] + SETTLE_CYCLES   # the FD measures the drift first
+# Relock after an outage or a slip includes the FD's measurement and a calibration, whose two time-outs
+# (1,024 and 8,192 cycles) bound it to 37 us.
+REENTRY_US = 40
 DROP_CYCLES = 16
 RAMP_ERROR_PS = 60
 RAMP_HANDOVERS = 3
@@ -90,7 +93,7 @@ def cases():
         landing = spread[0] + (spread[1] - spread[0]) * k / 7
         found.append(Case(f"restart_landing_{landing * 1e12:+.0f}ps", "restart_landing",
                           cold_checks() + [("landing_ps", near(landing * 1e12, LANDING_TOLERANCE_PS)),
-                                           ("restart_to_lock_us", at_most(RESTART_LOCK_US))],
+                                           ("settle_cycles", at_most(SETTLE_CYCLES))],
                           {"landing_fs": round(landing * 1e15)}))
     reentry = [("lock_fell", equal(1)), ("relock_us", at_most(REENTRY_US)), ("error_ps", at_most(LOCK_ERROR_PS))]
     found += [
@@ -100,16 +103,17 @@ def cases():
         # Every tap gives the same vref, at which band 1 runs 0.44% above 4.0 GHz: the search still locks at a
         # fine word of 86, but a tap step moves the fine word by nothing, so the ratio has no usable value.
         Case("ratio_calibration_fails", "cold_start",
-             [("cal_failed", equal(1)), ("locked", equal(1)), ("lock_us", at_most(COLD_LOCK_US)),
+             [("cal_failed_seen", equal(1)), ("locked", equal(1)), ("lock_us", at_most(COLD_LOCK_US)),
               ("error_ps", at_most(LOCK_ERROR_PS))], changes={"ladder_v_step": 0.0, "ladder_v0": 0.4937}),
         Case("ndiv_16_to_15_in_lock", "ndiv_change",
              [("lock_drop_cycles", at_most(DROP_CYCLES)), ("locked", equal(1)), ("lock_us", at_most(COLD_LOCK_US)),
               ("error_ps", at_most(LOCK_ERROR_PS)), ("dco_mhz", near(3750, 3750 * FREQUENCY_TOLERANCE))]),
         Case("forced_slip_relock", "forced_slip",
-             [("lock_drop_cycles", at_most(DROP_CYCLES)), ("relock_us", at_most(SLIP_RELOCK_US)), ("band_moved", equal(0)),
+             [("lock_drop_cycles", at_most(DROP_CYCLES)), ("settle_cycles", at_most(SLIP_SETTLE_CYCLES)),
+              ("relock_us", at_most(REENTRY_US)), ("band_moved", equal(0)),
               ("tap_moved", equal(0)), ("error_ps", at_most(LOCK_ERROR_PS))]),
         Case("register_writes_out_of_range", "register_writes",
-             [("refused", equal(4)), ("write_refused_flag", equal(1)), ("changed", equal(0)), ("lock_falls", equal(0))]),
+             [("refused", equal(5)), ("write_refused_flag", equal(1)), ("changed", equal(0)), ("lock_falls", equal(0))]),
         # the first tap trial in band 0 runs at 4.35 GHz, which this divider reads as half
         Case("search_with_divider_limit", "cold_start", cold_checks(), changes={"div_fmax": 4.2e9}),
         Case("temperature_ramp_handovers", "temperature_ramp",
@@ -147,7 +151,8 @@ def judge(case, figures):
 
 
 def run_case(binary, case, folder):
-    options = dict(REGISTERS, **case.options, stop_us=STOP_US, limit_us=COLD_LOCK_US + 150)
+    options = dict(REGISTERS, **case.options, stop_us=STOP_US, limit_us=COLD_LOCK_US + 150,
+                   settle_window_fs=round(LOCK_ERROR_PS * 1e3))
     try:
         figures = simulate(binary, files_for(case, folder), case.case, folder, options, allow_assertions=True)
     except (ModelError, params.ParamError) as error:

@@ -19,7 +19,7 @@ module lovat_dco_model (
   real fine_changed = 0.0;
   int  word = 64;
 
-  // the bench's own phase kicks (s), taken at the next edge
+  // the bench's own phase kicks (s)
   real kick = 0.0;
 
   function automatic void reload();
@@ -63,7 +63,7 @@ module lovat_dco_model (
   // Each half period is placed from the ideal time of the last edge, so a delay's
   // rounding to the time precision never accumulates.
   initial begin : ring
-    real edge_at;
+    real edge_at, step;
     clk_dco = 1'b0;
     #0.001;
     forever begin
@@ -71,9 +71,19 @@ module lovat_dco_model (
       edge_at = seconds();
       while (en === 1'b1) begin
         frequency = hertz();
-        if (frequency <= 0.0) fail($sformatf("DCO frequency %g Hz at vreg %g V", frequency, vreg));
-        edge_at += 0.5 / frequency + kick;
-        kick = 0.0;
+
+        // the ring stalls below a tenth of its band's mid frequency, as it does while vreg comes up
+        if (frequency < 0.1 * a0) begin
+          #0.01;
+          edge_at = seconds();
+          continue;
+        end
+
+        // A negative kick is taken at most 40% of a half period an edge, so no edge is lost
+        // and the divider's count holds.
+        step = kick < -0.2 / frequency ? -0.2 / frequency : kick;
+        kick -= step;
+        edge_at += 0.5 / frequency + step;
         if (edge_at > seconds()) #((edge_at - seconds()) * 1e9);
         clk_dco = !clk_dco;
       end

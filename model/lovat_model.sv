@@ -2,31 +2,23 @@
 `timescale 1ns/1fs
 
 module lovat_model (
-  input  logic         ref_clk,
-  input  logic         rst_n,
-  input  real          temp_c,
-  input  bit           clean,
-  input  logic         track_start,
-  input  logic [4:0]   ndiv,
-  input  logic [1:0]   preset_band,
-  input  logic [6:0]   preset_tap,
-  input  logic [6:0]   preset_fine,
-  input  logic [2:0]   kp_mant,
-  input  logic [2:0]   kp_shift,
-  input  logic [7:0]   norm,
-  input  logic [6:0]   window_low,
-  input  logic [6:0]   window_high,
-  input  logic [6:0]   ratio_up,
-  input  logic [6:0]   ratio_down,
-  input  logic [7:0]   bypass_cycles,
-  input  logic [3:0]   fd_log2m,
-  input  logic [3:0]   fd_log2m_long,
-  input  logic [7:0]   fd_deadzone,
-  input  logic [4:0]   lock_window,
-  input  logic [7:0]   lock_count,
-  output logic         lock,
-  output logic         div_clk,
-  output logic         clk_dco
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  real         temp_c,
+  input  bit          clean,
+  output logic        lock,
+  output logic        div_clk,
+  output logic        clk_dco
 );
 
   import lovat_params::*;
@@ -34,18 +26,18 @@ module lovat_model (
   logic         ldo_en, bypass, restart;
   logic [1:0]   band;
   logic [127:0] sel;
-  logic [6:0]   fine_t, fine, tap, status;
+  logic [6:0]   fine_t, tap;
   logic [3:0]   fine_b;
   logic [2:0]   s;
   logic [39:0]  tdc_q;
   real          vref, vreg, frequency;
 
-  lovat_logic logic_core (
-    .ref_clk, .rst_n, .div_clk, .tdc_q, .track_start, .ndiv, .preset_band, .preset_tap, .preset_fine,
-    .kp_mant, .kp_shift, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles,
-    .fd_log2m, .fd_log2m_long, .fd_deadzone, .lock_window, .lock_count,
-    .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart, .lock, .status, .fine, .tap
+  lovat_top logic_top (
+    .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr, .ref_clk, .div_clk, .rst_n,
+    .tdc_q, .ldo_en, .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart, .lock
   );
+
+  assign tap = 7'($clog2(sel));
 
   lovat_regulator_model regulator (.sel, .bypass, .en(ldo_en), .temp_c, .vref, .vreg);
   lovat_dco_model dco (.vreg, .en(ldo_en), .band, .fine_t, .fine_b, .temp_c, .clk_dco, .frequency);
@@ -66,6 +58,7 @@ module lovat_model (
   real errors[$];
   int  unpaired = 0;
   real half_period;
+  real record_from = 0.0;
 
   initial begin
     #0.0005;
@@ -94,11 +87,13 @@ module lovat_model (
     automatic real nearest = 1.0;
     #(half_period * 1e9);
     foreach (div_rises[k]) if (absolute(div_rises[k] - at) < absolute(nearest - at)) nearest = div_rises[k];
-    ref_times.push_back(at);
-    if (absolute(nearest - at) < half_period) errors.push_back(nearest - at);
-    else begin
-      errors.push_back(0.0 / 0.0);
-      unpaired++;
+    if (at >= record_from) begin
+      ref_times.push_back(at);
+      if (absolute(nearest - at) < half_period) errors.push_back(nearest - at);
+      else begin
+        errors.push_back(0.0 / 0.0);
+        unpaired++;
+      end
     end
   end
 

@@ -5,26 +5,24 @@ module lovat_model_tb;
 
   import lovat_params::*;
 
-  real  temp_c;
-  logic ref_clk = 1'b0;
-  logic rst_n = 1'b0;
-  bit   clean = 1'b0;
-  logic lock, div_clk, clk_dco;
+  localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, PRESET = 8'h08, LOOP = 8'h0C, FD = 8'h10, HANDOVER = 8'h14,
+                         LOCK = 8'h18, STATUS = 8'h1C;
 
-  logic       track_start = 1'b0;
-  logic [4:0] ndiv = 5'd16;
-  logic [1:0] preset_band = 2'd1;
-  logic [6:0] preset_tap = 7'd64, preset_fine = 7'd64;
-  logic [2:0] kp_mant = 3'd3, kp_shift = 3'd2;
-  logic [7:0] norm = 8'd64;
-  logic [6:0] window_low = 7'd32, window_high = 7'd95, ratio_up = 7'd50, ratio_down = 7'd50;
-  logic [7:0] bypass_cycles = 8'd64;
-  logic [3:0] fd_log2m = 4'd8, fd_log2m_long = 4'd11;
-  logic [7:0] fd_deadzone = 8'd2;
-  logic [4:0] lock_window = 5'd4;
-  logic [7:0] lock_count = 8'd8;
+  real         temp_c;
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0, prdata;
+  logic        pready, pslverr;
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  bit          clean = 1'b0;
+  logic        lock, div_clk, clk_dco;
 
   lovat_model model (.*);
+
+  always #5 pclk = !pclk;
 
   // Reference: edges from an ideal time base, which a case can start, stop or shift
   real ref_period;
@@ -48,53 +46,78 @@ module lovat_model_tb;
     return found;
   endfunction
 
-  // From lock at the preset codes, with the reference placed so that the first
-  // divided edge comes step_ps late
-  task automatic phase_step();
-    real   first_div;
-    int    cycles = plusarg("cycles", 63);
-    real   step = plusarg("step_fs", 60000) * 1e-15;
-    track_start   = 1'b1;
-    ndiv          = 5'(plusarg("ndiv", 16));
-    preset_band   = 2'(plusarg("band", 1));
-    preset_tap    = 7'(plusarg("tap", 64));
-    preset_fine   = 7'(plusarg("fine", 64));
-    kp_mant       = 3'(plusarg("kp_mant", 3));
-    kp_shift      = 3'(plusarg("kp_shift", 2));
-    norm          = 8'(plusarg("norm", 64));
-    window_low    = 7'd0;
-    window_high   = 7'd127;
-    bypass_cycles = 8'd0;
-    clean         = 1'b1;
-    #20;
-    @(posedge div_clk);
-    first_div = seconds();
-    ref_next = first_div + ref_period - step;
-    #((ref_period / 2 - step) * 1e9) rst_n = 1'b1;
-    repeat (cycles) @(posedge ref_clk);
-    #(ref_period * 1e9);
+  // APB
+  bit bus_busy = 1'b0;
+
+  task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data, output logic [31:0] read,
+                     output logic error);
+    while (bus_busy) @(posedge pclk);
+    bus_busy = 1'b1;
+    @(negedge pclk);
+    psel   = 1'b1;
+    pwrite = write;
+    paddr  = address;
+    pwdata = data;
+    @(negedge pclk);
+    penable = 1'b1;
+    @(posedge pclk);
+    while (!pready) @(posedge pclk);
+    read  = prdata;
+    error = pslverr;
+    @(negedge pclk);
+    psel     = 1'b0;
+    penable  = 1'b0;
+    pwrite   = 1'b0;
+    bus_busy = 1'b0;
   endtask
 
-  // Register values of the logic bench, each from +NAME=value
+  task automatic write_register(input logic [7:0] address, input logic [31:0] data);
+    logic [31:0] ignored;
+    logic        error;
+    apb(1'b1, address, data, ignored, error);
+    if (error) fail($sformatf("the write of %h to %h was refused", data, address));
+  endtask
+
+  task automatic read_register(input logic [7:0] address, output logic [31:0] data);
+    logic error;
+    apb(1'b0, address, '0, data, error);
+  endtask
+
+  // Sticky STATUS flags, polled every 200 ns
+  bit ref_lost_seen = 1'b0, cal_failed_seen = 1'b0, lock_lost_seen = 1'b0;
+
+  initial begin : status_poll
+    logic [31:0] status;
+    wait (presetn === 1'b1);
+    forever begin
+      #200;
+      read_register(STATUS, status);
+      ref_lost_seen   |= status[2];
+      cal_failed_seen |= status[3];
+      lock_lost_seen  |= status[1];
+    end
+  end
+
+  // Register values from +NAME=value, written with both resets held and the
+  // loop reset then released
   task automatic configure();
-    track_start   = 1'(plusarg("track_start", 0));
-    ndiv          = 5'(plusarg("ndiv", 16));
-    preset_band   = 2'(plusarg("band", 1));
-    preset_tap    = 7'(plusarg("tap", 100));
-    preset_fine   = 7'(plusarg("fine", 64));
-    kp_mant       = 3'(plusarg("kp_mant", 3));
-    kp_shift      = 3'(plusarg("kp_shift", 2));
-    norm          = 8'(plusarg("norm", 64));
-    window_low    = 7'(plusarg("window_low", 32));
-    window_high   = 7'(plusarg("window_high", 95));
-    ratio_up      = 7'(plusarg("ratio_up", 37));
-    ratio_down    = 7'(plusarg("ratio_down", 37));
-    bypass_cycles = 8'(plusarg("bypass_cycles", 64));
-    fd_log2m      = 4'(plusarg("fd_log2m", 8));
-    fd_log2m_long = 4'(plusarg("fd_log2m_long", 11));
-    fd_deadzone   = 8'(plusarg("fd_deadzone", 2));
-    lock_window   = 5'(plusarg("lock_window", 4));
-    lock_count    = 8'(plusarg("lock_count", 32));
+    write_register(CTRL, {29'd0, 1'b0, 1'(plusarg("track_start", 0)), 1'b1});
+    write_register(NDIV, 32'(plusarg("ndiv", 16)));
+    write_register(PRESET, {8'(plusarg("bypass_cycles", 64)), 1'b0, 7'(plusarg("fine", 64)), 1'b0,
+                            7'(plusarg("tap", 70)), 6'd0, 2'(plusarg("band", 1))});
+    write_register(LOOP, {8'd0, 8'(plusarg("norm", 64)), 7'd0, 1'(plusarg("norm_enable", 1)), 1'b0,
+                          3'(plusarg("kp_shift", 2)), 1'b0, 3'(plusarg("kp_mant", 3))});
+    write_register(FD, {8'(plusarg("fd_sleep", 64)), 8'(plusarg("fd_outer", 8)), 8'(plusarg("fd_deadzone", 2)),
+                        4'(plusarg("fd_log2m_long", 11)), 4'(plusarg("fd_log2m", 8))});
+    write_register(HANDOVER, {1'b0, 7'(plusarg("ratio_down", 50)), 1'b0, 7'(plusarg("ratio_up", 50)), 1'b0,
+                              7'(plusarg("window_high", 95)), 1'b0, 7'(plusarg("window_low", 32))});
+    write_register(LOCK, {8'd0, 4'(plusarg("saturation_limit", 4)), 1'b0, 3'(plusarg("slip_limit", 2)),
+                          8'(plusarg("lock_count", 32)), 3'd0, 5'(plusarg("lock_window", 3))});
+  endtask
+
+  task automatic power_up();
+    #20 presetn = 1'b1;
+    configure();
   endtask
 
   // Figures of a run, printed as name = value
@@ -129,24 +152,58 @@ module lovat_model_tb;
     $display("dco_mhz = %0.3f", model.frequency / 1e6);
   endtask
 
+  // Reference cycles until the phase error has stayed within window for 32 cycles
+  task automatic settle_cycles(real window, int limit, output int cycles);
+    int held = 0;
+    cycles = 0;
+    while (held < 32 && cycles < limit) begin
+      @(posedge ref_clk);
+      #(ref_period * 0.6e9);
+      cycles++;
+      held = absolute(model.errors[model.errors.size() - 1]) <= window ? held + 1 : 0;
+    end
+    cycles -= held;
+  endtask
+
   task automatic start_reference(real at);
     ref_next = at;
     #((at - seconds() - ref_period / 2) * 1e9) rst_n = 1'b1;
     released = seconds();
   endtask
 
+  // From lock at the preset codes, with the reference placed so that the first
+  // divided edge comes step_fs late. The record starts at the first reference
+  // edge after the loop core has left reset.
+  task automatic phase_step();
+    real first_div;
+    int  cycles = plusarg("cycles", 63);
+    real step = plusarg("step_fs", 60000) * 1e-15;
+    clean = 1'b1;
+    model.record_from = 1.0;
+    power_up();
+    #20;
+    @(posedge div_clk);
+    first_div = seconds();
+    start_reference(first_div + ref_period - step);
+    wait (model.logic_top.configured === 1'b1);
+    model.record_from = seconds();
+    repeat (cycles) @(posedge ref_clk);
+    #(ref_period * 1e9);
+  endtask
+
   // Cold start with the reference's first edge placed k/16 of a period along
   task automatic cold_start();
-    configure();
     clean = 1'b1;
-    start_reference(100e-9 + plusarg("phase", 0) / 16.0 * ref_period);
+    power_up();
+    start_reference(1e-6 + plusarg("phase", 0) / 16.0 * ref_period);
     settle_after_lock(plusarg("limit_us", 400), 400);
+    $display("cal_failed_seen = %0d", cal_failed_seen);
   endtask
 
   task automatic cold_lock();
     real limit = plusarg("limit_us", 400) * 1e-6;
-    configure();
-    start_reference(100e-9 + plusarg("phase", 0) / 16.0 * ref_period);
+    power_up();
+    start_reference(1e-6);
     while (first_lock < 0.0 && seconds() - released < limit) @(posedge ref_clk);
   endtask
 
@@ -155,42 +212,54 @@ module lovat_model_tb;
   task automatic restart_landing();
     real target = plusarg("landing_fs", 0) * 1e-15;
     real natural;
-    configure();
+    int  cycles;
     clean = 1'b1;
-    start_reference(100e-9);
+    power_up();
+    start_reference(1e-6);
     wait (model.restart === 1'b1);
     @(model.divider.loaded_at);
-    natural = model.divider.loaded_at + (ndiv - 1) / model.frequency + model.divider.delay
+    natural = model.divider.loaded_at + (12 + model.s - 1) / model.frequency + model.divider.delay
               - (model.divider.armed_at + ref_period);
     model.dco.kick = target - natural;
     @(posedge div_clk);
     #(ref_period * 0.6e9);
     $display("landing_ps = %0.2f", model.errors[model.errors.size() - 1] * 1e12);
+    settle_cycles(plusarg("settle_window_fs", 20000) * 1e-15, 1000, cycles);
+    $display("settle_cycles = %0d", cycles);
     settle_after_lock(plusarg("limit_us", 400), 400);
-    if (first_lock >= 0.0) $display("restart_to_lock_us = %0.3f", (first_lock - model.divider.armed_at) * 1e6);
+  endtask
+
+  // lock must drop within a set number of cycles of a disturbance
+  task automatic watch_drop(real from);
+    fork
+      begin
+        @(negedge lock);
+        $display("lock_drop_cycles = %0d", int'((seconds() - from) / ref_period));
+      end
+      repeat (1000) @(posedge ref_clk);
+    join_any
+    disable fork;
   endtask
 
   // After lock the DCO's phase jumps by half a reference period
   task automatic forced_slip();
-    real limit = plusarg("relock_limit_us", 100) * 1e-6;
+    real        limit = plusarg("relock_limit_us", 100) * 1e-6;
+    int         cycles;
     logic [1:0] band_before;
     logic [6:0] tap_before;
     cold_lock();
     repeat (200) @(posedge ref_clk);
     band_before = model.band;
     tap_before = model.tap;
-    first_lock = -1.0;
-    lock_falls = 0;
     model.dco.kick = ref_period / 2;
     released = seconds();
     fork
+      watch_drop(released);
       begin
-        @(negedge lock);
-        $display("lock_drop_cycles = %0d", int'((seconds() - released) / ref_period));
+        settle_cycles(plusarg("settle_window_fs", 20000) * 1e-15, 2000, cycles);
+        $display("settle_cycles = %0d", cycles);
       end
-      repeat (1000) @(posedge ref_clk);
-    join_any
-    disable fork;
+    join
     while (lock !== 1'b1 && seconds() - released < limit) @(posedge ref_clk);
     if (lock === 1'b1) begin
       $display("relock_us = %0.3f", (seconds() - released) * 1e6);
@@ -206,19 +275,40 @@ module lovat_model_tb;
   task automatic ndiv_change();
     cold_lock();
     repeat (200) @(posedge ref_clk);
-    ndiv = 5'd15;
+    write_register(NDIV, 32'd15);
     released = seconds();
-    fork
-      begin
-        @(negedge lock);
-        $display("lock_drop_cycles = %0d", int'((seconds() - released) / ref_period));
-      end
-      repeat (1000) @(posedge ref_clk);
-    join_any
-    disable fork;
+    watch_drop(released);
     first_lock = -1.0;
     if (lock !== 1'b1) settle_after_lock(plusarg("relock_limit_us", 400), 400);
     else $display("dco_mhz = %0.3f", model.frequency / 1e6);
+  endtask
+
+  // Refused writes in lock: each must raise pslverr and leave every register and the loop as they were
+  task automatic register_writes();
+    logic [7:0]  addresses[5] = '{NDIV, NDIV, LOOP, HANDOVER, 8'h20};
+    logic [31:0] values[5] = '{32'd17, 32'd11, 32'h00400020, 32'h32322060, 32'h1};
+    logic [31:0] earlier[3], later[3], ignored, status;
+    logic        error;
+    int          refused = 0, changed = 0;
+    clean = 1'b1;
+    cold_lock();
+    repeat (200) @(posedge ref_clk);
+    foreach (earlier[k]) read_register(NDIV + 8'(4 * k), earlier[k]);
+    foreach (addresses[k]) begin
+      apb(1'b1, addresses[k], values[k], ignored, error);
+      refused += error;
+    end
+    repeat (100) @(posedge ref_clk);
+    foreach (later[k]) begin
+      read_register(NDIV + 8'(4 * k), later[k]);
+      changed += later[k] != earlier[k];
+    end
+    read_register(STATUS, status);
+    $display("refused = %0d", refused);
+    $display("write_refused_flag = %0d", status[4]);
+    $display("changed = %0d", changed);
+    $display("lock_falls = %0d", lock_falls);
+    $display("dco_mhz = %0.3f", model.frequency / 1e6);
   endtask
 
   // Stops the reference for gap_us with a 30 ps runt every 500 ns, then starts it again
@@ -241,6 +331,7 @@ module lovat_model_tb;
     real limit = limit_us * 1e-6;
     while (lock !== 1'b1 && seconds() - from < limit) @(posedge ref_clk);
     $display("lock_fell = %0d", lock_fell);
+    $display("ref_lost_seen = %0d", ref_lost_seen);
     if (lock !== 1'b1) return;
     $display("relock_us = %0.3f", (seconds() - from) * 1e6);
     repeat (400) @(posedge ref_clk);
@@ -250,7 +341,7 @@ module lovat_model_tb;
 
   // No reference from power-up for 20 us, runts only, then a clean one
   task automatic reference_missing();
-    configure();
+    power_up();
     #100 rst_n = 1'b1;
     released = seconds();
     reference_gap(20);
@@ -280,7 +371,7 @@ module lovat_model_tb;
     real ramp = plusarg("ramp_us", 200) * 1e-6;
     real began, worst_step, worst = 0.0;
     real f_before;
-    int  steps = 0, first_error, handovers = 0;
+    int  first_error, handovers = 0;
     logic [6:0] tap_before;
     temp_c = start_c;
     cold_lock();
@@ -319,7 +410,7 @@ module lovat_model_tb;
   string name, path;
 
   initial begin
-    temp_c = plusarg("start_c", 25);
+    temp_c = 25.0;
     ref_period = 1.0 / value("f_ref", temp_c);
     if (!$value$plusargs("case=%s", name)) fail("no case given (+case=NAME)");
     case (name)
@@ -328,6 +419,7 @@ module lovat_model_tb;
       "restart_landing": restart_landing();
       "forced_slip": forced_slip();
       "ndiv_change": ndiv_change();
+      "register_writes": register_writes();
       "reference_missing": reference_missing();
       "reference_outage": reference_outage();
       "temperature_ramp": temperature_ramp();

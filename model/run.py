@@ -64,7 +64,10 @@ def simulate(binary, files, case, out, options=None, allow_assertions=False):
         params.write(written[-1], table)
     arguments = [f"+params{k}={path}" for k, path in enumerate(written)] + [f"+case={case}", f"+errors={folder / 'errors.txt'}"]
     arguments += [f"+{name}={value}" for name, value in (options or {}).items()]
-    done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"{case}: the model binary {binary} can't be run: {error.strerror}") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     stated = [line[len("error: "):] for line in log.splitlines() if line.startswith("error: ")]

@@ -1,4 +1,4 @@
-// APB3 master tasks of the unit benches, no wait states; error and value hold the last access
+// APB3 master tasks of the unit benches, no wait states, with the last access in error and value
 
 logic        error;
 logic [31:0] value;
@@ -13,7 +13,7 @@ task automatic apb(input logic write, input logic [7:0] address, input logic [31
   #1 penable = 1'b1;
   #1 read = prdata;
   error = pslverr;
-  check("pready in the access phase", pready === 1'b1);
+  result.check("pready in the access phase", pready === 1'b1);
   @(posedge pclk);
   #1 psel = 1'b0;
   penable = 1'b0;
@@ -31,5 +31,5 @@ endtask
 
 task automatic expect_read(input string what, input logic [7:0] address, input logic [31:0] want);
   read(address);
-  check($sformatf("%s: read %08h, want %08h", what, value, want), value === want && !error);
+  result.check($sformatf("%s: read %08h, want %08h", what, value, want), value === want && !error);
 endtask

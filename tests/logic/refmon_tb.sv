@@ -18,7 +18,14 @@ module refmon_tb;
 
   always #(div_half) div_clk = !div_clk;
 
-  `include "bench.svh"
+  bench_checks result ();
+
+  // 250 MHz reference while ref_on
+  always begin
+    wait (ref_on);
+    #2 ref_clk = 1'b1;
+    #2 ref_clk = 1'b0;
+  end
 
   // a pulse too short to clock a flop reliably reaches RTL as one edge, or none
   task automatic runt();
@@ -44,9 +51,9 @@ module refmon_tb;
       cycles++;
     end
     $display("%s: lost clears after %0d div_clk cycles", what, cycles);
-    check($sformatf("%s: lost clears after %0d div_clk cycles", what, cycles), !lost && cycles >= RECOVER);
+    result.check($sformatf("%s: lost clears after %0d div_clk cycles", what, cycles), !lost && cycles >= RECOVER);
     repeat (6) @(posedge ref_clk);
-    check($sformatf("%s: ref_lost high for %0d ref_clk cycles", what, ref_lost_cycles),
+    result.check($sformatf("%s: ref_lost high for %0d ref_clk cycles", what, ref_lost_cycles),
           ref_lost_cycles >= 3 && !ref_lost);
   endtask
 
@@ -61,7 +68,7 @@ module refmon_tb;
       cycles++;
     end
     $display("%s: lost after %0d div_clk cycles", what, cycles);
-    check($sformatf("%s: lost after %0d div_clk cycles", what, cycles), lost && cycles >= LIMIT && cycles <= LIMIT + 5);
+    result.check($sformatf("%s: lost after %0d div_clk cycles", what, cycles), lost && cycles >= LIMIT && cycles <= LIMIT + 5);
   endtask
 
   task automatic steady_run(input string what, input int n);
@@ -71,7 +78,7 @@ module refmon_tb;
       @(posedge div_clk);
       if (lost) raised++;
     end
-    check($sformatf("%s: lost never raised", what), raised == 0);
+    result.check($sformatf("%s: lost never raised", what), raised == 0);
   endtask
 
   int power_up;
@@ -80,7 +87,7 @@ module refmon_tb;
     // power-up with no reference, div_clk running from the preset codes
     #1 rst_n = 1'b0;
     #20;
-    check("lost and ref_lost low in reset", lost === 1'b0 && ref_lost === 1'b0);
+    result.check("lost and ref_lost low in reset", lost === 1'b0 && ref_lost === 1'b0);
     rst_n = 1'b1;
     power_up = 0;
     while (!lost && power_up < 200) begin
@@ -88,8 +95,8 @@ module refmon_tb;
       power_up++;
     end
     $display("power-up without reference: lost after %0d div_clk cycles", power_up);
-    check("lost at power-up without reference", lost === 1'b1 && power_up >= LIMIT && power_up <= LIMIT + 5);
-    check("ref_lost holds its reset value with no ref_clk", ref_lost === 1'b0);
+    result.check("lost at power-up without reference", lost === 1'b1 && power_up >= LIMIT && power_up <= LIMIT + 5);
+    result.check("ref_lost holds its reset value with no ref_clk", ref_lost === 1'b0);
 
     // runts a few div_clk cycles further apart than GAP neither clear lost nor clock it away
     for (int i = 0; i < 20; i++) begin
@@ -97,20 +104,20 @@ module refmon_tb;
       runt();
     end
     div_cycles(4);
-    check("lost held through spaced runts", lost === 1'b1);
+    result.check("lost held through spaced runts", lost === 1'b1);
 
     // a short burst of runts gets the acknowledge through but not the steady run
     for (int i = 0; i < 6; i++) begin
       #4 runt();
     end
     div_cycles(20);
-    check("acknowledge seen after a runt burst", dut.ack_sync === 1'b1);
-    check("lost held after a six-edge burst", lost === 1'b1);
+    result.check("acknowledge seen after a runt burst", dut.ack_sync === 1'b1);
+    result.check("lost held after a six-edge burst", lost === 1'b1);
 
     // a runt can leave the Gray counter in any state
     dut.ref_gray = 2'b11;
     div_cycles(10);
-    check("lost held after a Gray jump", lost === 1'b1);
+    result.check("lost held after a Gray jump", lost === 1'b1);
 
     recover("first reference");
 
@@ -144,7 +151,7 @@ module refmon_tb;
       end
       begin
         div_cycles(LIMIT + 6);
-        check("lost rises through spaced runts", lost === 1'b1);
+        result.check("lost rises through spaced runts", lost === 1'b1);
       end
     join
     recover("return after runts");
@@ -156,15 +163,13 @@ module refmon_tb;
     // reset while lost
     outage("outage before reset");
     rst_n = 1'b0;
-    #5 check("reset clears lost", lost === 1'b0);
+    #5 result.check("reset clears lost", lost === 1'b0);
     rst_n = 1'b1;
     div_cycles(LIMIT + 5);
-    check("lost again after reset with no reference", lost === 1'b1);
+    result.check("lost again after reset with no reference", lost === 1'b1);
     recover("return after reset");
 
-    $display("logic_refmon.checks = %0d", checks);
-    $display("logic_refmon.failures = %0d", failures);
-    $finish;
+    result.finish("logic_refmon");
   end
 
 endmodule

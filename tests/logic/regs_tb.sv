@@ -35,7 +35,15 @@ module regs_tb;
 
   always #5 pclk = !pclk;
 
-  `include "bench.svh"
+  bench_checks result ();
+
+  // 250 MHz reference while ref_on
+  always begin
+    wait (ref_on);
+    #2 ref_clk = 1'b1;
+    #2 ref_clk = 1'b0;
+  end
+
   `include "apb.svh"
 
   // pulses in ref_clk
@@ -85,7 +93,7 @@ module regs_tb;
   task automatic wait_configured(input string what);
     for (int i = 0; i < 200 && !configured; i++) @(posedge ref_clk);
     $display("%s: %0.1f ns", what, $realtime - released_at);
-    check(what, configured === 1'b1);
+    result.check(what, configured === 1'b1);
   endtask
 
   task automatic refused_write(input string what, input logic [7:0] address, input logic [31:0] data);
@@ -95,12 +103,12 @@ module regs_tb;
     config_before = dut.config_ref;
     loads = ndiv_loads;
     write(address, data);
-    check($sformatf("%s: pslverr", what), error === 1'b1);
+    result.check($sformatf("%s: pslverr", what), error === 1'b1);
     wait_ref(20);
-    check($sformatf("%s: ref_clk side unchanged", what), dut.config_ref === config_before);
-    check($sformatf("%s: no ndiv_load", what), ndiv_loads == loads);
+    result.check($sformatf("%s: ref_clk side unchanged", what), dut.config_ref === config_before);
+    result.check($sformatf("%s: no ndiv_load", what), ndiv_loads == loads);
     read(STATUS);
-    check($sformatf("%s: write_refused set", what), value[4] === 1'b1);
+    result.check($sformatf("%s: write_refused set", what), value[4] === 1'b1);
   endtask
 
   initial begin
@@ -109,7 +117,7 @@ module regs_tb;
     #30 presetn = 1'b1;
     rst_n = 1'b1;
     released_at = $realtime;
-    check("not configured before the first copy", configured === 1'b0);
+    result.check("not configured before the first copy", configured === 1'b0);
     wait_configured("rst_n release to configured");
 
     // reset values on both sides
@@ -121,22 +129,22 @@ module regs_tb;
     expect_read("HANDOVER reset with tracked ratios", HANDOVER, 32'h2529_5f20);
     expect_read("LOCK reset", LOCK, 32'h0042_2003);
     expect_read("STATUS reset", STATUS, 32'h4046_1500);
-    check("ref_clk fields at reset", enable && !track_start && ndiv == 16 && preset_band == 1 && preset_tap == 70 &&
+    result.check("ref_clk fields at reset", enable && !track_start && ndiv == 16 && preset_band == 1 && preset_tap == 70 &&
           preset_fine == 64 && bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && norm_enable && norm == 64 &&
           fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_outer == 8 && fd_sleep == 1024 &&
           window_low == 32 && window_high == 95 && ratio_up == 50 && ratio_down == 50 && lock_window == 3 &&
           lock_count == 32 && slip_limit == 2 && saturation_limit == 4);
-    check("no pulses after reset", ndiv_loads == 0 && restarts == 0 && ratio_loads == 0);
+    result.check("no pulses after reset", ndiv_loads == 0 && restarts == 0 && ratio_loads == 0);
 
     // accepted writes reach ref_clk whole
     config_old = dut.config_ref;
     watching = 1'b1;
     write(PRESET, 32'h0823_7a02);
-    check("PRESET write accepted", error === 1'b0);
+    result.check("PRESET write accepted", error === 1'b0);
     config_new = config_old;
     config_new[128 +: 32] = 32'h0823_7a02;
     wait_ref(20);
-    check("PRESET fields in ref_clk", preset_band == 2 && preset_tap == 122 && preset_fine == 35 && bypass_cycles == 8);
+    result.check("PRESET fields in ref_clk", preset_band == 2 && preset_tap == 122 && preset_fine == 35 && bypass_cycles == 8);
     expect_read("PRESET read back", PRESET, 32'h0823_7a02);
 
     config_old = dut.config_ref;
@@ -144,48 +152,48 @@ module regs_tb;
     config_new = config_old;
     config_new[64 +: 32] = 32'h2008_0394;
     wait_ref(20);
-    check("FD fields in ref_clk", fd_log2m == 4 && fd_log2m_long == 9 && fd_deadzone == 3 && fd_outer == 8 &&
+    result.check("FD fields in ref_clk", fd_log2m == 4 && fd_log2m_long == 9 && fd_deadzone == 3 && fd_outer == 8 &&
           fd_sleep == 512);
     watching = 1'b0;
-    check($sformatf("no mixed configuration at a ref_clk edge (%0d)", mixed), mixed == 0);
+    result.check($sformatf("no mixed configuration at a ref_clk edge (%0d)", mixed), mixed == 0);
 
     write(LOOP, 32'h0050_0047);
     write(LOCK, 32'h00f7_ff14);
     write(CTRL, 32'h0000_0002);
     wait_ref(20);
-    check("LOOP fields in ref_clk", kp_mant == 7 && kp_shift == 4 && !norm_enable && norm == 80);
-    check("LOCK fields at their ends",
+    result.check("LOOP fields in ref_clk", kp_mant == 7 && kp_shift == 4 && !norm_enable && norm == 80);
+    result.check("LOCK fields at their ends",
           lock_window == 20 && lock_count == 255 && slip_limit == 7 && saturation_limit == 15);
-    check("CTRL track start, disabled", track_start && !enable);
+    result.check("CTRL track start, disabled", track_start && !enable);
     write(CTRL, 32'h0000_0001);
 
     // N change gives one ndiv_load with the new N
     write(NDIV, 32'd15);
     wait_ref(20);
-    check($sformatf("one ndiv_load after N = 15 (%0d)", ndiv_loads),
+    result.check($sformatf("one ndiv_load after N = 15 (%0d)", ndiv_loads),
           ndiv_loads == 1 && ndiv_at_load == 15 && ndiv == 15);
     $display("NDIV write to ndiv_load behind a CTRL transfer: %0.1f ns", loaded_at - written_at);
     write(NDIV, 32'd15);
     wait_ref(20);
-    check("an accepted write of the same N loads again", ndiv_loads == 2);
+    result.check("an accepted write of the same N loads again", ndiv_loads == 2);
     $display("NDIV write to ndiv_load with the handshake idle: %0.1f ns", loaded_at - written_at);
     write(NDIV, 32'd12);
     write(NDIV, 32'd13);
     write(NDIV, 32'd14);
     wait_ref(20);
-    check("back-to-back N writes end at the last", ndiv == 14 && ndiv_at_load == 14);
-    check("ndiv_load one cycle wide", wide_pulses == 0);
+    result.check("back-to-back N writes end at the last", ndiv == 14 && ndiv_at_load == 14);
+    result.check("ndiv_load one cycle wide", wide_pulses == 0);
     write(NDIV, 32'd16);
     wait_ref(20);
 
     // restart and ratio override pulses
     write(CTRL, 32'h0000_0005);
     wait_ref(20);
-    check("restart request pulse", restarts == 1);
+    result.check("restart request pulse", restarts == 1);
     expect_read("restart bit reads 0", CTRL, 32'h0000_0001);
     write(HANDOVER, 32'h2d30_6010);
     wait_ref(20);
-    check("ratio override pulse and values", ratio_loads == 1 && ratio_up == 48 && ratio_down == 45 &&
+    result.check("ratio override pulse and values", ratio_loads == 1 && ratio_up == 48 && ratio_down == 45 &&
           window_low == 16 && window_high == 96);
     expect_read("HANDOVER reads the tracked ratios", HANDOVER, 32'h2529_6010);
 
@@ -217,17 +225,17 @@ module regs_tb;
     // write_refused clears by writing 1 only
     write(STATUS, 32'h0);
     read(STATUS);
-    check("write_refused stays on a 0", value[4] === 1'b1);
+    result.check("write_refused stays on a 0", value[4] === 1'b1);
     write(STATUS, 32'h10);
-    check("STATUS write accepted", error === 1'b0);
+    result.check("STATUS write accepted", error === 1'b0);
     read(STATUS);
-    check("write_refused cleared by a 1", value[4] === 1'b0);
+    result.check("write_refused cleared by a 1", value[4] === 1'b0);
 
     // reads of an undefined address
     read(8'h24);
-    check("undefined read gives pslverr and 0", error === 1'b1 && value === 32'd0);
+    result.check("undefined read gives pslverr and 0", error === 1'b1 && value === 32'd0);
     read(STATUS);
-    check("an undefined read is not a refused write", value[4] === 1'b0);
+    result.check("an undefined read is not a refused write", value[4] === 1'b0);
 
     // STATUS from ref_clk
     lock = 1'b1;
@@ -244,16 +252,16 @@ module regs_tb;
     lock = 1'b0;
     wait_ref(40);
     read(STATUS);
-    check("a one-cycle lock_lost sets the sticky bit", value[1:0] === 2'b10);
+    result.check("a one-cycle lock_lost sets the sticky bit", value[1:0] === 2'b10);
     write(STATUS, 32'h1);
     read(STATUS);
-    check("writing 1 to lock only leaves lock_lost", value[1] === 1'b1);
+    result.check("writing 1 to lock only leaves lock_lost", value[1] === 1'b1);
     write(STATUS, 32'h2);
     read(STATUS);
-    check("lock_lost cleared by a 1", value[1] === 1'b0);
+    result.check("lock_lost cleared by a 1", value[1] === 1'b0);
     ref_lost = 1'b1;
     read(STATUS);
-    check("ref_lost in STATUS", value[2] === 1'b1);
+    result.check("ref_lost in STATUS", value[2] === 1'b1);
     ref_lost = 1'b0;
     cal_failed = 1'b0;
 
@@ -264,48 +272,46 @@ module regs_tb;
     wait_ref(40);
     write(STATUS, 32'h12);
     read(STATUS);
-    check("lock before the outage", value[1:0] === 2'b01);
+    result.check("lock before the outage", value[1:0] === 2'b01);
 
     // writes with ref_clk stopped land when it returns, and STATUS still shows ref_lost
     ref_on = 1'b0;
     #20 ref_lost = 1'b1;
     #40 read(STATUS);
-    check("reference lost in lock: lock masked, lock_lost set", value[2:0] === 3'b110);
+    result.check("reference lost in lock: lock masked, lock_lost set", value[2:0] === 3'b110);
     lock = 1'b0;
     write(NDIV, 32'd13);
-    check("write accepted with ref_clk stopped", error === 1'b0);
+    result.check("write accepted with ref_clk stopped", error === 1'b0);
     read(STATUS);
-    check("ref_lost read with ref_clk stopped", value[2] === 1'b1);
-    #200 check("N waits for ref_clk", ndiv == 16);
+    result.check("ref_lost read with ref_clk stopped", value[2] === 1'b1);
+    #200 result.check("N waits for ref_clk", ndiv == 16);
     ref_on = 1'b1;
     ref_lost = 1'b0;
     wait_ref(20);
-    check("N lands when ref_clk returns", ndiv == 13 && ndiv_at_load == 13);
+    result.check("N lands when ref_clk returns", ndiv == 13 && ndiv_at_load == 13);
 
     // a lone ref_clk reset is refilled from the pclk copy
     rst_n = 1'b0;
-    #10 check("ref_clk side at reset values", ndiv == 16 && kp_mant == 3 && !configured);
+    #10 result.check("ref_clk side at reset values", ndiv == 16 && kp_mant == 3 && !configured);
     rst_n = 1'b1;
     wait_ref(40);
-    check("ref_clk side refilled after its reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122 && configured);
+    result.check("ref_clk side refilled after its reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122 && configured);
 
     // a ref_clk reset too short for pclk to see is refilled through the status snapshot
     @(posedge ref_clk) #0.5 rst_n = 1'b0;
     #1 rst_n = 1'b1;
     released_at = $realtime;
     wait_configured("rst_n pulse of 1 ns to configured");
-    #0.5 check("ref_clk side refilled after a 1 ns reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122);
+    #0.5 result.check("ref_clk side refilled after a 1 ns reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122);
 
     // a lone pclk reset returns both sides to reset values, with an N load
     ndiv_at_load = 0;
     presetn = 1'b0;
     #20 presetn = 1'b1;
     wait_ref(20);
-    check("ref_clk side follows a pclk reset", ndiv == 16 && kp_mant == 3 && preset_tap == 70 && ndiv_at_load == 16);
+    result.check("ref_clk side follows a pclk reset", ndiv == 16 && kp_mant == 3 && preset_tap == 70 && ndiv_at_load == 16);
 
-    $display("logic_regs.checks = %0d", checks);
-    $display("logic_regs.failures = %0d", failures);
-    $finish;
+    result.finish("logic_regs");
   end
 
 endmodule

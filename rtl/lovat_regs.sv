@@ -118,9 +118,8 @@ module lovat_regs (
   localparam int CAUSE_AT    = 42;
   localparam int CAL_AT      = 45;
   localparam int LOST_AT     = 46;
-  localparam int LOCKED_AT   = 47;
-  localparam int READY_AT    = 48;
-  localparam int SW          = 49;
+  localparam int READY_AT    = 47;
+  localparam int SW          = 48;
 
   localparam logic [CW-1:0] CONFIG_RESET = {4'b0000, CTRL_RESET[1:0], NDIV_RESET, PRESET_RESET, LOOP_RESET,
                                             FD_RESET, HANDOVER_RESET, LOCK_RESET};
@@ -139,7 +138,7 @@ module lovat_regs (
   logic [SW-1:0] status_src, status_pclk;
   logic        status_loaded;
   logic        sticky_lock_lost, sticky_refused;
-  logic        ref_lost_sync, ref_lost_before, lock_stopped, rst_sync;
+  logic        ref_lost_sync, ref_lost_before, lock_sync, lock_stopped, rst_sync;
 
   // decode
   assign index   = paddr[4:2];
@@ -218,21 +217,23 @@ module lovat_regs (
   end
 
   // The core stops with ref_clk and cannot report its own loss of lock, so a
-  // reference lost while the last snapshot showed lock sets lock_lost here and
-  // masks the stale lock bit.
+  // reference lost while lock is high sets lock_lost here and masks the frozen
+  // lock bit. Lock comes through its own synchroniser, not the snapshot, so
+  // that a lock asserted just before the outage is seen.
   lovat_sync ref_lost_flops (.clk(pclk), .rst_n(presetn), .d(ref_lost), .q(ref_lost_sync));
+  lovat_sync lock_flops (.clk(pclk), .rst_n(presetn), .d(lock), .q(lock_sync));
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) ref_lost_before <= 1'b0;
     else          ref_lost_before <= ref_lost_sync;
   end
 
-  assign lock_stopped = ref_lost_sync && !ref_lost_before && status_pclk[LOCKED_AT];
+  assign lock_stopped = ref_lost_sync && !ref_lost_before && lock_sync;
 
   assign status_word = {1'b0, status_pclk[FINE_AT +: 7], 1'b0, status_pclk[TAP_AT +: 7], 2'b00,
                         status_pclk[BAND_AT +: 2], status_pclk[STATE_AT +: 4], status_pclk[CAUSE_AT +: 3],
                         sticky_refused, status_pclk[CAL_AT], ref_lost_sync, sticky_lock_lost,
-                        status_pclk[LOCKED_AT] && !ref_lost_sync};
+                        lock_sync && !ref_lost_sync};
 
   assign loop_word     = {8'd0, status_pclk[NORM_AT +: 8], loop_q[15:0]};
   assign handover_word = {1'b0, status_pclk[DOWN_AT +: 7], 1'b0, status_pclk[UP_AT +: 7], handover_q[15:0]};
@@ -337,7 +338,7 @@ module lovat_regs (
     else if (lock_lost)    lost_pending <= 1'b1;
   end
 
-  assign status_src = {configured, lock, lost_pending || lock_lost, cal_failed, lost_cause, state, band, tap, fine, norm_used,
+  assign status_src = {configured, lost_pending || lock_lost, cal_failed, lost_cause, state, band, tap, fine, norm_used,
                        ratio_up_tracked, ratio_down_tracked};
 
   lovat_word_sync #(.W(SW), .RESET({{(SW-22){1'b0}}, LOOP_RESET[23:16], HANDOVER_RESET[22:16], HANDOVER_RESET[30:24]}))

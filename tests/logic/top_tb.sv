@@ -28,7 +28,15 @@ module top_tb;
   // div_clk runs on through an outage, as the DCO does
   always #2 div_clk = !div_clk;
 
-  `include "bench.svh"
+  bench_checks result ();
+
+  // 250 MHz reference while ref_on
+  always begin
+    wait (ref_on);
+    #2 ref_clk = 1'b1;
+    #2 ref_clk = 1'b0;
+  end
+
   `include "apb.svh"
 
   int onehot_bad = 0;
@@ -48,7 +56,7 @@ module top_tb;
       cycles++;
     end
     $display("%s after %0d div_clk cycles", what, cycles);
-    check(what, lock === want);
+    result.check(what, lock === want);
   endtask
 
   initial begin
@@ -59,25 +67,25 @@ module top_tb;
     // track start and a short lock count, written while the loop is held in reset
     write(CTRL, 32'h3);
     write(LOCK, 32'h0042_0803);
-    #100 check("analog lines at the preset codes in reset", ldo_en === 1'b1 && bypass === 1'b1 && band === 2'd1 &&
+    #100 result.check("analog lines at the preset codes in reset", ldo_en === 1'b1 && bypass === 1'b1 && band === 2'd1 &&
                 sel[70] === 1'b1 && s === 3'd4 && lock === 1'b0);
     rst_n = 1'b1;
     wait_lock("lock in track start", 1'b1, 100);
     wait_ref(40);
     read(STATUS);
-    check("STATUS shows lock", value[2:0] === 3'b001);
+    result.check("STATUS shows lock", value[2:0] === 3'b001);
 
     // an accepted N reaches s, a refused one changes nothing
     write(NDIV, 32'd13);
-    check("N = 13 accepted", error === 1'b0);
+    result.check("N = 13 accepted", error === 1'b0);
     wait_ref(20);
-    check("s for N = 13", s === 3'd1);
+    result.check("s for N = 13", s === 3'd1);
     write(STATUS, 32'h12);
     write(NDIV, 32'd17);
-    check("N = 17 refused", error === 1'b1);
+    result.check("N = 17 refused", error === 1'b1);
     wait_ref(20);
     read(STATUS);
-    check("s kept and write_refused set", s === 3'd1 && value[4] === 1'b1);
+    result.check("s kept and write_refused set", s === 3'd1 && value[4] === 1'b1);
     write(NDIV, 32'd16);
     write(STATUS, 32'h12);
     wait_lock("lock after the N writes", 1'b1, 5000);
@@ -86,18 +94,16 @@ module top_tb;
     ref_on = 1'b0;
     wait_lock("lock pin low in an outage", 1'b0, 40);
     #100 read(STATUS);
-    check("STATUS in an outage: ref_lost and lock_lost, no lock", value[2:0] === 3'b110);
+    result.check($sformatf("STATUS in an outage: ref_lost and lock_lost, no lock (%08h)", value), value[2:0] === 3'b110);
 
     ref_on = 1'b1;
     wait_ref(60);
     read(STATUS);
-    check("ref_lost clears after the return", value[2] === 1'b0);
+    result.check("ref_lost clears after the return", value[2] === 1'b0);
     wait_lock("lock after the return", 1'b1, 5000);
-    check("one-hot tap on every div_clk edge", onehot_bad == 0);
+    result.check("one-hot tap on every div_clk edge", onehot_bad == 0);
 
-    $display("logic_top.checks = %0d", checks);
-    $display("logic_top.failures = %0d", failures);
-    $finish;
+    result.finish("logic_top");
   end
 
 endmodule

@@ -10,19 +10,26 @@ module lovat_model_tb;
 
   real         temp_c;
   logic        pclk = 1'b0;
-  logic        presetn = 1'b0;
+  logic        presetn = 1'b1;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0, prdata;
   logic        pready, pslverr;
   logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   bit          clean = 1'b0;
   logic        lock, div_clk, clk_dco;
 
   lovat_model model (.*);
 
   always #5 pclk = !pclk;
+
+  // Both resets fall at 1 ns: a two-state simulator sees no edge in a reset that starts low.
+  initial begin
+    #1;
+    presetn = 1'b0;
+    rst_n   = 1'b0;
+  end
 
   // Reference: edges from an ideal time base, which a case can start, stop or shift
   real ref_period;
@@ -171,11 +178,10 @@ module lovat_model_tb;
     released = seconds();
   endtask
 
-  // From lock at the preset codes, with the reference placed so that the first
-  // divided edge comes step_fs late. The record starts at the first reference
-  // edge after the loop core has left reset.
+  // Track start at the preset codes with the reference on the divided clock; once
+  // locked and settled the reference moves step_fs early, and the record starts at
+  // that edge.
   task automatic phase_step();
-    real first_div;
     int  cycles = plusarg("cycles", 63);
     real step = plusarg("step_fs", 60000) * 1e-15;
     clean = 1'b1;
@@ -183,10 +189,12 @@ module lovat_model_tb;
     power_up();
     #20;
     @(posedge div_clk);
-    first_div = seconds();
-    start_reference(first_div + ref_period - step);
-    wait (model.logic_top.configured === 1'b1);
-    model.record_from = seconds();
+    start_reference(seconds() + ref_period);
+    settle_after_lock(plusarg("limit_us", 20), 400);
+    @(posedge ref_clk);
+    clean = 1'b0;
+    ref_next -= step;
+    model.record_from = ref_next - ref_period / 4;
     repeat (cycles) @(posedge ref_clk);
     #(ref_period * 1e9);
   endtask

@@ -102,8 +102,8 @@ def phase_step(files, out, codes=None, kp=None, binary=None):
     gain = params.frequency(table, band, tap, fine) * table["dco_fine_rel"]
     mantissa, shift, _ = kp or loop.proportional_gain(table["tdc_step"], gain, target)
     binary = binary or build(out)
-    options = {"band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "ndiv": N,
-               "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES}
+    options = {"track_start": 1, "band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "ndiv": N,
+               "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES, "stop_us": 40}
     figures = simulate(binary, files, "phase_step", Path(out) / "phase_step", options)
     if figures.get("unpaired", 1) != 0:
         raise ModelError("phase_step: a reference edge had no divided edge within half a period")

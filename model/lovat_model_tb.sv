@@ -295,7 +295,7 @@ module lovat_model_tb;
   task automatic register_writes();
     logic [7:0]  addresses[5] = '{NDIV, NDIV, LOOP, HANDOVER, 8'h20};
     logic [31:0] values[5] = '{32'd17, 32'd11, 32'h00400020, 32'h32322060, 32'h1};
-    logic [31:0] earlier[3], later[3], ignored, status;
+    logic [31:0] earlier[5], later[5], ignored, status;
     logic        error;
     int          refused = 0, changed = 0;
     clean = 1'b1;

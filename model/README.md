@@ -1,0 +1,65 @@
+# Loop model
+
+The model is the loop with every analog block replaced by a real-number SystemVerilog module and the logic kept as its own RTL (`rtl/lovat_top.sv`, with the register block, the reference watchdog and the loop core). It runs in Verilator with `--timing`, and a 250 ns phase step takes a few hundredths of a CPU-second once built. The build takes about 50 CPU-seconds.
+
+Every block reads its figures from a parameter file that the blocks bench writes from its transistor runs at the corner. Given several files, each figure is interpolated linearly in temperature between them (held at the end values outside), so a temperature ramp sees its blocks move.
+
+## Blocks
+
+| module | what it does |
+|---|---|
+| `lovat_regulator_model` | vref sits on the selected tap while the bypass is closed; once it opens, vref relaxes with `ladder_tau` to the tap plus `ladder_drift_v`. vreg follows vref plus `ldo_offset` with `ldo_tau`. Both lags are stepped exactly, so the step size only sets how fresh vreg is. |
+| `lovat_dco_model` | f = (a0 + a1 x + a2 x²)(1 + `dco_fine_rel` (F − 64)) with x = vreg − 0.45 V and F the fine word after a first-order lag of `dco_fine_tau`. Each half period is placed from the ideal time of the last edge, so rounding to the 1 fs precision never accumulates. Below a tenth of a0 the ring stalls. |
+| `lovat_div_model` | counts N = 12 + s rising clk_dco edges and gives div_clk a fixed delay after the counted edge. A restart seen at a reference edge loads the count on the next clk_dco edge, so the first divided edge lands between `div_restart_early` and one DCO period (at 16 `f_ref`) above it. Above `div_fmax` every second clk_dco edge is lost. |
+| `lovat_tdc_model` | tap k reads div_clk at `tdc_zero` − (k − 19.5) `tdc_step` from the reference edge, so a rising edge at `tdc_zero` reads 20 passed taps and the odd taps come out inverted, as `lovat_tdc_decode` expects. With `tdc_paired` the taps share thresholds in pairs, and taps beyond `tdc_range` copy the last live one. A saturated word reads the level of div_clk, as the line does. |
+| `lovat_model` | the four blocks around `lovat_top`, the phase error at every reference edge (the nearest divided edge less the reference edge, positive when late) and a count of reference periods that hold other than one divided edge once lock has been seen |
+
+The assertions count into `assertions = N`, which the runner requires to be 0 unless the caller judges it:
+
+| assertion | where |
+|---|---|
+| the ladder select is one-hot | regulator |
+| fine_t is a thermometer code | DCO |
+| band is known | DCO |
+| s is at most 4 | divider |
+| lock, once asserted, is held in a clean run | `lovat_model` |
+
+## Parameter file
+
+One `name value` pair a line in SI units, and `#` starts a comment. `model/params.py` rejects a file with a missing, unknown, repeated or unparsed key, and the SystemVerilog reader stops on a line it can't parse or a key it can't find.
+
+| key | meaning |
+|---|---|
+| corner, vdd, temp_c | the corner's name, supply (V) and temperature (C) |
+| f_ref | reference frequency (Hz) |
+| ladder_v0, ladder_v_step | vref at tap 0 and its step a tap (V) |
+| ladder_tau | vref filter time constant with the bypass open (s) |
+| ladder_drift_v | vref's final offset from its tap after the bypass opens, from leakage (V, signed) |
+| ldo_offset, ldo_tau | vreg − vref at the DCO load (V) and the LDO's settling time constant (s) |
+| dco_b{0,1,2,3}_a0, _a1, _a2 | DCO frequency at fine word 64 against vreg − 0.45 V for each band (Hz, Hz/V, Hz/V²) |
+| dco_fine_rel | relative frequency change a fine LSB (negative: a higher word is slower) |
+| dco_fine_tau | first-order lag of a fine-word change (s) |
+| div_fmax | highest DCO frequency that the divider counts right (Hz) |
+| div_restart_early, div_restart_late | range of the first divided edge after a restart against the reference edge (s, signed). The late end must lie within one DCO period above the early end. |
+| tdc_step, tdc_zero | TDC step (s) and the phase (t_div − t_ref) at which the code reads 0 (s) |
+| tdc_range | codes each side of zero before saturation |
+| tdc_paired | 1 if codes move in pairs, else 0 |
+
+## Running it
+
+`python -m model.run --params FILE --out DIR` builds the model into DIR/obj and runs the phase step: track start at the codes for 16 `f_ref` (from `model/params.py`) with Kp from `sim.loop.proportional_gain`, lock, and then the reference moved 60 ps early. It writes DIR/phase_step/errors.txt, one row a reference cycle with the reference edge (s) and t_div − t_ref (s), from the moved edge on. `model.run.phase_step()` does the same for another script and takes the codes and Kp if the caller has its own.
+
+`python -m model.logic_bench` is the logic's self-checking bench. It builds the model once, runs each case from `model/logic_bench.py` in its own folder with the bench's round block values, prints one line a case and then `failures`, `cases`, the `reset_x_bits` of `tests/logic/reset.sh` and `cpu_s`. A case that fails stays in as a listed miss.
+
+| case | what is driven | pass conditions |
+|---|---|---|
+| cold_start_phase_00 to 15 | cold start with the first reference edge at k/16 of a period | lock within 250 µs, phase error within 20 ps, lock held, 4.0 GHz within 0.1% |
+| restart_landing_-151ps to +68ps | cold start with the restart's first divided edge moved to eight points of the restart spread | as a cold start, and the phase within 20 ps for 32 cycles within 250 cycles of the landing |
+| reference_missing_at_power_up | no reference for 20 µs after reset, a 30 ps runt every 500 ns, then a clean one | ref_lost in STATUS, lock within 250 µs of the reference, phase error within 20 ps |
+| reference_outage_in_lock | the reference stops for 5 µs in lock, with runts, and returns a third of a period off | ref_lost in STATUS, lock drops, relock within 40 µs, phase error within 20 ps |
+| ratio_calibration_fails | every tap gives the same vref, so a tap step moves the fine word by nothing | cal_failed in STATUS, lock within 250 µs, phase error within 20 ps |
+| ndiv_16_to_15_in_lock | NDIV written to 15 in lock | lock drops within 16 cycles, relocks within 250 µs at 3.75 GHz within 0.1%, phase error within 20 ps |
+| forced_slip_relock | the DCO's phase jumps by half a reference period in lock | lock drops within 16 cycles, phase within 20 ps within 506 cycles, relock within 40 µs, band and tap unchanged |
+| register_writes_out_of_range | NDIV 17 and 11, LOOP with mantissa 0, HANDOVER with its window reversed, address 0x20 | five pslverr, write_refused in STATUS, NDIV to HANDOVER read back unchanged, lock held |
+| search_with_divider_limit | div_fmax at 4.2 GHz, below the first tap trial of band 0 | as a cold start |
+| temperature_ramp_handovers | blocks at -40, 25 and 125 °C, a cold lock at -40 °C and a ramp to 125 °C in 200 µs | no slip, phase error within 60 ps, at least three handovers, lock held |

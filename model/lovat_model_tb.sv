@@ -372,32 +372,36 @@ module lovat_model_tb;
     relock_after(seconds(), plusarg("relock_limit_us", 400));
   endtask
 
-  // From lock at the start temperature, temp_c ramps to end_c over ramp_us
+  // From lock at the start temperature, temp_c ramps to end_c over ramp_us. A handover's
+  // frequency step is taken from the edge before the tap moved to three cycles after,
+  // when vreg has settled and before the loop has answered the step's own phase error.
   task automatic temperature_ramp();
     real start_c = plusarg("start_c", -40);
     real end_c = plusarg("end_c", 125);
     real ramp = plusarg("ramp_us", 200) * 1e-6;
-    real began, worst_step, worst = 0.0;
-    real f_before;
+    real began, step, worst_step = 0.0, worst = 0.0;
+    real f_last;
     int  first_error, handovers = 0;
-    logic [6:0] tap_before;
+    logic [6:0] tap_last;
     temp_c = start_c;
     cold_lock();
     clean = 1'b1;
     repeat (400) @(posedge ref_clk);
     began = seconds();
     first_error = model.errors.size();
-    worst_step = 0.0;
+    tap_last = model.tap;
+    f_last = model.frequency;
     while (seconds() - began < ramp) begin
-      tap_before = model.tap;
-      f_before = model.frequency;
-      repeat (4) @(posedge ref_clk);
+      @(posedge ref_clk);
       temp_c = start_c + (end_c - start_c) * (seconds() - began) / ramp;
-      if (model.tap != tap_before) begin
+      if (model.tap != tap_last) begin
         handovers++;
-        repeat (4) @(posedge ref_clk);
-        if (absolute(model.frequency / f_before - 1.0) > worst_step) worst_step = absolute(model.frequency / f_before - 1.0);
+        repeat (3) @(posedge ref_clk);
+        step = absolute(model.frequency / f_last - 1.0);
+        if (step > worst_step) worst_step = step;
       end
+      tap_last = model.tap;
+      f_last = model.frequency;
     end
     repeat (100) @(posedge ref_clk);
     for (int k = first_error; k < model.errors.size(); k++)

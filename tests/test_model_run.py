@@ -55,3 +55,9 @@ def test_judge_lists_each_miss():
     assert logic_bench.judge(case, {"lock_us": 250.0, "locked": 1.0, "assertions": 0.0}) == []
     misses = logic_bench.judge(case, {"lock_us": 251.0, "assertions": 2.0})
     assert misses == ["2 model assertions failed", "lock_us = 251, wanted at most 250", "locked not reported"]
+
+
+def test_ramp_needs_files_across_the_range(round_file, tmp_path):
+    from model import ramp
+    with pytest.raises(run.ModelError, match="span 25 to 25 C"):
+        ramp.ramp([round_file], tmp_path)

@@ -1,8 +1,4 @@
-"""The logic's self-checking bench: the logic's RTL in closed loop around the block models.
-
-The blocks take the round values below, not a corner's, so the bench runs once. Every case prints one line, passed or a
-listed miss with each condition that failed, and the bench ends with failures, cases, the reset test's reset_x_bits
-and its CPU seconds. python -m model.logic_bench [--out DIR]"""
+"""The logic's self-checking bench, with its RTL in closed loop around the block models. python -m model.logic_bench"""
 
 import argparse
 import concurrent.futures
@@ -83,7 +79,7 @@ def near(wanted, tolerance):
 
 def cold_checks():
     return [("locked", equal(1)), ("lock_us", at_most(COLD_LOCK_US)), ("error_ps", at_most(LOCK_ERROR_PS)),
-            ("lock_falls", equal(0)), ("dco_mhz", near(4000, 4000 * FREQUENCY_TOLERANCE))]
+            ("lock_falls", equal(0)), ("dco_mhz", near(4000, 4000 * FREQUENCY_TOLERANCE)), ("cal_failed_seen", equal(0))]
 
 
 def cases():
@@ -107,7 +103,8 @@ def cases():
               ("error_ps", at_most(LOCK_ERROR_PS))], changes={"ladder_v_step": 0.0, "ladder_v0": 0.4937}),
         Case("ndiv_16_to_15_in_lock", "ndiv_change",
              [("lock_drop_cycles", at_most(DROP_CYCLES)), ("locked", equal(1)), ("lock_us", at_most(COLD_LOCK_US)),
-              ("error_ps", at_most(LOCK_ERROR_PS)), ("dco_mhz", near(3750, 3750 * FREQUENCY_TOLERANCE))]),
+              ("error_ps", at_most(LOCK_ERROR_PS)), ("dco_mhz", near(3750, 3750 * FREQUENCY_TOLERANCE)),
+              ("cal_failed_seen", equal(0))]),
         Case("forced_slip_relock", "forced_slip",
              [("lock_drop_cycles", at_most(DROP_CYCLES)), ("settle_cycles", at_most(SLIP_SETTLE_CYCLES)),
               ("relock_us", at_most(REENTRY_US)), ("band_moved", equal(0)),

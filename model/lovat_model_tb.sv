@@ -91,7 +91,7 @@ module lovat_model_tb;
   endtask
 
   // Sticky STATUS flags, polled every 200 ns
-  bit ref_lost_seen = 1'b0, cal_failed_seen = 1'b0, lock_lost_seen = 1'b0;
+  bit ref_lost_seen = 1'b0, cal_failed_seen = 1'b0;
 
   initial begin : status_poll
     logic [31:0] status;
@@ -101,12 +101,10 @@ module lovat_model_tb;
       read_register(STATUS, status);
       ref_lost_seen   |= status[2];
       cal_failed_seen |= status[3];
-      lock_lost_seen  |= status[1];
     end
   end
 
-  // Register values from +NAME=value, written with both resets held and the
-  // loop reset then released
+  // Register values from +NAME=value, written while the loop is held in reset
   task automatic configure();
     write_register(CTRL, {29'd0, 1'b0, 1'(plusarg("track_start", 0)), 1'b1});
     write_register(NDIV, 32'(plusarg("ndiv", 16)));
@@ -157,6 +155,7 @@ module lovat_model_tb;
     $display("error_ps = %0.2f", worst_error(cycles / 2) * 1e12);
     $display("lock_falls = %0d", lock_falls);
     $display("dco_mhz = %0.3f", model.frequency / 1e6);
+    $display("cal_failed_seen = %0d", cal_failed_seen);
   endtask
 
   // Reference cycles until the phase error has stayed within window for 32 cycles
@@ -205,7 +204,6 @@ module lovat_model_tb;
     power_up();
     start_reference(1e-6 + plusarg("phase", 0) / 16.0 * ref_period);
     settle_after_lock(plusarg("limit_us", 400), 400);
-    $display("cal_failed_seen = %0d", cal_failed_seen);
   endtask
 
   task automatic cold_lock();

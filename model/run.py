@@ -105,6 +105,8 @@ def phase_step(files, out, codes=None, kp=None, binary=None):
     options = {"track_start": 1, "band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "ndiv": N,
                "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES, "stop_us": 40}
     figures = simulate(binary, files, "phase_step", Path(out) / "phase_step", options)
+    if figures.get("locked") != 1:
+        raise ModelError("phase_step: the loop did not lock at the preset codes before the step")
     if figures.get("unpaired", 1) != 0:
         raise ModelError("phase_step: a reference edge had no divided edge within half a period")
     times, errors = read_errors(Path(out) / "phase_step" / "errors.txt")

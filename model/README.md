@@ -53,12 +53,12 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 
 | case | what is driven | pass conditions |
 |---|---|---|
-| cold_start_phase_00 to 15 | cold start with the first reference edge at k/16 of a period | lock within 250 µs, phase error within 20 ps, lock held, 4.0 GHz within 0.1% |
+| cold_start_phase_00 to 15 | cold start with the first reference edge at k/16 of a period | lock within 250 µs, phase error within 20 ps, lock held, 4.0 GHz within 0.1%, no cal_failed |
 | restart_landing_-151ps to +68ps | cold start with the restart's first divided edge moved to eight points of the restart spread | as a cold start, and the phase within 20 ps for 32 cycles within 250 cycles of the landing |
 | reference_missing_at_power_up | no reference for 20 µs after reset, a 30 ps runt every 500 ns, then a clean one | ref_lost in STATUS, lock within 250 µs of the reference, phase error within 20 ps |
 | reference_outage_in_lock | the reference stops for 5 µs in lock, with runts, and returns a third of a period off | ref_lost in STATUS, lock drops, relock within 40 µs, phase error within 20 ps |
 | ratio_calibration_fails | every tap gives the same vref, so a tap step moves the fine word by nothing | cal_failed in STATUS, lock within 250 µs, phase error within 20 ps |
-| ndiv_16_to_15_in_lock | NDIV written to 15 in lock | lock drops within 16 cycles, relocks within 250 µs at 3.75 GHz within 0.1%, phase error within 20 ps |
+| ndiv_16_to_15_in_lock | NDIV written to 15 in lock | lock drops within 16 cycles, relocks within 250 µs at 3.75 GHz within 0.1%, phase error within 20 ps, no cal_failed |
 | forced_slip_relock | the DCO's phase jumps by half a reference period in lock | lock drops within 16 cycles, phase within 20 ps within 506 cycles, relock within 40 µs, band and tap unchanged |
 | register_writes_out_of_range | NDIV 17 and 11, LOOP with mantissa 0, HANDOVER with its window reversed, address 0x20 | five pslverr, write_refused in STATUS, NDIV to HANDOVER read back unchanged, lock held |
 | search_with_divider_limit | div_fmax at 4.2 GHz, below the first tap trial of band 0 | as a cold start |

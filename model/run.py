@@ -95,15 +95,18 @@ def read_errors(path):
 
 
 def phase_step(files, out, codes=None, kp=None, binary=None):
-    """The 60 ps phase step from lock at N = 16, at the codes for 16 x f_ref unless given. Errors are t_div - t_ref."""
+    """The 60 ps phase step from lock at N = 16. codes (band, tap, fine) default to those for 16 x f_ref, and kp
+    (mantissa, shift) to sim.loop's choice for them. Errors are t_div - t_ref, one a reference cycle from the step."""
     table = params.read_all(files)[0]
     target = N * table["f_ref"]
     band, tap, fine = codes or params.codes(table, target)
     gain = params.frequency(table, band, tap, fine) * table["dco_fine_rel"]
-    mantissa, shift, _ = kp or loop.proportional_gain(table["tdc_step"], gain, target)
+    mantissa, shift = (kp or loop.proportional_gain(table["tdc_step"], gain, target))[:2]
     binary = binary or build(out)
+    # the whole fine range is the inner window, so no handover moves the tap during the step
     options = {"track_start": 1, "band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "ndiv": N,
-               "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES, "stop_us": 40}
+               "window_low": 0, "window_high": 127, "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES,
+               "stop_us": 40}
     figures = simulate(binary, files, "phase_step", Path(out) / "phase_step", options)
     if figures.get("locked") != 1:
         raise ModelError("phase_step: the loop did not lock at the preset codes before the step")

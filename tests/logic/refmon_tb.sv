@@ -6,7 +6,7 @@ module refmon_tb;
   localparam int LIMIT = 32;
   localparam int RECOVER = 16;
 
-  logic ref_clk = 1'b0;
+  logic ref_clk, reference, runt_pulse = 1'b0;
   logic div_clk = 1'b0;
   logic rst_n;
   logic lost, ref_lost;
@@ -20,17 +20,14 @@ module refmon_tb;
 
   bench_checks result ();
 
-  // 250 MHz reference while ref_on
-  always begin
-    wait (ref_on);
-    #2 ref_clk = 1'b1;
-    #2 ref_clk = 1'b0;
-  end
+  reference_clock steady (.run(ref_on), .clk(reference));
+
+  assign ref_clk = reference || runt_pulse;
 
   // a pulse too short to clock a flop reliably reaches RTL as one edge, or none
   task automatic runt();
-    ref_clk = 1'b1;
-    #0.02 ref_clk = 1'b0;
+    runt_pulse = 1'b1;
+    #0.02 runt_pulse = 1'b0;
   endtask
 
   task automatic div_cycles(input int n);
@@ -54,7 +51,7 @@ module refmon_tb;
     result.check($sformatf("%s: lost clears after %0d div_clk cycles", what, cycles), !lost && cycles >= RECOVER);
     repeat (6) @(posedge ref_clk);
     result.check($sformatf("%s: ref_lost high for %0d ref_clk cycles", what, ref_lost_cycles),
-          ref_lost_cycles >= 3 && !ref_lost);
+                 ref_lost_cycles >= 3 && !ref_lost);
   endtask
 
   // lost must rise within LIMIT plus the synchroniser of the last edge
@@ -68,7 +65,8 @@ module refmon_tb;
       cycles++;
     end
     $display("%s: lost after %0d div_clk cycles", what, cycles);
-    result.check($sformatf("%s: lost after %0d div_clk cycles", what, cycles), lost && cycles >= LIMIT && cycles <= LIMIT + 5);
+    result.check($sformatf("%s: lost after %0d div_clk cycles", what, cycles),
+                 lost && cycles >= LIMIT && cycles <= LIMIT + 5);
   endtask
 
   task automatic steady_run(input string what, input int n);

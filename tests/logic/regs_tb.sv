@@ -6,7 +6,7 @@ module regs_tb;
   localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, PRESET = 8'h08, LOOP = 8'h0c;
   localparam logic [7:0] FD = 8'h10, HANDOVER = 8'h14, LOCK = 8'h18, STATUS = 8'h1c;
 
-  logic        pclk = 1'b0, ref_clk = 1'b0;
+  logic        pclk = 1'b0, ref_clk;
   logic        presetn, rst_n;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [7:0]  paddr = '0;
@@ -37,12 +37,7 @@ module regs_tb;
 
   bench_checks result ();
 
-  // 250 MHz reference while ref_on
-  always begin
-    wait (ref_on);
-    #2 ref_clk = 1'b1;
-    #2 ref_clk = 1'b0;
-  end
+  reference_clock reference (.run(ref_on), .clk(ref_clk));
 
   `include "apb.svh"
 
@@ -129,11 +124,12 @@ module regs_tb;
     expect_read("HANDOVER reset with tracked ratios", HANDOVER, 32'h2529_5f20);
     expect_read("LOCK reset", LOCK, 32'h0042_2003);
     expect_read("STATUS reset", STATUS, 32'h4046_1500);
-    result.check("ref_clk fields at reset", enable && !track_start && ndiv == 16 && preset_band == 1 && preset_tap == 70 &&
-          preset_fine == 64 && bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && norm_enable && norm == 64 &&
-          fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_outer == 8 && fd_sleep == 1024 &&
-          window_low == 32 && window_high == 95 && ratio_up == 50 && ratio_down == 50 && lock_window == 3 &&
-          lock_count == 32 && slip_limit == 2 && saturation_limit == 4);
+    result.check("ref_clk fields at reset",
+                 enable && !track_start && ndiv == 16 && preset_band == 1 && preset_tap == 70 && preset_fine == 64 &&
+                 bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && norm_enable && norm == 64 &&
+                 fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_outer == 8 && fd_sleep == 1024 &&
+                 window_low == 32 && window_high == 95 && ratio_up == 50 && ratio_down == 50 && lock_window == 3 &&
+                 lock_count == 32 && slip_limit == 2 && saturation_limit == 4);
     result.check("no pulses after reset", ndiv_loads == 0 && restarts == 0 && ratio_loads == 0);
 
     // accepted writes reach ref_clk whole
@@ -144,7 +140,8 @@ module regs_tb;
     config_new = config_old;
     config_new[128 +: 32] = 32'h0823_7a02;
     wait_ref(20);
-    result.check("PRESET fields in ref_clk", preset_band == 2 && preset_tap == 122 && preset_fine == 35 && bypass_cycles == 8);
+    result.check("PRESET fields in ref_clk",
+                 preset_band == 2 && preset_tap == 122 && preset_fine == 35 && bypass_cycles == 8);
     expect_read("PRESET read back", PRESET, 32'h0823_7a02);
 
     config_old = dut.config_ref;
@@ -153,7 +150,7 @@ module regs_tb;
     config_new[64 +: 32] = 32'h2008_0394;
     wait_ref(20);
     result.check("FD fields in ref_clk", fd_log2m == 4 && fd_log2m_long == 9 && fd_deadzone == 3 && fd_outer == 8 &&
-          fd_sleep == 512);
+                 fd_sleep == 512);
     watching = 1'b0;
     result.check($sformatf("no mixed configuration at a ref_clk edge (%0d)", mixed), mixed == 0);
 
@@ -163,7 +160,7 @@ module regs_tb;
     wait_ref(20);
     result.check("LOOP fields in ref_clk", kp_mant == 7 && kp_shift == 4 && !norm_enable && norm == 80);
     result.check("LOCK fields at their ends",
-          lock_window == 20 && lock_count == 255 && slip_limit == 7 && saturation_limit == 15);
+                 lock_window == 20 && lock_count == 255 && slip_limit == 7 && saturation_limit == 15);
     result.check("CTRL track start, disabled", track_start && !enable);
     write(CTRL, 32'h0000_0001);
 
@@ -171,7 +168,7 @@ module regs_tb;
     write(NDIV, 32'd15);
     wait_ref(20);
     result.check($sformatf("one ndiv_load after N = 15 (%0d)", ndiv_loads),
-          ndiv_loads == 1 && ndiv_at_load == 15 && ndiv == 15);
+                 ndiv_loads == 1 && ndiv_at_load == 15 && ndiv == 15);
     $display("NDIV write to ndiv_load behind a CTRL transfer: %0.1f ns", loaded_at - written_at);
     write(NDIV, 32'd15);
     wait_ref(20);
@@ -194,7 +191,7 @@ module regs_tb;
     write(HANDOVER, 32'h2d30_6010);
     wait_ref(20);
     result.check("ratio override pulse and values", ratio_loads == 1 && ratio_up == 48 && ratio_down == 45 &&
-          window_low == 16 && window_high == 96);
+                 window_low == 16 && window_high == 96);
     expect_read("HANDOVER reads the tracked ratios", HANDOVER, 32'h2529_6010);
 
     // refused writes
@@ -295,7 +292,8 @@ module regs_tb;
     #10 result.check("ref_clk side at reset values", ndiv == 16 && kp_mant == 3 && !configured);
     rst_n = 1'b1;
     wait_ref(40);
-    result.check("ref_clk side refilled after its reset", ndiv == 13 && kp_mant == 7 && preset_tap == 122 && configured);
+    result.check("ref_clk side refilled after its reset",
+                 ndiv == 13 && kp_mant == 7 && preset_tap == 122 && configured);
 
     // a ref_clk reset too short for pclk to see is refilled through the status snapshot
     @(posedge ref_clk) #0.5 rst_n = 1'b0;
@@ -309,7 +307,8 @@ module regs_tb;
     presetn = 1'b0;
     #20 presetn = 1'b1;
     wait_ref(20);
-    result.check("ref_clk side follows a pclk reset", ndiv == 16 && kp_mant == 3 && preset_tap == 70 && ndiv_at_load == 16);
+    result.check("ref_clk side follows a pclk reset",
+                 ndiv == 16 && kp_mant == 3 && preset_tap == 70 && ndiv_at_load == 16);
 
     result.finish("logic_regs");
   end

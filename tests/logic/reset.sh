@@ -7,8 +7,12 @@ out=${1:-$root/build/runs/logic/reset}
 mkdir -p "$out"
 cd "$root"
 
-iverilog -g2012 -o "$out/reset_tb.vvp" -s reset_tb rtl/*.sv tests/logic/reset_tb.sv 2> "$out/build.log" \
-  || { cat "$out/build.log" >&2; echo "reset.sh: the reset test did not build" >&2; exit 1; }
+if ! iverilog -g2012 -I tests/logic -o "$out/reset_tb.vvp" -s reset_tb rtl/*.sv tests/logic/reference_clock.sv \
+    tests/logic/reset_tb.sv 2> "$out/build.log"; then
+  cat "$out/build.log" >&2
+  echo "reset.sh: the reset test did not build" >&2
+  exit 1
+fi
 vvp -n "$out/reset_tb.vvp" > "$out/reset.log"
 cat "$out/reset.log"
 

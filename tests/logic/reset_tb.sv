@@ -3,25 +3,12 @@
 
 module reset_tb;
 
-  logic         pclk = 1'b0, ref_clk = 1'b0, div_clk = 1'b0;
-  logic         presetn, rst_n;
-  logic         psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [7:0]   paddr = 8'h00;
-  logic [31:0]  pwdata = 32'd0;
-  logic [39:0]  tdc_q = {20{2'b10}};
-  logic [31:0]  prdata;
-  logic         pready, pslverr;
-  logic         ldo_en, bypass, restart, lock;
-  logic [1:0]   band;
-  logic [127:0] sel;
-  logic [6:0]   fine_t;
-  logic [3:0]   fine_b;
-  logic [2:0]   s;
+  logic [39:0] tdc_q = {20{2'b10}};
 
-  lovat_top dut (.*);
+  `include "top_ports.svh"
 
   always #5 pclk = !pclk;
-  always #2 ref_clk = !ref_clk;
+  reference_clock reference (.run(1'b1), .clk(ref_clk));
   always #2.07 div_clk = !div_clk;
 
   logic [181:0] outputs;

@@ -5,23 +5,10 @@ module top_tb;
 
   localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, LOCK = 8'h18, STATUS = 8'h1c;
 
-  logic         pclk = 1'b0, ref_clk = 1'b0, div_clk = 1'b0;
-  logic         presetn, rst_n;
-  logic         psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [7:0]   paddr = '0;
-  logic [31:0]  pwdata = '0, prdata;
-  logic         pready, pslverr;
-  logic [39:0]  tdc_q = {20{2'b10}} ^ {20'd0, 20'hfffff};
-  logic         ldo_en, bypass, restart, lock;
-  logic [1:0]   band;
-  logic [127:0] sel;
-  logic [6:0]   fine_t;
-  logic [3:0]   fine_b;
-  logic [2:0]   s;
+  logic [39:0] tdc_q = {20{2'b10}} ^ {20'd0, 20'hfffff};
+  bit          ref_on = 1'b1;
 
-  bit ref_on = 1'b1;
-
-  lovat_top dut (.*);
+  `include "top_ports.svh"
 
   always #5 pclk = !pclk;
 
@@ -30,12 +17,7 @@ module top_tb;
 
   bench_checks result ();
 
-  // 250 MHz reference while ref_on
-  always begin
-    wait (ref_on);
-    #2 ref_clk = 1'b1;
-    #2 ref_clk = 1'b0;
-  end
+  reference_clock reference (.run(ref_on), .clk(ref_clk));
 
   `include "apb.svh"
 
@@ -67,8 +49,9 @@ module top_tb;
     // track start and a short lock count, written while the loop is held in reset
     write(CTRL, 32'h3);
     write(LOCK, 32'h0042_0803);
-    #100 result.check("analog lines at the preset codes in reset", ldo_en === 1'b1 && bypass === 1'b1 && band === 2'd1 &&
-                sel[70] === 1'b1 && s === 3'd4 && lock === 1'b0);
+    #100 result.check("analog lines at the preset codes in reset",
+                      ldo_en === 1'b1 && bypass === 1'b1 && band === 2'd1 &&
+                      sel[70] === 1'b1 && s === 3'd4 && lock === 1'b0);
     rst_n = 1'b1;
     wait_lock("lock in track start", 1'b1, 100);
     wait_ref(40);
@@ -94,7 +77,8 @@ module top_tb;
     ref_on = 1'b0;
     wait_lock("lock pin low in an outage", 1'b0, 40);
     #100 read(STATUS);
-    result.check($sformatf("STATUS in an outage: ref_lost and lock_lost, no lock (%08h)", value), value[2:0] === 3'b110);
+    result.check($sformatf("STATUS in an outage: ref_lost and lock_lost, no lock (%08h)", value),
+                 value[2:0] === 3'b110);
 
     ref_on = 1'b1;
     wait_ref(60);

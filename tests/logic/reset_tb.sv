@@ -40,13 +40,15 @@ module reset_tb;
     repeat (40) @(posedge ref_clk);
     #0.5 sample("44 ref_clk cycles after reset");
 
-    // a read of STATUS puts the status path on prdata
-    @(posedge pclk) #1 psel = 1'b1;
-    paddr = 8'h1c;
-    @(posedge pclk) #1 penable = 1'b1;
-    #1 sample("STATUS read");
-    @(posedge pclk) #1 psel = 1'b0;
-    penable = 1'b0;
+    // reads put every register, and the status paths behind them, on prdata
+    for (int address = 0; address < 32; address += 4) begin
+      @(posedge pclk) #1 psel = 1'b1;
+      paddr = 8'(address);
+      @(posedge pclk) #1 penable = 1'b1;
+      #1 sample($sformatf("read of 0x%h", paddr));
+      @(posedge pclk) #1 psel = 1'b0;
+      penable = 1'b0;
+    end
 
     $display("reset_x_bits = %0d", total);
     $finish;

@@ -45,7 +45,7 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 
 | register | bits | field | reset | legal values | meaning |
 |---|---|---|---|---|---|
-| CTRL | 0 | enable | 1 | 0, 1 | loop enabled, low turns the regulator and the loop off |
+| CTRL | 0 | enable | 1 | 0, 1 | loop on (low turns the LDO off and holds the preset codes, high again starts as from reset) |
 | CTRL | 1 | track | 0 | 0, 1 | start mode: 0 runs the cold search, 1 tracks from the preset codes |
 | CTRL | 2 | restart | 0 | 0, 1 | writing 1 requests a restart of the sequence, reads 0 |
 | NDIV | 4:0 | n | 16 | 12 to 16 | division ratio N |
@@ -55,35 +55,35 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 | PRESET | 31:24 | settle | 64 | 0 to 255 | ladder bypass after reset, in reference cycles |
 | LOOP | 2:0 | kp_mant | 3 | 1 to 7 | Kp mantissa |
 | LOOP | 6:4 | kp_shift | 2 | 0 to 7 | Kp shift |
-| LOOP | 8 | norm_en | 1 | 0, 1 | loop-gain normalisation by calibration |
+| LOOP | 8 | norm_en | 1 | 0, 1 | run the gain step of the calibration and use its norm |
 | LOOP | 23:16 | norm | 64 | 1 to 255 | normalisation factor (64 is 1.0), read back as the factor in use |
 | FD | 3:0 | log2m | 8 | 4 to 15 | FD window, 2^log2m reference cycles |
 | FD | 7:4 | log2m_long | 11 | log2m to 15 | FD window of the fine search |
 | FD | 15:8 | deadzone | 2 | 0 to 255 | inner deadzone half-width, in counts |
 | FD | 23:16 | outer | 8 | deadzone to 255 | outer deadzone half-width, in counts |
-| FD | 31:24 | sleep | 64 | 0 to 255 | T_dc, in units of 16 reference cycles |
+| FD | 31:24 | sleep | 64 | 0 to 255 | T_dc, the FD's sleep between windows in lock, in units of 16 reference cycles |
 | HANDOVER | 6:0 | window_low | 32 | below window_high | inner window, low end |
 | HANDOVER | 14:8 | window_high | 95 | 1 to 127 | inner window, high end |
 | HANDOVER | 22:16 | ratio_up | 50 | 0 to 127 | fine LSBs per tap step up, read back as the tracked value |
 | HANDOVER | 30:24 | ratio_down | 50 | 0 to 127 | fine LSBs per tap step down, read back as the tracked value |
 | LOCK | 4:0 | window | 3 | 0 to 20 | lock window, in TDC LSBs |
 | LOCK | 15:8 | count | 32 | 1 to 255 | cycles in a row within the window for lock |
-| LOCK | 18:16 | slips | 2 | 0 to 7 | slips that end lock |
-| LOCK | 23:20 | saturation | 4 | 0 to 15 | saturated cycles in a row that wake the FD |
+| LOCK | 18:16 | slips | 2 | 0 to 7 | slips that end lock, 0 for no limit |
+| LOCK | 23:20 | saturation | 4 | 0 to 15 | saturated cycles in a row allowed in lock, 0 for no limit |
 | STATUS | 0 | lock | 0 | | lock, read as 0 while ref_lost is set |
 | STATUS | 1 | lock_lost | 0 | | lock was lost (sticky) |
 | STATUS | 2 | ref_lost | 0 | | reference missing, from the watchdog |
-| STATUS | 3 | cal_failed | 0 | | a calibration timed out or gave an out-of-range result |
+| STATUS | 3 | cal_failed | 0 | | the last calibration failed a step, held until the next calibration starts |
 | STATUS | 4 | write_refused | 0 | | a write was refused (sticky) |
-| STATUS | 7:5 | cause | 0 | | cause of the last loss of lock |
-| STATUS | 11:8 | state | 0 | | sequencer state |
+| STATUS | 7:5 | cause | 0 | | cause code of the last re-entry |
+| STATUS | 11:8 | state | 0 | | sequencer state code |
 | STATUS | 13:12 | band | | | band in use |
 | STATUS | 22:16 | tap | | | tap in use |
 | STATUS | 30:24 | fine | | | fine word in use |
 
-The sticky bits of STATUS are cleared by writing 1 to them. Writing 0, or writing to a read-only bit, does nothing, so STATUS can be written back with the value just read.
+The state and cause codes are those of the loop core (START 0 to OFF 9, and causes 1 to 7 from a slip to an N load), listed in `doc/logic.md`. The sticky bits of STATUS are cleared by writing 1 to them. Writing 0, or writing to a read-only bit, does nothing, so STATUS can be written back with the value just read.
 
-A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. A write to LOOP loads the normalisation factor, which calibration replaces when norm_en is set.
+A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles) and the transistor loop's Kp at tt (3 x 2^2 / 16).
 
 ## Refused writes
 
@@ -93,7 +93,7 @@ A write is refused when its address is not one of the eight above (paddr 0x20 an
 
 Every accepted write marks the configuration as pending. When the handshake is free, the whole configuration is captured into a hold register, and a request crosses into ref_clk through two flops. The ref_clk side then loads the held word in one cycle and answers with an acknowledge that crosses back the same way. Writes that arrive while a transfer is under way are merged into the next one. An accepted NDIV write gives the core a one-cycle ndiv_load pulse on the cycle that the new N arrives, as do the CTRL restart bit (restart_request) and a HANDOVER write (ratio_load). Back-to-back NDIV writes can merge, in which case the core sees one ndiv_load with the last N.
 
-The status snapshot (lock, loss of lock, cause, state, codes, tracked ratios and the norm in use) returns to pclk through a second handshake that runs all the time. A one-cycle lock_lost pulse from the core is held until the next snapshot has taken it, so the sticky bit never misses one. The ref_lost bit of STATUS comes straight from the watchdog's flag on div_clk through two pclk flops, because the ref_clk side stops with the reference.
+The status snapshot (loss of lock, cause, state, codes, tracked ratios and the norm in use) returns to pclk through a second handshake that runs all the time. A one-cycle lock_lost pulse from the core is held until the next snapshot has taken it, so the sticky bit never misses one. The ref_lost bit of STATUS comes straight from the watchdog's flag on div_clk through two pclk flops, because the ref_clk side stops with the reference.
 
 The core is held in reset after rst_n rises until a copy arrives that was taken after pclk saw rst_n high. Software can therefore hold rst_n low, write the configuration (track start, for example) and release rst_n, and the core starts on what was written. With pclk at 100 MHz the core leaves reset about 100 ns after rst_n rises. Note that pclk must run for the loop to start.
 
@@ -109,9 +109,18 @@ The times below come from `tests/logic/regs_tb.sv` (run by `bash tests/logic/run
 | rst_n rising to the core's reset release | 103 ns |
 | 1 ns rst_n pulse to the core's reset release | 67 ns |
 
-While the reference is missing, writes are still accepted on pclk and STATUS still answers, with ref_lost set and the rest as it was when ref_clk stopped. The core stops with ref_clk and cannot drop lock itself, so the lock pin of `lovat_top` is the core's lock gated by the watchdog's flag, the STATUS lock bit reads 0 while ref_lost is set, and a reference lost while the last snapshot showed lock sets lock_lost. The pending configuration reaches the core when ref_clk returns.
+While the reference is missing, writes are still accepted on pclk and STATUS still answers, with ref_lost set and the rest as it was when ref_clk stopped. The core stops with ref_clk and cannot drop lock itself until the reference returns. The lock pin of `lovat_top` is therefore the core's lock gated by the watchdog's flag, and the STATUS lock bit, which crosses into pclk through its own two flops, reads 0 while ref_lost is set. A reference lost while lock is high sets lock_lost at once. The pending configuration reaches the core when ref_clk returns, and the core then re-enters as described in `doc/logic.md`.
 
-For the flow, the hold registers of `lovat_word_sync` feed the other clock's flops directly. These paths, and the two-flop synchronisers, need a maximum delay of one period of the receiving clock instead of a full timing check between unrelated clocks.
+The top-level bench `tests/logic/top_tb.sv` (ideal clocks, TDC at zero error) writes track start and a lock count of 8 while rst_n is low and then checks the lock pin, the N writes and an outage through the whole top.
+
+| case | result |
+|---|---|
+| track start written under reset | lock 33 reference cycles after rst_n rises |
+| N written to 13, 17 (refused) and 16 | s follows the accepted writes, lock again after 204 cycles |
+| reference stops in lock | lock pin low after 37 div_clk cycles, STATUS reads ref_lost and lock_lost |
+| reference returns | ref_lost clears, lock again after 232 cycles |
+
+For the flow, pclk, ref_clk and div_clk are asynchronous clock groups. The hold registers of `lovat_word_sync` feed the other clock's flops directly, and these paths and the input of every `lovat_sync` need a data-path maximum delay of one period of the receiving clock. The watchdog's two Gray bits into div_clk are held the same way, so that a sample never sees both change, and its div_clk side must meet the 1,075 ps div_clk that `doc/logic.md` gives for the FD.
 
 ## Reference watchdog
 
@@ -134,6 +143,6 @@ The figures below come from `tests/logic/refmon_tb.sv` (run by `bash tests/logic
 
 ## Reset test
 
-`tests/logic/reset.sh` builds `tests/logic/reset_tb.sv` with every RTL file in Icarus (`iverilog -g2012`) and runs it. The testbench holds both resets low with the three clocks running and every input at a known level, releases them, and counts the output bits of `lovat_top` that are X or Z: in reset, one and four ref_clk cycles after it, three pclk cycles after it, 44 ref_clk cycles after it and during a read of STATUS. It prints the sum as `reset_x_bits = N`. The script fails when the testbench does not build or prints no figure, and sign-off judges the figure itself.
+`tests/logic/reset.sh` builds `tests/logic/reset_tb.sv` with every RTL file in Icarus (`iverilog -g2012`) and runs it. The testbench holds both resets low with the three clocks running and every input at a known level, releases them, and counts the output bits of `lovat_top` that are X or Z: in reset, one and four ref_clk cycles after it, three pclk cycles after it and 44 ref_clk cycles after it. It also reads every register once and counts prdata then. It prints the sum as `reset_x_bits = N`. The script fails when the testbench does not build or prints no figure, and sign-off judges the figure itself.
 
-On the design as committed the figure is 0. A copy of the RTL outside the project with pready left undriven and the core's tap left unconnected from the register block gave 13, and a copy whose divider restart flop had no reset value gave 6.
+On the design as committed the figure is 0. Three copies of the RTL outside the project, each with one fault, gave non-zero figures: pready left undriven gave 13 (one bit at each of the 13 points), the core's norm_used left unconnected gave 8 (the norm field of the LOOP read), and the sequencer's restart flop without a reset value gave 13.

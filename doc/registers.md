@@ -83,7 +83,7 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 
 The state and cause codes are those of the loop core (START 0 to OFF 9, and causes 1 to 7 from a slip to an N load), listed in `doc/logic.md`. The sticky bits of STATUS are cleared by writing 1 to them. Writing 0, or writing to a read-only bit, does nothing, so STATUS can be written back with the value just read.
 
-A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles) and the transistor loop's Kp at tt (3 x 2^2 / 16). In `tests/logic/reset_values_tb.sv` the loop core runs on the register block's reset values around the unit benches' behavioural loop, and a cold start there locked after 19,601 reference cycles at band 0, tap 52 and fine word 59. Its gain step set the norm to 145, because that DCO model's fine step is 0.008% of f where the transistor ring's is about 0.02% at tt.
+A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles) and the transistor loop's Kp at tt (3 x 2^2 / 16). In `tests/logic/reset_values_tb.sv` the loop core runs on the register block's reset values around the unit benches' behavioural loop, and a cold start there locked after 19,601 reference cycles at band 0, tap 52 and fine word 59. Its gain step set the norm to 145, because that DCO model's fine step is 0.008% of f where the transistor ring's is 0.025% at tt.
 
 ## Refused writes
 

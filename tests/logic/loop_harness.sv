@@ -90,7 +90,7 @@ module loop_harness;
     ref_clk = ref_running ? !ref_clk : 1'b0;
   end
 
-  // divider, free-running from power-up; a restart retires the running loop and
+  // divider, free-running from power-up. A restart retires the running loop and
   // a kick delays its next edge
   real last_rise = 0.0;
   real div_period = 4.0;
@@ -165,6 +165,13 @@ module loop_harness;
 
   // helpers for the benches
   bench_checks result ();
+
+  // A bench that waits on an event that never comes stops here, with no summary line.
+  initial begin
+    #2.0e6;
+    $display("FAIL the bench ran past 2 ms of simulated time");
+    $finish;
+  end
 
   task automatic power_up();
     rst_n = 1'b0;

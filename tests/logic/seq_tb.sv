@@ -1,5 +1,5 @@
-// Loss of lock and re-entry: slips, an N change, a reference outage, a long saturation, the fine word at a rail,
-// FD duty-cycling in lock, and the enable and restart controls
+// Loss of lock and re-entry: slips, N changes with and without a load, a reference outage, a long saturation,
+// the fine word at a rail, FD duty-cycling in lock, and the enable and restart controls
 `timescale 1ns/1fs
 
 module seq_tb;
@@ -11,7 +11,7 @@ module seq_tb;
 
   // what happened since the last clear
   int   losses, searches, full_searches, linear_searches, calibrations, restarts, outages, offs, fd_windows;
-  int   cycle_count, last_window, shortest_gap, lost_at, measured_at;
+  int   cycle_count, last_window, shortest_gap, lost_at, measured_at, kicked_at, woken_at;
   logic [2:0] cause;
   logic [3:0] state_before = '0;
 
@@ -29,6 +29,8 @@ module seq_tb;
     shortest_gap = 1 << 30;
     lost_at = -1;
     measured_at = -1;
+    kicked_at = -1;
+    woken_at = -1;
   endtask
 
   always @(negedge h.ref_clk) begin
@@ -47,6 +49,8 @@ module seq_tb;
       if (h.state == OFF) offs++;
     end
     if (h.restart && h.state != state_before) restarts++;
+    if (h.dut.saturated && kicked_at < 0) kicked_at = cycle_count;
+    if (h.dut.seq_fd_start && h.state == 4'd5 && kicked_at >= 0 && woken_at < 0) woken_at = cycle_count;
     if (h.dut.seq_fd_start) begin
       if (h.state == MEASURE && measured_at < 0) measured_at = cycle_count;
       if (h.lock) begin
@@ -77,7 +81,7 @@ module seq_tb;
     h.result.check("FD sleeps fd_sleep cycles between windows", shortest_gap >= 1024 + 256);
     h.result.check("no loss in a quiet lock", losses == 0);
 
-    // a 3% frequency kick makes the phase wrap; the second slip ends the lock, and with the
+    // a 3% frequency kick makes the phase wrap, the second slip ends the lock, and with the
     // kick gone the FD finds no drift and the PI alone relocks
     clear_counts();
     h.saturation_limit = 4'd0;
@@ -90,6 +94,17 @@ module seq_tb;
     h.result.check("re-entry at the PI alone after slips", searches == 0 && restarts == 1);
     h.result.check("relock within 4000 cycles of a slip loss", cycles >= 0);
     h.result.check("calibrated again after the re-entry", calibrations == 1 && h.cal_failed == 1'b0);
+    h.saturation_limit = 4'd4;
+
+    // with the saturation rule off, a few saturated cycles still wake the FD, which finds no drift
+    repeat (500) @(posedge h.ref_clk);
+    clear_counts();
+    h.saturation_limit = 4'd0;
+    h.kick(0.3);
+    repeat (1000) @(posedge h.ref_clk);
+    $display("saturation with the rule off: FD woken %0d cycles after the kick", woken_at - kicked_at);
+    h.result.check("a few saturated cycles wake the FD", woken_at > kicked_at && woken_at - kicked_at <= 10);
+    h.result.check("and with no drift the lock stands", losses == 0);
     h.saturation_limit = 4'd4;
 
     // a long saturation: the FD wakes at once and the PI alone relocks
@@ -140,6 +155,19 @@ module seq_tb;
     h.result.check("relock at N = 15 within 60000 cycles", cycles >= 0);
     h.result.check("locked within 0.1% of 3.75 GHz", h.error_ppm() < 1000.0 && h.error_ppm() > -1000.0 && h.s == 3'd3);
     h.result.check("recalibrated after the N change", calibrations == 1 && h.cal_failed == 1'b0);
+
+    // N back to 16 with no load pulse: the phase runs through the TDC every 15 cycles, and the
+    // saturation or the second slip must end the lock where the first landing stayed locked
+    repeat (500) @(posedge h.ref_clk);
+    clear_counts();
+    @(negedge h.ref_clk) h.ndiv = 5'd16;
+    repeat (100) @(posedge h.ref_clk);
+    $display("N 15 to 16 unannounced: lock lost %0d cycles after the change", lost_at - cycle_count + 100);
+    h.wait_lock(60000, cycles);
+    $display("N 15 to 16 unannounced: cause %0d, relock after %0d cycles at %0.0f ppm", cause, cycles, h.error_ppm());
+    h.result.check("an unannounced N change ends the lock", losses == 1 && (cause == SATURATION || cause == SLIP));
+    h.result.check("and re-enters at the SAR", full_searches == 1);
+    h.result.check("relock at N = 16 within 0.1%", cycles >= 0 && h.error_ppm() < 1000.0 && h.error_ppm() > -1000.0);
 
     // no handovers and a 1.5% drift: the integrator reaches its rail and the linear steps move the tap
     repeat (500) @(posedge h.ref_clk);

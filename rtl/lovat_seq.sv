@@ -2,18 +2,19 @@
 // Cold start holds the ladder bypass, searches, restarts the divider and
 // closes the PI, which slews with its integrator frozen while the TDC is
 // saturated. Calibration runs at the first run of lock_count cycles within
-// lock_window, and lock follows the next such run. Once locked, a slip count,
-// the integrator at a rail, a long saturation or the duty-cycled FD outside
-// its outer deadzone ends the lock: the FD then measures the drift and the
-// loop re-enters with a divider restart at the PI alone, the linear steps or
-// the SAR. An N change and the end of a reference outage re-enter the same way.
+// lock_window, and lock follows the next such run. In lock a slip count, the
+// integrator at a rail, a long saturation or the duty-cycled FD outside its
+// outer deadzone ends the lock, and a few saturated cycles wake the FD at once.
+// The FD then measures the drift and the loop re-enters with a divider restart
+// at the PI alone, the linear steps or the SAR, as after an N change or an outage.
 module lovat_seq #(
   parameter int W              = 22,
   parameter int RESTART_CYCLES = 2,
   parameter int CLOSE_DELAY    = 2,
   parameter int SLEW_CYCLES    = 64,
   parameter int MEASURE_DELAY  = 4,
-  parameter int ACQUIRE_CYCLES = 4096
+  parameter int ACQUIRE_CYCLES = 4096,
+  parameter int WAKE_CYCLES    = 4
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -84,8 +85,8 @@ module lovat_seq #(
   logic [3:0] saturated_run;
   logic [12:0] acquire;
   logic [11:0] sleep;
-  logic       rules, lost, lost_slip, lost_rail, lost_saturation, lost_fd, lost_acquire;
-  logic       pi_alone, lock_next, running;
+  logic       rules, wake, lost, lost_slip, lost_rail, lost_saturation, lost_fd, lost_acquire;
+  logic       pi_alone, lock_next, running, measure_entry;
 
   // from the search on, which a lost reference or an N change interrupts
   assign running = state >= SEARCH && state <= OUTAGE;
@@ -101,9 +102,13 @@ module lovat_seq #(
   assign lost_saturation = rules && e_valid && saturated && saturation_limit != 0 && saturated_run >= saturation_limit;
   assign lost_fd         = rules && fd_owned && fd_done && fd_distance > W'(fd_outer);
   assign lost_acquire    = state == TRACK && !armed && acquire == 13'(ACQUIRE_CYCLES - 1);
+  assign wake            = rules && e_valid && saturated && saturated_run >= 4'(WAKE_CYCLES);
   assign lost            = lost_slip || lost_rail || lost_saturation || lost_fd || lost_acquire;
 
-  // re-entry level from the drift; a rail needs the coarse code to move
+  // an N load during a measurement starts it again
+  assign measure_entry = state_next == MEASURE && (state != MEASURE || ndiv_load);
+
+  // re-entry level from the drift, no finer than the linear steps after a rail
   assign pi_alone = pi_selected && cause != CAUSE_RAIL && fd_distance <= W'(fd_deadzone);
 
   // next state
@@ -189,7 +194,7 @@ module lovat_seq #(
     end
   end
 
-  // sequence; restart leaves a flop of its own, so the divider never sees a decode glitch
+  // sequence, with restart from a flop of its own so the divider never sees a decode glitch
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= START;
@@ -204,16 +209,14 @@ module lovat_seq #(
       state <= state_next;
       cause <= cause_next;
 
+      restart <= state_next == RESTART;
       if (state_next == RESTART && state != RESTART) begin
-        restart <= 1'b1;
-        timer   <= 4'(RESTART_CYCLES - 1);
-        reload  <= state == SEARCH;
+        timer  <= 4'(RESTART_CYCLES - 1);
+        reload <= state == SEARCH;
       end else if (state_next == CLOSING && state != CLOSING) begin
-        restart <= 1'b0;
-        timer   <= 4'(CLOSE_DELAY - 1);
-      end else if (state_next == MEASURE && state != MEASURE) begin
-        restart <= 1'b0;
-        timer   <= 4'(MEASURE_DELAY - 1);
+        timer <= 4'(CLOSE_DELAY - 1);
+      end else if (measure_entry) begin
+        timer <= 4'(MEASURE_DELAY - 1);
       end else if (timer != 0) begin
         timer <= timer - 1'b1;
       end
@@ -225,8 +228,7 @@ module lovat_seq #(
       if (pi_load)                                           pi_selected <= 1'b1;
       else if (search_start || search_linear || search_preset) pi_selected <= 1'b0;
 
-      measuring <= state_next == MEASURE && (measuring || (state == MEASURE && timer == 0));
-      if (restart_request || !enable) restart <= 1'b0;
+      measuring <= state_next == MEASURE && !measure_entry && (measuring || timer == 0);
     end
   end
 
@@ -240,14 +242,14 @@ module lovat_seq #(
       fd_start <= 1'b0;
       if (fd_done) fd_owned <= 1'b0;
       if (state_next == MEASURE) begin
-        if (state == MEASURE && timer == 0 && !measuring) begin
+        if (state == MEASURE && !measure_entry && timer == 0 && !measuring) begin
           fd_start <= 1'b1;
           fd_owned <= 1'b1;
         end
       end else if (state_next == TRACK && armed) begin
         if (fd_owned) begin
           sleep <= fd_sleep;
-        end else if (sleep == 0) begin
+        end else if (sleep == 0 || wake) begin
           fd_start <= 1'b1;
           fd_owned <= 1'b1;
         end else begin
@@ -281,7 +283,7 @@ module lovat_seq #(
       acquire       <= '0;
     end else begin
       // A phase error past twice the lock window only lowers lock until the next
-      // run; lock_lost and the cause mark the losses that re-enter.
+      // run. lock_lost and the cause mark the losses that re-enter.
       lock      <= lock_next;
       lock_lost <= armed && state == TRACK && (state_next == MEASURE || state_next == OUTAGE);
       if (pi_closed && (state_next == MEASURE || state_next == OUTAGE)) lost_cause <= cause_next;

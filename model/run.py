@@ -37,7 +37,7 @@ def sources():
 
 def build(out):
     """Verilator binary of the model's testbench in out/obj. Returns its path."""
-    work = Path(out) / "obj"
+    work = Path(out).resolve() / "obj"
     work.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
                "--top-module", "lovat_model_tb", "-Mdir", str(work), "-o", "lovat_model", *map(str, sources())]
@@ -56,7 +56,7 @@ def simulate(binary, files, case, out, options=None, allow_assertions=False):
     """One case in its own folder. Returns its printed figures; a run that stops early fails, and so does one that
     breaks an assertion unless the caller judges them."""
     tables = params.read_all(files)
-    folder = Path(out)
+    folder = Path(out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for k, table in enumerate(tables):

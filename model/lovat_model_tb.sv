@@ -410,6 +410,14 @@ module lovat_model_tb;
     $display("lock_falls = %0d", lock_falls);
   endtask
 
+  // One key at a list of temperatures, to check the reader and its interpolation
+  task automatic parameters();
+    real   temps[6] = '{-40.0, 0.0, 25.0, 80.0, 125.0, 150.0};
+    string key = "dco_b0_a0";
+    void'($value$plusargs("key=%s", key));
+    foreach (temps[k]) $display("at_%0d = %.9e", k, value(key, temps[k]));
+  endtask
+
   // runs are bounded by simulated time
   initial begin
     automatic int stop_us = plusarg("stop_us", 2);
@@ -424,6 +432,7 @@ module lovat_model_tb;
     ref_period = 1.0 / value("f_ref", temp_c);
     if (!$value$plusargs("case=%s", name)) fail("no case given (+case=NAME)");
     case (name)
+      "parameters": parameters();
       "phase_step": phase_step();
       "cold_start": cold_start();
       "restart_landing": restart_landing();

@@ -61,3 +61,19 @@ def test_ramp_needs_files_across_the_range(round_file, tmp_path):
     from model import ramp
     with pytest.raises(run.ModelError, match="span 25 to 25 C"):
         ramp.ramp([round_file], tmp_path)
+
+
+def test_reader_interpolates_in_temperature_and_holds_the_ends(binary, tmp_path):
+    paths = []
+    for temp, a0 in ((-40, 4.6e9), (25, 4.4e9), (125, 4.0e9)):
+        paths.append(tmp_path / f"t{temp}.txt")
+        params.write(paths[-1], dict(logic_bench.ROUND, temp_c=temp, dco_b0_a0=a0))
+    figures = run.simulate(binary, paths, "parameters", tmp_path / "run", {"key": "dco_b0_a0"})
+    # at -40, 0, 25, 80, 125 and 150 C
+    wanted = [4.6e9, 4.6e9 - 0.2e9 * 40 / 65, 4.4e9, 4.4e9 - 0.4e9 * 55 / 100, 4.0e9, 4.0e9]
+    assert [figures[f"at_{k}"] for k in range(6)] == pytest.approx(wanted, rel=1e-9)
+
+
+def test_reader_stops_on_a_key_it_lacks(binary, round_file, tmp_path):
+    with pytest.raises(run.ModelError, match="parameter dco_b9_a0 is missing"):
+        run.simulate(binary, [round_file], "parameters", tmp_path, {"key": "dco_b9_a0"})

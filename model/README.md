@@ -49,6 +49,8 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 
 `python -m model.run --params FILE --out DIR` builds the model into DIR/obj and runs the phase step: track start at the codes for 16 `f_ref` (from `model/params.py`) with Kp from `sim.loop.proportional_gain`, lock, and then the reference moved 60 ps early. It writes DIR/phase_step/errors.txt, one row a reference cycle with the reference edge (s) and t_div − t_ref (s), from the moved edge on. `model.run.phase_step()` does the same for another script and takes the codes and Kp if the caller has its own.
 
+`python -m model.ramp` is the ramp bench. It takes three parameter files at -40, 25 and 125 °C (`--params`, three times) or measures them on transistors at the corner's process and supply through `sim.blocks.model_parameters(point, folder)`, which is not written yet. The loop starts cold at -40 °C, so the ratio is calibrated there once, and the temperature then ramps to 125 °C in 200 µs. It prints `slips`, `phase_err_ps` and `handover_step_pct`. A handover's step is the DCO frequency three reference cycles after the tap moved against the cycle before, when vreg has settled and before the loop has answered the step's own phase error.
+
 `python -m model.logic_bench` is the logic's self-checking bench. It builds the model once, runs each case from `model/logic_bench.py` in its own folder with the bench's round block values, prints one line a case and then `failures`, `cases`, the `reset_x_bits` of `tests/logic/reset.sh` and `cpu_s`. A case that fails stays in as a listed miss.
 
 | case | what is driven | pass conditions |
@@ -63,3 +65,16 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 | register_writes_out_of_range | NDIV 17 and 11, LOOP with mantissa 0, HANDOVER with its window reversed, address 0x20 | five pslverr, write_refused in STATUS, NDIV to HANDOVER read back unchanged, lock held |
 | search_with_divider_limit | div_fmax at 4.2 GHz, below the first tap trial of band 0 | as a cold start |
 | temperature_ramp_handovers | blocks at -40, 25 and 125 °C, a cold lock at -40 °C and a ramp to 125 °C in 200 µs | no slip, phase error within 60 ps, at least three handovers, lock held |
+
+## Results
+
+Every figure below was made in this tree on the logic of branch `regs` at its merge of 09:00 UTC.
+
+| run | figure |
+|---|---|
+| `python -m model.logic_bench` | 32 cases, 31 passed; the ramp case missed (lock fell at each of 6 handovers, largest phase error 61.27 ps against 60, `doc/notes/model-ramp-handover.md`); `reset_x_bits = 0`; 129 CPU-seconds with the build |
+| `python -m model.run` with the bench's round values | band 1, tap 74, fine word 70; the error stays at 58 ps for three cycles, is within 20 ps from the ninth and settles near -5 ps |
+| `python -m model.run` with the file that `python -m sim.blocks --corner tt` wrote | band 1, tap 70, fine word 45 (the loop bench's tuning runs chose tap 70 and word 46); within 20 ps from the ninth cycle (36 ns) |
+| `python -m model.ramp` with the bench's round files | 6 handovers, no slip, largest phase error 60.95 ps, largest handover step 0.15%, lock fell 6 times |
+
+The ramp has not been run on measured files, because the measurement at -40 and 125 °C does not exist yet.

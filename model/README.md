@@ -68,7 +68,7 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 
 ## Results
 
-Every figure below was made in this tree on the logic of branch `regs` at its merge of 09:00 UTC.
+Every figure below was made with the logic of this tree.
 
 | run | figure |
 |---|---|

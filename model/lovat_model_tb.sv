@@ -1,0 +1,455 @@
+// Cases of the loop model, chosen by +case=NAME
+`timescale 1ns/1fs
+
+module lovat_model_tb;
+
+  import lovat_params::*;
+
+  localparam logic [7:0] CTRL = 8'h00, NDIV = 8'h04, PRESET = 8'h08, LOOP = 8'h0C, FD = 8'h10, HANDOVER = 8'h14,
+                         LOCK = 8'h18, STATUS = 8'h1C;
+
+  real         temp_c;
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b1;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0, prdata;
+  logic        pready, pslverr;
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b1;
+  bit          clean = 1'b0;
+  logic        lock, div_clk, clk_dco;
+
+  lovat_model model (.*);
+
+  always #5 pclk = !pclk;
+
+  // Both resets fall at 1 ns: a two-state simulator sees no edge in a reset that starts low.
+  initial begin
+    #1;
+    presetn = 1'b0;
+    rst_n   = 1'b0;
+  end
+
+  // Reference: edges from an ideal time base, which a case can start, stop or shift
+  real ref_period;
+  real ref_next = -1.0;
+
+  initial begin : reference
+    forever begin
+      wait (ref_next >= 0.0);
+      if (ref_next > seconds()) #((ref_next - seconds()) * 1e9);
+      else #0.001;
+      if (ref_next < 0.0 || ref_next > seconds() + 1e-15) continue;
+      ref_clk = 1'b1;
+      ref_next += ref_period;
+      #(ref_period / 2 * 1e9) ref_clk = 1'b0;
+    end
+  end
+
+  function automatic int plusarg(string name, int fallback);
+    int found = fallback;
+    void'($value$plusargs({name, "=%d"}, found));
+    return found;
+  endfunction
+
+  // APB
+  bit bus_busy = 1'b0;
+
+  task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data, output logic [31:0] read,
+                     output logic error);
+    while (bus_busy) @(posedge pclk);
+    bus_busy = 1'b1;
+    @(negedge pclk);
+    psel   = 1'b1;
+    pwrite = write;
+    paddr  = address;
+    pwdata = data;
+    @(negedge pclk);
+    penable = 1'b1;
+    @(posedge pclk);
+    while (!pready) @(posedge pclk);
+    read  = prdata;
+    error = pslverr;
+    @(negedge pclk);
+    psel     = 1'b0;
+    penable  = 1'b0;
+    pwrite   = 1'b0;
+    bus_busy = 1'b0;
+  endtask
+
+  task automatic write_register(input logic [7:0] address, input logic [31:0] data);
+    logic [31:0] ignored;
+    logic        error;
+    apb(1'b1, address, data, ignored, error);
+    if (error) fail($sformatf("the write of %h to %h was refused", data, address));
+  endtask
+
+  task automatic read_register(input logic [7:0] address, output logic [31:0] data);
+    logic error;
+    apb(1'b0, address, '0, data, error);
+  endtask
+
+  // Sticky STATUS flags, polled every 200 ns
+  bit ref_lost_seen = 1'b0, cal_failed_seen = 1'b0;
+
+  initial begin : status_poll
+    logic [31:0] status;
+    wait (presetn === 1'b1);
+    forever begin
+      #200;
+      read_register(STATUS, status);
+      ref_lost_seen   |= status[2];
+      cal_failed_seen |= status[3];
+    end
+  end
+
+  // Register values from +NAME=value, written while the loop is held in reset
+  task automatic configure();
+    write_register(CTRL, {29'd0, 1'b0, 1'(plusarg("track_start", 0)), 1'b1});
+    write_register(NDIV, 32'(plusarg("ndiv", 16)));
+    write_register(PRESET, {8'(plusarg("bypass_cycles", 64)), 1'b0, 7'(plusarg("fine", 64)), 1'b0,
+                            7'(plusarg("tap", 70)), 6'd0, 2'(plusarg("band", 1))});
+    write_register(LOOP, {8'd0, 8'(plusarg("norm", 64)), 7'd0, 1'(plusarg("norm_enable", 1)), 1'b0,
+                          3'(plusarg("kp_shift", 2)), 1'b0, 3'(plusarg("kp_mant", 3))});
+    write_register(FD, {8'(plusarg("fd_sleep", 64)), 8'(plusarg("fd_outer", 8)), 8'(plusarg("fd_deadzone", 2)),
+                        4'(plusarg("fd_log2m_long", 11)), 4'(plusarg("fd_log2m", 8))});
+    write_register(HANDOVER, {1'b0, 7'(plusarg("ratio_down", 50)), 1'b0, 7'(plusarg("ratio_up", 50)), 1'b0,
+                              7'(plusarg("window_high", 95)), 1'b0, 7'(plusarg("window_low", 32))});
+    write_register(LOCK, {8'd0, 4'(plusarg("saturation_limit", 4)), 1'b0, 3'(plusarg("slip_limit", 2)),
+                          8'(plusarg("lock_count", 32)), 3'd0, 5'(plusarg("lock_window", 3))});
+  endtask
+
+  task automatic power_up();
+    #20 presetn = 1'b1;
+    configure();
+  endtask
+
+  // Figures of a run, printed as name = value
+  real released = -1.0;
+  real first_lock = -1.0;
+  int  lock_falls = 0;
+
+  always @(posedge lock) if (first_lock < 0.0) first_lock = seconds();
+  always @(negedge lock) if (first_lock >= 0.0) lock_falls++;
+
+  function automatic real worst_error(int cycles);
+    real worst = 0.0;
+    int  last = model.errors.size();
+    for (int k = last - cycles; k < last; k++)
+      if (k >= 0 && !(absolute(model.errors[k]) <= worst)) worst = absolute(model.errors[k]);
+    return worst;
+  endfunction
+
+  task automatic settle_after_lock(real limit_us, int cycles);
+    real limit = limit_us * 1e-6;
+    while (first_lock < 0.0 && seconds() - released < limit) @(posedge ref_clk);
+    if (first_lock < 0.0) begin
+      $display("locked = 0");
+      return;
+    end
+    $display("locked = 1");
+    $display("lock_us = %0.3f", (first_lock - released) * 1e6);
+    repeat (cycles) @(posedge ref_clk);
+    #(ref_period * 0.6e9);
+    $display("error_ps = %0.2f", worst_error(cycles / 2) * 1e12);
+    $display("lock_falls = %0d", lock_falls);
+    $display("dco_mhz = %0.3f", model.frequency / 1e6);
+    $display("cal_failed_seen = %0d", cal_failed_seen);
+  endtask
+
+  // Reference cycles until the phase error has stayed within window for 32 cycles
+  task automatic settle_cycles(real window, int limit, output int cycles);
+    int held = 0;
+    cycles = 0;
+    while (held < 32 && cycles < limit) begin
+      @(posedge ref_clk);
+      #(ref_period * 0.6e9);
+      cycles++;
+      held = absolute(model.errors[model.errors.size() - 1]) <= window ? held + 1 : 0;
+    end
+    cycles -= held;
+  endtask
+
+  task automatic start_reference(real at);
+    ref_next = at;
+    #((at - seconds() - ref_period / 2) * 1e9) rst_n = 1'b1;
+    released = seconds();
+  endtask
+
+  // Track start at the preset codes with the reference on the divided clock; once
+  // locked and settled the reference moves step_fs early, and the record starts at
+  // that edge.
+  task automatic phase_step();
+    int  cycles = plusarg("cycles", 63);
+    real step = plusarg("step_fs", 60000) * 1e-15;
+    clean = 1'b1;
+    model.record_from = 1.0;
+    power_up();
+    #20;
+    @(posedge div_clk);
+    start_reference(seconds() + ref_period);
+    settle_after_lock(plusarg("limit_us", 20), 400);
+    @(posedge ref_clk);
+    clean = 1'b0;
+    ref_next -= step;
+    model.record_from = ref_next - ref_period / 4;
+    repeat (cycles) @(posedge ref_clk);
+    #(ref_period * 1e9);
+  endtask
+
+  // Cold start with the reference's first edge placed k/16 of a period along
+  task automatic cold_start();
+    clean = 1'b1;
+    power_up();
+    start_reference(1e-6 + plusarg("phase", 0) / 16.0 * ref_period);
+    settle_after_lock(plusarg("limit_us", 400), 400);
+  endtask
+
+  task automatic cold_lock();
+    real limit = plusarg("limit_us", 400) * 1e-6;
+    power_up();
+    start_reference(1e-6);
+    while (first_lock < 0.0 && seconds() - released < limit) @(posedge ref_clk);
+  endtask
+
+  // The restart's first counted edge is moved to landing_fs from the reference edge
+  // by a phase kick of the DCO right after the divider loads.
+  task automatic restart_landing();
+    real target = plusarg("landing_fs", 0) * 1e-15;
+    real natural;
+    int  cycles;
+    clean = 1'b1;
+    power_up();
+    start_reference(1e-6);
+    wait (model.restart === 1'b1);
+    @(model.divider.loaded_at);
+    natural = model.divider.loaded_at + (12 + model.s - 1) / model.frequency + model.divider.delay
+              - (model.divider.armed_at + ref_period);
+    model.dco.kick = target - natural;
+    @(posedge div_clk);
+    #(ref_period * 0.6e9);
+    $display("landing_ps = %0.2f", model.errors[model.errors.size() - 1] * 1e12);
+    settle_cycles(plusarg("settle_window_fs", 20000) * 1e-15, 1000, cycles);
+    $display("settle_cycles = %0d", cycles);
+    settle_after_lock(plusarg("limit_us", 400), 400);
+  endtask
+
+  // lock must drop within a set number of cycles of a disturbance
+  task automatic watch_drop(real from);
+    fork
+      begin
+        @(negedge lock);
+        $display("lock_drop_cycles = %0d", int'((seconds() - from) / ref_period));
+      end
+      repeat (1000) @(posedge ref_clk);
+    join_any
+    disable fork;
+  endtask
+
+  // After lock the DCO's phase jumps by half a reference period
+  task automatic forced_slip();
+    real        limit = plusarg("relock_limit_us", 100) * 1e-6;
+    int         cycles;
+    logic [1:0] band_before;
+    logic [6:0] tap_before;
+    cold_lock();
+    repeat (200) @(posedge ref_clk);
+    band_before = model.band;
+    tap_before = model.tap;
+    model.dco.kick = ref_period / 2;
+    released = seconds();
+    fork
+      watch_drop(released);
+      begin
+        settle_cycles(plusarg("settle_window_fs", 20000) * 1e-15, 2000, cycles);
+        $display("settle_cycles = %0d", cycles);
+      end
+    join
+    while (lock !== 1'b1 && seconds() - released < limit) @(posedge ref_clk);
+    if (lock === 1'b1) begin
+      $display("relock_us = %0.3f", (seconds() - released) * 1e6);
+      $display("band_moved = %0d", model.band != band_before);
+      $display("tap_moved = %0d", model.tap > tap_before ? model.tap - tap_before : tap_before - model.tap);
+      repeat (400) @(posedge ref_clk);
+      #(ref_period * 0.6e9);
+      $display("error_ps = %0.2f", worst_error(200) * 1e12);
+    end
+  endtask
+
+  // N from 16 to 15 in lock
+  task automatic ndiv_change();
+    cold_lock();
+    repeat (200) @(posedge ref_clk);
+    write_register(NDIV, 32'd15);
+    released = seconds();
+    watch_drop(released);
+    first_lock = -1.0;
+    if (lock !== 1'b1) settle_after_lock(plusarg("relock_limit_us", 400), 400);
+    else $display("dco_mhz = %0.3f", model.frequency / 1e6);
+  endtask
+
+  // Refused writes in lock: each must raise pslverr and leave every register and the loop as they were
+  task automatic register_writes();
+    logic [7:0]  addresses[5] = '{NDIV, NDIV, LOOP, HANDOVER, 8'h20};
+    logic [31:0] values[5] = '{32'd17, 32'd11, 32'h00400020, 32'h32322060, 32'h1};
+    logic [31:0] earlier[5], later[5], ignored, status;
+    logic        error;
+    int          refused = 0, changed = 0;
+    clean = 1'b1;
+    cold_lock();
+    repeat (200) @(posedge ref_clk);
+    foreach (earlier[k]) read_register(NDIV + 8'(4 * k), earlier[k]);
+    foreach (addresses[k]) begin
+      apb(1'b1, addresses[k], values[k], ignored, error);
+      refused += error;
+    end
+    repeat (100) @(posedge ref_clk);
+    foreach (later[k]) begin
+      read_register(NDIV + 8'(4 * k), later[k]);
+      changed += later[k] != earlier[k];
+    end
+    read_register(STATUS, status);
+    $display("refused = %0d", refused);
+    $display("write_refused_flag = %0d", status[4]);
+    $display("changed = %0d", changed);
+    $display("lock_falls = %0d", lock_falls);
+    $display("dco_mhz = %0.3f", model.frequency / 1e6);
+  endtask
+
+  // Stops the reference for gap_us with a 30 ps runt every 500 ns, then starts it again
+  // at an offset of a third of a period
+  task automatic reference_gap(real gap_us);
+    real resume_at = seconds() + gap_us * 1e-6;
+    ref_next = -1.0;
+    #(ref_period * 1e9);
+    while (seconds() + 500e-9 < resume_at) begin
+      #500;
+      ref_clk = 1'b1;
+      #0.03 ref_clk = 1'b0;
+    end
+    ref_next = resume_at + ref_period / 3;
+  endtask
+
+  bit lock_fell = 1'b0;
+
+  task automatic relock_after(real from, real limit_us);
+    real limit = limit_us * 1e-6;
+    while (lock !== 1'b1 && seconds() - from < limit) @(posedge ref_clk);
+    $display("lock_fell = %0d", lock_fell);
+    $display("ref_lost_seen = %0d", ref_lost_seen);
+    if (lock !== 1'b1) return;
+    $display("relock_us = %0.3f", (seconds() - from) * 1e6);
+    repeat (400) @(posedge ref_clk);
+    #(ref_period * 0.6e9);
+    $display("error_ps = %0.2f", worst_error(200) * 1e12);
+  endtask
+
+  // No reference from power-up for 20 us, runts only, then a clean one
+  task automatic reference_missing();
+    power_up();
+    #100 rst_n = 1'b1;
+    released = seconds();
+    reference_gap(20);
+    @(posedge ref_clk);
+    relock_after(seconds(), plusarg("limit_us", 400));
+  endtask
+
+  // The reference stops for 5 us in lock
+  task automatic reference_outage();
+    cold_lock();
+    repeat (200) @(posedge ref_clk);
+    fork
+      begin
+        @(negedge lock);
+        lock_fell = 1'b1;
+      end
+    join_none
+    reference_gap(5);
+    @(posedge ref_clk);
+    relock_after(seconds(), plusarg("relock_limit_us", 400));
+  endtask
+
+  // From lock at the start temperature, temp_c ramps to end_c over ramp_us. A handover's
+  // frequency step is taken from the edge before the tap moved to three cycles after,
+  // when vreg has settled and before the loop has answered the step's own phase error.
+  task automatic temperature_ramp();
+    real start_c = plusarg("start_c", -40);
+    real end_c = plusarg("end_c", 125);
+    real ramp = plusarg("ramp_us", 200) * 1e-6;
+    real began, step, worst_step = 0.0, worst = 0.0;
+    real f_last;
+    int  first_error, handovers = 0;
+    logic [6:0] tap_last;
+    temp_c = start_c;
+    cold_lock();
+    clean = 1'b1;
+    repeat (400) @(posedge ref_clk);
+    began = seconds();
+    first_error = model.errors.size();
+    tap_last = model.tap;
+    f_last = model.frequency;
+    while (seconds() - began < ramp) begin
+      @(posedge ref_clk);
+      temp_c = start_c + (end_c - start_c) * (seconds() - began) / ramp;
+      if (model.tap != tap_last) begin
+        handovers++;
+        repeat (3) @(posedge ref_clk);
+        step = absolute(model.frequency / f_last - 1.0);
+        if (step > worst_step) worst_step = step;
+      end
+      tap_last = model.tap;
+      f_last = model.frequency;
+    end
+    repeat (100) @(posedge ref_clk);
+    for (int k = first_error; k < model.errors.size(); k++)
+      if (!(absolute(model.errors[k]) <= worst)) worst = absolute(model.errors[k]);
+    $display("handovers = %0d", handovers);
+    $display("phase_err_ps = %0.2f", worst * 1e12);
+    $display("handover_step_pct = %0.4f", worst_step * 100);
+    $display("lock_falls = %0d", lock_falls);
+  endtask
+
+  // One key at a list of temperatures, to check the reader and its interpolation
+  task automatic parameters();
+    real   temps[6] = '{-40.0, 0.0, 25.0, 80.0, 125.0, 150.0};
+    string key = "dco_b0_a0";
+    void'($value$plusargs("key=%s", key));
+    foreach (temps[k]) $display("at_%0d = %.9e", k, value(key, temps[k]));
+  endtask
+
+  // runs are bounded by simulated time
+  initial begin
+    automatic int stop_us = plusarg("stop_us", 2);
+    #(stop_us * 1000.0);
+    fail($sformatf("case %s did not finish within %0d us", name, stop_us));
+  end
+
+  string name, path;
+
+  initial begin
+    temp_c = 25.0;
+    ref_period = 1.0 / value("f_ref", temp_c);
+    if (!$value$plusargs("case=%s", name)) fail("no case given (+case=NAME)");
+    case (name)
+      "parameters": parameters();
+      "phase_step": phase_step();
+      "cold_start": cold_start();
+      "restart_landing": restart_landing();
+      "forced_slip": forced_slip();
+      "ndiv_change": ndiv_change();
+      "register_writes": register_writes();
+      "reference_missing": reference_missing();
+      "reference_outage": reference_outage();
+      "temperature_ramp": temperature_ramp();
+      default: fail($sformatf("no case %s", name));
+    endcase
+    if ($value$plusargs("errors=%s", path)) model.write_errors(path);
+    $display("slips = %0d", model.slips);
+    $display("assertions = %0d", violations);
+    $display("unpaired = %0d", model.unpaired);
+    $display("lovat_model_complete");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,545 @@
+"""TDC zero with the divider's output stage under threshold mismatch, over fixed seeds. python3 -m sim.mismatch [--corner tt]
+
+Every seed is one transistor run that records when the div_clk edge reaches each line tap and when the two sample
+clocks reach the flops. The flops' apertures come from a separate deck of single flops, searched once a corner,
+with the shift that each device's offset gives them. Each tap then has the phase at which it stops passing, and the
+zero is read from the code those phases give."""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, spice
+from .tuning import cpu_seconds, parallel
+
+SEEDS = tuple(range(1, 21))
+SIGMA = 0.010
+TAPS = 40
+MIDDLE = 20
+
+# delvtrand lowers the threshold of either channel type by exactly its value (doc/notes/tdc-mismatch.md).
+# The sensitivity runs move one flop device by 30 mV, three sigma, so the search's resolution is small beside it.
+PROBE = 0.030
+CHECK_SEEDS = (901, 902, 903, 904, 905)
+SEARCH_RUNS = 8
+SEARCH_SPAN = 32e-12
+
+# The seed runs follow tb/tdc.sp, with one rising edge of each clock. The divided source leads by the delay of
+# the divider's two stages against the reference's buffer at tt, so the seeds run near the zero.
+EDGE_AT = 330e-12
+DIVIDER_LEAD = 23e-12
+SEED_STOP = 720e-12
+# Flop decks: the clock edge reaches the pins here and the deck stops when every flop has settled.
+CLOCK_AT = 150e-12
+FLOP_STOP = 260e-12
+# Kit flops stop ngspice with a largest step of 3 ps or more, and one TDC run in 17 once did at 2 ps.
+TMAX = ("2p", "1p")
+# Phases searched each side of a seed run's own, and their spacing.
+REACH = 40e-12
+GRID = 0.05e-12
+
+
+@dataclass(frozen=True)
+class Element:
+    path: tuple
+    nodes: tuple
+    rest: tuple
+
+    @property
+    def kind(self):
+        return self.path[-1][0].lower()
+
+    def line(self, offset=None):
+        name = self.path[-1][0].upper() + ".".join(self.path)
+        extra = () if offset is None else (f"delvtrand={offset:.6g}",)
+        return " ".join((name,) + self.nodes + self.rest + extra)
+
+
+def decode(bits):
+    """Signed TDC code from the 40 QN bits: passed bits counted after undoing the odd stages' inversion, less 20."""
+    bits = [int(bit) for bit in bits]
+    if len(bits) != TAPS or any(bit not in (0, 1) for bit in bits):
+        raise edges.MeasureError(f"a TDC word needs {TAPS} bits of 0 or 1")
+    return sum(bit ^ (k & 1) for k, bit in enumerate(bits)) - MIDDLE
+
+
+def tdc_zero(phases, codes):
+    """Phase at which the decoded code changes from positive to negative, interpolated between the two codes around it.
+
+    The code falls as div_clk comes later. Codes of either sign on the wrong side of the change fail."""
+    try:
+        phases = np.asarray(phases, dtype=float)
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError):
+        raise edges.MeasureError("phases and codes must be numbers") from None
+    if phases.ndim != 1 or phases.shape != codes.shape or len(phases) < 2:
+        raise edges.MeasureError("the zero needs one code for each of two or more phases")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(codes))):
+        raise edges.MeasureError("a phase or code is not a number")
+    if np.any(codes != np.round(codes)) or np.any(np.abs(codes) > MIDDLE):
+        raise edges.MeasureError(f"codes must be whole numbers from -{MIDDLE} to {MIDDLE}")
+    order = np.argsort(phases, kind="stable")
+    phases, codes = phases[order], codes[order]
+    if np.any(np.diff(phases) == 0):
+        raise edges.MeasureError("two codes were given for one phase")
+    early, late = np.nonzero(codes > 0)[0], np.nonzero(codes < 0)[0]
+    if len(early) == 0 or len(late) == 0:
+        raise edges.MeasureError("the codes never change sign")
+    if early[-1] > late[0]:
+        raise edges.MeasureError("a positive code follows a negative one, so the zero is not single")
+    first, second = early[-1], late[0]
+    share = codes[first] / (codes[first] - codes[second])
+    return float(phases[first] + share * (phases[second] - phases[first]))
+
+
+def staircase_zero(thresholds, centre):
+    """Zero of the code that tap thresholds give: a tap passes while div_clk is earlier than its threshold.
+
+    A threshold of -inf is a tap that never passes near centre."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if len(thresholds) != TAPS or np.any(np.isnan(thresholds)):
+        raise edges.MeasureError(f"the zero needs a threshold for each of the {TAPS} taps")
+    phases = centre + np.arange(-REACH, REACH + GRID / 2, GRID)
+    codes = np.sum(thresholds[None, :] > phases[:, None], axis=1) - MIDDLE
+    return tdc_zero(phases, codes)
+
+
+def draw_offsets(count, seed, sigma=SIGMA):
+    """Threshold offsets of count devices, normal with the given sigma, the same for the same seed."""
+    if count < 1 or sigma <= 0:
+        raise ValueError("offsets need one or more devices and a positive sigma")
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+# netlist
+
+def cell_library(folder):
+    """Subcircuits of a run folder's cells.spice and every file it includes."""
+
+    def read(path, depth=0):
+        if depth > 8:
+            raise spice.SimError(f"{path}: includes nest too deep")
+        text = path.read_text()
+        included = []
+        for match in re.finditer(r"^\s*\.inc(?:lude)?\s+\"?([^\"\s]+)\"?", text, re.M | re.I):
+            target = Path(match.group(1))
+            included.append(read(target if target.is_absolute() else path.parent / target, depth + 1))
+        return "\n".join([text] + included)
+
+    return spice._subcircuits(read(Path(folder) / "cells.spice"))
+
+
+def _words(line):
+    return line.split("$")[0].split()
+
+
+def flatten(cell, cells, prefix, nets):
+    """Elements of a subcircuit with its instances expanded. nets maps its pins; its own nets get the prefix."""
+    if cell not in cells:
+        raise spice.SimError(f"the netlist has no subcircuit {cell}")
+    pins, lines = cells[cell]
+    nets = {pin.lower(): net for pin, net in nets.items()}
+    if set(nets) != {pin.lower() for pin in pins}:
+        raise spice.SimError(f"{cell}: pins {' '.join(pins)} were given as {' '.join(nets)}")
+    # The kit's netlists name one net in upper case on devices and lower case on capacitors.
+    node = lambda net: nets.get(net.lower(), ".".join(prefix + (net.lower(),)))
+    found = []
+    for line in lines:
+        words = _words(line)
+        if not words:
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            inner = words[-1]
+            if inner not in cells or any("=" in word for word in words[1:-1]):
+                raise spice.SimError(f"{cell}: can't expand {line}")
+            found += flatten(inner, cells, prefix + (words[0],), dict(zip(cells[inner][0], map(node, words[1:-1]))))
+        elif kind in "mn":
+            found.append(Element(prefix + (words[0],), tuple(map(node, words[1:5])), tuple(words[5:])))
+        elif kind in "rc":
+            found.append(Element(prefix + (words[0],), tuple(map(node, words[1:3])), tuple(words[3:])))
+        else:
+            raise spice.SimError(f"{cell}: the mismatch bench does not know the element {line}")
+    return found
+
+
+def tdc_elements(cells):
+    pins = ["ref", "div_clk"] + [f"q{k}" for k in range(TAPS)] + ["vdd", "vss"]
+    return flatten("lovat_tdc", cells, ("tdc",), {pin: pin for pin in pins})
+
+
+def divider_stage(cells):
+    """The divider's inverter into cnt2_n and its output driver, with cnt2_n's other gates as loads and the wire loads.
+
+    Every device that drives cnt2_n or div_clk is kept; a device whose gate alone is on cnt2_n becomes a gate load
+    with its drain and source on its body."""
+    pins = cells["lovat_div"][0] if "lovat_div" in cells else []
+    own = {"div_clk": "div_clk", "vdd": "vdd", "vss": "vss"}
+    elements = flatten("lovat_div", cells, ("div",), {pin: own.get(pin, f"div.{pin}") for pin in pins})
+    driven = {"div_clk", "div.cnt2_n"}
+    active, loads = [], []
+    for element in elements:
+        touching = driven & set(element.nodes)
+        if element.kind in "mn" and {element.nodes[0], element.nodes[2]} & driven:
+            active.append(element)
+        elif element.kind in "mn" and element.nodes[1] in driven:
+            body = element.nodes[3]
+            loads.append(Element(element.path, (body, element.nodes[1], body, body), element.rest))
+        elif element.kind == "c" and touching:
+            loads.append(element)
+    inputs = {element.nodes[1] for element in active} - driven
+    if len(active) < 4 or inputs != {"div.cnt2"}:
+        raise spice.SimError("the divider's output stage is not an inverter from cnt2 into cnt2_n and one onto div_clk")
+    return active, loads
+
+
+def devices(elements):
+    return [element for element in elements if element.kind in "mn"]
+
+
+# seed runs
+
+def seed_deck(active, passive, offsets, lead, tmax):
+    lines = ["lovat TDC mismatch run", ".include header.spice", ".include cells.spice", ".options method=trap klu", "",
+             "vsup vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0",
+             f"vref refsource 0 pulse(0 {{vdd}} {EDGE_AT * 1e12:g}p 20p 20p 1980p 4n)",
+             f"vdiv divsource 0 pulse(0 {{vdd}} {(EDGE_AT - lead) * 1e12:.3f}p 20p 20p 1980p 4n)",
+             "xrefdriver vss vdd refsource ref BUFx2_ASAP7_75t_L", "xdivdriver vss vdd divsource div.cnt2 BUFx2_ASAP7_75t_L",
+             "xfd vss vdd div_clk fd_q fd_q DFFHQNx1_ASAP7_75t_L", ""]
+    lines += [element.line(offset) for element, offset in zip(active, offsets, strict=True)]
+    lines += [element.line() for element in passive]
+    lines += [f"xload{k} vss vdd q{k} qload{k} INVx1_ASAP7_75t_L" for k in range(TAPS)]
+    probes = ["v(ref)", "v(div_clk)", "v(tdc.sample_even)", "v(tdc.sample_odd)"]
+    probes += [f"v(tdc.line{k})" for k in range(TAPS)] + [f"v(q{k})" for k in range(TAPS)]
+    lines += ["", f".tran 1p {SEED_STOP * 1e12:g}p 0 {tmax} uic", "", ".control", "run", f"wrdata seed.table {' '.join(probes)}",
+              f"echo {spice.DONE}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, text):
+    """Run a deck at the first largest step, and once more at the next if ngspice stopped on a too small step."""
+    for tmax in TMAX:
+        (Path(folder) / name).write_text(text(tmax))
+        try:
+            spice.run(Path(folder) / name, folder, minutes=15)
+            return tmax
+        except spice.SimError as error:
+            if "Timestep too small" not in str(error) or tmax == TMAX[-1]:
+                raise
+    raise AssertionError("unreachable")
+
+
+def seed_run(point, folder, active, passive, offsets, lead):
+    folder = spice.prepare(folder, point)
+    tmax = run_deck(folder, "seed.sp", lambda step: seed_deck(active, passive, offsets, lead, step))
+    times, waves = edges.read_table(folder / "seed.table", 4 + 2 * TAPS)
+    return timing(times, waves, point.vdd / 2) | {"tmax": tmax}
+
+
+def last_crossing(times, volts, level, rising, after):
+    found = edges.crossings(times, volts, level, rising)
+    found = found[found > after]
+    return found[-1] if len(found) else np.nan
+
+
+def timing(times, waves, level):
+    """Edge times of a seed run: the clocks at the TDC pins, the sample clocks, every tap and the sampled bits.
+
+    Each edge is the last crossing after the div_clk edge, so the line's power-up swing is never taken for it."""
+    ref, divided, even, odd = waves[:4]
+    lines, bits = waves[4:4 + TAPS], waves[4 + TAPS:]
+    t_ref = last_crossing(times, ref, level, True, 150e-12)
+    t_div = last_crossing(times, divided, level, True, 150e-12)
+    if np.isnan(t_ref) or np.isnan(t_div):
+        raise edges.MeasureError("a clock at the TDC pins has no rising edge")
+    clocks = [last_crossing(times, clock, level, True, t_ref) for clock in (even, odd)]
+    if np.any(np.isnan(clocks)):
+        raise edges.MeasureError("a sample clock has no rising edge after ref")
+    taps = np.array([last_crossing(times, wave, level, k % 2 == 1, t_div) for k, wave in enumerate(lines)])
+    reached = np.nonzero(~np.isnan(taps))[0]
+    if len(reached) == 0 or np.any(reached != np.arange(len(reached))) or np.any(np.diff(taps[reached]) <= 0):
+        raise edges.MeasureError("the div_clk edge did not pass the line's taps in order")
+    word = [int(wave[-1] > level) for wave in bits]
+    return {"phase": t_div - t_ref, "clocks": np.array(clocks), "taps": taps, "word": word, "end": times[-1]}
+
+
+def thresholds(run, apertures):
+    """Phase of div_clk against ref at which each tap stops passing: it passes while its line edge comes earlier
+    than its aperture, measured from its own sample clock."""
+    apertures = np.asarray(apertures, dtype=float)
+    clocks = run["clocks"][np.arange(TAPS) % 2]
+    found = run["phase"] + apertures - (run["taps"] - clocks)
+    # A tap the edge never reached stands far below every phase searched, or its place in the code is not known.
+    unreached = np.isnan(run["taps"])
+    if np.any(unreached):
+        latest = run["phase"] + np.max(apertures) - (run["end"] - np.max(run["clocks"]))
+        if latest > run["phase"] - REACH:
+            raise edges.MeasureError("the run ended before the div_clk edge reached taps near the zero")
+        found[unreached] = -np.inf
+    return found
+
+
+def disagreement(run, apertures):
+    """Largest distance from its aperture of a tap whose sampled bit differs from the one the aperture gives."""
+    clocks = run["clocks"][np.arange(TAPS) % 2]
+    margin = np.asarray(apertures) - (run["taps"] - clocks)
+    worst = 0.0
+    for k, bit in enumerate(run["word"]):
+        passed = bool(bit ^ (k & 1))
+        if not np.isnan(margin[k]) and passed != (margin[k] > 0):
+            worst = max(worst, abs(margin[k]))
+    return worst
+
+
+# flop apertures
+
+def waveform(times, volts, level, after, place, before=20e-12, beyond=30e-12, spacing=2e-12):
+    """PWL points of the last rising edge of a recorded node, moved so that it crosses level at place."""
+    edge = last_crossing(times, volts, level, True, after)
+    if np.isnan(edge):
+        raise edges.MeasureError("a recorded clock edge for the flop decks is missing")
+    grid = edge + np.arange(-before, beyond + spacing / 2, spacing)
+    values = np.interp(grid, times, volts)
+    points = [(0.0, values[0])] + list(zip(grid - edge + place, values))
+    return " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in points)
+
+
+def ramp_time(times, volts, vdd, rising, after):
+    """Time a straight ramp takes over the whole swing, from the 10% to 90% time of a node's last edge."""
+    low, high = (last_crossing(times, volts, share * vdd, rising, after) for share in (0.1, 0.9))
+    if np.isnan(low) or np.isnan(high) or (high - low) * (1 if rising else -1) <= 0:
+        raise edges.MeasureError("a recorded line edge for the flop decks is missing")
+    return abs(high - low) / 0.8
+
+
+def line_stage(cells, tap):
+    """Line stage driving tap and the stage after it, from the TDC netlist, as elements on nets in, d and next."""
+    rename = {f"line{tap - 1}": "in", f"line{tap}": "d", f"line{tap + 1}": "next", "vdd": "vdd", "vss": "vss"}
+    kept = []
+    for line in cells["lovat_tdc"][1]:
+        words = _words(line)
+        if not words or words[0][0].lower() not in "nc":
+            continue
+        split = 5 if words[0][0].lower() == "n" else 3
+        nodes = words[1:split]
+        if f"line{tap}" in nodes or (f"line{tap + 1}" in nodes and f"line{tap + 2}" not in nodes):
+            if not set(nodes) <= set(rename):
+                raise spice.SimError(f"the line stage at tap {tap} has a net the flop deck does not know: {line}")
+            kept.append(Element((words[0],), tuple(rename[net] for net in nodes), tuple(words[split:])))
+    if len(kept) < 5:
+        raise spice.SimError(f"the TDC netlist has no line stage at tap {tap}")
+    return kept
+
+
+def flop_deck(cells, nominal, tables, places, tmax):
+    """Single flops, each behind a copy of a line stage fed with a recorded tap edge, all clocked by recorded sample
+    clocks. nominal is the nominal seed run's record; tables holds (parity, offsets) for every flop."""
+    times, waves, level = nominal
+    vdd = 2 * level
+    lines = ["lovat TDC flop apertures", ".include header.spice", ".include cells.spice", ".options method=trap klu", "",
+             "vsup vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
+    for parity, name in enumerate(("even", "odd")):
+        clock = waveform(times, waves[2 + parity], level, 150e-12, CLOCK_AT)
+        lines.append(f"vclock_{name} clock_{name} 0 pwl({clock})")
+    for index, ((parity, offsets), place) in enumerate(zip(tables, places, strict=True)):
+        tap = MIDDLE + parity
+        # A PWL copy of the tap's edge puts a breakpoint a picosecond on every source, which slowed these decks
+        # several times over, so the stage is fed a straight ramp of the same 10 to 90% time.
+        rise = ramp_time(times, waves[4 + tap - 1], vdd, parity == 0, 150e-12)
+        swing = ("0", "{vdd}") if parity == 0 else ("{vdd}", "0")
+        start = CLOCK_AT + place - rise / 2
+        lines.append(f"vin{index} flop{index}.in 0 pulse({swing[0]} {swing[1]} {start * 1e12:.3f}p {rise * 1e12:.3f}p "
+                     f"{rise * 1e12:.3f}p 1n 2n)")
+        for element in line_stage(cells, tap):
+            nets = tuple(net if net in ("vdd", "vss") else f"flop{index}.{net}" for net in element.nodes)
+            lines.append(Element((f"flop{index}",) + element.path, nets, element.rest).line())
+        pins = {"VSS": "vss", "VDD": "vdd", "CLK": f"clock_{('even', 'odd')[parity]}", "D": f"flop{index}.d", "QN": f"flop{index}.qn"}
+        flop = flatten("DFFHQNx1_ASAP7_75t_L", cells, (f"flop{index}",), pins)
+        found = devices(flop)
+        if len(found) != len(offsets):
+            raise spice.SimError(f"the kit flop has {len(found)} devices, not {len(offsets)}")
+        lines += [element.line(offset) for element, offset in zip(found, offsets)]
+        lines += [element.line() for element in flop if element.kind not in "mn"]
+        lines.append(f"xload{index} vss vdd flop{index}.qn flop{index}.load INVx1_ASAP7_75t_L")
+    probes = ["v(clock_even)", "v(clock_odd)"] + [f"v(flop{k}.d) v(flop{k}.qn)" for k in range(len(tables))]
+    lines += ["", f".tran 1p {FLOP_STOP * 1e12:g}p 0 {tmax} uic", "", ".control", "run", f"wrdata flops.table {' '.join(probes)}",
+              f"echo {spice.DONE}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flop_tables(count):
+    """Flops of the aperture search for each parity: nominal, each device moved by PROBE, then random checks."""
+    tables = []
+    for parity in (0, 1):
+        tables.append((parity, np.zeros(count)))
+        tables += [(parity, PROBE * np.eye(count)[j]) for j in range(count)]
+        tables += [(parity, draw_offsets(count, seed)) for seed in CHECK_SEEDS]
+    return tables
+
+
+def apertures(point, folder, cells, nominal, guess):
+    """Aperture of every flop in flop_tables, by a search over the D edge's place: the line edge's time at the D pin
+    less the sample clock's at the flop, at which the flop stops taking the new level."""
+    count = len(devices(flatten("DFFHQNx1_ASAP7_75t_L", cells, ("flop",),
+                                {pin: pin for pin in cells["DFFHQNx1_ASAP7_75t_L"][0]})))
+    tables = flop_tables(count)
+    low = np.array([guess[parity] - SEARCH_SPAN / 2 for parity, _ in tables])
+    high = low + SEARCH_SPAN
+    passed_at, failed_at = np.full(len(tables), np.nan), np.full(len(tables), np.nan)
+    times_n, waves_n, level = nominal
+    for search in range(SEARCH_RUNS):
+        places = (low + high) / 2
+        where = spice.prepare(Path(folder) / f"search{search}", point)
+        run_deck(where, "flops.sp", lambda step: flop_deck(cells, nominal, tables, places, step))
+        times, waves = edges.read_table(where / "flops.table", 2 + 2 * len(tables))
+        clocks = [last_crossing(times, waves[parity], level, True, 100e-12) for parity in (0, 1)]
+        for index, (parity, _) in enumerate(tables):
+            d, qn = waves[2 + 2 * index], waves[3 + 2 * index]
+            edge = last_crossing(times, d, level, parity == 1, 60e-12)
+            if np.isnan(edge) or np.isnan(clocks[parity]):
+                raise edges.MeasureError(f"flop {index} of the aperture search has no D or clock edge")
+            passed = bool(int(qn[-1] > level) ^ parity)
+            if passed:
+                low[index], passed_at[index] = places[index], edge - clocks[parity]
+            else:
+                high[index], failed_at[index] = places[index], edge - clocks[parity]
+    if np.any(np.isnan(passed_at)) or np.any(np.isnan(failed_at)):
+        raise edges.MeasureError("an aperture lies outside the search's span")
+    found = (passed_at + failed_at) / 2
+    return tables, found, np.max(np.abs(failed_at - passed_at)) / 2
+
+
+def aperture_model(tables, found):
+    """Nominal aperture and the shift a volt of offset on each flop device gives, for each parity, and the model's
+    largest error on the random checks."""
+    nominal, slopes, error = [], [], 0.0
+    for parity in (0, 1):
+        rows = [index for index, (side, _) in enumerate(tables) if side == parity]
+        base = found[rows[0]]
+        count = len(tables[rows[0]][1])
+        slope = (found[rows[1:1 + count]] - base) / PROBE
+        for index in rows[1 + count:]:
+            error = max(error, abs(base + slope @ tables[index][1] - found[index]))
+        nominal.append(base)
+        slopes.append(slope)
+    return np.array(nominal), np.array(slopes), error
+
+
+def tap_apertures(elements, offsets, nominal, slopes):
+    """Aperture of each tap's flop with its own devices' offsets."""
+    found = np.zeros(TAPS)
+    for k in range(TAPS):
+        mine = np.array([offset for element, offset in zip(elements, offsets) if element.path[:2] == ("tdc", f"Xflop{k}")])
+        if len(mine) != slopes.shape[1]:
+            raise spice.SimError(f"flop {k} of the TDC has {len(mine)} devices, not {slopes.shape[1]}")
+        found[k] = nominal[k % 2] + slopes[k % 2] @ mine
+    return found
+
+
+def aperture_guess(run):
+    """Aperture of each parity from the taps of one run: between the latest passing and the earliest failing tap."""
+    margin = run["taps"] - run["clocks"][np.arange(TAPS) % 2]
+    guess = []
+    for parity in (0, 1):
+        taps = [k for k in range(parity, TAPS, 2) if not np.isnan(margin[k])]
+        passed = [margin[k] for k in taps if run["word"][k] ^ parity]
+        failed = [margin[k] for k in taps if not run["word"][k] ^ parity]
+        if not passed or not failed:
+            raise edges.MeasureError("the nominal run has no passing and failing tap of each parity")
+        guess.append((max(passed) + min(failed)) / 2)
+    return guess
+
+
+def verify(point, folder, varied, fixed, checks):
+    """Runs either side of the two thresholds that bound each zero, with the codes found and the codes expected."""
+    jobs, expected = [], []
+    for seed, offsets, limits, run in checks:
+        bounds = np.sort(limits)[::-1][MIDDLE - 1:MIDDLE + 1]
+        for bound in bounds:
+            for side in (-0.5e-12, 0.5e-12):
+                lead = DIVIDER_LEAD + run["phase"] - bound - side
+                where = folder / f"seed{seed}_{(bound + side) * 1e12:+.2f}ps"
+                jobs.append(lambda where=where, offsets=offsets, lead=lead: seed_run(point, where, varied, fixed, offsets, lead))
+                expected.append((seed, limits))
+    for (seed, limits), found in zip(expected, parallel(jobs)):
+        wanted = int(np.sum(limits > found["phase"])) - MIDDLE
+        print(f"check {'nominal' if seed == 0 else f'seed {seed}'}: at {found['phase'] * 1e12:+.2f} ps code {decode(found['word']):+d}, "
+              f"thresholds give {wanted:+d}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="the first few seeds only, while designing")
+    parser.add_argument("--verify", action="store_true",
+                        help="also run the nominal netlist and the first seed half a picosecond either side of the taps "
+                             "that bound their zero, and compare the codes with the ones the thresholds give")
+    args = parser.parse_args(argv)
+    point = spice.corner(args.corner)
+    folder = Path(args.out or (os.environ["SIGNOFF_DIR"] if spice.under_signoff() else spice.ROOT / "build" / "mismatch" / point.name))
+    started = cpu_seconds()
+    seeds = SEEDS[:args.seeds]
+    try:
+        cells = cell_library(spice.prepare(folder / "netlist", point))
+        active, loads = divider_stage(cells)
+        tdc = tdc_elements(cells)
+        varied = active + devices(tdc)
+        fixed = loads + [element for element in tdc if element.kind not in "mn"]
+        print(f"devices with offsets: {len(varied)} (divider output stage {len(active)}, TDC {len(varied) - len(active)}); "
+              f"sigma {SIGMA * 1e3:g} mV by delvtrand; seeds {seeds[0]} to {seeds[-1]}")
+
+        nominal = seed_run(point, folder / "nominal", varied, fixed, np.zeros(len(varied)), DIVIDER_LEAD)
+        times, waves = edges.read_table(folder / "nominal" / "seed.table", 4 + 2 * TAPS)
+        record = (times, waves, point.vdd / 2)
+        step = np.nanmean(np.diff(nominal["taps"]))
+        places = [guess - step for guess in aperture_guess(nominal)]
+        jobs = [lambda: apertures(point, folder / "flops", cells, record, places)]
+        jobs += [(lambda seed=seed: seed_run(point, folder / f"seed{seed}", varied, fixed, draw_offsets(len(varied), seed),
+                                             DIVIDER_LEAD)) for seed in seeds]
+        (tables, found, resolution), *runs = parallel(jobs)
+        base, slopes, model_error = aperture_model(tables, found)
+        print(f"flop apertures (line edge at D less sample clock at CLK): even {base[0] * 1e12:.2f} ps, odd {base[1] * 1e12:.2f} ps, "
+              f"searched to +-{resolution * 1e12:.3f} ps; linear offset model within {model_error * 1e12:.3f} ps on "
+              f"{len(CHECK_SEEDS)} random flops of each parity")
+
+        zeros, worst_disagreement, checks = [], 0.0, []
+        for seed, run in [(0, nominal)] + list(zip(seeds, runs)):
+            offsets = np.zeros(len(varied)) if seed == 0 else draw_offsets(len(varied), seed)
+            own = tap_apertures(varied, offsets, base, slopes)
+            limits = thresholds(run, own)
+            zero = staircase_zero(limits, run["phase"])
+            if args.verify and seed in (0, seeds[0]):
+                checks.append((seed, offsets, limits, run))
+            away = disagreement(run, own)
+            worst_disagreement = max(worst_disagreement, away)
+            label = "nominal" if seed == 0 else f"seed {seed}"
+            print(f"{label}: run at {run['phase'] * 1e12:+.2f} ps gave code {decode(run['word']):+d}, zero {zero * 1e12:+.2f} ps, "
+                  f"largest step {run['tmax']}" + (f", a tap off its aperture by {away * 1e12:.2f} ps" if away else ""))
+            zeros.append(zero)
+        if checks:
+            verify(point, folder / "verify", varied, fixed, checks)
+    except (spice.SimError, edges.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"zero_nominal_ps = {zeros[0] * 1e12:.3f}")
+    for seed, zero in zip(seeds, zeros[1:]):
+        print(f"zero_seed{seed}_ps = {zero * 1e12:.3f}")
+    print(f"zero_mean_ps = {np.mean(zeros[1:]) * 1e12:.3f}")
+    if len(zeros) > 2:
+        print(f"zero_sigma_ps = {np.std(zeros[1:], ddof=1) * 1e12:.3f}")
+    print(f"aperture_model_error_ps = {model_error * 1e12:.3f}")
+    print(f"aperture_disagreement_ps = {worst_disagreement * 1e12:.3f}")
+    print(f"offset_ps = {np.max(np.abs(zeros[1:])) * 1e12:.3f}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

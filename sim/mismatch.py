@@ -1,13 +1,9 @@
-"""TDC zero with the divider's output stage under threshold mismatch, over fixed seeds. python3 -m sim.mismatch [--corner tt]
-
-Every seed is one transistor run that records when the div_clk edge reaches each line tap and when the two sample
-clocks reach the flops. The flops' apertures come from a separate deck of single flops, searched once a corner,
-with the shift that each device's offset gives them. Each tap then has the phase at which it stops passing, and the
-zero is read from the code those phases give."""
+"""TDC zero under threshold mismatch over fixed seeds (doc/notes/tdc-mismatch.md). python3 -m sim.mismatch [--corner tt]"""
 
 import argparse
 import os
 import re
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,8 +18,7 @@ SIGMA = 0.010
 TAPS = 40
 MIDDLE = 20
 
-# delvtrand lowers the threshold of either channel type by exactly its value (doc/notes/tdc-mismatch.md).
-# The sensitivity runs move one flop device by 30 mV, three sigma, so the search's resolution is small beside it.
+# Each sensitivity flop has one device moved by three sigma, so the search's resolution is small beside the shift.
 PROBE = 0.030
 CHECK_SEEDS = (901, 902, 903, 904, 905)
 SEARCH_RUNS = 8
@@ -34,12 +29,12 @@ SEARCH_SPAN = 32e-12
 EDGE_AT = 330e-12
 DIVIDER_LEAD = 23e-12
 SEED_STOP = 720e-12
-# Flop decks: the clock edge reaches the pins here and the deck stops when every flop has settled.
+# flop decks
 CLOCK_AT = 150e-12
 FLOP_STOP = 260e-12
 # Kit flops stop ngspice with a largest step of 3 ps or more, and one TDC run in 17 once did at 2 ps.
 TMAX = ("2p", "1p")
-# Phases searched each side of a seed run's own, and their spacing.
+# phases searched around a seed run's own
 REACH = 40e-12
 GRID = 0.05e-12
 
@@ -107,6 +102,26 @@ def staircase_zero(thresholds, centre):
     phases = centre + np.arange(-REACH, REACH + GRID / 2, GRID)
     codes = np.sum(thresholds[None, :] > phases[:, None], axis=1) - MIDDLE
     return tdc_zero(phases, codes)
+
+
+def worst_offset(zeros):
+    """Largest zero magnitude over the seeds."""
+    zeros = np.asarray(zeros, dtype=float)
+    if zeros.ndim != 1 or len(zeros) == 0 or not np.all(np.isfinite(zeros)):
+        raise edges.MeasureError("the worst offset needs one zero, a number, for each seed")
+    return float(np.max(np.abs(zeros)))
+
+
+def check_offsets(point, folder):
+    """Gate voltage shift at constant current that delvtrand gives each device type, which must equal the offset."""
+    folder = spice.prepare(folder, point)
+    shutil.copy(spice.ROOT / "tb" / "delvtrand.sp", folder / "delvtrand.sp")
+    found = spice.values(spice.run(folder / "delvtrand.sp", folder, minutes=5))
+    shifts = [found.get(name, np.nan) for name in ("n_shift_mv", "p_shift_mv")]
+    if not all(abs(shift - 10.0) < 0.2 for shift in shifts):
+        raise spice.SimError(f"a 10 mV delvtrand moved the gate voltage at 1 uA by {shifts[0]:.3f} mV (n) and "
+                             f"{shifts[1]:.3f} mV (p)")
+    return shifts
 
 
 def draw_offsets(count, seed, sigma=SIGMA):
@@ -238,7 +253,7 @@ def seed_run(point, folder, active, passive, offsets, lead):
     folder = spice.prepare(folder, point)
     tmax = run_deck(folder, "seed.sp", lambda step: seed_deck(active, passive, offsets, lead, step))
     times, waves = edges.read_table(folder / "seed.table", 4 + 2 * TAPS)
-    return timing(times, waves, point.vdd / 2) | {"tmax": tmax}
+    return timing(times, waves, point.vdd / 2) | {"tmax": tmax, "lead": lead}
 
 
 def last_crossing(times, volts, level, rising, after):
@@ -462,7 +477,7 @@ def verify(point, folder, varied, fixed, checks):
         bounds = np.sort(limits)[::-1][MIDDLE - 1:MIDDLE + 1]
         for bound in bounds:
             for side in (-0.5e-12, 0.5e-12):
-                lead = DIVIDER_LEAD + run["phase"] - bound - side
+                lead = run["lead"] + run["phase"] - bound - side
                 where = folder / f"seed{seed}_{(bound + side) * 1e12:+.2f}ps"
                 jobs.append(lambda where=where, offsets=offsets, lead=lead: seed_run(point, where, varied, fixed, offsets, lead))
                 expected.append((seed, limits))
@@ -486,6 +501,9 @@ def main(argv=None):
     started = cpu_seconds()
     seeds = SEEDS[:args.seeds]
     try:
+        shifts = check_offsets(point, folder / "delvtrand")
+        print(f"a 10 mV delvtrand lowers the threshold by {shifts[0]:.3f} mV (n) and {shifts[1]:.3f} mV (p), "
+              "from the gate voltage at 1 uA")
         cells = cell_library(spice.prepare(folder / "netlist", point))
         active, loads = divider_stage(cells)
         tdc = tdc_elements(cells)
@@ -499,10 +517,17 @@ def main(argv=None):
         record = (times, waves, point.vdd / 2)
         step = np.nanmean(np.diff(nominal["taps"]))
         places = [guess - step for guess in aperture_guess(nominal)]
+        # A nominal run off code 0 moves the seeds by its code in line steps, and the nominal runs once more there.
+        lead = DIVIDER_LEAD - decode(nominal["word"]) * step
+        again = lead != DIVIDER_LEAD
         jobs = [lambda: apertures(point, folder / "flops", cells, record, places)]
+        if again:
+            jobs.append(lambda: seed_run(point, folder / "nominal_moved", varied, fixed, np.zeros(len(varied)), lead))
         jobs += [(lambda seed=seed: seed_run(point, folder / f"seed{seed}", varied, fixed, draw_offsets(len(varied), seed),
-                                             DIVIDER_LEAD)) for seed in seeds]
+                                             lead)) for seed in seeds]
         (tables, found, resolution), *runs = parallel(jobs)
+        if again:
+            nominal = runs.pop(0)
         base, slopes, model_error = aperture_model(tables, found)
         print(f"flop apertures (line edge at D less sample clock at CLK): even {base[0] * 1e12:.2f} ps, odd {base[1] * 1e12:.2f} ps, "
               f"searched to +-{resolution * 1e12:.3f} ps; linear offset model within {model_error * 1e12:.3f} ps on "
@@ -536,7 +561,7 @@ def main(argv=None):
         print(f"zero_sigma_ps = {np.std(zeros[1:], ddof=1) * 1e12:.3f}")
     print(f"aperture_model_error_ps = {model_error * 1e12:.3f}")
     print(f"aperture_disagreement_ps = {worst_disagreement * 1e12:.3f}")
-    print(f"offset_ps = {np.max(np.abs(zeros[1:])) * 1e12:.3f}")
+    print(f"offset_ps = {worst_offset(zeros[1:]) * 1e12:.3f}")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")
     return 0
 

@@ -93,3 +93,13 @@ def test_offsets_refuse_no_devices_or_no_sigma():
         mismatch.draw_offsets(0, 1)
     with pytest.raises(ValueError):
         mismatch.draw_offsets(10, 1, sigma=0)
+
+
+def test_worst_offset_takes_the_largest_magnitude_in_either_order():
+    assert mismatch.worst_offset([-5 * PS, 3 * PS]) == pytest.approx(5 * PS)
+    assert mismatch.worst_offset([3 * PS, -5 * PS]) == pytest.approx(5 * PS)
+    assert mismatch.worst_offset([2 * PS, 7 * PS]) == pytest.approx(7 * PS)
+    assert mismatch.worst_offset([7 * PS, 2 * PS]) == pytest.approx(7 * PS)
+    for garbled in ([], [1 * PS, float("nan")], [[1 * PS]]):
+        with pytest.raises(edges.MeasureError):
+            mismatch.worst_offset(garbled)

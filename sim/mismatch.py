@@ -237,16 +237,16 @@ def seed_deck(active, passive, offsets, lead, tmax):
 
 
 def run_deck(folder, name, text):
-    """Run a deck at the first largest step, and once more at the next if ngspice stopped on a too small step."""
+    """Run a deck at a 2 ps largest step, and at 1 ps if ngspice stopped on a too small step."""
     for tmax in TMAX:
         (Path(folder) / name).write_text(text(tmax))
         try:
             spice.run(Path(folder) / name, folder, minutes=15)
-            return tmax
         except spice.SimError as error:
-            if "Timestep too small" not in str(error) or tmax == TMAX[-1]:
-                raise
-    raise AssertionError("unreachable")
+            if "Timestep too small" in str(error) and tmax != TMAX[-1]:
+                continue
+            raise
+        return tmax
 
 
 def seed_run(point, folder, active, passive, offsets, lead):
@@ -352,8 +352,9 @@ def line_stage(cells, tap):
 
 
 def flop_deck(cells, nominal, tables, places, tmax):
-    """Single flops, each behind a copy of a line stage fed with a recorded tap edge, all clocked by recorded sample
-    clocks. nominal is the nominal seed run's record; tables holds (parity, offsets) for every flop."""
+    """Single flops, each behind a copy of a line stage, clocked by copies of the nominal run's sample clocks.
+
+    nominal holds that run's times, waves and mid-rail level, and tables gives every flop's parity and offsets."""
     times, waves, level = nominal
     vdd = 2 * level
     lines = ["lovat TDC flop apertures", ".include header.spice", ".include cells.spice", ".options method=trap klu", "",
@@ -363,8 +364,8 @@ def flop_deck(cells, nominal, tables, places, tmax):
         lines.append(f"vclock_{name} clock_{name} 0 pwl({clock})")
     for index, ((parity, offsets), place) in enumerate(zip(tables, places, strict=True)):
         tap = MIDDLE + parity
-        # A PWL copy of the tap's edge puts a breakpoint a picosecond on every source, which slowed these decks
-        # several times over, so the stage is fed a straight ramp of the same 10 to 90% time.
+        # A PWL copy of the tap's edge put a breakpoint every picosecond on every source and slowed these decks
+        # several times over, so the stage gets a straight ramp with the same 10 to 90% time.
         rise = ramp_time(times, waves[4 + tap - 1], vdd, parity == 0, 150e-12)
         swing = ("0", "{vdd}") if parity == 0 else ("{vdd}", "0")
         start = CLOCK_AT + place - rise / 2
@@ -373,7 +374,8 @@ def flop_deck(cells, nominal, tables, places, tmax):
         for element in line_stage(cells, tap):
             nets = tuple(net if net in ("vdd", "vss") else f"flop{index}.{net}" for net in element.nodes)
             lines.append(Element((f"flop{index}",) + element.path, nets, element.rest).line())
-        pins = {"VSS": "vss", "VDD": "vdd", "CLK": f"clock_{('even', 'odd')[parity]}", "D": f"flop{index}.d", "QN": f"flop{index}.qn"}
+        net = f"clock_{('even', 'odd')[parity]}"
+        pins = {"VSS": "vss", "VDD": "vdd", "CLK": net, "D": f"flop{index}.d", "QN": f"flop{index}.qn"}
         flop = flatten("DFFHQNx1_ASAP7_75t_L", cells, (f"flop{index}",), pins)
         found = devices(flop)
         if len(found) != len(offsets):
@@ -406,7 +408,7 @@ def apertures(point, folder, cells, nominal, guess):
     low = np.array([guess[parity] - SEARCH_SPAN / 2 for parity, _ in tables])
     high = low + SEARCH_SPAN
     passed_at, failed_at = np.full(len(tables), np.nan), np.full(len(tables), np.nan)
-    times_n, waves_n, level = nominal
+    level = nominal[2]
     for search in range(SEARCH_RUNS):
         places = (low + high) / 2
         where = spice.prepare(Path(folder) / f"search{search}", point)
@@ -456,6 +458,38 @@ def tap_apertures(elements, offsets, nominal, slopes):
     return found
 
 
+def calibrate(margins, passed):
+    """Shift of one parity's apertures that agrees with the most sampled bits, the interval of such shifts and how
+    many bits still disagree.
+
+    A margin is a tap's model aperture less its line edge, so the model says passed while margin + shift > 0."""
+    try:
+        margins = np.asarray(margins, dtype=float)
+        passed = np.asarray(passed, dtype=bool)
+    except (TypeError, ValueError):
+        raise edges.MeasureError("margins must be numbers") from None
+    if margins.ndim != 1 or len(margins) == 0 or margins.shape != passed.shape or not np.all(np.isfinite(margins)):
+        raise edges.MeasureError("the calibration needs one sampled bit for each margin")
+    if passed.all() or not passed.any():
+        raise edges.MeasureError("the sampled bits do not bracket the aperture: every tap passed or every tap failed")
+    bounds = np.unique(-margins)
+    middles = np.concatenate(([bounds[0] - 1.0], (bounds[:-1] + bounds[1:]) / 2, [bounds[-1] + 1.0]))
+    wrong = np.array([np.sum((margins + shift > 0) != passed) for shift in middles])
+    first = int(np.argmin(wrong))
+    last = first
+    while last + 1 < len(wrong) and wrong[last + 1] == wrong[first]:
+        last += 1
+    if first == 0 or last == len(bounds):
+        raise edges.MeasureError("the sampled bits bound the aperture's shift from one side only")
+    low, high = bounds[first - 1], bounds[last]
+    return (low + high) / 2, low, high, int(wrong[first])
+
+
+def spread_leads(lead, step, count):
+    """Leads of the seed runs, evenly over one and a half line steps either side of lead."""
+    return [lead] if count == 1 else list(np.linspace(lead - 1.5 * step, lead + 1.5 * step, count))
+
+
 def aperture_guess(run):
     """Aperture of each parity from the taps of one run: between the latest passing and the earliest failing tap."""
     margin = run["taps"] - run["clocks"][np.arange(TAPS) % 2]
@@ -483,8 +517,8 @@ def verify(point, folder, varied, fixed, checks):
                 expected.append((seed, limits))
     for (seed, limits), found in zip(expected, parallel(jobs)):
         wanted = int(np.sum(limits > found["phase"])) - MIDDLE
-        print(f"check {'nominal' if seed == 0 else f'seed {seed}'}: at {found['phase'] * 1e12:+.2f} ps code {decode(found['word']):+d}, "
-              f"thresholds give {wanted:+d}")
+        label = "nominal" if seed == 0 else f"seed {seed}"
+        print(f"check {label}: at {found['phase'] * 1e12:+.2f} ps code {decode(found['word']):+d}, thresholds give {wanted:+d}")
 
 
 def main(argv=None):
@@ -523,25 +557,44 @@ def main(argv=None):
         jobs = [lambda: apertures(point, folder / "flops", cells, record, places)]
         if again:
             jobs.append(lambda: seed_run(point, folder / "nominal_moved", varied, fixed, np.zeros(len(varied)), lead))
-        jobs += [(lambda seed=seed: seed_run(point, folder / f"seed{seed}", varied, fixed, draw_offsets(len(varied), seed),
-                                             lead)) for seed in seeds]
+        # The seed runs are spread over three line steps around the zero, so that their sampled bits bound the
+        # apertures of both parities in the TDC itself. Each parity's taps are two steps apart.
+        jobs += [(lambda seed=seed, moved=moved: seed_run(point, folder / f"seed{seed}", varied, fixed,
+                                                          draw_offsets(len(varied), seed), moved))
+                 for seed, moved in zip(seeds, spread_leads(lead, step, len(seeds)))]
         (tables, found, resolution), *runs = parallel(jobs)
         if again:
             nominal = runs.pop(0)
         base, slopes, model_error = aperture_model(tables, found)
-        print(f"flop apertures (line edge at D less sample clock at CLK): even {base[0] * 1e12:.2f} ps, odd {base[1] * 1e12:.2f} ps, "
-              f"searched to +-{resolution * 1e12:.3f} ps; linear offset model within {model_error * 1e12:.3f} ps on "
-              f"{len(CHECK_SEEDS)} random flops of each parity")
+        print(f"flop decks: apertures (line edge at D less sample clock at CLK) even {base[0] * 1e12:.2f} ps, odd "
+              f"{base[1] * 1e12:.2f} ps, searched to +-{resolution * 1e12:.3f} ps; linear offset model within "
+              f"{model_error * 1e12:.3f} ps on {len(CHECK_SEEDS)} random flops of each parity")
+
+        everything = [(0, nominal)] + list(zip(seeds, runs))
+        offsets = {seed: np.zeros(len(varied)) if seed == 0 else draw_offsets(len(varied), seed) for seed, _ in everything}
+        own = {seed: tap_apertures(varied, offsets[seed], base, slopes) for seed, _ in everything}
+        shifts, widths, against = np.zeros(2), np.zeros(2), 0
+        for parity in (0, 1):
+            margins, bits = [], []
+            for seed, run in everything:
+                taps = [k for k in range(parity, TAPS, 2) if not np.isnan(run["taps"][k])]
+                margins += [own[seed][k] - (run["taps"][k] - run["clocks"][parity]) for k in taps]
+                bits += [bool(run["word"][k] ^ parity) for k in taps]
+            shifts[parity], low, high, wrong = calibrate(margins, bits)
+            widths[parity] = (high - low) / 2
+            against += wrong
+        print(f"in the TDC the sampled bits of {len(everything)} runs move the apertures by {shifts[0] * 1e12:+.2f} ps (even) "
+              f"and {shifts[1] * 1e12:+.2f} ps (odd), to within +-{widths[0] * 1e12:.2f} and +-{widths[1] * 1e12:.2f} ps, "
+              f"with {against} bits against")
 
         zeros, worst_disagreement, checks = [], 0.0, []
-        for seed, run in [(0, nominal)] + list(zip(seeds, runs)):
-            offsets = np.zeros(len(varied)) if seed == 0 else draw_offsets(len(varied), seed)
-            own = tap_apertures(varied, offsets, base, slopes)
-            limits = thresholds(run, own)
+        for seed, run in everything:
+            mine = own[seed] + shifts[np.arange(TAPS) % 2]
+            limits = thresholds(run, mine)
             zero = staircase_zero(limits, run["phase"])
             if args.verify and seed in (0, seeds[0]):
-                checks.append((seed, offsets, limits, run))
-            away = disagreement(run, own)
+                checks.append((seed, offsets[seed], limits, run))
+            away = disagreement(run, mine)
             worst_disagreement = max(worst_disagreement, away)
             label = "nominal" if seed == 0 else f"seed {seed}"
             print(f"{label}: run at {run['phase'] * 1e12:+.2f} ps gave code {decode(run['word']):+d}, zero {zero * 1e12:+.2f} ps, "
@@ -560,6 +613,9 @@ def main(argv=None):
     if len(zeros) > 2:
         print(f"zero_sigma_ps = {np.std(zeros[1:], ddof=1) * 1e12:.3f}")
     print(f"aperture_model_error_ps = {model_error * 1e12:.3f}")
+    print(f"aperture_shift_even_ps = {shifts[0] * 1e12:.3f}")
+    print(f"aperture_shift_odd_ps = {shifts[1] * 1e12:.3f}")
+    print(f"aperture_shift_bound_ps = {np.max(widths) * 1e12:.3f}")
     print(f"aperture_disagreement_ps = {worst_disagreement * 1e12:.3f}")
     print(f"offset_ps = {worst_offset(zeros[1:]) * 1e12:.3f}")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")

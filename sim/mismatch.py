@@ -20,18 +20,22 @@ MIDDLE = 20
 
 # Each sensitivity flop has one device moved by three sigma, so the search's resolution is small beside the shift.
 PROBE = 0.030
-CHECK_SEEDS = (901, 902, 903, 904, 905)
-SEARCH_RUNS = 8
-SEARCH_SPAN = 32e-12
+CHECK_SEEDS = (901, 902, 903, 904)
+SEARCH_RUNS = 7
+SEARCH_SPAN = 28e-12
 
 # The seed runs follow tb/tdc.sp, with one rising edge of each clock. The divided source leads by the delay of
 # the divider's two stages against the reference's buffer at tt, so the seeds run near the zero.
 EDGE_AT = 330e-12
 DIVIDER_LEAD = 23e-12
 SEED_STOP = 720e-12
-# flop decks
-CLOCK_AT = 150e-12
-FLOP_STOP = 260e-12
+# Flop decks: a first clock edge sets every flop's previous state, with D moved back in between, and the
+# searched edge follows.
+FIRST_CLOCK = 90e-12
+CLOCK_LOW = 165e-12
+D_BACK = 125e-12
+CLOCK_AT = 250e-12
+FLOP_STOP = 350e-12
 # Kit flops stop ngspice with a largest step of 3 ps or more, and one TDC run in 17 once did at 2 ps.
 TMAX = ("2p", "1p")
 # phases searched around a seed run's own
@@ -280,7 +284,10 @@ def timing(times, waves, level):
     if len(reached) == 0 or np.any(reached != np.arange(len(reached))) or np.any(np.diff(taps[reached]) <= 0):
         raise edges.MeasureError("the div_clk edge did not pass the line's taps in order")
     word = [int(wave[-1] > level) for wave in bits]
-    return {"phase": t_div - t_ref, "clocks": np.array(clocks), "taps": taps, "word": word, "end": times[-1]}
+    # each flop's state before its clock edge, left by the power-up
+    before = [int(np.interp(clocks[k % 2] - 20e-12, times, wave) > level) for k, wave in enumerate(bits)]
+    return {"phase": t_div - t_ref, "clocks": np.array(clocks), "taps": taps, "word": word, "before": before,
+            "end": times[-1]}
 
 
 def thresholds(run, apertures):
@@ -299,28 +306,35 @@ def thresholds(run, apertures):
     return found
 
 
-def disagreement(run, apertures):
-    """Largest distance from its aperture of a tap whose sampled bit differs from the one the aperture gives."""
+def disagreement(run, passed, failed):
+    """Largest distance from its aperture of a tap whose sampled bit differs from the one the aperture gives. Each tap
+    is judged by the aperture for the state its flop held before the edge."""
     clocks = run["clocks"][np.arange(TAPS) % 2]
-    margin = np.asarray(apertures) - (run["taps"] - clocks)
     worst = 0.0
-    for k, bit in enumerate(run["word"]):
-        passed = bool(bit ^ (k & 1))
-        if not np.isnan(margin[k]) and passed != (margin[k] > 0):
-            worst = max(worst, abs(margin[k]))
+    for k, (bit, before) in enumerate(zip(run["word"], run["before"])):
+        aperture = passed[k] if before ^ (k & 1) else failed[k]
+        margin = aperture - (run["taps"][k] - clocks[k])
+        if not np.isnan(margin) and bool(bit ^ (k & 1)) != (margin > 0):
+            worst = max(worst, abs(margin))
     return worst
 
 
 # flop apertures
 
-def waveform(times, volts, level, after, place, before=20e-12, beyond=30e-12, spacing=2e-12):
+def edge_points(times, volts, level, after, place, before=20e-12, beyond=30e-12, spacing=2e-12):
     """PWL points of the last rising edge of a recorded node, moved so that it crosses level at place."""
     edge = last_crossing(times, volts, level, True, after)
     if np.isnan(edge):
         raise edges.MeasureError("a recorded clock edge for the flop decks is missing")
     grid = edge + np.arange(-before, beyond + spacing / 2, spacing)
-    values = np.interp(grid, times, volts)
-    points = [(0.0, values[0])] + list(zip(grid - edge + place, values))
+    return list(zip(grid - edge + place, np.interp(grid, times, volts)))
+
+
+def clock_points(times, volts, level, after):
+    """The recorded sample clock edge at FIRST_CLOCK and CLOCK_AT, low again from CLOCK_LOW."""
+    first = edge_points(times, volts, level, after, FIRST_CLOCK)
+    second = edge_points(times, volts, level, after, CLOCK_AT)
+    points = [(0.0, first[0][1])] + first + [(CLOCK_LOW, first[-1][1]), (CLOCK_LOW + 20e-12, second[0][1])] + second
     return " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in points)
 
 
@@ -360,17 +374,18 @@ def flop_deck(cells, nominal, tables, places, tmax):
     lines = ["lovat TDC flop apertures", ".include header.spice", ".include cells.spice", ".options method=trap klu", "",
              "vsup vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
     for parity, name in enumerate(("even", "odd")):
-        clock = waveform(times, waves[2 + parity], level, 150e-12, CLOCK_AT)
-        lines.append(f"vclock_{name} clock_{name} 0 pwl({clock})")
-    for index, ((parity, offsets), place) in enumerate(zip(tables, places, strict=True)):
+        lines.append(f"vclock_{name} clock_{name} 0 pwl({clock_points(times, waves[2 + parity], level, 150e-12)})")
+    for index, ((parity, prior, offsets), place) in enumerate(zip(tables, places, strict=True)):
         tap = MIDDLE + parity
         # A PWL copy of the tap's edge put a breakpoint every picosecond on every source and slowed these decks
         # several times over, so the stage gets a straight ramp with the same 10 to 90% time.
+        # The stage's input sits at its later level for the first clock edge when the flop must start passed.
         rise = ramp_time(times, waves[4 + tap - 1], vdd, parity == 0, 150e-12)
-        swing = ("0", "{vdd}") if parity == 0 else ("{vdd}", "0")
+        early, late = (0.0, vdd) if parity == 0 else (vdd, 0.0)
         start = CLOCK_AT + place - rise / 2
-        lines.append(f"vin{index} flop{index}.in 0 pulse({swing[0]} {swing[1]} {start * 1e12:.3f}p {rise * 1e12:.3f}p "
-                     f"{rise * 1e12:.3f}p 1n 2n)")
+        points = [(0.0, late if prior else early), (D_BACK, late if prior else early), (D_BACK + rise, early),
+                  (start, early), (start + rise, late)]
+        lines.append(f"vin{index} flop{index}.in 0 pwl({' '.join(f'{t * 1e12:.3f}p {v:.4f}' for t, v in points)})")
         for element in line_stage(cells, tap):
             nets = tuple(net if net in ("vdd", "vss") else f"flop{index}.{net}" for net in element.nodes)
             lines.append(Element((f"flop{index}",) + element.path, nets, element.rest).line())
@@ -390,12 +405,13 @@ def flop_deck(cells, nominal, tables, places, tmax):
 
 
 def flop_tables(count):
-    """Flops of the aperture search for each parity: nominal, each device moved by PROBE, then random checks."""
+    """Flops of the aperture search for each parity as (parity, prior, offsets): nominal after a passed and after a
+    failed sample, each device moved by PROBE after a passed one, then random checks after either."""
     tables = []
     for parity in (0, 1):
-        tables.append((parity, np.zeros(count)))
-        tables += [(parity, PROBE * np.eye(count)[j]) for j in range(count)]
-        tables += [(parity, draw_offsets(count, seed)) for seed in CHECK_SEEDS]
+        tables += [(parity, 1, np.zeros(count)), (parity, 0, np.zeros(count))]
+        tables += [(parity, 1, PROBE * np.eye(count)[j]) for j in range(count)]
+        tables += [(parity, index % 2, draw_offsets(count, seed)) for index, seed in enumerate(CHECK_SEEDS)]
     return tables
 
 
@@ -405,7 +421,7 @@ def apertures(point, folder, cells, nominal, guess):
     count = len(devices(flatten("DFFHQNx1_ASAP7_75t_L", cells, ("flop",),
                                 {pin: pin for pin in cells["DFFHQNx1_ASAP7_75t_L"][0]})))
     tables = flop_tables(count)
-    low = np.array([guess[parity] - SEARCH_SPAN / 2 for parity, _ in tables])
+    low = np.array([guess[parity] - SEARCH_SPAN / 2 for parity, _, _ in tables])
     high = low + SEARCH_SPAN
     passed_at, failed_at = np.full(len(tables), np.nan), np.full(len(tables), np.nan)
     level = nominal[2]
@@ -414,12 +430,14 @@ def apertures(point, folder, cells, nominal, guess):
         where = spice.prepare(Path(folder) / f"search{search}", point)
         run_deck(where, "flops.sp", lambda step: flop_deck(cells, nominal, tables, places, step))
         times, waves = edges.read_table(where / "flops.table", 2 + 2 * len(tables))
-        clocks = [last_crossing(times, waves[parity], level, True, 100e-12) for parity in (0, 1)]
-        for index, (parity, _) in enumerate(tables):
+        clocks = [last_crossing(times, waves[parity], level, True, CLOCK_AT - 40e-12) for parity in (0, 1)]
+        for index, (parity, prior, _) in enumerate(tables):
             d, qn = waves[2 + 2 * index], waves[3 + 2 * index]
-            edge = last_crossing(times, d, level, parity == 1, 60e-12)
+            edge = last_crossing(times, d, level, parity == 1, CLOCK_AT - 60e-12)
             if np.isnan(edge) or np.isnan(clocks[parity]):
                 raise edges.MeasureError(f"flop {index} of the aperture search has no D or clock edge")
+            if bool(int(np.interp(CLOCK_AT - 25e-12, times, qn) > level) ^ parity) != bool(prior):
+                raise edges.MeasureError(f"flop {index} of the aperture search did not start in the state it was set to")
             passed = bool(int(qn[-1] > level) ^ parity)
             if passed:
                 low[index], passed_at[index] = places[index], edge - clocks[parity]
@@ -432,23 +450,23 @@ def apertures(point, folder, cells, nominal, guess):
 
 
 def aperture_model(tables, found):
-    """Nominal aperture and the shift a volt of offset on each flop device gives, for each parity, and the model's
-    largest error on the random checks."""
-    nominal, slopes, error = [], [], 0.0
+    """Nominal apertures of each parity after a failed and after a passed sample (indexed by the passed bit), the shift
+    a volt of offset on each flop device gives, and the model's largest error on the random checks."""
+    nominal, slopes, error = np.zeros((2, 2)), [], 0.0
     for parity in (0, 1):
-        rows = [index for index, (side, _) in enumerate(tables) if side == parity]
-        base = found[rows[0]]
-        count = len(tables[rows[0]][1])
-        slope = (found[rows[1:1 + count]] - base) / PROBE
-        for index in rows[1 + count:]:
-            error = max(error, abs(base + slope @ tables[index][1] - found[index]))
-        nominal.append(base)
+        rows = [index for index, (side, _, _) in enumerate(tables) if side == parity]
+        count = len(tables[rows[0]][2])
+        nominal[parity] = found[rows[1]], found[rows[0]]
+        slope = (found[rows[2:2 + count]] - nominal[parity][1]) / PROBE
+        for index in rows[2 + count:]:
+            _, prior, offsets = tables[index]
+            error = max(error, abs(nominal[parity][prior] + slope @ offsets - found[index]))
         slopes.append(slope)
-    return np.array(nominal), np.array(slopes), error
+    return nominal, np.array(slopes), error
 
 
 def tap_apertures(elements, offsets, nominal, slopes):
-    """Aperture of each tap's flop with its own devices' offsets."""
+    """Aperture of each tap's flop with its own devices' offsets. nominal holds one aperture for each parity."""
     found = np.zeros(TAPS)
     for k in range(TAPS):
         mine = np.array([offset for element, offset in zip(elements, offsets) if element.path[:2] == ("tdc", f"Xflop{k}")])
@@ -456,33 +474,6 @@ def tap_apertures(elements, offsets, nominal, slopes):
             raise spice.SimError(f"flop {k} of the TDC has {len(mine)} devices, not {slopes.shape[1]}")
         found[k] = nominal[k % 2] + slopes[k % 2] @ mine
     return found
-
-
-def calibrate(margins, passed):
-    """Shift of one parity's apertures that agrees with the most sampled bits, the interval of such shifts and how
-    many bits still disagree.
-
-    A margin is a tap's model aperture less its line edge, so the model says passed while margin + shift > 0."""
-    try:
-        margins = np.asarray(margins, dtype=float)
-        passed = np.asarray(passed, dtype=bool)
-    except (TypeError, ValueError):
-        raise edges.MeasureError("margins must be numbers") from None
-    if margins.ndim != 1 or len(margins) == 0 or margins.shape != passed.shape or not np.all(np.isfinite(margins)):
-        raise edges.MeasureError("the calibration needs one sampled bit for each margin")
-    if passed.all() or not passed.any():
-        raise edges.MeasureError("the sampled bits do not bracket the aperture: every tap passed or every tap failed")
-    bounds = np.unique(-margins)
-    middles = np.concatenate(([bounds[0] - 1.0], (bounds[:-1] + bounds[1:]) / 2, [bounds[-1] + 1.0]))
-    wrong = np.array([np.sum((margins + shift > 0) != passed) for shift in middles])
-    first = int(np.argmin(wrong))
-    last = first
-    while last + 1 < len(wrong) and wrong[last + 1] == wrong[first]:
-        last += 1
-    if first == 0 or last == len(bounds):
-        raise edges.MeasureError("the sampled bits bound the aperture's shift from one side only")
-    low, high = bounds[first - 1], bounds[last]
-    return (low + high) / 2, low, high, int(wrong[first])
 
 
 def spread_leads(lead, step, count):
@@ -557,8 +548,8 @@ def main(argv=None):
         jobs = [lambda: apertures(point, folder / "flops", cells, record, places)]
         if again:
             jobs.append(lambda: seed_run(point, folder / "nominal_moved", varied, fixed, np.zeros(len(varied)), lead))
-        # The seed runs are spread over three line steps around the zero, so that their sampled bits bound the
-        # apertures of both parities in the TDC itself. Each parity's taps are two steps apart.
+        # The seed runs are spread over three line steps around the zero, so that their sampled bits test the
+        # apertures of both parities near the zero. Each parity's taps are two steps apart.
         jobs += [(lambda seed=seed, moved=moved: seed_run(point, folder / f"seed{seed}", varied, fixed,
                                                           draw_offsets(len(varied), seed), moved))
                  for seed, moved in zip(seeds, spread_leads(lead, step, len(seeds)))]
@@ -566,35 +557,22 @@ def main(argv=None):
         if again:
             nominal = runs.pop(0)
         base, slopes, model_error = aperture_model(tables, found)
-        print(f"flop decks: apertures (line edge at D less sample clock at CLK) even {base[0] * 1e12:.2f} ps, odd "
-              f"{base[1] * 1e12:.2f} ps, searched to +-{resolution * 1e12:.3f} ps; linear offset model within "
-              f"{model_error * 1e12:.3f} ps on {len(CHECK_SEEDS)} random flops of each parity")
+        hysteresis = base[:, 1] - base[:, 0]
+        print(f"flop decks: apertures (line edge at D less sample clock at CLK) after a passed and a failed sample, even "
+              f"{base[0, 1] * 1e12:.2f} and {base[0, 0] * 1e12:.2f} ps, odd {base[1, 1] * 1e12:.2f} and {base[1, 0] * 1e12:.2f} ps, "
+              f"searched to +-{resolution * 1e12:.3f} ps; linear offset model within {model_error * 1e12:.3f} ps on "
+              f"{len(CHECK_SEEDS)} random flops of each parity")
 
-        everything = [(0, nominal)] + list(zip(seeds, runs))
-        offsets = {seed: np.zeros(len(varied)) if seed == 0 else draw_offsets(len(varied), seed) for seed, _ in everything}
-        own = {seed: tap_apertures(varied, offsets[seed], base, slopes) for seed, _ in everything}
-        shifts, widths, against = np.zeros(2), np.zeros(2), 0
-        for parity in (0, 1):
-            margins, bits = [], []
-            for seed, run in everything:
-                taps = [k for k in range(parity, TAPS, 2) if not np.isnan(run["taps"][k])]
-                margins += [own[seed][k] - (run["taps"][k] - run["clocks"][parity]) for k in taps]
-                bits += [bool(run["word"][k] ^ parity) for k in taps]
-            shifts[parity], low, high, wrong = calibrate(margins, bits)
-            widths[parity] = (high - low) / 2
-            against += wrong
-        print(f"in the TDC the sampled bits of {len(everything)} runs move the apertures by {shifts[0] * 1e12:+.2f} ps (even) "
-              f"and {shifts[1] * 1e12:+.2f} ps (odd), to within +-{widths[0] * 1e12:.2f} and +-{widths[1] * 1e12:.2f} ps, "
-              f"with {against} bits against")
-
+        # The zero is taken with every aperture in the middle of its flop's hysteresis.
         zeros, worst_disagreement, checks = [], 0.0, []
-        for seed, run in everything:
-            mine = own[seed] + shifts[np.arange(TAPS) % 2]
-            limits = thresholds(run, mine)
+        for seed, run in [(0, nominal)] + list(zip(seeds, runs)):
+            offsets = np.zeros(len(varied)) if seed == 0 else draw_offsets(len(varied), seed)
+            passed, failed = (tap_apertures(varied, offsets, base[:, prior], slopes) for prior in (1, 0))
+            limits = thresholds(run, (passed + failed) / 2)
             zero = staircase_zero(limits, run["phase"])
             if args.verify and seed in (0, seeds[0]):
-                checks.append((seed, offsets[seed], limits, run))
-            away = disagreement(run, mine)
+                checks.append((seed, offsets, limits, run))
+            away = disagreement(run, passed, failed)
             worst_disagreement = max(worst_disagreement, away)
             label = "nominal" if seed == 0 else f"seed {seed}"
             print(f"{label}: run at {run['phase'] * 1e12:+.2f} ps gave code {decode(run['word']):+d}, zero {zero * 1e12:+.2f} ps, "
@@ -613,9 +591,8 @@ def main(argv=None):
     if len(zeros) > 2:
         print(f"zero_sigma_ps = {np.std(zeros[1:], ddof=1) * 1e12:.3f}")
     print(f"aperture_model_error_ps = {model_error * 1e12:.3f}")
-    print(f"aperture_shift_even_ps = {shifts[0] * 1e12:.3f}")
-    print(f"aperture_shift_odd_ps = {shifts[1] * 1e12:.3f}")
-    print(f"aperture_shift_bound_ps = {np.max(widths) * 1e12:.3f}")
+    print(f"hysteresis_even_ps = {hysteresis[0] * 1e12:.3f}")
+    print(f"hysteresis_odd_ps = {hysteresis[1] * 1e12:.3f}")
     print(f"aperture_disagreement_ps = {worst_disagreement * 1e12:.3f}")
     print(f"offset_ps = {worst_offset(zeros[1:]) * 1e12:.3f}")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")

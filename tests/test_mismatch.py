@@ -105,31 +105,6 @@ def test_worst_offset_takes_the_largest_magnitude_in_either_order():
             mismatch.worst_offset(garbled)
 
 
-def test_calibration_finds_a_known_aperture_shift():
-    rng = np.random.default_rng(3)
-    margins = rng.uniform(-10 * PS, 10 * PS, 400)
-    passed = margins + 1.5 * PS > 0
-    shift, low, high, wrong = mismatch.calibrate(margins, passed)
-    assert wrong == 0
-    assert low < 1.5 * PS < high and high - low < 0.3 * PS
-    assert shift == pytest.approx(1.5 * PS, abs=0.15 * PS)
-    # a bit on the wrong side is outvoted, not fitted
-    passed[np.argmin(np.abs(margins + 4 * PS))] = True
-    shift, _, _, wrong = mismatch.calibrate(margins, passed)
-    assert wrong == 1 and shift == pytest.approx(1.5 * PS, abs=0.15 * PS)
-
-
-def test_calibration_refuses_bits_that_bound_one_side():
-    with pytest.raises(edges.MeasureError):
-        mismatch.calibrate([1 * PS, 2 * PS], [True, True])
-    with pytest.raises(edges.MeasureError):
-        mismatch.calibrate([1 * PS, 2 * PS], [True])
-    with pytest.raises(edges.MeasureError):
-        mismatch.calibrate([1 * PS, float("nan")], [True, False])
-    with pytest.raises(edges.MeasureError):
-        mismatch.calibrate([], [])
-
-
 def test_seed_runs_spread_evenly_about_the_lead():
     leads = mismatch.spread_leads(20 * PS, 5 * PS, 20)
     assert len(leads) == 20 and leads[0] == pytest.approx(12.5 * PS) and leads[-1] == pytest.approx(27.5 * PS)

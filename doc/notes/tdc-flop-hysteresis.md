@@ -13,7 +13,7 @@ The aperture of a kit DFFHQNx1 moves with the state it already holds. With a fir
 | even | falling | 12.99 ps | 7.96 ps | 5.03 ps |
 | odd | rising | -1.47 ps | -3.00 ps | 1.53 ps |
 
-A flop keeps its old bit over a window of 5.0 ps (even) or 1.5 ps (odd) of D timing. The clock edge at the flops is slow (about 50 ps from 10% to 90% at tt), and the flop decides late on it. We have not traced the path inside the cell. Charge from the slave latch onto the master node when the slave opens would act this way.
+A flop keeps its old bit over a window of 5.0 ps (even) or 1.5 ps (odd) of D timing. The clock edge at the flops is slow (about 34 ps from 10% to 90% at tt), and the flop decides late on it. We have not traced the path inside the cell. Charge from the slave latch onto the master node when the slave opens would act this way.
 
 ## Effect and what the bench does
 
@@ -23,4 +23,4 @@ The mismatch bench takes every aperture in the middle of its hysteresis and prin
 
 ## Fix
 
-None yet. A faster clock edge at the flop pins, or a flop whose slave cannot disturb its master, should narrow the window. Neither has been tried. The 20 ps limit on the zero leaves room for the band as it is.
+None yet. A faster clock edge at the flop pins, or a flop whose slave cannot disturb its master, might narrow the window. Neither has been tried. The 20 ps limit on the zero leaves room for the band as it is.

@@ -30,12 +30,12 @@ EDGE_AT = 330e-12
 DIVIDER_LEAD = 23e-12
 SEED_STOP = 720e-12
 # Flop decks: a first clock edge sets every flop's previous state, with D moved back in between, and the
-# searched edge follows.
+# searched edge follows. At ss a flop's QN settles about 70 ps after the second edge, and later near its aperture.
 FIRST_CLOCK = 90e-12
 CLOCK_LOW = 165e-12
 D_BACK = 125e-12
 CLOCK_AT = 250e-12
-FLOP_STOP = 350e-12
+FLOP_STOP = 400e-12
 # Kit flops stop ngspice with a largest step of 3 ps or more, and one TDC run in 17 once did at 2 ps.
 TMAX = ("2p", "1p")
 # phases searched around a seed run's own

@@ -10,4 +10,4 @@ ngspice treats every PWL point as a breakpoint. With 60 sources at different pla
 
 ## Fix
 
-Each line stage is now driven by a straight ramp with the 10 to 90% time of the recorded edge, and each clock copy keeps 26 PWL points at 2 ps spacing for each edge. A search run then took 15 to 19 s at tt. The decks have since gained a first clock edge that sets each flop's previous state (see the hysteresis note), and with it a D source of five points. They run 350 ps and take 22 to 27 s a search run at tt (`build/mismatch/tt/flops`).
+Each line stage is now driven by a straight ramp with the 10 to 90% time of the recorded edge, and each clock copy keeps 26 PWL points at 2 ps spacing for each edge. A search run then took 15 to 19 s at tt. The decks have since gained a first clock edge that sets each flop's previous state (see the hysteresis note), and with it a D source of five points. They run 400 ps and take 23 to 35 s a search run at tt (`build/mismatch/tt/flops`).

@@ -41,7 +41,7 @@ There are 30 flops of each parity. Two are nominal, one in each previous state. 
 
 ## Results
 
-Command: `.venv/bin/python -m sim.mismatch --corner tt` (run folder `build/mismatch/tt`), 518.3 CPU-seconds of ngspice with two runs at a time. The nominal and seed runs all held the 2 ps largest step.
+Command: `.venv/bin/python -m sim.mismatch --corner tt` (run folder `build/mismatch/tt`), 559.6 CPU-seconds of ngspice with two runs at a time, about 200 of them in the flop decks. That is over the 8 CPU-minutes planned for a corner. The nominal and seed runs all held the 2 ps largest step.
 
 | figure | tt |
 |---|---|

@@ -258,7 +258,7 @@ module lovat_regs (
   end
 
   // Configuration into ref_clk. A copy taken while rst_n was low, as seen
-  // here, is marked stale: it is loaded but does not release the core. Each
+  // here, is marked stale. It is loaded but does not release the core. Each
   // side can be reset alone, and a snapshot from an unconfigured ref_clk side
   // queues a new copy, so both sides agree again afterwards.
   lovat_sync rst_flops (.clk(pclk), .rst_n(presetn), .d(rst_n), .q(rst_sync));
@@ -321,7 +321,8 @@ module lovat_regs (
     else if (config_loaded && config_ref[CURRENT_AT]) configured <= 1'b1;
   end
 
-  // one-cycle pulses on the load; N also loads after a lone reset of either side changed it
+  // One-cycle pulses on the load. N also loads when a lone reset of either
+  // side has changed it.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) ndiv_before <= NDIV_RESET[4:0];
     else        ndiv_before <= ndiv;
@@ -331,7 +332,7 @@ module lovat_regs (
   assign restart_request = config_loaded && config_ref[RESTART_AT];
   assign ratio_load      = config_loaded && config_ref[RATIO_AT];
 
-  // status back into pclk; a lock_lost pulse waits for the next snapshot
+  // status back into pclk, a lock_lost pulse held for the next snapshot
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)            lost_pending <= 1'b0;
     else if (status_ready) lost_pending <= 1'b0;

@@ -60,6 +60,7 @@ module lovat_top (
   // lock falls with the watchdog's flag, because the core stops with ref_clk
   assign lock = core_lock && !lost;
 
+  // loop core, out of reset once its configuration has arrived
   lovat_logic core (
     .ref_clk, .rst_n(configured), .div_clk, .tdc_q, .track_start, .ndiv, .preset_band, .preset_tap, .preset_fine,
     .kp_mant, .kp_shift, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles, .fd_log2m,

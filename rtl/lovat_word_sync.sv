@@ -1,10 +1,10 @@
 // Moves a whole word between two clock domains with a four-phase handshake.
-// The source captures the word into a hold register and raises req; the
+// The source captures the word into a hold register and raises req. The
 // destination loads the held word once req has passed its two-flop
-// synchroniser, so no bit of the word is ever sampled while it changes.
+// synchroniser, so no bit of the word is sampled while it changes.
 module lovat_word_sync #(
-  parameter int              W     = 8,
-  parameter logic [W-1:0]    RESET = '0
+  parameter int           W     = 8,
+  parameter logic [W-1:0] RESET = '0
 ) (
   input  logic         src_clk,
   input  logic         src_rst_n,

@@ -1,4 +1,4 @@
-// Two-flop synchroniser; with d tied high it releases a reset on clk
+// Two-flop synchroniser, which releases a reset on clk when d is tied high
 module lovat_sync #(
   parameter int W = 1
 ) (

@@ -1,4 +1,4 @@
-// Unit bench for lovat_refmon: power-up without reference, outages, runts and div_clk from 0.6 to 3.6 times ref
+// Reference watchdog against outages and runt pulses
 `timescale 1ns/1ps
 
 module refmon_tb;
@@ -34,7 +34,7 @@ module refmon_tb;
     repeat (n) @(posedge div_clk);
   endtask
 
-  // ref_clk cycles while lost is high, and div_clk cycles from the first reference edge to its fall
+  // ref_clk cycles while ref_lost is high
   int ref_lost_cycles;
   always @(posedge ref_clk) if (ref_lost) ref_lost_cycles++;
 

@@ -1,4 +1,4 @@
-// Unit bench for lovat_regs: reset values, transfers into ref_clk, refused writes, STATUS and lone resets
+// Register block on its own, with both clock domains driven by the bench
 `timescale 1ns/1ps
 
 module regs_tb;

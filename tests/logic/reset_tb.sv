@@ -1,4 +1,4 @@
-// Reset test of lovat_top: counts output bits that are X or Z in reset and after it
+// Reset test of lovat_top, counting unknown output bits
 `timescale 1ns/1ps
 
 module reset_tb;

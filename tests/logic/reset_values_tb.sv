@@ -1,4 +1,4 @@
-// Cold start of the loop core on the register block's reset values, around the unit benches' behavioural loop
+// Cold start of the loop core on the register block's reset values
 `timescale 1ns/1fs
 
 module reset_values_tb;

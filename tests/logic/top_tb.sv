@@ -1,4 +1,4 @@
-// Unit bench for lovat_top with ideal clocks: configuration under reset, lock pin, N writes and a reference outage
+// lovat_top with ideal clocks and a TDC at zero error
 `timescale 1ns/1ps
 
 module top_tb;

@@ -13,14 +13,7 @@ module regs_tb;
   logic [31:0] pwdata = '0, prdata;
   logic        pready, pslverr;
 
-  logic        configured, enable, track_start, restart_request, ndiv_load, norm_enable, ratio_load;
-  logic [4:0]  ndiv, lock_window;
-  logic [1:0]  preset_band;
-  logic [6:0]  preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
-  logic [7:0]  bypass_cycles, norm, fd_deadzone, fd_outer, lock_count;
-  logic [11:0] fd_sleep;
-  logic [2:0]  kp_mant, kp_shift, slip_limit;
-  logic [3:0]  fd_log2m, fd_log2m_long, saturation_limit;
+  `include "regs_config.svh"
 
   logic        lock = 1'b0, lock_lost = 1'b0, cal_failed = 1'b0, ref_lost = 1'b0;
   logic [2:0]  lost_cause = 3'd0;

@@ -7,18 +7,11 @@ module reset_values_tb;
 
   logic        pclk = 1'b0, presetn = 1'b0;
   logic [31:0] prdata;
-  logic        pready, pslverr, configured;
+  logic        pready, pslverr;
 
   always #5 pclk = !pclk;
 
-  logic        enable, track_start, restart_request, ndiv_load, norm_enable, ratio_load;
-  logic [4:0]  ndiv, lock_window;
-  logic [1:0]  preset_band;
-  logic [6:0]  preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
-  logic [7:0]  bypass_cycles, norm, fd_deadzone, fd_outer, lock_count;
-  logic [11:0] fd_sleep;
-  logic [2:0]  kp_mant, kp_shift, slip_limit;
-  logic [3:0]  fd_log2m, fd_log2m_long, saturation_limit;
+  `include "regs_config.svh"
 
   lovat_regs regs (
     .pclk, .presetn, .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'h00), .pwdata(32'd0), .prdata, .pready,

@@ -143,6 +143,6 @@ The figures below come from `tests/logic/refmon_tb.sv` (run by `bash tests/logic
 
 ## Reset test
 
-`tests/logic/reset.sh` builds `tests/logic/reset_tb.sv` with every RTL file in Icarus (`iverilog -g2012`) and runs it. The testbench holds both resets low with the three clocks running and every input at a known level, releases them, and counts the output bits of `lovat_top` that are X or Z: in reset, one and four ref_clk cycles after it, three pclk cycles after it and 44 ref_clk cycles after it. It also reads every register once and counts prdata then. It prints the sum as `reset_x_bits = N`. The script fails when the testbench does not build or prints no figure, and sign-off judges the figure itself.
+`tests/logic/reset.sh` builds `tests/logic/reset_tb.sv` with every RTL file in Icarus (`iverilog -g2012`) and runs it. The testbench holds both resets low with the three clocks running and every input at a known level, releases them, and counts the output bits of `lovat_top` that are X or Z: in reset, one and four ref_clk cycles after it, three pclk cycles after it and 44 ref_clk cycles after it. It also reads every register once and counts prdata then. It prints the sum as `reset_x_bits = N`. The script fails when the testbench does not build or prints no figure, and sign-off judges the figure itself. The testbench drives both resets from unknown to low at 1 ns. A reset that is declared low from time 0 makes no falling edge in Icarus, so the flops with asynchronous resets would keep X until their first clock edge, and a bench that turns the codes into a frequency before then sees unknown codes.
 
 On the design as committed the figure is 0. Three copies of the RTL outside the project, each with one fault, gave non-zero figures: pready left undriven gave 13 (one bit at each of the 13 points), the core's norm_used left unconnected gave 8 (the norm field of the LOOP read), and the sequencer's restart flop without a reset value gave 13.

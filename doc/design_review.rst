@@ -37,14 +37,16 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - high
      - vreg noise at most 4 nV/√Hz above 100 kHz: OTA input-pair gm of at least 7 mS and the ladder noise
        filtered by the vref RC. The budget integrates each term against the loop's own error transfer.
-     - ``tb/ldo.sp`` and ``tb/ladder.sp`` .noise; jitter row (*planned*)
+     - ``tb/ldo.sp`` and ``tb/ladder.sp`` .noise; ``model/budget.py`` at ss gives 1.52 ps from vreg against 1.8 and
+       1.74 ps in all (``doc/jitter-budget.md``); the jitter row through the blocks bench
    * - R5
      - The reference's clock buffer to 40 flops is missing from the div_clk path, so in lock div_clk sits 20 to
        45 ps from ref.
      - high
      - ref and div_clk each pass an identical clock buffer with equal loads, and the reference inverters carry the
        line's loads.
-     - ``tb/tdc.sp`` zero at tt, ss and ff; the settling run's lock error; lock_offset row (*planned*)
+     - ``tb/tdc.sp`` zero at tt, ss and ff; the settling run's lock error; ``mismatch`` bench: the worst zero over 20
+       seeds (lock_offset row)
    * - R6
      - About 2,400 devices at steps near 1 ps cannot run 250 ns in CI.
      - high
@@ -60,26 +62,34 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - The FLL goes on to the fine word until the frequency is within 0.1%, the divider restarts from a retimed
        reference edge at the switch to the PI, div_clk is near 50% duty, and the saturation and slip rules are
        masked during acquisition.
-     - ``tests/logic/cold_start_tb.sv`` cold start around a behavioural loop; ``tb/div.sp`` restart latency
+     - ``tests/logic/cold_start_tb.sv`` and ``tests/logic/restart_tb.sv`` around a behavioural loop; ``tb/div.sp``
+       restart latency; logic bench cold starts at 16 reference phases (``python -m model.logic_bench``)
    * - R8
      - The coarse step in fine LSBs falls by about 1.7 times from -40 to 125 °C, so one start-up ratio is 70% too
        large hot.
      - high
-     - The ratio is tracked at every handover with separate up and down values, and recalibrated after every N
-       change and re-entry.
-     - ramp rows at both supplies (*planned*, with lovat_cal)
+     - The ratio is tracked at every handover with separate up and down values: 256 cycles after a step in lock, a
+       quarter of the integrator's correction, less its drift, moves the ratio. lovat_cal recalibrates it after every
+       cold start, N change and re-entry.
+     - ``tests/logic/handover_tb.sv`` (ratios 25% off each way reach 55 and 51 against 53.9 and 52.7); logic bench
+       ramp case (round values: no slip, 61.3 ps, lock fell at six handovers, a listed miss); ramp rows at both
+       supplies (*planned*, block files at three temperatures)
    * - R9
      - With no reference at power-up the LDO is never enabled, so div_clk and the watchdog never run.
      - medium
      - The LDO is enabled at the preset codes from reset, registers sit on pclk with synchronisers, ref_lost is
        sticky in the div_clk domain, and the tap is held in binary and decoded.
-     - ``tb/cosim_smoke.sp`` (ldo_en high and one-hot tap in reset); missing-reference case (*planned*)
+     - ``tb/cosim_smoke.sp``; ``tests/logic/refmon_tb.sv`` (power-up without a reference, runts, outages) and
+       ``tests/logic/top_tb.sv`` (lock pin and STATUS in an outage); logic bench missing-reference case at power-up
+       with runts, and an outage in lock, each ending in ref_lost and a relock
    * - R10
      - An N change in lock slips through the TDC window every 15 cycles without tripping a saturation count.
      - medium
-     - An accepted NDIV write drops lock and restarts from the FD with recalibration, and a slip detector
-       declares loss of lock on the second slip.
-     - register case of the logic bench (*planned*)
+     - An accepted NDIV write gives the core a one-cycle load that drops lock and re-enters through the FD with
+       recalibration; the second slip, a long saturation or the FD outside its outer deadzone ends lock without a
+       load.
+     - ``tests/logic/seq_tb.sv`` (N 16 to 15 with a load, 15 to 16 without) and ``tests/logic/regs_tb.sv``; logic
+       bench N 16 to 15 in lock (lock drops, relock at 3.75 GHz)
    * - R11
      - Power-of-two loop gains leave the bandwidth anywhere from 4.7 to 11.4 MHz.
      - medium
@@ -121,9 +131,10 @@ A second reading of the plan against the specification gave four more cases.
    * - S4
      - lovat_seq runs on the reference clock, so lock stays asserted while the reference is missing.
      - medium
-     - Not built yet: ref_lost will clear lock asynchronously and set the sticky loss-of-lock bit once
-       lovat_refmon exists.
-     - missing-reference case (*planned*)
+     - lovat_refmon watches the reference from div_clk, which runs from reset. Its sticky flag gates the lock pin and
+       shows in STATUS while ref_clk is stopped, and the core drops lock and holds its codes until the reference
+       returns.
+     - ``tests/logic/refmon_tb.sv`` and ``tests/logic/top_tb.sv``; logic bench outage in lock
 
 Review of the first landing
 ---------------------------
@@ -149,7 +160,8 @@ below names the change that answers it and the run that shows it; runs marked *p
        50 steps a DCO cycle in the regulator and DCO runs. The kit cells are their extracted netlists with every
        resistor shorted, which halves the cost; the schematics cost the same but stopped ngspice at the TDC's
        flops in 4 of 17 short runs, and signoff's own capacitance-only extraction has no asap7 deck. The
-       reference is a pulse source into a kit buffer.
+       reference is a pulse source into a kit buffer. The ten-cycle run still costs about 47 CPU-minutes at tt
+       against 15, so sign-off runs the loop at tt alone (``transistor-run-cost`` in ``signoff/pending``).
      - ``doc/notes/loop-run-cost.md`` (lever table at tt); the loop bench prints each run's CPU seconds and time
        points a ns, and ``cpu_s``; the blocks bench prints ``cpu_s``
    * - R13
@@ -168,22 +180,27 @@ below names the change that answers it and the run that shows it; runs marked *p
    * - R15
      - The codes reach frequencies that the divider has not been shown to count.
      - high
-     - The divider counts right up to 11.15 GHz at tt, 7.9 at ss and 14.4 at ff, above 1.2 times the top
-       reachable frequency (6.77, 4.32 and 10.7 GHz). The FD counter's timing at the div_clk that this allows
-       waits for the logic's flow.
-     - ``tb/div_speed.sp`` at tt, ss and ff; search case against a failing divider and the flow's SDC (*planned*)
+     - The divider counts right up to 11.15 GHz at tt, 7.9 at ss and 14.4 at ff, above 1.2 times the top reachable
+       frequency (6.77, 4.32 and 10.7 GHz). The search sets aside a faster code that reads slower than the last sound
+       reading, and only a four-bit Gray counter runs on div_clk.
+     - ``tb/div_speed.sp`` at tt, ss and ff; ``tests/logic/search_tb.sv`` and ``fd_tb.sv``; logic bench search
+       against a divider that fails above 4.2 GHz; the flow's SDC (*planned*)
    * - R16
      - Leakage on the vref filter node undoes a tap change.
      - high
      - The leaking device was the bypass NMOS held off at vss (gate tunnelling); the bypass is a PMOS alone with
        charge compensation, and the filter is 33 MΩ and 2.3 pF. The error after the bypass opens still misses
        0.1 step at ss and ff, and the filter stays far from 1 MΩ (``doc/notes/regulator-filter-sizing.md``).
-     - ``tb/ladder.sp`` tap up and down at tt, ss and ff; open parts in ``signoff/pending``
+     - ``tb/ladder.sp`` tap up and down at tt, ss and ff; open parts in ``signoff/pending``; the model's regulator
+       carries the drift as ``ladder_drift_v``
    * - R17
      - No loss-of-lock path, and a saturated TDC reads its sign from the level of div_clk.
      - high
-     - Not built yet: it belongs to the sequencer and the TDC decode of the logic's next stage.
-     - logic bench cases (*planned*)
+     - A saturated TDC word keeps the sign of the last in-range word, which follows the order of the edges. The
+       sequencer ends lock on the second slip, the integrator at a rail, a long saturation or the FD outside its
+       outer deadzone, and re-enters at the PI alone, the linear steps or the SAR with a divider restart.
+     - ``tests/logic/tdc_sign_tb.sv`` and ``seq_tb.sv``; logic bench forced slip (relock at the finest level, band
+       and tap unchanged) and reference outage
    * - R18
      - The LDO bench loaded vreg with a quarter of the ring's current.
      - medium
@@ -193,10 +210,12 @@ below names the change that answers it and the run that shows it; runs marked *p
    * - R19
      - The divider's restart leaves up to a DCO period of phase error, beyond the TDC's range.
      - medium
-     - The restart spread is measured (-151 to +68 ps at N = 16 at tt, -173 to +46 ps at ff). A restart on the
-       nearer DCO edge would move the window by half a period and centre it worse, so it was not built. The
-       integrator freeze in the PI is not built yet.
-     - ``tb/div.sp`` restarts at eight DCO phases, N = 12 and 16, three corners; logic bench cold starts (*planned*)
+     - The restart spread is measured (-151 to +68 ps at N = 16 at tt, -173 to +46 ps at ff). For 64 cycles after
+       every restart the integrator freezes on each saturated cycle while the proportional path slews, and the loss-
+       of-lock rules are masked. A restart on the nearer DCO edge would move the window by half a period and centre
+       it worse, so it was not built.
+     - ``tb/div.sp`` restarts; ``tests/logic/restart_tb.sv`` (16 restarts from 199 ps early to 199 ps late, at most
+       13 frozen cycles); logic bench cold starts with the first divided edge at eight points from -151 to +68 ps
    * - R20
      - The TDC counts in pairs, so its effective step is two line steps.
      - medium
@@ -206,10 +225,20 @@ below names the change that answers it and the run that shows it; runs marked *p
    * - R21
      - The loop carries more delay than the bandwidth budget assumed.
      - medium
-     - The model is not built yet; it will carry the two cycles of latency and the fine gates' RC as built.
-     - bandwidth and peaking rows (*planned*, model)
+     - ``model/response.py`` and the real-number model carry the two cycles of latency and the fine gates' lag as
+       built. No cycle was cut, because the peaking stays below 2 dB.
+     - bandwidth and peaking rows of the blocks bench
    * - R22
      - An out-of-range N is silently clamped.
      - low
-     - Not built yet: the register block that refuses the write does not exist.
-     - logic bench register case (*planned*)
+     - The register block refuses a write with an out-of-range field, a set reserved bit or an undefined address,
+       raises pslverr and the sticky write_refused bit in STATUS, and changes nothing.
+     - ``tests/logic/regs_tb.sv`` (20 refused writes) and ``tests/logic/top_tb.sv`` (N = 17 leaves s); logic bench
+       register case (five refused writes, registers and lock unchanged)
+   * - R23
+     - The kit flops keep their previous bit over 5.0 ps of D timing on the even taps and 1.5 ps on the odd ones at
+       tt, so the TDC's code beside the zero depends on history and the loop can hold anywhere in that band.
+     - medium
+     - Not fixed. The mismatch bench takes each aperture in the middle of its window and prints both widths. A
+       faster clock edge at the flop pins or another flop has not been tried.
+     - ``mismatch`` bench (hysteresis_even_ps and hysteresis_odd_ps) at tt

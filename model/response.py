@@ -45,7 +45,10 @@ def lag(loop, z):
 
 
 def open_loop(loop, f):
-    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / loop.f_ref)
+    return open_loop_z(loop, np.exp(2j * np.pi * np.asarray(f, dtype=float) / loop.f_ref))
+
+
+def open_loop_z(loop, z):
     accumulate = 1 / (1 - z ** -1)
     filter_ = loop.kp * (1 + loop.ki_ratio * accumulate)
     return filter_ * loop.per_lsb * lag(loop, z) * z ** -(loop.latency + 1) * accumulate

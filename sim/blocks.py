@@ -1,19 +1,35 @@
-"""Block figures at one corner: the regulator and DCO's range and the overlap of adjacent coarse codes.
+"""Block figures at one corner from transistor runs, the model's parameter file that they fill, and the rows that the
+loop's model gives from them.
 
-Each point is a transistor run of the LDO and the DCO (tb/loop_tune.sp) with vref at the tap's dc level.
 python3 -m sim.blocks [--corner tt]"""
 
 import argparse
+import json
+import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import edges, spice
-from .tuning import cpu_seconds, parallel, tune_point
+from model import response
+
+from . import edges, loop, parameters, ripple, spice
+from .tuning import cpu_seconds, largest_step, parallel, regulator_run, tune_point
 
 LOW, HIGH = 3.0e9, 4.0e9
+F_REF = loop.F_REF
+DIVIDERS = range(12, 17)
+CURVE_TAPS = (0, 64, 127)
+# the lag run's fine-word step at 4 ns, and 6 ns for the frequency to settle
+LAG_SWITCH, LAG_STOP, LAG_WORDS = 4e-9, 10e-9, 64
+DUTY_FROM = 2.5e-9
+PHASE_STEP = loop.PHASE_STEP
+PHASE_STEP_CYCLES = 60
+
+# lovat_cal's gain step: DRIVE TDC LSBs on the proportional path at unit norm (64), the cycles that the phase takes
+# to cross SPAN LSBs, and norm = cycles x 64 x GAIN_TARGET x DRIVE / SPAN / 256 if it falls in NORM_MIN to NORM_MAX
+GAIN_TARGET, DRIVE, SPAN, NORM_MIN, NORM_MAX, UNIT_NORM = 28, 4, 32, 24, 192, 64
 
 
 def overlap(low_word, high_word, next_low_word, next_high_word):
@@ -33,6 +49,219 @@ def tap_for(target, tap_low, f_low, tap_high, f_high):
     return int(np.clip(round(tap), 0, 126))
 
 
+def codes_for(target, curves):
+    """Band and tap for a frequency from each band's points at fine word 64: among the bands that reach it, the one
+    whose tap lies nearest mid-range."""
+    choices = []
+    for band, points in sorted(curves.items()):
+        taps = [one["tap"] for one in points]
+        freqs = [one["f"] for one in points]
+        if not freqs[0] <= target <= freqs[-1]:
+            continue
+        k = 0 if target <= freqs[1] else 1
+        choices.append((band, tap_for(target, taps[k], freqs[k], taps[k + 1], freqs[k + 1])))
+    if not choices:
+        raise spice.SimError(f"no band reaches {target / 1e9:.3f} GHz at fine word 64")
+    return min(choices, key=lambda choice: abs(choice[1] - 64))
+
+
+def fine_word(target, fastest, slowest):
+    """Fine word for a target between a tap's frequencies at word 0 (fastest) and word 127 (slowest)."""
+    if not slowest < fastest:
+        raise spice.SimError("the fine word does not lower the frequency")
+    return int(np.clip(round(127 * (fastest - target) / (fastest - slowest)), 0, 127))
+
+
+def logic_norm(unit_gain):
+    """The norm that lovat_cal's gain step sets for a loop gain unit_gain a reference cycle at unit norm, and
+    whether the step succeeds (otherwise the preset 64 stays)."""
+    if unit_gain <= 0:
+        raise spice.SimError("the loop gain at unit norm must be positive")
+    cycles = int(SPAN / (DRIVE * unit_gain))
+    norm = cycles * (UNIT_NORM * GAIN_TARGET * DRIVE // SPAN) >> 8
+    if cycles >= 1023 or not NORM_MIN <= norm <= NORM_MAX:
+        return UNIT_NORM, False
+    return norm, True
+
+
+def loop_at(ndiv, gain, frequency, step, tau, mantissa, shift):
+    """The loop's linear response at N with the DCO gain measured at frequency, normalised as the logic would."""
+    unit = response.Loop(f_ref=F_REF, ndiv=ndiv, f_out=ndiv * F_REF, dco_gain=abs(gain) * ndiv * F_REF / frequency,
+                         tdc_step=step, kp=mantissa * 2 ** shift / 16, fine_tau=tau)
+    norm, measured = logic_norm(unit.gain)
+    unit.kp *= norm / UNIT_NORM
+    return unit, norm, measured
+
+
+def step_error(model_errors, predicted, step):
+    """Largest difference of two per-cycle phase-step responses, as a share of the step."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if len(model_errors) < 4 or len(predicted) < len(model_errors) or not np.all(np.isfinite(model_errors)):
+        raise edges.MeasureError("the model's phase-step record is too short or holds a value that is not a number")
+    return float(np.max(np.abs(model_errors - predicted[:len(model_errors)]))) / step
+
+
+def predicted_step(loop_model, cycles, step=PHASE_STEP):
+    """Per-cycle phase error after a reference phase step, from model/response.py's error transfer.
+
+    The transfer is sampled on a circle of radius 1.01 outside the unit circle, where the accumulators' poles at
+    z = 1 do no harm, and the inverse transform is scaled back by 1.01^k."""
+    points = 4096
+    radius = 1.01
+    angles = 2 * np.pi * np.arange(points) / points
+    z = radius * np.exp(1j * angles)
+    transfer = 1 / (1 + response.open_loop_z(loop_model, z))
+    sequence = np.fft.ifft(step / (1 - 1 / z) * transfer).real * radius ** np.arange(points)
+    return sequence[:cycles]
+
+
+class Parts:
+    """CPU seconds of each part of the bench, each part run alone so that the children's time is its own."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    def __call__(self, name, job):
+        started = cpu_seconds()
+        try:
+            return job()
+        finally:
+            self.seconds[name] = self.seconds.get(name, 0.0) + cpu_seconds() - started
+
+
+def tuning_part(point, folder):
+    run = lambda band, tap, word, guess=None: (lambda: tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word, guess))
+
+    # each band's curve at fine word 64, its top tap first so that the others start from a known frequency
+    tops = parallel([run(band, 127, 64) for band in range(4)])
+    rest = parallel([run(band, tap, 64, 1.05 * tops[band]["f"]) for band in range(4) for tap in CURVE_TAPS[:-1]])
+    curves = {band: sorted([tops[band]] + [one for one in rest if one["band"] == band], key=lambda one: one["tap"])
+              for band in range(4)}
+    fmax, fmin = curves[0][-1]["f"], curves[3][0]["f"]
+    if fmax < HIGH or fmin > LOW:
+        raise spice.SimError(f"the codes span {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz, which misses 3.0 to 4.0 GHz")
+
+    # fine-word ends at each N's codes and the tap above those of 3.0 and 4.0 GHz
+    codes = {ndiv: codes_for(ndiv * F_REF, curves) for ndiv in DIVIDERS}
+    wanted = {(band, tap + step, word): 1.1 * ndiv * F_REF for ndiv, (band, tap) in codes.items() for word in (0, 127)
+              for step in ((0, 1) if ndiv in (12, 16) else (0,))}
+    found = parallel([run(*key, guess) for key, guess in sorted(wanted.items())])
+    ends = dict(zip(sorted(wanted), found))
+    gains = {}
+    for ndiv, (band, tap) in codes.items():
+        fast, slow = ends[(band, tap, 0)]["f"], ends[(band, tap, 127)]["f"]
+        gains[ndiv] = {"band": band, "tap": tap, "gain": (slow - fast) / 127, "f": (slow + fast) / 2, "fast": fast, "slow": slow}
+    shares = {}
+    for ndiv in (12, 16):
+        band, tap = codes[ndiv]
+        shares[ndiv] = overlap(ends[(band, tap, 127)]["f"], ends[(band, tap, 0)]["f"],
+                               ends[(band, tap + 1, 127)]["f"], ends[(band, tap + 1, 0)]["f"])
+    return {"curves": curves, "fmax": fmax, "fmin": fmin, "gains": gains, "overlap": shares,
+            "points": [one for band in curves.values() for one in band] + found}
+
+
+def exact_runs(point, folder, tuned):
+    """Runs at the codes for 3.0 and 4.0 GHz, and the fine-word step at the 4.0 GHz codes for the gates' lag."""
+    exact = {}
+    for ndiv in (12, 16):
+        one = tuned["gains"][ndiv]
+        exact[ndiv] = dict(one, word=fine_word(ndiv * F_REF, one["fast"], one["slow"]))
+    top = exact[16]
+    # fine_t0, which the run records, must switch: down to word 0, or up by 64 from below 16
+    late = 0 if top["word"] >= 16 else top["word"] + LAG_WORDS
+    step = largest_step(1.1 * HIGH)
+    jobs = [lambda ndiv=ndiv: regulator_run(point, folder / f"exact{ndiv}", exact[ndiv]["band"], exact[ndiv]["tap"],
+                                            exact[ndiv]["word"], largest_step(1.1 * ndiv * F_REF)) for ndiv in (12, 16)]
+    jobs.append(lambda: regulator_run(point, folder / "lag", top["band"], top["tap"], top["word"], step, stop=LAG_STOP,
+                                      switch=(LAG_SWITCH, late)))
+    low_run, high_run, lag_run = parallel(jobs)
+    switched = edges.crossings(lag_run["times"], lag_run["fine_t0"], point.vdd / 2, rising=late > top["word"])
+    if len(switched) != 1:
+        raise edges.MeasureError(f"fine_t0 crossed mid-rail {len(switched)} times in the lag run, not once")
+    rising = edges.crossings(lag_run["times"], lag_run["clock"], point.vdd / 2)
+    tau, f_before, shift = parameters.fine_lag(rising[rising >= 2e-9], switched[0])
+    for ndiv, one in ((12, low_run), (16, high_run)):
+        rising = edges.crossings(one["times"], one["clock"], point.vdd / 2)
+        exact[ndiv]["f_run"] = (len(rising[rising >= 2e-9]) - 1) / (rising[-1] - rising[rising >= 2e-9][0])
+        exact[ndiv]["vreg"] = one["vreg_avg"]
+        exact[ndiv]["record"] = (one["times"], one["clock"])
+    return exact, {"tau": tau, "shift": shift, "f_before": f_before, "words": (top["word"], late)}
+
+
+def duty_part(point, folder, exact):
+    """Spine buffer duty at 100 fF, driven by clk_dco as the runs at 3.0 and 4.0 GHz recorded it."""
+
+    def one(ndiv):
+        times, clock = exact[ndiv]["record"]
+        run_folder = spice.prepare(folder / f"duty{ndiv}", point)
+        rows = [f"+ {t:.6e} {v:.6f}" for t, v in zip(times, clock)]
+        (run_folder / "clk_dco.spice").write_text("vdco clk_dco 0 pwl(\n" + "\n".join(rows) + " )\n")
+        (run_folder / "buffer.params").write_text(f".param p_tstop={times[-1] * 1e9:.4f}n "
+                                                  f"p_tmax={largest_step(exact[ndiv]['f_run']) * 1e12:.3f}p\n")
+        (run_folder / "buf_dco.sp").write_text((spice.ROOT / "tb" / "buf_dco.sp").read_text())
+        spice.run(run_folder / "buf_dco.sp", run_folder, minutes=10)
+        spine_times, (_, spine) = edges.read_table(run_folder / "spine.txt", 2)
+        return edges.duty_cycle(spine_times, spine, point.vdd / 2, after=DUTY_FROM)
+
+    return dict(zip((12, 16), parallel([lambda ndiv=ndiv: one(ndiv) for ndiv in (12, 16)])))
+
+
+def ripple_part(point, folder, exact, loop_16, vreg_gain):
+    """Open-loop time error of the DCO for 2 mV on vdd, by transient runs with the ring running and by an ac run with
+    it held, each shaped by the loop's error transfer at 4.0 GHz."""
+    codes = exact[16]
+    step = largest_step(1.1 * HIGH)
+    jobs = [lambda fm=fm: ripple.transient(point, folder / f"ripple{fm / 1e6:.0f}", codes, fm, step) for fm in ripple.RUN_FREQUENCIES]
+    transient = parallel(jobs)
+    frequencies, transfer = ripple.small_signal(point, folder / "ripple_ac", codes)
+    ac_amplitude = ripple.time_amplitude(transfer, frequencies, vreg_gain, codes["f_run"])
+    error = lambda f: response.error_transfer(loop_16, f)
+    run_amplitude = np.array([one[0] for one in transient])
+    return {"run_frequencies": np.array(ripple.RUN_FREQUENCIES), "run_amplitude": run_amplitude,
+            "run_error": np.array([one[1] for one in transient]),
+            "run_pp": ripple.shaped_peak_to_peak(ripple.RUN_FREQUENCIES, run_amplitude, error),
+            "ac_frequencies": frequencies, "ac_amplitude": ac_amplitude,
+            "ac_at_runs": np.interp(np.log(ripple.RUN_FREQUENCIES), np.log(frequencies), ac_amplitude),
+            "ac_pp": ripple.shaped_peak_to_peak(frequencies, ac_amplitude, error)}
+
+
+def divider_limit(point, folder, fmax):
+    """The divider speed bench from 1.2 times the top code's frequency, or from 4 GHz if it fails there already."""
+    found = parameters.short_run(point, folder / "div_speed", "div_speed.sp", parameters.divider_speed_cut(1.2 * fmax), minutes=40)
+    if found.get("fmax_ghz", 0.0) > 0:
+        return found
+    return parameters.short_run(point, folder / "div_speed_4g", "div_speed.sp", parameters.divider_speed_cut(HIGH), minutes=60)
+
+
+def model_step(folder, parameter_file, tau):
+    """The model's 60 ps phase step from the parameter file, against model/response.py's prediction for the same
+    codes, Kp and norm."""
+    try:
+        from model import run as model_run
+    except ImportError:
+        return None
+    try:
+        found = model_run.phase_step([parameter_file], folder / "model_step")
+    except (model_run.ModelError, ValueError) as error:
+        raise spice.SimError(f"the model's phase step failed: {error}") from None
+    table = parameters.read(parameter_file)
+    mantissa, shift = found["kp"]
+    linear = response.Loop(f_ref=table["f_ref"], ndiv=model_run.N, f_out=model_run.N * table["f_ref"], dco_gain=abs(found["gain"]),
+                           tdc_step=table["tdc_step"], kp=mantissa * 2 ** shift / 16, fine_tau=tau)
+    errors = np.asarray(found["errors"])[:PHASE_STEP_CYCLES]
+    predicted = predicted_step(linear, len(errors), PHASE_STEP)
+    return {"errors": errors, "predicted": predicted, "share": step_error(errors, predicted, PHASE_STEP), "codes": found["codes"]}
+
+
+def jitter_part(point, folder, loop_16, codes):
+    try:
+        from model import budget
+    except ImportError:
+        return None
+    return budget.estimate(point, folder / "jitter", loop_16, codes)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
@@ -40,32 +269,122 @@ def main(argv=None):
     args = parser.parse_args(argv)
     point = spice.corner(args.corner)
     folder = Path(args.out or (os.environ["SIGNOFF_DIR"] if spice.under_signoff() else spice.ROOT / "build" / "blocks" / point.name))
-    run = lambda band, tap, word, guess=None: (lambda: tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word, guess))
+    folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
+    part = Parts()
     try:
-        ends = parallel([run(0, 0, 64), run(0, 127, 64), run(3, 0, 64), run(3, 127, 64)])
-        fast_bottom, fmax, fmin, slow_top = (one["f"] for one in ends)
-        if fmax < HIGH or fmin > LOW:
-            raise spice.SimError(f"the codes span {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz, which misses 3.0 to 4.0 GHz")
-        high_band = 0
-        high_tap = tap_for(HIGH, 0, fast_bottom, 127, fmax)
-        low_band = 3 if fast_bottom > LOW else 0
-        low_tap = tap_for(LOW, 0, fmin, 127, slow_top) if low_band == 3 else tap_for(LOW, 0, fast_bottom, 127, fmax)
-        points = [run(band, tap + step, word, 1.1 * target) for band, tap, target in ((high_band, high_tap, HIGH), (low_band, low_tap, LOW))
-                  for step in (0, 1) for word in (127, 0)]
-        found = [one["f"] for one in parallel(points)]
-        shares = [overlap(*found[0:4]), overlap(*found[4:8])]
+        tuned = part("tuning", lambda: tuning_part(point, folder / "tune"))
+        exact, lag = part("exact codes and fine lag", lambda: exact_runs(point, folder / "tune", tuned))
+        ladder_found = part("ladder", lambda: parameters.short_run(point, folder / "ladder", "ladder.sp", parameters.LADDER_CUT))
+        ldo_found = part("LDO", lambda: parameters.short_run(point, folder / "ldo", "ldo.sp", parameters.LDO_CUT))
+        tdc_found = part("TDC", lambda: parameters.short_run(point, folder / "tdc", "tdc.sp", parameters.TDC_CUT, minutes=30))
+        speed_found = part("divider limit", lambda: divider_limit(point, folder, tuned["fmax"]))
+        restart_found = part("divider restart", lambda: parameters.short_run(point, folder / "div", "div.sp",
+                                                                             parameters.DIVIDER_RESTART_CUT, minutes=30))
+
+        values = {"corner": point.name, "vdd": point.vdd, "temp_c": point.temp, "f_ref": F_REF}
+        values |= parameters.ladder(ladder_found, point.vdd) | parameters.ldo(ldo_found) | parameters.tdc(tdc_found)
+        values |= parameters.divider(speed_found, restart_found)
+        for band, points in tuned["curves"].items():
+            values |= dict(zip((f"dco_b{band}_a{order}" for order in range(3)), parameters.band_curve(points)))
+        values["dco_fine_rel"] = tuned["gains"][16]["gain"] / tuned["gains"][16]["f"]
+        values["dco_fine_tau"] = lag["tau"]
+        parameter_file = parameters.write(folder / "lovat.params", values)
+
+        # the loop at each N, with Kp chosen once for N = 16 and the norm that lovat_cal would set
+        mantissa, shift, _ = loop.proportional_gain(values["tdc_step"], tuned["gains"][16]["gain"], HIGH)
+        loops = {ndiv: loop_at(ndiv, one["gain"], one["f"], values["tdc_step"], lag["tau"], mantissa, shift)
+                 for ndiv, one in tuned["gains"].items()}
+        rows = {ndiv: (response.bandwidth(model), response.peaking_db(model)) for ndiv, (model, _, _) in loops.items()}
+        loop_16 = loops[16][0]
+
+        band, tap = exact[16]["band"], exact[16]["tap"]
+        centre = exact[16]["vreg"] - parameters.VREG_CENTRE
+        vreg_gain = values[f"dco_b{band}_a1"] + 2 * values[f"dco_b{band}_a2"] * centre
+        rippled = part("ripple", lambda: ripple_part(point, folder, exact, loop_16, vreg_gain))
+        duty = part("duty", lambda: duty_part(point, folder, exact))
+        stepped = part("model phase step", lambda: model_step(folder, parameter_file, lag["tau"]))
+        jitter = part("jitter", lambda: jitter_part(point, folder, loop_16, dict(exact[16]))) if point.name == "ss" else None
     except (spice.SimError, edges.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"regulator and DCO on transistors, vref at the tap's dc level, fine word 64: band 0 at tap 127 and band 3 at tap 0")
-    print(f"fmax_ghz = {fmax / 1e9:.4f}")
-    print(f"fmin_ghz = {fmin / 1e9:.4f}")
-    print(f"overlap of taps {high_tap} and {high_tap + 1} in band {high_band} (near 4.0 GHz): {shares[0] * 100:.1f}%; "
-          f"of taps {low_tap} and {low_tap + 1} in band {low_band} (near 3.0 GHz): {shares[1] * 100:.1f}%")
-    print(f"overlap_pct = {min(shares) * 100:.2f}")
+
+    report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, shift, loops, rows, rippled, duty, stepped,
+           jitter, vreg_gain)
+    for name, seconds in part.seconds.items():
+        print(f"{name}: {seconds:.1f} CPU-s")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")
     return 0
+
+
+def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, shift, loops, rows, rippled, duty, stepped,
+           jitter, vreg_gain):
+    gains = tuned["gains"]
+    print(f"transistor runs at {point.name} ({point.vdd} V, {point.temp:g} C): regulator and DCO with vref at the tap's dc level")
+    print(f"range: band 0 at tap 127 and band 3 at tap 0, fine word 64")
+    print(f"fmax_ghz = {tuned['fmax'] / 1e9:.4f}")
+    print(f"fmin_ghz = {tuned['fmin'] / 1e9:.4f}")
+    for ndiv in (16, 12):
+        print(f"overlap of taps {gains[ndiv]['tap']} and {gains[ndiv]['tap'] + 1} in band {gains[ndiv]['band']} "
+              f"(near {ndiv * F_REF / 1e9:.1f} GHz): {tuned['overlap'][ndiv] * 100:.1f}% of the fine range")
+    print(f"overlap_pct = {min(tuned['overlap'].values()) * 100:.2f}")
+    print(f"fine-word step of {lag['words'][0]} to {lag['words'][1]} at 4.0 GHz's codes: {lag['shift'] / 1e6:+.1f} MHz through "
+          f"a {lag['tau'] * 1e9:.3f} ns lag")
+    print(f"model parameters from the corner's transistor runs: {parameter_file}")
+
+    print("loop model (model/response.py) fed by the transistor runs: DCO gain at each N's codes, TDC step "
+          f"{values['tdc_step'] * 1e12:.2f} ps, fine lag {lag['tau'] * 1e9:.3f} ns, Kp {mantissa}x2^{shift}/16 chosen for "
+          "N = 16, norm from lovat_cal's gain step")
+    for ndiv, (model, norm, measured) in loops.items():
+        one = gains[ndiv]
+        bandwidth, peaking = rows[ndiv]
+        print(f"  N = {ndiv}: band {one['band']}, tap {one['tap']}, {one['gain'] / 1e6:.3f} MHz per fine LSB at "
+              f"{one['f'] / 1e9:.3f} GHz, norm {norm}{'' if measured else ' (gain step out of range, preset kept)'}, loop gain "
+              f"{model.gain:.3f}, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    bandwidths = [row[0] for row in rows.values()]
+    print(f"bw_min_mhz = {min(bandwidths) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(bandwidths) / 1e6:.3f}")
+    print(f"peaking_db = {max(row[1] for row in rows.values()):.3f}")
+
+    print(f"supply ripple, 2 mV on vdd, ladder, LDO and DCO on transistors at 4.0 GHz's codes (band {exact[16]['band']}, "
+          f"tap {exact[16]['tap']}, word {exact[16]['word']}), shaped by the model's error transfer at N = 16")
+    for fm, amplitude, error, pp, ac in zip(rippled["run_frequencies"], rippled["run_amplitude"], rippled["run_error"],
+                                            rippled["run_pp"], rippled["ac_at_runs"]):
+        print(f"  transient at {fm / 1e6:.0f} MHz (ring running, one ripple period): open-loop time error "
+              f"{amplitude * 1e12:.3f} +- {error * 1e12:.3f} ps, ac reading {ac * 1e12:.3f} ps; at the output {pp * 1e12:.2f} ps pp")
+    worst_ac = int(np.argmax(rippled["ac_pp"]))
+    print(f"  ac run (ring held, vreg over vdd times the DCO's {vreg_gain / 1e9:.2f} GHz/V) from 1 to 100 MHz at 20 points a "
+          f"decade: worst {rippled['ac_pp'][worst_ac] * 1e12:.2f} ps pp at {rippled['ac_frequencies'][worst_ac] / 1e6:.2f} MHz")
+    print(f"ripple_pp_ps = {max(np.max(rippled['run_pp']), np.max(rippled['ac_pp'])) * 1e12:.3f}")
+
+    print("spine buffer on transistors at 100 fF, driven by clk_dco as recorded at 3.0 and 4.0 GHz's codes: duty "
+          f"{duty[12] * 100:.2f}% at {exact[12]['f_run'] / 1e9:.3f} GHz and {duty[16] * 100:.2f}% at {exact[16]['f_run'] / 1e9:.3f} GHz")
+    print(f"duty_min_pct = {min(duty.values()) * 100:.3f}")
+    print(f"duty_max_pct = {max(duty.values()) * 100:.3f}")
+
+    if stepped is None:
+        print("the model's 60 ps phase step is not run: the model's runner (model/run.py) is not in this tree")
+    else:
+        band, tap, word = stepped["codes"]
+        print(f"real-number model fed by the parameter file, 60 ps phase step at N = 16 (band {band}, tap {tap}, word {word}), "
+              f"against model/response.py over {len(stepped['errors'])} reference cycles: largest difference "
+              f"{stepped['share'] * PHASE_STEP * 1e12:.2f} ps")
+        print("  model (ps): " + " ".join(f"{e * 1e12:.1f}" for e in stepped["errors"][:16]))
+        print("  linear (ps): " + " ".join(f"{e * 1e12:.1f}" for e in stepped["predicted"][:16]))
+        print(f"phase_step_diff_pct = {stepped['share'] * 100:.2f}")
+    if point.name == "ss":
+        if jitter is None:
+            print("jitter is not estimated: model/budget.py is not in this tree")
+        else:
+            sources = ", ".join(f"{name} {value:.2f}" for name, value in jitter["sources"].items())
+            print(f"jitter at 4.0 GHz, 10 kHz to 125 MHz, an estimate from simulated sensitivities and device noise "
+                  f"(model/budget.py), ps rms: {sources}")
+            print(f"jitter_ps = {jitter['jitter_ps']:.3f}")
+
+    summary = {"corner": point.name, "points": [{key: one[key] for key in ("band", "tap", "word", "f", "vreg")} for one in tuned["points"]],
+               "gains": {str(ndiv): one for ndiv, one in gains.items()}, "parameters": values,
+               "rows": {str(ndiv): list(row) for ndiv, row in rows.items()}}
+    (folder / "blocks.json").write_text(json.dumps(summary, indent=1, default=float))
 
 
 if __name__ == "__main__":

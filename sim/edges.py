@@ -105,6 +105,25 @@ def sign_errors(errors, corrections, least):
     return int(np.sum(wrong)), int(np.sum(judged))
 
 
+def duty_cycle(times, volts, level, after=0.0):
+    """Mean share of each whole period after a time that a clock spends above level, rising edge to rising edge."""
+    rising = crossings(times, volts, level)
+    falling = crossings(times, volts, level, rising=False)
+    rising = rising[rising >= after]
+    if len(rising) < 3:
+        raise MeasureError(f"only {len(rising)} rising edges after {after * 1e9:.2f} ns, too few for a duty cycle")
+    periods = np.diff(rising)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.2):
+        raise MeasureError("the clock's periods differ by more than 20%, so it has a glitch or a missing edge")
+    shares = []
+    for start, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"the period from {start * 1e9:.3f} ns holds {len(inside)} falling edges")
+        shares.append((inside[0] - start) / (end - start))
+    return float(np.mean(shares))
+
+
 def read_table(path, columns):
     """Read an ngspice wrdata file: pairs of (time, value) columns, one pair for each vector."""
     try:

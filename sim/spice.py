@@ -237,6 +237,29 @@ def check(text, name, may_fail=()):
         raise SimError(f"{name}: the run never reached its end ({DONE} is missing)")
 
 
+def edited(text, changes):
+    """A deck's text with each change made exactly once: (old, new) replaces a piece of text, and
+    ((first, last), new) replaces everything from first up to, but not including, last.
+
+    A piece that is missing or appears more than once fails, so that a shortened run never drifts silently
+    from the bench deck that it is cut from."""
+    for old, new in changes:
+        if isinstance(old, tuple):
+            first, last = old
+            if text.count(first) != 1:
+                raise SimError(f"the deck holds '{first}' {text.count(first)} times, not once")
+            start = text.index(first)
+            end = text.find(last, start)
+            if end < 0:
+                raise SimError(f"the deck has no '{last}' after '{first}'")
+            text = text[:start] + new + text[end:]
+        else:
+            if text.count(old) != 1:
+                raise SimError(f"the deck holds '{old}' {text.count(old)} times, not once")
+            text = text.replace(old, new)
+    return text
+
+
 def values(text):
     """Every 'name = number' line of a log, the last one of each name."""
     return {name.lower(): float(number) for name, number in VALUE.findall(text)}

@@ -57,22 +57,51 @@ def tune_point(point, folder, band, tap, word, guess=None):
 
 
 def _tune_run(point, folder, band, tap, word, tmax):
-    folder = spice.prepare(folder, point)
+    run = regulator_run(point, folder, band, tap, word, tmax)
+    return {"band": band, "tap": tap, "word": word, "f": frequency(run["times"], run["clock"], point.vdd, TUNE_START),
+            "vreg": run["vreg_avg"], "power": -run["ivdd"] * point.vdd, "tmax": tmax}
+
+
+def ladder_line(tap):
+    """The ladder's instance line with one tap selected and the bypass open."""
+    if not 0 <= tap <= 127:
+        raise spice.SimError(f"tap {tap} is outside 0 to 127")
+    select = " ".join("sel_on" if k == tap else "vss" for k in range(128))
+    # ngspice reads a node from an X line's 100th token on as a parameter when one has its name, so the
+    # ladder's supply and the selected line get their own node names.
+    return f"vsel_on sel_on vdd 0\nvladder vdd vdd_ladder 0\nxladder {select} vss vref vdd_ladder vss lovat_ladder\n"
+
+
+def write_params(folder, point, band, tap, word, tmax, stop, ripple=None, switch=None):
+    """loop.params for tb/regulator.spice. ripple is (amplitude, frequency, start) of a sine on vdd, and switch is
+    (time, word) for a fine-word step."""
     upper, lower = fine_lines(word, point.vdd)
+    late_upper, late_lower = fine_lines(switch[1] if switch else word, point.vdd)
+    amplitude, fm, start = ripple or (0.0, 1e6, 0.0)
     names = {"p_vtap": tap_voltage(point.vdd, tap), "p_band0": point.vdd * (band & 1), "p_band1": point.vdd * (band >> 1),
-             "p_tfrom": f"{TUNE_START * 1e9:g}n", "p_tstop": f"{TUNE_STOP * 1e9:g}n", "p_tmax": f"{tmax * 1e12:.3f}p"}
+             "p_tfrom": f"{TUNE_START * 1e9:g}n", "p_tstop": f"{stop * 1e9:g}n", "p_tmax": f"{tmax * 1e12:.3f}p",
+             "p_ripple": amplitude, "p_fm": fm, "p_ripple_from": start, "p_switch": switch[0] if switch else 1.0}
     names |= {f"p_ft{k}": v for k, v in enumerate(upper)} | {f"p_fb{k}": v for k, v in enumerate(lower)}
-    (folder / "loop.params").write_text(".param " + " ".join(f"{k}={v}" for k, v in names.items()) + "\n")
-    shutil.copy(spice.ROOT / "tb" / "loop_tune.sp", folder / "loop_tune.sp")
+    names |= {f"p_ft{k}_late": v for k, v in enumerate(late_upper)} | {f"p_fb{k}_late": v for k, v in enumerate(late_lower)}
+    (Path(folder) / "loop.params").write_text(".param " + " ".join(f"{k}={v}" for k, v in names.items()) + "\n")
+
+
+def regulator_run(point, folder, band, tap, word, tmax, stop=TUNE_STOP, ripple=None, switch=None, ladder=False):
+    """One run of tb/loop_tune.sp: the LDO and DCO at a band, tap and fine word, with the ladder itself in place of
+    the source at the tap's level if asked. Returns the deck's figures and the records of clk_dco, vreg and fine_t0."""
+    folder = spice.prepare(folder, point)
+    write_params(folder, point, band, tap, word, tmax, stop, ripple, switch)
+    (folder / "reference.spice").write_text(ladder_line(tap) if ladder else "vtap vref 0 {p_vtap}\n")
+    for deck in ("loop_tune.sp", "regulator.spice"):
+        shutil.copy(spice.ROOT / "tb" / deck, folder / deck)
     found = spice.values(spice.run(folder / "loop_tune.sp", folder, minutes=20))
     for name in ("vreg_avg", "ivdd", "clk_dco_held"):
         if name not in found:
             raise spice.SimError(f"{folder}: the tuning run printed no {name}")
     if min(found["clk_dco_held"], point.vdd - found["clk_dco_held"]) > 0.05 * point.vdd:
         raise spice.SimError(f"{folder}: clk_dco rests at {found['clk_dco_held']:.3f} V while en is low, not at a rail")
-    times, (clock, _) = edges.read_table(folder / "clock.txt", 2)
-    return {"band": band, "tap": tap, "word": word, "f": frequency(times, clock, point.vdd, TUNE_START),
-            "vreg": found["vreg_avg"], "power": -found["ivdd"] * point.vdd, "tmax": tmax}
+    times, (clock, vreg, fine) = edges.read_table(folder / "clock.txt", 3)
+    return found | {"times": times, "clock": clock, "vreg": vreg, "fine_t0": fine}
 
 
 def frequency(times, clock, vdd, after):

@@ -1,6 +1,10 @@
+import math
+
+import numpy as np
 import pytest
 
-from sim import blocks, spice
+from model import response
+from sim import blocks, edges, spice
 
 
 def test_overlap_known_answer():
@@ -28,3 +32,65 @@ def test_tap_interpolation_and_its_ends():
     assert blocks.tap_for(9.0e9, 0, 2.0e9, 127, 6.0e9) == 126
     with pytest.raises(spice.SimError):
         blocks.tap_for(4.0e9, 0, 6.0e9, 127, 2.0e9)
+
+
+def curve(band, low, middle, high):
+    return [{"band": band, "tap": tap, "f": f} for tap, f in zip((0, 64, 127), (low, middle, high))]
+
+
+def test_codes_pick_the_band_whose_tap_is_nearest_mid_range():
+    curves = {0: curve(0, 2.4e9, 4.6e9, 6.8e9), 1: curve(1, 2.0e9, 3.6e9, 5.6e9)}
+    assert blocks.codes_for(4.6e9, curves) == (0, 64)
+    band, tap = blocks.codes_for(3.6e9, curves)
+    assert (band, tap) == (1, 64)
+    assert blocks.codes_for(2.2e9, curves)[0] == 1
+    with pytest.raises(spice.SimError):
+        blocks.codes_for(7.0e9, curves)
+
+
+def test_fine_word_between_the_ends():
+    assert blocks.fine_word(4.0e9, 4.05e9, 3.95e9) == 64
+    assert blocks.fine_word(4.1e9, 4.05e9, 3.95e9) == 0
+    with pytest.raises(spice.SimError):
+        blocks.fine_word(4.0e9, 3.95e9, 4.05e9)
+
+
+def test_logic_norm_brings_the_gain_to_its_target():
+    # at unit norm a gain of 0.055 ramps 32 LSBs in 145 cycles, and 145 x 224 / 256 = 126
+    norm, measured = blocks.logic_norm(0.055)
+    assert measured and norm == 126
+    assert 0.9 * 28 / 256 < 0.055 * norm / 64 < 1.1 * 28 / 256
+    assert blocks.logic_norm(0.22)[0] == pytest.approx(norm / 4, abs=1)
+    assert blocks.logic_norm(0.9) == (64, False)
+    with pytest.raises(spice.SimError):
+        blocks.logic_norm(-0.1)
+
+
+def test_loop_at_normalises_each_n_to_the_same_gain():
+    gains = [blocks.loop_at(n, 0.8e6 * (1 + (16 - n) * 0.1), n * 250e6, 5.3e-12, 0.84e-9, 3, 2)[0].gain for n in (12, 16)]
+    assert gains[0] == pytest.approx(gains[1], rel=0.1)
+    assert gains[0] == pytest.approx(28 / 256, rel=0.1)
+
+
+def test_predicted_step_of_a_proportional_loop_has_its_closed_form():
+    loop = response.Loop(kp=1.0, ki_ratio=0.0, latency=0, fine_tau=0.0, ndiv=16, f_out=4e9, tdc_step=1e-12,
+                         dco_gain=0.2 * 4e9 ** 2 * 1e-12 / 16)
+    found = blocks.predicted_step(loop, 12, 60e-12)
+    assert found == pytest.approx(60e-12 * 0.8 ** np.arange(12), abs=1e-16)
+
+
+def test_predicted_step_of_the_loop_as_built_settles():
+    found = blocks.predicted_step(response.Loop(), 200, 60e-12)
+    assert found[:3] == pytest.approx([60e-12] * 3, rel=1e-6)
+    assert abs(found[-1]) < 1e-12
+
+
+def test_step_error_in_both_orders_and_on_a_short_record():
+    model = [60e-12, 60e-12, 50e-12, 30e-12, 10e-12]
+    prediction = [60e-12, 60e-12, 48e-12, 33e-12, 10e-12, 0.0]
+    assert blocks.step_error(model, prediction, 60e-12) == pytest.approx(0.05)
+    assert blocks.step_error(prediction[:5], model, 60e-12) == pytest.approx(0.05)
+    with pytest.raises(edges.MeasureError):
+        blocks.step_error(model[:3], prediction, 60e-12)
+    with pytest.raises(edges.MeasureError):
+        blocks.step_error(model + [float("nan")], prediction + [0.0], 60e-12)

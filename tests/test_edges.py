@@ -128,3 +128,23 @@ def test_read_table_keeps_the_last_of_equal_times_and_refuses_falling_time(tmp_p
     falling.write_text("0 0.0\n2e-9 0.1\n1e-9 0.2\n")
     with pytest.raises(edges.MeasureError):
         edges.read_table(falling, 1)
+
+
+def clock_with_duty(duty, period=250e-12, stop=3e-9, step=0.5e-12, vdd=0.7):
+    times = np.arange(0.0, stop, step)
+    return times, np.where((times / period) % 1 < duty, vdd, 0.0)
+
+
+def test_duty_cycle_known_answer_and_its_complement():
+    times, volts = clock_with_duty(0.42)
+    assert edges.duty_cycle(times, volts, 0.35, after=0.1e-9) == pytest.approx(0.42, abs=0.005)
+    assert edges.duty_cycle(times, 0.7 - volts, 0.35, after=0.1e-9) == pytest.approx(0.58, abs=0.005)
+
+
+def test_duty_cycle_refuses_too_few_periods_and_a_glitch():
+    times, volts = clock_with_duty(0.5)
+    with pytest.raises(edges.MeasureError):
+        edges.duty_cycle(times, volts, 0.35, after=2.6e-9)
+    volts[(times > 1.05e-9) & (times < 1.06e-9)] = 0.0
+    with pytest.raises(edges.MeasureError):
+        edges.duty_cycle(times, volts, 0.35, after=0.1e-9)

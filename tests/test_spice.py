@@ -36,3 +36,15 @@ def test_corners_come_from_the_locked_limits():
     assert table["ss"].vdd == pytest.approx(0.665) and table["ss"].temp == 125 and table["ss"].rfac == pytest.approx(1.2)
     with pytest.raises(spice.SimError):
         spice.corner("nokit")
+
+
+def test_edited_replaces_and_cuts_once():
+    deck = "a\nforeach tap 0 64 127\nb\n* long part\nc\necho lovat_run_complete\n"
+    text = spice.edited(deck, [("foreach tap 0 64 127", "foreach tap 64"), (("* long part", "echo lovat_run_complete"), "")])
+    assert text == "a\nforeach tap 64\nb\necho lovat_run_complete\n"
+
+
+@pytest.mark.parametrize("change", [("missing line", "x"), ("a\n", "x"), (("* nowhere", "echo"), ""), (("b", "* gone"), "")])
+def test_edited_fails_on_a_missing_or_repeated_piece(change):
+    with pytest.raises(spice.SimError):
+        spice.edited("a\na\nb\nend\n", [change])

@@ -1,0 +1,186 @@
+"""The model's parameter file and the block readings that fill it, from transistor runs at one corner."""
+
+import math
+
+import numpy as np
+from scipy import optimize
+
+from . import edges, spice
+
+KEYS = ("corner", "vdd", "temp_c", "f_ref", "ladder_v0", "ladder_v_step", "ladder_tau", "ladder_drift_v", "ldo_offset",
+        "ldo_tau") + tuple(f"dco_b{band}_a{order}" for band in range(4) for order in range(3)) + (
+        "dco_fine_rel", "dco_fine_tau", "div_fmax", "div_restart_early", "div_restart_late", "tdc_step", "tdc_zero",
+        "tdc_range", "tdc_paired")
+VREG_CENTRE = 0.45
+# A code step of 1.5 line steps or more means that the codes move in pairs.
+PAIRED_RATIO = 1.5
+TDC_RANGE = 20
+
+# shortened runs of the block benches
+LADDER_CUT = [(("* tap changes: up 63 to 64", "echo lovat_run_complete"), ""),
+              ("foreach tap 0 63 127", "foreach tap 63")]
+LDO_CUT = [("foreach tap 0 64 127", "foreach tap 64"),
+           (("* rejection with the ring running at the top tap", "echo lovat_run_complete"), "")]
+# The flops allow a largest step of 2 ps. The run at +160 ps only checks the range, which the model takes as built.
+TDC_CUT = [(".tran 1p 660p 0 1p uic", ".tran 1p 660p 0 2p uic"),
+           ("foreach planned -160p -40p -12p 8p 30p 160p", "foreach planned -160p -40p -12p 8p 30p")]
+
+
+def divider_speed_cut(start):
+    """N = 16 only, whose swallow path sets the limit, from start in 25% steps and three halvings, which place the
+    limit within about 3%."""
+    return [("let frequency = 4e9", f"let frequency = {start:.4e}"),
+            ("let frequency = frequency*1.1", "let frequency = frequency*1.25"), ("while halvings < 4", "while halvings < 3"),
+            ("  let which = 0\n  while which < 2", "  let which = 1\n  while which < 2")]
+
+
+# N = 16 at four phases, read up to the first counted edge after the restart; the bench itself also checks the
+# count of the period after it
+DIVIDER_RESTART_CUT = [(("* count and duty at 4 GHz", "* restarts:"), ""), ("foreach code 0 4", "foreach code 4"),
+                       ("foreach eighth 0 1 2 3 4 5 6 7", "foreach eighth 0 2 4 6"),
+                       ("tran 1p 9.6n 0 2p", "tran 1p 5.5n 0 2p"), ("    if rises < 2\n", "    if rises < 1\n"),
+                       ("""      meas tran land_b when v(div_clk)=$&half rise=2 td=$&first
+      let landing = 1e12*(land_a - tref - 4n)
+      let after = (land_b - land_a)/period
+      if abs(after - n) > 0.05
+        let good = 0
+      end
+""", "      let landing = 1e12*(land_a - tref - 4n)\n")]
+
+
+def short_run(point, folder, deck, changes, minutes=20):
+    """A block bench deck of tb/, cut down by changes, at the corner. Returns its figures."""
+    folder = spice.prepare(folder, point)
+    text = spice.edited((spice.ROOT / "tb" / deck).read_text(), changes)
+    (folder / deck).write_text(text)
+    return spice.values(spice.run(folder / deck, folder, minutes=minutes))
+
+
+def need(found, names, deck):
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise spice.SimError(f"{deck} printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def ladder(found, vdd):
+    """ladder_v0, ladder_v_step, ladder_tau and ladder_drift_v from the ladder bench's operating points and ac run."""
+    frac0, frac127, off0, off64, off127, pole = need(
+        found, ["frac_tap0", "frac_tap127", "vref_offset_lsb_tap0", "vref_offset_lsb_tap64", "vref_offset_lsb_tap127",
+                "pole_hz_tap63"], "the ladder bench")
+    # the bench gives vref in tap steps of the nominal fractions
+    lsb = (0.8205 - 0.5394) / 127 * vdd
+    tap0 = frac0 * vdd - off0 * lsb
+    tap127 = frac127 * vdd - off127 * lsb
+    if not tap0 < tap127 or pole <= 0:
+        raise spice.SimError("the ladder bench gave taps that do not rise or a filter pole that is not positive")
+    return {"ladder_v0": tap0, "ladder_v_step": (tap127 - tap0) / 127, "ladder_tau": 1 / (2 * math.pi * pole),
+            "ladder_drift_v": off64 * lsb}
+
+
+def ldo(found):
+    offset, tau = need(found, ["offset_mv_tap64", "tau_ns_tap64"], "the LDO bench")
+    if tau <= 0:
+        raise spice.SimError(f"the LDO bench gave a settling time constant of {tau} ns")
+    return {"ldo_offset": offset * 1e-3, "ldo_tau": tau * 1e-9}
+
+
+def tdc(found):
+    step, code_step, zero, fitted = need(found, ["step_ps", "code_step_ps", "zero_ps", "fitted"], "the TDC bench")
+    if not 0 < step < 50 or fitted < 2:
+        raise spice.SimError(f"the TDC bench gave a step of {step} ps from {fitted:.0f} samples inside its range")
+    return {"tdc_step": step * 1e-12, "tdc_zero": zero * 1e-12, "tdc_range": TDC_RANGE,
+            "tdc_paired": int(code_step / step >= PAIRED_RATIO)}
+
+
+def divider(speed, restart):
+    fmax, = need(speed, ["fmax_ghz"], "the divider speed bench")
+    early, late, errors = need(restart, ["restart_landing_min_ps_16", "restart_landing_max_ps_16", "restart_errors"],
+                               "the divider bench")
+    if fmax <= 0:
+        raise spice.SimError("the divider speed bench found no frequency at which the divider counts right")
+    if errors:
+        raise spice.SimError(f"{errors:.0f} of the divider's restarts did not count N after the restart")
+    return {"div_fmax": fmax * 1e9, "div_restart_early": early * 1e-12, "div_restart_late": late * 1e-12}
+
+
+def band_curve(points):
+    """a0, a1 and a2 of f = a0 + a1 (vreg - 0.45) + a2 (vreg - 0.45)^2 through a band's points at fine word 64."""
+    vreg = np.array([one["vreg"] for one in points]) - VREG_CENTRE
+    freq = np.array([one["f"] for one in points])
+    if len(points) < 3 or len(set(np.round(vreg, 6))) < 3:
+        raise spice.SimError("a band's curve needs three points at different vreg")
+    if np.any(np.diff(freq[np.argsort(vreg)]) <= 0):
+        raise spice.SimError("a higher vreg did not raise the frequency")
+    a2, a1, a0 = np.polyfit(vreg, freq, 2)
+    return a0, a1, a2
+
+
+def phase_after_step(times, switch, f0, shift, tau, phase0):
+    """Cycles of a clock at f0 whose frequency moves by shift at switch through a first-order lag tau."""
+    after = np.clip(times - switch, 0.0, None)
+    return phase0 + f0 * (times - switch) + shift * (after - tau * (1 - np.exp(-after / tau)))
+
+
+def fine_lag(rising, switch, shortest=1e-12, longest=20e-9):
+    """First-order lag of the frequency after a fine-word step at switch, from the rising edges of clk_dco.
+
+    Edge k is cycle k, and for each trial lag the phase before the step, the frequency and its step follow by
+    least squares, so only the lag is searched."""
+    rising = np.asarray(rising, dtype=float)
+    before, after = np.sum(rising < switch), np.sum(rising >= switch)
+    if before < 4 or after < 12:
+        raise edges.MeasureError(f"a lag needs four edges before the step and twelve after, not {before} and {after}")
+    cycles = np.arange(len(rising), dtype=float)
+
+    def fit(tau):
+        shape = phase_after_step(rising, switch, 0.0, 1.0, tau, 0.0)
+        basis = np.column_stack([np.ones_like(rising), rising - switch, shape])
+        solution, *_ = np.linalg.lstsq(basis, cycles, rcond=None)
+        return solution, float(np.sum((basis @ solution - cycles) ** 2))
+
+    found = optimize.minimize_scalar(lambda log_tau: fit(math.exp(log_tau))[1], bounds=(math.log(shortest), math.log(longest)),
+                                     method="bounded", options={"xatol": 1e-4})
+    tau = math.exp(found.x)
+    (phase0, f0, shift), _ = fit(tau)
+    if shift == 0 or not shortest * 1.01 < tau < longest * 0.99:
+        raise edges.MeasureError(f"the frequency step gave no lag inside {shortest * 1e12:.0f} ps to {longest * 1e9:.0f} ns")
+    return tau, f0, shift
+
+
+def write(path, values):
+    """Write the parameter file. Every key must be there, each a finite number but the corner's name."""
+    missing = [key for key in KEYS if key not in values]
+    unknown = [key for key in values if key not in KEYS]
+    if missing or unknown:
+        raise spice.SimError(f"parameter file: missing {missing}, unknown {unknown}")
+    lines = ["# lovat model parameters, measured on transistors by sim/blocks.py"]
+    for key in KEYS:
+        value = values[key]
+        if key == "corner":
+            lines.append(f"{key} {value}")
+            continue
+        if not math.isfinite(float(value)):
+            raise spice.SimError(f"parameter file: {key} is {value}")
+        lines.append(f"{key} {float(value):.9g}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read(path):
+    """The parameter file as a dict, failing on a missing, unknown or unparsed key."""
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 2 or words[0] not in KEYS or words[0] in values:
+            raise spice.SimError(f"{path}:{number}: can't read '{line}'")
+        try:
+            values[words[0]] = words[1] if words[0] == "corner" else float(words[1])
+        except ValueError:
+            raise spice.SimError(f"{path}:{number}: '{words[1]}' is not a number") from None
+    if missing := [key for key in KEYS if key not in values]:
+        raise spice.SimError(f"{path}: no {', '.join(missing)}")
+    return values

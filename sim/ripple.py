@@ -1,0 +1,93 @@
+"""Supply ripple at the output: 2 mV on vdd through the ladder, the LDO and the DCO, shaped by the loop's error transfer."""
+
+import math
+import shutil
+
+import numpy as np
+
+from . import edges, spice, tuning
+
+AMPLITUDE = 2e-3
+RUN_FREQUENCIES = (50e6, 100e6)
+RIPPLE_FROM = 2e-9
+# The edges are read from a nanosecond after the sine starts, over exactly one of its periods.
+SETTLE = 1e-9
+AC_FROM, AC_TO = 1e6, 100e6
+
+
+def edge_ripple(rising, frequency, start, stop):
+    """Amplitude of the time error of rising edges at a ripple frequency, with its standard error.
+
+    Edge k is fitted with an offset, k mean periods and a sine and cosine at the ripple frequency, so the mean
+    period and a slow drift of the start do not leak into the amplitude."""
+    rising = np.asarray(rising, dtype=float)
+    if frequency <= 0 or (stop - start) * frequency < 0.999:
+        raise edges.MeasureError("the window must hold at least one whole period of the ripple")
+    window = rising[(rising >= start) & (rising <= stop)]
+    if len(window) < 8:
+        raise edges.MeasureError(f"{len(window)} edges in the ripple window, too few for a fit")
+    omega = 2 * math.pi * frequency
+    cycles = np.arange(len(window), dtype=float)
+    basis = np.column_stack([np.ones_like(window), cycles, np.sin(omega * window), np.cos(omega * window)])
+    solution, *_ = np.linalg.lstsq(basis, window, rcond=None)
+    residual = window - basis @ solution
+    spread = math.sqrt(float(np.sum(residual ** 2)) / max(len(window) - 4, 1))
+    covariance = spread ** 2 * np.linalg.inv(basis.T @ basis)
+    amplitude = math.hypot(solution[2], solution[3])
+    error = math.sqrt(max(covariance[2, 2], covariance[3, 3]))
+    return amplitude, error
+
+
+def shaped_peak_to_peak(frequencies, amplitudes, error_transfer):
+    """Peak-to-peak time error at the output for each ripple frequency: twice the open-loop amplitude times |E(f)|."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if frequencies.shape != amplitudes.shape or not len(frequencies):
+        raise edges.MeasureError("each ripple frequency needs one amplitude")
+    if np.any(amplitudes < 0) or not np.all(np.isfinite(amplitudes)):
+        raise edges.MeasureError("a ripple amplitude is negative or not a number")
+    return 2 * amplitudes * np.abs(error_transfer(frequencies))
+
+
+def time_amplitude(vreg_over_vdd, frequencies, vreg_gain, f_dco, amplitude=AMPLITUDE):
+    """Open-loop time error amplitude of the DCO from a vreg ripple: the frequency swing over 2 pi f_ripple, in periods."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    swing = np.abs(vreg_over_vdd) * amplitude * abs(vreg_gain)
+    return swing / (2 * math.pi * frequencies * f_dco)
+
+
+def transient(point, folder, codes, frequency, tmax):
+    """One ripple run with the ladder in: the time error amplitude of clk_dco for 2 mV on vdd, and its standard error."""
+    start = RIPPLE_FROM + SETTLE
+    stop = start + 1 / frequency
+    run = tuning.regulator_run(point, folder, codes["band"], codes["tap"], codes["word"], tmax, stop=stop + 0.1e-9,
+                               ripple=(AMPLITUDE, frequency, RIPPLE_FROM), ladder=True)
+    rising = edges.crossings(run["times"], run["clock"], point.vdd / 2)
+    return edge_ripple(rising, frequency, start, stop)
+
+
+def small_signal(point, folder, codes):
+    """vreg over vdd from 1 to 100 MHz with the ladder, the LDO and the held ring, from tb/ripple_ac.sp."""
+    folder = spice.prepare(folder, point)
+    tuning.write_params(folder, point, codes["band"], codes["tap"], codes["word"], 1e-12, tuning.TUNE_STOP)
+    (folder / "reference.spice").write_text(tuning.ladder_line(codes["tap"]))
+    for deck in ("ripple_ac.sp", "regulator.spice"):
+        shutil.copy(spice.ROOT / "tb" / deck, folder / deck)
+    found = spice.values(spice.run(folder / "ripple_ac.sp", folder, minutes=10))
+    if "clk_dco_held" not in found:
+        raise spice.SimError(f"{folder}: the ac run printed no clk_dco_held")
+    frequencies, real, imaginary = read_ac(folder / "ripple_ac.txt")
+    if frequencies[0] > AC_FROM * 1.01 or frequencies[-1] < AC_TO * 0.99:
+        raise edges.MeasureError(f"the ac run spans {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz, not 1 to 100 MHz")
+    return frequencies, real + 1j * imaginary
+
+
+def read_ac(path):
+    """An ngspice wrdata record of one complex vector: frequency, real and imaginary part."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise edges.MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 3 or np.any(np.diff(data[:, 0]) <= 0):
+        raise edges.MeasureError(f"{path}: expected rising frequencies in three columns, found {data.shape}")
+    return data[:, 0], data[:, 1], data[:, 2]

@@ -1,0 +1,21 @@
+lovat supply ripple, small signal: vdd to vreg through the ladder and the LDO, ring held
+.include header.spice
+.include cells.spice
+.include loop.params
+
+.include regulator.spice
+
+* The sparse solver, because the held ring's operating point fails under KLU at some codes
+.options sparse rshunt=1e12
+
+.control
+* en is low at time 0, so the operating point and the ac run see the held ring
+op
+let held = v(clk_dco)
+echo clk_dco_held = $&held
+ac dec 20 1e6 1e8
+wrdata ripple_ac.txt v(vreg)
+echo lovat_run_complete
+quit
+.endc
+.end

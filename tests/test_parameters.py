@@ -1,0 +1,107 @@
+import math
+
+import numpy as np
+import pytest
+
+from sim import edges, parameters, spice
+
+
+def lagged_edges(tau, shift=60e6, f0=4e9, switch=4e-9, stop=10e-9):
+    times = np.linspace(1e-9, stop, 400001)
+    phase = parameters.phase_after_step(times, switch, f0, shift, tau, -4e9 * 1e-9 - 0.3)
+    return np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1])), phase, times)
+
+
+def test_band_curve_recovers_a_quadratic():
+    curve = lambda v: 4e9 + 20e9 * (v - 0.45) - 8e9 * (v - 0.45) ** 2
+    points = [{"vreg": v, "f": curve(v)} for v in (0.38, 0.46, 0.57)]
+    assert parameters.band_curve(points) == pytest.approx((4e9, 20e9, -8e9), rel=1e-6)
+
+
+def test_band_curve_refuses_a_falling_band_or_two_points():
+    with pytest.raises(spice.SimError):
+        parameters.band_curve([{"vreg": v, "f": 5e9 - 1e9 * v} for v in (0.38, 0.46, 0.57)])
+    with pytest.raises(spice.SimError):
+        parameters.band_curve([{"vreg": v, "f": 1e9 * v} for v in (0.38, 0.46)])
+
+
+@pytest.mark.parametrize("tau", [0.84e-9, 1.68e-9])
+def test_fine_lag_recovers_the_lag_and_the_step(tau):
+    found, f0, shift = parameters.fine_lag(lagged_edges(tau), 4e-9)
+    assert found == pytest.approx(tau, rel=0.02)
+    assert f0 == pytest.approx(4e9, rel=1e-6) and shift == pytest.approx(60e6, rel=0.02)
+
+
+def test_fine_lag_keeps_the_sign_of_a_falling_step():
+    _, _, shift = parameters.fine_lag(lagged_edges(0.84e-9, shift=-40e6), 4e-9)
+    assert shift == pytest.approx(-40e6, rel=0.02)
+
+
+def test_fine_lag_refuses_a_step_outside_the_edges():
+    with pytest.raises(edges.MeasureError):
+        parameters.fine_lag(lagged_edges(0.84e-9), 9.99e-9)
+
+
+def test_ladder_reading_takes_the_taps_from_their_offsets():
+    vdd = 0.7
+    lsb = (0.8205 - 0.5394) / 127 * vdd
+    found = {"frac_tap0": (0.378 + 2 * lsb) / vdd, "frac_tap127": 0.574 / vdd, "vref_offset_lsb_tap0": 2.0,
+             "vref_offset_lsb_tap64": -0.5, "vref_offset_lsb_tap127": 0.0, "pole_hz_tap63": 2000.0}
+    values = parameters.ladder(found, vdd)
+    assert values["ladder_v0"] == pytest.approx(0.378)
+    assert values["ladder_v_step"] == pytest.approx((0.574 - 0.378) / 127)
+    assert values["ladder_tau"] == pytest.approx(1 / (2 * math.pi * 2000.0))
+    assert values["ladder_drift_v"] == pytest.approx(-0.5 * lsb)
+    del found["pole_hz_tap63"]
+    with pytest.raises(spice.SimError):
+        parameters.ladder(found, vdd)
+
+
+def test_tdc_pairing_follows_the_code_step():
+    single = {"step_ps": 5.3, "code_step_ps": 5.4, "zero_ps": -2.2, "fitted": 4}
+    paired = dict(single, code_step_ps=10.5)
+    assert parameters.tdc(single)["tdc_paired"] == 0 and parameters.tdc(paired)["tdc_paired"] == 1
+    assert parameters.tdc(single)["tdc_zero"] == pytest.approx(-2.2e-12)
+    with pytest.raises(spice.SimError):
+        parameters.tdc(dict(single, fitted=1))
+
+
+def test_divider_reading_refuses_failed_restarts_and_no_limit():
+    restart = {"restart_landing_min_ps_16": -151.0, "restart_landing_max_ps_16": 67.6, "restart_errors": 0}
+    values = parameters.divider({"fmax_ghz": 11.15}, restart)
+    assert values["div_restart_early"] == pytest.approx(-151e-12) and values["div_fmax"] == pytest.approx(11.15e9)
+    with pytest.raises(spice.SimError):
+        parameters.divider({"fmax_ghz": 11.15}, dict(restart, restart_errors=1))
+    with pytest.raises(spice.SimError):
+        parameters.divider({"fmax_ghz": 0.0}, restart)
+
+
+def full_set():
+    values = {key: 1.0 for key in parameters.KEYS}
+    values["corner"] = "tt"
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    values = full_set() | {"tdc_step": 5.28e-12, "dco_b0_a1": 2.2e10}
+    read = parameters.read(parameters.write(tmp_path / "lovat.params", values))
+    assert read["tdc_step"] == pytest.approx(5.28e-12) and read["dco_b0_a1"] == pytest.approx(2.2e10)
+    assert read["corner"] == "tt" and set(read) == set(parameters.KEYS)
+
+
+def test_parameter_file_refuses_missing_unknown_and_garbled_keys(tmp_path):
+    values = full_set()
+    del values["tdc_zero"]
+    with pytest.raises(spice.SimError):
+        parameters.write(tmp_path / "a.params", values)
+    with pytest.raises(spice.SimError):
+        parameters.write(tmp_path / "b.params", full_set() | {"tdc_gain": 1.0})
+    with pytest.raises(spice.SimError):
+        parameters.write(tmp_path / "c.params", full_set() | {"ldo_tau": float("nan")})
+    path = parameters.write(tmp_path / "d.params", full_set())
+    path.write_text(path.read_text().replace("ldo_tau 1", "ldo_tau one"))
+    with pytest.raises(spice.SimError):
+        parameters.read(path)
+    path.write_text(path.read_text().replace("ldo_tau one\n", ""))
+    with pytest.raises(spice.SimError):
+        parameters.read(path)

@@ -1,0 +1,64 @@
+import math
+
+import numpy as np
+import pytest
+
+from sim import edges, ripple
+
+
+def rippled_edges(amplitude, frequency, phase=0.3, period=250e-12, stop=40e-9, noise=0.0):
+    times = np.arange(0.0, stop, period)
+    wobble = amplitude * np.sin(2 * math.pi * frequency * times + phase)
+    return times + wobble + noise * np.random.default_rng(7).standard_normal(len(times))
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.2, 2.9])
+def test_edge_ripple_reads_a_known_wobble(phase):
+    amplitude, error = ripple.edge_ripple(rippled_edges(0.5e-12, 50e6, phase, noise=0.05e-12), 50e6, 3e-9, 23e-9)
+    assert amplitude == pytest.approx(0.5e-12, rel=0.05)
+    assert 0 < error < 0.05e-12
+
+
+def test_edge_ripple_is_blind_to_the_mean_period_and_the_start():
+    base = rippled_edges(0.5e-12, 50e6)
+    moved = 17e-12 + base * (1 + 3e-4)
+    assert ripple.edge_ripple(moved, 50e6, 3e-9, 23e-9)[0] == pytest.approx(ripple.edge_ripple(base, 50e6, 3e-9, 23e-9)[0],
+                                                                            rel=1e-3)
+    assert ripple.edge_ripple(np.arange(0.0, 40e-9, 250e-12), 50e6, 3e-9, 23e-9)[0] < 1e-15
+
+
+def test_edge_ripple_needs_a_whole_period():
+    with pytest.raises(edges.MeasureError):
+        ripple.edge_ripple(rippled_edges(0.5e-12, 50e6), 50e6, 3e-9, 13e-9)
+    with pytest.raises(edges.MeasureError):
+        ripple.edge_ripple(rippled_edges(0.5e-12, 50e6)[:5], 50e6, 0.0, 40e-9)
+
+
+def test_time_amplitude_of_a_known_swing():
+    # 2 mV at -40 dB on vreg is 20 uV; 20 GHz/V makes 400 kHz, so 400e3 / (2 pi 1e6 x 4e9) s at 1 MHz
+    found = ripple.time_amplitude(np.array([0.01]), np.array([1e6]), 20e9, 4e9)
+    assert found[0] == pytest.approx(400e3 / (2 * math.pi * 1e6 * 4e9))
+    assert ripple.time_amplitude(np.array([0.01]), np.array([2e6]), 20e9, 4e9)[0] == pytest.approx(found[0] / 2)
+
+
+def test_shaping_takes_the_error_transfer_and_the_peak_to_peak():
+    flat = lambda f: np.full(np.shape(f), 0.5 + 0.5j)
+    pp = ripple.shaped_peak_to_peak([1e6, 2e6], [1e-12, 3e-12], flat)
+    assert pp == pytest.approx(2 * np.array([1e-12, 3e-12]) * abs(0.5 + 0.5j))
+    with pytest.raises(edges.MeasureError):
+        ripple.shaped_peak_to_peak([1e6], [1e-12, 2e-12], flat)
+    with pytest.raises(edges.MeasureError):
+        ripple.shaped_peak_to_peak([1e6], [float("nan")], flat)
+
+
+def test_read_ac_takes_a_complex_record_and_refuses_a_garbled_one(tmp_path):
+    path = tmp_path / "ripple_ac.txt"
+    path.write_text(" 1.0e+06  2.0e-03 -1.0e-03\n 2.0e+06  1.0e-03 -2.0e-03\n")
+    frequencies, real, imaginary = ripple.read_ac(path)
+    assert frequencies[1] == 2e6 and real[0] == 2e-3 and imaginary[1] == -2e-3
+    path.write_text(" 1.0e+06  2.0e-03\n 2.0e+06  1.0e-03\n")
+    with pytest.raises(edges.MeasureError):
+        ripple.read_ac(path)
+    path.write_text(" 2.0e+06  2.0e-03 0\n 1.0e+06  1.0e-03 0\n")
+    with pytest.raises(edges.MeasureError):
+        ripple.read_ac(path)

@@ -15,13 +15,13 @@ import numpy as np
 from model import response
 
 from . import edges, loop, parameters, ripple, spice
-from .tuning import cpu_seconds, largest_step, parallel, regulator_run, tune_point
+from .tuning import TUNE_START, cpu_seconds, frequency, largest_step, parallel, regulator_run, tune_point
 
 LOW, HIGH = 3.0e9, 4.0e9
 F_REF = loop.F_REF
 DIVIDERS = range(12, 17)
 CURVE_TAPS = (0, 64, 127)
-# the lag run's fine-word step at 4 ns, and 6 ns for the frequency to settle
+# the lag runs' fine-word step at 4 ns, and 6 ns for the frequency to settle
 LAG_SWITCH, LAG_STOP, LAG_WORDS = 4e-9, 10e-9, 64
 DUTY_FROM = 2.5e-9
 PHASE_STEP = loop.PHASE_STEP
@@ -162,31 +162,36 @@ def tuning_part(point, folder):
 
 
 def exact_runs(point, folder, tuned):
-    """Runs at the codes for 3.0 and 4.0 GHz, and the fine-word step at the 4.0 GHz codes for the gates' lag."""
+    """Runs at the codes for 3.0 and 4.0 GHz, and fine-word steps either way at the 4.0 GHz codes for the gates' lag."""
     exact = {}
     for ndiv in (12, 16):
         one = tuned["gains"][ndiv]
         exact[ndiv] = dict(one, word=fine_word(ndiv * F_REF, one["fast"], one["slow"]))
     top = exact[16]
-    # fine_t0, which the run records, must switch: down to word 0, or up by 64 from below 16
-    late = 0 if top["word"] >= 16 else top["word"] + LAG_WORDS
-    step = largest_step(1.1 * HIGH)
+    # fine_t0, which the run records, must switch: between the word and 0, or the word and 64 above it below 16
+    other = 0 if top["word"] >= 16 else top["word"] + LAG_WORDS
+    steps = ((top["word"], other), (other, top["word"]))
+    tmax = largest_step(1.1 * HIGH)
     jobs = [lambda ndiv=ndiv: regulator_run(point, folder / f"exact{ndiv}", exact[ndiv]["band"], exact[ndiv]["tap"],
                                             exact[ndiv]["word"], largest_step(1.1 * ndiv * F_REF)) for ndiv in (12, 16)]
-    jobs.append(lambda: regulator_run(point, folder / "lag", top["band"], top["tap"], top["word"], step, stop=LAG_STOP,
-                                      switch=(LAG_SWITCH, late)))
-    low_run, high_run, lag_run = parallel(jobs)
-    switched = edges.crossings(lag_run["times"], lag_run["fine_t0"], point.vdd / 2, rising=late > top["word"])
-    if len(switched) != 1:
-        raise edges.MeasureError(f"fine_t0 crossed mid-rail {len(switched)} times in the lag run, not once")
-    rising = edges.crossings(lag_run["times"], lag_run["clock"], point.vdd / 2)
-    tau, f_before, shift = parameters.fine_lag(rising[rising >= 2e-9], switched[0])
+    jobs += [lambda first=first, late=late: regulator_run(point, folder / f"lag_{first}_{late}", top["band"], top["tap"], first,
+                                                          tmax, stop=LAG_STOP, switch=(LAG_SWITCH, late)) for first, late in steps]
+    low_run, high_run, *lag_runs = parallel(jobs)
+    lags = []
+    for (first, late), run in zip(steps, lag_runs):
+        switched = edges.crossings(run["times"], run["fine_t0"], point.vdd / 2, rising=late > first)
+        if len(switched) != 1:
+            raise edges.MeasureError(f"fine_t0 crossed mid-rail {len(switched)} times in the lag run, not once")
+        rising = edges.crossings(run["times"], run["clock"], point.vdd / 2)
+        tau, _, shift = parameters.fine_lag(rising[rising >= TUNE_START], switched[0])
+        lags.append({"words": (first, late), "tau": tau, "shift": shift})
     for ndiv, one in ((12, low_run), (16, high_run)):
-        rising = edges.crossings(one["times"], one["clock"], point.vdd / 2)
-        exact[ndiv]["f_run"] = (len(rising[rising >= 2e-9]) - 1) / (rising[-1] - rising[rising >= 2e-9][0])
+        exact[ndiv]["f_run"] = frequency(one["times"], one["clock"], point.vdd, TUNE_START)
         exact[ndiv]["vreg"] = one["vreg_avg"]
         exact[ndiv]["record"] = (one["times"], one["clock"])
-    return exact, {"tau": tau, "shift": shift, "f_before": f_before, "words": (top["word"], late)}
+    # The gates turn on and off at different points of their RC, so each direction has its own lag. The model
+    # takes one, the mean.
+    return exact, {"tau": float(np.mean([one["tau"] for one in lags])), "steps": lags}
 
 
 def duty_part(point, folder, exact):
@@ -227,11 +232,11 @@ def ripple_part(point, folder, exact, loop_16, vreg_gain):
 
 
 def divider_limit(point, folder, fmax):
-    """The divider speed bench from 1.2 times the top code's frequency, or from 4 GHz if it fails there already."""
+    """The divider speed bench at 1.2 times the top code's frequency, or the whole bench from 4 GHz if it fails there."""
     found = parameters.short_run(point, folder / "div_speed", "div_speed.sp", parameters.divider_speed_cut(1.2 * fmax), minutes=40)
     if found.get("fmax_ghz", 0.0) > 0:
         return found
-    return parameters.short_run(point, folder / "div_speed_4g", "div_speed.sp", parameters.divider_speed_cut(HIGH), minutes=60)
+    return parameters.short_run(point, folder / "div_speed_full", "div_speed.sp", [], minutes=120)
 
 
 def model_step(folder, parameter_file, tau):
@@ -328,8 +333,9 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
         print(f"overlap of taps {gains[ndiv]['tap']} and {gains[ndiv]['tap'] + 1} in band {gains[ndiv]['band']} "
               f"(near {ndiv * F_REF / 1e9:.1f} GHz): {tuned['overlap'][ndiv] * 100:.1f}% of the fine range")
     print(f"overlap_pct = {min(tuned['overlap'].values()) * 100:.2f}")
-    print(f"fine-word step of {lag['words'][0]} to {lag['words'][1]} at 4.0 GHz's codes: {lag['shift'] / 1e6:+.1f} MHz through "
-          f"a {lag['tau'] * 1e9:.3f} ns lag")
+    for one in lag["steps"]:
+        print(f"fine word {one['words'][0]} to {one['words'][1]} at 4.0 GHz's band and tap: {one['shift'] / 1e6:+.1f} MHz through "
+              f"a {one['tau'] * 1e9:.3f} ns first-order lag")
     print(f"model parameters from the corner's transistor runs: {parameter_file}")
 
     print("loop model (model/response.py) fed by the transistor runs: DCO gain at each N's codes, TDC step "
@@ -376,10 +382,10 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
         if jitter is None:
             print("jitter is not estimated: model/budget.py is not in this tree")
         else:
-            sources = ", ".join(f"{name} {value:.2f}" for name, value in jitter["sources"].items())
-            print(f"jitter at 4.0 GHz, 10 kHz to 125 MHz, an estimate from simulated sensitivities and device noise "
-                  f"(model/budget.py), ps rms: {sources}")
-            print(f"jitter_ps = {jitter['jitter_ps']:.3f}")
+            from model import budget
+
+            for line in budget.lines(point, jitter):
+                print(line)
 
     summary = {"corner": point.name, "points": [{key: one[key] for key in ("band", "tap", "word", "f", "vreg")} for one in tuned["points"]],
                "gains": {str(ndiv): one for ndiv, one in gains.items()}, "parameters": values,

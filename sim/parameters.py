@@ -27,18 +27,19 @@ TDC_CUT = [(".tran 1p 660p 0 1p uic", ".tran 1p 660p 0 2p uic"),
 
 
 def divider_speed_cut(start):
-    """N = 16 only, whose swallow path sets the limit, from start in 25% steps and three halvings, which place the
-    limit within about 3%."""
-    return [("let frequency = 4e9", f"let frequency = {start:.4e}"),
-            ("let frequency = frequency*1.1", "let frequency = frequency*1.25"), ("while halvings < 4", "while halvings < 3"),
-            ("  let which = 0\n  while which < 2", "  let which = 1\n  while which < 2")]
+    """One trial of N = 12 and 16 at start, counting the last two of three divided periods. The model only needs the
+    limit to lie above every frequency that the codes reach, so a pass at 1.2 times the top code is enough."""
+    return [("let frequency = 4e9", f"let frequency = {start:.4e}"), ("if rising >= 16", "if rising >= 1"),
+            ("let tstop = 5.5*n*period + 2*period", "let tstop = 3.5*n*period + 2*period"),
+            ("    if rises < 5\n", "    if rises < 3\n"), ("      while k < 3\n", "      while k < 2\n"),
+            ("        let first = rises - 3 + k", "        let first = rises - 2 + k")]
 
 
 # N = 16 at four phases, read up to the first counted edge after the restart; the bench itself also checks the
 # count of the period after it
 DIVIDER_RESTART_CUT = [(("* count and duty at 4 GHz", "* restarts:"), ""), ("foreach code 0 4", "foreach code 4"),
                        ("foreach eighth 0 1 2 3 4 5 6 7", "foreach eighth 0 2 4 6"),
-                       ("tran 1p 9.6n 0 2p", "tran 1p 5.5n 0 2p"), ("    if rises < 2\n", "    if rises < 1\n"),
+                       ("tran 1p 9.6n 0 2p", "tran 1p 5.5n 0 2p"), ("    if rises < 2\n", "    if rises < 0.5\n"),
                        ("""      meas tran land_b when v(div_clk)=$&half rise=2 td=$&first
       let landing = 1e12*(land_a - tref - 4n)
       let after = (land_b - land_a)/period

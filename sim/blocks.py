@@ -21,8 +21,8 @@ LOW, HIGH = 3.0e9, 4.0e9
 F_REF = loop.F_REF
 DIVIDERS = range(12, 17)
 CURVE_TAPS = (0, 64, 127)
-# the lag runs' fine-word step at 4 ns, and 6 ns for the frequency to settle
-LAG_SWITCH, LAG_STOP, LAG_WORDS = 4e-9, 10e-9, 64
+# the lag runs' fine-word step at 4 ns, and 8 ns for the frequency to settle
+LAG_SWITCH, LAG_STOP, LAG_WORDS = 4e-9, 12e-9, 64
 DUTY_FROM = 2.5e-9
 PHASE_STEP = loop.PHASE_STEP
 PHASE_STEP_CYCLES = 60
@@ -189,8 +189,8 @@ def exact_runs(point, folder, tuned):
         exact[ndiv]["f_run"] = frequency(one["times"], one["clock"], point.vdd, TUNE_START)
         exact[ndiv]["vreg"] = one["vreg_avg"]
         exact[ndiv]["record"] = (one["times"], one["clock"])
-    # The gates turn on and off at different points of their RC, so each direction has its own lag. The model
-    # takes one, the mean.
+    # The gates turn on and off at different points of their RC, so each direction has its own delay. The model
+    # takes one lag, the mean of the two.
     return exact, {"tau": float(np.mean([one["tau"] for one in lags])), "steps": lags}
 
 
@@ -223,12 +223,15 @@ def ripple_part(point, folder, exact, loop_16, vreg_gain):
     ac_amplitude = ripple.time_amplitude(transfer, frequencies, vreg_gain, codes["f_run"])
     error = lambda f: response.error_transfer(loop_16, f)
     run_amplitude = np.array([one[0] for one in transient])
+    ac_at_runs = np.interp(np.log(ripple.RUN_FREQUENCIES), np.log(frequencies), ac_amplitude)
+    # The held ring misses the paths from vdd that do not pass vreg, so the ac reading is scaled up by the largest
+    # ratio of a transient run to it before it counts.
+    scale = max(1.0, float(np.max(run_amplitude / ac_at_runs)))
     return {"run_frequencies": np.array(ripple.RUN_FREQUENCIES), "run_amplitude": run_amplitude,
             "run_error": np.array([one[1] for one in transient]),
             "run_pp": ripple.shaped_peak_to_peak(ripple.RUN_FREQUENCIES, run_amplitude, error),
-            "ac_frequencies": frequencies, "ac_amplitude": ac_amplitude,
-            "ac_at_runs": np.interp(np.log(ripple.RUN_FREQUENCIES), np.log(frequencies), ac_amplitude),
-            "ac_pp": ripple.shaped_peak_to_peak(frequencies, ac_amplitude, error)}
+            "ac_frequencies": frequencies, "ac_amplitude": ac_amplitude, "ac_at_runs": ac_at_runs, "scale": scale,
+            "ac_pp": ripple.shaped_peak_to_peak(frequencies, scale * ac_amplitude, error)}
 
 
 def divider_limit(point, folder, fmax):
@@ -289,7 +292,7 @@ def main(argv=None):
 
         values = {"corner": point.name, "vdd": point.vdd, "temp_c": point.temp, "f_ref": F_REF}
         values |= parameters.ladder(ladder_found, point.vdd) | parameters.ldo(ldo_found) | parameters.tdc(tdc_found)
-        values |= parameters.divider(speed_found, restart_found)
+        values |= parameters.divider(speed_found, restart_found, 1 / HIGH)
         for band, points in tuned["curves"].items():
             values |= dict(zip((f"dco_b{band}_a{order}" for order in range(3)), parameters.band_curve(points)))
         values["dco_fine_rel"] = tuned["gains"][16]["gain"] / tuned["gains"][16]["f"]
@@ -334,8 +337,8 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
               f"(near {ndiv * F_REF / 1e9:.1f} GHz): {tuned['overlap'][ndiv] * 100:.1f}% of the fine range")
     print(f"overlap_pct = {min(tuned['overlap'].values()) * 100:.2f}")
     for one in lag["steps"]:
-        print(f"fine word {one['words'][0]} to {one['words'][1]} at 4.0 GHz's band and tap: {one['shift'] / 1e6:+.1f} MHz through "
-              f"a {one['tau'] * 1e9:.3f} ns first-order lag")
+        print(f"fine word {one['words'][0]} to {one['words'][1]} at 4.0 GHz's band and tap: {one['shift'] / 1e6:+.1f} MHz, "
+              f"{one['tau'] * 1e9:.3f} ns mean delay")
     print(f"model parameters from the corner's transistor runs: {parameter_file}")
 
     print("loop model (model/response.py) fed by the transistor runs: DCO gain at each N's codes, TDC step "
@@ -360,7 +363,8 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
               f"{amplitude * 1e12:.3f} +- {error * 1e12:.3f} ps, ac reading {ac * 1e12:.3f} ps; at the output {pp * 1e12:.2f} ps pp")
     worst_ac = int(np.argmax(rippled["ac_pp"]))
     print(f"  ac run (ring held, vreg over vdd times the DCO's {vreg_gain / 1e9:.2f} GHz/V) from 1 to 100 MHz at 20 points a "
-          f"decade: worst {rippled['ac_pp'][worst_ac] * 1e12:.2f} ps pp at {rippled['ac_frequencies'][worst_ac] / 1e6:.2f} MHz")
+          f"decade, scaled by {rippled['scale']:.2f} to the transient runs: worst {rippled['ac_pp'][worst_ac] * 1e12:.2f} ps pp "
+          f"at {rippled['ac_frequencies'][worst_ac] / 1e6:.2f} MHz")
     print(f"ripple_pp_ps = {max(np.max(rippled['run_pp']), np.max(rippled['ac_pp'])) * 1e12:.3f}")
 
     print("spine buffer on transistors at 100 fF, driven by clk_dco as recorded at 3.0 and 4.0 GHz's codes: duty "

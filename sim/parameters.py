@@ -3,7 +3,6 @@
 import math
 
 import numpy as np
-from scipy import optimize
 
 from . import edges, spice
 
@@ -94,7 +93,9 @@ def tdc(found):
             "tdc_paired": int(code_step / step >= PAIRED_RATIO)}
 
 
-def divider(speed, restart):
+def divider(speed, restart, dco_period):
+    """div_fmax and the restart window at N = 16. The restart runs are every other one of the divider bench's eight
+    phases, so the latest landing, at the eighth phase, is the last one run plus an eighth of a DCO period."""
     fmax, = need(speed, ["fmax_ghz"], "the divider speed bench")
     early, late, errors = need(restart, ["restart_landing_min_ps_16", "restart_landing_max_ps_16", "restart_errors"],
                                "the divider bench")
@@ -102,7 +103,7 @@ def divider(speed, restart):
         raise spice.SimError("the divider speed bench found no frequency at which the divider counts right")
     if errors:
         raise spice.SimError(f"{errors:.0f} of the divider's restarts did not count N after the restart")
-    return {"div_fmax": fmax * 1e9, "div_restart_early": early * 1e-12, "div_restart_late": late * 1e-12}
+    return {"div_fmax": fmax * 1e9, "div_restart_early": early * 1e-12, "div_restart_late": late * 1e-12 + dco_period / 8}
 
 
 def band_curve(points):
@@ -123,30 +124,30 @@ def phase_after_step(times, switch, f0, shift, tau, phase0):
     return phase0 + f0 * (times - switch) + shift * (after - tau * (1 - np.exp(-after / tau)))
 
 
-def fine_lag(rising, switch, shortest=1e-12, longest=20e-9):
-    """First-order lag of the frequency after a fine-word step at switch, from the rising edges of clk_dco.
+def fine_lag(rising, switch, settle=4e-9):
+    """Mean delay of the frequency after a fine-word step at switch, from the rising edges of clk_dco.
 
-    Edge k is cycle k, and for each trial lag the phase before the step, the frequency and its step follow by
-    least squares, so only the lag is searched."""
+    Edge k is cycle k. A straight line through the edges before the step and one through the edges from settle after
+    it give the frequencies either side, and the late line trails the early one's extension by the step times the
+    mean delay. For a first-order lag the mean delay is its time constant. The gates turn a switch on or off at a
+    point of their RC that differs with the direction, so a delay and a lag mix, and the mean delay is what sets the
+    loop's phase near its bandwidth."""
     rising = np.asarray(rising, dtype=float)
-    before, after = np.sum(rising < switch), np.sum(rising >= switch)
-    if before < 4 or after < 12:
-        raise edges.MeasureError(f"a lag needs four edges before the step and twelve after, not {before} and {after}")
+    early, late = rising < switch, rising >= switch + settle
+    if np.sum(early) < 4 or np.sum(late) < 8:
+        raise edges.MeasureError(f"a lag needs four edges before the step and eight from {settle * 1e9:g} ns after it, "
+                                 f"not {np.sum(early)} and {np.sum(late)}")
     cycles = np.arange(len(rising), dtype=float)
-
-    def fit(tau):
-        shape = phase_after_step(rising, switch, 0.0, 1.0, tau, 0.0)
-        basis = np.column_stack([np.ones_like(rising), rising - switch, shape])
-        solution, *_ = np.linalg.lstsq(basis, cycles, rcond=None)
-        return solution, float(np.sum((basis @ solution - cycles) ** 2))
-
-    found = optimize.minimize_scalar(lambda log_tau: fit(math.exp(log_tau))[1], bounds=(math.log(shortest), math.log(longest)),
-                                     method="bounded", options={"xatol": 1e-4})
-    tau = math.exp(found.x)
-    (phase0, f0, shift), _ = fit(tau)
-    if shift == 0 or not shortest * 1.01 < tau < longest * 0.99:
-        raise edges.MeasureError(f"the frequency step gave no lag inside {shortest * 1e12:.0f} ps to {longest * 1e9:.0f} ns")
-    return tau, f0, shift
+    f0, a0 = np.polyfit(rising[early] - switch, cycles[early], 1)
+    f1, a1 = np.polyfit(rising[late] - switch, cycles[late], 1)
+    shift = f1 - f0
+    if abs(shift) < 1e-4 * f0:
+        raise edges.MeasureError(f"the fine-word step moved the frequency by {shift / 1e6:.3f} MHz, too little to time")
+    delay = (a0 - a1) / shift
+    if not 0 < delay < settle:
+        raise edges.MeasureError(f"the frequency step's mean delay came out at {delay * 1e9:.3f} ns, outside 0 to "
+                                 f"{settle * 1e9:g} ns")
+    return delay, f0, shift
 
 
 def write(path, values):

@@ -6,7 +6,7 @@ import pytest
 from sim import edges, parameters, spice
 
 
-def lagged_edges(tau, shift=60e6, f0=4e9, switch=4e-9, stop=10e-9):
+def lagged_edges(tau, shift=60e6, f0=4e9, switch=4e-9, stop=12e-9):
     times = np.linspace(1e-9, stop, 400001)
     phase = parameters.phase_after_step(times, switch, f0, shift, tau, -4e9 * 1e-9 - 0.3)
     return np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1])), phase, times)
@@ -25,11 +25,18 @@ def test_band_curve_refuses_a_falling_band_or_two_points():
         parameters.band_curve([{"vreg": v, "f": 1e9 * v} for v in (0.38, 0.46)])
 
 
-@pytest.mark.parametrize("tau", [0.84e-9, 1.68e-9])
-def test_fine_lag_recovers_the_lag_and_the_step(tau):
+@pytest.mark.parametrize("tau", [0.42e-9, 0.84e-9])
+def test_fine_lag_recovers_a_first_order_lag_and_the_step(tau):
     found, f0, shift = parameters.fine_lag(lagged_edges(tau), 4e-9)
-    assert found == pytest.approx(tau, rel=0.02)
-    assert f0 == pytest.approx(4e9, rel=1e-6) and shift == pytest.approx(60e6, rel=0.02)
+    assert found == pytest.approx(tau, rel=0.03)
+    assert f0 == pytest.approx(4e9, rel=1e-6) and shift == pytest.approx(60e6, rel=0.01)
+
+
+def test_fine_lag_of_a_pure_delay_is_the_delay():
+    times = np.linspace(1e-9, 12e-9, 400001)
+    phase = 4e9 * times + 60e6 * np.clip(times - 4.5e-9, 0, None)
+    rising = np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1])), phase, times)
+    assert parameters.fine_lag(rising, 4e-9)[0] == pytest.approx(0.5e-9, rel=0.02)
 
 
 def test_fine_lag_keeps_the_sign_of_a_falling_step():
@@ -37,9 +44,11 @@ def test_fine_lag_keeps_the_sign_of_a_falling_step():
     assert shift == pytest.approx(-40e6, rel=0.02)
 
 
-def test_fine_lag_refuses_a_step_outside_the_edges():
+def test_fine_lag_refuses_a_step_outside_the_edges_or_none_at_all():
     with pytest.raises(edges.MeasureError):
         parameters.fine_lag(lagged_edges(0.84e-9), 9.99e-9)
+    with pytest.raises(edges.MeasureError):
+        parameters.fine_lag(lagged_edges(0.84e-9, shift=0.0), 4e-9)
 
 
 def test_ladder_reading_takes_the_taps_from_their_offsets():
@@ -68,12 +77,13 @@ def test_tdc_pairing_follows_the_code_step():
 
 def test_divider_reading_refuses_failed_restarts_and_no_limit():
     restart = {"restart_landing_min_ps_16": -151.0, "restart_landing_max_ps_16": 67.6, "restart_errors": 0}
-    values = parameters.divider({"fmax_ghz": 11.15}, restart)
+    values = parameters.divider({"fmax_ghz": 11.15}, restart, 250e-12)
     assert values["div_restart_early"] == pytest.approx(-151e-12) and values["div_fmax"] == pytest.approx(11.15e9)
+    assert values["div_restart_late"] == pytest.approx(67.6e-12 + 31.25e-12)
     with pytest.raises(spice.SimError):
-        parameters.divider({"fmax_ghz": 11.15}, dict(restart, restart_errors=1))
+        parameters.divider({"fmax_ghz": 11.15}, dict(restart, restart_errors=1), 250e-12)
     with pytest.raises(spice.SimError):
-        parameters.divider({"fmax_ghz": 0.0}, restart)
+        parameters.divider({"fmax_ghz": 0.0}, restart, 250e-12)
 
 
 def full_set():

@@ -1,0 +1,20 @@
+# The fine gates' lag depends on the direction of the step
+
+## What was seen
+
+Every fine gate has an RC filter of 0.84 ns at tt (dco-fine-bank-bounce.md), and the loop's model first carried that figure as the gates' first-order lag. The blocks bench now steps the fine word at the codes for 4.0 GHz and times the frequency's response from the edges of clk_dco, once each way. At tt (band 1, tap 70, fine word 46) the first runs gave:
+
+| step | frequency step | mean delay | first-order fit |
+|---|---|---|---|
+| word 46 to 0 (gates turn off) | +36.5 MHz | 0.48 ns | 0.48 ns, 0.16 ps rms residual |
+| word 0 to 46 (gates turn on) | -35.6 MHz | 1.66 ns | 2.53 ns, 0.39 ps rms residual |
+
+The runs are `lag_46_0` and `lag_0_46` of `.venv/bin/python -m sim.blocks --corner tt --out /tmp/blk/bench_tt`, read with a settling window of 3 ns.
+
+## Cause
+
+A gate switch adds its capacitance once its gate rises a threshold above the ring node, and drops it once the gate falls below that. Falling from vdd, the gate passes that point early in its RC, so the frequency moves after about half an RC. Rising from 0 V it passes late, and the switch's resistance keeps falling after that, so the frequency settles over about two RCs. The response is a delay and a lag together, not a first-order lag, and a first-order fit trades the step's size against its time constant (the rising fit above took the step as 47 MHz).
+
+## Fix
+
+The bench reads the mean delay of each step (the phase that the late edges lose against an instant step, over the step) from straight lines through the edges before the step and from 4 ns after it, with the run lasting 8 ns past the step. The mean delay is a first-order lag's time constant, and it sets the loop's phase near its bandwidth whatever the shape. The model's `dco_fine_tau` is the mean of the two directions, since the sigma-delta toggles the low bits both ways in lock.

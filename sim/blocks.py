@@ -5,7 +5,6 @@ python3 -m sim.blocks [--corner tt]"""
 
 import argparse
 import json
-import math
 import os
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-import math
+import re
 
 import numpy as np
 import pytest
@@ -94,3 +94,14 @@ def test_step_error_in_both_orders_and_on_a_short_record():
         blocks.step_error(model[:3], prediction, 60e-12)
     with pytest.raises(edges.MeasureError):
         blocks.step_error(model + [float("nan")], prediction + [0.0], 60e-12)
+
+
+def test_norm_constants_follow_lovat_cal():
+    source = spice.ROOT / "rtl" / "lovat_cal.sv"
+    if not source.exists():
+        pytest.skip("rtl/lovat_cal.sv is not in this tree")
+    text = source.read_text()
+    for name, value in (("GAIN_TARGET", blocks.GAIN_TARGET), ("DRIVE", blocks.DRIVE), ("SPAN", blocks.SPAN),
+                        ("NORM_MIN", blocks.NORM_MIN), ("NORM_MAX", blocks.NORM_MAX)):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        assert match and int(match.group(1)) == value, name

@@ -16,6 +16,6 @@ N = 16 fails only in a narrow band just above its swallow path's limit and count
 
 ## Fix
 
-The restart runs stop at 5.5 ns and read the first counted edge only, with `rises < 0.5`, at four of the eight phases. The count of the following period stays with the full divider bench.
+The restart runs stop at 5.5 ns and read the first counted edge only, with `rises < 0.5`, at four of the eight phases. The count of the following period stays with the full divider bench. The four phases are every other one of the eight, so the landings come a quarter of a DCO period apart, and the latest landing of the full bench is the last one run plus an eighth of a period. At ss this gives -115.8 to +103.0 ps, against -115.8 to +102.9 ps from the full bench.
 
 The divider's limit is checked with one trial of both N = 12 and N = 16 at 1.2 times the frequency of the top code (band 0, tap 127, fine word 64), counting the last two of three divided periods. The model only needs `div_fmax` to lie above every frequency that the codes reach, so that trial's frequency is written as `div_fmax`. It is a lower bound, not the limit itself. If the trial fails, the bench falls back to the whole speed bench from 4 GHz.

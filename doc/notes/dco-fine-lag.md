@@ -2,18 +2,20 @@
 
 ## What was seen
 
-Every fine gate has an RC filter of 0.84 ns at tt (dco-fine-bank-bounce.md), and the loop's model first carried that figure as the gates' first-order lag. The blocks bench now steps the fine word at the codes for 4.0 GHz and times the frequency's response from the edges of clk_dco, once each way. At tt (band 1, tap 70, fine word 46) the first runs gave:
+Every fine gate has an RC filter of 0.84 ns at tt (dco-fine-bank-bounce.md), and the loop's model first carried that figure as the gates' first-order lag. The blocks bench now steps the fine word at the codes for 4.0 GHz and times the frequency's response from the edges of clk_dco, once each way:
 
-| step | frequency step | mean delay | first-order fit |
+| corner | step | frequency step | mean delay |
 |---|---|---|---|
-| word 46 to 0 (gates turn off) | +36.5 MHz | 0.48 ns | 0.48 ns, 0.16 ps rms residual |
-| word 0 to 46 (gates turn on) | -35.6 MHz | 1.66 ns | 2.53 ns, 0.39 ps rms residual |
+| tt | word 46 to 0 (gates turn off) | +36.5 MHz | 0.483 ns |
+| tt | word 0 to 46 (gates turn on) | -36.6 MHz | 1.751 ns |
+| ss | word 78 to 0 (gates turn off) | +47.0 MHz | 0.735 ns |
+| ss | word 0 to 78 (gates turn on) | -43.9 MHz | 2.493 ns |
 
-The runs are `lag_46_0` and `lag_0_46` of `.venv/bin/python -m sim.blocks --corner tt --out /tmp/blk/bench_tt`, read with a settling window of 3 ns.
+The runs are `lag_*` in `build/blocks/tt/tune` from `.venv/bin/python -m sim.blocks --corner tt` and in `/tmp/blk/bench_ss/tune` from `.venv/bin/python -m sim.blocks --corner ss --out /tmp/blk/bench_ss`. A first-order fit to the same tt runs gave 0.48 ns turning off, with a residual of 0.16 ps rms, and 2.53 ns turning on, with 0.39 ps rms and the step taken as 47 MHz.
 
 ## Cause
 
-A gate switch adds its capacitance once its gate rises a threshold above the ring node, and drops it once the gate falls below that. Falling from vdd, the gate passes that point early in its RC, so the frequency moves after about half an RC. Rising from 0 V it passes late, and the switch's resistance keeps falling after that, so the frequency settles over about two RCs. The response is a delay and a lag together, not a first-order lag, and a first-order fit trades the step's size against its time constant (the rising fit above took the step as 47 MHz).
+The gate voltages were not probed, so this is the likely cause rather than a measured one. A gate switch adds its capacitance once its gate rises a threshold above the ring node, and drops it once the gate falls below that. Falling from vdd, the gate passes that point early in its RC, so the frequency moves after about half an RC. Rising from 0 V it passes late, and the switch's resistance keeps falling after that, so the frequency settles over about two RCs. The response is a delay and a lag together, not a first-order lag, and a first-order fit trades the step's size against its time constant (the fit to the rising step took it as 47 MHz, against the 36.6 MHz between the two runs' settled frequencies).
 
 ## Fix
 

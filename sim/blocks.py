@@ -212,25 +212,29 @@ def duty_part(point, folder, exact):
 
 
 def ripple_part(point, folder, exact, loop_16, vreg_gain):
-    """Open-loop time error of the DCO for 2 mV on vdd, by transient runs with the ring running and by an ac run with
-    it held, each shaped by the loop's error transfer at 4.0 GHz."""
+    """Open-loop time error of the DCO for 2 mV on vdd, shaped by the loop's error transfer at 4.0 GHz.
+
+    The transient runs, with the ring running, see every path from vdd. The ac run, with the ring held, sees the
+    path through vreg only. What the transient runs see beyond it is taken as a direct gain from vdd to frequency,
+    which has no memory of its own, and the one found at the lowest run frequency is added to the ac reading over
+    the whole band."""
     codes = exact[16]
+    f_dco = codes["f_run"]
     step = largest_step(1.1 * HIGH)
     jobs = [lambda fm=fm: ripple.transient(point, folder / f"ripple{fm / 1e6:.0f}", codes, fm, step) for fm in ripple.RUN_FREQUENCIES]
     transient = parallel(jobs)
     frequencies, transfer = ripple.small_signal(point, folder / "ripple_ac", codes)
-    ac_amplitude = ripple.time_amplitude(transfer, frequencies, vreg_gain, codes["f_run"])
+    runs = np.array(ripple.RUN_FREQUENCIES)
+    phasors = np.array([one[0] for one in transient])
+    at_runs = np.interp(np.log(runs), np.log(frequencies), transfer.real) + 1j * np.interp(np.log(runs), np.log(frequencies), transfer.imag)
+    direct = ripple.direct_gain(ripple.frequency_phasor(phasors, runs, f_dco), at_runs, vreg_gain)
+    amplitude = ripple.swing_amplitude(transfer, frequencies, vreg_gain, direct[np.argmin(runs)], f_dco)
     error = lambda f: response.error_transfer(loop_16, f)
-    run_amplitude = np.array([one[0] for one in transient])
-    ac_at_runs = np.interp(np.log(ripple.RUN_FREQUENCIES), np.log(frequencies), ac_amplitude)
-    # The held ring misses the paths from vdd that do not pass vreg, so the ac reading is scaled up by the largest
-    # ratio of a transient run to it before it counts.
-    scale = max(1.0, float(np.max(run_amplitude / ac_at_runs)))
-    return {"run_frequencies": np.array(ripple.RUN_FREQUENCIES), "run_amplitude": run_amplitude,
-            "run_error": np.array([one[1] for one in transient]),
-            "run_pp": ripple.shaped_peak_to_peak(ripple.RUN_FREQUENCIES, run_amplitude, error),
-            "ac_frequencies": frequencies, "ac_amplitude": ac_amplitude, "ac_at_runs": ac_at_runs, "scale": scale,
-            "ac_pp": ripple.shaped_peak_to_peak(frequencies, scale * ac_amplitude, error)}
+    return {"run_frequencies": runs, "run_amplitude": np.abs(phasors), "run_error": np.array([one[1] for one in transient]),
+            "run_pp": ripple.shaped_peak_to_peak(runs, np.abs(phasors), error), "direct": direct,
+            "ac_frequencies": frequencies, "amplitude": amplitude,
+            "vreg_only": ripple.swing_amplitude(transfer, frequencies, vreg_gain, 0.0, f_dco),
+            "pp": ripple.shaped_peak_to_peak(frequencies, amplitude, error)}
 
 
 def divider_limit(point, folder, fmax):
@@ -356,15 +360,17 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
 
     print(f"supply ripple, 2 mV on vdd, ladder, LDO and DCO on transistors at 4.0 GHz's codes (band {exact[16]['band']}, "
           f"tap {exact[16]['tap']}, word {exact[16]['word']}), shaped by the model's error transfer at N = 16")
-    for fm, amplitude, error, pp, ac in zip(rippled["run_frequencies"], rippled["run_amplitude"], rippled["run_error"],
-                                            rippled["run_pp"], rippled["ac_at_runs"]):
+    for fm, amplitude, error, pp, direct in zip(rippled["run_frequencies"], rippled["run_amplitude"], rippled["run_error"],
+                                                rippled["run_pp"], rippled["direct"]):
         print(f"  transient at {fm / 1e6:.0f} MHz (ring running, one ripple period): open-loop time error "
-              f"{amplitude * 1e12:.3f} +- {error * 1e12:.3f} ps, ac reading {ac * 1e12:.3f} ps; at the output {pp * 1e12:.2f} ps pp")
-    worst_ac = int(np.argmax(rippled["ac_pp"]))
-    print(f"  ac run (ring held, vreg over vdd times the DCO's {vreg_gain / 1e9:.2f} GHz/V) from 1 to 100 MHz at 20 points a "
-          f"decade, scaled by {rippled['scale']:.2f} to the transient runs: worst {rippled['ac_pp'][worst_ac] * 1e12:.2f} ps pp "
-          f"at {rippled['ac_frequencies'][worst_ac] / 1e6:.2f} MHz")
-    print(f"ripple_pp_ps = {max(np.max(rippled['run_pp']), np.max(rippled['ac_pp'])) * 1e12:.3f}")
+              f"{amplitude * 1e12:.3f} +- {error * 1e12:.3f} ps, {pp * 1e12:.2f} ps pp at the output; beyond vreg "
+              f"{direct.real / 1e9:+.3f}{direct.imag / 1e9:+.3f}j GHz/V from vdd")
+    worst = int(np.argmax(rippled["pp"]))
+    at = rippled["ac_frequencies"][worst]
+    print(f"  ac run (ring held) from 1 to 100 MHz at 20 points a decade: vreg over vdd times the DCO's {vreg_gain / 1e9:.2f} "
+          f"GHz/V, plus the direct gain of the lowest transient: worst {rippled['pp'][worst] * 1e12:.2f} ps pp at {at / 1e6:.2f} MHz "
+          f"(open loop {rippled['amplitude'][worst] * 1e12:.2f} ps, of which vreg alone {rippled['vreg_only'][worst] * 1e12:.2f} ps)")
+    print(f"ripple_pp_ps = {max(np.max(rippled['run_pp']), np.max(rippled['pp'])) * 1e12:.3f}")
 
     print("spine buffer on transistors at 100 fF, driven by clk_dco as recorded at 3.0 and 4.0 GHz's codes: duty "
           f"{duty[12] * 100:.2f}% at {exact[12]['f_run'] / 1e9:.3f} GHz and {duty[16] * 100:.2f}% at {exact[16]['f_run'] / 1e9:.3f} GHz")

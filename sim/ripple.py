@@ -15,27 +15,46 @@ SETTLE = 1e-9
 AC_FROM, AC_TO = 1e6, 100e6
 
 
-def edge_ripple(rising, frequency, start, stop):
-    """Amplitude of the time error of rising edges at a ripple frequency, with its standard error.
+def edge_ripple(rising, frequency, start, stop, origin=0.0):
+    """Time error phasor of rising edges at a ripple frequency, X in x(t) = Re{X exp(j w (t - origin))}, with the
+    standard error of its parts.
 
     Edge k is fitted with an offset, k mean periods and a sine and cosine at the ripple frequency, so the mean
-    period and a slow drift of the start do not leak into the amplitude."""
+    period and a slow drift of the start do not leak into the phasor."""
     rising = np.asarray(rising, dtype=float)
     if frequency <= 0 or (stop - start) * frequency < 0.999:
         raise edges.MeasureError("the window must hold at least one whole period of the ripple")
     window = rising[(rising >= start) & (rising <= stop)]
     if len(window) < 8:
         raise edges.MeasureError(f"{len(window)} edges in the ripple window, too few for a fit")
-    omega = 2 * math.pi * frequency
+    angle = 2 * math.pi * frequency * (window - origin)
     cycles = np.arange(len(window), dtype=float)
-    basis = np.column_stack([np.ones_like(window), cycles, np.sin(omega * window), np.cos(omega * window)])
+    basis = np.column_stack([np.ones_like(window), cycles, np.sin(angle), np.cos(angle)])
     solution, *_ = np.linalg.lstsq(basis, window, rcond=None)
     residual = window - basis @ solution
     spread = math.sqrt(float(np.sum(residual ** 2)) / max(len(window) - 4, 1))
     covariance = spread ** 2 * np.linalg.inv(basis.T @ basis)
-    amplitude = math.hypot(solution[2], solution[3])
     error = math.sqrt(max(covariance[2, 2], covariance[3, 3]))
-    return amplitude, error
+    return complex(solution[3], -solution[2]), error
+
+
+def frequency_phasor(time_error, frequency, f_dco):
+    """Frequency swing phasor of a time error phasor: a late edge means a slow clock, so F = -j w f_dco X."""
+    return -1j * 2 * math.pi * frequency * f_dco * np.asarray(time_error)
+
+
+def direct_gain(swing, vreg_over_vdd, vreg_gain, amplitude=AMPLITUDE):
+    """Hz a volt of vdd that reach the DCO's frequency other than through vreg, from a transient's frequency swing
+    and the ac run's vreg over vdd at the same frequency. The sine's phasor is -j times its amplitude."""
+    supply = -1j * amplitude
+    return (swing - vreg_gain * vreg_over_vdd * supply) / supply
+
+
+def swing_amplitude(vreg_over_vdd, frequencies, vreg_gain, direct, f_dco, amplitude=AMPLITUDE):
+    """Open-loop time error amplitude of the DCO for a sine on vdd, through vreg and the direct path."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    swing = np.abs(vreg_gain * np.asarray(vreg_over_vdd) + direct) * amplitude
+    return swing / (2 * math.pi * frequencies * f_dco)
 
 
 def shaped_peak_to_peak(frequencies, amplitudes, error_transfer):
@@ -49,21 +68,14 @@ def shaped_peak_to_peak(frequencies, amplitudes, error_transfer):
     return 2 * amplitudes * np.abs(error_transfer(frequencies))
 
 
-def time_amplitude(vreg_over_vdd, frequencies, vreg_gain, f_dco, amplitude=AMPLITUDE):
-    """Open-loop time error amplitude of the DCO from a vreg ripple: the frequency swing over 2 pi f_ripple, in periods."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    swing = np.abs(vreg_over_vdd) * amplitude * abs(vreg_gain)
-    return swing / (2 * math.pi * frequencies * f_dco)
-
-
 def transient(point, folder, codes, frequency, tmax):
-    """One ripple run with the ladder in: the time error amplitude of clk_dco for 2 mV on vdd, and its standard error."""
+    """One ripple run with the ladder in: the time error phasor of clk_dco for 2 mV on vdd, and its standard error."""
     start = RIPPLE_FROM + SETTLE
     stop = start + 1 / frequency
     run = tuning.regulator_run(point, folder, codes["band"], codes["tap"], codes["word"], tmax, stop=stop + 0.1e-9,
                                ripple=(AMPLITUDE, frequency, RIPPLE_FROM), ladder=True)
     rising = edges.crossings(run["times"], run["clock"], point.vdd / 2)
-    return edge_ripple(rising, frequency, start, stop)
+    return edge_ripple(rising, frequency, start, stop, RIPPLE_FROM)
 
 
 def small_signal(point, folder, codes):

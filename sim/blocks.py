@@ -132,11 +132,13 @@ class Parts:
 def tuning_part(point, folder):
     run = lambda band, tap, word, guess=None: (lambda: tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word, guess))
 
-    # each band's curve at fine word 64, its top tap first so that the others start from a known frequency
-    tops = parallel([run(band, 127, 64) for band in range(4)])
-    rest = parallel([run(band, tap, 64, 1.05 * tops[band]["f"]) for band in range(4) for tap in CURVE_TAPS[:-1]])
-    curves = {band: sorted([tops[band]] + [one for one in rest if one["band"] == band], key=lambda one: one["tap"])
-              for band in range(4)}
+    # each band's curve at fine word 64 from the top tap down, so that each run's largest step follows the tap above
+    found = {}
+    for k in reversed(range(len(CURVE_TAPS))):
+        above = lambda band: 1.05 * found[(band, CURVE_TAPS[k + 1])]["f"] if k + 1 < len(CURVE_TAPS) else None
+        for band, one in enumerate(parallel([run(band, CURVE_TAPS[k], 64, above(band)) for band in range(4)])):
+            found[(band, CURVE_TAPS[k])] = one
+    curves = {band: [found[(band, tap)] for tap in CURVE_TAPS] for band in range(4)}
     fmax, fmin = curves[0][-1]["f"], curves[3][0]["f"]
     if fmax < HIGH or fmin > LOW:
         raise spice.SimError(f"the codes span {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz, which misses 3.0 to 4.0 GHz")
@@ -145,8 +147,7 @@ def tuning_part(point, folder):
     codes = {ndiv: codes_for(ndiv * F_REF, curves) for ndiv in DIVIDERS}
     wanted = {(band, tap + step, word): 1.1 * ndiv * F_REF for ndiv, (band, tap) in codes.items() for word in (0, 127)
               for step in ((0, 1) if ndiv in (12, 16) else (0,))}
-    found = parallel([run(*key, guess) for key, guess in sorted(wanted.items())])
-    ends = dict(zip(sorted(wanted), found))
+    ends = dict(zip(sorted(wanted), parallel([run(*key, guess) for key, guess in sorted(wanted.items())])))
     gains = {}
     for ndiv, (band, tap) in codes.items():
         fast, slow = ends[(band, tap, 0)]["f"], ends[(band, tap, 127)]["f"]
@@ -157,7 +158,7 @@ def tuning_part(point, folder):
         shares[ndiv] = overlap(ends[(band, tap, 127)]["f"], ends[(band, tap, 0)]["f"],
                                ends[(band, tap + 1, 127)]["f"], ends[(band, tap + 1, 0)]["f"])
     return {"curves": curves, "fmax": fmax, "fmin": fmin, "gains": gains, "overlap": shares,
-            "points": [one for band in curves.values() for one in band] + found}
+            "points": [one for band in curves.values() for one in band] + list(ends.values())}
 
 
 def exact_runs(point, folder, tuned):
@@ -358,16 +359,16 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
     print(f"bw_max_mhz = {max(bandwidths) / 1e6:.3f}")
     print(f"peaking_db = {max(row[1] for row in rows.values()):.3f}")
 
-    print(f"supply ripple, 2 mV on vdd, ladder, LDO and DCO on transistors at 4.0 GHz's codes (band {exact[16]['band']}, "
+    print(f"supply ripple, 2 mV on vdd, regulator and DCO on transistors at 4.0 GHz's codes (band {exact[16]['band']}, "
           f"tap {exact[16]['tap']}, word {exact[16]['word']}), shaped by the model's error transfer at N = 16")
     for fm, amplitude, error, pp, direct in zip(rippled["run_frequencies"], rippled["run_amplitude"], rippled["run_error"],
                                                 rippled["run_pp"], rippled["direct"]):
-        print(f"  transient at {fm / 1e6:.0f} MHz (ring running, one ripple period): open-loop time error "
+        print(f"  transient at {fm / 1e6:.0f} MHz (ring running, vref from a source, one ripple period): open-loop time error "
               f"{amplitude * 1e12:.3f} +- {error * 1e12:.3f} ps, {pp * 1e12:.2f} ps pp at the output; beyond vreg "
               f"{direct.real / 1e9:+.3f}{direct.imag / 1e9:+.3f}j GHz/V from vdd")
     worst = int(np.argmax(rippled["pp"]))
     at = rippled["ac_frequencies"][worst]
-    print(f"  ac run (ring held) from 1 to 100 MHz at 20 points a decade: vreg over vdd times the DCO's {vreg_gain / 1e9:.2f} "
+    print(f"  ac run (ladder in, ring held) from 1 to 100 MHz at 20 points a decade: vreg over vdd times the DCO's {vreg_gain / 1e9:.2f} "
           f"GHz/V, plus the direct gain of the lowest transient: worst {rippled['pp'][worst] * 1e12:.2f} ps pp at {at / 1e6:.2f} MHz "
           f"(open loop {rippled['amplitude'][worst] * 1e12:.2f} ps, of which vreg alone {rippled['vreg_only'][worst] * 1e12:.2f} ps)")
     print(f"ripple_pp_ps = {max(np.max(rippled['run_pp']), np.max(rippled['pp'])) * 1e12:.3f}")

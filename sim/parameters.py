@@ -18,7 +18,7 @@ TDC_RANGE = 20
 # shortened runs of the block benches
 LADDER_CUT = [(("* tap changes: up 63 to 64", "echo lovat_run_complete"), ""),
               ("foreach tap 0 63 127", "foreach tap 63")]
-LDO_CUT = [("foreach tap 0 64 127", "foreach tap 64"),
+LDO_CUT = [("foreach tap 0 64 127", "foreach tap 64"), (("  reset\n  alter vref_dc ac=1", "* running ring: level"), ""),
            (("* rejection with the ring running at the top tap", "echo lovat_run_complete"), "")]
 # The flops allow a largest step of 2 ps. The run at +160 ps only checks the range, which the model takes as built.
 TDC_CUT = [(".tran 1p 660p 0 1p uic", ".tran 1p 660p 0 2p uic"),

@@ -69,11 +69,14 @@ def shaped_peak_to_peak(frequencies, amplitudes, error_transfer):
 
 
 def transient(point, folder, codes, frequency, tmax):
-    """One ripple run with the ladder in: the time error phasor of clk_dco for 2 mV on vdd, and its standard error."""
+    """One ripple run: the time error phasor of clk_dco for 2 mV on vdd, and its standard error.
+
+    The ladder's 512 devices make a run four times as costly, and its path is read by the ac run, so the transient
+    runs hold vref with a source at the tap's level."""
     start = RIPPLE_FROM + SETTLE
     stop = start + 1 / frequency
     run = tuning.regulator_run(point, folder, codes["band"], codes["tap"], codes["word"], tmax, stop=stop + 0.1e-9,
-                               ripple=(AMPLITUDE, frequency, RIPPLE_FROM), ladder=True)
+                               ripple=(AMPLITUDE, frequency, RIPPLE_FROM))
     rising = edges.crossings(run["times"], run["clock"], point.vdd / 2)
     return edge_ripple(rising, frequency, start, stop, RIPPLE_FROM)
 

@@ -218,7 +218,7 @@ def ripple_part(point, folder, exact, loop_16, vreg_gain):
     The transient runs, with the ring running, see every path from vdd. The ac run, with the ring held, sees the
     path through vreg only. What the transient runs see beyond it is taken as a direct gain from vdd to frequency,
     which has no memory of its own, and the one found at the lowest run frequency is added to the ac reading over
-    the whole band."""
+    the whole band, magnitude to magnitude."""
     codes = exact[16]
     f_dco = codes["f_run"]
     step = largest_step(1.1 * HIGH)
@@ -369,7 +369,7 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
     worst = int(np.argmax(rippled["pp"]))
     at = rippled["ac_frequencies"][worst]
     print(f"  ac run (ladder in, ring held) from 1 to 100 MHz at 20 points a decade: vreg over vdd times the DCO's {vreg_gain / 1e9:.2f} "
-          f"GHz/V, plus the direct gain of the lowest transient: worst {rippled['pp'][worst] * 1e12:.2f} ps pp at {at / 1e6:.2f} MHz "
+          f"GHz/V, plus the magnitude of the lowest transient's direct gain: worst {rippled['pp'][worst] * 1e12:.2f} ps pp at {at / 1e6:.2f} MHz "
           f"(open loop {rippled['amplitude'][worst] * 1e12:.2f} ps, of which vreg alone {rippled['vreg_only'][worst] * 1e12:.2f} ps)")
     print(f"ripple_pp_ps = {max(np.max(rippled['run_pp']), np.max(rippled['pp'])) * 1e12:.3f}")
 

@@ -51,9 +51,11 @@ def direct_gain(swing, vreg_over_vdd, vreg_gain, amplitude=AMPLITUDE):
 
 
 def swing_amplitude(vreg_over_vdd, frequencies, vreg_gain, direct, f_dco, amplitude=AMPLITUDE):
-    """Open-loop time error amplitude of the DCO for a sine on vdd, through vreg and the direct path."""
+    """Open-loop time error amplitude of the DCO for a sine on vdd, through vreg and the direct path.
+
+    The direct gain's phase is known at the transients' frequencies only, so the two paths' magnitudes add."""
     frequencies = np.asarray(frequencies, dtype=float)
-    swing = np.abs(vreg_gain * np.asarray(vreg_over_vdd) + direct) * amplitude
+    swing = (np.abs(vreg_gain * np.asarray(vreg_over_vdd)) + abs(direct)) * amplitude
     return swing / (2 * math.pi * frequencies * f_dco)
 
 

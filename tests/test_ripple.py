@@ -60,8 +60,8 @@ def test_swing_amplitude_of_a_known_swing():
     found = ripple.swing_amplitude(np.array([0.01]), np.array([1e6]), 20e9, 0.0, 4e9)
     assert found[0] == pytest.approx(400e3 / (2 * math.pi * 1e6 * 4e9))
     assert ripple.swing_amplitude(np.array([0.01]), np.array([2e6]), 20e9, 0.0, 4e9)[0] == pytest.approx(found[0] / 2)
-    against = ripple.swing_amplitude(np.array([0.01]), np.array([1e6]), 20e9, -0.1e9, 4e9)
-    assert against[0] == pytest.approx(found[0] / 2)
+    for direct in (-0.1e9, 0.1e9j):
+        assert ripple.swing_amplitude(np.array([0.01]), np.array([1e6]), 20e9, direct, 4e9)[0] == pytest.approx(1.5 * found[0])
 
 
 def test_shaping_takes_the_error_transfer_and_the_peak_to_peak():

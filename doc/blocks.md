@@ -15,11 +15,11 @@ Under signoff the corner, header and netlist come from signoff's environment and
 | tuning | 12 curve points (every band at taps 0, 64 and 127, fine word 64), then fine words 0 and 127 at each N's codes and at the tap above those for 3.0 and 4.0 GHz | `tb/loop_tune.sp` | range, overlap, the DCO's curves, the fine gain at each N |
 | exact codes and fine lag | the codes for 3.0 and 4.0 GHz, and a fine-word step each way at 4.0 GHz's band and tap | `tb/loop_tune.sp` | the records for the duty runs, `dco_fine_tau` |
 | ladder | operating points and the ac run at tap 63 | `tb/ladder.sp`, cut | `ladder_*` |
-| LDO | tap 64 only, without the 210 ns rejection run and the dc sweep | `tb/ldo.sp`, cut | `ldo_offset`, `ldo_tau` |
+| LDO | tap 64 only, its operating point and its 16 ns run, without the ac, noise, rejection and dc runs | `tb/ldo.sp`, cut | `ldo_offset`, `ldo_tau` |
 | TDC | five offsets at a 2 ps largest step, without the +160 ps range run | `tb/tdc.sp`, cut | `tdc_step`, `tdc_zero`, `tdc_paired` |
 | divider limit | one trial of N = 12 and 16 at 1.2 times the top code's frequency | `tb/div_speed.sp`, cut | `div_fmax` |
 | divider restart | N = 16 at four of the eight phases, up to the first counted edge | `tb/div.sp`, cut | `div_restart_early`, `div_restart_late` |
-| ripple | 2 mV on vdd at 50 and 100 MHz with the ring running, and an ac run with it held | `tb/loop_tune.sp` with the ladder, `tb/ripple_ac.sp` | `ripple_pp_ps` |
+| ripple | 2 mV on vdd at 50 and 100 MHz with the ring running and vref from a source, and an ac run with the ladder in and the ring held | `tb/loop_tune.sp`, `tb/ripple_ac.sp` | `ripple_pp_ps` and the gain from vdd beyond vreg |
 | duty | the spine buffer driven by the recorded clk_dco at 3.0 and 4.0 GHz | `tb/buf_dco.sp` | `duty_min_pct`, `duty_max_pct` |
 | model phase step | the real-number model's 60 ps step at N = 16 from the parameter file | `model/run.py` | the difference from `model/response.py` |
 | jitter (ss only) | the budget's kicks, frozen instants and regulator noise | `model/budget.py` | `jitter_ps` |
@@ -51,9 +51,11 @@ The bandwidth and peaking come from `model/response.py` at each N from 12 to 16.
 
 ## Supply ripple
 
-The regulator and DCO deck runs with the ladder itself in place of the tap's source, at the band, tap and fine word for 4.0 GHz, with a 2 mV sine on vdd from 2 ns. From 1 ns after the sine starts, the rising edges of clk_dco over exactly one ripple period are fitted with an offset, a mean period and a sine and cosine at the ripple frequency, which gives the open-loop time error. A run of one period at 1 MHz would last 1 µs, and with the ladder's 512 devices the deck costs about 3.8 CPU-seconds a simulated ns against 0.9 without it, so only 50 and 100 MHz are run as transients.
+The regulator and DCO deck runs at the band, tap and fine word for 4.0 GHz, with a 2 mV sine on vdd from 2 ns. From 1 ns after the sine starts, the rising edges of clk_dco over exactly one ripple period are fitted with an offset, a mean period and a sine and cosine at the ripple frequency, which gives the open-loop time error as a phasor against the sine. A run of one period at 1 MHz would last 1 µs, so only 50 and 100 MHz are run as transients. These runs hold vref with a source at the tap's level. With the ladder's 512 devices in, the deck costs about 3.8 CPU-seconds a simulated ns against 0.9 without them, and at 50 MHz a run with the ladder in read 1.50 ps against 1.58 ps without it. The ladder's own path is read by the ac run.
 
-The rest of the band comes from an ac run of the same circuit with the ring held (vreg over vdd, 20 points a decade from 1 to 100 MHz), times the DCO's gain to vreg at the 4.0 GHz point from the band's curve. The held ring misses the paths from vdd that do not pass through vreg, and the transient runs read 1.8 to 2.9 times more than the ac run at tt and 1.3 to 1.4 times more at ss. The ac reading is therefore scaled up by the largest of those ratios before it counts. Each open-loop amplitude is multiplied by the loop's error transfer at N = 16, and `ripple_pp_ps` is twice the worst of them.
+The rest of the band comes from an ac run of the same circuit with the ladder in and the ring held (vreg over vdd, 20 points a decade from 1 to 100 MHz), times the DCO's gain to vreg at the 4.0 GHz point from the band's curve. The held ring sees only the path through vreg, and at tt it misses most of the ripple (`doc/notes/dco-supply-direct-path.md`). What the ac run does not explain at the transients' frequencies is taken as a gain from vdd straight to frequency, with no memory of its own. The magnitude of the gain found at 50 MHz is added to the ac reading's at every frequency, because its phase is known at the transients' frequencies only, so the sum is an upper bound. Each open-loop amplitude is multiplied by the loop's error transfer at N = 16, and `ripple_pp_ps` is twice the worst of them, over the ac grid and the two transient runs.
+
+For example, at tt the ac run gives 0.59 ps of open-loop time error at 10 MHz, and the gain beyond vreg found at 50 MHz (-0.92 + 0.15j GHz/V, 0.93 GHz/V in magnitude) raises it to 8.0 ps. A one-off transient at 10 MHz with the ladder in (402 CPU-seconds, not part of the bench) read 7.16 ps.
 
 ## Results
 
@@ -62,35 +64,35 @@ The figures below come from one run at tt and one at ss with the bench as commit
 | figure | tt | ss | limit | source |
 |---|---|---|---|---|
 | `fmax_ghz`, highest frequency, band 0 at tap 127 | 6.7679 | 4.3151 | at least 4.0 | transistors |
-| `fmin_ghz`, lowest frequency, band 3 at tap 0 | 1.3612 | 1.0316 | at most 3.0 | transistors |
+| `fmin_ghz`, lowest frequency, band 3 at tap 0 | 1.3611 | 1.0312 | at most 3.0 | transistors |
 | `overlap_pct` | 59.04 | 69.86 | at least 25 | transistors |
 | `bw_min_mhz` | 7.335 | 7.492 | at least 4 | model fed by transistors |
 | `bw_max_mhz` | 7.505 | 7.675 | at most 14 | model fed by transistors |
 | `peaking_db` | 0.990 | 1.002 | at most 2.5 | model fed by transistors |
-| `ripple_pp_ps` | 4.525 | 11.571 | at most 25 | transistors shaped by the model |
+| `ripple_pp_ps` | 37.496 | 12.802 | at most 25 | transistors shaped by the model |
 | `duty_min_pct` / `duty_max_pct` | 49.236 / 49.290 | 48.293 / 48.604 | 45 to 55 | transistors |
 | `jitter_ps` | not run | 1.723 | at most 5 (4 stretch) | estimate (`model/budget.py`) |
-| model phase step against `model/response.py` (% of 60 ps) | 8.22 | 8.92 | | model |
-| `cpu_s` | 839.4 | 706.0 | 900, the bench's budget | |
+| model phase step against `model/response.py` (% of 60 ps) | 8.82 | 8.11 | | model |
+| `cpu_s` | 784.1 | 842.6 | 900, the bench's budget | |
 
-The tt run was `.venv/bin/python -m sim.blocks --corner tt` and the ss run `.venv/bin/python -m sim.blocks --corner ss --out /tmp/blk/bench_ss`. At tt the worst ripple comes from the ac reading at 1 MHz (4.52 ps pp), scaled by 2.87 to the 50 MHz run, and the 50 MHz run itself gives 2.93 ps pp. At ss the worst ripple also sits at 1 MHz, from the ac reading scaled by 1.39, and the 50 MHz run gives 1.66 ps pp. The ac run does not tell which path carries the ripple at 1 MHz.
+The tt run was `.venv/bin/python -m sim.blocks --corner tt` and the ss run `.venv/bin/python -m sim.blocks --corner ss --out /tmp/blk/bench_ss`. At tt the worst ripple is 37.5 ps pp at 2.0 MHz, nearly all of it from the gain beyond vreg (38.7 ps of open-loop time error, of which 1.6 ps come through vreg), so the ripple row fails there (`doc/notes/dco-supply-direct-path.md`). At ss the gain beyond vreg is 0.13 GHz/V, and the worst, 12.8 ps pp, sits at 1 MHz, where the path through vreg gives 19.2 ps of the 29.4 ps of open-loop time error. The model's phase step differs from the linear response by at most 5.3 ps at tt and 4.9 ps at ss, over the 60 cycles compared.
 
 | part | tt (CPU-s) | ss (CPU-s) |
 |---|---|---|
-| tuning | 252.2 | 133.1 |
-| exact codes and fine lag | 59.3 | 34.2 |
-| ladder | 14.8 | 13.2 |
-| LDO | 36.9 | 20.9 |
-| TDC | 92.8 | 78.5 |
-| divider limit | 47.0 | 53.8 |
-| divider restart | 67.6 | 54.9 |
-| ripple | 205.6 | 164.7 |
-| duty | 2.5 | 1.7 |
-| model phase step (Verilator build and run) | 60.6 | 46.2 |
-| jitter | | 104.7 |
-| `cpu_s` | 839.4 | 706.0 |
+| tuning | 303.1 | 197.3 |
+| exact codes and fine lag | 61.6 | 47.5 |
+| ladder | 15.7 | 17.0 |
+| LDO | 25.1 | 27.5 |
+| TDC | 106.8 | 104.9 |
+| divider limit | 68.2 | 72.7 |
+| divider restart | 79.3 | 99.5 |
+| ripple | 62.5 | 52.3 |
+| duty | 2.9 | 2.6 |
+| model phase step (Verilator build and run) | 58.8 | 67.4 |
+| jitter | | 153.9 |
+| `cpu_s` | 784.1 | 842.6 |
 
-CPU seconds grow with the machine's load. The tt run shared the machine with more runs than the ss run did, and an earlier tt run of the same parts on a quieter machine took 636.3 CPU-seconds.
+CPU seconds grow with the machine's load, which stood at a load average of 3 to 5 on its eight cores during these runs. An earlier form of the bench, whose ripple transients carried the ladder, took 636.3 CPU-seconds at tt on a quieter machine and 842.3 under load.
 
 The tuning curves at tt (`doc/tuning_tt.png`) are drawn by `sim/tuning_plot.py` from the tt run's `blocks.json`:
 

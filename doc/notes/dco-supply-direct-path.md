@@ -20,4 +20,4 @@ About 0.9 GHz/V is only 27 dB below the DCO's 20 GHz/V to vreg, so the LDO's 50 
 
 ## Fix
 
-The bench now reads each transient as a phasor and adds the gain beyond vreg, found at its lowest transient frequency, to the ac reading over the whole band. Its transients hold vref with a source, and at tt they give -0.920 + 0.148j GHz/V at 50 MHz and -0.891 + 0.124j at 100 MHz. At 10 MHz the reading is then 7.20 ps, against the 7.16 ps of the one-off transient with the ladder in. At tt the ripple reaches 34.4 ps peak-to-peak near 2 MHz, against the specification's 25 ps, so the design is not fixed yet. Supplying the fine and band lines from vreg, or from a filtered copy of vdd, would take the path away.
+The bench now reads each transient as a phasor and adds the magnitude of the gain beyond vreg, found at its lowest transient frequency, to the ac reading's over the whole band. Its transients hold vref with a source, and at tt they give -0.920 + 0.148j GHz/V at 50 MHz and -0.891 + 0.124j at 100 MHz. At 10 MHz the reading is then 8.0 ps, against the 7.16 ps of the one-off transient with the ladder in. At tt the ripple reaches 37.5 ps peak-to-peak near 2 MHz, against the specification's 25 ps, so the design is not fixed yet. Supplying the fine and band lines from vreg, or from a filtered copy of vdd, would take the path away.

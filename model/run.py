@@ -37,7 +37,7 @@ def sources():
 
 def build(out):
     """Verilator binary of the model's testbench in out/obj. Returns its path."""
-    work = Path(out) / "obj"
+    work = Path(out).resolve() / "obj"
     work.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
                "--top-module", "lovat_model_tb", "-Mdir", str(work), "-o", "lovat_model", *map(str, sources())]
@@ -52,10 +52,11 @@ def build(out):
     return work / "lovat_model"
 
 
-def simulate(binary, files, case, out, options=None):
-    """One case in its own folder. Returns its printed figures; a run that stops early or breaks an assertion fails."""
+def simulate(binary, files, case, out, options=None, allow_assertions=False):
+    """One case in its own folder. Returns its printed figures; a run that stops early fails, and so does one that
+    breaks an assertion unless the caller judges them."""
     tables = params.read_all(files)
-    folder = Path(out)
+    folder = Path(out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for k, table in enumerate(tables):
@@ -63,7 +64,10 @@ def simulate(binary, files, case, out, options=None):
         params.write(written[-1], table)
     arguments = [f"+params{k}={path}" for k, path in enumerate(written)] + [f"+case={case}", f"+errors={folder / 'errors.txt'}"]
     arguments += [f"+{name}={value}" for name, value in (options or {}).items()]
-    done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"{case}: the model binary {binary} can't be run: {error.strerror}") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     stated = [line[len("error: "):] for line in log.splitlines() if line.startswith("error: ")]
@@ -72,7 +76,9 @@ def simulate(binary, files, case, out, options=None):
     if done.returncode != 0 or COMPLETE not in log:
         raise ModelError(f"{case}: the simulation did not finish (exit {done.returncode}, see {folder / 'run.log'})")
     figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    if figures.get("assertions", 1) != 0:
+    if "assertions" not in figures:
+        raise ModelError(f"{case}: the run gave no assertion count (see {folder / 'run.log'})")
+    if figures["assertions"] != 0 and not allow_assertions:
         raise ModelError(f"{case}: {int(figures.get('assertions', 0))} assertions failed (see {folder / 'run.log'})")
     return figures
 
@@ -89,16 +95,21 @@ def read_errors(path):
 
 
 def phase_step(files, out, codes=None, kp=None, binary=None):
-    """The 60 ps phase step from lock at N = 16, at the codes for 16 x f_ref unless given. Errors are t_div - t_ref."""
+    """The 60 ps phase step from lock at N = 16. codes (band, tap, fine) default to those for 16 x f_ref, and kp
+    (mantissa, shift) to sim.loop's choice for them. Errors are t_div - t_ref, one a reference cycle from the step."""
     table = params.read_all(files)[0]
     target = N * table["f_ref"]
     band, tap, fine = codes or params.codes(table, target)
     gain = params.frequency(table, band, tap, fine) * table["dco_fine_rel"]
-    mantissa, shift, _ = kp or loop.proportional_gain(table["tdc_step"], gain, target)
+    mantissa, shift = (kp or loop.proportional_gain(table["tdc_step"], gain, target))[:2]
     binary = binary or build(out)
-    options = {"band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "ndiv": N,
-               "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES}
+    # the whole fine range is the inner window, so no handover moves the tap during the step
+    options = {"track_start": 1, "band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "ndiv": N,
+               "window_low": 0, "window_high": 127, "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES,
+               "stop_us": 40}
     figures = simulate(binary, files, "phase_step", Path(out) / "phase_step", options)
+    if figures.get("locked") != 1:
+        raise ModelError("phase_step: the loop did not lock at the preset codes before the step")
     if figures.get("unpaired", 1) != 0:
         raise ModelError("phase_step: a reference edge had no divided edge within half a period")
     times, errors = read_errors(Path(out) / "phase_step" / "errors.txt")

@@ -14,16 +14,16 @@ The specification's jitter row is a model estimate. ngspice's devices are silent
 
 Made by `.venv/bin/python -m model.budget --corner ss --plot doc/phase_noise_ss.png` (ss, 0.665 V, 125 °C, schematic with the kit cells as described in the README). The bench tuned the oscillator on its transistors to band 0, tap 111 and fine word 78 (0.610 MHz a fine LSB), read a 7.24 ps TDC step from `tb/tdc.sp` and set Kp to 5 x 2^2 / 16. At 0.9 of that Kp the loop has 6.22 MHz of bandwidth and 1.08 dB of peaking.
 
-| source | estimate (ps rms) | allocation (ps rms) |
-|---|---|---|
-| ring | 0.38 | 2.5 |
-| vreg | 1.52 | 1.8 |
-| TDC quantisation | 0.56 | 0.8 |
-| fine quantisation and sigma-delta | 0.14 | 1.0 |
-| divider and TDC devices | 0.5, not simulated | 0.5 |
-| total | 1.74 | 3.4 |
+| source | ss (ps rms) | tt (ps rms) | allocation at ss (ps rms) |
+|---|---|---|---|
+| ring | 0.38 | 0.37 | 2.5 |
+| vreg | 1.52 | 1.23 | 1.8 |
+| TDC quantisation | 0.56 | 0.42 | 0.8 |
+| fine quantisation and sigma-delta | 0.14 | 0.20 | 1.0 |
+| divider and TDC devices | 0.5, not simulated | 0.5, not simulated | 0.5 |
+| total | 1.74 | 1.46 | 3.4 |
 
-The run took 335 CPU-seconds, of which 108 were the estimate's own runs (kicks, frozen instants, regulator noise and the two tuning runs for its sensitivity) and the rest the nine tuning runs and the TDC bench. The total is against the specification's 5 ps and its 4 ps stretch. No other corner was run, and the divider's and TDC's own device noise was never simulated.
+The run at ss took 335 CPU-seconds, of which 108 were the estimate's own runs (kicks, frozen instants, regulator noise and the two tuning runs for its sensitivity) and the rest the nine tuning runs and the TDC bench. The total is against the specification's 5 ps and its 4 ps stretch, which hold at ss only. The tt column comes from the same command with `--corner tt` (band 1, tap 70, fine word 46, 5.28 ps TDC step, Kp 3 x 2^2 / 16, 338 CPU-seconds) and is there for comparison. ff was not run, and the divider's and TDC's own device noise was never simulated.
 
 ![Output phase noise by source at ss](phase_noise_ss.png)
 
@@ -39,11 +39,11 @@ For the noise we freeze the ring at 16 instants of the last whole period before 
 
 The ring comes out at -100.6 dBc/Hz at 1 MHz free running, with its 1/f³ corner near 100 kHz. That corner is far inside the loop's bandwidth, so white noise gives 0.376 of the 0.383 ps. Nine of the ten ring devices carry 9 to 12% of the white part each. Nring5n, in series with the enable's foot device, carries 5% and the foot 2%. The PMOS devices carry most of the flicker. As a rough hand check, the usual white-noise figure for a ring of equal inverters, (8/3η)(kT/P)(V_DD/V_char)(f0/Δf)², gives -99 dBc/Hz with the ring's 4.6 mW at ss, η = 0.75 and V_DD/V_char = 2, the last two assumed.
 
-Two checks were run once at ss. Kicks of 8 fC moved the edges by 1.98 times as much as kicks of 4 fC (rms over 24 kicks), so the kicks are small enough. With 200 steps a cycle the fitted sensitivity moved by 1.7 s/C rms, less than the 2.2 s/C between two 200-step runs with different kick schedules, and the run cost 112 CPU-seconds against 53.
+Three checks were run once at ss, each a call of `kick_run` from a Python session with one setting of `model/budget.py` changed (the kick charge, the kicked node, or the steps a cycle); no command of the project makes them again. The ring1 run is the one above. Kicks of 8 fC moved the edges by 1.98 times as much as kicks of 4 fC (rms over 24 kicks), so the kicks are small enough. The fitted sensitivity of the 100-step run was 1.7 s/C rms from that of a 200-step run with 30 kicks every eight periods, and a 200-step run with the 100-step run's own schedule was 2.2 s/C from it, so the step size does not limit the fit. The 200-step runs cost 112 and 185 CPU-seconds against 53.
 
 ## vreg
 
-`tb/vreg_noise.sp` holds the ladder at the tuned tap with its bypass open, the LDO, and the DCO held by en at the tuned band and fine word, as `tb/ldo.sp` and `tb/ladder.sp` do. The DCO's own devices are left out of the spectrum, because the held ring's ballast and its driver add about 22 nV/√Hz that the running ring does not have. Two tuning runs three taps either side of the tuned one give the DCO's sensitivity, 13.26 GHz a volt at ss.
+`tb/vreg_noise.sp` holds the ladder at the tuned tap with its bypass open, the LDO, and the DCO held by en at the tuned band and fine word, as `tb/ldo.sp` and `tb/ladder.sp` do. The DCO's own devices are left out of the spectrum, because the held ring's ballast and its driver add about 22 nV/√Hz that the running ring does not have, and the running ring's own noise is the ring term. Two tuning runs three taps either side of the tuned one give the DCO's sensitivity, 13.26 GHz a volt at ss. At tt the deck gives 15.6 nV/√Hz at 100 kHz, within the 15.6 to 16.9 nV/√Hz that `tb/ladder.sp` gives at tt through the ladder and LDO.
 
 | offset | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|---|

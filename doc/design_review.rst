@@ -25,20 +25,20 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - With 45 mV of dropout at ss the pass device is in triode and the LDO gives 21 to 27 dB, not 38.
      - high
      - vreg at most 0.545 V at 0.665 V (120 mV of dropout), with the ring and bands sized to reach 4.0 GHz there.
-     - ``tb/ldo.sp`` rejection at 1, 2.5 and 10 MHz; ripple row (*planned*)
+     - ``tb/ldo.sp`` rejection at 1, 2.5 and 10 MHz; ripple row of the ``blocks`` bench
    * - R3
      - 2 mV at 2.5 MHz reaches vreg through both the LDO and the ladder, 41 to 84 ps peak-to-peak against 25 ps.
      - high
      - An RC filter (pole at most 10 kHz) after the tap switches, bypassed for one reference cycle at each tap
        change, and 38 dB from the LDO, so vdd reaches vreg at least 33 dB down from 1 to 10 MHz.
-     - ``tb/ladder.sp`` and ``tb/ldo.sp`` rejection; ripple row (*planned*)
+     - ``tb/ladder.sp`` and ``tb/ldo.sp`` rejection; ripple row of the ``blocks`` bench (misses at tt, R24)
    * - R4
      - 10 nV/√Hz of ladder noise at vreg gives 4.4 ps rms at 4 GHz.
      - high
      - vreg noise at most 4 nV/√Hz above 100 kHz: OTA input-pair gm of at least 7 mS and the ladder noise
        filtered by the vref RC. The budget integrates each term against the loop's own error transfer.
-     - ``tb/ldo.sp`` and ``tb/ladder.sp`` .noise; ``model/budget.py`` at ss gives 1.52 ps from vreg against 1.8 and
-       1.74 ps in all (``doc/jitter-budget.md``); the jitter row through the blocks bench
+     - ``tb/ldo.sp`` and ``tb/ladder.sp`` .noise; jitter row of the ``blocks`` bench at ss through
+       ``model/budget.py`` (1.72 ps rms in all, 1.52 ps from vreg against 1.8; ``doc/jitter-budget.md``)
    * - R5
      - The reference's clock buffer to 40 flops is missing from the div_clk path, so in lock div_clk sits 20 to
        45 ps from ref.
@@ -94,7 +94,8 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - Power-of-two loop gains leave the bandwidth anywhere from 4.7 to 11.4 MHz.
      - medium
      - Kp as a 3-bit mantissa and a shift, Ki = Kp/64 exactly, and one normalisation factor for both.
-     - ``tests/logic/pi_decode_tb.sv`` (Ki = Kp/64, rails, sigma-delta average); bandwidth rows (*planned*, model)
+     - ``tests/logic/pi_decode_tb.sv`` (Ki = Kp/64, rails, sigma-delta average); bandwidth and peaking rows of the
+       ``blocks`` bench
 
 Second review
 -------------
@@ -163,7 +164,7 @@ below names the change that answers it and the run that shows it; runs marked *p
        reference is a pulse source into a kit buffer. The ten-cycle run still costs about 47 CPU-minutes at tt
        against 15, so sign-off runs the loop at tt alone (``transistor-run-cost`` in ``signoff/pending``).
      - ``doc/notes/loop-run-cost.md`` (lever table at tt); the loop bench prints each run's CPU seconds and time
-       points a ns, and ``cpu_s``; the blocks bench prints ``cpu_s``
+       points a ns, and ``cpu_s``; the blocks bench prints each part's CPU seconds and ``cpu_s`` (784 at tt, 843 at ss)
    * - R13
      - The free-running ring and the self-biased restorer leave the whole transistor deck with no operating point.
      - high
@@ -225,9 +226,10 @@ below names the change that answers it and the run that shows it; runs marked *p
    * - R21
      - The loop carries more delay than the bandwidth budget assumed.
      - medium
-     - ``model/response.py`` and the real-number model carry the two cycles of latency and the fine gates' lag as
-       built. No cycle was cut, because the peaking stays below 2 dB.
-     - bandwidth and peaking rows of the blocks bench
+     - ``model/response.py`` carries two cycles of latency and the fine gates' lag as the blocks bench measures it,
+       the mean of the mean delays of a fine-word step each way (1.12 ns at tt, 1.61 ns at ss, against the 0.84 ns
+       RC). Peaking is 0.99 dB at tt and 1.00 dB at ss, so no cycle was cut.
+     - bandwidth and peaking rows of the ``blocks`` bench
    * - R22
      - An out-of-range N is silently clamped.
      - low
@@ -242,3 +244,11 @@ below names the change that answers it and the run that shows it; runs marked *p
      - Not fixed. The mismatch bench takes each aperture in the middle of its window and prints both widths. A
        faster clock edge at the flop pins or another flop has not been tried.
      - ``mismatch`` bench (hysteresis_even_ps and hysteresis_odd_ps) at tt
+   * - R24
+     - 2 mV on vdd moves the DCO's frequency by about 1.8 MHz at tt outside vreg, so the ripple reaches 37.5 ps pp
+       near 2 MHz.
+     - high
+     - Not fixed. The gain of -0.92 GHz/V from vdd has no memory and is negative, which fits the fine and band
+       switch gates at vdd. Supplying those lines from vreg or a filtered vdd would remove it
+       (``doc/notes/dco-supply-direct-path.md``).
+     - ripple row of the ``blocks`` bench at tt and ss; a one-off 10 MHz transient (7.16 ps against 8.0 ps read)

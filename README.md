@@ -16,35 +16,57 @@ ref_clk ─► ref buffer ─┬────────────────
 
 ## Status
 
-Every analog block is a transistor subcircuit with its own bench, and the loop's logic runs in ngspice through d_cosim and Verilator. The loop bench (`sim/loop.py`, the sign-off bench `loop`) tunes the oscillator on its transistors at the corner, takes Kp from the TDC bench, and then makes the specification's two runs in place of the whole transistor loop: the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, started in lock. Both run at tt only for now, because the settling run alone costs about 40 CPU-minutes a corner (`doc/notes/loop-run-cost.md`); ss and ff stand in `signoff/pending` with every other open item, which CI prints.
+Every analog block is a transistor subcircuit with its own bench, the logic is complete in SystemVerilog (loop core, register block, reference watchdog), and the real-number model closes the logic's loops for the cases that transistors can't reach. CI runs `signoff run signoff/lovat.toml`, which judges five benches:
 
-### The loop at tt
+| bench | what it runs | corners |
+|---|---|---|
+| `blocks` (`sim/blocks.py`, `doc/blocks.md`) | every analog block on transistors, the model's parameter file from those runs, the loop rows of the model fed by them, supply ripple, spine duty and, at ss, the jitter estimate | tt, ss, ff |
+| `loop` (`sim/loop.py`) | tuning on transistors, the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors | tt |
+| `mismatch` (`sim/mismatch.py`) | the TDC's zero with the divider's output stage over 20 fixed seeds of 10 mV threshold offsets | tt, ss, ff |
+| `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 32 cases, and the Icarus reset test | none |
 
-| figure | value | limit | run |
-|---|---|---|---|
-| lock time from a 60 ps phase error (ns) | 36.0 | at most 160 | settling run, A |
-| largest phase error after 160 ns (ps) | 6.7 | at most 20 | settling run, A |
-| divided periods that did not hold 16 DCO cycles | 0 of 10 | none | transistor run, B |
-| corrections of the wrong sign | 0 of 4 judged | none | transistor run, B |
-| analog power over the last reference period (mW) | 8.342 | at most 32 | transistor run, B |
+The loop bench runs at tt only in sign-off, because its two runs cost about 95 CPU-minutes a corner (`doc/notes/loop-run-cost.md`). It was run once by hand at ss and ff (`doc/notes/loop-corners.md`). Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints.
 
-- Run A: `.venv/bin/python -m sim.loop --corner tt --only settle`, made with the co-simulation library of this tree. It tuned the oscillator to band 1, tap 70 and fine word 46 with -0.796 MHz a fine LSB, read a 5.28 ps TDC step and set Kp to 3 x 2^2 / 16. The settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) started 60.1 ps late at the TDC pins, stayed within 20 ps from 36.0 ns on, and its largest error after 160 ns was 6.7 ps, for 3,050 CPU-seconds (169.5 ns, 18.0 CPU-seconds and 505 time points a simulated ns). The earlier runs with the library built before the reset fix gave the same three figures (`doc/lock_tt.png` is from one of them, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`).
-- Run B: `.venv/bin/python -m sim.loop --corner tt --only transistor`, every analog block on transistors and the logic co-simulated. It started with the divided edge 12.9 ps after the reference edge, inside the 20 ps lock window, and the errors then ran to -32.6 ps over ten periods, because the ring ran about 4 MHz (five fine LSBs) above the tuning runs' figure for the preset word and the PI's integrator had not caught up (`doc/notes/loop-transistor-phase.md`). It cost 2,853 CPU-seconds for 60.8 ns (46.9 a simulated ns).
+### The loop
 
-The sign-off run in CI makes both runs again and judges its own figures; these tables give the runs named above. The whole loop on transistors for 250 ns (`make full-loop`, one run, `doc/full-loop.md`, `doc/lock_full_tt.png`) counted right and corrected with the right sign in every period but stayed within 20 ps only from 212 ns, with 24.6 ps after 160 ns, because the ring runs about 4 MHz above the tuning runs' figure for the preset word; that miss is in `signoff/pending`.
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| lock time from a 60 ps phase error (ns) | 36.0 | 36.0 | 36.0 | at most 160 | settling run |
+| largest phase error after 160 ns (ps) | 6.7 | 10.47 | 6.17 | at most 20 | settling run |
+| divided periods that did not hold 16 DCO cycles | 0 of 10 | 0 of 10 | see below | none | transistor run |
+| corrections of the wrong sign | 0 of 4 judged | 1 of 6 judged | see below | none | transistor run |
+| analog power over the last reference period (mW) | 8.342 | 7.439 | | at most 32 at tt | transistor run |
+
+- tt: `.venv/bin/python -m sim.loop --corner tt --only settle` and `--only transistor`, before the settling deck was changed to power up from 0 V. The settling run cost 3,050 CPU-seconds and the transistor run 2,853 (60.8 ns, 46.9 a simulated ns). `doc/lock_tt.png` is the settling run, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`.
+- ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods because the ring ran 0.14% slow against the tuning runs' figure for the preset word. It cost 3,474 CPU-seconds (56.8 a simulated ns).
+
+The whole loop on transistors for 250 ns at tt (`make full-loop`, one run, `doc/full-loop.md`, `doc/lock_full_tt.png`) counted right and corrected with the right sign in every period but stayed within 20 ps only from 212 ns, with 24.6 ps after 160 ns, because the ring runs about 4 MHz above the tuning runs' figure for the preset word. That miss is in `signoff/pending`.
+
+### The logic
+
+The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, closes the PI with the integrator frozen on saturated cycles after a divider restart, calibrates the coarse-to-fine ratio and the loop gain, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift. A saturated TDC word keeps the sign of the last in-range word. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys synthesises `lovat_top` to 7,263 generic cells, 1,175 of them flops; the OpenROAD flow has not run on it yet.
+
+`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 13 Icarus unit benches (782 checks, 0 failures, about 140 CPU-seconds). The logic bench (`.venv/bin/python -m model.logic_bench`, about 130 CPU-seconds with the Verilator build) passes 31 of its 32 cases: cold starts at 16 reference phases, restart landings across -151 to +68 ps, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, N from 16 to 15, a forced slip, refused register writes and a search against a divider that fails above 4.2 GHz. The temperature-ramp case misses (lock falls at each of six handovers and the phase error reaches 61.3 ps against 60, `doc/notes/model-ramp-handover.md`). The reset test gives 0 unknown output bits.
 
 ## Results
 
-The sign-off bench `blocks` runs the LDO and the DCO on transistors at each corner, with vref at the ladder tap's dc level and the fine word at mid-range, and takes each frequency from 2 to 6 ns after the ring's enable rises. The overlap is taken at two pairs of adjacent taps, the ones nearest 3.0 GHz and 4.0 GHz. The figures below come from `.venv/bin/python -m sim.blocks --corner C` (schematic, kit cells as described under Layout), one run a corner.
+The figures below come from `.venv/bin/python -m sim.blocks --corner tt` and `--corner ss`, one run each (schematic, with the kit cells as described under Layout). The ff column of the range rows is from the earlier form of the bench, which gave the range only.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | highest frequency, band 0 at tap 127 (GHz) | 6.768 | 4.315 | 10.70 | at least 4.0 |
-| lowest frequency, band 3 at tap 0 (GHz) | 1.361 | 1.032 | 2.126 | at most 3.0 |
-| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 66.84 | 69.86 | 57.17 | at least 25 |
-| CPU seconds of the bench | 183.0 | 153.4 | 264.0 | |
+| lowest frequency, band 3 at tap 0 (GHz) | 1.361 | 1.031 | 2.126 | at most 3.0 |
+| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 59.04 | 69.86 | 57.17 | at least 25 |
+| bandwidth over N = 12 to 16 (MHz, model) | 7.34 to 7.51 | 7.49 to 7.68 | | 4 to 14 |
+| jitter-transfer peaking (dB, model) | 0.99 | 1.00 | | at most 2.5 |
+| added jitter for 2 mV on vdd (ps pp) | 37.5 | 12.8 | | at most 25 |
+| spine duty at 3.0 and 4.0 GHz (%) | 49.24 to 49.29 | 48.29 to 48.60 | | 45 to 55 |
+| jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms, estimate) | | 1.72 | | at most 5 |
+| CPU seconds of the bench | 784.1 | 842.6 | | |
 
-The CPU seconds were taken before the tuning deck stopped running its analyses twice (`doc/notes/sim-batch-rerun.md`).
+The ripple misses at tt, because vdd reaches the DCO's frequency outside the LDO (`doc/notes/dco-supply-direct-path.md`). The tuning curves at tt are in `doc/tuning_tt.png`. The jitter is an estimate from simulated sensitivities and device noise (`doc/jitter-budget.md`, `doc/phase_noise_ss.png`): at ss the ring gives 0.38 ps, vreg 1.52, the TDC's quantisation 0.56 and the fine quantisation 0.14, and the divider's and TDC's own device noise, never simulated, is carried at 0.5 ps.
+
+The mismatch bench (`.venv/bin/python -m sim.mismatch --corner tt`, and `signoff sim signoff/lovat.toml mismatch --corner ss` and `ff`) gave a worst TDC zero over 20 seeds of 6.10 ps at tt, 8.12 at ss and 4.83 at ff, against 20, for 560, 787 and 744 CPU-seconds. The kit flops' apertures move with their previous bit by 5.0 ps on the even taps and 1.5 ps on the odd ones at tt (`doc/notes/tdc-flop-hysteresis.md`).
 
 The block benches give the figures below, each from `.venv/bin/python -m sim.deck tb/NAME.sp --corner C` (`make bench B=NAME CORNER=C`), at schematic level.
 
@@ -84,9 +106,16 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 
 | command | what it does |
 |---|---|
-| `make lock` | builds the co-simulation library and runs the closed-loop bench at tt: the tuning points on transistors, the TDC bench for Kp, then the settling run and the ten-cycle transistor run side by side, about an hour |
+| `make lock` (`CORNER=ss`) | builds the co-simulation library and runs the closed-loop bench at one corner, tt by default: the tuning points on transistors, the TDC bench for Kp, then the settling run and the ten-cycle transistor run side by side, about an hour and 95 CPU-minutes; sign-off runs it at tt only |
 | `make full-loop` | the whole loop on transistors for 250 ns at tt from a 60 ps phase error, about 3.3 CPU-hours; not in CI. Its one run missed the lock time and error (`doc/full-loop.md`) |
-| `make blocks` | the sign-off blocks bench at one corner |
+| `make blocks` | the sign-off blocks bench at one corner, about 14 CPU-minutes |
+| `.venv/bin/python -m sim.mismatch --corner tt` | the mismatch bench at one corner, 9 to 13 CPU-minutes |
+| `.venv/bin/python -m model.logic_bench` | the logic's self-checking bench around the model, about two minutes |
+| `.venv/bin/python -m model.run --params FILE --out DIR` | the model's 60 ps phase step from lock at N = 16, from a parameter file that `sim.blocks` writes |
+| `.venv/bin/python -m model.ramp --params F1 --params F2 --params F3` | the model's temperature ramp from block files at -40, 25 and 125 °C (no measured files exist yet) |
+| `.venv/bin/python -m model.budget --corner ss` | the jitter estimate at one corner, with its own tuning runs and TDC bench, about 6 CPU-minutes |
+| `bash tests/logic/run.sh` | lints the RTL and runs the logic's unit benches in Icarus |
+| `bash tests/logic/reset.sh` | the reset test of `lovat_top`, which prints reset_x_bits |
 | `make test` | runs the project's own tests, then `signoff run signoff/lovat.toml`, and prints the open items |
 | `make bench B=dco CORNER=ss` | one block bench at one corner |
 
@@ -99,8 +128,9 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | ip/ | one hand-written subcircuit a block, with `wire.spice` (0.15 fF on every local net) and `wire_double.spice` |
 | build/kit/ | the kit's cells with only the capacitance of their extracted wiring, written by `make kit` from the kit's SPICE netlist and given to signoff through each kit cell's `netlist` key (`doc/notes/loop-run-cost.md`); not committed |
 | tb/ | ngspice benches, one a block, and the loop decks |
-| rtl/ | the logic and the d_cosim wrapper, with `build_cosim.sh` |
-| sim/ | the bench runner, the edge measurements and the closed-loop bench |
+| rtl/ | the loop core, the APB register block, the reference watchdog and the top `lovat_top`, and the d_cosim wrapper with `build_cosim.sh` |
+| model/ | real-number models of the blocks around the logic's RTL, their runner, the logic and ramp benches, the loop's linear response and the jitter budget (`model/README.md`) |
+| sim/ | the bench runner, the edge measurements, the blocks, closed-loop and mismatch benches |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | design notes, the design review and the co-simulation interface |
+| doc/ | design notes, the design review, the logic and register documents, the blocks bench and jitter budget, and the plots |
 | tests/ | tests of the measurement code and the logic's unit benches |

@@ -351,7 +351,7 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
     for ndiv, (model, norm, measured) in loops.items():
         one = gains[ndiv]
         bandwidth, peaking = rows[ndiv]
-        print(f"  N = {ndiv}: band {one['band']}, tap {one['tap']}, {one['gain'] / 1e6:.3f} MHz per fine LSB at "
+        print(f"  at N {ndiv}: band {one['band']}, tap {one['tap']}, {one['gain'] / 1e6:.3f} MHz per fine LSB at "
               f"{one['f'] / 1e9:.3f} GHz, norm {norm}{'' if measured else ' (gain step out of range, preset kept)'}, loop gain "
               f"{model.gain:.3f}, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
     bandwidths = [row[0] for row in rows.values()]

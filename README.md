@@ -33,12 +33,12 @@ The loop bench runs at tt only in sign-off, because its two runs cost about 95 C
 |---|---|---|---|---|---|
 | lock time from a 60 ps phase error (ns) | 36.0 | 36.0 | 36.0 | at most 160 | settling run |
 | largest phase error after 160 ns (ps) | 6.7 | 10.47 | 6.17 | at most 20 | settling run |
-| divided periods that did not hold 16 DCO cycles | 0 of 10 | 0 of 10 | see below | none | transistor run |
-| corrections of the wrong sign | 0 of 4 judged | 1 of 6 judged | see below | none | transistor run |
-| analog power over the last reference period (mW) | 8.342 | 7.439 | | at most 32 at tt | transistor run |
+| divided periods that did not hold 16 DCO cycles | 0 of 10 | 0 of 10 | 0 of 10 | none | transistor run |
+| corrections of the wrong sign | 0 of 4 judged | 1 of 6 judged | 0 of 7 judged | none | transistor run |
+| analog power over the last reference period (mW) | 8.342 | 7.439 | 10.733 | at most 32 at tt | transistor run |
 
 - tt: `.venv/bin/python -m sim.loop --corner tt --only settle` and `--only transistor`, before the settling deck was changed to power up from 0 V. The settling run cost 3,050 CPU-seconds and the transistor run 2,853 (60.8 ns, 46.9 a simulated ns). `doc/lock_tt.png` is the settling run, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`.
-- ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods because the ring ran 0.14% slow against the tuning runs' figure for the preset word. It cost 3,474 CPU-seconds (56.8 a simulated ns).
+- ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods because the ring ran 0.14% slow against the tuning runs' figure for the preset word. It cost 3,474 CPU-seconds (56.8 a simulated ns). At ff the errors ran from 15.8 to -70.6 ps (3,694 CPU-seconds, 61.2 a simulated ns).
 
 The whole loop on transistors for 250 ns at tt (`make full-loop`, one run, `doc/full-loop.md`, `doc/lock_full_tt.png`) counted right and corrected with the right sign in every period but stayed within 20 ps only from 212 ns, with 24.6 ps after 160 ns, because the ring runs about 4 MHz above the tuning runs' figure for the preset word. That miss is in `signoff/pending`.
 
@@ -50,21 +50,21 @@ The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD,
 
 ## Results
 
-The figures below come from `.venv/bin/python -m sim.blocks --corner tt` and `--corner ss`, one run each (schematic, with the kit cells as described under Layout). The ff column of the range rows is from the earlier form of the bench, which gave the range only.
+The figures below come from `.venv/bin/python -m sim.blocks --corner tt` and `--corner ss`, and `signoff sim signoff/lovat.toml blocks --corner ff`, one run each (schematic, with the kit cells as described under Layout).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| highest frequency, band 0 at tap 127 (GHz) | 6.768 | 4.315 | 10.70 | at least 4.0 |
-| lowest frequency, band 3 at tap 0 (GHz) | 1.361 | 1.031 | 2.126 | at most 3.0 |
-| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 59.04 | 69.86 | 57.17 | at least 25 |
-| bandwidth over N = 12 to 16 (MHz, model) | 7.34 to 7.51 | 7.49 to 7.68 | | 4 to 14 |
-| jitter-transfer peaking (dB, model) | 0.99 | 1.00 | | at most 2.5 |
-| added jitter for 2 mV on vdd (ps pp) | 37.5 | 12.8 | | at most 25 |
-| spine duty at 3.0 and 4.0 GHz (%) | 49.24 to 49.29 | 48.29 to 48.60 | | 45 to 55 |
+| highest frequency, band 0 at tap 127 (GHz) | 6.768 | 4.315 | 10.705 | at least 4.0 |
+| lowest frequency, band 3 at tap 0 (GHz) | 1.361 | 1.031 | 2.125 | at most 3.0 |
+| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 59.04 | 69.86 | 56.41 | at least 25 |
+| bandwidth over N = 12 to 16 (MHz, model) | 7.34 to 7.51 | 7.49 to 7.68 | 7.24 to 7.36 | 4 to 14 |
+| jitter-transfer peaking (dB, model) | 0.99 | 1.00 | 0.98 | at most 2.5 |
+| added jitter for 2 mV on vdd (ps pp) | 37.5 | 12.8 | 51.7 | at most 25 |
+| spine duty at 3.0 and 4.0 GHz (%) | 49.24 to 49.29 | 48.29 to 48.60 | 49.44 to 49.51 | 45 to 55 |
 | jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms, estimate) | | 1.72 | | at most 5 |
-| CPU seconds of the bench | 784.1 | 842.6 | | |
+| CPU seconds of the bench | 784.1 | 842.6 | 692.7 | |
 
-The ripple misses at tt, because vdd reaches the DCO's frequency outside the LDO (`doc/notes/dco-supply-direct-path.md`). The tuning curves at tt are in `doc/tuning_tt.png`. The jitter is an estimate from simulated sensitivities and device noise (`doc/jitter-budget.md`, `doc/phase_noise_ss.png`): at ss the ring gives 0.38 ps, vreg 1.52, the TDC's quantisation 0.56 and the fine quantisation 0.14, and the divider's and TDC's own device noise, never simulated, is carried at 0.5 ps.
+The ripple misses at tt and ff, because vdd reaches the DCO's frequency outside the LDO (`doc/notes/dco-supply-direct-path.md`). The tuning curves at tt are in `doc/tuning_tt.png`. The jitter is an estimate from simulated sensitivities and device noise (`doc/jitter-budget.md`, `doc/phase_noise_ss.png`): at ss the ring gives 0.38 ps, vreg 1.52, the TDC's quantisation 0.56 and the fine quantisation 0.14, and the divider's and TDC's own device noise, never simulated, is carried at 0.5 ps.
 
 The mismatch bench (`.venv/bin/python -m sim.mismatch --corner tt`, and `signoff sim signoff/lovat.toml mismatch --corner ss` and `ff`) gave a worst TDC zero over 20 seeds of 6.10 ps at tt, 8.12 at ss and 4.83 at ff, against 20, for 560, 787 and 744 CPU-seconds. The kit flops' apertures move with their previous bit by 5.0 ps on the even taps and 1.5 ps on the odd ones at tt (`doc/notes/tdc-flop-hysteresis.md`).
 

@@ -16,3 +16,20 @@ Sign-off runs the loop bench at tt only, because at every corner its two runs wo
 | CPU seconds of the bench | 3,065 | 3,096 | |
 
 The ss run started from an operating point, as the settling deck did then. At ff that deck found none (a singular matrix at the TDC's trim devices, with gmin and source stepping both failing), so the deck now powers up from 0 V over 0.5 ns with the logic released at 0.7 ns, and the ff run used it. Both runs co-simulated the logic as it stood before the loss-of-lock, calibration and integrator-freeze work was merged, which in track start gave the same outputs as the new logic in a one-off Icarus comparison over three start phases and a frequency step (not kept). The tt figures in the README are from sign-off's own run.
+
+## Ten cycles on transistors
+
+The ten-cycle transistor runs were made afterwards with `--only transistor` at each corner, with the logic after the merge co-simulated.
+
+| figure | ss | ff | limit |
+|---|---|---|---|
+| divided period before the reference started (ns) | 4.0057 | 3.9995 | |
+| phase errors over the ten periods (ps) | 2.7 to -40.1 | 15.8 to -70.6 | |
+| divided periods that did not hold 16 DCO cycles | 0 of 10 | 0 of 10 | none |
+| corrections of the wrong sign | 1 of 6 judged | 0 of 7 judged | none |
+| analog power (mW) | 7.439 | 10.733 | |
+| CPU seconds of the run (a simulated ns) | 3,474 (56.8) | 3,694 (61.2) | |
+
+At ss the first judged cycle, an error of -10.7 ps (1.48 TDC steps against the 1.2 that the bench needs to judge a cycle), left the fine word at its start value two and a half periods later, and the bench counts a zero correction against a judged error as a wrong sign. The later five judged cycles moved the word the right way by 1 to 5 LSBs. A TDC step and a half can read as a single code at this corner, where the kit flops' apertures move by 7.4 ps with their previous bit (the mismatch bench at ss), and one code gives 1.25 LSB, which the sigma-delta can leave at the start word for a cycle.
+
+At both corners the errors run away at 5 to 12 ps a period from the moment the logic is released, although the divided period before that was within 0.15% of 4 ns. The logic's release opens the ladder's bypass, and the bypass's charge leaves vref -0.33 tap step off at ss and +0.40 at ff four nanoseconds later (`ladder-bypass-injection` in `signoff/pending`), a frequency offset of several tenths of a percent that the integrator takes many periods to carry. This is the same mechanism as the 4 MHz offset of the 250 ns run at tt (`doc/full-loop.md`), and it is not fixed.

@@ -32,4 +32,4 @@ The ten-cycle transistor runs were made afterwards with `--only transistor` at e
 
 At ss the first judged cycle, an error of -10.7 ps (1.48 TDC steps against the 1.2 that the bench needs to judge a cycle), left the fine word at its start value two and a half periods later, and the bench counts a zero correction against a judged error as a wrong sign. The later five judged cycles moved the word the right way by 1 to 5 LSBs. A TDC step and a half can read as a single code at this corner, where the kit flops' apertures move by 7.4 ps with their previous bit (the mismatch bench at ss), and one code gives 1.25 LSB, which the sigma-delta can leave at the start word for a cycle.
 
-At both corners the errors run away at 5 to 12 ps a period from the moment the logic is released, although the divided period before that was within 0.15% of 4 ns. The logic's release opens the ladder's bypass, and the bypass's charge leaves vref -0.33 tap step off at ss and +0.40 at ff four nanoseconds later (`ladder-bypass-injection` in `signoff/pending`), a frequency offset of several tenths of a percent that the integrator takes many periods to carry. This is the same mechanism as the 4 MHz offset of the 250 ns run at tt (`doc/full-loop.md`), and it is not fixed.
+At both corners the errors run away at 5 to 12 ps a period from the moment the logic is released, although the divided period before that was within 0.15% of 4 ns. The release opens the ladder's bypass, and vreg (the run's `supply.txt`) moved by -0.29 mV at ss and +0.33 mV at ff within 5 ns of it and stayed there, about a fifth of a tap step. That shift has opposite signs at the two corners while the errors drift the same way, so it does not explain the drift alone, and the cause is not settled. The 250 ns run at tt shows the same kind of offset (`doc/full-loop.md`).

@@ -38,7 +38,7 @@ The loop bench runs at tt only in sign-off, because its two runs cost about 95 C
 | analog power over the last reference period (mW) | 8.342 | 7.439 | 10.733 | at most 32 at tt | transistor run |
 
 - tt: `.venv/bin/python -m sim.loop --corner tt --only settle` and `--only transistor`, before the settling deck was changed to power up from 0 V. The settling run cost 3,050 CPU-seconds and the transistor run 2,853 (60.8 ns, 46.9 a simulated ns). `doc/lock_tt.png` is the settling run, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`.
-- ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods because the ring ran 0.14% slow against the tuning runs' figure for the preset word. It cost 3,474 CPU-seconds (56.8 a simulated ns). At ff the errors ran from 15.8 to -70.6 ps (3,694 CPU-seconds, 61.2 a simulated ns).
+- ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods, a drift that starts at the logic's release and whose cause is not settled. It cost 3,474 CPU-seconds (56.8 a simulated ns). At ff the errors ran from 15.8 to -70.6 ps (3,694 CPU-seconds, 61.2 a simulated ns).
 
 The whole loop on transistors for 250 ns at tt (`make full-loop`, one run, `doc/full-loop.md`, `doc/lock_full_tt.png`) counted right and corrected with the right sign in every period but stayed within 20 ps only from 212 ns, with 24.6 ps after 160 ns, because the ring runs about 4 MHz above the tuning runs' figure for the preset word. That miss is in `signoff/pending`.
 

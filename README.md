@@ -37,7 +37,7 @@ The loop bench runs at tt only in sign-off, because its two runs cost about 95 C
 | corrections of the wrong sign | 0 of 4 judged | 1 of 6 judged | 0 of 7 judged | none | transistor run |
 | analog power over the last reference period (mW) | 8.342 | 7.439 | 10.733 | at most 32 at tt | transistor run |
 
-- tt: `.venv/bin/python -m sim.loop --corner tt --only settle` and `--only transistor`, before the settling deck was changed to power up from 0 V. The settling run cost 3,050 CPU-seconds and the transistor run 2,853 (60.8 ns, 46.9 a simulated ns). `doc/lock_tt.png` is the settling run, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`.
+- tt: `.venv/bin/python -m sim.loop --corner tt --only settle` and `--only transistor`, before the settling deck was changed to power up from 0 V; sign-off's run of 8aaf97a, with that change, gave the same five figures. The settling run cost 3,050 CPU-seconds and the transistor run 2,853 (60.8 ns, 46.9 a simulated ns). `doc/lock_tt.png` is the settling run, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`.
 - ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods, a drift that starts at the logic's release and whose cause is not settled. It cost 3,474 CPU-seconds (56.8 a simulated ns). At ff the errors ran from 15.8 to -70.6 ps (3,694 CPU-seconds, 61.2 a simulated ns).
 
 The whole loop on transistors for 250 ns at tt (`make full-loop`, one run, `doc/full-loop.md`, `doc/lock_full_tt.png`) counted right and corrected with the right sign in every period but stayed within 20 ps only from 212 ns, with 24.6 ps after 160 ns, because the ring runs about 4 MHz above the tuning runs' figure for the preset word. That miss is in `signoff/pending`.
@@ -98,7 +98,16 @@ The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 14f6993 with an empty HOME, on this machine's eight cores, took 45 minutes 50 seconds of wall time and 92 CPU-minutes (`/usr/bin/time`), with the verdict SIGNOFF OPEN; the 250 ns transistor run of `make full-loop` shared the machine with it. The loop bench at tt sets the wall time: tuning and the TDC bench take about five minutes, then the settling run (2,345 CPU-seconds in that run) and the ten-cycle transistor run (2,557 CPU-seconds for 60.8 ns, 42.0 a simulated ns) go side by side; the bench's own `cpu_s` was 5,238.6. On two cores the same work needs about an hour.
+`bash .ci/run` on a clean clone of commit 8aaf97a with an empty HOME, on this machine's eight cores, took 71 minutes 19 seconds of wall time and 215 CPU-minutes (`/usr/bin/time`: 12,824 s user, 57 s system), with the verdict SIGNOFF OPEN and 13 of 25 specification items passed; nothing else ran on the machine. That is over the 50 minutes and 200 CPU-minutes that CI is held to, and on two cores it would need about 110 minutes (`ci-run-time` in `signoff/pending`). Each bench printed its own `cpu_s`:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` | 7,505.8 (settling run 3,355, transistor run 3,712) | stops at once | stops at once |
+| `blocks` | 815.2 | 901.5 | 933.3 |
+| `mismatch` | 730.2 | 794.4 | 726.3 |
+| `logic` (no corner) | 158.7 | | |
+
+The rest, about 315 CPU-seconds, is the venv, the co-simulation and kit builds, pytest and the logic's unit benches. The loop bench sets the wall time: its two runs start after the tuning runs and go side by side for about an hour, and they ran at 19.8 and 61.0 CPU-seconds a simulated ns while the other benches shared the machine, against 18.0 and 46.9 on a quieter one. In that run the loop gave the same figures at tt as the runs named under Status: lock at 36.0 ns, 6.7 ps after 160 ns, 16 counts in each of ten periods, no wrong sign in 4 judged cycles and 8.342 mW.
 
 ## Using it
 

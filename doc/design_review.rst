@@ -248,7 +248,9 @@ below names the change that answers it and the run that shows it; runs marked *p
      - 2 mV on vdd moves the DCO's frequency by about 1.8 MHz at tt outside vreg, so the ripple reaches 37.5 ps pp
        near 2 MHz.
      - high
-     - Not fixed. The gain of -0.92 GHz/V from vdd has no memory and is negative, which fits the fine and band
-       switch gates at vdd. Supplying those lines from vreg or a filtered vdd would remove it
-       (``doc/notes/dco-supply-direct-path.md``).
-     - ripple row of the ``blocks`` bench at tt and ss; a one-off 10 MHz transient (7.16 ps against 8.0 ps read)
+     - Not fixed. With the control-line drivers moved one group at a time onto a fixed supply, the band lines carry
+       nearly all of the -0.87 MHz a mV: each band switch is an NMOS whose gate sits at vdd and conducts only in part
+       near the top of the ring's swing. A PMOS beside each switch, or band gates from a quiet supply, would remove
+       the path (``doc/notes/dco-supply-direct-path.md``).
+     - ripple row of the ``blocks`` bench at tt, ss and ff; a one-off 10 MHz transient (7.16 ps against 8.0 ps read)
+       and the driver-supply runs of the note

@@ -8,7 +8,9 @@
 module lovat_handover #(
   parameter int HOLDOFF      = 16,
   parameter int TRACK_CYCLES = 256,
-  parameter int TRACK_SHIFT  = 2
+  // The whole correction is taken, because the ratio moves by 1.7 times over
+  // the temperature range and a fraction of it lags a ramp's handovers.
+  parameter int TRACK_SHIFT  = 0
 ) (
   input  logic               clk,
   input  logic               rst_n,

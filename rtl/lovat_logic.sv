@@ -1,8 +1,8 @@
 // Loop logic on ref_clk: start-up sequence, frequency search, PI, handover,
 // calibration and loss of lock. The analog sees preset codes and ldo_en from
-// reset, so the DCO and divider run before the first reference edge. Cold
-// start searches, closes the PI and calibrates, and track start closes the PI at
-// once on the preset codes and never calibrates.
+// reset, so the DCO and divider run before the first reference edge. Cold start
+// searches before it restarts the divider and closes the PI, and track start
+// does the same on the preset codes without the search.
 module lovat_logic (
   input  logic         ref_clk,
   input  logic         rst_n,
@@ -15,6 +15,9 @@ module lovat_logic (
   input  logic [6:0]   preset_fine,
   input  logic [2:0]   kp_mant,
   input  logic [2:0]   kp_shift,
+  input  logic [1:0]   gear_kp,
+  input  logic [2:0]   gear_ki,
+  input  logic [7:0]   gear_cycles,
   input  logic [7:0]   norm,
   input  logic [6:0]   window_low,
   input  logic [6:0]   window_high,
@@ -61,7 +64,7 @@ module lovat_logic (
 
   logic signed [5:0]  e, pi_e, forced_e;
   logic               e_valid, saturated, slip, pi_e_valid;
-  logic               pi_load, pi_closed, pi_selected, freeze, search_done, tap_changed;
+  logic               pi_load, pi_closed, pi_selected, freeze, gear, search_done, tap_changed;
   logic               search_start, search_linear, search_cancel, search_preset;
   logic               step_up, step_down, nudge_valid;
   logic               cal_start, cal_cancel, cal_done, force_e, cal_step_up, cal_step_down;
@@ -92,11 +95,11 @@ module lovat_logic (
 
   lovat_seq #(.W(W)) seq (
     .clk(ref_clk), .rst_n, .enable, .restart_request, .ndiv_load, .ref_lost, .track_start, .bypass_cycles,
-    .tap_changed, .search_done, .e, .e_valid, .saturated, .slip, .integral_word, .lock_window, .lock_count,
-    .slip_limit, .saturation_limit, .fd_done, .fd_distance, .fd_deadzone, .fd_outer, .fd_sleep, .cal_done,
-    .bypass, .search_start, .search_linear, .search_cancel, .search_preset, .restart, .pi_load, .pi_closed,
-    .pi_selected, .freeze, .cal_start, .cal_cancel, .handover_enable, .ratio_tracking, .fd_start(seq_fd_start), .fd_owned, .lock,
-    .lock_lost, .lost_cause, .state_full(state), .state_code
+    .gear_cycles, .tap_changed, .search_done, .e, .e_valid, .saturated, .slip, .integral_word, .lock_window,
+    .lock_count, .slip_limit, .saturation_limit, .fd_done, .fd_distance, .fd_deadzone, .fd_outer, .fd_sleep,
+    .cal_done, .bypass, .search_start, .search_linear, .search_cancel, .search_preset, .restart, .pi_load,
+    .pi_closed, .pi_selected, .freeze, .gear, .cal_start, .cal_cancel, .handover_enable, .ratio_tracking,
+    .fd_start(seq_fd_start), .fd_owned, .lock, .lock_lost, .lost_cause, .state_full(state), .state_code
   );
 
   // the FD serves the search and, in lock and after a loss, the sequencer
@@ -123,9 +126,9 @@ module lovat_logic (
   assign norm_used  = force_e ? 8'd64 : norm_held;
 
   lovat_pi pi (
-    .clk(ref_clk), .rst_n, .closed(pi_closed), .freeze(freeze || force_e), .load(pi_load), .load_value(search_fine),
-    .nudge_valid, .nudge, .e(pi_e), .e_valid(pi_e_valid), .kp_mant, .kp_shift, .norm(norm_used), .fine(pi_fine),
-    .integral_word, .integral_fine
+    .clk(ref_clk), .rst_n, .closed(pi_closed), .freeze(freeze || force_e), .gear(gear && !force_e), .gear_kp,
+    .gear_ki, .load(pi_load), .load_value(search_fine), .nudge_valid, .nudge, .e(pi_e), .e_valid(pi_e_valid),
+    .kp_mant, .kp_shift, .norm(norm_used), .fine(pi_fine), .integral_word, .integral_fine
   );
 
   lovat_cal cal (

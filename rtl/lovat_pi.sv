@@ -1,14 +1,17 @@
-// Proportional-integral filter from the TDC code to the fine word.
-// Both paths share one product e * kp_mant * norm << kp_shift, taken at 2^-10
-// fine LSB for the proportional term and at 2^-16 for the integral step, which
-// makes Ki = Kp/64 exact. The fraction of integrator plus proportional term
-// passes a first-order sigma-delta whose carry adds one fine LSB. While freeze
+// Proportional-integral filter from the TDC code to the fine word. Both paths
+// share one product e * kp_mant * norm << kp_shift, taken at 2^-10 fine LSB for
+// the proportional term and at 2^-16 for the integral step, so Ki = Kp/64 exactly
+// in the tracking gear, and the acquisition gear shifts each path further up. The
+// fraction passes a first-order sigma-delta onto the fine LSB, and while freeze
 // is high the integrator holds and the proportional path still acts.
 module lovat_pi (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               closed,
   input  logic               freeze,
+  input  logic               gear,
+  input  logic [1:0]         gear_kp,
+  input  logic [2:0]         gear_ki,
   input  logic               load,
   input  logic [6:0]         load_value,
   input  logic               nudge_valid,
@@ -24,37 +27,43 @@ module lovat_pi (
 );
 
   localparam int FRAC = 16;
-  localparam logic signed [31:0] TOP = 32'sd128 <<< FRAC;
+  localparam logic signed [39:0] TOP = 40'sd128 <<< FRAC;
 
-  logic signed [31:0] integral, integral_next, nudged, product, proportional;
+  logic signed [39:0] integral, integral_next, nudged, product, proportional, step;
   logic [FRAC+6:0]    sum;
   logic [FRAC-1:0]    residue, residue_next;
   logic [FRAC:0]      residue_sum;
   logic [7:0]         word;
   logic [6:0]         fine_next;
+  logic [3:0]         kp_extra;
+  logic [2:0]         ki_extra;
 
-  function automatic logic signed [31:0] clamp_word(input logic signed [31:0] value);
-    if (value < 0) return 32'sd0;
+  function automatic logic signed [39:0] clamp_word(input logic signed [39:0] value);
+    if (value < 0) return 40'sd0;
     if (value >= TOP) return TOP - 1;
     return value;
   endfunction
 
-  // |e * mant * norm| is at most 20 * 7 * 255, within 17 bits, before up to 7 shifts
+  // |e * mant * norm| is at most 20 * 7 * 255, within 17 bits, and the largest
+  // shift (7 + 6 + 3) keeps it within 34 bits
   logic signed [17:0] gain;
 
-  assign gain    = $signed({{12{e[5]}}, e}) * $signed({15'd0, kp_mant}) * $signed({10'd0, norm});
-  assign product = $signed({{14{gain[17]}}, gain}) <<< kp_shift;
+  assign gain     = $signed({{12{e[5]}}, e}) * $signed({15'd0, kp_mant}) * $signed({10'd0, norm});
+  assign product  = $signed({{22{gain[17]}}, gain}) <<< kp_shift;
+  assign kp_extra = gear ? 4'd6 + {2'd0, gear_kp} : 4'd6;
+  assign ki_extra = gear ? gear_ki : 3'd0;
+  assign step     = product <<< ki_extra;
 
   // nudges come in 1/16 fine LSB
-  assign nudged = integral + ($signed({{20{nudge[11]}}, nudge}) <<< (FRAC - 4));
+  assign nudged = integral + ($signed({{28{nudge[11]}}, nudge}) <<< (FRAC - 4));
 
   always_comb begin
     integral_next = integral;
     proportional  = '0;
     if (nudge_valid) integral_next = clamp_word(nudged);
     if (closed && e_valid) begin
-      if (!freeze) integral_next = clamp_word(integral_next + product);
-      proportional = product <<< 6;
+      if (!freeze) integral_next = clamp_word(integral_next + step);
+      proportional = product <<< kp_extra;
     end
   end
 
@@ -73,7 +82,7 @@ module lovat_pi (
       residue  <= '0;
       fine     <= '0;
     end else if (load) begin
-      integral <= $signed({9'd0, load_value, 16'd0});
+      integral <= $signed({17'd0, load_value, 16'd0});
       residue  <= '0;
       fine     <= load_value;
     end else if (closed) begin

@@ -33,6 +33,9 @@ module lovat_regs (
   output logic [7:0]   bypass_cycles,
   output logic [2:0]   kp_mant,
   output logic [2:0]   kp_shift,
+  output logic [1:0]   gear_kp,
+  output logic [2:0]   gear_ki,
+  output logic [7:0]   gear_cycles,
   output logic         norm_enable,
   output logic [7:0]   norm,
   output logic [3:0]   fd_log2m,
@@ -80,18 +83,22 @@ module lovat_regs (
   localparam logic [31:0] CTRL_MASK     = 32'h0000_0007;
   localparam logic [31:0] NDIV_MASK     = 32'h0000_001f;
   localparam logic [31:0] PRESET_MASK   = 32'hff7f_7f03;
-  localparam logic [31:0] LOOP_MASK     = 32'h00ff_0177;
+  localparam logic [31:0] LOOP_MASK     = 32'hffff_7d77;
   localparam logic [31:0] FD_MASK       = 32'hffff_ffff;
   localparam logic [31:0] HANDOVER_MASK = 32'h7f7f_7f7f;
   localparam logic [31:0] LOCK_MASK     = 32'h00f7_ff1f;
+
+  // The ratio resets to the ring's fine LSBs a tap at tt, its coarse step over its
+  // mean fine step at 4.0 GHz in band 0, rather than a round number.
+  localparam logic [6:0] RATIO_RESET = 7'd34;
 
   // reset values: a cold start at N = 16
   localparam logic [31:0] CTRL_RESET     = 32'h0000_0001;
   localparam logic [31:0] NDIV_RESET     = 32'h0000_0010;
   localparam logic [31:0] PRESET_RESET   = 32'h4040_4601;
-  localparam logic [31:0] LOOP_RESET     = 32'h0040_0123;
+  localparam logic [31:0] LOOP_RESET     = 32'h4040_3523;
   localparam logic [31:0] FD_RESET       = 32'h4008_02b8;
-  localparam logic [31:0] HANDOVER_RESET = 32'h3232_5f20;
+  localparam logic [31:0] HANDOVER_RESET = {1'b0, RATIO_RESET, 1'b0, RATIO_RESET, 16'h5f20};
   localparam logic [31:0] LOCK_RESET     = 32'h0042_2003;
 
   // config_word and status word layouts
@@ -235,7 +242,7 @@ module lovat_regs (
                         sticky_refused, status_pclk[CAL_AT], ref_lost_sync, sticky_lock_lost,
                         lock_sync && !ref_lost_sync};
 
-  assign loop_word     = {8'd0, status_pclk[NORM_AT +: 8], loop_q[15:0]};
+  assign loop_word     = {loop_q[31:24], status_pclk[NORM_AT +: 8], loop_q[15:0]};
   assign handover_word = {1'b0, status_pclk[DOWN_AT +: 7], 1'b0, status_pclk[UP_AT +: 7], handover_q[15:0]};
 
   // read
@@ -298,6 +305,9 @@ module lovat_regs (
   assign bypass_cycles     = config_ref[PRESET_AT + 24 +: 8];
   assign kp_mant           = config_ref[LOOP_AT +: 3];
   assign kp_shift          = config_ref[LOOP_AT + 4 +: 3];
+  assign gear_kp           = config_ref[LOOP_AT + 10 +: 2];
+  assign gear_ki           = config_ref[LOOP_AT + 12 +: 3];
+  assign gear_cycles       = config_ref[LOOP_AT + 24 +: 8];
   assign norm_enable       = config_ref[LOOP_AT + 8];
   assign norm              = config_ref[LOOP_AT + 16 +: 8];
   assign fd_log2m          = config_ref[FD_AT +: 4];

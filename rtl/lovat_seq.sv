@@ -1,12 +1,11 @@
 // Start-up sequencer, lock and loss of lock.
-// Cold start holds the ladder bypass, searches, restarts the divider and
-// closes the PI, which slews with its integrator frozen while the TDC is
-// saturated. Calibration runs at the first run of lock_count cycles within
-// lock_window, and lock follows the next such run. In lock a slip count, the
-// integrator at a rail, a long saturation or the duty-cycled FD outside its
-// outer deadzone ends the lock, and a few saturated cycles wake the FD at once.
-// The FD then measures the drift and the loop re-enters with a divider restart
-// at the PI alone, the linear steps or the SAR, as after an N change or an outage.
+// Both starts hold the ladder bypass, restart the divider and close the PI,
+// which slews with its integrator frozen while the TDC is saturated; cold start
+// runs the search first and track start keeps the preset codes. Calibration
+// runs at the first run of lock_count cycles within lock_window, and lock is
+// asserted at the next. Lock falls only on a loss that re-enters: the FD then
+// measures the drift and the loop comes back with a divider restart at the PI
+// alone, the linear steps or the SAR.
 module lovat_seq #(
   parameter int W              = 22,
   parameter int RESTART_CYCLES = 2,
@@ -24,6 +23,7 @@ module lovat_seq #(
   input  logic              ref_lost,
   input  logic              track_start,
   input  logic [7:0]        bypass_cycles,
+  input  logic [7:0]        gear_cycles,
   input  logic              tap_changed,
   input  logic              search_done,
   input  logic signed [5:0] e,
@@ -51,6 +51,7 @@ module lovat_seq #(
   output logic              pi_closed,
   output logic              pi_selected,
   output logic              freeze,
+  output logic              gear,
   output logic              cal_start,
   output logic              cal_cancel,
   output logic              handover_enable,
@@ -72,21 +73,21 @@ module lovat_seq #(
     CAUSE_NONE, CAUSE_SLIP, CAUSE_RAIL, CAUSE_SATURATION, CAUSE_FD, CAUSE_ACQUIRE, CAUSE_REFERENCE, CAUSE_NDIV
   } cause_t;
 
-  state_t     state, state_next;
-  cause_t     cause, cause_next;
-  logic       hold;
-  logic [7:0] hold_count;
-  logic [3:0] timer;
-  logic [7:0] run;
-  logic [5:0] magnitude;
-  logic       in_window, run_complete, armed, reload, cal_pending, measuring;
-  logic [7:0] slew;
-  logic [2:0] slips;
-  logic [3:0] saturated_run;
+  state_t      state, state_next;
+  cause_t      cause, cause_next;
+  logic        hold;
+  logic [7:0]  hold_count;
+  logic [3:0]  timer;
+  logic [7:0]  run;
+  logic [5:0]  magnitude;
+  logic        in_window, run_complete, reload, cal_pending, measuring;
+  logic [7:0]  slew, gear_count;
+  logic [2:0]  slips;
+  logic [3:0]  saturated_run;
   logic [12:0] acquire;
   logic [11:0] sleep;
-  logic       rules, wake, lost, lost_slip, lost_rail, lost_saturation, lost_fd, lost_acquire;
-  logic       pi_alone, lock_next, running, measure_entry;
+  logic        rules, wake, lost, lost_slip, lost_rail, lost_saturation, lost_fd, lost_acquire;
+  logic        pi_alone, lock_next, running, measure_entry, tracking;
 
   // from the search on, which a lost reference or an N change interrupts
   assign running = state >= SEARCH && state <= OUTAGE;
@@ -95,13 +96,13 @@ module lovat_seq #(
   assign in_window    = magnitude <= {1'b0, lock_window};
   assign run_complete = e_valid && in_window && {1'b0, run} + 9'd1 >= {1'b0, lock_count};
 
-  // loss-of-lock rules, masked until the first lock and while slewing
-  assign rules           = state == TRACK && armed && slew == 0;
+  // loss-of-lock rules, masked until lock and while slewing
+  assign rules           = state == TRACK && lock && slew == 0;
   assign lost_slip       = rules && slip && slip_limit != 0 && {1'b0, slips} + 4'd1 >= {1'b0, slip_limit};
   assign lost_rail       = rules && (integral_word == 7'd0 || integral_word == 7'd127);
   assign lost_saturation = rules && e_valid && saturated && saturation_limit != 0 && saturated_run >= saturation_limit;
   assign lost_fd         = rules && fd_owned && fd_done && fd_distance > W'(fd_outer);
-  assign lost_acquire    = state == TRACK && !armed && acquire == 13'(ACQUIRE_CYCLES - 1);
+  assign lost_acquire    = state == TRACK && !lock && acquire == 13'(ACQUIRE_CYCLES - 1);
   assign wake            = rules && e_valid && saturated && saturated_run >= 4'(WAKE_CYCLES);
   assign lost            = lost_slip || lost_rail || lost_saturation || lost_fd || lost_acquire;
 
@@ -131,11 +132,14 @@ module lovat_seq #(
     end else begin
       case (state)
         OFF:     state_next = START;
-        START:   if (!ref_lost && track_start) state_next = TRACK;
-                 else if (!ref_lost)         state_next = HOLD;
+        START:   if (!ref_lost) state_next = HOLD;
         HOLD:    if (!hold && !ref_lost) begin
-                   state_next   = SEARCH;
-                   search_start = 1'b1;
+                   if (track_start) begin
+                     state_next = RESTART;
+                   end else begin
+                     state_next   = SEARCH;
+                     search_start = 1'b1;
+                   end
                  end
         SEARCH:  if (search_done) state_next = RESTART;
         RESTART: if (timer == 0) state_next = CLOSING;
@@ -166,21 +170,24 @@ module lovat_seq #(
     end
   end
 
-  assign search_cancel = state_next != SEARCH;
-  assign search_preset = state == OFF || state == START;
-  assign pi_closed     = state == TRACK || state == CAL;
-  assign pi_load       = (state == START && state_next == TRACK) || (state == CLOSING && state_next == TRACK && reload);
-  assign cal_start     = state == TRACK && state_next == CAL;
-  assign cal_cancel    = state == CAL && state_next != CAL;
-  assign freeze        = state == TRACK && slew != 0 && saturated;
-  assign bypass        = hold || tap_changed;
-  assign state_full    = 4'(state);
-  assign state_code    = state > MEASURE ? 3'd7 : 3'(state);
+  assign search_cancel   = state_next != SEARCH;
+  assign search_preset   = state == OFF || state == START;
+  assign pi_closed       = state == TRACK || state == CAL;
+  assign pi_load         = state == CLOSING && state_next == TRACK && reload;
+  assign cal_start       = state == TRACK && state_next == CAL;
+  assign cal_cancel      = state == CAL && state_next != CAL;
+  assign freeze          = state == TRACK && slew != 0 && saturated;
+  assign gear            = state == TRACK && gear_count != 0;
+  assign bypass          = hold || tap_changed;
+  assign state_full      = 4'(state);
+  assign state_code      = state > MEASURE ? 3'd7 : 3'(state);
 
   assign handover_enable = state == TRACK && slew == 0;
   assign ratio_tracking  = rules;
 
-  // bypass after reset, enable or a restart request, until the ladder filter and the LDO have settled
+  // Bypass after reset, enable or a restart request, until the ladder filter and
+  // the LDO have settled. Both starts leave HOLD only after it, so the bypass
+  // opens before the PI closes.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hold       <= 1'b1;
@@ -212,7 +219,7 @@ module lovat_seq #(
       restart <= state_next == RESTART;
       if (state_next == RESTART && state != RESTART) begin
         timer  <= 4'(RESTART_CYCLES - 1);
-        reload <= state == SEARCH;
+        reload <= state == SEARCH || state == HOLD;
       end else if (state_next == CLOSING && state != CLOSING) begin
         timer <= 4'(CLOSE_DELAY - 1);
       end else if (measure_entry) begin
@@ -221,9 +228,8 @@ module lovat_seq #(
         timer <= timer - 1'b1;
       end
 
-      if (state == START || state == OFF) cal_pending <= !track_start;
-      else if (state_next == MEASURE)     cal_pending <= !track_start;
-      else if (state_next == CAL)         cal_pending <= 1'b0;
+      if (state == START || state == OFF || state_next == MEASURE) cal_pending <= 1'b1;
+      else if (state_next == CAL)                                  cal_pending <= 1'b0;
 
       if (pi_load)                                           pi_selected <= 1'b1;
       else if (search_start || search_linear || search_preset) pi_selected <= 1'b0;
@@ -246,7 +252,7 @@ module lovat_seq #(
           fd_start <= 1'b1;
           fd_owned <= 1'b1;
         end
-      end else if (state_next == TRACK && armed) begin
+      end else if (state_next == TRACK && lock) begin
         if (fd_owned) begin
           sleep <= fd_sleep;
         end else if (sleep == 0 || wake) begin
@@ -262,43 +268,43 @@ module lovat_seq #(
     end
   end
 
-  // lock, slew and rule counters
+  // lock falls only when the loop leaves TRACK
+  assign tracking = state == TRACK && state_next == TRACK;
+
   always_comb begin
     lock_next = lock;
-    if (state_next != TRACK || state != TRACK) lock_next = 1'b0;
-    else if (e_valid && !in_window && magnitude > {lock_window, 1'b0}) lock_next = 1'b0;
+    if (!tracking)                         lock_next = 1'b0;
     else if (run_complete && !cal_pending) lock_next = 1'b1;
   end
 
+  // lock, slew, gear and rule counters
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lock          <= 1'b0;
       lock_lost     <= 1'b0;
       lost_cause    <= CAUSE_NONE;
       run           <= '0;
-      armed         <= 1'b0;
       slew          <= '0;
+      gear_count    <= '0;
       slips         <= '0;
       saturated_run <= '0;
       acquire       <= '0;
     end else begin
-      // A phase error past twice the lock window only lowers lock until the next
-      // run. lock_lost and the cause mark the losses that re-enter.
       lock      <= lock_next;
-      lock_lost <= armed && state == TRACK && (state_next == MEASURE || state_next == OUTAGE);
+      lock_lost <= lock && (state_next == MEASURE || state_next == OUTAGE);
       if (pi_closed && (state_next == MEASURE || state_next == OUTAGE)) lost_cause <= cause_next;
 
-      if (state_next != TRACK || state != TRACK) begin
+      if (!tracking) begin
         run           <= '0;
-        armed         <= 1'b0;
         slips         <= '0;
         saturated_run <= '0;
         acquire       <= '0;
         slew          <= state == CLOSING ? 8'(SLEW_CYCLES) : 8'd0;
+        gear_count    <= state == CLOSING ? gear_cycles : 8'd0;
       end else begin
         if (slew != 0) slew <= slew - 1'b1;
-        if (lock_next) armed <= 1'b1;
-        if (!armed) acquire <= acquire + 1'b1;
+        if (gear_count != 0) gear_count <= gear_count - 1'b1;
+        if (!lock) acquire <= acquire + 1'b1;
         if (rules && slip) slips <= slips + 1'b1;
         if (e_valid) begin
           run           <= in_window ? (run == 8'hff ? run : run + 1'b1) : 8'd0;

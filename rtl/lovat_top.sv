@@ -36,7 +36,9 @@ module lovat_top (
   logic [6:0]  preset_tap, preset_fine, window_low, window_high, ratio_up, ratio_down;
   logic [7:0]  bypass_cycles, norm, fd_deadzone, fd_outer, lock_count, norm_used;
   logic [11:0] fd_sleep;
-  logic [2:0]  kp_mant, kp_shift, slip_limit, lost_cause;
+  logic [2:0]  kp_mant, kp_shift, gear_ki, slip_limit, lost_cause;
+  logic [1:0]  gear_kp;
+  logic [7:0]  gear_cycles;
   logic [3:0]  fd_log2m, fd_log2m_long, saturation_limit, state;
   logic [6:0]  fine, tap, ratio_up_tracked, ratio_down_tracked;
   logic        lost, ref_lost, core_lock, lock_lost, cal_failed;
@@ -49,10 +51,11 @@ module lovat_top (
   lovat_regs regs (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .ref_clk, .rst_n, .configured, .enable, .track_start, .restart_request, .ndiv, .ndiv_load, .preset_band,
-    .preset_tap, .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .norm_enable, .norm, .fd_log2m, .fd_log2m_long,
-    .fd_deadzone, .fd_outer, .fd_sleep, .window_low, .window_high, .ratio_up, .ratio_down, .ratio_load, .lock_window,
-    .lock_count, .slip_limit, .saturation_limit, .lock(core_lock), .lock_lost, .cal_failed, .lost_cause, .state,
-    .band, .tap, .fine, .ratio_up_tracked, .ratio_down_tracked, .norm_used, .ref_lost(lost)
+    .preset_tap, .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .gear_kp, .gear_ki, .gear_cycles, .norm_enable,
+    .norm, .fd_log2m, .fd_log2m_long, .fd_deadzone, .fd_outer, .fd_sleep, .window_low, .window_high, .ratio_up,
+    .ratio_down, .ratio_load, .lock_window, .lock_count, .slip_limit, .saturation_limit, .lock(core_lock), .lock_lost,
+    .cal_failed, .lost_cause, .state, .band, .tap, .fine, .ratio_up_tracked, .ratio_down_tracked, .norm_used,
+    .ref_lost(lost)
   );
 
   lovat_refmon refmon (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);
@@ -63,11 +66,11 @@ module lovat_top (
   // loop core, out of reset once its configuration has arrived
   lovat_logic core (
     .ref_clk, .rst_n(configured), .div_clk, .tdc_q, .track_start, .ndiv, .preset_band, .preset_tap, .preset_fine,
-    .kp_mant, .kp_shift, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles, .fd_log2m,
-    .fd_log2m_long, .fd_deadzone, .lock_window, .lock_count, .enable, .restart_request, .ndiv_load, .ref_lost,
-    .norm_enable, .ratio_load, .fd_outer, .fd_sleep, .slip_limit, .saturation_limit, .ldo_en, .bypass, .band, .sel,
-    .fine_t, .fine_b, .s, .restart, .lock(core_lock), .status, .fine, .tap, .lock_lost, .lost_cause, .cal_failed,
-    .state, .ratio_up_tracked, .ratio_down_tracked, .norm_used
+    .kp_mant, .kp_shift, .gear_kp, .gear_ki, .gear_cycles, .norm, .window_low, .window_high, .ratio_up, .ratio_down,
+    .bypass_cycles, .fd_log2m, .fd_log2m_long, .fd_deadzone, .lock_window, .lock_count, .enable, .restart_request,
+    .ndiv_load, .ref_lost, .norm_enable, .ratio_load, .fd_outer, .fd_sleep, .slip_limit, .saturation_limit, .ldo_en,
+    .bypass, .band, .sel, .fine_t, .fine_b, .s, .restart, .lock(core_lock), .status, .fine, .tap, .lock_lost,
+    .lost_cause, .cal_failed, .state, .ratio_up_tracked, .ratio_down_tracked, .norm_used
   );
 
 endmodule

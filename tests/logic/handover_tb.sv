@@ -61,8 +61,16 @@ module handover_tb;
     h.window_high = 7'd103;
     tap_before = 7'd52;
     h.power_up();
-    h.wait_lock(4000, cycles);
-    h.result.check("track start locks", cycles >= 0);
+    h.wait_lock(8000, cycles);
+    $display("track start: lock %0d cycles after the release, ratios calibrated to %0d up and %0d down", cycles,
+             h.ratio_up_tracked, h.ratio_down_tracked);
+    h.result.check("track start calibrates and locks", cycles >= 0 && h.cal_failed === 1'b0);
+    h.result.check("calibrated up ratio within 10% of the DCO's",
+                   h.ratio_up_tracked > 0.9 * true_ratio(h.tap, h.tap + 1) && h.ratio_up_tracked < 1.1 * true_ratio(h.tap, h.tap + 1));
+
+    // the override puts the wrong ratios in place for the tracking
+    @(negedge h.ref_clk) h.ratio_load = 1'b1;
+    @(negedge h.ref_clk) h.ratio_load = 1'b0;
     h.result.check("presets in use before any handover", h.ratio_up_tracked == 38 && h.ratio_down_tracked == 66);
 
     // faster: the tap steps down and the down ratio is tracked

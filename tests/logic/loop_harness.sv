@@ -14,6 +14,9 @@ module loop_harness;
   logic [6:0] preset_fine = 7'd64;
   logic [2:0] kp_mant = 3'd7;
   logic [2:0] kp_shift = 3'd2;
+  logic [1:0] gear_kp = 2'd1;
+  logic [2:0] gear_ki = 3'd3;
+  logic [7:0] gear_cycles = 8'd64;
   logic [7:0] norm = 8'd64;
   logic [6:0] window_low = 7'd32;
   logic [6:0] window_high = 7'd95;
@@ -63,7 +66,7 @@ module loop_harness;
 
   lovat_logic dut (
     .ref_clk, .rst_n, .div_clk, .tdc_q, .track_start, .ndiv, .preset_band, .preset_tap, .preset_fine, .kp_mant,
-    .kp_shift, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles, .fd_log2m, .fd_log2m_long,
+    .kp_shift, .gear_kp, .gear_ki, .gear_cycles, .norm, .window_low, .window_high, .ratio_up, .ratio_down, .bypass_cycles, .fd_log2m, .fd_log2m_long,
     .fd_deadzone, .lock_window, .lock_count, .enable, .restart_request, .ndiv_load, .ref_lost, .norm_enable,
     .ratio_load, .fd_outer, .fd_sleep, .slip_limit, .saturation_limit, .ldo_en, .bypass, .band, .sel, .fine_t,
     .fine_b, .s, .restart, .lock, .status, .fine, .tap, .lock_lost, .lost_cause, .cal_failed, .state,

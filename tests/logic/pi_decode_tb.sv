@@ -14,6 +14,7 @@ module pi_decode_tb;
   logic [6:0]   preset_fine = 7'd64;
   logic [6:0]   window_low = 7'd0;
   logic [6:0]   window_high = 7'd127;
+  logic [7:0]   gear_cycles = 8'd0;
   logic         ldo_en, bypass, restart, lock;
   logic [1:0]   band;
   logic [127:0] sel;
@@ -37,7 +38,8 @@ module pi_decode_tb;
 
   lovat_logic dut (
     .ref_clk, .rst_n, .div_clk(1'b0), .tdc_q, .track_start(1'b1), .ndiv(5'd16),
-    .preset_band(2'd1), .preset_tap(7'd64), .preset_fine, .kp_mant, .kp_shift, .norm,
+    .preset_band(2'd1), .preset_tap(7'd64), .preset_fine, .kp_mant, .kp_shift, .gear_kp(2'd1),
+    .gear_ki(3'd3), .gear_cycles, .norm,
     .window_low, .window_high, .ratio_up(7'd40), .ratio_down(7'd40), .bypass_cycles(8'd4),
     .fd_log2m(4'd4), .fd_log2m_long(4'd8), .fd_deadzone(8'd2), .lock_window(5'd3), .lock_count(8'd8),
     .enable(1'b1), .restart_request(1'b0), .ndiv_load(1'b0), .ref_lost(1'b0), .norm_enable(1'b0), .ratio_load(1'b0),
@@ -62,12 +64,14 @@ module pi_decode_tb;
     decode_q = tdc_word(e + 20);
   endtask
 
+  // returns on the falling edge before the PI closes
   task automatic restart_track(input logic [6:0] preset);
     rst_n = 1'b0;
     preset_fine = preset;
     tdc_q = tdc_word(20);
     #10;
     @(negedge ref_clk) rst_n = 1'b1;
+    while (!dut.pi_load) @(negedge ref_clk);
   endtask
 
   int sum, high, low;
@@ -111,6 +115,20 @@ module pi_decode_tb;
     result.check_value("fine_t of 84", fine_t, 7'b001_1111);
     result.check_value("fine_b of 84", fine_b, 4);
 
+    // acquisition gear for two cycles: Kp x 2 and Ki x 8, so F = 64 + 5 * 8/64 + 40, and back to
+    // the tracking gains after it
+    gear_cycles = 8'd2;
+    restart_track(7'd64);
+    cycle(5);
+    cycle(0);
+    @(posedge ref_clk) #0.1 result.check_value("F two cycles after e=+5 in the gear", fine, 106);
+    result.check_value("integrator after e=+5 in the gear", dut.integral_fine, 66 * 16 + 8);
+    repeat (4) cycle(0);
+    cycle(5);
+    cycle(0);
+    @(posedge ref_clk) #0.1 result.check_value("integrator after e=+5 past the gear", dut.integral_fine, 66 * 16 + 13);
+    gear_cycles = 8'd0;
+
     // negative e: F = 64 - 5/16 - 20 = 43.6875, no carry yet
     restart_track(7'd64);
     cycle(-5);
@@ -129,6 +147,8 @@ module pi_decode_tb;
     kp_shift = 3'd7;
     kp_mant = 3'd7;
     restart_track(7'd100);
+    // a saturated word freezes the integrator for the slew time after the restart
+    repeat (64) cycle(0);
     repeat (20) cycle(20);
     #0.1 result.check_value("top rail F", fine, 127);
     result.check_value("top rail integrator", dut.integral_word, 127);

@@ -112,16 +112,17 @@ module regs_tb;
     expect_read("CTRL reset", CTRL, 32'h0000_0001);
     expect_read("NDIV reset", NDIV, 32'h0000_0010);
     expect_read("PRESET reset", PRESET, 32'h4040_4601);
-    expect_read("LOOP reset with the norm in use", LOOP, 32'h0046_0123);
+    expect_read("LOOP reset with the norm in use", LOOP, 32'h4046_3523);
     expect_read("FD reset", FD, 32'h4008_02b8);
     expect_read("HANDOVER reset with tracked ratios", HANDOVER, 32'h2529_5f20);
     expect_read("LOCK reset", LOCK, 32'h0042_2003);
     expect_read("STATUS reset", STATUS, 32'h4046_1500);
     result.check("ref_clk fields at reset",
                  enable && !track_start && ndiv == 16 && preset_band == 1 && preset_tap == 70 && preset_fine == 64 &&
-                 bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && norm_enable && norm == 64 &&
+                 bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && gear_kp == 1 && gear_ki == 3 &&
+                 gear_cycles == 64 && norm_enable && norm == 64 &&
                  fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_outer == 8 && fd_sleep == 1024 &&
-                 window_low == 32 && window_high == 95 && ratio_up == 50 && ratio_down == 50 && lock_window == 3 &&
+                 window_low == 32 && window_high == 95 && ratio_up == 34 && ratio_down == 34 && lock_window == 3 &&
                  lock_count == 32 && slip_limit == 2 && saturation_limit == 4);
     result.check("no pulses after reset", ndiv_loads == 0 && restarts == 0 && ratio_loads == 0);
 
@@ -147,11 +148,12 @@ module regs_tb;
     watching = 1'b0;
     result.check($sformatf("no mixed configuration at a ref_clk edge (%0d)", mixed), mixed == 0);
 
-    write(LOOP, 32'h0050_0047);
+    write(LOOP, 32'h8050_6847);
     write(LOCK, 32'h00f7_ff14);
     write(CTRL, 32'h0000_0002);
     wait_ref(20);
-    result.check("LOOP fields in ref_clk", kp_mant == 7 && kp_shift == 4 && !norm_enable && norm == 80);
+    result.check("LOOP fields in ref_clk", kp_mant == 7 && kp_shift == 4 && !norm_enable && norm == 80 && gear_kp == 2 &&
+                 gear_ki == 6 && gear_cycles == 128);
     result.check("LOCK fields at their ends",
                  lock_window == 20 && lock_count == 255 && slip_limit == 7 && saturation_limit == 15);
     result.check("CTRL track start, disabled", track_start && !enable);
@@ -195,6 +197,7 @@ module regs_tb;
     refused_write("NDIV reserved bit", NDIV, 32'h0000_0110);
     refused_write("Kp mantissa 0", LOOP, 32'h0040_0020);
     refused_write("norm 0", LOOP, 32'h0000_0123);
+    refused_write("LOOP reserved bit", LOOP, 32'h0040_8123);
     refused_write("FD window below 16", FD, 32'h4010_0233);
     refused_write("FD long window shorter", FD, 32'h4010_0278);
     refused_write("FD outer deadzone inside", FD, 32'h4001_02b8);
@@ -209,7 +212,7 @@ module regs_tb;
     refused_write("address 0x44", 8'h44, 32'd0);
     refused_write("misaligned 0x06", 8'h06, 32'd16);
     expect_read("NDIV unchanged by refusals", NDIV, 32'd16);
-    expect_read("LOOP unchanged by refusals, norm in use", LOOP, 32'h0046_0047);
+    expect_read("LOOP unchanged by refusals, norm in use", LOOP, 32'h8046_6847);
     expect_read("FD unchanged by refusals", FD, 32'h2008_0394);
 
     // write_refused clears by writing 1 only

@@ -53,7 +53,7 @@ module top_tb;
                       ldo_en === 1'b1 && bypass === 1'b1 && band === 2'd1 &&
                       sel[70] === 1'b1 && s === 3'd4 && lock === 1'b0);
     rst_n = 1'b1;
-    wait_lock("lock in track start", 1'b1, 100);
+    wait_lock("lock in track start", 1'b1, 5000);
     wait_ref(40);
     read(STATUS);
     result.check("STATUS shows lock", value[2:0] === 3'b001);

@@ -1,6 +1,6 @@
 // ngspice d_cosim wrapper: one input and one output vector, least significant bit first in the tables
 module lovat_cosim #(
-  parameter int NI = 144,
+  parameter int NI = 157,
   parameter int NO = 169
 ) (
   input  logic [NI-1:0] din,
@@ -30,6 +30,9 @@ module lovat_cosim #(
   localparam int DIN_FD_DEADZONE   = 123;
   localparam int DIN_LOCK_WINDOW   = 131;
   localparam int DIN_LOCK_COUNT    = 136;
+  localparam int DIN_GEAR_KP       = 144;
+  localparam int DIN_GEAR_KI       = 146;
+  localparam int DIN_GEAR_CYCLES   = 149;
 
   // dout fields
   localparam int DOUT_LDO_EN  = 0;
@@ -45,9 +48,9 @@ module lovat_cosim #(
   localparam int DOUT_TAP     = 34;
   localparam int DOUT_SEL     = 41;
 
-  // The inputs that the loop decks do not drive are tied to a plain track
-  // start: no calibration, no reference loss or N change, and no loss-of-lock
-  // rule but the fine word at a rail and the acquisition time-out.
+  // The inputs that the loop decks do not drive are tied off: no gain step, no
+  // reference loss or N change, and no loss-of-lock rule but the fine word at a
+  // rail and the acquisition time-out.
   // Only Verilator builds the wrapper with the logic inside. Yosys flattens
   // from the top, so an empty wrapper leaves lovat_logic a top of its own.
 `ifdef VERILATOR
@@ -64,6 +67,9 @@ module lovat_cosim #(
     .preset_fine(din[DIN_PRESET_FINE +: 7]),
     .kp_mant(din[DIN_KP_MANT +: 3]),
     .kp_shift(din[DIN_KP_SHIFT +: 3]),
+    .gear_kp(din[DIN_GEAR_KP +: 2]),
+    .gear_ki(din[DIN_GEAR_KI +: 3]),
+    .gear_cycles(din[DIN_GEAR_CYCLES +: 8]),
     .norm(din[DIN_NORM +: 8]),
     .window_low(din[DIN_WINDOW_LOW +: 7]),
     .window_high(din[DIN_WINDOW_HIGH +: 7]),

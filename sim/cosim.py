@@ -8,6 +8,9 @@ from .spice import ROOT, SimError
 WRAPPER = ROOT / "rtl" / "lovat_cosim.sv"
 LIBRARY = ROOT / "build" / "cosim" / "lovat_cosim.so"
 
+# LOOP fields that a deck may leave out, at the register block's reset values: the acquisition gear
+DEFAULTS = {"gear_kp": 1, "gear_ki": 3, "gear_cycles": 64}
+
 
 def fields(prefix, text=None):
     """{field: (first bit, width)} of din or dout, read from the wrapper's localparams."""
@@ -29,12 +32,13 @@ def _bits(value, width):
 def block(registers, analog_inputs, drivers, text=None, initial=None):
     """SPICE lines for the logic.
 
-    registers: {field: value} for every din field that is not an analog input.
+    registers: {field: value} for every din field that is not an analog input; those in DEFAULTS may be left out.
     analog_inputs: {field: node or [nodes]} for rst_n, ref_clk, div_clk and tdc_q.
     drivers: {field: (kit cell, [analog nodes])}; each bit passes a dac_bridge into its own kit cell.
     initial: {field: value} of driven fields at the operating point, where the logic has not run yet and every
     bridge would give its undefined level; a bit set here starts high, every other bit low."""
     din, dout = fields("DIN", text), fields("DOUT", text)
+    registers = {**{name: value for name, value in DEFAULTS.items() if name in din}, **registers}
     names = [""] * sum(width for _, width in din.values())
     bridged = []
     for field, (first, width) in din.items():

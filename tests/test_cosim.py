@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from sim import cosim, spice
@@ -36,6 +38,31 @@ def test_block_refuses_wrong_widths_missing_fields_and_unknown_names():
         cosim.block({"preset": 1}, {"rst_n": "rst", "ref_clk": "ref"}, {"fine": ("BUFx2_ASAP7_75t_L", ["f0"])}, WRAPPER)
     with pytest.raises(spice.SimError):
         cosim.fields("DIN", "module nothing; endmodule")
+
+
+GEARED = WRAPPER.replace("NI = 6", "NI = 19").replace("  localparam int DOUT_FINE", """  localparam int DIN_GEAR_KP = 6;
+  localparam int DIN_GEAR_KI = 8;
+  localparam int DIN_GEAR_CYCLES = 11;
+  localparam int DOUT_FINE""")
+
+
+def _din(text):
+    return text.split("alogic\n")[1].replace("\n+ ", " ").split("[")[1].split("]")[0].split()
+
+
+def test_block_fills_the_gear_fields_with_their_reset_values():
+    bits = lambda value, width: ["d_one" if (value >> k) & 1 else "d_zero" for k in range(width)]
+    wanted = bits(1, 2) + bits(3, 3) + bits(64, 8)
+    assert _din(cosim.block({"preset": 0}, {"rst_n": "rst", "ref_clk": "ref"}, {}, GEARED))[6:] == wanted
+    # a deck that sets one keeps its own value, and a wrapper without the gear takes none
+    assert _din(cosim.block({"preset": 0, "gear_kp": 2}, {"rst_n": "rst", "ref_clk": "ref"}, {}, GEARED))[6:8] == bits(2, 2)
+    assert len(_din(cosim.block({"preset": 0}, {"rst_n": "rst", "ref_clk": "ref"}, {}, WRAPPER))) == 6
+
+
+def test_gear_defaults_are_the_register_reset_values():
+    text = (spice.ROOT / "rtl" / "lovat_regs.sv").read_text()
+    loop = int(re.search(r"LOOP_RESET\s*=\s*32'h([0-9a-f_]+);", text).group(1).replace("_", ""), 16)
+    assert cosim.DEFAULTS == {"gear_kp": (loop >> 10) & 3, "gear_ki": (loop >> 12) & 7, "gear_cycles": loop >> 24}
 
 
 def test_block_starts_each_driven_bit_at_its_reset_level():

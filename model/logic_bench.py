@@ -12,7 +12,7 @@ from pathlib import Path
 from sim.tuning import cpu_seconds
 
 from . import params
-from .run import ROOT, ModelError, build, simulate
+from .run import LOCK_BY, LOCK_WINDOW, N, ROOT, ModelError, build, lock_figures, preset_codes, read_errors, simulate
 
 # Round values near tt, stated here for the bench alone: 4.0 GHz sits at band 0, tap 52 and band 1, tap 74; a tap is
 # 0.74% (37 fine LSBs) at 4.0 GHz, and the fine range is 3.4 taps.
@@ -28,7 +28,7 @@ ROUND = {"corner": "round", "vdd": 0.7, "temp_c": 25, "f_ref": 250e6, "ladder_v0
 RAMP = {-40: (1.04, 1.3), 25: (1.0, 1.0), 125: (0.95, 0.77)}
 
 # Register values for a cold start at N = 16 (Kp from sim.loop.proportional_gain for these blocks)
-REGISTERS = {"ndiv": 16, "band": 1, "tap": 100, "fine": 64, "kp_mant": 3, "kp_shift": 2, "norm": 64, "window_low": 32,
+REGISTERS = {"ndiv": N, "band": 1, "tap": 100, "fine": 64, "kp_mant": 3, "kp_shift": 2, "norm": 64, "window_low": 32,
              "window_high": 95, "ratio_up": 37, "ratio_down": 37, "bypass_cycles": 64, "fd_log2m": 8, "fd_log2m_long": 11,
              "fd_deadzone": 2, "lock_window": 3, "lock_count": 32, "fd_outer": 8, "fd_sleep": 64, "slip_limit": 2,
              "saturation_limit": 4, "norm_enable": 1}
@@ -48,7 +48,25 @@ FREQUENCY_TOLERANCE = 1e-3
 LANDING_TOLERANCE_PS = 2
 STOP_US = 1500
 
+# Track start on the blocks bench's parameter files, kept as test inputs
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
+HANDOVERS = 3
+HANDOVER_ERROR_PS = 60
+# the drift runs at the round ramp's rate, 9% of f in 200 us
+DRIFT_RATE = 0.09 / 200
+CALIBRATION_US = 60
+
 RESET_FIGURE = re.compile(r"^reset_x_bits = (\d+)$", re.M)
+RATIO_RESET = re.compile(r"localparam\s+logic\s*\[6:0\]\s*RATIO_RESET\s*=\s*7'd(\d+)\s*;")
+
+
+def reset_ratio():
+    """The register block's reset ratio, read from its RTL."""
+    found = RATIO_RESET.search((ROOT / "rtl" / "lovat_regs.sv").read_text())
+    if not found:
+        raise ModelError("rtl/lovat_regs.sv has no RATIO_RESET")
+    return int(found.group(1))
 
 
 @dataclass
@@ -59,6 +77,8 @@ class Case:
     options: dict = field(default_factory=dict)
     changes: dict = field(default_factory=dict)
     ramp: bool = False
+    corner: str = ""
+    timed: bool = False
 
 
 def at_most(limit):
@@ -117,13 +137,60 @@ def cases():
              [("slips", equal(0)), ("phase_err_ps", at_most(RAMP_ERROR_PS)), ("handovers", at_least(RAMP_HANDOVERS)),
               ("lock_falls", equal(0))], ramp=True),
     ]
+
+    band, tap, fine = params.codes(ROUND, N * ROUND["f_ref"])
+    track = {"track_start": 1, "band": band, "tap": tap, "fine": fine}
+    for k in range(16):
+        found.append(Case(f"track_start_phase_{k:02d}", "track_start",
+                          [("lock_ns", at_most(LOCK_BY * 1e9)), ("error_ps", at_most(LOCK_ERROR_PS)), ("locked", equal(1)),
+                           ("lock_falls", equal(0)), ("slips", equal(0)), ("cal_failed_seen", equal(0))],
+                          dict(track, phase=k, flag_limit_us=CALIBRATION_US), timed=True))
+    for corner in CORNERS:
+        found.append(Case(f"track_start_handovers_{corner}", "track_drift",
+                          [("locked", equal(1)), ("calibrated", equal(1)), ("handovers_down", at_least(HANDOVERS)),
+                           ("handovers_up", at_least(HANDOVERS)), ("phase_err_ps", at_most(HANDOVER_ERROR_PS)),
+                           ("lock_falls", equal(0)), ("slips", equal(0)), ("unpaired_in_lock", equal(0)),
+                           ("cal_failed_seen", equal(0))], corner=corner))
+    found.append(Case("ndiv_16_to_15_in_track_start", "ndiv_change",
+                      [("calibrated", equal(1)), ("lock_drop_cycles", at_most(DROP_CYCLES)), ("locked", equal(1)),
+                       ("lock_us", at_most(COLD_LOCK_US)), ("error_ps", at_most(LOCK_ERROR_PS)),
+                       ("dco_mhz", near(3750, 3750 * FREQUENCY_TOLERANCE)), ("calibrations_after", at_least(1)),
+                       ("cal_failed_seen", equal(0))], track))
     return found
 
 
+def corner_file(corner):
+    return CASES / f"blocks_{corner}.params"
+
+
+def drift_options(table):
+    """Codes, Kp and the drift of a corner's track-start case. The oscillator speeds up by enough to cross the inner
+    window and three taps more, then comes back, at DRIFT_RATE."""
+    (band, tap, fine), _, (mantissa, shift) = preset_codes(table)
+    at_tap = params.frequency(table, band, tap, 64)
+    ratio = (params.frequency(table, band, tap + 1, 64) / at_tap - 1) / abs(table["dco_fine_rel"])
+    width = REGISTERS["window_high"] - REGISTERS["window_low"]
+    share = abs(table["dco_fine_rel"]) * (width + HANDOVERS * ratio)
+    return {"band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "share": share,
+            "leg_us": share / DRIFT_RATE, "ratio": ratio}
+
+
 def files_for(case, folder):
-    """Parameter files of one case in its folder: the round values with its changes, or three for the ramp."""
+    """Parameter files of one case in its folder: the round values with its changes, three for the ramp, or a
+    corner's file and its drifted copy one degree above it."""
     folder.mkdir(parents=True, exist_ok=True)
     written = []
+    if case.corner:
+        table = params.read(corner_file(case.corner))
+        share = drift_options(table)["share"]
+        drifted = dict(table, temp_c=table["temp_c"] + 1)
+        for band in range(params.BANDS):
+            for order in range(3):
+                drifted[f"dco_b{band}_a{order}"] *= 1 + share
+        for k, one in enumerate((table, drifted)):
+            written.append(folder / f"{case.corner}{k}.txt")
+            params.write(written[-1], one)
+        return written
     for temp, (speed, slope) in (RAMP.items() if case.ramp else [(ROUND["temp_c"], (1.0, 1.0))]):
         table = dict(ROUND, temp_c=temp, **case.changes)
         for band in range(params.BANDS):
@@ -151,8 +218,19 @@ def run_case(binary, case, folder):
     options = dict(REGISTERS, **case.options, stop_us=STOP_US, limit_us=COLD_LOCK_US + 150,
                    settle_window_fs=round(LOCK_ERROR_PS * 1e3))
     try:
+        if case.corner:
+            table = params.read(corner_file(case.corner))
+            drift = drift_options(table)
+            options.update({key: drift[key] for key in ("band", "tap", "fine", "kp_mant", "kp_shift")})
+            ratio = reset_ratio()
+            options.update(track_start=1, ratio_up=ratio, ratio_down=ratio, start_c=round(table["temp_c"]),
+                           end_c=round(table["temp_c"]) + 1, leg_us=round(drift["leg_us"]))
         figures = simulate(binary, files_for(case, folder), case.case, folder, options, allow_assertions=True)
-    except (ModelError, params.ParamError) as error:
+        if case.timed:
+            times, errors = read_errors(folder / "errors.txt")
+            lock, worst = lock_figures(times, errors, figures["restart_ns"] * 1e-9, LOCK_WINDOW, LOCK_BY)
+            figures.update(lock_ns=lock * 1e9, error_ps=worst * 1e12)
+    except (ModelError, params.ParamError, OSError) as error:
         return [str(error)]
     return judge(case, figures)
 

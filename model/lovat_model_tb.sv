@@ -104,17 +104,31 @@ module lovat_model_tb;
     end
   end
 
+  // Calibrations that have ended, counted where the loop leaves CAL. The block
+  // waits on the state itself, because one on an edge of the bench's own ref_clk
+  // never ran in this simulator.
+  localparam logic [3:0] CAL_STATE = 4'd6;
+
+  int         calibrations = 0;
+  logic [3:0] state_seen = 4'd0;
+
+  always @(model.logic_top.state) begin
+    if (state_seen == CAL_STATE && model.logic_top.state != CAL_STATE) calibrations++;
+    state_seen = model.logic_top.state;
+  end
+
   // Register values from +NAME=value, written while the loop is held in reset
   task automatic configure();
     write_register(CTRL, {29'd0, 1'b0, 1'(plusarg("track_start", 0)), 1'b1});
     write_register(NDIV, 32'(plusarg("ndiv", 16)));
     write_register(PRESET, {8'(plusarg("bypass_cycles", 64)), 1'b0, 7'(plusarg("fine", 64)), 1'b0,
                             7'(plusarg("tap", 70)), 6'd0, 2'(plusarg("band", 1))});
-    write_register(LOOP, {8'd0, 8'(plusarg("norm", 64)), 7'd0, 1'(plusarg("norm_enable", 1)), 1'b0,
+    write_register(LOOP, {8'(plusarg("gear_cycles", 64)), 8'(plusarg("norm", 64)), 1'b0, 3'(plusarg("gear_ki", 3)),
+                          2'(plusarg("gear_kp", 1)), 1'b0, 1'(plusarg("norm_enable", 1)), 1'b0,
                           3'(plusarg("kp_shift", 2)), 1'b0, 3'(plusarg("kp_mant", 3))});
     write_register(FD, {8'(plusarg("fd_sleep", 64)), 8'(plusarg("fd_outer", 8)), 8'(plusarg("fd_deadzone", 2)),
                         4'(plusarg("fd_log2m_long", 11)), 4'(plusarg("fd_log2m", 8))});
-    write_register(HANDOVER, {1'b0, 7'(plusarg("ratio_down", 50)), 1'b0, 7'(plusarg("ratio_up", 50)), 1'b0,
+    write_register(HANDOVER, {1'b0, 7'(plusarg("ratio_down", 34)), 1'b0, 7'(plusarg("ratio_up", 34)), 1'b0,
                               7'(plusarg("window_high", 95)), 1'b0, 7'(plusarg("window_low", 32))});
     write_register(LOCK, {8'd0, 4'(plusarg("saturation_limit", 4)), 1'b0, 3'(plusarg("slip_limit", 2)),
                           8'(plusarg("lock_count", 32)), 3'd0, 5'(plusarg("lock_window", 3))});
@@ -177,9 +191,8 @@ module lovat_model_tb;
     released = seconds();
   endtask
 
-  // Track start at the preset codes with the reference on the divided clock; once
-  // locked and settled the reference moves step_fs early, and the record starts at
-  // that edge.
+  // Track start at the preset codes; once locked, calibrated and settled the
+  // reference moves step_fs early, and the record starts at that edge.
   task automatic phase_step();
     int  cycles = plusarg("cycles", 63);
     real step = plusarg("step_fs", 60000) * 1e-15;
@@ -204,6 +217,91 @@ module lovat_model_tb;
     power_up();
     start_reference(1e-6 + plusarg("phase", 0) / 16.0 * ref_period);
     settle_after_lock(plusarg("limit_us", 400), 400);
+  endtask
+
+  // Track start with the reference's first edge k/16 of a period along. The first
+  // divided edge after the restart can be moved to landing_fs, and the record runs
+  // from that edge to record_ns after the reference edge that took the restart.
+  // With flag_limit_us the run then waits that long for the lock flag, which
+  // follows the calibration.
+  task automatic track_start();
+    int  landing_fs;
+    bit  moved = $value$plusargs("landing_fs=%d", landing_fs);
+    real restart_at, natural;
+    clean = 1'b1;
+    model.record_from = 1.0;
+    power_up();
+    start_reference(1e-6 + plusarg("phase", 0) / 16.0 * ref_period);
+    wait (model.restart === 1'b1);
+    @(model.divider.loaded_at);
+    restart_at = model.divider.armed_at;
+    natural = model.divider.loaded_at + (12 + model.s - 1) / model.frequency + model.divider.delay
+              - (restart_at + ref_period);
+    if (moved) model.dco.kick = landing_fs * 1e-15 - natural;
+    model.record_from = restart_at + 0.75 * ref_period;
+    $display("restart_ns = %0.4f", restart_at * 1e9);
+    @(posedge div_clk);
+    #(ref_period * 0.6e9);
+    if (model.errors.size() == 0) fail("no phase error was recorded at the restart's landing");
+    $display("landing_ps = %0.2f", model.errors[0] * 1e12);
+    while (seconds() < restart_at + plusarg("record_ns", 1000) * 1e-9) @(posedge ref_clk);
+    model.record_from = 1.0;
+    while (first_lock < 0.0 && seconds() < restart_at + plusarg("flag_limit_us", 0) * 1e-6) @(posedge ref_clk);
+    $display("locked = %0d", first_lock >= 0.0);
+    if (first_lock >= 0.0) $display("lock_flag_us = %0.3f", (first_lock - restart_at) * 1e6);
+    $display("lock_falls = %0d", lock_falls);
+    $display("cal_failed_seen = %0d", cal_failed_seen);
+    $display("dco_mhz = %0.3f", model.frequency / 1e6);
+  endtask
+
+  // Track start, calibration and lock at start_c; the temperature then runs to
+  // end_c over leg_us and back, and the blocks drift between their files.
+  task automatic track_drift();
+    real        start_c = plusarg("start_c", 25);
+    real        end_c = plusarg("end_c", 26);
+    real        leg = plusarg("leg_us", 50) * 1e-6;
+    real        limit = plusarg("limit_us", 400) * 1e-6;
+    real        began, share, worst = 0.0;
+    int         first_error, down = 0, up = 0, unpaired = 0;
+    logic [6:0] tap_last;
+    logic [31:0] ratios;
+    temp_c = start_c;
+    clean = 1'b1;
+    power_up();
+    start_reference(1e-6);
+    while (first_lock < 0.0 && seconds() - released < limit) @(posedge ref_clk);
+    $display("locked = %0d", first_lock >= 0.0);
+    if (first_lock < 0.0) return;
+    first_error = model.errors.size();
+    $display("calibrated = %0d", calibrations > 0);
+    read_register(HANDOVER, ratios);
+    $display("ratio_up_calibrated = %0d", ratios[22:16]);
+    $display("ratio_down_calibrated = %0d", ratios[30:24]);
+    tap_last = model.tap;
+    began = seconds();
+    while (seconds() - began < 2 * leg) begin
+      @(posedge ref_clk);
+      share = (seconds() - began) / leg;
+      temp_c = share < 1.0 ? start_c + (end_c - start_c) * share : end_c - (end_c - start_c) * (share - 1.0);
+      if (model.tap < tap_last) down++;
+      if (model.tap > tap_last) up++;
+      tap_last = model.tap;
+    end
+    temp_c = start_c;
+    repeat (2000) @(posedge ref_clk);
+    for (int k = first_error; k < model.errors.size(); k++) begin
+      if (model.errors[k] != model.errors[k]) unpaired++;
+      else if (absolute(model.errors[k]) > worst) worst = absolute(model.errors[k]);
+    end
+    read_register(HANDOVER, ratios);
+    $display("unpaired_in_lock = %0d", unpaired);
+    $display("handovers_down = %0d", down);
+    $display("handovers_up = %0d", up);
+    $display("phase_err_ps = %0.2f", worst * 1e12);
+    $display("ratio_up_tracked = %0d", ratios[22:16]);
+    $display("ratio_down_tracked = %0d", ratios[30:24]);
+    $display("lock_falls = %0d", lock_falls);
+    $display("cal_failed_seen = %0d", cal_failed_seen);
   endtask
 
   task automatic cold_lock();
@@ -279,14 +377,18 @@ module lovat_model_tb;
 
   // N from 16 to 15 in lock
   task automatic ndiv_change();
+    int earlier;
     cold_lock();
+    $display("calibrated = %0d", calibrations > 0);
     repeat (200) @(posedge ref_clk);
+    earlier = calibrations;
     write_register(NDIV, 32'd15);
     released = seconds();
     watch_drop(released);
     first_lock = -1.0;
     if (lock !== 1'b1) settle_after_lock(plusarg("relock_limit_us", 400), 400);
     else $display("dco_mhz = %0.3f", model.frequency / 1e6);
+    $display("calibrations_after = %0d", calibrations - earlier);
   endtask
 
   // Refused writes in lock: each must raise pslverr and leave every register and the loop as they were
@@ -435,6 +537,8 @@ module lovat_model_tb;
       "parameters": parameters();
       "phase_step": phase_step();
       "cold_start": cold_start();
+      "track_start": track_start();
+      "track_drift": track_drift();
       "restart_landing": restart_landing();
       "forced_slip": forced_slip();
       "ndiv_change": ndiv_change();

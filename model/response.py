@@ -1,11 +1,13 @@
 """The loop's linear response, as built: TDC, PI with Ki = Kp/64, two reference cycles of latency, the fine gates' RC.
+python -m model.response prints the acquisition gear's choice on the blocks bench's parameter files in tests/cases.
 
 Time runs in reference cycles. A TDC sample taken at reference edge k sets the fine word at edge k + latency, and the
 word is in force over the next period, so it first moves the divided edge at k + latency + 1. The fine gates follow a
 word change with a first-order lag tau, which spreads a word step's frequency change over that period and the ones
 after it."""
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import optimize
@@ -85,3 +87,92 @@ def bandwidth(loop):
 def peaking_db(loop):
     f = _grid(loop)
     return float(max(20 * np.log10(np.max(np.abs(jitter_transfer(loop, f)))), 0.0))
+
+
+def settle(loop, cycles, phase, drift, gear=None, tdc_range=None):
+    """Phase error (TDC LSBs, positive when the divided edge is late) at each of cycles reference edges, from phase at
+    the first edge with the oscillator drift LSBs a cycle slow, in the time domain of open_loop_z. gear = (kp, ki,
+    length) runs those gains for the first length cycles. tdc_range clips what the filter sees, as a saturated TDC
+    word does."""
+    period = 1 / loop.f_ref
+    r = math.exp(-period / loop.fine_tau) if loop.fine_tau > 0 else 0.0
+    spread = loop.fine_tau / period * (1 - r) if loop.fine_tau > 0 else 0.0
+    words = [0.0] * (loop.latency + 1)
+    x, integral, tail, previous = float(phase), 0.0, 0.0, 0.0
+    errors = np.empty(cycles)
+    for k in range(cycles):
+        errors[k] = x
+        seen = x if tdc_range is None else min(max(x, -tdc_range), tdc_range)
+        kp, ki = (gear[0], gear[1]) if gear and k < gear[2] else (loop.kp, loop.kp * loop.ki_ratio)
+        integral += ki * seen
+        words.append(kp * seen + integral)
+        word = words[-1 - loop.latency]
+        tail = r * tail + spread * (1 - r) * previous
+        previous = word
+        x += drift - loop.per_lsb * ((1 - spread) * word + tail)
+    return errors
+
+
+def lock_cycles(errors, window):
+    """Edges until the first one after the last error outside window (0 when none is)."""
+    outside = np.nonzero(np.abs(np.asarray(errors)) > window)[0]
+    return 0 if len(outside) == 0 else int(outside[-1]) + 1
+
+
+# Acquisition gears to compare: Kp and Ki as multiples of the tracking gains, and the length in reference cycles
+GEARS = [None, (2, 4, 64), (2, 8, 32), (2, 8, 64), (2, 8, 128), (2, 16, 64), (1, 4, 64), (1, 8, 64), (4, 16, 64)]
+CHOSEN = (2, 8, 64)
+PRESET_PHASES = (60e-12, -60e-12)
+PRESET_SHARES = (1e-3, -1e-3)
+LOCK_WINDOW = 20e-12
+LOCK_BY = 160e-9
+TDC_RANGE = 20
+
+
+def preset_errors(loop, gear, phase, share, cycles=250):
+    """Phase errors (s) from a phase error at the first edge with the oscillator share fast, the gear given as
+    multiples of the loop's own gains."""
+    drift = -share * loop.ndiv / loop.f_out / loop.tdc_step
+    gains = (gear[0] * loop.kp, gear[1] * loop.kp * loop.ki_ratio, gear[2]) if gear else None
+    return settle(loop, cycles, phase / loop.tdc_step, drift, gains, TDC_RANGE) * loop.tdc_step
+
+
+def preset_worst(loop, gear):
+    """Worst lock time (s) and worst error (s) from LOCK_BY on, over both phases and both offsets."""
+    period = 1 / loop.f_ref
+    runs = [preset_errors(loop, gear, phase, share) for phase in PRESET_PHASES for share in PRESET_SHARES]
+    late = int(round(LOCK_BY / period))
+    return (max(lock_cycles(errors, LOCK_WINDOW) for errors in runs) * period,
+            max(float(np.max(np.abs(errors[late:]))) for errors in runs))
+
+
+def corner_loop(table):
+    """The loop at 16 x f_ref on a parameter file, with Kp as sim.loop chooses it."""
+    from . import run
+
+    _, gain, (mantissa, shift) = run.preset_codes(table)
+    return Loop(f_ref=table["f_ref"], ndiv=run.N, f_out=run.N * table["f_ref"], dco_gain=abs(gain),
+                tdc_step=table["tdc_step"], kp=mantissa * 2 ** shift / 16, fine_tau=table["dco_fine_tau"])
+
+
+def main():
+    from . import logic_bench, params
+
+    for corner in logic_bench.CORNERS:
+        loop = corner_loop(params.read(logic_bench.corner_file(corner)))
+        print(f"{corner}: Kp {loop.kp:.3f} fine LSB a TDC LSB, loop gain {loop.gain:.3f}, tracking gear "
+              f"{bandwidth(loop) / 1e6:.2f} MHz and {peaking_db(loop):.2f} dB")
+        for gear in GEARS:
+            lock, worst = preset_worst(loop, gear)
+            if gear is None:
+                name = "tracking gains alone"
+            else:
+                geared = replace(loop, kp=gear[0] * loop.kp, ki_ratio=gear[1] / gear[0] * loop.ki_ratio)
+                name = f"Kp x {gear[0]}, Ki x {gear[1]} for {gear[2]} cycles (peaking {peaking_db(geared):.1f} dB in the gear)"
+            mark = " (chosen)" if gear == CHOSEN else ""
+            print(f"  {name}{mark}: lock {lock * 1e9:.0f} ns, largest error after {LOCK_BY * 1e9:.0f} ns "
+                  f"{worst * 1e12:.1f} ps")
+
+
+if __name__ == "__main__":
+    main()

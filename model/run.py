@@ -1,6 +1,6 @@
 """Builds the loop model in Verilator and runs one of its cases.
 
-python -m model.run --params FILE [--params FILE ...] --out DIR --case phase_step"""
+python -m model.run --params FILE [--params FILE ...] --out DIR [--case phase_step|preset_lock]"""
 
 import argparse
 import re
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import loop
+from sim import edges, loop
 from sim.tuning import cpu_seconds
 
 from . import params
@@ -22,6 +22,14 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$",
 PHASE_STEP = 60e-12
 PHASE_STEP_CYCLES = 63
 N = 16
+# Track start from preset codes: the first divided edge after the restart lands this far from the reference,
+# with the oscillator this share above and below its preset, and the run is judged as the specification's lock
+PRESET_LANDINGS = (60e-12, -60e-12)
+PRESET_OFFSETS = (1e-3, -1e-3)
+LOCK_WINDOW = 20e-12
+LOCK_BY = 160e-9
+RECORD_NS = 1000
+LANDING_TOLERANCE = 2e-12
 
 
 class ModelError(RuntimeError):
@@ -94,40 +102,122 @@ def read_errors(path):
     return data[:, 0], data[:, 1]
 
 
-def phase_step(files, out, codes=None, kp=None, binary=None):
-    """The 60 ps phase step from lock at N = 16. codes (band, tap, fine) default to those for 16 x f_ref, and kp
-    (mantissa, shift) to sim.loop's choice for them. Errors are t_div - t_ref, one a reference cycle from the step."""
-    table = params.read_all(files)[0]
+def lock_figures(times, errors, start, window=LOCK_WINDOW, by=LOCK_BY):
+    """Lock time from start (the first edge after the last error outside window, inf if the last one is) and the
+    largest error from start + by to the end of the record."""
+    errors = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("a reference edge of the record had no divided edge within half a period")
+    try:
+        return edges.lock_time(times, errors, window, start), edges.worst_error(times, errors, start + by)
+    except edges.MeasureError as error:
+        raise ModelError(f"the record can't be judged: {error}") from None
+
+
+def preset_codes(table, codes=None, kp=None):
+    """Codes for 16 x f_ref, the fine gain there (Hz a fine LSB, signed) and Kp (mantissa, shift) from sim.loop."""
     target = N * table["f_ref"]
     band, tap, fine = codes or params.codes(table, target)
     gain = params.frequency(table, band, tap, fine) * table["dco_fine_rel"]
     mantissa, shift = (kp or loop.proportional_gain(table["tdc_step"], gain, target))[:2]
+    return (band, tap, fine), gain, (mantissa, shift)
+
+
+def offset_table(table, share):
+    """The table with every band of the oscillator share faster at every vreg."""
+    moved = dict(table)
+    for band in range(params.BANDS):
+        for order in range(3):
+            moved[f"dco_b{band}_a{order}"] *= 1 + share
+    return moved
+
+
+def phase_step(files, out, codes=None, kp=None, binary=None):
+    """The 60 ps phase step from lock at N = 16. codes (band, tap, fine) default to those for 16 x f_ref, and kp
+    (mantissa, shift) to sim.loop's choice for them. Errors are t_div - t_ref, one a reference cycle from the step."""
+    table = params.read_all(files)[0]
+    (band, tap, fine), gain, (mantissa, shift) = preset_codes(table, codes, kp)
     binary = binary or build(out)
-    # the whole fine range is the inner window, so no handover moves the tap during the step
+    # The whole fine range is the inner window, so no handover moves the tap during the step, and with no gain step
+    # the norm stays at 64, as the linear response takes it.
     options = {"track_start": 1, "band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift, "ndiv": N,
-               "window_low": 0, "window_high": 127, "step_fs": round(PHASE_STEP * 1e15), "cycles": PHASE_STEP_CYCLES,
-               "stop_us": 40}
+               "window_low": 0, "window_high": 127, "norm_enable": 0, "step_fs": round(PHASE_STEP * 1e15),
+               "cycles": PHASE_STEP_CYCLES, "limit_us": 40, "stop_us": 80}
     figures = simulate(binary, files, "phase_step", Path(out) / "phase_step", options)
     if figures.get("locked") != 1:
         raise ModelError("phase_step: the loop did not lock at the preset codes before the step")
     if figures.get("unpaired", 1) != 0:
         raise ModelError("phase_step: a reference edge had no divided edge within half a period")
     times, errors = read_errors(Path(out) / "phase_step" / "errors.txt")
-    return {"times": times, "errors": errors, "codes": (band, tap, fine), "kp": (mantissa, shift), "gain": gain}
+    return {"times": times, "errors": errors, "codes": (band, tap, fine), "kp": (mantissa, shift), "gain": gain,
+            "binary": binary}
+
+
+def preset_lock(file, out, codes=None, kp=None, binary=None):
+    """Track start at N = 16 from the codes for 16 x f_ref with the oscillator 0.1% above and below them, and the
+    first divided edge after the restart 60 ps late and early. Lock time and the largest error from 160 ns on count
+    from that edge, over RECORD_NS from the restart. Returns each run's figures and the worst of them."""
+    table = params.read(file)
+    codes, gain, kp = preset_codes(table, codes, kp)
+    binary = binary or build(out)
+    options = {"track_start": 1, "band": codes[0], "tap": codes[1], "fine": codes[2], "kp_mant": kp[0], "kp_shift": kp[1],
+               "ndiv": N, "record_ns": RECORD_NS, "stop_us": 10}
+    runs = []
+    for share in PRESET_OFFSETS:
+        for landing in PRESET_LANDINGS:
+            folder = Path(out) / f"preset_{share * 100:+.1f}pct_{landing * 1e12:+.0f}ps"
+            folder.mkdir(parents=True, exist_ok=True)
+            params.write(folder / "offset.params", offset_table(table, share))
+            figures = simulate(binary, [folder / "offset.params"], "track_start", folder,
+                               dict(options, landing_fs=round(landing * 1e15)))
+            times, errors = read_errors(folder / "errors.txt")
+            if abs(errors[0] - landing) > LANDING_TOLERANCE:
+                raise ModelError(f"{folder.name}: the restart landed at {errors[0] * 1e12:.1f} ps, not {landing * 1e12:.0f}")
+            lock, worst = lock_figures(times, errors, times[0])
+            runs.append({"share": share, "landing": landing, "lock": lock, "worst": worst, "errors": errors,
+                         "record": times[-1] - times[0]})
+    return {"runs": runs, "lock": max(run["lock"] for run in runs), "worst": max(run["worst"] for run in runs),
+            "codes": codes, "kp": kp, "gain": gain}
+
+
+def preset_lines(found):
+    """Report lines of preset_lock, one a run, then the worst as figures. A run still outside the window at its end
+    gives its record's length as the lock time."""
+    band, tap, fine = found["codes"]
+    lines = [f"model from preset codes at N = {N} (band {band}, tap {tap}, fine word {fine}, Kp {found['kp'][0]}x2^"
+             f"{found['kp'][1]}/16), track start, first divided edge after the restart moved to +-60 ps"]
+    worst_lock = 0.0
+    for run in found["runs"]:
+        lock = run["lock"] if np.isfinite(run["lock"]) else run["record"]
+        worst_lock = max(worst_lock, lock)
+        state = f"within 20 ps from {lock * 1e9:.1f} ns" if np.isfinite(run["lock"]) else "still outside 20 ps at the end"
+        lines.append(f"  oscillator {run['share'] * 100:+.1f}%, landing {run['landing'] * 1e12:+.0f} ps: {state}, largest "
+                     f"error from {LOCK_BY * 1e9:.0f} ns to {run['record'] * 1e9:.0f} ns {run['worst'] * 1e12:.2f} ps")
+    lines.append(f"preset_lock_ns = {worst_lock * 1e9:.3f}")
+    lines.append(f"preset_lock_err_ps = {found['worst'] * 1e12:.3f}")
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", action="append", required=True, help="parameter file; several for a temperature range")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--case", choices=["phase_step"], default="phase_step")
+    parser.add_argument("--case", choices=["phase_step", "preset_lock"], default="phase_step")
     args = parser.parse_args(argv)
     started = cpu_seconds()
     try:
-        found = phase_step(args.params, args.out)
+        if args.case == "preset_lock":
+            found = preset_lock(args.params[0], args.out)
+        else:
+            found = phase_step(args.params, args.out)
     except (ModelError, params.ParamError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if args.case == "preset_lock":
+        for line in preset_lines(found):
+            print(line)
+        print(f"cpu_s = {cpu_seconds() - started:.1f}")
+        return 0
     band, tap, fine = found["codes"]
     print(f"model phase step of {PHASE_STEP * 1e12:.0f} ps from lock at N = {N}: band {band}, tap {tap}, fine word {fine}, "
           f"{found['gain'] / 1e6:.3f} MHz a fine LSB, Kp {found['kp'][0]}x2^{found['kp'][1]}/16; errors per reference cycle in "

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -77,3 +79,80 @@ def test_reader_interpolates_in_temperature_and_holds_the_ends(binary, tmp_path)
 def test_reader_stops_on_a_key_it_lacks(binary, round_file, tmp_path):
     with pytest.raises(run.ModelError, match="parameter dco_b9_a0 is missing"):
         run.simulate(binary, [round_file], "parameters", tmp_path, {"key": "dco_b9_a0"})
+
+
+def test_lock_figures_known_answer():
+    times = np.arange(10) * 4e-9
+    errors = np.array([60, 40, 25, 15, 10, 21, 5, -3, 2, 1]) * 1e-12
+    lock, worst = run.lock_figures(times, errors, 0.0, 20e-12, 16e-9)
+    assert lock == pytest.approx(24e-9)
+    assert worst == pytest.approx(21e-12)
+    # the same record from a later start, and with the late miss at the other sign
+    lock, worst = run.lock_figures(times, -errors, 8e-9, 20e-12, 16e-9)
+    assert lock == pytest.approx(16e-9) and worst == pytest.approx(5e-12)
+
+
+def test_lock_figures_of_a_record_that_ends_outside_the_window():
+    times = np.arange(6) * 4e-9
+    lock, worst = run.lock_figures(times, np.array([60, 10, 5, 3, 2, 25]) * 1e-12, 0.0, 20e-12, 8e-9)
+    assert lock == float("inf") and worst == pytest.approx(25e-12)
+
+
+def test_lock_figures_refuse_an_unpaired_edge_and_a_short_record():
+    times = np.arange(4) * 4e-9
+    with pytest.raises(run.ModelError, match="no divided edge"):
+        run.lock_figures(times, np.array([60, float("nan"), 5, 3]) * 1e-12, 0.0)
+    with pytest.raises(run.ModelError, match="can't be judged"):
+        run.lock_figures(times, np.array([60, 10, 5, 3]) * 1e-12, 0.0, 20e-12, 160e-9)
+
+
+def test_offset_table_moves_every_band_and_nothing_else():
+    moved = run.offset_table(logic_bench.ROUND, 1e-3)
+    for band in range(params.BANDS):
+        assert params.frequency(moved, band, 64, 64) / params.frequency(logic_bench.ROUND, band, 64, 64) == pytest.approx(1.001)
+    assert {key for key in moved if moved[key] != logic_bench.ROUND[key]} <= {f"dco_b{b}_a{k}" for b in range(4) for k in range(3)}
+
+
+def test_preset_lock_lands_each_run_at_its_phase(binary, round_file, tmp_path):
+    found = run.preset_lock(round_file, tmp_path, binary=binary)
+    assert [(run_["share"], run_["landing"]) for run_ in found["runs"]] == [(s, l) for s in (1e-3, -1e-3) for l in (60e-12, -60e-12)]
+    for one in found["runs"]:
+        assert one["errors"][0] == pytest.approx(one["landing"], abs=2e-12)
+        assert one["record"] == pytest.approx(run.RECORD_NS * 1e-9 - 4e-9, abs=8e-9)
+        assert np.all(np.isfinite(one["errors"]))
+    assert found["lock"] == max(one["lock"] for one in found["runs"])
+    assert found["worst"] == max(one["worst"] for one in found["runs"])
+
+
+def test_preset_lines_give_a_run_that_never_locks_its_record_length():
+    runs = [{"share": 1e-3, "landing": 60e-12, "lock": 40e-9, "worst": 3e-12, "record": 996e-9},
+            {"share": -1e-3, "landing": -60e-12, "lock": float("inf"), "worst": 30e-12, "record": 996e-9}]
+    lines = run.preset_lines({"runs": runs, "lock": float("inf"), "worst": 30e-12, "codes": (1, 74, 70), "kp": (3, 2)})
+    assert lines[-2:] == ["preset_lock_ns = 996.000", "preset_lock_err_ps = 30.000"]
+    assert "still outside 20 ps" in lines[2]
+
+
+def test_reset_ratio_comes_from_the_register_block(tmp_path, monkeypatch):
+    assert logic_bench.reset_ratio() == 34
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "lovat_regs.sv").write_text("module lovat_regs; endmodule\n")
+    monkeypatch.setattr(logic_bench, "ROOT", tmp_path)
+    with pytest.raises(run.ModelError, match="no RATIO_RESET"):
+        logic_bench.reset_ratio()
+
+
+def test_drift_covers_the_window_and_three_taps():
+    # round values: 4.0 GHz at band 1, tap 74, where a tap is 1.6e10 Hz/V x 1.55 mV and a fine LSB 0.02%
+    found = logic_bench.drift_options(logic_bench.ROUND)
+    assert (found["band"], found["tap"]) == (1, 74)
+    assert found["ratio"] == pytest.approx(1.6e10 * 0.00155 / 4.0e9 / 2e-4, rel=0.01)
+    assert found["share"] == pytest.approx(2e-4 * (63 + 3 * found["ratio"]))
+    assert found["leg_us"] == pytest.approx(found["share"] / (0.09 / 200))
+
+
+@pytest.mark.parametrize("corner", logic_bench.CORNERS)
+def test_corner_files_read_and_name_their_run(corner):
+    path = logic_bench.corner_file(corner)
+    first = path.read_text().splitlines()[0]
+    assert re.fullmatch(rf"# written by `\.venv/bin/python -m sim\.blocks --corner {corner}` at commit [0-9a-f]{{7,40}}", first)
+    assert params.read(path)["corner"] == corner

@@ -43,3 +43,47 @@ def test_error_and_jitter_transfers_add_to_one():
 def test_lag_keeps_the_whole_step():
     loop = response.Loop()
     assert abs(response.lag(loop, np.array([1.0 + 0j]))[0] - 1.0) < 1e-12
+
+
+def test_settle_of_a_proportional_loop_has_its_closed_form():
+    gain = 0.2
+    errors = response.settle(first_order(gain), 12, 10.0, 0.0)
+    assert errors == pytest.approx(10.0 * (1 - gain) ** np.arange(12))
+    # a constant offset leaves drift / gain, with its sign
+    assert response.settle(first_order(gain), 200, 0.0, -0.5)[-1] == pytest.approx(-0.5 / gain)
+
+
+def test_settle_agrees_with_the_error_transfer():
+    from sim import blocks
+
+    loop = response.Loop()
+    errors = response.settle(loop, 120, 60e-12 / loop.tdc_step, 0.0) * loop.tdc_step
+    assert errors == pytest.approx(blocks.predicted_step(loop, 120, 60e-12), abs=1e-15)
+
+
+def test_settle_clips_what_the_filter_sees_and_runs_the_gear_first():
+    loop = first_order(0.1)
+    clipped = response.settle(loop, 3, 50.0, 0.0, tdc_range=20)
+    assert clipped[1] == pytest.approx(50.0 - 0.1 * 20)
+    geared = response.settle(loop, 6, 10.0, 0.0, gear=(3.0, 0.0, 2))
+    assert geared[:3] == pytest.approx([10.0, 7.0, 4.9])
+    assert geared[3] == pytest.approx(4.9 * 0.9)
+
+
+def test_lock_cycles_in_both_orders():
+    assert response.lock_cycles([30, 10, 25, 5, 1], 20) == 3
+    assert response.lock_cycles([1, 5, 25, 10, 30], 20) == 5
+    assert response.lock_cycles([1, -5, 2], 20) == 0
+
+
+def test_preset_offset_moves_the_phase_the_right_way():
+    loop = response.Loop(ki_ratio=0.0)
+    fast = response.preset_errors(loop, None, 0.0, 1e-3, cycles=400)
+    assert fast[-1] == pytest.approx(-1e-3 * 4e-9 / loop.gain, rel=1e-3)
+
+
+def test_the_chosen_gear_locks_where_the_tracking_gains_alone_do_not():
+    loop = response.Loop(dco_gain=0.8e6, tdc_step=5.3e-12, kp=0.75)
+    alone, geared = response.preset_worst(loop, None), response.preset_worst(loop, response.CHOSEN)
+    assert alone[0] > 200e-9 and geared[0] < 100e-9
+    assert geared[1] < alone[1]

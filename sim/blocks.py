@@ -248,22 +248,24 @@ def divider_limit(point, folder, fmax):
 
 def model_step(folder, parameter_file, tau):
     """The model's 60 ps phase step from the parameter file, against model/response.py's prediction for the same
-    codes, Kp and norm."""
+    codes, Kp and norm, and the model's lock from preset codes 0.1% off with a 60 ps phase error."""
     try:
         from model import run as model_run
     except ImportError:
         return None
     try:
         found = model_run.phase_step([parameter_file], folder / "model_step")
+        preset = model_run.preset_lock(parameter_file, folder / "model_step", binary=found["binary"])
     except (model_run.ModelError, ValueError) as error:
-        raise spice.SimError(f"the model's phase step failed: {error}") from None
+        raise spice.SimError(f"the model's runs failed: {error}") from None
     table = parameters.read(parameter_file)
     mantissa, shift = found["kp"]
     linear = response.Loop(f_ref=table["f_ref"], ndiv=model_run.N, f_out=model_run.N * table["f_ref"], dco_gain=abs(found["gain"]),
                            tdc_step=table["tdc_step"], kp=mantissa * 2 ** shift / 16, fine_tau=tau)
     errors = np.asarray(found["errors"])[:PHASE_STEP_CYCLES]
     predicted = predicted_step(linear, len(errors), PHASE_STEP)
-    return {"errors": errors, "predicted": predicted, "share": step_error(errors, predicted, PHASE_STEP), "codes": found["codes"]}
+    return {"errors": errors, "predicted": predicted, "share": step_error(errors, predicted, PHASE_STEP), "codes": found["codes"],
+            "preset": model_run.preset_lines(preset)}
 
 
 def jitter_part(point, folder, loop_16, codes):
@@ -388,6 +390,8 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
         print("  model (ps): " + " ".join(f"{e * 1e12:.1f}" for e in stepped["errors"][:16]))
         print("  linear (ps): " + " ".join(f"{e * 1e12:.1f}" for e in stepped["predicted"][:16]))
         print(f"phase_step_diff_pct = {stepped['share'] * 100:.2f}")
+        for line in stepped["preset"]:
+            print(line)
     if point.name == "ss":
         if jitter is None:
             print("jitter is not estimated: model/budget.py is not in this tree")

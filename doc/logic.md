@@ -2,20 +2,22 @@
 
 `lovat_logic` is the loop core. It runs on ref_clk except for a four-bit Gray counter on div_clk, and it takes its configuration as plain input ports that the register block holds. Under it sit the TDC decode (`lovat_tdc_decode`), the frequency detector (`lovat_fd`), the search (`lovat_search`), the PI (`lovat_pi`), the handover (`lovat_handover`), the calibration (`lovat_cal`) and the sequencer (`lovat_seq`). This page covers what the core does as built, and `doc/cosim.md` covers the co-simulation wrapper and the older ports.
 
-## Cold start
+## Start-up
 
-From reset the analog sees the preset codes with `ldo_en` high, so the DCO, the divider and the reference watchdog run before the first reference edge. The sequencer holds the ladder bypass for `bypass_cycles`, then the search runs the band SAR, the tap SAR, the linear steps and the fine SAR over the long window. It restarts the divider from a reference edge, closes the PI on the searched fine word and lets it slew (below). When the phase has stayed within `lock_window` for `lock_count` cycles, the calibration runs, and lock is asserted after the next such run. A cold start in the unit bench takes about 127 µs of search and 1,650 cycles from the PI's closing to lock, most of it calibration.
+From reset the analog sees the preset codes with `ldo_en` high, so the DCO, the divider and the reference watchdog run before the first reference edge. Both starts then run the same sequence. The sequencer holds the ladder bypass for `bypass_cycles`, restarts the divider from a retimed reference edge, closes the PI and lets it slew with its integrator frozen (below). The PI starts in its acquisition gear. When the phase has stayed within `lock_window` for `lock_count` cycles, the calibration runs, and lock is asserted after the next such run.
 
-In track start (`track_start` high) the PI closes at the first reference edge on the preset codes, no calibration ever runs, and lock follows the first run in the window. The co-simulation wrapper ties the new inputs so that this path is the one the loop decks see.
+A cold start (`track_start` low) runs the search between the bypass and the restart: the band SAR, the tap SAR, the linear steps and the fine SAR over the long window. It takes about 127 µs of search in the unit bench and 1,643 cycles from the PI's closing to lock, most of it calibration.
+
+A track start (`track_start` high) skips the search and closes the PI on the preset codes. Because the bypass opens when HOLD ends, it always opens at least four cycles before the PI closes, and vref has settled on the preset tap by then. For example, with the reset `bypass_cycles` of 64 the restart comes 256 ns after the reset is released. On the logic bench's round values (`track_start_phase_00` to `15`), the first divided edge landed from -146.8 to +52.6 ps, the phase was within 20 ps 4 to 72 ns after the restart and within 3.9 ps from 160 ns to 1 µs, and lock was asserted about 8.2 µs after the restart, once the calibration was done.
 
 | state | code | what happens |
 |---|---|---|
 | START | 0 | preset codes, one cycle after reset, enable or a restart request |
-| HOLD | 1 | ladder bypass before the search |
+| HOLD | 1 | ladder bypass before the search or the restart |
 | SEARCH | 2 | FD search, cold or from the linear steps |
 | RESTART | 3 | divider restart, two cycles |
 | CLOSING | 4 | two cycles, then the PI is loaded and closed |
-| TRACK | 5 | PI closed, handovers, lock and the loss-of-lock rules |
+| TRACK | 5 | PI closed, acquisition gear, handovers, lock and the loss-of-lock rules |
 | CAL | 6 | gain normalisation and ratio calibration |
 | MEASURE | 7 | PI holds, FD measures the drift |
 | OUTAGE | 8 | reference lost, codes held |
@@ -31,7 +33,33 @@ A divider restart clears the history. The first saturated word after it takes th
 
 ## Slew after a restart
 
-The restart leaves up to a DCO period of phase error, more than the TDC's ±100 ps. For 64 cycles after every restart the integrator is frozen on every saturated cycle while the proportional path acts, so the PI slews the phase into range without winding up its integrator. The loss-of-lock rules are masked for the same 64 cycles. Over restarts from 199 ps early to 199 ps late, the unit bench saw at most 13 frozen cycles and relock within 1,515 cycles, calibration included.
+The restart leaves up to a DCO period of phase error, more than the TDC's ±100 ps. For 64 cycles after every restart the integrator is frozen on every saturated cycle while the proportional path acts, so the PI slews the phase into range without winding up its integrator. The loss-of-lock rules are masked for the same 64 cycles. This holds after a track start's restart as after a cold start's. Over restarts from 199 ps early to 199 ps late, the unit bench saw at most 8 frozen cycles and relock within 1,387 cycles, calibration included.
+
+## Acquisition gear
+
+For `gear_cycles` reference cycles after the PI closes, the proportional path is shifted up by `gear_kp` and the integral step by `gear_ki`. The PI then drops to the tracking gains (Kp from the mantissa and shift, Ki = Kp/64, one norm for both), which are the gains that the bandwidth and peaking rows judge. The integrator carries its value across the change, and by then the phase error is small, so the change leaves no visible step in the records. The reset values are Kp x 2 and Ki x 8 for 64 cycles (256 ns), so Ki is Kp/16 in the gear.
+
+We chose the gear with the linear model (`model/response.py`, two cycles of latency and the fine lag), on the blocks bench's parameter files in `tests/cases/`. Each row below is the worst of four starts: a 60 ps phase error either way, with the oscillator 0.1% above and below its preset. The lock time counts from the PI's first sample, and the TDC is clipped at ±20 LSBs. The peaking is that of the gear's own gains, which hold for 64 cycles only.
+
+| gear | lock at tt / ss / ff (ns) | largest error after 160 ns, tt / ss / ff (ps) | peaking in the gear, tt (dB) |
+|---|---|---|---|
+| tracking gains alone | 248 / 268 / 252 | 29.1 / 32.1 / 29.7 | |
+| Kp x 2, Ki x 4, 64 cycles | 68 / 72 / 68 | 7.9 / 8.7 / 8.1 | 2.2 |
+| Kp x 2, Ki x 8, 32 cycles | 64 / 72 / 68 | 5.4 / 5.5 / 5.4 | 3.8 |
+| Kp x 2, Ki x 8, 64 cycles (reset) | 64 / 72 / 68 | 2.0 / 2.2 / 2.1 | 3.8 |
+| Kp x 2, Ki x 16, 64 cycles | 64 / 68 / 64 | 0.9 / 2.1 / 0.6 | 7.5 |
+| Kp x 1, Ki x 8, 64 cycles | 112 / 120 / 112 | 14.5 / 16.7 / 14.0 | 6.7 |
+| Kp x 4, Ki x 16, 64 cycles | 140 / 144 / 108 | 18.1 / 13.1 / 10.7 | 18.8 |
+
+The figures come from `.venv/bin/python -m model.response` at a0a0171 (under a CPU-second). Doubling Kp does most of the work, because it halves the phase error that the integrator has to remove, and Ki x 8 removes it within the gear. A longer gear changes nothing, and a shorter one leaves part of the offset to the slow tracking integrator. Ki x 16 settles a little better but rings at 7.5 dB, and Kp x 4 is too close to the limit that the three cycles of delay set.
+
+The real-number model confirms the choice. On the same files, track start from the preset codes with the first divided edge after the restart moved to 60 ps late and early, and the oscillator 0.1% above and below its preset, gave the figures below (`.venv/bin/python -m model.run --params tests/cases/blocks_C.params --case preset_lock --out DIR` at a0a0171, CPU seconds with the model's build). Here the lock time counts from that first edge, so it includes the two cycles before the PI closes. The blocks bench runs the same four cases on its own file at its corner and prints `preset_lock_ns` and `preset_lock_err_ps`, which the project rows `preset_lock_time` (at most 160 ns) and `preset_lock_error` (at most 20 ps) judge. At tt (`.venv/bin/python -m sim.blocks --corner tt` at a0a0171, 599.4 CPU-seconds for the whole bench) it printed 72.0 ns and 5.749 ps, the figures of the table.
+
+| corner | codes | lock (ns, worst of four) | largest error from 160 ns to 1 µs (ps) | CPU seconds |
+|---|---|---|---|---|
+| tt | band 1, tap 70, fine 45 | 72.0 | 5.75 | 74.5 |
+| ss | band 0, tap 109, fine 37 | 76.0 | 7.05 | 68.0 |
+| ff | band 2, tap 35, fine 56 | 72.0 | 3.26 | 79.9 |
 
 ## Calibration
 
@@ -44,11 +72,13 @@ Calibration first waits for the integrator to settle: averages over 128 cycles, 
 | settling time-out, and the ratio readings' time-out | 8,192 cycles each |
 | accepted ratio | 2 to 120 fine LSBs |
 
-A step that times out or lands out of range raises `cal_failed` and leaves the value in use before it (the register's `norm`, the ratios in use), and the loop goes on to lock. `cal_failed` stays until the next calibration starts. The gain step runs only with `norm_enable` high. Calibration runs after a cold start, after an N load and after every re-entry, and never in track start.
+A step that times out or lands out of range raises `cal_failed` and leaves the value in use before it (the register's `norm`, the ratios in use), and the loop goes on to lock. `cal_failed` stays until the next calibration starts. The gain step runs only with `norm_enable` high. Calibration runs once after either start, after an N load and after every re-entry.
+
+Both steps move the phase before lock is asserted. The gain step sweeps it over ±16 TDC LSBs by design, which was 82 to 146 ps on the corner files. The ratio step's first tap step carries the error of the ratio in use. In a track start that is the reset ratio, and at ff the ring's ratio at the blocks bench's preset codes (band 2, tap 35) is 50 fine LSBs against the reset 34, so the phase went to -186 ps there (`doc/notes/logic-track-start-calibration.md`). Software that keeps the codes of an earlier lock for a track start can write the tracked ratios to HANDOVER with them. No handover is taken while the calibration runs, and a drift fast enough to keep the integrator's averages from settling ends it by the time-out with `cal_failed`. No bench drifts the loop during a calibration.
 
 ## Handover
 
-When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over a 256-cycle period just before the step, moves the ratio used by a quarter of it. The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. The inner window must be wider than the larger ratio with some margin, because a preload that lands outside the window steps the tap straight back.
+When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over a 256-cycle period just before the step, is added to the ratio used. The whole correction is taken because the ratio changes by about 1.7 times over the temperature range, and a quarter of it left the ratio about 6 LSB behind a ramp (`doc/notes/model-ramp-handover.md`). The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. The inner window must be wider than the larger ratio with some margin, because a preload that lands outside the window steps the tap straight back.
 
 ## Loss of lock and re-entry
 
@@ -64,7 +94,7 @@ The sequencer leaves TRACK (or CAL, for the last two) for a drift measurement on
 | `ref_lost` high | 6 |
 | `ndiv_load` | 7 |
 
-A phase error past twice the lock window only lowers lock until the next run in the window, as before, and raises no flag.
+Lock falls only on one of these losses, or when enable goes low or a restart is requested. Any other phase excursion, such as a handover's, leaves it asserted, because a cluster that waits on lock would otherwise stop at every handover. On the logic bench's ramp with round values, lock held through all six handovers, with at most 53.9 ps.
 
 After a loss the PI holds its fine word, and the FD measures the drift over 2^fd_log2m cycles, starting four cycles after the loss. Within `fd_deadzone` counts the loop re-enters at the PI alone, with a divider restart and the integrator as it was. Within `fd_outer` it re-enters at the linear steps from the tap in use, and beyond that at the SAR. A loss at a rail always moves the tap, so it re-enters no finer than the linear steps. `lock_lost` pulses for one cycle on every loss from lock, and `lost_cause` keeps the code of the last re-entry. An N load re-enters the same way with its new N, and so does the end of an outage. Lock drops at the first reference edge that sees `ref_lost`, and the codes hold until it falls.
 
@@ -86,6 +116,9 @@ The ports of the first landing are listed in `doc/cosim.md`. The inactive value 
 | fd_sleep | in | 12 | reference cycles the FD sleeps between windows in lock (T_dc) | 4095 |
 | slip_limit | in | 3 | slips that end lock, 0 for none | 0 |
 | saturation_limit | in | 4 | saturated cycles in a row allowed in lock, 0 for no limit | 0 |
+| gear_kp | in | 2 | Kp in the acquisition gear, 2^gear_kp times the tracking Kp | |
+| gear_ki | in | 3 | Ki in the acquisition gear, 2^gear_ki times the tracking Ki | |
+| gear_cycles | in | 8 | cycles of the acquisition gear after the PI closes, 0 for none | 0 |
 | lock_lost | out | 1 | one-cycle pulse on a loss from lock | |
 | lost_cause | out | 3 | cause code of the last re-entry | |
 | cal_failed | out | 1 | the last calibration failed a step | |
@@ -94,7 +127,7 @@ The ports of the first landing are listed in `doc/cosim.md`. The inactive value 
 | ratio_down_tracked | out | 7 | tracked down ratio, rounded | |
 | norm_used | out | 8 | norm in use (64 during the gain step) | |
 
-The unit benches run with enable 1, fd_outer 8, fd_sleep 1024, slip_limit 2 and saturation_limit 4, and we suggest these as the register block's reset values.
+The unit benches run with enable 1, fd_outer 8, fd_sleep 1024, slip_limit 2 and saturation_limit 4, which are the register block's reset values, and with the gear at its reset values. The wrapper takes the three gear fields from its input vector, after the older fields, and `sim/cosim.py` gives them their reset values when a deck leaves them out.
 
 ## Frequency detector timing
 
@@ -108,14 +141,14 @@ The search does not trust a divider past its limit. A faster code (band no highe
 
 | bench | what it checks | result |
 |---|---|---|
-| pi_decode_tb | decode, tap decode, PI gains, rails, sigma-delta | 160 checks |
+| pi_decode_tb | decode, tap decode, PI gains in both gears, rails, sigma-delta | 163 checks |
 | tdc_sign_tb | saturated sign kept through saturation, falling edge, clear, slips, a phase wrapping at 46.5% duty | mean e +19.05 where the level would give -2.35 |
 | fd_tb | FD counts at 250, 234, 930 and 3,704 MHz of div_clk over 256 cycles | 256, 240, 952 and 3,792, each within an edge |
 | cold_start_tb | cold start, calibration, lock, handovers under a 1.5% drift | ratios 52/52, lock 1,643 cycles after closing |
-| restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 13 frozen cycles, relock within 1,515 cycles |
+| restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 8 frozen cycles, relock within 1,387 cycles |
 | seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above, and lock lost 9 cycles after the unannounced N change |
-| handover_tb | ratios 25% off each way, a 3% drift ramp each way | 66 to 55 (DCO 53.9) and 38 to 51 (DCO 52.7), 2 LSB of phase error after the fourth step |
-| cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.107 and 0.109 against 0.109, both failures flagged |
+| handover_tb | track start with its calibration, then ratios 25% off each way and a 3% drift ramp each way | calibrated 52/52, then 66 to 54 (DCO 53.9) and 38 to 53 (DCO 52.7), at most 1 LSB of phase error after the fourth step |
+| cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.1092 and 0.1075 against 0.1094, both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
 
-Runs of this tree gave 0 failures in 487 checks, for 95 to 116 CPU-seconds on the shared machine. Two of the first landing's benches changed on purpose. `pi_decode_tb` now takes the phase through the range before it reads the bottom rail, because a word that jumps from +20 to -20 keeps its side. `cold_start_tb` runs in the shared harness and waits up to 80 µs for lock instead of 4 µs, because calibration now comes first, and it checks the calibrated ratios.
+`bash tests/logic/run.sh` on this tree gave 0 failures in 793 checks over the 13 benches, for 83.9 CPU-seconds, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.

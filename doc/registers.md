@@ -56,7 +56,10 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 | LOOP | 2:0 | kp_mant | 3 | 1 to 7 | Kp mantissa |
 | LOOP | 6:4 | kp_shift | 2 | 0 to 7 | Kp shift |
 | LOOP | 8 | norm_en | 1 | 0, 1 | run the gain step of the calibration and use its norm |
+| LOOP | 11:10 | gear_kp | 1 | 0 to 3 | Kp in the acquisition gear, 2^gear_kp times the tracking Kp |
+| LOOP | 14:12 | gear_ki | 3 | 0 to 7 | Ki in the acquisition gear, 2^gear_ki times the tracking Ki |
 | LOOP | 23:16 | norm | 64 | 1 to 255 | normalisation factor (64 is 1.0), read back as the factor in use |
+| LOOP | 31:24 | gear_cycles | 64 | 0 to 255 | reference cycles of the acquisition gear after the PI closes, 0 for none |
 | FD | 3:0 | log2m | 8 | 4 to 15 | FD window, 2^log2m reference cycles |
 | FD | 7:4 | log2m_long | 11 | log2m to 15 | FD window of the fine search |
 | FD | 15:8 | deadzone | 2 | 0 to 255 | inner deadzone half-width, in counts |
@@ -64,8 +67,8 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 | FD | 31:24 | sleep | 64 | 0 to 255 | T_dc, the FD's sleep between windows in lock, in units of 16 reference cycles |
 | HANDOVER | 6:0 | window_low | 32 | below window_high | inner window, low end |
 | HANDOVER | 14:8 | window_high | 95 | 1 to 127 | inner window, high end |
-| HANDOVER | 22:16 | ratio_up | 50 | 0 to 127 | fine LSBs per tap step up, read back as the tracked value |
-| HANDOVER | 30:24 | ratio_down | 50 | 0 to 127 | fine LSBs per tap step down, read back as the tracked value |
+| HANDOVER | 22:16 | ratio_up | 34 | 0 to 127 | fine LSBs per tap step up, read back as the tracked value |
+| HANDOVER | 30:24 | ratio_down | 34 | 0 to 127 | fine LSBs per tap step down, read back as the tracked value |
 | LOCK | 4:0 | window | 3 | 0 to 20 | lock window, in TDC LSBs |
 | LOCK | 15:8 | count | 32 | 1 to 255 | cycles in a row within the window for lock |
 | LOCK | 18:16 | slips | 2 | 0 to 7 | slips that end lock, 0 for no limit |
@@ -83,7 +86,9 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 
 The state and cause codes are those of the loop core (START 0 to OFF 9, and causes 1 to 7 from a slip to an N load), listed in `doc/logic.md`. The sticky bits of STATUS are cleared by writing 1 to them. Writing 0, or writing to a read-only bit, does nothing, so STATUS can be written back with the value just read.
 
-A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles) and the transistor loop's Kp at tt (3 x 2^2 / 16). In `tests/logic/reset_values_tb.sv` the loop core runs on the register block's reset values around the unit benches' behavioural loop, and a cold start there locked after 19,601 reference cycles at band 0, tap 52 and fine word 59. Its gain step set the norm to 145, because that DCO model's fine step is 0.008% of f where the transistor ring's is 0.025% at tt.
+A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles) and the transistor loop's Kp at tt (3 x 2^2 / 16). The acquisition gear's reset (Kp x 2 and Ki x 8 for 64 cycles) is the choice shown in `doc/logic.md`. In `tests/logic/reset_values_tb.sv` the loop core runs on the register block's reset values around the unit benches' behavioural loop, and a cold start there locked after 19,853 reference cycles at band 0, tap 52 and fine word 59. Its gain step set the norm to 144, because that DCO model's fine step is 0.008% of f where the transistor ring's is 0.025% at tt.
+
+The ratio's reset, 34 fine LSBs a tap, is the ring's own at tt. It is the DCO bench's coarse (tap) step over its mean fine step at 4.0 GHz in band 0, 0.865% over 0.0253%, from the table of results in `doc/notes/dco-design.md`. The same ratio is 31.2 at ss and 35.5 at ff. It is `RATIO_RESET` in `rtl/lovat_regs.sv`, and the logic bench reads it from there. The ratio also depends on the codes, because the coarse step grows at low vreg. At the codes that the blocks bench's parameter files give for 4.0 GHz it is about 39 at tt (band 1, tap 70), 33 at ss (band 0, tap 109) and 50 at ff (band 2, tap 35). Every start calibrates it before lock, so the reset value only sets the preload of the calibration's first tap step (`doc/logic.md`).
 
 ## Refused writes
 
@@ -115,10 +120,12 @@ The top-level bench `tests/logic/top_tb.sv` (ideal clocks, TDC at zero error) wr
 
 | case | result |
 |---|---|
-| track start written under reset | lock 33 reference cycles after rst_n rises |
-| N written to 13, 17 (refused) and 16 | s follows the accepted writes, lock again after 204 cycles |
+| track start written under reset | lock 2,739 div_clk cycles after rst_n rises, after the bypass, the restart and the calibration |
+| N written to 13, 17 (refused) and 16 | s follows the accepted writes, lock again after 2,913 cycles |
 | reference stops in lock | lock pin low after 37 div_clk cycles, STATUS reads ref_lost and lock_lost |
-| reference returns | ref_lost clears, lock again after 232 cycles |
+| reference returns | ref_lost clears, lock again after 2,873 cycles |
+
+The ideal TDC of this bench never sees a tap step, so each of its ratio calibrations fails and the loop locks with the ratios in use. Most of each lock time above is the calibration's settling and its three readings.
 
 For the flow, pclk, ref_clk and div_clk are asynchronous clock groups. The hold registers of `lovat_word_sync` feed the other clock's flops directly, and these paths and the input of every `lovat_sync` need a data-path maximum delay of one period of the receiving clock. The watchdog's two Gray bits into div_clk are held the same way, so that a sample never sees both change, and its div_clk side must meet the 1,075 ps div_clk that `doc/logic.md` gives for the FD.
 

@@ -47,11 +47,15 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 
 ## Running it
 
-`python -m model.run --params FILE --out DIR` builds the model into DIR/obj and runs the phase step: track start at the codes for 16 `f_ref` (from `model/params.py`) with Kp from `sim.loop.proportional_gain`, lock, and then the reference moved 60 ps early. It writes DIR/phase_step/errors.txt, one row a reference cycle with the reference edge (s) and t_div − t_ref (s), from the moved edge on. `model.run.phase_step()` does the same for another script and takes the codes and Kp if the caller has its own.
+`python -m model.run --params FILE --out DIR` builds the model into DIR/obj and runs the phase step: track start at the codes for 16 `f_ref` (from `model/params.py`) with Kp from `sim.loop.proportional_gain`, calibration and lock, and then the reference moved 60 ps early. It runs with the whole fine range as the inner window and no gain step, so the norm stays at 64 as the linear response takes it. It writes DIR/phase_step/errors.txt, one row a reference cycle with the reference edge (s) and t_div − t_ref (s), from the moved edge on. `model.run.phase_step()` does the same for another script and takes the codes and Kp if the caller has its own.
+
+`python -m model.run --params FILE --out DIR --case preset_lock` runs four track starts from the same codes with the register block's other reset values: the oscillator 0.1% above and below its preset (every band's fit scaled), and the first divided edge after the restart moved to 60 ps late and early by a phase kick of the DCO. Each record runs from that edge to 1 µs after the restart. The lock time counts from that edge to the first edge after the last error outside 20 ps, and the largest error is taken from 160 ns to the end. It prints one line a run and the worst as `preset_lock_ns` and `preset_lock_err_ps`, which the blocks bench prints too. A run whose last error is outside 20 ps gives its record's length as the lock time.
 
 `python -m model.ramp` is the ramp bench. It takes three parameter files at -40, 25 and 125 °C (`--params`, three times) or measures them on transistors at the corner's process and supply through `sim.blocks.model_parameters(point, folder)`, which is not written yet. The loop starts cold at -40 °C, so the ratio is calibrated there once, and the temperature then ramps to 125 °C in 200 µs. It prints `slips`, `phase_err_ps` and `handover_step_pct`. A handover's step is the DCO frequency three reference cycles after the tap moved against the cycle before, when vreg has settled and before the loop has answered the step's own phase error.
 
-`python -m model.logic_bench` is the logic's self-checking bench. It builds the model once, runs each case from `model/logic_bench.py` in its own folder with the bench's round block values, prints one line a case and then `failures`, `cases`, the `reset_x_bits` of `tests/logic/reset.sh` and `cpu_s`. A case that fails stays in as a listed miss.
+`python -m model.logic_bench` is the logic's self-checking bench. It builds the model once, runs each case from `model/logic_bench.py` in its own folder with the bench's round block values, or a corner's file where the case says so, prints one line a case and then `failures`, `cases`, the `reset_x_bits` of `tests/logic/reset.sh` and `cpu_s`. A case that fails stays in as a listed miss.
+
+The corner files in `tests/cases/` are copies of the parameter files that the blocks bench wrote at tt, ss and ff, each with a first line that names the command and the commit. `bash tests/cases/blocks_params.sh` runs the blocks bench at each corner in turn on a clean tree and writes them again (about 11 CPU-minutes a corner), and `COPY_ONLY=COMMIT bash tests/cases/blocks_params.sh` copies runs already in `build/blocks/` under the commit given.
 
 | case | what is driven | pass conditions |
 |---|---|---|
@@ -65,16 +69,22 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 | register_writes_out_of_range | NDIV 17 and 11, LOOP with mantissa 0, HANDOVER with its window reversed, address 0x20 | five pslverr, write_refused in STATUS, NDIV to HANDOVER read back unchanged, lock held |
 | search_with_divider_limit | div_fmax at 4.2 GHz, below the first tap trial of band 0 | as a cold start |
 | temperature_ramp_handovers | blocks at -40, 25 and 125 °C, a cold lock at -40 °C and a ramp to 125 °C in 200 µs | no slip, phase error within 60 ps, at least three handovers, lock held |
+| track_start_phase_00 to 15 | track start at the round values' codes for 4.0 GHz with the reset bypass_cycles, the first reference edge at k/16 of a period | phase within 20 ps by 160 ns after the reference edge that takes the restart and within it to 1 µs, lock within 60 µs and held, no slip, no cal_failed |
+| track_start_handovers_tt, _ss, _ff | track start on `tests/cases/blocks_C.params` at its codes for 4.0 GHz, Kp from `sim.loop.proportional_gain` and the reset ratio; after lock the oscillator speeds up by the inner window and three taps at 0.045% a µs and comes back | lock and calibration, at least three handovers each way, phase within 60 ps from lock on, lock held, no slip, no unpaired edge, no cal_failed |
+| ndiv_16_to_15_in_track_start | NDIV written to 15 in lock after a track start | lock drops within 16 cycles, a calibration after the change, relock within 250 µs at 3.75 GHz within 0.1%, phase error within 20 ps, no cal_failed |
 
 ## Results
 
-Every figure below was made with the logic of this tree.
+Every figure below was made at a0a0171.
 
 | run | figure |
 |---|---|
-| `python -m model.logic_bench` | 32 cases, 31 passed; the ramp case missed (lock fell at each of 6 handovers, largest phase error 61.27 ps against 60, `doc/notes/model-ramp-handover.md`); `reset_x_bits = 0`; 129 CPU-seconds with the build |
-| `python -m model.run` with the bench's round values | band 1, tap 74, fine word 70; the error stays at 58 ps for three cycles, is within 20 ps from the ninth and settles near -5 ps |
-| `python -m model.run` with the file that `python -m sim.blocks --corner tt` wrote | band 1, tap 70, fine word 45 (the loop bench's tuning runs chose tap 70 and word 46); within 20 ps from the ninth cycle (36 ns) |
-| `python -m model.ramp` with the bench's round files | 6 handovers, no slip, largest phase error 60.95 ps, largest handover step 0.15%, lock fell 6 times |
+| `python -m model.logic_bench` | 52 cases, 52 passed; `reset_x_bits = 0`; 119.1 CPU-seconds with the build |
+| `python -m model.logic_bench`, the ramp case | 6 handovers, no slip, largest phase error 53.92 ps, lock held (`doc/notes/model-ramp-handover.md`) |
+| `python -m model.logic_bench`, track start on the corner files | largest phase error in lock 10.26 ps at tt, 7.29 at ss and 15.89 at ff over 8, 6 and 8 handovers, ratios calibrated to 39, 33 and 50 |
+| `python -m model.run` with the bench's round values | band 1, tap 74, fine word 70; the error stays near 59 ps for three cycles, is within 20 ps from the ninth and undershoots to about -8 ps |
+| `python -m model.run` with `tests/cases/blocks_tt.params` | band 1, tap 70, fine word 45; within 20 ps from the tenth cycle (36 ns after the step), 78.6 CPU-seconds |
+| `python -m model.run --case preset_lock` with `tests/cases/blocks_C.params` | lock 72.0, 76.0 and 72.0 ns and at most 5.75, 7.05 and 3.26 ps from 160 ns at tt, ss and ff |
+| `python -m model.ramp` with the bench's round files | 6 handovers, no slip, largest phase error 54.23 ps, largest handover step 0.110%, lock fell 0 times, 85.3 CPU-seconds |
 
 The ramp has not been run on measured files, because the measurement at -40 and 125 °C does not exist yet.

@@ -38,9 +38,8 @@ CLOCK_AT = 250e-12
 FLOP_STOP = 400e-12
 # Kit flops stop ngspice with a largest step of 3 ps or more, and one TDC run in 17 once did at 2 ps.
 TMAX = ("2p", "1p")
-# phases searched around a seed run's own
+# The zero must lie this close to the run that gives the thresholds.
 REACH = 40e-12
-GRID = 0.05e-12
 
 
 @dataclass(frozen=True)
@@ -67,45 +66,23 @@ def decode(bits):
     return sum(bit ^ (k & 1) for k, bit in enumerate(bits)) - MIDDLE
 
 
-def tdc_zero(phases, codes):
-    """Phase at which the decoded code changes from positive to negative, interpolated between the two codes around it.
-
-    The code falls as div_clk comes later. Codes of either sign on the wrong side of the change fail."""
-    try:
-        phases = np.asarray(phases, dtype=float)
-        codes = np.asarray(codes, dtype=float)
-    except (TypeError, ValueError):
-        raise edges.MeasureError("phases and codes must be numbers") from None
-    if phases.ndim != 1 or phases.shape != codes.shape or len(phases) < 2:
-        raise edges.MeasureError("the zero needs one code for each of two or more phases")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(codes))):
-        raise edges.MeasureError("a phase or code is not a number")
-    if np.any(codes != np.round(codes)) or np.any(np.abs(codes) > MIDDLE):
-        raise edges.MeasureError(f"codes must be whole numbers from -{MIDDLE} to {MIDDLE}")
-    order = np.argsort(phases, kind="stable")
-    phases, codes = phases[order], codes[order]
-    if np.any(np.diff(phases) == 0):
-        raise edges.MeasureError("two codes were given for one phase")
-    early, late = np.nonzero(codes > 0)[0], np.nonzero(codes < 0)[0]
-    if len(early) == 0 or len(late) == 0:
-        raise edges.MeasureError("the codes never change sign")
-    if early[-1] > late[0]:
-        raise edges.MeasureError("a positive code follows a negative one, so the zero is not single")
-    first, second = early[-1], late[0]
-    share = codes[first] / (codes[first] - codes[second])
-    return float(phases[first] + share * (phases[second] - phases[first]))
-
-
 def staircase_zero(thresholds, centre):
-    """Zero of the code that tap thresholds give: a tap passes while div_clk is earlier than its threshold.
+    """Middle of code 0 for a set of tap thresholds, where a tap passes while div_clk is earlier than its threshold.
 
-    A threshold of -inf is a tap that never passes near centre."""
-    thresholds = np.asarray(thresholds, dtype=float)
-    if len(thresholds) != TAPS or np.any(np.isnan(thresholds)):
-        raise edges.MeasureError(f"the zero needs a threshold for each of the {TAPS} taps")
-    phases = centre + np.arange(-REACH, REACH + GRID / 2, GRID)
-    codes = np.sum(thresholds[None, :] > phases[:, None], axis=1) - MIDDLE
-    return tdc_zero(phases, codes)
+    Code 0 runs from the 21st highest threshold up to the 20th, so the zero is halfway between them. A threshold of
+    -inf is a tap that never passes near centre, and both thresholds must lie within REACH of centre, where the
+    run that gave them was placed."""
+    try:
+        thresholds = np.asarray(thresholds, dtype=float)
+    except (TypeError, ValueError):
+        raise edges.MeasureError("thresholds must be numbers") from None
+    if thresholds.shape != (TAPS,) or np.any(np.isnan(thresholds)) or np.any(thresholds == np.inf):
+        raise edges.MeasureError(f"the zero needs a threshold, a number or -inf, for each of the {TAPS} taps")
+    ordered = np.sort(thresholds)[::-1]
+    low, high = ordered[MIDDLE], ordered[MIDDLE - 1]
+    if low < centre - REACH or high > centre + REACH:
+        raise edges.MeasureError("code 0 does not lie near the run that gave the thresholds")
+    return float((low + high) / 2)
 
 
 def worst_offset(zeros):

@@ -6,50 +6,6 @@ from sim import edges, mismatch
 PS = 1e-12
 
 
-def staircase(zero, width=5 * PS, spacing=1 * PS, reach=20 * PS):
-    """Codes of an ideal TDC whose zero code spans width around zero, at phases spaced by spacing."""
-    phases = np.arange(-reach, reach + spacing / 2, spacing)
-    codes = -np.floor((phases - zero) / width + 0.5).astype(int)
-    return phases, codes
-
-
-def test_zero_of_a_known_staircase():
-    phases, codes = staircase(3.2 * PS, spacing=0.1 * PS)
-    assert mismatch.tdc_zero(phases, codes) == pytest.approx(3.2 * PS, abs=0.1 * PS)
-    phases, codes = staircase(-7.0 * PS, spacing=0.1 * PS)
-    assert mismatch.tdc_zero(phases, codes) == pytest.approx(-7.0 * PS, abs=0.1 * PS)
-
-
-def test_zero_interpolates_between_codes():
-    assert mismatch.tdc_zero([0.0, 4 * PS], [1, -1]) == pytest.approx(2 * PS)
-    assert mismatch.tdc_zero([0.0, 3 * PS, 6 * PS], [2, 0, -1]) == pytest.approx(4 * PS)
-
-
-def test_zero_is_the_same_in_either_order():
-    phases, codes = staircase(1.7 * PS)
-    forward = mismatch.tdc_zero(phases, codes)
-    assert mismatch.tdc_zero(phases[::-1], codes[::-1]) == pytest.approx(forward)
-    assert forward > 0
-
-
-@pytest.mark.parametrize("phases, codes", [
-    ([], []),
-    ([0.0], [1]),
-    ([0.0, 1 * PS], [1]),
-    ([0.0, 1 * PS, 2 * PS], [2, 1, 0]),
-    ([0.0, 1 * PS, 2 * PS], [-1, 0, 1]),
-    ([0.0, 1 * PS, 2 * PS, 3 * PS], [1, -1, 1, -1]),
-    ([0.0, 1 * PS], [1, float("nan")]),
-    ([0.0, 1 * PS], [1.5, -1]),
-    ([0.0, 1 * PS], [30, -1]),
-    ([0.0, 0.0], [1, -1]),
-    (["early", "late"], [1, -1]),
-])
-def test_zero_refuses_missing_or_garbled_input(phases, codes):
-    with pytest.raises(edges.MeasureError):
-        mismatch.tdc_zero(phases, codes)
-
-
 def test_decode_undoes_the_odd_stages():
     # 20 taps passed: even bits read 1 and odd bits 0 up to tap 19
     word = [1 - (k & 1) if k < 20 else (k & 1) for k in range(40)]
@@ -65,14 +21,50 @@ def test_decode_undoes_the_odd_stages():
         mismatch.decode([2] + [0] * 39)
 
 
+def ramp_thresholds():
+    return np.linspace(100 * PS, -95 * PS, 40)
+
+
 def test_staircase_zero_sits_between_the_20th_and_21st_thresholds():
-    thresholds = np.linspace(100 * PS, -95 * PS, 40)
+    thresholds = ramp_thresholds()
     thresholds[[19, 20]] = 3 * PS, -1 * PS
-    assert mismatch.staircase_zero(thresholds, 0.0) == pytest.approx(1 * PS, abs=0.1 * PS)
+    assert mismatch.staircase_zero(thresholds, 0.0) == pytest.approx(1 * PS)
     thresholds[39] = -np.inf
-    assert mismatch.staircase_zero(thresholds, 0.0) == pytest.approx(1 * PS, abs=0.1 * PS)
+    assert mismatch.staircase_zero(thresholds, 0.0) == pytest.approx(1 * PS)
+    assert mismatch.staircase_zero(thresholds[::-1], 0.0) == pytest.approx(1 * PS)
+
+
+def test_staircase_zero_takes_the_thresholds_in_order_of_height():
+    thresholds = ramp_thresholds()
+    thresholds[[19, 20]] = -1 * PS, 3 * PS
+    assert mismatch.staircase_zero(thresholds, 0.0) == pytest.approx(1 * PS)
+    thresholds[[5, 30]] = thresholds[[30, 5]]
+    assert mismatch.staircase_zero(thresholds, 0.0) == pytest.approx(1 * PS)
+
+
+def test_staircase_zero_of_a_wide_code_with_two_taps_tied_below_it():
+    # code 0 from -11.2 to -0.5 ps, with codes +1 and +2 starting together at -11.2 ps
+    thresholds = ramp_thresholds()
+    thresholds[[19, 20, 21]] = -0.5 * PS, -11.2 * PS, -11.2 * PS
+    thresholds[22:] = np.linspace(-20 * PS, -95 * PS, 18)
+    assert mismatch.staircase_zero(thresholds, -3 * PS) == pytest.approx(-5.85 * PS)
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t[:39],
+    lambda t: np.append(t, 0.0),
+    lambda t: np.where(np.arange(40) == 7, np.nan, t),
+    lambda t: np.where(np.arange(40) == 0, np.inf, t),
+    lambda t: np.where(np.arange(40) >= 20, -np.inf, t),
+    lambda t: t + 60 * PS,
+    lambda t: t - 60 * PS,
+    lambda t: ["early"] * 40,
+])
+def test_staircase_zero_refuses_missing_garbled_or_distant_thresholds(change):
+    thresholds = ramp_thresholds()
+    thresholds[[19, 20]] = 3 * PS, -1 * PS
     with pytest.raises(edges.MeasureError):
-        mismatch.staircase_zero(thresholds[:39], 0.0)
+        mismatch.staircase_zero(change(thresholds), 0.0)
 
 
 def test_offsets_repeat_for_a_seed():

@@ -21,21 +21,37 @@ MIDDLE = 20
 # Each sensitivity flop has one device moved by three sigma, so the search's resolution is small beside the shift.
 PROBE = 0.030
 CHECK_SEEDS = (901, 902, 903, 904)
+# The nominal flops are searched over a wide span and every other flop over a narrow one around its nominal flop's
+# aperture. Both searches end at 0.22 ps.
 SEARCH_RUNS = 7
 SEARCH_SPAN = 28e-12
+NEAR_RUNS = 5
+NEAR_SPAN = 7e-12
 
-# The seed runs follow tb/tdc.sp, with one rising edge of each clock. The divided source leads by the delay of
-# the divider's two stages against the reference's buffer at tt, so the seeds run near the zero.
-EDGE_AT = 330e-12
+# The nominal netlist powers up once, and every TDC run starts from its state at the first 20 ps mark from 300 ps
+# on after which no node moves by more than 20 mV a mark. The bench's edges used to come at about that
+# time after a power-up of their own. The nodes left floating inside the flops keep part of that history, which
+# moves the taps by tenths of a picosecond. The divided source leads by the delay of the divider's two stages
+# against the reference's buffer at tt, so the seeds run near the zero.
+POWER_UP = 500e-12
+POWER_UP_FROM = 300e-12
+POWER_UP_STEP = 20e-12
+SETTLED = 0.020
+DIV_AT = 7e-12
 DIVIDER_LEAD = 23e-12
-SEED_STOP = 720e-12
-# Flop decks: a first clock edge sets every flop's previous state, with D moved back in between, and the
-# searched edge follows. At ss a flop's QN settles about 70 ps after the second edge, and later near its aperture.
+# The nominal run reaches past the sample clocks at ss. The other runs stop a number of line steps after their
+# sample clocks: the TDC flops settle within 15 at every corner, and the slowest flops of the aperture search
+# within 20.
+NOMINAL_STOP = 460e-12
+SEED_SETTLE = 15
+FLOP_SETTLE = 20
+# Flop decks: a first clock edge samples each flop's previous state, D goes back, and the searched edge follows.
+# The supply ramp and the spacing of these events move the apertures by tenths of a picosecond, so they are kept
+# as first set.
 FIRST_CLOCK = 90e-12
-CLOCK_LOW = 165e-12
 D_BACK = 125e-12
+CLOCK_LOW = 165e-12
 CLOCK_AT = 250e-12
-FLOP_STOP = 400e-12
 # Kit flops stop ngspice with a largest step of 3 ps or more, and one TDC run in 17 once did at 2 ps.
 TMAX = ("2p", "1p")
 # The zero must lie this close to the run that gives the thresholds.
@@ -200,20 +216,54 @@ def devices(elements):
 
 # seed runs
 
-def seed_deck(active, passive, offsets, lead, tmax):
+def raw_voltages(text):
+    """Times and node voltages of an ASCII ngspice raw file, without device-internal nodes and branch currents."""
+    if "Values:\n" not in text or "Variables:\n" not in text:
+        raise spice.SimError("the raw file has no variables or values")
+    head, values = text.split("Values:\n", 1)
+    points = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    names = re.findall(r"^\t(\d+)\t(\S+)\t(\S+)", head.split("Variables:\n", 1)[1], re.M)
+    if not points or not names or names[0][1] != "time" or "Flags: real" not in head:
+        raise spice.SimError("the raw file's header is not one of real transient values")
+    try:
+        table = np.array(values.split(), dtype=float).reshape(int(points.group(1)), len(names) + 1)
+    except ValueError:
+        raise spice.SimError("the raw file's values do not match its header") from None
+    found = {}
+    for (_, name, kind), column in zip(names[1:], table[:, 2:].T):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and match and "#" not in name:
+            found[match.group(1)] = column
+    if not found:
+        raise spice.SimError("the raw file holds no node voltage")
+    return table[:, 1], found
+
+
+def seed_deck(active, passive, offsets, lead, stop, tmax, start=None):
+    """The TDC and the divider's output stage with the bench's drivers and loads. Without a start the supply ramps up
+    with both clocks low; with one every node begins at its voltage there, and both clocks rise once."""
     lines = ["lovat TDC mismatch run", ".include header.spice", ".include cells.spice", ".options method=trap klu", "",
-             "vsup vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0",
-             f"vref refsource 0 pulse(0 {{vdd}} {EDGE_AT * 1e12:g}p 20p 20p 1980p 4n)",
-             f"vdiv divsource 0 pulse(0 {{vdd}} {(EDGE_AT - lead) * 1e12:.3f}p 20p 20p 1980p 4n)",
-             "xrefdriver vss vdd refsource ref BUFx2_ASAP7_75t_L", "xdivdriver vss vdd divsource div.cnt2 BUFx2_ASAP7_75t_L",
-             "xfd vss vdd div_clk fd_q fd_q DFFHQNx1_ASAP7_75t_L", ""]
+             "vss vss 0 0"]
+    if start is None:
+        lines += ["vsup vdd 0 pwl(0 0 50p {vdd})", "vref refsource 0 0", "vdiv divsource 0 0"]
+    else:
+        lines += ["vsup vdd 0 {vdd}", f"vref refsource 0 pulse(0 {{vdd}} {(DIV_AT + lead) * 1e12:.3f}p 20p 20p 1980p 4n)",
+                  f"vdiv divsource 0 pulse(0 {{vdd}} {DIV_AT * 1e12:g}p 20p 20p 1980p 4n)"]
+    lines += ["xrefdriver vss vdd refsource ref BUFx2_ASAP7_75t_L", "xdivdriver vss vdd divsource div.cnt2 BUFx2_ASAP7_75t_L",
+              "xfd vss vdd div_clk fd_q fd_q DFFHQNx1_ASAP7_75t_L", ""]
     lines += [element.line(offset) for element, offset in zip(active, offsets, strict=True)]
     lines += [element.line() for element in passive]
     lines += [f"xload{k} vss vdd q{k} qload{k} INVx1_ASAP7_75t_L" for k in range(TAPS)]
-    probes = ["v(ref)", "v(div_clk)", "v(tdc.sample_even)", "v(tdc.sample_odd)"]
-    probes += [f"v(tdc.line{k})" for k in range(TAPS)] + [f"v(q{k})" for k in range(TAPS)]
-    lines += ["", f".tran 1p {SEED_STOP * 1e12:g}p 0 {tmax} uic", "", ".control", "run", f"wrdata seed.table {' '.join(probes)}",
-              f"echo {spice.DONE}", "quit", ".endc", ".end"]
+    if start is None:
+        lines += ["", ".options interp", f".tran {POWER_UP_STEP * 1e12:g}p {stop * 1e12:g}p 0 {tmax} uic", "", ".control",
+                  "run", "set filetype=ascii", "write powerup.raw"]
+    else:
+        lines += [""] + [f".ic v({node})={volts:.6g}" for node, volts in start.items()]
+        probes = ["v(ref)", "v(div_clk)", "v(tdc.sample_even)", "v(tdc.sample_odd)"]
+        probes += [f"v(tdc.line{k})" for k in range(TAPS)] + [f"v(q{k})" for k in range(TAPS)]
+        lines += ["", f".tran 1p {stop * 1e12:.1f}p 0 {tmax} uic", "", ".control", "run",
+                  f"wrdata seed.table {' '.join(probes)}"]
+    lines += [f"echo {spice.DONE}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -230,9 +280,40 @@ def run_deck(folder, name, text):
         return tmax
 
 
-def seed_run(point, folder, active, passive, offsets, lead):
+def settled_state(times, nodes):
+    """Time and node voltages at the first output from POWER_UP_FROM on after which no node moves by more than
+    SETTLED from one output to the next, over at least the last 100 ps of the run."""
+    names = list(nodes)
+    table = np.array([nodes[name] for name in names])
+    if len(times) < 2 or table.shape != (len(names), len(times)):
+        raise edges.MeasureError("the power-up needs node voltages at two or more times")
+    moving = np.max(np.abs(np.diff(table, axis=1)), axis=0) > SETTLED
+    last = np.nonzero(moving)[0]
+    index = max(last[-1] + 1 if len(last) else 0, int(np.searchsorted(times, POWER_UP_FROM - 0.01e-12)))
+    if times[-1] - times[min(index, len(times) - 1)] < 100e-12 - 0.01e-12:
+        if not len(last):
+            raise edges.MeasureError("the power-up run ended too early to show that it settled")
+        node = names[int(np.argmax(np.abs(table[:, last[-1] + 1] - table[:, last[-1]])))]
+        raise edges.MeasureError(f"the power-up did not settle: {node} moved by more than {SETTLED * 1e3:g} mV "
+                                 f"at {times[last[-1] + 1] * 1e12:.0f} ps")
+    return float(times[index]), {name: float(volts[index]) for name, volts in zip(names, table)}
+
+
+def power_up(point, folder, varied, fixed):
+    """Settled node voltages of the nominal netlist after its supply ramps up, and their time."""
     folder = spice.prepare(folder, point)
-    tmax = run_deck(folder, "seed.sp", lambda step: seed_deck(active, passive, offsets, lead, step))
+    run_deck(folder, "powerup.sp", lambda step: seed_deck(varied, fixed, np.zeros(len(varied)), 0.0, POWER_UP, step))
+    times, nodes = raw_voltages((folder / "powerup.raw").read_text())
+    if abs(times[-1] - POWER_UP) > 0.01e-12:
+        raise spice.SimError("the power-up run did not reach its end")
+    return settled_state(times, nodes)
+
+
+def seed_run(point, folder, bench, offsets, lead, stop):
+    """One TDC run from the power-up's end. bench holds the varied and fixed elements and that state."""
+    varied, fixed, start = bench
+    folder = spice.prepare(folder, point)
+    tmax = run_deck(folder, "seed.sp", lambda step: seed_deck(varied, fixed, offsets, lead, stop, step, start))
     times, waves = edges.read_table(folder / "seed.table", 4 + 2 * TAPS)
     return timing(times, waves, point.vdd / 2) | {"tmax": tmax, "lead": lead}
 
@@ -246,11 +327,11 @@ def last_crossing(times, volts, level, rising, after):
 def timing(times, waves, level):
     """Edge times of a seed run: the clocks at the TDC pins, the sample clocks, every tap and the sampled bits.
 
-    Each edge is the last crossing after the div_clk edge, so the line's power-up swing is never taken for it."""
+    A bit still between 20% and 80% of the supply at the end is marked unsettled."""
     ref, divided, even, odd = waves[:4]
     lines, bits = waves[4:4 + TAPS], waves[4 + TAPS:]
-    t_ref = last_crossing(times, ref, level, True, 150e-12)
-    t_div = last_crossing(times, divided, level, True, 150e-12)
+    t_ref = last_crossing(times, ref, level, True, 0.0)
+    t_div = last_crossing(times, divided, level, True, 0.0)
     if np.isnan(t_ref) or np.isnan(t_div):
         raise edges.MeasureError("a clock at the TDC pins has no rising edge")
     clocks = [last_crossing(times, clock, level, True, t_ref) for clock in (even, odd)]
@@ -261,10 +342,10 @@ def timing(times, waves, level):
     if len(reached) == 0 or np.any(reached != np.arange(len(reached))) or np.any(np.diff(taps[reached]) <= 0):
         raise edges.MeasureError("the div_clk edge did not pass the line's taps in order")
     word = [int(wave[-1] > level) for wave in bits]
-    # each flop's state before its clock edge, left by the power-up
+    settled = [bool(abs(wave[-1] - level) > 0.6 * level) for wave in bits]
     before = [int(np.interp(clocks[k % 2] - 20e-12, times, wave) > level) for k, wave in enumerate(bits)]
-    return {"phase": t_div - t_ref, "clocks": np.array(clocks), "taps": taps, "word": word, "before": before,
-            "end": times[-1]}
+    return {"phase": t_div - t_ref, "clocks": np.array(clocks), "taps": taps, "word": word, "settled": settled,
+            "before": before, "end": times[-1]}
 
 
 def thresholds(run, apertures):
@@ -285,15 +366,24 @@ def thresholds(run, apertures):
 
 def disagreement(run, passed, failed):
     """Largest distance from its aperture of a tap whose sampled bit differs from the one the aperture gives. Each tap
-    is judged by the aperture for the state its flop held before the edge."""
+    is judged by the aperture for the state its flop held before the edge.
+
+    A flop still resolving at the end of the run sits at its own aperture, so its whole distance counts."""
     clocks = run["clocks"][np.arange(TAPS) % 2]
     worst = 0.0
-    for k, (bit, before) in enumerate(zip(run["word"], run["before"])):
+    for k, (bit, before, settled) in enumerate(zip(run["word"], run["before"], run["settled"])):
         aperture = passed[k] if before ^ (k & 1) else failed[k]
         margin = aperture - (run["taps"][k] - clocks[k])
-        if not np.isnan(margin) and bool(bit ^ (k & 1)) != (margin > 0):
+        if np.isnan(margin):
+            continue
+        if not settled or bool(bit ^ (k & 1)) != (margin > 0):
             worst = max(worst, abs(margin))
     return worst
+
+
+def seed_stop(nominal, lead, settle):
+    """End of a run at the given lead: the nominal run's later sample clock, moved with the lead, and the settling."""
+    return float(np.max(nominal["clocks"])) + lead - nominal["lead"] + settle
 
 
 # flop apertures
@@ -307,10 +397,10 @@ def edge_points(times, volts, level, after, place, before=20e-12, beyond=30e-12,
     return list(zip(grid - edge + place, np.interp(grid, times, volts)))
 
 
-def clock_points(times, volts, level, after):
+def clock_points(times, volts, level):
     """The recorded sample clock edge at FIRST_CLOCK and CLOCK_AT, low again from CLOCK_LOW."""
-    first = edge_points(times, volts, level, after, FIRST_CLOCK)
-    second = edge_points(times, volts, level, after, CLOCK_AT)
+    first = edge_points(times, volts, level, 0.0, FIRST_CLOCK)
+    second = edge_points(times, volts, level, 0.0, CLOCK_AT)
     points = [(0.0, first[0][1])] + first + [(CLOCK_LOW, first[-1][1]), (CLOCK_LOW + 20e-12, second[0][1])] + second
     return " ".join(f"{t * 1e12:.3f}p {v:.5f}" for t, v in points)
 
@@ -342,26 +432,29 @@ def line_stage(cells, tap):
     return kept
 
 
-def flop_deck(cells, nominal, tables, places, tmax):
+def flop_deck(cells, nominal, tables, places, stop, tmax):
     """Single flops, each behind a copy of a line stage, clocked by copies of the nominal run's sample clocks.
 
-    nominal holds that run's times, waves and mid-rail level, and tables gives every flop's parity and offsets."""
+    nominal holds that run's times, waves and mid-rail level, and tables gives every flop's parity, previous state
+    and offsets."""
     times, waves, level = nominal
     vdd = 2 * level
     lines = ["lovat TDC flop apertures", ".include header.spice", ".include cells.spice", ".options method=trap klu", "",
              "vsup vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
     for parity, name in enumerate(("even", "odd")):
-        lines.append(f"vclock_{name} clock_{name} 0 pwl({clock_points(times, waves[2 + parity], level, 150e-12)})")
+        lines.append(f"vclock_{name} clock_{name} 0 pwl({clock_points(times, waves[2 + parity], level)})")
     for index, ((parity, prior, offsets), place) in enumerate(zip(tables, places, strict=True)):
         tap = MIDDLE + parity
         # A PWL copy of the tap's edge put a breakpoint every picosecond on every source and slowed these decks
         # several times over, so the stage gets a straight ramp with the same 10 to 90% time.
-        # The stage's input sits at its later level for the first clock edge when the flop must start passed.
-        rise = ramp_time(times, waves[4 + tap - 1], vdd, parity == 0, 150e-12)
+        rise = ramp_time(times, waves[4 + tap - 1], vdd, parity == 0, 0.0)
         early, late = (0.0, vdd) if parity == 0 else (vdd, 0.0)
         start = CLOCK_AT + place - rise / 2
-        points = [(0.0, late if prior else early), (D_BACK, late if prior else early), (D_BACK + rise, early),
-                  (start, early), (start + rise, late)]
+        if start < CLOCK_LOW + 20e-12:
+            raise edges.MeasureError(f"flop {index} of the aperture search needs its D edge before the clock is low")
+        # The stage's input sits at its later level for the first clock edge when the flop must start passed.
+        first = late if prior else early
+        points = [(0.0, first), (D_BACK, first), (D_BACK + rise, early), (start, early), (start + rise, late)]
         lines.append(f"vin{index} flop{index}.in 0 pwl({' '.join(f'{t * 1e12:.3f}p {v:.4f}' for t, v in points)})")
         for element in line_stage(cells, tap):
             nets = tuple(net if net in ("vdd", "vss") else f"flop{index}.{net}" for net in element.nodes)
@@ -376,7 +469,7 @@ def flop_deck(cells, nominal, tables, places, tmax):
         lines += [element.line() for element in flop if element.kind not in "mn"]
         lines.append(f"xload{index} vss vdd flop{index}.qn flop{index}.load INVx1_ASAP7_75t_L")
     probes = ["v(clock_even)", "v(clock_odd)"] + [f"v(flop{k}.d) v(flop{k}.qn)" for k in range(len(tables))]
-    lines += ["", f".tran 1p {FLOP_STOP * 1e12:g}p 0 {tmax} uic", "", ".control", "run", f"wrdata flops.table {' '.join(probes)}",
+    lines += ["", f".tran 1p {stop * 1e12:.1f}p 0 {tmax} uic", "", ".control", "run", f"wrdata flops.table {' '.join(probes)}",
               f"echo {spice.DONE}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -392,38 +485,63 @@ def flop_tables(count):
     return tables
 
 
-def apertures(point, folder, cells, nominal, guess):
-    """Aperture of every flop in flop_tables, by a search over the D edge's place: the line edge's time at the D pin
-    less the sample clock's at the flop, at which the flop stops taking the new level."""
-    count = len(devices(flatten("DFFHQNx1_ASAP7_75t_L", cells, ("flop",),
-                                {pin: pin for pin in cells["DFFHQNx1_ASAP7_75t_L"][0]})))
-    tables = flop_tables(count)
-    low = np.array([guess[parity] - SEARCH_SPAN / 2 for parity, _, _ in tables])
-    high = low + SEARCH_SPAN
+def search(point, folder, cells, nominal, tables, centres, span, runs, stop):
+    """Bisection of every flop's D edge place over span around its centre, all flops in one deck a run.
+
+    Gives each flop's aperture (line edge at D less sample clock at CLK) halfway between the last pass and the last
+    failure, the middles of the final brackets of places, and the largest half bracket."""
+    low = np.asarray(centres, dtype=float) - span / 2
+    high = low + span
     passed_at, failed_at = np.full(len(tables), np.nan), np.full(len(tables), np.nan)
-    level = nominal[2]
-    for search in range(SEARCH_RUNS):
+    level, unsettled = nominal[2], []
+    for run in range(runs):
         places = (low + high) / 2
-        where = spice.prepare(Path(folder) / f"search{search}", point)
-        run_deck(where, "flops.sp", lambda step: flop_deck(cells, nominal, tables, places, step))
+        where = spice.prepare(Path(folder) / f"search{run}", point)
+        run_deck(where, "flops.sp", lambda step: flop_deck(cells, nominal, tables, places, stop, step))
         times, waves = edges.read_table(where / "flops.table", 2 + 2 * len(tables))
-        clocks = [last_crossing(times, waves[parity], level, True, CLOCK_AT - 40e-12) for parity in (0, 1)]
+        clocks = [last_crossing(times, waves[parity], level, True, CLOCK_LOW) for parity in (0, 1)]
         for index, (parity, prior, _) in enumerate(tables):
             d, qn = waves[2 + 2 * index], waves[3 + 2 * index]
-            edge = last_crossing(times, d, level, parity == 1, CLOCK_AT - 60e-12)
+            edge = last_crossing(times, d, level, parity == 1, CLOCK_LOW)
             if np.isnan(edge) or np.isnan(clocks[parity]):
                 raise edges.MeasureError(f"flop {index} of the aperture search has no D or clock edge")
             if bool(int(np.interp(CLOCK_AT - 25e-12, times, qn) > level) ^ parity) != bool(prior):
                 raise edges.MeasureError(f"flop {index} of the aperture search did not start in the state it was set to")
-            passed = bool(int(qn[-1] > level) ^ parity)
-            if passed:
+            if abs(qn[-1] - level) < 0.6 * level:
+                unsettled.append((index, edge - clocks[parity]))
+            if bool(int(qn[-1] > level) ^ parity):
                 low[index], passed_at[index] = places[index], edge - clocks[parity]
             else:
                 high[index], failed_at[index] = places[index], edge - clocks[parity]
     if np.any(np.isnan(passed_at)) or np.any(np.isnan(failed_at)):
         raise edges.MeasureError("an aperture lies outside the search's span")
     found = (passed_at + failed_at) / 2
-    return tables, found, np.max(np.abs(failed_at - passed_at)) / 2
+    resolution = np.max(np.abs(failed_at - passed_at)) / 2
+    # A flop that had not settled by the end of a run must have been at its aperture, or the runs are too short.
+    for index, at in unsettled:
+        if abs(at - found[index]) > 2 * resolution:
+            raise edges.MeasureError(f"flop {index} of the aperture search was still resolving at the end of a run, "
+                                     f"{abs(at - found[index]) * 1e12:.2f} ps from its aperture")
+    return found, (low + high) / 2, resolution
+
+
+def apertures(point, folder, cells, nominal, guess, settle):
+    """Aperture of every flop in flop_tables and the coarser resolution of the two searches. The nominal flops are
+    searched over SEARCH_SPAN around guess (one place for each parity), and every other flop over NEAR_SPAN around
+    the place found for its nominal flop."""
+    count = len(devices(flatten("DFFHQNx1_ASAP7_75t_L", cells, ("flop",),
+                                {pin: pin for pin in cells["DFFHQNx1_ASAP7_75t_L"][0]})))
+    tables = flop_tables(count)
+    base = [index for index, (_, _, offsets) in enumerate(tables) if not np.any(offsets)]
+    rest = [index for index in range(len(tables)) if index not in base]
+    stop = CLOCK_AT + settle
+    found = np.zeros(len(tables))
+    found[base], places, first = search(point, Path(folder) / "nominal", cells, nominal, [tables[index] for index in base],
+                                        [guess[tables[index][0]] for index in base], SEARCH_SPAN, SEARCH_RUNS, stop)
+    middle = {tables[index][:2]: place for index, place in zip(base, places)}
+    found[rest], _, second = search(point, Path(folder) / "near", cells, nominal, [tables[index] for index in rest],
+                                    [middle[tables[index][:2]] for index in rest], NEAR_SPAN, NEAR_RUNS, stop)
+    return tables, found, max(first, second)
 
 
 def aperture_model(tables, found):
@@ -472,7 +590,7 @@ def aperture_guess(run):
     return guess
 
 
-def verify(point, folder, varied, fixed, checks):
+def verify(point, folder, bench, stop_at, checks):
     """Runs either side of the two thresholds that bound each zero, with the codes found and the codes expected."""
     jobs, expected = [], []
     for seed, offsets, limits, run in checks:
@@ -481,7 +599,8 @@ def verify(point, folder, varied, fixed, checks):
             for side in (-0.5e-12, 0.5e-12):
                 lead = run["lead"] + run["phase"] - bound - side
                 where = folder / f"seed{seed}_{(bound + side) * 1e12:+.2f}ps"
-                jobs.append(lambda where=where, offsets=offsets, lead=lead: seed_run(point, where, varied, fixed, offsets, lead))
+                jobs.append(lambda where=where, offsets=offsets, lead=lead:
+                            seed_run(point, where, bench, offsets, lead, stop_at(lead)))
                 expected.append((seed, limits))
     for (seed, limits), found in zip(expected, parallel(jobs)):
         wanted = int(np.sum(limits > found["phase"])) - MIDDLE
@@ -514,25 +633,27 @@ def main(argv=None):
         print(f"devices with offsets: {len(varied)} (divider output stage {len(active)}, TDC {len(varied) - len(active)}); "
               f"sigma {SIGMA * 1e3:g} mV by delvtrand; seeds {seeds[0]} to {seeds[-1]}")
 
-        nominal = seed_run(point, folder / "nominal", varied, fixed, np.zeros(len(varied)), DIVIDER_LEAD)
+        settled_at, state = power_up(point, folder / "powerup", varied, fixed)
+        print(f"every run starts from the nominal netlist's state {settled_at * 1e12:.0f} ps into its power-up")
+        bench = (varied, fixed, state)
+        nominal = seed_run(point, folder / "nominal", bench, np.zeros(len(varied)), DIVIDER_LEAD, NOMINAL_STOP)
+        step = np.nanmean(np.diff(nominal["taps"]))
+        settle = SEED_SETTLE * step
+        if nominal["end"] < np.max(nominal["clocks"]) + FLOP_SETTLE * step:
+            raise edges.MeasureError("the nominal run ended before its flops had settled")
         times, waves = edges.read_table(folder / "nominal" / "seed.table", 4 + 2 * TAPS)
         record = (times, waves, point.vdd / 2)
-        step = np.nanmean(np.diff(nominal["taps"]))
-        places = [guess - step for guess in aperture_guess(nominal)]
-        # A nominal run off code 0 moves the seeds by its code in line steps, and the nominal runs once more there.
+        places = [aperture - step for aperture in aperture_guess(nominal)]
+        # A nominal run off code 0 moves the seeds by its code in line steps.
         lead = DIVIDER_LEAD - decode(nominal["word"]) * step
-        again = lead != DIVIDER_LEAD
-        jobs = [lambda: apertures(point, folder / "flops", cells, record, places)]
-        if again:
-            jobs.append(lambda: seed_run(point, folder / "nominal_moved", varied, fixed, np.zeros(len(varied)), lead))
+        stop_at = lambda lead: seed_stop(nominal, lead, settle)
+        jobs = [lambda: apertures(point, folder / "flops", cells, record, places, FLOP_SETTLE * step)]
         # The seed runs are spread over three line steps around the zero, so that their sampled bits test the
         # apertures of both parities near the zero. Each parity's taps are two steps apart.
-        jobs += [(lambda seed=seed, moved=moved: seed_run(point, folder / f"seed{seed}", varied, fixed,
-                                                          draw_offsets(len(varied), seed), moved))
+        jobs += [(lambda seed=seed, moved=moved: seed_run(point, folder / f"seed{seed}", bench, draw_offsets(len(varied), seed),
+                                                          moved, stop_at(moved)))
                  for seed, moved in zip(seeds, spread_leads(lead, step, len(seeds)))]
         (tables, found, resolution), *runs = parallel(jobs)
-        if again:
-            nominal = runs.pop(0)
         base, slopes, model_error = aperture_model(tables, found)
         hysteresis = base[:, 1] - base[:, 0]
         print(f"flop decks: apertures (line edge at D less sample clock at CLK) after a passed and a failed sample, even "
@@ -556,7 +677,7 @@ def main(argv=None):
                   f"largest step {run['tmax']}" + (f", a tap off its aperture by {away * 1e12:.2f} ps" if away else ""))
             zeros.append(zero)
         if checks:
-            verify(point, folder / "verify", varied, fixed, checks)
+            verify(point, folder / "verify", bench, stop_at, checks)
     except (spice.SimError, edges.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -29,10 +29,10 @@ NEAR_RUNS = 5
 NEAR_SPAN = 7e-12
 
 # The nominal netlist powers up once, and every TDC run starts from its state at the first 20 ps mark from 300 ps
-# on after which no node moves by more than 20 mV a mark. The bench's edges used to come at about that
-# time after a power-up of their own. The nodes left floating inside the flops keep part of that history, which
-# moves the taps by tenths of a picosecond. The divided source leads by the delay of the divider's two stages
-# against the reference's buffer at tt, so the seeds run near the zero.
+# on after which no node moves by more than 20 mV a mark. That is about where the edges come after a power-up of
+# each run's own. The nodes left floating inside the flops keep part of that history, which moves the taps by
+# tenths of a picosecond. The divided source leads by the delay of the divider's two stages against the
+# reference's buffer at tt, so the seeds run near the zero.
 POWER_UP = 500e-12
 POWER_UP_FROM = 300e-12
 POWER_UP_STEP = 20e-12
@@ -40,8 +40,8 @@ SETTLED = 0.020
 DIV_AT = 7e-12
 DIVIDER_LEAD = 23e-12
 # The nominal run reaches past the sample clocks at ss. The other runs stop a number of line steps after their
-# sample clocks: the TDC flops settle within 15 at every corner, and the slowest flops of the aperture search
-# within 20.
+# sample clocks: the TDC flops settle within 15 at every corner unless they sit at their apertures, and the
+# slowest flops of the aperture search within 20.
 NOMINAL_STOP = 460e-12
 SEED_SETTLE = 15
 FLOP_SETTLE = 20

@@ -190,7 +190,7 @@ def test_seed_stop_follows_the_lead():
     assert mismatch.seed_stop(nominal, 16 * PS, 80 * PS) == pytest.approx(263 * PS)
 
 
-def synthetic_run(phase=-4 * PS, step=5 * PS, settled_until=None):
+def synthetic_run(phase=-4 * PS, step=5 * PS, stuck=None):
     """Waves of a seed run with known edges: ref at 50 ps, div_clk phase earlier, line k at 60 ps + phase + k steps,
     the even clock at 150 ps and the odd one at 146 ps, and the bits the apertures of 8 ps and -3 ps give."""
     times = np.arange(0, 300 * PS, 0.5 * PS)
@@ -204,8 +204,8 @@ def synthetic_run(phase=-4 * PS, step=5 * PS, settled_until=None):
     # q_k is high for a passed even tap and a failed odd one, and starts low on every tap
     bits = [int(p ^ (k & 1)) for k, p in enumerate(passed)]
     waves += [rise(clocks[k % 2] + 30 * PS) if bit else np.zeros_like(times) for k, bit in enumerate(bits)]
-    if settled_until is not None:
-        waves[4 + 40 + settled_until] = np.where(times > clocks[0], 0.35, 0.0)
+    if stuck is not None:
+        waves[4 + 40 + stuck] = np.where(times > clocks[0], 0.35, 0.0)
     return times, np.array(waves), np.array(taps), bits
 
 
@@ -220,7 +220,7 @@ def test_timing_finds_known_edges_and_bits():
 
 
 def test_timing_marks_a_bit_left_at_mid_rail():
-    times, waves, _, _ = synthetic_run(settled_until=21)
+    times, waves, _, _ = synthetic_run(stuck=21)
     run = mismatch.timing(times, waves, 0.35)
     assert run["settled"][21] is False and sum(run["settled"]) == 39
 
@@ -246,7 +246,7 @@ def test_disagreement_is_the_distance_of_a_contrary_bit():
 
 
 def test_disagreement_counts_an_unsettled_bit_by_its_distance():
-    times, waves, taps, _ = synthetic_run(settled_until=21)
+    times, waves, taps, _ = synthetic_run(stuck=21)
     run = mismatch.timing(times, waves, 0.35)
     apertures = np.where(np.arange(40) % 2 == 0, 8 * PS, -3 * PS)
     assert mismatch.disagreement(run, apertures, apertures) == pytest.approx(abs(-3 * PS - (taps[21] - 146 * PS)), abs=0.02 * PS)

@@ -30,19 +30,30 @@ LOCK_WINDOW = 20e-12
 LOCK_BY = 160e-9
 LOOP_GAIN = 0.11
 # The TDC's flops stop ngspice at their first edge with a largest step of 3 ps or more.
-TSTEP = "2p"
+TSTEP = f"{tuning.LOOP_STEP * 1e12:g}p"
 # The logic takes two reference cycles from a TDC sample to the fine word that it sets.
 LATENCY = 2
 # Where the transistor run starts the divided clock against the reference, inside the lock window.
 START_ERROR = 16e-12
 TRANSISTOR_CYCLES = 10
-# The transistor deck powers up over 0.5 ns with the ring held, and releases it here.
-ENABLE = 2.7e-9
-# The ring has settled by here, and the transistor run places the reference against its divided clock.
-PROBE = 12e-9
+# The transistor deck's supplies come up in RAMP with vref and the fine gates at their working levels and the
+# ring held, and the ring is released at ENABLE. At PROBE the run reads the ring's period over the last SPAN,
+# which is then within about 0.01% of its value some ns later, and places the reference against the divided
+# clock from one reference edge that came at REFERENCE_FIRST.
+RAMP = 50e-12
+ENABLE = 1e-9
+PROBE = 6.5e-9
+SPAN = 1.5e-9
+REFERENCE_FIRST = PROBE - 0.75 * T_REF
+# the first judged edge comes at least MARGIN after the probe, and the run ends TAIL after its last one
+MARGIN = 0.1e-9
+TAIL = 0.5e-9
+# After a divider restart the first counted edge lands within a DCO period before the next reference edge, or
+# up to the divider's delay (0.14 ns at ss) after it, so the run reads it this long after that edge.
+LANDING = 0.3e-9
 FULL_RUN = 250e-9
-# Corners at which sign-off runs the two runs. The others stand open in signoff/pending and run outside CI by make lock.
-LOOP_CORNERS = ("tt",)
+# Corners at which sign-off runs the two runs
+LOOP_CORNERS = ("tt", "ss", "ff")
 
 RUSAGE_TIME = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
 RUSAGE_POINTS = re.compile(r"^Transient timepoints = (\d+)", re.M)
@@ -62,7 +73,8 @@ def run_cost(log, simulated):
 def tdc_step(point, folder):
     folder = spice.prepare(folder, point)
     shutil.copy(spice.ROOT / "tb" / "tdc.sp", folder / "tdc.sp")
-    found = spice.values(spice.run(folder / "tdc.sp", folder, minutes=20))
+    with tuning.SLOTS:
+        found = spice.values(spice.run(folder / "tdc.sp", folder, minutes=20))
     if "step_ps" not in found or not 0 < found["step_ps"] < 50:
         raise spice.SimError("the TDC bench gave no usable step_ps")
     return found["step_ps"] * 1e-12
@@ -106,14 +118,16 @@ def divider_phase(first_rise):
     return (180 - 360 * first_rise * F_REF) % 360
 
 
-def settle(point, folder, tuned, mantissa, shift, offset=0.0, cycles=None, release=True):
+def settle(point, folder, tuned, mantissa, shift, offset=0.0, release=True):
     """The settling run. Returns its phase errors, the figures and the run's cost.
 
-    offset is subtracted from the divided clock's starting phase, so that the error at the TDC pins starts at 60 ps."""
+    offset is subtracted from the divided clock's starting phase, so that the error at the TDC pins starts at 60 ps.
+    A run held in reset stops just after the first reference edge, whose error is all that it is for; a released
+    run goes one reference period past LOCK_BY, so two edges are judged for the error after lock."""
     folder = spice.prepare(folder, point)
     first_edge = 1e-9
-    f_preset = tuned["f_mid"] + tuned["gain"] * (tuned["word"] - 64)
-    stop = first_edge + (cycles * T_REF if cycles else LOCK_BY + 2 * T_REF) + 0.5e-9
+    f_preset = tuned["f"]
+    stop = first_edge + (LOCK_BY + T_REF if release else 0.0) + 0.5e-9
     _params(folder, {"p_fref": F_REF, "p_ndiv": N, "p_ref_first": f"{first_edge * 1e9:g}n",
                      "p_div_phase": divider_phase(first_edge + PHASE_STEP - offset), "p_f0": f_preset, "p_kfine": tuned["gain"],
                      "p_fpreset": tuned["word"], "p_release": "0.7n" if release else f"{stop * 1e9 + 1:.3f}n",
@@ -127,7 +141,7 @@ def settle(point, folder, tuned, mantissa, shift, offset=0.0, cycles=None, relea
     _loads(folder)
     log = spice.run(folder / "loop_settle.sp", folder, minutes=120)
     times, (ref, div, word) = edges.read_table(folder / "edges.txt", 3)
-    found = figures(times, ref, div, word, point.vdd, judge=release and cycles is None)
+    found = figures(times, ref, div, word, point.vdd, judge=release)
     found["cost"] = run_cost(log, stop)
     return found
 
@@ -178,44 +192,74 @@ def transistor_figures(times, ref, div, clock, word_times, words, vdd, first, cy
             "sign_errors": wrong_signs, "judged": judged, "start_word": int(start_word)}
 
 
+def restart_cycles(text=None):
+    """Reference cycles from the edge that launches a divider restart to the one at which the PI closes, from the
+    sequencer's RESTART_CYCLES and CLOSE_DELAY."""
+    text = text if text is not None else (spice.ROOT / "rtl" / "lovat_seq.sv").read_text()
+    found = {name: re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text) for name in ("RESTART_CYCLES", "CLOSE_DELAY")}
+    if not all(found.values()):
+        raise spice.SimError("the sequencer states no RESTART_CYCLES or no CLOSE_DELAY")
+    return sum(int(match.group(1)) for match in found.values())
+
+
+def transistor_params(cycles):
+    # The control section ends the run. The bound leaves room for a logic that holds some 16 cycles before it restarts
+    # the divider.
+    bound = PROBE + MARGIN + (cycles + 16 + restart_cycles()) * T_REF + TAIL
+    return {"p_fref": F_REF, "p_ramp": f"{RAMP * 1e12:g}p", "p_enable": f"{ENABLE * 1e9:.4f}n",
+            "p_ref_first": f"{REFERENCE_FIRST * 1e9:.4f}n", "p_tstep": TSTEP, "p_tstop": f"{bound * 1e9:.4f}n"}
+
+
+def control_lines(point, start_error, cycles):
+    """loop_control.spice: the constants of tb/loop_transistor.sp's control section."""
+    control = {"c_probe": PROBE, "c_tref": T_REF, "c_vdd": point.vdd, "c_vmid": point.vdd / 2, "c_rise": 20e-12,
+               "c_high": T_REF / 2 - 20e-12, "c_start_error": start_error, "c_cycles": cycles,
+               "c_ref_first": REFERENCE_FIRST, "c_margin": MARGIN, "c_tail": TAIL, "c_span": SPAN, "c_ndiv": N,
+               "c_landing": LANDING, "c_restart_cycles": restart_cycles()}
+    return "".join(f"let {name} = {value:.9g}\n" for name, value in control.items())
+
+
 def transistor(point, folder, tuned, mantissa, shift, start_error, cycles):
     """The whole transistor deck for cycles judged reference periods, started start_error from lock.
 
-    The deck powers up with no reference and the ring held, releases the ring at ENABLE and lets it settle until
-    PROBE. Its control lines then place a first reference edge start_error ahead of a coming divided edge, correct the
-    reference by that edge's delay to the TDC's pins, and release the logic half a period before the next reference
-    edge, the first judged one."""
+    The deck powers up with the ring held and the logic in reset, releases the ring at ENABLE and lets it settle
+    until PROBE. Its control lines then read the divided clock's phase and period and the reference path's delay,
+    move the reference so that its next edge, the first judged one, lands start_error ahead of a coming divided
+    edge at the TDC's pins, and release the logic."""
     folder = spice.prepare(folder, point)
-    bound = PROBE + (cycles + 4) * T_REF + 1e-9
-    _params(folder, {"p_fref": F_REF, "p_ramp": "0.5n", "p_enable": f"{ENABLE * 1e9:.4f}n",
-                     "p_tstep": TSTEP, "p_tstop": f"{bound * 1e9:.4f}n"})
-    control = {"c_probe": PROBE, "c_tref": T_REF, "c_vdd": point.vdd, "c_vmid": point.vdd / 2, "c_rise": 20e-12,
-               "c_high": T_REF / 2 - 20e-12, "c_start_error": start_error, "c_cycles": cycles}
-    (folder / "loop_control.spice").write_text("".join(f"let {name} = {value:.9g}\n" for name, value in control.items()))
+    _params(folder, transistor_params(cycles))
+    (folder / "start.spice").write_text(tuning.start_levels(point, tuned["tap"], tuned["word"]))
+    (folder / "loop_control.spice").write_text(control_lines(point, start_error, cycles))
     (folder / "logic.spice").write_text(cosim.block(
         registers(tuned, mantissa, shift),
         {"rst_n": "rst_n", "ref_clk": "ref", "div_clk": "div_clk", "tdc_q": [f"q{k}" for k in range(40)]},
         {field: ("BUFx2_ASAP7_75t_L", nodes) for field, nodes in {
             "ldo_en": ["ldo_en"], "bypass": ["bypass"], "restart": ["restart"], "band": ["band0", "band1"],
             "fine_t": [f"fine_t{k}" for k in range(7)], "fine_b": [f"fine_b{k}" for k in range(4)],
-            "s": ["s0", "s1", "s2"], "sel": [f"sel{k}" for k in range(128)]}.items()}, initial=reset_outputs(tuned)))
+            "s": ["s0", "s1", "s2"]}.items()} | {"sel": (tuning.SELECT_DRIVER, [f"sel{k}" for k in range(128)])},
+        initial=reset_outputs(tuned)))
     shutil.copy(spice.ROOT / "tb" / "loop_transistor.sp", folder / "loop_transistor.sp")
     _loads(folder)
     # about 50 CPU-seconds a simulated ns, and twice that on a loaded machine: 150 minutes for ten cycles, 670 for
     # the 250 ns run
     log = spice.run(folder / "loop_transistor.sp", folder, minutes=10 * (cycles + 5))
     found = spice.values(log)
-    missing = [name for name in ("ianalog", "lovat_period", "lovat_shift", "lovat_judged", "lovat_finish") if name not in found]
+    missing = [name for name in ("ianalog", "lovat_period", "lovat_divided_edge", "lovat_delay", "lovat_judged", "lovat_finish",
+                                 "lovat_restarted") if name not in found]
     if missing:
         raise spice.SimError(f"{folder}: the transistor run printed no {', '.join(missing)}")
+    if found["lovat_divided_edge"] < ENABLE:
+        raise edges.MeasureError(f"{folder}: the divided clock gave no edge between the ring's release and the probe, so the "
+                                 "reference could not be placed")
     if abs(found["lovat_period"] - T_REF) > 0.01 * T_REF:
-        raise edges.MeasureError(f"{folder}: the divided period before the reference started was "
-                                 f"{found['lovat_period'] * 1e9:.4f} ns, so the ring had not settled")
+        raise edges.MeasureError(f"{folder}: the divided period at the probe was {found['lovat_period'] * 1e9:.4f} ns, "
+                                 "so the ring had not settled")
     times, (ref, div, clock) = edges.read_table(folder / "edges.txt", 3)
     word_times, lines = edges.read_table(folder / "fine.txt", 11)
     return {"times": times, "ref": ref, "div": div, "clock": clock, "word_times": word_times,
             "words": fine_words(word_times, lines, point.vdd), "power_mw": -found["ianalog"] * point.vdd * 1e3,
-            "period": found["lovat_period"], "shift": found["lovat_shift"], "judged": found["lovat_judged"],
+            "period": found["lovat_period"], "delay": found["lovat_delay"], "judged": found["lovat_judged"],
+            "restarted": bool(found["lovat_restarted"]),
             "cost": run_cost(log, found["lovat_finish"])}
 
 
@@ -226,9 +270,17 @@ def transistor_run(point, folder, tuned, mantissa, shift, step, start_error=STAR
     least = max(1.5 / kp, 1.0) * step
     found = transistor_figures(run["times"], run["ref"], run["div"], run["clock"], run["word_times"], run["words"],
                                point.vdd, run["judged"], cycles, least)
-    found.update(divided_period_ns=run["period"] * 1e9, path_shift_ps=run["shift"] * 1e12, least_ps=least * 1e12,
-                 power_mw=run["power_mw"], cost=run["cost"])
+    found.update(divided_period_ns=run["period"] * 1e9, path_delay_ps=run["delay"] * 1e12, least_ps=least * 1e12, restarted=run["restarted"],
+                 power_mw=run["power_mw"], cost=run["cost"], hold=hold_error(found["errors"]))
     return found
+
+
+def hold_error(errors):
+    """Largest phase error, either sign, over the judged edges of a transistor run."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise edges.MeasureError("the transistor run's hold needs one or more finite phase errors")
+    return float(np.max(np.abs(errors)))
 
 
 def full_run(point, folder, tuned, mantissa, shift, step, used):
@@ -269,18 +321,21 @@ def main(argv=None):
     try:
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             stepping = pool.submit(tdc_step, point, folder / "tdc")
-            tuned = tuning.tune(point, folder / "tune", TARGET)
+            tuned = tuning.tune(point, folder / "tune", TARGET, loaded=True)
             step = stepping.result()
+        tuning_cpu = tuning.cpu_seconds() - used.ru_utime - used.ru_stime
         mantissa, shift, wanted = proportional_gain(step, tuned["gain"], TARGET)
-        print(f"tuning (regulator and DCO on transistors): band {tuned['band']}, tap {tuned['tap']}, fine word {tuned['word']}, "
-              f"{tuned['gain'] / 1e6:.3f} MHz per fine LSB; TDC step {step * 1e12:.2f} ps; Kp {mantissa}x2^{shift}/16 for {wanted:.3f}")
+        print(f"tuning (searched on the regulator and DCO, the word on the loop's loading): band {tuned['band']}, tap "
+              f"{tuned['tap']}, fine word {tuned['word']} at {tuned['f'] / 1e9:.5f} GHz, {tuned['gain'] / 1e6:.3f} MHz per fine "
+              f"LSB, {tuned['runs']} runs; TDC step {step * 1e12:.2f} ps; Kp {mantissa}x2^{shift}/16 for {wanted:.3f}")
+        print(f"tuning_cpu_s = {tuning_cpu:.1f}")
 
         if args.full:
             return full_run(point, folder, tuned, mantissa, shift, step, used)
 
         def settling():
             # The two clocks' paths differ by a few ps at the pins, so a run held in reset measures that first.
-            held = settle(point, folder / "offset", tuned, mantissa, shift, cycles=2, release=False)
+            held = settle(point, folder / "offset", tuned, mantissa, shift, release=False)
             offset = held["first_err_ps"] * 1e-12 - PHASE_STEP
             return held, offset, settle(point, folder / "settle", tuned, mantissa, shift, offset=offset)
 
@@ -303,7 +358,8 @@ def main(argv=None):
         held, offset, found = settled
         summary["settling"] = {"edges_ns": list(found["edges"] * 1e9), "errors_ps": list(found["errors"] * 1e12),
                                "offset_ps": offset * 1e12, "cost": [held["cost"], found["cost"]]}
-        print(f"offset run (logic held in reset): the clocks' paths add {offset * 1e12:.2f} ps at the TDC pins")
+        print(f"offset run (logic held in reset): the clocks' paths add {offset * 1e12:.2f} ps at the TDC pins, "
+              f"{held['cost']['cpu_s']:.0f} CPU-s")
         print(f"settling run (behavioural oscillator and divider, TDC on transistors, logic co-simulated): first error "
               f"{found['first_err_ps']:.1f} ps, {found['cost']['cpu_s']:.0f} CPU-s, {found['cost']['cpu_s_per_ns']:.1f} CPU-s and "
               f"{found['cost']['points_per_ns']:.0f} time points a simulated ns")
@@ -312,12 +368,13 @@ def main(argv=None):
             found["lock_ns"] = (found["edges"][-1] - found["edges"][0]) * 1e9
         print(f"lock_ns = {found['lock_ns']:.3f}")
         print(f"lock_err_ps = {found['lock_err_ps']:.3f}")
+        print(f"settle_cpu_s = {held['cost']['cpu_s'] + found['cost']['cpu_s']:.1f}")
     if locked:
         summary["transistor"] = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in locked.items()}
         cost = locked["cost"]
         print(f"transistor run (every analog block on transistors, logic co-simulated, {TRANSISTOR_CYCLES} reference cycles): "
-              f"divided period {locked['divided_period_ns']:.4f} ns before the reference started, reference path "
-              f"{locked['path_shift_ps']:+.1f} ps from its first edge; errors {', '.join(f'{e * 1e12:.1f}' for e in locked['errors'])} ps; "
+              f"divided period {locked['divided_period_ns']:.4f} ns before the reference was placed, reference path "
+              f"{locked['path_delay_ps']:.1f} ps; errors {', '.join(f'{e * 1e12:.1f}' for e in locked['errors'])} ps; "
               f"counts {', '.join(str(c) for c in locked['counts'])}; corrections {', '.join(f'{c:+.0f}' for c in locked['corrections'])} "
               f"LSB against the start word {locked['start_word']}; {locked['judged']} cycles judged (|error| at least "
               f"{locked['least_ps']:.1f} ps); {cost['cpu_s']:.0f} CPU-s, {cost['cpu_s_per_ns']:.1f} CPU-s and "
@@ -327,7 +384,9 @@ def main(argv=None):
                   "its count and sign figures hold, but it did not start in lock")
         print(f"count_errors = {locked['count_errors']}")
         print(f"sign_errors = {locked['sign_errors']}")
+        print(f"transistor_hold_ps = {locked['hold'] * 1e12:.3f}")
         print(f"power_mw = {locked['power_mw']:.3f}")
+        print(f"transistor_cpu_s = {cost['cpu_s']:.1f}")
     (folder / "loop.json").write_text(json.dumps(summary, indent=1))
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -9,14 +9,19 @@ lovat closed loop on transistors: reference cycles started in lock, every analog
 * The deck powers up from 0 V with the ring held and the logic in reset, in place of a dc operating point.
 * Gmin and source stepping fail on this deck, and each time the logic's bridges saw the TDC's flops settle
 * another way, XSPICE ran the whole operating point again.
+* vref and the DCO's fine gates start at their working levels (start.spice) and the supplies come up in
+* p_ramp. From 0 V the filter, through the closed bypass, and the fine gates' RC held the ring's frequency
+* back for some 10 ns, and a slow ramp drags vref down with its tap.
 vsup vdd 0 pwl(0 0 {p_ramp} {vdd})
 vanalog vdd_analog 0 pwl(0 0 {p_ramp} {vdd})
 vgnd vss 0 0
+.include start.spice
 
 * reference and logic reset
-* Both are held until the control lines below set them: the reference from the divided clock's phase once the
-* ring has settled, and the logic's release half a period before the first judged reference edge.
-vref_src ref_src 0 pulse(0 {vdd} {p_tstop} 20p 20p {0.5/p_fref-20p} {1/p_fref})
+* The reference runs at its nominal phase from p_ref_first, so that the probe below finds one of its edges
+* at the TDC's pins, and the control lines then move it against the divided clock. The logic is held in
+* reset until the probe.
+vref_src ref_src 0 pulse(0 {vdd} {p_ref_first} 20p 20p {0.5/p_fref-20p} {1/p_fref})
 xref_drv vss vdd ref_src ref BUFx2_ASAP7_75t_L
 vrst rst_src 0 pulse(0 {vdd} {p_tstop} 20p 20p {p_tstop} {2*p_tstop})
 xrst_drv vss vdd rst_src rst_n BUFx2_ASAP7_75t_L
@@ -46,65 +51,88 @@ cspine clk_out vss {100f*cfac}
 .include loop_loads.spice
 
 .options klu gminsteps=0
-.save v(ref) v(div_clk) v(clk_dco) v(vreg) v(fine_t0) v(fine_t1) v(fine_t2) v(fine_t3) v(fine_t4) v(fine_t5) v(fine_t6)
+.save v(ref) v(div_clk) v(clk_dco) v(vreg) v(vref) v(bypass) v(fine_t0) v(fine_t1) v(fine_t2) v(fine_t3) v(fine_t4) v(fine_t5) v(fine_t6)
 + v(fine_b0) v(fine_b1) v(fine_b2) v(fine_b3) i(vanalog)
 .tran {p_tstep} {p_tstop} 0 {p_tstep} uic
 
 .control
-* c_probe, c_tref, c_vdd, c_vmid, c_rise, c_high, c_start_error and c_cycles, written by the bench
+* c_probe, c_tref, c_vdd, c_vmid, c_rise, c_high, c_start_error, c_cycles, c_ref_first, c_margin, c_tail,
+* c_span, c_ndiv, c_landing and c_restart_cycles, written by the bench
 .include loop_control.spice
 
-* 1. Power-up with no reference: the ring is released at p_enable and settles with the logic in reset.
+* 1. Power-up: the ring is released at p_enable and settles with the logic in reset.
 stop when time > $&c_probe
 run
 delete all
 
-* 2. The divided clock's phase and period from its last two rising edges.
+* 2. The divided clock's phase from its last rising edge, its period as N of the ring's periods over the
+* last c_span, and the reference path's delay from the last reference edge at the TDC's pins against its
+* source's mid-rail crossing.
 meas tran div_b when v(div_clk)=$&c_vmid rise=last
-let cut = div_b - c_tref / 2
-meas tran div_a when v(div_clk)=$&c_vmid rise=last to=$&cut
-let period = div_b - div_a
-
-* 3. A first reference edge c_start_error ahead of a coming divided edge, with the logic still in reset.
-let k = 1
-if div_b + period - c_start_error < c_probe + 0.1n
-  let k = 2
-end
-let first = div_b + k * period - c_start_error
-let td = first - c_rise / 2
-alter @vref_src[pulse] = [ 0 $&c_vdd $&td $&c_rise $&c_rise $&c_high $&c_tref ]
-let check = first + c_start_error + 0.2n
-stop when time > $&check
-resume
-delete all
-
-* 4. That edge at the TDC's pins gives the reference path's delay. The reference moves by the difference, and by
-* the divided clock's drift over one period, so the next edge, the first judged one, comes c_start_error ahead of
-* its divided edge; the logic is released half a period before it.
+meas tran ring_b when v(clk_dco)=$&c_vmid rise=last
+let cut = ring_b - c_span
+meas tran ring_a when v(clk_dco)=$&c_vmid rise=last to=$&cut
+let ring_cycles = floor((ring_b - ring_a) * c_ndiv / c_tref + 0.5)
+let period = c_ndiv * (ring_b - ring_a) / ring_cycles
 meas tran ref_c when v(ref)=$&c_vmid rise=last
-meas tran div_c when v(div_clk)=$&c_vmid rise=last
-let shift = div_c + period - ref_c - c_tref - c_start_error
-let td = td + shift
+let source = c_ref_first + c_rise / 2
+let source = source + c_tref * floor((ref_c - source) / c_tref)
+let delay = ref_c - source
+
+* 3. The first judged reference edge comes c_start_error ahead of the first divided edge after the probe and
+* a margin. No reference edge comes between, so the logic is released at once.
+let judged = div_b + period - c_start_error
+while judged < c_probe + c_margin
+  let judged = judged + period
+end
+let td = judged - delay - c_rise / 2
 alter @vref_src[pulse] = [ 0 $&c_vdd $&td $&c_rise $&c_rise $&c_high $&c_tref ]
-let release = ref_c + shift + c_tref / 2 - c_rise / 2
+let release = c_probe + c_margin / 2 - c_rise / 2
 alter @vrst[pulse] = [ 0 $&c_vdd $&release $&c_rise $&c_rise 1 2 ]
-let judged = ref_c + shift + c_tref
-let finish = judged + c_cycles * c_tref + c_tref / 2 + 0.2n
+let finish = judged + c_cycles * c_tref + c_tail
+let restarted = 0
+stop when v(restart) > $&c_vmid
 stop when time > $&finish
 resume
 delete all
 
-* 5. The loop's analog power over its last reference period, and the records.
+* 3a. A logic whose track start restarts the divider before its PI closes moves the divided clock by up to a
+* DCO period. The restarted divider's first counted edge lands near the reference edge after the one that
+* launched the restart, so the run waits for it and moves the reference once more: the edge one period
+* later, where the PI closes after c_restart_cycles, is the first judged one.
+let now = time[length(time) - 1]
+if now < finish
+  let restarted = 1
+  meas tran launch when v(ref)=$&c_vmid rise=last
+  let landed = launch + c_tref + c_landing
+  stop when time > $&landed
+  resume
+  delete all
+  meas tran div_r when v(div_clk)=$&c_vmid rise=last
+  if div_r < launch + c_tref / 2
+    echo error: the restarted divider gave no edge by $&landed
+  end
+  let judged = div_r + (c_restart_cycles - 1) * period - c_start_error
+  let td = judged - delay - c_rise / 2
+  alter @vref_src[pulse] = [ 0 $&c_vdd $&td $&c_rise $&c_rise $&c_high $&c_tref ]
+  let finish = judged + c_cycles * c_tref + c_tail
+  stop when time > $&finish
+  resume
+  delete all
+end
+
+* 4. The loop's analog power over its last reference period, and the records.
 let power_from = finish - c_tref
 meas tran ianalog avg i(vanalog) from=$&power_from to=$&finish
 echo lovat_period = $&period
-echo lovat_first_error = $&c_start_error
-echo lovat_shift = $&shift
+echo lovat_divided_edge = $&div_b
+echo lovat_delay = $&delay
 echo lovat_judged = $&judged
 echo lovat_finish = $&finish
+echo lovat_restarted = $&restarted
 rusage all
 wrdata edges.txt v(ref) v(div_clk) v(clk_dco)
-wrdata supply.txt v(vreg)
+wrdata supply.txt v(vreg) v(vref) v(bypass)
 wrdata fine.txt v(fine_t0) v(fine_t1) v(fine_t2) v(fine_t3) v(fine_t4) v(fine_t5) v(fine_t6) v(fine_b0) v(fine_b1) v(fine_b2) v(fine_b3)
 echo lovat_run_complete
 * ends here, or batch mode runs the deck's analyses a second time

@@ -130,3 +130,76 @@ def test_transistor_figures_skip_a_stray_edge_before_the_first_judged_edge():
     v_div = v_div + 0.7 * ((t_ref > 0.3e-9) & (t_ref < 0.35e-9))
     found = loop.transistor_figures(t_ref, v_ref, v_div, v_fast, word_times, words, 0.7, first, 5, 7e-12)
     assert found["count_errors"] == 0 and found["errors"][0] * 1e12 == pytest.approx(16, abs=0.01)
+
+
+def test_hold_error_takes_the_largest_of_either_sign():
+    assert loop.hold_error([12.9e-12, 9.3e-12, -32.6e-12]) == pytest.approx(32.6e-12)
+    assert loop.hold_error([-32.6e-12, 9.3e-12, 12.9e-12]) == pytest.approx(32.6e-12)
+    assert loop.hold_error([16e-12, -3e-12]) == pytest.approx(16e-12)
+    assert loop.hold_error([-3e-12, 16e-12]) == pytest.approx(16e-12)
+    for garbled in ([], [1e-12, float("nan")], [[1e-12, 2e-12]]):
+        with pytest.raises(edges.MeasureError):
+            loop.hold_error(garbled)
+
+
+def _control_deck(folder, point, restart_at=None, landing=None):
+    """tb/loop_transistor.sp's control section around sources: a divided clock every 4 ns from 4.7 ns, a ring at 16
+    times its rate, a reference behind a 10 ps RC, and a restart line that rises at restart_at, after which the
+    divided clock runs from landing on."""
+    deck = (spice.ROOT / "tb" / "loop_transistor.sp").read_text()
+    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    loop._params(folder, loop.transistor_params(3))
+    (folder / "loop_control.spice").write_text(loop.control_lines(point, loop.START_ERROR, 3))
+    late = landing if landing is not None else 1.0
+    switch = restart_at + 0.2e-9 if restart_at is not None else 1.0
+    lines = ["loop control", ".include loop.params", f".param vdd={point.vdd}",
+             "vref_src ref_src 0 pulse(0 {vdd} {p_ref_first} 20p 20p {0.5/p_fref-20p} {1/p_fref})",
+             "rref ref_src ref 1k", "cref ref 0 14.4f",
+             "vrst rst_src 0 pulse(0 {vdd} {p_tstop} 20p 20p {p_tstop} {2*p_tstop})", "rrst rst_src 0 1k",
+             "vearly early 0 pulse(0 {vdd} 4.7n 20p 20p 1.98n 4n)",
+             f"vlate late 0 pulse(0 {{vdd}} {late} 20p 20p 1.98n 4n)",
+             f"bdiv div_clk 0 v={{time < {switch} ? v(early) : v(late)}}",
+             "vring clk_dco 0 pulse(0 {vdd} 1n 10p 10p 115p 250p)",
+             f"vrestart restart 0 pwl(0 0 {restart_at or 1.0} 0 {(restart_at or 1.0) + 20e-12} {{vdd}})",
+             "vanalog vdd_analog 0 {vdd}", "ranalog vdd_analog 0 100"]
+    lines += [f"r{node} {node} 0 1k" for node in ["vreg", "vref", "bypass"] + [f"fine_t{k}" for k in range(7)] + [f"fine_b{k}" for k in range(4)]]
+    lines += [".tran {p_tstep} {p_tstop} 0 {p_tstep} uic", control, ".end"]
+    (folder / "control.sp").write_text("\n".join(lines) + "\n")
+    found = spice.values(spice.run(folder / "control.sp", folder, minutes=2))
+    times, (ref, div, _) = edges.read_table(folder / "edges.txt", 3)
+    return found, edges.crossings(times, ref, point.vdd / 2), edges.crossings(times, div, point.vdd / 2)
+
+
+def test_transistor_control_places_the_first_judged_edge(tmp_path):
+    # the first divided edge after the 6.6 ns margin is at 8.71 ns, so the judged edge comes 16 ps before it
+    point = spice.corner("tt")
+    found, ref, div = _control_deck(spice.prepare(tmp_path, point), point)
+    assert found["lovat_restarted"] == 0
+    assert found["lovat_judged"] == pytest.approx(8.71e-9 - 16e-12, abs=0.5e-12)
+    assert found["lovat_period"] == pytest.approx(4e-9, rel=1e-4)
+    judged = ref[ref >= found["lovat_judged"] - 1e-12]
+    assert len(judged) == 4 and judged[0] == pytest.approx(found["lovat_judged"], abs=0.5e-12)
+    assert np.allclose(div[np.searchsorted(div, judged)] - judged, 16e-12, atol=0.5e-12)
+    assert found["lovat_finish"] == pytest.approx(found["lovat_judged"] + 3 * PERIOD + loop.TAIL, abs=1e-12)
+
+
+def test_transistor_control_follows_a_divider_restart(tmp_path):
+    # a restart launched by the reference edge at 16.69 ns lands the divided clock 120 ps before the next one (its
+    # source starts 10 ps before its mid-rail crossing); the judged edges start restart_cycles periods after the
+    # launch, 16 ps ahead of the restarted clock
+    point = spice.corner("tt")
+    launch = 8.71e-9 - 16e-12 + 2 * PERIOD
+    landing = launch + PERIOD - 120e-12
+    found, ref, div = _control_deck(spice.prepare(tmp_path, point), point, restart_at=launch + 0.1e-9, landing=landing - 10e-12)
+    assert found["lovat_restarted"] == 1
+    expected = landing + (loop.restart_cycles() - 1) * PERIOD - 16e-12
+    assert found["lovat_judged"] == pytest.approx(expected, abs=1e-12)
+    judged = ref[ref >= found["lovat_judged"] - 1e-12]
+    assert len(judged) == 4 and np.allclose(div[np.searchsorted(div, judged)] - judged, 16e-12, atol=1e-12)
+
+
+def test_restart_cycles_read_the_sequencer():
+    assert loop.restart_cycles("parameter int RESTART_CYCLES = 2,\n  parameter int CLOSE_DELAY    = 3,") == 5
+    assert loop.restart_cycles() >= 2
+    with pytest.raises(spice.SimError):
+        loop.restart_cycles("parameter int RESTART_CYCLES = 2,")

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cosim, edges, spice, tuning
+from . import cosim, edges, parameters, spice, tuning
 
 N = 16
 F_REF = 250e6
@@ -70,11 +70,15 @@ def run_cost(log, simulated):
     return cost
 
 
+# The line's step comes from the bench's first run, with div_clk earliest. Two more offsets keep its fit of the codes
+# fed, and a 2 ps largest step, as in the blocks bench, costs a third of the whole bench.
+TDC_CUT = [(".tran 1p 660p 0 1p uic", ".tran 1p 660p 0 2p uic"),
+           ("foreach planned -160p -40p -12p 8p 30p 160p", "foreach planned -160p -12p 8p")]
+
+
 def tdc_step(point, folder):
-    folder = spice.prepare(folder, point)
-    shutil.copy(spice.ROOT / "tb" / "tdc.sp", folder / "tdc.sp")
     with tuning.SLOTS:
-        found = spice.values(spice.run(folder / "tdc.sp", folder, minutes=20))
+        found = parameters.short_run(point, folder, "tdc.sp", TDC_CUT)
     if "step_ps" not in found or not 0 < found["step_ps"] < 50:
         raise spice.SimError("the TDC bench gave no usable step_ps")
     return found["step_ps"] * 1e-12

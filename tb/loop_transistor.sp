@@ -51,7 +51,8 @@ cspine clk_out vss {100f*cfac}
 .include loop_loads.spice
 
 .options klu gminsteps=0
-.save v(ref) v(div_clk) v(clk_dco) v(vreg) v(vref) v(bypass) v(fine_t0) v(fine_t1) v(fine_t2) v(fine_t3) v(fine_t4) v(fine_t5) v(fine_t6)
+* v(restart) is read by the control section's stop condition, which sees saved vectors only
+.save v(ref) v(div_clk) v(clk_dco) v(restart) v(vreg) v(vref) v(bypass) v(fine_t0) v(fine_t1) v(fine_t2) v(fine_t3) v(fine_t4) v(fine_t5) v(fine_t6)
 + v(fine_b0) v(fine_b1) v(fine_b2) v(fine_b3) i(vanalog)
 .tran {p_tstep} {p_tstop} 0 {p_tstep} uic
 

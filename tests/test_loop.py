@@ -148,6 +148,7 @@ def _control_deck(folder, point, restart_at=None, landing=None):
     divided clock runs from landing on."""
     deck = (spice.ROOT / "tb" / "loop_transistor.sp").read_text()
     control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    saved = deck[deck.index("\n.save") + 1:deck.index("\n.tran")]
     loop._params(folder, loop.transistor_params(3))
     (folder / "loop_control.spice").write_text(loop.control_lines(point, loop.START_ERROR, 3))
     late = landing if landing is not None else 1.0
@@ -163,7 +164,7 @@ def _control_deck(folder, point, restart_at=None, landing=None):
              f"vrestart restart 0 pwl(0 0 {restart_at or 1.0} 0 {(restart_at or 1.0) + 20e-12} {{vdd}})",
              "vanalog vdd_analog 0 {vdd}", "ranalog vdd_analog 0 100"]
     lines += [f"r{node} {node} 0 1k" for node in ["vreg", "vref", "bypass"] + [f"fine_t{k}" for k in range(7)] + [f"fine_b{k}" for k in range(4)]]
-    lines += [".tran {p_tstep} {p_tstop} 0 {p_tstep} uic", control, ".end"]
+    lines += [saved, ".tran {p_tstep} {p_tstop} 0 {p_tstep} uic", control, ".end"]
     (folder / "control.sp").write_text("\n".join(lines) + "\n")
     found = spice.values(spice.run(folder / "control.sp", folder, minutes=2))
     times, (ref, div, _) = edges.read_table(folder / "edges.txt", 3)

@@ -36,11 +36,11 @@ signoff: venv cosim kit
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	signoff run signoff/lovat.toml
 
-# closed loop at one corner: tuning on transistors, then the settling run and the ten-cycle transistor run
+# closed loop at one corner: presets searched on transistors, then the settling run and the ten-cycle transistor run
 lock: venv cosim kit
 	$(PYTHON) -m sim.loop --corner $(CORNER)
 
-# the whole loop on transistors for 250 ns at tt, about 3.3 CPU-hours; not in CI (doc/full-loop.md)
+# the whole loop on transistors for 250 ns at tt, about 3 CPU-hours; not in CI (doc/full-loop.md)
 full-loop: venv cosim kit
 	$(PYTHON) -m sim.loop --corner tt --full --out build/loop/full-tt
 

@@ -361,8 +361,8 @@ def guess(records, band, tap):
 def tune(point, folder, target, loaded=False):
     """Band, tap and fine word for target at this corner, and the fine gain there, from transistor runs.
 
-    The search runs on tb/loop_tune.sp. With loaded, the fine word and its gain come from tb/loop_preset.sp, which
-    loads the ring as the closed-loop decks do; those are the presets for runs started in lock."""
+    The search runs on tb/loop_tune.sp. With loaded, the runs at the fine word itself come from tb/loop_preset.sp,
+    which loads the ring as the closed-loop decks do; those are the presets for runs started in lock."""
     folder = Path(folder)
     ndiv = int(round(target / REFERENCE))
     records = []

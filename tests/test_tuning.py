@@ -212,3 +212,14 @@ def test_start_levels_set_vref_and_the_fed_fine_gates():
     assert ".ic v(xdco.gate_t0)=0" in tuning.start_levels(point, 70, 0x02, DCO).splitlines()
     with pytest.raises(spice.SimError):
         tuning.start_levels(point, 70, 0x12, DCO.replace("lovat_dco", "other"))
+
+
+def test_frequency_keeps_to_its_window():
+    # 3 GHz until 4 ns, then 4 GHz: each part of the record gives its own frequency
+    times = np.arange(0.0, 8e-9, 1e-12)
+    phase = np.where(times < 4e-9, times * 3.0e9, 12.0 + (times - 4e-9) * 4.0e9)
+    volts = np.where(phase % 1 < 0.5, 0.7, 0.0)
+    assert tuning.frequency(times, volts, 0.7, 0.5e-9, 3.9e-9) == pytest.approx(3.0e9, rel=1e-3)
+    assert tuning.frequency(times, volts, 0.7, 4.1e-9) == pytest.approx(4.0e9, rel=1e-3)
+    with pytest.raises(edges.MeasureError):
+        tuning.frequency(times, volts, 0.7, 3.0e-9, 3.5e-9)

@@ -18,4 +18,4 @@ The errors (ps), one a reference period: 56.9 53.3 50.4 40.4 29.8 19.8 10.8 0.9 
 
 ## Why it misses
 
-The fine word settled 4 to 5 LSB above the preset word 46: the ring in the whole deck runs near 4.004 GHz at word 46, about 4 MHz above the 4.000 GHz that the tuning runs gave for it (`notes/loop-transistor-phase.md`). The proportional path pulled the error through zero by the eighth period, and the error then went to -37 ps while the integrator (Ki = Kp/64) carried the word to its new level; it came back at about 0.3 ps a period. The settling run, whose behavioural oscillator is fitted to the same tuning runs, has no such offset and locks in 36 ns. The two ways out are to tune the preset word on the whole deck's loading (the tuning deck and the whole deck differ in the ring's load and in vref's source, and which gives the 0.1% was not traced), or a larger integral gain; neither was tried in this run. The miss stands in `signoff/pending` as full-transistor-loop.
+The fine word settled 4 to 5 LSB above the preset word 46: the ring in the whole deck runs near 4.004 GHz at word 46, about 4 MHz above the 4.000 GHz that the tuning runs gave for it (`notes/loop-transistor-phase.md`). The proportional path pulled the error through zero by the eighth period, and the error then went to -37 ps while the integrator (Ki = Kp/64) carried the word to its new level; it came back at about 0.3 ps a period. The settling run, whose behavioural oscillator is fitted to the same tuning runs, has no such offset and locks in 36 ns. The two ways out were to tune the preset word on the whole deck's loading, or a larger integral gain; neither was tried in this run. The 0.1% was later traced to the tuning runs' largest step: trap integration at 50 steps a DCO cycle reads the ring about 0.1% slower than at the whole deck's 2 ps (`notes/loop-tuning.md`). The loop bench now takes its presets from a deck loaded as the whole deck and run at its step. This run has not been repeated since. The miss stands in `signoff/pending` as full-transistor-loop.

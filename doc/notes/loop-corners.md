@@ -1,6 +1,8 @@
-# The loop at ss and ff, outside CI
+# The loop at ss and ff
 
-Sign-off runs the loop bench at tt only, because at every corner its two runs would cost about 95 CPU-minutes (`doc/notes/loop-run-cost.md`). To see whether the loop holds at the other two corners, the bench was run once at each of them by hand, with `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, each with its own tuning runs and TDC bench.
+Sign-off now runs the loop bench at tt, ss and ff (`LOOP_CORNERS` in `sim/loop.py`), since its cost came down to about 86 CPU-minutes at tt (`loop-run-cost.md`). The runs below were made before that, by hand, with the bench as it then was: presets interpolated from three tuning points, the ten-cycle run probed at 12 ns. They have not been repeated with the present bench.
+
+To see whether the loop held at the other two corners, the bench was run once at each of them with `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, each with its own tuning runs and TDC bench.
 
 | figure | ss | ff | limit |
 |---|---|---|---|
@@ -33,3 +35,5 @@ The ten-cycle transistor runs were made afterwards with `--only transistor` at e
 At ss the first judged cycle, an error of -10.7 ps (1.48 TDC steps against the 1.2 that the bench needs to judge a cycle), left the fine word at its start value two and a half periods later, and the bench counts a zero correction against a judged error as a wrong sign. The later five judged cycles moved the word the right way by 1 to 5 LSBs. A TDC step and a half can read as a single code at this corner, where the kit flops' apertures move by 7.4 ps with their previous bit (the mismatch bench at ss), and one code gives 1.25 LSB, which the sigma-delta can leave at the start word for a cycle.
 
 At both corners the errors run away at 5 to 12 ps a period from the moment the logic is released, although the divided period before that was within 0.15% of 4 ns. The release opens the ladder's bypass, and vreg (the run's `supply.txt`) moved by -0.29 mV at ss and +0.33 mV at ff within 5 ns of it and stayed there, about a fifth of a tap step. That shift has opposite signs at the two corners while the errors drift the same way, so it does not explain the drift alone, and the cause is not settled. The 250 ns run at tt shows the same kind of offset (`doc/full-loop.md`).
+
+The presets of these runs came from tuning runs at 50 steps a DCO cycle, which read the ring about 0.1% slower than the loop decks' 2 ps step (`loop-tuning.md`). That made every ten-cycle run's ring about 0.1% fast against its preset, about 4 ps a period in the direction that both runs drifted. The bench now takes its presets at the loop decks' step.

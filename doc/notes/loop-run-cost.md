@@ -30,13 +30,9 @@ The schematics halve the cost, but a settling run with them stopped at 1.124 ns 
 
 The schematics leave the nodes inside each flop's device stacks with only the devices' own charge, and a flop whose clock meets a moving D can leave ngspice with no solution at some step. The wiring capacitance of the extraction removes that, and its resistors are what cost the time. So the kit cells are now the kit's extracted netlists with every parasitic resistor shorted and every capacitor kept, parallel ones summed: `make kit` writes them into build/kit (sim/spice.py), the runner includes them, and signoff gets them through the `netlist` key of each kit cell. This is the capacitance-only view that signoff would extract itself, built here from the kit's own extraction because signoff's extraction has no asap7 deck. The scratch decks of these runs were not kept.
 
-## The loop bench
-
-The loop bench prints each run's CPU seconds and time points a simulated ns, and its whole CPU time as `cpu_s`. The settling run at tt runs 169.5 ns at a 2 ps largest step.
-
 ## The ten-cycle transistor run
 
-The whole transistor deck holds about 2,930 devices: the TDC 1,206, the ladder 517, the logic's 147 output buffers 882, the divider 150, the TDC bits' input loads 80, the DCO 57 and the rest a few dozen. The run costs about 47 CPU-seconds a simulated ns at a 2 ps largest step, and 60.8 ns in all (2,853 CPU-s at tt, about 48 CPU-minutes, against the plan's 15). Ten reference cycles alone are 40 ns, so 15 CPU-minutes needs about 21 CPU-seconds a ns. These levers were tried at tt on this deck or on its parts, one run each, with the kit cells as capacitance-only netlists:
+The whole transistor deck holds about 2,680 devices: the TDC 1,206, the ladder 517, the logic's output buffers 626 (128 HB1xp67 on the select lines, 19 BUFx2 on the others), the divider 150, the TDC bits' input loads 80, the DCO 57 and the rest a few dozen. Ten reference cycles alone are 40 ns. These levers were tried earlier at tt on this deck or on its parts, one run each, with the kit cells as capacitance-only netlists:
 
 | lever | result |
 |---|---|
@@ -47,6 +43,25 @@ The whole transistor deck holds about 2,930 devices: the TDC 1,206, the ladder 5
 | `bypass=1` on the settling run at 2 ps | the same 12,566 Newton iterations and 5,315 time points, no saving |
 | `reltol=3e-3` on the settling run at 2 ps | 12,447 iterations, within the machine's spread |
 | the whole transistor deck's operating point with the ring held, supplies at dc, with and without `rshunt=1e12` | no answer after 10 CPU-minutes each, stopped |
-| an earlier probe of the divided clock | the ring's period falls from 292 to 250 ps over 5 ns after the enable, as vreg settles, and reaches 0.001% of its final value only by 12 ns, so the probe stays at 12 ns |
 
-So the ten-cycle run stays near 47 CPU-minutes at tt and is held to tt in sign-off. The logic's output buffers are a quarter of its devices, and driving the lines that stay still during the run from the bridges would save about a quarter, but the plan has every control line pass a kit buffer, so that was not done.
+## The loop bench
+
+The loop bench prints the CPU seconds of its tuning (with the TDC run beside it) as `tuning_cpu_s`, of the offset and settling runs together as `settle_cpu_s`, of the ten-cycle run as `transistor_cpu_s`, and its whole CPU time as `cpu_s`. Each run's analysis time and time points a simulated ns are in its log line. The budget is 95 CPU-minutes a corner with the two runs side by side.
+
+## Levers for the loop at every corner
+
+Each row below is one run at tt with the lever in place, on this machine with other benches sharing it (load average 3 to 5), so figures within about 10% are not told apart. The earlier figures are those of `loop-transistor-phase.md` and of sign-off's run of 8aaf97a (README, Run time).
+
+| lever | before | after |
+|---|---|---|
+| ten-cycle run: vref and the fine gates start at their working levels, the supplies come up in 50 ps, the ring is released at 1 ns, the probe at 6.5 ns reads the divided period from the ring's edges over its last 1.5 ns, the reference runs from 3.5 ns so the probe reads its path delay, the logic is released at the probe, and the run ends 0.5 ns after its last judged edge | 60.8 ns, 2,853 CPU-s (46.9 a ns, 516 time points a ns) | 49.2 ns, 2,142.9 CPU-s (43.5 a ns, 518 time points a ns) |
+| the 128 select lines behind a kit HB1xp67 (4 devices) in place of a BUFx2 (6), in a 13 ns slice of the ten-cycle run | 49.6 CPU-s a ns, 520 time points a ns (689.4 CPU-s for 13.9 ns) | 42.8 CPU-s a ns, 520 time points a ns (564.5 CPU-s for 13.2 ns) |
+| settling run ends one reference period after the 160 ns mark, not two | 169.5 ns | 165.5 ns, 2,391.5 CPU-s (14.4 a ns, 505 time points a ns) |
+| offset run (logic held in reset) stops after the first reference edge, whose error is all that it reads | 9.5 ns | 1.5 ns, 29.7 CPU-s |
+| TDC run for Kp: three offsets at a 2 ps largest step, from the bench's six at 1 ps | 180.1 CPU-s, step 5.28 ps | 49.9 CPU-s, step 5.32 ps, the same Kp |
+
+The first two rows are from `.venv/bin/python -m sim.loop --corner tt` and from short runs of `sim.loop.transistor` with one judged cycle (not kept). The select lines stay still in every loop run and still pass a kit buffer, as the plan asks. The preset deck, which must load the ring as the loop deck does, has the same buffers, because the buffers behind the select lines move the frequency after the bypass opens (`loop-tuning.md`).
+
+The 12 ns power-up of the old ten-cycle run was not the regulator. From 0 V the ladder's filter charges through the closed bypass with a time constant near 1 ns, and the fine gates behind their 0.84 ns RC took about 8 ns to come within 1 mV, which moved the ring by 0.36% (`loop-tuning.md`). Started at their levels, the ring's frequency at 6 to 8 ns is within about 0.01% of its value at 8 to 9 ns.
+
+Levers not taken: kit inverters in place of buffers on the still lines would save another 256 devices, but they need a bridge with inverted levels in `sim/cosim.py`; the settling run cannot end before the first reference edge after 160 ns; and a larger largest step still stops at the TDC's flops.

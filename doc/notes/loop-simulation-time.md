@@ -16,4 +16,6 @@ The DCO got an enable that holds the ring stopped, with clk_dco at vss, and a ba
 
 In a probe run at tt (`.venv/bin/python -m sim.loop --corner tt --only transistor`, made while the bench still moved the ring's release rather than the reference; its folder was not kept), the ring was within 0.01% of 4.004 GHz from 12 ns on. vreg stayed near 0.18 V until the ring was released and reached 0.49 V only by about 8 ns. That was the co-simulated logic's bypass standing low until the first reference edge (`logic-cosim-reset.md`); with the reset acting from time 0, vreg reached 0.41 V at 2.5 ns, before the ring's release at 2.7 ns, and the ring was within 0.03% of 4.004 GHz by 8 ns (the transistor run of `loop-transistor-phase.md`).
 
+The ten-cycle deck's start has changed since: vref and the fine gates now start at their working levels and the ring is released at 1 ns (`loop-transistor-phase.md`, `loop-run-cost.md`).
+
 The 250 ns run of the whole loop on transistors is `make full-loop`. At the transistor deck's 47 CPU-seconds a simulated ns it takes about 3.5 CPU-hours.

@@ -23,4 +23,10 @@ The divided clock followed the reference because the ring's start did. The logic
 
 The run of `.venv/bin/python -m sim.loop --corner tt --only transistor` with this deck and bench: the divided period was 3.9990 ns before the reference started, the reference path moved the first edge by -18.7 ps, and the first judged error was +12.9 ps, inside the 20 ps lock window. The errors then ran 12.9, 9.3, 6.3, 1.1, -4.6, -9.2, -13.3, -16.8, -20.7, -27.0 and -32.6 ps, every divided period held 16 DCO cycles, the corrections two periods on were -3, -2, -2, -1, 0, -1, +2, +1 and +2 LSB against the start word 46, with 0 sign errors in the 4 cycles whose error was at least 10.6 ps, and the analog blocks drew 8.342 mW over the last reference period. The run cost 2,853 CPU-seconds for 60.8 ns (46.9 a simulated ns, 516 time points a ns); the bench with its tuning took 3,195.
 
-The divided periods of that run, read from its edges, were 3,999.0 ps from 6.7 to 10.7 ns, while the ring was still settling, and 3,993.7 to 3,997.0 ps from then on: the ring ran near 4.004 GHz at word 46, about 4 MHz (five fine LSBs) above the 4.000 GHz that the tuning runs gave for that word. The bench took its drift correction from the first of those periods, so the first judged error was 12.9 ps, not 16. The same offset makes the divided clock gain about 4 ps a period until the PI's integrator has moved the word by some five LSBs, which it had not done in ten periods (the word ran 43 to 48), and that is the drift from +12.9 to -32.6 ps. Where the loop settles is for the 250 ns run (`make full-loop`) to show. The tuning deck and the whole deck differ in the ring's load and in vref's source, and which of them gives the 0.1% was not traced.
+The divided periods of that run, read from its edges, were 3,999.0 ps from 6.7 to 10.7 ns, while the ring was still settling, and 3,993.7 to 3,997.0 ps from then on: the ring ran near 4.004 GHz at word 46, about 4 MHz (five fine LSBs) above the 4.000 GHz that the tuning runs gave for that word. The bench took its drift correction from the first of those periods, so the first judged error was 12.9 ps, not 16. The same offset makes the divided clock gain about 4 ps a period until the PI's integrator has moved the word by some five LSBs, which it had not done in ten periods (the word ran 43 to 48), and that is the drift from +12.9 to -32.6 ps. Where the loop settles is for the 250 ns run (`make full-loop`) to show. The tuning deck and the whole deck differ in the ring's load and in vref's source, and in their largest step. The step is what gives the 0.1%: trap integration at the tuning runs' 50 steps a cycle reads the ring about 0.1% slower than at the whole deck's 2 ps (`loop-tuning.md`), and the presets now come from a deck run at 2 ps.
+
+## The start as it is now
+
+The ten-cycle run has since been shortened (`loop-run-cost.md`). vref and the fine gates start at their working levels, the ring is released at 1 ns, and at 6.5 ns the run reads the divided period as 16 of the ring's periods over the last 1.5 ns, the divided clock's phase from its last edge and the reference path's delay from a reference edge that came at 3.5 ns. It then moves the reference so that its next edge comes 16 ps ahead of the first divided edge after 6.6 ns, and releases the logic at once, since no reference edge comes before that one.
+
+A logic whose track start restarts the divider before the PI closes would move the divided clock by up to a DCO period after this placement. The control section therefore also stops when the restart line rises. It then waits until 0.3 ns after the reference edge that follows the launching one, where the restarted divider's first counted edge has landed, reads that edge, and moves the reference once more so that the edge at which the PI closes, RESTART_CYCLES plus CLOSE_DELAY periods after the launch (`rtl/lovat_seq.sv`), comes 16 ps ahead. The judged edges start there, and the run prints `lovat_restarted`. Today's logic goes from START straight to TRACK in track start, so the restart line stays low and this step is skipped. `tests/test_loop.py` runs the control section on sources with and without a restart.

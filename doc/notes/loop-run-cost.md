@@ -60,8 +60,10 @@ Each row below is one run at tt with the lever in place, on this machine with ot
 | offset run (logic held in reset) stops after the first reference edge, whose error is all that it reads | 9.5 ns | 1.5 ns, 29.7 CPU-s |
 | TDC run for Kp: three offsets at a 2 ps largest step, from the bench's six at 1 ps | 180.1 CPU-s, step 5.28 ps | 49.9 CPU-s, step 5.32 ps, the same Kp |
 
-The first two rows are from `.venv/bin/python -m sim.loop --corner tt` and from short runs of `sim.loop.transistor` with one judged cycle (not kept). The select lines stay still in every loop run and still pass a kit buffer, as the plan asks. The preset deck, which must load the ring as the loop deck does, has the same buffers, because the buffers behind the select lines move the frequency after the bypass opens (`loop-tuning.md`).
+The whole bench at tt (`.venv/bin/python -m sim.loop --corner tt` on commit b351f8b, 42.5 minutes of wall time) took 4,429.0 CPU-seconds, 73.8 CPU-minutes: 555.6 for the tuning with the TDC run beside it, 2,060.8 for the offset and settling runs and 1,812.6 for the ten-cycle run, which ran 49.2 ns at 36.8 CPU-seconds a ns. Sign-off's run of 8aaf97a took 7,505.8 at tt. The ss and ff corners have not been run with this bench; the earlier ten-cycle runs cost 21% (ss) and 30% (ff) more a simulated ns than at tt (`loop-corners.md`), and the ff search took a third preset run (`loop-tuning.md`), so about 85 CPU-minutes is expected there.
 
-The 12 ns power-up of the old ten-cycle run was not the regulator. From 0 V the ladder's filter charges through the closed bypass with a time constant near 1 ns, and the fine gates behind their 0.84 ns RC took about 8 ns to come within 1 mV, which moved the ring by 0.36% (`loop-tuning.md`). Started at their levels, the ring's frequency at 6 to 8 ns is within about 0.01% of its value at 8 to 9 ns.
+The first, third and fourth rows are from `.venv/bin/python -m sim.loop --corner tt` on commit 4a7c159, whose ten-cycle run ran to its end and wrote its records but printed an error at every step, because the restart line that its stop condition reads was not saved, so the bench gave no figures and they were read from the records; the same deck on b351f8b took 1,812.6 CPU-s in the run above, which shows the machine's spread. The second row is from short runs of `sim.loop.transistor` with one judged cycle (not kept), and the fifth from `sim.loop.tdc_step` alone. The select lines stay still in every loop run and still pass a kit buffer, as the plan asks. The preset deck has the same buffers, since it must load the ring as the loop deck does. A BUFx2 on each select line in place of the HB1xp67 moved the preset deck's frequency by 7 ppm, and one BUFx2 shared by the low lines by about 200 ppm (`loop-tuning.md`).
+
+The 12 ns power-up of the old ten-cycle run was not the regulator. From 0 V the ladder's filter charges through the closed bypass with a time constant near 1 ns, and the fine gates behind their 0.84 ns RC took about 8 ns to come within 1 mV, and the ring ran about 0.3% fast 1 to 2 ns after its release (`loop-tuning.md`). Started at their levels, in the slices of the second row the ring's frequency from 6 to 7 ns was within 20 ppm of that from 7 to 8 ns.
 
 Levers not taken: kit inverters in place of buffers on the still lines would save another 256 devices, but they need a bridge with inverted levels in `sim/cosim.py`; the settling run cannot end before the first reference edge after 160 ns; and a larger largest step still stops at the TDC's flops.

@@ -30,3 +30,18 @@ The divided periods of that run, read from its edges, were 3,999.0 ps from 6.7 t
 The ten-cycle run has since been shortened (`loop-run-cost.md`). vref and the fine gates start at their working levels, the ring is released at 1 ns, and at 6.5 ns the run reads the divided period as 16 of the ring's periods over the last 1.5 ns, the divided clock's phase from its last edge and the reference path's delay from a reference edge that came at 3.5 ns. It then moves the reference so that its next edge comes 16 ps ahead of the first divided edge after 6.6 ns, and releases the logic at once, since no reference edge comes before that one.
 
 A logic whose track start restarts the divider before the PI closes would move the divided clock by up to a DCO period after this placement. The control section therefore also stops when the restart line rises. It then waits until 0.3 ns after the reference edge that follows the launching one, where the restarted divider's first counted edge has landed, reads that edge, and moves the reference once more so that the edge at which the PI closes, RESTART_CYCLES plus CLOSE_DELAY periods after the launch (`rtl/lovat_seq.sv`), comes 16 ps ahead. The judged edges start there, and the run prints `lovat_restarted`. Today's logic goes from START straight to TRACK in track start, so the restart line stays low and this step is skipped. `tests/test_loop.py` runs the control section on sources with and without a restart.
+
+`.venv/bin/python -m sim.loop --corner tt` on commit b351f8b (the bench's presets band 0, tap 46, word 59, Kp 5 x 2^1 / 16):
+
+| figure | value |
+|---|---|
+| divided period at the probe (ns) | 3.9980 |
+| reference path from its source to the TDC's pins (ps) | 14.7 |
+| phase errors over the ten judged periods (ps) | 16.2, 15.3, 15.0, 12.2, 8.8, 6.1, 2.9, 0.2, -1.8, -4.2, -6.1 |
+| largest of them, `transistor_hold_ps` | 16.19 |
+| divided periods that did not hold 16 DCO cycles | 0 of 10 |
+| corrections of the wrong sign | 0 of 3 judged |
+| analog power over the last reference period (mW) | 6.653 |
+| run length, CPU-seconds | 49.2 ns, 1,812.6 (36.8 a simulated ns, 518 time points a ns) |
+
+The largest error is the 16 ps that the run starts with. The ring ran within about 0.01% of 4.000 GHz from the bypass's opening until the loop's corrections moved it, and the error fell by about 2 ps a period, as the proportional path pulls it in.

@@ -66,5 +66,5 @@ Every preset lies inside the inner window, and none needed a tap move. The first
 - The dc operating point of the preset deck failed at some codes, and so did its transient operating point (`optran`, 'Timestep too small' at en). The deck now powers up from 0 V like the loop deck.
 - With a 0.5 ns supply ramp the closed bypass dragged vref down with the rising tap, from its start level to 454 mV at tap 70, and it then settled with a time constant near 1 ns. With a 10 ps ramp it was kicked 3 mV up instead, and one code (band 0, tap 46, word 60 at tt) stopped with 'Timestep too small' at 5 ps in a kit buffer. A 50 ps ramp ran at that code and at every code of the searches, and kicks vref by about 3 mV, which leaves it about 0.02 tap high at 5 ns.
 - The first preset deck opened the bypass at 2 ns, before vref had settled, and the filter held it 0.35 mV high, 0.16% in frequency. The bypass now opens at 6 ns.
-- From 0 V the fine gates behind their 0.84 ns RC took about 8 ns to come within 1 mV of their levels, and the ring ran about 0.3% fast at 2 ns after its release. They now start at their levels.
+- From 0 V the fine gates behind their 0.84 ns RC took about 8 ns to come within 1 mV of their levels, and the ring ran about 0.3% fast 1 to 2 ns after its release. They now start at their levels.
 - One BUFx2 shared by the 127 low select lines moved the frequency after the bypass opened by about 200 ppm against a BUFx2 each, through the bypass's switching, so each line has its own buffer as behind the logic.

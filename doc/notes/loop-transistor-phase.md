@@ -31,6 +31,8 @@ The ten-cycle run has since been shortened (`loop-run-cost.md`). vref and the fi
 
 A logic whose track start restarts the divider before the PI closes would move the divided clock by up to a DCO period after this placement. The control section therefore also stops when the restart line rises. It then waits until 0.3 ns after the reference edge that follows the launching one, where the restarted divider's first counted edge has landed, reads that edge, and moves the reference once more so that the edge at which the PI closes, RESTART_CYCLES plus CLOSE_DELAY periods after the launch (`rtl/lovat_seq.sv`), comes 16 ps ahead. The judged edges start there, and the run prints `lovat_restarted`. Today's logic goes from START straight to TRACK in track start, so the restart line stays low and this step is skipped. `tests/test_loop.py` runs the control section on sources with and without a restart.
 
+The first run of this control section at tt (commit 4a7c159) printed 'v(restart): no such node' at every step, so the bench gave no figures. ngspice's stop conditions see saved vectors only, and the restart line was not in the deck's `.save` list. The deck now saves it, and the test of the control section takes the deck's own `.save` lines, so it fails without them.
+
 `.venv/bin/python -m sim.loop --corner tt` on commit b351f8b (the bench's presets band 0, tap 46, word 59, Kp 5 x 2^1 / 16):
 
 | figure | value |

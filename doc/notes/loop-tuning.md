@@ -35,8 +35,8 @@ Most of it is the integration step, not the loading. With trap integration the r
 
 | largest step (ps) | frequency (GHz) | against 0.5 ps (ppm) | time points | CPU-s |
 |---|---|---|---|---|
-| 4.74 (50 steps a cycle) | 4.004927 | -1,280 | 1,289 | 8.9 |
-| 2 | 4.009144 | -229 | 3,015 | 14.7 |
+| 4.74 (50 steps a cycle) | 4.004927 | -1,282 | 1,289 | 8.9 |
+| 2 | 4.009144 | -230 | 3,015 | 14.7 |
 | 1 | 4.009856 | -53 | 6,014 | 26.7 |
 | 0.5 | 4.010067 | 0 | 12,013 | 55.6 |
 
@@ -44,7 +44,7 @@ The tuning runs read the ring 0.1% slower than the closed-loop decks, which run 
 
 The second part is vref. The tuning deck holds vref with a source at the nominal tap level (0.54 + 0.28 k/127 of vdd), while the ladder's string gives 0.5394 + 0.2811 k/127, so the two differ by up to 0.42 mV at tap 0 and by 0.14 mV (2.9 MHz) at tap 46. At tap 70 they agree within 3 µV, so the older presets at band 1, tap 70 saw the step alone, about 4 MHz. The third part is the step that the bypass leaves on vref when it opens, -393 ppm here. The ring's own load and the select lines' buffers move it by less than 10 ppm.
 
-In the ten-cycle run of `.venv/bin/python -m sim.loop --corner tt` on commit 4a7c159, at this preset, the ring ran within about 0.01% of 4.000 GHz from the bypass's opening at 8.7 ns until the loop's corrections moved it, where the earlier runs drifted by 4 ps a period.
+In the ten-cycle run of `.venv/bin/python -m sim.loop --corner tt` on commit 4a7c159, at this preset, the ring ran within about 0.01% of 4.000 GHz from the bypass's opening at 8.7 ns until the loop's corrections moved it, while the earlier runs drifted by 4 ps a period.
 
 ## Presets at N = 12 and 16
 
@@ -59,11 +59,11 @@ The presets for N = 12 and 16 at each corner, from `.venv/bin/python -m sim.tuni
 | ff | 12 | 3 | 24 | 93 | 3.00026 | +0.34 | -0.749 | 14 | 461.0 |
 | ff | 16 | 3 | 49 | 92 | 3.99996 | -0.04 | -0.943 | 15 | 677.8 |
 
-Every preset lies inside the inner window, and none needed a tap move. The first preset run landed 1 to 3 fine LSBs from the word at tt and ss, and 11 at ff, where the ff N = 16 search took a third preset run. The earlier presets at ss and ff (`loop-corners.md`) were band 0, tap 111, word 78 and band 3, tap 48, word 36, from three tuning points and the tuning deck alone.
+Every preset lies inside the inner window, and none needed a tap move. The first preset run landed 1 to 4 fine LSBs from the final word, and 7 at ss and 11 at ff for N = 16, where the ff search took a third preset run. The earlier presets at ss and ff (`loop-corners.md`) were band 0, tap 111, word 78 and band 3, tap 48, word 36, from three tuning points and the tuning deck alone.
 
 ## What failed
 
-- The dc operating point of the preset deck failed at some codes, and so did its transient operating point (`optran`, 'Timestep too small' at en). The deck now powers up from 0 V like the loop deck.
+- The dc operating point of the first preset deck failed in one of the first comparison runs (band 1, tap 70, word 46 at tt, vref from a source), and so did its transient operating point (`optran`, 'Timestep too small' at en). The deck now powers up from 0 V like the loop deck.
 - With a 0.5 ns supply ramp the closed bypass dragged vref down with the rising tap, from its start level to 454 mV at tap 70, and it then settled with a time constant near 1 ns. With a 10 ps ramp it was kicked 3 mV up instead, and one code (band 0, tap 46, word 60 at tt) stopped with 'Timestep too small' at 5 ps in a kit buffer. A 50 ps ramp ran at that code and at every code of the searches, and kicks vref by about 3 mV, which leaves it about 0.02 tap high at 5 ns.
 - The first preset deck opened the bypass at 2 ns, before vref had settled, and the filter held it 0.35 mV high, 0.16% in frequency. The bypass now opens at 6 ns.
 - From 0 V the fine gates behind their 0.84 ns RC took about 8 ns to come within 1 mV of their levels, and the ring ran about 0.3% fast 1 to 2 ns after its release. They now start at their levels.

@@ -2,12 +2,70 @@
 
 * one tap switch with its own select inverter
 .subckt lovat_ladder_tap sel tap common vdd vss
-Ninv_p selb sel vdd vdd pmos_lvt l=20n nfin=1 $ drives one switch gate only
-Ninv_n selb sel vss vss nmos_lvt l=20n nfin=1 $ drives one switch gate only
-Npass_p common selb tap vdd pmos_lvt l=20n nfin=8 nf=12 $ carries most of the charge at the upper taps
-Npass_n common sel tap vss nmos_lvt l=20n nfin=8 nf=6 $ helps at the lower taps
+Ninv_p selb sel vdd vdd pmos_lvt l=20n nfin=2 $ drives one 192-fin switch gate
+Ninv_n selb sel vss vss nmos_lvt l=20n nfin=2 $ drives one 192-fin switch gate
+Npass_p common selb tap vdd pmos_lvt l=20n nfin=8 nf=24 $ twice the size of a single-level switch, since the group switch is in series
+Npass_n common sel tap vss nmos_lvt l=20n nfin=8 nf=12 $ helps at the lower taps, sized as the PMOS
 Cw_selb selb vss {cw*cfac}
 .ends lovat_ladder_tap
+
+* eight tap switches on a group node, and the group's switch to the shared node
+.subckt lovat_ladder_group sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ common vdd vss
+Xtap0 sel0 tap0 group vdd vss lovat_ladder_tap
+Xtap1 sel1 tap1 group vdd vss lovat_ladder_tap
+Xtap2 sel2 tap2 group vdd vss lovat_ladder_tap
+Xtap3 sel3 tap3 group vdd vss lovat_ladder_tap
+Xtap4 sel4 tap4 group vdd vss lovat_ladder_tap
+Xtap5 sel5 tap5 group vdd vss lovat_ladder_tap
+Xtap6 sel6 tap6 group vdd vss lovat_ladder_tap
+Xtap7 sel7 tap7 group vdd vss lovat_ladder_tap
+
+* group select, the OR of its eight lines
+Nlow_p1 low_s1 sel0 vdd vdd pmos_lvt l=20n nfin=2 $ four-high stack
+Nlow_p2 low_s2 sel1 low_s1 vdd pmos_lvt l=20n nfin=2
+Nlow_p3 low_s3 sel2 low_s2 vdd pmos_lvt l=20n nfin=2
+Nlow_p4 low_none sel3 low_s3 vdd pmos_lvt l=20n nfin=2
+Nlow_n1 low_none sel0 vss vss nmos_lvt l=20n nfin=1
+Nlow_n2 low_none sel1 vss vss nmos_lvt l=20n nfin=1
+Nlow_n3 low_none sel2 vss vss nmos_lvt l=20n nfin=1
+Nlow_n4 low_none sel3 vss vss nmos_lvt l=20n nfin=1
+Nhigh_p1 high_s1 sel4 vdd vdd pmos_lvt l=20n nfin=2 $ four-high stack
+Nhigh_p2 high_s2 sel5 high_s1 vdd pmos_lvt l=20n nfin=2
+Nhigh_p3 high_s3 sel6 high_s2 vdd pmos_lvt l=20n nfin=2
+Nhigh_p4 high_none sel7 high_s3 vdd pmos_lvt l=20n nfin=2
+Nhigh_n1 high_none sel4 vss vss nmos_lvt l=20n nfin=1
+Nhigh_n2 high_none sel5 vss vss nmos_lvt l=20n nfin=1
+Nhigh_n3 high_none sel6 vss vss nmos_lvt l=20n nfin=1
+Nhigh_n4 high_none sel7 vss vss nmos_lvt l=20n nfin=1
+Nen_p1 enable low_none vdd vdd pmos_lvt l=20n nfin=2 $ drives the 96-fin NMOS gate
+Nen_p2 enable high_none vdd vdd pmos_lvt l=20n nfin=2
+Nen_n1 enable low_none enable_s vss nmos_lvt l=20n nfin=2
+Nen_n2 enable_s high_none vss vss nmos_lvt l=20n nfin=2
+Nenb_p enableb enable vdd vdd pmos_lvt l=20n nfin=2 $ drives the 192-fin PMOS gate
+Nenb_n enableb enable vss vss nmos_lvt l=20n nfin=2
+
+* group switch
+Ngroup_p common enableb group vdd pmos_lvt l=20n nfin=8 nf=24 $ as the tap switch, so a tap sees the old path resistance
+Ngroup_n common enable group vss nmos_lvt l=20n nfin=8 nf=12
+* An unselected group node has no other dc path, and without this resistor the operating point failed at tt
+* and at -40 C (gmin and source stepping both). Its current runs through the selected path only.
+Rgroup group tap0 {10meg*rfac}
+
+* wire loads
+Cw_group group vss {cw*cfac}
+Cw_low_s1 low_s1 vss {cw*cfac}
+Cw_low_s2 low_s2 vss {cw*cfac}
+Cw_low_s3 low_s3 vss {cw*cfac}
+Cw_low_none low_none vss {cw*cfac}
+Cw_high_s1 high_s1 vss {cw*cfac}
+Cw_high_s2 high_s2 vss {cw*cfac}
+Cw_high_s3 high_s3 vss {cw*cfac}
+Cw_high_none high_none vss {cw*cfac}
+Cw_enable_s enable_s vss {cw*cfac}
+Cw_enable enable vss {cw*cfac}
+Cw_enableb enableb vss {cw*cfac}
+.ends lovat_ladder_group
 
 .subckt lovat_ladder sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
@@ -21,7 +79,7 @@ Cw_selb selb vss {cw*cfac}
 
 * string, 800 ohm from vdd to vss, taps from 0.5394 to 0.8205 of vdd
 * The ends sit outside 0.54 and 0.82 because at ss the filter's leakage holds vref up to 0.0005 of vdd
-* above its tap at the bottom, and the off tap switches pull it about 0.0001 of vdd below at the top.
+* above its tap at the bottom, and the off switches pull it a little below at the top.
 Rbottom vss t0 {431.52*rfac}
 Rstep1 t0 t1 {1.7707*rfac}
 Rstep2 t1 t2 {1.7707*rfac}
@@ -152,151 +210,63 @@ Rstep126 t125 t126 {1.7707*rfac}
 Rstep127 t126 t127 {1.7707*rfac}
 Rtop t127 vdd {143.6*rfac}
 
-* tap switches
-Xtap0 sel0 t0 common vdd vss lovat_ladder_tap
-Xtap1 sel1 t1 common vdd vss lovat_ladder_tap
-Xtap2 sel2 t2 common vdd vss lovat_ladder_tap
-Xtap3 sel3 t3 common vdd vss lovat_ladder_tap
-Xtap4 sel4 t4 common vdd vss lovat_ladder_tap
-Xtap5 sel5 t5 common vdd vss lovat_ladder_tap
-Xtap6 sel6 t6 common vdd vss lovat_ladder_tap
-Xtap7 sel7 t7 common vdd vss lovat_ladder_tap
-Xtap8 sel8 t8 common vdd vss lovat_ladder_tap
-Xtap9 sel9 t9 common vdd vss lovat_ladder_tap
-Xtap10 sel10 t10 common vdd vss lovat_ladder_tap
-Xtap11 sel11 t11 common vdd vss lovat_ladder_tap
-Xtap12 sel12 t12 common vdd vss lovat_ladder_tap
-Xtap13 sel13 t13 common vdd vss lovat_ladder_tap
-Xtap14 sel14 t14 common vdd vss lovat_ladder_tap
-Xtap15 sel15 t15 common vdd vss lovat_ladder_tap
-Xtap16 sel16 t16 common vdd vss lovat_ladder_tap
-Xtap17 sel17 t17 common vdd vss lovat_ladder_tap
-Xtap18 sel18 t18 common vdd vss lovat_ladder_tap
-Xtap19 sel19 t19 common vdd vss lovat_ladder_tap
-Xtap20 sel20 t20 common vdd vss lovat_ladder_tap
-Xtap21 sel21 t21 common vdd vss lovat_ladder_tap
-Xtap22 sel22 t22 common vdd vss lovat_ladder_tap
-Xtap23 sel23 t23 common vdd vss lovat_ladder_tap
-Xtap24 sel24 t24 common vdd vss lovat_ladder_tap
-Xtap25 sel25 t25 common vdd vss lovat_ladder_tap
-Xtap26 sel26 t26 common vdd vss lovat_ladder_tap
-Xtap27 sel27 t27 common vdd vss lovat_ladder_tap
-Xtap28 sel28 t28 common vdd vss lovat_ladder_tap
-Xtap29 sel29 t29 common vdd vss lovat_ladder_tap
-Xtap30 sel30 t30 common vdd vss lovat_ladder_tap
-Xtap31 sel31 t31 common vdd vss lovat_ladder_tap
-Xtap32 sel32 t32 common vdd vss lovat_ladder_tap
-Xtap33 sel33 t33 common vdd vss lovat_ladder_tap
-Xtap34 sel34 t34 common vdd vss lovat_ladder_tap
-Xtap35 sel35 t35 common vdd vss lovat_ladder_tap
-Xtap36 sel36 t36 common vdd vss lovat_ladder_tap
-Xtap37 sel37 t37 common vdd vss lovat_ladder_tap
-Xtap38 sel38 t38 common vdd vss lovat_ladder_tap
-Xtap39 sel39 t39 common vdd vss lovat_ladder_tap
-Xtap40 sel40 t40 common vdd vss lovat_ladder_tap
-Xtap41 sel41 t41 common vdd vss lovat_ladder_tap
-Xtap42 sel42 t42 common vdd vss lovat_ladder_tap
-Xtap43 sel43 t43 common vdd vss lovat_ladder_tap
-Xtap44 sel44 t44 common vdd vss lovat_ladder_tap
-Xtap45 sel45 t45 common vdd vss lovat_ladder_tap
-Xtap46 sel46 t46 common vdd vss lovat_ladder_tap
-Xtap47 sel47 t47 common vdd vss lovat_ladder_tap
-Xtap48 sel48 t48 common vdd vss lovat_ladder_tap
-Xtap49 sel49 t49 common vdd vss lovat_ladder_tap
-Xtap50 sel50 t50 common vdd vss lovat_ladder_tap
-Xtap51 sel51 t51 common vdd vss lovat_ladder_tap
-Xtap52 sel52 t52 common vdd vss lovat_ladder_tap
-Xtap53 sel53 t53 common vdd vss lovat_ladder_tap
-Xtap54 sel54 t54 common vdd vss lovat_ladder_tap
-Xtap55 sel55 t55 common vdd vss lovat_ladder_tap
-Xtap56 sel56 t56 common vdd vss lovat_ladder_tap
-Xtap57 sel57 t57 common vdd vss lovat_ladder_tap
-Xtap58 sel58 t58 common vdd vss lovat_ladder_tap
-Xtap59 sel59 t59 common vdd vss lovat_ladder_tap
-Xtap60 sel60 t60 common vdd vss lovat_ladder_tap
-Xtap61 sel61 t61 common vdd vss lovat_ladder_tap
-Xtap62 sel62 t62 common vdd vss lovat_ladder_tap
-Xtap63 sel63 t63 common vdd vss lovat_ladder_tap
-Xtap64 sel64 t64 common vdd vss lovat_ladder_tap
-Xtap65 sel65 t65 common vdd vss lovat_ladder_tap
-Xtap66 sel66 t66 common vdd vss lovat_ladder_tap
-Xtap67 sel67 t67 common vdd vss lovat_ladder_tap
-Xtap68 sel68 t68 common vdd vss lovat_ladder_tap
-Xtap69 sel69 t69 common vdd vss lovat_ladder_tap
-Xtap70 sel70 t70 common vdd vss lovat_ladder_tap
-Xtap71 sel71 t71 common vdd vss lovat_ladder_tap
-Xtap72 sel72 t72 common vdd vss lovat_ladder_tap
-Xtap73 sel73 t73 common vdd vss lovat_ladder_tap
-Xtap74 sel74 t74 common vdd vss lovat_ladder_tap
-Xtap75 sel75 t75 common vdd vss lovat_ladder_tap
-Xtap76 sel76 t76 common vdd vss lovat_ladder_tap
-Xtap77 sel77 t77 common vdd vss lovat_ladder_tap
-Xtap78 sel78 t78 common vdd vss lovat_ladder_tap
-Xtap79 sel79 t79 common vdd vss lovat_ladder_tap
-Xtap80 sel80 t80 common vdd vss lovat_ladder_tap
-Xtap81 sel81 t81 common vdd vss lovat_ladder_tap
-Xtap82 sel82 t82 common vdd vss lovat_ladder_tap
-Xtap83 sel83 t83 common vdd vss lovat_ladder_tap
-Xtap84 sel84 t84 common vdd vss lovat_ladder_tap
-Xtap85 sel85 t85 common vdd vss lovat_ladder_tap
-Xtap86 sel86 t86 common vdd vss lovat_ladder_tap
-Xtap87 sel87 t87 common vdd vss lovat_ladder_tap
-Xtap88 sel88 t88 common vdd vss lovat_ladder_tap
-Xtap89 sel89 t89 common vdd vss lovat_ladder_tap
-Xtap90 sel90 t90 common vdd vss lovat_ladder_tap
-Xtap91 sel91 t91 common vdd vss lovat_ladder_tap
-Xtap92 sel92 t92 common vdd vss lovat_ladder_tap
-Xtap93 sel93 t93 common vdd vss lovat_ladder_tap
-Xtap94 sel94 t94 common vdd vss lovat_ladder_tap
-Xtap95 sel95 t95 common vdd vss lovat_ladder_tap
-Xtap96 sel96 t96 common vdd vss lovat_ladder_tap
-Xtap97 sel97 t97 common vdd vss lovat_ladder_tap
-Xtap98 sel98 t98 common vdd vss lovat_ladder_tap
-Xtap99 sel99 t99 common vdd vss lovat_ladder_tap
-Xtap100 sel100 t100 common vdd vss lovat_ladder_tap
-Xtap101 sel101 t101 common vdd vss lovat_ladder_tap
-Xtap102 sel102 t102 common vdd vss lovat_ladder_tap
-Xtap103 sel103 t103 common vdd vss lovat_ladder_tap
-Xtap104 sel104 t104 common vdd vss lovat_ladder_tap
-Xtap105 sel105 t105 common vdd vss lovat_ladder_tap
-Xtap106 sel106 t106 common vdd vss lovat_ladder_tap
-Xtap107 sel107 t107 common vdd vss lovat_ladder_tap
-Xtap108 sel108 t108 common vdd vss lovat_ladder_tap
-Xtap109 sel109 t109 common vdd vss lovat_ladder_tap
-Xtap110 sel110 t110 common vdd vss lovat_ladder_tap
-Xtap111 sel111 t111 common vdd vss lovat_ladder_tap
-Xtap112 sel112 t112 common vdd vss lovat_ladder_tap
-Xtap113 sel113 t113 common vdd vss lovat_ladder_tap
-Xtap114 sel114 t114 common vdd vss lovat_ladder_tap
-Xtap115 sel115 t115 common vdd vss lovat_ladder_tap
-Xtap116 sel116 t116 common vdd vss lovat_ladder_tap
-Xtap117 sel117 t117 common vdd vss lovat_ladder_tap
-Xtap118 sel118 t118 common vdd vss lovat_ladder_tap
-Xtap119 sel119 t119 common vdd vss lovat_ladder_tap
-Xtap120 sel120 t120 common vdd vss lovat_ladder_tap
-Xtap121 sel121 t121 common vdd vss lovat_ladder_tap
-Xtap122 sel122 t122 common vdd vss lovat_ladder_tap
-Xtap123 sel123 t123 common vdd vss lovat_ladder_tap
-Xtap124 sel124 t124 common vdd vss lovat_ladder_tap
-Xtap125 sel125 t125 common vdd vss lovat_ladder_tap
-Xtap126 sel126 t126 common vdd vss lovat_ladder_tap
-Xtap127 sel127 t127 common vdd vss lovat_ladder_tap
+* tap switches, sixteen groups of eight
+* At 125 C a switch held off with its gate at vdd conducts near the top of the range, so a single level of
+* 128 switches pulled the shared node 0.12 tap below tap 126 at ss. Two levels leave 22 off switches on the
+* path and 0.03 tap.
+Xgroup0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 t0 t1 t2 t3 t4 t5 t6 t7 common vdd vss lovat_ladder_group
+Xgroup1 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 t8 t9 t10 t11 t12 t13 t14 t15 common vdd vss lovat_ladder_group
+Xgroup2 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 t16 t17 t18 t19 t20 t21 t22 t23 common vdd vss lovat_ladder_group
+Xgroup3 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 t24 t25 t26 t27 t28 t29 t30 t31 common vdd vss lovat_ladder_group
+Xgroup4 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 t32 t33 t34 t35 t36 t37 t38 t39 common vdd vss lovat_ladder_group
+Xgroup5 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 t40 t41 t42 t43 t44 t45 t46 t47 common vdd vss lovat_ladder_group
+Xgroup6 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 t48 t49 t50 t51 t52 t53 t54 t55 common vdd vss lovat_ladder_group
+Xgroup7 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 t56 t57 t58 t59 t60 t61 t62 t63 common vdd vss lovat_ladder_group
+Xgroup8 sel64 sel65 sel66 sel67 sel68 sel69 sel70 sel71 t64 t65 t66 t67 t68 t69 t70 t71 common vdd vss lovat_ladder_group
+Xgroup9 sel72 sel73 sel74 sel75 sel76 sel77 sel78 sel79 t72 t73 t74 t75 t76 t77 t78 t79 common vdd vss lovat_ladder_group
+Xgroup10 sel80 sel81 sel82 sel83 sel84 sel85 sel86 sel87 t80 t81 t82 t83 t84 t85 t86 t87 common vdd vss lovat_ladder_group
+Xgroup11 sel88 sel89 sel90 sel91 sel92 sel93 sel94 sel95 t88 t89 t90 t91 t92 t93 t94 t95 common vdd vss lovat_ladder_group
+Xgroup12 sel96 sel97 sel98 sel99 sel100 sel101 sel102 sel103 t96 t97 t98 t99 t100 t101 t102 t103 common vdd vss lovat_ladder_group
+Xgroup13 sel104 sel105 sel106 sel107 sel108 sel109 sel110 sel111 t104 t105 t106 t107 t108 t109 t110 t111 common vdd vss lovat_ladder_group
+Xgroup14 sel112 sel113 sel114 sel115 sel116 sel117 sel118 sel119 t112 t113 t114 t115 t116 t117 t118 t119 common vdd vss lovat_ladder_group
+Xgroup15 sel120 sel121 sel122 sel123 sel124 sel125 sel126 sel127 t120 t121 t122 t123 t124 t125 t126 t127 common vdd vss lovat_ladder_group
 
 * bypass
-* The bypass is a PMOS alone. An NMOS switch held off with its gate at vss and its drain on vref draws
+* The bypass is PMOS alone. An NMOS switch held off with its gate at vss and its drain on vref draws
 * gate tunnelling current of 1 to 4 pA a fin out of vref, which was most of the 73 pA that pulled vref
 * below its tap. The PMOS pushes 2 to 5 pA into vref, against the LDO input's 1 to 11 pA out of it.
-Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=2 $ drives the 192-fin switch gate
-Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=2 $ drives the 192-fin switch gate
-Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=24 $ 45 to 140 ohm; larger pushes more junction leakage into vref at the bottom taps
+Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=2 $ drives the 168-fin switch gate
+Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=2 $ drives the 168-fin switch gate
+Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=21 $ with the hold switch the old 192 fins, 45 to 140 ohm; larger pushes more leakage into vref at the bottom taps
 
-* injection compensation
-* The switch's channel charge, about 7 fF times vref, lands on vref when the bypass opens. An inverter
-* supplied from the tap node swings 6 fF from the tap voltage to vss just after, which takes back a charge
-* that tracks vref without a device on vref that could leak.
-Ncomp_p comp bypassb common vdd pmos_lvt l=20n nfin=1 $ 6 fF load only
-Ncomp_n comp bypassb vss vss nmos_lvt l=20n nfin=1 $ 6 fF load only
-Ccomp vref comp {6f*cfac} $ matches the switch's channel charge at tt
+* bypass compensation
+* The switch's charge lands on vref when it opens and then drains through the hold switch, so this only
+* keeps the kick small. An inverter supplied from the tap node swings it from the tap voltage to vss.
+Ncomp_p comp bypassb common vdd pmos_lvt l=20n nfin=1 $ 5 fF load only
+Ncomp_n comp bypassb vss vss nmos_lvt l=20n nfin=1 $ 5 fF load only
+Ccomp vref comp {5.25f*cfac} $ the bypass's charge at tt
+
+* hold switch
+* A small switch stays on for 5 to 12 ns after the bypass opens, so that the bypass's charge, which no
+* capacitor or dummy on vref tracks over process and temperature without leaking, drains back to the tap.
+* Only the hold switch's own charge, an eighth of the total, stays on vref.
+Nhold_up hold_rc bypassb vdd vdd pmos_lvt l=20n nfin=2 $ charges the timing node within the bypass's first 100 ps
+Rhold hold_rc vss {2meg*rfac} $ with 5 fF, 8 ns at tt and 11.6 ns at ss, four drain time constants
+Chold hold_rc vss {5f*cfac}
+Nhold_a_p hold_a hold_rc vdd vdd pmos_lvt l=20n nfin=1 $ slow input, small shoot-through
+Nhold_a_n hold_a hold_rc vss vss nmos_lvt l=20n nfin=1
+Nhold_c_p hold_c hold_a vdd vdd pmos_lvt l=20n nfin=1
+Nhold_c_n hold_c hold_a vss vss nmos_lvt l=20n nfin=1
+Nholdb_p holdb hold_c vdd vdd pmos_lvt l=20n nfin=2 $ drives the 24-fin switch gate
+Nholdb_n holdb hold_c vss vss nmos_lvt l=20n nfin=2
+Nhold_p vref holdb common vdd pmos_lvt l=20n nfin=8 nf=3 $ drains the bypass's charge in 1 to 4 ns; larger leaves more charge of its own
+
+* hold compensation
+* The hold switch's charge is 0.07 to 0.18 tap over the corners and nearly flat over the taps, so a fixed
+* swing from vdd takes back its middle.
+Nhcomp_p hcomp holdb vdd vdd pmos_lvt l=20n nfin=1 $ 0.55 fF load only
+Nhcomp_n hcomp holdb vss vss nmos_lvt l=20n nfin=1 $ 0.55 fF load only
+Chcomp vref hcomp {0.55f*cfac}
 
 * filter
 Rfilter common vref {33meg*rfac} $ with 2.3 pF, under 2 nV/rtHz at 1 MHz and a pole under 10 kHz at ff
@@ -434,5 +404,10 @@ Cw_t127 t127 vss {cw*cfac}
 Cw_common common vss {cw*cfac}
 Cw_bypassb bypassb vss {cw*cfac}
 Cw_comp comp vss {cw*cfac}
+Cw_hold_rc hold_rc vss {cw*cfac}
+Cw_hold_a hold_a vss {cw*cfac}
+Cw_hold_c hold_c vss {cw*cfac}
+Cw_holdb holdb vss {cw*cfac}
+Cw_hcomp hcomp vss {cw*cfac}
 Cw_vref vref vss {cw*cfac}
 .ends lovat_ladder

@@ -24,6 +24,12 @@ vstep126 in126 in126_dc pulse(0 0 2n 20p 20p 1 2)
 vdc127 in127_dc 0 0
 vstep127 in127 in127_dc pulse(0 0 2n 20p 20p 1 2)
 vbypass in_bypass 0 pulse(0 {vdd} 2n 20p 20p 4n 1)
+
+* breakpoints every 2 ps over the select edges and the bypass opening
+* With a 5 ps or 10 ps largest step the run stopped at ff with 'Timestep too small' at a kit buffer holding its
+* line low, as the select lines switched. The 2 ps that passes there costs twice as much over the whole run.
+vcomb_select comb_select 0 pulse(0 1m 1.95n 1p 1p 1p 4p 100)
+vcomb_open comb_open 0 pulse(0 1m 5.95n 1p 1p 1p 4p 50)
 xbuf0 vss vdd in0 line0 BUFx2_ASAP7_75t_L
 xbuf1 vss vdd in1 line1 BUFx2_ASAP7_75t_L
 xbuf63 vss vdd in63 line63 BUFx2_ASAP7_75t_L
@@ -110,13 +116,7 @@ end
 
 * tap changes: up 63 to 64 and 0 to 1, down 64 to 63 and 127 to 126
 * A kit buffer that holds its line low stalls Newton on pA leakage currents at the default abstol, so the
-* edges run at 0.1 nA. The long runs go back to 1 pA because the drift after release is set by pA currents.
-let tstop = 5*$tau_filter+10n
-set tstop_long = $&tstop
-let tmax = $tau_filter/500
-set tmax_long = $&tmax
-let tend = 5*$tau_filter
-set tend_long = $&tend
+* edges run at 0.1 nA. The settled state goes back to 1 pA because the drift after release is set by pA currents.
 foreach index 1 2 3 4
   alter vdc0 dc=0
   alter @vstep0[pulse] = [ 0 0 2n 20p 20p 1 2 ]
@@ -132,6 +132,7 @@ foreach index 1 2 3 4
   alter @vstep127[pulse] = [ 0 0 2n 20p 20p 1 2 ]
   if $index = 1
     set case = up_mid
+    set from = 63
     set to = 64
     alter vdc63 dc=$supply
     alter @vstep63[pulse] = [ 0 -$supply 2n 20p 20p 1 2 ]
@@ -139,6 +140,7 @@ foreach index 1 2 3 4
   end
   if $index = 2
     set case = down_mid
+    set from = 64
     set to = 63
     alter vdc64 dc=$supply
     alter @vstep64[pulse] = [ 0 -$supply 2n 20p 20p 1 2 ]
@@ -146,6 +148,7 @@ foreach index 1 2 3 4
   end
   if $index = 3
     set case = up_bottom
+    set from = 0
     set to = 1
     alter vdc0 dc=$supply
     alter @vstep0[pulse] = [ 0 -$supply 2n 20p 20p 1 2 ]
@@ -153,32 +156,42 @@ foreach index 1 2 3 4
   end
   if $index = 4
     set case = down_top
+    set from = 127
     set to = 126
     alter vdc127 dc=$supply
     alter @vstep127[pulse] = [ 0 -$supply 2n 20p 20p 1 2 ]
     alter @vstep126[pulse] = [ 0 $supply 2n 20p 20p 1 2 ]
   end
 
-* edges and release at a 5 ps step
+* edges and release at a 10 ps step, until 4 ns after the hold switch opens
   option abstol=1e-10
-  tran 1p 12n 0 5p
+  tran 1p 24n 0 10p
   meas tran tap_new avg v(xladder.t$to) from=10n to=12n
   meas tran vref_release find v(vref) at=5.95n
   meas tran vref_after find v(vref) at=10n
   meas tran vref_2p5 find v(vref) at=4.5n
+  let half = $supply/2
+  meas tran hold_open when v(xladder.holdb)=$&half rise=1 td=6n
+  let held_at = hold_open + 4n
+  meas tran vref_held find v(vref) at=$&held_at
   let error_release = (vref_release-tap_new)/$step
   let error_after = (vref_after-tap_new)/$step
+  let error_held = (vref_held-tap_new)/$step
   let error_2p5 = (vref_2p5-tap_new)/$step
+  let hold_ns = (hold_open - 6n)*1e9
   echo error_release_lsb_$case = $&error_release
   echo error_opened_lsb_$case = $&error_after
+  echo error_held_lsb_$case = $&error_held
+  echo hold_delay_ns_$case = $&hold_ns
   echo error_2p5ns_lsb_$case = $&error_2p5
 
-* five filter time constants with the step opened up once the edges have passed
+* five filter time constants on, where the release's residual has decayed below 0.01 of itself: the new tap's
+* operating point with the bypass open
   option abstol=1e-12
-  tran 1p $tstop_long 0 $tmax_long
-  meas tran tap_end find v(xladder.t$to) at=$tend_long
-  meas tran vref_end find v(vref) at=$tend_long
-  let error_end = (vref_end-tap_end)/$step
+  alter vdc$from dc=0
+  alter vdc$to dc=$supply
+  op
+  let error_end = (v(vref)-v(xladder.t$to))/$step
   echo error_5tau_lsb_$case = $&error_end
 end
 echo lovat_run_complete

@@ -17,7 +17,7 @@ from .run import ROOT, ModelError, build, simulate
 # Round values near tt, stated here for the bench alone: 4.0 GHz sits at band 0, tap 52 and band 1, tap 74; a tap is
 # 0.74% (37 fine LSBs) at 4.0 GHz, and the fine range is 3.4 taps.
 ROUND = {"corner": "round", "vdd": 0.7, "temp_c": 25, "f_ref": 250e6, "ladder_v0": 0.378, "ladder_v_step": 0.00155,
-         "ladder_tau": 16e-6, "ladder_drift_v": 1e-4, "ldo_offset": -0.03, "ldo_tau": 2.5e-9,
+         "ladder_tau": 16e-6, "ladder_drift_v": 1e-4, "ladder_release_v": 0.0, "ldo_offset": -0.03, "ldo_tau": 2.5e-9,
          "dco_b0_a0": 4.4e9, "dco_b0_a1": 1.9e10, "dco_b0_a2": 0.0, "dco_b1_a0": 3.8e9, "dco_b1_a1": 1.6e10, "dco_b1_a2": 0.0,
          "dco_b2_a0": 3.2e9, "dco_b2_a1": 1.4e10, "dco_b2_a2": 0.0, "dco_b3_a0": 2.7e9, "dco_b3_a1": 1.2e10, "dco_b3_a2": 0.0,
          "dco_fine_rel": -2e-4, "dco_fine_tau": 0.84e-9, "div_fmax": 11e9, "div_restart_early": -151e-12,

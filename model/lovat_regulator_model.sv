@@ -12,7 +12,7 @@ module lovat_regulator_model (
 
   import lovat_params::*;
 
-  real  v0, v_step, tau_filter, drift, offset, tau_ldo;
+  real  v0, v_step, tau_filter, drift, residual, offset, tau_ldo;
   real  last = 0.0;
   real  changed = 0.0;
   int   tap;
@@ -23,12 +23,14 @@ module lovat_regulator_model (
     v_step     = value("ladder_v_step", temp_c);
     tau_filter = value("ladder_tau", temp_c);
     drift      = value("ladder_drift_v", temp_c);
+    residual   = value("ladder_release_v", temp_c);
     offset     = value("ldo_offset", temp_c);
     tau_ldo    = value("ldo_tau", temp_c);
   endfunction
 
   // Exact step over the time since the last one, with the inputs held. With the bypass
-  // closed vref sits on its tap; open, it relaxes to the tap plus the leakage drift.
+  // closed vref sits on its tap; open, it starts from the residual that the opening left and
+  // relaxes to the tap plus the leakage drift.
   function automatic void advance();
     real now = seconds();
     real dt = now - last;
@@ -68,6 +70,8 @@ module lovat_regulator_model (
     advance();
     assert ($onehot(sel)) tap = $clog2(sel);
     else violation($sformatf("ladder select %h is not one-hot", sel));
+    // the switches' charge left on vref as the bypass opens
+    if (held_bypass && !bypass) vref = vref + residual;
     held_bypass = bypass;
     held_en     = en;
     changed     = seconds();

@@ -4,8 +4,8 @@ import math
 from pathlib import Path
 
 BANDS = 4
-KEYS = ["corner", "vdd", "temp_c", "f_ref", "ladder_v0", "ladder_v_step", "ladder_tau", "ladder_drift_v", "ldo_offset",
-        "ldo_tau"] + [f"dco_b{band}_a{k}" for band in range(BANDS) for k in range(3)] + [
+KEYS = ["corner", "vdd", "temp_c", "f_ref", "ladder_v0", "ladder_v_step", "ladder_tau", "ladder_drift_v",
+        "ladder_release_v", "ldo_offset", "ldo_tau"] + [f"dco_b{band}_a{k}" for band in range(BANDS) for k in range(3)] + [
         "dco_fine_rel", "dco_fine_tau", "div_fmax", "div_restart_early", "div_restart_late", "tdc_step", "tdc_zero",
         "tdc_range", "tdc_paired"]
 # The DCO's fit is taken about this vreg.

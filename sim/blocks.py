@@ -295,7 +295,9 @@ def main(argv=None):
                                                                              parameters.DIVIDER_RESTART_CUT, minutes=30))
 
         values = {"corner": point.name, "vdd": point.vdd, "temp_c": point.temp, "f_ref": F_REF}
+        released = parameters.ladder_release(ladder_found, point.vdd)
         values |= parameters.ladder(ladder_found, point.vdd) | parameters.ldo(ldo_found) | parameters.tdc(tdc_found)
+        values["ladder_release_v"] = released["ladder_release_v"]
         values |= parameters.divider(speed_found, restart_found, 1 / HIGH)
         for band, points in tuned["curves"].items():
             values |= dict(zip((f"dco_b{band}_a{order}" for order in range(3)), parameters.band_curve(points)))
@@ -323,6 +325,10 @@ def main(argv=None):
 
     report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, shift, loops, rows, rippled, duty, stepped,
            jitter, vreg_gain)
+    print("ladder on transistors, one tap up from tap 0 and one down from tap 127, each bypassed for 4 ns: vref less its "
+          "tap 4 ns after the bypass opens and 4 ns after the hold switch opens (tap steps): " + ", ".join(
+              f"{case} {released['opened_lsb'][case]:+.3f} and {released['held_lsb'][case]:+.3f}" for case in parameters.LADDER_CASES))
+    print(f"bypass_release_lsb = {released['worst_lsb']:.4f}")
     for name, seconds in part.seconds.items():
         print(f"{name}: {seconds:.1f} CPU-s")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")

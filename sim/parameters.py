@@ -6,8 +6,8 @@ import numpy as np
 
 from . import edges, spice
 
-KEYS = ("corner", "vdd", "temp_c", "f_ref", "ladder_v0", "ladder_v_step", "ladder_tau", "ladder_drift_v", "ldo_offset",
-        "ldo_tau") + tuple(f"dco_b{band}_a{order}" for band in range(4) for order in range(3)) + (
+KEYS = ("corner", "vdd", "temp_c", "f_ref", "ladder_v0", "ladder_v_step", "ladder_tau", "ladder_drift_v",
+        "ladder_release_v", "ldo_offset", "ldo_tau") + tuple(f"dco_b{band}_a{order}" for band in range(4) for order in range(3)) + (
         "dco_fine_rel", "dco_fine_tau", "div_fmax", "div_restart_early", "div_restart_late", "tdc_step", "tdc_zero",
         "tdc_range", "tdc_paired")
 VREG_CENTRE = 0.45
@@ -16,8 +16,11 @@ PAIRED_RATIO = 1.5
 TDC_RANGE = 20
 
 # shortened runs of the block benches
-LADDER_CUT = [(("* tap changes: up 63 to 64", "echo lovat_run_complete"), ""),
-              ("foreach tap 0 63 127", "foreach tap 63")]
+# The ladder runs one tap up at the bottom and one down at the top, the ends of vref's range, without the runs
+# over five filter time constants.
+LADDER_CUT = [("foreach tap 0 63 127", "foreach tap 63"), ("foreach index 1 2 3 4", "foreach index 3 4"),
+              (("* five filter time constants", "end\necho lovat_run_complete"), "")]
+LADDER_CASES = ("up_bottom", "down_top")
 LDO_CUT = [("foreach tap 0 64 127", "foreach tap 64"), (("  reset\n  alter vref_dc ac=1", "* running ring: level"), ""),
            (("* rejection with the ring running at the top tap", "echo lovat_run_complete"), "")]
 # The flops allow a largest step of 2 ps. The run at +160 ps only checks the range, which the model takes as built.
@@ -76,6 +79,18 @@ def ladder(found, vdd):
         raise spice.SimError("the ladder bench gave taps that do not rise or a filter pole that is not positive")
     return {"ladder_v0": tap0, "ladder_v_step": (tap127 - tap0) / 127, "ladder_tau": 1 / (2 * math.pi * pole),
             "ladder_drift_v": off64 * lsb}
+
+
+def ladder_release(found, vdd, cases=LADDER_CASES):
+    """The worst vref error of the tap changes in tap steps, 4 ns after the bypass opens and 4 ns after the hold
+    switch opens, and the signed residual in volts that the worst case leaves once both are open."""
+    opened = need(found, [f"error_opened_lsb_{case}" for case in cases], "the ladder bench")
+    held = need(found, [f"error_held_lsb_{case}" for case in cases], "the ladder bench")
+    worst = max(abs(value) for value in opened + held)
+    residual = max(held, key=abs)
+    lsb = (0.8205 - 0.5394) / 127 * vdd
+    return {"worst_lsb": worst, "opened_lsb": dict(zip(cases, opened)), "held_lsb": dict(zip(cases, held)),
+            "ladder_release_v": residual * lsb}
 
 
 def ldo(found):

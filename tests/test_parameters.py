@@ -115,3 +115,40 @@ def test_parameter_file_refuses_missing_unknown_and_garbled_keys(tmp_path):
     path.write_text(path.read_text().replace("ldo_tau one\n", ""))
     with pytest.raises(spice.SimError):
         parameters.read(path)
+
+
+def release_found(opened, held):
+    found = {}
+    for case, first, late in zip(parameters.LADDER_CASES, opened, held):
+        found[f"error_opened_lsb_{case}"] = first
+        found[f"error_held_lsb_{case}"] = late
+    return found
+
+
+def test_ladder_release_takes_the_worst_magnitude_and_the_worst_residual():
+    vdd = 0.7
+    lsb = (0.8205 - 0.5394) / 127 * vdd
+    found = parameters.ladder_release(release_found([0.02, -0.09], [0.05, -0.03]), vdd)
+    assert found["worst_lsb"] == pytest.approx(0.09)
+    assert found["ladder_release_v"] == pytest.approx(0.05 * lsb)
+    # the same figures with the cases swapped, and a residual that is worst when negative
+    found = parameters.ladder_release(release_found([-0.09, 0.02], [-0.06, 0.05]), vdd)
+    assert found["worst_lsb"] == pytest.approx(0.09)
+    assert found["ladder_release_v"] == pytest.approx(-0.06 * lsb)
+    assert parameters.ladder_release(release_found([0.01, 0.0], [0.0, -0.12]), vdd)["worst_lsb"] == pytest.approx(0.12)
+
+
+def test_ladder_release_refuses_a_missing_or_garbled_case():
+    found = release_found([0.02, -0.09], [0.05, -0.03])
+    del found["error_held_lsb_down_top"]
+    with pytest.raises(spice.SimError, match="error_held_lsb_down_top"):
+        parameters.ladder_release(found, 0.7)
+    with pytest.raises(spice.SimError):
+        parameters.ladder_release(release_found([0.02, float("nan")], [0.05, -0.03]), 0.7)
+
+
+def test_ladder_cut_keeps_the_two_cases_and_drops_the_long_runs():
+    text = spice.edited((spice.ROOT / "tb" / "ladder.sp").read_text(), parameters.LADDER_CUT)
+    assert "foreach index 3 4" in text and "error_held_lsb_$case" in text
+    assert "error_5tau" not in text and text.rstrip().endswith(".end")
+    assert {"up_bottom", "down_top"} == set(parameters.LADDER_CASES)

@@ -14,7 +14,7 @@ Under signoff the corner, header and netlist come from signoff's environment and
 |---|---|---|---|
 | tuning | 12 curve points (every band at taps 0, 64 and 127, fine word 64), then fine words 0 and 127 at each N's codes and at the tap above those for 3.0 and 4.0 GHz | `tb/loop_tune.sp` | range, overlap, the DCO's curves, the fine gain at each N |
 | exact codes and fine lag | the codes for 3.0 and 4.0 GHz, and a fine-word step each way at 4.0 GHz's band and tap | `tb/loop_tune.sp` | the records for the duty runs, `dco_fine_tau` |
-| ladder | operating points and the ac run at tap 63 | `tb/ladder.sp`, cut | `ladder_*` |
+| ladder | operating points and the ac run at tap 63, one tap up from tap 0 and one down from tap 127 | `tb/ladder.sp`, cut | `ladder_*`, `bypass_release_lsb` |
 | LDO | tap 64 only, its operating point and its 16 ns run, without the ac, noise, rejection and dc runs | `tb/ldo.sp`, cut | `ldo_offset`, `ldo_tau` |
 | TDC | five offsets at a 2 ps largest step, without the +160 ps range run | `tb/tdc.sp`, cut | `tdc_step`, `tdc_zero`, `tdc_paired` |
 | divider limit | one trial of N = 12 and 16 at 1.2 times the top code's frequency | `tb/div_speed.sp`, cut | `div_fmax` |
@@ -35,6 +35,7 @@ The file is `lovat.params` in the run folder, one `name value` pair a line in SI
 | `ladder_v0`, `ladder_v_step` | the ladder's taps 0 and 127 at their operating points, each tap's own level (vref less its offset) |
 | `ladder_tau` | the filter pole at tap 63 with the bypass open, from the ac run |
 | `ladder_drift_v` | vref less its tap at tap 64 at the operating point, which is where the leakage leaves it |
+| `ladder_release_v` | vref less its tap 4 ns after the hold switch opens, in whichever of the two tap changes leaves more |
 | `ldo_offset`, `ldo_tau` | vreg less vref with the ring running, and the time constant of a 10 mV vref step, at tap 64 |
 | `dco_bN_a0`, `_a1`, `_a2` | the quadratic through the band's three points at fine word 64, against the vreg that each run measured |
 | `dco_fine_rel` | the fine gain between words 0 and 127 at 4.0 GHz's codes, over the frequency there |

@@ -8,7 +8,7 @@ Every block reads its figures from a parameter file that the blocks bench writes
 
 | module | what it does |
 |---|---|
-| `lovat_regulator_model` | vref sits on the selected tap while the bypass is closed; once it opens, vref relaxes with `ladder_tau` to the tap plus `ladder_drift_v`. vreg follows vref plus `ldo_offset` with `ldo_tau`. Both lags are stepped exactly, so the step size only sets how fresh vreg is. |
+| `lovat_regulator_model` | vref sits on the selected tap while the bypass is closed; as it opens, vref takes the residual `ladder_release_v` and then relaxes with `ladder_tau` to the tap plus `ladder_drift_v`. vreg follows vref plus `ldo_offset` with `ldo_tau`. Both lags are stepped exactly, so the step size only sets how fresh vreg is. |
 | `lovat_dco_model` | f = (a0 + a1 x + a2 x²)(1 + `dco_fine_rel` (F − 64)) with x = vreg − 0.45 V and F the fine word after a first-order lag of `dco_fine_tau`. Each half period is placed from the ideal time of the last edge, so rounding to the 1 fs precision never accumulates. Below a tenth of a0 the ring stalls. |
 | `lovat_div_model` | counts N = 12 + s rising clk_dco edges and gives div_clk a fixed delay after the counted edge. A restart seen at a reference edge loads the count on the next clk_dco edge, so the first divided edge lands between `div_restart_early` and one DCO period (at 16 `f_ref`) above it. Above `div_fmax` every second clk_dco edge is lost. |
 | `lovat_tdc_model` | tap k reads div_clk at `tdc_zero` − (k − 19.5) `tdc_step` from the reference edge, so a rising edge at `tdc_zero` reads 20 passed taps and the odd taps come out inverted, as `lovat_tdc_decode` expects. With `tdc_paired` the taps share thresholds in pairs, and taps beyond `tdc_range` copy the last live one. A saturated word reads the level of div_clk, as the line does. |
@@ -35,6 +35,7 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 | ladder_v0, ladder_v_step | vref at tap 0 and its step a tap (V) |
 | ladder_tau | vref filter time constant with the bypass open (s) |
 | ladder_drift_v | vref's final offset from its tap after the bypass opens, from leakage (V, signed) |
+| ladder_release_v | vref less its tap just after the bypass and the ladder's hold switch have opened, which the switches' charge leaves (V, signed) |
 | ldo_offset, ldo_tau | vreg − vref at the DCO load (V) and the LDO's settling time constant (s) |
 | dco_b{0,1,2,3}_a0, _a1, _a2 | DCO frequency at fine word 64 against vreg − 0.45 V for each band (Hz, Hz/V, Hz/V²) |
 | dco_fine_rel | relative frequency change a fine LSB (negative: a higher word is slower) |

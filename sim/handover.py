@@ -76,11 +76,11 @@ def run(point, folder, band, tap_from, tap_to, word, settle, step=None, ripple=0
 
 
 def step_pct(found, period=4e-9):
-    """The divided period before and after the opening, each against the reference period, and their difference,
-    in percent."""
-    before, after = (found[name] * 1e-12 for name in ("divided_before_ps", "divided_after_ps"))
+    """16 DCO periods, a divided period at N = 16, just before the opening and from 20 ns after it, when the hold
+    switch has opened at every corner: each against the reference period, and their difference, in percent."""
+    before, after = (found[name] * 1e-12 for name in ("dco16_before_ps", "dco16_late_ps"))
     if not 0.5 * period < before < 2 * period or not 0.5 * period < after < 2 * period:
-        raise spice.SimError(f"divided periods of {before * 1e9:.4f} and {after * 1e9:.4f} ns are not a divided clock")
+        raise spice.SimError(f"16 DCO periods of {before * 1e9:.4f} and {after * 1e9:.4f} ns are not a divided period")
     return 100 * (before / period - 1), 100 * (after / period - 1), 100 * (after / before - 1)
 
 
@@ -115,10 +115,10 @@ def main(argv=None):
         else:
             found = run(point, folder / "release", band, tap, tap, word, RELEASE_AT)
             before, after, step = step_pct(found)
-            for name in ("vref_before_mv", "vref_after_mv", "vreg_before_mv", "vreg_after_mv"):
+            for name in ("vref_before_mv", "vref_late_mv", "vreg_before_mv", "vreg_late_mv"):
                 print(f"{name} = {found.get(name, math.nan):.4f}")
-            print(f"divided_before_pct = {before:.4f}")
-            print(f"divided_after_pct = {after:.4f}")
+            print(f"period_before_pct = {before:.4f}")
+            print(f"period_late_pct = {after:.4f}")
             print(f"release_step_pct = {step:.4f}")
     except spice.SimError as error:
         print(f"error: {error}", file=sys.stderr)

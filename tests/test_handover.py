@@ -23,14 +23,16 @@ def test_ladder_line_places_both_lines_and_refuses_a_tap_outside():
         handover.ladder_line(127, 128)
 
 
-def test_step_is_after_over_before_in_percent():
-    found = {"divided_before_ps": 3998.0, "divided_after_ps": 4002.0}
+def test_step_is_late_over_before_in_percent():
+    found = {"dco16_before_ps": 3998.0, "dco16_after_ps": 3000.0, "dco16_late_ps": 4002.0}
     before, after, step = handover.step_pct(found)
     assert before == pytest.approx(-0.05) and after == pytest.approx(0.05)
     assert step == pytest.approx(100 * (4002 / 3998 - 1))
-    assert handover.step_pct({"divided_before_ps": 4002.0, "divided_after_ps": 3998.0})[2] < 0
+    assert handover.step_pct({"dco16_before_ps": 4002.0, "dco16_late_ps": 3998.0})[2] < 0
     with pytest.raises(spice.SimError):
-        handover.step_pct({"divided_before_ps": 250.0, "divided_after_ps": 4002.0})
+        handover.step_pct({"dco16_before_ps": 250.0, "dco16_late_ps": 4002.0})
+    with pytest.raises(KeyError):
+        handover.step_pct({"dco16_before_ps": 4000.0})
 
 
 def test_ripple_effect_is_the_frequency_change_in_percent():

@@ -10,7 +10,9 @@ The string is 800 Ω from vdd to vss: 431.52 Ω at the bottom, 127 steps of 1.77
 
 so one step is 0.00221 of vdd (1.55 mV at tt). The ends sit outside 0.54 and 0.82 because at ss the leakage on vref holds it 0.0005 of vdd above its tap at the bottom, and the off tap switches pull it 0.0001 of vdd below at the top. The string draws 875 µA at tt.
 
-Each tap has a transmission gate (PMOS 96 fins, NMOS 48 fins) to a shared node and a 1-fin inverter for the gate's complement. The filter is 33 MΩ and 2.3 pF (pole near 2.1 kHz at tt). The bypass across the resistor is a 192-fin PMOS alone, because an NMOS held off at vss leaks tens of pA into its gate (regulator-vref-leakage.md). When the bypass opens, an inverter supplied from the tap node swings 6 fF on vref from the tap voltage to vss, which takes back most of the PMOS's channel charge. Why the filter is not a lower resistor with a larger capacitor is in regulator-filter-sizing.md.
+The taps are selected in two levels. Each tap has a transmission gate (PMOS 192 fins, NMOS 96 fins) to its group's node, with a 2-fin inverter for the gate's complement, and each group of eight joins the shared node through a transmission gate of the same size, which is on when one of its eight lines is high. Two levels keep the off switches on the selected path to 22, which at the top taps at 125 °C leak far less than 127 did (regulator-tap-switch-leakage.md). A 10 MΩ resistor from each group node to its first tap gives an unselected group a dc level.
+
+The filter is 33 MΩ and 2.3 pF (pole near 2.1 kHz at tt). The bypass across the resistor is two PMOS switches, because an NMOS held off at vss leaks tens of pA into its gate (regulator-vref-leakage.md). The bypass switch (168 fins) follows the bypass line. The hold switch (24 fins) closes with it and opens 8 ns after it at tt (5.3 to 11.6 ns over the corners), timed by 2 MΩ and 5 fF. The bypass switch's charge drains back to the tap through the hold switch, and only the hold switch's own charge, less a fixed 0.55 fF swung from vdd, stays on vref (regulator-bypass-injection.md). Why the filter is not a lower resistor with a larger capacitor is in regulator-filter-sizing.md.
 
 | port | direction | meaning |
 |---|---|---|
@@ -43,7 +45,7 @@ The LDO and the ladder together draw about 1.4 to 1.6 mW at tt, against the 1.6 
 
 ## Testbenches
 
-tb/ladder.sp drives six select lines and the bypass from kit buffers (BUFx2) and loads vref with the LDO, which feeds a 65 Ω resistor (the ring's current at 4 GHz). The tap fractions come from operating points at the default current tolerance of 1 pA, since the offsets come from pA currents. Ripple, pole and noise are taken at taps 0, 63 and 127. Four tap changes follow (63 to 64, 64 to 63, 0 to 1, 127 to 126), each with the bypass high for 4 ns from the select edge. vref is compared with the new tap 2.5 ns after the select edge, just before the bypass opens, 4 ns after it opens, and five filter time constants after the change. The first 12 ns of each change run at a 5 ps largest step, and the long run at a five-hundredth of the filter time constant. The bench takes 4 to 5 CPU-minutes.
+tb/ladder.sp drives six select lines and the bypass from kit buffers (BUFx2) and loads vref with the LDO, which feeds a 65 Ω resistor (the ring's current at 4 GHz). The tap fractions come from operating points at the default current tolerance of 1 pA, since the offsets come from pA currents. Ripple, pole and noise are taken at taps 0, 63 and 127. Four tap changes follow (63 to 64, 64 to 63, 0 to 1, 127 to 126), each with the bypass high for 4 ns from the select edge. vref is compared with the new tap 2.5 ns after the select edge, just before the bypass opens, 4 ns after it opens, 4 ns after the hold switch opens, and five filter time constants after the change. Each change runs for 24 ns at a 10 ps largest step, with source breakpoints every 2 ps over the select edges and the opening, where a 5 ps step stopped at ff. Five time constants on, the release's residual is below a hundredth of itself, so that figure is the operating point at the new tap with the bypass open. At 1 pA the operating points place vref within about 0.03 tap (two runs at tt differed by that much). The bench takes 7 to 10 CPU-minutes.
 
 tb/ldo.sp loads the LDO with lovat_dco, whose thirteen control lines and enable come from kit buffers, and with the DCO's next stages on clk_dco. Fine word 64 is used at every tap, with band 0 at tap 0, band 1 at tap 64, and at tap 127 band 0 at ss and band 3 at tt and ff, the band nearest 3 to 4 GHz there. For each tap:
 
@@ -54,22 +56,25 @@ At the top tap a transient with the ring running also gives the rejection at 10 
 
 ## Ladder results
 
-Each column is one run of `.venv/bin/python -m sim.deck tb/ladder.sp --corner CORNER --out build/runs/regulator/ladder-CORNER-5`. Errors are in tap steps, vref minus the new tap.
+Each column is one run of `.venv/bin/python -m sim.deck tb/ladder.sp --corner CORNER` on commit 3b8a34c. Errors are in tap steps, vref less the new tap, for the changes 63 to 64, 64 to 63, 0 to 1 and 127 to 126.
 
 | figure | tt (0.70 V, 25 °C) | ss (0.665 V, 125 °C) | ff (0.735 V, −40 °C) | budget |
 |---|---|---|---|---|
-| tap 0 fraction of vdd | 0.53951 | 0.53998 | 0.53942 | at most 0.54 |
-| tap 127 fraction of vdd | 0.82038 | 0.82015 | 0.82043 | at least 0.82 |
-| pole, taps 0, 63, 127 (kHz) | 2.09, 2.10, 2.43 | 1.65, 4.24, 42.8 | 3.26, 3.26, 3.26 | at most 10 |
-| vdd to vref, worst of 1 to 10 MHz, taps 0, 63, 127 (dB) | −52.5, −52.3, −51.1 | −54.6, −50.4, −30.1 | −49.8, −49.4, −48.6 | at most −40 |
-| vref noise at 1 MHz, taps 0, 63, 127 (nV/√Hz) | 1.54, 1.54, 1.65 | 1.44, 2.22, 6.91 | 1.90, 1.90, 1.90 | at most 2 |
-| 2.5 ns after the select edge: 63 to 64, 64 to 63, 0 to 1, 127 to 126 | −0.12, 0.00, −0.15, 0.00 | −0.27, +0.08, −0.25, −0.10 | −0.02, 0.00, −0.04, 0.00 | |
-| just before the bypass opens | −0.02, 0.00, −0.04, 0.00 | −0.08, +0.04, −0.08, −0.11 | 0.00, 0.00, 0.00, 0.00 | within 0.1 |
-| 4 ns after the bypass opens | −0.05, −0.04, −0.08, −0.01 | −0.25, −0.14, −0.21, −0.33 | +0.25, +0.25, +0.13, +0.40 | within 0.1 |
-| five filter time constants after | −0.02, −0.01, +0.05, −0.06 | +0.01, +0.01, +0.24, −0.11 | −0.01, −0.01, +0.01, −0.02 | within 0.1 |
+| tap 0 fraction of vdd | 0.53950 | 0.53987 | 0.53942 | at most 0.54 |
+| tap 127 fraction of vdd | 0.82032 | 0.82041 | 0.82044 | at least 0.82 |
+| pole, taps 0, 63, 127 (kHz) | 2.09, 2.10, 2.43 | 1.65, 4.24, 43.0 | 3.26, 3.26, 3.26 | at most 10 |
+| vdd to vref, worst of 1 to 10 MHz, taps 0, 63, 127 (dB) | −52.5, −52.3, −51.1 | −54.6, −50.4, −30.0 | −49.8, −49.4, −48.6 | at most −40 |
+| vref noise at 1 MHz, taps 0, 63, 127 (nV/√Hz) | 1.54, 1.54, 1.65 | 1.44, 2.22, 6.92 | 1.90, 1.90, 1.90 | at most 2 |
+| 2.5 ns after the select edge | −0.11, 0.00, −0.13, 0.00 | −0.25, +0.08, −0.24, +0.01 | −0.03, −0.02, −0.04, −0.01 | |
+| just before the bypass opens | −0.02, 0.00, −0.03, 0.00 | −0.08, +0.03, −0.09, −0.02 | −0.02, −0.01, −0.02, −0.01 | within 0.1 |
+| 4 ns after the bypass opens | +0.01, +0.01, +0.01, +0.01 | −0.03, 0.00, −0.03, −0.04 | −0.01, −0.01, 0.00, −0.01 | within 0.1 |
+| 4 ns after the hold switch opens | −0.02, −0.02, −0.04, −0.01 | −0.03, −0.04, −0.04, −0.06 | 0.00, 0.00, −0.02, +0.03 | within 0.1 |
+| five filter time constants after | −0.02, −0.05, +0.05, −0.05 | +0.02, 0.00, +0.20, −0.03 | −0.01, −0.01, +0.01, −0.03 | within 0.1 |
+| hold switch opens after the bypass (ns) | 8.0 | 11.6 | 5.3 | |
 | filter time constant (µs) | 75.9 | 109.3 | 48.6 | |
+| CPU seconds | 443 | 464 | 612 | |
 
-At tt every ladder figure is met. A one-tap change is within 0.15 step of its tap 2.5 ns after the select edge (0.27 at ss) and within 0.08 step 4 ns after the bypass opens. At ff only the charge injection misses, by up to 0.30 step (regulator-bypass-injection.md). At ss four things miss. The injection misses by up to 0.23 step. At the top taps the bypass PMOS is barely off, which moves the pole to 43 kHz at tap 127 and spoils the ripple and the noise there, and the noise at tap 63 is 2.22 nV/√Hz (regulator-bypass-off-state.md). The leakage holds vref 0.24 step above the bottom tap and 0.11 below the top one (regulator-vref-leakage.md). Just before the bypass opens at the top tap, vref is 0.014 step outside the limit.
+At tt and ff every ladder figure is met. At ss the tap changes are now within 0.06 tap of their taps after both switches open, and the top tap no longer sits below its tap once settled (−0.03 after five time constants, against −0.11 with one level of selection). Two things still miss at ss, both from switches held off at 125 °C. The bypass and hold switches at the top taps are off by only 0.12 V of gate drive and conduct like a resistor of a few MΩ across the filter resistor, which moves the pole to 43 kHz at tap 127 and spoils the ripple and noise there, and the noise at tap 63 is 2.22 nV/√Hz (regulator-bypass-off-state.md). At the bottom taps about 7 pA flows into vref, which holds it 0.20 tap above tap 1 (regulator-vref-leakage.md). Just before the bypass opens, one tap up from tap 0 is 0.09 tap short at ss.
 
 vreg noise through the LDO is 15.6 to 16.9 nV/√Hz at 100 kHz at tt (`noise_vreg_chain_100khz_nv`). It is the filter resistor's noise, still passed at 100 kHz, and the filter cannot bring it near 4 nV/√Hz without a capacitor too large to settle in the 4 ns bypass.
 
@@ -105,27 +110,29 @@ The earlier cut of the LDO, sized against a stand-in ring, dropped out at the to
 
 ## Crossings
 
-Both benches were run once at the crossings of the specification's ranges, with `--corner ff --vdd 0.665 --temp 125` and `--corner ss --temp -40` (runs build/runs/regulator/ladder-ff-hot-low, ldo-ff-hot-low, ladder-ss-cold and ldo-ss-cold).
+Both benches were run once at the crossings of the specification's ranges, with `--corner ff --vdd 0.665 --temp 125` and `--corner ss --temp -40`. The LDO figures come from runs build/runs/regulator/ldo-ff-hot-low and ldo-ss-cold, and the ladder figures from the ladder of commit 3b8a34c (433 and 585 CPU-seconds).
 
 | figure | ff, 0.665 V, 125 °C | ss, 0.665 V, −40 °C |
 |---|---|---|
-| tap fractions, 0 and 127 | 0.53997, 0.82017 | 0.53941, 0.82039 |
-| pole, taps 0, 63, 127 (kHz) | 3.7, 9.6, 96.9 | 1.45 at every tap |
+| tap fractions, 0 and 127 | 0.53986, 0.82042 | 0.53941, 0.82040 |
+| pole, taps 0, 63, 127 (kHz) | 3.7, 9.6, 97.3 | 1.45 at every tap |
 | vdd to vref, taps 0, 63, 127 (dB) | −49.6, −43.9, −23.0 | −54.6, −54.6, −54.0 |
 | vref noise at 1 MHz, taps 0, 63, 127 (nV/√Hz) | 2.64, 4.13, 12.9 | 1.04 at every tap |
-| worst error just before the bypass opens (step) | −0.11 | −0.13 |
-| worst error 4 ns after it opens (step) | +0.37 | −0.35 |
-| worst error after five time constants (step) | +0.22 | −0.03 |
+| worst error just before the bypass opens (step) | −0.04 | −0.10 |
+| worst error 4 ns after it opens (step) | +0.03 | −0.07 |
+| worst error 4 ns after the hold switch opens (step) | +0.01 | −0.06 |
+| worst error after five time constants (step) | +0.20 | −0.04 |
 | LDO pair gm, lowest (mS) | 11.5 | no operating point |
 | LDO rejection, lowest of 1 to 10 MHz (dB) | 42.4 held, 43.6 running at 10 MHz | no operating point |
 | LDO phase margin, lowest (°) | 69.8 | no operating point |
 | vreg at tap 127, running (mV) | 543.4 | no operating point |
 
-Hot at the fast corner the bypass PMOS conducts more than at ss, so the top-tap failures of regulator-bypass-off-state.md are worse there and reach tap 63. Cold at the slow corner the ladder misses on the charge injection and, at the bottom tap, on the error just before the bypass opens (−0.13 step), since the switches are slowest there. The LDO bench found no operating point at ss and −40 °C, so it gave no LDO figure there (regulator-ldo-bench-solver.md). Only its dc sweep ran, with a smallest slope of 0.39.
+Hot at the fast corner the bypass PMOS conducts more than at ss, so the top-tap failures of regulator-bypass-off-state.md are worse there and reach tap 63, and the bottom tap sits 0.20 step high once settled, as at ss. Cold at the slow corner the switches are slowest, and one tap up from tap 0 is 0.10 step short just before the bypass opens. The LDO bench found no operating point at ss and −40 °C, so it gave no LDO figure there (regulator-ldo-bench-solver.md). Only its dc sweep ran, with a smallest slope of 0.39.
 
 ## Open points
 
-- The bypass at the top taps at ss and the charge injection at ss and ff need a change of plan or a new compensation (regulator-bypass-off-state.md, regulator-bypass-injection.md).
+- The bypass at the top taps at ss, and its leakage at the bottom taps at 125 °C, need a change of plan (regulator-bypass-off-state.md, regulator-vref-leakage.md).
+- A tap step at the crest of supply ripple leaves vref holding the crest (regulator-handover-ripple.md).
 - The held ring's ballast draws 85 to 109% of the running ring's current, so the small-signal figures sit at a slightly different load. The 10 MHz rejection with the ring running is within 0.7 dB of the held figure at tt and ss and 3.5 dB under it at ff. The phase margin and noise have no such check.
 - The LDO bench has no operating point at ss and −40 °C.
 - The doubled wire load has not been run for either bench.

@@ -27,4 +27,6 @@ The ladder testbench now runs a tap up and a tap down in the middle of the range
 
 ## What remains
 
-Five time constants after a tap change, vref is within 0.06 step of its tap at tt and within 0.03 step at ff. At ss it is not. At the bottom tap the bypass PMOS's junction leakage, about 9 pA at 125 °C, holds vref 0.24 step above the tap, and at the top taps the off switches hold it 0.11 to 0.13 step below (regulator-bypass-off-state.md). A smaller bypass would push less current but settle more slowly, and the 4 ns bypass leaves no room for that (regulator-filter-sizing.md).
+Five time constants after a tap change, vref is within 0.05 step of its tap at tt and within 0.03 step at ff. At ss it is not at the bottom tap: about 7 pA flows into vref at 125 °C and holds it 0.20 step above tap 1 (0.20 at ff, 0.665 V, 125 °C as well). The top taps, once 0.11 to 0.13 step low from the off tap switches, are now within 0.03 step (regulator-tap-switch-leakage.md).
+
+We took the bottom tap's current for the bypass PMOS's drain junction. Tying the bodies of the bypass and hold switches to the tap node in place of vdd, in a scratch copy of the ladder, left the offset at tap 1 within 0.02 step of where it was (+0.21 step at ss, +0.20 at ff, 0.665 V, 125 °C), so the junction is not the source. The gate-to-drain edge tunnelling of those switches, whose gates sit 0.3 V above vref at the bottom taps, is the likely one, and it was not split out. A smaller bypass would push less current but settle more slowly, and the 4 ns bypass leaves no room for that (regulator-filter-sizing.md).

@@ -38,7 +38,7 @@ The loop bench runs at tt only in sign-off, because its two runs cost about 95 C
 | analog power over the last reference period (mW) | 8.342 | 7.439 | 10.733 | at most 32 at tt | transistor run |
 
 - tt: `.venv/bin/python -m sim.loop --corner tt --only settle` and `--only transistor`, before the settling deck was changed to power up from 0 V; sign-off's run of 8aaf97a, with that change, gave the same five figures. The settling run cost 3,050 CPU-seconds and the transistor run 2,853 (60.8 ns, 46.9 a simulated ns). `doc/lock_tt.png` is the settling run, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`.
-- ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods, a drift that starts at the logic's release and whose cause is not settled. It cost 3,474 CPU-seconds (56.8 a simulated ns). At ff the errors ran from 15.8 to -70.6 ps (3,694 CPU-seconds, 61.2 a simulated ns).
+- ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods, a drift that starts at the logic's release (its causes are in `doc/notes/regulator-release-step.md`). It cost 3,474 CPU-seconds (56.8 a simulated ns). At ff the errors ran from 15.8 to -70.6 ps (3,694 CPU-seconds, 61.2 a simulated ns).
 
 The whole loop on transistors for 250 ns at tt (`make full-loop`, one run, `doc/full-loop.md`, `doc/lock_full_tt.png`) counted right and corrected with the right sign in every period but stayed within 20 ps only from 212 ns, with 24.6 ps after 160 ns, because the ring runs about 4 MHz above the tuning runs' figure for the preset word. That miss is in `signoff/pending`.
 
@@ -84,8 +84,8 @@ The block benches give the figures below, each from `.venv/bin/python -m sim.dec
 | ldo | phase margin, worst tap (°) | 63.2 | 73.0 | 56.8 | at least 45 |
 | ldo | vreg at tap 127, ring running (mV) | 571.5 | 543.5 | 600.1 | at most 545 at ss |
 | ldo | vreg noise at 100 kHz, LDO alone (nV/√Hz) | 2.91 | 3.89 | 2.20 | at most 4 |
-| ladder | tap 0 / tap 127 (fraction of vdd) | 0.53951 / 0.82038 | 0.53998 / 0.82015 | 0.53942 / 0.82043 | 0.54 to 0.82 |
-| ladder | worst error 4 ns after the bypass opens (tap steps) | -0.08 | -0.33 | +0.40 | within 0.1 |
+| ladder | tap 0 / tap 127 (fraction of vdd) | 0.53950 / 0.82032 | 0.53987 / 0.82041 | 0.53942 / 0.82044 | 0.54 to 0.82 |
+| ladder | worst error 4 ns after the bypass opens and 4 ns after its hold switch opens (tap steps) | -0.04 | -0.06 | +0.03 | within 0.1 |
 | tdc | step / widest code (ps) | 5.28 / 5.69 | 7.24 / 7.28 | 4.01 / 4.67 | at most 8 at ss |
 | tdc | range early / late (ps) | 103.2 / 108.0 | 142.0 / 147.6 | 78.6 / 82.0 | at least 75 at ff |
 | tdc | zero (ps) | -2.2 | 1.7 | -0.6 | within 10 |
@@ -94,7 +94,7 @@ The block benches give the figures below, each from `.venv/bin/python -m sim.dec
 | div | duty at N = 16 (%) | 43.4 | 43.2 | 43.6 | near 50 |
 | buf | duty at the 100 fF spine (%) | 50.22 | 50.11 | 50.23 | 45 to 55 |
 
-The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's widest code from `tb/tdc_sweep.sp`, and the divider's speed from `tb/div_speed.sp`. The misses (the ladder at its top taps hot and after the bypass opens, the vreg noise through the ladder, the divider's duty at N = 16, the TDC's step with doubled wire loads) are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
+The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's widest code from `tb/tdc_sweep.sp`, and the divider's speed from `tb/div_speed.sp`. The misses (the ladder at its top taps hot and its leakage at the bottom taps hot, the vreg noise through the ladder, the divider's duty at N = 16, the TDC's step with doubled wire loads) are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
 
 ## Run time
 

@@ -251,7 +251,7 @@ Ccomp vref comp {5.25f*cfac} $ the bypass's charge at tt
 * capacitor or dummy on vref tracks over process and temperature without leaking, drains back to the tap.
 * Only the hold switch's own charge, an eighth of the total, stays on vref.
 Nhold_up hold_rc bypassb vdd vdd pmos_lvt l=20n nfin=2 $ charges the timing node within the bypass's first 100 ps
-Rhold hold_rc vss {2meg*rfac} $ with 5 fF, 8 ns at tt and 11.6 ns at ss, four drain time constants
+Rhold hold_rc vss {2meg*rfac} $ with 5 fF, opens the hold switch 8 ns after the bypass at tt and 11.6 ns at ss
 Chold hold_rc vss {5f*cfac}
 Nhold_a_p hold_a hold_rc vdd vdd pmos_lvt l=20n nfin=1 $ slow input, small shoot-through
 Nhold_a_n hold_a hold_rc vss vss nmos_lvt l=20n nfin=1
@@ -259,7 +259,7 @@ Nhold_c_p hold_c hold_a vdd vdd pmos_lvt l=20n nfin=1
 Nhold_c_n hold_c hold_a vss vss nmos_lvt l=20n nfin=1
 Nholdb_p holdb hold_c vdd vdd pmos_lvt l=20n nfin=2 $ drives the 24-fin switch gate
 Nholdb_n holdb hold_c vss vss nmos_lvt l=20n nfin=2
-Nhold_p vref holdb common vdd pmos_lvt l=20n nfin=8 nf=3 $ drains the bypass's charge in 1 to 4 ns; larger leaves more charge of its own
+Nhold_p vref holdb common vdd pmos_lvt l=20n nfin=8 nf=3 $ drains the bypass's charge within a few ns; larger leaves more charge of its own
 
 * hold compensation
 * The hold switch's charge is 0.07 to 0.18 tap over the corners and nearly flat over the taps, so a fixed

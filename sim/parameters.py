@@ -16,10 +16,10 @@ PAIRED_RATIO = 1.5
 TDC_RANGE = 20
 
 # shortened runs of the block benches
-# The ladder runs one tap up at the bottom and one down at the top, the ends of vref's range, without the runs
-# over five filter time constants.
-LADDER_CUT = [("foreach tap 0 63 127", "foreach tap 63"), ("foreach index 1 2 3 4", "foreach index 3 4"),
-              (("* five filter time constants", "end\necho lovat_run_complete"), "")]
+# The ladder runs one tap up at the bottom and one down at the top, the ends of vref's range, without the noise
+# runs and the settled state five filter time constants on, which the model does not take.
+LADDER_CUT = [("foreach tap 0 63 127", "foreach tap 63"), (("  noise v(vref) vsup", "  alter vdc$tap dc=0\nend"), ""),
+              ("foreach index 1 2 3 4", "foreach index 3 4"), (("* five filter time constants", "end\necho lovat_run_complete"), "")]
 LADDER_CASES = ("up_bottom", "down_top")
 LDO_CUT = [("foreach tap 0 64 127", "foreach tap 64"), (("  reset\n  alter vref_dc ac=1", "* running ring: level"), ""),
            (("* rejection with the ring running at the top tap", "echo lovat_run_complete"), "")]

@@ -150,5 +150,6 @@ def test_ladder_release_refuses_a_missing_or_garbled_case():
 def test_ladder_cut_keeps_the_two_cases_and_drops_the_long_runs():
     text = spice.edited((spice.ROOT / "tb" / "ladder.sp").read_text(), parameters.LADDER_CUT)
     assert "foreach index 3 4" in text and "error_held_lsb_$case" in text
-    assert "error_5tau" not in text and text.rstrip().endswith(".end")
+    assert "error_5tau" not in text and "noise v(" not in text and text.rstrip().endswith(".end")
+    assert "pole_hz_tap$tap" in text and "frac_tap$tap" in text
     assert {"up_bottom", "down_top"} == set(parameters.LADDER_CASES)

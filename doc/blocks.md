@@ -93,7 +93,7 @@ The tt run was `.venv/bin/python -m sim.blocks --corner tt` and the ss run `.ven
 | jitter | | 153.9 |
 | `cpu_s` | 784.1 | 842.6 |
 
-The ladder part now runs one tap up from tap 0 and one down from tap 127, 24 ns each, for `bypass_release_lsb`. On commit 0725fcb, `signoff sim signoff/lovat.toml blocks --corner ff` gave `bypass_release_lsb` = 0.0254 (the row bypass_release holds it to 0.1) and `cpu_s` = 716.2, of which the ladder took 233.1 CPU-seconds against about 16 before. The tt and ss columns above predate it.
+The ladder part now runs one tap up from tap 0 and one down from tap 127, 24 ns each, for `bypass_release_lsb`. On commit 0725fcb, `signoff sim signoff/lovat.toml blocks --corner ff` gave `bypass_release_lsb` = 0.0254 (the row bypass_release holds it to 0.1) and `cpu_s` = 716.2, of which the ladder took 233.1 CPU-seconds against about 16 before. Since then the ladder's cut also drops its two noise runs, which took about 48 CPU-seconds of a scratch run at ff, and the two tap changes take about 120 CPU-seconds each. The tt and ss columns above predate it.
 
 CPU seconds grow with the machine's load, which stood at a load average of 3 to 5 on its eight cores during these runs. An earlier form of the bench, whose ripple transients carried the ladder, took 636.3 CPU-seconds at tt on a quieter machine and 842.3 under load.
 

@@ -12,7 +12,7 @@ For example, one tap up from tap 0 at ss: just before the bypass opens vref is 0
 
 The first bypass was one 192-fin PMOS with a fixed 6 fF compensation swung from the tap voltage. 4 ns after it opened, vref was -0.33 tap off at ss and +0.40 at ff (tb/ladder.sp, build/runs/regulator/ladder-ss-5 and ladder-ff-5), and -0.35 and +0.37 at the crossings. The error then held for the filter's 50 to 110 µs. In the ten-cycle transistor runs the opening at the logic's release stepped the ring's frequency (regulator-release-step.md).
 
-A scratch copy of the bench with the compensation removed gave the injection itself, 4 ns after the bypass opened less just before (tap steps):
+A scratch copy of the bench with the compensation removed gave the injection itself, 4 ns after the bypass opened less just before (tap steps). Each scratch run of the two tap changes below took 45 to 65 CPU-seconds.
 
 | corner | tap 0 to 1 | tap 127 to 126 |
 |---|---|---|

@@ -12,7 +12,7 @@ With one level of selection, all 128 tap switches sit on the shared node. An uns
 |---|---|---|---|
 | one level, tap switch PMOS at 20 nm | -0.001 | -0.121 | -0.114 |
 | one level, tap switch PMOS at 40 nm | -0.002 | -0.087 | -0.075 |
-| sixteen groups of eight | +0.019 | -0.028 | -0.026 |
+| sixteen groups of eight | 0.000 | -0.028 | -0.026 |
 
 A longer PMOS helps too little and costs on-resistance that the 4 ns bypass can't spare.
 

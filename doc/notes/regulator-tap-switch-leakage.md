@@ -6,7 +6,7 @@ With the bypass's charge drained by the hold switch (regulator-bypass-injection.
 
 ## Cause
 
-With one level of selection, all 128 tap switches sit on the shared node. An unselected switch holds its PMOS gate at vdd, and at the top taps its source, on the shared node, is only 0.12 V under vdd. At 125 °C that PMOS conducts in weak inversion, and the 126 taps below the selected one each draw a few nA out of the shared node through it. The selected switch and the string carry that current back, so the shared node sits below its tap. An operating point with the bypass closed at tap 126, on a scratch copy of the ladder (1 to 10 CPU-seconds each), gave these offsets of the shared node from tap 126 (tap steps):
+With one level of selection, all 128 tap switches sit on the shared node. An unselected switch holds its PMOS gate at vdd, and at the top taps its source, on the shared node, is only 0.12 V under vdd. At 125 °C that PMOS conducts in weak inversion, and the 126 taps below the selected one each draw a few nA out of the shared node through it. The selected switch and the string carry that current back, so the shared node sits below its tap. An operating point at tap 126, on a scratch copy of the ladder (1 to 10 CPU-seconds each), gave these offsets of the shared node from tap 126 (tap steps):
 
 | ladder | tt | ss | ff, 0.665 V, 125 °C |
 |---|---|---|---|

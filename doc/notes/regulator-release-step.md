@@ -36,4 +36,6 @@ The bypass now drains its charge through the hold switch, so opening it leaves v
 
 Each row is `.venv/bin/python -m sim.handover --corner C --codes BAND TAP WORD` at the loop deck's 2 ps step, with the deck and ladder of commit 5bbf492. The later window is read 20 ns after the bypass opens because the hold switch opens up to 11.6 ns after it (at ss). The opening now moves the period by at most 0.017%. At the loop bench's ss codes the period sits 0.16 to 0.18% short of 4 ns before and after the opening alike, which is the tuning's doing (the 2 ps step and the tap's level, above). With the fine word set for 4.000 GHz on this deck (90 in place of 78) both are within 0.02% of 4 ns.
 
+The ten-cycle transistor run at ff, `.venv/bin/python -m sim.loop --corner ff --only transistor` on commit 0374be6 with the ladder of this change, gave errors of 15.5, 10.3, 9.5, 6.2, 3.1, 0.4, -1.6, -3.2, -4.7, -6.5 and -7.1 ps over its ten periods, against 15.8 to -70.6 ps before. Every divided period held 16 DCO cycles, one cycle was judged, with no wrong sign, and the analog blocks drew 10.705 mW. The run cost 3,518 CPU-seconds (58.3 a simulated ns) and the bench 3,820. It was not run at tt or ss.
+
 The causes at tt and ss lie in sim/tuning.py and sim/loop.py and are left to them: tune at the loop deck's 2 ps largest step, or run the loop deck at the tuning's; take the tuning's vref from the ladder's own fractions; and take the drift correction from a settled period.

@@ -17,8 +17,10 @@ Nring5n ring1 ring5 ring5_foot vss nmos_lvt l=40n nfin=16 nf=105 $ 1680 fins for
 
 * enable
 * The last stage is a NAND with en. While en is low ring1 is held at vreg and every other node at a rail.
-Nen_foot ring5_foot en vss vss nmos_lvt l=20n nfin=16 nf=105 $ gate at vdd, about three times as strong as the stage's device above it
+Nen_foot ring5_foot en_gate vss vss nmos_lvt l=20n nfin=16 nf=210 $ gate at vreg: twice the stage's device, so ring1 falls about as fast as the other nodes
 Nen_hold ring1 en vreg vreg pmos_lvt l=20n nfin=16 nf=8 $ with 4 fins the operating point failed at some vreg, see dco-operating-point.md
+Nen_gatep en_gate ballast_gate vreg vreg pmos_lvt l=20n nfin=16 nf=2 $ charges the foot's gate in about 50 ps
+Nen_gaten en_gate ballast_gate vss vss nmos_lvt l=20n nfin=16 nf=2 $ charges the foot's gate in about 50 ps
 
 * ballast
 * While the ring is held, a device with its gate at vreg draws about the ring's running current, so the
@@ -29,98 +31,143 @@ Nballast_drvn ballast_gate en vss vss nmos_lvt l=20n nfin=4 $ drives the ballast
 Nballast vreg ballast_gate vss vss nmos_lvt l=40n nfin=16 nf=38 $ at Vgs = Vds = vreg it follows the ring's current within 15% from 0.36 to 0.60 V at every corner
 
 * fixed load
-* Sets band 0 at F = 64 near 4.27 GHz with vreg = 0.545 V at ss. ring1 also carries the restorer's coupling capacitor.
-Cfix1 ring1 vss {430f*cfac}
-Cfix2 ring2 vss {438f*cfac}
-Cfix3 ring3 vss {438f*cfac}
-Cfix4 ring4 vss {438f*cfac}
-Cfix5 ring5 vss {438f*cfac}
+* Sets band 0 at F = 64 near 4.3 GHz with vreg = 0.545 V at ss. ring1 also carries the restorer's coupling capacitor.
+Cfix1 ring1 vss {397f*cfac}
+Cfix2 ring2 vss {405f*cfac}
+Cfix3 ring3 vss {405f*cfac}
+Cfix4 ring4 vss {405f*cfac}
+Cfix5 ring5 vss {405f*cfac}
+
+* gate drivers
+* Every gate that sets the ring's delay swings between vss and vreg, so that none of them conducts or
+* inverts by an amount that follows vdd. Only the first inverter of each pair has a control line from vdd
+* at its input, which moves how hard it holds its output but not the level. gp is the bit inverted, gn
+* the bit.
+Nband0_gpp band0_gp band0 vreg vreg pmos_lvt l=20n nfin=16 $ five switch gates and the plate holds in about 50 ps
+Nband0_gpn band0_gp band0 vss vss nmos_lvt l=20n nfin=16 $ five switch gates and the plate holds in about 50 ps
+Nband0_gnp band0_gn band0_gp vreg vreg pmos_lvt l=20n nfin=16 $ five switch gates in about 50 ps
+Nband0_gnn band0_gn band0_gp vss vss nmos_lvt l=20n nfin=16 $ five switch gates in about 50 ps
+Nband1_gpp band1_gp band1 vreg vreg pmos_lvt l=20n nfin=16 $ five switch gates and the plate holds in about 50 ps
+Nband1_gpn band1_gp band1 vss vss nmos_lvt l=20n nfin=16 $ five switch gates and the plate holds in about 50 ps
+Nband1_gnp band1_gn band1_gp vreg vreg pmos_lvt l=20n nfin=16 $ five switch gates in about 50 ps
+Nband1_gnn band1_gn band1_gp vss vss nmos_lvt l=20n nfin=16 $ five switch gates in about 50 ps
+Nfine_b0_gpp fine_b0_gp fine_b0 vreg vreg pmos_lvt l=20n nfin=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b0_gpn fine_b0_gp fine_b0 vss vss nmos_lvt l=20n nfin=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b0_gnp fine_b0_gn fine_b0_gp vreg vreg pmos_lvt l=20n nfin=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b0_gnn fine_b0_gn fine_b0_gp vss vss nmos_lvt l=20n nfin=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b1_gpp fine_b1_gp fine_b1 vreg vreg pmos_lvt l=20n nfin=8 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b1_gpn fine_b1_gp fine_b1 vss vss nmos_lvt l=20n nfin=8 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b1_gnp fine_b1_gn fine_b1_gp vreg vreg pmos_lvt l=20n nfin=8 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b1_gnn fine_b1_gn fine_b1_gp vss vss nmos_lvt l=20n nfin=8 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b2_gpp fine_b2_gp fine_b2 vreg vreg pmos_lvt l=20n nfin=16 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b2_gpn fine_b2_gp fine_b2 vss vss nmos_lvt l=20n nfin=16 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b2_gnp fine_b2_gn fine_b2_gp vreg vreg pmos_lvt l=20n nfin=16 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b2_gnn fine_b2_gn fine_b2_gp vss vss nmos_lvt l=20n nfin=16 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b3_gpp fine_b3_gp fine_b3 vreg vreg pmos_lvt l=20n nfin=16 nf=2 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b3_gpn fine_b3_gp fine_b3 vss vss nmos_lvt l=20n nfin=16 nf=2 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b3_gnp fine_b3_gn fine_b3_gp vreg vreg pmos_lvt l=20n nfin=16 nf=2 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_b3_gnn fine_b3_gn fine_b3_gp vss vss nmos_lvt l=20n nfin=16 nf=2 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t4_gpp fine_t4_gp fine_t4 vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t4_gpn fine_t4_gp fine_t4 vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t4_gnp fine_t4_gn fine_t4_gp vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t4_gnn fine_t4_gn fine_t4_gp vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t1_gpp fine_t1_gp fine_t1 vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t1_gpn fine_t1_gp fine_t1 vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t1_gnp fine_t1_gn fine_t1_gp vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t1_gnn fine_t1_gn fine_t1_gp vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t5_gpp fine_t5_gp fine_t5 vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t5_gpn fine_t5_gp fine_t5 vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t5_gnp fine_t5_gn fine_t5_gp vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t5_gnn fine_t5_gn fine_t5_gp vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t2_gpp fine_t2_gp fine_t2 vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t2_gpn fine_t2_gp fine_t2 vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t2_gnp fine_t2_gn fine_t2_gp vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t2_gnn fine_t2_gn fine_t2_gp vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t6_gpp fine_t6_gp fine_t6 vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t6_gpn fine_t6_gp fine_t6 vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t6_gnp fine_t6_gn fine_t6_gp vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t6_gnn fine_t6_gn fine_t6_gp vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t0_gpp fine_t0_gp fine_t0 vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t0_gpn fine_t0_gp fine_t0 vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t0_gnp fine_t0_gn fine_t0_gp vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t0_gnn fine_t0_gn fine_t0_gp vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t3_gpp fine_t3_gp fine_t3 vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t3_gpn fine_t3_gp fine_t3 vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t3_gnp fine_t3_gn fine_t3_gp vreg vreg pmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
+Nfine_t3_gnn fine_t3_gn fine_t3_gp vss vss nmos_lvt l=20n nfin=16 nf=4 $ four fins an LSB, so every bit's gate bounces alike
 
 * band capacitors
-* band1 switches twice band0. Switch on-resistance times capacitance is kept near 4 ps.
-Nband0s1 ring1 band0 band0_1 vss nmos_lvt l=20n nfin=16 nf=18 $ RC near 4 ps with 172 fF
-Nband0s2 ring2 band0 band0_2 vss nmos_lvt l=20n nfin=16 nf=18 $ RC near 4 ps with 172 fF
-Nband0s3 ring3 band0 band0_3 vss nmos_lvt l=20n nfin=16 nf=18 $ RC near 4 ps with 172 fF
-Nband0s4 ring4 band0 band0_4 vss nmos_lvt l=20n nfin=16 nf=18 $ RC near 4 ps with 172 fF
-Nband0s5 ring5 band0 band0_5 vss nmos_lvt l=20n nfin=16 nf=18 $ RC near 4 ps with 172 fF
+* band1 switches twice band0. Each switch is an NMOS with its gate at vreg and a PMOS with its gate at vss
+* side by side, so that one of them conducts at either end of the ring's swing whatever vdd is.
+Nband0n1 ring1 band0_gn band0_1 vss nmos_lvt l=20n nfin=16 nf=18 $ RC of a few ps with 172 fF over the lower part of the swing
+Nband0p1 ring1 band0_gp band0_1 vreg pmos_lvt l=20n nfin=16 nf=18 $ as the NMOS, over the upper part of the swing
+Nband0n2 ring2 band0_gn band0_2 vss nmos_lvt l=20n nfin=16 nf=18 $ RC of a few ps with 172 fF over the lower part of the swing
+Nband0p2 ring2 band0_gp band0_2 vreg pmos_lvt l=20n nfin=16 nf=18 $ as the NMOS, over the upper part of the swing
+Nband0n3 ring3 band0_gn band0_3 vss nmos_lvt l=20n nfin=16 nf=18 $ RC of a few ps with 172 fF over the lower part of the swing
+Nband0p3 ring3 band0_gp band0_3 vreg pmos_lvt l=20n nfin=16 nf=18 $ as the NMOS, over the upper part of the swing
+Nband0n4 ring4 band0_gn band0_4 vss nmos_lvt l=20n nfin=16 nf=18 $ RC of a few ps with 172 fF over the lower part of the swing
+Nband0p4 ring4 band0_gp band0_4 vreg pmos_lvt l=20n nfin=16 nf=18 $ as the NMOS, over the upper part of the swing
+Nband0n5 ring5 band0_gn band0_5 vss nmos_lvt l=20n nfin=16 nf=18 $ RC of a few ps with 172 fF over the lower part of the swing
+Nband0p5 ring5 band0_gp band0_5 vreg pmos_lvt l=20n nfin=16 nf=18 $ as the NMOS, over the upper part of the swing
 Cband0_1 band0_1 vss {172f*cfac}
 Cband0_2 band0_2 vss {172f*cfac}
 Cband0_3 band0_3 vss {172f*cfac}
 Cband0_4 band0_4 vss {172f*cfac}
 Cband0_5 band0_5 vss {172f*cfac}
-Nband0h1 band0_1 band0_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
-Nband0h2 band0_2 band0_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
-Nband0h3 band0_3 band0_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
-Nband0h4 band0_4 band0_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
-Nband0h5 band0_5 band0_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
-Nband1s1 ring1 band1 band1_1 vss nmos_lvt l=20n nfin=16 nf=35 $ RC near 4 ps with 343 fF
-Nband1s2 ring2 band1 band1_2 vss nmos_lvt l=20n nfin=16 nf=35 $ RC near 4 ps with 343 fF
-Nband1s3 ring3 band1 band1_3 vss nmos_lvt l=20n nfin=16 nf=35 $ RC near 4 ps with 343 fF
-Nband1s4 ring4 band1 band1_4 vss nmos_lvt l=20n nfin=16 nf=35 $ RC near 4 ps with 343 fF
-Nband1s5 ring5 band1 band1_5 vss nmos_lvt l=20n nfin=16 nf=35 $ RC near 4 ps with 343 fF
+Nband0h1 band0_1 band0_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
+Nband0h2 band0_2 band0_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
+Nband0h3 band0_3 band0_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
+Nband0h4 band0_4 band0_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
+Nband0h5 band0_5 band0_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band0 is low
+Nband1n1 ring1 band1_gn band1_1 vss nmos_lvt l=20n nfin=16 nf=35 $ RC of a few ps with 343 fF over the lower part of the swing
+Nband1p1 ring1 band1_gp band1_1 vreg pmos_lvt l=20n nfin=16 nf=35 $ as the NMOS, over the upper part of the swing
+Nband1n2 ring2 band1_gn band1_2 vss nmos_lvt l=20n nfin=16 nf=35 $ RC of a few ps with 343 fF over the lower part of the swing
+Nband1p2 ring2 band1_gp band1_2 vreg pmos_lvt l=20n nfin=16 nf=35 $ as the NMOS, over the upper part of the swing
+Nband1n3 ring3 band1_gn band1_3 vss nmos_lvt l=20n nfin=16 nf=35 $ RC of a few ps with 343 fF over the lower part of the swing
+Nband1p3 ring3 band1_gp band1_3 vreg pmos_lvt l=20n nfin=16 nf=35 $ as the NMOS, over the upper part of the swing
+Nband1n4 ring4 band1_gn band1_4 vss nmos_lvt l=20n nfin=16 nf=35 $ RC of a few ps with 343 fF over the lower part of the swing
+Nband1p4 ring4 band1_gp band1_4 vreg pmos_lvt l=20n nfin=16 nf=35 $ as the NMOS, over the upper part of the swing
+Nband1n5 ring5 band1_gn band1_5 vss nmos_lvt l=20n nfin=16 nf=35 $ RC of a few ps with 343 fF over the lower part of the swing
+Nband1p5 ring5 band1_gp band1_5 vreg pmos_lvt l=20n nfin=16 nf=35 $ as the NMOS, over the upper part of the swing
 Cband1_1 band1_1 vss {343f*cfac}
 Cband1_2 band1_2 vss {343f*cfac}
 Cband1_3 band1_3 vss {343f*cfac}
 Cband1_4 band1_4 vss {343f*cfac}
 Cband1_5 band1_5 vss {343f*cfac}
-Nband1h1 band1_1 band1_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
-Nband1h2 band1_2 band1_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
-Nband1h3 band1_3 band1_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
-Nband1h4 band1_4 band1_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
-Nband1h5 band1_5 band1_b vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
-
-* band bits inverted for the plate holds
-Nband0_invp band0_b band0 vdd vdd pmos_lvt l=20n nfin=2 $ drives five 2-fin gates
-Nband0_invn band0_b band0 vss vss nmos_lvt l=20n nfin=2 $ drives five 2-fin gates
-Nband1_invp band1_b band1 vdd vdd pmos_lvt l=20n nfin=2 $ drives five 2-fin gates
-Nband1_invn band1_b band1 vss vss nmos_lvt l=20n nfin=2 $ drives five 2-fin gates
+Nband1h1 band1_1 band1_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
+Nband1h2 band1_2 band1_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
+Nband1h3 band1_3 band1_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
+Nband1h4 band1_4 band1_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
+Nband1h5 band1_5 band1_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
 
 * fine bank
-* MOS capacitors, channel on the ring node. Every bit is built from identical 15-fin fingers and
-* weighted by nf, because a finger's fringe capacitance does not scale with nfin. The nodes differ in
-* weight because ring1 falls through the enable's series device: a capacitor is worth 13% more on ring1,
-* 1.3% more on ring2 and 1.9% less on ring5 than on ring3 and ring4. ring1 carries no bit, the binary
-* bits sit on ring2 and t0 on ring5, so that no thermometer bit is worth less than the 15 LSBs below it
-* and none more than about 16.
-Nfine_b0 ring2 fine_b0_gate ring2 vss nmos_lvt l=40n nfin=15 nf=1 $ one finger, 1 LSB
-Nfine_b1 ring2 fine_b1_gate ring2 vss nmos_lvt l=40n nfin=15 nf=2 $ 2 LSBs
-Nfine_b2 ring2 fine_b2_gate ring2 vss nmos_lvt l=40n nfin=15 nf=4 $ 4 LSBs
-Nfine_b3 ring2 fine_b3_gate ring2 vss nmos_lvt l=40n nfin=15 nf=8 $ 8 LSBs
-Nfine_t4 ring2 fine_t4_gate ring2 vss nmos_lvt l=40n nfin=15 nf=16 $ 16 fingers, one thermometer bit
-Nfine_t1 ring3 fine_t1_gate ring3 vss nmos_lvt l=40n nfin=15 nf=16 $ 16 fingers, one thermometer bit
-Nfine_t5 ring3 fine_t5_gate ring3 vss nmos_lvt l=40n nfin=15 nf=16 $ 16 fingers, one thermometer bit
-Nfine_t2 ring4 fine_t2_gate ring4 vss nmos_lvt l=40n nfin=15 nf=16 $ 16 fingers, one thermometer bit
-Nfine_t6 ring4 fine_t6_gate ring4 vss nmos_lvt l=40n nfin=15 nf=16 $ 16 fingers, one thermometer bit
-Nfine_t0 ring5 fine_t0_gate ring5 vss nmos_lvt l=40n nfin=15 nf=16 $ 16 fingers, one thermometer bit
-Nfine_t3 ring5 fine_t3_gate ring5 vss nmos_lvt l=40n nfin=15 nf=16 $ 16 fingers, one thermometer bit
-
-* fine gate filters
-* The ring pushes about 0.1 mA of displacement current into each thermometer gate, which bounced the
-* kit buffer's output and left a thermometer bit worth less than the 15 binary LSBs below it. Each gate
-* is held by a capacitor of about twelve times its own, fed through a resistor, with RC = 0.84 ns on
-* every bit so that all bits lose the same fraction.
-Rfine_t0 fine_t0 fine_t0_gate {3k*rfac}
-Rfine_t1 fine_t1 fine_t1_gate {3k*rfac}
-Rfine_t2 fine_t2 fine_t2_gate {3k*rfac}
-Rfine_t3 fine_t3 fine_t3_gate {3k*rfac}
-Rfine_t4 fine_t4 fine_t4_gate {3k*rfac}
-Rfine_t5 fine_t5 fine_t5_gate {3k*rfac}
-Rfine_t6 fine_t6 fine_t6_gate {3k*rfac}
-Rfine_b0 fine_b0 fine_b0_gate {48k*rfac}
-Rfine_b1 fine_b1 fine_b1_gate {24k*rfac}
-Rfine_b2 fine_b2 fine_b2_gate {12k*rfac}
-Rfine_b3 fine_b3 fine_b3_gate {6k*rfac}
-Cfine_t0 fine_t0_gate vss {280f*cfac}
-Cfine_t1 fine_t1_gate vss {280f*cfac}
-Cfine_t2 fine_t2_gate vss {280f*cfac}
-Cfine_t3 fine_t3_gate vss {280f*cfac}
-Cfine_t4 fine_t4_gate vss {280f*cfac}
-Cfine_t5 fine_t5_gate vss {280f*cfac}
-Cfine_t6 fine_t6_gate vss {280f*cfac}
-Cfine_b0 fine_b0_gate vss {17.5f*cfac}
-Cfine_b1 fine_b1_gate vss {35f*cfac}
-Cfine_b2 fine_b2_gate vss {70f*cfac}
-Cfine_b3 fine_b3_gate vss {140f*cfac}
+* Each bit is an NMOS capacitor, inverted over the lower part of the node's swing with its gate at vreg,
+* and a PMOS capacitor, inverted over the upper part with its gate at vss. Both are built from identical
+* 15-fin fingers at twice the minimum length, two of each an LSB, and weighted by nf, because a finger's
+* fringe capacitance does not scale with nfin. ring1 carries no bit, the binary bits and t4 sit on ring2,
+* and the other thermometer bits two to a node on ring3 to ring5.
+Nfine_b0n ring2 fine_b0_gn ring2 vss nmos_lvt l=40n nfin=15 nf=2 $ 1 LSB
+Nfine_b0p ring2 fine_b0_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=2 $ 1 LSB
+Nfine_b1n ring2 fine_b1_gn ring2 vss nmos_lvt l=40n nfin=15 nf=4 $ 2 LSBs
+Nfine_b1p ring2 fine_b1_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=4 $ 2 LSBs
+Nfine_b2n ring2 fine_b2_gn ring2 vss nmos_lvt l=40n nfin=15 nf=8 $ 4 LSBs
+Nfine_b2p ring2 fine_b2_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=8 $ 4 LSBs
+Nfine_b3n ring2 fine_b3_gn ring2 vss nmos_lvt l=40n nfin=15 nf=16 $ 8 LSBs
+Nfine_b3p ring2 fine_b3_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=16 $ 8 LSBs
+Nfine_t4n ring2 fine_t4_gn ring2 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t4p ring2 fine_t4_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t1n ring3 fine_t1_gn ring3 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t1p ring3 fine_t1_gp ring3 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t5n ring3 fine_t5_gn ring3 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t5p ring3 fine_t5_gp ring3 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t2n ring4 fine_t2_gn ring4 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t2p ring4 fine_t2_gp ring4 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t6n ring4 fine_t6_gn ring4 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t6p ring4 fine_t6_gp ring4 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t0n ring5 fine_t0_gn ring5 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t0p ring5 fine_t0_gp ring5 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t3n ring5 fine_t3_gn ring5 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t3p ring5 fine_t3_gp ring5 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
 
 * level restorer
 * AC coupling with a self-biased first inverter, so the restorer needs no dc level from the ring and
@@ -146,6 +193,7 @@ Cw_ring4 ring4 vss {cw*cfac}
 Cw_ring5 ring5 vss {cw*cfac}
 Cw_ring5_foot ring5_foot vss {cw*cfac}
 Cw_ballast_gate ballast_gate vss {cw*cfac}
+Cw_en_gate en_gate vss {cw*cfac}
 Cw_band0_1 band0_1 vss {cw*cfac}
 Cw_band0_2 band0_2 vss {cw*cfac}
 Cw_band0_3 band0_3 vss {cw*cfac}
@@ -156,19 +204,32 @@ Cw_band1_2 band1_2 vss {cw*cfac}
 Cw_band1_3 band1_3 vss {cw*cfac}
 Cw_band1_4 band1_4 vss {cw*cfac}
 Cw_band1_5 band1_5 vss {cw*cfac}
-Cw_band0_b band0_b vss {cw*cfac}
-Cw_band1_b band1_b vss {cw*cfac}
-Cw_fine_t0_gate fine_t0_gate vss {cw*cfac}
-Cw_fine_t1_gate fine_t1_gate vss {cw*cfac}
-Cw_fine_t2_gate fine_t2_gate vss {cw*cfac}
-Cw_fine_t3_gate fine_t3_gate vss {cw*cfac}
-Cw_fine_t4_gate fine_t4_gate vss {cw*cfac}
-Cw_fine_t5_gate fine_t5_gate vss {cw*cfac}
-Cw_fine_t6_gate fine_t6_gate vss {cw*cfac}
-Cw_fine_b0_gate fine_b0_gate vss {cw*cfac}
-Cw_fine_b1_gate fine_b1_gate vss {cw*cfac}
-Cw_fine_b2_gate fine_b2_gate vss {cw*cfac}
-Cw_fine_b3_gate fine_b3_gate vss {cw*cfac}
+Cw_band0_gn band0_gn vss {cw*cfac}
+Cw_band0_gp band0_gp vss {cw*cfac}
+Cw_band1_gn band1_gn vss {cw*cfac}
+Cw_band1_gp band1_gp vss {cw*cfac}
+Cw_fine_b0_gn fine_b0_gn vss {cw*cfac}
+Cw_fine_b0_gp fine_b0_gp vss {cw*cfac}
+Cw_fine_b1_gn fine_b1_gn vss {cw*cfac}
+Cw_fine_b1_gp fine_b1_gp vss {cw*cfac}
+Cw_fine_b2_gn fine_b2_gn vss {cw*cfac}
+Cw_fine_b2_gp fine_b2_gp vss {cw*cfac}
+Cw_fine_b3_gn fine_b3_gn vss {cw*cfac}
+Cw_fine_b3_gp fine_b3_gp vss {cw*cfac}
+Cw_fine_t4_gn fine_t4_gn vss {cw*cfac}
+Cw_fine_t4_gp fine_t4_gp vss {cw*cfac}
+Cw_fine_t1_gn fine_t1_gn vss {cw*cfac}
+Cw_fine_t1_gp fine_t1_gp vss {cw*cfac}
+Cw_fine_t5_gn fine_t5_gn vss {cw*cfac}
+Cw_fine_t5_gp fine_t5_gp vss {cw*cfac}
+Cw_fine_t2_gn fine_t2_gn vss {cw*cfac}
+Cw_fine_t2_gp fine_t2_gp vss {cw*cfac}
+Cw_fine_t6_gn fine_t6_gn vss {cw*cfac}
+Cw_fine_t6_gp fine_t6_gp vss {cw*cfac}
+Cw_fine_t0_gn fine_t0_gn vss {cw*cfac}
+Cw_fine_t0_gp fine_t0_gp vss {cw*cfac}
+Cw_fine_t3_gn fine_t3_gn vss {cw*cfac}
+Cw_fine_t3_gp fine_t3_gp vss {cw*cfac}
 Cw_restore_in restore_in vss {cw*cfac}
 Cw_restore_1 restore_1 vss {cw*cfac}
 Cw_restore_2 restore_2 vss {cw*cfac}

@@ -141,33 +141,35 @@ Nband1h4 band1_4 band1_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss
 Nband1h5 band1_5 band1_gp vss vss nmos_lvt l=20n nfin=2 $ holds the plate at vss while band1 is low
 
 * fine bank
-* Each bit is an NMOS capacitor, inverted over the lower part of the node's swing with its gate at vreg,
-* and a PMOS capacitor, inverted over the upper part with its gate at vss. Both are built from identical
+* Each bit is two NMOS capacitors. One has its channel on the node and its gate on gn, and is inverted
+* over the lower part of the node's swing while gn is at vreg. The other has its gate on the node and its
+* channel on gp, and is inverted over the upper part while gp is at vss. A PMOS in the second place, its
+* well at vreg, left ngspice with no operating point on the sparse solver. Both are built from identical
 * 15-fin fingers at twice the minimum length, two of each an LSB, and weighted by nf, because a finger's
 * fringe capacitance does not scale with nfin. ring1 carries no bit, the binary bits and t4 sit on ring2,
 * and the other thermometer bits two to a node on ring3 to ring5.
-Nfine_b0n ring2 fine_b0_gn ring2 vss nmos_lvt l=40n nfin=15 nf=2 $ 1 LSB
-Nfine_b0p ring2 fine_b0_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=2 $ 1 LSB
-Nfine_b1n ring2 fine_b1_gn ring2 vss nmos_lvt l=40n nfin=15 nf=4 $ 2 LSBs
-Nfine_b1p ring2 fine_b1_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=4 $ 2 LSBs
-Nfine_b2n ring2 fine_b2_gn ring2 vss nmos_lvt l=40n nfin=15 nf=8 $ 4 LSBs
-Nfine_b2p ring2 fine_b2_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=8 $ 4 LSBs
-Nfine_b3n ring2 fine_b3_gn ring2 vss nmos_lvt l=40n nfin=15 nf=16 $ 8 LSBs
-Nfine_b3p ring2 fine_b3_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=16 $ 8 LSBs
-Nfine_t4n ring2 fine_t4_gn ring2 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t4p ring2 fine_t4_gp ring2 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t1n ring3 fine_t1_gn ring3 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t1p ring3 fine_t1_gp ring3 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t5n ring3 fine_t5_gn ring3 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t5p ring3 fine_t5_gp ring3 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t2n ring4 fine_t2_gn ring4 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t2p ring4 fine_t2_gp ring4 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t6n ring4 fine_t6_gn ring4 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t6p ring4 fine_t6_gp ring4 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t0n ring5 fine_t0_gn ring5 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t0p ring5 fine_t0_gp ring5 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t3n ring5 fine_t3_gn ring5 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
-Nfine_t3p ring5 fine_t3_gp ring5 vreg pmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_b0d ring2 fine_b0_gn ring2 vss nmos_lvt l=40n nfin=15 nf=2 $ 1 LSB
+Nfine_b0u fine_b0_gp ring2 fine_b0_gp vss nmos_lvt l=40n nfin=15 nf=2 $ 1 LSB
+Nfine_b1d ring2 fine_b1_gn ring2 vss nmos_lvt l=40n nfin=15 nf=4 $ 2 LSBs
+Nfine_b1u fine_b1_gp ring2 fine_b1_gp vss nmos_lvt l=40n nfin=15 nf=4 $ 2 LSBs
+Nfine_b2d ring2 fine_b2_gn ring2 vss nmos_lvt l=40n nfin=15 nf=8 $ 4 LSBs
+Nfine_b2u fine_b2_gp ring2 fine_b2_gp vss nmos_lvt l=40n nfin=15 nf=8 $ 4 LSBs
+Nfine_b3d ring2 fine_b3_gn ring2 vss nmos_lvt l=40n nfin=15 nf=16 $ 8 LSBs
+Nfine_b3u fine_b3_gp ring2 fine_b3_gp vss nmos_lvt l=40n nfin=15 nf=16 $ 8 LSBs
+Nfine_t4d ring2 fine_t4_gn ring2 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t4u fine_t4_gp ring2 fine_t4_gp vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t1d ring3 fine_t1_gn ring3 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t1u fine_t1_gp ring3 fine_t1_gp vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t5d ring3 fine_t5_gn ring3 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t5u fine_t5_gp ring3 fine_t5_gp vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t2d ring4 fine_t2_gn ring4 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t2u fine_t2_gp ring4 fine_t2_gp vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t6d ring4 fine_t6_gn ring4 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t6u fine_t6_gp ring4 fine_t6_gp vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t0d ring5 fine_t0_gn ring5 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t0u fine_t0_gp ring5 fine_t0_gp vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t3d ring5 fine_t3_gn ring5 vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
+Nfine_t3u fine_t3_gp ring5 fine_t3_gp vss nmos_lvt l=40n nfin=15 nf=32 $ 16 LSBs
 
 * level restorer
 * AC coupling with a self-biased first inverter, so the restorer needs no dc level from the ring and

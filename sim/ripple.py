@@ -1,6 +1,7 @@
 """Supply ripple at the output: 2 mV on vdd through the ladder, the LDO and the DCO, shaped by the loop's error transfer."""
 
 import math
+import re
 import shutil
 
 import numpy as np
@@ -13,6 +14,7 @@ RIPPLE_FROM = 2e-9
 # The edges are read from a nanosecond after the sine starts, over exactly one of its periods.
 SETTLE = 1e-9
 AC_FROM, AC_TO = 1e6, 100e6
+TRANSIENT_OP = re.compile(r"^Note: Transient op started", re.M)
 
 
 def edge_ripple(rising, frequency, start, stop, origin=0.0):
@@ -50,13 +52,22 @@ def direct_gain(swing, vreg_over_vdd, vreg_gain, amplitude=AMPLITUDE):
     return (swing - vreg_gain * vreg_over_vdd * supply) / supply
 
 
-def swing_amplitude(vreg_over_vdd, frequencies, vreg_gain, direct, f_dco, amplitude=AMPLITUDE):
-    """Open-loop time error amplitude of the DCO for a sine on vdd, through vreg and the direct path.
+def largest_gain(gains):
+    """Largest magnitude among the direct gains found at the transients' frequencies."""
+    gains = np.atleast_1d(np.asarray(gains, dtype=complex))
+    if not len(gains) or not np.all(np.isfinite(gains)):
+        raise edges.MeasureError("no direct gain was found, or one is not a number")
+    return float(np.max(np.abs(gains)))
 
-    The direct gain's phase is known at the transients' frequencies only, so the two paths' magnitudes add."""
+
+def swing_amplitude(vreg_over_vdd, frequencies, vreg_gain, direct, f_dco, amplitude=AMPLITUDE, delay=0.0):
+    """Open-loop time error amplitude of the DCO for a sine on vdd, through vreg, the direct path to frequency and
+    the restorer's delay (s/V), which moves the edges without moving the frequency.
+
+    The direct gain's and the delay's phases are known at the transients' frequencies only, so the magnitudes add."""
     frequencies = np.asarray(frequencies, dtype=float)
     swing = (np.abs(vreg_gain * np.asarray(vreg_over_vdd)) + abs(direct)) * amplitude
-    return swing / (2 * math.pi * frequencies * f_dco)
+    return swing / (2 * math.pi * frequencies * f_dco) + abs(delay) * amplitude
 
 
 def shaped_peak_to_peak(frequencies, amplitudes, error_transfer):
@@ -70,33 +81,101 @@ def shaped_peak_to_peak(frequencies, amplitudes, error_transfer):
     return 2 * amplitudes * np.abs(error_transfer(frequencies))
 
 
+def waveform_ripple(times, values, rising, frequency, start, stop, origin=0.0):
+    """Phasor of a waveform at a ripple frequency, V in v(t) = Re{V exp(j w (t - origin))}, with its standard error.
+
+    The waveform is first averaged over each clock period between rising edges, which takes out the ring's own
+    ripple on vreg, and the means are fitted with an offset, a slope and a sine and cosine at the ripple frequency."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    rising = np.asarray(rising, dtype=float)
+    if frequency <= 0 or (stop - start) * frequency < 0.999:
+        raise edges.MeasureError("the window must hold at least one whole period of the ripple")
+    if times.shape != values.shape or len(times) < 2 or np.any(np.diff(times) <= 0):
+        raise edges.MeasureError("the waveform needs rising times and one value for each")
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 9:
+        raise edges.MeasureError(f"{len(rising)} edges in the ripple window, too few for a fit")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)])
+    at_edges = np.interp(rising, times, integral)
+    means = np.diff(at_edges) / np.diff(rising)
+    middles = (rising[1:] + rising[:-1]) / 2
+    angle = 2 * math.pi * frequency * (middles - origin)
+    basis = np.column_stack([np.ones_like(middles), middles - middles[0], np.sin(angle), np.cos(angle)])
+    solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    residual = means - basis @ solution
+    spread = math.sqrt(float(np.sum(residual ** 2)) / max(len(means) - 4, 1))
+    covariance = spread ** 2 * np.linalg.inv(basis.T @ basis)
+    return complex(solution[3], -solution[2]), math.sqrt(max(covariance[2, 2], covariance[3, 3]))
+
+
+def ring_level(values, times, start, stop):
+    """Middle of a ring node's swing over a window, where its edges are taken."""
+    inside = np.asarray(values)[(np.asarray(times) >= start) & (np.asarray(times) <= stop)]
+    if len(inside) < 2:
+        raise edges.MeasureError("no ring node record in the ripple window")
+    return (float(np.max(inside)) + float(np.min(inside))) / 2
+
+
 def transient(point, folder, codes, frequency, tmax):
-    """One ripple run: the time error phasor of clk_dco for 2 mV on vdd, and its standard error.
+    """One ripple run with 2 mV on vdd: the time error phasors of clk_dco and of the ring node that drives the
+    restorer, and the phasor of vreg, each with its standard error.
 
     The ladder's 512 devices make a run four times as costly, and its path is read by the ac run, so the transient
-    runs hold vref with a source at the tap's level."""
+    runs hold vref with a source at the tap's level. The tuning deck is run with ring1 in its record in place of
+    fine_t0."""
     start = RIPPLE_FROM + SETTLE
     stop = start + 1 / frequency
-    run = tuning.regulator_run(point, folder, codes["band"], codes["tap"], codes["word"], tmax, stop=stop + 0.1e-9,
-                               ripple=(AMPLITUDE, frequency, RIPPLE_FROM))
-    rising = edges.crossings(run["times"], run["clock"], point.vdd / 2)
-    return edge_ripple(rising, frequency, start, stop, RIPPLE_FROM)
+    folder = spice.prepare(folder, point)
+    tuning.write_params(folder, point, codes["band"], codes["tap"], codes["word"], tmax, stop + 0.1e-9,
+                        ripple=(AMPLITUDE, frequency, RIPPLE_FROM))
+    (folder / "reference.spice").write_text("vtap vref 0 {p_vtap}\n")
+    shutil.copy(spice.ROOT / "tb" / "regulator.spice", folder / "regulator.spice")
+    deck = spice.edited((spice.ROOT / "tb" / "loop_tune.sp").read_text(),
+                        [("wrdata clock.txt v(clk_dco) v(vreg) v(fine_t0)", "wrdata clock.txt v(clk_dco) v(vreg) v(xdco.ring1)")])
+    (folder / "loop_tune.sp").write_text(deck)
+    found = spice.values(spice.run(folder / "loop_tune.sp", folder, minutes=20))
+    if "clk_dco_held" not in found:
+        raise spice.SimError(f"{folder}: the ripple run printed no clk_dco_held")
+    times, (clock, vreg, ring) = edges.read_table(folder / "clock.txt", 3)
+    rising = edges.crossings(times, clock, point.vdd / 2)
+    ring_rising = edges.crossings(times, ring, ring_level(ring, times, start, stop))
+    return {"clock": edge_ripple(rising, frequency, start, stop, RIPPLE_FROM),
+            "ring": edge_ripple(ring_rising, frequency, start, stop, RIPPLE_FROM),
+            "vreg": waveform_ripple(times, vreg, rising, frequency, start, stop, RIPPLE_FROM),
+            "f_dco": (np.sum((rising >= start) & (rising <= stop)) - 1) / (np.max(rising[rising <= stop]) - np.min(rising[rising >= start]))}
 
 
 def small_signal(point, folder, codes):
-    """vreg over vdd from 1 to 100 MHz with the ladder, the LDO and the held ring, from tb/ripple_ac.sp."""
+    """vreg over vdd from 1 to 100 MHz with the ladder, the LDO and the held ring, from tb/ripple_ac.sp.
+
+    The held ring's operating point fails at some codes under either solver, so the deck runs with KLU and then
+    with SPARSE. ngspice falls back to a transient run for an operating point that it can't find, and an ac run from
+    that point has no loop gain in the LDO, so such a run does not count."""
     folder = spice.prepare(folder, point)
     tuning.write_params(folder, point, codes["band"], codes["tap"], codes["word"], 1e-12, tuning.TUNE_STOP)
     (folder / "reference.spice").write_text(tuning.ladder_line(codes["tap"]))
-    for deck in ("ripple_ac.sp", "regulator.spice"):
-        shutil.copy(spice.ROOT / "tb" / deck, folder / deck)
-    found = spice.values(spice.run(folder / "ripple_ac.sp", folder, minutes=10))
-    if "clk_dco_held" not in found:
-        raise spice.SimError(f"{folder}: the ac run printed no clk_dco_held")
-    frequencies, real, imaginary = read_ac(folder / "ripple_ac.txt")
-    if frequencies[0] > AC_FROM * 1.01 or frequencies[-1] < AC_TO * 0.99:
-        raise edges.MeasureError(f"the ac run spans {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz, not 1 to 100 MHz")
-    return frequencies, real + 1j * imaginary
+    shutil.copy(spice.ROOT / "tb" / "regulator.spice", folder / "regulator.spice")
+    deck = (spice.ROOT / "tb" / "ripple_ac.sp").read_text()
+    tried = []
+    for solver in ("klu", "sparse"):
+        (folder / "ripple_ac.sp").write_text(spice.edited(deck, [(".options sparse", f".options {solver}")]))
+        try:
+            log = spice.run(folder / "ripple_ac.sp", folder, minutes=10)
+        except spice.SimError as error:
+            tried.append(f"{solver}: {error}")
+            continue
+        if TRANSIENT_OP.search(log):
+            tried.append(f"{solver}: the operating point came from a transient run")
+            continue
+        found = spice.values(log)
+        if "clk_dco_held" not in found:
+            raise spice.SimError(f"{folder}: the ac run printed no clk_dco_held")
+        frequencies, real, imaginary = read_ac(folder / "ripple_ac.txt")
+        if frequencies[0] > AC_FROM * 1.01 or frequencies[-1] < AC_TO * 0.99:
+            raise edges.MeasureError(f"the ac run spans {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz, not 1 to 100 MHz")
+        return frequencies, real + 1j * imaginary
+    raise spice.SimError(f"{folder}: the ac run found no operating point ({'; '.join(tried)})")
 
 
 def read_ac(path):

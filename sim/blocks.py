@@ -13,8 +13,8 @@ import numpy as np
 
 from model import response
 
-from . import edges, loop, parameters, ripple, spice
-from .tuning import TUNE_START, cpu_seconds, frequency, largest_step, parallel, regulator_run, tune_point
+from . import carry, edges, loop, parameters, ripple, spice
+from .tuning import TUNE_START, cpu_seconds, frequency, largest_step, parallel, regulator_run, tap_voltage, tune_point
 
 LOW, HIGH = 3.0e9, 4.0e9
 F_REF = loop.F_REF
@@ -25,6 +25,9 @@ LAG_SWITCH, LAG_STOP, LAG_WORDS = 4e-9, 12e-9, 64
 DUTY_FROM = 2.5e-9
 PHASE_STEP = loop.PHASE_STEP
 PHASE_STEP_CYCLES = 60
+# The carry runs read each static word over 6 ns and the toggling over its last three word pairs, which is good to
+# about 0.1 LSB, at the corners of the carry row.
+CARRY_STATIC, CARRY_CYCLES, CARRY_CORNERS = 6e-9, 8, ("tt", "ss")
 
 # lovat_cal's gain step: DRIVE TDC LSBs on the proportional path at unit norm (64), the cycles that the phase takes
 # to cross SPAN LSBs, and norm = cycles x 64 x GAIN_TARGET x DRIVE / SPAN / 256 if it falls in NORM_MIN to NORM_MAX
@@ -215,27 +218,43 @@ def duty_part(point, folder, exact):
 def ripple_part(point, folder, exact, loop_16, vreg_gain):
     """Open-loop time error of the DCO for 2 mV on vdd, shaped by the loop's error transfer at 4.0 GHz.
 
-    The transient runs, with the ring running, see every path from vdd. The ac run, with the ring held, sees the
-    path through vreg only. What the transient runs see beyond it is taken as a direct gain from vdd to frequency,
-    which has no memory of its own, and the one found at the lowest run frequency is added to the ac reading over
-    the whole band, magnitude to magnitude."""
+    The transient runs, with the ring running, see every path from vdd. Each gives the time error of clk_dco, that
+    of ring1 ahead of the restorer, and the ripple on vreg. What ring1's frequency does beyond what vreg explains is
+    the direct gain from vdd to frequency, which has no memory of its own, and clk_dco less ring1 is the restorer's
+    delay. The ac run, with the ring held, sees the path through vreg only; the largest direct gain and delay found
+    are added to it over the whole band, magnitude to magnitude."""
     codes = exact[16]
-    f_dco = codes["f_run"]
     step = largest_step(1.1 * HIGH)
     jobs = [lambda fm=fm: ripple.transient(point, folder / f"ripple{fm / 1e6:.0f}", codes, fm, step) for fm in ripple.RUN_FREQUENCIES]
     transient = parallel(jobs)
     frequencies, transfer = ripple.small_signal(point, folder / "ripple_ac", codes)
     runs = np.array(ripple.RUN_FREQUENCIES)
-    phasors = np.array([one[0] for one in transient])
-    at_runs = np.interp(np.log(runs), np.log(frequencies), transfer.real) + 1j * np.interp(np.log(runs), np.log(frequencies), transfer.imag)
-    direct = ripple.direct_gain(ripple.frequency_phasor(phasors, runs, f_dco), at_runs, vreg_gain)
-    amplitude = ripple.swing_amplitude(transfer, frequencies, vreg_gain, direct[np.argmin(runs)], f_dco)
+    supply = -1j * ripple.AMPLITUDE
+    clock = np.array([one["clock"][0] for one in transient])
+    ring = np.array([one["ring"][0] for one in transient])
+    vreg = np.array([one["vreg"][0] for one in transient]) / supply
+    f_dco = np.array([one["f_dco"] for one in transient])
+    direct = ripple.direct_gain(ripple.frequency_phasor(ring, runs, f_dco), vreg, vreg_gain)
+    delay = (clock - ring) / supply
+    worst, slowest = ripple.largest_gain(direct), float(np.max(np.abs(delay)))
+    amplitude = ripple.swing_amplitude(transfer, frequencies, vreg_gain, worst, codes["f_run"], delay=slowest)
     error = lambda f: response.error_transfer(loop_16, f)
-    return {"run_frequencies": runs, "run_amplitude": np.abs(phasors), "run_error": np.array([one[1] for one in transient]),
-            "run_pp": ripple.shaped_peak_to_peak(runs, np.abs(phasors), error), "direct": direct,
-            "ac_frequencies": frequencies, "amplitude": amplitude,
-            "vreg_only": ripple.swing_amplitude(transfer, frequencies, vreg_gain, 0.0, f_dco),
+    return {"run_frequencies": runs, "run_amplitude": np.abs(clock), "run_error": np.array([one["clock"][1] for one in transient]),
+            "ring_amplitude": np.abs(ring), "vreg": vreg, "run_pp": ripple.shaped_peak_to_peak(runs, np.abs(clock), error),
+            "direct": direct, "direct_worst": worst, "delay": delay, "ac_frequencies": frequencies, "amplitude": amplitude,
+            "vreg_only": ripple.swing_amplitude(transfer, frequencies, vreg_gain, 0.0, codes["f_run"]),
             "pp": ripple.shaped_peak_to_peak(frequencies, amplitude, error)}
+
+
+def carry_part(point, folder, exact):
+    """The fine word toggled every reference cycle across two carries, at 4.0 GHz's band and tap, one run a pair."""
+    codes = exact[16]
+    vtap, tmax = tap_voltage(point.vdd, codes["tap"]), largest_step(1.1 * HIGH)
+    jobs = [lambda word=word: carry.run(point, folder / f"carry{word}", (word,), codes["band"], vtap, CARRY_STATIC, CARRY_CYCLES, tmax)
+            for word in carry.PAIRS]
+    periods = {word: one["periods"][word] for word, one in zip(carry.PAIRS, parallel(jobs))}
+    errors, lsb = carry.carry_errors(periods)
+    return {"periods": periods, "errors": errors, "lsb": lsb, "band": codes["band"], "tap": codes["tap"]}
 
 
 def divider_limit(point, folder, fmax):
@@ -315,6 +334,7 @@ def main(argv=None):
         vreg_gain = values[f"dco_b{band}_a1"] + 2 * values[f"dco_b{band}_a2"] * centre
         rippled = part("ripple", lambda: ripple_part(point, folder, exact, loop_16, vreg_gain))
         duty = part("duty", lambda: duty_part(point, folder, exact))
+        carried = part("fine carry", lambda: carry_part(point, folder / "tune", exact)) if point.name in CARRY_CORNERS else None
         stepped = part("model phase step", lambda: model_step(folder, parameter_file, lag["tau"]))
         jitter = part("jitter", lambda: jitter_part(point, folder, loop_16, dict(exact[16]))) if point.name == "ss" else None
     except (spice.SimError, edges.MeasureError) as error:
@@ -322,7 +342,7 @@ def main(argv=None):
         return 1
 
     report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, shift, loops, rows, rippled, duty, stepped,
-           jitter, vreg_gain)
+           jitter, vreg_gain, carried)
     for name, seconds in part.seconds.items():
         print(f"{name}: {seconds:.1f} CPU-s")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")
@@ -330,7 +350,7 @@ def main(argv=None):
 
 
 def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, shift, loops, rows, rippled, duty, stepped,
-           jitter, vreg_gain):
+           jitter, vreg_gain, carried=None):
     gains = tuned["gains"]
     print(f"transistor runs at {point.name} ({point.vdd} V, {point.temp:g} C): regulator and DCO with vref at the tap's dc level")
     print(f"range: band 0 at tap 127 and band 3 at tap 0, fine word 64")
@@ -361,17 +381,26 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
 
     print(f"supply ripple, 2 mV on vdd, regulator and DCO on transistors at 4.0 GHz's codes (band {exact[16]['band']}, "
           f"tap {exact[16]['tap']}, word {exact[16]['word']}), shaped by the model's error transfer at N = 16")
-    for fm, amplitude, error, pp, direct in zip(rippled["run_frequencies"], rippled["run_amplitude"], rippled["run_error"],
-                                                rippled["run_pp"], rippled["direct"]):
+    for k, fm in enumerate(rippled["run_frequencies"]):
+        direct, delay = rippled["direct"][k], rippled["delay"][k]
         print(f"  transient at {fm / 1e6:.0f} MHz (ring running, vref from a source, one ripple period): open-loop time error "
-              f"{amplitude * 1e12:.3f} +- {error * 1e12:.3f} ps, {pp * 1e12:.2f} ps pp at the output; beyond vreg "
-              f"{direct.real / 1e9:+.3f}{direct.imag / 1e9:+.3f}j GHz/V from vdd")
+              f"{rippled['run_amplitude'][k] * 1e12:.3f} +- {rippled['run_error'][k] * 1e12:.3f} ps at clk_dco, "
+              f"{rippled['run_pp'][k] * 1e12:.2f} ps pp at the output; ring1 {rippled['ring_amplitude'][k] * 1e12:.3f} ps, vreg over vdd "
+              f"{abs(rippled['vreg'][k]) * 1e3:.2f}e-3; beyond vreg {direct.real / 1e9:+.3f}{direct.imag / 1e9:+.3f}j GHz/V, "
+              f"restorer {delay.real * 1e12:+.1f}{delay.imag * 1e12:+.1f}j ps/V")
     worst = int(np.argmax(rippled["pp"]))
     at = rippled["ac_frequencies"][worst]
     print(f"  ac run (ladder in, ring held) from 1 to 100 MHz at 20 points a decade: vreg over vdd times the DCO's {vreg_gain / 1e9:.2f} "
-          f"GHz/V, plus the magnitude of the lowest transient's direct gain: worst {rippled['pp'][worst] * 1e12:.2f} ps pp at {at / 1e6:.2f} MHz "
-          f"(open loop {rippled['amplitude'][worst] * 1e12:.2f} ps, of which vreg alone {rippled['vreg_only'][worst] * 1e12:.2f} ps)")
+          f"GHz/V, plus the largest direct gain and restorer delay of the transients: worst {rippled['pp'][worst] * 1e12:.2f} ps pp at "
+          f"{at / 1e6:.2f} MHz (open loop {rippled['amplitude'][worst] * 1e12:.2f} ps, of which vreg alone {rippled['vreg_only'][worst] * 1e12:.2f} ps)")
+    print(f"direct_gain_ghz_v = {rippled['direct_worst'] / 1e9:.4f}")
     print(f"ripple_pp_ps = {max(np.max(rippled['run_pp']), np.max(rippled['pp'])) * 1e12:.3f}")
+
+    if carried is not None:
+        print(f"fine carries at 4.0 GHz's codes (band {carried['band']}, tap {carried['tap']}), regulator and DCO on transistors "
+              f"with vref from a source, the word toggled every reference cycle, fine LSB {carried['lsb'] * 1e15:.2f} fs of period")
+        for line in carry.report(carried):
+            print("  " + line if not line.startswith("carry_error_lsb") else line)
 
     print("spine buffer on transistors at 100 fF, driven by clk_dco as recorded at 3.0 and 4.0 GHz's codes: duty "
           f"{duty[12] * 100:.2f}% at {exact[12]['f_run'] / 1e9:.3f} GHz and {duty[16] * 100:.2f}% at {exact[16]['f_run'] / 1e9:.3f} GHz")

@@ -17,10 +17,15 @@ Nring5n ring1 ring5 ring5_foot vss nmos_lvt l=40n nfin=16 nf=105 $ 1680 fins for
 
 * enable
 * The last stage is a NAND with en. While en is low ring1 is held at vreg and every other node at a rail.
+* The series device's gate is at vreg while the ring runs. It is driven from en through an inverter on
+* vdd, so that while en is low its gate is held at vss by a device whose own gate is at vdd, whatever
+* vreg does on the way to the operating point; from an inverter on vreg the operating point failed.
 Nen_foot ring5_foot en_gate vss vss nmos_lvt l=20n nfin=16 nf=210 $ gate at vreg: twice the stage's device, so ring1 falls about as fast as the other nodes
 Nen_hold ring1 en vreg vreg pmos_lvt l=20n nfin=16 nf=8 $ with 4 fins the operating point failed at some vreg, see dco-operating-point.md
-Nen_gatep en_gate ballast_gate vreg vreg pmos_lvt l=20n nfin=16 nf=2 $ charges the foot's gate in about 50 ps
-Nen_gaten en_gate ballast_gate vss vss nmos_lvt l=20n nfin=16 nf=2 $ charges the foot's gate in about 50 ps
+Nen_bp en_b en vdd vdd pmos_lvt l=20n nfin=4 $ drives two gates only
+Nen_bn en_b en vss vss nmos_lvt l=20n nfin=4 $ drives two gates only
+Nen_gatep en_gate en_b vreg vreg pmos_lvt l=20n nfin=16 nf=2 $ charges the foot's gate in about 50 ps
+Nen_gaten en_gate en_b vss vss nmos_lvt l=20n nfin=16 nf=2 $ charges the foot's gate in about 50 ps
 
 * ballast
 * While the ring is held, a device with its gate at vreg draws about the ring's running current, so the
@@ -196,6 +201,7 @@ Cw_ring5 ring5 vss {cw*cfac}
 Cw_ring5_foot ring5_foot vss {cw*cfac}
 Cw_ballast_gate ballast_gate vss {cw*cfac}
 Cw_en_gate en_gate vss {cw*cfac}
+Cw_en_b en_b vss {cw*cfac}
 Cw_band0_1 band0_1 vss {cw*cfac}
 Cw_band0_2 band0_2 vss {cw*cfac}
 Cw_band0_3 band0_3 vss {cw*cfac}

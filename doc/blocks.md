@@ -19,7 +19,8 @@ Under signoff the corner, header and netlist come from signoff's environment and
 | TDC | five offsets at a 2 ps largest step, without the +160 ps range run | `tb/tdc.sp`, cut | `tdc_step`, `tdc_zero`, `tdc_paired` |
 | divider limit | one trial of N = 12 and 16 at 1.2 times the top code's frequency | `tb/div_speed.sp`, cut | `div_fmax` |
 | divider restart | N = 16 at four of the eight phases, up to the first counted edge | `tb/div.sp`, cut | `div_restart_early`, `div_restart_late` |
-| ripple | 2 mV on vdd at 50 and 100 MHz with the ring running and vref from a source, and an ac run with the ladder in and the ring held | `tb/loop_tune.sp`, `tb/ripple_ac.sp` | `ripple_pp_ps` and the gain from vdd beyond vreg |
+| ripple | 2 mV on vdd at 50 and 100 MHz with the ring running and vref from a source, and an ac run with the ladder in and the ring held | `tb/loop_tune.sp`, `tb/ripple_ac.sp` | `ripple_pp_ps`, and `direct_gain_ghz_v`, the gain from vdd to frequency beyond vreg |
+| fine carry (tt and ss) | the fine word toggled every reference cycle across 47/48 and 63/64 at 4.0 GHz's band and tap, one run a pair | `tb/dco_carry.sp` | `carry_error_lsb` |
 | duty | the spine buffer driven by the recorded clk_dco at 3.0 and 4.0 GHz | `tb/buf_dco.sp` | `duty_min_pct`, `duty_max_pct` |
 | model phase step | the real-number model's 60 ps step at N = 16 from the parameter file | `model/run.py` | the difference from `model/response.py` |
 | jitter (ss only) | the budget's kicks, frozen instants and regulator noise | `model/budget.py` | `jitter_ps` |
@@ -53,9 +54,11 @@ The bandwidth and peaking come from `model/response.py` at each N from 12 to 16.
 
 The regulator and DCO deck runs at the band, tap and fine word for 4.0 GHz, with a 2 mV sine on vdd from 2 ns. From 1 ns after the sine starts, the rising edges of clk_dco over exactly one ripple period are fitted with an offset, a mean period and a sine and cosine at the ripple frequency, which gives the open-loop time error as a phasor against the sine. A run of one period at 1 MHz would last 1 µs, so only 50 and 100 MHz are run as transients. These runs hold vref with a source at the tap's level. With the ladder's 512 devices in, the deck costs about 3.8 CPU-seconds a simulated ns against 0.9 without them, and at 50 MHz a run with the ladder in read 1.50 ps against 1.58 ps without it. The ladder's own path is read by the ac run.
 
-The rest of the band comes from an ac run of the same circuit with the ladder in and the ring held (vreg over vdd, 20 points a decade from 1 to 100 MHz), times the DCO's gain to vreg at the 4.0 GHz point from the band's curve. The held ring sees only the path through vreg, and at tt it misses most of the ripple (`doc/notes/dco-supply-direct-path.md`). What the ac run does not explain at the transients' frequencies is taken as a gain from vdd straight to frequency, with no memory of its own. The magnitude of the gain found at 50 MHz is added to the ac reading's at every frequency, because its phase is known at the transients' frequencies only, so the sum is an upper bound. Each open-loop amplitude is multiplied by the loop's error transfer at N = 16, and `ripple_pp_ps` is twice the worst of them, over the ac grid and the two transient runs.
+Each run also records ring1, ahead of the level restorer, and vreg. ring1's edges give the ring's own time error, and vreg's means over each clock period give its ripple. What ring1's frequency does beyond what that ripple explains at the band's gain to vreg is the gain from vdd straight to frequency (`direct_gain_ghz_v`, the worse of the two runs), and clk_dco's time error less ring1's is the restorer's delay, which moves the edges with vdd without moving the frequency (`doc/notes/dco-supply-direct-path.md`).
 
-For example, at tt the ac run gives 0.59 ps of open-loop time error at 10 MHz, and the gain beyond vreg found at 50 MHz (-0.92 + 0.15j GHz/V, 0.93 GHz/V in magnitude) raises it to 8.0 ps. A one-off transient at 10 MHz with the ladder in (402 CPU-seconds, not part of the bench) read 7.16 ps.
+The rest of the band comes from an ac run of the same circuit with the ladder in and the ring held (vreg over vdd, 20 points a decade from 1 to 100 MHz), times the DCO's gain to vreg at the 4.0 GHz point from the band's curve. The largest direct gain and the largest restorer delay of the two runs are added to it at every frequency, magnitude to magnitude, because their phases are known at the transients' frequencies only, so the sum is an upper bound. Each open-loop amplitude is multiplied by the loop's error transfer at N = 16, and `ripple_pp_ps` is twice the worst of them, over the ac grid and the two transient runs. The ac run must start from a true operating point. ngspice falls back to a transient for one that it can't find, and an ac run from there has no loop gain in the LDO, so the bench runs the deck under KLU and then SPARSE and refuses a run that took the fallback.
+
+For example, at tt on commit 530fa50 the runs read a gain beyond vreg of -0.011 + 0.008j GHz/V at 50 MHz and -0.025 + 0.004j at 100 MHz, and the worst ripple is 2.79 ps pp near 4 MHz, from 1.61 ps of open-loop time error of which 0.84 ps comes through vreg.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # DCO (lovat_dco)
 
-The DCO is a five-stage inverter ring supplied from vreg, with switched capacitance on its five nodes and an AC-coupled level restorer that gives a full-swing clock on vdd. The LDO sets the coarse frequency through vreg, a two-bit band adds fixed capacitance for range, and a 7-bit fine bank trims within one LDO tap. While en is low the ring is held in a fixed state and clk_dco rests at vss, so every deck that holds the DCO has a dc operating point and the ring starts the same way each time en rises.
+The DCO is a five-stage inverter ring supplied from vreg, with switched capacitance on its five nodes and an AC-coupled level restorer that gives a full-swing clock on vdd. The LDO sets the coarse frequency through vreg, a two-bit band adds fixed capacitance for range, and a 7-bit fine bank trims within one LDO tap. Every gate inside the ring's load is driven between vss and vreg by inverters of the DCO's own, so vdd reaches the ring's frequency only through the LDO. While en is low the ring is held in a fixed state and clk_dco rests at vss, so every deck that holds the DCO has a dc operating point and the ring starts the same way each time en rises.
 
 ## Ports
 
@@ -20,17 +20,21 @@ The fine word is F = 16 (number of fine_t high) + sum(fine_b_i 2^i), 0 to 127. A
 
 Each stage is an LVT inverter of 1680 fins (nfin = 16, nf = 105) at twice the minimum length, for lower flicker noise. Its size sets the ring current (6.9 mA at 4.0 GHz, tt), which is the 3 mW of the power plan. Each node carries 438 fF of fixed capacitance (430 fF on ring1, which also carries the restorer's 8 fF), which puts band 0 at F = 64 near 4.27 GHz at ss with vreg = 0.545 V.
 
+## Gate drivers
+
+The control lines come from kit buffers on vdd. Each line feeds a pair of inverters on vreg inside the DCO: the first gives the inverted bit (gp), the second the bit (gn). The band's NMOS switches and the lower fine capacitors take gn, and the band's PMOS switches, the plate holds and the upper fine capacitors' channels take gp, so nothing in the ring's load sits at vdd. A line at vdd only sets how hard the first inverter holds its output. The first cut had the band switches' gates at vdd, and their conduction near the top of the ring's swing gave the ring -0.92 GHz/V from vdd outside vreg (dco-supply-direct-path.md).
+
 ## Enable
 
-The stage that drives ring1 is a NAND: a 1680-fin NMOS with its gate on en (l = 20 nm) sits under the stage's NMOS, and a 128-fin PMOS from vreg holds ring1 high while en is low. The held state is ring1, ring3 and ring5 at vreg, ring2 and ring4 at vss. When en rises, ring1 falls and the ring runs from its first edge.
+The stage that drives ring1 is a NAND: a 3360-fin NMOS with its gate on en_gate (l = 20 nm) sits under the stage's NMOS, and a 128-fin PMOS from vreg holds ring1 high while en is low. en_gate comes from a 32-fin inverter on vreg whose input is en inverted by a 4-fin inverter on vdd. While the ring runs, en_gate sits at vreg through a PMOS whose gate is at vss, and while en is low it is held at vss by an NMOS whose gate is at vdd, whatever vreg does on the way to the operating point. The held state is ring1, ring3 and ring5 at vreg, ring2 and ring4 at vss. When en rises, ring1 falls and the ring runs from its first edge.
 
-The series device has its gate at vdd, so it is about three times as strong as the stage's device, but ring1 still falls more slowly than the other nodes and a capacitor on ring1 is worth about 13% more. The fine bank is placed around this (see below and dco-fine-bank-enable.md). The hold is far larger than leakage needs, because with 4 fins the operating point failed at some vreg (dco-operating-point.md).
+The series device's gate is at vreg, so it is built twice the size of the stage's device. With its gate at vdd, as in the first cut, it carried +0.12 GHz/V of the path from vdd. The hold is far larger than leakage needs, because with 4 fins the operating point failed at some vreg (dco-operating-point.md).
 
 A ballast of 608 fins (l = 40 nm) from vreg to vss has its gate at vreg while en is low and at vss while it is high, through an inverter on vreg. With Vgs = Vds = vreg it draws about the ring's running current (within 15% from 0.36 to 0.60 V at every corner), so the LDO sits at its working load while the ring is held and sees little step when it starts. The LDO alone at no load has no operating point that ngspice finds.
 
 ## Band
 
-Each node has an NMOS switch (288 fins for band0, 560 for band1) to 172 fF (band0) or 343 fF (band1). The switches are sized for an RC near 4 ps. While a band bit is low, each of its plates is held at vss by a 2-fin NMOS driven from the inverted bit (a 2-fin inverter on vdd in the DCO), so the plate does not drift and the ring's frequency is steady from its first nanosecond (dco-startup-drift.md). The switches pass the node fully only up to about vdd minus a threshold, so the band step is a little smaller at the top of the vreg range. The band sizes come from the two range ends, which sit at opposite corners:
+Each node has a switch to 172 fF (band0) or 343 fF (band1): an NMOS with its gate on gn and a PMOS with its gate on gp side by side (288 fins each for band0, 560 for band1). The NMOS conducts over the lower part of the node's swing and the PMOS over the upper part, whatever vdd is. While a band bit is low, each of its plates is held at vss by a 2-fin NMOS on gp, so the plate does not drift and the ring's frequency is steady from its first nanosecond (dco-startup-drift.md). The band sizes come from the two range ends, which sit at opposite corners:
 
 | end | condition | needs |
 |---|---|---|
@@ -41,17 +45,15 @@ At 0.397 V the ring runs faster hot than cold (the threshold drop wins over mobi
 
 ## Fine bank
 
-The fine capacitors are NMOS MOS capacitors with source and drain on a ring node and the gate on the control line. A gate at vdd inverts the channel over most of the node swing, and a gate at 0 leaves only the fringe. Every bit is built from the same 15-fin finger at l = 40 nm and weighted by nf (1, 2, 4, 8 and 16 fingers), because the fringe capacitance of a finger does not scale with nfin.
+Each fine bit is a pair of NMOS capacitors on a ring node. The lower one has its channel on the node and its gate on gn, and is inverted over the lower part of the swing while gn is at vreg. The upper one has its gate on the node and its channel on gp, and is inverted over the upper part of the swing while gp is at vss. Off, gn is at vss and gp at vreg, and only the fringe is left. A PMOS with its channel on the node and its gate on gp would do the upper part as well, but with its well at vreg it left the sparse solver with no operating point in the regulator's noise deck. Every bit is built from the same 15-fin finger at l = 40 nm, two fingers of each capacitor an LSB, and weighted by nf (2, 4, 8, 16 and 32 fingers of each), because the fringe capacitance of a finger does not scale with nfin. The drivers are scaled with the bit too (four fins an LSB), so the ring's displacement current bounces every bit's gate alike and every bit keeps its share. There is no filter on the gates, and a bit turns on and off within about 0.07 ns, so a carry moves the bank the same way in both directions (dco-fine-lag.md).
 
-The nodes are not worth the same. Against ring3 and ring4, a capacitor is worth 13% more on ring1, 1.3% more on ring2 and 1.9% less on ring5 (tt, 4.0 GHz point). So ring1 carries no bit, all four binary bits and t4 sit on ring2, t1 and t5 on ring3, t2 and t6 on ring4, and t0 and t3 on ring5. The 15 binary LSBs then weigh a little more than 15, and every thermometer bit a little less than 16 or about 16, so each carry F = 16k - 1 to 16k is a step of 0.5 to 1 LSB.
+Measured one bit at a time at tt (4.2 GHz, band 0, vreg 0.455 V from a source, build/runs/bits-v6-tt), the seven thermometer bits lie within 1.0% of each other on ring2 to ring5, and the 15 binary LSBs weigh 0.95 of a thermometer bit. ring1 carries no bit because the enable's series device makes its capacitance worth more (dco-fine-bank-enable.md). The binary bits and t4 sit on ring2, t1 and t5 on ring3, t2 and t6 on ring4, and t0 and t3 on ring5.
 
-Each gate is filtered by a resistor from the control line and a capacitor to vss of about twelve times the gate capacitance, scaled with the bit so that every bit has RC = 0.84 ns at tt. Without it the ring's displacement current bounced the kit buffer that drives the line and the bank was not monotonic at F = 15 to 16 (see dco-fine-bank-bounce.md). The filter delays a fine-word change by a first-order lag of 0.84 ns at tt, 1.0 ns at ss and 0.67 ns at ff, which the loop must count as latency.
-
-The relative weight of the bank grows at low vreg, where the MOS capacitors stay inverted over the whole swing. This tracks the coarse step, which also grows at low vreg.
+The pair covers less of the swing at low vreg, where the thresholds take a larger share of it, so the bank's relative weight changes little between corners (a mean step of 0.034 to 0.042% of f at the 4.0 GHz point), while the coarse step grows at low vreg. With one finger of each an LSB the fine range was only 1.71 coarse steps at the 4.0 GHz point at ff, so the bank was doubled. Gate capacitors on the fine gates drew charge from vreg at every word change and were taken out (dco-fine-gate-charge.md).
 
 ## Level restorer
 
-ring1 drives an 8 fF capacitor into an inverter on vdd whose input is held at its own trip point by a 40 kΩ feedback resistor. The restorer therefore needs no dc level from the ring and works at any vreg. Two more inverters (3 and 6 fins) square the edge and drive clk_dco. The restorer draws from vdd, not from vreg. While en is low a 4-fin PMOS pulls the restorer's input to vdd against the feedback resistor, so clk_dco rests at vss (under 0.1 mV at every corner) and the divider and spine buffer behind it have a dc state.
+ring1 drives an 8 fF capacitor into an inverter on vdd whose input is held at its own trip point by a 40 kΩ feedback resistor. The restorer therefore needs no dc level from the ring and works at any vreg. Two more inverters (3 and 6 fins) square the edge and drive clk_dco. The restorer draws from vdd, not from vreg. While en is low a 4-fin PMOS pulls the restorer's input to vdd against the feedback resistor, so clk_dco rests at vss (under 0.1 mV at every corner) and the divider and spine buffer behind it have a dc state. Being on vdd, the restorer's delay follows vdd: clk_dco's edges move against ring1's by -43 ps/V at tt, -65 at ss and -26 at ff (two dc runs 10 mV apart). That moves the output's phase, not the ring's frequency, and the blocks bench reads it apart from the gain to frequency (dco-supply-direct-path.md).
 
 ## Operating point
 
@@ -80,36 +82,53 @@ The bench needs `.options klu` (see dco-bench-solver.md). It takes about 4 CPU-m
 
 ## Results
 
-Each column is one run of `.venv/bin/python -m sim.deck tb/dco.sp --corner CORNER --out build/runs/dco/dco-CORNER`.
+Each column is one run of `.venv/bin/python -m sim.deck tb/dco.sp --corner CORNER --out build/runs/dco-v7-CORNER` on commit 530fa50, which took 373, 349 and 339 CPU-seconds at tt, ss and ff.
 
 | figure | tt (0.70 V, 25 °C) | ss (0.665 V, 125 °C) | ff (0.735 V, -40 °C) |
 |---|---|---|---|
-| clk_dco with en low (V) | 1.0e-6 | 4.6e-5 | 2.0e-8 |
-| band 0, top tap (GHz) | 6.681 | 4.274 | 10.51 |
-| band 0, bottom tap (GHz) | 2.417 | 1.831 | 3.630 |
-| band 1, top tap (GHz) | 5.702 | 3.601 | 9.140 |
-| band 1, bottom tap (GHz) | 1.925 | 1.444 | 2.941 |
-| band 2, top tap (GHz) | 4.947 | 3.087 | 8.057 |
-| band 2, bottom tap (GHz) | 1.600 | 1.191 | 2.476 |
-| band 3, top tap (GHz) | 4.336 | 2.674 | 7.159 |
-| band 3, bottom tap (GHz) | 1.366 | 1.011 | 2.133 |
-| vreg at the ring for 4.0 GHz, band 0 (V) | 0.447 | 0.519 | 0.405 |
-| ring current at 4.0 GHz (mA) | 6.875 | 8.867 | 5.661 |
-| ring power at 4.0 GHz (mW) | 3.070 | 4.598 | 2.293 |
-| clk_dco duty cycle at 4.0 GHz (%) | 49.6 | 49.2 | 49.6 |
-| 2 to 4 ns against 10 to 14 ns (%) | +0.004 | +0.011 | +0.001 |
-| steady after en (ns) | 1.01 | 1.50 | 0.75 |
-| fine step F = 0 to 1 (% of f) | 0.0261 | 0.0155 | 0.0420 |
-| fine step F = 15 to 16 (% of f) | 0.0172 | 0.0071 | 0.0317 |
-| mean fine step (% of f) | 0.0253 | 0.0152 | 0.0404 |
-| coarse (tap) step (% of f) | 0.865 | 0.474 | 1.435 |
-| fine range (% of f) | 3.208 | 1.934 | 5.131 |
-| fine range (coarse steps) | 3.709 | 4.077 | 3.574 |
-| overlap of adjacent taps (% of fine range) | 73.0 | 75.5 | 72.0 |
-| band 0 at vreg = vdd / 2 (GHz) | 1.847 | 1.503 | 2.636 |
-| duty cycle at vreg = vdd / 2 (%) | 49.7 | 49.8 | 49.4 |
+| clk_dco with en low (V) | 9.6e-7 | 4.6e-5 | 2.0e-8 |
+| band 0, top tap (GHz) | 6.672 | 4.317 | 10.38 |
+| band 0, bottom tap (GHz) | 2.409 | 1.842 | 3.581 |
+| band 1, top tap (GHz) | 5.594 | 3.565 | 8.889 |
+| band 1, bottom tap (GHz) | 1.974 | 1.493 | 2.996 |
+| band 2, top tap (GHz) | 4.781 | 3.008 | 7.734 |
+| band 2, bottom tap (GHz) | 1.659 | 1.242 | 2.564 |
+| band 3, top tap (GHz) | 4.135 | 2.572 | 6.793 |
+| band 3, bottom tap (GHz) | 1.418 | 1.052 | 2.223 |
+| vreg at the ring for 4.0 GHz, band 0 (V) | 0.447 | 0.516 | 0.407 |
+| ring current at 4.0 GHz (mA) | 6.972 | 8.878 | 5.802 |
+| ring power at 4.0 GHz (mW) | 3.117 | 4.578 | 2.359 |
+| clk_dco duty cycle at 4.0 GHz (%) | 49.6 | 49.3 | 49.6 |
+| 2 to 4 ns against 10 to 14 ns (%) | +0.000 | +0.000 | +0.000 |
+| steady after en (ns) | 0.41 | 0.40 | 0.43 |
+| fine step F = 0 to 1 (% of f) | 0.0373 | 0.0347 | 0.0429 |
+| fine step F = 15 to 16 (% of f) | 0.0315 | 0.0302 | 0.0344 |
+| mean fine step (% of f) | 0.0368 | 0.0339 | 0.0416 |
+| coarse (tap) step (% of f) | 0.864 | 0.482 | 1.416 |
+| fine range (% of f) | 4.667 | 4.302 | 5.288 |
+| fine range (coarse steps) | 5.40 | 8.92 | 3.74 |
+| overlap of adjacent taps (% of fine range) | 81.5 | 88.8 | 73.2 |
+| band 0 at vreg = vdd / 2 (GHz) | 1.841 | 1.511 | 2.603 |
+| duty cycle at vreg = vdd / 2 (%) | 49.8 | 49.9 | 49.6 |
 
-Against the budgets: band 0 reaches 4.27 GHz at ss with vreg = 0.545 V (4.0 needed, and 4.0 GHz takes 0.519 V at the ring), band 3 stays at 2.13 GHz at ff with vreg = 0.397 V (3.0 allowed), the largest fine step is 0.042% at ff (0.05% allowed), the fine range is at least 3.57 coarse steps (1.33 needed, so adjacent taps overlap by at least 72%), the restorer runs at vreg = vdd / 2 with its duty cycle within 0.6% of 50%, and the frequency from 2 to 4 ns is within 0.011% of that from 10 to 14 ns (0.1% allowed). The ring takes 3.07 mW at 4.0 GHz at tt, about 2% over the 3 mW of the power plan. Every band spans more than a factor of 2.5 over the taps at every corner, so adjacent bands overlap widely. Band 0 alone covers 3.0 to 4.0 GHz at tt and ss. At ff band 0 bottoms out at 3.63 GHz, so 3.0 GHz takes band 2 or 3 (band 1 reaches only 2.94 GHz at its bottom tap).
+Against the budgets: band 0 reaches 4.32 GHz at ss with vreg = 0.545 V (4.0 needed, and 4.0 GHz takes 0.516 V at the ring), band 3 stays at 2.22 GHz at ff with vreg = 0.397 V (3.0 allowed), the largest fine step measured is 0.043% at ff (0.05% allowed), the fine range is at least 3.74 coarse steps (1.33 needed), the restorer runs at vreg = vdd / 2 with its duty cycle within 0.5% of 50%, and the frequency from 2 to 4 ns is within 0.001% of that from 10 to 14 ns (0.1% allowed). The ring takes 3.12 mW at 4.0 GHz at tt, about 4% over the 3 mW of the power plan. Every band spans more than a factor of 2.5 over the taps at every corner, so adjacent bands overlap widely. Band 0 alone covers 3.0 to 4.0 GHz at tt and ss. At ff band 0 bottoms out at 3.58 GHz, so 3.0 GHz takes band 2 or 3 (band 1 reaches 3.00 GHz only at its bottom tap).
+
+The carries F = 16k - 1 to 16k are steps of 0.8 to 1.2 LSB. The carry bench (below) read the static words 47 and 48 at 0.0426% of f apart at tt and 0.0364% at ss, and 63 to 64 at 0.028% and 0.030%.
+
+## Carry bench
+
+`.venv/bin/python -m sim.carry --corner CORNER` runs tb/dco_carry.sp, the LDO and DCO with vref from a source and every line from a kit buffer, in band 0 at the level of vref that gives 4.0 GHz at F = 64 (found by the deck in four short runs). For each pair (47 and 48, 63 and 64) one run holds word a, then word b, then toggles between them every 4 ns for 40 reference cycles. sim/carry.py reads the mean period of each static word over 12 ns, from 4 ns after the start or after the step to b so that the LDO has settled, and of the toggling from its second pair to its last, where both ends sit at the same point of the toggling. The figure is the toggling's period less the mean of the two static periods, in fine LSBs of period taken from word 47 to word 64 across both runs. A largest step of 4.5 ps gives 50 steps a cycle.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| vref for 4.0 GHz at F = 64 (V) | 0.4495 | 0.5182 | |
+| fine LSB (fs of period) | 91.00 | 84.07 | |
+| words 47 and 48 (LSB) | +0.016 | +0.014 | within 0.5 |
+| words 63 and 64 (LSB) | +0.053 | -0.038 | within 0.5 |
+| `carry_error_lsb` | 0.053 | 0.038 | at most 0.5 |
+| cpu_s | 493.7 | 422.5 | |
+
+Each column is one run on commit 530fa50. The DCO of commit d161109, with its gate filters, read -4.64 and -4.66 LSB on the same deck at tt (365 CPU-seconds, build/runs/carry-old-tt): the binary bits turned off 1.27 ns before the thermometer bit turned on (dco-fine-lag.md). The blocks bench's shorter case (static words over 6 ns, three toggled pairs) read 0.049 LSB at tt and 0.073 LSB at ss on the same commit.
 
 ## Blocks bench
 

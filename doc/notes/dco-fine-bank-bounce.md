@@ -22,3 +22,5 @@ The fine capacitors are NMOS MOS capacitors with the gate on the control line. E
 Every fine gate now has its own RC filter inside the DCO: a resistor from the control line and a capacitor of about ten times the gate's capacitance to vss. The resistor and capacitor are scaled with the bit weight, so every bit has the same RC (0.84 ns at tt) and loses the same fraction of its capacitance. The bits are also built from identical 15-fin fingers and weighted by nf, since a finger's fringe capacitance does not scale with nfin.
 
 The filter adds a first-order lag of 0.84 ns (1.0 ns at ss, 0.67 ns at ff, from rfac and cfac) between a fine-word change and the frequency. The band lines are not filtered.
+
+The filters have since been replaced. Every fine gate now has its own driver on vreg, sized with the bit, so no kit buffer sees the bounce and a word change takes effect within about 0.07 ns (dco-fine-lag.md, dco-supply-direct-path.md).

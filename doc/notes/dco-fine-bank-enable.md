@@ -26,3 +26,5 @@ ring1 now carries no fine bit. The same measure on the other nodes showed smalle
 | ff | 0.0420 | 0.0317 | 0.0404 |
 
 Each row is `.venv/bin/python -m sim.deck tb/dco.sp --corner CORNER --out build/runs/dco/dco-CORNER`.
+
+The series device now has its gate at vreg and twice the fins (dco-supply-direct-path.md). Measured one bit at a time at tt, the thermometer bits on ring2 to ring5 then lie within 0.8% of each other (dco-design.md).

@@ -18,7 +18,7 @@ Behind an off band switch the plate had no dc path. The operating point left it 
 
 ## Fix
 
-Each plate has a 2-fin NMOS to vss driven by the inverted band bit (`Nband0h1` to `Nband1h5`), so an off plate sits at vss from the operating point on. The ring is held by en through the operating point and released at 100 ps (see dco-operating-point.md).
+Each plate has a 2-fin NMOS to vss driven by the inverted band bit (`Nband0h1` to `Nband1h5`, now on the band's gp line at vreg), so an off plate sits at vss from the operating point on. The ring is held by en through the operating point and released at 100 ps (see dco-operating-point.md).
 
 tb/dco.sp now runs the 4.0 GHz point of band 0 (F = 64, the band 0 and band 1 plates both off) for 14 ns and compares the mean frequency from 2 to 4 ns with that from 10 to 14 ns. It also gives the time from en crossing vdd / 2 to the last period that differs from the late mean by more than 0.1%.
 

@@ -79,9 +79,11 @@ module lovat_dco_model (
           continue;
         end
 
-        // A negative kick is taken at most 40% of a half period an edge, so no edge is lost
-        // and the divider's count holds.
-        step = kick < -0.2 / frequency ? -0.2 / frequency : kick;
+        // A negative kick is taken at most 10% of a half period an edge, so a period
+        // shortens by at most 10% and stays below the divider's limit (the blocks bench
+        // writes div_fmax at 1.2 times the top code's frequency or above): no edge is lost
+        // and the divider's count holds. At 40% the divider model skipped an edge at ss.
+        step = kick < -0.05 / frequency ? -0.05 / frequency : kick;
         kick -= step;
         edge_at += 0.5 / frequency + step;
         if (edge_at > seconds()) #((edge_at - seconds()) * 1e9);

@@ -90,7 +90,7 @@ module lovat_regs (
 
   // The ratio resets to the ring's fine LSBs a tap at tt, its coarse step over its
   // mean fine step at 4.0 GHz in band 0, rather than a round number.
-  localparam logic [6:0] RATIO_RESET = 7'd34;
+  localparam logic [6:0] RATIO_RESET = 7'd23;
 
   // reset values: a cold start at N = 16
   localparam logic [31:0] CTRL_RESET     = 32'h0000_0001;

@@ -20,8 +20,11 @@ xline_ldo vss vdd ldo_level ldo_en BUFx2_ASAP7_75t_L
 xldo vref ldo_en vreg vdd vss lovat_ldo
 ven en_level 0 0
 
-* KLU breaks .noise. The 1 pS shunt lets gmin and source stepping through on this deck, as in tb/ldo.sp.
-.options sparse rshunt=1e12
+* KLU breaks .noise. A 100 pS shunt on every node lets source stepping through to a true operating point: with
+* the held DCO's fine bank driven from vreg, 1 pS left gmin and source stepping failing at ss and the run fell
+* back to a transient. Against the 33 Mohm filter resistor the shunt pulls vref down by 0.33% (about 1.7 mV
+* at ss), which moves the regulator's bias, not its noise sources.
+.options sparse rshunt=1e10
 
 .control
 set filetype=ascii

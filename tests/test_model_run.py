@@ -133,7 +133,7 @@ def test_preset_lines_give_a_run_that_never_locks_its_record_length():
 
 
 def test_reset_ratio_comes_from_the_register_block(tmp_path, monkeypatch):
-    assert logic_bench.reset_ratio() == 34
+    assert logic_bench.reset_ratio() == 23
     (tmp_path / "rtl").mkdir()
     (tmp_path / "rtl" / "lovat_regs.sv").write_text("module lovat_regs; endmodule\n")
     monkeypatch.setattr(logic_bench, "ROOT", tmp_path)

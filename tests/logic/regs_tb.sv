@@ -122,7 +122,7 @@ module regs_tb;
                  bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && gear_kp == 1 && gear_ki == 3 &&
                  gear_cycles == 64 && norm_enable && norm == 64 &&
                  fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_outer == 8 && fd_sleep == 1024 &&
-                 window_low == 32 && window_high == 95 && ratio_up == 34 && ratio_down == 34 && lock_window == 3 &&
+                 window_low == 32 && window_high == 95 && ratio_up == 23 && ratio_down == 23 && lock_window == 3 &&
                  lock_count == 32 && slip_limit == 2 && saturation_limit == 4);
     result.check("no pulses after reset", ndiv_loads == 0 && restarts == 0 && ratio_loads == 0);
 

@@ -1,6 +1,6 @@
 # Co-simulation of the logic
 
-The loop decks run the logic inside ngspice as a d_cosim instance. The model is `lovat_cosim`, a wrapper around `lovat_logic` with one input vector `din[143:0]` and one output vector `dout[168:0]`. Verilator builds it into `build/cosim/lovat_cosim.so`:
+The loop decks run the logic inside ngspice as a d_cosim instance. The model is `lovat_cosim`, a wrapper around `lovat_logic` with one input vector `din[156:0]` and one output vector `dout[168:0]`. Verilator builds it into `build/cosim/lovat_cosim.so`:
 
 ```
 rtl/build_cosim.sh
@@ -23,9 +23,9 @@ Inputs pass an `adc_bridge` with `in_low = in_high = vdd/2` and 1 ps delays, and
 
 Every register is on the rising edge of ref_clk except the frequency detector's Gray counter, which runs on div_clk. The TDC word is registered at the ref_clk edge after the one that the TDC sampled, and the fine word changes one edge later, so a TDC sample reaches `fine_t` and `fine_b` two reference cycles after the edge that took it. The first TDC word after reset is dropped, because the TDC flops may not have sampled yet.
 
-From reset, `ldo_en` is high, `bypass` is high and band, tap and fine show the preset codes, before any ref_clk edge. In track mode the integrator is loaded with `preset_fine` at the first edge and the PI acts on the TDC sample of that edge. `bypass` falls at the `bypass_cycles`-th edge after reset (at the first edge when it is 0), and it is high again for one cycle at every tap change. `restart` comes from a flop and is high for two cycles at the end of a cold search. The PI closes two cycles after it falls.
+From reset, `ldo_en` is high, `bypass` is high and band, tap and fine show the preset codes, before any ref_clk edge. Both starts then run the sequence of `doc/logic.md`: `bypass` falls after `bypass_cycles` edges (HOLD, at least four cycles before the PI closes), a track start skips the search, `restart` comes from a flop and is high for `RESTART_CYCLES` (2) cycles, and the PI closes `CLOSE_DELAY` (2) cycles after it falls, with the integrator loaded with `preset_fine` and frozen on each saturated cycle for the 64 cycles of the slew. The PI starts in its acquisition gear (`gear_kp`, `gear_ki`, `gear_cycles`) and steps down to `kp_mant`, `kp_shift` and the tracking Ki after it. `bypass` is high again for one cycle at every tap change.
 
-The wrapper ties the inputs that `lovat_logic` gained with the loss-of-lock path and calibration (`doc/logic.md`) to their inactive values: enable high, no restart request, N load, reference loss, normalisation or ratio load, the outer deadzone at 255, the FD asleep for 4,095 cycles, and the slip and saturation rules off. The integrator at a rail and no lock within 4,096 cycles still lead to a re-entry, as they cannot be turned off. The loop decks therefore see the track start of the first landing. A run in Icarus of this `lovat_logic` and that of ee89e55 in the same behavioural loop, in track start from 60 ps early, 250 ps early and 300 ps late with a 0.2% frequency step after 6 µs (a throwaway bench, not kept), gave the same fine word, lock, bypass, restart, tap and band for all 3,000 cycles of each. The smoke deck below, run again with the library built from this `lovat_logic`, gave the same figures as before (64, 86 and 45, latency 2.008 cycles, one-hot select); its CPU time was not recorded.
+The wrapper ties the inputs that the loop decks do not drive to their inactive values: enable high, no restart request, N load, reference loss, gain step (`norm_enable` low) or ratio load, the outer deadzone at 255, the FD asleep for 4,095 cycles, and the slip and saturation rules off. The integrator at a rail and no lock within 4,096 cycles still lead to a re-entry, as they cannot be turned off. The calibration's ratio step waits for two settled 128-cycle averages of the integrator, so it cannot start within a loop deck's run. `sim/cosim.py` fills the three gear fields with the register block's reset values when a deck leaves them out.
 
 A positive e (div_clk early, DCO fast) raises the fine word, which slows the DCO.
 
@@ -69,6 +69,9 @@ A positive e (div_clk early, DCO fast) raises the fine word, which slows the DCO
 | 130:123 | fd_deadzone[7:0] | Deadzone half-width in div_clk counts |
 | 135:131 | lock_window[4:0] | Lock window in TDC LSBs |
 | 143:136 | lock_count[7:0] | Cycles in the window before lock |
+| 145:144 | gear_kp[1:0] | Acquisition gear: Kp times 2^gear_kp |
+| 148:146 | gear_ki[2:0] | Acquisition gear: Ki times 2^gear_ki |
+| 156:149 | gear_cycles[7:0] | Reference cycles in the acquisition gear after the PI closes |
 
 ## dout
 

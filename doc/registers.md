@@ -67,8 +67,8 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 | FD | 31:24 | sleep | 64 | 0 to 255 | T_dc, the FD's sleep between windows in lock, in units of 16 reference cycles |
 | HANDOVER | 6:0 | window_low | 32 | below window_high | inner window, low end |
 | HANDOVER | 14:8 | window_high | 95 | 1 to 127 | inner window, high end |
-| HANDOVER | 22:16 | ratio_up | 34 | 0 to 127 | fine LSBs per tap step up, read back as the tracked value |
-| HANDOVER | 30:24 | ratio_down | 34 | 0 to 127 | fine LSBs per tap step down, read back as the tracked value |
+| HANDOVER | 22:16 | ratio_up | 23 | 0 to 127 | fine LSBs per tap step up, read back as the tracked value |
+| HANDOVER | 30:24 | ratio_down | 23 | 0 to 127 | fine LSBs per tap step down, read back as the tracked value |
 | LOCK | 4:0 | window | 3 | 0 to 20 | lock window, in TDC LSBs |
 | LOCK | 15:8 | count | 32 | 1 to 255 | cycles in a row within the window for lock |
 | LOCK | 18:16 | slips | 2 | 0 to 7 | slips that end lock, 0 for no limit |
@@ -88,7 +88,7 @@ The state and cause codes are those of the loop core (START 0 to OFF 9, and caus
 
 A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles) and the transistor loop's Kp at tt (3 x 2^2 / 16). The acquisition gear's reset (Kp x 2 and Ki x 8 for 64 cycles) is the choice shown in `doc/logic.md`. In `tests/logic/reset_values_tb.sv` the loop core runs on the register block's reset values around the unit benches' behavioural loop, and a cold start there locked after 19,853 reference cycles at band 0, tap 52 and fine word 59. Its gain step set the norm to 144, because that DCO model's fine step is 0.008% of f where the transistor ring's is 0.025% at tt.
 
-The ratio's reset, 34 fine LSBs a tap, is the ring's own at tt. It is the DCO bench's coarse (tap) step over its mean fine step at 4.0 GHz in band 0, 0.865% over 0.0253%, from the table of results in `doc/notes/dco-design.md`. The same ratio is 31.2 at ss and 35.5 at ff. It is `RATIO_RESET` in `rtl/lovat_regs.sv`, and the logic bench reads it from there. The ratio also depends on the codes, because the coarse step grows at low vreg. At the codes that the blocks bench's parameter files give for 4.0 GHz it is about 39 at tt (band 1, tap 70), 33 at ss (band 0, tap 109) and 50 at ff (band 2, tap 35). Every start calibrates it before lock, so the reset value only sets the preload of the calibration's first tap step (`doc/logic.md`).
+The ratio's reset, 23 fine LSBs a tap, is the ring's own at tt. It is the DCO bench's coarse (tap) step over its mean fine step at 4.0 GHz in band 0, 0.864% over 0.0368% (23.5), from the table of results in `doc/notes/dco-design.md` (`tb/dco.sp` at commit 530fa50). The same ratio is 14.2 at ss and 34.0 at ff. It is `RATIO_RESET` in `rtl/lovat_regs.sv`, and the logic bench reads it from there. The ratio also depends on the codes, because the coarse step grows at low vreg. At the codes that `model/params.py` picks for 4.0 GHz from the blocks bench's parameter files of commit 50d111c it is 24.8 at tt (band 0, tap 45) and 43.0 at ff (band 0, tap 7). Every start calibrates it before lock, so the reset value only sets the preload of the calibration's first tap step (`doc/logic.md`).
 
 ## Refused writes
 

@@ -71,13 +71,13 @@ The bench therefore reads the gain from the ring itself. The ripple runs record 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain beyond vreg at 50 MHz (GHz/V) | -0.003 + 0.014j | | |
-| gain beyond vreg at 100 MHz (GHz/V) | -0.004 + 0.020j | | |
-| `direct_gain_ghz_v` | 0.020 | | |
-| restorer delay at 50 / 100 MHz (ps/V) | -10.2 / -47.9 | | |
-| `ripple_pp_ps` | 2.35 | | |
+| gain beyond vreg at 50 MHz (GHz/V) | -0.011 + 0.008j | -0.019 + 0.001j | -0.019 + 0.011j |
+| gain beyond vreg at 100 MHz (GHz/V) | -0.025 + 0.004j | -0.028 + 0.019j | -0.033 + 0.029j |
+| `direct_gain_ghz_v` | 0.0252 | 0.0340 | 0.0442 |
+| restorer delay at 50 / 100 MHz (ps/V) | -60.9 + 5.9j / -124.9 + 56.8j | -74.9 - 2.3j / -80.4 + 3.6j | -46.0 + 4.0j / -53.5 + 15.2j |
+| `ripple_pp_ps` (worst frequency) | 2.79 (3.98 MHz) | 9.22 (1.00 MHz) | 4.09 (1.41 MHz) |
 
-Each column is `.venv/bin/python -m sim.blocks --corner C --out build/blocks/C` on commit NEXT.
+Each column is one run of `.venv/bin/python -m sim.blocks --corner C --out build/blocks/C` on commit 50d111c (at ss with the regulator noise deck's shunt of `budget-vreg-noise-op.md`, which the ripple does not use). The limit is 0.1 GHz/V for the gain and 25 ps for the ripple. At ss most of the ripple comes through vreg (18.0 of 20.9 ps of open-loop time error at 1 MHz), where the LDO's rejection is lowest.
 
 ## Attempts
 
@@ -85,4 +85,5 @@ Each column is `.venv/bin/python -m sim.blocks --corner C --out build/blocks/C` 
 |---|---|---|---|
 | 1 | diagnosis: drivers moved onto a fixed supply one group at a time | -0.92 GHz/V, ripple 37.5 ps pp | d161109 |
 | 2 | band switches, fine capacitors and the enable's series device driven between vss and vreg | 0.020 GHz/V, ripple 2.35 ps pp | 74451fc |
+| 3 | the same DCO with the enable's driver on vdd and the fine bank's upper capacitors as NMOS, read from ring1 by the blocks bench | 0.025 GHz/V, ripple 2.79 ps pp (0.034 and 9.22 at ss, 0.044 and 4.09 at ff) | 50d111c |
 

@@ -98,9 +98,11 @@ resume
 delete all
 
 * 3a. A logic whose track start restarts the divider before its PI closes moves the divided clock by up to a
-* DCO period. The restarted divider's first counted edge lands near the reference edge after the one that
-* launched the restart, so the run waits for it and moves the reference once more: the edge one period
-* later, where the PI closes after c_restart_cycles, is the first judged one.
+* DCO period. The restart rises at the launching reference edge E0, and the restarted divider's first counted
+* edge lands near E1, so the run waits for it and moves the reference once more. The PI closes at E0 plus
+* c_restart_cycles and acts first on the TDC sample of the edge before, so that edge, c_restart_cycles - 2
+* periods after the landing, is the first judged one. The reference keeps running: its train is moved so
+* that its next edge comes one period before the judged one, and the logic misses no cycle.
 let now = time[length(time) - 1]
 if now < finish
   let restarted = 1
@@ -113,8 +115,8 @@ if now < finish
   if div_r < launch + c_tref / 2
     echo error: the restarted divider gave no edge by $&landed
   end
-  let judged = div_r + (c_restart_cycles - 1) * period - c_start_error
-  let td = judged - delay - c_rise / 2
+  let judged = div_r + (c_restart_cycles - 2) * period - c_start_error
+  let td = judged - c_tref - delay - c_rise / 2
   alter @vref_src[pulse] = [ 0 $&c_vdd $&td $&c_rise $&c_rise $&c_high $&c_tref ]
   let finish = judged + c_cycles * c_tref + c_tail
   stop when time > $&finish

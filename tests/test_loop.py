@@ -186,17 +186,21 @@ def test_transistor_control_places_the_first_judged_edge(tmp_path):
 
 def test_transistor_control_follows_a_divider_restart(tmp_path):
     # a restart launched by the reference edge at 16.69 ns lands the divided clock 120 ps before the next one (its
-    # source starts 10 ps before its mid-rail crossing); the judged edges start restart_cycles periods after the
-    # launch, 16 ps ahead of the restarted clock
+    # source starts 10 ps before its mid-rail crossing); the judged edges start restart_cycles - 1 periods after the
+    # launch, at the sample that the PI acts on first, 16 ps ahead of the restarted clock, and the reference runs on
+    # with no missing edge
     point = spice.corner("tt")
     launch = 8.71e-9 - 16e-12 + 2 * PERIOD
     landing = launch + PERIOD - 120e-12
     found, ref, div = _control_deck(spice.prepare(tmp_path, point), point, restart_at=launch + 0.1e-9, landing=landing - 10e-12)
     assert found["lovat_restarted"] == 1
-    expected = landing + (loop.restart_cycles() - 1) * PERIOD - 16e-12
+    expected = landing + (loop.restart_cycles() - 2) * PERIOD - 16e-12
     assert found["lovat_judged"] == pytest.approx(expected, abs=1e-12)
     judged = ref[ref >= found["lovat_judged"] - 1e-12]
     assert len(judged) == 4 and np.allclose(div[np.searchsorted(div, judged)] - judged, 16e-12, atol=1e-12)
+    running = ref[ref >= launch - 1e-12]
+    assert running[0] == pytest.approx(launch, abs=1e-12)
+    assert np.all(np.abs(np.diff(running) - PERIOD) < 0.3e-9)
 
 
 def test_restart_cycles_read_the_sequencer():

@@ -93,6 +93,16 @@ def proportional_gain(step, gain, frequency):
     return mantissa, shift, wanted
 
 
+def proportional_in_force(mantissa, shift, cycles):
+    """Fine LSBs a TDC LSB that the PI applies over a run of cycles judged periods from its closing. registers()
+    leaves the acquisition gear at the register block's reset values, and while the run lies inside gear_cycles
+    the gear multiplies Kp by 2^gear_kp."""
+    kp = mantissa * 2 ** shift / 16
+    if cycles <= cosim.DEFAULTS["gear_cycles"]:
+        kp *= 2 ** cosim.DEFAULTS["gear_kp"]
+    return kp
+
+
 def registers(tuned, mantissa, shift):
     return {"track_start": 1, "ndiv": N, "preset_band": tuned["band"], "preset_tap": tuned["tap"], "preset_fine": tuned["word"],
             "kp_mant": mantissa, "kp_shift": shift, "norm": 64, "window_low": 0, "window_high": 127, "ratio_up": 0,
@@ -270,7 +280,7 @@ def transistor(point, folder, tuned, mantissa, shift, start_error, cycles):
 def transistor_run(point, folder, tuned, mantissa, shift, step, start_error=START_ERROR, cycles=TRANSISTOR_CYCLES):
     """Reference cycles on transistors, from the lock codes and a set phase error, in one run."""
     run = transistor(point, folder, tuned, mantissa, shift, start_error, cycles)
-    kp = mantissa * 2 ** shift / 16
+    kp = proportional_in_force(mantissa, shift, cycles)
     least = max(1.5 / kp, 1.0) * step
     found = transistor_figures(run["times"], run["ref"], run["div"], run["clock"], run["word_times"], run["words"],
                                point.vdd, run["judged"], cycles, least)
@@ -332,6 +342,9 @@ def main(argv=None):
         print(f"tuning (searched on the regulator and DCO, the word on the loop's loading): band {tuned['band']}, tap "
               f"{tuned['tap']}, fine word {tuned['word']} at {tuned['f'] / 1e9:.5f} GHz, {tuned['gain'] / 1e6:.3f} MHz per fine "
               f"LSB, {tuned['runs']} runs; TDC step {step * 1e12:.2f} ps; Kp {mantissa}x2^{shift}/16 for {wanted:.3f}")
+        if "f_late" in tuned:
+            print(f"preset read after the ladder's hold switch opened: {tuned['f_late'] / 1e9:.5f} GHz at word {tuned['searched_word']} "
+                  f"against {tuned['f_searched'] / 1e9:.5f} GHz before it, so the preset word is {tuned['word']}")
         print(f"tuning_cpu_s = {tuning_cpu:.1f}")
 
         if args.full:

@@ -288,6 +288,10 @@ PRESET_ENABLE = 1.0e-9
 PRESET_CLOSED = 4.5e-9
 PRESET_OPEN = 6.0e-9
 PRESET_START, PRESET_STOP = 7.0e-9, 9.5e-9
+# The ladder's hold switch opens 8 ns after the bypass at tt and 11.6 ns at ss (ip/ladder.sp), and the charge that
+# it leaves moves vref by a few hundredths of a tap, about 0.08 mV and 0.04% of frequency at tt. The loop deck's PI
+# closes after that, so the preset's last run reads the ring from 16 ns after the opening.
+PRESET_LATE_START, PRESET_LATE_STOP = PRESET_OPEN + 16e-9, PRESET_OPEN + 18.5e-9
 # The logic drives the select lines, which stay still in every loop run, through this kit buffer.
 SELECT_DRIVER = "HB1xp67_ASAP7_75t_L"
 STAND_IN = """* next stages: the spine buffer's and the prescaler's inputs, as in tb/regulator.spice
@@ -308,7 +312,7 @@ def loaded_ladder_line(tap, driver=SELECT_DRIVER):
 
 
 def preset_run(point, folder, band, tap, word, ndiv, tmax=LOOP_STEP, stop=PRESET_STOP, ladder=True, bypass_open=PRESET_OPEN,
-               stand_in=False, driver=SELECT_DRIVER):
+               stand_in=False, driver=SELECT_DRIVER, window_from=PRESET_START):
     """One run of tb/loop_preset.sp. The other arguments change one part of the loading each, for comparison: a source in
     place of the ladder (ladder "nominal" at the tuning deck's level for the tap, "string" at the level of the ladder's
     resistors), a bypass that stays closed (bypass_open None), the stand-in load of tb/regulator.spice, and another
@@ -318,7 +322,7 @@ def preset_run(point, folder, band, tap, word, ndiv, tmax=LOOP_STEP, stop=PRESET
     folder = spice.prepare(folder, point)
     opening = bypass_open if bypass_open is not None else 2 * stop
     swallow = ndiv - 12
-    write_params(folder, point, band, tap, word, tmax, stop, window_from=PRESET_START,
+    write_params(folder, point, band, tap, word, tmax, stop, window_from=window_from,
                  extra={"p_ramp": f"{PRESET_RAMP * 1e9:g}n", "p_enable": f"{PRESET_ENABLE * 1e9:g}n", "p_open": f"{opening * 1e9:g}n"}
                  | {f"p_s{k}": point.vdd * ((swallow >> k) & 1) for k in range(3)})
     sources = {"nominal": "vtap vref 0 {p_vtap}\n", "string": f"vtap vref 0 {point.vdd * ladder_fractions()[tap]:.9g}\n"}
@@ -335,7 +339,8 @@ def preset_run(point, folder, band, tap, word, ndiv, tmax=LOOP_STEP, stop=PRESET
     if min(found["clk_dco_held"], point.vdd - found["clk_dco_held"]) > 0.05 * point.vdd:
         raise spice.SimError(f"{folder}: clk_dco rests at {found['clk_dco_held']:.3f} V while en is low, not at a rail")
     times, (clock, vreg, vref) = edges.read_table(folder / "clock.txt", 3)
-    return {"band": band, "tap": tap, "word": word, "f": frequency(times, clock, point.vdd, PRESET_START),
+    return {"band": band, "tap": tap, "word": word, "f": frequency(times, clock, point.vdd, window_from),
+            "f_early": frequency(times, clock, point.vdd, PRESET_START, PRESET_STOP),
             "f_closed": frequency(times, clock, point.vdd, PRESET_CLOSED, min(opening, stop)),
             "vreg": found["vreg_avg"], "vref": found["vref_avg"], "power": -found["ivdd"] * point.vdd, "tmax": tmax,
             "times": times, "clock": clock}
@@ -388,8 +393,27 @@ def tune(point, folder, target, loaded=False):
     kind = "loaded" if loaded else "regulator"
     final = next(one for one in records if one["deck"] == kind and (one["band"], one["tap"], one["word"]) ==
                  (found["band"], found["tap"], found["word"]))
+    if loaded:
+        found, final = settled_word(point, folder, found, ndiv, target, records)
     return found | {"ndiv": ndiv, "target": target, "loaded": loaded, "vreg": final["vreg"],
                     "power_mw": final["power"] * 1e3, "points": records}
+
+
+def settled_word(point, folder, found, ndiv, target, records):
+    """The preset word from one run of tb/loop_preset.sp at the searched word, read after the ladder's hold switch
+    has opened as well as the bypass. Where that moves the ring by half a fine LSB or more, the word moves by the
+    gain, at most two LSBs, and its frequency is the run's plus the gain times the move."""
+    band, tap, word = found["band"], found["tap"], found["word"]
+    with SLOTS:
+        late = preset_run(point, folder / f"late_b{band}_t{tap}_f{word}", band, tap, word, ndiv, stop=PRESET_LATE_STOP,
+                          window_from=PRESET_LATE_START)
+    late = {key: value for key, value in late.items() if key not in ("times", "clock")} | {"deck": "late"}
+    records.append(late)
+    step = int(round((target - late["f"]) / found["gain"]))
+    step = max(-2, min(2, step, 127 - word), -word)
+    settled = dict(found, word=word + step, f=late["f"] + step * found["gain"], searched_word=word, f_searched=found["f"],
+                   f_late=late["f"], runs=found["runs"] + 1)
+    return settled, late
 
 
 def loading(point, folder, band, tap, word, ndiv):

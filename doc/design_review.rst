@@ -31,7 +31,8 @@ it; runs marked *planned* do not exist yet and stand in ``signoff/pending``.
      - high
      - An RC filter (pole at most 10 kHz) after the tap switches, bypassed for one reference cycle at each tap
        change, and 38 dB from the LDO, so vdd reaches vreg at least 33 dB down from 1 to 10 MHz.
-     - ``tb/ladder.sp`` and ``tb/ldo.sp`` rejection; ripple row of the ``blocks`` bench (misses at tt, R24)
+     - ``tb/ladder.sp`` and ``tb/ldo.sp`` rejection; ripple row of the ``blocks`` bench (2.79, 9.22 and 4.09 ps pp at
+       tt, ss and ff on 50d111c, after R24's fix)
    * - R4
      - 10 nV/√Hz of ladder noise at vreg gives 4.4 ps rms at 4 GHz.
      - high
@@ -115,8 +116,13 @@ A second reading of the plan against the specification gave four more cases.
      - A handover at the crest of 2 mV of ripple at ff connects vref to the unfiltered tap for a cycle and holds
        about a tap's worth of ripple when the bypass opens, which decays over 16 µs.
      - high
-     - Not fixed yet. The handover bench with ripple does not exist, so the case stands on the pending list.
-     - handover bench with ripple (*planned*)
+     - Not fixed. The handover deck with ripple (``tb/ladder_handover.sp``, ladder, LDO and DCO on transistors at ff
+       and 0.735 V, a tap step at the crest of 2 mV of 1 MHz ripple) shows the case: 20 ns after the bypass opens
+       the ring runs 0.758% faster than after the same step without ripple, against 0.1%, because the bypass ties
+       vref to a tap of vdd and vref keeps the crest (1.29 mV) when it opens. A reference for the string that does
+       not follow vdd would answer it; none has been tried (``handover-ripple`` in ``signoff/pending``).
+     - ``.venv/bin/python -m sim.handover --corner ff --codes 3 48 36 --step 1``, one recorded run (1,522
+       CPU-seconds), outside CI because of its cost (``doc/notes/regulator-handover-ripple.md``)
    * - S2
      - vref starts at 0 V and charges through the 10 kHz filter, so the first search runs with no DCO clock.
      - high
@@ -216,7 +222,9 @@ below names the change that answers it and the run that shows it; runs marked *p
        of-lock rules are masked. A restart on the nearer DCO edge would move the window by half a period and centre
        it worse, so it was not built.
      - ``tb/div.sp`` restarts; ``tests/logic/restart_tb.sv`` (16 restarts from 199 ps early to 199 ps late, at most
-       13 frozen cycles); logic bench cold starts with the first divided edge at eight points from -151 to +68 ps
+       13 frozen cycles); logic bench cold starts with the first divided edge at eight points from -151 to +68 ps,
+       and since R28 track starts from 16 reference phases (``track_start_phase_00`` to ``_15``) and the model's
+       preset starts with the restart's first edge 60 ps early and late (``blocks`` bench)
    * - R20
      - The TDC counts in pairs, so its effective step is two line steps.
      - medium
@@ -248,9 +256,105 @@ below names the change that answers it and the run that shows it; runs marked *p
      - 2 mV on vdd moves the DCO's frequency by about 1.8 MHz at tt outside vreg, so the ripple reaches 37.5 ps pp
        near 2 MHz.
      - high
-     - Not fixed. With the control-line drivers moved one group at a time onto a fixed supply, the band lines carry
-       nearly all of the -0.87 MHz a mV: each band switch is an NMOS whose gate sits at vdd and conducts only in part
-       near the top of the ring's swing. A PMOS beside each switch, or band gates from a quiet supply, would remove
-       the path (``doc/notes/dco-supply-direct-path.md``).
-     - ripple row of the ``blocks`` bench at tt, ss and ff; a one-off 10 MHz transient (7.16 ps against 8.0 ps read)
-       and the driver-supply runs of the note
+     - Fixed. The band lines carried nearly all of the -0.87 MHz a mV: each band switch was an NMOS whose gate sat at
+       vdd and conducted only in part near the top of the ring's swing. Every gate in the ring's load now swings
+       between vss and vreg, driven by inverters on vreg inside the DCO: each band switch is an NMOS and a PMOS side
+       by side, each fine bit an NMOS capacitor below and one above the node, and the enable's series device has its
+       gate at vreg. The supply-path deck, rerun, gives at most 0.008 GHz/V from vdd outside vreg, and the blocks
+       bench reads the gain beyond vreg from ring1 (``doc/notes/dco-supply-direct-path.md``).
+     - ``dco_direct_gain`` row of the ``blocks`` bench (0.025, 0.034 and 0.044 GHz/V at tt, ss and ff on 50d111c,
+       against 0.1); ripple row at tt, ss and ff; ``tb/dco_supply_path.sp`` at tt, ss and ff
+
+Review of the logic, model and corners landing
+----------------------------------------------
+
+The landing with the whole logic, the real-number model, the jitter budget, the mismatch bench and the loop at ss
+and ff was read as a design review, and its loop's response was recomputed with ``model/response.py``. Each case
+below names the change that answers it and the test or run that shows it. Figures name their commit; the loop
+bench's runs of c02ec2d were made by hand with ``.venv/bin/python -m sim.loop --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R25
+     - The integral path is too slow to remove a preset error: the whole transistor loop at tt started 0.1% off its
+       preset and was within 20 ps only from 212 ns, with 24.6 ps after 160 ns.
+     - high
+     - An acquisition gear: for ``gear_cycles`` (reset 64) after the PI closes, Kp is doubled and Ki multiplied by
+       8 (LOOP fields ``gear_kp``, ``gear_ki``, ``gear_cycles``), then the tracking gains that the bandwidth and
+       peaking rows judge. Presets for runs started in lock come from ``tb/loop_preset.sp``, which loads the ring
+       as the loop deck does and runs at its 2 ps step.
+     - ``preset_lock_time`` and ``preset_lock_error`` rows of the ``blocks`` bench: the model from preset codes
+       0.1% above and below with the first divided edge 60 ps early and late, 68.0, 72.0 and 76.0 ns and 6.19, 6.85
+       and 4.32 ps at tt, ss and ff (50d111c with ``doc/notes/model-restart-kick.md``); bandwidth and peaking rows
+       in the tracking gear; ``make full-loop`` at tt (``doc/full-loop.md``)
+   * - R26
+     - Opening the ladder's bypass left vref a third of a tap off (-0.33 tap at ss, +0.40 at ff), and every
+       ten-cycle run drifted from the logic's release.
+     - high
+     - The bypass is a 168-fin switch and a 24-fin hold switch that opens later, with the charge that the first one
+       leaves drained before the second opens, so no fixed compensation has to track the channel charge. The taps
+       sit in 16 groups of 8 behind 10 MΩ group-node resistors. The sequencer opens the bypass when HOLD ends, at
+       least four cycles before the PI closes. The rest of the release step at tt and ss was the tuning (the
+       integration step, the tap's nominal level against the string's, and the bypass step itself), which the preset
+       deck of R25 removes (``doc/notes/loop-tuning.md``). The model's regulator adds the measured residual
+       (``ladder_release_v``) at every bypass opening.
+     - ``bypass_release`` row of the ``blocks`` bench (0.037, 0.056 and 0.025 tap at tt, ss and ff on 50d111c,
+       0.069 at SS/0.665 V/-40 °C and 0.028 at FF/0.665 V/125 °C in ``tb/ladder.sp``); ``transistor_hold`` row of
+       the ``loop`` bench (18.66, 18.41 and 16.07 ps at tt, ss and ff on c02ec2d, against 20); the handover with ripple of S1 misses
+   * - R27
+     - Track start never calibrated the coarse-to-fine ratio, and the reset ratio (50) was not the ring's.
+     - high
+     - The ratio is calibrated before lock after either start, after every N change and after every re-entry. Its
+       reset, 23 fine LSBs a tap, is the ring's at tt from the DCO bench (0.864% over 0.0368%,
+       ``doc/registers.md``).
+     - logic bench ``track_start_handovers_tt``, ``_ss`` and ``_ff`` on the blocks bench's files with the reset
+       ratio (three handovers each way, phase within 60 ps, lock held) and ``ndiv_16_to_15_in_track_start``, all
+       passed in ``.venv/bin/python -m model.logic_bench`` on 756ad7d (52 cases, 0 failures)
+   * - R28
+     - Track start skipped the divider restart and the integrator's slew freeze, so the first phase error fell
+       anywhere in the period.
+     - high
+     - Track start runs START, HOLD, RESTART, CLOSING and TRACK and skips only the search; the integrator freezes on
+       saturated cycles for 64 cycles after the restart.
+     - logic bench ``track_start_phase_00`` to ``_15`` (the first reference edge at 16 phases, reset
+       ``bypass_cycles``; lock within 160 ns of the restart, the error within 20 ps out to 1 µs), passed on 756ad7d;
+       the ten-cycle run follows the restart (``tb/loop_transistor.sp``, section 3a)
+   * - R29
+     - A carry in the fine word kicked the phase: the binary bits turned off 1.27 ns before the thermometer bit
+       turned on, so a dither across a carry ran fast (-4.64 LSB at tt).
+     - medium
+     - The gate filters are gone, and every fine gate is driven by its own inverter pair on vreg sized with the bit,
+       so a bit turns on and off within about 0.07 ns and the two directions differ by at most 18 ps. The model
+       keeps one lag, their mean, and carries no delay for each bit (``doc/notes/dco-fine-lag.md``).
+     - ``dco_carry`` row of the ``blocks`` bench at tt and ss (0.049 and 0.073 LSB on 50d111c, against 0.5); the
+       carry bench ``.venv/bin/python -m sim.carry`` with 40 toggled cycles (0.053 and 0.038 LSB on 530fa50)
+   * - R30
+     - The lock indicator fell at every handover of a ramp while the phase stayed within the specification.
+     - medium
+     - Lock falls only on a loss that re-enters (a slip, a long saturation, the integrator at a rail, the FD outside
+       its outer deadzone, a missing reference, an N change), and the ratio tracks the whole of each handover's
+       measured error.
+     - logic bench ramp case on round values: lock held through every handover, largest phase error 53.92 ps
+       against 60 (756ad7d)
+   * - R31
+     - The loop at every corner did not fit the run-time budget.
+     - high
+     - The loop bench runs its two runs side by side; the ten-cycle run starts from a 6.5 ns probe; the mismatch
+       bench's flop decks were cut (272, 355 and 296 CPU-seconds at tt, ss and ff). The loop bench took 4,097, 3,799
+       and 4,296 CPU-seconds at tt, ss and ff on c02ec2d, against 95 CPU-minutes (5,700), and the blocks bench 950,
+       809 and 880 on 50d111c. On a two-core machine the budget does not hold.
+     - the README's Run time table from the final clean-clone run, with each bench's ``cpu_s``
+   * - R32
+     - The tuning read the tap from a three-point curve, so some targets got no preset at some corner.
+     - medium
+     - ``sim/tuning.py`` searches the band, the tap (SAR, then single steps) and the fine word on transistor runs as
+       the logic's search does, and keeps the fine word within the inner window.
+     - loop bench tuning at tt, ss and ff; ``.venv/bin/python -m sim.tuning --ndiv 12 16 --loaded`` at each corner
+       (presets inside the inner window at every corner on 9635c76, ``doc/notes/loop-tuning.md``)

@@ -20,72 +20,79 @@ Every analog block is a transistor subcircuit with its own bench, the logic is c
 
 | bench | what it runs | corners |
 |---|---|---|
-| `blocks` (`sim/blocks.py`, `doc/blocks.md`) | every analog block on transistors, the model's parameter file from those runs, the loop rows of the model fed by them, supply ripple, spine duty and, at ss, the jitter estimate | tt, ss, ff |
-| `loop` (`sim/loop.py`) | tuning on transistors, the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors | tt |
+| `blocks` (`sim/blocks.py`, `doc/blocks.md`) | every analog block on transistors, the model's parameter file from those runs, the loop rows of the model fed by them, the model from preset codes 0.1% off, supply ripple and the gain from vdd beyond vreg, the ladder's bypass release, the fine carry (tt and ss), spine duty and, at ss, the jitter estimate | tt, ss, ff |
+| `loop` (`sim/loop.py`) | tuning on transistors, the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, side by side | tt, ss, ff |
 | `mismatch` (`sim/mismatch.py`) | the TDC's zero with the divider's output stage over 20 fixed seeds of 10 mV threshold offsets | tt, ss, ff |
-| `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 32 cases, and the Icarus reset test | none |
+| `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 52 cases, and the Icarus reset test | none |
 
-The loop bench runs at tt only in sign-off, because its two runs cost about 95 CPU-minutes a corner (`doc/notes/loop-run-cost.md`). It was run once by hand at ss and ff (`doc/notes/loop-corners.md`). Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints.
+Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints.
 
 ### The loop
 
+The loop bench's own runs, `.venv/bin/python -m sim.loop --corner C` on commit c02ec2d, the three corners side by side (`doc/notes/loop-corners.md`):
+
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lock time from a 60 ps phase error (ns) | 36.0 | 36.0 | 36.0 | at most 160 | settling run |
-| largest phase error after 160 ns (ps) | 6.7 | 10.47 | 6.17 | at most 20 | settling run |
+| lock time from a 60 ps phase error (ns) | 76.0 | 72.0 | 72.0 | at most 160 | settling run |
+| largest phase error after 160 ns (ps) | 7.36 | 10.97 | 3.87 | at most 20 | settling run |
 | divided periods that did not hold 16 DCO cycles | 0 of 10 | 0 of 10 | 0 of 10 | none | transistor run |
-| corrections of the wrong sign | 0 of 4 judged | 1 of 6 judged | 0 of 7 judged | none | transistor run |
-| analog power over the last reference period (mW) | 8.342 | 7.439 | 10.733 | at most 32 at tt | transistor run |
+| corrections of the wrong sign | 0 of 4 judged | 0 of 4 judged | 0 of 4 judged | none | transistor run |
+| largest phase error over the ten periods (ps) | 18.66 | 18.41 | 16.07 | at most 20 (project row) | transistor run |
+| analog power over the last reference period (mW) | 6.700 | 7.458 | 10.841 | at most 32 at tt | transistor run |
+| CPU seconds of the bench | 4,097 | 3,799 | 4,296 | 95 CPU-minutes a corner | |
 
-- tt: `.venv/bin/python -m sim.loop --corner tt --only settle` and `--only transistor`, before the settling deck was changed to power up from 0 V; sign-off's run of 8aaf97a, with that change, gave the same five figures. The settling run cost 3,050 CPU-seconds and the transistor run 2,853 (60.8 ns, 46.9 a simulated ns). `doc/lock_tt.png` is the settling run, made by `.venv/bin/python -m sim.plot build/loop/tt/settle doc/lock_tt.png tt`.
-- ss and ff: `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, then `--only transistor` at each (`doc/notes/loop-corners.md`). At ss the transistor run's first judged cycle (-10.7 ps, 1.5 TDC steps) left the fine word where it started, which the bench counts as a wrong sign, and the errors ran to -40.1 ps over ten periods, a drift that starts at the logic's release (its causes are in `doc/notes/regulator-release-step.md`). It cost 3,474 CPU-seconds (56.8 a simulated ns). At ff the errors ran from 15.8 to -70.6 ps (3,694 CPU-seconds, 61.2 a simulated ns).
+The settling run closes the loop from the preset codes with a behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors and the logic co-simulated, through the whole track start (HOLD, RESTART, CLOSING, the acquisition gear). The transistor run puts every analog block on transistors for ten reference cycles from 16 ps, after the logic's divider restart. `doc/lock_tt.png` is an older settling run at tt.
 
-The whole loop on transistors for 250 ns at tt (`make full-loop`, one run, `doc/full-loop.md`, `doc/lock_full_tt.png`) counted right and corrected with the right sign in every period but stayed within 20 ps only from 212 ns, with 24.6 ps after 160 ns, because the ring runs about 4 MHz above the tuning runs' figure for the preset word. That miss is in `signoff/pending`.
+The whole loop on transistors for 250 ns at tt (`make full-loop`, one run, `doc/full-loop.md`) is described there, with its command, CPU time and result.
 
 ### The logic
 
-The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, closes the PI with the integrator frozen on saturated cycles after a divider restart, calibrates the coarse-to-fine ratio and the loop gain, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift. A saturated TDC word keeps the sign of the last in-range word. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys synthesises `lovat_top` to 7,263 generic cells, 1,175 of them flops; the OpenROAD flow has not run on it yet.
+The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, or in a track start closes on the preset codes; both starts hold the ladder's bypass, restart the divider from a retimed reference edge and close the PI with the integrator frozen on saturated cycles. The PI starts in an acquisition gear (Kp x 2 and Ki x 8 for 64 cycles by reset) and then runs the tracking gains. The logic calibrates the coarse-to-fine ratio (reset 23 fine LSBs a tap, the ring's at tt) and the loop gain before lock, after an N change and after every re-entry, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift; a handover's excursion does not drop lock. A saturated TDC word keeps the sign of the last in-range word. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys (`read_slang` of `rtl/lovat_*.sv` but the co-simulation wrapper, `synth -top lovat_top`) gives 7,793 generic cells, 1,229 of them flops; the OpenROAD flow has not run on it yet.
 
-`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 13 Icarus unit benches (782 checks, 0 failures, about 140 CPU-seconds). The logic bench (`.venv/bin/python -m model.logic_bench`, about 130 CPU-seconds with the Verilator build) passes 31 of its 32 cases: cold starts at 16 reference phases, restart landings across -151 to +68 ps, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, N from 16 to 15, a forced slip, refused register writes and a search against a divider that fails above 4.2 GHz. The temperature-ramp case misses (lock falls at each of six handovers and the phase error reaches 61.3 ps against 60, `doc/notes/model-ramp-handover.md`). The reset test gives 0 unknown output bits.
+`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 13 Icarus unit benches: 793 checks, 0 failures, 68.3 CPU-seconds on 756ad7d. The logic bench (`.venv/bin/python -m model.logic_bench`, 133.9 CPU-seconds with the Verilator build on 756ad7d) passes all 52 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, and the temperature ramp on round values, which holds lock through every handover with at most 53.92 ps. The reset test gives 0 unknown output bits.
 
 ## Results
 
-The figures below come from `.venv/bin/python -m sim.blocks --corner tt` and `--corner ss`, and `signoff sim signoff/lovat.toml blocks --corner ff`, one run each (schematic, with the kit cells as described under Layout).
+The figures below come from `.venv/bin/python -m sim.blocks --corner C --out build/blocks/C` on commit 50d111c, one run a corner (at ss with the model's landing kick of `doc/notes/model-restart-kick.md` and the noise deck's shunt of `doc/notes/budget-vreg-noise-op.md`); schematic, with the kit cells as described under Layout, and the loop rows from the model fed by those runs.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| highest frequency, band 0 at tap 127 (GHz) | 6.768 | 4.315 | 10.705 | at least 4.0 |
-| lowest frequency, band 3 at tap 0 (GHz) | 1.361 | 1.031 | 2.125 | at most 3.0 |
-| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 59.04 | 69.86 | 56.41 | at least 25 |
-| bandwidth over N = 12 to 16 (MHz, model) | 7.34 to 7.51 | 7.49 to 7.68 | 7.24 to 7.36 | 4 to 14 |
-| jitter-transfer peaking (dB, model) | 0.99 | 1.00 | 0.98 | at most 2.5 |
-| added jitter for 2 mV on vdd (ps pp) | 37.5 | 12.8 | 51.7 | at most 25 |
-| spine duty at 3.0 and 4.0 GHz (%) | 49.24 to 49.29 | 48.29 to 48.60 | 49.44 to 49.51 | 45 to 55 |
-| jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms, estimate) | | 1.72 | | at most 5 |
-| CPU seconds of the bench | 784.1 | 842.6 | 692.7 | |
+| highest frequency, band 0 at tap 127 (GHz) | 6.764 | 4.360 | 10.587 | at least 4.0 |
+| lowest frequency, band 3 at tap 0 (GHz) | 1.420 | 1.075 | 2.229 | at most 3.0 |
+| least overlap of adjacent taps near 3.0 and 4.0 GHz (% of the fine range) | 79.61 | 82.71 | 67.78 | at least 25 |
+| bandwidth over N = 12 to 16 (MHz, model) | 7.04 to 7.19 | 7.00 to 7.21 | 7.03 to 7.19 | 4 to 14 |
+| jitter-transfer peaking (dB, model) | 0.96 | 0.97 | 0.96 | at most 2.5 |
+| added jitter for 2 mV on vdd (ps pp) | 2.79 | 9.22 | 4.09 | at most 25 |
+| gain from vdd to frequency beyond vreg (GHz/V) | 0.025 | 0.034 | 0.044 | at most 0.1 (project row) |
+| vref 4 ns after the bypass and its hold switch open, worst (tap steps) | 0.037 | 0.056 | 0.025 | at most 0.1 (project row) |
+| fine carry 47/48 and 63/64 toggled, worst (fine LSB) | 0.049 | 0.073 | | at most 0.5 (project row) |
+| model from presets 0.1% off: lock time / largest error after 160 ns (ns / ps) | 68.0 / 6.19 | 72.0 / 6.85 | 76.0 / 4.32 | at most 160 / 20 (project rows) |
+| spine duty at 3.0 and 4.0 GHz (%) | 49.33 to 49.62 | 48.39 to 48.61 | 49.69 to 49.93 | 45 to 55 |
+| jitter at 4.0 GHz, 10 kHz to 125 MHz (ps rms, estimate) | | 1.75 | | at most 5 |
+| CPU seconds of the bench | 949.9 | 809.2 | 879.5 | |
 
-The ripple misses at tt and ff, because vdd reaches the DCO's frequency outside the LDO (`doc/notes/dco-supply-direct-path.md`). The tuning curves at tt are in `doc/tuning_tt.png`. The jitter is an estimate from simulated sensitivities and device noise (`doc/jitter-budget.md`, `doc/phase_noise_ss.png`): at ss the ring gives 0.38 ps, vreg 1.52, the TDC's quantisation 0.56 and the fine quantisation 0.14, and the divider's and TDC's own device noise, never simulated, is carried at 0.5 ps.
+The tuning curves at tt are in `doc/tuning_tt.png`, from an earlier DCO. The jitter is an estimate from simulated sensitivities and device noise (`doc/jitter-budget.md`, `doc/phase_noise_ss.png`): at ss the ring gives 0.39 ps, vreg 1.47, the TDC's quantisation 0.57 and the fine quantisation 0.40, and the divider's and TDC's own device noise, never simulated, is carried at 0.5 ps.
 
-The mismatch bench (`.venv/bin/python -m sim.mismatch --corner tt`, and `signoff sim signoff/lovat.toml mismatch --corner ss` and `ff`) gave a worst TDC zero over 20 seeds of 6.10 ps at tt, 8.12 at ss and 4.83 at ff, against 20, for 560, 787 and 744 CPU-seconds. The kit flops' apertures move with their previous bit by 5.0 ps on the even taps and 1.5 ps on the odd ones at tt (`doc/notes/tdc-flop-hysteresis.md`).
+The mismatch bench (`signoff sim signoff/lovat.toml mismatch --corner C` at de22d47, `doc/notes/tdc-mismatch.md`) gave a worst TDC zero over 20 seeds of 6.25 ps at tt, 8.18 at ss and 5.00 at ff, against 20, for 271.6, 354.7 and 295.6 CPU-seconds. The kit flops' apertures move with their previous bit by 5.0 ps on the even taps and 1.75 ps on the odd ones at tt (`doc/notes/tdc-flop-hysteresis.md`).
 
-The block benches give the figures below, each from `.venv/bin/python -m sim.deck tb/NAME.sp --corner C` (`make bench B=NAME CORNER=C`), at schematic level.
+The block benches give the figures below, each from `.venv/bin/python -m sim.deck tb/NAME.sp --corner C` (`make bench B=NAME CORNER=C`), at schematic level. The DCO rows come from `tb/dco.sp` on commit 530fa50 (`doc/notes/dco-design.md`); the other rows come from the runs named in their block notes and were not rerun with the reworked DCO, which is the LDO bench's load.
 
 | block | figure | tt | ss | ff | budget |
 |---|---|---|---|---|---|
-| dco | band 0 top / bottom tap, F = 64 (GHz) | 6.681 / 2.417 | 4.274 / 1.831 | 10.51 / 3.630 | at least 4.0 at ss |
-| dco | band 3 top / bottom tap, F = 64 (GHz) | 4.336 / 1.366 | 2.674 / 1.011 | 7.159 / 2.133 | at most 3.0 at ff |
-| dco | ring power at 4.0 GHz (mW) | 3.07 | 4.60 | 2.29 | about 3 at tt |
-| dco | mean fine step (% of f) | 0.025 | 0.015 | 0.040 | at most 0.05 |
-| dco | fine range (coarse steps) | 3.71 | 4.08 | 3.57 | at least 1.33 |
-| dco | frequency 2 to 4 ns against 10 to 14 ns after en (%) | +0.004 | +0.011 | +0.001 | within 0.1 |
-| dco | clk_dco duty at 4.0 GHz (%) | 49.6 | 49.2 | 49.6 | near 50 |
+| dco | band 0 top / bottom tap, F = 64 (GHz) | 6.672 / 2.409 | 4.317 / 1.842 | 10.38 / 3.581 | at least 4.0 at ss |
+| dco | band 3 top / bottom tap, F = 64 (GHz) | 4.135 / 1.418 | 2.572 / 1.052 | 6.793 / 2.223 | at most 3.0 at ff |
+| dco | ring power at 4.0 GHz (mW) | 3.12 | 4.58 | 2.36 | about 3 at tt |
+| dco | mean fine step (% of f) | 0.037 | 0.034 | 0.042 | at most 0.05 |
+| dco | fine range (coarse steps) | 5.40 | 8.92 | 3.74 | at least 1.33 |
+| dco | frequency 2 to 4 ns against 10 to 14 ns after en (%) | +0.000 | +0.000 | +0.000 | within 0.1 |
+| dco | clk_dco duty at 4.0 GHz (%) | 49.6 | 49.3 | 49.6 | near 50 |
 | ldo | input-pair gm, taps 0 / 64 / 127 (mS) | 11.4 / 12.4 / 12.5 | 7.23 / 8.13 / 8.35 | 17.5 / 18.7 / 18.7 | at least 7 |
 | ldo | vdd rejection at 1 / 2.5 / 10 MHz, worst tap (dB) | 64.8 / 60.2 / 48.3 | 42.8 / 42.7 / 41.0 | 63.0 / 60.8 / 51.8 | at least 38 |
 | ldo | phase margin, worst tap (°) | 63.2 | 73.0 | 56.8 | at least 45 |
 | ldo | vreg at tap 127, ring running (mV) | 571.5 | 543.5 | 600.1 | at most 545 at ss |
 | ldo | vreg noise at 100 kHz, LDO alone (nV/√Hz) | 2.91 | 3.89 | 2.20 | at most 4 |
 | ladder | tap 0 / tap 127 (fraction of vdd) | 0.53950 / 0.82032 | 0.53987 / 0.82041 | 0.53942 / 0.82044 | 0.54 to 0.82 |
-| ladder | worst error 4 ns after the bypass opens and 4 ns after its hold switch opens (tap steps) | -0.04 | -0.06 | +0.03 | within 0.1 |
+| ladder | worst error 4 ns after the bypass opens and 4 ns after its hold switch opens (tap steps, `tb/ladder.sp`) | 0.037 | 0.056 | 0.025 | within 0.1 |
 | tdc | step / widest code (ps) | 5.28 / 5.69 | 7.24 / 7.28 | 4.01 / 4.67 | at most 8 at ss |
 | tdc | range early / late (ps) | 103.2 / 108.0 | 142.0 / 147.6 | 78.6 / 82.0 | at least 75 at ff |
 | tdc | zero (ps) | -2.2 | 1.7 | -0.6 | within 10 |
@@ -115,10 +122,10 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 
 | command | what it does |
 |---|---|
-| `make lock` (`CORNER=ss`) | builds the co-simulation library and runs the closed-loop bench at one corner, tt by default: the tuning points on transistors, the TDC bench for Kp, then the settling run and the ten-cycle transistor run side by side, about an hour and 95 CPU-minutes; sign-off runs it at tt only |
-| `make full-loop` | the whole loop on transistors for 250 ns at tt from a 60 ps phase error, about 3.3 CPU-hours; not in CI. Its one run missed the lock time and error (`doc/full-loop.md`) |
-| `make blocks` | the sign-off blocks bench at one corner, about 14 CPU-minutes |
-| `.venv/bin/python -m sim.mismatch --corner tt` | the mismatch bench at one corner, 9 to 13 CPU-minutes |
+| `make lock` (`CORNER=ss`) | builds the co-simulation library and runs the closed-loop bench at one corner, tt by default: the tuning points on transistors, the TDC bench for Kp, then the settling run and the ten-cycle transistor run side by side, 41 to 49 minutes and 63 to 72 CPU-minutes with the three corners side by side; sign-off runs it at tt, ss and ff |
+| `make full-loop` | the whole loop on transistors for 250 ns at tt from a 60 ps phase error, about 2 to 3.3 CPU-hours; not in CI (`doc/full-loop.md`) |
+| `make blocks` | the sign-off blocks bench at one corner, 13.5 to 16 CPU-minutes |
+| `.venv/bin/python -m sim.mismatch --corner tt` | the mismatch bench at one corner, 4.5 to 6 CPU-minutes |
 | `.venv/bin/python -m model.logic_bench` | the logic's self-checking bench around the model, about two minutes |
 | `.venv/bin/python -m model.run --params FILE --out DIR` | the model's 60 ps phase step from lock at N = 16, from a parameter file that `sim.blocks` writes |
 | `.venv/bin/python -m model.ramp --params F1 --params F2 --params F3` | the model's temperature ramp from block files at -40, 25 and 125 °C (no measured files exist yet) |

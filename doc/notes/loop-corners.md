@@ -1,5 +1,30 @@
 # The loop at ss and ff
 
+## The loop bench at tt, ss and ff
+
+`.venv/bin/python -m sim.loop --corner C --out build/loop/C` on commit c02ec2d, the three corners side by side with the 250 ns run of `make full-loop` beside them on the same eight cores. These are the bench's runs as sign-off makes them: the presets searched on transistors and read after the ladder's hold switch opens (`loop-preset-hold-switch.md`), the logic's track start with its divider restart (`loop-transistor-restart.md`), and the acquisition gear at its reset values.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| preset: band, tap, fine word | 0, 46, 56 | 0, 109, 78 | 3, 46, 57 | |
+| preset after the hold switch opened (GHz, at the searched word) | 3.99802 (word 57) | 3.99950 (word 78) | 3.99846 (word 58) | |
+| TDC step (ps), Kp | 5.32, 7 x 2^0 / 16 | 7.27, 5 x 2^1 / 16 | 4.07, 5 x 2^0 / 16 | |
+| settling run: lock time (ns) | 76.0 | 72.0 | 72.0 | at most 160 |
+| settling run: largest error after 160 ns (ps) | 7.36 | 10.97 | 3.87 | at most 20 |
+| ten-cycle run: errors (ps) | 17.8 to -13.1 | 17.0 to -13.9 | 15.7 to -11.4 | |
+| ten-cycle run: largest error (`transistor_hold_ps`) | 18.66 | 18.41 | 16.07 | at most 20 (project row) |
+| divided periods that did not hold 16 DCO cycles | 0 of 10 | 0 of 10 | 0 of 10 | none |
+| corrections of the wrong sign | 0 of 4 judged | 0 of 4 judged | 0 of 4 judged | none |
+| analog power over the last reference period (mW) | 6.700 | 7.458 | 10.841 | |
+| CPU seconds: tuning, settling (with the offset run), ten-cycle run | 870, 1,294, 1,933 | 708, 1,293, 1,797 | 899, 1,293, 2,104 | |
+| CPU seconds of the bench (`cpu_s`), wall time | 4,097, 46 min | 3,799, 41 min | 4,296, 49 min | 95 CPU-minutes |
+
+In every settling run the error stays at 60 to 64 ps over the first seven reference edges, while the logic runs HOLD, RESTART and CLOSING and the behavioural oscillator sits at the preset's residual offset; the acquisition gear then takes it through zero at the eleventh edge to its far side (-29.2, -30.6 and -24.3 ps at tt, ss and ff, at the fifteenth or sixteenth edge) and back within 20 ps by 72 to 76 ns. In every ten-cycle run the error rises for the two periods that the loop's latency leaves before the first correction lands, by the preset's residual offset (under half a fine LSB), and then falls through zero; the fine word moves 1 to 5 LSB the right way at each judged edge.
+
+Attempts at the ten-cycle rows on the way here, each recorded in its note: on 50d111c the reference lost two edges after the restart and ss judged one wrong sign (`loop-transistor-restart.md`); on 9635c76 tt held only 21.52 ps because the preset left out the hold switch's step, and ff stopped with no cycle judged (`loop-preset-hold-switch.md`).
+
+The runs below this section are older and were made with the bench as it then was.
+
 Sign-off now runs the loop bench at tt, ss and ff (`LOOP_CORNERS` in `sim/loop.py`), since its cost came down to about 86 CPU-minutes at tt (`loop-run-cost.md`). The runs below were made before that, by hand, with the bench as it then was: presets interpolated from three tuning points, the ten-cycle run probed at 12 ns. They have not been repeated with the present bench.
 
 To see whether the loop held at the other two corners, the bench was run once at each of them with `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, each with its own tuning runs and TDC bench.

@@ -68,3 +68,16 @@ Every preset lies inside the inner window, and none needed a tap move. The first
 - The first preset deck opened the bypass at 2 ns, before vref had settled, and the filter held it 0.35 mV high, 0.16% in frequency. The bypass now opens at 6 ns.
 - From 0 V the fine gates behind their 0.84 ns RC took about 8 ns to come within 1 mV of their levels, and the ring ran about 0.3% fast 1 to 2 ns after its release. They now start at their levels.
 - One BUFx2 shared by the 127 low select lines moved the frequency after the bypass opened by about 200 ppm against a BUFx2 each, through the bypass's switching, so each line has its own buffer as behind the logic.
+
+On the reworked DCO (gate drivers on vreg, `dco-supply-direct-path.md`), `.venv/bin/python -m sim.tuning --corner C --ndiv 12 16 --loaded` on commit 9635c76, one corner after another while the loop bench ran at the three corners beside it:
+
+| corner | N | band | tap | fine word | frequency (GHz) | off target (fine LSB) | fine gain (MHz a LSB) | runs | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 2 | 54 | 78 | 3.00045 | +0.49 | -0.918 | 14 | 317.9 |
+| tt | 16 | 0 | 46 | 57 | 4.00046 | +0.32 | -1.435 | 15 | 463.3 |
+| ss | 12 | 0 | 58 | 67 | 2.99989 | -0.12 | -0.854 | 15 | 299.9 |
+| ss | 16 | 0 | 109 | 78 | 4.00007 | +0.05 | -1.339 | 15 | 333.7 |
+| ff | 12 | 3 | 21 | 82 | 2.99982 | -0.20 | -0.918 | 14 | 357.8 |
+| ff | 16 | 3 | 46 | 58 | 4.00064 | +0.45 | -1.420 | 15 | 513.5 |
+
+Every search found a word inside the inner window. These presets were read 1 to 3.5 ns after the bypass opened, before the ladder's hold switch opens; the loop bench's presets are now read after it (`loop-preset-hold-switch.md`), which these runs do not include.

@@ -43,7 +43,7 @@ The loop bench's own runs, `.venv/bin/python -m sim.loop --corner C` on commit c
 
 The settling run closes the loop from the preset codes with a behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors and the logic co-simulated, through the whole track start (HOLD, RESTART, CLOSING, the acquisition gear). The transistor run puts every analog block on transistors for ten reference cycles from 16 ps, after the logic's divider restart. `doc/lock_tt.png` is an older settling run at tt.
 
-The whole loop on transistors for 250 ns at tt (`make full-loop`, one run, `doc/full-loop.md`) is described there, with its command, CPU time and result.
+The whole loop on transistors for 250 ns at tt (`make full-loop` on commit 50d111c, one run, 9,941 CPU-seconds, `doc/full-loop.md`) locked within 20 ps 60.0 ns from a 62.6 ps start, held 12.48 ps after 160 ns and counted 16 DCO cycles in all 62 periods. Its sign reading gave 2 wrong of 12 judged, one from the deck's placement of the reference after the restart, which was fixed after the run started, and one where the word passed back through its start word; that miss stands in `signoff/pending`.
 
 ### The logic
 

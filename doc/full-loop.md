@@ -1,21 +1,29 @@
 # The whole loop on transistors for 250 ns at tt
 
-Command: `make full-loop` (`.venv/bin/python -m sim.loop --corner tt --full --out build/loop/full-tt`), on the deck and bench of commit 14f6993, one ngspice thread. The bench tuned the oscillator on its transistors (band 1, tap 70, fine word 46, -0.796 MHz a fine LSB), read a 5.28 ps TDC step and set Kp to 3 x 2^2 / 16, then ran `tb/loop_transistor.sp` with every analog block on transistors and the logic co-simulated, from the lock codes and a 60 ps phase error, for 62 judged reference periods (N = 16).
+Command: `make full-loop` (`.venv/bin/python -m sim.loop --corner tt --full --out build/loop/full-tt`), on commit 50d111c, one ngspice thread, with the loop bench at three corners and other runs sharing the eight cores for most of its 2 hours 48 minutes. This is the design with the reworked DCO (its gate drivers on vreg), the ladder whose bypass drains its charge through a hold switch, the fine bank without gate filters, and the logic whose track start holds the bypass, restarts the divider and closes the PI in its acquisition gear.
 
-The bench's 150-minute time-out on one ngspice run would have stopped this run, so its process was paused while ngspice ran on (`notes/loop-full-run-timeout.md`). ngspice finished and wrote its record files; its log was read from the paused process's pipe, and the figures below were computed from those files by the bench's own functions (`transistor_figures`, `lock_time`, `worst_error`, `run_cost` in `sim/loop.py`), with the same arguments that `full_run` gives them.
+The bench tuned the oscillator on its transistors (band 0, tap 46, fine word 57 at 4.00046 GHz in the preset deck, -1.435 MHz a fine LSB, 850 CPU-seconds), read a 5.32 ps TDC step and set Kp to 7 x 2^0 / 16, then ran `tb/loop_transistor.sp` with every analog block on transistors and the logic co-simulated, from the preset codes, placed the reference after the logic's divider restart so that the first judged edge came 60 ps from the divided clock, and judged 62 reference periods (N = 16).
 
 | figure | value | limit of the specification |
 |---|---|---|
-| first judged phase error (ps) | 56.9 | |
-| time from the first judged edge after which the error stays within 20 ps (ns) | 212.0 | at most 160: **missed** |
-| largest error from 160 ns to the end (ps) | 24.6 | at most 20: **missed** |
+| first judged phase error (ps) | 62.6 | |
+| time from the first judged edge after which the error stays within 20 ps (ns) | 60.0 | at most 160 |
+| largest error from 160 ns to the end (ps) | 12.48 | at most 20 |
 | divided periods that did not hold 16 DCO cycles | 0 of 62 | none |
-| corrections of the wrong sign | 0 of 59 judged | none |
-| analog power over the last reference period (mW) | 8.341 | at most 32 |
-| ngspice CPU time | 11,957 s for 268.8 ns (44.5 a simulated ns, 513 time points a ns) | |
+| corrections of the wrong sign | 2 of 12 judged (bench reading, below) | none |
+| analog power over the last reference period (mW) | 6.699 | at most 32 |
+| ngspice CPU time | 9,196 s for 277.0 ns (33.2 a simulated ns, 516 time points a ns) | |
+| the bench's CPU time, tuning included | 9,941 s | |
 
-The errors (ps), one a reference period: 56.9 53.3 50.4 40.4 29.8 19.8 10.8 0.9 -6.5 -13.2 -19.0 -23.1 -25.9 -28.1 -34.2 -35.3 -36.6 -37.1 -36.9 -36.7 -35.9 -35.6 -35.4 -34.7 -34.4 -33.6 -32.6 -32.3 -31.6 -30.5 -29.5 -28.5 -28.2 -27.4 -27.1 -26.4 -26.1 -25.4 -25.0 -24.8 -24.6 -24.4 -24.2 -24.0 -23.8 -23.5 -22.8 -22.5 -22.3 -21.6 -21.3 -20.6 -20.3 -19.5 -19.2 -19.0 -18.8 -18.6 -18.4 -18.2 -18.0 -17.7 -17.5. `lock_full_tt.png` plots them (`.venv/bin/python -m sim.plot build/loop/full-tt/full.json doc/lock_full_tt.png`).
+The errors (ps), one a reference period: 62.6 64.5 66.4 68.3 51.1 35.2 15.1 -2.3 -15.5 -23.8 -28.0 -29.2 -26.1 -24.1 -20.9 -17.5 -14.1 -10.8 -8.8 -6.9 -5.1 -4.6 -2.7 -3.5 -4.6 -4.2 -5.1 -6.1 -5.7 -6.6 -6.2 -7.1 -8.2 -7.8 -8.7 -9.8 -9.4 -10.3 -11.4 -11.0 -11.9 -11.6 -12.5 -12.1 -10.3 -8.4 -6.6 -4.7 -2.8 -2.3 -1.9 -1.4 -1.0 -0.6 -0.2 -1.1 -0.7 -1.6 -2.7 -3.7 -4.7 -5.8 -5.4. They are in the run's `full.json`; `doc/lock_full_tt.png` plots the earlier run and was not redrawn.
 
-## Why it misses
+Against the earlier run (commit 14f6993: within 20 ps only from 212 ns, 24.6 ps after 160 ns), the acquisition gear pulls the error through zero by the eighth period and within 20 ps by the sixteenth, and the error after 160 ns stays within 12.5 ps. The slow swing to -12.5 ps and back over periods 20 to 55 is the integrator carrying the word while the gear's larger Ki ends after 64 cycles.
 
-The fine word settled 4 to 5 LSB above the preset word 46: the ring in the whole deck runs near 4.004 GHz at word 46, about 4 MHz above the 4.000 GHz that the tuning runs gave for it (`notes/loop-transistor-phase.md`). The proportional path pulled the error through zero by the eighth period, and the error then went to -37 ps while the integrator (Ki = Kp/64) carried the word to its new level; it came back at about 0.3 ps a period. The settling run, whose behavioural oscillator is fitted to the same tuning runs, has no such offset and locks in 36 ns. The two ways out were to tune the preset word on the whole deck's loading, or a larger integral gain; neither was tried in this run. The 0.1% was later traced to the tuning runs' largest step: trap integration at 50 steps a DCO cycle reads the ring about 0.1% slower than at the whole deck's 2 ps (`notes/loop-tuning.md`). The loop bench now takes its presets from a deck loaded as the whole deck and run at its step. This run has not been repeated since. The miss stands in `signoff/pending` as full-transistor-loop.
+## What this run does not show
+
+The run was started before two faults of the bench were found, and it carries both:
+
+- The reference lost two edges when the deck moved it after the divider's restart, and the first judged edge was one before the PI's first acted sample (`notes/loop-transistor-restart.md`). The first judged error therefore goes unanswered for one more period than the loop's own latency, and the first judged correction is 0, which the bench counts as a wrong sign. The lock time counts from that edge, so it is about one period long.
+- The preset was read before the ladder's hold switch opened, so the ring ran about 0.05 tap (1.9 ps a period) slow against it; the first four errors climb by that much (`notes/loop-preset-hold-switch.md`).
+
+The second wrong sign is at period 11 (-28.0 ps), where the word 2.5 periods later was back at the start word while the integrator carried it up from -15 LSB. The bench takes a correction as the word against the word at the start, which reads the sign of a correction only near the start of a run; over 62 periods that reading is not a sign check of each cycle. Both sign figures are listed as misses in `signoff/pending` (full-transistor-loop) until the run is repeated on the bench of commit c02ec2d, which has not been done.

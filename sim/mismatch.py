@@ -382,7 +382,7 @@ def disagreement(run, passed, failed):
 
 
 def seed_stop(nominal, lead, settle):
-    """End of a run at the given lead: the nominal run's later sample clock, moved with the lead, and the settling."""
+    """End of a run at the given lead: the nominal run's later sample clock, moved by that lead, and the settling."""
     return float(np.max(nominal["clocks"])) + lead - nominal["lead"] + settle
 
 

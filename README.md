@@ -105,16 +105,16 @@ The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 8aaf97a with an empty HOME, on this machine's eight cores, took 71 minutes 19 seconds of wall time and 215 CPU-minutes (`/usr/bin/time`: 12,824 s user, 57 s system), with the verdict SIGNOFF OPEN and 13 of 25 specification items passed; nothing else ran on the machine. That is over the 50 minutes and 200 CPU-minutes that CI is held to, and on two cores it would need about 110 minutes (`ci-run-time` in `signoff/pending`). Each bench printed its own `cpu_s`:
+`bash .ci/run` on a clean clone of commit 7f05320 in /tmp with an empty HOME, on this machine's eight cores, took 59 minutes 59 seconds of wall time and 254.8 CPU-minutes (`/usr/bin/time`: 15,239.6 s user, 47.5 s system), with the verdict SIGNOFF OPEN and 25 of 31 specification items passed. The six that failed are the ramp, model-match and flow rows of `signoff/pending`. Outside a checkout beside the specification's folder the lock comparison had nothing to compare (N/A); `signoff lock` in the project's own checkout gave LOCK PASS. For about eight minutes near its start, three more starts of `.ci/run` in the project's own checkout, each stopped within a few minutes, shared the machine. The budget is 75 minutes and 330 CPU-minutes on eight cores, the loop bench at most 95 CPU-minutes a corner, and the blocks and mismatch benches at most 25 together. On a two-core machine the loop bench's three corners alone would take about 105 minutes, so this budget holds on eight cores only. Each bench printed its own `cpu_s`:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 7,505.8 (settling run 3,355, transistor run 3,712) | stops at once | stops at once |
-| `blocks` | 815.2 | 901.5 | 933.3 |
-| `mismatch` | 730.2 | 794.4 | 726.3 |
-| `logic` (no corner) | 158.7 | | |
+| `loop` | 4,226.3 (tuning 945.2, settling 1,321.2, ten-cycle run 1,960.1) | 3,953.7 (780.9, 1,320.9, 1,851.6) | 4,389.1 (973.5, 1,327.5, 2,088.3) |
+| `blocks` | 626.9 | 682.8 | 593.7 |
+| `mismatch` | 194.7 | 225.1 | 150.2 |
+| `logic` (no corner) | 80.2 | | |
 
-The rest, about 315 CPU-seconds, is the venv, the co-simulation and kit builds, pytest and the logic's unit benches. The loop bench sets the wall time: its two runs start after the tuning runs and go side by side for about an hour, and they ran at 19.8 and 61.0 CPU-seconds a simulated ns while the other benches shared the machine, against 18.0 and 46.9 on a quieter one. In that run the loop gave the same figures at tt as the runs named under Status: lock at 36.0 ns, 6.7 ps after 160 ns, 16 counts in each of ten periods, no wrong sign in 4 judged cycles and 8.342 mW.
+The rest, about 115 CPU-seconds, is the venv, the co-simulation and kit builds, pytest and the logic's unit benches (49.6). The loop bench sets the wall time: the three corners' tuning runs start with the other benches, and their settling and ten-cycle runs then go side by side for about 35 minutes. In this run the loop gave the figures of the table under Status at every corner.
 
 ## Using it
 

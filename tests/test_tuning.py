@@ -180,6 +180,30 @@ def test_search_runs_the_fine_deck_only_at_the_word():
     assert all(len(batch) == 1 for batch in fine_calls) and 2 <= len(fine_calls) <= 3
 
 
+def test_search_with_no_corrections_reads_the_fine_deck_once():
+    fast = lambda band, tap, word: ring(band, tap, word) * 1.0008
+    fine_calls = []
+    found = tuning.search(source(ring, []), source(fast, fine_calls), 4.0e9, corrections=0)
+    assert len(fine_calls) == 1 and found["f"] == pytest.approx(fast(*[found[key] for key in ("band", "tap", "word")]))
+
+
+def test_settled_word_runs_late_where_the_loaded_run_points(monkeypatch, tmp_path):
+    # the loaded reading 2.2 LSB fast points two words up, and the late reading there, 1.6 LSB slow, moves it back two
+    gain = -1.4e6
+    made = []
+
+    def late_run(point, folder, band, tap, word, ndiv, **variant):
+        made.append(word)
+        return {"f": 4.0e9 + gain * (word - 58) + gain * 1.6, "f_early": 4.0e9 + gain * (word - 58), "times": None, "clock": None}
+
+    monkeypatch.setattr(tuning, "preset_run", late_run)
+    found = {"band": 0, "tap": 46, "word": 56, "gain": gain, "f": 4.0e9 - 2.2 * gain, "runs": 13}
+    settled, late = tuning.settled_word(spice.corner("tt"), tmp_path, found, 16, 4.0e9, [])
+    assert made == [58] and settled["late_word"] == 58 and settled["word"] == 56
+    assert settled["searched_word"] == 56 and settled["runs"] == 14
+    assert settled["f"] == pytest.approx(4.0e9 + gain * 1.6 - 2 * gain)
+
+
 def _string(bottom=400.0, step=2.0, top=146.0, skip=None):
     chain = ["vss"] + [f"t{k}" for k in range(128)] + ["vdd"]
     values = [bottom] + [step] * 127 + [top]

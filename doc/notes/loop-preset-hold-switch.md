@@ -15,3 +15,5 @@ The ff stop was the bench's own: it judges the sign only where the error should 
 After the search, one more run of `tb/loop_preset.sp` at the searched word reads the ring from 16 to 18.5 ns after the bypass opens, after the hold switch at every corner, and the preset word moves by the gain where that run is half a fine LSB or more off the target (`settled_word` in `sim/tuning.py`). The sign check takes Kp times 2^gear_kp while the run lies inside the gear's cycles (`proportional_in_force` in `sim/loop.py`), 9.1, 8.7 and 9.8 ps at tt, ss and ff.
 
 On commit c02ec2d (`.venv/bin/python -m sim.loop --corner C`), the late read moved the preset word from 57 to 56 at tt (3.99802 GHz at 57, against 4.00046 before the hold switch opened) and from 58 to 57 at ff (3.99846 against 4.00064), and left it at 78 at ss (3.99950 against 4.00007). The ten-cycle runs then held within 18.66, 18.41 and 16.07 ps at tt, ss and ff, with 4 cycles judged at each and no wrong sign (`loop-corners.md`). The late run adds one run of 24.5 ns to the tuning: the loop bench's tuning took 870, 708 and 899 CPU-seconds at tt, ss and ff, against 569, 409 and 594 on 9635c76.
+
+The search now reads the preset deck once and makes the late run at the word to which that reading points, moving the word by at most three LSBs from the late reading (`settled_word` in `sim/tuning.py`). At tt (`.venv/bin/python -m sim.tuning --corner tt --loaded` on the commit that made the change, outside sign-off) the loaded run at word 56 read 4.00216 GHz and pointed to 58, the late run there read the ring after the hold switch opened, and the preset came out at word 56 and 3.99948 GHz, the word of the run on c02ec2d. It took 14 runs and 666.6 CPU-seconds against 16 runs and 1,073.6 (with the TDC run beside it) in CI's loop bench at tt on f66a50e. At ss and ff the same readings on f66a50e (70 pointing to 78, and 56 pointing to 59) lead to 78 and 57 as before; those corners were not rerun before CI.

@@ -11,7 +11,7 @@
 
 A target that no code reaches fails, and so does a fine word that raises the frequency. Every run is kept, so no code is run twice. At tt, N = 16 took 15 runs.
 
-For the loop's presets (`tune(..., loaded=True)`, which the loop bench uses) the runs at the word itself come from `tb/loop_preset.sp`, which loads the ring as the closed-loop decks do. Steps 1 to 3 and the gains stay on the cheaper tuning deck.
+For the loop's presets (`tune(..., loaded=True)`, which the loop bench uses) the run at the word itself comes from `tb/loop_preset.sp`, which loads the ring as the closed-loop decks do. Steps 1 to 3 and the gains stay on the cheaper tuning deck. The preset deck is read once, at the word of step 4, and its reading points by the gain to the word at which the late run of the next note is made. That late run also reads the preset deck's early window, so it stands in for the corrections that step 4 makes on the tuning deck. Each preset run costs as much as some 35 tuning runs, and before this change the search made two or three of them before the late run.
 
 ## The preset deck
 

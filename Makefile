@@ -25,7 +25,15 @@ kit: venv
 	$(PYTHON) -m sim.spice
 
 # every test of the project's own code, then sign-off
-test: venv cosim kit unit signoff
+# The unit tests run beside sign-off, whose loop benches take most of an hour, and print when both are done.
+test: venv cosim kit
+	@mkdir -p build
+	@$(MAKE) --no-print-directory unit > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	wait $$unit; tested=$$?; \
+	echo; echo "unit tests (build/unit.log):"; cat build/unit.log; \
+	[ $$tested -eq 0 ] || echo "error: the unit tests failed" >&2; \
+	[ $$signed -eq 0 ] && [ $$tested -eq 0 ]
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -3,9 +3,10 @@ import pytest
 from model import logic_bench, run
 
 
+# the benches' own build, made once for the sources as they stand
 @pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    return run.build(tmp_path_factory.mktemp("model"))
+def binary():
+    return run.shared_build()[0]
 
 
 @pytest.fixture(scope="module")

@@ -150,9 +150,10 @@ def test_report_lines_give_the_worse_part_in_either_order():
     assert any("behavioural" in line for line in alone)
 
 
+# the benches' own build, made once for the sources as they stand
 @pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    return run.build(tmp_path_factory.mktemp("model"))
+def binary():
+    return run.shared_build()[0]
 
 
 def test_match_settling_finds_a_known_difference_at_its_edge(binary, tmp_path):

@@ -4,9 +4,11 @@ loop's model gives from them.
 python3 -m sim.blocks [--corner tt]"""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,9 @@ PHASE_STEP_CYCLES = 60
 # The carry runs read each static word over 6 ns and the toggling over its last three word pairs, which is good to
 # about 0.1 LSB, at the corners of the carry row.
 CARRY_STATIC, CARRY_CYCLES, CARRY_CORNERS = 6e-9, 8, ("tt", "ss")
+
+# ngspice runs at once from the bench's parts side by side
+RUNS_AT_ONCE = 4
 
 # lovat_cal's gain step: DRIVE TDC LSBs on the proportional path at unit norm (64), the cycles that the phase takes
 # to cross SPAN LSBs, and norm = cycles x 64 x GAIN_TARGET x DRIVE / SPAN / 256 if it falls in NORM_MIN to NORM_MAX
@@ -130,6 +135,61 @@ class Parts:
             return job()
         finally:
             self.seconds[name] = self.seconds.get(name, 0.0) + cpu_seconds() - started
+
+
+class NotRun(Exception):
+    """A part that was not started, because a part that it needs failed or another part failed first."""
+
+
+class Schedule:
+    """The bench's parts, each on a thread of its own that starts once the parts that it needs have ended.
+
+    Each part's ngspice runs are charged to its own ledger and wait for their turn under one limit of runs at once,
+    in which a part added earlier goes first. Once a part fails no other part starts, and every failure is kept."""
+
+    def __init__(self, runs):
+        self.limit = spice.RunLimit(runs)
+        self.failed = threading.Event()
+        self.parts = []
+
+    def add(self, name, job, *needs):
+        """Start job, called with the results of needs, as the part name (None for a step of the bench's own
+        arithmetic, which makes no runs). Returns its future."""
+        future = concurrent.futures.Future()
+        ledger = spice.Ledger()
+        rank = len(self.parts)
+
+        def body():
+            spice.LEDGER.set(ledger)
+            spice.TURN.set(lambda: self.limit.turn(rank))
+            try:
+                inputs = [need.result() for need in needs]
+            except BaseException:
+                future.set_exception(NotRun(f"{name or 'a step'} needs a part that failed"))
+                return
+            if self.failed.is_set():
+                future.set_exception(NotRun(f"{name or 'a step'} was not started after a failure"))
+                return
+            try:
+                future.set_result(job(*inputs))
+            except BaseException as error:
+                self.failed.set()
+                future.set_exception(error)
+
+        thread = threading.Thread(target=body, name=f"part {name or rank}")
+        self.parts.append((name, future, ledger, thread))
+        thread.start()
+        return future
+
+    def finish(self):
+        """Wait for every part, and return the failures in the order that the parts were added."""
+        for *_, thread in self.parts:
+            thread.join()
+        failures = [future.exception() for _, future, _, _ in self.parts]
+        return [error for error in failures if error is not None and not isinstance(error, NotRun)]
+
+    def ledgers(self):
+        return {name: ledger for name, _, ledger, _ in self.parts if name is not None}
 
 
 def tuning_part(point, folder):
@@ -443,57 +503,92 @@ def main(argv=None):
     folder = Path(args.out or (os.environ["SIGNOFF_DIR"] if spice.under_signoff() else spice.ROOT / "build" / "blocks" / point.name))
     folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
-    part = Parts()
-    try:
-        tuned = part("tuning", lambda: tuning_part(point, folder / "tune"))
-        exact, lag = part("exact codes and fine lag", lambda: exact_runs(point, folder / "tune", tuned))
-        ladder_found = part("ladder", lambda: parameters.short_run(point, folder / "ladder", "ladder.sp", parameters.LADDER_CUT))
-        ldo_found = part("LDO", lambda: parameters.short_run(point, folder / "ldo", "ldo.sp", parameters.LDO_CUT))
-        tdc_found = part("TDC", lambda: parameters.short_run(point, folder / "tdc", "tdc.sp", parameters.TDC_CUT, minutes=30))
-        speed_found = part("divider limit", lambda: divider_limit(point, folder, tuned["fmax"]))
-        restart_found = part("divider restart", lambda: parameters.short_run(point, folder / "div", "div.sp",
-                                                                             parameters.DIVIDER_RESTART_CUT, minutes=30))
+    schedule = Schedule(RUNS_AT_ONCE)
+    add = schedule.add
 
-        values = {"corner": point.name, "vdd": point.vdd, "temp_c": point.temp, "f_ref": F_REF}
-        released = parameters.ladder_release(ladder_found, point.vdd)
-        values |= parameters.ladder(ladder_found, point.vdd) | parameters.ldo(ldo_found) | parameters.tdc(tdc_found)
-        values["ladder_release_v"] = released["ladder_release_v"]
-        values |= parameters.divider(speed_found, restart_found, 1 / HIGH)
-        for band, points in tuned["curves"].items():
-            values |= dict(zip((f"dco_b{band}_a{order}" for order in range(3)), parameters.band_curve(points)))
-        values["dco_fine_rel"] = tuned["gains"][16]["gain"] / tuned["gains"][16]["f"]
-        values["dco_fine_tau"] = lag["tau"]
-        parameter_file = parameters.write(folder / "lovat.params", values)
+    # The tuning chain goes first because the jitter estimate waits for it, and the ladder's long run
+    # starts beside it.
+    tuned = add("tuning", lambda: tuning_part(point, folder / "tune"))
+    ladder_found = add("ladder", lambda: parameters.short_run(point, folder / "ladder", "ladder.sp", parameters.LADDER_CUT))
+    tdc_found = add("TDC", lambda: parameters.short_run(point, folder / "tdc", "tdc.sp", parameters.TDC_CUT, minutes=30))
+    exact = add("exact codes and fine lag", lambda tuned: exact_runs(point, folder / "tune", tuned), tuned)
+    model = add(None, lambda tuned, exact, tdc_found: loop_model(tuned, *exact, tdc_found), tuned, exact, tdc_found)
+    if point.name == "ss":
+        jitter = add("jitter", lambda model, exact: jitter_part(point, folder, model["loop_16"], dict(exact[0][16])), model, exact)
+    speed_found = add("divider limit", lambda tuned: divider_limit(point, folder, tuned["fmax"]), tuned)
+    restart_found = add("divider restart", lambda: parameters.short_run(point, folder / "div", "div.sp",
+                                                                        parameters.DIVIDER_RESTART_CUT, minutes=30))
+    ldo_found = add("LDO", lambda: parameters.short_run(point, folder / "ldo", "ldo.sp", parameters.LDO_CUT))
+    rippled = add("ripple", lambda exact, model: ripple_part(point, folder, exact[0], model["loop_16"], model["vreg_gain"]),
+                  exact, model)
+    if point.name in CARRY_CORNERS:
+        carried = add("fine carry", lambda exact: carry_part(point, folder / "tune", exact[0]), exact)
+    duty = add("duty", lambda exact: duty_part(point, folder, exact[0]), exact)
+    written = add(None, lambda *found: parameter_values(point, folder, *found), tuned, exact, model, ladder_found, ldo_found,
+                  speed_found, restart_found)
+    stepped = add("model phase step", lambda written, exact: model_step(folder, written["file"], exact[1]["tau"]), written, exact)
 
-        # the loop at each N, with Kp chosen once for N = 16 and the norm that lovat_cal would set
-        mantissa, shift, _ = loop.proportional_gain(values["tdc_step"], tuned["gains"][16]["gain"], HIGH)
-        loops = {ndiv: loop_at(ndiv, one["gain"], one["f"], values["tdc_step"], lag["tau"], mantissa, shift)
-                 for ndiv, one in tuned["gains"].items()}
-        rows = {ndiv: (response.bandwidth(model), response.peaking_db(model)) for ndiv, (model, _, _) in loops.items()}
-        loop_16 = loops[16][0]
-
-        band, tap = exact[16]["band"], exact[16]["tap"]
-        centre = exact[16]["vreg"] - parameters.VREG_CENTRE
-        vreg_gain = values[f"dco_b{band}_a1"] + 2 * values[f"dco_b{band}_a2"] * centre
-        rippled = part("ripple", lambda: ripple_part(point, folder, exact, loop_16, vreg_gain))
-        duty = part("duty", lambda: duty_part(point, folder, exact))
-        carried = part("fine carry", lambda: carry_part(point, folder / "tune", exact)) if point.name in CARRY_CORNERS else None
-        stepped = part("model phase step", lambda: model_step(folder, parameter_file, lag["tau"]))
-        jitter = part("jitter", lambda: jitter_part(point, folder, loop_16, dict(exact[16]))) if point.name == "ss" else None
-    except (spice.SimError, edges.MeasureError) as error:
+    failures = schedule.finish()
+    for error in failures:
+        if not isinstance(error, (spice.SimError, edges.MeasureError)):
+            raise error
+    for error in failures:
         print(f"error: {error}", file=sys.stderr)
+    if failures:
         return 1
 
-    report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, shift, loops, rows, rippled, duty, stepped,
-           jitter, vreg_gain, carried)
+    (exact, lag), model, written = exact.result(), model.result(), written.result()
+    released = written["released"]
+    report(point, folder, tuned.result(), exact, lag, written["values"], written["file"], model["mantissa"], model["shift"],
+           model["loops"], model["rows"], rippled.result(), duty.result(), stepped.result(),
+           jitter.result() if point.name == "ss" else None, model["vreg_gain"],
+           carried.result() if point.name in CARRY_CORNERS else None)
     print("ladder on transistors, one tap up from tap 0 and one down from tap 127, each bypassed for 4 ns: vref less its "
           "tap 4 ns after the bypass opens and 4 ns after the hold switch opens (tap steps): " + ", ".join(
               f"{case} {released['opened_lsb'][case]:+.3f} and {released['held_lsb'][case]:+.3f}" for case in parameters.LADDER_CASES))
     print(f"bypass_release_lsb = {released['worst_lsb']:.4f}")
-    for name, seconds in part.seconds.items():
-        print(f"{name}: {seconds:.1f} CPU-s")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+
+    # each part's own ngspice runs, and the model's runs among the rest
+    total = cpu_seconds() - started
+    ledgers = schedule.ledgers()
+    for name, ledger in ledgers.items():
+        if ledger.runs:
+            print(f"{name}: {ledger.seconds:.1f} CPU-s in {ledger.runs} ngspice runs")
+    print(f"other child processes: {total - sum(ledger.seconds for ledger in ledgers.values()):.1f} CPU-s")
+    print(f"cpu_s = {total:.1f}")
     return 0
+
+
+def loop_model(tuned, exact, lag, tdc_found):
+    """The loop at each N, with Kp chosen once for N = 16 and the norm that lovat_cal would set, and the DCO's gain
+    to vreg at 4.0 GHz's codes from its band's fit."""
+    tdc = parameters.tdc(tdc_found)
+    fits = {}
+    for band, points in tuned["curves"].items():
+        fits |= dict(zip((f"dco_b{band}_a{order}" for order in range(3)), parameters.band_curve(points)))
+    mantissa, shift, _ = loop.proportional_gain(tdc["tdc_step"], tuned["gains"][16]["gain"], HIGH)
+    loops = {ndiv: loop_at(ndiv, one["gain"], one["f"], tdc["tdc_step"], lag["tau"], mantissa, shift)
+             for ndiv, one in tuned["gains"].items()}
+    rows = {ndiv: (response.bandwidth(model), response.peaking_db(model)) for ndiv, (model, _, _) in loops.items()}
+    band = exact[16]["band"]
+    centre = exact[16]["vreg"] - parameters.VREG_CENTRE
+    vreg_gain = fits[f"dco_b{band}_a1"] + 2 * fits[f"dco_b{band}_a2"] * centre
+    return {"tdc": tdc, "fits": fits, "mantissa": mantissa, "shift": shift, "loops": loops, "rows": rows,
+            "loop_16": loops[16][0], "vreg_gain": vreg_gain}
+
+
+def parameter_values(point, folder, tuned, exact, model, ladder_found, ldo_found, speed_found, restart_found):
+    """The parameter file's figures, written to lovat.params, and the ladder's release."""
+    lag = exact[1]
+    values = {"corner": point.name, "vdd": point.vdd, "temp_c": point.temp, "f_ref": F_REF}
+    released = parameters.ladder_release(ladder_found, point.vdd)
+    values |= parameters.ladder(ladder_found, point.vdd) | parameters.ldo(ldo_found) | model["tdc"]
+    values["ladder_release_v"] = released["ladder_release_v"]
+    values |= parameters.divider(speed_found, restart_found, 1 / HIGH)
+    values |= model["fits"]
+    values["dco_fine_rel"] = tuned["gains"][16]["gain"] / tuned["gains"][16]["f"]
+    values["dco_fine_tau"] = lag["tau"]
+    return {"values": values, "file": parameters.write(folder / "lovat.params", values), "released": released}
 
 
 def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, shift, loops, rows, rippled, duty, stepped,

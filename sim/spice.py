@@ -1,10 +1,16 @@
 """Corner set-up and ngspice runs for the benches and the loop."""
 
+import contextlib
+import contextvars
+import heapq
+import io
+import itertools
 import os
 import re
 import resource
 import signal
 import subprocess
+import tempfile
 import threading
 import tomllib
 from dataclasses import dataclass
@@ -26,6 +32,62 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 
 class SimError(RuntimeError):
     """A run that did not give trustworthy figures."""
+
+
+# A bench that runs its parts side by side sets these in each part's context: the ledger that its runs' CPU time is
+# charged to, and the turn that each run waits for under the bench's limit of runs at once. tuning.parallel carries
+# both onto its threads.
+LEDGER = contextvars.ContextVar("ledger", default=None)
+TURN = contextvars.ContextVar("turn", default=contextlib.nullcontext)
+
+
+class Ledger:
+    """CPU seconds and count of the runs charged to it."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.runs = 0
+        self._guard = threading.Lock()
+
+    def add(self, seconds):
+        with self._guard:
+            self.seconds += seconds
+            self.runs += 1
+
+
+def charge(seconds):
+    if (ledger := LEDGER.get()) is not None:
+        ledger.add(seconds)
+
+
+class RunLimit:
+    """At most count runs at once. Of the runs that wait, the lowest rank goes first, and equal ranks in the order
+    that they came."""
+
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError("a limit of runs at once must allow one run")
+        self.free = count
+        self.waiting = []
+        self._condition = threading.Condition()
+        self._tickets = itertools.count()
+
+    @contextlib.contextmanager
+    def turn(self, rank):
+        with self._condition:
+            entry = (rank, next(self._tickets))
+            heapq.heappush(self.waiting, entry)
+            self._condition.wait_for(lambda: self.free > 0 and self.waiting[0] == entry)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            # another slot may be free for the next in line
+            self._condition.notify_all()
+        try:
+            yield
+        finally:
+            with self._condition:
+                self.free += 1
+                self._condition.notify_all()
 
 
 @dataclass(frozen=True)
@@ -238,16 +300,44 @@ def run(deck, folder, minutes=30, may_fail=()):
     folder = Path(folder)
     deck = Path(deck)
     log = folder / (deck.stem + ".log")
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
-                          capture_output=True, text=True, preexec_fn=cpu_limit(minutes))
-    text = done.stdout + done.stderr
+    env = environment(folder)
+    with TURN.get()():
+        returncode, text = _waited(["stdbuf", "-oL", "ngspice", "-b", deck.name], folder, env, minutes)
     log.write_text(text)
-    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+    if returncode in (-signal.SIGXCPU, -signal.SIGKILL):
         raise SimError(f"{deck.name}: ngspice used over {minutes} CPU-minutes and was stopped; see {log}")
     check(text, deck.name, may_fail)
-    if done.returncode != 0:
-        raise SimError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    if returncode != 0:
+        raise SimError(f"{deck.name}: ngspice exited with {returncode}; see {log}")
     return text
+
+
+def _waited(command, folder, env, minutes):
+    """Exit code and output (stdout, then stderr, as text) of a child run to its end under its CPU limit.
+
+    os.wait4 reaps the child, so that its own rusage is charged to the context's ledger. The output goes through
+    files, because a pipe's reader would have to reap the child itself."""
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        child = subprocess.Popen(command, cwd=folder, env=env, stdout=out, stderr=err, preexec_fn=cpu_limit(minutes))
+        try:
+            _, status, usage = os.wait4(child.pid, 0)
+        except BaseException:
+            child.kill()
+            child.wait()
+            raise
+        child.returncode = os.waitstatus_to_exitcode(status)
+        charge(usage.ru_utime + usage.ru_stime)
+        return child.returncode, _text(out) + _text(err)
+
+
+def _text(handle):
+    """A file's bytes as subprocess's text mode reads them: the locale's encoding and universal newlines."""
+    handle.seek(0)
+    reader = io.TextIOWrapper(handle)
+    try:
+        return reader.read()
+    finally:
+        reader.detach()
 
 
 def check(text, name, may_fail=()):

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import contextvars
 import json
 import math
 import re
@@ -162,8 +163,11 @@ def frequency(times, clock, vdd, after, before=math.inf):
 
 
 def parallel(jobs):
+    # Each job runs in its own copy of the caller's context, so that a bench part's ledger and turn follow it.
+    jobs = list(jobs)
+    contexts = [contextvars.copy_context() for _ in jobs]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda job: job(), jobs))
+        return list(pool.map(lambda context, job: context.run(job), contexts, jobs))
 
 
 # search settings

@@ -1,10 +1,11 @@
 import re
+import threading
 
 import numpy as np
 import pytest
 
 from model import response
-from sim import blocks, edges, spice
+from sim import blocks, edges, spice, tuning
 
 
 def test_overlap_known_answer():
@@ -123,3 +124,57 @@ def test_tap_at_finds_the_tap_nearest_the_target_on_the_fit():
     # 4.0 GHz needs vreg = 0.5 V, that is vref 0.502 V, tap 94.67
     assert blocks.tap_at(values, 2) == 95
     assert blocks.tap_at(values | {"dco_b2_a0": 2.0e9}, 2) == 127
+
+
+def test_schedule_passes_results_on_and_charges_each_part_its_own_runs():
+    schedule = blocks.Schedule(4)
+    both_running = threading.Barrier(2, timeout=30)
+
+    def side(seconds):
+        both_running.wait()
+        tuning.parallel([lambda: spice.charge(seconds), lambda: spice.charge(2 * seconds)])
+        return seconds
+
+    first = schedule.add("first", lambda: side(1.0))
+    second = schedule.add("second", lambda: side(0.5))
+    total = schedule.add(None, lambda one, other: spice.charge(7.0) or one + other, first, second)
+    last = schedule.add("last", lambda total: spice.charge(total) or total, total)
+    assert schedule.finish() == []
+    assert last.result() == 1.5
+    ledgers = schedule.ledgers()
+    assert list(ledgers) == ["first", "second", "last"]
+    assert [(ledger.runs, ledger.seconds) for ledger in ledgers.values()] == [(2, 3.0), (2, 1.5), (1, 1.5)]
+
+
+@pytest.mark.parametrize("late", ["first", "second"])
+def test_schedule_keeps_every_failure_in_order_and_starts_nothing_after_one(late):
+    schedule = blocks.Schedule(4)
+    all_running, ran = threading.Barrier(3, timeout=30), []
+
+    def fail(name, error):
+        all_running.wait()
+        # the part named late fails only once the other one has
+        if name == late:
+            schedule.failed.wait(30)
+        raise error
+
+    def waits():
+        all_running.wait()
+        schedule.failed.wait(30)
+        ran.append("waits")
+
+    first = schedule.add("first", lambda: fail("first", spice.SimError("first failed")))
+    schedule.add("second", lambda: fail("second", edges.MeasureError("second failed")))
+    schedule.add("needs first", lambda found: ran.append("needs first"), first)
+    waited = schedule.add("waits", waits)
+    schedule.add("after", lambda found: ran.append("after"), waited)
+    failures = schedule.finish()
+    assert [str(error) for error in failures] == ["first failed", "second failed"]
+    assert ran == ["waits"]
+
+
+def test_schedule_returns_an_error_of_another_kind():
+    schedule = blocks.Schedule(1)
+    schedule.add("broken", lambda: 1 / 0)
+    failures = schedule.finish()
+    assert len(failures) == 1 and isinstance(failures[0], ZeroDivisionError)

@@ -1,3 +1,7 @@
+import contextvars
+import resource
+import threading
+
 import pytest
 
 from sim import spice
@@ -79,3 +83,110 @@ def test_a_run_over_its_cpu_limit_fails(tmp_path):
     deck.write_text("* long run\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 1m 0 1p\n.endc\n.end\n")
     with pytest.raises(spice.SimError, match="CPU-minutes"):
         spice.run(deck, tmp_path, minutes=0.02)
+
+
+def test_waited_keeps_stdout_then_stderr_and_the_exit_code(tmp_path):
+    code, text = spice._waited(["sh", "-c", "printf 'out\\r\\nnext\\n'; echo err >&2; exit 3"], tmp_path, None, 1)
+    assert (code, text) == (3, "out\nnext\nerr\n")
+    code, _ = spice._waited(["sh", "-c", "kill -9 $$"], tmp_path, None, 1)
+    assert code == -9
+
+
+def test_waited_charges_the_childs_own_cpu_time(tmp_path):
+    ledger = spice.Ledger()
+    burn = ["python3", "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"]
+
+    def measured():
+        spice.LEDGER.set(ledger)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice._waited(burn, tmp_path, None, 1)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    spent = contextvars.copy_context().run(measured)
+    assert spent >= 0.3 and ledger.runs == 1
+    assert ledger.seconds == pytest.approx(spent, abs=1e-5)
+    # outside a ledger's context nothing is charged
+    spice._waited(burn, tmp_path, None, 1)
+    assert ledger.runs == 1 and spice.LEDGER.get() is None
+
+
+def test_a_run_takes_its_turn_and_charges_its_ledger(tmp_path):
+    deck = tmp_path / "short.sp"
+    deck.write_text("* short run\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 20n 0 1p\n"
+                    "echo lovat_run_complete\n.endc\n.end\n")
+    ledger, turns = spice.Ledger(), []
+    limit = spice.RunLimit(1)
+
+    def turn():
+        turns.append(limit.free)
+        return limit.turn(0)
+
+    def one():
+        spice.LEDGER.set(ledger)
+        spice.TURN.set(turn)
+        return spice.run(deck, tmp_path, minutes=1)
+
+    assert "lovat_run_complete" in contextvars.copy_context().run(one)
+    assert turns == [1] and limit.free == 1 and ledger.runs == 1 and ledger.seconds > 0
+
+
+def wait_until(condition):
+    for _ in range(3000):
+        if condition():
+            return
+        threading.Event().wait(0.01)
+    raise AssertionError("the threads never reached the state the test waits for")
+
+
+def test_run_limit_holds_runs_to_its_count():
+    limit = spice.RunLimit(2)
+    guard = threading.Lock()
+    inside, most = [0], [0]
+    both_in = threading.Barrier(2, timeout=30)
+
+    def held():
+        with limit.turn(0):
+            with guard:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            both_in.wait()
+            with guard:
+                inside[0] -= 1
+
+    threads = [threading.Thread(target=held) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(60)
+    assert most[0] == 2 and limit.free == 2 and not limit.waiting
+
+
+def test_run_limit_serves_the_lowest_rank_first_and_equal_ranks_in_turn():
+    limit = spice.RunLimit(1)
+    order, release = [], threading.Event()
+
+    def held(rank, label):
+        with limit.turn(rank):
+            order.append(label)
+            if label == "holder":
+                release.wait(30)
+
+    holder = threading.Thread(target=held, args=(9, "holder"))
+    holder.start()
+    wait_until(lambda: order == ["holder"])
+    # queue behind the holder one at a time, so that the order of coming is known
+    waiters = []
+    for rank, label in ((5, "a"), (1, "b"), (3, "c"), (1, "d")):
+        waiters.append(threading.Thread(target=held, args=(rank, label)))
+        waiters[-1].start()
+        wait_until(lambda: len(limit.waiting) == len(waiters))
+    release.set()
+    for thread in [holder] + waiters:
+        thread.join(30)
+    assert order == ["holder", "b", "d", "c", "a"] and limit.free == 1
+
+
+def test_run_limit_refuses_no_slot():
+    with pytest.raises(ValueError):
+        spice.RunLimit(0)

@@ -1,3 +1,5 @@
+import contextvars
+
 import numpy as np
 import pytest
 
@@ -223,3 +225,15 @@ def test_frequency_keeps_to_its_window():
     assert tuning.frequency(times, volts, 0.7, 4.1e-9) == pytest.approx(4.0e9, rel=1e-3)
     with pytest.raises(edges.MeasureError):
         tuning.frequency(times, volts, 0.7, 3.0e-9, 3.5e-9)
+
+
+def test_parallel_jobs_keep_the_callers_ledger():
+    ledger = spice.Ledger()
+
+    def charged():
+        spice.LEDGER.set(ledger)
+        return tuning.parallel([lambda seconds=seconds: spice.charge(seconds) or spice.LEDGER.get() for seconds in (1.5, 0.25, 2.0)])
+
+    seen = contextvars.copy_context().run(charged)
+    assert all(one is ledger for one in seen)
+    assert (ledger.runs, ledger.seconds) == (3, 3.75) and spice.LEDGER.get() is None

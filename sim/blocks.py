@@ -512,36 +512,37 @@ def main(argv=None):
     ladder_found = add("ladder", lambda: parameters.short_run(point, folder / "ladder", "ladder.sp", parameters.LADDER_CUT))
     tdc_found = add("TDC", lambda: parameters.short_run(point, folder / "tdc", "tdc.sp", parameters.TDC_CUT, minutes=30))
     exact = add("exact codes and fine lag", lambda tuned: exact_runs(point, folder / "tune", tuned), tuned)
-    model = add(None, lambda tuned, exact, tdc_found: loop_model(tuned, *exact, tdc_found), tuned, exact, tdc_found)
+    linear = add(None, lambda tuned, exact, tdc_found: loop_model(tuned, *exact, tdc_found), tuned, exact, tdc_found)
     if point.name == "ss":
-        jitter = add("jitter", lambda model, exact: jitter_part(point, folder, model["loop_16"], dict(exact[0][16])), model, exact)
+        jitter = add("jitter", lambda linear, exact: jitter_part(point, folder, linear["loop_16"], dict(exact[0][16])), linear, exact)
     speed_found = add("divider limit", lambda tuned: divider_limit(point, folder, tuned["fmax"]), tuned)
     restart_found = add("divider restart", lambda: parameters.short_run(point, folder / "div", "div.sp",
                                                                         parameters.DIVIDER_RESTART_CUT, minutes=30))
     ldo_found = add("LDO", lambda: parameters.short_run(point, folder / "ldo", "ldo.sp", parameters.LDO_CUT))
-    rippled = add("ripple", lambda exact, model: ripple_part(point, folder, exact[0], model["loop_16"], model["vreg_gain"]),
-                  exact, model)
+    rippled = add("ripple", lambda exact, linear: ripple_part(point, folder, exact[0], linear["loop_16"], linear["vreg_gain"]),
+                  exact, linear)
     if point.name in CARRY_CORNERS:
         carried = add("fine carry", lambda exact: carry_part(point, folder / "tune", exact[0]), exact)
     duty = add("duty", lambda exact: duty_part(point, folder, exact[0]), exact)
-    written = add(None, lambda *found: parameter_values(point, folder, *found), tuned, exact, model, ladder_found, ldo_found,
+    written = add(None, lambda *found: parameter_values(point, folder, *found), tuned, exact, linear, ladder_found, ldo_found,
                   speed_found, restart_found)
     stepped = add("model phase step", lambda written, exact: model_step(folder, written["file"], exact[1]["tau"]), written, exact)
 
     failures = schedule.finish()
-    for error in failures:
-        if not isinstance(error, (spice.SimError, edges.MeasureError)):
-            raise error
-    for error in failures:
+    expected = [error for error in failures if isinstance(error, (spice.SimError, edges.MeasureError))]
+    for error in expected:
         print(f"error: {error}", file=sys.stderr)
+    for error in failures:
+        if error not in expected:
+            raise error
     if failures:
         return 1
 
-    (exact, lag), model, written = exact.result(), model.result(), written.result()
+    (exact, lag), linear, written = exact.result(), linear.result(), written.result()
     released = written["released"]
-    report(point, folder, tuned.result(), exact, lag, written["values"], written["file"], model["mantissa"], model["shift"],
-           model["loops"], model["rows"], rippled.result(), duty.result(), stepped.result(),
-           jitter.result() if point.name == "ss" else None, model["vreg_gain"],
+    report(point, folder, tuned.result(), exact, lag, written["values"], written["file"], linear["mantissa"], linear["shift"],
+           linear["loops"], linear["rows"], rippled.result(), duty.result(), stepped.result(),
+           jitter.result() if point.name == "ss" else None, linear["vreg_gain"],
            carried.result() if point.name in CARRY_CORNERS else None)
     print("ladder on transistors, one tap up from tap 0 and one down from tap 127, each bypassed for 4 ns: vref less its "
           "tap 4 ns after the bypass opens and 4 ns after the hold switch opens (tap steps): " + ", ".join(
@@ -553,7 +554,7 @@ def main(argv=None):
     ledgers = schedule.ledgers()
     for name, ledger in ledgers.items():
         if ledger.runs:
-            print(f"{name}: {ledger.seconds:.1f} CPU-s in {ledger.runs} ngspice runs")
+            print(f"{name}: {ledger.seconds:.1f} CPU-s in {ledger.runs} ngspice run{'s' if ledger.runs > 1 else ''}")
     print(f"other child processes: {total - sum(ledger.seconds for ledger in ledgers.values()):.1f} CPU-s")
     print(f"cpu_s = {total:.1f}")
     return 0

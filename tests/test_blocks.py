@@ -178,3 +178,79 @@ def test_schedule_returns_an_error_of_another_kind():
     schedule.add("broken", lambda: 1 / 0)
     failures = schedule.finish()
     assert len(failures) == 1 and isinstance(failures[0], ZeroDivisionError)
+
+
+def failing_parts(monkeypatch, tuning_error, deck, deck_error):
+    """The tuning and one cut deck fail, once both have started, and every other cut deck gives nothing."""
+    both_running = threading.Barrier(2, timeout=30)
+
+    def short_run(point, folder, name, changes, minutes=20):
+        if name != deck:
+            return {}
+        both_running.wait()
+        raise deck_error
+
+    def tuning_part(point, folder):
+        both_running.wait()
+        raise tuning_error
+
+    monkeypatch.setattr(blocks, "tuning_part", tuning_part)
+    monkeypatch.setattr(blocks.parameters, "short_run", short_run)
+
+
+def test_main_fails_with_every_parts_error(tmp_path, monkeypatch, capsys):
+    failing_parts(monkeypatch, edges.MeasureError("only 2 rising edges after 2.0 ns, too few for a frequency"), "tdc.sp",
+                  spice.SimError("tdc.sp: the measure tdc_step failed"))
+    assert blocks.main(["--corner", "tt", "--out", str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert printed.err.splitlines() == ["error: only 2 rising edges after 2.0 ns, too few for a frequency",
+                                        "error: tdc.sp: the measure tdc_step failed"]
+    assert "cpu_s" not in printed.out
+
+
+def test_main_raises_an_error_of_another_kind_after_printing_the_others(tmp_path, monkeypatch, capsys):
+    failing_parts(monkeypatch, KeyError("fmax"), "ladder.sp", spice.SimError("ladder.sp: ngspice exited with 1"))
+    with pytest.raises(KeyError):
+        blocks.main(["--corner", "tt", "--out", str(tmp_path)])
+    assert capsys.readouterr().err.splitlines() == ["error: ladder.sp: ngspice exited with 1"]
+
+
+def test_main_hands_each_part_its_inputs_and_reports_them(tmp_path, monkeypatch, capsys):
+    tuned = {"fmax": 4.36e9}
+    exact, lag = {16: {"band": 0}}, {"tau": 5.6e-11}
+    linear = {"loop_16": "loop at 16", "vreg_gain": 1.3e10, "mantissa": 5, "shift": 1, "loops": "loops", "rows": "rows"}
+    cases = blocks.parameters.LADDER_CASES
+    written = {"values": "values", "file": tmp_path / "lovat.params",
+               "released": {"opened_lsb": dict.fromkeys(cases, 0.01), "held_lsb": dict.fromkeys(cases, -0.02), "worst_lsb": 0.02}}
+    seen = {}
+
+    def stub(name, result):
+        def part(*args):
+            seen[name] = args
+            return result
+        monkeypatch.setattr(blocks, name, part)
+
+    stub("tuning_part", tuned)
+    stub("exact_runs", (exact, lag))
+    stub("divider_limit", "speed")
+    stub("loop_model", linear)
+    stub("parameter_values", written)
+    stub("ripple_part", "rippled")
+    stub("carry_part", "carried")
+    stub("duty_part", "duty")
+    stub("model_step", "stepped")
+    stub("jitter_part", "jitter")
+    stub("report", None)
+    monkeypatch.setattr(blocks.parameters, "short_run", lambda point, folder, deck, changes, minutes=20: deck)
+    assert blocks.main(["--corner", "ss", "--out", str(tmp_path)]) == 0
+    assert seen["exact_runs"][2] is tuned and seen["divider_limit"][2] == tuned["fmax"]
+    assert seen["loop_model"] == (tuned, exact, lag, "tdc.sp")
+    assert seen["parameter_values"][2:] == (tuned, (exact, lag), linear, "ladder.sp", "ldo.sp", "speed", "div.sp")
+    assert seen["ripple_part"][2:] == (exact, "loop at 16", 1.3e10) and seen["jitter_part"][2:] == ("loop at 16", exact[16])
+    assert seen["carry_part"][2] is exact and seen["duty_part"][2] is exact
+    assert seen["model_step"][1:] == (written["file"], lag["tau"])
+    point, folder, *given = seen["report"]
+    assert given == [tuned, exact, lag, "values", written["file"], 5, 1, "loops", "rows", "rippled", "duty", "stepped", "jitter",
+                     1.3e10, "carried"]
+    printed = capsys.readouterr().out
+    assert "bypass_release_lsb = 0.0200" in printed and "cpu_s = " in printed

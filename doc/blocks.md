@@ -6,24 +6,28 @@ The blocks bench (`sim/blocks.py`, the sign-off bench `blocks`) puts every analo
 .venv/bin/python -m sim.blocks --corner tt      # or make blocks CORNER=tt
 ```
 
-Under signoff the corner, header and netlist come from signoff's environment and the run folder is `$SIGNOFF_DIR`. Otherwise the runs go to `build/blocks/CORNER`. The bench runs at most two ngspice processes at once, one part after another, and prints each part's CPU seconds and `cpu_s` for the whole.
+Under signoff the corner, header and netlist come from signoff's environment and the run folder is `$SIGNOFF_DIR`. Otherwise the runs go to `build/blocks/CORNER`.
+
+The parts run side by side. Each part starts on a thread of its own once the parts that it waits for (the table's last column) have ended, and the bench holds its ngspice processes to four at once. When more runs wait than there are free slots, the part listed earlier in `main()` goes first. The tuning chain is listed first because the jitter estimate waits for it, and the ladder's long run starts beside it. No figure depends on the order in which the runs end. A part that fails fails the bench, no part starts after that, and every part that failed prints its error.
+
+Each part's CPU seconds are the sum of its own ngspice runs, each read from the rusage of its process when it is reaped. The line `other child processes` gives the rest of the children's time, which is the model's build and runs, and `cpu_s` the whole. On commit b940dbd, `signoff sim signoff/lovat.toml blocks --corner ss` took 3 min 23 s of wall time and 726.9 CPU-seconds (56.5 of them in the model's build), and printed every figure exactly as the bench did with its parts one after another (CI's run of commit f66a50e, which took 661.6 CPU-seconds without the build).
 
 ## Parts
 
-| part | runs | deck | gives |
-|---|---|---|---|
-| tuning | 12 curve points (every band at taps 0, 64 and 127, fine word 64), then fine words 0 and 127 at each N's codes and at the tap above those for 3.0 and 4.0 GHz | `tb/loop_tune.sp` | range, overlap, the DCO's curves, the fine gain at each N |
-| exact codes and fine lag | the codes for 3.0 and 4.0 GHz, and a fine-word step each way at 4.0 GHz's band and tap | `tb/loop_tune.sp` | the records for the duty runs, `dco_fine_tau` |
-| ladder | operating points and the ac run at tap 63, one tap up from tap 0 and one down from tap 127 | `tb/ladder.sp`, cut | `ladder_*`, `bypass_release_lsb` |
-| LDO | tap 64 only, its operating point and its 16 ns run, without the ac, noise, rejection and dc runs | `tb/ldo.sp`, cut | `ldo_offset`, `ldo_tau` |
-| TDC | five offsets at a 2 ps largest step, without the +160 ps range run | `tb/tdc.sp`, cut | `tdc_step`, `tdc_zero`, `tdc_paired` |
-| divider limit | one trial of N = 12 and 16 at 1.2 times the top code's frequency | `tb/div_speed.sp`, cut | `div_fmax` |
-| divider restart | N = 16 at four of the eight phases, up to the first counted edge | `tb/div.sp`, cut | `div_restart_early`, `div_restart_late` |
-| ripple | 2 mV on vdd at 50 and 100 MHz with the ring running and vref from a source, and an ac run with the ladder in and the ring held | `tb/loop_tune.sp`, `tb/ripple_ac.sp` | `ripple_pp_ps`, and `direct_gain_ghz_v`, the gain from vdd to frequency beyond vreg |
-| fine carry (tt and ss) | the fine word toggled every reference cycle across 47/48 and 63/64 at 4.0 GHz's band and tap, one run a pair | `tb/dco_carry.sp` | `carry_error_lsb` |
-| duty | the spine buffer driven by the recorded clk_dco at 3.0 and 4.0 GHz | `tb/buf_dco.sp` | `duty_min_pct`, `duty_max_pct` |
-| model phase step | the real-number model's 60 ps step at N = 16 from the parameter file | `model/run.py` | the difference from `model/response.py` |
-| jitter (ss only) | the budget's kicks, frozen instants and regulator noise | `model/budget.py` | `jitter_ps` |
+| part | runs | deck | gives | waits for |
+|---|---|---|---|---|
+| tuning | 12 curve points (every band at taps 0, 64 and 127, fine word 64), then fine words 0 and 127 at each N's codes and at the tap above those for 3.0 and 4.0 GHz | `tb/loop_tune.sp` | range, overlap, the DCO's curves, the fine gain at each N | none |
+| exact codes and fine lag | the codes for 3.0 and 4.0 GHz, and a fine-word step each way at 4.0 GHz's band and tap | `tb/loop_tune.sp` | the records for the duty runs, `dco_fine_tau` | tuning |
+| ladder | operating points and the ac run at tap 63, one tap up from tap 0 and one down from tap 127 | `tb/ladder.sp`, cut | `ladder_*`, `bypass_release_lsb` | none |
+| LDO | tap 64 only, its operating point and its 16 ns run, without the ac, noise, rejection and dc runs | `tb/ldo.sp`, cut | `ldo_offset`, `ldo_tau` | none |
+| TDC | five offsets at a 2 ps largest step, without the +160 ps range run | `tb/tdc.sp`, cut | `tdc_step`, `tdc_zero`, `tdc_paired` | none |
+| divider limit | one trial of N = 12 and 16 at 1.2 times the top code's frequency | `tb/div_speed.sp`, cut | `div_fmax` | tuning |
+| divider restart | N = 16 at four of the eight phases, up to the first counted edge | `tb/div.sp`, cut | `div_restart_early`, `div_restart_late` | none |
+| ripple | 2 mV on vdd at 50 and 100 MHz with the ring running and vref from a source, and an ac run with the ladder in and the ring held | `tb/loop_tune.sp`, `tb/ripple_ac.sp` | `ripple_pp_ps`, and `direct_gain_ghz_v`, the gain from vdd to frequency beyond vreg | exact codes and fine lag, TDC |
+| fine carry (tt and ss) | the fine word toggled every reference cycle across 47/48 and 63/64 at 4.0 GHz's band and tap, one run a pair | `tb/dco_carry.sp` | `carry_error_lsb` | exact codes and fine lag |
+| duty | the spine buffer driven by the recorded clk_dco at 3.0 and 4.0 GHz | `tb/buf_dco.sp` | `duty_min_pct`, `duty_max_pct` | exact codes and fine lag |
+| model phase step | the real-number model's 60 ps step at N = 16 from the parameter file | `model/run.py` | the difference from `model/response.py` | every part above but ripple and fine carry (the parameter file) |
+| jitter (ss only) | the budget's kicks, frozen instants and regulator noise | `model/budget.py` | `jitter_ps` | exact codes and fine lag, TDC |
 
 The cut decks are the block benches themselves with named lines removed or changed (`sim/parameters.py`), and a deck that no longer holds those lines fails the bench. Why each cut is safe, and what the first cuts got wrong, is in `doc/notes/blocks-short-runs.md`.
 

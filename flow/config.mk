@@ -32,3 +32,6 @@ export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 10
 
 export NUM_CORES = 2
+
+# the flow prints its own figures from report.tcl, so the stock per-stage metric reports are left out
+export SKIP_REPORT_METRICS = 1

@@ -40,7 +40,7 @@ The three clocks are asynchronous. We do not declare them with `set_clock_groups
 
 | command | what it runs | CPU |
 |---|---|---|
-| `.venv/bin/python -m flow.run --to grt` | synthesis to global routing, timed with wires estimated from the global routes; the sign-off bench `flow` | about 8 CPU-minutes |
+| `.venv/bin/python -m flow.run --to grt` | synthesis to global routing, timed with wires estimated from the global routes; the sign-off bench `flow` | about 7 CPU-minutes |
 | `make flow` | the whole flow with detailed routing, timed on the extracted parasitics, and `doc/logic_layout.png` | about 38 CPU-minutes |
 
 The script empties its run folder (`build/flow` by default) unless `--report` asks it to time a finished folder again, and it prints every figure as "name = number". A failed make step, a missing result or report, or a figure that can't be read makes it exit non-zero. It stops before the flow's `make lvs`, which fails as installed, and says so in its output. The bench in CI runs to global routing because detailed routing alone costs more than the flow's share of CI (see Routing cost below). The routing row (`flow_routing`, violations after detailed routing) therefore gets no figure in CI and stays on the pending list with the figure of `make flow`.
@@ -61,7 +61,7 @@ The script checks the constraints as soon as synthesis is done, before anything 
 
 ## Results
 
-The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on commit 8a96d1b). The whole-flow column is `make flow` on commit 9c0aa2a, which has the standby state and the handover gear of the loop core, run on a machine shared with other runs (2,835 CPU-seconds and 58 minutes of wall time with two threads). An earlier whole flow on the RTL of commit c833402, before the standby state, routed 11,616 cells with 0 violations, 0.615 / 0.882 ns of setup slack and 0.041 / 0.019 ns of hold slack, in 2,281 CPU-seconds (1,792 of them in detailed routing).
+The flow skips the stock per-stage metric reports (`SKIP_REPORT_METRICS`), because the bench takes its figures from its own report script and the global router's log. On commit ac64f2a with that setting, `signoff sim signoff/lovat.toml flow` printed the same figures as CI's run on f66a50e in 427.3 CPU-seconds against 522.0. The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on commit 8a96d1b). The whole-flow column is `make flow` on commit 9c0aa2a, which has the standby state and the handover gear of the loop core, run on a machine shared with other runs (2,835 CPU-seconds and 58 minutes of wall time with two threads). An earlier whole flow on the RTL of commit c833402, before the standby state, routed 11,616 cells with 0 violations, 0.615 / 0.882 ns of setup slack and 0.041 / 0.019 ns of hold slack, in 2,281 CPU-seconds (1,792 of them in detailed routing).
 
 | figure | bench, to global routing | whole flow, routed and extracted |
 |---|---|---|

@@ -156,7 +156,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | `.venv/bin/python -m model.budget --corner ss` | the jitter estimate at one corner, with its own tuning runs and TDC bench, about 6 CPU-minutes |
 | `bash tests/logic/run.sh` | lints the RTL and runs the logic's unit benches in Icarus |
 | `bash tests/logic/reset.sh` | the reset test of `lovat_top`, which prints reset_x_bits |
-| `make test` | runs the project's own tests, then `signoff run signoff/lovat.toml`, and prints the open items |
+| `make test` | runs the project's own tests beside `signoff run signoff/lovat.toml` (their output in build/unit.log, printed at the end), and prints the open items |
 | `make bench B=dco CORNER=ss` | one block bench at one corner |
 | `.venv/bin/python -m sim.deck tb/NAME.sp --crossing slow-cold` | one block bench at a crossing of the specification's ranges (slow-cold, fast-hot, slow-fast-rc, fast-slow-rc; `doc/crossings.md`) |
 | `make wireload` | the whole sign-off with every wire load doubled, outside CI (`doc/wire-load.md`) |

@@ -61,7 +61,7 @@ The script checks the constraints as soon as synthesis is done, before anything 
 
 ## Results
 
-The flow skips the stock per-stage metric reports (`SKIP_REPORT_METRICS`), because the bench takes its figures from its own report script and the global router's log. On commit ac64f2a with that setting, `signoff sim signoff/lovat.toml flow` printed the same figures as CI's run on f66a50e in 427.3 CPU-seconds against 522.0. The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on commit 8a96d1b). The whole-flow column is `make flow` on commit 9c0aa2a, which has the standby state and the handover gear of the loop core, run on a machine shared with other runs (2,835 CPU-seconds and 58 minutes of wall time with two threads). An earlier whole flow on the RTL of commit c833402, before the standby state, routed 11,616 cells with 0 violations, 0.615 / 0.882 ns of setup slack and 0.041 / 0.019 ns of hold slack, in 2,281 CPU-seconds (1,792 of them in detailed routing).
+The flow skips the stock per-stage metric reports (`SKIP_REPORT_METRICS`), because the bench takes its figures from its own report script and the global router's log. With that setting (commit defb359), `signoff sim signoff/lovat.toml flow` printed the same figures as CI's run on f66a50e in 427.3 CPU-seconds against 522.0. The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on commit 8a96d1b). The whole-flow column is `make flow` on commit 9c0aa2a, which has the standby state and the handover gear of the loop core, run on a machine shared with other runs (2,835 CPU-seconds and 58 minutes of wall time with two threads). An earlier whole flow on the RTL of commit c833402, before the standby state, routed 11,616 cells with 0 violations, 0.615 / 0.882 ns of setup slack and 0.041 / 0.019 ns of hold slack, in 2,281 CPU-seconds (1,792 of them in detailed routing).
 
 | figure | bench, to global routing | whole flow, routed and extracted |
 |---|---|---|

@@ -388,9 +388,10 @@ def main(argv=None):
               f"{tuned['tap']}, fine word {tuned['word']} at {tuned['f'] / 1e9:.5f} GHz, {tuned['gain'] / 1e6:.3f} MHz per fine "
               f"LSB, {tuned['runs']} runs; TDC step {step * 1e12:.2f} ps; Kp {mantissa}x2^{shift}/16 for {wanted:.3f}")
         if "f_late" in tuned:
-            print(f"loaded run at the searched word {tuned['searched_word']}: {tuned['f_searched'] / 1e9:.5f} GHz; preset read after the "
-                  f"ladder's hold switch opened: {tuned['f_late'] / 1e9:.5f} GHz at word {tuned['late_word']} against "
-                  f"{tuned['f_late_early'] / 1e9:.5f} GHz before it, so the preset word is {tuned['word']}")
+            checked = (f"; the preset deck at word {tuned['checked_word']} read {tuned['f_checked'] / 1e9:.5f} GHz"
+                       if tuned["checked_word"] is not None else "")
+            print(f"preset deck at the searched word {tuned['late_word']}: {tuned['f_late_early'] / 1e9:.5f} GHz, and "
+                  f"{tuned['f_late'] / 1e9:.5f} GHz after the ladder's hold switch opened{checked}; so the preset word is {tuned['word']}")
         print(f"tuning_cpu_s = {tuning_cpu:.1f}")
 
         if args.full:

@@ -182,14 +182,13 @@ CORRECTIONS = 2
 REFERENCE = 250e6
 
 
-def search(coarse, fine, target, window=INNER_WINDOW, retries=RETRIES, corrections=CORRECTIONS):
+def search(coarse, fine, target, window=INNER_WINDOW, retries=RETRIES):
     """Band, tap and fine word for a target frequency, found the way the logic's search finds them.
 
     coarse and fine each take a list of (band, tap, word) and return their frequencies, and may be the same function.
     coarse serves the SAR on the band with the tap and fine word at mid, the SAR on the tap, the single tap steps until
     the frequency crosses the target, a first estimate of the fine word from FIRST_WORDS and the gain over SPREAD words
-    either side of it. fine serves the runs at the word itself, which correct it by that gain up to corrections times.
-    A higher band or fine
+    either side of it. fine serves the runs at the word itself, which correct it by that gain. A higher band or fine
     word is slower, a higher tap faster. Returns the codes, the gain and the frequency that fine gave at the word."""
     known = {}
 
@@ -263,7 +262,7 @@ def search(coarse, fine, target, window=INNER_WINDOW, retries=RETRIES, correctio
             raise spice.SimError(f"at band {band}, tap {tap} the fine word raises the frequency ({gain / 1e6:.3f} MHz per LSB)")
         word = min(max(int(round(pair[0] + (target - low) / gain + offset)), 0), 127)
         tried = {}
-        for _ in range(corrections + 1):
+        for _ in range(CORRECTIONS + 1):
             tried[word] = measure(fine, [(band, tap, word)])[0]
             step = int(round((target - tried[word]) / gain))
             if step == 0 or not 0 <= word + step <= 127 or word + step in tried:
@@ -393,41 +392,49 @@ def tune(point, folder, target, loaded=False):
     def source(kind):
         return lambda points: parallel([lambda one=one: one_point(kind, *one) for one in points])
 
-    # A loaded run costs some 35 regulator runs, so the search reads the loaded deck once and the late run, which
-    # also gives the loaded deck's reading, stands in for its corrections.
+    # A preset-deck run costs as much as some 35 tuning runs, so the search runs on the tuning deck alone and the
+    # preset deck is read by the late run at the word that it finds.
     coarse = source("regulator")
-    found = search(coarse, source("loaded"), target, corrections=0) if loaded else search(coarse, coarse, target)
-    kind = "loaded" if loaded else "regulator"
-    final = next(one for one in records if one["deck"] == kind and (one["band"], one["tap"], one["word"]) ==
-                 (found["band"], found["tap"], found["word"]))
+    found = search(coarse, coarse, target)
     if loaded:
-        found, final = settled_word(point, folder, found, ndiv, target, records)
+        found, final = settled_word(point, folder, found, ndiv, target, records, lambda *code: one_point("loaded", *code))
+    else:
+        final = next(one for one in records if (one["band"], one["tap"], one["word"]) ==
+                     (found["band"], found["tap"], found["word"]))
     return found | {"ndiv": ndiv, "target": target, "loaded": loaded, "vreg": final["vreg"],
                     "power_mw": final["power"] * 1e3, "points": records}
 
 
-# The hold switch moves the ring by up to about two fine LSBs, and the loaded run's pointer is good to a third of one.
+# The hold switch moves the ring by up to about two fine LSBs. The tuning deck's word may lie further off on the
+# preset deck (eight LSBs at ss and 125 C), and then one preset-deck run checks the word that the gain points to.
 LATE_MOVES = 3
 
 
-def settled_word(point, folder, found, ndiv, target, records):
-    """The preset word from one run of tb/loop_preset.sp, read after the ladder's hold switch has opened as well as
-    the bypass. The run is made at the word to which the searched word's loaded run points by the gain. Where the late
-    reading is half a fine LSB or more from the target, the word moves by the gain, at most LATE_MOVES LSBs, and its
-    frequency is the run's plus the gain times the move."""
-    band, tap = found["band"], found["tap"]
-    word = found["word"] + int(round((target - found["f"]) / found["gain"]))
-    if not 0 <= word <= 127:
-        raise spice.SimError(f"the loaded run at fine word {found['word']} points to word {word}, outside 0 to 127")
+def settled_word(point, folder, found, ndiv, target, records, loaded):
+    """The preset word from tb/loop_preset.sp. Its late run at the searched word reads the ring over the preset
+    deck's early window and again after the ladder's hold switch has opened as well as the bypass, and the word moves
+    from it by the gain. Where that move is over LATE_MOVES LSBs, loaded(band, tap, word) runs the preset deck at
+    the word to which the early reading points, its frequency takes the late run's step from the hold switch, and
+    the word moves from there by at most LATE_MOVES. The frequency is the reading plus the gain times the move."""
+    band, tap, word, gain = found["band"], found["tap"], found["word"], found["gain"]
     with SLOTS:
         late = preset_run(point, folder / f"late_b{band}_t{tap}_f{word}", band, tap, word, ndiv, stop=PRESET_LATE_STOP,
                           window_from=PRESET_LATE_START)
     late = {key: value for key, value in late.items() if key not in ("times", "clock")} | {"deck": "late"}
     records.append(late)
-    step = int(round((target - late["f"]) / found["gain"]))
-    step = max(-LATE_MOVES, min(LATE_MOVES, step, 127 - word), -word)
-    settled = dict(found, word=word + step, f=late["f"] + step * found["gain"], searched_word=found["word"], f_searched=found["f"],
-                   late_word=word, f_late=late["f"], f_late_early=late["f_early"], runs=found["runs"] + 1)
+    base, f_base, checked = word, late["f"], None
+    step = int(round((target - f_base) / gain))
+    if abs(step) > LATE_MOVES:
+        pointed = word + int(round((target - late["f_early"]) / gain))
+        if not 0 <= pointed <= 127:
+            raise spice.SimError(f"the preset deck at fine word {word} points to word {pointed}, outside 0 to 127")
+        checked = loaded(band, tap, pointed)
+        base, f_base = pointed, checked + late["f"] - late["f_early"]
+        step = int(round((target - f_base) / gain))
+    step = max(-LATE_MOVES, min(LATE_MOVES, step, 127 - base), -base)
+    settled = dict(found, word=base + step, f=f_base + step * gain, searched_word=word, late_word=word,
+                   f_late=late["f"], f_late_early=late["f_early"], checked_word=base if checked is not None else None,
+                   f_checked=checked, runs=found["runs"] + 1 + (checked is not None))
     return settled, late
 
 

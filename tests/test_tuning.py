@@ -182,28 +182,48 @@ def test_search_runs_the_fine_deck_only_at_the_word():
     assert all(len(batch) == 1 for batch in fine_calls) and 2 <= len(fine_calls) <= 3
 
 
-def test_search_with_no_corrections_reads_the_fine_deck_once():
-    fast = lambda band, tap, word: ring(band, tap, word) * 1.0008
-    fine_calls = []
-    found = tuning.search(source(ring, []), source(fast, fine_calls), 4.0e9, corrections=0)
-    assert len(fine_calls) == 1 and found["f"] == pytest.approx(fast(*[found[key] for key in ("band", "tap", "word")]))
-
-
-def test_settled_word_runs_late_where_the_loaded_run_points(monkeypatch, tmp_path):
-    # the loaded reading 2.2 LSB fast points two words up, and the late reading there, 1.6 LSB slow, moves it back two
-    gain = -1.4e6
+def _late_runs(monkeypatch, gain, early_at, hold_step):
+    """A stand-in preset deck: the early reading is on target at word early_at, and the hold switch moves the ring by
+    hold_step LSBs."""
     made = []
 
     def late_run(point, folder, band, tap, word, ndiv, **variant):
         made.append(word)
-        return {"f": 4.0e9 + gain * (word - 58) + gain * 1.6, "f_early": 4.0e9 + gain * (word - 58), "times": None, "clock": None}
+        early = 4.0e9 + gain * (word - early_at)
+        return {"f": early + gain * hold_step, "f_early": early, "vreg": 0.45, "power": 1e-3, "times": None, "clock": None}
 
     monkeypatch.setattr(tuning, "preset_run", late_run)
-    found = {"band": 0, "tap": 46, "word": 56, "gain": gain, "f": 4.0e9 - 2.2 * gain, "runs": 13}
-    settled, late = tuning.settled_word(spice.corner("tt"), tmp_path, found, 16, 4.0e9, [])
-    assert made == [58] and settled["late_word"] == 58 and settled["word"] == 56
-    assert settled["searched_word"] == 56 and settled["runs"] == 14
-    assert settled["f"] == pytest.approx(4.0e9 + gain * 1.6 - 2 * gain)
+    return made
+
+
+def test_settled_word_moves_by_the_late_reading(monkeypatch, tmp_path):
+    # at 57 the early reading is one LSB slow and the late one 1.6 with the hold switch's step, so 55
+    gain = -1.4e6
+    made = _late_runs(monkeypatch, gain, early_at=56, hold_step=0.6)
+    checked = []
+    found = {"band": 0, "tap": 46, "word": 57, "gain": gain, "f": 4.0e9, "runs": 13}
+    settled, late = tuning.settled_word(spice.corner("tt"), tmp_path, found, 16, 4.0e9, [], lambda *code: checked.append(code))
+    assert made == [57] and not checked
+    assert settled["word"] == 55 and settled["late_word"] == 57 and settled["checked_word"] is None and settled["runs"] == 14
+    assert settled["f"] == pytest.approx(late["f"] - 2 * gain)
+
+
+def test_settled_word_checks_a_far_word_on_the_preset_deck(monkeypatch, tmp_path):
+    # eight LSBs fast at the searched word 70: the early reading points to 78, whose own run reads 0.3 LSB slow, and
+    # the hold switch's 0.4 LSB from the late run takes the word one lower
+    gain = -1.34e6
+    made = _late_runs(monkeypatch, gain, early_at=78, hold_step=0.4)
+    checked = []
+
+    def loaded(band, tap, word):
+        checked.append((band, tap, word))
+        return 4.0e9 + gain * 0.3
+
+    found = {"band": 0, "tap": 109, "word": 70, "gain": gain, "f": 4.0e9, "runs": 15}
+    settled, _ = tuning.settled_word(spice.corner("ss"), tmp_path, found, 16, 4.0e9, [], loaded)
+    assert made == [70] and checked == [(0, 109, 78)]
+    assert settled["checked_word"] == 78 and settled["word"] == 77 and settled["runs"] == 17
+    assert settled["f"] == pytest.approx(4.0e9 + gain * 0.7 - gain)
 
 
 def _string(bottom=400.0, step=2.0, top=146.0, skip=None):

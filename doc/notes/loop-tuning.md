@@ -11,7 +11,7 @@
 
 A target that no code reaches fails, and so does a fine word that raises the frequency. Every run is kept, so no code is run twice. At tt, N = 16 took 15 runs.
 
-For the loop's presets (`tune(..., loaded=True)`, which the loop bench uses) the run at the word itself comes from `tb/loop_preset.sp`, which loads the ring as the closed-loop decks do. Steps 1 to 3 and the gains stay on the cheaper tuning deck. The preset deck is read once, at the word of step 4, and its reading points by the gain to the word at which the late run of the next note is made. That late run also reads the preset deck's early window, so it stands in for the corrections that step 4 makes on the tuning deck. Each preset run costs as much as some 35 tuning runs, and before this change the search made two or three of them before the late run.
+For the loop's presets (`tune(..., loaded=True)`, which the loop bench uses) the whole search runs on the tuning deck, and the preset deck (`tb/loop_preset.sp`, which loads the ring as the closed-loop decks do) is then read once, by the late run of the next note at the word that the search found. That run reads the preset deck over its early window as well as after the hold switch opens, and the word moves from the late reading by the gain. The preset deck ran one to eight fine LSBs faster than the tuning deck at the same word on f66a50e (tt, ff and ss), so where the late reading asks for a move of more than three LSBs, one more preset-deck run checks the word that the early reading points to, and the word moves from there. Each preset-deck run costs as much as some 35 tuning runs, and before this change the search made two or three of them before the late run.
 
 ## The preset deck
 

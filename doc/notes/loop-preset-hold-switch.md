@@ -16,4 +16,4 @@ After the search, one more run of `tb/loop_preset.sp` at the searched word reads
 
 On commit c02ec2d (`.venv/bin/python -m sim.loop --corner C`), the late read moved the preset word from 57 to 56 at tt (3.99802 GHz at 57, against 4.00046 before the hold switch opened) and from 58 to 57 at ff (3.99846 against 4.00064), and left it at 78 at ss (3.99950 against 4.00007). The ten-cycle runs then held within 18.66, 18.41 and 16.07 ps at tt, ss and ff, with 4 cycles judged at each and no wrong sign (`loop-corners.md`). The late run adds one run of 24.5 ns to the tuning: the loop bench's tuning took 870, 708 and 899 CPU-seconds at tt, ss and ff, against 569, 409 and 594 on 9635c76.
 
-The preset deck is now read by the late run alone, at the word that the search on the tuning deck finds, and the word moves from the late reading by at most three LSBs; a move of more than three takes one more preset-deck run at the word that the early reading points to (`settled_word` in `sim/tuning.py`). At tt (`.venv/bin/python -m sim.tuning --corner tt --loaded` on commit 0a1b2c3, outside sign-off) the tuning deck's search found word 56, the late run there read 4.00216 GHz over the early window and 3.99958 GHz after the hold switch opened, and the preset came out at word 56, the word of the run on c02ec2d. It took 14 runs and 622.0 CPU-seconds, against 16 runs and 1,073.6 (with the TDC run beside it) in CI's loop bench at tt on f66a50e. On f66a50e's readings the same rule gives 57 at ff (the preset deck at 56 read 4.00366 GHz early, and the hold switch takes about 2.2 MHz off) and, at ss, a check at 78 after the late run at 70 (4.01091 GHz early), which gives 78 as before. ss and ff were not rerun before CI.
+The preset deck is now read by the late run alone, at the word that the search on the tuning deck finds, and the word moves from the late reading by at most three LSBs; a move of more than three takes one more preset-deck run at the word that the early reading points to (`settled_word` in `sim/tuning.py`). At tt (`.venv/bin/python -m sim.tuning --corner tt --loaded` on commit daf23a2, outside sign-off) the tuning deck's search found word 56, the late run there read 4.00216 GHz over the early window and 3.99958 GHz after the hold switch opened, and the preset came out at word 56, the word of the run on c02ec2d. It took 14 runs and 622.0 CPU-seconds, against 16 runs and 1,073.6 (with the TDC run beside it) in CI's loop bench at tt on f66a50e. On f66a50e's readings the same rule gives 57 at ff (the preset deck at 56 read 4.00366 GHz early, and the hold switch takes about 2.2 MHz off) and, at ss, a check at 78 after the late run at 70 (4.01091 GHz early), which gives 78 as before. ss and ff were not rerun before CI.

@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim kit test unit lock full-loop bench blocks flow signoff wireload clean
+.PHONY: all venv cosim kit test unit lock full-loop bench blocks div-sweep flow signoff wireload clean
 
 all: venv cosim kit
 
@@ -63,6 +63,12 @@ blocks: venv kit
 # one block bench at one corner: make bench B=dco CORNER=ss
 bench: venv kit
 	$(PYTHON) -m sim.deck tb/$(B).sp --corner $(CORNER)
+
+# the divider's N = 16 count at the fast-hot crossing, over the DCO's range and over the swallow band above it, about
+# 1,200 CPU-s; not in CI (doc/crossings.md)
+div-sweep: venv kit
+	$(PYTHON) -m sim.div_sweep --crossing fast-hot --start 4 --stop 9.8 --step 1.8 --divisors 16 --out build/runs/cross/div-sweep-fast-hot
+	$(PYTHON) -m sim.div_sweep --crossing fast-hot --start 11 --stop 13.2 --step 1 --divisors 16 --out build/runs/cross/div-band-fast-hot
 
 # the logic through the OpenROAD flow to the routed layout, with its timing and the layout picture (doc/flow.md)
 flow: venv

@@ -115,7 +115,27 @@ The DCO meets every budget at every crossing. Slow and cold, the ring is slower 
 
 The divider counts right, restarts with no error and keeps its window at every crossing. The duty at N = 16 stays near 43.4%, as at the corners, which is the miss already listed as `div-duty`.
 
-The divider's speed bench was not run at the four crossings, since it costs about as much as the main bench and climbs in 10% steps. The crossings move the divider's limit and the DCO's top together: the fastest DCO at a crossing is 7.64 GHz at fast-hot and 8.50 GHz at fast-slow-rc, against 10.38 GHz at ff, where the divider counts to 14.4 GHz. We ran it at fast-hot, where both run from 0.665 V at 125 °C (`.venv/bin/python -m sim.deck tb/div_speed.sp --crossing fast-hot`, commit c28a5b4, 606.4 CPU-seconds). N = 12 and N = 16 counted right on every 10% step from 4.0 to 16.7 GHz, so the run reports 16.7 GHz and no failing step. That does not bound the limit. At ss and ff the same bench passed every step too, and the N = 16 limit was found by finer steps in a band a few percent wide (ff fails at 14.7 GHz and counts right again above it), because past the band the swallow line is sampled one state late at both of its changes. A band like that can lie between two passing steps here, so the divider's speed at fast-hot against 1.2 times the top reachable frequency (about 9.4 GHz with the fine word at 0) is not shown. It stands in `signoff/pending` as `crossing:div:fast-hot`.
+The crossings move the divider's limit and the DCO's top together. The fastest DCO at a crossing is 7.64 GHz at fast-hot and 8.50 GHz at fast-slow-rc, against 10.38 GHz at ff, where the divider counts to 14.4 GHz. We ran the divider's speed bench at fast-hot, where both run from 0.665 V at 125 °C.
+
+The fastest code is band 0 at tap 127 with the fine word at 0. The DCO bench reads 7.643 GHz there at F = 64, and F = 0 adds 64 mean fine steps of 0.0412% of f (DCO table above), so the top reachable frequency at fast-hot is about 7.85 GHz and 1.2 times it is 9.42 GHz. The DCO bench feeds vreg from a source through 0.5 Ω, and the blocks bench, which feeds the ring from the LDO, read the top code up to 3.1% faster at ff (10.70 against 10.38 GHz). So we checked up to 9.8 GHz, 1.25 times 7.85 GHz.
+
+The bench as built climbs in 10% steps, and its first run at fast-hot (`.venv/bin/python -m sim.deck tb/div_speed.sp --crossing fast-hot`, commit c28a5b4, 606.4 CPU-seconds) passed every step from 4.0 to 16.7 GHz at N = 12 and N = 16. That does not bound the limit. At every corner N = 16 fails in a band just above the swallow path's limit, and past the band the swallow line is sampled one state late at both of its changes and N = 16 counts right again, so a 10% step can walk over the band. We therefore ran the same deck on an even ladder of frequencies with `sim/div_sweep.py`. It takes the climb and the halvings out of the deck, runs each frequency as one trial that counts the last two of three divided periods (as the blocks bench's cut does), and judges every trial again from its printed counts. `make div-sweep` runs both ladders below.
+
+| ladder | from (GHz) | to (GHz) | step | N = 16 counts wrong at | CPU seconds |
+|---|---|---|---|---|---|
+| over the range | 4.000 | 9.936 | 1.8% (52 steps) | none | 976.5 |
+| above the range | 11.00 | 13.29 | 1% (20 steps) | 11.91, 12.03 and 12.15 GHz (counts 17) | 248.3 |
+
+Both were run on commit 5bef3fd with N = 16 alone:
+
+```
+.venv/bin/python -m sim.div_sweep --crossing fast-hot --start 4 --stop 9.8 --step 1.8 --divisors 16
+.venv/bin/python -m sim.div_sweep --crossing fast-hot --start 11 --stop 13.2 --step 1 --divisors 16
+```
+
+The ladder above the range finds the band at fast-hot. N = 16 counts 17 from 11.91 to 12.15 GHz and counts right at 11.79 and 12.27 GHz, so the band is between 2.0% and 4.1% wide. The highest count below it, 11.79 GHz, is 1.50 times the top reachable frequency, against 1.59 at tt, 1.73 at ss and 1.29 at ff in the divider notes. The divider notes bound the band's width only from above (at tt it lies between 11.15 and 11.6 GHz, at most 4%), so we took the measured width of the fast-hot band, at least 2.0%, as the narrowest to guard against. A ladder of 1.8% steps puts at least one step inside any band that wide, and over the range N = 16 counted right on every step. The band opens where the swallow path reaches one clock, which at fast-hot is above the range.
+
+N = 12 has no swallow, so it has no such band, and it was not run on the fine ladder. It counted right on every 10% step up to 16.7 GHz in the first run, and at 9.40 and 9.49 GHz in a trial run of this ladder that counted the bench's own last three of five periods at both N (commit ef1ace7 with a first version of the sweep script, 67.6 CPU-seconds). The divider therefore counts N = 12 and N = 16 right at fast-hot up to 1.2 times its top reachable frequency, with N = 16 about 50% above the top code before its band.
 
 ## TDC
 
@@ -157,12 +177,11 @@ Each case below is reproduced by its bench at its crossing, which prints the fig
 | `crossing:ladder:slow-fast-rc` | pole 65.5 kHz, ripple −26.4 dB, noise 10.5 nV/√Hz at tap 127, 0.13 tap after five time constants | the same |
 | `crossing:ldo:slow-cold` | no operating point at tap 0 | a figure at every tap |
 | `crossing:ldo:slow-fast-rc` | vreg noise 4.04 nV/√Hz at tap 127, no operating point at tap 64 | 4 nV/√Hz, a figure at every tap |
-| `crossing:div:fast-hot` | every 10% step passed up to 16.7 GHz, limit not bounded | counts right up to 1.2 times the top reachable frequency |
 
 The vreg noise through the ladder, already open as `ldo-noise` at tt, is 10.6 to 10.8 nV/√Hz at the two cold crossings and 88 to 94 nV/√Hz at the two hot ones with small passives, where the off bypass switches add their own noise to the filter's.
 
 ## What was not run
 
 - The doubled wire load at any crossing.
-- The divider's speed bench at slow-cold, slow-fast-rc and fast-slow-rc, and the TDC's sweep and the DCO's carry bench at any crossing.
+- The divider's speed bench at slow-cold, slow-fast-rc and fast-slow-rc, N = 12 on a fine ladder at fast-hot, N = 13 to 15 at any speed above 4 GHz, and the TDC's sweep and the DCO's carry bench at any crossing.
 - A second run of any crossing. The figures marked * in the LDO table come from the noopiter run, which is not the bench as committed.

@@ -85,4 +85,6 @@ N = 12 has no swallow and counted right on every step up to 16.7 GHz at every co
 | ss | 4.56 GHz | 5.47 GHz | 7.9 GHz | 1.73 |
 | ff | 11.2 GHz | 13.4 GHz | 14.4 GHz | 1.29 |
 
+At the fast-hot crossing (ff devices, 0.665 V, 125 °C, R and C 20% low) N = 16 counts 17 from 11.91 to 12.15 GHz and right on every 1.8% step from 4.0 to 9.94 GHz, against a top reachable frequency of about 7.85 GHz. The runs are in Block benches at the crossings, section Divider.
+
 Both benches set `.options rshunt=1e10` for the operating point at -40 °C (div-operating-point.md).

@@ -1,13 +1,17 @@
 """The loop's linear response, as built: TDC, PI with Ki = Kp/64, two reference cycles of latency, the fine gates' RC.
-python -m model.response prints the acquisition gear's choice on the blocks bench's parameter files in tests/cases.
+python -m model.response prints the acquisition gear's choice on the blocks bench's parameter files in tests/cases, and
+python -m model.response --handover DIR ... the handover gear's bandwidth and peaking on a blocks run's folders.
 
 Time runs in reference cycles. A TDC sample taken at reference edge k sets the fine word at edge k + latency, and the
 word is in force over the next period, so it first moves the divided edge at k + latency + 1. The fine gates follow a
 word change with a first-order lag tau, which spreads a word step's frequency change over that period and the ones
 after it."""
 
+import argparse
 import math
+import re
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
@@ -155,8 +159,84 @@ def corner_loop(table):
                 tdc_step=table["tdc_step"], kp=mantissa * 2 ** shift / 16, fine_tau=table["dco_fine_tau"])
 
 
-def main():
+# Handover gears to compare, Kp and Ki as multiples of the tracking gains, judged at the ends of the norm's spread
+HANDOVER_GEARS = [(1, 1), (1, 2), (2, 2), (2, 4), (2, 8)]
+HANDOVER_CHOSEN = (2, 4)
+NORM_SPREAD = (0.9, 1.0, 1.1)
+KP_LINE = re.compile(r"\bKp (\d+)x2\^(\d+)/16\b")
+
+
+def blocks_kp(text):
+    """Kp (mantissa, shift) that a blocks bench log names, which must be one choice in the PI's range."""
+    found = {(int(mantissa), int(shift)) for mantissa, shift in KP_LINE.findall(text)}
+    if len(found) != 1:
+        raise ValueError(f"the blocks log names {len(found)} different Kp choices where one was expected")
+    mantissa, shift = found.pop()
+    if not (1 <= mantissa <= 7 and 0 <= shift <= 7):
+        raise ValueError(f"Kp {mantissa}x2^{shift}/16 is outside the PI's mantissa and shift")
+    return mantissa, shift
+
+
+def normalised_loop(table, kp):
+    """The loop at 16 x f_ref on a parameter file with Kp (mantissa, shift) and the norm that the gain step sets,
+    as the blocks bench builds it for its bandwidth and peaking rows."""
+    from sim import blocks
+
+    from . import run
+
+    _, gain, (mantissa, shift) = run.preset_codes(table, kp=kp)
+    frequency = table["f_ref"] * run.N
+    loop, _, measured = blocks.loop_at(run.N, gain, frequency, table["tdc_step"], table["dco_fine_tau"], mantissa, shift)
+    if not measured:
+        raise ValueError("the gain step would leave the norm at its preset on this file")
+    return loop
+
+
+def gear_spread(loop, gear, spreads=NORM_SPREAD):
+    """(spread, bandwidth, peaking) of the gear's own gains, as multiples of the loop's, with the loop gain scaled
+    by each spread."""
+    rows = []
+    for spread in spreads:
+        geared = replace(loop, kp=gear[0] * loop.kp * spread, ki_ratio=gear[1] / gear[0] * loop.ki_ratio)
+        rows.append((spread, bandwidth(geared), peaking_db(geared)))
+    return rows
+
+
+def handover_table(folders):
+    from . import params
+
+    worst = 0.0
+    for folder in folders:
+        folder = Path(folder)
+        table = params.read(folder / "lovat.params")
+        try:
+            log = (folder / "command.log").read_text()
+        except OSError as error:
+            raise ValueError(f"{folder / 'command.log'} can't be read: {error.strerror}") from None
+        kp = blocks_kp(log)
+        loop = normalised_loop(table, kp)
+        print(f"{table['corner']}: Kp {kp[0]}x2^{kp[1]}/16, loop gain {loop.gain:.4f} after the norm, tracking gear "
+              f"{bandwidth(loop) / 1e6:.2f} MHz and {peaking_db(loop):.2f} dB")
+        for gear in HANDOVER_GEARS:
+            rows = gear_spread(loop, gear)
+            mark = " (chosen)" if gear == HANDOVER_CHOSEN else ""
+            figures = ", ".join(f"x{spread:.1f} {width / 1e6:.2f} MHz {peak:.2f} dB" for spread, width, peak in rows)
+            print(f"  Kp x {gear[0]}, Ki x {gear[1]}{mark}: {figures}")
+            if gear == HANDOVER_CHOSEN:
+                worst = max([worst] + [peak for _, _, peak in rows])
+    print(f"handover_gear_peaking_db = {worst:.3f}")
+
+
+def main(argv=None):
     from . import logic_bench, params
+
+    parser = argparse.ArgumentParser(prog="python -m model.response")
+    parser.add_argument("--handover", nargs="+", metavar="DIR",
+                        help="blocks run folders (lovat.params and command.log) to judge the handover gear on")
+    options = parser.parse_args(argv)
+    if options.handover:
+        handover_table(options.handover)
+        return
 
     for corner in logic_bench.CORNERS:
         loop = corner_loop(params.read(logic_bench.corner_file(corner)))

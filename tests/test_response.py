@@ -87,3 +87,54 @@ def test_the_chosen_gear_locks_where_the_tracking_gains_alone_do_not():
     alone, geared = response.preset_worst(loop, None), response.preset_worst(loop, response.CHOSEN)
     assert alone[0] > 200e-9 and geared[0] < 100e-9
     assert geared[1] < alone[1]
+
+
+BLOCKS_LOG = ("loop model (model/response.py) fed by the transistor runs: DCO gain at each N's codes, TDC step 5.32 ps, "
+              "fine lag 0.064 ns, Kp 7x2^0/16 chosen for N = 16, norm from lovat_cal's gain step\n"
+              "model from preset codes at N = 16 (band 0, tap 46, fine word 62, Kp 7x2^0/16), track start\n")
+
+
+def test_blocks_kp_reads_the_log():
+    assert response.blocks_kp(BLOCKS_LOG) == (7, 0)
+    assert response.blocks_kp(BLOCKS_LOG.replace("7x2^0", "5x2^1")) == (5, 1)
+
+
+@pytest.mark.parametrize("text", ["", "Kp chosen for N = 16", BLOCKS_LOG.replace("7x2^0/16)", "5x2^0/16)"),
+                                  BLOCKS_LOG.replace("7x2^0", "9x2^0")])
+def test_blocks_kp_refuses_a_missing_or_garbled_log(text):
+    with pytest.raises(ValueError):
+        response.blocks_kp(text)
+
+
+def test_gear_spread_scales_both_gains_the_right_way():
+    loop = response.Loop(kp=0.75)
+    rows = response.gear_spread(loop, (1, 1))
+    assert [row[0] for row in rows] == [0.9, 1.0, 1.1]
+    assert rows[1][1] == pytest.approx(response.bandwidth(loop))
+    assert rows[1][2] == pytest.approx(response.peaking_db(loop))
+    assert rows[0][1] < rows[1][1] < rows[2][1]
+    # Kp x 2 with Ki x 4 keeps Ki = Kp/32, so it peaks more than Kp x 2 with Ki x 2 and less than Ki x 8
+    double = response.gear_spread(loop, (2, 2), spreads=(1.0,))[0]
+    chosen = response.gear_spread(loop, (2, 4), spreads=(1.0,))[0]
+    steep = response.gear_spread(loop, (2, 8), spreads=(1.0,))[0]
+    assert double[2] < chosen[2] < steep[2]
+    assert chosen[1] == pytest.approx(response.bandwidth(response.Loop(kp=1.5, ki_ratio=1 / 32)))
+
+
+def test_normalised_loop_lands_on_the_gain_target():
+    from model import params
+
+    table = params.read("tests/cases/blocks_tt.params")
+    low = response.normalised_loop(table, (3, 0))
+    high = response.normalised_loop(table, (7, 1))
+    # the norm takes loop gains of 0.050 and 0.234 a cycle to about 28/256
+    assert low.gain == pytest.approx(28 / 256, rel=0.1) and high.gain == pytest.approx(28 / 256, rel=0.1)
+    # a gain of 0.467 would need a norm below its range, and the gain step would keep the preset
+    with pytest.raises(ValueError):
+        response.normalised_loop(table, (7, 2))
+
+
+def test_handover_table_fails_on_a_missing_log(tmp_path):
+    (tmp_path / "lovat.params").write_text(open("tests/cases/blocks_tt.params").read())
+    with pytest.raises(ValueError):
+        response.handover_table([tmp_path])

@@ -14,7 +14,9 @@ module lovat_seq #(
   parameter int SLEW_CYCLES    = 64,
   parameter int MEASURE_DELAY  = 4,
   parameter int ACQUIRE_CYCLES = 4096,
-  parameter int WAKE_CYCLES    = 4
+  parameter int WAKE_CYCLES    = 4,
+  // the handover's ratio measurement
+  parameter int REVERSAL_CYCLES = 256
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -28,6 +30,7 @@ module lovat_seq #(
   input  logic [7:0]        gear_cycles,
   input  logic              tap_changed,
   input  logic              handover_step,
+  input  logic              handover_up,
   input  logic              search_done,
   input  logic signed [5:0] e,
   input  logic              e_valid,
@@ -56,6 +59,7 @@ module lovat_seq #(
   output logic              pi_selected,
   output logic              freeze,
   output logic              gear,
+  output logic              gear_handover,
   output logic              cal_start,
   output logic              cal_cancel,
   output logic              handover_enable,
@@ -86,7 +90,8 @@ module lovat_seq #(
   logic [5:0]  magnitude;
   logic        in_window, run_complete, reload, cal_pending, measuring;
   logic [7:0]  slew, gear_count;
-  logic        handover_gear;
+  logic        handover_gear, last_up, reversal, handover_gear_end;
+  logic [8:0]  since_step;
   logic [2:0]  slips;
   logic [3:0]  saturated_run;
   logic [12:0] acquire;
@@ -110,6 +115,10 @@ module lovat_seq #(
   assign lost_acquire    = state == TRACK && !lock && acquire == 13'(ACQUIRE_CYCLES - 1);
   assign wake            = rules && e_valid && saturated && saturated_run >= 4'(WAKE_CYCLES);
   assign lost            = lost_slip || lost_rail || lost_saturation || lost_fd || lost_acquire;
+
+  // a step back within the ratio measurement of the step before
+  assign reversal          = handover_step && handover_up != last_up && {23'd0, since_step} < REVERSAL_CYCLES;
+  assign handover_gear_end = handover_gear && (reversal || (e_valid && saturated));
 
   // an N load during a measurement starts it again
   assign measure_entry = state_next == MEASURE && (state != MEASURE || ndiv_load);
@@ -196,7 +205,10 @@ module lovat_seq #(
   assign cal_start       = state == TRACK && state_next == CAL;
   assign cal_cancel      = state == CAL && state_next != CAL;
   assign freeze          = state == TRACK && slew != 0 && saturated;
-  assign gear            = state == TRACK && gear_count != 0;
+  // The word that ends a handover's gear is taken at the tracking gains on its
+  // own cycle, not only after the count has cleared.
+  assign gear            = state == TRACK && gear_count != 0 && !handover_gear_end;
+  assign gear_handover   = handover_gear;
   assign bypass          = hold || tap_changed;
   assign state_full      = 4'(state);
   assign state_code      = state > MEASURE ? 3'd7 : 3'(state);
@@ -306,6 +318,8 @@ module lovat_seq #(
       slew          <= '0;
       gear_count    <= '0;
       handover_gear <= 1'b0;
+      last_up       <= 1'b0;
+      since_step    <= 9'(REVERSAL_CYCLES);
       slips         <= '0;
       saturated_run <= '0;
       acquire       <= '0;
@@ -324,16 +338,25 @@ module lovat_seq #(
         slew          <= state == CLOSING ? 8'(SLEW_CYCLES) : 8'd0;
         gear_count    <= state == CLOSING ? gear_cycles : 8'd0;
         handover_gear <= 1'b0;
+        since_step    <= 9'(REVERSAL_CYCLES);
       end else begin
         if (slew != 0) slew <= slew - 1'b1;
         // A handover's preload can be several LSBs off while the ratio lags the
         // temperature, so the gear runs again after every step to pull it in. A
-        // saturated word ends that gear, because its Ki x 8 on a phase out of
-        // range winds the integrator into further steps.
-        if (handover_step && !saturated) begin
+        // saturated word ends that gear, because its raised Ki on a phase out of
+        // range winds the integrator into further steps. A step straight back
+        // means the preload left the window, and the gear would only keep the
+        // tap stepping, so a reversal ends the gear too.
+        if (handover_step) begin
+          last_up    <= handover_up;
+          since_step <= '0;
+        end else if ({23'd0, since_step} < REVERSAL_CYCLES) begin
+          since_step <= since_step + 1'b1;
+        end
+        if (handover_step && !saturated && !reversal) begin
           gear_count    <= gear_cycles;
           handover_gear <= 1'b1;
-        end else if (handover_gear && e_valid && saturated) begin
+        end else if (handover_gear_end) begin
           gear_count    <= '0;
           handover_gear <= 1'b0;
         end else if (gear_count != 0) begin

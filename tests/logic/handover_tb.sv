@@ -13,11 +13,13 @@ module handover_tb;
   int   worst_late = 0;
   int   since_step = 1000;
   int   losses = 0;
+  int   geared = 0;
   logic [6:0] tap_before;
 
   // phase error after each tap step, first step and the rest apart
   always @(negedge h.ref_clk) begin
     if (h.lock_lost) losses++;
+    if (h.dut.gear && h.dut.seq.handover_gear) geared++;
     if (h.tap != tap_before) begin
       handovers++;
       since_step = 0;
@@ -97,6 +99,21 @@ module handover_tb;
     @(negedge h.ref_clk) h.ratio_load = 1'b1;
     @(negedge h.ref_clk) h.ratio_load = 1'b0;
     h.result.check("override loads both ratios", h.ratio_up_tracked == 40 && h.ratio_down_tracked == 45);
+
+    // an inner window of 32 to 56 with a ratio of 43 leaves every preload outside it, so the tap steps back and
+    // forth, and only the first step may run the gear
+    h.window_low = 7'd32;
+    h.window_high = 7'd56;
+    h.ratio_up = 7'd43;
+    h.ratio_down = 7'd43;
+    @(negedge h.ref_clk) h.ratio_load = 1'b1;
+    @(negedge h.ref_clk) h.ratio_load = 1'b0;
+    handovers = 0;
+    geared = 0;
+    repeat (2000) @(posedge h.ref_clk);
+    $display("narrow window: %0d handovers in 2000 cycles, handover gear on for %0d cycles", handovers, geared);
+    h.result.check("a narrow window steps the tap back and forth", handovers >= 4);
+    h.result.check("the gear runs for one step at most", geared <= h.gear_cycles);
 
     h.result.finish("logic_handover");
   end

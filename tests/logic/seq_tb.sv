@@ -12,6 +12,7 @@ module seq_tb;
   // what happened since the last clear
   int   losses, searches, full_searches, linear_searches, calibrations, restarts, outages, offs, fd_windows;
   int   cycle_count, last_window, shortest_gap, lost_at, measured_at, kicked_at, woken_at;
+  int   handover_steps, geared_saturated, saturated_words, railed;
   logic [2:0] cause;
   logic [3:0] state_before = '0;
 
@@ -31,6 +32,17 @@ module seq_tb;
     measured_at = -1;
     kicked_at = -1;
     woken_at = -1;
+    handover_steps = 0;
+    saturated_words = 0;
+    railed = 0;
+  endtask
+
+  // raise the drift until the integrator reaches a word
+  task automatic raise_drift_to(input logic [6:0] word);
+    while (h.dut.integral_word < word) begin
+      @(posedge h.ref_clk);
+      h.drift += 0.004 / 2000.0;
+    end
   endtask
 
   always @(negedge h.ref_clk) begin
@@ -51,6 +63,11 @@ module seq_tb;
     if (h.restart && h.state != state_before) restarts++;
     if (h.dut.saturated && kicked_at < 0) kicked_at = cycle_count;
     if (h.dut.seq_fd_start && h.state == 4'd5 && kicked_at >= 0 && woken_at < 0) woken_at = cycle_count;
+    if (h.dut.nudge_valid) handover_steps++;
+    if (h.dut.e_valid && h.dut.saturated) saturated_words++;
+    if (h.dut.integral_word == 7'd0 || h.dut.integral_word == 7'd127) railed++;
+    // over the whole bench, never a saturated word at the gains of a handover's gear
+    if (h.dut.seq.handover_gear && h.dut.e_valid && h.dut.saturated && h.dut.pi.gear) geared_saturated++;
     if (h.dut.seq_fd_start) begin
       if (h.state == MEASURE && measured_at < 0) measured_at = cycle_count;
       if (h.lock) begin
@@ -62,7 +79,8 @@ module seq_tb;
     state_before = h.state;
   end
 
-  int  cycles;
+  int  cycles, start_word, wound, back_steps;
+  bit  back_in_range, gear_started;
   logic [6:0] tap_before;
   logic [1:0] band_before;
 
@@ -190,6 +208,58 @@ module seq_tb;
     h.result.check("relock within 60000 cycles of a rail loss", cycles >= 0);
     h.window_low = 7'd32;
     h.window_high = 7'd95;
+
+    // one saturated word inside a handover's gear: a step in lock, then one divided edge 130 ps late
+    repeat (500) @(posedge h.ref_clk);
+    clear_counts();
+    raise_drift_to(7'd96);
+    @(negedge h.ref_clk);
+    h.result.check("a handover step in lock on a word in range", handover_steps == 1 && h.lock && !h.dut.saturated);
+    repeat (8) @(posedge h.ref_clk);
+    saturated_words = 0;
+    h.kick(0.13);
+    wait (h.kick_pending == 0.0);
+    h.kick(-0.13);
+    repeat (300) @(posedge h.ref_clk);
+    $display("one saturated word in a handover's gear: %0d saturated, %0d at the gear's gains", saturated_words,
+             geared_saturated);
+    h.result.check("the kick saturates one word", saturated_words == 1);
+    h.result.check("the word is taken at the tracking gains", geared_saturated == 0);
+    h.result.check("and the lock stands", losses == 0 && h.lock);
+
+    // A phase kick with the saturation rule off winds the integrator on saturated words of the wrong sign, and a
+    // second kick brings the word back in range. The window's top is lowered to just under the integrator on that
+    // word, so the step falls on it as it would on a wind-up that crossed the window there.
+    repeat (500) @(posedge h.ref_clk);
+    raise_drift_to(7'd80);
+    repeat (300) @(posedge h.ref_clk);
+    clear_counts();
+    h.saturation_limit = 4'd0;
+    start_word = h.dut.integral_word;
+    h.kick(-0.05);
+    wait (h.kick_pending == 0.0);
+    h.kick(0.35);
+    for (int i = 0; i < 400 && h.dut.integral_word < 7'd94; i++) @(negedge h.ref_clk);
+    wound = int'(h.dut.integral_word) - start_word;
+    h.kick(h.true_e * 0.005);
+    do @(negedge h.ref_clk); while (!(h.dut.e_valid && !h.dut.saturated));
+    h.window_high = h.dut.integral_word - 7'd1;
+    #0.1 back_in_range = h.dut.nudge_valid && !h.dut.saturated && handover_steps == 0;
+    @(negedge h.ref_clk);
+    h.window_high = 7'd95;
+    gear_started = h.dut.gear && h.dut.seq.handover_gear;
+    saturated_words = 0;
+    back_steps = handover_steps;
+    repeat (400) @(negedge h.ref_clk);
+    $display("step on the first word back in range: wound %0d words, %0d saturated words and %0d steps after it",
+             wound, saturated_words, handover_steps - back_steps);
+    h.result.check("the kick winds the integrator to the window's top", wound >= 10 && start_word + wound >= 94);
+    h.result.check("the step falls on the first word back in range", back_in_range);
+    h.result.check("and starts the handover's gear", gear_started);
+    h.result.check("no saturated word after the step", saturated_words == 0);
+    h.result.check("the lock stands and the integrator stays off its rails", losses == 0 && railed == 0 && h.lock);
+    h.saturation_limit = 4'd4;
+    h.result.check("never a saturated word at a handover gear's gains", geared_saturated == 0);
 
     // enable low turns the LDO off and holds the preset codes, without a loss flag
     repeat (500) @(posedge h.ref_clk);

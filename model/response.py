@@ -163,6 +163,8 @@ def corner_loop(table):
 HANDOVER_GEARS = [(1, 1), (1, 2), (2, 2), (2, 4), (2, 8)]
 HANDOVER_CHOSEN = (2, 4)
 NORM_SPREAD = (0.9, 1.0, 1.1)
+# a handover's preload this many fine LSBs off, as the first step of a ramp at 0.665 V can be
+PRELOAD_LSB = 6
 KP_LINE = re.compile(r"\bKp (\d+)x2\^(\d+)/16\b")
 
 
@@ -202,6 +204,14 @@ def gear_spread(loop, gear, spreads=NORM_SPREAD):
     return rows
 
 
+def preload_peak(loop, gear, offset=PRELOAD_LSB, length=64, cycles=600):
+    """Largest phase error (s) after a step whose preload leaves the word offset fine LSBs off, with the gear (Kp and
+    Ki as multiples of the loop's) for length cycles, or the tracking gains alone for None."""
+    gains = (gear[0] * loop.kp, gear[1] * loop.kp * loop.ki_ratio, length) if gear else None
+    errors = settle(loop, cycles, 0.0, offset * loop.per_lsb, gains, TDC_RANGE)
+    return float(np.max(np.abs(errors))) * loop.tdc_step
+
+
 def handover_table(folders):
     from . import params
 
@@ -216,12 +226,13 @@ def handover_table(folders):
         kp = blocks_kp(log)
         loop = normalised_loop(table, kp)
         print(f"{table['corner']}: Kp {kp[0]}x2^{kp[1]}/16, loop gain {loop.gain:.4f} after the norm, tracking gear "
-              f"{bandwidth(loop) / 1e6:.2f} MHz and {peaking_db(loop):.2f} dB")
+              f"{bandwidth(loop) / 1e6:.2f} MHz and {peaking_db(loop):.2f} dB, largest error after a preload "
+              f"{PRELOAD_LSB} fine LSBs off {preload_peak(loop, None) * 1e12:.1f} ps")
         for gear in HANDOVER_GEARS:
             rows = gear_spread(loop, gear)
             mark = " (chosen)" if gear == HANDOVER_CHOSEN else ""
             figures = ", ".join(f"x{spread:.1f} {width / 1e6:.2f} MHz {peak:.2f} dB" for spread, width, peak in rows)
-            print(f"  Kp x {gear[0]}, Ki x {gear[1]}{mark}: {figures}")
+            print(f"  Kp x {gear[0]}, Ki x {gear[1]}{mark}: {figures}, preload {preload_peak(loop, gear) * 1e12:.1f} ps")
             if gear == HANDOVER_CHOSEN:
                 worst = max([worst] + [peak for _, _, peak in rows])
     print(f"handover_gear_peaking_db = {worst:.3f}")

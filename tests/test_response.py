@@ -138,3 +138,14 @@ def test_handover_table_fails_on_a_missing_log(tmp_path):
     (tmp_path / "lovat.params").write_text(open("tests/cases/blocks_tt.params").read())
     with pytest.raises(ValueError):
         response.handover_table([tmp_path])
+
+
+def test_preload_peak_scales_with_the_offset_and_the_gear_helps():
+    loop = response.Loop(kp=0.75)
+    alone = response.preload_peak(loop, None)
+    assert response.preload_peak(loop, (1, 1)) == pytest.approx(alone)
+    # well inside the TDC's range the loop is linear, so half the offset gives half the error
+    assert response.preload_peak(loop, None, offset=1) == pytest.approx(response.preload_peak(loop, None, offset=2) / 2)
+    assert response.preload_peak(loop, (2, 4)) < 0.7 * alone
+    # a preload that leaves the word low runs the phase the other way, with the same size
+    assert response.preload_peak(loop, None, offset=-6) == pytest.approx(alone)

@@ -79,7 +79,7 @@ module seq_tb;
     state_before = h.state;
   end
 
-  int  cycles, start_word, wound, back_steps;
+  int  cycles, start_word, wound, back_steps, worst_after;
   bit  back_in_range, gear_started;
   logic [6:0] tap_before;
   logic [1:0] band_before;
@@ -250,9 +250,13 @@ module seq_tb;
     gear_started = h.dut.gear && h.dut.seq.handover_gear;
     saturated_words = 0;
     back_steps = handover_steps;
-    repeat (400) @(negedge h.ref_clk);
-    $display("step on the first word back in range: wound %0d words, %0d saturated words and %0d steps after it",
-             wound, saturated_words, handover_steps - back_steps);
+    worst_after = 0;
+    repeat (400) begin
+      @(negedge h.ref_clk);
+      if (h.true_e > worst_after || -h.true_e > worst_after) worst_after = h.true_e < 0 ? -h.true_e : h.true_e;
+    end
+    $display("step on the first word back in range: wound %0d words, then at most %0d LSB, %0d saturated words and %0d steps",
+             wound, worst_after, saturated_words, handover_steps - back_steps);
     h.result.check("the kick winds the integrator to the window's top", wound >= 10 && start_word + wound >= 94);
     h.result.check("the step falls on the first word back in range", back_in_range);
     h.result.check("and starts the handover's gear", gear_started);

@@ -415,7 +415,8 @@ Review of the handover gear
 
 The change that runs the acquisition gear again after every handover step (commits 16d6a2b and df43466) was
 reviewed on its own, by reading the RTL, the logic document and the two notes; nothing was simulated for the
-review. None of the findings below has been mended yet, and each stands in ``signoff/pending``.
+review. R38 to R40 have since been mended. R37's peaking is mended, and the gear's bandwidth stands in
+``signoff/pending`` as ``handover-gear-bandwidth``.
 
 .. list-table::
    :header-rows: 1
@@ -432,32 +433,38 @@ review. None of the findings below has been mended yet, and each stands in ``sig
        rows judge the tracking gains alone (0.96 dB). The gear's bandwidth and peaking at ss and ff, under the norm's
        ±10%, and its share of the jitter and ripple rows were not computed.
      - medium
-     - None yet. Give the handover gear its own gains with its peaking under 2.5 dB at every corner (Kp x 2 and Ki
-       x 4 gave 2.2 dB at tt in ``doc/logic.md``), or carry the gear in the bandwidth, peaking, jitter and ripple
-       figures.
-     - ``model.response`` on the corner files for the gear's gains at the norm's ends; the six ``ramp`` runs with
-       the chosen gains (pending ``handover-gear-peaking``)
+     - The handover gear has its own gains, Kp x 2 and Ki x 4 (``HANDOVER_GEAR_KP`` and ``HANDOVER_GEAR_KI`` in
+       ``rtl/lovat_logic.sv``). On the blocks run of f66a50e they peak at 1.38 to 1.86 dB over tt, ss and ff at 0.9
+       to 1.1 of the normalised gain (Ki x 8 gave 2.80 to 3.26 dB there). Their bandwidth is 18.1 to 23.6 MHz, above
+       the bandwidth row's 14 MHz, and a Kp within it (x 1) leaves the gear little use, so the bandwidth and the
+       share of jitter and ripple stay open (pending ``handover-gear-bandwidth``).
+     - ``python -m model.response --handover`` on the blocks run's corner folders (the logic document, section
+       "Handover gear"); the six ``ramp`` runs on 452e1d9 (0 slips, at most 55.15 ps at ff and 0.665 V)
    * - R38
      - The failure that led to the saturation guard was not traced: on 16d6a2b ``seq_tb`` lost lock after a 300 ps
        kick with the saturation rule off and did not relock within 2 ms, and the guard acts only when the step's own
        word is saturated, so a step on the first word back in range still starts Ki x 8 on a wound-up integrator.
      - medium
-     - None yet. Trace the run of 16d6a2b (cause, state, each step and the gear's count) and keep or change the
-       guard on that evidence.
-     - ``seq_tb`` on 16d6a2b with the trace, and a case whose kick brings the word back in range on the step cycle
-       (pending ``handover-gear-guard``)
+     - Traced. The kick's saturated words read the wrong sign and the integrator left the window on them. Each of two
+       steps restarted the gear on saturated words, which wound the integrator to its rail, and the rail rule ended
+       lock. The guard is kept. A step on the first word back in
+       range after a 13-word wind-up runs the gear on words in range and holds the phase within 9 LSBs
+       (``doc/notes/logic-handover-gear.md``).
+     - ``seq_tb``: a kick that winds the integrator and a second kick that brings the word back in range on the step
+       cycle
    * - R39
      - A saturated word still gets one cycle at the gear's gains, because the gear is decoded from its count, which
        clears only at the end of the cycle that sees the word (about 1 fine LSB of wind-up against 0.125 at the
        tracking gains).
      - low
-     - None yet. Gate the PI's gear on the same cycle's saturation.
-     - a ``pi_decode_tb`` or ``seq_tb`` case with one saturated word in a handover gear (pending
-       ``handover-gear-guard``)
+     - The PI's gear is gated by the same cycle's end condition (``handover_gear_end`` in ``rtl/lovat_seq.sv``).
+     - ``seq_tb``: one saturated word eight cycles into a handover's gear, and a bench-wide check that no saturated
+       word is taken at a handover gear's gains (both failed on the RTL of ef1ace7)
    * - R40
      - A tap that steps back and forth (a window narrower than a calibrated ratio, such as 32 to 56 with a ratio of
        43) now keeps the gear on for as long as it lasts, with lock held.
      - low
-     - None yet. Start no gear on a step that reverses the one before within the ratio measurement's 256 cycles, or
-       refuse a calibrated ratio that the window cannot hold.
-     - a ``handover_tb`` case with a narrow window and a wide ratio (pending ``handover-ratio-growth``)
+     - A step that reverses the one before within 256 cycles starts no gear and ends a running one. The tap still
+       steps back and forth while a ratio outgrows the window (pending ``handover-ratio-growth``).
+     - ``handover_tb``: a window of 32 to 56 with a ratio of 43 (gear on for 14 of 2,000 cycles, against 1,999 on
+       the RTL of ef1ace7)

@@ -55,9 +55,9 @@ The loop bench also runs the real-number model on a parameter file made from its
 
 ### The logic
 
-The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, or in a track start closes on the preset codes; both starts hold the ladder's bypass, restart the divider from a retimed reference edge and close the PI with the integrator frozen on saturated cycles. The PI starts in an acquisition gear (Kp x 2 and Ki x 8 for 64 cycles by reset) and then runs the tracking gains; the gear runs again for the same time after every handover step, so a handover's preload error is pulled in twice as fast (`doc/notes/logic-handover-gear.md`). The logic calibrates the coarse-to-fine ratio (reset 23 fine LSBs a tap, the ring's at tt) and the loop gain before lock, after an N change and after every re-entry, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift; a handover's excursion does not drop lock. A saturated TDC word keeps the sign of the last in-range word. Standby (CTRL bit 3, taken only in lock) keeps the band, tap, fine word, ratios and norm, stops the FD and the PI, and on wake-up re-enters at the finest level that covers the drift with a divider restart; it holds the codes and is not a power-down. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys (`read_slang` of `rtl/lovat_*.sv` but the co-simulation wrapper, `synth -top lovat_top`) gives 7,954 generic cells, 1,233 of them flops (df43466); its layout is described below.
+The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, or in a track start closes on the preset codes; both starts hold the ladder's bypass, restart the divider from a retimed reference edge and close the PI with the integrator frozen on saturated cycles. The PI starts in an acquisition gear (Kp x 2 and Ki x 8 for 64 cycles by reset) and then runs the tracking gains; a handover gear with its own gains (Kp x 2 and Ki x 4, at most 1.86 dB of peaking) runs for the same time after every handover step, so a handover's preload error is pulled in about twice as fast (`doc/notes/logic-handover-gear.md`). The logic calibrates the coarse-to-fine ratio (reset 23 fine LSBs a tap, the ring's at tt) and the loop gain before lock, after an N change and after every re-entry, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift; a handover's excursion does not drop lock. A saturated TDC word keeps the sign of the last in-range word. Standby (CTRL bit 3, taken only in lock) keeps the band, tap, fine word, ratios and norm, stops the FD and the PI, and on wake-up re-enters at the finest level that covers the drift with a divider restart; it holds the codes and is not a power-down. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys (`read_slang` of `rtl/lovat_*.sv` but the co-simulation wrapper, `synth -top lovat_top`) gives 7,954 generic cells, 1,233 of them flops (df43466); its layout is described below.
 
-`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 14 Icarus unit benches: 872 checks, 0 failures, 56.9 CPU-seconds on df43466. The logic bench (`.venv/bin/python -m model.logic_bench`, 81.8 CPU-seconds on df43466) passes all 53 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, the temperature ramp on round values, which holds lock through every handover with at most 37.57 ps, and standby across a 10 °C step, which relocks 1.304 µs after the wake-up at the PI alone (model, round values). The reset test gives 0 unknown output bits.
+`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 14 Icarus unit benches: 884 checks, 0 failures, 65.5 CPU-seconds on 7efccf8. The logic bench (`signoff sim signoff/lovat.toml logic`, 43.9 CPU-seconds on 452e1d9) passes all 53 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, the temperature ramp on round values, which holds lock through every handover with at most 38.19 ps, and standby across a 10 °C step, which relocks 1.304 µs after the wake-up at the PI alone (model, round values). The reset test gives 0 unknown output bits.
 
 ### Logic layout
 

@@ -57,7 +57,7 @@ Standby holds the codes and runs the oscillator open loop. It is not a power-dow
 | FD search (cold start only) | SEARCH | about 127 µs in the logic's unit bench |
 | divider restart from a retimed reference edge | RESTART | 2 cycles |
 | PI loaded and closed | CLOSING | 2 cycles |
-| acquisition gear (Kp x 2, Ki x 8), then tracking gains; the gear runs again for 64 cycles after every handover step | TRACK | 64 cycles by reset |
+| acquisition gear (Kp x 2, Ki x 8), then tracking gains; a handover gear (Kp x 2, Ki x 4) runs for 64 cycles after every handover step | TRACK | 64 cycles by reset |
 | phase within 20 ps of lock | TRACK | 68 to 76 ns from the first edge after the restart, from presets 0.1% off and a 60 ps error (model, every corner) |
 | ratio and gain calibration, then lock asserted | CAL, TRACK | about 8.2 µs after the restart in a track start (model, round values) |
 

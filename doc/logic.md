@@ -40,8 +40,6 @@ The restart leaves up to a DCO period of phase error, more than the TDC's ±100 
 
 For `gear_cycles` reference cycles after the PI closes, the proportional path is shifted up by `gear_kp` and the integral step by `gear_ki`. The PI then drops to the tracking gains (Kp from the mantissa and shift, Ki = Kp/64, one norm for both), which are the gains that the bandwidth and peaking rows judge. The integrator carries its value across the change, and by then the phase error is small, so the change leaves no visible step in the records. The reset values are Kp x 2 and Ki x 8 for 64 cycles (256 ns), so Ki is Kp/16 in the gear.
 
-The gear also runs again for `gear_cycles` after every handover step in TRACK. The ratio lags the ring while the temperature moves, and at 0.665 V the first handover of a ramp can come 80 °C after the calibration, with a preload some 6 fine LSBs off. The doubled Kp roughly halves the phase that such a preload builds up, and Ki x 8 takes the offset into the integrator within the gear. On the measured ramp files this brought the largest phase error from 70.78 to 40.68 ps at tt and from 89.69 to 53.60 ps at ff (`doc/notes/model-ramp-measured.md`). The gear's own gains peak at 3.8 dB at tt (table below), so for 256 ns after each handover the loop amplifies reference and TDC noise somewhat more than the tracking gains do. A ramp over the whole temperature range takes 2 to 8 handovers, so the gear is on for at most about 2 µs of the 200 µs. The bandwidth and peaking rows judge the tracking gains, which do not change. A handover's gear is not started on a saturated TDC word and ends at the first one, so a phase kick in lock is pulled in at the tracking gains as before (`doc/notes/logic-handover-gear.md`).
-
 We chose the gear with the linear model (`model/response.py`, two cycles of latency and the fine lag), on the blocks bench's parameter files in `tests/cases/`. Each row below is the worst of four starts: a 60 ps phase error either way, with the oscillator 0.1% above and below its preset. The lock time counts from the PI's first sample, and the TDC is clipped at ±20 LSBs. The peaking is that of the gear's own gains, which hold for 64 cycles only.
 
 | gear | lock at tt / ss / ff (ns) | largest error after 160 ns, tt / ss / ff (ps) | peaking in the gear, tt (dB) |
@@ -64,6 +62,32 @@ The real-number model confirms the choice. On the same files, track start from t
 | ss | band 0, tap 109, fine 37 | 76.0 | 7.05 | 68.0 |
 | ff | band 2, tap 35, fine 56 | 72.0 | 3.26 | 79.9 |
 
+### Handover gear
+
+A gear also runs for `gear_cycles` after every handover step in TRACK, with gains of its own: Kp x 2 and Ki x 4, fixed in `rtl/lovat_logic.sv` (`HANDOVER_GEAR_KP` and `HANDOVER_GEAR_KI`). The ratio lags the ring while the temperature moves, and at 0.665 V the first handover of a ramp can come 80 °C after the calibration, with a preload some 6 fine LSBs off. The doubled Kp roughly halves the phase that such a preload builds up, and the raised Ki takes the offset into the integrator within the gear. On the measured ramp files the gear (then Kp x 2 and Ki x 8) brought the largest phase error from 70.78 to 40.68 ps at tt and from 89.69 to 53.60 ps at ff (`doc/notes/model-ramp-measured.md`).
+
+This gear runs while lock is asserted, so its gains must keep the peaking row's 2.5 dB at every corner and at both ends of the norm's ±10%. The table gives the gear's own bandwidth and peaking from `model/response.py` on the parameter files of the blocks bench's run on f66a50e, with Kp as that run chose it (7x2^0/16 at tt, 5x2^1/16 at ss, 5x2^0/16 at ff) and the norm that the gain step sets. Each cell lists the loop gain at 0.9, 1.0 and 1.1 times its normalised value. The last column is the largest phase error after a preload 6 fine LSBs off at the normalised gain, with the gear on for 64 cycles and the TDC clipped at ±20 LSBs.
+
+| gear | tt (MHz / dB) | ss (MHz / dB) | ff (MHz / dB) | preload, tt / ss / ff (ps) |
+|---|---|---|---|---|
+| tracking gains | 6.14 / 1.04, 7.06 / 0.96, 8.08 / 0.90 | 6.09 / 1.04, 7.00 / 0.97, 8.01 / 0.91 | 6.18 / 1.03, 7.11 / 0.96, 8.14 / 0.90 | 68.3 / 65.2 / 68.5 |
+| Kp x 1, Ki x 2 | 6.86 / 1.91, 7.81 / 1.79, 8.84 / 1.69 | 6.81 / 1.91, 7.74 / 1.80, 8.77 / 1.70 | 6.90 / 1.90, 7.86 / 1.78, 8.90 / 1.69 | 63.8 / 60.9 / 64.0 |
+| Kp x 2, Ki x 2 | 17.77 / 0.69, 20.61 / 0.78, 23.13 / 1.22 | 17.61 / 0.69, 20.45 / 0.77, 22.98 / 1.17 | 17.92 / 0.68, 20.78 / 0.79, 23.31 / 1.23 | 41.4 / 39.5 / 41.5 |
+| Kp x 2, Ki x 4 (chosen) | 18.25 / 1.38, 20.96 / 1.47, 23.38 / 1.85 | 18.10 / 1.38, 20.81 / 1.46, 23.24 / 1.81 | 18.40 / 1.38, 21.12 / 1.47, 23.55 / 1.86 | 40.7 / 38.8 / 40.9 |
+| Kp x 2, Ki x 8 (before) | 19.09 / 2.80, 21.58 / 2.92, 23.84 / 3.25 | 18.94 / 2.80, 21.44 / 2.91, 23.71 / 3.22 | 19.23 / 2.80, 21.74 / 2.92, 24.01 / 3.26 | 39.6 / 37.7 / 39.7 |
+
+The figures come from `.venv/bin/python -m model.response --handover DIR DIR DIR` with the blocks run's folders `/work/ci/build/signoff/lovat/spec/blocks/tt`, `ss` and `ff`, at 44b2b1f (1.2 CPU-seconds). It ends with `handover_gear_peaking_db = 1.861`. Kp x 2 and Ki x 4 peak at 1.86 dB at most and lose about 1 ps of what Ki x 8 did for a preload. The 3.8 dB quoted for Ki x 8 before came from the files in `tests/cases/` at unit norm, and on the normalised loop it is 2.80 to 3.26 dB.
+
+Note that Kp x 2 triples the tracking bandwidth: the chosen gear has 18.1 to 23.6 MHz, above the 14 MHz of the bandwidth row. That row judges the tracking gains, as it does for the gear after the PI closes. A Kp that keeps within 14 MHz (Kp x 1) leaves the gear little use on a preload (63.8 against 68.3 ps at tt), so the bandwidth of the 256 ns after each step stays an open item. A ramp over the whole temperature range takes 2 to 8 handovers, so the gear is on for at most about 2 µs of the 200 µs. Under signoff the six ramp runs with these gains gave 0 slips and at most 55.15 ps, at ff and 0.665 V (`doc/notes/model-ramp-measured.md`).
+
+Three rules keep the gear off words that it would wind up on (`doc/notes/logic-handover-gear.md`):
+
+- A step on a saturated TDC word starts no gear.
+- A saturated word ends a running gear, and that word is already taken at the tracking gains.
+- A step that reverses the one before within 256 cycles (the ratio measurement) starts no gear and ends a running one. The preload has then left the window, and the gear would only keep the tap stepping.
+
+A phase kick in lock is therefore pulled in at the tracking gains, as before the gear ran after handovers. The gear after the PI closes keeps the register gains and is not ended by a saturated word, because the slew freeze already holds the integrator there.
+
 ## Calibration
 
 Calibration first waits for the integrator to settle: averages over 128 cycles, with two in a row within half a fine LSB of the one before. The gain step then freezes the integrator and drives the proportional path with a fixed code of 4 TDC LSBs at unit norm. It times the phase ramp from -16 to +16 LSBs and sets the norm so that the loop gain is 28/256 (0.109) a reference cycle, and then runs the phase back by half the ramp. The ratio step reads the settled integrator, steps the tap up (down from tap 127) with the current ratio as the preload, reads it again, steps back and reads it a third time. The two moves are the up and down ratios.
@@ -81,7 +105,7 @@ Both steps move the phase before lock is asserted. The gain step sweeps it over 
 
 ## Handover
 
-When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over a 256-cycle period just before the step, is added to the ratio used. The whole correction is taken because the ratio changes by about 1.7 times over the temperature range, and a quarter of it left the ratio about 6 LSB behind a ramp (`doc/notes/model-ramp-handover.md`). Every handover step in TRACK also restarts the acquisition gear (above). The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. The inner window must be wider than the larger ratio, because a preload that lands outside the window steps the tap straight back. The register block refuses a HANDOVER write that breaks this (`doc/registers.md`). Note that the check covers the written values only. A calibrated ratio (up to 120) or a tracked one can still grow past a narrow window, and nothing catches that at run time.
+When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over a 256-cycle period just before the step, is added to the ratio used. The whole correction is taken because the ratio changes by about 1.7 times over the temperature range, and a quarter of it left the ratio about 6 LSB behind a ramp (`doc/notes/model-ramp-handover.md`). Every handover step in TRACK also starts the handover gear (above). The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. The inner window must be wider than the larger ratio, because a preload that lands outside the window steps the tap straight back. The register block refuses a HANDOVER write that breaks this (`doc/registers.md`). Note that the check covers the written values only. A calibrated ratio (up to 120) or a tracked one can still grow past a narrow window, and nothing catches that at run time. The tap then steps back and forth, though no longer with the handover gear on.
 
 ## Loss of lock and re-entry
 
@@ -97,7 +121,7 @@ The sequencer leaves TRACK (or CAL, for the last two) for a drift measurement on
 | `ref_lost` high | 6 |
 | `ndiv_load` | 7 |
 
-Lock falls only on one of these losses, or when enable goes low or a restart is requested. Any other phase excursion, such as a handover's, leaves it asserted, because a cluster that waits on lock would otherwise stop at every handover. On the logic bench's ramp with round values, lock held through all six handovers, with at most 37.57 ps (`.venv/bin/python -m model.logic_bench` on df43466, all 53 cases passed in 81.8 CPU-seconds).
+Lock falls only on one of these losses, or when enable goes low or a restart is requested. Any other phase excursion, such as a handover's, leaves it asserted, because a cluster that waits on lock would otherwise stop at every handover. On the logic bench's ramp with round values, lock held through all six handovers, with at most 38.19 ps (`signoff sim signoff/lovat.toml logic` on 452e1d9, all 53 cases passed in 43.9 CPU-seconds).
 
 After a loss the PI holds its fine word, and the FD measures the drift over 2^fd_log2m cycles, starting four cycles after the loss. Within `fd_deadzone` counts the loop re-enters at the PI alone, with a divider restart and the integrator as it was. Within `fd_outer` it re-enters at the linear steps from the tap in use, and beyond that at the SAR. A loss at a rail always moves the tap, so it re-enters no finer than the linear steps. `lock_lost` pulses for one cycle on every loss from lock, and `lost_cause` keeps the code of the last re-entry, including an outage or an N load that interrupts a drift measurement. An N load re-enters the same way with its new N, and so does the end of an outage. Lock drops at the first reference edge that sees `ref_lost`, and the codes hold until it falls.
 
@@ -166,9 +190,9 @@ The ports of the first landing are listed in `doc/cosim.md`. The inactive value 
 | fd_sleep | in | 12 | reference cycles the FD sleeps between windows in lock (T_dc) | 4095 |
 | slip_limit | in | 3 | slips that end lock, 0 for none | 0 |
 | saturation_limit | in | 4 | saturated cycles in a row allowed in lock, 0 for no limit | 0 |
-| gear_kp | in | 2 | Kp in the acquisition gear, 2^gear_kp times the tracking Kp | |
-| gear_ki | in | 3 | Ki in the acquisition gear, 2^gear_ki times the tracking Ki | |
-| gear_cycles | in | 8 | cycles of the acquisition gear after the PI closes and after every handover step, 0 for none | 0 |
+| gear_kp | in | 2 | Kp in the acquisition gear after the PI closes, 2^gear_kp times the tracking Kp | |
+| gear_ki | in | 3 | Ki in the acquisition gear after the PI closes, 2^gear_ki times the tracking Ki | |
+| gear_cycles | in | 8 | cycles of the acquisition gear after the PI closes and of the handover gear after every handover step, 0 for none | 0 |
 | lock_lost | out | 1 | one-cycle pulse on a loss from lock | |
 | lost_cause | out | 3 | cause code of the last re-entry | |
 | cal_failed | out | 1 | the last calibration failed a step | |
@@ -196,10 +220,10 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | fd_tb | FD counts at 250, 234, 930 and 3,704 MHz of div_clk over 256 cycles | 256, 240, 952 and 3,792, each within an edge |
 | cold_start_tb | cold start, calibration, lock, handovers under a 1.5% drift | ratios 52/52, lock 1,643 cycles after closing |
 | restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 8 frozen cycles, relock within 1,387 cycles |
-| seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above, and lock lost 9 cycles after the unannounced N change |
-| handover_tb | track start with its calibration, then ratios 25% off each way and a 3% drift ramp each way | calibrated 52/52, then 66 to 54 (DCO 53.9) and 38 to 53 (DCO 52.7), at most 1 LSB of phase error after the fourth step |
+| seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, one saturated word in a handover gear, a handover step on the first word back in range after a wind-up, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above, lock lost 9 cycles after the unannounced N change, no saturated word at the handover gear's gains |
+| handover_tb | track start with its calibration, then ratios 25% off each way and a 3% drift ramp each way, then an inner window of 32 to 56 with a ratio of 43 | calibrated 52/52, then 66 to 54 (DCO 53.9) and 38 to 53 (DCO 52.7), at most 1 LSB of phase error after the fourth step, and the handover gear on for 14 cycles over 66 steps back and forth |
 | cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.1092 and 0.1075 against 0.1094, both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
 | standby_tb | standby across DCO steps of 0.3% and 1.5%, an outage and an N load in standby, requests during a start with the restart 200 ps early and late and 3 cycles after a wake-up, with ±0.6% steps | codes, ratios and norm held, fine word within 1 LSB of the integrator, wake-up at the PI alone, the linear steps, the outage and the SAR, `lost_cause` 6 and 7, every entry from lock |
 
-`bash tests/logic/run.sh` at 83d27f2 gave 0 failures in 872 checks over the 14 benches, for 57.3 CPU-seconds, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.
+`bash tests/logic/run.sh` at 7efccf8 gave 0 failures in 884 checks over the 14 benches, for 65.5 CPU-seconds, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.

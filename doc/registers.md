@@ -57,10 +57,10 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 | LOOP | 2:0 | kp_mant | 3 | 1 to 7 | Kp mantissa |
 | LOOP | 6:4 | kp_shift | 2 | 0 to 7 | Kp shift |
 | LOOP | 8 | norm_en | 1 | 0, 1 | run the gain step of the calibration and use its norm |
-| LOOP | 11:10 | gear_kp | 1 | 0 to 3 | Kp in the acquisition gear, 2^gear_kp times the tracking Kp |
-| LOOP | 14:12 | gear_ki | 3 | 0 to 7 | Ki in the acquisition gear, 2^gear_ki times the tracking Ki |
+| LOOP | 11:10 | gear_kp | 1 | 0 to 3 | Kp in the acquisition gear after the PI closes, 2^gear_kp times the tracking Kp |
+| LOOP | 14:12 | gear_ki | 3 | 0 to 7 | Ki in the acquisition gear after the PI closes, 2^gear_ki times the tracking Ki |
 | LOOP | 23:16 | norm | 64 | 1 to 255 | normalisation factor (64 is 1.0), read back as the factor in use |
-| LOOP | 31:24 | gear_cycles | 64 | 0 to 255 | reference cycles of the acquisition gear after the PI closes and after every handover step, 0 for none |
+| LOOP | 31:24 | gear_cycles | 64 | 0 to 255 | reference cycles of the acquisition gear after the PI closes and of the handover gear (Kp x 2, Ki x 4) after every handover step, 0 for none |
 | FD | 3:0 | log2m | 8 | 4 to 15 | FD window, 2^log2m reference cycles |
 | FD | 7:4 | log2m_long | 11 | log2m to 15 | FD window of the fine search |
 | FD | 15:8 | deadzone | 2 | 0 to 255 | inner deadzone half-width, in counts |

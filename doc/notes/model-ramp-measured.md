@@ -84,6 +84,19 @@ df43466 adds the saturation guard, which does not act on a ramp. Under signoff i
 
 Each row is one `signoff sim signoff/lovat.toml ramp --corner C --at vdd=0.665` run on df43466, the bench measuring its own files on transistors. They repeat the model runs on the saved files to the digits printed. The four runs at 0.735 V and at ss were not repeated under signoff, and their figures in the table above come from the model on the saved files at 16d6a2b.
 
+The handover gear now has its own gains, Kp x 2 and Ki x 4, and starts on no step that reverses the one before within 256 cycles (`doc/notes/logic-handover-gear.md`). All six corners and supplies were run again under signoff on 452e1d9, one `signoff sim signoff/lovat.toml ramp --corner C` at a time, each measuring its own files on transistors. The CI run on f66a50e, with Ki x 8, is given beside each figure.
+
+| corner | vdd (V) | slips | phase_err_ps (f66a50e) | handover_step_pct (f66a50e) | cpu_s |
+|---|---|---|---|---|---|
+| tt | 0.665 | 0 | 42.12 (40.68) | 0.133 (0.1699) | 359.6 |
+| tt | 0.735 | 0 | 10.14 (8.94) | 0.0629 (0.0629) | 379.0 |
+| ss | 0.665 | 0 | 16.10 (16.43) | 0.0566 (0.0567) | 352.7 |
+| ss | 0.735 | 0 | 14.73 (14.29) | 0.0873 (0.0836) | 361.6 |
+| ff | 0.665 | 0 | 55.15 (53.60) | 0.17 (0.1700) | 392.7 |
+| ff | 0.735 | 0 | 12.98 (12.26) | 0.0435 (0.0435) | 420.8 |
+
+The lower Ki costs 0.4 to 1.6 ps of phase error at five of the six points and gains 0.3 ps at ss and 0.665 V. The largest, 55.15 ps at ff and 0.665 V, is within the 60 ps row with 4.85 ps to spare. The handover step at tt and 0.665 V fell from 0.1699% to 0.133%, still above the 0.1% stretch figure, and at ss and 0.735 V it rose from 0.0836% to 0.0873%.
+
 The other ideas were not tried, because the first one met the row. A fresh ratio at the first handover would also bring the handover step down. It needs a tap step in lock that is not a handover (the calibration's own ratio step carries the error of the ratio in use), and so it costs its own excursion, which is why we took the gear first.
 
 ## The model's codes

@@ -80,7 +80,7 @@ The figures come from `.venv/bin/python -m model.response --handover DIR DIR DIR
 
 Note that Kp x 2 triples the tracking bandwidth: the chosen gear has 18.1 to 23.6 MHz, above the 14 MHz of the bandwidth row. That row judges the tracking gains, as it does for the gear after the PI closes. A Kp that keeps within 14 MHz (Kp x 1) leaves the gear little use on a preload (63.8 against 68.3 ps at tt), so the bandwidth of the 256 ns after each step stays an open item. A ramp over the whole temperature range takes 2 to 8 handovers, so the gear is on for at most about 2 µs of the 200 µs. Under signoff the six ramp runs with these gains gave 0 slips and at most 55.15 ps, at ff and 0.665 V (`doc/notes/model-ramp-measured.md`).
 
-Three rules keep the gear off words that it would wind up on (`doc/notes/logic-handover-gear.md`):
+Three rules limit the handover gear (`doc/notes/logic-handover-gear.md`):
 
 - A step on a saturated TDC word starts no gear.
 - A saturated word ends a running gear, and that word is already taken at the tracking gains.

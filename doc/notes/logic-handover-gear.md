@@ -26,7 +26,7 @@ The chain is therefore the one first assumed, and the rule that ended lock was t
 
 ## Fix
 
-A handover's gear is not started on a cycle whose TDC word is saturated, and a saturated word ends it (`handover_gear` in `rtl/lovat_seq.sv`). We kept this guard on the trace above. The guard acts on the step's own word, so a step on the first word back in range still starts the gear on a wound integrator. `seq_tb` now has that case: a kick with the saturation rule off winds the integrator 13 words on saturated words of the wrong sign, a second kick brings the word back in range, and the window's top is lowered to just under the integrator on that word so that the step falls there. The gear then runs on words in range, and the phase stays within 9 LSBs with no saturated word, lock held and the integrator off its rails. A scratch copy of the case with `gear_cycles` at 0 gave the same 9 LSBs, so the gear does no harm on words in range.
+A handover's gear is not started on a cycle whose TDC word is saturated, and a saturated word ends it (`handover_gear` in `rtl/lovat_seq.sv`). We kept this guard on the trace above. The guard acts on the step's own word, so a step on the first word back in range still starts the gear on a wound integrator. `seq_tb` now has that case: a kick with the saturation rule off winds the integrator 13 words on saturated words of the wrong sign, a second kick brings the word back in range, and the window's top is lowered to just under the integrator on that word so that the step falls there. The gear then runs on words in range, and the phase stays within 9 LSBs with no saturated word, lock held and the integrator off its rails. A scratch bench with the same case after a cold start (not kept) gave 9 LSBs both with the gear and with `gear_cycles` at 0, so the gear does no harm on words in range. It only brought the step back that the wound integrator called for sooner (16 cycles after the step against about 60).
 
 The saturated word that ended the gear was still taken at the gear's gains, because the PI's gear came from the count, which cleared only at the end of that cycle. The PI's gear is now gated by the same cycle's end condition. `seq_tb` checks it with one divided edge 130 ps late eight cycles into a handover's gear. On the RTL of ef1ace7 the new `seq_tb` failed that check and the bench-wide check that no saturated word is ever taken at a handover gear's gains (2 of 49 checks, 21.1 CPU-seconds). On 452e1d9 it passed all 49.
 

@@ -31,3 +31,7 @@ The second wrong sign is at period 11 (-28.0 ps), where the word 2.5 periods lat
 ## Repeat on the current bench, not finished
 
 `make full-loop` was started twice more on commit 5f3a72a, which has the presets read after the hold switch opens and the ten-cycle deck's restart handling. The first start stopped in its tuning with "loop_preset.sp: ngspice took over 20 minutes", the runner's wall-clock limit of that time, on a machine shared three times over (`notes/sim-cpu-limits.md`). The second start, with the limits in CPU time, ran its 250 ns transistor deck for about 1 hour 45 minutes of wall time beside other runs and was stopped before it finished, so that the clean-clone CI run had the machine to itself. Neither gave a figure, so the figures above are still those of commit 50d111c.
+
+## Repeat on commit 3f7df8a, ended without a figure
+
+`make full-loop` ran again on commit 3f7df8a (the presets searched on the tuning deck and read once on the preset deck; same circuits and logic as d907183), one ngspice thread, beside two doubled-load runs. The tuning found band 0, tap 46, fine word 56 at 3.99958 GHz (-1.435 MHz a fine LSB, 14 runs, 589.6 CPU-s; the preset deck read 4.00216 GHz before the ladder's hold switch opened and 3.99958 GHz after it), a 5.32 ps TDC step and Kp 7 x 2^0 / 16. The 250 ns transistor deck then ended at once with "loop_transistor.sp: the run never reached its end (lovat_run_complete is missing)": the whole make took 589.4 CPU-s and 555.9 s of wall time, so the deck used almost no CPU time. Its log was in the run's build folder, which was lost when the machine was shut down, so the cause is not known. The same deck, written on f2274fc by `sim.loop.transistor` with the same codes (band 0, tap 46, word 56, Kp 7 x 2^0 / 16, 62 cycles) and started by `sim.spice.run` with its 670 CPU-minute limit, loaded its netlist and was stepping its transient after 90 s, when it was stopped; it was not run to its end. The figures above are still those of commit 50d111c.

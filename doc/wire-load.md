@@ -33,6 +33,36 @@ and flow rows have no figure in either column: the ramp bench and the model matc
 7f05320 or c40f68d, and the flow has no estimated wire load of ours, so its rows cannot move. Their figures at
 0.15 fF are in the datasheet.
 
+## The ramp bench and the loop bench at ff, doubled loads on 3f7df8a
+
+Two later runs, outside CI and outside `make wireload`, on commit 3f7df8a, whose circuits and logic are those of
+d907183 (the release run, whose figures are the 0.15 fF column below); the handover gear's later gains (f2274fc) are
+not in them. Both build folders were lost when the machine was shut down, so the figures are those that the runs
+printed to their terminal logs.
+
+`signoff sim signoff/lovat.toml ramp -D wireload=wire_double -j 1 --out build/wd-ramp`: 2,348 CPU-s, 1,472 s wall.
+
+| run | ramp_slips 0.15 / 0.30 fF | ramp_phase (ps, at most 60) 0.15 / 0.30 fF | handover_step (%, at most 0.1, stretch) 0.15 / 0.30 fF |
+|---|---|---|---|
+| tt 0.665 V | 0 / 0 | 40.68 / 49.53 | 0.1699 / 0.2343 |
+| tt 0.735 V | 0 / 0 | 8.94 / 8.93 | 0.0629 / 0.0271 |
+| ss 0.665 V | 0 / no figure | 16.43 / no figure | 0.0567 / no figure |
+| ss 0.735 V | 0 / 0 | 14.29 / 8.01 | 0.0836 / 0.0483 |
+| ff 0.665 V | 0 / 0 | 53.6 / 52.62 | 0.17 / 0.1695 |
+| ff 0.735 V | 0 / 0 | 12.26 / 11.15 | 0.0435 / 0.0725 |
+
+At ss and 0.665 V the bench stopped before its model ramp: "the divider did not count N = 12 and 16 at 1.2 times
+the fastest code that the search reaches". With doubled loads the divider at the slow corner and low supply no longer
+holds the 20% margin over the fastest code that the ramp's search can reach; this is a doubled-load miss and is
+listed (wire-double:later-rows). ramp_phase keeps its limit everywhere that it has a figure; the stretch row
+handover_step grows at tt and 0.665 V from 0.1699 to 0.2343%.
+
+`signoff sim signoff/lovat.toml loop --corner ff -D wireload=wire_double -j 2 --out build/wd-loop-ff`: 4,516 CPU-s,
+2,957 s wall. The bench ran its tuning, settling and ten-cycle runs and then stopped in the model match with
+"track_start: no phase error was recorded at the restart's landing", so none of the loop rows has a doubled-load
+figure at ff (wire-double:loop-ff). What the transistor runs printed before that was in the lost build folder. The
+cause in the model's track start with the doubled-load parameters was not traced.
+
 ## What moved
 
 The oscillator and the model rows hardly move. The ring nodes carry about 0.5 pF each against a wire load of

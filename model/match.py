@@ -24,7 +24,9 @@ LEFT_OUT = ("the settling run's oscillator and divider are behavioural (a d_osc 
             "restart), so its comparison covers the TDC on transistors and the co-simulated logic, not the ring, "
             "regulator and divider; only the ten-cycle run has those on transistors, over its ten periods; the model's "
             "DCO is given no vreg dependence, because the tap stays at its preset in both runs, so the regulator and the "
-            "ladder bypass's release step are not modelled; the edges before the model's restart lands are not compared")
+            "ladder bypass's release step are not modelled; the model's TDC has no hysteresis, though its flops keep their last "
+            "bit over a few ps of timing (the bench prints the widths); the edges before the model's restart lands are "
+            "not compared")
 
 # Register inputs that the co-simulation wrapper ties off, as the model's register block takes them. The wrapper's
 # fd_sleep of 4095 cycles is 255 x 16 = 4080 in the register, far beyond either run.

@@ -23,7 +23,7 @@ import numpy as np
 
 from model import match, params, run
 
-from . import cosim, edges, parameters, spice, tuning
+from . import cosim, edges, mismatch, parameters, spice, tuning
 
 N = 16
 F_REF = 250e6
@@ -322,14 +322,18 @@ def transistor_run(point, folder, tuned, mantissa, shift, step, start_error=STAR
     return found
 
 
-def model_match(folder, prepared, settled, locked):
-    """The model against each run that was made. Returns the comparisons in the order settling, ten-cycle."""
+def model_match(folder, prepared, settled, locked, staged_zero=None):
+    """The model against each run that was made. Returns the comparisons in the order settling, ten-cycle. The
+    ten-cycle comparison takes staged_zero, the TDC's zero behind the divider's output stage, as its TDC zero."""
     table, binary, registers = prepared
     parts = []
     if settled:
         parts.append(match.match_settling(binary, table, folder / "settle", registers, settled, restart_cycles(), F_REF))
     if locked:
-        parts.append(match.match_transistor(binary, table, folder / "transistor", registers, locked, restart_cycles(), F_REF))
+        if staged_zero is None:
+            raise match.MatchError("the ten-cycle run's comparison needs the TDC's zero behind the divider's output stage")
+        parts.append(match.match_transistor(binary, dict(table, tdc_zero=staged_zero), folder / "transistor", registers,
+                                            locked, restart_cycles(), F_REF))
     return parts
 
 
@@ -414,15 +418,25 @@ def main(argv=None):
             offset = held["first_err_ps"] * 1e-12 - PHASE_STEP
             return held, offset, settle(point, folder / "settle", tuned, mantissa, shift, offset=offset)
 
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        # The ten-cycle run's div_clk comes from the divider's output stage, not the TDC bench's kit buffer, and the
+        # zero moves with the edge that drives the flops, so the model follows that run with the zero of the mismatch
+        # bench's nominal netlist. That short job runs beside the two long ones.
+        with concurrent.futures.ThreadPoolExecutor(3) as pool:
             settling_job = pool.submit(settling) if args.only != "transistor" else None
             transistor_job = pool.submit(transistor_run, point, folder / "transistor", tuned, mantissa, shift, step) \
                 if args.only != "settle" else None
+            staged_job = pool.submit(mismatch.nominal_zero, point, folder / "tdc_divider") if args.only != "settle" else None
             settled = settling_job.result() if settling_job else None
             locked = transistor_job.result() if transistor_job else None
+            staged = staged_job.result() if staged_job else None
+        if staged:
+            print(f"TDC behind the divider's output stage (the mismatch bench's nominal netlist): zero {staged['zero'] * 1e12:.2f} ps "
+                  f"against the TDC bench's {table['tdc_zero'] * 1e12:.2f} ps; hysteresis of the even and odd flops "
+                  f"{staged['hysteresis'][0] * 1e12:.2f} and {staged['hysteresis'][1] * 1e12:.2f} ps, which the model leaves out")
 
         matched_from = tuning.cpu_seconds()
-        parts = model_match(folder / "model", prepared, settled[2] if settled else None, locked)
+        parts = model_match(folder / "model", prepared, settled[2] if settled else None, locked,
+                            staged["zero"] if staged else None)
         model_cpu += tuning.cpu_seconds() - matched_from
     except (spice.SimError, edges.MeasureError, run.ModelError, params.ParamError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -470,7 +484,8 @@ def main(argv=None):
     for line in match.report_lines(parts):
         print(line)
     print(f"model_cpu_s = {model_cpu:.1f}")
-    summary["model_match"] = {"parameters": table, "fine_lags_s": lags, "parts": parts}
+    summary["model_match"] = {"parameters": table, "fine_lags_s": lags, "parts": parts,
+                              "staged_tdc": staged}
     (folder / "loop.json").write_text(json.dumps(summary, indent=1))
     print(f"cpu_s = {cpu:.1f}")
     return 0

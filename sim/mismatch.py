@@ -544,6 +544,37 @@ def apertures(point, folder, cells, nominal, guess, settle):
     return tables, found, max(first, second)
 
 
+def nominal_zero(point, folder):
+    """The zero of the nominal netlist, the TDC behind the divider's output stage with no offsets, with every aperture
+    in the middle of its flop's hysteresis, as the bench takes it; and the two hysteresis widths (even, odd). It runs
+    the bench's power-up, its nominal run and the search of its four nominal flops, and no seeds."""
+    folder = Path(folder)
+    cells = cell_library(spice.prepare(folder / "netlist", point))
+    active, loads = divider_stage(cells)
+    tdc = tdc_elements(cells)
+    varied = active + devices(tdc)
+    fixed = loads + [element for element in tdc if element.kind not in "mn"]
+    _, state = power_up(point, folder / "powerup", varied, fixed)
+    nominal = seed_run(point, folder / "nominal", (varied, fixed, state), np.zeros(len(varied)), DIVIDER_LEAD, NOMINAL_STOP)
+    step = np.nanmean(np.diff(nominal["taps"]))
+    if nominal["end"] < np.max(nominal["clocks"]) + FLOP_SETTLE * step:
+        raise edges.MeasureError("the nominal run ended before its flops had settled")
+    times, waves = edges.read_table(folder / "nominal" / "seed.table", 4 + 2 * TAPS)
+    places = [aperture - step for aperture in aperture_guess(nominal)]
+    count = len(devices(flatten("DFFHQNx1_ASAP7_75t_L", cells, ("flop",),
+                                {pin: pin for pin in cells["DFFHQNx1_ASAP7_75t_L"][0]})))
+    tables = [(parity, prior, np.zeros(count)) for parity in (0, 1) for prior in (1, 0)]
+    found, _, resolution = search(point, folder / "flops", cells, (times, waves, point.vdd / 2), tables,
+                                  [places[parity] for parity, _, _ in tables], SEARCH_SPAN, SEARCH_RUNS,
+                                  CLOCK_AT + FLOP_SETTLE * step)
+    # rows: parity; columns: after a failed and after a passed sample, as aperture_model gives them
+    base = np.array([[found[1], found[0]], [found[3], found[2]]])
+    middle = base.mean(axis=1)
+    zero = staircase_zero(thresholds(nominal, middle[np.arange(TAPS) % 2]), nominal["phase"])
+    return {"zero": float(zero), "hysteresis": tuple(float(h) for h in base[:, 1] - base[:, 0]),
+            "resolution": float(resolution), "code": int(decode(nominal["word"]))}
+
+
 def aperture_model(tables, found):
     """Nominal apertures of each parity after a failed and after a passed sample (indexed by the passed bit), the shift
     a volt of offset on each flop device gives, and the model's largest error on the random checks."""

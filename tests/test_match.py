@@ -190,3 +190,20 @@ def test_match_transistor_starts_the_model_at_the_first_judged_error(binary, tmp
     part = match.match_transistor(binary, table, tmp_path / "match", registers, locked, 4, loop.F_REF)
     assert part["first"] == 0 and part["count"] == 11
     assert part["edge"] == 8 and part["worst"] == pytest.approx(5e-12, abs=0.01e-12)
+
+
+def test_ten_cycle_comparison_takes_the_zero_behind_the_divider(binary, tmp_path):
+    table, registers = _table(), _registers()
+    staged = table["tdc_zero"] - 4e-12
+    model_errors = match.run_model(binary, dict(table, tdc_zero=staged), tmp_path / "own", registers, 17e-12, 12,
+                                   loop.F_REF)
+    judged = 24.5e-9 + PERIOD * np.arange(11)
+    times, words = _words(judged, 2)
+    locked = {"edges": judged, "errors": model_errors[1:].copy(), "word_times": times, "words": words}
+    prepared = (table, binary, registers)
+
+    # the model with the run's own zero follows it exactly, and the bench's zero does not
+    part, = loop.model_match(tmp_path / "staged", prepared, None, locked, staged)
+    assert part["worst"] < 0.01e-12
+    with pytest.raises(match.MatchError, match="divider's output stage"):
+        loop.model_match(tmp_path / "none", prepared, None, locked)

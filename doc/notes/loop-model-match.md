@@ -11,7 +11,7 @@ Every entry comes from the bench's own runs at the corner. Nothing is read from 
 | `dco_b*_a0`, `dco_fine_rel` | the tuning's preset frequency and fine gain at the loop deck's loading, as a straight line in the fine word |
 | `dco_b*_a1`, `dco_b*_a2` | 0, because the tap stays at its preset in both runs (the inner window is the whole fine range) |
 | `dco_fine_tau` | the mean of two fine-word steps (to 0 and back) at the preset codes on the tuning deck, as in the blocks bench; 1 ps for the settling run, whose oscillator follows the word at once |
-| `tdc_step`, `tdc_zero`, `tdc_paired` | the bench's TDC run |
+| `tdc_step`, `tdc_zero`, `tdc_paired` | the bench's TDC run (tb/tdc.sp, div_clk from a kit BUFx2 as in the settling deck); for the ten-cycle comparison `tdc_zero` is the zero behind the divider's output stage (below) |
 | regulator entries | the tuning deck's tap levels and the measured vreg, with lags of one reference period; with no vreg term they do not reach the frequency |
 | `div_fmax`, `div_restart_*` | twice the fastest fine-range frequency, and a window that only sets where the model would land, since the bench places the landing itself |
 
@@ -57,3 +57,21 @@ The comparison was first run on the saved records of the clean-clone CI run of 7
 | ff | 7f05320, the blocks bench's zero and lag | 8.01 | 9.57 | 9.57 | ten-cycle edge 10 (64.4 ns), model -5.69 ps, run -11.43 ps |
 
 At ss the ten-cycle run keeps falling after the model has levelled off, about 1.5 ps a period more than the model over its last five periods. A drift of the ring after the ladder bypass opens (R26) would do that, and the model here has no regulator term for it. ss is the corner where the row is at risk.
+
+## ss: the ten-cycle run needs the TDC's zero behind the divider
+
+### What failed
+
+The clean-clone CI run of 1fa680d failed `model_match` at ss with 21.572% against 20. The loop bench at ss on the same commit (`.venv/bin/python -m sim.loop --corner ss --out /work/runs/loop-ss`, 4,019.8 CPU-s) gave the same runs and figures: 15.458% against the settling run and 21.572% against the ten-cycle run, worst at its last edge (model -0.93 ps, run -13.88 ps). Both runs start alike, and from the first correction on the run falls about 1.5 ps a period faster than the model.
+
+### Cause
+
+The ring is not the cause. Over the run's 16-cycle groups its frequency follows the word at -1.33 MHz a fine LSB, the tuning's -1.339, and the model's frequency at each word is within 0.1 MHz of it. The logic's corrections are larger in the run (-4 and -5 LSB against the model's -3), so the transistor TDC reads a larger code at the same phase error. The model's TDC zero is the TDC bench's, 1.35 ps at ss, where div_clk comes from a kit BUFx2 driven by an ideal edge. In the ten-cycle run div_clk comes from the divider's output stage, whose slower edge moves the flops' decision. The mismatch bench's nominal netlist has that stage, and its zero is -5.03 ps at ss (-4.35 at tt and -3.68 at ff in the mismatch bench's results table).
+
+On the saved records of that ss run, the model match run again from a script with the zero changed and nothing else gave 3.72% for the ten-cycle comparison with -5.03 ps. With the flops' hysteresis added to the model's TDC as well (7.67 ps even and 2.84 ps odd, a one-off change to `lovat_tdc_model.sv` that was not kept), it gave 0.52% for the ten-cycle run and 14.56% for the settling run. The hysteresis stays out of the model (the TDC flops' hysteresis is an open item in signoff/pending).
+
+### Fix
+
+The loop bench runs the mismatch bench's nominal netlist without seeds beside its two long runs (`nominal_zero` in `sim/mismatch.py`: the power-up, the nominal run and the search of the four nominal flops, 20.9 CPU-s at ss), and the ten-cycle comparison takes that zero. The settling deck drives div_clk from a kit BUFx2, as the TDC bench does, so its comparison keeps the TDC bench's zero. The bench prints both zeros and the two hysteresis widths.
+
+`nominal_zero` at ss gave -5.027 ps, the mismatch bench's own figure, and hysteresis of 7.67 and 2.84 ps. The same script on the ss records with this code gave `model_error_transistor_pct` 3.715 (model -11.65 ps against the run's -13.88 at edge 10) and `model_error_settle_pct` 15.458, so `model_error_pct` 15.458 at ss. tt and ff were not rerun before CI, so their figures with this change come from CI's run.

@@ -237,7 +237,7 @@ Xgroup15 sel120 sel121 sel122 sel123 sel124 sel125 sel126 sel127 t120 t121 t122 
 * below its tap. The PMOS pushes 2 to 5 pA into vref, against the LDO input's 1 to 11 pA out of it.
 Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=2 $ drives the 168-fin switch gate
 Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=2 $ drives the 168-fin switch gate
-Nbyp_p vref bypassb common vdd pmos_lvt l=60n nfin=8 nf=21 $ with the hold switch the old 192 fins, 45 to 140 ohm; larger pushes more leakage into vref at the bottom taps
+Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=21 $ with the hold switch the old 192 fins, 45 to 140 ohm; larger pushes more leakage into vref at the bottom taps
 
 * bypass compensation
 * The switch's charge lands on vref when it opens and then drains through the hold switch, so this only
@@ -259,7 +259,7 @@ Nhold_c_p hold_c hold_a vdd vdd pmos_lvt l=20n nfin=1
 Nhold_c_n hold_c hold_a vss vss nmos_lvt l=20n nfin=1
 Nholdb_p holdb hold_c vdd vdd pmos_lvt l=20n nfin=2 $ drives the 24-fin switch gate
 Nholdb_n holdb hold_c vss vss nmos_lvt l=20n nfin=2
-Nhold_p vref holdb common vdd pmos_lvt l=60n nfin=8 nf=3 $ drains the bypass's charge within a few ns; larger leaves more charge of its own
+Nhold_p vref holdb common vdd pmos_lvt l=20n nfin=8 nf=3 $ drains the bypass's charge within a few ns; larger leaves more charge of its own
 
 * hold compensation
 * The hold switch's charge is 0.07 to 0.18 tap over the corners and nearly flat over the taps, so a fixed

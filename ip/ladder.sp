@@ -2,10 +2,10 @@
 
 * one tap switch with its own select inverter
 .subckt lovat_ladder_tap sel tap common vdd vss
-Ninv_p selb sel vdd vdd pmos_lvt l=20n nfin=4 $ drives one 192-fin switch gate
-Ninv_n selb sel vss vss nmos_lvt l=20n nfin=4 $ drives one 192-fin switch gate
-Npass_p common selb tap vdd pmos_lvt l=20n nfin=8 nf=48 $ twice the size of a single-level switch, since the group switch is in series
-Npass_n common sel tap vss nmos_lvt l=20n nfin=8 nf=24 $ helps at the lower taps, sized as the PMOS
+Ninv_p selb sel vdd vdd pmos_lvt l=20n nfin=2 $ drives one 192-fin switch gate
+Ninv_n selb sel vss vss nmos_lvt l=20n nfin=2 $ drives one 192-fin switch gate
+Npass_p common selb tap vdd pmos_lvt l=20n nfin=8 nf=24 $ twice the size of a single-level switch, since the group switch is in series
+Npass_n common sel tap vss nmos_lvt l=20n nfin=8 nf=12 $ helps at the lower taps, sized as the PMOS
 Cw_selb selb vss {cw*cfac}
 .ends lovat_ladder_tap
 
@@ -38,16 +38,16 @@ Nhigh_n1 high_none sel4 vss vss nmos_lvt l=20n nfin=1
 Nhigh_n2 high_none sel5 vss vss nmos_lvt l=20n nfin=1
 Nhigh_n3 high_none sel6 vss vss nmos_lvt l=20n nfin=1
 Nhigh_n4 high_none sel7 vss vss nmos_lvt l=20n nfin=1
-Nen_p1 enable low_none vdd vdd pmos_lvt l=20n nfin=4 $ drives the 96-fin NMOS gate
-Nen_p2 enable high_none vdd vdd pmos_lvt l=20n nfin=4
-Nen_n1 enable low_none enable_s vss nmos_lvt l=20n nfin=4
-Nen_n2 enable_s high_none vss vss nmos_lvt l=20n nfin=4
-Nenb_p enableb enable vdd vdd pmos_lvt l=20n nfin=4 $ drives the 192-fin PMOS gate
-Nenb_n enableb enable vss vss nmos_lvt l=20n nfin=4
+Nen_p1 enable low_none vdd vdd pmos_lvt l=20n nfin=2 $ drives the 96-fin NMOS gate
+Nen_p2 enable high_none vdd vdd pmos_lvt l=20n nfin=2
+Nen_n1 enable low_none enable_s vss nmos_lvt l=20n nfin=2
+Nen_n2 enable_s high_none vss vss nmos_lvt l=20n nfin=2
+Nenb_p enableb enable vdd vdd pmos_lvt l=20n nfin=2 $ drives the 192-fin PMOS gate
+Nenb_n enableb enable vss vss nmos_lvt l=20n nfin=2
 
 * group switch
-Ngroup_p common enableb group vdd pmos_lvt l=20n nfin=8 nf=48 $ as the tap switch, so a tap sees the old path resistance
-Ngroup_n common enable group vss nmos_lvt l=20n nfin=8 nf=24
+Ngroup_p common enableb group vdd pmos_lvt l=20n nfin=8 nf=24 $ as the tap switch, so a tap sees the old path resistance
+Ngroup_n common enable group vss nmos_lvt l=20n nfin=8 nf=12
 * An unselected group node has no other dc path, and without this resistor the operating point failed at tt
 * and at -40 C (gmin and source stepping both). Its current runs through the selected path only.
 Rgroup group tap0 {10meg*rfac}
@@ -269,8 +269,8 @@ Nhcomp_n hcomp holdb vss vss nmos_lvt l=20n nfin=1 $ 0.55 fF load only
 Chcomp vref hcomp {0.55f*cfac}
 
 * filter
-Rfilter common vref {16.5meg*rfac} $ with 2.3 pF, under 2 nV/rtHz at 1 MHz and a pole under 10 kHz at ff
-Cfilter vref vss {3.25p*cfac} $ the most that settles through 400 to 550 ohm in the 4 ns bypass
+Rfilter common vref {33meg*rfac} $ with 2.3 pF, under 2 nV/rtHz at 1 MHz and a pole under 10 kHz at ff
+Cfilter vref vss {2.3p*cfac} $ the most that settles through 400 to 550 ohm in the 4 ns bypass
 
 * wire loads
 Cw_t0 t0 vss {cw*cfac}

@@ -269,7 +269,7 @@ Nhcomp_n hcomp holdb vss vss nmos_lvt l=20n nfin=1 $ 0.55 fF load only
 Chcomp vref hcomp {0.55f*cfac}
 
 * filter
-Rfilter common vref {132meg*rfac} $ with 2.3 pF, under 2 nV/rtHz at 1 MHz and a pole under 10 kHz at ff
+Rfilter common vref {33meg*rfac} $ with 2.3 pF, under 2 nV/rtHz at 1 MHz and a pole under 10 kHz at ff
 Cfilter vref vss {2.3p*cfac} $ the most that settles through 400 to 550 ohm in the 4 ns bypass
 
 * wire loads

@@ -2,10 +2,10 @@
 
 * one tap switch with its own select inverter
 .subckt lovat_ladder_tap sel tap common vdd vss
-Ninv_p selb sel vdd vdd pmos_lvt l=20n nfin=4 $ drives one 192-fin switch gate
-Ninv_n selb sel vss vss nmos_lvt l=20n nfin=4 $ drives one 192-fin switch gate
-Npass_p common selb tap vdd pmos_lvt l=20n nfin=8 nf=48 $ twice the size of a single-level switch, since the group switch is in series
-Npass_n common sel tap vss nmos_lvt l=20n nfin=8 nf=24 $ helps at the lower taps, sized as the PMOS
+Ninv_p selb sel vdd vdd pmos_lvt l=20n nfin=2 $ drives one 192-fin switch gate
+Ninv_n selb sel vss vss nmos_lvt l=20n nfin=2 $ drives one 192-fin switch gate
+Npass_p common selb tap vdd pmos_lvt l=20n nfin=8 nf=24 $ twice the size of a single-level switch, since the group switch is in series
+Npass_n common sel tap vss nmos_lvt l=20n nfin=8 nf=12 $ helps at the lower taps, sized as the PMOS
 Cw_selb selb vss {cw*cfac}
 .ends lovat_ladder_tap
 
@@ -38,16 +38,16 @@ Nhigh_n1 high_none sel4 vss vss nmos_lvt l=20n nfin=1
 Nhigh_n2 high_none sel5 vss vss nmos_lvt l=20n nfin=1
 Nhigh_n3 high_none sel6 vss vss nmos_lvt l=20n nfin=1
 Nhigh_n4 high_none sel7 vss vss nmos_lvt l=20n nfin=1
-Nen_p1 enable low_none vdd vdd pmos_lvt l=20n nfin=4 $ drives the 96-fin NMOS gate
-Nen_p2 enable high_none vdd vdd pmos_lvt l=20n nfin=4
-Nen_n1 enable low_none enable_s vss nmos_lvt l=20n nfin=4
-Nen_n2 enable_s high_none vss vss nmos_lvt l=20n nfin=4
-Nenb_p enableb enable vdd vdd pmos_lvt l=20n nfin=4 $ drives the 192-fin PMOS gate
-Nenb_n enableb enable vss vss nmos_lvt l=20n nfin=4
+Nen_p1 enable low_none vdd vdd pmos_lvt l=20n nfin=2 $ drives the 96-fin NMOS gate
+Nen_p2 enable high_none vdd vdd pmos_lvt l=20n nfin=2
+Nen_n1 enable low_none enable_s vss nmos_lvt l=20n nfin=2
+Nen_n2 enable_s high_none vss vss nmos_lvt l=20n nfin=2
+Nenb_p enableb enable vdd vdd pmos_lvt l=20n nfin=2 $ drives the 192-fin PMOS gate
+Nenb_n enableb enable vss vss nmos_lvt l=20n nfin=2
 
 * group switch
-Ngroup_p common enableb group vdd pmos_lvt l=20n nfin=8 nf=48 $ as the tap switch, so a tap sees the old path resistance
-Ngroup_n common enable group vss nmos_lvt l=20n nfin=8 nf=24
+Ngroup_p common enableb group vdd pmos_lvt l=20n nfin=8 nf=24 $ as the tap switch, so a tap sees the old path resistance
+Ngroup_n common enable group vss nmos_lvt l=20n nfin=8 nf=12
 * An unselected group node has no other dc path, and without this resistor the operating point failed at tt
 * and at -40 C (gmin and source stepping both). Its current runs through the selected path only.
 Rgroup group tap0 {10meg*rfac}
@@ -235,16 +235,16 @@ Xgroup15 sel120 sel121 sel122 sel123 sel124 sel125 sel126 sel127 t120 t121 t122 
 * The bypass is PMOS alone. An NMOS switch held off with its gate at vss and its drain on vref draws
 * gate tunnelling current of 1 to 4 pA a fin out of vref, which was most of the 73 pA that pulled vref
 * below its tap. The PMOS pushes 2 to 5 pA into vref, against the LDO input's 1 to 11 pA out of it.
-Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=4 $ drives the 168-fin switch gate
-Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=4 $ drives the 168-fin switch gate
-Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=42 $ with the hold switch the old 192 fins, 45 to 140 ohm; larger pushes more leakage into vref at the bottom taps
+Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=2 $ drives the 168-fin switch gate
+Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=2 $ drives the 168-fin switch gate
+Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=21 $ with the hold switch the old 192 fins, 45 to 140 ohm; larger pushes more leakage into vref at the bottom taps
 
 * bypass compensation
 * The switch's charge lands on vref when it opens and then drains through the hold switch, so this only
 * keeps the kick small. An inverter supplied from the tap node swings it from the tap voltage to vss.
-Ncomp_p comp bypassb common vdd pmos_lvt l=20n nfin=2 $ 5 fF load only
-Ncomp_n comp bypassb vss vss nmos_lvt l=20n nfin=2 $ 5 fF load only
-Ccomp vref comp {10.5f*cfac} $ the bypass's charge at tt
+Ncomp_p comp bypassb common vdd pmos_lvt l=20n nfin=1 $ 5 fF load only
+Ncomp_n comp bypassb vss vss nmos_lvt l=20n nfin=1 $ 5 fF load only
+Ccomp vref comp {5.25f*cfac} $ the bypass's charge at tt
 
 * hold switch
 * A small switch stays on for 5 to 12 ns after the bypass opens, so that the bypass's charge, which no
@@ -269,8 +269,8 @@ Nhcomp_n hcomp holdb vss vss nmos_lvt l=20n nfin=1 $ 0.55 fF load only
 Chcomp vref hcomp {0.55f*cfac}
 
 * filter
-Rfilter common vref {132meg*rfac} $ with 2.3 pF, under 2 nV/rtHz at 1 MHz and a pole under 10 kHz at ff
-Cfilter vref vss {4.6p*cfac} $ the most that settles through 400 to 550 ohm in the 4 ns bypass
+Rfilter common vref {33meg*rfac} $ with 2.3 pF, under 2 nV/rtHz at 1 MHz and a pole under 10 kHz at ff
+Cfilter vref vss {2.3p*cfac} $ the most that settles through 400 to 550 ohm in the 4 ns bypass
 
 * wire loads
 Cw_t0 t0 vss {cw*cfac}

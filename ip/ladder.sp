@@ -238,7 +238,6 @@ Xgroup15 sel120 sel121 sel122 sel123 sel124 sel125 sel126 sel127 t120 t121 t122 
 Nbyp_inv_p bypassb bypass vdd vdd pmos_lvt l=20n nfin=2 $ drives the 168-fin switch gate
 Nbyp_inv_n bypassb bypass vss vss nmos_lvt l=20n nfin=2 $ drives the 168-fin switch gate
 Nbyp_p vref bypassb common vdd pmos_lvt l=20n nfin=8 nf=21 $ with the hold switch the old 192 fins, 45 to 140 ohm; larger pushes more leakage into vref at the bottom taps
-Nbyp_n vref bypass common vss nmos_lvt l=20n nfin=4 nf=3 $ held off at vss, its gate current draws out of vref what the PMOS switches and the LDO input push in at the bottom taps
 
 * bypass compensation
 * The switch's charge lands on vref when it opens and then drains through the hold switch, so this only

@@ -23,7 +23,7 @@ The leakage row and the sizing below rest on where the picoamperes on vref come 
 | tt, tap 1 | −0.1 pA | −1.9 pA | −0.2 pA | +2.1 pA | +0.05 |
 | ss, −40 °C, tap 1 | +1.0 pA | −1.0 pA | −0.2 pA | +0.2 pA | 0.00 |
 
-The off bypass switch takes 8.3 pA into its gate at ss (4.0 at tt, 1.9 at ss and −40 °C) and about 40% of it leaves on the vref side. The LDO input device's gate current changes sign along the range, because its drain, the pass gate, sits near 0.52 V at ss while its gate follows vref from 0.36 to 0.55 V. At the bottom taps at 125 °C both push into vref, and at the top they cancel. The excess therefore falls from 7.4 pA at the bottom to nothing at the top. A device added on vref can't take it back, because any tunnelling or junction path from vref to a fixed node draws more as vref rises, which is the wrong shape. For example, a 24-fin NMOS held off at vss between vref and the shared node, the complementary half of the bypass, drew 11 pA out of vref at tap 1 but 26 pA at tap 63 and 50 pA at tap 126, which left vref −0.06, −0.22 and −0.08 tap off (the same scratch deck with that device added, `--corner ss` on 1fa680d, about 35 CPU-s). Half of it would leave tap 1 at +0.07 and tap 63 at −0.10.
+The off bypass switch takes 8.3 pA into its gate at ss (4.0 at tt, 1.9 at ss and −40 °C) and about 40% of it leaves on the vref side. The LDO input device's gate current changes sign along the range, because its drain, the pass gate, sits near 0.52 V at ss while its gate follows vref from 0.36 to 0.55 V. At the bottom taps at 125 °C both push into vref, and at the top they cancel. The excess therefore falls from 7.4 pA at the bottom to nothing at the top. A device added on vref can't take it back, because any tunnelling or junction path from vref to a fixed node draws more as vref rises, which is the wrong shape.
 
 ## Why the filter cannot meet all four
 

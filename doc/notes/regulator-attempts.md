@@ -9,7 +9,7 @@ The vref filter is a 33 MΩ resistor and a 2.3 pF capacitor, and a PMOS bypass s
 | ladder-top-tap-hot | at ss, tap 127: pole 43.0 kHz, vdd to vref −30.0 dB, vref noise 6.92 nV/√Hz at 1 MHz | at most 10 kHz, −40 dB and 2 nV/√Hz |
 | ladder-vref-leakage | at ss, vref 0.20 tap above tap 1 five filter time constants after a change | within 0.1 tap |
 
-We made eight attempts, each a change committed, run on the ladder bench (the lifted gate on a bench of its own) and then reverted, so the circuit is still that of the regulator note. None meets its row without moving another ladder figure out of its budget. The analysis below shows why, and the attempts give the figures.
+We made nine attempts, each a change committed, run on the ladder bench (the lifted gate on a bench of its own) and then reverted, so the circuit is still that of the regulator note. None meets its row without moving another ladder figure out of its budget. The analysis below shows why, and the attempts give the figures.
 
 ## Currents on vref
 
@@ -23,7 +23,7 @@ The leakage row and the sizing below rest on where the picoamperes on vref come 
 | tt, tap 1 | −0.1 pA | −1.9 pA | −0.2 pA | +2.1 pA | +0.05 |
 | ss, −40 °C, tap 1 | +1.0 pA | −1.0 pA | −0.2 pA | +0.2 pA | 0.00 |
 
-The off bypass switch takes 8.3 pA into its gate at ss (4.0 at tt, 1.9 at ss and −40 °C) and about 40% of it leaves on the vref side. The LDO input device's gate current changes sign along the range, because its drain, the pass gate, sits near 0.52 V at ss while its gate follows vref from 0.36 to 0.55 V. At the bottom taps at 125 °C both push into vref, and at the top they cancel. The excess therefore falls from 7.4 pA at the bottom to nothing at the top. A device added on vref can't take it back, because any tunnelling or junction path from vref to a fixed node draws more as vref rises, which is the wrong shape.
+The off bypass switch takes 8.3 pA into its gate at ss (4.0 at tt, 1.9 at ss and −40 °C) and about 40% of it leaves on the vref side. The LDO input device's gate current changes sign along the range, because its drain, the pass gate, sits near 0.52 V at ss while its gate follows vref from 0.36 to 0.55 V. At the bottom taps at 125 °C both push into vref, and at the top they cancel. The excess therefore falls from 7.4 pA at the bottom to nothing at the top. A device added on vref can't take it back, because any tunnelling or junction path from vref to a fixed node draws more as vref rises, which is the wrong shape. For example, a 24-fin NMOS held off at vss between vref and the shared node, the complementary half of the bypass, drew 11 pA out of vref at tap 1 but 26 pA at tap 63 and 50 pA at tap 126, which left vref −0.06, −0.22 and −0.08 tap off (the same scratch deck with that device added, `--corner ss` on 1fa680d, about 35 CPU-s). Attempt 9 tried half of it in the circuit.
 
 ## Why the filter cannot meet all four
 
@@ -65,6 +65,8 @@ Each attempt is one commit that changes ip/ladder.sp (or adds a bench), run with
 | 7 | bypass gate at tap 127 lifted above vdd by a 100 fF capacitor, held by a PMOS with its gate and body on the lifted node (tb/ladder_boost.sp) | a82b904, tb/ladder_boost.sp, ss | 0.1 (0.2 on a repeat) | lift +622 mV at 3 ns, +613 mV at 100 ns, +532 mV at 1 µs, +3 mV at 10 µs; off resistance above 8 GΩ while lifted, 1.49 MΩ at 10 µs; 150 to 230 pA between the switch and vref with no voltage across it while lifted | top-tap-hot |
 | 8 | filter 132 MΩ and 4.6 pF, switches and bypass doubled | da6272a, tb/ladder.sp, tt | 377.4 | vreg noise at 100 kHz 4.75, 4.83, 6.38 nV/√Hz; +0.37 at tap 1 and −0.10 at tap 126 after five time constants; errors −0.103 before opening | ldo-noise, vref-leakage |
 | 8 | the same | da6272a, tb/ladder.sp, ss | 354.5 | vreg noise at 100 kHz 6.02, 13.1, 43.6 nV/√Hz; +0.66 at tap 1 after five time constants; errors −0.206 before opening, −0.111 after, −0.041 after the hold | ldo-noise, vref-leakage |
+| 9 | a 12-fin NMOS beside the bypass switch, gate on the bypass line, held off at vss | 76d4281, tb/ladder.sp, ss | 391.1 | after five time constants +0.069 at tap 1, −0.104 and −0.122 at taps 64 and 63, −0.055 at tap 126; errors within 0.09 before, at and after the opening | vref-leakage |
+| 9 | the same | 76d4281, tb/ladder.sp, tt | 358.4 | after five time constants −0.116 at tap 1, −0.41 and −0.40 at taps 64 and 63, −0.75 at tap 126; errors within 0.04 before, at and after the opening | vref-leakage |
 
 Why each failed:
 
@@ -76,6 +78,7 @@ Why each failed:
 6. R at a quarter met the leakage at ss (0.087 tap) but lost the settling (−0.226 tap before the opening) and the opening itself (−0.134 tap, over bypass_release).
 7. Without a clock to refresh it the lift was gone within 10 µs, against a filter time constant of 109 µs at ss and taps held for far longer. While lifted by 0.5 to 0.6 V, 150 to 230 pA flowed between the switch and vref with no voltage across it, from its gate, thirty times the leakage budget, so a lift must also be held near 0.15 to 0.2 V. A first bench with the node charged through a PMOS gated from vdd (2fa9faf, 301.2 CPU-s) lost the lift faster, from +369 mV at 3 ns to +71 mV at 100 ns, because that PMOS conducts once the node is above vdd, and a run of its first version (57ee120) stopped with 'Timestep too small' after 1 µs.
 8. Four times C·√R brought the chain to 4.75 nV/√Hz at tt, where the LDO's own 2.72 leaves the filter 2.9. At ss it gave 6.02 at tap 0, and 13.1 and 43.6 at taps 63 and 127, where the off switches' own noise does not depend on R. The leakage went to 0.37 tap at tt and 0.66 at ss, and the settling to −0.103 tap at tt and −0.206 at ss, with the opening at −0.111.
+9. The NMOS took the bottom tap inside the budget at ss (+0.069 tap) and left the settling as it was, but its gate current grows with vref while the excess it must cancel falls, so the middle taps went to −0.12 tap at ss. At tt, where the switches and the LDO push only 2 pA in at the bottom, the same device drew vref 0.12 tap low at the bottom, 0.41 in the middle and 0.75 at the top.
 
 ## Counts
 
@@ -84,6 +87,6 @@ Why each failed:
 | ldo-noise | 3, 4, 8 (5 also recorded) | 4.75 to 6.38 nV/√Hz at tt and 6.02 to 43.6 at ss (attempt 8), with leakage and settling lost |
 | ladder-filter-resistance | 2, 5, 6 | none down to 1 MΩ keeps its settling: 8.25 MΩ and 4.6 pF settle to −0.226 tap at ss, 1 MΩ and 13 pF to −0.41 at tt |
 | ladder-top-tap-hot | 1, 2, 6, 7 | tap 127 at ss: 16.2 kHz, −38.4 dB and 4.42 nV/√Hz (attempt 1), with settling lost |
-| ladder-vref-leakage | 2, 4, 6 | 0.087 tap (attempt 6), with settling lost; 0.114 (attempt 2) |
+| ladder-vref-leakage | 2, 4, 6, 9 | 0.069 tap at tap 1 at ss (attempt 9), with the middle taps at −0.12 and tt at −0.75; 0.087 (attempt 6) with settling lost; 0.114 (attempt 2) |
 
 The earlier tries in the note on sizing the vref filter (1 MΩ and 25 pF, 12.5 MΩ and 2 pF) point the same way and are not counted here.

@@ -132,7 +132,7 @@ Hot at the fast corner the bypass PMOS conducts more than at ss, so the top-tap 
 ## Open points
 
 - The bypass at the top taps at ss, and its leakage at the bottom taps at 125 °C, need a change of plan (regulator-bypass-off-state.md, regulator-vref-leakage.md).
-- Eight attempts on the filter's size, the switches' size and length, and a lifted bypass gate left the vreg noise at 100 kHz, the filter resistance, the top taps at ss and the leakage at the bottom taps unmet, each by a budget that the others hold (the note on design attempts on the vref filter, its switches and its leakage).
+- Nine attempts on the filter's size, the switches' size and length, a lifted bypass gate and an NMOS to draw out the leakage left the vreg noise at 100 kHz, the filter resistance, the top taps at ss and the leakage at the bottom taps unmet, each by a budget that the others hold (the note on design attempts on the vref filter, its switches and its leakage).
 - A tap step at the crest of supply ripple leaves vref holding the crest (regulator-handover-ripple.md).
 - The held ring's ballast draws 85 to 109% of the running ring's current, so the small-signal figures sit at a slightly different load. The 10 MHz rejection with the ring running is within 0.7 dB of the held figure at tt and ss and 3.5 dB under it at ff. The phase margin and noise have no such check.
 - The LDO bench has no operating point at ss and −40 °C.

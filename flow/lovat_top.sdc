@@ -64,8 +64,12 @@ set_max_delay $pclk_period -ignore_clock_latency -from [get_cells {regs.status_s
 set_max_delay $div_period -ignore_clock_latency -to [sync_inputs {refmon.gray_flops.meta*}]
 set_max_delay $div_period -ignore_clock_latency -to [sync_inputs {core.fd.gray_meta*}]
 
-# Reset synchronisers on div_clk assert at once and release through their own two flops
+# Reset synchronisers assert at once and release through their own two flops. rst_n and presetn keep their input
+# delays above, but they reach only these synchronisers, and the synchronised resets are timed on their clocks.
+set_false_path -to [get_pins {ref_reset.*/RESETN apb_reset.*/RESETN}]
 set_false_path -to [get_pins {refmon.div_reset.*/RESETN core.fd.div_reset_meta*/RESETN core.fd.div_rst_n*/RESETN}]
 
-# The lock pin falls with the watchdog's flag at any time, and its receiver treats it as asynchronous.
+# The watchdog's flag clears the lock pin's ref_clk flop at once, because ref_clk has stopped when it rises. It
+# falls only while the flop's D is held low, so its release is not timed either.
+set_false_path -from [get_clocks div_clk] -to [get_pins {lock$*/RESETN}]
 set_false_path -from [get_clocks div_clk] -to [get_ports lock]

@@ -4,7 +4,10 @@
 // term and the sigma-delta move the output by several LSBs every cycle. The
 // up and down ratios are tracked separately: TRACK_CYCLES after a step the
 // integrator's own correction, less its drift over the cycles before the step,
-// moves the ratio used by 2^-TRACK_SHIFT of it.
+// moves the ratio used by 2^-TRACK_SHIFT of it. A step waits until its preload
+// lands inside the window, so a ratio wider than the window never steps the tap
+// straight back, and every ratio is held to a step the window lets through
+// before the integrator reaches a rail.
 module lovat_handover #(
   parameter int HOLDOFF      = 16,
   parameter int TRACK_CYCLES = 256,
@@ -51,13 +54,21 @@ module lovat_handover #(
   logic [8:0]         elapsed;
   logic signed [12:0] expected, drift, correction, step_size;
   logic signed [13:0] moved;
+  logic [6:0]         reach_down, reach_up;
+  logic [10:0]        limit, tracked, up_next, down_next;
+  logic               lands_down, lands_up;
 
   // values in 1/16 fine LSB, loaded from the register inputs after reset
   assign integral_word = integral_fine[10:4];
 
-  // fine word high: the coarse code is too fast, so the tap goes down
-  assign auto_down   = enable && holdoff == 0 && integral_word > window_high && tap != 7'd0;
-  assign auto_up     = enable && holdoff == 0 && integral_word < window_low && tap != 7'd127;
+  // Fine word high: the coarse code is too fast, so the tap goes down. A step
+  // waits until its preload lands inside the window, or the next step would
+  // take the tap straight back.
+  assign lands_down = {1'b0, integral_fine} >= {1'b0, down_q} + {1'b0, window_low, 4'd0};
+  assign lands_up   = {1'b0, integral_fine} + {1'b0, up_q} <= {1'b0, window_high, 4'hf};
+
+  assign auto_down   = enable && holdoff == 0 && integral_word > window_high && lands_down && tap != 7'd0;
+  assign auto_up     = enable && holdoff == 0 && integral_word < window_low && lands_up && tap != 7'd127;
   assign step_down   = (auto_down || cal_step_down) && tap != 7'd0;
   assign step_up     = (auto_up || cal_step_up) && !step_down && tap != 7'd127;
   assign nudge_valid = step_up || step_down;
@@ -101,11 +112,44 @@ module lovat_handover #(
     return value[10:0];
   endfunction
 
+  // A step down waits for the integrator at window_low plus the ratio and a
+  // step up for window_high less it, and the rail rule ends lock at 127 and 0.
+  // The ratio is therefore held to 126 - window_low and window_high - 1.
+  assign reach_down = 7'd126 - (window_low > 7'd126 ? 7'd126 : window_low);
+  assign reach_up   = window_high == 7'd0 ? 7'd0 : window_high - 7'd1;
+  assign limit      = {reach_down < reach_up ? reach_down : reach_up, 4'd0};
+
+  assign tracked = clamp_ratio(moved);
+
+  // next ratios, before the window's limit
+  always_comb begin
+    up_next   = up_q;
+    down_next = down_q;
+    if (!loaded || ratio_load) begin
+      up_next   = {ratio_up, 4'd0};
+      down_next = {ratio_down, 4'd0};
+    end else if (cal_load) begin
+      up_next   = cal_ratio_up;
+      down_next = cal_ratio_down;
+    end else if (measuring && track && elapsed == 9'(TRACK_CYCLES - 1) && !nudge_valid) begin
+      if (measured_up) up_next   = tracked;
+      else             down_next = tracked;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      up_q   <= '0;
+      down_q <= '0;
+    end else begin
+      up_q   <= up_next > limit ? limit : up_next;
+      down_q <= down_next > limit ? limit : down_next;
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       loaded      <= 1'b0;
-      up_q        <= '0;
-      down_q      <= '0;
       measuring   <= 1'b0;
       measured_up <= 1'b0;
       elapsed     <= '0;
@@ -113,13 +157,7 @@ module lovat_handover #(
       drift       <= '0;
     end else begin
       loaded <= 1'b1;
-      if (!loaded || ratio_load) begin
-        up_q      <= {ratio_up, 4'd0};
-        down_q    <= {ratio_down, 4'd0};
-        measuring <= 1'b0;
-      end else if (cal_load) begin
-        up_q      <= cal_ratio_up;
-        down_q    <= cal_ratio_down;
+      if (!loaded || ratio_load || cal_load) begin
         measuring <= 1'b0;
       end else if (nudge_valid) begin
         measuring   <= track;
@@ -128,15 +166,8 @@ module lovat_handover #(
         expected    <= $signed({2'b00, integral_fine}) + nudge;
         drift       <= snapshots == 2'd2 ? $signed({2'b00, snapshot_new}) - $signed({2'b00, snapshot_old}) : '0;
       end else if (measuring) begin
-        if (!track) begin
-          measuring <= 1'b0;
-        end else if (elapsed == 9'(TRACK_CYCLES - 1)) begin
-          measuring <= 1'b0;
-          if (measured_up) up_q   <= clamp_ratio(moved);
-          else             down_q <= clamp_ratio(moved);
-        end else begin
-          elapsed <= elapsed + 1'b1;
-        end
+        if (!track || elapsed == 9'(TRACK_CYCLES - 1)) measuring <= 1'b0;
+        else                                           elapsed   <= elapsed + 1'b1;
       end
     end
   end

@@ -10,6 +10,7 @@ module lovat_refmon #(
   input  logic ref_clk,
   input  logic div_clk,
   input  logic rst_n,
+  input  logic ref_rst_n,
   output logic lost,
   output logic ref_lost
 );
@@ -29,17 +30,17 @@ module lovat_refmon #(
   // A Gray counter rather than a toggle, because a toggle sampled by a div_clk
   // near half the reference rate can alias and look still. Every state is
   // legal, so a runt that clocks one flop and not the other costs one edge.
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) ref_gray <= '0;
-    else        ref_gray <= {ref_gray[0], !ref_gray[1]};
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) ref_gray <= '0;
+    else            ref_gray <= {ref_gray[0], !ref_gray[1]};
   end
 
-  // ref_clk side
-  lovat_sync lost_flops (.clk(ref_clk), .rst_n, .d(lost), .q(lost_sync));
+  // ref_clk side, its reset already released on ref_clk
+  lovat_sync lost_flops (.clk(ref_clk), .rst_n(ref_rst_n), .d(lost), .q(lost_sync));
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) ack <= 1'b0;
-    else        ack <= lost_sync;
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) ack <= 1'b0;
+    else            ack <= lost_sync;
   end
 
   assign ref_lost = lost_sync;

@@ -13,10 +13,7 @@ module lovat_top (
 
   input  logic         ref_clk,
   input  logic         div_clk,
-  // the register block samples rst_n on pclk to see a lone reset of the loop
-  /* verilator lint_off SYNCASYNCNET */
   input  logic         rst_n,
-  /* verilator lint_on SYNCASYNCNET */
   input  logic [39:0]  tdc_q,
 
   output logic         ldo_en,
@@ -42,15 +39,20 @@ module lovat_top (
   logic [3:0]  fd_log2m, fd_log2m_long, saturation_limit, state;
   logic [6:0]  fine, tap, ratio_up_tracked, ratio_down_tracked;
   logic        lost, ref_lost, core_lock, lock_lost, cal_failed;
+  logic        ref_rst_n, apb_rst_n, lock_clear_n;
 
   // the older three-bit state and the FD flags, kept for the co-simulation
   /* verilator lint_off UNUSEDSIGNAL */
   logic [6:0]  status;
   /* verilator lint_on UNUSEDSIGNAL */
 
+  // reset synchronisers, asserted at once and released on their own clock
+  lovat_sync ref_reset (.clk(ref_clk), .rst_n, .d(1'b1), .q(ref_rst_n));
+  lovat_sync apb_reset (.clk(pclk), .rst_n(presetn), .d(1'b1), .q(apb_rst_n));
+
   lovat_regs regs (
-    .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .ref_clk, .rst_n, .configured, .enable, .track_start, .restart_request, .standby, .ndiv, .ndiv_load, .preset_band,
+    .pclk, .presetn(apb_rst_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .ref_clk, .rst_n(ref_rst_n), .configured, .enable, .track_start, .restart_request, .standby, .ndiv, .ndiv_load, .preset_band,
     .preset_tap, .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .gear_kp, .gear_ki, .gear_cycles, .norm_enable,
     .norm, .fd_log2m, .fd_log2m_long, .fd_deadzone, .fd_outer, .fd_sleep, .window_low, .window_high, .ratio_up,
     .ratio_down, .ratio_load, .lock_window, .lock_count, .slip_limit, .saturation_limit, .lock(core_lock), .lock_lost,
@@ -58,10 +60,19 @@ module lovat_top (
     .ref_lost(lost)
   );
 
-  lovat_refmon refmon (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);
+  // the watchdog's div_clk side leaves reset without a reference
+  lovat_refmon refmon (.ref_clk, .div_clk, .rst_n, .ref_rst_n, .lost, .ref_lost);
 
-  // lock falls with the watchdog's flag, because the core stops with ref_clk
-  assign lock = core_lock && !lost;
+  // The lock pin is a ref_clk flop, gated by the flag's ref_clk copy. The flag
+  // itself also clears it, because ref_clk has stopped by the time the flag
+  // rises. The flag falls only while its copy is still high, so the flop's D
+  // is low whenever the clear is released.
+  assign lock_clear_n = ref_rst_n && !lost;
+
+  always_ff @(posedge ref_clk or negedge lock_clear_n) begin
+    if (!lock_clear_n) lock <= 1'b0;
+    else               lock <= core_lock && !ref_lost;
+  end
 
   // loop core, out of reset once its configuration has arrived
   lovat_logic core (

@@ -1,4 +1,4 @@
-// Handover ratios tracked up and down from wrong presets over a drift ramp each way, and the override load
+// Handover ratios tracked up and down from wrong presets over a drift ramp each way, the override load and a narrow window
 `timescale 1ns/1fs
 
 module handover_tb;
@@ -100,8 +100,8 @@ module handover_tb;
     @(negedge h.ref_clk) h.ratio_load = 1'b0;
     h.result.check("override loads both ratios", h.ratio_up_tracked == 40 && h.ratio_down_tracked == 45);
 
-    // an inner window of 32 to 56 with a ratio of 43 leaves every preload outside it, so the tap steps back and
-    // forth, and only the first step may run the gear
+    // An inner window of 32 to 56 with a ratio of 43 would leave every preload outside it. A step waits until its
+    // preload lands inside, so the tap holds and the fine word may sit outside the window.
     h.window_low = 7'd32;
     h.window_high = 7'd56;
     h.ratio_up = 7'd43;
@@ -111,8 +111,9 @@ module handover_tb;
     handovers = 0;
     geared = 0;
     repeat (2000) @(posedge h.ref_clk);
-    $display("narrow window: %0d handovers in 2000 cycles, handover gear on for %0d cycles", handovers, geared);
-    h.result.check("a narrow window steps the tap back and forth", handovers >= 4);
+    $display("narrow window: %0d handovers in 2000 cycles, handover gear on for %0d cycles, integrator word %0d",
+             handovers, geared, h.dut.integral_word);
+    h.result.check("a narrow window takes one step at most", handovers <= 1);
     h.result.check("the gear runs for one step at most", geared <= h.gear_cycles);
 
     h.result.finish("logic_handover");

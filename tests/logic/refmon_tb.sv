@@ -8,13 +8,15 @@ module refmon_tb;
 
   logic ref_clk, reference, runt_pulse = 1'b0;
   logic div_clk = 1'b0;
-  logic rst_n;
+  logic rst_n, ref_rst_n;
   logic lost, ref_lost;
 
   bit   ref_on = 1'b0;
   real  div_half = 2.13;
 
-  lovat_refmon dut (.ref_clk, .div_clk, .rst_n, .lost, .ref_lost);
+  // the ref_clk side's reset synchroniser, as in lovat_top
+  lovat_sync ref_reset (.clk(ref_clk), .rst_n, .d(1'b1), .q(ref_rst_n));
+  lovat_refmon dut (.ref_clk, .div_clk, .rst_n, .ref_rst_n, .lost, .ref_lost);
 
   always #(div_half) div_clk = !div_clk;
 

@@ -12,7 +12,7 @@ verilator --lint-only -Wall --top-module lovat_top rtl/*.sv
 echo "logic_lint.warnings = 0"
 
 for bench in ${BENCHES:-pi_decode_tb tdc_sign_tb fd_tb cold_start_tb restart_tb seq_tb handover_tb cal_tb search_tb
-  standby_tb refmon_tb regs_tb top_tb reset_values_tb}; do
+  standby_tb refmon_tb regs_tb top_tb reset_values_tb ratio_limit_tb reset_sync_tb}; do
   iverilog -g2012 -I tests/logic -o "$out/$bench.vvp" -s "$bench" rtl/*.sv tests/logic/bench_checks.sv \
     tests/logic/reference_clock.sv tests/logic/loop_harness.sv "tests/logic/$bench.sv" 2> "$out/$bench.build.log" \
     || { cat "$out/$bench.build.log" >&2; exit 1; }

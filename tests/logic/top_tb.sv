@@ -24,6 +24,26 @@ module top_tb;
   int onehot_bad = 0;
   always @(posedge div_clk) if ($countones(sel) != 1) onehot_bad++;
 
+  // The lock pin may move only on a rising ref_clk edge, and fall also when the watchdog's flag rises. It must
+  // never be high with the flag high or the core's lock low on the edge before.
+  realtime ref_rise = -1.0, lost_rise = -1.0;
+  int      pin_moves = 0, pin_bad = 0, pin_falls_on_flag = 0;
+  logic    core_lock_before = 1'b0;
+
+  always @(posedge ref_clk) begin
+    ref_rise = $realtime;
+    core_lock_before = dut.core_lock;
+  end
+
+  always @(posedge dut.lost) lost_rise = $realtime;
+
+  always @(lock) if (!$isunknown(lock) && $realtime > 2.0) begin
+    pin_moves++;
+    if (lock === 1'b0 && $realtime == lost_rise) pin_falls_on_flag++;
+    else if ($realtime != ref_rise) pin_bad++;
+    if (lock === 1'b1 && (dut.lost !== 1'b0 || !core_lock_before)) pin_bad++;
+  end
+
   task automatic wait_ref(input int n);
     repeat (n) @(posedge ref_clk);
     #0.5;
@@ -86,6 +106,10 @@ module top_tb;
     result.check("ref_lost clears after the return", value[2] === 1'b0);
     wait_lock("lock after the return", 1'b1, 5000);
     result.check("one-hot tap on every div_clk edge", onehot_bad == 0);
+    $display("lock pin: %0d moves, %0d on the flag's rise, %0d off a ref_clk edge or against the flag",
+             pin_moves, pin_falls_on_flag, pin_bad);
+    result.check("lock pin moved only on ref_clk edges and the flag's rise", pin_moves >= 5 && pin_bad == 0);
+    result.check("lock pin fell with the flag in the outage", pin_falls_on_flag == 1);
 
     result.finish("logic_top");
   end

@@ -65,8 +65,8 @@ set_max_delay $div_period -ignore_clock_latency -to [sync_inputs {refmon.gray_fl
 set_max_delay $div_period -ignore_clock_latency -to [sync_inputs {core.fd.gray_meta*}]
 
 # Reset synchronisers assert at once and release through their own two flops. rst_n and presetn keep their input
-# delays above, but they reach only these synchronisers, and the synchronised resets are timed on their clocks.
-set_false_path -to [get_pins {ref_reset.*/RESETN apb_reset.*/RESETN}]
+# delays above, but they reach only the synchronisers, and the synchronised resets are timed on their clocks.
+set_false_path -from [get_ports {rst_n presetn}]
 set_false_path -to [get_pins {refmon.div_reset.*/RESETN core.fd.div_reset_meta*/RESETN core.fd.div_rst_n*/RESETN}]
 
 # The watchdog's flag clears the lock pin's ref_clk flop at once, because ref_clk has stopped when it rises. It

@@ -67,8 +67,9 @@ module lovat_model_tb;
     pwdata = data;
     @(negedge pclk);
     penable = 1'b1;
+    // pready as the slave holds it up to the edge that ends the access
+    while (!pready) @(negedge pclk);
     @(posedge pclk);
-    while (!pready) @(posedge pclk);
     read  = prdata;
     error = pslverr;
     @(negedge pclk);

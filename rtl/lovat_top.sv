@@ -39,7 +39,7 @@ module lovat_top (
   logic [3:0]  fd_log2m, fd_log2m_long, saturation_limit, state;
   logic [6:0]  fine, tap, ratio_up_tracked, ratio_down_tracked;
   logic        lost, ref_lost, core_lock, lock_lost, cal_failed;
-  logic        ref_rst_n, apb_rst_n, lock_clear_n;
+  logic        ref_rst_n, apb_rst_n, lock_clear_n, regs_ready;
 
   // the older three-bit state and the FD flags, kept for the co-simulation
   /* verilator lint_off UNUSEDSIGNAL */
@@ -47,13 +47,18 @@ module lovat_top (
   /* verilator lint_on UNUSEDSIGNAL */
 
   // reset synchronisers, asserted at once and released on their own clock
-  lovat_sync ref_reset (.clk(ref_clk), .rst_n, .d(1'b1), .q(ref_rst_n));
-  lovat_sync apb_reset (.clk(pclk), .rst_n(presetn), .d(1'b1), .q(apb_rst_n));
+  lovat_reset_sync ref_reset (.clk(ref_clk), .rst_n, .rst_sync_n(ref_rst_n));
+  lovat_reset_sync apb_reset (.clk(pclk), .rst_n(presetn), .rst_sync_n(apb_rst_n));
+
+  // An access in the two pclk cycles after presetn rises would meet the
+  // register block still in reset, so it waits.
+  assign pready = regs_ready && apb_rst_n;
 
   lovat_regs regs (
-    .pclk, .presetn(apb_rst_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .ref_clk, .rst_n(ref_rst_n), .configured, .enable, .track_start, .restart_request, .standby, .ndiv, .ndiv_load, .preset_band,
-    .preset_tap, .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .gear_kp, .gear_ki, .gear_cycles, .norm_enable,
+    .pclk, .presetn(apb_rst_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready(regs_ready), .pslverr,
+    .ref_clk, .rst_n(ref_rst_n), .configured, .enable, .track_start, .restart_request, .standby, .ndiv, .ndiv_load,
+    .preset_band, .preset_tap, .preset_fine, .bypass_cycles, .kp_mant, .kp_shift, .gear_kp, .gear_ki, .gear_cycles,
+    .norm_enable,
     .norm, .fd_log2m, .fd_log2m_long, .fd_deadzone, .fd_outer, .fd_sleep, .window_low, .window_high, .ratio_up,
     .ratio_down, .ratio_load, .lock_window, .lock_count, .slip_limit, .saturation_limit, .lock(core_lock), .lock_lost,
     .cal_failed, .lost_cause, .state, .band, .tap, .fine, .ratio_up_tracked, .ratio_down_tracked, .norm_used,

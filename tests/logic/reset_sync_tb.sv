@@ -41,6 +41,28 @@ module reset_sync_tb;
                            apb_release, apb_edges[0], apb_edges[1]), apb_release == apb_edges[1]);
   endtask
 
+  `include "apb.svh"
+
+  // A write that starts as presetn rises, its access phase held while pready is low
+  int wait_cycles;
+
+  task automatic early_write(input logic [7:0] address, input logic [31:0] data);
+    @(negedge pclk) presetn = 1'b1;
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(negedge pclk) penable = 1'b1;
+    wait_cycles = 0;
+    while (!pready) begin
+      @(negedge pclk);
+      wait_cycles++;
+    end
+    @(posedge pclk) #1 psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
   initial begin
     #1 presetn = 1'b0;
     rst_n = 1'b0;
@@ -56,6 +78,14 @@ module reset_sync_tb;
     #0.001 result.check("both sides asserted at once", dut.ref_rst_n === 1'b0 && dut.apb_rst_n === 1'b0 &&
                         dut.configured === 1'b0);
     #30 release_at(0.01, 9.9);
+
+    // an access at once after presetn rises waits for the register block and is taken
+    @(posedge pclk) presetn = 1'b0;
+    #30 early_write(8'h04, 32'd13);
+    read(8'h04);
+    $display("write as presetn rises: %0d pclk cycles of wait, NDIV reads %0d", wait_cycles, value);
+    result.check("pready held low while the register block is in reset", wait_cycles >= 1);
+    result.check("the early write is taken", value == 32'd13);
 
     // with ref_clk stopped the reset still asserts, and the watchdog's div_clk side still leaves reset
     repeat (40) @(posedge ref_clk);

@@ -57,15 +57,31 @@ module lovat_handover #(
   logic [6:0]         reach_down, reach_up;
   logic [10:0]        limit, tracked, up_next, down_next;
   logic               lands_down, lands_up;
+  logic [11:0]        down_floor, up_ceiling;
+  logic signed [12:0] ceiling;
 
   // values in 1/16 fine LSB, loaded from the register inputs after reset
   assign integral_word = integral_fine[10:4];
 
   // Fine word high: the coarse code is too fast, so the tap goes down. A step
   // waits until its preload lands inside the window, or the next step would
-  // take the tap straight back.
-  assign lands_down = {1'b0, integral_fine} >= {1'b0, down_q} + {1'b0, window_low, 4'd0};
-  assign lands_up   = {1'b0, integral_fine} + {1'b0, up_q} <= {1'b0, window_high, 4'hf};
+  // take the tap straight back. The integrator's bounds for that are
+  // registered, a cycle behind the ratios, to keep their adders off the PI's
+  // path.
+  assign ceiling = $signed({2'b00, window_high, 4'hf}) - $signed({2'b00, up_q});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      down_floor <= '1;
+      up_ceiling <= '0;
+    end else begin
+      down_floor <= {1'b0, down_q} + {1'b0, window_low, 4'd0};
+      up_ceiling <= ceiling < 0 ? '0 : ceiling[11:0];
+    end
+  end
+
+  assign lands_down = {1'b0, integral_fine} >= down_floor;
+  assign lands_up   = {1'b0, integral_fine} <= up_ceiling;
 
   assign auto_down   = enable && holdoff == 0 && integral_word > window_high && lands_down && tap != 7'd0;
   assign auto_up     = enable && holdoff == 0 && integral_word < window_low && lands_up && tap != 7'd127;

@@ -464,7 +464,8 @@ review. R38 to R40 have since been mended. R37's peaking is mended, and the gear
      - A tap that steps back and forth (a window narrower than a calibrated ratio, such as 32 to 56 with a ratio of
        43) now keeps the gear on for as long as it lasts, with lock held.
      - low
-     - A step that reverses the one before within 256 cycles starts no gear and ends a running one. The tap still
-       steps back and forth while a ratio outgrows the window (pending ``handover-ratio-growth``).
+     - A step that reverses the one before within 256 cycles starts no gear and ends a running one. A handover
+       step also waits until its preload lands inside the window, so a ratio that outgrows the window no longer
+       steps the tap back and forth (the note "Handover ratios wider than the inner window").
      - ``handover_tb``: a window of 32 to 56 with a ratio of 43 (gear on for 14 of 2,000 cycles, against 1,999 on
-       the RTL of ef1ace7)
+       the RTL of ef1ace7, and no step at all on 51ac503); ``ratio_limit_tb``

@@ -57,13 +57,13 @@ The loop bench also runs the real-number model on a parameter file made from its
 
 The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, or in a track start closes on the preset codes; both starts hold the ladder's bypass, restart the divider from a retimed reference edge and close the PI with the integrator frozen on saturated cycles. The PI starts in an acquisition gear (Kp x 2 and Ki x 8 for 64 cycles by reset) and then runs the tracking gains; a handover gear with its own gains (Kp x 2 and Ki x 4, at most 1.86 dB of peaking) runs for the same time after every handover step, so a handover's preload error is pulled in about twice as fast (`doc/notes/logic-handover-gear.md`). The logic calibrates the coarse-to-fine ratio (reset 23 fine LSBs a tap, the ring's at tt) and the loop gain before lock, after an N change and after every re-entry, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift; a handover's excursion does not drop lock. A saturated TDC word keeps the sign of the last in-range word. Standby (CTRL bit 3, taken only in lock) keeps the band, tap, fine word, ratios and norm, stops the FD and the PI, and on wake-up re-enters at the finest level that covers the drift with a divider restart; it holds the codes and is not a power-down. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys (`read_slang` of `rtl/lovat_*.sv` but the co-simulation wrapper, `synth -top lovat_top`) gives 7,954 generic cells, 1,233 of them flops (df43466); its layout is described below.
 
-`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 14 Icarus unit benches: 884 checks, 0 failures, 65.5 CPU-seconds on 7efccf8. The logic bench (`signoff sim signoff/lovat.toml logic`, 43.9 CPU-seconds on 452e1d9) passes all 53 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, the temperature ramp on round values, which holds lock through every handover with at most 38.19 ps, and standby across a 10 °C step, which relocks 1.304 µs after the wake-up at the PI alone (model, round values). The reset test gives 0 unknown output bits.
+`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 16 Icarus unit benches: 917 checks, 0 failures, 83.7 CPU-seconds on 51ac503. The logic bench (`signoff sim signoff/lovat.toml logic`, 103.7 CPU-seconds with the model's build on 51ac503) passes all 53 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, the temperature ramp on round values, which holds lock through every handover with at most 36.46 ps, and standby across a 10 °C step, which relocks 1.312 µs after the wake-up at the PI alone (model, round values). The reset test gives 0 unknown output bits.
 
 ### Logic layout
 
 `lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`). The whole flow (`make flow` on commit 9c0aa2a) routed 11,962 cells in 1,537 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.691 ns at the slow corner and 0.880 ns at the fast one, and its worst hold slack 0.040 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. OpenSTA puts the logic at 30.8 mW at the slow corner and 47.0 mW at the fast one, but that is its vectorless estimate with default switching activity on every input, not the loop's own activity, so it is an upper figure and not the architecture's 0.5 mW budget checked. The run took 2,835 CPU-seconds on a shared machine. `doc/logic_layout.png` shows its routing layers.
 
-CI's `flow` bench stops after global routing, because the router's first pass alone takes 550 to 600 CPU-seconds at any utilisation that we tried, so the routing row stays pending. On commit 8a96d1b it gave 12,007 cells, setup slack 0.542 ns and hold slack 0.021 ns at worst over both corners, and took 468.7 CPU-seconds. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (47.8 CPU-seconds on a patched copy of commit 8a96d1b).
+CI's `flow` bench stops after global routing, because the router's first pass alone takes 550 to 600 CPU-seconds at any utilisation that we tried, so the routing row stays pending. On commit 51ac503 it gave 12,301 cells, setup slack 0.391 ns and hold slack 0.020 ns at worst over both corners, and took 410.9 CPU-seconds. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (47.8 CPU-seconds on a patched copy of commit 8a96d1b).
 
 ![Routed logic, layers M2 to M7](doc/logic_layout.png)
 

@@ -23,18 +23,18 @@ The SDC is in ps and fF. Every cell and wire delay is derated by 5% at both corn
 | pclk | pclk | 10,000 ps | the APB clock at 100 MHz, as the register block is specified |
 | div_clk | div_clk | 1,075 ps | the fastest div_clk that a search can reach, 930 MHz at ff with N = 12 |
 
-Inputs and outputs are timed against their own clock with 20% of its period outside the block: the APB ports and presetn on pclk, tdc_q, rst_n and the codes on ref_clk. Inputs are driven by a BUFx2 and outputs carry 2 fF. Because rst_n and presetn are timed as inputs on ref_clk and pclk, their release must come synchronously to those clocks.
+Inputs and outputs are timed against their own clock with 20% of its period outside the block: the APB ports and presetn on pclk, tdc_q, rst_n and the codes on ref_clk. Inputs are driven by a BUFx2 and outputs carry 2 fF. rst_n and presetn keep their input delays, but they are asynchronous resets and reach only the reset synchronisers in `lovat_top`, whose own flops then reset each domain and are timed on its clock for recovery and removal.
 
 The three clocks are asynchronous. We do not declare them with `set_clock_groups`, because OpenSTA then drops every max delay between them (`doc/notes/logic-flow-clock-groups.md`). Hold checks between each pair of clocks are cut instead, and each crossing is declared on its own. A crossing that is missing from the list is timed edge to edge between the two clocks and fails setup.
 
 | crossing | into | constraint |
 |---|---|---|
-| first flop of every `lovat_sync` with a data input (configuration request and acknowledge, status request and acknowledge, lock, ref_lost, rst_n into pclk, the watchdog's flag and acknowledge) | the receiving clock | max delay of one receiving period, clock latency ignored |
+| first flop of every `lovat_sync` with a data input (configuration request and acknowledge, status request and acknowledge, lock, ref_lost, the synchronised rst_n into pclk, the watchdog's flag and acknowledge) | the receiving clock | max delay of one receiving period, clock latency ignored |
 | `lovat_word_sync` hold registers to the destination word (configuration, status) | ref_clk, pclk | max delay of one receiving period, clock latency ignored |
 | the watchdog's two Gray bits (ref_clk to div_clk) | div_clk | max delay of 1,075 ps |
 | the FD's four Gray bits (div_clk to ref_clk) | ref_clk | max delay of 1,075 ps, so that a sample never sees two of them change |
-| rst_n and the core's reset into the two div_clk reset synchronisers | div_clk | false path (asserted at once, released through the synchroniser) |
-| the watchdog's flag into the lock pin | pin | false path (the pin falls with the flag at any time) |
+| rst_n and presetn into the ref_clk and pclk reset synchronisers, rst_n and the core's reset into the two div_clk ones | the synchroniser's clock | false path (asserted at once, released through the synchroniser) |
+| the watchdog's flag into the reset pin of the lock pin's flop, and on to the pin | ref_clk, pin | false path (the flag clears the flop at any time, and it falls only while the flop's D is low) |
 
 ## Running it
 
@@ -61,22 +61,22 @@ The script checks the constraints as soon as synthesis is done, before anything 
 
 ## Results
 
-The flow skips the stock per-stage metric reports (`SKIP_REPORT_METRICS`), because the bench takes its figures from its own report script and the global router's log. With that setting (commit defb359), `signoff sim signoff/lovat.toml flow` printed the same figures as CI's run on f66a50e in 427.3 CPU-seconds against 522.0. The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on commit 8a96d1b). The whole-flow column is `make flow` on commit 9c0aa2a, which has the standby state and the handover gear of the loop core, run on a machine shared with other runs (2,835 CPU-seconds and 58 minutes of wall time with two threads). An earlier whole flow on the RTL of commit c833402, before the standby state, routed 11,616 cells with 0 violations, 0.615 / 0.882 ns of setup slack and 0.041 / 0.019 ns of hold slack, in 2,281 CPU-seconds (1,792 of them in detailed routing).
+The flow skips the stock per-stage metric reports (`SKIP_REPORT_METRICS`), because the bench takes its figures from its own report script and the global router's log. With that setting (commit defb359), `signoff sim signoff/lovat.toml flow` printed the same figures as CI's run on f66a50e in 427.3 CPU-seconds against 522.0. The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on commit 51ac503, which has the registered lock pin, the reset synchronisers and the handover's landing rule). The whole-flow column is `make flow` on commit 9c0aa2a, which was not run again on that RTL, which has the standby state and the handover gear of the loop core, run on a machine shared with other runs (2,835 CPU-seconds and 58 minutes of wall time with two threads). An earlier whole flow on the RTL of commit c833402, before the standby state, routed 11,616 cells with 0 violations, 0.615 / 0.882 ns of setup slack and 0.041 / 0.019 ns of hold slack, in 2,281 CPU-seconds (1,792 of them in detailed routing).
 
 | figure | bench, to global routing | whole flow, routed and extracted |
 |---|---|---|
-| worst setup slack, slow / fast (ns) | 0.542 / 0.868 | 0.691 / 0.880 |
-| worst hold slack, slow / fast (ns) | 0.044 / 0.021 | 0.040 / 0.019 |
+| worst setup slack, slow / fast (ns) | 0.391 / 0.868 | 0.691 / 0.880 |
+| worst hold slack, slow / fast (ns) | 0.044 / 0.020 | 0.040 / 0.019 |
 | unconstrained endpoints | 0 | 0 |
 | clocks on no port | 0 | 0 |
 | global-route overflow | 0 | 0 |
 | violations after detailed routing | not run | 0 |
-| cells | 12,007 | 11,962 |
-| area (um2) and utilisation | 1,535, 54% | 1,537, 54% |
-| power, slow / fast (mW, vectorless estimate) | 25.3 / 41.0 | 30.8 / 47.0 |
-| CPU seconds | 468.7 | 2,835 |
+| cells | 12,301 | 11,962 |
+| area (um2) and utilisation | 1,576, 54% | 1,537, 54% |
+| power, slow / fast (mW, vectorless estimate) | 23.3 / 37.6 | 30.8 / 47.0 |
+| CPU seconds | 410.9 | 2,835 |
 
-The setup path that binds at the slow corner is still the PI's fine word and sigma-delta residue, which the TDC decode reaches through the whole PI in one reference cycle. In that layout the FD's Gray bits reached the ref_clk flops in 110 ps against their 1,075 ps. The fast corner's hold slack (0.019 ns, the release of a div_clk reset) sits near the 20 ps margin that the repair aims at. In the routed flow of commit c833402, the worst setup slack on div_clk was 0.696 ns at the slow corner, in the watchdog's run counter, and detailed routing took 1,792 CPU-seconds and global routing with its repair 206. `doc/logic_layout.png` is written by `make flow` and shows layers M2 to M7 of the routed GDS.
+The setup path that binds at the slow corner is still the PI's fine word and sigma-delta residue, which the TDC decode reaches through the whole PI in one reference cycle. The same bench on an export of 1fa680d, before those three changes, gave 0.644 / 0.864 ns of setup slack, 0.045 / 0.022 ns of hold slack and 11,842 cells (`.venv/bin/python -m flow.run --out build/flow-grt --to grt`, 401.5 CPU-seconds). Timed by OpenSTA on the synthesised netlists alone, without wires, the path from the TDC decode to the fine word had 1,136 ps of slack on 1fa680d, 1,076 ps on 51ac503 with the handover of 1fa680d put back and 940 ps on 51ac503, so the handover's landing rule costs about 140 ps of it and the top's changes about 60, although the rule only adds a comparison to the handover's step signal. In the whole flow's layout the FD's Gray bits reached the ref_clk flops in 110 ps against their 1,075 ps. The fast corner's hold slack (0.019 ns, the release of a div_clk reset) sits near the 20 ps margin that the repair aims at. In the routed flow of commit c833402, the worst setup slack on div_clk was 0.696 ns at the slow corner, in the watchdog's run counter, and detailed routing took 1,792 CPU-seconds and global routing with its repair 206. `doc/logic_layout.png` is written by `make flow` and shows layers M2 to M7 of the routed GDS.
 
 The power is OpenSTA's vectorless figure with its default activity on every input, and the combinational logic carries nearly all of it. It is far above what the loop does in lock and is not held against the architecture's 0.5 mW for the logic.
 

@@ -8,7 +8,7 @@ From reset the analog sees the preset codes with `ldo_en` high, so the DCO, the 
 
 A cold start (`track_start` low) runs the search between the bypass and the restart: the band SAR, the tap SAR, the linear steps and the fine SAR over the long window. It takes about 127 µs of search in the unit bench and 1,643 cycles from the PI's closing to lock, most of it calibration.
 
-A track start (`track_start` high) skips the search and closes the PI on the preset codes. Because the bypass opens when HOLD ends, it always opens at least four cycles before the PI closes, and vref has settled on the preset tap by then. For example, with the reset `bypass_cycles` of 64 the restart comes 256 ns after the reset is released. On the logic bench's round values (`track_start_phase_00` to `15`), the first divided edge landed from -146.8 to +52.6 ps, the phase was within 20 ps 4 to 72 ns after the restart and within 3.9 ps from 160 ns to 1 µs, and lock was asserted about 8.2 µs after the restart, once the calibration was done.
+A track start (`track_start` high) skips the search and closes the PI on the preset codes. Because the bypass opens when HOLD ends, it always opens at least four cycles before the PI closes, and vref has settled on the preset tap by then. For example, with the reset `bypass_cycles` of 64 the restart comes 256 ns after the reset is released. On the logic bench's round values (`track_start_phase_00` to `15`), the first divided edge landed from -132.1 to +91.9 ps, the phase was within 20 ps 4 to 72 ns after the restart and within 4.3 ps from 160 ns to 1 µs, and lock was asserted 7.21 µs after the restart, once the calibration was done (`signoff sim signoff/lovat.toml logic` on 51ac503).
 
 | state | code | what happens |
 |---|---|---|
@@ -84,7 +84,7 @@ Three rules limit the handover gear (`doc/notes/logic-handover-gear.md`):
 
 - A step on a saturated TDC word starts no gear.
 - A saturated word ends a running gear, and that word is already taken at the tracking gains.
-- A step that reverses the one before within 256 cycles (the ratio measurement) starts no gear and ends a running one. The preload has then left the window, and the gear would only keep the tap stepping.
+- A step that reverses the one before within 256 cycles (the ratio measurement) starts no gear and ends a running one. Such a step undoes the one before rather than following a drift, and the gear would only keep the tap stepping.
 
 A phase kick in lock is therefore pulled in at the tracking gains, as before the gear ran after handovers. The gear after the PI closes keeps the register gains and is not ended by a saturated word, because the slew freeze already holds the integrator there.
 
@@ -105,7 +105,9 @@ Both steps move the phase before lock is asserted. The gain step sweeps it over 
 
 ## Handover
 
-When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over a 256-cycle period just before the step, is added to the ratio used. The whole correction is taken because the ratio changes by about 1.7 times over the temperature range, and a quarter of it left the ratio about 6 LSB behind a ramp (`doc/notes/model-ramp-handover.md`). Every handover step in TRACK also starts the handover gear (above). The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. The inner window must be wider than the larger ratio, because a preload that lands outside the window steps the tap straight back. The register block refuses a HANDOVER write that breaks this (`doc/registers.md`). Note that the check covers the written values only. A calibrated ratio (up to 120) or a tracked one can still grow past a narrow window, and nothing catches that at run time. The tap then steps back and forth, though no longer with the handover gear on.
+When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over a 256-cycle period just before the step, is added to the ratio used. The whole correction is taken because the ratio changes by about 1.7 times over the temperature range, and a quarter of it left the ratio about 6 LSB behind a ramp (`doc/notes/model-ramp-handover.md`). Every handover step in TRACK also starts the handover gear (above). The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. A preload that lands outside the inner window would step the tap straight back, so a step waits until its preload lands inside: a step down is taken once the integrator is above `window_high` and at least `window_low` plus the down ratio, and a step up once it is below `window_low` and at most `window_high` less the up ratio. While the ratios are narrower than the window, which the register block checks on a HANDOVER write (`doc/registers.md`), both conditions hold where the integrator leaves the window and the rule changes nothing. A calibrated ratio (up to 120) or a tracked one can grow past a narrow window while the loop runs. The fine word then runs past the window's edge before the step, and after it the step back would need the integrator a whole ratio beyond the other edge, so the tap does not step back and forth. For example, with the ring's 53 fine LSBs a tap against a window of 32 to 76, a 3% ramp each way took 14 steps in `ratio_limit_tb`, all landing inside the window and none reversing the one before until the ramp turned.
+
+Every ratio, whether written, calibrated or tracked, is also held to the smaller of `126 - window_low` and `window_high - 1`, so that the integrator can reach the point of a step before the rail rule (below) ends lock. With the reset window of 32 to 95 that is 94 fine LSBs, and the limit binds only for a window near a rail (the note "Handover ratios wider than the inner window").
 
 ## Loss of lock and re-entry
 
@@ -121,7 +123,7 @@ The sequencer leaves TRACK (or CAL, for the last two) for a drift measurement on
 | `ref_lost` high | 6 |
 | `ndiv_load` | 7 |
 
-Lock falls only on one of these losses, or when enable goes low or a restart is requested. Any other phase excursion, such as a handover's, leaves it asserted, because a cluster that waits on lock would otherwise stop at every handover. On the logic bench's ramp with round values, lock held through all six handovers, with at most 38.19 ps (`signoff sim signoff/lovat.toml logic` on 452e1d9, all 53 cases passed in 43.9 CPU-seconds).
+Lock falls only on one of these losses, or when enable goes low or a restart is requested. Any other phase excursion, such as a handover's, leaves it asserted, because a cluster that waits on lock would otherwise stop at every handover. On the logic bench's ramp with round values, lock held through all six handovers, with at most 36.46 ps (`signoff sim signoff/lovat.toml logic` on 51ac503, all 53 cases passed in 103.7 CPU-seconds with the model's build).
 
 After a loss the PI holds its fine word, and the FD measures the drift over 2^fd_log2m cycles, starting four cycles after the loss. Within `fd_deadzone` counts the loop re-enters at the PI alone, with a divider restart and the integrator as it was. Within `fd_outer` it re-enters at the linear steps from the tap in use, and beyond that at the SAR. A loss at a rail always moves the tap, so it re-enters no finer than the linear steps. `lock_lost` pulses for one cycle on every loss from lock, and `lost_cause` keeps the code of the last re-entry, including an outage or an N load that interrupts a drift measurement. An N load re-enters the same way with its new N, and so does the end of an outage. Lock drops at the first reference edge that sees `ref_lost`, and the codes hold until it falls.
 
@@ -161,7 +163,7 @@ Standby holds the codes. It is not a power-down. The LDO stays enabled on the he
 
 | case | result |
 |---|---|
-| logic bench `standby_temperature_step`: cold lock at 25 °C on the ramp's files, 20 µs of standby with the temperature stepped to 35 °C (DCO 0.290% slow) | relock 1.304 µs after the CTRL write, at the PI alone with one divider restart, no search and no calibration, ratios and norm kept, 2.13 ps largest error over 200 cycles after 400 cycles of lock, no slip after the relock |
+| logic bench `standby_temperature_step`: cold lock at 25 °C on the ramp's files, 20 µs of standby with the temperature stepped to 35 °C (DCO 0.290% slow) | relock 1.312 µs after the CTRL write, at the PI alone with one divider restart, no search and no calibration, ratios and norm kept, 1.81 ps largest error over 200 cycles after 400 cycles of lock, no slip after the relock |
 | `standby_tb`: 0.3% step of the DCO in standby | relock 314 cycles after the wake-up, at the PI alone |
 | `standby_tb`: 1.5% step of the DCO in standby | linear steps, one calibration, relock 17,503 cycles after the wake-up |
 | `standby_tb`: reference missing in standby and at the wake-up | STANDBY held, OUTAGE at the wake-up, relock with a calibration once the reference returns, `lost_cause` 6 |
@@ -171,7 +173,7 @@ Standby holds the codes. It is not a power-down. The LDO stays enabled on the he
 | `standby_tb`: +0.6% step back in the second standby | PI alone, relock 713 and 703 cycles after the wake-up |
 | `standby_tb`: every entry of the bench | 8 entries, each with lock high on the cycle before |
 
-Most of the 1.304 µs of the logic bench is the FD's 256-cycle window (1.024 µs). The rest is the CTRL write's crossing into ref_clk (about 35 ns), the four cycles before the FD starts, the restart and closing, the pull-in after the restart and the 32 cycles within `lock_window` that lock needs. The bench holds the relock to one FD window plus its 250-cycle settling allowance plus 0.5 µs (2.52 µs). The figures of the logic bench come from `.venv/bin/python -m model.logic_bench` at 83d27f2, which passed all 53 cases in 87.1 CPU-seconds (`--only standby` runs this case alone). The relock time is a model figure on the bench's round values, not a schematic one. The `standby_tb` figures come from `bash tests/logic/run.sh` at the same commit.
+Most of the 1.312 µs of the logic bench is the FD's 256-cycle window (1.024 µs). The rest is the CTRL write's crossing into ref_clk (about 35 ns), the four cycles before the FD starts, the restart and closing, the pull-in after the restart and the 32 cycles within `lock_window` that lock needs. The bench holds the relock to one FD window plus its 250-cycle settling allowance plus 0.5 µs (2.52 µs). The figures of the logic bench come from `signoff sim signoff/lovat.toml logic` on 51ac503, which passed all 53 cases in 103.7 CPU-seconds (`.venv/bin/python -m model.logic_bench --only standby` runs this case alone). The relock time is a model figure on the bench's round values, not a schematic one. The `standby_tb` figures come from `bash tests/logic/run.sh` at the same commit.
 
 ## Ports added to lovat_logic
 
@@ -221,9 +223,10 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | cold_start_tb | cold start, calibration, lock, handovers under a 1.5% drift | ratios 52/52, lock 1,643 cycles after closing |
 | restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 8 frozen cycles, relock within 1,387 cycles |
 | seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, one saturated word in a handover gear, a handover step on the first word back in range after a wind-up, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above, lock lost 9 cycles after the unannounced N change, no saturated word at the handover gear's gains |
-| handover_tb | track start with its calibration, then ratios 25% off each way and a 3% drift ramp each way, then an inner window of 32 to 56 with a ratio of 43 | calibrated 52/52, then 66 to 54 (DCO 53.9) and 38 to 53 (DCO 52.7), at most 1 LSB of phase error after the fourth step, and the handover gear on for 14 cycles over 66 steps back and forth |
+| handover_tb | track start with its calibration, then ratios 25% off each way and a 3% drift ramp each way, then an inner window of 32 to 56 with a ratio of 43 | calibrated 52/52, then 66 to 54 (DCO 53.9) and 38 to 53 (DCO 52.7), at most 1 LSB of phase error after the fourth step, and no step in 2,000 cycles with the narrow window, the integrator held at 59 |
+| ratio_limit_tb | ratios wider than the inner window: 70 loaded against a window of 24 to 80 with a 3% ramp, the ring's 53 against 32 to 76 with a ramp each way, a calibration against 8 to 40 | 7 steps with no reversal and the down ratio tracked to 54 (DCO 53.9), 14 steps with one reversal where the ramp turned, every step landing inside its window, the calibrated ratio held to 39 |
 | cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.1092 and 0.1075 against 0.1094, both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
 | standby_tb | standby across DCO steps of 0.3% and 1.5%, an outage and an N load in standby, requests during a start with the restart 200 ps early and late and 3 cycles after a wake-up, with ±0.6% steps | codes, ratios and norm held, fine word within 1 LSB of the integrator, wake-up at the PI alone, the linear steps, the outage and the SAR, `lost_cause` 6 and 7, every entry from lock |
 
-`bash tests/logic/run.sh` at 7efccf8 gave 0 failures in 884 checks over the 14 benches, for 65.5 CPU-seconds, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.
+`bash tests/logic/run.sh` on 51ac503 gave 0 failures in 917 checks over the 16 benches, for 83.7 CPU-seconds, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.

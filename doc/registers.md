@@ -12,7 +12,7 @@ The logic's top, `lovat_top`, holds three parts: the APB register block `lovat_r
 | paddr | in | 8 | pclk | byte address |
 | pwdata | in | 32 | pclk | write data |
 | prdata | out | 32 | pclk | read data, 0 outside a read |
-| pready | out | 1 | pclk | always high (no wait states) |
+| pready | out | 1 | pclk | low while presetn is low and for two pclk cycles after it rises, high otherwise (no other wait states) |
 | pslverr | out | 1 | pclk | refused write or undefined address, in the access phase |
 | ref_clk | in | 1 | | 250 MHz reference |
 | div_clk | in | 1 | | divider output |
@@ -26,7 +26,7 @@ The logic's top, `lovat_top`, holds three parts: the APB register block `lovat_r
 | fine_b | out | 4 | ref_clk | fine word, binary part |
 | s | out | 3 | ref_clk | swallow count, N - 12 |
 | restart | out | 1 | ref_clk | divider restart |
-| lock | out | 1 | ref_clk | lock indicator, low while the reference is missing |
+| lock | out | 1 | ref_clk | lock indicator from a ref_clk flop, cleared at once while the reference is missing |
 
 ## Register map
 
@@ -93,7 +93,7 @@ The ratio's reset, 23 fine LSBs a tap, is the ring's own at tt. It is the DCO be
 
 ## Refused writes
 
-A write is refused when its address is not one of the eight above (paddr 0x20 and up, or not a multiple of 4), when it sets a reserved bit, or when a field is outside the legal values in the table. A HANDOVER write is also refused when window_high - window_low is not larger than the larger of ratio_up and ratio_down, because the preload after a handover would then land outside the window and step the tap straight back. For example, writing 17 to NDIV, 0x00400020 to LOOP (mantissa 0), 0x32322060 to HANDOVER (window low above high) or 0x3f175f20 to HANDOVER (window 32 to 95, 63 wide, with a down ratio of 63) is refused, while 0x3e175f20 (a down ratio of 62) is taken. A refused write raises pslverr in its access phase, sets write_refused and changes nothing, on either side of the clock crossing. A read of an undefined address returns 0 with pslverr and does not set write_refused.
+A write is refused when its address is not one of the eight above (paddr 0x20 and up, or not a multiple of 4), when it sets a reserved bit, or when a field is outside the legal values in the table. A HANDOVER write is also refused when window_high - window_low is not larger than the larger of ratio_up and ratio_down, because the preload after a handover would then land outside the window and step the tap straight back. For example, writing 17 to NDIV, 0x00400020 to LOOP (mantissa 0), 0x32322060 to HANDOVER (window low above high) or 0x3f175f20 to HANDOVER (window 32 to 95, 63 wide, with a down ratio of 63) is refused, while 0x3e175f20 (a down ratio of 62) is taken. A calibrated or tracked ratio can still grow past the window while the loop runs, and the loop core then holds each handover step until its preload lands inside the window (the loop logic document, section Handover). A refused write raises pslverr in its access phase, sets write_refused and changes nothing, on either side of the clock crossing. A read of an undefined address returns 0 with pslverr and does not set write_refused.
 
 ## Clock crossing
 
@@ -101,11 +101,13 @@ Every accepted write marks the configuration as pending. When the handshake is f
 
 The status snapshot (loss of lock, cause, state, codes, tracked ratios and the norm in use) returns to pclk through a second handshake that runs all the time. A one-cycle lock_lost pulse from the core is held until the next snapshot has taken it, so the sticky bit never misses one. The ref_lost bit of STATUS comes straight from the watchdog's flag on div_clk through two pclk flops, because the ref_clk side stops with the reference.
 
+Both resets are asynchronous. `lovat_top` passes each through a synchroniser of two flops on its own clock (`lovat_reset_sync`), which asserts at once and releases on the second rising edge of that clock, and the register block and the watchdog's ref_clk side take the synchronised resets. An APB access that would end in the two pclk cycles after presetn rises meets pready low and waits, so it is taken once the register block is out of reset. The watchdog's div_clk side has its own synchroniser on rst_n, so it leaves reset without a reference. In what follows rst_n stands for the synchronised loop reset.
+
 The core is held in reset after rst_n rises until a copy arrives that was taken after pclk saw rst_n high. Software can therefore hold rst_n low, write the configuration (track start, for example) and release rst_n, and the core starts on what was written. With pclk at 100 MHz the core leaves reset about 100 ns after rst_n rises. Note that pclk must run for the loop to start.
 
 Each side can be reset alone. A reset of the ref_clk side is seen on pclk and queues a new copy, and so does a status snapshot from a ref_clk side that has not been configured yet, which covers a reset pulse too short for pclk to see. A pclk reset queues a copy too, so both sides agree again afterwards. When the copy after a pclk reset changes N, the core gets an ndiv_load.
 
-The times below come from `tests/logic/regs_tb.sv` (run by `bash tests/logic/run.sh`) with pclk at 100 MHz and ref_clk at 250 MHz.
+The times below come from `tests/logic/regs_tb.sv` (run by `bash tests/logic/run.sh`) with pclk at 100 MHz and ref_clk at 250 MHz. That bench drives `lovat_regs` alone, so in `lovat_top` the reset's two ref_clk edges through its synchroniser come on top of the reset times.
 
 | figure | value |
 |---|---|
@@ -115,20 +117,23 @@ The times below come from `tests/logic/regs_tb.sv` (run by `bash tests/logic/run
 | rst_n rising to the core's reset release | 103 ns |
 | 1 ns rst_n pulse to the core's reset release | 67 ns |
 
-While the reference is missing, writes are still accepted on pclk and STATUS still answers, with ref_lost set and the rest as it was when ref_clk stopped. The core stops with ref_clk and cannot drop lock itself until the reference returns. The lock pin of `lovat_top` is therefore the core's lock gated by the watchdog's flag, and the STATUS lock bit, which crosses into pclk through its own two flops, reads 0 while ref_lost is set. A reference lost while lock is high sets lock_lost at once. The pending configuration reaches the core when ref_clk returns, and the core then re-enters as described in `doc/logic.md`.
+While the reference is missing, writes are still accepted on pclk and STATUS still answers, with ref_lost set and the rest as it was when ref_clk stopped. The core stops with ref_clk and cannot drop lock itself until the reference returns. The lock pin of `lovat_top` is therefore a ref_clk flop whose D is the core's lock gated by the flag's ref_clk copy, and the flag itself clears the flop at once. The flag falls only while its ref_clk copy is still high, so the flop's D is low when the clear is released, and the pin moves only on a ref_clk edge or with the flag's rise (the note "Lock pin: a gate after the flops"). The pin rises one reference cycle after the core's lock. The STATUS lock bit, which crosses into pclk through its own two flops, reads 0 while ref_lost is set. A reference lost while lock is high sets lock_lost at once. The pending configuration reaches the core when ref_clk returns, and the core then re-enters as described in `doc/logic.md`.
 
-The top-level bench `tests/logic/top_tb.sv` (ideal clocks, TDC at zero error) writes track start and a lock count of 8 while rst_n is low and then checks the lock pin, the N writes and an outage through the whole top.
+The top-level bench `tests/logic/top_tb.sv` (ideal clocks, TDC at zero error) writes track start and a lock count of 8 while rst_n is low and then checks the lock pin, the N writes and an outage through the whole top. A monitor beside it allows the lock pin to change only on a rising ref_clk edge or, for a fall, at the rise of the watchdog's flag, and never to be high with the flag high or with the core's lock low on the edge before. The figures come from `bash tests/logic/run.sh` on 51ac503.
 
 | case | result |
 |---|---|
-| track start written under reset | lock 2,739 div_clk cycles after rst_n rises, after the bypass, the restart and the calibration |
-| N written to 13, 17 (refused) and 16 | s follows the accepted writes, lock again after 2,913 cycles |
+| track start written under reset | lock 2,740 div_clk cycles after rst_n rises, after the bypass, the restart and the calibration |
+| N written to 13, 17 (refused) and 16 | s follows the accepted writes, lock again after 2,914 cycles |
 | reference stops in lock | lock pin low after 37 div_clk cycles, STATUS reads ref_lost and lock_lost |
-| reference returns | ref_lost clears, lock again after 2,873 cycles |
+| reference returns | ref_lost clears, lock again after 2,872 cycles |
+| the whole run | the lock pin changed 5 times, once at the flag's rise and otherwise on ref_clk edges |
 
 The ideal TDC of this bench never sees a tap step, so each of its ratio calibrations fails and the loop locks with the ratios in use. Most of each lock time above is the calibration's settling and its three readings.
 
-For the flow, pclk, ref_clk and div_clk are asynchronous clock groups. The hold registers of `lovat_word_sync` feed the other clock's flops directly, and these paths and the input of every `lovat_sync` need a data-path maximum delay of one period of the receiving clock. The watchdog's two Gray bits into div_clk are held the same way, so that a sample never sees both change, and its div_clk side must meet the 1,075 ps div_clk that `doc/logic.md` gives for the FD.
+`tests/logic/reset_sync_tb.sv` releases rst_n and presetn between clock edges and just after one, and checks that each synchronised reset rises exactly on the second rising edge of its clock and that both fall at once with the core's reset. With ref_clk stopped, rst_n still resets the ref_clk side at once and holds it, the lock pin falls, and the watchdog leaves reset on div_clk and raises its flag. It also makes a write as presetn rises, which waited one pclk cycle on pready and was taken. It passed its 13 checks on 51ac503 (the note "Resets released without a synchroniser").
+
+For the flow, pclk, ref_clk and div_clk are asynchronous clock groups. The hold registers of `lovat_word_sync` feed the other clock's flops directly, and these paths and the input of every `lovat_sync` need a data-path maximum delay of one period of the receiving clock. The watchdog's two Gray bits into div_clk are held the same way, so that a sample never sees both change, and its div_clk side must meet the 1,075 ps div_clk that `doc/logic.md` gives for the FD. rst_n and presetn reach only the reset synchronisers, whose reset pins are false paths, and so is the watchdog's flag into the reset pin of the lock pin's flop.
 
 ## Reference watchdog
 

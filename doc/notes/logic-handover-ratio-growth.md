@@ -19,3 +19,5 @@ Two other rules were tried on uncommitted trees and dropped. Holding the ratios 
 The rule costs setup slack on the PI's path, which ends at the fine word. With the bounds (window_low plus the down ratio, window_high less the up ratio) added in front of the comparison, the flow bench on aaa01d9 gave 0.407 ns at the slow corner against 0.644 on 1fa680d (`signoff sim signoff/lovat.toml flow` on aaa01d9, 404.2 CPU-seconds, and `.venv/bin/python -m flow.run --out build/flow-grt --to grt` on an export of 1fa680d, 401.5). The bounds are now registered, a cycle behind the ratios and the window, but that gave 0.391 ns on 51ac503 (410.9 CPU-seconds), so the adders were not the cost. Timed after synthesis alone, the handover of 1fa680d put back into 51ac503 gave 136 ps more slack on that path, although the rule only adds one comparison to the step signal, which enters the PI as the select of its nudge. The slack stays positive, and the logic flow document gives the figures.
 
 `tests/logic/ratio_limit_tb.sv` checks the rule on the harness's ring (about 53 LSBs a tap). On 51ac503, with a ratio of 70 loaded against a window of 24 to 80 and a 3% ramp, the loop took 7 steps, none back, none landing outside, and tracked the down ratio to 54 (the ring's 53.9). With the ring's 53 against a window of 32 to 76 and a ramp each way it took 14 steps, one reversal 6,658 cycles after the step before, where the ramp turned, and none landing outside. A calibration after a restart with a window of 8 to 40 measured the ring's ratio and held it to 39, with no failure flagged, and the loop took 2 steps, none back. In `handover_tb` the window of 32 to 56 with a ratio of 43 now takes no step in 2,000 cycles, with the integrator at 59, above the window. The logic bench's ramp on round values gave the same figures with and without this change (the note "Resets released without a synchroniser"). The co-simulation wrapper sets the window to 0 to 127, where no step is ever taken, so the loop decks see no change.
+
+On the RTL of 1fa680d (Icarus, built by hand with that commit's `rtl/`, 15.8 CPU-seconds) `ratio_limit_tb` failed 8 of its 18 checks. The ratio of 70 against 24 to 80 gave 29 steps, 22 of them reversals and 24 landing outside the window. The ring's 53 against 32 to 76 gave 620 steps, 607 reversals, the closest 17 cycles after the step before (the hold-off), and 522 landings outside. The calibration against 8 to 40 kept the ring's 53, two steps reversed 17 cycles apart.

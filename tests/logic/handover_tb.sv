@@ -41,26 +41,15 @@ module handover_tb;
     handovers = 0;
     worst_first = 0;
     worst_late = 0;
-    for (int i = 0; i < RAMP_CYCLES; i++) begin
-      @(posedge h.ref_clk);
-      h.drift += total / RAMP_CYCLES;
-    end
-    repeat (2000) @(posedge h.ref_clk);
+    h.drift_ramp(total, RAMP_CYCLES);
   endtask
 
   int  cycles;
   real wanted;
 
   initial begin
-    // track start at the codes for 4.0 GHz, with ratios 25% off each way and the inner window wider than either
-    h.track_start = 1'b1;
-    h.preset_band = 2'd0;
-    h.preset_tap = 7'd52;
-    h.preset_fine = 7'd59;
-    h.ratio_up = 7'd38;
-    h.ratio_down = 7'd66;
-    h.window_low = 7'd24;
-    h.window_high = 7'd103;
+    // ratios 25% off each way, and the inner window wider than either
+    h.preset_4ghz(7'd38, 7'd66);
     tap_before = 7'd52;
     h.power_up();
     h.wait_lock(8000, cycles);

@@ -194,6 +194,27 @@ module loop_harness;
     end
   endtask
 
+  // track start at the codes for 4.0 GHz, about 53 fine LSBs a tap, with the given ratios
+  task automatic preset_4ghz(input logic [6:0] up, input logic [6:0] down);
+    track_start = 1'b1;
+    preset_band = 2'd0;
+    preset_tap = 7'd52;
+    preset_fine = 7'd59;
+    ratio_up = up;
+    ratio_down = down;
+    window_low = 7'd24;
+    window_high = 7'd103;
+  endtask
+
+  // the ring drifts by total over the given reference cycles, then holds for 2000
+  task automatic drift_ramp(input real total, input int cycles);
+    for (int i = 0; i < cycles; i++) begin
+      @(posedge ref_clk);
+      drift += total / cycles;
+    end
+    repeat (2000) @(posedge ref_clk);
+  endtask
+
   task automatic pulse_ndiv(input logic [4:0] value);
     @(negedge ref_clk);
     ndiv = value;

@@ -60,26 +60,14 @@ module ratio_limit_tb;
   endtask
 
   task automatic ramp(input real total);
-    for (int i = 0; i < RAMP_CYCLES; i++) begin
-      @(posedge h.ref_clk);
-      h.drift += total / RAMP_CYCLES;
-    end
-    repeat (2000) @(posedge h.ref_clk);
+    h.drift_ramp(total, RAMP_CYCLES);
   endtask
 
   int  cycles;
   real wanted;
 
   initial begin
-    // track start at the codes for 4.0 GHz, about 53 fine LSBs a tap
-    h.track_start = 1'b1;
-    h.preset_band = 2'd0;
-    h.preset_tap = 7'd52;
-    h.preset_fine = 7'd59;
-    h.ratio_up = 7'd50;
-    h.ratio_down = 7'd50;
-    h.window_low = 7'd24;
-    h.window_high = 7'd103;
+    h.preset_4ghz(7'd50, 7'd50);
     h.power_up();
     h.wait_lock(8000, cycles);
     h.result.check("track start locks", cycles >= 0);

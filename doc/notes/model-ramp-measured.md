@@ -146,3 +146,16 @@ The transistor runs were left as they were, because no cut was found that keeps 
 Both rows are `signoff sim signoff/lovat.toml ramp --corner C --at vdd=V` on 3434b0b, run one after the other. The six parameter files are identical to those of the runs on 1d5a4df, and the figures agree to the last digit printed. The cut saves about 55 CPU-seconds on every run but the first after a change of the sources, which is about 4.6 CPU-minutes of the six runs in CI. That is short of the 100 CPU-seconds a run that the bench needs to come down to 300. The transistor parts of the ff run came to 401 CPU-seconds against about 390 on 1d5a4df, so the other runs on the machine move a run's total by about as much as the build.
 
 Two further cuts were not made. The ladder's levels at the bench's own temperature could come from the release deck, whose first operating point is the same, which saves one operating point (about 7 CPU-seconds). The blocks, loop and logic benches build the same model, and they would share the binary if `model.run.build` kept it in the same way.
+
+## Handover steps that wait for the window
+
+A handover step now waits until its preload lands inside the inner window, and the stored ratios are held to what the window can take (`doc/notes/logic-handover-ratio-growth.md`). The core also leaves reset two reference cycles later, behind its reset synchroniser. Both move the ramp's handovers. On the same six parameter files, measured on transistors by `python -m model.ramp --corner C --vdd 0.665` (tt on 51ac503, ff on 4f06023), the model ran once with the logic before the change and once with it:
+
+| corner | vdd (V) | logic | handovers | slips | phase_err_ps | handover_step_pct |
+|---|---|---|---|---|---|---|
+| tt | 0.665 | before (95bb234) | 6 | 0 | 42.12 | 0.1330 |
+| tt | 0.665 | after (51ac503) | 5 | 0 | 51.67 | 0.1970 |
+| ff | 0.665 | before (4f06023) | 4 | 0 | 55.15 | 0.1700 |
+| ff | 0.665 | after (51ac503) | 4 | 0 | 55.34 | 0.2481 |
+
+The phase stays within its 60 ps, with less room at tt. The stretch row handover_step moves further from its 0.1%. ss and the 0.735 V runs were not repeated outside CI.

@@ -33,6 +33,14 @@ Nfin3 fire ref_low vss vss nmos_lvt l=20n nfin=1
 Nfbp fire_n fire vdd vdd pmos_lvt l=20n nfin=1
 Nfbn fire_n fire vss vss nmos_lvt l=20n nfin=1
 
+* prescaler force: fire, or the load pulse at N = 16, where the restart holds pre_b one clock longer
+Nfcn1 force_n fire vss vss nmos_lvt l=20n nfin=2
+Nfcn2 force_n load force_s1 vss nmos_lvt l=20n nfin=1
+Nfcn3 force_s1 s2 vss vss nmos_lvt l=20n nfin=1
+Nfcp1 force_s2 fire vdd vdd pmos_lvt l=20n nfin=2
+Nfcp2 force_n load force_s2 vdd pmos_lvt l=20n nfin=1
+Nfcp3 force_n s2 force_s2 vdd pmos_lvt l=20n nfin=2
+
 * load pulse, high for the one clock after fire
 * The flop output rests low, where a TSPC output stage cannot glitch on the rising clock edge.
 Nldp1 load_s1 fire_n vdd vdd pmos_lvt l=20n nfin=1
@@ -72,12 +80,12 @@ Npap6 pre_a pre_a_y vdd vdd pmos_lvt l=20n nfin=2
 Npan6 pre_a clk pre_a_h vss nmos_lvt l=20n nfin=2
 Npan7 pre_a_h pre_a_y vss vss nmos_lvt l=20n nfin=2
 
-* prescaler flop b: pre_b = pre_a and swallow, or fire
+* prescaler flop b: pre_b = pre_a and swallow, or force
 Npbp1 pre_b_s1 swallow_n vdd vdd pmos_lvt l=20n nfin=3
 Npbp2 pre_b_s2 pre_a_n pre_b_s1 vdd pmos_lvt l=20n nfin=3
-Npbp3 pre_b_s2 fire_n vdd vdd pmos_lvt l=20n nfin=2
+Npbp3 pre_b_s2 force_n vdd vdd pmos_lvt l=20n nfin=2
 Npbp4 pre_b_x clk pre_b_s2 vdd pmos_lvt l=20n nfin=3
-Npbn1 pre_b_x fire_n pre_b_s3 vss nmos_lvt l=20n nfin=2
+Npbn1 pre_b_x force_n pre_b_s3 vss nmos_lvt l=20n nfin=2
 Npbn2 pre_b_s3 pre_a_n vss vss nmos_lvt l=20n nfin=2
 Npbn3 pre_b_s3 swallow_n vss vss nmos_lvt l=20n nfin=2
 Npbp5 pre_b_y clk vdd vdd pmos_lvt l=20n nfin=1
@@ -139,27 +147,26 @@ Nc0in cnt0_n cnt0 vss vss nmos_lvt l=20n nfin=1
 Nc2ip cnt2_n cnt2 vdd vdd pmos_lvt l=20n nfin=1
 Nc2in cnt2_n cnt2 vss vss nmos_lvt l=20n nfin=1
 
-* Swallow decode: s0 on state 100, s1 on 010 and 011, s2 on all but 101 and 111.
-* Every swallowed state lies between the restart state (111) and the div_clk edge (into 101),
-* which keeps the restart latency at N - 1 clocks for every N.
+* Swallow decode: s0 on state 100, s1 on 010 and 011, s2 on 111, 011, 010 and 100, so that
+* N = 16 spends eight clocks in each half of div_clk. A restart at N = 16 spends the lost
+* 111 swallow in the prescaler instead (see force_n), which keeps the restart latency at
+* N - 1 clocks for every N.
 Nswn1 swallow_n cnt2_n sw_s1 vss nmos_lvt l=20n nfin=1
 Nswn2 sw_s1 cnt0 sw_s2 vss nmos_lvt l=20n nfin=1
 Nswn3 sw_s2 s0 vss vss nmos_lvt l=20n nfin=1
-Nswn4 swallow_n cnt1 sw_s3 vss nmos_lvt l=20n nfin=1
-Nswn5 sw_s3 cnt0_n sw_s4 vss nmos_lvt l=20n nfin=1
-Nswn6 sw_s4 s1 vss vss nmos_lvt l=20n nfin=1
-Nswn7 swallow_n cnt0_n sw_s5 vss nmos_lvt l=20n nfin=1
-Nswn8 swallow_n cnt2_n sw_s5 vss nmos_lvt l=20n nfin=1
-Nswn9 sw_s5 s2 vss vss nmos_lvt l=20n nfin=1
-Nswp1 sw_s6 s0 vdd vdd pmos_lvt l=20n nfin=1
+Nswn4 sw_s2 s2 vss vss nmos_lvt l=20n nfin=1
+Nswn5 swallow_n cnt1 sw_s3 vss nmos_lvt l=20n nfin=1
+Nswn6 sw_s3 s2 vss vss nmos_lvt l=20n nfin=1
+Nswn7 sw_s3 cnt0_n sw_s4 vss nmos_lvt l=20n nfin=1
+Nswn8 sw_s4 s1 vss vss nmos_lvt l=20n nfin=1
+Nswp1 sw_s6 cnt2_n vdd vdd pmos_lvt l=20n nfin=1
 Nswp2 sw_s6 cnt0 vdd vdd pmos_lvt l=20n nfin=1
-Nswp3 sw_s6 cnt2_n vdd vdd pmos_lvt l=20n nfin=1
-Nswp4 sw_s7 s1 sw_s6 vdd pmos_lvt l=20n nfin=1
-Nswp5 sw_s7 cnt0_n sw_s6 vdd pmos_lvt l=20n nfin=1
-Nswp6 sw_s7 cnt1 sw_s6 vdd pmos_lvt l=20n nfin=1
-Nswp7 swallow_n s2 sw_s7 vdd pmos_lvt l=20n nfin=1
-Nswp8 sw_s8 cnt0_n sw_s7 vdd pmos_lvt l=20n nfin=1
-Nswp9 swallow_n cnt2_n sw_s8 vdd pmos_lvt l=20n nfin=1
+Nswp3 sw_s5 s0 vdd vdd pmos_lvt l=20n nfin=1
+Nswp4 sw_s6 s2 sw_s5 vdd pmos_lvt l=20n nfin=1
+Nswp5 swallow_n cnt1 sw_s6 vdd pmos_lvt l=20n nfin=1
+Nswp6 sw_s7 s2 sw_s6 vdd pmos_lvt l=20n nfin=1
+Nswp7 swallow_n cnt0_n sw_s7 vdd pmos_lvt l=20n nfin=1
+Nswp8 swallow_n s1 sw_s7 vdd pmos_lvt l=20n nfin=1
 
 * Weak keepers hold the flop outputs while their clock is low. They give the divider a dc
 * operating point with clk_dco stopped low, which the floating TSPC outputs alone do not.
@@ -202,6 +209,9 @@ Cw_fire_s1 fire_s1 vss {cw*cfac}
 Cw_fire_s2 fire_s2 vss {cw*cfac}
 Cw_fire fire vss {cw*cfac}
 Cw_fire_n fire_n vss {cw*cfac}
+Cw_force_s1 force_s1 vss {cw*cfac}
+Cw_force_s2 force_s2 vss {cw*cfac}
+Cw_force_n force_n vss {cw*cfac}
 Cw_load_s1 load_s1 vss {cw*cfac}
 Cw_load_x load_x vss {cw*cfac}
 Cw_load_y load_y vss {cw*cfac}
@@ -260,7 +270,6 @@ Cw_sw_s4 sw_s4 vss {cw*cfac}
 Cw_sw_s5 sw_s5 vss {cw*cfac}
 Cw_sw_s6 sw_s6 vss {cw*cfac}
 Cw_sw_s7 sw_s7 vss {cw*cfac}
-Cw_sw_s8 sw_s8 vss {cw*cfac}
 Cw_swallow_n swallow_n vss {cw*cfac}
 Cw_ref_high ref_high vss {cw*cfac}
 Cw_pre_b_n pre_b_n vss {cw*cfac}

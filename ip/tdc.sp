@@ -31,129 +31,129 @@ Ndivodddn clkdummy_odd divbuf_odd vss vss nmos_lvt l=20n nfin=2 nf=38 $ 20 clock
 Ndivodddp clkdummy_odd divbuf_odd vdd vdd pmos_lvt l=20n nfin=2 nf=38 $ 20 clock pins, as the even dummy plus the line input
 
 * delay line
-* Each node carries a 7-fin gate as a trim load, which centres the step between its
+* Each node carries an 8-fin gate as a trim load, which centres the step between its
 * limits of 8 ps at ss with doubled wire loads and 3.75 ps at ff. Gate load grows less from
 * ff to ss than wire load, so the 6-fin stages and their trim keep the wire a small share.
 Nline0n line0 divbuf_even vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline0p line0 divbuf_even vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline0t vss line0 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline0t vss line0 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline1n line1 line0 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline1p line1 line0 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline1t vss line1 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline1t vss line1 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline2n line2 line1 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline2p line2 line1 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline2t vss line2 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline2t vss line2 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline3n line3 line2 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline3p line3 line2 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline3t vss line3 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline3t vss line3 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline4n line4 line3 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline4p line4 line3 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline4t vss line4 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline4t vss line4 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline5n line5 line4 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline5p line5 line4 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline5t vss line5 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline5t vss line5 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline6n line6 line5 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline6p line6 line5 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline6t vss line6 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline6t vss line6 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline7n line7 line6 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline7p line7 line6 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline7t vss line7 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline7t vss line7 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline8n line8 line7 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline8p line8 line7 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline8t vss line8 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline8t vss line8 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline9n line9 line8 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline9p line9 line8 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline9t vss line9 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline9t vss line9 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline10n line10 line9 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline10p line10 line9 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline10t vss line10 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline10t vss line10 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline11n line11 line10 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline11p line11 line10 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline11t vss line11 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline11t vss line11 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline12n line12 line11 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline12p line12 line11 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline12t vss line12 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline12t vss line12 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline13n line13 line12 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline13p line13 line12 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline13t vss line13 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline13t vss line13 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline14n line14 line13 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline14p line14 line13 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline14t vss line14 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline14t vss line14 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline15n line15 line14 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline15p line15 line14 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline15t vss line15 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline15t vss line15 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline16n line16 line15 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline16p line16 line15 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline16t vss line16 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline16t vss line16 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline17n line17 line16 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline17p line17 line16 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline17t vss line17 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline17t vss line17 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline18n line18 line17 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline18p line18 line17 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline18t vss line18 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline18t vss line18 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline19n line19 line18 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline19p line19 line18 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline19t vss line19 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline19t vss line19 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline20n line20 line19 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline20p line20 line19 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline20t vss line20 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline20t vss line20 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline21n line21 line20 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline21p line21 line20 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline21t vss line21 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline21t vss line21 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline22n line22 line21 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline22p line22 line21 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline22t vss line22 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline22t vss line22 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline23n line23 line22 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline23p line23 line22 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline23t vss line23 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline23t vss line23 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline24n line24 line23 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline24p line24 line23 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline24t vss line24 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline24t vss line24 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline25n line25 line24 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline25p line25 line24 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline25t vss line25 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline25t vss line25 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline26n line26 line25 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline26p line26 line25 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline26t vss line26 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline26t vss line26 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline27n line27 line26 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline27p line27 line26 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline27t vss line27 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline27t vss line27 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline28n line28 line27 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline28p line28 line27 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline28t vss line28 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline28t vss line28 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline29n line29 line28 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline29p line29 line28 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline29t vss line29 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline29t vss line29 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline30n line30 line29 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline30p line30 line29 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline30t vss line30 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline30t vss line30 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline31n line31 line30 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline31p line31 line30 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline31t vss line31 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline31t vss line31 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline32n line32 line31 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline32p line32 line31 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline32t vss line32 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline32t vss line32 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline33n line33 line32 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline33p line33 line32 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline33t vss line33 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline33t vss line33 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline34n line34 line33 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline34p line34 line33 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline34t vss line34 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline34t vss line34 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline35n line35 line34 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline35p line35 line34 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline35t vss line35 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline35t vss line35 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline36n line36 line35 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline36p line36 line35 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline36t vss line36 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline36t vss line36 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline37n line37 line36 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline37p line37 line36 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline37t vss line37 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline37t vss line37 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline38n line38 line37 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline38p line38 line37 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline38t vss line38 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline38t vss line38 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Nline39n line39 line38 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nline39p line39 line38 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nline39t vss line39 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nline39t vss line39 vss vss nmos_lvt l=20n nfin=8 $ step trim
 * end stage, so the last tap sees a line load
 Nendn lineend line39 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nendp lineend line39 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
@@ -164,83 +164,83 @@ Nendp lineend line39 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
 * line stage.
 Nref1n refdelay1 ref vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref1p refdelay1 ref vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref1t vss refdelay1 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref1t vss refdelay1 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload1 vss vdd refdelay1 refload1 INVx1_ASAP7_75t_L
 Nref2n refdelay2 refdelay1 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref2p refdelay2 refdelay1 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref2t vss refdelay2 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref2t vss refdelay2 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload2 vss vdd refdelay2 refload2 INVx1_ASAP7_75t_L
 Nref3n refdelay3 refdelay2 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref3p refdelay3 refdelay2 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref3t vss refdelay3 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref3t vss refdelay3 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload3 vss vdd refdelay3 refload3 INVx1_ASAP7_75t_L
 Nref4n refdelay4 refdelay3 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref4p refdelay4 refdelay3 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref4t vss refdelay4 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref4t vss refdelay4 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload4 vss vdd refdelay4 refload4 INVx1_ASAP7_75t_L
 Nref5n refdelay5 refdelay4 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref5p refdelay5 refdelay4 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref5t vss refdelay5 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref5t vss refdelay5 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload5 vss vdd refdelay5 refload5 INVx1_ASAP7_75t_L
 Nref6n refdelay6 refdelay5 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref6p refdelay6 refdelay5 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref6t vss refdelay6 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref6t vss refdelay6 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload6 vss vdd refdelay6 refload6 INVx1_ASAP7_75t_L
 Nref7n refdelay7 refdelay6 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref7p refdelay7 refdelay6 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref7t vss refdelay7 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref7t vss refdelay7 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload7 vss vdd refdelay7 refload7 INVx1_ASAP7_75t_L
 Nref8n refdelay8 refdelay7 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref8p refdelay8 refdelay7 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref8t vss refdelay8 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref8t vss refdelay8 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload8 vss vdd refdelay8 refload8 INVx1_ASAP7_75t_L
 Nref9n refdelay9 refdelay8 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref9p refdelay9 refdelay8 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref9t vss refdelay9 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref9t vss refdelay9 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload9 vss vdd refdelay9 refload9 INVx1_ASAP7_75t_L
 Nref10n refdelay10 refdelay9 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref10p refdelay10 refdelay9 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref10t vss refdelay10 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref10t vss refdelay10 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload10 vss vdd refdelay10 refload10 INVx1_ASAP7_75t_L
 Nref11n refdelay11 refdelay10 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref11p refdelay11 refdelay10 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref11t vss refdelay11 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref11t vss refdelay11 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload11 vss vdd refdelay11 refload11 INVx1_ASAP7_75t_L
 Nref12n refdelay12 refdelay11 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref12p refdelay12 refdelay11 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref12t vss refdelay12 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref12t vss refdelay12 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload12 vss vdd refdelay12 refload12 INVx1_ASAP7_75t_L
 Nref13n refdelay13 refdelay12 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref13p refdelay13 refdelay12 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref13t vss refdelay13 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref13t vss refdelay13 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload13 vss vdd refdelay13 refload13 INVx1_ASAP7_75t_L
 Nref14n refdelay14 refdelay13 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref14p refdelay14 refdelay13 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref14t vss refdelay14 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref14t vss refdelay14 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload14 vss vdd refdelay14 refload14 INVx1_ASAP7_75t_L
 Nref15n refdelay15 refdelay14 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref15p refdelay15 refdelay14 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref15t vss refdelay15 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref15t vss refdelay15 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload15 vss vdd refdelay15 refload15 INVx1_ASAP7_75t_L
 Nref16n refdelay16 refdelay15 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref16p refdelay16 refdelay15 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref16t vss refdelay16 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref16t vss refdelay16 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload16 vss vdd refdelay16 refload16 INVx1_ASAP7_75t_L
 Nref17n refdelay17 refdelay16 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref17p refdelay17 refdelay16 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref17t vss refdelay17 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref17t vss refdelay17 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload17 vss vdd refdelay17 refload17 INVx1_ASAP7_75t_L
 Nref18n refdelay18 refdelay17 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref18p refdelay18 refdelay17 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref18t vss refdelay18 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref18t vss refdelay18 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload18 vss vdd refdelay18 refload18 INVx1_ASAP7_75t_L
 Nref19n refdelay19 refdelay18 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref19p refdelay19 refdelay18 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref19t vss refdelay19 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref19t vss refdelay19 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload19 vss vdd refdelay19 refload19 INVx1_ASAP7_75t_L
 Nref20n refdelay20 refdelay19 vss vss nmos_lvt l=20n nfin=6 $ line stage
 Nref20p refdelay20 refdelay19 vdd vdd pmos_lvt l=20n nfin=6 $ line stage
-Nref20t vss refdelay20 vss vss nmos_lvt l=20n nfin=7 $ step trim
+Nref20t vss refdelay20 vss vss nmos_lvt l=20n nfin=8 $ step trim
 Xrefload20 vss vdd refdelay20 refload20 INVx1_ASAP7_75t_L
 
 * ref clock buffer

@@ -91,7 +91,7 @@ The tuning curves at tt are in `doc/tuning_tt.png`, from an earlier DCO. The jit
 
 The mismatch bench (`signoff sim signoff/lovat.toml mismatch --corner C` at de22d47, `doc/notes/tdc-mismatch.md`) gave a worst TDC zero over 20 seeds of 6.25 ps at tt, 8.18 at ss and 5.00 at ff, against 20, for 271.6, 354.7 and 295.6 CPU-seconds. The kit flops' apertures move with their previous bit by 5.0 ps on the even taps and 1.75 ps on the odd ones at tt (`doc/notes/tdc-flop-hysteresis.md`).
 
-The block benches give the figures below, each from `.venv/bin/python -m sim.deck tb/NAME.sp --corner C` (`make bench B=NAME CORNER=C`), at schematic level. The DCO rows come from `tb/dco.sp` on commit 530fa50 (`doc/notes/dco-design.md`); the other rows come from the runs named in their block notes and were not rerun with the reworked DCO, which is the LDO bench's load.
+The block benches give the figures below, each from `.venv/bin/python -m sim.deck tb/NAME.sp --corner C` (`make bench B=NAME CORNER=C`), at schematic level. The DCO rows come from `tb/dco.sp` on commit 530fa50 (`doc/notes/dco-design.md`); the other rows come from the runs named in their block notes and were not rerun with the reworked DCO, which is the LDO bench's load. The tdc rows are of commit 56856f3 (its line of 6-fin stages) and the div rows of ced084a (the decode that swallows in state 111).
 
 | block | figure | tt | ss | ff | budget |
 |---|---|---|---|---|---|
@@ -109,15 +109,15 @@ The block benches give the figures below, each from `.venv/bin/python -m sim.dec
 | ldo | vreg noise at 100 kHz, LDO alone (nV/√Hz) | 2.91 | 3.89 | 2.20 | at most 4 |
 | ladder | tap 0 / tap 127 (fraction of vdd) | 0.53950 / 0.82032 | 0.53987 / 0.82041 | 0.53942 / 0.82044 | 0.54 to 0.82 |
 | ladder | worst error 4 ns after the bypass opens and 4 ns after its hold switch opens (tap steps, `tb/ladder.sp`) | 0.037 | 0.056 | 0.025 | within 0.1 |
-| tdc | step / widest code (ps) | 5.28 / 5.69 | 7.24 / 7.28 | 4.01 / 4.67 | at most 8 at ss |
-| tdc | range early / late (ps) | 103.2 / 108.0 | 142.0 / 147.6 | 78.6 / 82.0 | at least 75 at ff |
-| tdc | zero (ps) | -2.2 | 1.7 | -0.6 | within 10 |
+| tdc | step / widest code (ps) | 5.20 / 6.11 | 6.96 / 7.01 | 4.06 / 5.00 | at most 8 at ss |
+| tdc | range early / late (ps) | 101.6 / 106.3 | 136.2 / 142.1 | 79.6 / 82.9 | at least 75 at ff |
+| tdc | zero (ps) | -1.5 | -0.9 | -2.9 | within 10 |
 | div | count, N = 12 to 16 at 4 GHz | 12 to 16 | 12 to 16 | 12 to 16 | exact |
-| div | highest counting frequency (GHz) | 11.15 | 7.9 | 14.4 | 1.2 times the top code |
-| div | duty at N = 16 (%) | 43.4 | 43.2 | 43.6 | near 50 |
+| div | highest counting frequency (GHz) | 10.50 | 7.17 | 14.67 | 1.2 times the top code |
+| div | duty at N = 16 (%) | 49.7 | 49.5 | 49.9 | near 50 |
 | buf | duty at the 100 fF spine (%) | 50.22 | 50.11 | 50.23 | 45 to 55 |
 
-The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's widest code from `tb/tdc_sweep.sp`, and the divider's speed from `tb/div_speed.sp`. The misses (the ladder at its top taps hot and its leakage at the bottom taps hot, the vreg noise through the ladder, the divider's duty at N = 16, the TDC's step with doubled wire loads) are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
+The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's widest code from `tb/tdc_sweep.sp`, and the divider's speed from `tb/div_speed.sp`. The misses (the ladder at its top taps hot and its leakage at the bottom taps hot, the vreg noise through the ladder) are described in the block notes in `doc/notes/` and listed in `signoff/pending`.
 
 ## Run time
 

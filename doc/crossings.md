@@ -113,7 +113,9 @@ The DCO meets every budget at every crossing. Slow and cold, the ring is slower 
 | commit | | | | c28a5b4 | c28a5b4 | c28a5b4 | c28a5b4 | |
 | CPU seconds | | | | 359.9 | 350.4 | 360.1 | 347.3 | |
 
-The divider counts right, restarts with no error and keeps its window at every crossing. The duty at N = 16 stays near 43.4%, as at the corners, which is the miss already listed as `div-duty`.
+The divider counts right, restarts with no error and keeps its window at every crossing. The duty at N = 16 stays near 43.4%, as at the corners.
+
+Every column above is of the first swallow decode. Commit ced084a moved the N = 16 swallow from state 000 to 111 and brought the duty at N = 16 to 49.5 to 49.9% at tt, ss and ff (the note Divider duty at N = 16). The crossings were not run again on it.
 
 The crossings move the divider's limit and the DCO's top together. The fastest DCO at a crossing is 7.64 GHz at fast-hot and 8.50 GHz at fast-slow-rc, against 10.38 GHz at ff, where the divider counts to 14.4 GHz. We ran the divider's speed bench at fast-hot, where both run from 0.665 V at 125 °C.
 
@@ -139,7 +141,7 @@ N = 12 has no swallow, so it has no such band, and it was not run on the fine la
 
 ## TDC
 
-`tb/tdc.sp`. tt, ss and ff are the runs tdc-final-CORNER of the TDC note.
+`tb/tdc.sp`. tt, ss and ff are the runs tdc-final-CORNER of the TDC note, on the line of 4-fin stages that commit 56856f3 replaced with 6-fin stages (the note TDC step with doubled wire loads).
 
 | figure | tt | ss | ff | slow-cold | fast-hot | slow-fast-rc | fast-slow-rc | budget |
 |---|---|---|---|---|---|---|---|---|
@@ -152,6 +154,18 @@ N = 12 has no swallow, so it has no such band, and it was not run on the fine la
 | CPU seconds | | | | 97.4 | 88.4 | 86.4 | 95.4 | |
 
 The step and range stay inside their window at every crossing, since the crossings sit between ss and ff in speed. The tightest is the early range at fast-slow-rc, 81.9 ps against 75, which is wider than at ff because the larger wire loads slow the line. Slow and cold, three of the four words inside the range have a two-deep bubble at the edge (for example `...1111101010000` at −40 ps), against the one-deep bubble that the TDC note describes. There the even flops are clocked 7.08 ps after the odd ones, 1.14 line steps against 1.06 at tt. The logic counts the passed bits, so the count still follows the offset with a code step of 5.89 ps and never reverses.
+
+The same four crossings were run again on commit ee7c0b6, whose line has 6-fin stages and an 8-fin trim (`.venv/bin/python -m sim.deck tb/tdc.sp --crossing CROSSING --out build/runs/tdc/a1-CROSSING`):
+
+| figure | slow-cold | fast-hot | slow-fast-rc | fast-slow-rc | budget |
+|---|---|---|---|---|---|
+| line step (ps) | 5.99 | 5.11 | 6.73 | 4.17 | at most 8 |
+| code step (ps) | 5.89 | 4.99 | 6.41 | 4.18 |  |
+| range early / late (ps) | 116.6 / 123.0 | 100.2 / 104.4 | 131.7 / 137.6 | 81.8 / 85.1 | at least 75 each side |
+| zero (ps) | 0.4 | −1.5 | −0.9 | −2.9 | within 10 |
+| count reversals | 0 | 0 | 0 | 0 | none |
+| CPU seconds | 102.6 | 100.4 | 94.7 | 96.0 |  |
+
 
 ## Buffer
 

@@ -71,8 +71,11 @@ the measured gain at each corner: at tt the tuning found band 0, tap 46, word 55
 doubled loads, against word 56 and -1.435 MHz, and at ss the same band and tap with word 77 against 78.
 
 The TDC is where the wire load counts, because its step is a loaded inverter delay. The loop bench's TDC run gave a
-step of 8.30 ps at ss with doubled loads, against 7.27 ps (the block budget is 8 ps at ss, already listed as
-`tdc-step-wire-double`), 5.91 ps at tt against 5.32 and 4.40 ps at ff against 4.07. A longer step raises Kp with it
+step of 8.30 ps at ss with doubled loads, against 7.27 ps (the block budget is 8 ps at ss), 5.91 ps at tt against
+5.32 and 4.40 ps at ff against 4.07. The line has since been rebuilt with 6-fin stages and an 8-fin trim (commit
+56856f3), and `tb/tdc.sp` with doubled loads now gives 7.64 ps at ss, 5.59 at tt and 4.28 at ff (the note TDC step
+with doubled wire loads). Neither `make wireload` nor the loop bench was run again on it, so the table below and
+the loop figures in this section are those of the 4-fin line. A longer step raises Kp with it
 and moves the TDC's zero: lock_offset grows from 8.18 to 11.58 ps at ss, and the model's lock from presets 0.1% off
 from 72 to 80 ns at ss and from 76 to 88 ns at ff.
 

@@ -26,14 +26,14 @@ The even flops are clocked 132 ps after the ref edge at the pin at tt and the od
 
 | part | size | reason |
 |---|---|---|
-| line and reference stages | 4 fins each side | step between its limits with a flop D input on every tap |
-| step trim | 1-fin n-channel gate on every line and reference node | centres the step in its window |
-| clock buffer first stage | 2 fins each side, one a half | the pair loads refdelay20 and div_clk like one line stage |
+| line and reference stages | 6 fins each side | keeps the wire a small share of each node, so the step holds its window with doubled wire loads |
+| step trim | 8-fin n-channel gate on every line and reference node | centres the step in its window |
+| clock buffer first stage | 2 fins each side, one a half | the pair loads refdelay20 and div_clk alike (4 fins a side, against 6 on a line node) |
 | clock buffer second stage | 4 fins, 2 fingers each side, one a half | drives 20 clock pins |
 | even trim | 5-fin gate each side and 0.3 fF on the even first stage | interleaves the even and odd taps, set by the sweep |
-| clock-pin dummies | 2 fins, 34 fingers (even half) and 38 (odd half) each side | load the div_clk halves like the flop pins |
+| clock-pin dummies | 2 fins, 32 fingers (even half) and 38 (odd half) each side | load the div_clk halves like the flop pins |
 
-The step must stay under 8 ps at ss and above 3.75 ps at ff (20 steps for 75 ps). The step of a stage loaded by a flop D input grows about 1.8 times from ff to ss, so the middle of the window is about 7.3 ps at ss and 4.1 ps at ff. Each fin of trim gate adds about 0.22 ps at ss and 0.15 ps at ff (3 to 5 fins tried, `build/runs/tdc/trial-r3-ss` and `trial-r3-ff`), which puts the bare line at about 7.0 and 3.9 ps. One fin gives 7.24 ps at ss and 4.01 ps at ff.
+The step must stay under 8 ps at ss, with nominal and with doubled wire loads, and above 3.75 ps at ff (20 steps for 75 ps). The wire load scales by 1.2 at ss and 0.8 at ff on top of the devices' own spread, while gate load spreads least, so the line is sized to keep the wire a small share of each node. On the first line of 4-fin stages and a 1-fin trim the step at ss with doubled wires was 2.07 times the nominal step at ff, just inside the 2.09 that the two limits allow, and it came out at 8.28 ps. With 6-fin stages and an 8-fin trim it is 1.88 times (7.64 against 4.06 ps). Each trim fin adds about 0.15 ps at ss with doubled wires and 0.10 ps at ff (the trials are in the note TDC step with doubled wire loads).
 
 The even trim mixes gate and wire capacitance so that the skew follows the line step over the corners. On the even first stage, a gate trim alone grew 1.23 times from tt to ss and a wire trim alone 1.63 times (`build/runs/tdc/trial-r4-tt` and `trial-r4-ss`), against 1.37 for the step. The mix grows 1.39 times (5.6 ps at tt, 7.8 at ss and 4.2 at ff).
 
@@ -41,31 +41,32 @@ Device count is 1,206: 206 of our own, 40 in the 20 INVx1 dummies and 960 in the
 
 ## Results
 
-Bench command: `.venv/bin/python -m sim.deck tb/tdc.sp --corner CORNER --out build/runs/tdc/tdc-final-CORNER`. Offsets are div_clk minus ref at the TDC pins, measured in each run. The step and the range come from the edge times of the line in the run with div_clk earliest, where the whole line switches before the sample (see the note on the step after sampling). The zero and the code step come from a straight line through the counts of the four offsets inside the range (-40, -12, 8 and 30 ps).
+Bench command: `.venv/bin/python -m sim.deck tb/tdc.sp --corner CORNER --out build/runs/tdc/a1-CORNER-wire`, on commit 56856f3. Offsets are div_clk minus ref at the TDC pins, measured in each run. The step and the range come from the edge times of the line in the run with div_clk earliest, where the whole line switches before the sample (see the note on the step after sampling). The zero and the code step come from a straight line through the counts of the four offsets inside the range (-40, -12, 8 and 30 ps).
 
 | corner | step (ps) | code step (ps) | zero (ps) | range early (ps) | range late (ps) | ref stage (ps) | buffer mismatch (ps) | even clock delay (ps) | count reversals |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5.28 | 5.36 | -2.2 | 103.2 | 108.0 | 5.33 | 0.8 | 5.6 | 0 |
-| ss | 7.24 | 6.97 | 1.7 | 142.0 | 147.6 | 7.28 | 2.2 | 7.9 | 0 |
-| ff | 4.01 | 3.90 | -0.6 | 78.6 | 82.0 | 4.07 | -0.3 | 4.2 | 0 |
+| tt | 5.20 | 4.99 | -1.5 | 101.6 | 106.3 | 5.16 | 0.7 | 5.6 | 0 |
+| ss | 6.96 | 6.41 | -0.9 | 136.2 | 142.1 | 6.90 | 1.9 | 7.8 | 0 |
+| ff | 4.06 | 4.18 | -2.9 | 79.6 | 82.9 | 4.05 | -0.1 | 4.2 | 0 |
 
-Sweep command: `.venv/bin/python -m sim.deck tb/tdc_sweep.sp --corner CORNER --out build/runs/tdc/sweep-25-CORNER --minutes 40`. It runs 25 offsets from -24 to 24 ps at 2 ps spacing. The code widths come from the tap thresholds (see the sweep's comments), and the zero and code step from a straight line through all 25 counts.
+Sweep command: `.venv/bin/python -m sim.deck tb/tdc_sweep.sp --corner CORNER --out build/runs/tdc/sweep-a1-CORNER-wire --minutes 40`, on commit ee7c0b6 (the netlist of 56856f3), and with `--wire wire_double` at ss on 56856f3. It runs 25 offsets from -24 to 24 ps at 2 ps spacing. The code widths come from the tap thresholds (see the sweep's comments), and the zero and code step from a straight line through all 25 counts.
 
 | corner | mean code width (ps) | code step (ps) | zero (ps) | narrowest code (ps) | widest code (ps) | DNL (steps) | codes seen | even taps later by (steps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.17 | 5.25 | -0.6 | 4.62 | 5.69 | -0.10 to +0.10 | 10 of 10.3 | 3.90 |
-| ss | 7.06 | 7.32 | -0.3 | 6.90 | 7.28 | -0.02 to +0.03 | 7 of 7.8 | 4.06 |
-| ff | 3.87 | 3.94 | -1.1 | 3.20 | 4.67 | -0.17 to +0.21 | 13 of 13.4 | 3.89 |
+| tt | 5.08 | 5.05 | -2.5 | 4.06 | 6.11 | -0.20 to +0.20 | 10 of 10.5 | 3.85 |
+| ss | 6.81 | 6.86 | -2.3 | 6.60 | 7.01 | -0.03 to +0.03 | 8 of 8.1 | 4.07 |
+| ff | 3.98 | 4.08 | -2.5 | 2.96 | 5.00 | -0.26 to +0.26 | 12 of 13.1 | 3.81 |
+| ss, doubled wires | 7.49 | 7.51 | -4.5 | 7.00 | 8.00 | -0.07 to +0.07 | 8 of 7.4 | 4.10 |
 
-The widest code is the effective step of the TDC. The last column is `sampling_skew_steps`, and the code widths are even when it is an even number. The even taps still sample about 0.1 steps early at tt and 0.2 at ff (`even_shift_ps` of -0.5 and -0.7 ps) and 0.03 steps late at ss. From the trim trials we estimate that trading about 0.1 fF of the even trim's wire capacitance for 2 more fins of gate would bring all three within about 0.1 steps. That has not been run.
+The sweeps took 515.5, 508.6, 455.3 and 500.2 CPU-seconds. The widest code is the effective step of the TDC. The last column is `sampling_skew_steps`, and the code widths are even when it is an even number. The even clock trim is fixed in picoseconds, so it follows the step only as far as its mix of gate and wire load does. With doubled wires at ss the even taps sample 0.49 ps late and the widest code is 7.999 ps, with the tap thresholds bracketed to about 0.5 ps, so that figure sits at its limit within the sweep's resolution. One fin less of even trim moved the even taps by about 1 ps at ss and gave 7.994 ps (see the note TDC step with doubled wire loads). At tt and ff the even taps sample early (-1.01 and -1.01 ps), so the codes there alternate more than on the first line, whose widest codes were 5.69 and 4.67 ps. No limit applies to the code widths at those corners, and a retune of the even trim over all three corners was not run.
 
 | budget | limit | worst | corner |
 |---|---|---|---|
-| step | at most 8 ps at ss | 7.24 ps (bench), widest code 7.28 ps (sweep) | ss |
-| range | at least 75 ps each side at ff | 78.6 ps early | ff |
-| zero | within 10 ps | -2.2 ps (bench), -1.1 ps (sweep) | tt, ff |
+| step | at most 8 ps at ss | 6.96 ps (bench), widest code 7.01 ps (sweep); with doubled wire loads 7.64 ps and 8.00 ps | ss |
+| range | at least 75 ps each side at ff | 79.6 ps early | ff |
+| zero | within 10 ps | -2.9 ps (bench, ff), -6.7 ps with doubled wire loads (bench, ss) | ff, ss |
 
-With every wire load doubled (`--wire wire_double`, runs `build/runs/tdc/tdc-double-ss` and `tdc-double-ff`), the step at ss grows to 8.28 ps (code step 8.64 ps, zero -5.2 ps), which is over its limit, and the early range at ff grows to 85.2 ps (zero -2.5 ps). Without the trim gate the doubled load would still leave about 8.06 ps at ss (8.28 less the 0.22 ps of one trim fin), so a 4-fin line cannot meet the ss limit with doubled wire loads and the ff range with nominal ones. The wire load scales by 1.2 at ss and 0.8 at ff on top of the devices' own spread, which widens the window the step must fit.
+With every wire load doubled (`--wire wire_double`, runs `build/runs/tdc/a1-CORNER-wire_double` on 56856f3) the step is 5.59 ps at tt, 7.64 ps at ss and 4.28 ps at ff, and the early range at ff grows to 83.9 ps. The first line, of 4-fin stages with a 1-fin trim, gave 8.28 ps at ss with doubled loads, and its sweeps at nominal loads gave widest codes of 5.69, 7.28 and 4.67 ps at tt, ss and ff.
 
 The counts fell monotonically with the offset at every corner in both benches, and every code inside the sweep appeared (the expected count includes the part-codes at the two ends).
 

@@ -85,7 +85,7 @@ N = 12 has no swallow and counted right on every step the bench ran at every cor
 | ss | 4.56 GHz | 5.47 GHz | 7.17 GHz | 1.57 |
 | ff | 11.2 GHz | 13.4 GHz | 14.67 GHz | 1.31 |
 
-The first decode reached 11.15, 7.9 and 14.4 GHz. The fast-hot crossing below was run on it and not again.
+The first decode reached 11.15, 7.9 and 14.4 GHz. With every wire load doubled, at ss, the new decode counts right up to 4.84 GHz and the first one up to 5.79 GHz, against 1.2 times the top reachable 4.36 GHz (see Divider duty at N = 16 in the notes, section Doubled wire loads). The fast-hot crossing below was run on it and not again.
 
 At the fast-hot crossing (ff devices, 0.665 V, 125 °C, R and C 20% low) N = 16 counts 17 from 11.91 to 12.15 GHz and right on every 1.8% step from 4.0 to 9.94 GHz, against a top reachable frequency of about 7.85 GHz. The runs are in Block benches at the crossings, section Divider.
 

@@ -35,4 +35,8 @@ The runs of attempt 2 took 357.4 (tt), 394.5 (ss) and 353.6 (ff) CPU-seconds. Th
 | the same before (GHz) | 11.15 | 7.9 | 14.4 |
 | 1.2 times the top reachable frequency (GHz) | 8.4 | 5.47 | 13.4 |
 
-The restart landings at N = 16 moved 1.1 to 1.6 ps earlier, not by a clock. cnt2_n now drives two decode gates instead of four, so div_clk rises a little sooner after its clock edge. The counting limit fell at tt and ss, where N = 16 now loses a swallow at its limit (it counts 15), and still clears 1.2 times the top reachable frequency at every corner.
+The restart landings at N = 16 moved 1.1 to 1.6 ps earlier, not by a clock. cnt2_n now drives two decode gates instead of four, so div_clk rises a little sooner after its clock edge. The counting limit fell at tt and ss, where N = 16 now loses a swallow at its limit (it counts 15), and still clears 1.2 times the top reachable frequency at every corner with nominal wire loads.
+
+## Doubled wire loads
+
+The new decode is slower on its swallow path when every wire load is doubled. At ss with doubled loads (`.venv/bin/python -m sim.deck tb/div_speed.sp --corner ss --wire wire_double --out build/runs/div/speed-a1-ss-wire_double --minutes 60` on 5633969, 413.6 CPU-s) N = 16 counted right up to 4.84 GHz and counted 15 from 4.90 GHz. The first decode, run the same way from a scratch copy of its netlist (`build/scratch/olddiv.py`, 449.8 CPU-s), counted right up to 5.79 GHz and failed at 5.86. The top reachable frequency at ss with doubled loads is 4.36 GHz, so the new decode keeps 11% of margin there against the 20% that the architecture asks for, where the first decode kept 33%. The lost swallow points at the path that raises the swallow line (the pull-down branch of cnt2_n, cnt0 and s2, three 1-fin devices high). Wider devices in that branch, or cnt0 at the top of its stack, were not tried. tt and ff were not run with doubled loads.

@@ -75,7 +75,9 @@ step of 8.30 ps at ss with doubled loads, against 7.27 ps (the block budget is 8
 5.32 and 4.40 ps at ff against 4.07. The line has since been rebuilt with 6-fin stages and an 8-fin trim (commit
 56856f3), and `tb/tdc.sp` with doubled loads now gives 7.64 ps at ss, 5.59 at tt and 4.28 at ff (the note TDC step
 with doubled wire loads). Neither `make wireload` nor the loop bench was run again on it, so the table below and
-the loop figures in this section are those of the 4-fin line. A longer step raises Kp with it
+the loop figures in this section are those of the 4-fin line. The divider's decode changed at commit ced084a, and at ss with doubled
+loads it now counts N = 16 right only up to 4.84 GHz, against 5.79 GHz for the first decode and 5.23 GHz for 1.2
+times the top reachable frequency (`wire-double:div-speed` in `signoff/pending`). A longer step raises Kp with it
 and moves the TDC's zero: lock_offset grows from 8.18 to 11.58 ps at ss, and the model's lock from presets 0.1% off
 from 72 to 80 ns at ss and from 76 to 88 ns at ff.
 

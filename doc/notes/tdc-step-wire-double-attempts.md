@@ -24,7 +24,7 @@ The first three trials ran a scratch copy of `tb/tdc.sp` that keeps only the ear
 |---|---|---|---|---|---|
 | 1 | 6 / 6, 32 | 7.344 | 3.860, 75.54 | 12.5, 16.1 | meets both, but the ff range has only 0.5 ps of margin |
 | 2 | 6 / 10, 32 | 7.945 | 4.265, 83.67 | 15.9, 16.0 | meets both, but the ss step has only 0.06 ps of margin |
-| 3 | 6 / 8, 32 | 7.644 | 4.064, 79.62 | 13.9, 16.8 | kept, see below |
+| 3 | 6 / 8, 32 | 7.644 | 4.064, 79.62 | 13.9, 16.8 | best, see below and Status |
 
 Each trim fin adds about 0.15 ps at ss with doubled wires and 0.10 ps at ff on the 6-fin line. Attempt 3 was committed as 56856f3 and run on the whole bench at three corners and both wire loads, `.venv/bin/python -m sim.deck tb/tdc.sp --corner CORNER --wire WIRE --out build/runs/tdc/a1-CORNER-WIRE`:
 
@@ -45,6 +45,6 @@ Attempt 4 took one trim fin off (7 fins, commit 878556f) to move the step furthe
 
 Attempt 5 kept the 8-fin trim and took one fin off each side of the even clock trim and its copy (4 fins), on a scratch copy of the netlist with the whole sweep deck (`build/scratch/trial.py sw-6-8-e4-ssd ss wire_double 6 8 32 4 tb/tdc_sweep.sp`, 527.4 CPU-s). The even taps then sampled 3.97 steps behind the odd ones (0.49 ps early) and the widest code was 7.994 ps, no better. One fin of even trim moves the even taps by about 1 ps at ss, so the middle lies between 4 and 5 fins, and the committed 5 fins were kept.
 
-The line of attempt 3 is the one kept. Its step meets the limit at ss with both wire loads. Its widest code at ss with doubled wires, 7.999 ps, sits at the limit within the sweep's resolution. Moving it clear would take an even trim between 4 and 5 fins, checked by the sweep at every corner, which was not run. The TDC design note still describes the 4-fin line, because the 6-fin line is not in the design. The nominal sweeps of the 6-fin line ran on 56856f3 at tt, ss and ff (515.5, 508.6 and 455.3 CPU-s) and gave widest codes of 6.11, 7.01 and 5.00 ps.
+The line of attempt 3 is the best of the five. Its step meets the limit at ss with both wire loads. Its widest code at ss with doubled wires, 7.999 ps, sits at the limit within the sweep's resolution. Moving it clear would take an even trim between 4 and 5 fins, checked by the sweep at every corner, which was not run. The TDC design note still describes the 4-fin line, because the 6-fin line is not in the design. The nominal sweeps of the 6-fin line ran on 56856f3 at tt, ss and ff (515.5, 508.6 and 455.3 CPU-s) and gave widest codes of 6.11, 7.01 and 5.00 ps.
 
 The mismatch bench (the divider's output stage and the TDC under 10 mV threshold mismatch, 20 fixed seeds) ran on commit 36932a6, which holds both this line and the divider's new decode: `.venv/bin/python -m sim.mismatch --corner CORNER --out build/runs/mismatch/a1-CORNER`. Its worst zero was 7.56 ps at tt, 9.20 at ss and 6.02 at ff (224.4, 247.5 and 209.8 CPU-s), against 20 ps, where the 4-fin line gave 6.25, 8.18 and 5.00. The nominal netlist's zero in that bench is -5.63, -6.77 and -4.84 ps.

@@ -51,7 +51,7 @@ The settling run closes the loop from the preset codes with a behavioural oscill
 
 The whole loop on transistors for 250 ns at tt (`make full-loop` on commit 50d111c, one run, 9,941 CPU-seconds, `doc/full-loop.md`) locked within 20 ps 60.0 ns from a 62.6 ps start, held 12.48 ps after 160 ns and counted 16 DCO cycles in all 62 periods. Its sign reading gave 2 wrong of 12 judged, one from the deck's placement of the reference after the restart, which was fixed after the run started, and one where the word passed back through its start word; that miss stands in `signoff/pending`.
 
-The loop bench also runs the real-number model on a parameter file made from its own runs (the tuned preset, the fine gain, the TDC run and two fine-step runs for the fine lag) with the codes, Kp and registers of each run, and compares the phase error edge by edge: the settling run from the same 60 ps, and the ten-cycle run from its own first error. At tt (`.venv/bin/python -m sim.loop --corner tt` on 8d7eea7, 4,530 CPU-seconds for the bench) the largest difference was 13.51% of the 60 ps step against the settling run and 8.18% against the ten-cycle run, against 20% (`doc/notes/loop-model-match.md`).
+The loop bench also runs the real-number model on a parameter file made from its own runs (the tuned preset, the fine gain, the TDC run and two fine-step runs for the fine lag) with the codes, Kp and registers of each run, and compares the phase error edge by edge: the settling run from the same 60 ps, and the ten-cycle run from its own first error. The ten-cycle comparison takes the TDC's zero behind the divider's output stage, which the bench measures on the mismatch bench's nominal netlist, since that stage drives div_clk in the run (`doc/notes/loop-model-match.md`). In the clean-clone CI run of 88feded the largest difference was 8.82, 15.46 and 11.21% of the 60 ps step at tt, ss and ff against the settling run, and 6.11, 3.72 and 3.97% against the ten-cycle run, against 20%.
 
 ### The logic
 
@@ -123,18 +123,19 @@ The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's
 
 The budget is 75 minutes and 330 CPU-minutes on eight cores, the loop bench at most 95 CPU-minutes a corner, and the blocks and mismatch benches at most 25 together. On a two-core machine the loop bench's three corners alone would take about 105 minutes, so this budget holds on eight cores only.
 
-The last whole sign-off before this text was `signoff run signoff/lovat.toml --release` on commit d907183, outside CI, in a fresh clone beside the specification's folder, on a machine shared for its first half hour with the doubled-load run, the 250 ns transistor loop and the OpenROAD flow. Its spec check took 5,016 seconds of wall time. Each bench printed its own `cpu_s`:
+The clean-clone CI run of commit 88feded (`.ci/run` with an empty HOME, alone on an eight-core machine, timed by `/usr/bin/time`) took 57 minutes 36 seconds and 329.3 CPU-minutes (19,655.9 s user and 103.0 s system) and ended in SIGNOFF OPEN, so it fits both budgets, with under one CPU-minute to spare. Its spec check took 3,218 seconds and the faults check 207 seconds after it, and the unit tests (350 Python tests and 917 checks of the logic benches) ran beside the sign-off. Each bench printed its own `cpu_s`:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 5,138.6 | 4,643.7 | 5,294.1 |
-| `blocks` | 762.6 | 819.6 | 728.2 |
-| `mismatch` | 243.7 | 272.0 | 225.5 |
-| `ramp` at 0.665 / 0.735 V | 534.9 / 467.9 | 386.6 / 367.1 | 399.1 / 420.8 |
-| `logic` (no corner) | 34.1 | | |
-| `flow` (no corner) | 451.0 | | |
+| `loop` | 4,085.5 | 4,167.3 | 4,346.0 |
+| of which tuning / settling / ten-cycle run | 563.7 / 1,483.4 / 2,021.6 | 692.5 / 1,469.2 / 1,973.5 | 580.9 / 1,447.3 / 2,295.1 |
+| `blocks` | 686.1 | 767.9 | 648.3 |
+| `mismatch` | 217.7 | 242.8 | 188.8 |
+| `ramp` at 0.665 / 0.735 V | 382.7 / 397.2 | 367.9 / 378.3 | 408.7 / 423.2 |
+| `logic` (no corner) | 39.7 | | |
+| `flow` (no corner) | 392.6 | | |
 
-CPU time grows by a third or so on a loaded machine. The earlier clean-clone CI run of commit 7f05320, alone on the machine and before the ramp and flow benches and the faults, took 59 minutes 59 seconds and 254.8 CPU-minutes, with the loop bench at 4,226, 3,954 and 4,389 CPU-seconds at tt, ss and ff. The model is built once for all the benches of a run (`model.run.shared_build`), and the logic bench's 34 CPU-seconds leave out the build that another bench made.
+The loop bench stays within its 95 CPU-minutes a corner and the blocks and mismatch benches within their 25 together. The CPU budget is met by a small margin, so a bench that grows by a minute or two takes the run over it. The model is built once for all the benches of a run (`model.run.shared_build`), and the logic bench's figure leaves out the build that another bench made.
 
 ## Release run
 

@@ -87,9 +87,9 @@ Every register is 32 bits wide on APB at pclk. The bit-level map, reset values a
 | range_high | highest DCO frequency over the coarse codes, with the fine word at mid-range | at least 4 GHz | 6.764 | 4.36 | 10.59 | schematic |
 | coarse_overlap | least overlap of adjacent coarse codes that serve 3.0 to 4.0 GHz, as a share of the fine range | at least 25 % | 79.61 | 82.71 | 67.78 | schematic |
 | lock_time_tt | time after which the phase error stays within 20 ps | at most 160 ns | 76 |  |  | settling run (TDC on transistors, oscillator and divider behavioural) |
-| lock_error_tt | largest phase error from 160 ns to the end of the run | at most 20 ps | 7.363 |  |  | settling run (TDC on transistors, oscillator and divider behavioural) |
+| lock_error_tt | largest phase error from 160 ns to the end of the run | at most 20 ps | 8.239 |  |  | settling run (TDC on transistors, oscillator and divider behavioural) |
 | lock_time | time after which the phase error stays within 20 ps | at most 160 ns | 76 | 72 | 72 | settling run (TDC on transistors, oscillator and divider behavioural) |
-| lock_error | largest phase error from 160 ns to the end of the run | at most 20 ps | 7.363 | 10.97 | 3.868 | settling run (TDC on transistors, oscillator and divider behavioural) |
+| lock_error | largest phase error from 160 ns to the end of the run | at most 20 ps | 8.239 | 10.73 | 7.19 | settling run (TDC on transistors, oscillator and divider behavioural) |
 | transistor_count | reference cycles of the transistor run whose divided clock does not count N DCO cycles | at most 0 | 0 | 0 | 0 | transistor loop (ten reference cycles) |
 | transistor_sign | reference cycles of the transistor run whose fine-word correction has the wrong sign for the phase error | at most 0 | 0 | 0 | 0 | transistor loop (ten reference cycles) |
 | lock_offset | worst TDC zero, with the divider output stage, over 20 fixed seeds at 10 mV threshold sigma per device, untrimmed | at most 20 ps | 6.248 | 8.177 | 5.004 | schematic |
@@ -99,21 +99,21 @@ Every register is 32 bits wide on APB at pclk. The bit-level map, reset values a
 | jitter | integrated jitter, an estimate from device noise, impulse sensitivity and quantisation | at most 5 ps rms |  | 1.746 |  | model |
 | jitter_stretch | integrated jitter, stretch goal | at most 4 ps rms (stretch) |  | 1.746 |  | model |
 | ramp_slips | cycle slips during the ramp | at most 0 | 0 (vdd=0.665), 0 (vdd=0.735) | 0 (vdd=0.665), 0 (vdd=0.735) | 0 (vdd=0.665), 0 (vdd=0.735) | model |
-| ramp_phase | largest phase error during the ramp, across every coarse handover | at most 60 ps | 40.68 (vdd=0.665), 8.94 (vdd=0.735) | 16.43 (vdd=0.665), 14.29 (vdd=0.735) | 53.6 (vdd=0.665), 12.26 (vdd=0.735) | model |
-| handover_step | largest frequency step at a coarse handover after ratio calibration, stretch goal | at most 0.1 % (stretch) | 0.1699 (vdd=0.665), 0.0629 (vdd=0.735) | 0.0567 (vdd=0.665), 0.0836 (vdd=0.735) | 0.17 (vdd=0.665), 0.0435 (vdd=0.735) | model |
+| ramp_phase | largest phase error during the ramp, across every coarse handover | at most 60 ps | 51.67 (vdd=0.665), 9.53 (vdd=0.735) | 14.89 (vdd=0.665), 15.4 (vdd=0.735) | 55.34 (vdd=0.665), 12.6 (vdd=0.735) | model |
+| handover_step | largest frequency step at a coarse handover after ratio calibration, stretch goal | at most 0.1 % (stretch) | 0.197 (vdd=0.665), 0.0741 (vdd=0.735) | 0.0816 (vdd=0.665), 0.0873 (vdd=0.735) | 0.2481 (vdd=0.665), 0.0438 (vdd=0.735) | model |
 | ripple | added peak-to-peak jitter, regulator and DCO transistors shaped by the model's loop response | at most 25 ps pp | 2.79 | 9.217 | 4.093 | schematic, shaped by the model |
 | power | supply power of every analog block in the locked transistor loop | at most 32 mW | 6.7 |  |  | transistor loop (ten reference cycles) |
-| model_match | largest difference of the phase-step responses, model against transistors, as a share of the 60 ps step | at most 20 % | 13.51 | 19.84 | 9.577 | model against transistors |
+| model_match | largest difference of the phase-step responses, model against transistors, as a share of the 60 ps step | at most 20 % | 8.816 | 15.46 | 11.21 | model against transistors |
 | logic_bench | failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 |  |  | logic bench |
 | logic_cases | cases run: cold lock, drift relock, coarse handover, missing reference, failed ratio calibration, registers | at least 6 | 53 |  |  | logic bench |
 | logic_reset | output bits still unknown after reset | at most 0 | 0 |  |  | logic bench |
-| flow_setup | worst setup slack at the slow and fast corners with 5% derate | at least 0 ns | 0.6072 |  |  | logic layout |
-| flow_hold | worst hold slack at the slow and fast corners with 5% derate | at least 0 ns | 0.0209 |  |  | logic layout |
-| flow_routing | violations left after detailed routing | at most 0 | no figure |  |  | logic layout |
+| flow_setup | worst setup slack at the slow and fast corners with 5% derate | at least 0 ns | 0.3911 |  |  | logic layout |
+| flow_hold | worst hold slack at the slow and fast corners with 5% derate | at least 0 ns | 0.0202 |  |  | logic layout |
+| flow_routing | violations left after detailed routing | at most 0 | no figure (fail) |  |  | logic layout |
 | duty_cycle_low | lowest duty cycle at the 100 fF spine | at least 45 % (stretch) | 49.33 | 48.39 | 49.69 | schematic |
 | duty_cycle_high | highest duty cycle at the 100 fF spine | at most 55 % (stretch) | 49.62 | 48.61 | 49.93 | schematic |
 | preset_lock_time | time from the first edge at 60 ps after which the phase error stays within 20 ps, presets 0.1% off | at most 160 ns | 72 | 68 | 76 | model |
-| preset_lock_error | largest phase error from 160 ns to 1 us in the same runs | at most 20 ps | 5.398 | 6.837 | 4.173 | model |
+| preset_lock_error | largest phase error from 160 ns to 1 us in the same runs | at most 20 ps | 5.397 | 6.837 | 4.173 | model |
 | bypass_release | worst vref error 4 ns after the ladder's bypass opens and 4 ns after its hold switch opens, one tap up from tap 0 and one down from tap 127 | at most 0.1 tap steps | 0.0371 | 0.0558 | 0.0254 | schematic |
 | transistor_hold | largest phase error over the ten judged periods of the transistor run, started 16 ps from lock | at most 20 ps | 18.66 | 18.41 | 16.07 | transistor loop (ten reference cycles) |
 | flow_unconstrained | timing endpoints that no clock or delay constrains at both corners, after synthesis and again on the layout | at most 0 | 0 |  |  | logic layout |
@@ -121,10 +121,10 @@ Every register is 32 bits wide on APB at pclk. The bit-level map, reset values a
 | dco_direct_gain | largest gain from vdd to the DCO's frequency outside vreg, from the ripple transients at 50 and 100 MHz | at most 0.1 GHz/V | 0.0252 | 0.034 | 0.0442 | schematic |
 | dco_carry | mean period with the fine word toggled across a carry every reference cycle, against the two static words, worse of 47/48 and 63/64 | at most 0.5 LSB | 0.049 | 0.073 |  | schematic |
 
-Every figure above is from the sign-off run of commit d907183 (signoff run signoff/lovat.toml --release, outside CI).
+Every figure above is from the clean-clone CI run of commit 88feded (.ci/run, which runs signoff run signoff/lovat.toml).
 <!-- end of figures table -->
 
-Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt is recorded in `doc/full-loop.md`. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. The acquisition gear that runs for 64 cycles after every handover step peaks at 3.8 dB at tt while lock is asserted, which stands open in `signoff/pending` (handover-gear-peaking). The flow rows come from CI's flow bench, which stops after global routing, so flow_routing has no figure there; the whole flow (`make flow` on commit 9c0aa2a, `doc/flow.md`) left 0 violations after detailed routing. A row that is not met stands in `signoff/pending` with its figure and reason.
+Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt is recorded in `doc/full-loop.md`. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. After every handover step a gear with its own gains (Kp x 2, Ki x 4) runs for 64 cycles while lock stays asserted. It peaks at 1.86 dB at most, but its bandwidth of 18.1 to 23.6 MHz stands open in `signoff/pending` (handover-gear-bandwidth). The flow rows come from CI's flow bench, which stops after global routing, so flow_routing has no figure there; the whole flow (`make flow` on commit 9c0aa2a, `doc/flow.md`) left 0 violations after detailed routing. A row that is not met stands in `signoff/pending` with its figure and reason.
 
 ## Doubled wire loads
 

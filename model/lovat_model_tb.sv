@@ -241,6 +241,9 @@ module lovat_model_tb;
     if (moved) model.dco.kick = landing_fs * 1e-15 - natural;
     model.record_from = restart_at + 0.75 * ref_period;
     $display("restart_ns = %0.4f", restart_at * 1e9);
+    // A divided edge that the old count had scheduled can still come within the
+    // divider's delay after the load, so the landing is the first edge after it.
+    #(model.divider.delay * 1e9);
     @(posedge div_clk);
     #(ref_period * 0.6e9);
     if (model.errors.size() == 0) fail("no phase error was recorded at the restart's landing");

@@ -60,8 +60,30 @@ handover_step grows at tt and 0.665 V from 0.1699 to 0.2343%.
 `signoff sim signoff/lovat.toml loop --corner ff -D wireload=wire_double -j 2 --out build/wd-loop-ff`: 4,516 CPU-s,
 2,957 s wall. The bench ran its tuning, settling and ten-cycle runs and then stopped in the model match with
 "track_start: no phase error was recorded at the restart's landing", so none of the loop rows has a doubled-load
-figure at ff (wire-double:loop-ff). What the transistor runs printed before that was in the lost build folder. The
-cause in the model's track start with the doubled-load parameters was not traced.
+figure at ff (wire-double:loop-ff). What the transistor runs printed before that was in the lost build folder.
+
+The same command on 6900acd (`signoff sim signoff/lovat.toml loop --corner ff -D wireload=wire_double`, about 50
+minutes of wall time) stopped with the same error, and its records show the cause. The tuning took band 3, tap 46
+and word 56 (4.00009 GHz, -1.416 MHz a fine LSB). The settling run was normal, and its landing was 60.09 ps at edge
+3. In the model, a divided edge that the divider's old count had scheduled came within the divider's output delay
+after the restart loaded the count. The testbench's track start took that edge for the landing, waited 0.6 of a
+reference period and found no error recorded yet. The testbench now waits out the divider's delay after the load
+before it looks for the landing (`model/lovat_model_tb.sv`). The model's figures do not change where there was no
+such edge: the ss records of `sim.loop --corner ss` on 1fa680d rematched with the fix give 15.458 and 3.715%, as
+before, and the logic bench passes its 53 cases (`signoff sim signoff/lovat.toml logic`, 30.7 CPU-s).
+
+The records of the 6900acd run, rematched from a script with the fixed testbench (the bench's own table, the fine lag
+of 0.0443 ns and the zero behind the divider of -4.80 ps that it printed), give these doubled-load figures at ff. The
+bench was not rerun whole with the fix, and power was not read.
+
+| row | figure at ff, doubled loads | limit |
+|---|---|---|
+| lock_time | 84.0 ns | at most 160 |
+| lock_error | 8.26 ps | at most 20 |
+| transistor_count | 0 | 0 |
+| transistor_sign | 0 | 0 |
+| transistor_hold | 15.62 ps | at most 20 |
+| model_match | 8.683% (settling 8.683, ten-cycle 3.643) | at most 20 |
 
 ## What moved
 

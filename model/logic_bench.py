@@ -60,6 +60,10 @@ HANDOVER_ERROR_PS = 60
 DRIFT_RATE = 0.09 / 200
 CALIBRATION_US = 60
 
+# FD writes that change log2m while a window runs
+FD_WRITES = (9, 7)
+FD_WATCH_CYCLES = 4000
+
 RESET_FIGURE = re.compile(r"^reset_x_bits = (\d+)$", re.M)
 RATIO_RESET = re.compile(r"localparam\s+logic\s*\[6:0\]\s*RATIO_RESET\s*=\s*7'd(\d+)\s*;")
 
@@ -165,6 +169,19 @@ def cases():
                            ("handovers_up", at_least(HANDOVERS)), ("phase_err_ps", at_most(HANDOVER_ERROR_PS)),
                            ("lock_falls", equal(0)), ("slips", equal(0)), ("unpaired_in_lock", equal(0)),
                            ("cal_failed_seen", equal(0))], corner=corner))
+    for during in ("lock", "measure"):
+        for log2m in FD_WRITES:
+            if during == "lock":
+                checks = [("locked", equal(1)), ("write_in_window", equal(1)), ("lock_falls", equal(0)),
+                          ("losses", equal(0)), ("status_lock_lost", equal(0)), ("lock_at_end", equal(1)),
+                          ("fd_windows_after", at_least(2))]
+            else:
+                checks = [("locked", equal(1)), ("write_in_window", equal(1)), ("relocked", equal(1)),
+                          ("reentry_full_searches", equal(0)), ("reentry_linear_searches", equal(0)),
+                          ("reentry_restarts", equal(1))]
+            found.append(Case(f"fd_log2m_8_to_{log2m}_in_{during}", "fd_window_write", checks,
+                              dict(track, fd_to=log2m, during_measure=int(during == "measure"),
+                                   watch_cycles=FD_WATCH_CYCLES)))
     found.append(Case("ndiv_16_to_15_in_track_start", "ndiv_change",
                       [("calibrated", equal(1)), ("lock_drop_cycles", at_most(DROP_CYCLES)), ("locked", equal(1)),
                        ("lock_us", at_most(COLD_LOCK_US)), ("error_ps", at_most(LOCK_ERROR_PS)),

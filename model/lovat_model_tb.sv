@@ -611,6 +611,82 @@ module lovat_model_tb;
     $display("cal_failed_seen = %0d", cal_failed_seen);
   endtask
 
+  // Track start to the first lock, or a line that says there was none
+  task automatic first_lock_after(real limit_us);
+    real limit = limit_us * 1e-6;
+    power_up();
+    start_reference(1e-6);
+    while (first_lock < 0.0 && seconds() - released < limit) @(posedge ref_clk);
+    $display("locked = %0d", first_lock >= 0.0);
+  endtask
+
+  // An FD write of log2m to fd_to while a window runs, in lock or, with
+  // during_measure, in the drift measurement of a re-entry after a half-period
+  // kick. The write must wait for the next window in either case.
+  localparam logic [3:0] MEASURE_STATE = 4'd7;
+
+  task automatic fd_window_write();
+    bit          measuring = plusarg("during_measure", 0) != 0;
+    int          log2m = plusarg("fd_to", 9);
+    real         limit = plusarg("relock_limit_us", 100) * 1e-6;
+    real         began;
+    int          full_searches = 0, linear_searches = 0, restarts = 0, windows = 0, losses = 0;
+    bit          restart_before = 1'b0, window_running;
+    logic [31:0] status;
+    first_lock_after(plusarg("limit_us", 400));
+    if (first_lock < 0.0) return;
+    repeat (400) @(posedge ref_clk);
+    write_register(STATUS, 32'h2);
+
+    // a window of the drift measurement, or of the duty-cycled FD in lock
+    began = seconds();
+    if (measuring) begin
+      model.dco.kick = ref_period / 2;
+      while (model.logic_top.state != MEASURE_STATE && seconds() - began < limit) @(posedge ref_clk);
+    end else begin
+      clean = 1'b1;
+    end
+    while (!(model.logic_top.core.fd_busy && model.logic_top.core.fd_owned) && seconds() - began < limit)
+      @(posedge ref_clk);
+    repeat (64) @(posedge ref_clk);
+    write_register(FD, {8'(plusarg("fd_sleep", 64)), 8'(plusarg("fd_outer", 8)), 8'(plusarg("fd_deadzone", 2)),
+                        4'(plusarg("fd_log2m_long", 11)), 4'(log2m)});
+    while (model.logic_top.core.fd_log2m != 4'(log2m) && seconds() - began < limit) @(posedge ref_clk);
+    #(ref_period * 0.1e9);
+    window_running = model.logic_top.core.fd_busy && model.logic_top.core.fd_owned &&
+                     (measuring ? model.logic_top.state == MEASURE_STATE : lock === 1'b1);
+    $display("write_in_window = %0d", window_running);
+
+    began = seconds();
+    if (!measuring) begin
+      repeat (plusarg("watch_cycles", 4000)) begin
+        @(posedge ref_clk);
+        #(ref_period * 0.1e9);
+        if (model.logic_top.core.fd_done && model.logic_top.core.fd_owned) windows++;
+        if (model.logic_top.core.lock_lost) losses++;
+      end
+      read_register(STATUS, status);
+      $display("fd_windows_after = %0d", windows);
+      $display("losses = %0d", losses);
+      $display("status_lock_lost = %0d", status[1]);
+      $display("lock_at_end = %0d", lock === 1'b1);
+      $display("lock_falls = %0d", lock_falls);
+      return;
+    end
+    while (lock !== 1'b1 && seconds() - began < limit) begin
+      @(posedge ref_clk);
+      #(ref_period * 0.1e9);
+      if (model.logic_top.core.search_start) full_searches++;
+      if (model.logic_top.core.search_linear) linear_searches++;
+      if (model.restart && !restart_before) restarts++;
+      restart_before = model.restart;
+    end
+    $display("relocked = %0d", lock === 1'b1);
+    $display("reentry_full_searches = %0d", full_searches);
+    $display("reentry_linear_searches = %0d", linear_searches);
+    $display("reentry_restarts = %0d", restarts);
+  endtask
+
   // One key at a list of temperatures, to check the reader and its interpolation
   task automatic parameters();
     real   temps[6] = '{-40.0, 0.0, 25.0, 80.0, 125.0, 150.0};
@@ -646,6 +722,7 @@ module lovat_model_tb;
       "reference_outage": reference_outage();
       "temperature_ramp": temperature_ramp();
       "standby_step": standby_step();
+      "fd_window_write": fd_window_write();
       default: fail($sformatf("no case %s", name));
     endcase
     if ($value$plusargs("errors=%s", path)) model.write_errors(path);

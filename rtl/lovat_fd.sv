@@ -2,7 +2,9 @@
 // A short Gray counter runs on div_clk, is synchronised into ref_clk, extended
 // there and differenced over a window of 2^log2m reference cycles. In lock
 // div_clk runs at the reference rate, so the count is held against 2^log2m
-// (middle) and that target plus or minus the deadzone.
+// (middle) and that target plus or minus the deadzone. The window's length and
+// both deadzones are latched at its start, so a register write mid-window takes
+// effect at the next one.
 module lovat_fd #(
   parameter int W = 22
 ) (
@@ -12,13 +14,16 @@ module lovat_fd #(
   input  logic         start,
   input  logic [3:0]   log2m,
   input  logic [7:0]   deadzone,
+  input  logic [7:0]   outer,
   output logic         busy,
   output logic         done,
   output logic         above,
   output logic         below,
   output logic         faster,
   output logic [W-1:0] count,
-  output logic [W-1:0] distance
+  output logic [W-1:0] distance,
+  output logic         in_deadzone,
+  output logic         past_outer
 );
 
   logic         div_reset_meta, div_rst_n;
@@ -27,6 +32,8 @@ module lovat_fd #(
   logic [W-1:0] binary, snapshot;
   logic [15:0]  timer;
   logic [W-1:0] target, measured;
+  logic [3:0]   log2m_held;
+  logic [7:0]   deadzone_held, outer_held;
 
   function automatic logic [3:0] gray_to_binary(input logic [3:0] gray);
     for (int k = 3; k >= 0; k--) gray_to_binary[k] = ^(gray >> k);
@@ -79,17 +86,23 @@ module lovat_fd #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      busy     <= 1'b0;
-      done     <= 1'b0;
-      timer    <= '0;
-      snapshot <= '0;
-      count    <= '0;
+      busy          <= 1'b0;
+      done          <= 1'b0;
+      timer         <= '0;
+      snapshot      <= '0;
+      count         <= '0;
+      log2m_held    <= '0;
+      deadzone_held <= '0;
+      outer_held    <= '0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        busy     <= 1'b1;
-        snapshot <= binary;
-        timer    <= 16'((32'd1 << log2m) - 32'd1);
+        busy          <= 1'b1;
+        snapshot      <= binary;
+        timer         <= 16'((32'd1 << log2m) - 32'd1);
+        log2m_held    <= log2m;
+        deadzone_held <= deadzone;
+        outer_held    <= outer;
       end else if (busy) begin
         if (timer == 0) begin
           busy  <= 1'b0;
@@ -102,11 +115,13 @@ module lovat_fd #(
     end
   end
 
-  // comparators
-  assign target = {{(W-1){1'b0}}, 1'b1} << log2m;
-  assign faster = count > target;
-  assign above  = count > target + W'(deadzone);
-  assign below  = count + W'(deadzone) < target;
-  assign distance = faster ? count - target : target - count;
+  // comparators, on the window's own settings
+  assign target      = {{(W-1){1'b0}}, 1'b1} << log2m_held;
+  assign faster      = count > target;
+  assign above       = count > target + W'(deadzone_held);
+  assign below       = count + W'(deadzone_held) < target;
+  assign distance    = faster ? count - target : target - count;
+  assign in_deadzone = distance <= W'(deadzone_held);
+  assign past_outer  = distance > W'(outer_held);
 
 endmodule

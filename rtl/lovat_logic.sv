@@ -83,7 +83,7 @@ module lovat_logic (
   logic [1:0]         phase;
   logic               handover_enable, ratio_tracking;
   logic               fd_start, seq_fd_start, search_fd_start, fd_owned;
-  logic               fd_done, fd_above, fd_below, fd_faster;
+  logic               fd_done, fd_above, fd_below, fd_faster, fd_in_deadzone, fd_past_outer;
   logic [3:0]         fd_window, search_window;
   logic [W-1:0]       fd_distance, fd_count;
 
@@ -99,10 +99,10 @@ module lovat_logic (
     .clk(ref_clk), .rst_n, .clear(restart), .tdc_q, .e, .valid(e_valid), .saturated, .slip
   );
 
-  lovat_seq #(.W(W)) seq (
+  lovat_seq seq (
     .clk(ref_clk), .rst_n, .enable, .restart_request, .standby, .ndiv_load, .ref_lost, .track_start, .bypass_cycles,
     .gear_cycles, .tap_changed, .search_done, .e, .e_valid, .saturated, .slip, .integral_word, .lock_window,
-    .lock_count, .slip_limit, .saturation_limit, .fd_done, .fd_distance, .fd_deadzone, .fd_outer, .fd_sleep,
+    .lock_count, .slip_limit, .saturation_limit, .fd_done, .fd_in_deadzone, .fd_past_outer, .fd_sleep,
     .cal_done, .bypass, .search_start, .search_linear, .search_cancel, .search_preset, .restart, .pi_load, .pi_hold,
     .pi_closed, .pi_selected, .freeze, .gear, .gear_handover, .cal_start, .cal_cancel, .handover_enable, .ratio_tracking,
     .handover_step(nudge_valid), .handover_up(step_up), .fd_start(seq_fd_start), .fd_owned, .lock, .lock_lost, .lost_cause,
@@ -115,8 +115,8 @@ module lovat_logic (
 
   lovat_fd #(.W(W)) fd (
     .clk(ref_clk), .rst_n, .div_clk, .start(fd_start), .log2m(fd_window), .deadzone(fd_deadzone),
-    .busy(fd_busy), .done(fd_done), .above(fd_above), .below(fd_below), .faster(fd_faster),
-    .count(fd_count), .distance(fd_distance)
+    .outer(fd_outer), .busy(fd_busy), .done(fd_done), .above(fd_above), .below(fd_below), .faster(fd_faster),
+    .count(fd_count), .distance(fd_distance), .in_deadzone(fd_in_deadzone), .past_outer(fd_past_outer)
   );
 
   lovat_search #(.W(W)) search (

@@ -8,7 +8,6 @@
 // alone, the linear steps or the SAR. Standby, taken only in lock, opens the
 // loop on the codes in use and wakes through the same drift measurement.
 module lovat_seq #(
-  parameter int W              = 22,
   parameter int RESTART_CYCLES = 2,
   parameter int CLOSE_DELAY    = 2,
   parameter int SLEW_CYCLES    = 64,
@@ -42,9 +41,8 @@ module lovat_seq #(
   input  logic [2:0]        slip_limit,
   input  logic [3:0]        saturation_limit,
   input  logic              fd_done,
-  input  logic [W-1:0]      fd_distance,
-  input  logic [7:0]        fd_deadzone,
-  input  logic [7:0]        fd_outer,
+  input  logic              fd_in_deadzone,
+  input  logic              fd_past_outer,
   input  logic [11:0]       fd_sleep,
   input  logic              cal_done,
   output logic              bypass,
@@ -111,7 +109,7 @@ module lovat_seq #(
   assign lost_slip       = rules && slip && slip_limit != 0 && {1'b0, slips} + 4'd1 >= {1'b0, slip_limit};
   assign lost_rail       = rules && (integral_word == 7'd0 || integral_word == 7'd127);
   assign lost_saturation = rules && e_valid && saturated && saturation_limit != 0 && saturated_run >= saturation_limit;
-  assign lost_fd         = rules && fd_owned && fd_done && fd_distance > W'(fd_outer);
+  assign lost_fd         = rules && fd_owned && fd_done && fd_past_outer;
   assign lost_acquire    = state == TRACK && !lock && acquire == 13'(ACQUIRE_CYCLES - 1);
   assign wake            = rules && e_valid && saturated && saturated_run >= 4'(WAKE_CYCLES);
   assign lost            = lost_slip || lost_rail || lost_saturation || lost_fd || lost_acquire;
@@ -130,7 +128,7 @@ module lovat_seq #(
                       (state == MEASURE && state_next == SEARCH);
 
   // re-entry level from the drift, no finer than the linear steps after a rail
-  assign pi_alone = pi_selected && cause != CAUSE_RAIL && fd_distance <= W'(fd_deadzone);
+  assign pi_alone = pi_selected && cause != CAUSE_RAIL && fd_in_deadzone;
 
   // next state
   always_comb begin
@@ -183,7 +181,7 @@ module lovat_seq #(
                      state_next = RESTART;
                    end else begin
                      state_next    = SEARCH;
-                     search_linear = fd_distance <= W'(fd_outer);
+                     search_linear = !fd_past_outer;
                      search_start  = !search_linear;
                    end
                  end

@@ -51,6 +51,22 @@ module lovat_model (
 
   always @(negedge lock) assert (!(clean && locked_once)) else violation("lock fell in a clean run");
 
+  // The core's lock is never high during the slew after a restart or the
+  // acquisition gear. The handover's gear runs in lock by design, so it is left
+  // out here. One report a lock, to keep the log short.
+  bit acquiring_reported = 1'b0;
+
+  always @(posedge ref_clk) begin
+    #0.1;
+    if (logic_top.core.seq.lock && (logic_top.core.seq.slew != 0 ||
+        (logic_top.core.seq.gear_count != 0 && !logic_top.core.seq.handover_gear))) begin
+      if (!acquiring_reported) violation("lock high during the slew or the acquisition gear");
+      acquiring_reported = 1'b1;
+    end else if (!logic_top.core.seq.lock) begin
+      acquiring_reported = 1'b0;
+    end
+  end
+
   // Phase error at every reference edge: the nearest divided edge, looked for up to
   // half a period on either side, less the reference edge (s, positive when late).
   real div_rises[$];

@@ -3,10 +3,12 @@
 // which slews with its integrator frozen while the TDC is saturated; cold start
 // runs the search first and track start keeps the preset codes. Calibration
 // runs at the first run of lock_count cycles within lock_window, and lock is
-// asserted at the next. Lock falls only on a loss that re-enters: the FD then
-// measures the drift and the loop comes back with a divider restart at the PI
-// alone, the linear steps or the SAR. Standby, taken only in lock, opens the
-// loop on the codes in use and wakes through the same drift measurement.
+// asserted at the next once the slew and the acquisition gear are over; a
+// saturated word never counts as within the window. Lock falls only on a loss
+// that re-enters: the FD then measures the drift and the loop comes back with a
+// divider restart at the PI alone, the linear steps or the SAR. Standby, taken
+// only in lock, opens the loop on the codes in use and wakes through the same
+// drift measurement.
 module lovat_seq #(
   parameter int RESTART_CYCLES = 2,
   parameter int CLOSE_DELAY    = 2,
@@ -86,7 +88,7 @@ module lovat_seq #(
   logic [3:0]  timer;
   logic [7:0]  run;
   logic [5:0]  magnitude;
-  logic        in_window, run_complete, reload, cal_pending, measuring;
+  logic        in_window, run_complete, reload, cal_pending, measuring, acquiring;
   logic [7:0]  slew, gear_count;
   logic        handover_gear, last_up, reversal, handover_gear_end;
   logic [8:0]  since_step;
@@ -100,8 +102,10 @@ module lovat_seq #(
   // from the search on, which a lost reference or an N change interrupts
   assign running = state >= SEARCH && state <= OUTAGE;
 
+  // A saturated word reads +-20, which LOCK.window can reach, so it is kept out
+  // of the window explicitly.
   assign magnitude    = e[5] ? 6'(-e) : 6'(e);
-  assign in_window    = magnitude <= {1'b0, lock_window};
+  assign in_window    = !saturated && magnitude <= {1'b0, lock_window};
   assign run_complete = e_valid && in_window && {1'b0, run} + 9'd1 >= {1'b0, lock_count};
 
   // loss-of-lock rules, masked until lock and while slewing
@@ -297,13 +301,16 @@ module lovat_seq #(
     end
   end
 
-  // lock falls only when the loop leaves TRACK
-  assign tracking = state == TRACK && state_next == TRACK;
+  // Lock falls only when the loop leaves TRACK, and it waits for the slew and the
+  // acquisition gear, whose masked rules and raised gains must not run in lock.
+  // The handover's gear is not waited for.
+  assign tracking  = state == TRACK && state_next == TRACK;
+  assign acquiring = slew != 0 || (gear_count != 0 && !handover_gear);
 
   always_comb begin
     lock_next = lock;
-    if (!tracking)                         lock_next = 1'b0;
-    else if (run_complete && !cal_pending) lock_next = 1'b1;
+    if (!tracking)                                      lock_next = 1'b0;
+    else if (run_complete && !cal_pending && !acquiring) lock_next = 1'b1;
   end
 
   // lock, slew, gear and rule counters

@@ -15,7 +15,7 @@ module standby_tb;
   logic [3:0] state_before = '0;
 
   // over the whole bench
-  int         entries, entries_unlocked;
+  int         entries, entries_unlocked, lock_in_acquisition, lock_out_of_range, in_range_run, saturated_words;
   logic       lock_before = 1'b0;
   logic [1:0] band_held;
   logic [6:0] tap_held, fine_held;
@@ -51,6 +51,16 @@ module standby_tb;
       entries++;
       if (!lock_before) entries_unlocked++;
     end
+    // Lock stays low through the slew and the acquisition gear, and it rises only
+    // after lock_count words in a row inside the TDC's range.
+    if (h.lock && (h.dut.seq.slew != 0 || (h.dut.seq.gear_count != 0 && !h.dut.seq.handover_gear)))
+      lock_in_acquisition++;
+    if (h.lock && !lock_before && in_range_run < h.lock_count) lock_out_of_range++;
+    if (h.dut.e_valid) begin
+      in_range_run = h.dut.saturated ? 0 : in_range_run + 1;
+      saturated_words += h.dut.saturated;
+    end
+    if (h.restart) saturated_words = 0;
     state_before = h.state;
     lock_before = h.lock;
   end
@@ -98,6 +108,10 @@ module standby_tb;
   initial begin
     entries = 0;
     entries_unlocked = 0;
+    lock_in_acquisition = 0;
+    lock_out_of_range = 0;
+    in_range_run = 0;
+    saturated_words = 0;
 
     // track start at the codes for 4.0 GHz, with the gain step on so that a norm is kept
     h.track_start = 1'b1;
@@ -261,8 +275,36 @@ module standby_tb;
     end
     h.restart_offset = 0.0;
 
+    // A lock window of 20 would take in the saturated words, which read +-20. The restart
+    // of a wake-up lands 150 ps late, outside the TDC's 100 ps. The smallest Kp keeps the
+    // phase out of range for about 35 words, and a count of 64 runs past the slew and the
+    // gear, so that the window rule alone decides when lock rises.
+    stand_by(0.0, 200);
+    holding = 1'b0;
+    clear_counts();
+    h.lock_window = 5'd20;
+    h.lock_count = 8'd64;
+    h.restart_offset = 0.15;
+    h.kp_mant = 3'd1;
+    h.kp_shift = 3'd0;
+    @(negedge h.ref_clk) h.standby = 1'b0;
+    h.wait_lock(2000, cycles);
+    $display("lock window 20, restart 150 ps late: relock %0d cycles after the wake-up, %0d saturated words after the restart",
+             cycles, saturated_words);
+    h.result.check("the restart lands outside the TDC's range", saturated_words > 0);
+    h.result.check("relock at the PI alone with a lock window of 20", cycles >= 0 && searches == 0 && restarts == 1);
+    h.result.check("no lock before lock_count words in range", lock_out_of_range == 0);
+    h.lock_window = 5'd3;
+    h.lock_count = 8'd32;
+    h.restart_offset = 0.0;
+    h.kp_mant = 3'd7;
+    h.kp_shift = 3'd2;
+    repeat (500) @(posedge h.ref_clk);
+
     $display("standby entries: %0d, %0d of them without lock on the cycle before", entries, entries_unlocked);
-    h.result.check("every standby entered from lock", entries == 8 && entries_unlocked == 0);
+    h.result.check("every standby entered from lock", entries == 9 && entries_unlocked == 0);
+    $display("cycles with lock high during the slew or the acquisition gear: %0d", lock_in_acquisition);
+    h.result.check("lock never high during the slew or the acquisition gear", lock_in_acquisition == 0);
 
     h.result.finish("logic_standby");
   end

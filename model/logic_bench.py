@@ -60,6 +60,13 @@ HANDOVER_ERROR_PS = 60
 DRIFT_RATE = 0.09 / 200
 CALIBRATION_US = 60
 
+# Calibration from a re-entry at the PI alone on the ff file, at the codes for 4.0 GHz in band 0 (tap 7, about 43
+# fine LSBs a tap), with the integrator drifted near each end of the inner window first
+REENTRY_CORNER = "ff"
+REENTRY_BAND, REENTRY_TAP = 0, 7
+REENTRY_WORDS = {"top": 88, "bottom": 38}
+RATIO_TOLERANCE = 0.05
+
 # FD writes that change log2m while a window runs
 FD_WRITES = (9, 7)
 FD_WATCH_CYCLES = 4000
@@ -86,6 +93,7 @@ class Case:
     ramp: bool = False
     corner: str = ""
     timed: bool = False
+    reentry_word: int = 0
 
 
 def at_most(limit):
@@ -182,6 +190,17 @@ def cases():
             found.append(Case(f"fd_log2m_8_to_{log2m}_in_{during}", "fd_window_write", checks,
                               dict(track, fd_to=log2m, during_measure=int(during == "measure"),
                                    watch_cycles=FD_WATCH_CYCLES)))
+    table = params.read(corner_file(REENTRY_CORNER))
+    wanted = reentry_ratios(table)
+    for end, word in REENTRY_WORDS.items():
+        found.append(Case(f"calibration_from_reentry_near_{end}", "calibration_reentry",
+                          [("locked", equal(1)), ("drift_tap_steps", equal(0)), ("reentry_calibrated", equal(1)),
+                           ("reentry_full_searches", equal(0)), ("reentry_linear_searches", equal(0)),
+                           ("reentry_restarts", equal(1)), ("tap_kept", equal(1)),
+                           ("word_at_calibration", near(word, 4)), ("reentry_cal_failed", equal(0)),
+                           ("ratio_up_stored", near(wanted[0], RATIO_TOLERANCE * wanted[0])),
+                           ("ratio_down_stored", near(wanted[1], RATIO_TOLERANCE * wanted[1]))],
+                          corner=REENTRY_CORNER, reentry_word=word))
     found.append(Case("ndiv_16_to_15_in_track_start", "ndiv_change",
                       [("calibrated", equal(1)), ("lock_drop_cycles", at_most(DROP_CYCLES)), ("locked", equal(1)),
                        ("lock_us", at_most(COLD_LOCK_US)), ("error_ps", at_most(LOCK_ERROR_PS)),
@@ -206,6 +225,34 @@ def drift_options(table):
             "leg_us": share / DRIFT_RATE, "ratio": ratio}
 
 
+def reentry_codes(table):
+    """Band, tap and the fractional fine word for 16 x f_ref at the re-entry case's tap."""
+    at_mid = params.frequency(table, REENTRY_BAND, REENTRY_TAP, 64)
+    return REENTRY_BAND, REENTRY_TAP, 64 + (N * table["f_ref"] / at_mid - 1) / table["dco_fine_rel"]
+
+
+def reentry_ratios(table):
+    """The file's own up and down ratios at the re-entry case's tap, in fine LSBs."""
+    band, tap, _ = reentry_codes(table)
+    at_tap = params.frequency(table, band, tap, 64)
+    fine = abs(table["dco_fine_rel"])
+    return ((params.frequency(table, band, tap + 1, 64) / at_tap - 1) / fine,
+            (1 - params.frequency(table, band, tap - 1, 64) / at_tap) / fine)
+
+
+def reentry_options(table, word):
+    """Codes, Kp and the drift that takes the integrator from the preset fine word to word at the same tap."""
+    band, tap, fine = reentry_codes(table)
+    (band, tap, preset), _, (mantissa, shift) = preset_codes(table, (band, tap, round(fine)))
+    share = (1 + table["dco_fine_rel"] * (fine - 64)) / (1 + table["dco_fine_rel"] * (word - 64)) - 1
+    return {"band": band, "tap": tap, "fine": preset, "kp_mant": mantissa, "kp_shift": shift, "share": share,
+            "leg_us": abs(share) / DRIFT_RATE}
+
+
+def corner_options(case, table):
+    return reentry_options(table, case.reentry_word) if case.reentry_word else drift_options(table)
+
+
 def files_for(case, folder):
     """Parameter files of one case in its folder: the round values with its changes, three for the ramp, or a
     corner's file and its drifted copy one degree above it."""
@@ -213,7 +260,7 @@ def files_for(case, folder):
     written = []
     if case.corner:
         table = params.read(corner_file(case.corner))
-        share = drift_options(table)["share"]
+        share = corner_options(case, table)["share"]
         drifted = dict(table, temp_c=table["temp_c"] + 1)
         for band in range(params.BANDS):
             for order in range(3):
@@ -251,7 +298,7 @@ def run_case(binary, case, folder):
     try:
         if case.corner:
             table = params.read(corner_file(case.corner))
-            drift = drift_options(table)
+            drift = corner_options(case, table)
             options.update({key: drift[key] for key in ("band", "tap", "fine", "kp_mant", "kp_shift")})
             ratio = reset_ratio()
             options.update(track_start=1, ratio_up=ratio, ratio_down=ratio, start_c=round(table["temp_c"]),

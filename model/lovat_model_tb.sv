@@ -687,6 +687,63 @@ module lovat_model_tb;
     $display("reentry_restarts = %0d", restarts);
   endtask
 
+  // Track start and lock at start_c, a drift over leg_us to end_c that moves the
+  // integrator near one end of the inner window without a handover, then a
+  // half-period kick. The re-entry at the PI alone calibrates from there, and the
+  // ratios are read in 1/16 LSB as the calibration stores them.
+  task automatic calibration_reentry();
+    real        start_c = plusarg("start_c", 25);
+    real        end_c = plusarg("end_c", 26);
+    real        leg = plusarg("leg_us", 30) * 1e-6;
+    real        limit = plusarg("relock_limit_us", 100) * 1e-6;
+    real        began;
+    int         earlier, full_searches = 0, linear_searches = 0, restarts = 0, tap_steps = 0;
+    int         word_at_cal = -1;
+    bit         restart_before = 1'b0;
+    logic [6:0] tap_before;
+    temp_c = start_c;
+    first_lock_after(plusarg("limit_us", 400));
+    if (first_lock < 0.0) return;
+    $display("calibrations_at_lock = %0d", calibrations);
+
+    tap_before = model.tap;
+    began = seconds();
+    while (seconds() - began < leg) begin
+      @(posedge ref_clk);
+      temp_c = start_c + (end_c - start_c) * (seconds() - began) / leg;
+      if (model.tap != tap_before) tap_steps++;
+      tap_before = model.tap;
+    end
+    temp_c = end_c;
+    repeat (2000) @(posedge ref_clk);
+    $display("drift_tap_steps = %0d", tap_steps);
+    $display("word_before_kick = %0d", model.logic_top.core.integral_word);
+
+    // the re-entry, up to the end of its calibration
+    earlier = calibrations;
+    tap_before = model.tap;
+    model.dco.kick = ref_period / 2;
+    began = seconds();
+    while (calibrations == earlier && seconds() - began < limit) begin
+      @(posedge ref_clk);
+      #(ref_period * 0.1e9);
+      if (model.logic_top.core.search_start) full_searches++;
+      if (model.logic_top.core.search_linear) linear_searches++;
+      if (model.restart && !restart_before) restarts++;
+      restart_before = model.restart;
+      if (model.logic_top.state == CAL_STATE && word_at_cal < 0) word_at_cal = model.logic_top.core.integral_word;
+    end
+    $display("reentry_calibrated = %0d", calibrations > earlier);
+    $display("reentry_full_searches = %0d", full_searches);
+    $display("reentry_linear_searches = %0d", linear_searches);
+    $display("reentry_restarts = %0d", restarts);
+    $display("word_at_calibration = %0d", word_at_cal);
+    $display("reentry_cal_failed = %0d", model.logic_top.core.cal_failed);
+    $display("tap_kept = %0d", model.tap == tap_before);
+    $display("ratio_up_stored = %0.4f", model.logic_top.core.handover.up_q / 16.0);
+    $display("ratio_down_stored = %0.4f", model.logic_top.core.handover.down_q / 16.0);
+  endtask
+
   // One key at a list of temperatures, to check the reader and its interpolation
   task automatic parameters();
     real   temps[6] = '{-40.0, 0.0, 25.0, 80.0, 125.0, 150.0};
@@ -723,6 +780,7 @@ module lovat_model_tb;
       "temperature_ramp": temperature_ramp();
       "standby_step": standby_step();
       "fd_window_write": fd_window_write();
+      "calibration_reentry": calibration_reentry();
       default: fail($sformatf("no case %s", name));
     endcase
     if ($value$plusargs("errors=%s", path)) model.write_errors(path);

@@ -3,8 +3,10 @@
 // frozen, a fixed phase code drives the proportional path at unit norm, and
 // the cycles the phase takes to ramp across SPAN TDC LSBs give the norm for
 // GAIN_TARGET. The ratio step reads the settled integrator, steps the tap one
-// way and back, and takes each ratio from the integrator's move. A step that
-// times out or lands out of range raises failed and leaves the value in use.
+// way and back, and takes each ratio from the integrator's move. The first step
+// goes the way that moves the integrator towards mid-range, so its preload stays
+// off the rails. A step that times out, lands out of range or reads an
+// integrator that touched a rail raises failed and leaves the value in use.
 module lovat_cal #(
   parameter int GAIN_TARGET    = 28,    // loop gain a reference cycle, in 1/256
   parameter int DRIVE          = 4,     // TDC LSBs fed to the proportional path
@@ -57,7 +59,7 @@ module lovat_cal #(
   logic [9:0]  cycles;
   logic        counting;
   logic [9:0]  scaled;
-  logic        up_first;
+  logic        up_first, step_first_up;
 
   // integrator averages
   logic [AVERAGE_LOG2-1:0]    average_count;
@@ -65,6 +67,7 @@ module lovat_cal #(
   logic [10:0]                average, previous, first, second;
   logic [1:0]                 windows;
   logic                       settled, steady, averaging;
+  logic                       at_rail, window_railed, average_railed, clipped;
   logic signed [12:0]         move_out, move_back;
 
   assign busy = state != IDLE;
@@ -78,31 +81,40 @@ module lovat_cal #(
   // that two windows on either side of a slow peak do not pass for it.
   assign averaging = state == SETTLE || state == RATIO_FIRST || state == RATIO_SECOND || state == RATIO_LAST;
 
+  // A clamped integrator reads steady at its rail and would pass for settled.
+  assign at_rail = integral_fine[10:4] == 7'd0 || integral_fine[10:4] == 7'd127;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      average_count <= '0;
-      sum           <= '0;
-      average       <= '0;
-      previous      <= '0;
-      windows       <= '0;
-      steady        <= 1'b0;
-      settled       <= 1'b0;
+      average_count  <= '0;
+      sum            <= '0;
+      average        <= '0;
+      previous       <= '0;
+      windows        <= '0;
+      steady         <= 1'b0;
+      settled        <= 1'b0;
+      window_railed  <= 1'b0;
+      average_railed <= 1'b0;
     end else if (!averaging) begin
       average_count <= '0;
       sum           <= '0;
       windows       <= '0;
       steady        <= 1'b0;
       settled       <= 1'b0;
+      window_railed <= 1'b0;
     end else begin
       average_count <= average_count + 1'b1;
       settled       <= 1'b0;
       if (&average_count) begin
-        average  <= 11'((sum + (AVERAGE_LOG2 + 11)'(integral_fine)) >> AVERAGE_LOG2);
-        previous <= average;
-        sum      <= '0;
+        average        <= 11'((sum + (AVERAGE_LOG2 + 11)'(integral_fine)) >> AVERAGE_LOG2);
+        previous       <= average;
+        sum            <= '0;
+        average_railed <= window_railed || at_rail;
+        window_railed  <= 1'b0;
         if (windows != 2'd2) windows <= windows + 1'b1;
       end else begin
-        sum <= sum + (AVERAGE_LOG2 + 11)'(integral_fine);
+        sum           <= sum + (AVERAGE_LOG2 + 11)'(integral_fine);
+        window_railed <= window_railed || at_rail;
       end
       if (average_count == 0 && windows == 2'd2) begin
         steady  <= (average > previous ? average - previous : previous - average) <= 11'(SETTLED);
@@ -113,6 +125,8 @@ module lovat_cal #(
 
   assign move_out  = $signed({2'b00, second}) - $signed({2'b00, first});
   assign move_back = $signed({2'b00, second}) - $signed({2'b00, average});
+
+  assign step_first_up = tap == 7'd0 || (tap != 7'd127 && !average[10]);
 
   function automatic logic ratio_fits(input logic signed [12:0] move);
     return move >= MOVE_MIN && move <= MOVE_MAX;
@@ -137,6 +151,7 @@ module lovat_cal #(
       first       <= '0;
       second      <= '0;
       up_first    <= 1'b1;
+      clipped     <= 1'b0;
     end else begin
       done        <= 1'b0;
       step_up     <= 1'b0;
@@ -198,18 +213,27 @@ module lovat_cal #(
             state <= RATIO_FIRST;
           end
 
+          // up from the lower half, down from the upper, unless the tap is at an end
           RATIO_FIRST: if (settled) begin
-            first     <= average;
-            up_first  <= tap != 7'd127;
-            step_up   <= tap != 7'd127;
-            step_down <= tap == 7'd127;
-            state     <= RATIO_OUT;
+            first <= average;
+            if (average_railed) begin
+              failed <= 1'b1;
+              state  <= FINISH;
+            end else begin
+              up_first  <= step_first_up;
+              step_up   <= step_first_up;
+              step_down <= !step_first_up;
+              clipped   <= 1'b0;
+              state     <= RATIO_OUT;
+            end
           end
 
           RATIO_OUT: state <= RATIO_SECOND;
 
+          // the tap goes back even when this reading is clipped
           RATIO_SECOND: if (settled) begin
             second    <= average;
+            clipped   <= average_railed;
             step_up   <= !up_first;
             step_down <= up_first;
             state     <= RATIO_BACK;
@@ -219,7 +243,9 @@ module lovat_cal #(
 
           RATIO_LAST: if (settled) begin
             state <= FINISH;
-            if (up_first && ratio_fits(move_out) && ratio_fits(move_back)) begin
+            if (clipped || average_railed) begin
+              failed <= 1'b1;
+            end else if (up_first && ratio_fits(move_out) && ratio_fits(move_back)) begin
               ratio_up    <= 11'(move_out);
               ratio_down  <= 11'(move_back);
               ratio_valid <= 1'b1;

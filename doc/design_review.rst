@@ -469,3 +469,68 @@ review. R38 to R40 have since been mended. R37's peaking is mended, and the gear
        steps the tap back and forth (the note "Handover ratios wider than the inner window").
      - ``handover_tb``: a window of 32 to 56 with a ratio of 43 (gear on for 14 of 2,000 cycles, against 1,999 on
        the RTL of ef1ace7, and no step at all on 51ac503); ``ratio_limit_tb``
+
+Review of the landing with the loop at every corner, the ramp, the flow and standby
+-----------------------------------------------------------------------------------
+
+The landing that put the loop bench at every corner in sign-off, with the ramp on measured block files, the logic's
+flow and standby, was read as a design review. R41 to R44 came from reading the sequencer, the calibration and the
+FD against the specification. Each was mended in ``rtl/`` and has a test of its own. Every logic-bench case and
+``standby_tb`` check named below failed on the RTL of a560994. The figures come from
+``.venv/bin/python -m model.logic_bench`` and ``bash tests/logic/run.sh`` on 5724f82.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R41
+     - At ff, 4.0 GHz in band 0 at tap 7 (about 43 fine LSBs a tap) and the window of 32 to 95, a re-entry at the
+       PI alone started the calibration with the integrator at 90. The first tap step went up unless the tap was
+       127, so the preload asked for 133 and the integrator clamped at 127.94, where both averages read the same
+       and passed for settled. Both ratios were stored 12% low, and the next handover preloaded 5 to 10 LSBs short.
+     - high
+     - The first step goes up from the lower half of the integrator's range and down from the upper half, so its
+       preload moves the integrator towards mid-range. A reading whose averaging window saw the integer word at 0
+       or 127 fails the calibration, after the tap has stepped back (``rtl/lovat_cal.sv``,
+       ``doc/notes/logic-cal-rail-clip.md``).
+     - logic bench ``calibration_from_reentry_near_top`` and ``calibration_from_reentry_near_bottom`` on
+       ``tests/cases/blocks_ff.params``: the integrator drifted to 88 and to 39, a forced slip and the re-entry at
+       the PI alone, stored ratios 43.38 / 42.38 and 43.25 / 42.69 against the file's 43.00 / 43.07, within 5%
+       (39.38 / 38.44 near the top on a560994)
+   * - R42
+     - A wake-up from standby at the PI alone runs no calibration, so lock rose after 32 words in the window
+       (cycle 47 of the slew's 64) while the loss rules were still masked and the acquisition gear ran Kp x 2 and
+       Ki x 8 (2.8 to 3.3 dB and 19 to 24 MHz on the normalised loop).
+     - medium
+     - Lock rises only once the slew and the acquisition gear are over (``acquiring`` in ``rtl/lovat_seq.sv``,
+       ``doc/notes/logic-lock-in-acquisition.md``). The logic bench's wake-up relocks 1.348 µs after the CTRL write
+       instead of 1.312. The handover gear still runs in lock, with a bandwidth above the bandwidth row: that is
+       R37, which stays open as ``handover-gear-bandwidth``.
+     - a check of the model (``model/lovat_model.sv``) in every logic-bench case, and one over the whole of
+       ``standby_tb``, that lock is never high during the slew or the acquisition gear (49 such cycles in
+       ``standby_tb`` on a560994)
+   * - R43
+     - The FD latched its timer at a window's start but took its target from the live log2m. A write of log2m
+       from 8 to 9 inside a window read a distance of 256 against ``fd_outer`` of 8, so lock fell and a
+       measurement, a restart and a calibration followed. In a re-entry's measurement it sent a PI-alone
+       re-entry to the SAR.
+     - medium
+     - The FD latches log2m, ``fd_deadzone`` and ``fd_outer`` at the start of each window and takes its timer, target
+       and comparisons from the latch, so an FD write takes effect at the next window (``rtl/lovat_fd.sv``,
+       ``doc/notes/logic-fd-window-write.md``).
+     - logic bench ``fd_log2m_8_to_9_in_lock`` and ``fd_log2m_8_to_7_in_lock`` (lock held, no loss) and
+       ``fd_log2m_8_to_9_in_measure`` and ``fd_log2m_8_to_7_in_measure`` (re-entry at the PI alone, no search);
+       ``fd_tb``: log2m written from 8 to 9 and 8 to 7 inside a window
+   * - R44
+     - LOCK.window accepts 20 and a saturated word decodes to ±20, so it passed the window rule, and a wake-up
+       whose restart landed 150 ps out could lock with the TDC out of range.
+     - low
+     - A saturated word never counts as inside the lock window (``in_window`` in ``rtl/lovat_seq.sv``,
+       ``doc/notes/logic-lock-window-saturation.md``).
+     - ``standby_tb``: a wake-up with a window of 20, a lock count of 64, the smallest Kp and the restart 150 ps
+       late, with no lock before 64 words in a row in range (lock 398 cycles after the wake-up)

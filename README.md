@@ -24,7 +24,7 @@ Every analog block is a transistor subcircuit with its own bench, the logic is c
 | `loop` (`sim/loop.py`) | tuning on transistors, the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, side by side | tt, ss, ff |
 | `mismatch` (`sim/mismatch.py`) | the TDC's zero with the divider's output stage over 20 fixed seeds of 10 mV threshold offsets | tt, ss, ff |
 | `ramp` (`model/ramp.py`, `doc/notes/model-ramp-measured.md`) | the model's ramp from -40 to 125 °C in 200 µs on block figures measured at -40, 25 and 125 °C at the bench's supply | tt, ss, ff at 0.665 and 0.735 V |
-| `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 53 cases, and the Icarus reset test | none |
+| `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 59 cases, and the Icarus reset test | none |
 | `flow` (`flow/run.py`, `doc/flow.md`) | `lovat_top` through the stock OpenROAD flow to global routing, timed at the kit's slow and fast Liberty corners | none |
 
 Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints.
@@ -55,9 +55,9 @@ The loop bench also runs the real-number model on a parameter file made from its
 
 ### The logic
 
-The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, or in a track start closes on the preset codes; both starts hold the ladder's bypass, restart the divider from a retimed reference edge and close the PI with the integrator frozen on saturated cycles. The PI starts in an acquisition gear (Kp x 2 and Ki x 8 for 64 cycles by reset) and then runs the tracking gains; a handover gear with its own gains (Kp x 2 and Ki x 4, at most 1.86 dB of peaking) runs for the same time after every handover step, so a handover's preload error is pulled in about twice as fast (`doc/notes/logic-handover-gear.md`). The logic calibrates the coarse-to-fine ratio (reset 23 fine LSBs a tap, the ring's at tt) and the loop gain before lock, after an N change and after every re-entry, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift; a handover's excursion does not drop lock. A saturated TDC word keeps the sign of the last in-range word. Standby (CTRL bit 3, taken only in lock) keeps the band, tap, fine word, ratios and norm, stops the FD and the PI, and on wake-up re-enters at the finest level that covers the drift with a divider restart; it holds the codes and is not a power-down. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys (`read_slang` of `rtl/lovat_*.sv` but the co-simulation wrapper, `synth -top lovat_top`) gives 7,954 generic cells, 1,233 of them flops (df43466); its layout is described below.
+The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, or in a track start closes on the preset codes; both starts hold the ladder's bypass, restart the divider from a retimed reference edge and close the PI with the integrator frozen on saturated cycles. The PI starts in an acquisition gear (Kp x 2 and Ki x 8 for 64 cycles by reset) and then runs the tracking gains, and lock is asserted only once the slew and that gear are over; a handover gear with its own gains (Kp x 2 and Ki x 4, at most 1.86 dB of peaking) runs for the same time after every handover step, so a handover's preload error is pulled in about twice as fast (`doc/notes/logic-handover-gear.md`). The handover gear runs in lock, and its bandwidth stays open (`handover-gear-bandwidth`). The logic calibrates the coarse-to-fine ratio (reset 23 fine LSBs a tap, the ring's at tt) and the loop gain before lock, after an N change and after every re-entry, with the first tap step towards the middle of the integrator's range and a reading at a rail failing the calibration, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift; a handover's excursion does not drop lock. A saturated TDC word keeps the sign of the last in-range word and never counts as within the lock window. The FD takes each window's length and deadzones at its start, so a write to FD takes effect at the next window. Standby (CTRL bit 3, taken only in lock) keeps the band, tap, fine word, ratios and norm, stops the FD and the PI, and on wake-up re-enters at the finest level that covers the drift with a divider restart; it holds the codes and is not a power-down. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys (`read_slang` of `rtl/lovat_*.sv` but the co-simulation wrapper, `synth -top lovat_top`) gives 8,511 generic cells, 1,294 of them flops (5724f82); its layout is described below.
 
-`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 16 Icarus unit benches: 917 checks, 0 failures, 83.7 CPU-seconds on 51ac503. The logic bench (`signoff sim signoff/lovat.toml logic`, 103.7 CPU-seconds with the model's build on 51ac503) passes all 53 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, the temperature ramp on round values, which holds lock through every handover with at most 36.46 ps, and standby across a 10 °C step, which relocks 1.312 µs after the wake-up at the PI alone (model, round values). The reset test gives 0 unknown output bits.
+`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 16 Icarus unit benches: 927 checks, 0 failures, 79.5 CPU-seconds on 5724f82. The logic bench (`.venv/bin/python -m model.logic_bench`, 99.2 CPU-seconds with the model's build on 5724f82) passes all 59 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, the temperature ramp on round values, which holds lock through every handover with at most 48.98 ps, standby across a 10 °C step, which relocks 1.348 µs after the wake-up at the PI alone (model, round values), FD writes of log2m inside a window in lock and in a re-entry's measurement, and ratio calibrations from a re-entry with the integrator near either end of the window on the ff file. In every case the model checks that lock is never high during the slew or the acquisition gear. The reset test gives 0 unknown output bits.
 
 ### Logic layout
 

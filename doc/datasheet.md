@@ -46,7 +46,7 @@ The ring's coarse frequency is set by a two-bit band and by vreg, which follows 
 | standby | CTRL.standby = 1 while locked | the band, tap, fine word, tracked ratios and norm are kept; the FD and the PI stop; clearing the bit relocks from the finest level that covers the drift, with a divider restart |
 | off | CTRL.enable = 0 | the LDO is off and the preset codes are held; enable high again starts as from reset |
 
-Standby holds the codes and runs the oscillator open loop. It is not a power-down, because the LDO, DCO, divider, buffer, TDC and watchdog keep running. A drift in standby within the FD's inner deadzone wakes up at the PI alone: in the logic bench's standby case (a 10 °C step in standby, the DCO 0.290% slow, model on the bench's round values, commit 51ac503) the loop relocked 1.312 µs after the CTRL write, most of it the FD's 256-cycle window, with no search and no calibration. A larger drift wakes up at the linear steps or the SAR, with a calibration (`doc/logic.md`, section Standby).
+Standby holds the codes and runs the oscillator open loop. It is not a power-down, because the LDO, DCO, divider, buffer, TDC and watchdog keep running. A drift in standby within the FD's inner deadzone wakes up at the PI alone: in the logic bench's standby case (a 10 °C step in standby, the DCO 0.290% slow, model on the bench's round values, commit 5724f82) the loop relocked 1.348 µs after the CTRL write, most of it the FD's 256-cycle window, with no search and no calibration. Lock rises only after the slew and the acquisition gear that follow the wake-up's divider restart. A larger drift wakes up at the linear steps or the SAR, with a calibration (`doc/logic.md`, section Standby).
 
 ## Start-up sequence
 

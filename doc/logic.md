@@ -4,11 +4,11 @@
 
 ## Start-up
 
-From reset the analog sees the preset codes with `ldo_en` high, so the DCO, the divider and the reference watchdog run before the first reference edge. Both starts then run the same sequence. The sequencer holds the ladder bypass for `bypass_cycles`, restarts the divider from a retimed reference edge, closes the PI and lets it slew with its integrator frozen (below). The PI starts in its acquisition gear. When the phase has stayed within `lock_window` for `lock_count` cycles, the calibration runs, and lock is asserted after the next such run.
+From reset the analog sees the preset codes with `ldo_en` high, so the DCO, the divider and the reference watchdog run before the first reference edge. Both starts then run the same sequence. The sequencer holds the ladder bypass for `bypass_cycles`, restarts the divider from a retimed reference edge, closes the PI and lets it slew with its integrator frozen (below). The PI starts in its acquisition gear. When the phase has stayed within `lock_window` for `lock_count` cycles, the calibration runs, and lock is asserted after the next such run. Lock also waits until the slew and the acquisition gear are over, which matters only for a wake-up from standby, the one re-entry that does not calibrate.
 
 A cold start (`track_start` low) runs the search between the bypass and the restart: the band SAR, the tap SAR, the linear steps and the fine SAR over the long window. It takes about 127 µs of search in the unit bench and 1,643 cycles from the PI's closing to lock, most of it calibration.
 
-A track start (`track_start` high) skips the search and closes the PI on the preset codes. Because the bypass opens when HOLD ends, it always opens at least four cycles before the PI closes, and vref has settled on the preset tap by then. For example, with the reset `bypass_cycles` of 64 the restart comes 256 ns after the reset is released. On the logic bench's round values (`track_start_phase_00` to `15`), the first divided edge landed from -132.1 to +91.9 ps, the phase was within 20 ps 4 to 72 ns after the restart and within 4.3 ps from 160 ns to 1 µs, and lock was asserted 7.21 µs after the restart, once the calibration was done (`signoff sim signoff/lovat.toml logic` on 51ac503).
+A track start (`track_start` high) skips the search and closes the PI on the preset codes. Because the bypass opens when HOLD ends, it always opens at least four cycles before the PI closes, and vref has settled on the preset tap by then. For example, with the reset `bypass_cycles` of 64 the restart comes 256 ns after the reset is released. On the logic bench's round values (`track_start_phase_00` to `15`), the first divided edge landed from -132.1 to +91.9 ps, the phase was within 20 ps 4 to 72 ns after the restart and within 4.3 ps from 160 ns to 1 µs, and lock was asserted 7.20 to 7.21 µs after the restart, once the calibration was done (`.venv/bin/python -m model.logic_bench` on 5724f82).
 
 | state | code | what happens |
 |---|---|---|
@@ -32,13 +32,15 @@ Only a rising edge inside the delay line (newest stage high, oldest low) is read
 
 A divider restart clears the history. The first saturated word after it takes the level of div_clk once, which is right because the restart leaves the edge within half a period. A word that comes back into range on the other side from where it left is a slip.
 
+A saturated word never counts as within `lock_window`, whatever LOCK.window holds. Its ±20 would otherwise pass a window of 20, and a wake-up whose restart landed 150 ps out could lock with the TDC out of range (the design review, R44). The same rule keeps the calibration from starting on saturated words.
+
 ## Slew after a restart
 
-The restart leaves up to a DCO period of phase error, more than the TDC's ±100 ps. For 64 cycles after every restart the integrator is frozen on every saturated cycle while the proportional path acts, so the PI slews the phase into range without winding up its integrator. The loss-of-lock rules are masked for the same 64 cycles. This holds after a track start's restart as after a cold start's. Over restarts from 199 ps early to 199 ps late, the unit bench saw at most 8 frozen cycles and relock within 1,387 cycles, calibration included.
+The restart leaves up to a DCO period of phase error, more than the TDC's ±100 ps. For 64 cycles after every restart the integrator is frozen on every saturated cycle while the proportional path acts, so the PI slews the phase into range without winding up its integrator. The loss-of-lock rules are masked for the same 64 cycles, and lock is not asserted before they end. This holds after a track start's restart as after a cold start's. Over restarts from 199 ps early to 199 ps late, the unit bench saw at most 8 frozen cycles and relock within 1,387 cycles, calibration included.
 
 ## Acquisition gear
 
-For `gear_cycles` reference cycles after the PI closes, the proportional path is shifted up by `gear_kp` and the integral step by `gear_ki`. The PI then drops to the tracking gains (Kp from the mantissa and shift, Ki = Kp/64, one norm for both), which are the gains that the bandwidth and peaking rows judge. The integrator carries its value across the change, and by then the phase error is small, so the change leaves no visible step in the records. The reset values are Kp x 2 and Ki x 8 for 64 cycles (256 ns), so Ki is Kp/16 in the gear.
+For `gear_cycles` reference cycles after the PI closes, the proportional path is shifted up by `gear_kp` and the integral step by `gear_ki`. The PI then drops to the tracking gains (Kp from the mantissa and shift, Ki = Kp/64, one norm for both), which are the gains that the bandwidth and peaking rows judge. The integrator carries its value across the change, and by then the phase error is small, so the change leaves no visible step in the records. The reset values are Kp x 2 and Ki x 8 for 64 cycles (256 ns), so Ki is Kp/16 in the gear. Lock is asserted only after the gear has ended, so its gains never run with lock high. After a start, and after every re-entry that calibrates, this held already, because the calibration ends the gear before lock. A wake-up at the PI alone used to assert lock inside the gear (cycle 47 of 64 in `standby_tb`, the design review, R42), and the model now checks in every logic-bench case, as `standby_tb` does over its whole run, that lock is never high during the slew or this gear.
 
 We chose the gear with the linear model (`model/response.py`, two cycles of latency and the fine lag), on the blocks bench's parameter files in `tests/cases/`. Each row below is the worst of four starts: a 60 ps phase error either way, with the oscillator 0.1% above and below its preset. The lock time counts from the PI's first sample, and the TDC is clipped at ±20 LSBs. The peaking is that of the gear's own gains, which hold for 64 cycles only.
 
@@ -66,7 +68,7 @@ The real-number model confirms the choice. On the same files, track start from t
 
 A gear also runs for `gear_cycles` after every handover step in TRACK, with gains of its own: Kp x 2 and Ki x 4, fixed in `rtl/lovat_logic.sv` (`HANDOVER_GEAR_KP` and `HANDOVER_GEAR_KI`). The ratio lags the ring while the temperature moves, and at 0.665 V the first handover of a ramp can come 80 °C after the calibration, with a preload some 6 fine LSBs off. The doubled Kp roughly halves the phase that such a preload builds up, and the raised Ki takes the offset into the integrator within the gear. On the measured ramp files the gear (then Kp x 2 and Ki x 8) brought the largest phase error from 70.78 to 40.68 ps at tt and from 89.69 to 53.60 ps at ff (`doc/notes/model-ramp-measured.md`).
 
-This gear runs while lock is asserted, so its gains must keep the peaking row's 2.5 dB at every corner and at both ends of the norm's ±10%. The table gives the gear's own bandwidth and peaking from `model/response.py` on the parameter files of the blocks bench's run on f66a50e, with Kp as that run chose it (7x2^0/16 at tt, 5x2^1/16 at ss, 5x2^0/16 at ff) and the norm that the gain step sets. Each cell lists the loop gain at 0.9, 1.0 and 1.1 times its normalised value. The last column is the largest phase error after a preload 6 fine LSBs off at the normalised gain, with the gear on for 64 cycles and the TDC clipped at ±20 LSBs.
+This gear runs while lock is asserted (lock waits for the acquisition gear but not for this one), so its gains must keep the peaking row's 2.5 dB at every corner and at both ends of the norm's ±10%. The table gives the gear's own bandwidth and peaking from `model/response.py` on the parameter files of the blocks bench's run on f66a50e, with Kp as that run chose it (7x2^0/16 at tt, 5x2^1/16 at ss, 5x2^0/16 at ff) and the norm that the gain step sets. Each cell lists the loop gain at 0.9, 1.0 and 1.1 times its normalised value. The last column is the largest phase error after a preload 6 fine LSBs off at the normalised gain, with the gear on for 64 cycles and the TDC clipped at ±20 LSBs.
 
 | gear | tt (MHz / dB) | ss (MHz / dB) | ff (MHz / dB) | preload, tt / ss / ff (ps) |
 |---|---|---|---|---|
@@ -78,7 +80,7 @@ This gear runs while lock is asserted, so its gains must keep the peaking row's 
 
 The figures come from `.venv/bin/python -m model.response --handover DIR DIR DIR` with the blocks run's folders `/work/ci/build/signoff/lovat/spec/blocks/tt`, `ss` and `ff`, at 44b2b1f (1.2 CPU-seconds). It ends with `handover_gear_peaking_db = 1.861`. Kp x 2 and Ki x 4 peak at 1.86 dB at most and lose about 1 ps of what Ki x 8 did for a preload. The 3.8 dB quoted for Ki x 8 before came from the files in `tests/cases/` at unit norm, and on the normalised loop it is 2.80 to 3.26 dB.
 
-Note that Kp x 2 triples the tracking bandwidth: the chosen gear has 18.1 to 23.6 MHz, above the 14 MHz of the bandwidth row. That row judges the tracking gains, as it does for the gear after the PI closes. A Kp that keeps within 14 MHz (Kp x 1) leaves the gear little use on a preload (63.8 against 68.3 ps at tt), so the bandwidth of the 256 ns after each step stays an open item. A ramp over the whole temperature range takes 2 to 8 handovers, so the gear is on for at most about 2 µs of the 200 µs. Under signoff the six ramp runs with these gains gave 0 slips and at most 55.15 ps, at ff and 0.665 V (`doc/notes/model-ramp-measured.md`).
+Note that Kp x 2 triples the tracking bandwidth: the chosen gear has 18.1 to 23.6 MHz, above the 14 MHz of the bandwidth row. That row judges the tracking gains, as it does for the gear after the PI closes. A Kp that keeps within 14 MHz (Kp x 1) leaves the gear little use on a preload (63.8 against 68.3 ps at tt), so the bandwidth of the 256 ns after each step stays an open item, listed as `handover-gear-bandwidth` in `signoff/pending` (the design review, R37). A ramp over the whole temperature range takes 2 to 8 handovers, so the gear is on for at most about 2 µs of the 200 µs. Under signoff the six ramp runs with these gains gave 0 slips and at most 55.15 ps, at ff and 0.665 V (`doc/notes/model-ramp-measured.md`).
 
 Three rules limit the handover gear (`doc/notes/logic-handover-gear.md`):
 
@@ -90,7 +92,7 @@ A phase kick in lock is therefore pulled in at the tracking gains, as before the
 
 ## Calibration
 
-Calibration first waits for the integrator to settle: averages over 128 cycles, with two in a row within half a fine LSB of the one before. The gain step then freezes the integrator and drives the proportional path with a fixed code of 4 TDC LSBs at unit norm. It times the phase ramp from -16 to +16 LSBs and sets the norm so that the loop gain is 28/256 (0.109) a reference cycle, and then runs the phase back by half the ramp. The ratio step reads the settled integrator, steps the tap up (down from tap 127) with the current ratio as the preload, reads it again, steps back and reads it a third time. The two moves are the up and down ratios.
+Calibration first waits for the integrator to settle: averages over 128 cycles, with two in a row within half a fine LSB of the one before. The gain step then freezes the integrator and drives the proportional path with a fixed code of 4 TDC LSBs at unit norm. It times the phase ramp from -16 to +16 LSBs and sets the norm so that the loop gain is 28/256 (0.109) a reference cycle, and then runs the phase back by half the ramp. The ratio step reads the settled integrator, steps the tap with the current ratio as the preload, reads it again, steps back and reads it a third time. The two moves are the up and down ratios. The first step goes up when the integrator reads below 64 and down when it reads 64 or more (always up from tap 0 and down from tap 127), so its preload moves the integrator towards mid-range and away from the rails.
 
 | limit | value |
 |---|---|
@@ -98,8 +100,9 @@ Calibration first waits for the integrator to settle: averages over 128 cycles, 
 | accepted norm | 24 to 192 |
 | settling time-out, and the ratio readings' time-out | 8,192 cycles each |
 | accepted ratio | 2 to 120 fine LSBs |
+| ratio reading whose window saw the integer word at 0 or 127 | fails |
 
-A step that times out or lands out of range raises `cal_failed` and leaves the value in use before it (the register's `norm`, the ratios in use), and the loop goes on to lock. `cal_failed` stays until the next calibration starts. The gain step runs only with `norm_enable` high. Calibration runs once after either start, after an N load and after every re-entry.
+A step that times out or lands out of range raises `cal_failed` and leaves the value in use before it (the register's `norm`, the ratios in use), and the loop goes on to lock. A clamped integrator reads the same average every window and would pass for settled, so a reading taken at a rail fails the same way, after the tap has stepped back. For example, on the blocks bench's ff file at band 0, tap 7 (43.0 fine LSBs a tap), a re-entry with the integrator at 88 used to step up into the rail and store 39.38 up and 38.44 down. It now steps down and stores 43.38 and 42.38 (`calibration_from_reentry_near_top`, `.venv/bin/python -m model.logic_bench` on 5724f82, and the note "Ratio calibration: a first step into the integrator's rail"). `cal_failed` stays until the next calibration starts. The gain step runs only with `norm_enable` high. Calibration runs once after either start, after an N load and after every re-entry.
 
 Both steps move the phase before lock is asserted. The gain step sweeps it over ±16 TDC LSBs by design, which was 82 to 146 ps on the corner files. The ratio step's first tap step carries the error of the ratio in use. In a track start that is the reset ratio. On the blocks bench's ff file of commit d161109 the ring's ratio at the model's codes for 4.0 GHz (band 2, tap 35) was 50 fine LSBs against the reset of then, 34, and the phase went to -186 ps there (`doc/notes/logic-track-start-calibration.md`). On the files of 50d111c the reset is 23 and the ring's ratio at those codes is 24.8 at tt (band 0, tap 45) and 43.0 at ff (band 0, tap 7); the logic bench's track-start cases on them pass (756ad7d). Software that keeps the codes of an earlier lock for a track start can write the tracked ratios to HANDOVER with them. No handover is taken while the calibration runs, and a drift fast enough to keep the integrator's averages from settling ends it by the time-out with `cal_failed`. No bench drifts the loop during a calibration.
 
@@ -118,14 +121,16 @@ The sequencer leaves TRACK (or CAL, for the last two) for a drift measurement on
 | the `slip_limit`-th slip (0 turns it off) | 1 |
 | integrator at 0 or 127 | 2 |
 | more than `saturation_limit` saturated cycles in a row (0 turns it off) | 3 |
-| duty-cycled FD window more than `fd_outer` counts from its target | 4 |
+| duty-cycled FD window more than `fd_outer` counts from its target, both taken at the window's start | 4 |
 | no lock 4,096 cycles after entering TRACK | 5 |
 | `ref_lost` high | 6 |
 | `ndiv_load` | 7 |
 
-Lock falls only on one of these losses, or when enable goes low or a restart is requested. Any other phase excursion, such as a handover's, leaves it asserted, because a cluster that waits on lock would otherwise stop at every handover. On the logic bench's ramp with round values, lock held through all six handovers, with at most 36.46 ps (`signoff sim signoff/lovat.toml logic` on 51ac503, all 53 cases passed in 103.7 CPU-seconds with the model's build).
+Lock falls only on one of these losses, or when enable goes low or a restart is requested. Any other phase excursion, such as a handover's, leaves it asserted, because a cluster that waits on lock would otherwise stop at every handover. On the logic bench's ramp with round values, lock held through all six handovers, with at most 48.98 ps (`.venv/bin/python -m model.logic_bench` on 5724f82, all 59 cases passed in 99.2 CPU-seconds with the model's build). It was 36.46 ps before the calibration's first step followed the integrator, because that start now calibrates the tap below instead of the one above, whose cold up ratio is further from the ring's at the first handover (the note "Ratio calibration: a first step into the integrator's rail").
 
 After a loss the PI holds its fine word, and the FD measures the drift over 2^fd_log2m cycles, starting four cycles after the loss. Within `fd_deadzone` counts the loop re-enters at the PI alone, with a divider restart and the integrator as it was. Within `fd_outer` it re-enters at the linear steps from the tap in use, and beyond that at the SAR. A loss at a rail always moves the tap, so it re-enters no finer than the linear steps. `lock_lost` pulses for one cycle on every loss from lock, and `lost_cause` keeps the code of the last re-entry, including an outage or an N load that interrupts a drift measurement. An N load re-enters the same way with its new N, and so does the end of an outage. Lock drops at the first reference edge that sees `ref_lost`, and the codes hold until it falls.
+
+The FD latches log2m, `fd_deadzone` and `fd_outer` at the start of each window and takes its timer, its target and both comparisons from the latch, so a write to the FD register takes effect at the next window. A write of log2m from 8 to 9 inside a window used to read a distance of 256 and drop lock, and in a re-entry's measurement it sent a PI-alone re-entry to the SAR (the design review, R43). The logic bench writes log2m from 8 to 9 and from 8 to 7 inside a window in lock and in the measurement of a re-entry after a forced slip (`fd_log2m_8_to_9_in_lock` to `fd_log2m_8_to_7_in_measure`), and lock holds, or the re-entry stays at the PI alone.
 
 In lock the FD sleeps `fd_sleep` reference cycles between windows, and more than four saturated cycles in a row wake it at once, with the saturation rule off too. With the rule on, a long saturation ends lock at once and the FD is measuring four cycles later. The acquisition time-out cannot be turned off.
 
@@ -139,7 +144,7 @@ We used to take standby on the first TRACK cycle and hold the PI's last output. 
 
 Lock falls on entry. Standby is not a loss, so `lock_lost` does not pulse, the sticky bit in STATUS stays clear and `lost_cause` keeps its last code. STATUS shows state 10, lock 0 and the held band, tap and fine word. The sequencer ignores `ref_lost` in standby, and a reference that is still missing at wake-up sends it to OUTAGE as after any other loss.
 
-Clearing `standby` wakes the loop through the drift measurement that a slip uses. The FD measures over 2^fd_log2m cycles, and within `fd_deadzone` the loop re-enters at the PI alone: the divider restarts from a retimed reference edge, the integrator carries on from its held value, and the slew freeze and the acquisition gear run as after any restart. A larger drift re-enters at the linear steps or the SAR, as a loss does. A wake-up at the PI alone keeps the ratios and the norm and runs no calibration. One that goes back to the search, or follows an N load made in standby, calibrates before lock as every re-entry does. A plain wake-up leaves `lost_cause` alone, but one that follows an N load made in standby writes 7, and one that goes into an outage writes 6.
+Clearing `standby` wakes the loop through the drift measurement that a slip uses. The FD measures over 2^fd_log2m cycles, and within `fd_deadzone` the loop re-enters at the PI alone: the divider restarts from a retimed reference edge, the integrator carries on from its held value, and the slew freeze and the acquisition gear run as after any restart. Lock is asserted only once both have ended. A larger drift re-enters at the linear steps or the SAR, as a loss does. A wake-up at the PI alone keeps the ratios and the norm and runs no calibration. One that goes back to the search, or follows an N load made in standby, calibrates before lock as every re-entry does. A plain wake-up leaves `lost_cause` alone, but one that follows an N load made in standby writes 7, and one that goes into an outage writes 6.
 
 ### Drift in standby
 
@@ -163,17 +168,19 @@ Standby holds the codes. It is not a power-down. The LDO stays enabled on the he
 
 | case | result |
 |---|---|
-| logic bench `standby_temperature_step`: cold lock at 25 °C on the ramp's files, 20 µs of standby with the temperature stepped to 35 °C (DCO 0.290% slow) | relock 1.312 µs after the CTRL write, at the PI alone with one divider restart, no search and no calibration, ratios and norm kept, 1.81 ps largest error over 200 cycles after 400 cycles of lock, no slip after the relock |
-| `standby_tb`: 0.3% step of the DCO in standby | relock 314 cycles after the wake-up, at the PI alone |
+| logic bench `standby_temperature_step`: cold lock at 25 °C on the ramp's files, 20 µs of standby with the temperature stepped to 35 °C (DCO 0.290% slow) | relock 1.348 µs after the CTRL write, at the PI alone with one divider restart, no search and no calibration, ratios and norm kept, 1.77 ps largest error over 200 cycles after 400 cycles of lock, no slip after the relock |
+| `standby_tb`: 0.3% step of the DCO in standby | relock 332 cycles after the wake-up, at the PI alone |
 | `standby_tb`: 1.5% step of the DCO in standby | linear steps, one calibration, relock 17,503 cycles after the wake-up |
 | `standby_tb`: reference missing in standby and at the wake-up | STANDBY held, OUTAGE at the wake-up, relock with a calibration once the reference returns, `lost_cause` 6 |
-| `standby_tb`: N from 16 to 15 in standby | STANDBY held, SAR and calibration at the wake-up, relock 19,593 cycles after it within 0.1% of 3.75 GHz, `lost_cause` 7 |
+| `standby_tb`: N from 16 to 15 in standby | STANDBY held, SAR and calibration at the wake-up, relock 19,594 cycles after it within 0.1% of 3.75 GHz, `lost_cause` 7 |
 | `standby_tb`: request with a restart request, the restart landing 200 ps early and then 200 ps late | taken after the calibration and lock, fine word 59 against integrator word 59 and 59 against 58 |
 | `standby_tb`: -0.6% step in that standby, and a request 3 cycles after the wake-up | PI alone, no search and no calibration, taken again after the relock with fine word 86 against integrator word 85 |
 | `standby_tb`: +0.6% step back in the second standby | PI alone, relock 713 and 703 cycles after the wake-up |
-| `standby_tb`: every entry of the bench | 8 entries, each with lock high on the cycle before |
+| `standby_tb`: wake-up with `lock_window` 20, `lock_count` 64, Kp 1x2^0/16 and the restart 150 ps late | PI alone, relock 398 cycles after the wake-up, after 64 words in a row within the TDC's range |
+| `standby_tb`: every entry of the bench | 9 entries, each with lock high on the cycle before |
+| `standby_tb`: the whole run | lock never high during the slew or the acquisition gear |
 
-Most of the 1.312 µs of the logic bench is the FD's 256-cycle window (1.024 µs). The rest is the CTRL write's crossing into ref_clk (about 35 ns), the four cycles before the FD starts, the restart and closing, the pull-in after the restart and the 32 cycles within `lock_window` that lock needs. The bench holds the relock to one FD window plus its 250-cycle settling allowance plus 0.5 µs (2.52 µs). The figures of the logic bench come from `signoff sim signoff/lovat.toml logic` on 51ac503, which passed all 53 cases in 103.7 CPU-seconds (`.venv/bin/python -m model.logic_bench --only standby` runs this case alone). The relock time is a model figure on the bench's round values, not a schematic one. The `standby_tb` figures come from `bash tests/logic/run.sh` at the same commit.
+Most of the 1.348 µs of the logic bench is the FD's 256-cycle window (1.024 µs). The rest is the CTRL write's crossing into ref_clk (about 35 ns), the four cycles before the FD starts, the restart and closing, and the 64 cycles of the slew and the acquisition gear, within which the pull-in after the restart and the 32 cycles within `lock_window` that lock needs have passed. Before lock waited for the gear, it came 1.312 µs after the write. The bench holds the relock to one FD window plus its 250-cycle settling allowance plus 0.5 µs (2.52 µs). The figures of the logic bench come from `.venv/bin/python -m model.logic_bench` on 5724f82, which passed all 59 cases in 99.2 CPU-seconds (`--only standby` runs this case alone). The relock time is a model figure on the bench's round values, not a schematic one. The `standby_tb` figures come from `bash tests/logic/run.sh` at the same commit.
 
 ## Ports added to lovat_logic
 
@@ -188,7 +195,7 @@ The ports of the first landing are listed in `doc/cosim.md`. The inactive value 
 | ref_lost | in | 1 | level, already in the ref_clk domain | 0 |
 | norm_enable | in | 1 | run the gain step and use its norm | 0 |
 | ratio_load | in | 1 | one-cycle pulse: load `ratio_up` and `ratio_down` as the tracked ratios | 0 |
-| fd_outer | in | 8 | outer deadzone half-width, div_clk counts in a 2^fd_log2m window | 255 |
+| fd_outer | in | 8 | outer deadzone half-width, div_clk counts in a 2^fd_log2m window, latched with log2m and `fd_deadzone` at each window's start | 255 |
 | fd_sleep | in | 12 | reference cycles the FD sleeps between windows in lock (T_dc) | 4095 |
 | slip_limit | in | 3 | slips that end lock, 0 for none | 0 |
 | saturation_limit | in | 4 | saturated cycles in a row allowed in lock, 0 for no limit | 0 |
@@ -219,7 +226,7 @@ The search does not trust a divider past its limit. A faster code (band no highe
 |---|---|---|
 | pi_decode_tb | decode, tap decode, PI gains in both gears, rails, sigma-delta | 163 checks |
 | tdc_sign_tb | saturated sign kept through saturation, falling edge, clear, slips, a phase wrapping at 46.5% duty | mean e +19.05 where the level would give -2.35 |
-| fd_tb | FD counts at 250, 234, 930 and 3,704 MHz of div_clk over 256 cycles | 256, 240, 952 and 3,792, each within an edge |
+| fd_tb | FD counts at 250, 234, 930 and 3,704 MHz of div_clk over 256 cycles, and log2m written from 8 to 9 and 8 to 7 inside a window | 256, 240, 952 and 3,792, each within an edge, and 256 inside the deadzone after each write |
 | cold_start_tb | cold start, calibration, lock, handovers under a 1.5% drift | ratios 52/52, lock 1,643 cycles after closing |
 | restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 8 frozen cycles, relock within 1,387 cycles |
 | seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, one saturated word in a handover gear, a handover step on the first word back in range after a wind-up, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above, lock lost 9 cycles after the unannounced N change, no saturated word at the handover gear's gains |
@@ -227,6 +234,6 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | ratio_limit_tb | ratios wider than the inner window: 70 loaded against a window of 24 to 80 with a 3% ramp, the ring's 53 against 32 to 76 with a ramp each way, a calibration against 8 to 40 | 7 steps with no reversal and the down ratio tracked to 54 (DCO 53.9), 14 steps with one reversal where the ramp turned, every step landing inside its window, the calibrated ratio held to 39 |
 | cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.1092 and 0.1075 against 0.1094, both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
-| standby_tb | standby across DCO steps of 0.3% and 1.5%, an outage and an N load in standby, requests during a start with the restart 200 ps early and late and 3 cycles after a wake-up, with ±0.6% steps | codes, ratios and norm held, fine word within 1 LSB of the integrator, wake-up at the PI alone, the linear steps, the outage and the SAR, `lost_cause` 6 and 7, every entry from lock |
+| standby_tb | standby across DCO steps of 0.3% and 1.5%, an outage and an N load in standby, requests during a start with the restart 200 ps early and late and 3 cycles after a wake-up, with ±0.6% steps, a wake-up with a lock window of 20 and the restart 150 ps late, and lock against the slew and the acquisition gear over the whole run | codes, ratios and norm held, fine word within 1 LSB of the integrator, wake-up at the PI alone, the linear steps, the outage and the SAR, `lost_cause` 6 and 7, every entry from lock, no lock before 64 words in range, lock never high in the slew or the gear |
 
-`bash tests/logic/run.sh` on 51ac503 gave 0 failures in 917 checks over the 16 benches, for 83.7 CPU-seconds, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.
+`bash tests/logic/run.sh` on 5724f82 gave 0 failures in 927 checks over the 16 benches, for 79.5 CPU-seconds, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.

@@ -611,6 +611,139 @@ module lovat_model_tb;
     $display("cal_failed_seen = %0d", cal_failed_seen);
   endtask
 
+  // Track start to the first lock, or a line that says there was none
+  task automatic first_lock_after(real limit_us);
+    real limit = limit_us * 1e-6;
+    power_up();
+    start_reference(1e-6);
+    while (first_lock < 0.0 && seconds() - released < limit) @(posedge ref_clk);
+    $display("locked = %0d", first_lock >= 0.0);
+  endtask
+
+  // An FD write of log2m to fd_to while a window runs, in lock or, with
+  // during_measure, in the drift measurement of a re-entry after a half-period
+  // kick. The write must wait for the next window in either case.
+  localparam logic [3:0] MEASURE_STATE = 4'd7;
+
+  task automatic fd_window_write();
+    bit          measuring = plusarg("during_measure", 0) != 0;
+    int          log2m = plusarg("fd_to", 9);
+    real         limit = plusarg("relock_limit_us", 100) * 1e-6;
+    real         began;
+    int          full_searches = 0, linear_searches = 0, restarts = 0, windows = 0, losses = 0;
+    bit          restart_before = 1'b0, window_running;
+    logic [31:0] status;
+    first_lock_after(plusarg("limit_us", 400));
+    if (first_lock < 0.0) return;
+    repeat (400) @(posedge ref_clk);
+    write_register(STATUS, 32'h2);
+
+    // a window of the drift measurement, or of the duty-cycled FD in lock
+    began = seconds();
+    if (measuring) begin
+      model.dco.kick = ref_period / 2;
+      while (model.logic_top.state != MEASURE_STATE && seconds() - began < limit) @(posedge ref_clk);
+    end else begin
+      clean = 1'b1;
+    end
+    while (!(model.logic_top.core.fd_busy && model.logic_top.core.fd_owned) && seconds() - began < limit)
+      @(posedge ref_clk);
+    repeat (64) @(posedge ref_clk);
+    write_register(FD, {8'(plusarg("fd_sleep", 64)), 8'(plusarg("fd_outer", 8)), 8'(plusarg("fd_deadzone", 2)),
+                        4'(plusarg("fd_log2m_long", 11)), 4'(log2m)});
+    while (model.logic_top.core.fd_log2m != 4'(log2m) && seconds() - began < limit) @(posedge ref_clk);
+    #(ref_period * 0.1e9);
+    window_running = model.logic_top.core.fd_busy && model.logic_top.core.fd_owned &&
+                     (measuring ? model.logic_top.state == MEASURE_STATE : lock === 1'b1);
+    $display("write_in_window = %0d", window_running);
+
+    began = seconds();
+    if (!measuring) begin
+      repeat (plusarg("watch_cycles", 4000)) begin
+        @(posedge ref_clk);
+        #(ref_period * 0.1e9);
+        if (model.logic_top.core.fd_done && model.logic_top.core.fd_owned) windows++;
+        if (model.logic_top.core.lock_lost) losses++;
+      end
+      read_register(STATUS, status);
+      $display("fd_windows_after = %0d", windows);
+      $display("losses = %0d", losses);
+      $display("status_lock_lost = %0d", status[1]);
+      $display("lock_at_end = %0d", lock === 1'b1);
+      $display("lock_falls = %0d", lock_falls);
+      return;
+    end
+    while (lock !== 1'b1 && seconds() - began < limit) begin
+      @(posedge ref_clk);
+      #(ref_period * 0.1e9);
+      if (model.logic_top.core.search_start) full_searches++;
+      if (model.logic_top.core.search_linear) linear_searches++;
+      if (model.restart && !restart_before) restarts++;
+      restart_before = model.restart;
+    end
+    $display("relocked = %0d", lock === 1'b1);
+    $display("reentry_full_searches = %0d", full_searches);
+    $display("reentry_linear_searches = %0d", linear_searches);
+    $display("reentry_restarts = %0d", restarts);
+  endtask
+
+  // Track start and lock at start_c, a drift over leg_us to end_c that moves the
+  // integrator near one end of the inner window without a handover, then a
+  // half-period kick. The re-entry at the PI alone calibrates from there, and the
+  // ratios are read in 1/16 LSB as the calibration stores them.
+  task automatic calibration_reentry();
+    real        start_c = plusarg("start_c", 25);
+    real        end_c = plusarg("end_c", 26);
+    real        leg = plusarg("leg_us", 30) * 1e-6;
+    real        limit = plusarg("relock_limit_us", 100) * 1e-6;
+    real        began;
+    int         earlier, full_searches = 0, linear_searches = 0, restarts = 0, tap_steps = 0;
+    int         word_at_cal = -1;
+    bit         restart_before = 1'b0;
+    logic [6:0] tap_before;
+    temp_c = start_c;
+    first_lock_after(plusarg("limit_us", 400));
+    if (first_lock < 0.0) return;
+    $display("calibrations_at_lock = %0d", calibrations);
+
+    tap_before = model.tap;
+    began = seconds();
+    while (seconds() - began < leg) begin
+      @(posedge ref_clk);
+      temp_c = start_c + (end_c - start_c) * (seconds() - began) / leg;
+      if (model.tap != tap_before) tap_steps++;
+      tap_before = model.tap;
+    end
+    temp_c = end_c;
+    repeat (2000) @(posedge ref_clk);
+    $display("drift_tap_steps = %0d", tap_steps);
+    $display("word_before_kick = %0d", model.logic_top.core.integral_word);
+
+    // the re-entry, up to the end of its calibration
+    earlier = calibrations;
+    tap_before = model.tap;
+    model.dco.kick = ref_period / 2;
+    began = seconds();
+    while (calibrations == earlier && seconds() - began < limit) begin
+      @(posedge ref_clk);
+      #(ref_period * 0.1e9);
+      if (model.logic_top.core.search_start) full_searches++;
+      if (model.logic_top.core.search_linear) linear_searches++;
+      if (model.restart && !restart_before) restarts++;
+      restart_before = model.restart;
+      if (model.logic_top.state == CAL_STATE && word_at_cal < 0) word_at_cal = model.logic_top.core.integral_word;
+    end
+    $display("reentry_calibrated = %0d", calibrations > earlier);
+    $display("reentry_full_searches = %0d", full_searches);
+    $display("reentry_linear_searches = %0d", linear_searches);
+    $display("reentry_restarts = %0d", restarts);
+    $display("word_at_calibration = %0d", word_at_cal);
+    $display("reentry_cal_failed = %0d", model.logic_top.core.cal_failed);
+    $display("tap_kept = %0d", model.tap == tap_before);
+    $display("ratio_up_stored = %0.4f", model.logic_top.core.handover.up_q / 16.0);
+    $display("ratio_down_stored = %0.4f", model.logic_top.core.handover.down_q / 16.0);
+  endtask
+
   // One key at a list of temperatures, to check the reader and its interpolation
   task automatic parameters();
     real   temps[6] = '{-40.0, 0.0, 25.0, 80.0, 125.0, 150.0};
@@ -646,6 +779,8 @@ module lovat_model_tb;
       "reference_outage": reference_outage();
       "temperature_ramp": temperature_ramp();
       "standby_step": standby_step();
+      "fd_window_write": fd_window_write();
+      "calibration_reentry": calibration_reentry();
       default: fail($sformatf("no case %s", name));
     endcase
     if ($value$plusargs("errors=%s", path)) model.write_errors(path);

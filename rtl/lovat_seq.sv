@@ -3,12 +3,13 @@
 // which slews with its integrator frozen while the TDC is saturated; cold start
 // runs the search first and track start keeps the preset codes. Calibration
 // runs at the first run of lock_count cycles within lock_window, and lock is
-// asserted at the next. Lock falls only on a loss that re-enters: the FD then
-// measures the drift and the loop comes back with a divider restart at the PI
-// alone, the linear steps or the SAR. Standby, taken only in lock, opens the
-// loop on the codes in use and wakes through the same drift measurement.
+// asserted at the next once the slew and the acquisition gear are over; a
+// saturated word never counts as within the window. Lock falls only on a loss
+// that re-enters: the FD then measures the drift and the loop comes back with a
+// divider restart at the PI alone, the linear steps or the SAR. Standby, taken
+// only in lock, opens the loop on the codes in use and wakes through the same
+// drift measurement.
 module lovat_seq #(
-  parameter int W              = 22,
   parameter int RESTART_CYCLES = 2,
   parameter int CLOSE_DELAY    = 2,
   parameter int SLEW_CYCLES    = 64,
@@ -42,9 +43,8 @@ module lovat_seq #(
   input  logic [2:0]        slip_limit,
   input  logic [3:0]        saturation_limit,
   input  logic              fd_done,
-  input  logic [W-1:0]      fd_distance,
-  input  logic [7:0]        fd_deadzone,
-  input  logic [7:0]        fd_outer,
+  input  logic              fd_in_deadzone,
+  input  logic              fd_past_outer,
   input  logic [11:0]       fd_sleep,
   input  logic              cal_done,
   output logic              bypass,
@@ -88,7 +88,7 @@ module lovat_seq #(
   logic [3:0]  timer;
   logic [7:0]  run;
   logic [5:0]  magnitude;
-  logic        in_window, run_complete, reload, cal_pending, measuring;
+  logic        in_window, run_complete, reload, cal_pending, measuring, acquiring;
   logic [7:0]  slew, gear_count;
   logic        handover_gear, last_up, reversal, handover_gear_end;
   logic [8:0]  since_step;
@@ -102,8 +102,10 @@ module lovat_seq #(
   // from the search on, which a lost reference or an N change interrupts
   assign running = state >= SEARCH && state <= OUTAGE;
 
+  // A saturated word reads +-20, which LOCK.window can reach, so it is kept out
+  // of the window explicitly.
   assign magnitude    = e[5] ? 6'(-e) : 6'(e);
-  assign in_window    = magnitude <= {1'b0, lock_window};
+  assign in_window    = !saturated && magnitude <= {1'b0, lock_window};
   assign run_complete = e_valid && in_window && {1'b0, run} + 9'd1 >= {1'b0, lock_count};
 
   // loss-of-lock rules, masked until lock and while slewing
@@ -111,7 +113,7 @@ module lovat_seq #(
   assign lost_slip       = rules && slip && slip_limit != 0 && {1'b0, slips} + 4'd1 >= {1'b0, slip_limit};
   assign lost_rail       = rules && (integral_word == 7'd0 || integral_word == 7'd127);
   assign lost_saturation = rules && e_valid && saturated && saturation_limit != 0 && saturated_run >= saturation_limit;
-  assign lost_fd         = rules && fd_owned && fd_done && fd_distance > W'(fd_outer);
+  assign lost_fd         = rules && fd_owned && fd_done && fd_past_outer;
   assign lost_acquire    = state == TRACK && !lock && acquire == 13'(ACQUIRE_CYCLES - 1);
   assign wake            = rules && e_valid && saturated && saturated_run >= 4'(WAKE_CYCLES);
   assign lost            = lost_slip || lost_rail || lost_saturation || lost_fd || lost_acquire;
@@ -130,7 +132,7 @@ module lovat_seq #(
                       (state == MEASURE && state_next == SEARCH);
 
   // re-entry level from the drift, no finer than the linear steps after a rail
-  assign pi_alone = pi_selected && cause != CAUSE_RAIL && fd_distance <= W'(fd_deadzone);
+  assign pi_alone = pi_selected && cause != CAUSE_RAIL && fd_in_deadzone;
 
   // next state
   always_comb begin
@@ -183,7 +185,7 @@ module lovat_seq #(
                      state_next = RESTART;
                    end else begin
                      state_next    = SEARCH;
-                     search_linear = fd_distance <= W'(fd_outer);
+                     search_linear = !fd_past_outer;
                      search_start  = !search_linear;
                    end
                  end
@@ -299,13 +301,16 @@ module lovat_seq #(
     end
   end
 
-  // lock falls only when the loop leaves TRACK
-  assign tracking = state == TRACK && state_next == TRACK;
+  // Lock falls only when the loop leaves TRACK, and it waits for the slew and the
+  // acquisition gear, whose masked rules and raised gains must not run in lock.
+  // The handover's gear is not waited for.
+  assign tracking  = state == TRACK && state_next == TRACK;
+  assign acquiring = slew != 0 || (gear_count != 0 && !handover_gear);
 
   always_comb begin
     lock_next = lock;
-    if (!tracking)                         lock_next = 1'b0;
-    else if (run_complete && !cal_pending) lock_next = 1'b1;
+    if (!tracking)                                      lock_next = 1'b0;
+    else if (run_complete && !cal_pending && !acquiring) lock_next = 1'b1;
   end
 
   // lock, slew, gear and rule counters

@@ -18,7 +18,7 @@ On the RTL of 5724f82 the case near the top stores 43.38 up and 42.38 down, and 
 
 The direction now depends on where the search left the integrator, so some starts measure the tap below the one in use instead of the one above. In the logic bench's `temperature_ramp_handovers` (round values, cold lock at -40 °C with the integrator at 75) the calibration now steps down and reads 48.06 up and 50.88 down on taps 50 and 51, against 44.38 and 47.19 on taps 51 and 52 before. The ramp's first handover steps up from tap 51 with that cold up ratio, which is larger than the ring's by then (the ratio tracked after the step was 36.75), and its preload is now 11 LSBs off instead of 8. The largest phase error of the ramp rose from 36.46 to 48.98 ps, within the bench's 60 ps, and the later handovers carry the tracked ratio as before.
 
-The measured ramp moves too where the search leaves the integrator at 64 or above, by a few picoseconds either way. Each row below is `.venv/bin/python -m model.ramp --corner C --vdd V` on 5724f82, against the model alone on the same three measured files (`--params`) with the RTL of a560994. The calibrated ratios here and above were read with a display added to the model's ramp task, in a copy of a560994 and in one with only the new calibration, whose phase errors matched the 5724f82 runs exactly. The ramps at 0.665 V at tt and ff were not run, because their cold fine words were 54 and 60 in the runs of the note "Temperature ramp on measured block files", where the order is as before.
+The measured ramp moves too where the search leaves the integrator at 64 or above, by a few picoseconds either way. Each row below is `.venv/bin/python -m model.ramp --corner C --vdd V` on 5724f82, against the model alone on the same three measured files (`--params`) with the RTL of a560994. The calibrated ratios here and above were read with a display added to the model's ramp task, in a copy of a560994 and in one with only the new calibration, whose phase errors matched the 5724f82 runs exactly. The ramps at 0.665 V at tt and ff, whose cold fine words were 54 and 60 in the runs of the note "Temperature ramp on measured block files", keep the old order, and `.venv/bin/python -m model.ramp --corner C --vdd 0.665` on 5724f82 gave exactly the figures of CI's run of a560994: 51.67 ps and 0.1970% at tt (351.0 CPU-s), 55.34 ps and 0.2481% at ff (377.6 CPU-s), with no slip.
 
 | corner | vdd (V) | cold fine word | ratios calibrated, a560994 / 5724f82 (up, down) | phase_err_ps, a560994 / 5724f82 | cpu_s |
 |---|---|---|---|---|---|

@@ -104,7 +104,7 @@ Calibration first waits for the integrator to settle: averages over 128 cycles, 
 
 A step that times out or lands out of range raises `cal_failed` and leaves the value in use before it (the register's `norm`, the ratios in use), and the loop goes on to lock. A clamped integrator reads the same average every window and would pass for settled, so a reading taken at a rail fails the same way, after the tap has stepped back. For example, on the blocks bench's ff file at band 0, tap 7 (43.0 fine LSBs a tap), a re-entry with the integrator at 88 used to step up into the rail and store 39.38 up and 38.44 down. It now steps down and stores 43.38 and 42.38 (`calibration_from_reentry_near_top`, `.venv/bin/python -m model.logic_bench` on 5724f82, and the note "Ratio calibration: a first step into the integrator's rail"). `cal_failed` stays until the next calibration starts. The gain step runs only with `norm_enable` high. Calibration runs once after either start, after an N load and after every re-entry.
 
-Both steps move the phase before lock is asserted. The gain step sweeps it over ±16 TDC LSBs by design, which was 82 to 146 ps on the corner files. The ratio step's first tap step carries the error of the ratio in use. In a track start that is the reset ratio. On the blocks bench's ff file of commit d161109 the ring's ratio at the model's codes for 4.0 GHz (band 2, tap 35) was 50 fine LSBs against the reset of then, 34, and the phase went to -186 ps there (`doc/notes/logic-track-start-calibration.md`). On the files of 50d111c the reset is 23 and the ring's ratio at those codes is 24.8 at tt (band 0, tap 45) and 43.0 at ff (band 0, tap 7); the logic bench's track-start cases on them pass (756ad7d). Software that keeps the codes of an earlier lock for a track start can write the tracked ratios to HANDOVER with them. No handover is taken while the calibration runs, and a drift fast enough to keep the integrator's averages from settling ends it by the time-out with `cal_failed`. No bench drifts the loop during a calibration.
+Both steps move the phase before lock is asserted. The gain step sweeps it over ±16 TDC LSBs by design, which was 82 to 146 ps on the corner files. The ratio step's first tap step carries the error of the ratio in use. In a track start that is the reset ratio. On the blocks bench's ff file of commit d161109 the ring's ratio at the model's codes for 4.0 GHz (band 2, tap 35) was 50 fine LSBs against the reset of then, 34, and the phase went to -186 ps there (`doc/notes/logic-track-start-calibration.md`). On the files of 50d111c the reset is 23 and the ring's ratio is 24.8 at tt (band 0, tap 45) and 43.0 at ff in band 0 (tap 7), though on the ff file the model's codes for 4.0 GHz are now band 3, tap 46; the logic bench's track-start cases on them pass (756ad7d). Software that keeps the codes of an earlier lock for a track start can write the tracked ratios to HANDOVER with them. No handover is taken while the calibration runs, and a drift fast enough to keep the integrator's averages from settling ends it by the time-out with `cal_failed`. No bench drifts the loop during a calibration.
 
 ## Handover
 

@@ -89,7 +89,7 @@ The state and cause codes are those of the loop core (START 0 to STANDBY 10, and
 
 A write to FD takes effect at the next FD window. The loop core latches log2m, deadzone and outer at the start of every window, so a window under way, in lock or in a re-entry's drift measurement, keeps the length and deadzones that it started with. A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles) and the transistor loop's Kp at tt (3 x 2^2 / 16). The acquisition gear's reset (Kp x 2 and Ki x 8 for 64 cycles) is the choice shown in `doc/logic.md`. In `tests/logic/reset_values_tb.sv` the loop core runs on the register block's reset values around the unit benches' behavioural loop, and a cold start there locked after 19,853 reference cycles at band 0, tap 52 and fine word 59. Its gain step set the norm to 144, because that DCO model's fine step is 0.008% of f where the transistor ring's is 0.025% at tt.
 
-The ratio's reset, 23 fine LSBs a tap, is the ring's own at tt. It is the DCO bench's coarse (tap) step over its mean fine step at 4.0 GHz in band 0, 0.864% over 0.0368% (23.5), from the table of results in `doc/notes/dco-design.md` (`tb/dco.sp` at commit 530fa50). The same ratio is 14.2 at ss and 34.0 at ff. It is `RATIO_RESET` in `rtl/lovat_regs.sv`, and the logic bench reads it from there. The ratio also depends on the codes, because the coarse step grows at low vreg. At the codes that `model/params.py` picks for 4.0 GHz from the blocks bench's parameter files of commit 50d111c it is 24.8 at tt (band 0, tap 45) and 43.0 at ff (band 0, tap 7). Every start calibrates it before lock, so the reset value only sets the preload of the calibration's first tap step (`doc/logic.md`).
+The ratio's reset, 23 fine LSBs a tap, is the ring's own at tt. It is the DCO bench's coarse (tap) step over its mean fine step at 4.0 GHz in band 0, 0.864% over 0.0368% (23.5), from the table of results in `doc/notes/dco-design.md` (`tb/dco.sp` at commit 530fa50). The same ratio is 14.2 at ss and 34.0 at ff. It is `RATIO_RESET` in `rtl/lovat_regs.sv`, and the logic bench reads it from there. The ratio also depends on the codes, because the coarse step grows at low vreg. On the blocks bench's parameter files of commit 50d111c it is 24.8 at tt at band 0, tap 45, and 43.0 at ff at band 0, tap 7, the codes for 4.0 GHz in band 0 (on the ff file `model/params.py` itself now picks band 3, tap 46). Every start calibrates it before lock, so the reset value only sets the preload of the calibration's first tap step (`doc/logic.md`).
 
 ## Refused writes
 

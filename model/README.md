@@ -70,6 +70,7 @@ The corner files in `tests/cases/` are copies of the parameter files that the bl
 | register_writes_out_of_range | NDIV 17 and 11, LOOP with mantissa 0, HANDOVER with its window reversed, address 0x20 | five pslverr, write_refused in STATUS, NDIV to HANDOVER read back unchanged, lock held |
 | search_with_divider_limit | div_fmax at 4.2 GHz, below the first tap trial of band 0 | as a cold start |
 | temperature_ramp_handovers | blocks at -40, 25 and 125 °C, a cold lock at -40 °C and a ramp to 125 °C in 200 µs | no slip, phase error within 60 ps, at least three handovers, lock held |
+| standby_temperature_step | cold lock on the ramp's files at 25 °C, standby for 20 µs while the temperature steps to 35 °C, then wake-up | standby taken with the codes, ratios and norm kept, no PI cycle and no FD window in standby, STATUS shows standby and not lock, the LDO on; relock within one FD window and 250 cycles (plus 0.5 µs) of the wake-up with one divider restart, no search and no calibration, no slip after relock, phase error within 20 ps, 4.0 GHz within 0.1%, no cal_failed |
 | track_start_phase_00 to 15 | track start at the round values' codes for 4.0 GHz with the reset bypass_cycles, the first reference edge at k/16 of a period | phase within 20 ps by 160 ns after the reference edge that takes the restart and within it to 1 µs, lock within 60 µs and held, no slip, no cal_failed |
 | track_start_handovers_tt, _ss, _ff | track start on `tests/cases/blocks_C.params` at its codes for 4.0 GHz, Kp from `sim.loop.proportional_gain` and the reset ratio; after lock the oscillator speeds up by the inner window and three taps at 0.045% a µs and comes back | lock and calibration, at least three handovers each way, phase within 60 ps from lock on, lock held, no slip, no unpaired edge, no cal_failed |
 | fd_log2m_8_to_9_in_lock, _8_to_7_in_lock | track start at the round values' codes; in lock, FD.log2m written to 9 or 7 64 cycles into a window | the write lands inside the window, lock held with no loss and no lock_lost in STATUS, at least two windows after it |

@@ -70,7 +70,8 @@ div-sweep: venv kit
 	$(PYTHON) -m sim.div_sweep --crossing fast-hot --start 4 --stop 9.8 --step 1.8 --divisors 16 --out build/runs/cross/div-sweep-fast-hot
 	$(PYTHON) -m sim.div_sweep --crossing fast-hot --start 11 --stop 13.2 --step 1 --divisors 16 --out build/runs/cross/div-band-fast-hot
 
-# the logic through the OpenROAD flow to the routed layout, with its timing and the layout picture (doc/flow.md)
+# the logic through the OpenROAD flow to the routed layout, with its timing, its power at tt and the layout picture
+# (doc/flow.md)
 flow: venv
 	$(PYTHON) -m flow.run --out build/flow --png doc/logic_layout.png
 

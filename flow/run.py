@@ -1,4 +1,5 @@
-"""lovat_top through the stock OpenROAD flow on ASAP7, then timing at both corners. python -m flow.run"""
+"""lovat_top through the stock OpenROAD flow on ASAP7, then timing at both corners and the logic's power at tt.
+python -m flow.run"""
 
 import argparse
 import os
@@ -8,6 +9,8 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from flow import activity
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -84,6 +87,10 @@ POWER = re.compile(r"^power (slow|fast)$.*?^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+10
 UNCONSTRAINED = re.compile(r"There (?:is|are) (\d+) unconstrained endpoints?")
 CLOCK = re.compile(r"^clock (\S+) ports (\d+)$")
 VIOLATION = re.compile(r"^\s*violation type:", re.M)
+STAGE_CPU = re.compile(r"CPU time: user ([\d.]+) sys ([\d.]+)")
+# stage logs by the prefix of their name
+STAGE_GROUPS = (("synthesis", "1_"), ("floorplan", "2_"), ("placement", "3_"), ("clock tree", "4_"),
+                ("global routing", "5_1_"), ("detailed routing", "5_2_"), ("fill and final report", ("5_3_", "6_")))
 
 
 class FlowError(Exception):
@@ -118,7 +125,8 @@ def slacks(text):
 
 
 def design_figures(text):
-    """Cell count, area, utilisation, power at each corner and unconstrained endpoints from the report script."""
+    """Cell count, area, utilisation, vectorless power at each corner and unconstrained endpoints from the report
+    script."""
     if not re.search(r"^report done$", text, re.M):
         raise FlowError("the report script stopped before its end")
     cells = CELLS.search(text)
@@ -129,7 +137,7 @@ def design_figures(text):
     unconstrained = UNCONSTRAINED.search(text)
     figures = {"cells": int(cells.group(1)), "area_um2": float(area.group(1)), "utilization_pct": float(area.group(2))}
     try:
-        figures.update({f"power_{corner}_mw": float(power[corner]) * 1e3 for corner in CORNERS})
+        figures.update({f"vectorless_power_{corner}_mw": float(power[corner]) * 1e3 for corner in CORNERS})
     except ValueError:
         raise FlowError("unparsed power figure") from None
     figures["unconstrained_endpoints"] = int(unconstrained.group(1)) if unconstrained else 0
@@ -177,6 +185,18 @@ def global_route_overflow(log):
     return int(totals[-1])
 
 
+def stage_seconds(logs):
+    """CPU seconds of each group of the flow's stage logs, from the line that each stage ends with."""
+    found = {}
+    for log in sorted(Path(logs).glob("*.log")):
+        times = STAGE_CPU.findall(log.read_text(errors="replace"))
+        group = next((name for name, prefix in STAGE_GROUPS if log.name.startswith(prefix)), None)
+        if group and times:
+            user, system = times[-1]
+            found[group] = found.get(group, 0.0) + float(user) + float(system)
+    return found
+
+
 def environment(work):
     env = dict(os.environ, TMPDIR="/tmp")
     env.pop("MAKEFLAGS", None)
@@ -204,9 +224,10 @@ def printed_variable(text, name):
 
 
 def library_files(flow_home, work, env):
-    """The slow and fast Liberty lists as the flow expands them."""
+    """The slow, fast and typical Liberty lists as the flow expands them."""
     files = {}
-    for corner, variable in (("slow", "WC_NLDM_LIB_FILES"), ("fast", "BC_NLDM_LIB_FILES")):
+    for corner, variable in (("slow", "WC_NLDM_LIB_FILES"), ("fast", "BC_NLDM_LIB_FILES"),
+                             ("typical", "TC_NLDM_LIB_FILES")):
         done = subprocess.run(["make", "-s", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                                f"print-{variable}"], capture_output=True, text=True, env=env)
         if done.returncode:
@@ -327,15 +348,26 @@ def main(argv=None):
         logs = work / "logs" / "asap7" / "lovat" / "base"
         reports = work / "reports" / "asap7" / "lovat" / "base"
         figures["global_route_overflow"] = global_route_overflow(logs / "5_1_grt.log")
+        stages = stage_seconds(logs)
+        source = None
         if args.to == "finish":
             figures["route_violations"] = route_violations(reports / "5_route_drc.rpt")
+            before = cpu_seconds()
+            power, source = activity.logic_power(
+                work, results_folder(work), libraries, flow_home, env,
+                lambda script, text, extra: openroad(script, text, libraries, extra, log))
+            figures.update(power)
+            stages["logic power"] = cpu_seconds() - before
         if args.png:
             render(work, args.png, log)
-    except FlowError as error:
+    except (FlowError, activity.ActivityError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds() - started:.1f}")
         return 1
 
+    if source:
+        print(source)
+    print("CPU seconds by stage: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in stages.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")

@@ -1,7 +1,7 @@
 import pytest
 
 from flow.run import (FlowError, constraint_figures, design_figures, global_route_overflow, printed_variable,
-                      route_violations, slacks)
+                      route_violations, slacks, stage_seconds)
 
 REPORT = """\
 slack slow max 1.5e-10
@@ -66,8 +66,8 @@ def test_design_figures():
     assert figures["cells"] == 10412
     assert figures["area_um2"] == pytest.approx(1603)
     assert figures["utilization_pct"] == pytest.approx(52)
-    assert figures["power_slow_mw"] == pytest.approx(0.35)
-    assert figures["power_fast_mw"] == pytest.approx(0.70)
+    assert figures["vectorless_power_slow_mw"] == pytest.approx(0.35)
+    assert figures["vectorless_power_fast_mw"] == pytest.approx(0.70)
     assert figures["unconstrained_endpoints"] == 3
     assert design_figures(DESIGN.replace("Warning: There are 3 unconstrained endpoints.\n", ""))[
         "unconstrained_endpoints"] == 0
@@ -158,3 +158,14 @@ def test_constraints_missing_or_garbled_fails():
         constraint_figures("check done\n")
     with pytest.raises(FlowError, match="unparsed clock"):
         constraint_figures(CHECK.replace("pclk ports 1", "pclk ports one"))
+
+
+def test_stage_seconds(tmp_path):
+    end = "Elapsed time: 0:01.32[h:]min:sec. CPU time: user {user} sys {system} (99%). Peak memory: 97172KB.\n"
+    for name, user, system in (("1_1_yosys_canonicalize", 1.15, 0.17), ("1_2_yosys", 31.18, 0.79),
+                               ("5_1_grt", 177.73, 3.62), ("5_2_route", 1850.0, 29.0), ("6_report", 27.0, 1.0)):
+        (tmp_path / f"{name}.log").write_text("some lines\n" + end.format(user=user, system=system))
+    (tmp_path / "5_3_fillcell.log").write_text("a stage cut short\n")
+    found = stage_seconds(tmp_path)
+    assert found == pytest.approx({"synthesis": 33.29, "global routing": 181.35, "detailed routing": 1879.0,
+                                   "fill and final report": 28.0})

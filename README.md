@@ -25,7 +25,7 @@ Every analog block is a transistor subcircuit with its own bench, the logic is c
 | `mismatch` (`sim/mismatch.py`) | the TDC's zero with the divider's output stage over 20 fixed seeds of 10 mV threshold offsets | tt, ss, ff |
 | `ramp` (`model/ramp.py`, `doc/notes/model-ramp-measured.md`) | the model's ramp from -40 to 125 °C in 200 µs on block figures measured at -40, 25 and 125 °C at the bench's supply | tt, ss, ff at 0.665 and 0.735 V |
 | `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 53 cases, and the Icarus reset test | none |
-| `flow` (`flow/run.py`, `doc/flow.md`) | `lovat_top` through the stock OpenROAD flow to global routing, timed at the kit's slow and fast Liberty corners | none |
+| `flow` (`flow/run.py`, `doc/flow.md`) | `lovat_top` through the stock OpenROAD flow with detailed routing, timed at the kit's slow and fast Liberty corners, and the logic's power at tt from the loop's own switching in lock | none |
 
 Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints.
 
@@ -61,9 +61,19 @@ The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD,
 
 ### Logic layout
 
-`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`). The whole flow (`make flow` on commit 9c0aa2a) routed 11,962 cells in 1,537 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.691 ns at the slow corner and 0.880 ns at the fast one, and its worst hold slack 0.040 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. OpenSTA puts the logic at 30.8 mW at the slow corner and 47.0 mW at the fast one, but that is its vectorless estimate with default switching activity on every input, not the loop's own activity, so it is an upper figure and not the architecture's 0.5 mW budget checked. The run took 2,835 CPU-seconds on a shared machine. `doc/logic_layout.png` shows its routing layers.
+`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. The bench (`signoff sim signoff/lovat.toml flow` on commit 4ce2f55) routed 12,301 cells in 1,576 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.521 ns at the slow corner and 0.884 ns at the fast one, and its worst hold slack 0.042 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,444.1 CPU-seconds and 22 minutes 30 seconds of wall time on a shared machine, 1,870.3 of them in detailed routing and 160.7 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (47.8 CPU-seconds on a patched copy of commit 8a96d1b). `doc/logic_layout.png` shows the routing layers of an earlier whole flow (`make flow` on commit 9c0aa2a) and was not drawn again.
 
-CI's `flow` bench stops after global routing, because the router's first pass alone takes 550 to 600 CPU-seconds at any utilisation that we tried, so the routing row stays pending. On commit 51ac503 it gave 12,301 cells, setup slack 0.391 ns and hold slack 0.020 ns at worst over both corners, and took 410.9 CPU-seconds. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (47.8 CPU-seconds on a patched copy of commit 8a96d1b).
+### Power
+
+The specification's 32 mW at 4.0 GHz at tt holds the whole tile, analog and logic. The logic's own figure comes from the loop's switching in lock: the RTL loop around the block models on the blocks bench's tt file, locked at N = 16 after a track start, over four FD periods (5,120 reference cycles, each holding one FD window after 1,024 cycles of sleep), replayed on the routed netlist at gate level with every output equal to the RTL's, and read by OpenSTA with the typical Liberty and the routed parasitics (`doc/flow.md`, Logic power).
+
+| part | mW at tt | run |
+|---|---|---|
+| analog supply, every block on transistors, last reference period of the ten-cycle run | 6.70 | the loop bench in the clean-clone CI run of 88feded |
+| logic, from its own activity in lock | 0.754 | `signoff sim signoff/lovat.toml flow` on 4ce2f55 |
+| total | 7.45 | the two rows above |
+
+Sign-off adds the two in every run as the goal `total_power_mw`, which must stay within 32 mW. Of the logic's 0.754 mW, 0.355 are the clock network and 0.360 the flops, because 1,271 flops run at 250 MHz with no clock gating, so the logic misses the architecture's 0.5 mW allocation (the stretch row `logic_power`, pending as logic-power-budget). OpenSTA's vectorless estimate on the same layout, 24.0 mW at the slow corner and 36.7 mW at the fast one, puts its default activity on every input and clocks div_clk at its fastest. It says nothing about the loop's own activity and is printed only as a reference.
 
 ![Routed logic, layers M2 to M7](doc/logic_layout.png)
 
@@ -121,9 +131,9 @@ The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's
 
 ## Run time
 
-The budget is 75 minutes and 330 CPU-minutes on eight cores, the loop bench at most 95 CPU-minutes a corner, and the blocks and mismatch benches at most 25 together. On a two-core machine the loop bench's three corners alone would take about 105 minutes, so this budget holds on eight cores only.
+The budget is 85 minutes and 430 CPU-minutes on eight cores, the loop bench at most 95 CPU-minutes a corner, and the blocks and mismatch benches at most 25 together. On a two-core machine the loop bench's three corners alone would take about 105 minutes, so this budget holds on eight cores only.
 
-The clean-clone CI run of commit 88feded (`.ci/run` with an empty HOME, alone on an eight-core machine, timed by `/usr/bin/time`) took 57 minutes 36 seconds and 329.3 CPU-minutes (19,655.9 s user and 103.0 s system) and ended in SIGNOFF OPEN, so it fits both budgets, with under one CPU-minute to spare. Its spec check took 3,218 seconds and the faults check 207 seconds after it, and the unit tests (350 Python tests and 917 checks of the logic benches) ran beside the sign-off. Each bench printed its own `cpu_s`:
+The clean-clone CI run of commit 88feded (`.ci/run` with an empty HOME, alone on an eight-core machine, timed by `/usr/bin/time`) took 57 minutes 36 seconds and 329.3 CPU-minutes (19,655.9 s user and 103.0 s system) and ended in SIGNOFF OPEN, so it fits both budgets. The flow bench stopped after global routing then. Its spec check took 3,218 seconds and the faults check 207 seconds after it, and the unit tests (350 Python tests and 917 checks of the logic benches) ran beside the sign-off. Each bench printed its own `cpu_s`:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
@@ -133,9 +143,9 @@ The clean-clone CI run of commit 88feded (`.ci/run` with an empty HOME, alone on
 | `mismatch` | 217.7 | 242.8 | 188.8 |
 | `ramp` at 0.665 / 0.735 V | 382.7 / 397.2 | 367.9 / 378.3 | 408.7 / 423.2 |
 | `logic` (no corner) | 39.7 | | |
-| `flow` (no corner) | 392.6 | | |
+| `flow` (no corner), to global routing | 392.6 | | |
 
-The loop bench stays within its 95 CPU-minutes a corner and the blocks and mismatch benches within their 25 together. The CPU budget is met by a small margin, so a bench that grows by a minute or two takes the run over it. The model is built once for all the benches of a run (`model.run.shared_build`), and the logic bench's figure leaves out the build that another bench made.
+The loop bench stays within its 95 CPU-minutes a corner and the blocks and mismatch benches within their 25 together. The flow bench now runs the whole flow and the logic's power step: `signoff sim signoff/lovat.toml flow` on commit 4ce2f55 took 2,444.1 CPU-seconds, about 34 CPU-minutes more than the bench of 88feded, which puts a CI run near 364 CPU-minutes. signoff starts the flow last of its seventeen runs, about 20 minutes into CI by our estimate, and it should end before the loop benches, so the wall time should not grow (`doc/flow.md`, Run time). No CI run with the whole flow has been timed yet. The model is built once for all the benches of a run (`model.run.shared_build`), and the logic bench's figure leaves out the build that another bench made.
 
 ## Release run
 
@@ -161,7 +171,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | `make bench B=dco CORNER=ss` | one block bench at one corner |
 | `.venv/bin/python -m sim.deck tb/NAME.sp --crossing slow-cold` | one block bench at a crossing of the specification's ranges (slow-cold, fast-hot, slow-fast-rc, fast-slow-rc; `doc/crossings.md`) |
 | `make wireload` | the whole sign-off with every wire load doubled, outside CI (`doc/wire-load.md`) |
-| `make flow` | the logic through the whole OpenROAD flow with detailed routing, timed on the extracted layout, and `doc/logic_layout.png`, about 40 to 47 CPU-minutes; CI's `flow` bench stops after global routing (`doc/flow.md`) |
+| `make flow` | the logic through the whole OpenROAD flow with detailed routing, timed on the extracted layout, the logic's power at tt and `doc/logic_layout.png`, about 41 CPU-minutes; CI's `flow` bench runs the same without the picture (`doc/flow.md`) |
 
 `bash .ci/run` does all the set-up on a fresh machine (a Python venv with the pinned packages in `requirements.txt`) and then `make test`.
 
@@ -174,7 +184,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | tb/ | ngspice benches, one a block, and the loop decks |
 | rtl/ | the loop core, the APB register block, the reference watchdog and the top `lovat_top`, and the d_cosim wrapper with `build_cosim.sh` |
 | model/ | real-number models of the blocks around the logic's RTL, their runner, the logic and ramp benches, the loop's linear response and the jitter budget (`model/README.md`) |
-| flow/ | the logic's OpenROAD flow: the design configuration, the SDC and the script that runs the flow and times the result |
+| flow/ | the logic's OpenROAD flow: the design configuration, the SDC, the script that runs the flow and times the result, and the benches and flop models of its power step |
 | sim/ | the bench runner, the edge measurements, the blocks, closed-loop and mismatch benches |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | design notes, the design review, the logic and register documents, the blocks bench and jitter budget, and the plots |

@@ -124,7 +124,19 @@ Every register is 32 bits wide on APB at pclk. The bit-level map, reset values a
 Every figure above is from the clean-clone CI run of commit 88feded (.ci/run, which runs signoff run signoff/lovat.toml).
 <!-- end of figures table -->
 
-Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt is recorded in `doc/full-loop.md`. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. After every handover step a gear with its own gains (Kp x 2, Ki x 4) runs for 64 cycles while lock stays asserted. It peaks at 1.86 dB at most, but its bandwidth of 18.1 to 23.6 MHz stands open in `signoff/pending` (handover-gear-bandwidth). The flow rows come from CI's flow bench, which stops after global routing, so flow_routing has no figure there; the whole flow (`make flow` on commit 9c0aa2a, `doc/flow.md`) left 0 violations after detailed routing. A row that is not met stands in `signoff/pending` with its figure and reason.
+Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt is recorded in `doc/full-loop.md`. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. After every handover step a gear with its own gains (Kp x 2, Ki x 4) runs for 64 cycles while lock stays asserted. It peaks at 1.86 dB at most, but its bandwidth of 18.1 to 23.6 MHz stands open in `signoff/pending` (handover-gear-bandwidth). The flow rows come from CI's flow bench of that run, which stopped after global routing, so flow_routing has no figure there. The bench now runs the whole flow, and on commit 4ce2f55 (`signoff sim signoff/lovat.toml flow`) it left 0 violations after detailed routing, with 0.521 ns of setup slack and 0.019 ns of hold slack at worst (`doc/flow.md`). A row that is not met stands in `signoff/pending` with its figure and reason.
+
+## Power
+
+Power at 4.0 GHz (N = 16) in lock at tt:
+
+| part | mW | from |
+|---|---|---|
+| analog supply, every block on transistors | 6.70 | transistor loop, last reference period of the ten-cycle run (clean-clone CI run of 88feded) |
+| logic | 0.754 | the RTL loop's switching in lock over four FD periods, replayed on the routed netlist and read with the typical Liberty and the routed parasitics (`signoff sim signoff/lovat.toml flow` on 4ce2f55) |
+| total | 7.45 | the two rows above, against the specification's 32 mW |
+
+The logic's power is nearly all clocking (0.355 mW in the clock network and 0.360 mW in the flops), because its 1,271 flops run at 250 MHz with no clock gating. Sign-off adds the analog and logic figures of each run as the goal `total_power_mw` (`doc/flow.md`, Logic power).
 
 ## Doubled wire loads
 

@@ -1,6 +1,6 @@
 # Logic flow
 
-The logic, `lovat_top` and everything under it in `rtl/` except the co-simulation wrapper (`rtl/lovat_cosim.sv` and `rtl/cosim/`), goes through the stock OpenROAD-flow-scripts for ASAP7 in `$FLOW_HOME`. `flow/run.py` runs the flow's own make targets in a run folder under `build/`, with our design configuration `flow/config.mk` and constraints `flow/lovat_top.sdc`, and then times the result in OpenROAD at both corners. Nothing of the flow is copied into the repository.
+The logic, `lovat_top` and everything under it in `rtl/` except the co-simulation wrapper (`rtl/lovat_cosim.sv` and `rtl/cosim/`), goes through the stock OpenROAD-flow-scripts for ASAP7 in `$FLOW_HOME`. `flow/run.py` runs the flow's own make targets in a run folder under `build/`, with our design configuration `flow/config.mk` and constraints `flow/lovat_top.sdc`, then times the result in OpenROAD at both corners and takes the logic's power at the typical corner from its own switching in lock (see Logic power below). Nothing of the flow is copied into the repository.
 
 We use the kit's LVT cells (`ASAP7_USE_VT = LVT`). Yosys reads the SystemVerilog with its built-in `read_slang` and synthesises flat at the slow corner (`CORNER = WC`). From floorplan on, every repair sees both Liberty corners (`CORNERS = slow fast`), with 20 ps of hold margin and 10 ps of setup margin. The core is placed at 50% utilisation and the flow runs with two threads.
 
@@ -8,8 +8,9 @@ We use the kit's LVT cells (`ASAP7_USE_VT = LVT`). Yosys reads the SystemVerilog
 |---|---|---|---|
 | slow | the kit's SS NLDM tables (`WC_NLDM_LIB_FILES`) | 0.63 V | 100 °C |
 | fast | the kit's FF NLDM tables (`BC_NLDM_LIB_FILES`) | 0.77 V | 0 °C |
+| typical, power only | the kit's TT NLDM tables (`TC_NLDM_LIB_FILES`) | 0.70 V | 25 °C |
 
-These are the only corners that the kit's Liberty offers. Note that they lie outside the specification's 0.665 to 0.735 V on both sides, and that neither reaches -40 or 125 °C.
+These are the only corners that the kit's Liberty offers. Note that the slow and fast ones lie outside the specification's 0.665 to 0.735 V on both sides, and that none reaches -40 or 125 °C. The typical one is the specification's tt, at which the power is specified.
 
 One design variable differs from the platform's defaults. `ADDER_MAP_FILE` is left empty, so Yosys builds the adders itself instead of mapping them to the kit's full adders. With the ripple chains that the full adders give, the PI's path missed setup at the slow corner by 635 ps (`doc/notes/logic-flow-adders.md`).
 
@@ -40,12 +41,13 @@ The three clocks are asynchronous. We do not declare them with `set_clock_groups
 
 | command | what it runs | CPU |
 |---|---|---|
-| `.venv/bin/python -m flow.run --to grt` | synthesis to global routing, timed with wires estimated from the global routes; the sign-off bench `flow` | about 7 CPU-minutes |
-| `make flow` | the whole flow with detailed routing, timed on the extracted parasitics, and `doc/logic_layout.png` | about 38 CPU-minutes |
+| `.venv/bin/python -m flow.run --out build/flow-signoff` | the whole flow with detailed routing, timed on the extracted parasitics, and the logic's power at tt; the sign-off bench `flow` | about 41 CPU-minutes |
+| `make flow` | the same into `build/flow`, and `doc/logic_layout.png` | about 41 CPU-minutes |
+| `.venv/bin/python -m flow.run --to grt` | synthesis to global routing, timed with wires estimated from the global routes, for quick trials; no routing or power figure | about 7 CPU-minutes |
 
-The script empties its run folder (`build/flow` by default) unless `--report` asks it to time a finished folder again, and it prints every figure as "name = number". A failed make step, a missing result or report, or a figure that can't be read makes it exit non-zero. It stops before the flow's `make lvs`, which fails as installed, and says so in its output. The bench in CI runs to global routing because detailed routing alone costs more than the flow's share of CI (see Routing cost below). The routing row (`flow_routing`, violations after detailed routing) therefore gets no figure in CI and stays on the pending list with the figure of `make flow`.
+The script empties its run folder (`build/flow` by default) unless `--report` asks it to time a finished folder again, which also takes the power again. It prints every figure as "name = number", a line that names the activity behind the power, and the CPU seconds of each stage. A failed make step, a missing result or report, a figure that can't be read or a power step that fails any of its checks makes it exit non-zero. It stops before the flow's `make lvs`, which fails as installed, and says so in its output.
 
-The script checks the constraints as soon as synthesis is done, before anything is placed. OpenSTA reads the synthesised netlist with both Liberty corners and the SDC that the flow carries on (`1_synth.sdc`), lists the ports that each clock sits on and counts the unconstrained endpoints. A clock that is lost from the SDC only takes paths away, so slack can't show it. If any endpoint is unconstrained or any clock sits on no port, the script prints both counts and a plain message and stops with exit code 0. It then prints no slack and no routing figure, so the rows on slack and routing fail for want of a figure, along with `flow_unconstrained`. On a clean run the flow goes on, and the layout's own count of unconstrained endpoints is printed at the end.
+The script checks the constraints as soon as synthesis is done, before anything is placed. OpenSTA reads the synthesised netlist with both Liberty corners and the SDC that the flow carries on (`1_synth.sdc`), lists the ports that each clock sits on and counts the unconstrained endpoints. A clock that is lost from the SDC only takes paths away, so slack can't show it. If any endpoint is unconstrained or any clock sits on no port, the script prints both counts and a plain message and stops with exit code 0. It then prints no slack, routing or power figure, so the rows on them fail for want of a figure, along with `flow_unconstrained`. On a clean run the flow goes on, and the layout's own count of unconstrained endpoints is printed at the end.
 
 | figure | meaning |
 |---|---|
@@ -54,49 +56,85 @@ The script checks the constraints as soon as synthesis is done, before anything 
 | unconstrained_endpoints | timing endpoints with no clock and no declared delay, after synthesis if the check stops the flow and on the layout otherwise |
 | clocks_without_port | clocks of the SDC that sit on no port after synthesis (a virtual clock) |
 | global_route_overflow | overflow left by the global router |
-| route_violations | violations in the detailed router's report (whole flow only) |
+| route_violations | violations in the detailed router's report |
 | cells, area_um2, utilization_pct | standard cells other than fill, tap and decap cells, their area and the core utilisation |
-| power_slow_mw, power_fast_mw | OpenSTA's power at each corner with its default switching activity, an estimate |
+| logic_power_mw | the logic's power at tt in lock, from its own switching (Logic power below) |
+| logic_internal_mw, logic_switching_mw, logic_leakage_mw | its internal, switching and leakage parts |
+| logic_clock_mw, logic_sequential_mw, logic_combinational_mw | the same total by OpenSTA's groups: clock network, flops, other cells |
+| activity_pins, activity_annotated_pct | pins that need an activity, and the share of them that the window's SAIF annotated |
+| activity_window_us | length of the window in lock |
+| vectorless_power_slow_mw, vectorless_power_fast_mw | OpenSTA's vectorless estimate at the slow and fast corners, with its default activity on every input and the SDC's clocks (not the loop's activity) |
 | cpu_s | CPU seconds of every process that the script started |
+
+## Logic power
+
+The power is taken from the loop's own switching in lock, on the routed netlist with its extracted parasitics. It takes three steps.
+
+1. `flow/lovat_record_tb.sv` closes the loop around the logic's RTL with the block models of `model/` on `tests/cases/blocks_tt.params`, the blocks bench's parameter file at tt. It tracks from the codes for 4.0 GHz at N = 16 (band 0, tap 46, fine word 62) with Kp from `sim.loop` (7 x 2^0/16), as `model.run.preset_codes` gives them, and leaves every other register field at its reset value. The FD therefore sleeps 1,024 reference cycles between windows of 256, a period of 1,280 cycles. The bench waits for the lock pin, lets one more FD period pass, so that the acquisition gear is over and the FD is duty-cycled, and then takes a window of four FD periods (5,120 reference cycles, 20.48 µs). It writes every change at the logic's ports to a file, and the output words 1.3 ns after each reference edge. The window must hold lock with no slip and a phase error within 20 ps, at least three FD windows and no cycle in the acquisition or handover gear.
+2. `flow/lovat_replay_tb.sv` plays that file into the routed netlist (`6_final.v`) at gate level in Verilator. The combinational cells are the platform's own Verilog models under their LVT names, and the flops are `flow/cells.v`, which updates each flop with a nonblocking assignment so that the zero-delay clock tree can't race. Every sampled output word must equal the RTL's, and the rising edges of the three clocks in the window must match the recording. The replay writes SAIF from time 0 to the window's start and to its end, and the difference of the two files is the window's activity.
+3. OpenSTA reads the routed database with the typical Liberty, the routed SPEF and the window's SAIF. OpenSTA takes a clock net's activity from its clock, so the clocks are set to the periods that the window held: ref_clk and div_clk at 4.000 ns and pclk at 10.000 ns. The SDC's 1,075 ps for div_clk is its fastest at N = 12 and would more than triple the div_clk tree's power. The step fails if the file annotates under 95% of the pins that need an activity.
+
+The power step costs about 2.7 CPU-minutes, most of it the gate-level build. The APB bus is idle in the window with pclk running, as it is in lock. The replay has no delays, so glitches are not counted, and the window is one operating point (4.0 GHz, N = 16, tt, 25 °C).
+
+The replay runs on a recording, rather than the netlist inside the loop, because Verilator stops with an internal error when it traces the block models. The recording route also checks the routed netlist against the RTL cycle by cycle over the whole start-up and the window. The three faults that we met on the way are in `doc/notes/logic-power-replay.md`.
+
+`signoff sim signoff/lovat.toml flow` on commit 4ce2f55 gave these figures:
+
+| part | mW at tt |
+|---|---|
+| clock network | 0.355 |
+| flops | 0.360 |
+| other cells | 0.040 |
+| internal | 0.591 |
+| switching | 0.147 |
+| leakage | 0.017 |
+| total | 0.754 |
+
+All 42,922 pins that need an activity were annotated from the file, and all 8,555 sampled output words were equal. Nearly all of the power is clocking: 1,271 flops and their trees on ref_clk and div_clk at 250 MHz, with no clock gating. The architecture allows the logic 0.5 mW, so the stretch row `logic_power` misses and stands in `signoff/pending` (logic-power-budget). The specification's power row is the whole tile's: the goal `total_power_mw` adds the row `power` (the analog supply of the ten-cycle transistor run at tt) and `logic_power` in every sign-off run and holds the sum within 32 mW.
+
+OpenSTA's vectorless estimate on the same layout was 24.0 mW at the slow corner and 36.7 mW at the fast one. It puts its default activity on every input and clocks div_clk at 1,075 ps, and it is printed only as a reference (`vectorless_power_slow_mw`, `vectorless_power_fast_mw`).
 
 ## Results
 
-The flow skips the stock per-stage metric reports (`SKIP_REPORT_METRICS`), because the bench takes its figures from its own report script and the global router's log. With that setting (commit defb359), `signoff sim signoff/lovat.toml flow` printed the same figures as CI's run on f66a50e in 427.3 CPU-seconds against 522.0. The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on commit 51ac503, which has the registered lock pin, the reset synchronisers and the handover's landing rule). The whole-flow column is `make flow` on commit 9c0aa2a, which was not run again on that RTL, which has the standby state and the handover gear of the loop core, run on a machine shared with other runs (2,835 CPU-seconds and 58 minutes of wall time with two threads). An earlier whole flow on the RTL of commit c833402, before the standby state, routed 11,616 cells with 0 violations, 0.615 / 0.882 ns of setup slack and 0.041 / 0.019 ns of hold slack, in 2,281 CPU-seconds (1,792 of them in detailed routing).
+The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on commit 4ce2f55, on a machine shared with other runs, 22 minutes 30 seconds of wall time). The earlier column is CI's bench to global routing (`signoff sim signoff/lovat.toml flow` on commit 51ac503, the command of that time, `--to grt`).
 
-| figure | bench, to global routing | whole flow, routed and extracted |
+| figure | whole flow, routed and extracted (4ce2f55) | to global routing (51ac503) |
 |---|---|---|
-| worst setup slack, slow / fast (ns) | 0.391 / 0.868 | 0.691 / 0.880 |
-| worst hold slack, slow / fast (ns) | 0.044 / 0.020 | 0.040 / 0.019 |
+| worst setup slack, slow / fast (ns) | 0.521 / 0.884 | 0.391 / 0.868 |
+| worst hold slack, slow / fast (ns) | 0.042 / 0.019 | 0.044 / 0.020 |
 | unconstrained endpoints | 0 | 0 |
 | clocks on no port | 0 | 0 |
 | global-route overflow | 0 | 0 |
-| violations after detailed routing | not run | 0 |
-| cells | 12,301 | 11,962 |
-| area (um2) and utilisation | 1,576, 54% | 1,537, 54% |
-| power, slow / fast (mW, vectorless estimate) | 23.3 / 37.6 | 30.8 / 47.0 |
-| CPU seconds | 410.9 | 2,835 |
+| violations after detailed routing | 0 | not run |
+| cells | 12,301 | 12,301 |
+| area (um2) and utilisation | 1,576, 54% | 1,576, 54% |
+| logic power at tt (mW) | 0.754 | not taken |
+| CPU seconds | 2,444.1 | 410.9 |
 
-The setup path that binds at the slow corner is still the PI's fine word and sigma-delta residue, which the TDC decode reaches through the whole PI in one reference cycle. The same bench on an export of 1fa680d, before those three changes, gave 0.644 / 0.864 ns of setup slack, 0.045 / 0.022 ns of hold slack and 11,842 cells (`.venv/bin/python -m flow.run --out build/flow-grt --to grt`, 401.5 CPU-seconds). Timed by OpenSTA on the synthesised netlists alone, without wires, the path from the TDC decode to the fine word had 1,136 ps of slack on 1fa680d, 1,076 ps on 51ac503 with the handover of 1fa680d put back and 940 ps on 51ac503, so the handover's landing rule costs about 140 ps of it and the top's changes about 60, although the rule only adds a comparison to the handover's step signal. In the whole flow's layout the FD's Gray bits reached the ref_clk flops in 110 ps against their 1,075 ps. The fast corner's hold slack (0.019 ns, the release of a div_clk reset) sits near the 20 ps margin that the repair aims at. In the routed flow of commit c833402, the worst setup slack on div_clk was 0.696 ns at the slow corner, in the watchdog's run counter, and detailed routing took 1,792 CPU-seconds and global routing with its repair 206. `doc/logic_layout.png` is written by `make flow` and shows layers M2 to M7 of the routed GDS.
+The setup path that binds at the slow corner is still the PI's fine word and sigma-delta residue, which the TDC decode reaches through the whole PI in one reference cycle. The same bench on an export of 1fa680d, before the registered lock pin, the reset synchronisers and the handover's landing rule, gave 0.644 / 0.864 ns of setup slack at global routing, 0.045 / 0.022 ns of hold slack and 11,842 cells (`.venv/bin/python -m flow.run --out build/flow-grt --to grt`, 401.5 CPU-seconds). Timed by OpenSTA on the synthesised netlists alone, without wires, the path from the TDC decode to the fine word had 1,136 ps of slack on 1fa680d, 1,076 ps on 51ac503 with the handover of 1fa680d put back and 940 ps on 51ac503, so the handover's landing rule costs about 140 ps of it and the top's changes about 60, although the rule only adds a comparison to the handover's step signal. The fast corner's hold slack (0.019 ns, the release of a div_clk reset) sits near the 20 ps margin that the repair aims at. `doc/logic_layout.png` is written by `make flow` and shows layers M2 to M7 of the routed GDS; it was not drawn again from this run.
 
-The power is OpenSTA's vectorless figure with its default activity on every input, and the combinational logic carries nearly all of it. It is far above what the loop does in lock and is not held against the architecture's 0.5 mW for the logic.
+Nothing beyond the flow's own steps and the power step was run. LVS (`make lvs`) is not run because it fails as installed, the KLayout DRC deck was not run on the GDS, and the flow's own IR-drop analysis in its final report was not read.
 
-Nothing beyond the flow's own steps was run. LVS (`make lvs`) is not run because it fails as installed, the KLayout DRC deck was not run on the GDS, and the flow's own IR-drop analysis in its final report was not read.
+## Run time
 
-## Routing cost
+The sign-off bench ran the whole flow on commit 4ce2f55 in 2,444.1 CPU-seconds, by the script's own `cpu_s`. Its stages took these CPU seconds, from the stage logs:
 
-CI as a whole must stay within 330 CPU-minutes and 75 minutes on eight cores, and the flow's share is about 12 CPU-minutes. Detailed routing was the only stage far beyond it, so we tried the floorplan and the router's own settings on it, each once. Every run below was the stock flow of `flow/config.mk` with one thread (`NUM_CORES=1`) and the named variables overridden on make's command line, run to the `route` target in a scratch folder under `build/`, with the configuration and SDC of commit bcf85ed. The CPU seconds are those of the flow's own stage logs. Setup and hold are the flow's own worst figures after global routing, in ps.
+| stage | CPU-s |
+|---|---|
+| synthesis | 37.3 |
+| floorplan | 18.6 |
+| placement | 66.8 |
+| clock tree | 19.1 |
+| global routing | 185.5 |
+| detailed routing | 1,870.3 |
+| fill and final report | 39.4 |
+| logic power | 160.7 |
+| constraint check, timing report and make | 46.4 |
 
-| run | floorplan and router | before detailed routing (CPU-s) | its pin access | first pass (iteration 0) | end | setup / hold after global routing |
-|---|---|---|---|---|---|---|
-| whole flow of the first build | utilisation 50%, density 0.60 | 415 | 148 s | 546 s, 2,867 violations | 0 violations after iteration 5, 1,792 s in detailed routing | 490 / 21.1 |
-| u35 | utilisation 35%, density 0.45 | 362 | 127 s | stopped at 40% after 187 s of wall time, 453 violations | not run | 524 / 20.7 |
-| u25 | utilisation 25%, density 0.35 | 354 | 119 s | 601 s, 2,391 violations | stopped after iteration 1 (668 s, 212 violations), against 577 s and 201 at 50% | 496 / 20.4 |
-| u35, pin access reused | u35's global routes, `-no_pin_access` | 362 (u35's) | skipped | stopped at 60% after 308 s of wall time, 910 violations | not run | 524 / 20.7 |
+Detailed routing is three quarters of the whole. Its first pass routes every net and takes 550 to 600 CPU-seconds at any utilisation that we tried, and the passes after it clear the violations that it leaves (`doc/notes/logic-flow-routing-cost.md`). With two threads it took 16 minutes of wall time on a shared machine.
 
-A lower utilisation shortens placement and global routing a little, but it does not make the router's first pass any cheaper. The first pass routes every net whatever the density, and at 25% it took 601 CPU-seconds, 10% more than at 50%, and the second pass 668, 16% more. Reusing the access points that global routing already found (`-no_pin_access`) saves one pin-access pass of about 125 CPU-seconds and left the first pass at the same pace. The iteration settings were not worth a run, because `DETAILED_ROUTE_END_ITERATION` only caps the count and the router already stops when it reaches 0 violations. Before detailed routing the flow costs about 355 CPU-seconds, pin access about 120, the first pass 550 to 600, and fill, extraction and our timing about 70. The whole flow therefore needs at least 1,100 CPU-seconds (18 CPU-minutes) however the floorplan is set, even in the best case where the first pass left no violation. That is well above the 12 to 15 CPU-minutes that CI can give it, so the CI bench stays at global routing.
-
-The routing layers were not tried and stay at M2 to M7. M8 and M9 carry no resistance in the kit, which stops the flow's own drop analysis, and taking a layer away would leave the first pass less room.
+The architecture now gives CI 430 CPU-minutes and 85 minutes on eight cores (Simulation time). The clean-clone CI run of 88feded took 329.3 CPU-minutes with the bench at global routing (392.6 CPU-seconds), so the whole flow and the power step add about 34 CPU-minutes, which puts a run near 364. signoff starts the runs of its benches in the order of the first row that needs each, and the locked rows come first, so the flow is the last of seventeen runs and starts when the ninth of the sixteen before it has ended. From the benches' CPU seconds in the run of 88feded we expect that about 20 minutes into CI. The project can't move it ahead without reordering the locked rows. The loop benches set the wall time at about an hour, so a flow of 22 to 30 minutes that starts then should end before them. The bench's limit is 70 minutes, to leave margin on a loaded machine.
 
 ## Planted fault
 
-`tests/faults/flow_div_clock_port.patch` declares div_clk on a misspelled port, `div_clock`. OpenSTA warns and makes div_clk a virtual clock, so the SDC still reads and every crossing constraint still names a clock, but the FD's Gray counter and the watchdog's div_clk side have no clock at all. Their paths vanish, so slack can only look better, and the project row `flow_unconstrained` (no unconstrained endpoint) catches it instead. The constraint check after synthesis finds it, so the fault's rerun costs only synthesis and the check. On a patched copy of the tree, the bench's command (`flow/run.py --out build/flow-grt --to grt`, commit 8a96d1b) printed `unconstrained_endpoints = 36` and `clocks_without_port = 1` and stopped after 47.8 CPU-seconds, against 415 CPU-seconds when the same fault ran to global routing.
+`tests/faults/flow_div_clock_port.patch` declares div_clk on a misspelled port, `div_clock`. OpenSTA warns and makes div_clk a virtual clock, so the SDC still reads and every crossing constraint still names a clock, but the FD's Gray counter and the watchdog's div_clk side have no clock at all. Their paths vanish, so slack can only look better, and the project row `flow_unconstrained` (no unconstrained endpoint) catches it instead. The constraint check after synthesis finds it, so the fault's rerun costs only synthesis and the check. On a patched copy of the tree, the bench's command (`flow/run.py --out build/flow-grt --to grt`, commit 8a96d1b) printed `unconstrained_endpoints = 36` and `clocks_without_port = 1` and stopped after 47.8 CPU-seconds, against 415 CPU-seconds when the same fault ran to global routing. The check runs before placement whatever the last stage, so the present bench stops at the same point, but the fault has not been rerun with its command.

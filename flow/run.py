@@ -331,7 +331,7 @@ def main(argv=None):
             for name, value in constraints.items():
                 print(f"{name} = {value}")
             print("flow stopped after synthesis on its constraints (clocks on no port: "
-                  f"{' '.join(portless) or 'none'}), so no slack or routing figure is given")
+                  f"{' '.join(portless) or 'none'}), so no slack, routing or power figure is given")
             print(f"cpu_s = {cpu_seconds() - started:.1f}")
             return 0
 

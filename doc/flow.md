@@ -137,4 +137,4 @@ The architecture now gives CI 430 CPU-minutes and 85 minutes on eight cores (Sim
 
 ## Planted fault
 
-`tests/faults/flow_div_clock_port.patch` declares div_clk on a misspelled port, `div_clock`. OpenSTA warns and makes div_clk a virtual clock, so the SDC still reads and every crossing constraint still names a clock, but the FD's Gray counter and the watchdog's div_clk side have no clock at all. Their paths vanish, so slack can only look better, and the project row `flow_unconstrained` (no unconstrained endpoint) catches it instead. The constraint check after synthesis finds it, so the fault's rerun costs only synthesis and the check. On a patched copy of the tree, the bench's command (`flow/run.py --out build/flow-grt --to grt`, commit 8a96d1b) printed `unconstrained_endpoints = 36` and `clocks_without_port = 1` and stopped after 47.8 CPU-seconds, against 415 CPU-seconds when the same fault ran to global routing. The check runs before placement whatever the last stage, so the present bench stops at the same point, but the fault has not been rerun with its command.
+`tests/faults/flow_div_clock_port.patch` declares div_clk on a misspelled port, `div_clock`. OpenSTA warns and makes div_clk a virtual clock, so the SDC still reads and every crossing constraint still names a clock, but the FD's Gray counter and the watchdog's div_clk side have no clock at all. Their paths vanish, so slack can only look better, and the project row `flow_unconstrained` (no unconstrained endpoint) catches it instead. The constraint check after synthesis finds it, so the fault's rerun costs only synthesis and the check. On a patched copy of commit 4acd0e8, the bench's command (`.venv/bin/python -m flow.run --out build/flow-signoff`) printed `unconstrained_endpoints = 36` and `clocks_without_port = 1` and stopped after 49.3 CPU-seconds, against about 41 CPU-minutes for the whole flow. The bench to global routing stopped at the same point on 8a96d1b, after 47.8 CPU-seconds.

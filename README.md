@@ -61,7 +61,7 @@ The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD,
 
 ### Logic layout
 
-`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. The bench (`signoff sim signoff/lovat.toml flow` on commit 4ce2f55) routed 12,301 cells in 1,576 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.521 ns at the slow corner and 0.884 ns at the fast one, and its worst hold slack 0.042 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,444.1 CPU-seconds and 22 minutes 30 seconds of wall time on a shared machine, 1,870.3 of them in detailed routing and 160.7 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (47.8 CPU-seconds on a patched copy of commit 8a96d1b). `doc/logic_layout.png` shows the routing layers of this layout, drawn from the bench's run folder by the same script (`.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`, which also times it and takes its power again).
+`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. The bench (`signoff sim signoff/lovat.toml flow` on commit 4ce2f55) routed 12,301 cells in 1,576 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.521 ns at the slow corner and 0.884 ns at the fast one, and its worst hold slack 0.042 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,444.1 CPU-seconds and 22 minutes 30 seconds of wall time on a shared machine, 1,870.3 of them in detailed routing and 160.7 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (49.3 CPU-seconds on a patched copy of commit 4acd0e8). `doc/logic_layout.png` shows the routing layers of this layout, drawn from the bench's run folder by the same script (`.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`, which also times it and takes its power again).
 
 ### Power
 

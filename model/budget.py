@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import edges, spice, tuning
+from sim import edges, parameters, spice, tuning
 
+from . import loop as closed_loop
 from . import response
 
 TARGET = 4.0e9
@@ -386,8 +387,6 @@ def plot(point, result, target, command):
 
 
 def main(argv=None):
-    from sim import loop as closed_loop
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--out", default=None)
@@ -398,7 +397,7 @@ def main(argv=None):
     started = tuning.cpu_seconds()
     try:
         codes = tuning.tune(point, folder / "tune", TARGET)
-        step = closed_loop.tdc_step(point, folder / "tdc")
+        step = parameters.tdc_step(point, folder / "tdc")
         mantissa, shift, _ = closed_loop.proportional_gain(step, codes["gain"], TARGET)
         # the fine gates' RC follows the corner's resistors and capacitors
         measured = response.Loop(f_out=TARGET, ndiv=closed_loop.N, dco_gain=abs(codes["gain"]), tdc_step=step,

@@ -27,7 +27,7 @@ ROUND = {"corner": "round", "vdd": 0.7, "temp_c": 25, "f_ref": 250e6, "ladder_v0
 # cold than hot, as the review's ratio finding has it
 RAMP = {-40: (1.04, 1.3), 25: (1.0, 1.0), 125: (0.95, 0.77)}
 
-# Register values for a cold start at N = 16 (Kp from sim.loop.proportional_gain for these blocks)
+# Register values for a cold start at N = 16 (Kp from model.loop.proportional_gain for these blocks)
 REGISTERS = {"ndiv": N, "band": 1, "tap": 100, "fine": 64, "kp_mant": 3, "kp_shift": 2, "norm": 64, "window_low": 32,
              "window_high": 95, "ratio_up": 37, "ratio_down": 37, "bypass_cycles": 64, "fd_log2m": 8, "fd_log2m_long": 11,
              "fd_deadzone": 2, "lock_window": 3, "lock_count": 32, "fd_outer": 8, "fd_sleep": 64, "slip_limit": 2,

@@ -15,10 +15,10 @@ import os
 import sys
 from pathlib import Path
 
-from sim import blocks, edges, loop, parameters, spice
+from sim import blocks, edges, parameters, spice
 from sim.tuning import cpu_seconds, parallel
 
-from . import params, run
+from . import loop, params, run
 from .logic_bench import COLD_LOCK_US, REGISTERS
 from .run import N, ROOT, ModelError, shared_build, simulate
 

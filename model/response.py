@@ -16,6 +16,10 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
+from sim import spice
+
+from .loop import F_REF
+
 
 @dataclass
 class Loop:
@@ -151,12 +155,38 @@ def preset_worst(loop, gear):
 
 
 def corner_loop(table):
-    """The loop at 16 x f_ref on a parameter file, with Kp as sim.loop chooses it."""
+    """The loop at 16 x f_ref on a parameter file, with Kp as model.loop chooses it."""
     from . import run
 
     _, gain, (mantissa, shift) = run.preset_codes(table)
     return Loop(f_ref=table["f_ref"], ndiv=run.N, f_out=run.N * table["f_ref"], dco_gain=abs(gain),
                 tdc_step=table["tdc_step"], kp=mantissa * 2 ** shift / 16, fine_tau=table["dco_fine_tau"])
+
+
+# lovat_cal's gain step: DRIVE TDC LSBs on the proportional path at unit norm (64), the cycles that the phase takes
+# to cross SPAN LSBs, and norm = cycles x 64 x GAIN_TARGET x DRIVE / SPAN / 256 if it falls in NORM_MIN to NORM_MAX
+GAIN_TARGET, DRIVE, SPAN, NORM_MIN, NORM_MAX, UNIT_NORM = 28, 4, 32, 24, 192, 64
+
+
+def logic_norm(unit_gain):
+    """The norm that lovat_cal's gain step sets for a loop gain unit_gain a reference cycle at unit norm, and
+    whether the step succeeds (otherwise the preset 64 stays)."""
+    if unit_gain <= 0:
+        raise spice.SimError("the loop gain at unit norm must be positive")
+    cycles = int(SPAN / (DRIVE * unit_gain))
+    norm = cycles * (UNIT_NORM * GAIN_TARGET * DRIVE // SPAN) >> 8
+    if cycles >= 1023 or not NORM_MIN <= norm <= NORM_MAX:
+        return UNIT_NORM, False
+    return norm, True
+
+
+def loop_at(ndiv, gain, frequency, step, tau, mantissa, shift):
+    """The loop's linear response at N with the DCO gain measured at frequency, normalised as the logic would."""
+    unit = Loop(f_ref=F_REF, ndiv=ndiv, f_out=ndiv * F_REF, dco_gain=abs(gain) * ndiv * F_REF / frequency,
+                tdc_step=step, kp=mantissa * 2 ** shift / 16, fine_tau=tau)
+    norm, measured = logic_norm(unit.gain)
+    unit.kp *= norm / UNIT_NORM
+    return unit, norm, measured
 
 
 # Handover gears to compare, Kp and Ki as multiples of the tracking gains, judged at the ends of the norm's spread
@@ -182,13 +212,11 @@ def blocks_kp(text):
 def normalised_loop(table, kp):
     """The loop at 16 x f_ref on a parameter file with Kp (mantissa, shift) and the norm that the gain step sets,
     as the blocks bench builds it for its bandwidth and peaking rows."""
-    from sim import blocks
-
     from . import run
 
     _, gain, (mantissa, shift) = run.preset_codes(table, kp=kp)
     frequency = table["f_ref"] * run.N
-    loop, _, measured = blocks.loop_at(run.N, gain, frequency, table["tdc_step"], table["dco_fine_tau"], mantissa, shift)
+    loop, _, measured = loop_at(run.N, gain, frequency, table["tdc_step"], table["dco_fine_tau"], mantissa, shift)
     if not measured:
         raise ValueError("the gain step would leave the norm at its preset on this file")
     return loop

@@ -14,10 +14,10 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import edges, loop
+from sim import edges
 from sim.tuning import cpu_seconds
 
-from . import params
+from . import loop, params
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -162,7 +162,7 @@ def lock_figures(times, errors, start, window=LOCK_WINDOW, by=LOCK_BY):
 
 
 def preset_codes(table, codes=None, kp=None):
-    """Codes for 16 x f_ref, the fine gain there (Hz a fine LSB, signed) and Kp (mantissa, shift) from sim.loop."""
+    """Codes for 16 x f_ref, the fine gain there (Hz a fine LSB, signed) and Kp (mantissa, shift) from model.loop."""
     target = N * table["f_ref"]
     band, tap, fine = codes or params.codes(table, target)
     gain = params.frequency(table, band, tap, fine) * table["dco_fine_rel"]
@@ -181,7 +181,7 @@ def offset_table(table, share):
 
 def phase_step(files, out, codes=None, kp=None, binary=None):
     """The 60 ps phase step from lock at N = 16. codes (band, tap, fine) default to those for 16 x f_ref, and kp
-    (mantissa, shift) to sim.loop's choice for them. Errors are t_div - t_ref, one a reference cycle from the step."""
+    (mantissa, shift) to model.loop's choice for them. Errors are t_div - t_ref, one a reference cycle from the step."""
     table = params.read_all(files)[0]
     (band, tap, fine), gain, (mantissa, shift) = preset_codes(table, codes, kp)
     binary = binary or shared_build()[0]

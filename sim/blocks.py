@@ -34,10 +34,6 @@ CARRY_STATIC, CARRY_CYCLES, CARRY_CORNERS = 6e-9, 8, ("tt", "ss")
 # ngspice runs at once from the bench's parts side by side
 RUNS_AT_ONCE = 4
 
-# lovat_cal's gain step: DRIVE TDC LSBs on the proportional path at unit norm (64), the cycles that the phase takes
-# to cross SPAN LSBs, and norm = cycles x 64 x GAIN_TARGET x DRIVE / SPAN / 256 if it falls in NORM_MIN to NORM_MAX
-GAIN_TARGET, DRIVE, SPAN, NORM_MIN, NORM_MAX, UNIT_NORM = 28, 4, 32, 24, 192, 64
-
 
 def overlap(low_word, high_word, next_low_word, next_high_word):
     """Overlap of coarse code k and k+1 as a share of code k's fine range.
@@ -77,27 +73,6 @@ def fine_word(target, fastest, slowest):
     if not slowest < fastest:
         raise spice.SimError("the fine word does not lower the frequency")
     return int(np.clip(round(127 * (fastest - target) / (fastest - slowest)), 0, 127))
-
-
-def logic_norm(unit_gain):
-    """The norm that lovat_cal's gain step sets for a loop gain unit_gain a reference cycle at unit norm, and
-    whether the step succeeds (otherwise the preset 64 stays)."""
-    if unit_gain <= 0:
-        raise spice.SimError("the loop gain at unit norm must be positive")
-    cycles = int(SPAN / (DRIVE * unit_gain))
-    norm = cycles * (UNIT_NORM * GAIN_TARGET * DRIVE // SPAN) >> 8
-    if cycles >= 1023 or not NORM_MIN <= norm <= NORM_MAX:
-        return UNIT_NORM, False
-    return norm, True
-
-
-def loop_at(ndiv, gain, frequency, step, tau, mantissa, shift):
-    """The loop's linear response at N with the DCO gain measured at frequency, normalised as the logic would."""
-    unit = response.Loop(f_ref=F_REF, ndiv=ndiv, f_out=ndiv * F_REF, dco_gain=abs(gain) * ndiv * F_REF / frequency,
-                         tdc_step=step, kp=mantissa * 2 ** shift / 16, fine_tau=tau)
-    norm, measured = logic_norm(unit.gain)
-    unit.kp *= norm / UNIT_NORM
-    return unit, norm, measured
 
 
 def step_error(model_errors, predicted, step):
@@ -568,7 +543,7 @@ def loop_model(tuned, exact, lag, tdc_found):
     for band, points in tuned["curves"].items():
         fits |= dict(zip((f"dco_b{band}_a{order}" for order in range(3)), parameters.band_curve(points)))
     mantissa, shift, _ = loop.proportional_gain(tdc["tdc_step"], tuned["gains"][16]["gain"], HIGH)
-    loops = {ndiv: loop_at(ndiv, one["gain"], one["f"], tdc["tdc_step"], lag["tau"], mantissa, shift)
+    loops = {ndiv: response.loop_at(ndiv, one["gain"], one["f"], tdc["tdc_step"], lag["tau"], mantissa, shift)
              for ndiv, one in tuned["gains"].items()}
     rows = {ndiv: (response.bandwidth(model), response.peaking_db(model)) for ndiv, (model, _, _) in loops.items()}
     band = exact[16]["band"]

@@ -22,21 +22,17 @@ from pathlib import Path
 import numpy as np
 
 from model import match, params, run
+from model.loop import F_REF, LATENCY, N, proportional_gain
 
 from . import cosim, edges, mismatch, parameters, spice, tuning
 
-N = 16
-F_REF = 250e6
 T_REF = 1 / F_REF
 TARGET = N * F_REF
 PHASE_STEP = 60e-12
 LOCK_WINDOW = 20e-12
 LOCK_BY = 160e-9
-LOOP_GAIN = 0.11
 # The TDC's flops stop ngspice at their first edge with a largest step of 3 ps or more.
 TSTEP = f"{tuning.LOOP_STEP * 1e12:g}p"
-# The logic takes two reference cycles from a TDC sample to the fine word that it sets.
-LATENCY = 2
 # Where the transistor run starts the divided clock against the reference, inside the lock window.
 START_ERROR = 16e-12
 TRANSISTOR_CYCLES = 10
@@ -74,25 +70,6 @@ def run_cost(log, simulated):
     return cost
 
 
-# The line's step comes from the bench's first run, with div_clk earliest. Two more offsets keep its fit of the codes
-# fed, and a 2 ps largest step, as in the blocks bench, costs a third of the whole bench.
-TDC_CUT = [(".tran 1p 660p 0 1p uic", ".tran 1p 660p 0 2p uic"),
-           ("foreach planned -160p -40p -12p 8p 30p 160p", "foreach planned -160p -12p 8p")]
-
-
-def tdc_run(point, folder):
-    """The TDC bench's figures: the step for Kp, and the step, code step and zero for the model."""
-    with tuning.SLOTS:
-        found = parameters.short_run(point, folder, "tdc.sp", TDC_CUT)
-    if "step_ps" not in found or not 0 < found["step_ps"] < 50:
-        raise spice.SimError("the TDC bench gave no usable step_ps")
-    return found
-
-
-def tdc_step(point, folder):
-    return tdc_run(point, folder)["step_ps"] * 1e-12
-
-
 # The fine word steps to 0 and back at the preset codes, as in the blocks bench, and each direction's lag is timed.
 LAG_SWITCH, LAG_STOP = 4e-9, 12e-9
 
@@ -114,15 +91,6 @@ def fine_lag(point, folder, tuned):
         rising = edges.crossings(one["times"], one["clock"], point.vdd / 2)
         lags.append(parameters.fine_lag(rising[rising >= tuning.TUNE_START], switched[0])[0])
     return float(np.mean(lags)), lags
-
-
-def proportional_gain(step, gain, frequency):
-    """Kp as a mantissa and shift, Kp = mantissa x 2^shift / 16 fine LSBs per TDC LSB, nearest to the loop gain."""
-    per_lsb = N * abs(gain) / frequency ** 2
-    wanted = LOOP_GAIN * step / per_lsb
-    choices = [(mantissa, shift) for mantissa in range(1, 8) for shift in range(8)]
-    mantissa, shift = min(choices, key=lambda pair: abs(math.log(pair[0] * 2 ** pair[1] / 16 / wanted)))
-    return mantissa, shift, wanted
 
 
 def proportional_in_force(mantissa, shift, cycles):
@@ -382,7 +350,7 @@ def main(argv=None):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            stepping = pool.submit(tdc_run, point, folder / "tdc")
+            stepping = pool.submit(parameters.tdc_run, point, folder / "tdc")
             tuned = tuning.tune(point, folder / "tune", TARGET, loaded=True)
             tdc = stepping.result()
         step = tdc["step_ps"] * 1e-12

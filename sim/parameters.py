@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import edges, spice
+from . import edges, spice, tuning
 
 KEYS = ("corner", "vdd", "temp_c", "f_ref", "ladder_v0", "ladder_v_step", "ladder_tau", "ladder_drift_v",
         "ladder_release_v", "ldo_offset", "ldo_tau") + tuple(f"dco_b{band}_a{order}" for band in range(4) for order in range(3)) + (
@@ -54,6 +54,11 @@ LDO_STEP_CUT = [("foreach tap 0 64 127", "foreach tap 64"), (("  reset\n\n* smal
 # The TDC's line step from the run with div_clk earliest, and its zero from two phases inside the range
 TDC_RAMP_CUT = [(".tran 1p 660p 0 1p uic", ".tran 1p 660p 0 2p uic"),
                 ("foreach planned -160p -40p -12p 8p 30p 160p", "foreach planned -160p -12p 8p")]
+# The loop bench's TDC run, which the jitter estimate takes too. The line's step comes from the bench's first run,
+# with div_clk earliest. Two more offsets keep its fit of the codes fed, and a 2 ps largest step, as in the blocks
+# bench, costs a third of the whole bench.
+TDC_STEP_CUT = [(".tran 1p 660p 0 1p uic", ".tran 1p 660p 0 2p uic"),
+                ("foreach planned -160p -40p -12p 8p 30p 160p", "foreach planned -160p -12p 8p")]
 
 
 def divider_speed_cut(start):
@@ -85,6 +90,19 @@ def short_run(point, folder, deck, changes, minutes=20):
     text = spice.edited((spice.ROOT / "tb" / deck).read_text(), changes)
     (folder / deck).write_text(text)
     return spice.values(spice.run(folder / deck, folder, minutes=minutes))
+
+
+def tdc_run(point, folder):
+    """The TDC bench's figures: the step for Kp, and the step, code step and zero for the model."""
+    with tuning.SLOTS:
+        found = short_run(point, folder, "tdc.sp", TDC_STEP_CUT)
+    if "step_ps" not in found or not 0 < found["step_ps"] < 50:
+        raise spice.SimError("the TDC bench gave no usable step_ps")
+    return found
+
+
+def tdc_step(point, folder):
+    return tdc_run(point, folder)["step_ps"] * 1e-12
 
 
 def need(found, names, deck):

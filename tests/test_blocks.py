@@ -1,4 +1,3 @@
-import re
 import threading
 
 import numpy as np
@@ -56,23 +55,6 @@ def test_fine_word_between_the_ends():
         blocks.fine_word(4.0e9, 3.95e9, 4.05e9)
 
 
-def test_logic_norm_brings_the_gain_to_its_target():
-    # at unit norm a gain of 0.055 ramps 32 LSBs in 145 cycles, and 145 x 224 / 256 = 126
-    norm, measured = blocks.logic_norm(0.055)
-    assert measured and norm == 126
-    assert 0.9 * 28 / 256 < 0.055 * norm / 64 < 1.1 * 28 / 256
-    assert blocks.logic_norm(0.22)[0] == pytest.approx(norm / 4, abs=1)
-    assert blocks.logic_norm(0.9) == (64, False)
-    with pytest.raises(spice.SimError):
-        blocks.logic_norm(-0.1)
-
-
-def test_loop_at_normalises_each_n_to_the_same_gain():
-    gains = [blocks.loop_at(n, 0.8e6 * (1 + (16 - n) * 0.1), n * 250e6, 5.3e-12, 0.84e-9, 3, 2)[0].gain for n in (12, 16)]
-    assert gains[0] == pytest.approx(gains[1], rel=0.1)
-    assert gains[0] == pytest.approx(28 / 256, rel=0.1)
-
-
 def test_predicted_step_of_a_proportional_loop_has_its_closed_form():
     loop = response.Loop(kp=1.0, ki_ratio=0.0, latency=0, fine_tau=0.0, ndiv=16, f_out=4e9, tdc_step=1e-12,
                          dco_gain=0.2 * 4e9 ** 2 * 1e-12 / 16)
@@ -95,17 +77,6 @@ def test_step_error_in_both_orders_and_on_a_short_record():
         blocks.step_error(model[:3], prediction, 60e-12)
     with pytest.raises(edges.MeasureError):
         blocks.step_error(model + [float("nan")], prediction + [0.0], 60e-12)
-
-
-def test_norm_constants_follow_lovat_cal():
-    source = spice.ROOT / "rtl" / "lovat_cal.sv"
-    if not source.exists():
-        pytest.skip("rtl/lovat_cal.sv is not in this tree")
-    text = source.read_text()
-    for name, value in (("GAIN_TARGET", blocks.GAIN_TARGET), ("DRIVE", blocks.DRIVE), ("SPAN", blocks.SPAN),
-                        ("NORM_MIN", blocks.NORM_MIN), ("NORM_MAX", blocks.NORM_MAX)):
-        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        assert match and int(match.group(1)) == value, name
 
 
 def test_band_choice_is_the_band_sar_on_its_probes():

@@ -1,9 +1,11 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
 from model import response
+from sim import spice
 
 
 def first_order(gain):
@@ -149,3 +151,31 @@ def test_preload_peak_scales_with_the_offset_and_the_gear_helps():
     assert response.preload_peak(loop, (2, 4)) < 0.7 * alone
     # a preload that leaves the word low runs the phase the other way, with the same size
     assert response.preload_peak(loop, None, offset=-6) == pytest.approx(alone)
+
+
+def test_logic_norm_brings_the_gain_to_its_target():
+    # at unit norm a gain of 0.055 ramps 32 LSBs in 145 cycles, and 145 x 224 / 256 = 126
+    norm, measured = response.logic_norm(0.055)
+    assert measured and norm == 126
+    assert 0.9 * 28 / 256 < 0.055 * norm / 64 < 1.1 * 28 / 256
+    assert response.logic_norm(0.22)[0] == pytest.approx(norm / 4, abs=1)
+    assert response.logic_norm(0.9) == (64, False)
+    with pytest.raises(spice.SimError):
+        response.logic_norm(-0.1)
+
+
+def test_loop_at_normalises_each_n_to_the_same_gain():
+    gains = [response.loop_at(n, 0.8e6 * (1 + (16 - n) * 0.1), n * 250e6, 5.3e-12, 0.84e-9, 3, 2)[0].gain for n in (12, 16)]
+    assert gains[0] == pytest.approx(gains[1], rel=0.1)
+    assert gains[0] == pytest.approx(28 / 256, rel=0.1)
+
+
+def test_norm_constants_follow_lovat_cal():
+    source = spice.ROOT / "rtl" / "lovat_cal.sv"
+    if not source.exists():
+        pytest.skip("rtl/lovat_cal.sv is not in this tree")
+    text = source.read_text()
+    for name, value in (("GAIN_TARGET", response.GAIN_TARGET), ("DRIVE", response.DRIVE), ("SPAN", response.SPAN),
+                        ("NORM_MIN", response.NORM_MIN), ("NORM_MAX", response.NORM_MAX)):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        assert match and int(match.group(1)) == value, name

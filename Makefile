@@ -50,15 +50,15 @@ wireload: venv cosim kit
 
 # closed loop at one corner: presets searched on transistors, then the settling run and the ten-cycle transistor run
 lock: venv cosim kit
-	$(PYTHON) -m sim.loop --corner $(CORNER)
+	$(PYTHON) -m bench.loop --corner $(CORNER)
 
 # the whole loop on transistors for 250 ns at tt, about 3 CPU-hours; not in CI (doc/full-loop.md)
 full-loop: venv cosim kit
-	$(PYTHON) -m sim.loop --corner tt --full --out build/loop/full-tt
+	$(PYTHON) -m bench.loop --corner tt --full --out build/loop/full-tt
 
 # the sign-off blocks bench at one corner
 blocks: venv kit
-	$(PYTHON) -m sim.blocks --corner $(CORNER)
+	$(PYTHON) -m bench.blocks --corner $(CORNER)
 
 # one block bench at one corner: make bench B=dco CORNER=ss
 bench: venv kit
@@ -67,8 +67,8 @@ bench: venv kit
 # the divider's N = 16 count at the fast-hot crossing, over the DCO's range and over the swallow band above it, about
 # 1,200 CPU-s; not in CI (doc/crossings.md)
 div-sweep: venv kit
-	$(PYTHON) -m sim.div_sweep --crossing fast-hot --start 4 --stop 9.8 --step 1.8 --divisors 16 --out build/runs/cross/div-sweep-fast-hot
-	$(PYTHON) -m sim.div_sweep --crossing fast-hot --start 11 --stop 13.2 --step 1 --divisors 16 --out build/runs/cross/div-band-fast-hot
+	$(PYTHON) -m bench.div_sweep --crossing fast-hot --start 4 --stop 9.8 --step 1.8 --divisors 16 --out build/runs/cross/div-sweep-fast-hot
+	$(PYTHON) -m bench.div_sweep --crossing fast-hot --start 11 --stop 13.2 --step 1 --divisors 16 --out build/runs/cross/div-band-fast-hot
 
 # the logic through the OpenROAD flow to the routed layout, with its timing, its power at tt and the layout picture
 # (doc/flow.md)

@@ -15,7 +15,8 @@ import os
 import sys
 from pathlib import Path
 
-from sim import blocks, edges, parameters, spice
+from bench import blocks
+from sim import edges, parameters, spice
 from sim.tuning import cpu_seconds, parallel
 
 from . import loop, params, run

@@ -258,7 +258,7 @@ def write(path, values):
     unknown = [key for key in values if key not in KEYS]
     if missing or unknown:
         raise spice.SimError(f"parameter file: missing {missing}, unknown {unknown}")
-    lines = ["# lovat model parameters, measured on transistors by sim/blocks.py"]
+    lines = ["# lovat model parameters, measured on transistors by bench/blocks.py"]
     for key in KEYS:
         value = values[key]
         if key == "corner":

@@ -3,8 +3,9 @@ import threading
 import numpy as np
 import pytest
 
+from bench import blocks
 from model import response
-from sim import blocks, edges, spice, tuning
+from sim import edges, spice, tuning
 
 
 def test_overlap_known_answer():

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sim import carry, edges
+from bench import carry
+from sim import edges
 
 STATIC, CYCLES = 8e-9, 6
 

@@ -78,7 +78,7 @@ def test_logic_drives_its_reset_levels_before_the_first_clock(tmp_path):
     """With the reset held low from time 0 and the first reference edge at 2 ns, every driven line at 1 ns must stand
     at the logic's reset level. Before the library was built with --x-initial-edge, the bypass stayed low until the
     first reference edge, because the logic's flops never saw the reset."""
-    from sim import loop
+    from bench import loop
 
     if not cosim.LIBRARY.exists():
         pytest.fail(f"{cosim.LIBRARY} is missing; make cosim builds it")

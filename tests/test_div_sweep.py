@@ -1,6 +1,7 @@
 import pytest
 
-from sim import div_sweep, spice
+from bench import div_sweep
+from sim import spice
 
 
 def line(ghz, n, counts, flag, rises=3):

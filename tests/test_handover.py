@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from sim import handover, spice
+from bench import handover
+from sim import spice
 
 
 @pytest.mark.parametrize("time", [14e-9, 18e-9, 0.6e-6])

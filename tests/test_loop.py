@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from sim import edges, loop, spice, tuning
+from bench import loop
+from model.loop import proportional_gain
+from sim import edges, spice, tuning
 from tests.test_edges import square
 
 PERIOD = 4e-9
@@ -25,10 +27,10 @@ def test_fine_lines_split_the_word():
 
 def test_proportional_gain_picks_the_nearest_setting():
     # 1.05 MHz per LSB at 4 GHz moves a 16-cycle period by 1.05 ps; a 5 ps TDC step and a loop gain of 0.11 want 0.52
-    mantissa, shift, wanted = loop.proportional_gain(5e-12, -1.05e6, 4e9)
+    mantissa, shift, wanted = proportional_gain(5e-12, -1.05e6, 4e9)
     assert wanted == pytest.approx(0.5238, rel=1e-3)
     assert mantissa * 2 ** shift / 16 == pytest.approx(0.5)
-    assert loop.proportional_gain(10e-12, -1.05e6, 4e9)[2] == pytest.approx(2 * wanted)
+    assert proportional_gain(10e-12, -1.05e6, 4e9)[2] == pytest.approx(2 * wanted)
 
 
 def test_figures_of_a_known_settling_record():

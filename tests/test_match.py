@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
+from bench import loop
 from model import match, params, run
-from sim import cosim, loop, spice
+from sim import cosim, spice
 
 PERIOD = 4e-9
 TUNED = {"band": 0, "tap": 46, "word": 56, "f": 3.99946e9, "gain": -1.435e6, "vreg": 0.447}

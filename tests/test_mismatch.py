@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sim import edges, mismatch, spice
+from bench import mismatch
+from sim import edges, spice
 
 PS = 1e-12
 

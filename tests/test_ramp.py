@@ -1,8 +1,9 @@
 import pytest
 
+from bench import blocks
 from model import params, ramp, run
 from model.logic_bench import ROUND
-from sim import blocks, spice
+from sim import spice
 
 
 def test_a_failed_measurement_fails_the_bench_and_prints_no_figure(monkeypatch, tmp_path, capsys):

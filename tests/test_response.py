@@ -56,7 +56,7 @@ def test_settle_of_a_proportional_loop_has_its_closed_form():
 
 
 def test_settle_agrees_with_the_error_transfer():
-    from sim import blocks
+    from bench import blocks
 
     loop = response.Loop()
     errors = response.settle(loop, 120, 60e-12 / loop.tdc_step, 0.0) * loop.tdc_step

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sim import edges, ripple, spice
+from bench import ripple
+from sim import edges, spice
 
 
 def rippled_edges(amplitude, frequency, phase=0.3, period=250e-12, stop=40e-9, noise=0.0):

@@ -10,16 +10,16 @@ corners=${CORNERS:-tt ss ff}
 if [ -n "${COPY_ONLY:-}" ]; then
   commit=$COPY_ONLY
 else
-  if [ -n "$(git status --porcelain -- ip tb sim model rtl)" ]; then
-    echo "blocks_params.sh: ip, tb, sim, model or rtl has uncommitted changes, so the files could not name a commit" >&2
+  if [ -n "$(git status --porcelain -- ip tb sim model bench rtl)" ]; then
+    echo "blocks_params.sh: ip, tb, sim, model, bench or rtl has uncommitted changes, so the files could not name a commit" >&2
     exit 1
   fi
   commit=$(git rev-parse --short HEAD)
   mkdir -p build/blocks
   for corner in $corners; do
     rm -f "build/blocks/$corner/lovat.params"
-    .venv/bin/python -m sim.blocks --corner "$corner" --out "build/blocks/$corner" > "build/blocks/$corner.log" 2>&1 \
-      || echo "blocks_params.sh: sim.blocks at $corner exited non-zero (build/blocks/$corner.log)" >&2
+    .venv/bin/python -m bench.blocks --corner "$corner" --out "build/blocks/$corner" > "build/blocks/$corner.log" 2>&1 \
+      || echo "blocks_params.sh: bench.blocks at $corner exited non-zero (build/blocks/$corner.log)" >&2
   done
 fi
 
@@ -30,7 +30,7 @@ for corner in $corners; do
     exit 1
   fi
   {
-    echo "# written by \`.venv/bin/python -m sim.blocks --corner $corner\` at commit $commit"
+    echo "# written by \`.venv/bin/python -m bench.blocks --corner $corner\` at commit $commit"
     cat "$source"
   } > "tests/cases/blocks_$corner.params"
   echo "wrote tests/cases/blocks_$corner.params"

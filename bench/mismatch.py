@@ -1,4 +1,4 @@
-"""TDC zero under threshold mismatch over fixed seeds (doc/notes/tdc-mismatch.md). python3 -m sim.mismatch [--corner tt]"""
+"""TDC zero under threshold mismatch over fixed seeds (doc/notes/tdc-mismatch.md). python3 -m bench.mismatch [--corner tt]"""
 
 import argparse
 import os
@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edges, spice
-from .tuning import cpu_seconds, parallel
+from sim import edges, spice
+from sim.tuning import cpu_seconds, parallel
 
 SEEDS = tuple(range(1, 21))
 SIGMA = 0.010

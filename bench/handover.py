@@ -1,7 +1,7 @@
 """Ladder, LDO and DCO on transistors through a bypass opening: the logic's release, or a tap step at the crest of
 supply ripple against the same step without it.
 
-python3 -m sim.handover --corner ff --codes BAND TAP WORD [--release | --step 1]"""
+python3 -m bench.handover --corner ff --codes BAND TAP WORD [--release | --step 1]"""
 
 import argparse
 import math
@@ -9,8 +9,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import spice
-from .tuning import cpu_seconds, fine_lines
+from sim import spice
+from sim.tuning import cpu_seconds, fine_lines
 
 RAMP = 0.5e-9
 # The loop deck's largest step: at 50 steps a cycle, as the tuning runs take, ff stopped with 'Timestep too small'

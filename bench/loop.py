@@ -6,7 +6,7 @@ from a 60 ps phase error with a behavioural oscillator and divider fitted to the
 and the logic co-simulated; the transistor run puts every analog block on transistors for ten reference cycles,
 started in lock. The real-number model, fed by this bench's own runs, then follows each run from its own phase error
 and is compared with it edge by edge. The settling run's oscillator and divider are behavioural, so only the ten-cycle
-run compares the model with the ring, regulator and divider on transistors. python3 -m sim.loop [--corner tt]"""
+run compares the model with the ring, regulator and divider on transistors. python3 -m bench.loop [--corner tt]"""
 
 import argparse
 import concurrent.futures
@@ -23,8 +23,9 @@ import numpy as np
 
 from model import match, params, run
 from model.loop import F_REF, LATENCY, N, proportional_gain
+from sim import cosim, edges, parameters, spice, tuning
 
-from . import cosim, edges, mismatch, parameters, spice, tuning
+from . import mismatch
 
 T_REF = 1 / F_REF
 TARGET = N * F_REF

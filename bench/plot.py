@@ -1,6 +1,6 @@
 """Lock transient plot from a loop bench's record, its settling run's folder, or the whole transistor run's record:
-python3 -m sim.plot build/loop/tt/loop.json doc/lock_tt.png, python3 -m sim.plot build/loop/tt/settle doc/lock_tt.png tt,
-or python3 -m sim.plot build/loop/full-tt/full.json doc/lock_full_tt.png"""
+python3 -m bench.plot build/loop/tt/loop.json doc/lock_tt.png, python3 -m bench.plot build/loop/tt/settle doc/lock_tt.png tt,
+or python3 -m bench.plot build/loop/full-tt/full.json doc/lock_full_tt.png"""
 
 import json
 import sys
@@ -19,7 +19,9 @@ def main(argv=None):
         print(__doc__, file=sys.stderr)
         return 2
     if source.is_dir():
-        from . import edges, loop, spice
+        from sim import edges, spice
+
+        from . import loop
 
         times, (ref, div, word) = edges.read_table(source / "edges.txt", 3)
         found = loop.figures(times, ref, div, word, spice.corner(argv[2]).vdd)
@@ -45,7 +47,7 @@ def main(argv=None):
     axes.set_ylabel("phase error at the TDC pins (ps)")
     axes.set_title(title, fontsize=7)
     axes.grid(True, linewidth=0.3)
-    figure.text(0.99, 0.01, "made by sim/plot.py from the loop bench's record", fontsize=6, ha="right")
+    figure.text(0.99, 0.01, "made by bench/plot.py from the loop bench's record", fontsize=6, ha="right")
     figure.tight_layout()
     figure.savefig(argv[1])
     return 0

@@ -1,7 +1,7 @@
 """Fine-word carry: the mean period while the word toggles across a carry every reference cycle, against the two
 static words, from tb/dco_carry.sp.
 
-python3 -m sim.carry [--corner tt] [--cycles 40]"""
+python3 -m bench.carry [--corner tt] [--cycles 40]"""
 
 import argparse
 import sys
@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edges, spice
-from .tuning import cpu_seconds
+from sim import edges, spice
+from sim.tuning import cpu_seconds
 
 # each pair is (word, word + 1) across a carry of the binary bits into a thermometer bit
 PAIRS = (47, 63)

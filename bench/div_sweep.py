@@ -1,5 +1,5 @@
 """The divider speed bench on an even ladder of frequencies at a corner or crossing, every trial judged:
-python3 -m sim.div_sweep --crossing fast-hot --stop 9.8 --step 1.8 --divisors 16."""
+python3 -m bench.div_sweep --crossing fast-hot --stop 9.8 --step 1.8 --divisors 16."""
 
 import argparse
 import concurrent.futures
@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import deck, spice
+from sim import deck, spice
 
 TRIAL = re.compile(r"^trial (\S+) GHz N (\S+) rises (\S+) counts (\S+) (\S+) (\S+) pass (\S+)[ \t]*$", re.M)
 DIVISORS = (12, 16)

@@ -6,7 +6,7 @@ import shutil
 
 import numpy as np
 
-from . import edges, spice, tuning
+from sim import edges, spice, tuning
 
 AMPLITUDE = 2e-3
 RUN_FREQUENCIES = (50e6, 100e6)

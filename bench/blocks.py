@@ -1,7 +1,7 @@
 """Block figures at one corner from transistor runs, the model's parameter file that they fill, and the rows that the
 loop's model gives from them.
 
-python3 -m sim.blocks [--corner tt]"""
+python3 -m bench.blocks [--corner tt]"""
 
 import argparse
 import concurrent.futures
@@ -14,9 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from model import response
+from sim import edges, parameters, spice
+from sim.tuning import CEILING, TUNE_START, cpu_seconds, frequency, largest_step, parallel, regulator_run, tap_voltage, tune_point
 
-from . import carry, edges, loop, parameters, ripple, spice
-from .tuning import CEILING, TUNE_START, cpu_seconds, frequency, largest_step, parallel, regulator_run, tap_voltage, tune_point
+from . import carry, loop, ripple
 
 LOW, HIGH = 3.0e9, 4.0e9
 F_REF = loop.F_REF

@@ -1,7 +1,7 @@
 import pytest
 
-from bench import blocks
-from model import params, ramp, run
+from bench import blocks, ramp
+from model import params, run
 from model.logic_bench import ROUND
 from sim import spice
 

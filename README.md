@@ -20,10 +20,10 @@ Every analog block is a transistor subcircuit with its own bench, the logic is c
 
 | bench | what it runs | corners |
 |---|---|---|
-| `blocks` (`sim/blocks.py`, `doc/blocks.md`) | every analog block on transistors, the model's parameter file from those runs, the loop rows of the model fed by them, the model from preset codes 0.1% off, supply ripple and the gain from vdd beyond vreg, the ladder's bypass release, the fine carry (tt and ss), spine duty and, at ss, the jitter estimate | tt, ss, ff |
-| `loop` (`sim/loop.py`) | tuning on transistors, the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, side by side | tt, ss, ff |
-| `mismatch` (`sim/mismatch.py`) | the TDC's zero with the divider's output stage over 20 fixed seeds of 10 mV threshold offsets | tt, ss, ff |
-| `ramp` (`model/ramp.py`, `doc/notes/model-ramp-measured.md`) | the model's ramp from -40 to 125 °C in 200 µs on block figures measured at -40, 25 and 125 °C at the bench's supply | tt, ss, ff at 0.665 and 0.735 V |
+| `blocks` (`bench/blocks.py`, `doc/blocks.md`) | every analog block on transistors, the model's parameter file from those runs, the loop rows of the model fed by them, the model from preset codes 0.1% off, supply ripple and the gain from vdd beyond vreg, the ladder's bypass release, the fine carry (tt and ss), spine duty and, at ss, the jitter estimate | tt, ss, ff |
+| `loop` (`bench/loop.py`) | tuning on transistors, the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, side by side | tt, ss, ff |
+| `mismatch` (`bench/mismatch.py`) | the TDC's zero with the divider's output stage over 20 fixed seeds of 10 mV threshold offsets | tt, ss, ff |
+| `ramp` (`bench/ramp.py`, `doc/notes/model-ramp-measured.md`) | the model's ramp from -40 to 125 °C in 200 µs on block figures measured at -40, 25 and 125 °C at the bench's supply | tt, ss, ff at 0.665 and 0.735 V |
 | `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 59 cases, and the Icarus reset test | none |
 | `flow` (`flow/run.py`, `doc/flow.md`) | `lovat_top` through the stock OpenROAD flow with detailed routing, timed at the kit's slow and fast Liberty corners, and the logic's power at tt from the loop's own switching in lock | none |
 
@@ -160,10 +160,10 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | `make lock` (`CORNER=ss`) | builds the co-simulation library and runs the closed-loop bench at one corner, tt by default: the tuning points on transistors, the TDC bench for Kp, then the settling run and the ten-cycle transistor run side by side, 41 to 49 minutes and 63 to 72 CPU-minutes with the three corners side by side; sign-off runs it at tt, ss and ff |
 | `make full-loop` | the whole loop on transistors for 250 ns at tt from a 60 ps phase error, about 2 to 3.3 CPU-hours; not in CI (`doc/full-loop.md`) |
 | `make blocks` | the sign-off blocks bench at one corner, 13.5 to 16 CPU-minutes |
-| `.venv/bin/python -m sim.mismatch --corner tt` | the mismatch bench at one corner, 4.5 to 6 CPU-minutes |
+| `.venv/bin/python -m bench.mismatch --corner tt` | the mismatch bench at one corner, 4.5 to 6 CPU-minutes |
 | `.venv/bin/python -m model.logic_bench` | the logic's self-checking bench around the model, about two minutes |
-| `.venv/bin/python -m model.run --params FILE --out DIR` | the model's 60 ps phase step from lock at N = 16, from a parameter file that `sim.blocks` writes |
-| `.venv/bin/python -m model.ramp --corner tt --vdd 0.665` | the model's temperature ramp on block figures that it measures at -40, 25 and 125 °C, about 7 CPU-minutes; `--params F1 --params F2 --params F3` takes files instead (`doc/notes/model-ramp-measured.md`) |
+| `.venv/bin/python -m model.run --params FILE --out DIR` | the model's 60 ps phase step from lock at N = 16, from a parameter file that `bench.blocks` writes |
+| `.venv/bin/python -m bench.ramp --corner tt --vdd 0.665` | the model's temperature ramp on block figures that it measures at -40, 25 and 125 °C, about 7 CPU-minutes; `--params F1 --params F2 --params F3` takes files instead (`doc/notes/model-ramp-measured.md`) |
 | `.venv/bin/python -m model.budget --corner ss` | the jitter estimate at one corner, with its own tuning runs and TDC bench, about 6 CPU-minutes |
 | `bash tests/logic/run.sh` | lints the RTL and runs the logic's unit benches in Icarus |
 | `bash tests/logic/reset.sh` | the reset test of `lovat_top`, which prints reset_x_bits |
@@ -183,9 +183,12 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | build/kit/ | the kit's cells with only the capacitance of their extracted wiring, written by `make kit` from the kit's SPICE netlist and given to signoff through each kit cell's `netlist` key (`doc/notes/loop-run-cost.md`); not committed |
 | tb/ | ngspice benches, one a block, and the loop decks |
 | rtl/ | the loop core, the APB register block, the reference watchdog and the top `lovat_top`, and the d_cosim wrapper with `build_cosim.sh` |
-| model/ | real-number models of the blocks around the logic's RTL, their runner, the logic and ramp benches, the loop's linear response and the jitter budget (`model/README.md`) |
+| model/ | real-number models of the blocks around the logic's RTL, their runner, the logic bench, the model's temperature ramp, the loop's Kp choice and linear response, the comparison with the loop bench's runs and the jitter budget (`model/README.md`) |
 | flow/ | the logic's OpenROAD flow: the design configuration, the SDC, the script that runs the flow and times the result, and the benches and flop models of its power step |
-| sim/ | the bench runner, the edge measurements, the blocks, closed-loop and mismatch benches |
+| bench/ | the benches that drive the runner and the model: blocks, closed loop, mismatch and ramp for sign-off, and the handover, carry, ripple and divider-sweep benches and the lock plot |
+| sim/ | the bench runner and its one-deck command (`sim.deck`), the edge measurements, the tuning runs, the model's parameter file, the logic's co-simulation block and the document tables |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | design notes, the design review, the logic and register documents, the blocks bench and jitter budget, and the plots |
 | tests/ | tests of the measurement code and the logic's unit benches |
+
+The Python packages are layered: bench/ may import model/ and sim/, model/ may import sim/, and sim/ imports neither. `tests/test_layers.py` fails on any import against that order, at the top of a module or inside a function.

@@ -1,9 +1,9 @@
 # Blocks bench
 
-The blocks bench (`sim/blocks.py`, the sign-off bench `blocks`) puts every analog block on transistors at one corner, measures what the loop's model needs, writes the model's parameter file into its run folder, and then gives the rows that come from the model fed by those runs. Nothing is stored between runs, so every figure belongs to the corner's own transistor runs or to the model fed by them, and each printed line says which.
+The blocks bench (`bench/blocks.py`, the sign-off bench `blocks`) puts every analog block on transistors at one corner, measures what the loop's model needs, writes the model's parameter file into its run folder, and then gives the rows that come from the model fed by those runs. Nothing is stored between runs, so every figure belongs to the corner's own transistor runs or to the model fed by them, and each printed line says which.
 
 ```
-.venv/bin/python -m sim.blocks --corner tt      # or make blocks CORNER=tt
+.venv/bin/python -m bench.blocks --corner tt    # or make blocks CORNER=tt
 ```
 
 Under signoff the corner, header and netlist come from signoff's environment and the run folder is `$SIGNOFF_DIR`. Otherwise the runs go to `build/blocks/CORNER`.
@@ -53,7 +53,7 @@ The file is `lovat.params` in the run folder, one `name value` pair a line in SI
 
 ## Loop rows
 
-The bandwidth and peaking come from `model/response.py` at each N from 12 to 16. The DCO gain is the one measured at that N's codes, the TDC step and the fine lag are the corner's, and Kp is chosen once for N = 16 by `sim.loop.proportional_gain`, as the loop bench sets it. The norm is the one that `lovat_cal`'s gain step would set: it drives four TDC LSBs into the proportional path at unit norm (64), counts the cycles that the phase takes to cross 32 LSBs, and sets norm to that count times 7/8, within 24 to 192. For example, a loop gain of 0.055 a cycle at unit norm crosses in 145 cycles and gets norm 126, which brings the gain to 0.108 against the target of 28/256. The constants are `lovat_cal`'s, written again in `sim/blocks.py`.
+The bandwidth and peaking come from `model/response.py` at each N from 12 to 16. The DCO gain is the one measured at that N's codes, the TDC step and the fine lag are the corner's, and Kp is chosen once for N = 16 by `model.loop.proportional_gain`, as the loop bench sets it. The norm is the one that `lovat_cal`'s gain step would set: it drives four TDC LSBs into the proportional path at unit norm (64), counts the cycles that the phase takes to cross 32 LSBs, and sets norm to that count times 7/8, within 24 to 192. For example, a loop gain of 0.055 a cycle at unit norm crosses in 145 cycles and gets norm 126, which brings the gain to 0.108 against the target of 28/256. The constants are `lovat_cal`'s, written again in `model/response.py`.
 
 ## Supply ripple
 

@@ -119,7 +119,7 @@ The crossings move the divider's limit and the DCO's top together. The fastest D
 
 The fastest code is band 0 at tap 127 with the fine word at 0. The DCO bench reads 7.643 GHz there at F = 64, and F = 0 adds 64 mean fine steps of 0.0412% of f (DCO table above), so the top reachable frequency at fast-hot is about 7.85 GHz and 1.2 times it is 9.42 GHz. The DCO bench feeds vreg from a source through 0.5 Ω, and the blocks bench, which feeds the ring from the LDO, read the top code up to 3.1% faster at ff (10.70 against 10.38 GHz). So we checked up to 9.8 GHz, 1.25 times 7.85 GHz.
 
-The bench as built climbs in 10% steps, and its first run at fast-hot (`.venv/bin/python -m sim.deck tb/div_speed.sp --crossing fast-hot`, commit c28a5b4, 606.4 CPU-seconds) passed every step from 4.0 to 16.7 GHz at N = 12 and N = 16. That does not bound the limit. At every corner N = 16 fails in a band just above the swallow path's limit, and past the band the swallow line is sampled one state late at both of its changes and N = 16 counts right again, so a 10% step can walk over the band. We therefore ran the same deck on an even ladder of frequencies with `sim/div_sweep.py`. It takes the climb and the halvings out of the deck, runs each frequency as one trial that counts the last two of three divided periods (as the blocks bench's cut does), and judges every trial again from its printed counts. `make div-sweep` runs both ladders below.
+The bench as built climbs in 10% steps, and its first run at fast-hot (`.venv/bin/python -m sim.deck tb/div_speed.sp --crossing fast-hot`, commit c28a5b4, 606.4 CPU-seconds) passed every step from 4.0 to 16.7 GHz at N = 12 and N = 16. That does not bound the limit. At every corner N = 16 fails in a band just above the swallow path's limit, and past the band the swallow line is sampled one state late at both of its changes and N = 16 counts right again, so a 10% step can walk over the band. We therefore ran the same deck on an even ladder of frequencies with `sim/div_sweep.py`, now `bench/div_sweep.py`. It takes the climb and the halvings out of the deck, runs each frequency as one trial that counts the last two of three divided periods (as the blocks bench's cut does), and judges every trial again from its printed counts. `make div-sweep` runs both ladders below.
 
 | ladder | from (GHz) | to (GHz) | step | N = 16 counts wrong at | CPU seconds |
 |---|---|---|---|---|---|

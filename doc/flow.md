@@ -70,7 +70,7 @@ The script checks the constraints as soon as synthesis is done, before anything 
 
 The power is taken from the loop's own switching in lock, on the routed netlist with its extracted parasitics. It takes three steps.
 
-1. `flow/lovat_record_tb.sv` closes the loop around the logic's RTL with the block models of `model/` on `tests/cases/blocks_tt.params`, the blocks bench's parameter file at tt. It tracks from the codes for 4.0 GHz at N = 16 (band 0, tap 46, fine word 62) with Kp from `sim.loop` (7 x 2^0/16), as `model.run.preset_codes` gives them, and leaves every other register field at its reset value. The FD therefore sleeps 1,024 reference cycles between windows of 256, a period of 1,280 cycles. The bench waits for the lock pin, lets one more FD period pass, so that the acquisition gear is over and the FD is duty-cycled, and then takes a window of four FD periods (5,120 reference cycles, 20.48 µs). It writes every change at the logic's ports to a file, and the output words 1.3 ns after each reference edge. The window must hold lock with no slip and a phase error within 20 ps, at least three FD windows and no cycle in the acquisition or handover gear.
+1. `flow/lovat_record_tb.sv` closes the loop around the logic's RTL with the block models of `model/` on `tests/cases/blocks_tt.params`, the blocks bench's parameter file at tt. It tracks from the codes for 4.0 GHz at N = 16 (band 0, tap 46, fine word 62) with Kp from `model.loop` (7 x 2^0/16), as `model.run.preset_codes` gives them, and leaves every other register field at its reset value. The FD therefore sleeps 1,024 reference cycles between windows of 256, a period of 1,280 cycles. The bench waits for the lock pin, lets one more FD period pass, so that the acquisition gear is over and the FD is duty-cycled, and then takes a window of four FD periods (5,120 reference cycles, 20.48 µs). It writes every change at the logic's ports to a file, and the output words 1.3 ns after each reference edge. The window must hold lock with no slip and a phase error within 20 ps, at least three FD windows and no cycle in the acquisition or handover gear.
 2. `flow/lovat_replay_tb.sv` plays that file into the routed netlist (`6_final.v`) at gate level in Verilator. The combinational cells are the platform's own Verilog models under their LVT names, and the flops are `flow/cells.v`, which updates each flop with a nonblocking assignment so that the zero-delay clock tree can't race. Every sampled output word must equal the RTL's, and the rising edges of the three clocks in the window must match the recording. The replay writes SAIF from time 0 to the window's start and to its end, and the difference of the two files is the window's activity.
 3. OpenSTA reads the routed database with the typical Liberty, the routed SPEF and the window's SAIF. OpenSTA takes a clock net's activity from its clock, so the clocks are set to the periods that the window held: ref_clk and div_clk at 4.000 ns and pclk at 10.000 ns. The SDC's 1,075 ps for div_clk is its fastest at N = 12 and would more than triple the div_clk tree's power. The step fails if the file annotates under 95% of the pins that need an activity.
 

@@ -48,11 +48,11 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 
 ## Running it
 
-`python -m model.run --params FILE --out DIR` builds the model into DIR/obj and runs the phase step: track start at the codes for 16 `f_ref` (from `model/params.py`) with Kp from `sim.loop.proportional_gain`, calibration and lock, and then the reference moved 60 ps early. It runs with the whole fine range as the inner window and no gain step, so the norm stays at 64 as the linear response takes it. It writes DIR/phase_step/errors.txt, one row a reference cycle with the reference edge (s) and t_div − t_ref (s), from the moved edge on. `model.run.phase_step()` does the same for another script and takes the codes and Kp if the caller has its own.
+`python -m model.run --params FILE --out DIR` builds the model into DIR/obj and runs the phase step: track start at the codes for 16 `f_ref` (from `model/params.py`) with Kp from `model.loop.proportional_gain`, calibration and lock, and then the reference moved 60 ps early. It runs with the whole fine range as the inner window and no gain step, so the norm stays at 64 as the linear response takes it. It writes DIR/phase_step/errors.txt, one row a reference cycle with the reference edge (s) and t_div − t_ref (s), from the moved edge on. `model.run.phase_step()` does the same for another script and takes the codes and Kp if the caller has its own.
 
 `python -m model.run --params FILE --out DIR --case preset_lock` runs four track starts from the same codes with the register block's other reset values: the oscillator 0.1% above and below its preset (every band's fit scaled), and the first divided edge after the restart moved to 60 ps late and early by a phase kick of the DCO. Each record runs from that edge to 1 µs after the restart. The lock time counts from that edge to the first edge after the last error outside 20 ps, and the largest error is taken from 160 ns to the end. It prints one line a run and the worst as `preset_lock_ns` and `preset_lock_err_ps`, which the blocks bench prints too. A run whose last error is outside 20 ps gives its record's length as the lock time.
 
-`python -m model.ramp` is the ramp bench. It takes three parameter files at -40, 25 and 125 °C (`--params`, three times) or measures them on transistors at the corner's process and supply through the parts of `sim.blocks.model_parameters(point, folder)`, as `doc/notes/model-ramp-measured.md` describes. The loop starts cold at -40 °C, so the ratio is calibrated there once, and the temperature then ramps to 125 °C in 200 µs. It prints `slips`, `phase_err_ps` and `handover_step_pct`. A handover's step is the DCO frequency three reference cycles after the tap moved against the cycle before, when vreg has settled and before the loop has answered the step's own phase error.
+`python -m bench.ramp` is the ramp bench, and `model.ramp.ramp()` its model run. It takes three parameter files at -40, 25 and 125 °C (`--params`, three times) or measures them on transistors at the corner's process and supply through the parts of `bench.blocks.model_parameters(point, folder)`, as `doc/notes/model-ramp-measured.md` describes. The loop starts cold at -40 °C, so the ratio is calibrated there once, and the temperature then ramps to 125 °C in 200 µs. It prints `slips`, `phase_err_ps` and `handover_step_pct`. A handover's step is the DCO frequency three reference cycles after the tap moved against the cycle before, when vreg has settled and before the loop has answered the step's own phase error.
 
 `python -m model.logic_bench` is the logic's self-checking bench. It builds the model once, runs each case from `model/logic_bench.py` in its own folder with the bench's round block values, or a corner's file where the case says so, prints one line a case and then `failures`, `cases`, the `reset_x_bits` of `tests/logic/reset.sh` and `cpu_s`. A case that fails stays in as a listed miss. Every case also fails on any assertion of the model, among them lock falling in a clean run and the core's lock high during the slew after a restart or the acquisition gear (`model/lovat_model.sv`).
 
@@ -72,7 +72,7 @@ The corner files in `tests/cases/` are copies of the parameter files that the bl
 | temperature_ramp_handovers | blocks at -40, 25 and 125 °C, a cold lock at -40 °C and a ramp to 125 °C in 200 µs | no slip, phase error within 60 ps, at least three handovers, lock held |
 | standby_temperature_step | cold lock on the ramp's files at 25 °C, standby for 20 µs while the temperature steps to 35 °C, then wake-up | standby taken with the codes, ratios and norm kept, no PI cycle and no FD window in standby, STATUS shows standby and not lock, the LDO on; relock within one FD window and 250 cycles (plus 0.5 µs) of the wake-up with one divider restart, no search and no calibration, no slip after relock, phase error within 20 ps, 4.0 GHz within 0.1%, no cal_failed |
 | track_start_phase_00 to 15 | track start at the round values' codes for 4.0 GHz with the reset bypass_cycles, the first reference edge at k/16 of a period | phase within 20 ps by 160 ns after the reference edge that takes the restart and within it to 1 µs, lock within 60 µs and held, no slip, no cal_failed |
-| track_start_handovers_tt, _ss, _ff | track start on `tests/cases/blocks_C.params` at its codes for 4.0 GHz, Kp from `sim.loop.proportional_gain` and the reset ratio; after lock the oscillator speeds up by the inner window and three taps at 0.045% a µs and comes back | lock and calibration, at least three handovers each way, phase within 60 ps from lock on, lock held, no slip, no unpaired edge, no cal_failed |
+| track_start_handovers_tt, _ss, _ff | track start on `tests/cases/blocks_C.params` at its codes for 4.0 GHz, Kp from `model.loop.proportional_gain` and the reset ratio; after lock the oscillator speeds up by the inner window and three taps at 0.045% a µs and comes back | lock and calibration, at least three handovers each way, phase within 60 ps from lock on, lock held, no slip, no unpaired edge, no cal_failed |
 | fd_log2m_8_to_9_in_lock, _8_to_7_in_lock | track start at the round values' codes; in lock, FD.log2m written to 9 or 7 64 cycles into a window | the write lands inside the window, lock held with no loss and no lock_lost in STATUS, at least two windows after it |
 | fd_log2m_8_to_9_in_measure, _8_to_7_in_measure | as above, with a half-period phase kick first and the write 64 cycles into the drift measurement's window | the write lands inside the window, relock with one divider restart and no search |
 | calibration_from_reentry_near_top, _near_bottom | track start on `tests/cases/blocks_ff.params` at band 0, tap 7 (about 43 fine LSBs a tap) and the reset ratio; a drift at 0.045% a µs that moves the integrator to 88 or 38 with no handover, then a half-period kick | re-entry at the PI alone with one restart and the tap kept, the calibration starting within 4 of the integrator word named, no cal_failed, both stored ratios within 5% of the file's own |

@@ -117,7 +117,7 @@ The carries F = 16k - 1 to 16k are steps of 0.8 to 1.2 LSB. The carry bench (bel
 
 ## Carry bench
 
-`.venv/bin/python -m sim.carry --corner CORNER` runs tb/dco_carry.sp, the LDO and DCO with vref from a source and every line from a kit buffer, in band 0 at the level of vref that gives 4.0 GHz at F = 64 (found by the deck in four short runs). For each pair (47 and 48, 63 and 64) one run holds word a, then word b, then toggles between them every 4 ns for 40 reference cycles. sim/carry.py reads the mean period of each static word over 12 ns, from 4 ns after the start or after the step to b so that the LDO has settled, and of the toggling from its second pair to its last, where both ends sit at the same point of the toggling. The figure is the toggling's period less the mean of the two static periods, in fine LSBs of period taken from word 47 to word 64 across both runs. A largest step of 4.5 ps gives 50 steps a cycle.
+`.venv/bin/python -m sim.carry --corner CORNER` (now `bench.carry`) runs tb/dco_carry.sp, the LDO and DCO with vref from a source and every line from a kit buffer, in band 0 at the level of vref that gives 4.0 GHz at F = 64 (found by the deck in four short runs). For each pair (47 and 48, 63 and 64) one run holds word a, then word b, then toggles between them every 4 ns for 40 reference cycles. bench/carry.py reads the mean period of each static word over 12 ns, from 4 ns after the start or after the step to b so that the LDO has settled, and of the toggling from its second pair to its last, where both ends sit at the same point of the toggling. The figure is the toggling's period less the mean of the two static periods, in fine LSBs of period taken from word 47 to word 64 across both runs. A largest step of 4.5 ps gives 50 steps a cycle.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
@@ -132,7 +132,7 @@ Each column is one run on commit 530fa50. The DCO of commit d161109, with its ga
 
 ## Blocks bench
 
-`.venv/bin/python -m sim.blocks --corner CORNER --out build/runs/dco/blocks-CORNER` runs the LDO and DCO together (tb/loop_tune.sp) with vref at each tap's dc level: the four range ends at F = 64, then F = 0 and 127 at two adjacent taps near 4.0 GHz and near 3.0 GHz. Each run starts from the operating point with en low, releases the ring at 100 ps, and measures from 4 to 8 ns, because the LDO takes until about 4 ns to settle from what is left of the load step. Its largest step gives 50 steps a cycle: from the process's ceiling for a point of unknown frequency, and from 1.1 times the target near 4.0 and 3.0 GHz. A run that turns out faster than its step allows is run once more. Its frequencies read about 0.1% low against 1 ps steps, which does not matter for range and overlap.
+`.venv/bin/python -m sim.blocks --corner CORNER --out build/runs/dco/blocks-CORNER` (now `bench.blocks`) runs the LDO and DCO together (tb/loop_tune.sp) with vref at each tap's dc level: the four range ends at F = 64, then F = 0 and 127 at two adjacent taps near 4.0 GHz and near 3.0 GHz. Each run starts from the operating point with en low, releases the ring at 100 ps, and measures from 4 to 8 ns, because the LDO takes until about 4 ns to settle from what is left of the load step. Its largest step gives 50 steps a cycle: from the process's ceiling for a point of unknown frequency, and from 1.1 times the target near 4.0 and 3.0 GHz. A run that turns out faster than its step allows is run once more. Its frequencies read about 0.1% low against 1 ps steps, which does not matter for range and overlap.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -23,7 +23,7 @@ The bench reads the mean delay of each step (the phase that the late edges lose 
 
 ## The carry kick
 
-The difference between the two directions did more than slow the loop. Going from word 47 to 48, the four binary bits turned off 1.27 ns before t2 turned on, so the bank held word 32 in between and the phase gained about 3.8 ps, and 48 to 47 gained the same. A dither across a carry therefore ran fast on average. The carry bench (`.venv/bin/python -m sim.carry --corner tt`, tb/dco_carry.sp) toggles the word every 4 ns for 40 reference cycles and compares the mean period with the mean of the two static words' periods. On the DCO of commit d161109 it read -4.64 LSB for 47 and 48 and -4.66 LSB for 63 and 64, against 0.5 LSB.
+The difference between the two directions did more than slow the loop. Going from word 47 to 48, the four binary bits turned off 1.27 ns before t2 turned on, so the bank held word 32 in between and the phase gained about 3.8 ps, and 48 to 47 gained the same. A dither across a carry therefore ran fast on average. The carry bench (`.venv/bin/python -m sim.carry --corner tt`, now `bench.carry`, tb/dco_carry.sp) toggles the word every 4 ns for 40 reference cycles and compares the mean period with the mean of the two static words' periods. On the DCO of commit d161109 it read -4.64 LSB for 47 and 48 and -4.66 LSB for 63 and 64, against 0.5 LSB.
 
 ## Fix
 

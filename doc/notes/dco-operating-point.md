@@ -31,4 +31,4 @@ No deck of the DCO uses `uic` or `.ic`. Note that the optran line belongs in the
 
 When the band switches, fine capacitors and the enable's series device moved to gate drivers on vreg (dco-supply-direct-path.md), the operating point failed more often in the decks that can't fall back to a transient: an ac or noise run from the transient fallback's end point has no loop gain in the LDO (at tt the held-ring ac run read vdd to vreg at -1.2 dB at 1 MHz from the fallback, against -52.9 dB from a true operating point, on the first cut's DCO). The LDO bench failed at tap 0 at tt, the ripple ac run at tt under both solvers, and the jitter estimate's vreg noise run at ss. Taking out any one of several parts (the band PMOS switches, the fine capacitors, the fine drivers, or the series device's gate driver) made tap 0 and 127 of the LDO bench converge, so no one part was at fault. The series device's gate was the part that closes the ring: from two inverters on vreg it sat part way up while vreg was wrong early in the stepping, and the five stages then had a mid-rail solution to fall into.
 
-The series device's gate driver now takes en inverted by an inverter on vdd, so its NMOS holds the gate at vss with its own gate at vdd while en is low. With that, the LDO bench's tap 0 and 127 converge at tt, and the ripple ac run at the failing point converges under both solvers. A scan of the LDO bench's circuit, op alone at 17 taps in band 0 under the sparse solver, needed the fallback at 1 of 17 taps at tt (tap 24), none at ss and 1 at ff (tap 104), against 1 at tt (tap 104), none at ss and none at ff for the first cut's DCO (build/scratch/opscan.sh). sim/ripple.py runs the ac deck under KLU and then SPARSE and refuses a run whose operating point came from the fallback.
+The series device's gate driver now takes en inverted by an inverter on vdd, so its NMOS holds the gate at vss with its own gate at vdd while en is low. With that, the LDO bench's tap 0 and 127 converge at tt, and the ripple ac run at the failing point converges under both solvers. A scan of the LDO bench's circuit, op alone at 17 taps in band 0 under the sparse solver, needed the fallback at 1 of 17 taps at tt (tap 24), none at ss and 1 at ff (tap 104), against 1 at tt (tap 104), none at ss and none at ff for the first cut's DCO (build/scratch/opscan.sh). bench/ripple.py runs the ac deck under KLU and then SPARSE and refuses a run whose operating point came from the fallback.

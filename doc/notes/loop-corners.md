@@ -25,7 +25,7 @@ Attempts at the ten-cycle rows on the way here, each recorded in its note: on 50
 
 The runs below this section are older and were made with the bench as it then was.
 
-Sign-off now runs the loop bench at tt, ss and ff (`LOOP_CORNERS` in `sim/loop.py`), since its cost came down to about 86 CPU-minutes at tt (`loop-run-cost.md`). The runs below were made before that, by hand, with the bench as it then was: presets interpolated from three tuning points, the ten-cycle run probed at 12 ns. They have not been repeated with the present bench.
+Sign-off now runs the loop bench at tt, ss and ff (`LOOP_CORNERS` in `bench/loop.py`), since its cost came down to about 86 CPU-minutes at tt (`loop-run-cost.md`). The runs below were made before that, by hand, with the bench as it then was: presets interpolated from three tuning points, the ten-cycle run probed at 12 ns. They have not been repeated with the present bench.
 
 To see whether the loop held at the other two corners, the bench was run once at each of them with `.venv/bin/python -m sim.loop --corner ss --only settle` and the same at ff, each with its own tuning runs and TDC bench.
 

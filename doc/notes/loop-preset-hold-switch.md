@@ -12,7 +12,7 @@ The ff stop was the bench's own: it judges the sign only where the error should 
 
 ## Fix
 
-After the search, one more run of `tb/loop_preset.sp` at the searched word reads the ring from 16 to 18.5 ns after the bypass opens, after the hold switch at every corner, and the preset word moves by the gain where that run is half a fine LSB or more off the target (`settled_word` in `sim/tuning.py`). The sign check takes Kp times 2^gear_kp while the run lies inside the gear's cycles (`proportional_in_force` in `sim/loop.py`), 9.1, 8.7 and 9.8 ps at tt, ss and ff.
+After the search, one more run of `tb/loop_preset.sp` at the searched word reads the ring from 16 to 18.5 ns after the bypass opens, after the hold switch at every corner, and the preset word moves by the gain where that run is half a fine LSB or more off the target (`settled_word` in `sim/tuning.py`). The sign check takes Kp times 2^gear_kp while the run lies inside the gear's cycles (`proportional_in_force` in `bench/loop.py`), 9.1, 8.7 and 9.8 ps at tt, ss and ff.
 
 On commit c02ec2d (`.venv/bin/python -m sim.loop --corner C`), the late read moved the preset word from 57 to 56 at tt (3.99802 GHz at 57, against 4.00046 before the hold switch opened) and from 58 to 57 at ff (3.99846 against 4.00064), and left it at 78 at ss (3.99950 against 4.00007). The ten-cycle runs then held within 18.66, 18.41 and 16.07 ps at tt, ss and ff, with 4 cycles judged at each and no wrong sign (`loop-corners.md`). The late run adds one run of 24.5 ns to the tuning: the loop bench's tuning took 870, 708 and 899 CPU-seconds at tt, ss and ff, against 569, 409 and 594 on 9635c76.
 

@@ -1,10 +1,10 @@
 # Temperature ramp on measured block figures
 
-The ramp bench (`.venv/bin/python -m model.ramp`, the signoff bench `ramp`) runs the model's ramp from -40 to 125 °C in 200 µs on three parameter files that it measures itself on transistors, at the corner's process and the bench's supply. Signoff runs it at tt, ss and ff, each at 0.665 and 0.735 V. The loop locks cold at -40 °C, so the ratio is calibrated once there, and the model interpolates every figure linearly in temperature between the three files.
+The ramp bench (`.venv/bin/python -m bench.ramp`, the signoff bench `ramp`, which was `model.ramp` in the runs below) runs the model's ramp from -40 to 125 °C in 200 µs on three parameter files that it measures itself on transistors, at the corner's process and the bench's supply. Signoff runs it at tt, ss and ff, each at 0.665 and 0.735 V. The loop locks cold at -40 °C, so the ratio is calibrated once there, and the model interpolates every figure linearly in temperature between the three files.
 
 ## What is measured where
 
-`sim.blocks.model_parameters(point, folder)` writes a whole parameter file at one point. The ramp calls its parts so that the figures that move with temperature are measured at each of the three temperatures and the rest once, at the bench's own temperature (25 °C at tt, 125 °C at ss, -40 °C at ff). The runs go two at a time through `sim.tuning.parallel`.
+`bench.blocks.model_parameters(point, folder)` writes a whole parameter file at one point. The ramp calls its parts so that the figures that move with temperature are measured at each of the three temperatures and the rest once, at the bench's own temperature (25 °C at tt, 125 °C at ss, -40 °C at ff). The runs go two at a time through `sim.tuning.parallel`.
 
 | figure | runs | where |
 |---|---|---|

@@ -6,7 +6,7 @@ Every ten-cycle transistor run (tb/loop_transistor.sp) drifted from the logic's 
 
 ## How it was found
 
-tb/ladder_handover.sp holds the ladder, the LDO and the DCO with the divider and the spine buffer as loads, powered up from 0 V as the loop deck is, with the ring released at 2.7 ns. The bypass is closed from power-up and opens at 14 ns, as at the release, and nothing else moves. `sim/handover.py` writes its parameters and reads one divided period just before the opening and one from 4 ns after it (16 DCO periods from 20 ns after it in the second table). It runs at the loop deck's 2 ps largest step, or at 4.5 ps (50 steps a cycle, as the tuning runs take) where the table says so. Each run costs 240 to 680 CPU-seconds.
+tb/ladder_handover.sp holds the ladder, the LDO and the DCO with the divider and the spine buffer as loads, powered up from 0 V as the loop deck is, with the ring released at 2.7 ns. The bypass is closed from power-up and opens at 14 ns, as at the release, and nothing else moves. `bench/handover.py` writes its parameters and reads one divided period just before the opening and one from 4 ns after it (16 DCO periods from 20 ns after it in the second table). It runs at the loop deck's 2 ps largest step, or at 4.5 ps (50 steps a cycle, as the tuning runs take) where the table says so. Each run costs 240 to 680 CPU-seconds.
 
 With the ladder of d161109 (the bypass alone with its fixed compensation) swapped into the deck by a scratch script, at the loop bench's codes for each corner (240 to 530 CPU-seconds a run):
 
@@ -38,4 +38,4 @@ Each row is `.venv/bin/python -m sim.handover --corner C --codes BAND TAP WORD` 
 
 The ten-cycle transistor run at ff, `.venv/bin/python -m sim.loop --corner ff --only transistor` on commit 0374be6 with the ladder of this change, gave errors of 15.5, 10.3, 9.5, 6.2, 3.1, 0.4, -1.6, -3.2, -4.7, -6.5 and -7.1 ps over its ten periods, against 15.8 to -70.6 ps before. Every divided period held 16 DCO cycles, one cycle was judged, with no wrong sign, and the analog blocks drew 10.705 mW. The run cost 3,518 CPU-seconds (58.3 a simulated ns) and the bench 3,820. It was not run at tt or ss.
 
-The causes at tt and ss lie in sim/tuning.py and sim/loop.py and are left to them: tune at the loop deck's 2 ps largest step, or run the loop deck at the tuning's; take the tuning's vref from the ladder's own fractions; and take the drift correction from a settled period.
+The causes at tt and ss lie in sim/tuning.py and bench/loop.py and are left to them: tune at the loop deck's 2 ps largest step, or run the loop deck at the tuning's; take the tuning's vref from the ladder's own fractions; and take the drift correction from a settled period.

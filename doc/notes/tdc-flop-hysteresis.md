@@ -6,7 +6,7 @@ The mismatch bench's first aperture model searched every kit flop from the state
 
 ## Cause
 
-The aperture of a kit DFFHQNx1 moves with the state it already holds. With a first clock edge setting that state in the flop decks (`sim/mismatch.py`), the apertures are:
+The aperture of a kit DFFHQNx1 moves with the state it already holds. With a first clock edge setting that state in the flop decks (`bench/mismatch.py`), the apertures are:
 
 | corner | taps | D edge | after a passed sample | after a failed sample | hysteresis |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # TDC zero under mismatch
 
-The loop locks where the TDC reads zero, so any offset in the TDC's zero becomes a static phase offset between div_clk and ref. The specification's lock_offset row holds the worst zero over 20 fixed seeds, with 10 mV of threshold sigma on every device and no trim, to 20 ps. The bench is `sim/mismatch.py` (command bench `mismatch`), and it includes the divider's output stage because that stage gives div_clk its edge at the TDC pin.
+The loop locks where the TDC reads zero, so any offset in the TDC's zero becomes a static phase offset between div_clk and ref. The specification's lock_offset row holds the worst zero over 20 fixed seeds, with 10 mV of threshold sigma on every device and no trim, to 20 ps. The bench is `bench/mismatch.py` (command bench `mismatch`), and it includes the divider's output stage because that stage gives div_clk its edge at the TDC pin.
 
 ## What gets an offset
 

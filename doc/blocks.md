@@ -83,7 +83,7 @@ The figures below come from one run at tt and one at ss with the bench's code as
 | model phase step against `model/response.py` (% of 60 ps) | 8.82 | 8.11 | | model |
 | `cpu_s` | 784.1 | 842.6 | 900, the bench's budget | |
 
-The tt run was `.venv/bin/python -m sim.blocks --corner tt` and the ss run `.venv/bin/python -m sim.blocks --corner ss --out /tmp/blk/bench_ss`. At tt the worst ripple is 37.5 ps pp at 2.0 MHz, nearly all of it from the gain beyond vreg (38.7 ps of open-loop time error, of which 1.6 ps come through vreg), so the ripple row fails there (`doc/notes/dco-supply-direct-path.md`). At ss the gain beyond vreg is 0.13 GHz/V, and the worst, 12.8 ps pp, sits at 1 MHz, where the path through vreg gives 19.2 ps of the 29.4 ps of open-loop time error. The model's phase step differs from the linear response by at most 5.3 ps at tt and 4.9 ps at ss, over the 60 cycles compared. Those runs used the model as first merged (279fe2b). With the model of f348cb8 the same comparison on the tt run's parameter file gives 4.1 ps (6.8%), from a call of the bench's `model_step` alone.
+The tt run was `.venv/bin/python -m sim.blocks --corner tt` and the ss run `.venv/bin/python -m sim.blocks --corner ss` with its `--out` in a folder outside the project. At tt the worst ripple is 37.5 ps pp at 2.0 MHz, nearly all of it from the gain beyond vreg (38.7 ps of open-loop time error, of which 1.6 ps come through vreg), so the ripple row fails there (`doc/notes/dco-supply-direct-path.md`). At ss the gain beyond vreg is 0.13 GHz/V, and the worst, 12.8 ps pp, sits at 1 MHz, where the path through vreg gives 19.2 ps of the 29.4 ps of open-loop time error. The model's phase step differs from the linear response by at most 5.3 ps at tt and 4.9 ps at ss, over the 60 cycles compared. Those runs used the model as first merged (279fe2b). With the model of f348cb8 the same comparison on the tt run's parameter file gives 4.1 ps (6.8%), from a call of the bench's `model_step` alone.
 
 | part | tt (CPU-s) | ss (CPU-s) |
 |---|---|---|

@@ -76,7 +76,7 @@ This gear runs while lock is asserted, so its gains must keep the peaking row's 
 | Kp x 2, Ki x 4 (chosen) | 18.25 / 1.38, 20.96 / 1.47, 23.38 / 1.85 | 18.10 / 1.38, 20.81 / 1.46, 23.24 / 1.81 | 18.40 / 1.38, 21.12 / 1.47, 23.55 / 1.86 | 40.7 / 38.8 / 40.9 |
 | Kp x 2, Ki x 8 (before) | 19.09 / 2.80, 21.58 / 2.92, 23.84 / 3.25 | 18.94 / 2.80, 21.44 / 2.91, 23.71 / 3.22 | 19.23 / 2.80, 21.74 / 2.92, 24.01 / 3.26 | 39.6 / 37.7 / 39.7 |
 
-The figures come from `.venv/bin/python -m model.response --handover DIR DIR DIR` with the blocks run's folders `/work/ci/build/signoff/lovat/spec/blocks/tt`, `ss` and `ff`, at 44b2b1f (1.2 CPU-seconds). It ends with `handover_gear_peaking_db = 1.861`. Kp x 2 and Ki x 4 peak at 1.86 dB at most and lose about 1 ps of what Ki x 8 did for a preload. The 3.8 dB quoted for Ki x 8 before came from the files in `tests/cases/` at unit norm, and on the normalised loop it is 2.80 to 3.26 dB.
+The figures come from `.venv/bin/python -m model.response --handover DIR DIR DIR` at 44b2b1f (1.2 CPU-seconds), on the blocks bench's folders of a sign-off run of f66a50e (`build/signoff/lovat/spec/blocks/tt`, `ss` and `ff` of a checkout outside the project). It ends with `handover_gear_peaking_db = 1.861`. Kp x 2 and Ki x 4 peak at 1.86 dB at most and lose about 1 ps of what Ki x 8 did for a preload. The 3.8 dB quoted for Ki x 8 before came from the files in `tests/cases/` at unit norm, and on the normalised loop it is 2.80 to 3.26 dB.
 
 Note that Kp x 2 triples the tracking bandwidth: the chosen gear has 18.1 to 23.6 MHz, above the 14 MHz of the bandwidth row. That row judges the tracking gains, as it does for the gear after the PI closes. A Kp that keeps within 14 MHz (Kp x 1) leaves the gear little use on a preload (63.8 against 68.3 ps at tt), so the bandwidth of the 256 ns after each step stays an open item. A ramp over the whole temperature range takes 2 to 8 handovers, so the gear is on for at most about 2 µs of the 200 µs. Under signoff the six ramp runs with these gains gave 0 slips and at most 55.15 ps, at ff and 0.665 V (`doc/notes/model-ramp-measured.md`).
 

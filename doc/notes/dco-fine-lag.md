@@ -11,7 +11,7 @@ In the first cut every fine gate had an RC filter of 0.84 ns at tt (dco-fine-ban
 | ss | word 78 to 0 (gates turn off) | +47.0 MHz | 0.735 ns |
 | ss | word 0 to 78 (gates turn on) | -43.9 MHz | 2.493 ns |
 
-The runs are `lag_*` in `build/blocks/tt/tune` from `.venv/bin/python -m sim.blocks --corner tt` and in `/tmp/blk/bench_ss/tune` from `.venv/bin/python -m sim.blocks --corner ss --out /tmp/blk/bench_ss`. A first-order fit to the same tt runs gave 0.48 ns turning off, with a residual of 0.16 ps rms, and 2.53 ns turning on, with 0.39 ps rms and the step taken as 47 MHz.
+The runs are `lag_*` in `build/blocks/tt/tune` from `.venv/bin/python -m sim.blocks --corner tt` and in the `tune` folder of `.venv/bin/python -m sim.blocks --corner ss`, whose `--out` was a folder outside the project. A first-order fit to the same tt runs gave 0.48 ns turning off, with a residual of 0.16 ps rms, and 2.53 ns turning on, with 0.39 ps rms and the step taken as 47 MHz.
 
 ## Cause
 

@@ -62,7 +62,7 @@ At ss the ten-cycle run keeps falling after the model has levelled off, about 1.
 
 ### What failed
 
-The clean-clone CI run of 1fa680d failed `model_match` at ss with 21.572% against 20. The loop bench at ss on the same commit (`.venv/bin/python -m sim.loop --corner ss --out /work/runs/loop-ss`, 4,019.8 CPU-s) gave the same runs and figures: 15.458% against the settling run and 21.572% against the ten-cycle run, worst at its last edge (model -0.93 ps, run -13.88 ps). Both runs start alike, and from the first correction on the run falls about 1.5 ps a period faster than the model.
+The clean-clone CI run of 1fa680d failed `model_match` at ss with 21.572% against 20. The loop bench at ss on the same commit (`.venv/bin/python -m sim.loop --corner ss` with its `--out` in a folder outside the project, 4,019.8 CPU-s) gave the same runs and figures: 15.458% against the settling run and 21.572% against the ten-cycle run, worst at its last edge (model -0.93 ps, run -13.88 ps). Both runs start alike, and from the first correction on the run falls about 1.5 ps a period faster than the model.
 
 ### Cause
 
@@ -74,4 +74,4 @@ On the saved records of that ss run, the model match run again from a script wit
 
 The loop bench runs the mismatch bench's nominal netlist without seeds beside its two long runs (`nominal_zero` in `sim/mismatch.py`: the power-up, the nominal run and the search of the four nominal flops, 20.9 CPU-s at ss), and the ten-cycle comparison takes that zero. The settling deck drives div_clk from a kit BUFx2, as the TDC bench does, so its comparison keeps the TDC bench's zero. The bench prints both zeros and the two hysteresis widths.
 
-`nominal_zero` at ss gave -5.027 ps, the mismatch bench's own figure, and hysteresis of 7.67 and 2.84 ps. The same script on the ss records with this code gave `model_error_transistor_pct` 3.715 (model -11.65 ps against the run's -13.88 at edge 10) and `model_error_settle_pct` 15.458, so `model_error_pct` 15.458 at ss. At tt the whole bench with this change (`.venv/bin/python -m sim.loop --corner tt --out /work/runs/loop-tt` on 4f06023, 4,342.8 CPU-s: tuning 556.5, settling 1,566.7, ten-cycle run 2,183.5, the zero's job beside them) measured a zero of -4.35 ps behind the divider against the TDC bench's -2.01, and hysteresis of 5.03 and 1.75 ps. It gave `model_error_transistor_pct` 6.113 (model -9.48 ps against the run's -13.15 at edge 10), against 8.183 with the TDC bench's zero on 8d7eea7, and `model_error_settle_pct` 8.818, so `model_error_pct` 8.818. ff was not rerun before CI, so its figure with this change comes from CI's run.
+`nominal_zero` at ss gave -5.027 ps, the mismatch bench's own figure, and hysteresis of 7.67 and 2.84 ps. The same script on the ss records with this code gave `model_error_transistor_pct` 3.715 (model -11.65 ps against the run's -13.88 at edge 10) and `model_error_settle_pct` 15.458, so `model_error_pct` 15.458 at ss. At tt the whole bench with this change (`.venv/bin/python -m sim.loop --corner tt` on 4f06023 with its `--out` in a folder outside the project, 4,342.8 CPU-s: tuning 556.5, settling 1,566.7, ten-cycle run 2,183.5, the zero's job beside them) measured a zero of -4.35 ps behind the divider against the TDC bench's -2.01, and hysteresis of 5.03 and 1.75 ps. It gave `model_error_transistor_pct` 6.113 (model -9.48 ps against the run's -13.15 at edge 10), against 8.183 with the TDC bench's zero on 8d7eea7, and `model_error_settle_pct` 8.818, so `model_error_pct` 8.818. ff was not rerun before CI, so its figure with this change comes from CI's run.

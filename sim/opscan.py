@@ -25,8 +25,7 @@ FALLBACK = "Note: Transient op started"
 METHODS = (("Dynamic gmin stepping completed", "gmin"), ("True gmin stepping completed", "gmin"),
            ("spice3 gmin stepping completed", "gmin"), ("Source stepping completed", "source"), (FALLBACK, "transient"))
 FAILED = ("Transient op failed", "could not be simulated")
-ANALYSIS = re.compile(r"^([ \t]*)(tran|run|ac|noise|op)\b[^\n]*$", re.M)
-SWEEP = re.compile(r"^([ \t]*)dc\b[^\n]*$", re.M)
+ANALYSIS = re.compile(r"^([ \t]*)(tran|run|ac|noise|op|dc)\b[^\n]*$", re.M)
 
 # the points that the benches run at
 RAMP_TEMPS = (-40.0, 25.0, 125.0)
@@ -96,13 +95,10 @@ def op_only(text):
         return f"{indent}let opscan_count = opscan_count + 1\n{indent}echo {MARKER} $&opscan_count {kind} line {number}"
 
     def analysis(match):
-        return f"{match.group(1)}op\n" + marker(match.group(1), match.group(2), line_of(match))
-
-    def sweep(match):
-        return f"{match.group(0)}\n" + marker(match.group(1), "dc", line_of(match))
+        kept = match.group(0) if match.group(2) == "dc" else f"{match.group(1)}op"
+        return f"{kept}\n" + marker(match.group(1), match.group(2), line_of(match))
 
     control = ANALYSIS.sub(analysis, control)
-    control = SWEEP.sub(sweep, control)
     control = control.replace("\n.control\n", "\n.control\nlet opscan_count = 0\n", 1)
     return head + control + tail
 
@@ -119,6 +115,12 @@ def coded(netlist, control, cases):
 
 def netlist_of(text):
     return text[:text.find("\n.control")]
+
+
+def start_lines(text):
+    """The deck's own power-up line and optran line, which the scan keeps."""
+    declared = [match.group(0) for match in spice.POWER_UP.finditer(text)]
+    return declared + re.findall(r"^[ \t]*optran\b[^\n]*$", text, re.M)[:1]
 
 
 def tuning_case(point, band, tap, word):
@@ -138,7 +140,7 @@ def tune(point, folder):
     shutil.copy(spice.ROOT / "tb" / "regulator.spice", folder / "regulator.spice")
     cases = [tuning_case(point, band, tap, word) for band in GRID_BANDS for tap in GRID_TAPS for word in GRID_WORDS]
     text = (spice.ROOT / "tb" / "loop_tune.sp").read_text()
-    (folder / "tune.sp").write_text(coded(netlist_of(text), ["optran 1 1 1 20p 20n 2n"], cases))
+    (folder / "tune.sp").write_text(coded(netlist_of(text), start_lines(text), cases))
     return ["tune.sp"]
 
 
@@ -175,11 +177,9 @@ def ripple_ac(point, folder):
 
 def carry(point, folder):
     text = (spice.ROOT / "tb" / "dco_carry.sp").read_text()
-    control = text[text.find("\n.control") + len("\n.control\n"):]
-    optran = re.search(r"^optran[^\n]*$", control, re.M).group(0)
     cases = [(f"b{band}_t{tap}_w{word}", {"band": band, "vtap": tuning.tap_voltage(point.vdd, tap), "word_a": word, "word_b": word})
              for band in GRID_BANDS for tap in GRID_TAPS for word in CARRY_WORDS]
-    (folder / "dco_carry.sp").write_text(coded(netlist_of(text), [optran], cases))
+    (folder / "dco_carry.sp").write_text(coded(netlist_of(text), start_lines(text), cases))
     return ["dco_carry.sp"]
 
 
@@ -189,7 +189,7 @@ def dco(point, folder):
              for band in GRID_BANDS for fraction in DCO_FRACTIONS]
     cases += [(f"b0_v{fraction:g}_w{word}", {"band": 0, "fword": word, "vreg_set": fraction * point.vdd})
               for fraction in DCO_FRACTIONS for word in DCO_WORDS if word != 64]
-    (folder / "dco.sp").write_text(coded(netlist_of(text), ["optran 1 1 1 20p 20n 2n"], cases))
+    (folder / "dco.sp").write_text(coded(netlist_of(text), start_lines(text), cases))
     return ["dco.sp"]
 
 
@@ -267,6 +267,20 @@ def read(text):
     return found
 
 
+def verdict(deck, log):
+    """What the runner makes of the fallback in a run of the deck: none, a declared power-up, or refused."""
+    fallbacks = len(spice.FALLBACK.findall(log))
+    if not fallbacks:
+        return "no fallback"
+    try:
+        declared = spice.power_up(deck, "deck")
+    except spice.SimError:
+        declared = None
+    if declared and len(spice.RAMPED.findall(log)) == fallbacks and "Transient op failed" not in log:
+        return "accepted as a declared power-up"
+    return "refused"
+
+
 def scan(name, point_name, point, out, minutes):
     writer, _ = DECKS[name]
     folder = spice.prepare(out / name / point_name, point)
@@ -278,8 +292,8 @@ def scan(name, point_name, point, out, minutes):
         with open(log, "w") as handle:
             done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=path.parent, env=env, stdout=handle,
                                   stderr=subprocess.STDOUT, preexec_fn=spice.cpu_limit(minutes))
-        ops = read(log.read_text(errors="replace"))
-        results.append({"deck": deck, "exit": done.returncode, "ops": ops})
+        text = log.read_text(errors="replace")
+        results.append({"deck": deck, "exit": done.returncode, "ops": read(text), "runner": verdict(path.read_text(), text)})
     return {"deck": name, "point": point_name, "runs": results}
 
 
@@ -289,6 +303,7 @@ def summary(result):
     text = ", ".join(f"{method} {count}" for method, count in counts.items() if count)
     odd = [f"{run['deck']}: {label}" for run in result["runs"] for label, found in run["ops"] if found in ("transient", "failed")]
     exits = [f"{run['deck']} exit {run['exit']}" for run in result["runs"] if run["exit"] != 0]
+    odd += [f"{run['deck']}: the runner: {run['runner']}" for run in result["runs"] if run["runner"] != "no fallback"]
     return f"{result['deck']} at {result['point']}: {len(ops)} ops ({text or 'none'})" + "".join(
         f"\n  {one}" for one in odd + exits)
 

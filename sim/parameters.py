@@ -46,11 +46,13 @@ LADDER_RELEASE_CUT = [(("alter vdc63 dc=0\nforeach tap 0 64 127", "* tap changes
                       (("* five filter time constants", "end\necho lovat_run_complete"), "")]
 LADDER_RELEASE_CASES = ("up_mid",)
 # The LDO's running-ring transient alone, whose step gives the offset and the time constant. At ss and -40 C gmin and
-# source stepping find no operating point for this deck, so it starts from a supply ramp, as tb/loop_tune.sp does.
+# source stepping find no operating point for this deck, so it starts from a supply ramp, as tb/loop_tune.sp does,
+# and says so for the runner.
 LDO_STEP_CUT = [("foreach tap 0 64 127", "foreach tap 64"), (("  reset\n\n* small-signal figures", "* running ring: level"), ""),
                 ("  let held_ratio = $iheld/iring_ma\n", ""), ("  echo held_over_running_tap$tap = $&held_ratio\n", ""),
                 (("* rejection with the ring running at the top tap", "echo lovat_run_complete"), ""),
-                ("  tran 5p 16n 0 5p", "  optran 1 1 1 20p 20n 2n\n  tran 5p 16n 0 5p")]
+                ("  tran 5p 16n 0 5p", "* transient power-up: where gmin and source stepping fail, the supplies ramp over 2 ns "
+                 "with the ring held by en (doc/notes/op-fallback.md)\n  optran 1 1 1 20p 20n 2n\n  tran 5p 16n 0 5p")]
 # The TDC's line step from the run with div_clk earliest, and its zero from two phases inside the range
 TDC_RAMP_CUT = [(".tran 1p 660p 0 1p uic", ".tran 1p 660p 0 2p uic"),
                 ("foreach planned -160p -40p -12p 8p 30p 160p", "foreach planned -160p -12p 8p")]

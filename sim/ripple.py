@@ -1,7 +1,6 @@
 """Supply ripple at the output: 2 mV on vdd through the ladder, the LDO and the DCO, shaped by the loop's error transfer."""
 
 import math
-import re
 import shutil
 
 import numpy as np
@@ -14,7 +13,6 @@ RIPPLE_FROM = 2e-9
 # The edges are read from a nanosecond after the sine starts, over exactly one of its periods.
 SETTLE = 1e-9
 AC_FROM, AC_TO = 1e6, 100e6
-TRANSIENT_OP = re.compile(r"^Note: Transient op started", re.M)
 
 
 def edge_ripple(rising, frequency, start, stop, origin=0.0):
@@ -151,7 +149,7 @@ def small_signal(point, folder, codes):
 
     The held ring's operating point fails at some codes under either solver, so the deck runs with KLU and then
     with SPARSE. ngspice falls back to a transient run for an operating point that it can't find, and an ac run from
-    that point has no loop gain in the LDO, so such a run does not count."""
+    that point has no loop gain in the LDO, so the runner refuses such a run and the next solver is tried."""
     folder = spice.prepare(folder, point)
     tuning.write_params(folder, point, codes["band"], codes["tap"], codes["word"], 1e-12, tuning.TUNE_STOP)
     (folder / "reference.spice").write_text(tuning.ladder_line(codes["tap"]))
@@ -164,9 +162,6 @@ def small_signal(point, folder, codes):
             log = spice.run(folder / "ripple_ac.sp", folder, minutes=10)
         except spice.SimError as error:
             tried.append(f"{solver}: {error}")
-            continue
-        if TRANSIENT_OP.search(log):
-            tried.append(f"{solver}: the operating point came from a transient run")
             continue
         found = spice.values(log)
         if "clk_dco_held" not in found:

@@ -27,6 +27,17 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+# ngspice 45 prints the first line once gmin and source stepping have failed and it takes the operating point from
+# the end of a transient run, the second where that run ramps the supplies (optran's sixth number), and then "Note:
+# Transient op finished successfully" or "Error: Transient op failed, ...". The run starts from Newton's last
+# iterate, so a short one can end far from any dc solution and still finish successfully.
+FALLBACK = re.compile(r"^Note: Transient op started\s*$", re.M)
+RAMPED = re.compile(r"^Note: Ramptime enabled\s*$", re.M)
+# A deck that powers up from a transient by design says so on a line of its own, with the reason. It must start
+# its transient with uic or give its fallback a supply ramp (the sixth number of optran).
+POWER_UP = re.compile(r"^\*[ \t]*transient power-up:[ \t]*(.*?)[ \t]*$", re.M | re.I)
+UIC = re.compile(r"^[ \t]*\.?tran\b[^\n]*\buic\b", re.M | re.I)
+OPTRAN_RAMP = re.compile(r"^[ \t]*optran(?:[ \t]+\S+){5}[ \t]+(\S+)", re.M | re.I)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 
 
@@ -296,17 +307,23 @@ def cpu_limit(minutes):
 
 def run(deck, folder, minutes=30, may_fail=()):
     """Run a deck in its folder and return the log, with ngspice held to minutes of CPU time. Any ngspice error, a
-    failed measure, a missing end or the CPU limit fails."""
+    failed measure, a missing end, the CPU limit or an operating point from the transient fallback (unless the deck
+    powers up from a transient by design) fails."""
     folder = Path(folder)
     deck = Path(deck)
     log = folder / (deck.stem + ".log")
+    try:
+        source = (folder / deck.name).read_text()
+    except OSError as error:
+        raise SimError(f"{deck.name}: the deck can't be read in {folder} ({error.strerror})") from None
+    power_up(source, deck.name)
     env = environment(folder)
     with TURN.get()():
         returncode, text = _waited(["stdbuf", "-oL", "ngspice", "-b", deck.name], folder, env, minutes)
     log.write_text(text)
     if returncode in (-signal.SIGXCPU, -signal.SIGKILL):
         raise SimError(f"{deck.name}: ngspice used over {minutes} CPU-minutes and was stopped; see {log}")
-    check(text, deck.name, may_fail)
+    check(text, deck.name, may_fail, source)
     if returncode != 0:
         raise SimError(f"{deck.name}: ngspice exited with {returncode}; see {log}")
     return text
@@ -340,7 +357,31 @@ def _text(handle):
         reader.detach()
 
 
-def check(text, name, may_fail=()):
+def power_up(deck, name):
+    """The reason that a deck gives for powering up from a transient by design, or None if it gives none."""
+    reasons = POWER_UP.findall(deck)
+    if not reasons:
+        return None
+    if len(reasons) > 1 or not reasons[0]:
+        raise SimError(f"{name}: a deck declares its transient power-up once, with its reason")
+    ramps = [ramp for ramp in OPTRAN_RAMP.findall(deck) if not re.fullmatch(r"0*\.?0*[a-z]*", ramp, re.I)]
+    if not UIC.search(deck) and not ramps:
+        raise SimError(f"{name}: the deck declares a transient power-up but starts with no uic and gives its "
+                       "fallback no supply ramp")
+    return reasons[0]
+
+
+def check(text, name, may_fail=(), deck=None):
+    """Fail a log with an ngspice error, a failed measure, no end, or an operating point from the transient fallback
+    in a deck (its text) that does not power up from a transient by design."""
+    if fallbacks := len(FALLBACK.findall(text)):
+        if power_up(deck or "", name) is None:
+            raise SimError(f"{name}: ngspice found no dc operating point (gmin and source stepping failed) and took the "
+                           "end of a transient run for one; the deck needs a dc solution, or a '* transient power-up: "
+                           "REASON' line if it powers up from a transient by design")
+        if len(RAMPED.findall(text)) != fallbacks:
+            raise SimError(f"{name}: ngspice took an operating point from a transient run that did not ramp the supplies, "
+                           "which is no power-up")
     if match := ERROR.search(text):
         raise SimError(f"{name}: ngspice printed '{match.group(0).strip()}'")
     failed = [first or second for first, second in FAILED_MEASURE.findall(text)]

@@ -56,8 +56,8 @@ Cprescaler clk_dco vss {3f*cfac}
 .tran 2p 5n 0 2p
 
 .control
-* Gmin and source stepping fail at about one vreg in ten (doc/notes/dco-operating-point.md). Where they do, the
-* operating point comes from a 20 ns transient with the supplies ramped over 2 ns and the ring held by en.
+* Gmin and source stepping fail at about one vreg in ten (doc/notes/dco-operating-point.md).
+* transient power-up: where gmin and source stepping fail, the supplies ramp over 2 ns with the ring held by en (doc/notes/op-fallback.md)
 optran 1 1 1 20p 20n 2n
 
 * Every run starts from the operating point with the ring held, and its frequency is taken from the first

@@ -74,7 +74,7 @@ cprescaler clk_dco vss {3f*cfac}
 .tran 1p 4n 0 5p
 
 .control
-* a supply ramp with the ring held where gmin and source stepping fail (doc/notes/dco-operating-point.md)
+* transient power-up: where gmin and source stepping fail, the supplies ramp over 2 ns with the ring held by en (doc/notes/op-fallback.md)
 optran 1 1 1 20p 20n 2n
 
 * bench settings

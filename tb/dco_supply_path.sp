@@ -63,6 +63,7 @@ cprescaler clk_dco vss {3f*cfac}
 .tran 1p 6n 0 2p
 
 .control
+* transient power-up: where gmin and source stepping fail, the supplies ramp over 2 ns with the ring held by en (doc/notes/op-fallback.md)
 optran 1 1 1 20p 20n 2n
 let vnomv = @vsup[dc]
 let half = vnomv/2

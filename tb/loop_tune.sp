@@ -13,7 +13,7 @@ lovat regulator and DCO tuning point
 .meas tran vreg_avg avg v(vreg) from={p_tfrom} to={p_tstop}
 .meas tran ivdd avg i(vsup) from={p_tfrom} to={p_tstop}
 .control
-* a supply ramp with the ring held where gmin and source stepping fail (doc/notes/dco-operating-point.md)
+* transient power-up: where gmin and source stepping fail, the supplies ramp over 2 ns with the ring held by en (doc/notes/op-fallback.md)
 optran 1 1 1 20p 20n 2n
 run
 wrdata clock.txt v(clk_dco) v(vreg) v(fine_t0)

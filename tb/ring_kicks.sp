@@ -15,7 +15,7 @@ ven en_level 0 pwl(0 0 100p 0 120p {vdd})
 .tran 1p {p_tstop} 0 {p_tmax}
 
 .control
-* a supply ramp with the ring held where gmin and source stepping fail (doc/notes/dco-operating-point.md)
+* transient power-up: where gmin and source stepping fail, the supplies ramp over 2 ns with the ring held by en (doc/notes/op-fallback.md)
 optran 1 1 1 20p 20n 2n
 run
 wrdata ring.txt v(xdco.ring1) v(xdco.ring2) v(xdco.ring3) v(xdco.ring4) v(xdco.ring5)

@@ -9,7 +9,7 @@ lovat supply ripple, small signal: vdd to vreg through the ladder and the LDO, r
 .options sparse rshunt=1e12
 
 .control
-* An ac run from the transient fallback's end point has no loop gain in the LDO, so sim/ripple.py refuses
+* An ac run from the transient fallback's end point has no loop gain in the LDO, so the runner refuses
 * it. The fallback is cut to 20 ps so that a refused run costs little.
 optran 1 1 1 10p 20p 0
 * en is low at time 0, so the operating point and the ac run see the held ring

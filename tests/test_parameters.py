@@ -218,5 +218,6 @@ def test_ramp_cuts_fit_their_decks():
     assert "foreach index 1\n" in release and "ac dec" not in release and "error_held_lsb_$case" in release
     ldo = spice.edited((spice.ROOT / "tb" / "ldo.sp").read_text(), parameters.LDO_STEP_CUT)
     assert "tau_ns_tap$tap" in ldo and "noise v(" not in ldo and "ac dec" not in ldo and "held_ratio" not in ldo
+    assert spice.power_up(ldo, "ldo.sp")
     tdc = spice.edited((spice.ROOT / "tb" / "tdc.sp").read_text(), parameters.TDC_RAMP_CUT)
     assert "foreach planned -160p -12p 8p\n" in tdc

@@ -154,6 +154,7 @@ class FakeRuns:
         log = self.logs[solver]
         if log is None:
             raise spice.SimError("ripple_ac.sp: ngspice printed 'Error'")
+        spice.check(log, Path(deck).name, deck=Path(deck).read_text())
         rows = [f"{f:.6e} {1e-3:.6e} {-1e-3:.6e}" for f in np.logspace(6, 8, 41)]
         (Path(folder) / "ripple_ac.txt").write_text("\n".join(rows) + "\n")
         return log

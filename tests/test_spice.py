@@ -190,3 +190,81 @@ def test_run_limit_serves_the_lowest_rank_first_and_equal_ranks_in_turn():
 def test_run_limit_refuses_no_slot():
     with pytest.raises(ValueError):
         spice.RunLimit(0)
+
+
+# Newton from 0 V overshoots the steep element by hundreds of volts and never settles; with gmin and source
+# stepping off, ngspice 45 then takes the operating point from a transient run.
+FORCED = """* operating point probe
+i1 0 x 0
+b1 x 0 i = 1m*tanh(20*(v(x) - 0.5)) + 1u*(v(x) - 0.5)
+c1 x 0 1f
+.options gminsteps=0 srcsteps=0
+{cards}
+.control
+{control}
+echo x_v = $&level
+echo lovat_run_complete
+.endc
+.end
+"""
+
+
+OP = "op\nlet level = v(x)"
+TRAN = "let level = v(x)[0]"
+
+
+def forced(tmp_path, cards="", control=OP):
+    deck = tmp_path / "probe.sp"
+    deck.write_text(FORCED.format(cards=cards, control=control))
+    return deck
+
+
+def test_an_operating_point_from_the_transient_fallback_fails(tmp_path):
+    with pytest.raises(spice.SimError, match="no dc operating point"):
+        spice.run(forced(tmp_path), tmp_path, minutes=1)
+    assert "Note: Transient op started" in (tmp_path / "probe.log").read_text()
+
+
+@pytest.mark.parametrize("cards, control", [(".nodeset v(x)=0.45", OP), (".ic v(x)=0.45", "tran 1p 20p 0 1p\n" + TRAN)])
+def test_the_same_deck_with_a_nodeset_or_an_initial_condition_passes(tmp_path, cards, control):
+    found = spice.values(spice.run(forced(tmp_path, cards, control), tmp_path, minutes=1))
+    assert "Transient op started" not in (tmp_path / "probe.log").read_text()
+    assert found["x_v"] == pytest.approx(0.5 if control == OP else 0.45, abs=1e-4)
+
+
+def test_a_declared_power_up_from_uic_passes(tmp_path):
+    cards = "* transient power-up: x starts at 0 V and is read once it has settled\n.tran 1p 20p 0 1p uic"
+    found = spice.values(spice.run(forced(tmp_path, cards, "run\nlet level = v(x)[length(v(x)) - 1]"), tmp_path, minutes=1))
+    assert "Transient op started" not in (tmp_path / "probe.log").read_text()
+    assert found["x_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_a_declared_power_up_passes_the_fallback_only_with_a_supply_ramp(tmp_path):
+    cards = "* transient power-up: the probe's state once its supplies have ramped"
+    ramped = spice.values(spice.run(forced(tmp_path, cards, "optran 1 0 0 10p 2n 1n\n" + OP), tmp_path, minutes=1))
+    assert ramped["x_v"] == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(spice.SimError, match="declares a transient power-up"):
+        spice.run(forced(tmp_path, cards, "optran 1 0 0 10p 2n 0\n" + OP), tmp_path, minutes=1)
+    with pytest.raises(spice.SimError, match="did not ramp the supplies"):
+        spice.run(forced(tmp_path, cards + "\n.tran 1p 20p 0 1p uic", "optran 1 0 0 10p 2n 0\n" + OP), tmp_path, minutes=1)
+
+
+@pytest.mark.parametrize("declaration", ["* transient power-up:", "* transient power-up: one\n* transient power-up: two"])
+def test_a_power_up_needs_one_reason(declaration):
+    with pytest.raises(spice.SimError, match="once, with its reason"):
+        spice.power_up(declaration + "\n.tran 1p 1n 0 1p uic\n", "deck")
+
+
+def test_check_fails_on_the_fallback_without_the_deck():
+    with pytest.raises(spice.SimError, match="no dc operating point"):
+        spice.check("Note: Transient op started\nNote: Transient op finished successfully\n" + GOOD, "deck")
+
+
+def test_every_deck_whose_fallback_ramps_the_supplies_says_why():
+    ramped = []
+    for deck in sorted((spice.ROOT / "tb").glob("*.sp")):
+        text = deck.read_text()
+        if [ramp for ramp in spice.OPTRAN_RAMP.findall(text) if ramp != "0"]:
+            ramped.append(deck.name)
+            assert spice.power_up(text, deck.name)
+    assert ramped == ["dco.sp", "dco_carry.sp", "dco_supply_path.sp", "loop_tune.sp", "ring_kicks.sp"]

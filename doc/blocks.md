@@ -61,7 +61,7 @@ The regulator and DCO deck runs at the band, tap and fine word for 4.0 GHz, with
 
 Each run also records ring1, ahead of the level restorer, and vreg. ring1's edges give the ring's own time error, and vreg's means over each clock period give its ripple. What ring1's frequency does beyond what that ripple explains at the band's gain to vreg is the gain from vdd straight to frequency (`direct_gain_ghz_v`, the worse of the two runs), and clk_dco's time error less ring1's is the restorer's delay, which moves the edges with vdd without moving the frequency (`doc/notes/dco-supply-direct-path.md`).
 
-The rest of the band comes from an ac run of the same circuit with the ladder in and the ring held (vreg over vdd, 20 points a decade from 1 to 100 MHz), times the DCO's gain to vreg at the 4.0 GHz point from the band's curve. The largest direct gain and the largest restorer delay of the two runs are added to it at every frequency, magnitude to magnitude, because their phases are known at the transients' frequencies only, so the sum is an upper bound. Each open-loop amplitude is multiplied by the loop's error transfer at N = 16, and `ripple_pp_ps` is twice the worst of them, over the ac grid and the two transient runs. The ac run must start from a true operating point. ngspice falls back to a transient for one that it can't find, and an ac run from there has no loop gain in the LDO, so the bench runs the deck under KLU and then SPARSE and refuses a run that took the fallback.
+The rest of the band comes from an ac run of the same circuit with the ladder in and the ring held (vreg over vdd, 20 points a decade from 1 to 100 MHz), times the DCO's gain to vreg at the 4.0 GHz point from the band's curve. The largest direct gain and the largest restorer delay of the two runs are added to it at every frequency, magnitude to magnitude, because their phases are known at the transients' frequencies only, so the sum is an upper bound. Each open-loop amplitude is multiplied by the loop's error transfer at N = 16, and `ripple_pp_ps` is twice the worst of them, over the ac grid and the two transient runs. The ac run must start from a true operating point. ngspice falls back to a transient for one that it can't find, and an ac run from there has no loop gain in the LDO, so the runner refuses a run that took the fallback (`doc/notes/op-fallback.md`) and the bench runs the deck under KLU and then SPARSE.
 
 For example, at tt on commit 530fa50 the runs read a gain beyond vreg of -0.011 + 0.008j GHz/V at 50 MHz and -0.025 + 0.004j at 100 MHz, and the worst ripple is 2.79 ps pp near 4 MHz, from 1.61 ps of open-loop time error of which 0.84 ps comes through vreg.
 

@@ -35,7 +35,7 @@ and the runner accepts that line only in a deck that starts its transient with `
 
 ## Where the decks meet it
 
-`sim/opscan.py` runs each deck's operating points alone: every analysis of the deck becomes `op`, and a marker after each one lets the scan read which method found it. Decks whose control section steers by measured values are run over a grid of their codes instead (the tuning deck at bands 0 to 3, taps 0, 32, 64, 96 and 127 and fine words 0, 64 and 127; `tb/dco.sp` at five levels of vreg). Decks that start with `uic` (the TDC, loop, preset, handover and mismatch decks) take no operating point and were not scanned. Each deck runs at the points that a bench runs it at: the three corners, the ramp bench's -40, 25 and 125 °C at 0.665 and 0.735 V, and the four crossings of `doc/crossings.md`.
+`sim/opscan.py` runs each deck's operating points alone: every analysis of the deck becomes `op`, and a marker after each one lets the scan read which method found it. Decks whose control section steers by measured values are run over a grid of their codes instead (the tuning deck at bands 0 to 3, taps 0, 32, 64, 96 and 127 and fine words 0, 64 and 127; `tb/dco.sp` at five levels of vreg). Decks that start with `uic` (the TDC, loop, preset, handover and mismatch decks) take no operating point and were not scanned, nor was `tb/cosim_smoke.sp`, which no bench runs. Each deck runs at the points that a bench runs it at: the three corners, the ramp bench's -40, 25 and 125 °C at 0.665 and 0.735 V, and the four crossings of `doc/crossings.md`.
 
 The scan was `.venv/bin/python -m sim.opscan` on eaa689f, with the decks of a560994. Its CPU time was not recorded.
 

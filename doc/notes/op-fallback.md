@@ -17,9 +17,9 @@ Note: Ramptime enabled
 Note: Transient op finished successfully
 ```
 
-The `Ramptime enabled` line comes only where the deck's `optran` command gives a supply ramp (its sixth number). Where the transient itself fails the last line is `Error: Transient op failed, timestep too small`, followed by `Error: The operating point could not be simulated successfully.` With no `optran` in the deck the fallback runs 10 µs in 100 ns steps with no ramp.
+The `Ramptime enabled` line comes only where the deck's `optran` command gives a supply ramp (its sixth number). Where the transient itself fails the last line is `Error: Transient op failed, timestep too small`, followed by `Error: The operating point could not be simulated successfully.` With no `optran` in the deck ngspice's defaults hold, a fallback of 10 µs in 100 ns steps with no ramp.
 
-The fallback starts from Newton's last iterate, not from 0 V. The probe deck with 1 pF in place of its 1 fF and a 2 ns fallback (`optran 1 0 0 10p 2n 0`, run by hand with ngspice) printed `Transient op finished successfully` and left its node at -995 V, against a solution of 0.5 V, because Newton had left it there and the node can slew only 1 V a ns.
+The fallback starts from where Newton left the circuit, not from 0 V. The probe deck with 1 pF in place of its 1 fF and a 2 ns fallback (`optran 1 0 0 10p 2n 0`, run by hand with ngspice) printed `Transient op finished successfully` and left its node at -995 V, against a solution of 0.5 V. The node can slew only 1 V a ns there, so the run must have started near where Newton had sent it.
 
 ## The runner's rule
 
@@ -37,7 +37,7 @@ and the runner accepts that line only in a deck that starts its transient with `
 
 `sim/opscan.py` runs each deck's operating points alone: every analysis of the deck becomes `op`, and a marker after each one lets the scan read which method found it. Decks whose control section steers by measured values are run over a grid of their codes instead (the tuning deck at bands 0 to 3, taps 0, 32, 64, 96 and 127 and fine words 0, 64 and 127; `tb/dco.sp` at five levels of vreg). Decks that start with `uic` (the TDC, loop, preset, handover and mismatch decks) take no operating point and were not scanned, nor was `tb/cosim_smoke.sp`, which no bench runs. Each deck runs at the points that a bench runs it at: the three corners, the ramp bench's -40, 25 and 125 °C at 0.665 and 0.735 V, and the four crossings of `doc/crossings.md`.
 
-The scan was `.venv/bin/python -m sim.opscan` on eaa689f, with the decks of a560994. Its CPU time was not recorded.
+The scan was `.venv/bin/python -m sim.opscan` on ade0c4c (2,605 CPU-s, two runs at once, 21 min 47 s). A first run on eaa689f, before the decks carried their power-up lines, found the same method for every operating point. The scan also reads each run's log as the runner would: the tuning grid, the DCO grid and the ramp bench's LDO step pass as declared power-ups, and the ripple ac runs under SPARSE, the whole LDO bench at slow-cold and slow-fast-rc, and the tuning grid at ss, 0.735 V and -40 °C (for its failed code) are refused.
 
 | deck | points | operating points | from the fallback |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The tuning grid's fallbacks were at tt (band 3, tap 64, word 127), ss (band 0, t
 
 ## Through the runner
 
-Runs made with the runner of this change, each with `sim.spice.run` as the benches call it:
+Runs made by hand with the runner and decks as committed in 69faab6, each through `sim.spice.run` as the benches call it:
 
 | run | result |
 |---|---|
@@ -73,3 +73,23 @@ Runs made with the runner of this change, each with `sim.spice.run` as the bench
 | `tb/ldo.sp` at tap 0 alone with the blocks bench's cut, slow-cold | failed with the runner's message, 37.5 CPU-s |
 | `tb/ripple_ac.sp` under SPARSE at ss, band 0, tap 111, word 78 | failed with the runner's message |
 | `ripple.small_signal` at the same codes | passed under KLU, 2.5 CPU-s |
+
+## The blocks bench with the new runner
+
+`signoff sim signoff/lovat.toml blocks --corner ss` on 69faab6, held to two cores, took 5 min 6 s and 608.5 CPU-s (`cpu_s` = 603.9) and met every row that it judges. None of its 68 ngspice logs holds `Note: Transient op started`, so no run of it met the fallback. Against the README's ss column (`sim.blocks --corner ss` on 50d111c):
+
+| figure | README, 50d111c | 69faab6 |
+|---|---|---|
+| highest / lowest frequency (GHz) | 4.360 / 1.075 | 4.3599 / 1.0748 |
+| least overlap (%) | 82.71 | 82.71 |
+| bandwidth (MHz) / peaking (dB) | 7.00 to 7.21 / 0.97 | 6.995 to 7.209 / 0.967 |
+| added jitter for 2 mV on vdd (ps pp) | 9.22 | 9.217 |
+| gain beyond vreg (GHz/V) | 0.034 | 0.034 |
+| vref after the bypass and hold switch open (tap steps) | 0.056 | 0.0558 |
+| fine carry (fine LSB) | 0.073 | 0.073 |
+| model from presets 0.1% off: lock time / error after 160 ns (ns / ps) | 72.0 / 6.85 | 68 / 6.837 |
+| spine duty (%) | 48.39 to 48.61 | 48.389 to 48.611 |
+| jitter estimate (ps rms) | 1.75 | 1.746 |
+| CPU seconds of the bench | 809.2 | 603.9 |
+
+Every figure but the model's lock from preset codes is the README's to its last digit. The model's lock from preset codes moved from 72.0 to 68 ns, and the model and the logic have changed since 50d111c (2f094fd, for one, moved the track start's landing), so the change most likely comes from them. The runner does not run the model, and we did not rerun 50d111c to confirm that.

@@ -61,7 +61,7 @@ The regulator and DCO deck runs at the band, tap and fine word for 4.0 GHz, with
 
 Each run also records ring1, ahead of the level restorer, and vreg. ring1's edges give the ring's own time error, and vreg's means over each clock period give its ripple. What ring1's frequency does beyond what that ripple explains at the band's gain to vreg is the gain from vdd straight to frequency (`direct_gain_ghz_v`, the worse of the two runs), and clk_dco's time error less ring1's is the restorer's delay, which moves the edges with vdd without moving the frequency (`doc/notes/dco-supply-direct-path.md`).
 
-The rest of the band comes from an ac run of the same circuit with the ladder in and the ring held (vreg over vdd, 20 points a decade from 1 to 100 MHz), times the DCO's gain to vreg at the 4.0 GHz point from the band's curve. The largest direct gain and the largest restorer delay of the two runs are added to it at every frequency, magnitude to magnitude, because their phases are known at the transients' frequencies only, so the sum is an upper bound. Each open-loop amplitude is multiplied by the loop's error transfer at N = 16, and `ripple_pp_ps` is twice the worst of them, over the ac grid and the two transient runs. The ac run must start from a true operating point. ngspice falls back to a transient for one that it can't find, and an ac run from there has no loop gain in the LDO, so the bench runs the deck under KLU and then SPARSE and refuses a run that took the fallback.
+The rest of the band comes from an ac run of the same circuit with the ladder in and the ring held (vreg over vdd, 20 points a decade from 1 to 100 MHz), times the DCO's gain to vreg at the 4.0 GHz point from the band's curve. The largest direct gain and the largest restorer delay of the two runs are added to it at every frequency, magnitude to magnitude, because their phases are known at the transients' frequencies only, so the sum is an upper bound. Each open-loop amplitude is multiplied by the loop's error transfer at N = 16, and `ripple_pp_ps` is twice the worst of them, over the ac grid and the two transient runs. The ac run must start from a true operating point. ngspice falls back to a transient for one that it can't find, and an ac run from there has no loop gain in the LDO, so the runner refuses a run that took the fallback (`doc/notes/op-fallback.md`) and the bench runs the deck under KLU and then SPARSE.
 
 For example, at tt on commit 530fa50 the runs read a gain beyond vreg of -0.011 + 0.008j GHz/V at 50 MHz and -0.025 + 0.004j at 100 MHz, and the worst ripple is 2.79 ps pp near 4 MHz, from 1.61 ps of open-loop time error of which 0.84 ps comes through vreg.
 
@@ -83,7 +83,7 @@ The figures below come from one run at tt and one at ss with the bench's code as
 | model phase step against `model/response.py` (% of 60 ps) | 8.82 | 8.11 | | model |
 | `cpu_s` | 784.1 | 842.6 | 900, the bench's budget | |
 
-The tt run was `.venv/bin/python -m sim.blocks --corner tt` and the ss run `.venv/bin/python -m sim.blocks --corner ss --out /tmp/blk/bench_ss`. At tt the worst ripple is 37.5 ps pp at 2.0 MHz, nearly all of it from the gain beyond vreg (38.7 ps of open-loop time error, of which 1.6 ps come through vreg), so the ripple row fails there (`doc/notes/dco-supply-direct-path.md`). At ss the gain beyond vreg is 0.13 GHz/V, and the worst, 12.8 ps pp, sits at 1 MHz, where the path through vreg gives 19.2 ps of the 29.4 ps of open-loop time error. The model's phase step differs from the linear response by at most 5.3 ps at tt and 4.9 ps at ss, over the 60 cycles compared. Those runs used the model as first merged (279fe2b). With the model of f348cb8 the same comparison on the tt run's parameter file gives 4.1 ps (6.8%), from a call of the bench's `model_step` alone.
+The tt run was `.venv/bin/python -m sim.blocks --corner tt` and the ss run `.venv/bin/python -m sim.blocks --corner ss` with its `--out` in a folder outside the project. At tt the worst ripple is 37.5 ps pp at 2.0 MHz, nearly all of it from the gain beyond vreg (38.7 ps of open-loop time error, of which 1.6 ps come through vreg), so the ripple row fails there (`doc/notes/dco-supply-direct-path.md`). At ss the gain beyond vreg is 0.13 GHz/V, and the worst, 12.8 ps pp, sits at 1 MHz, where the path through vreg gives 19.2 ps of the 29.4 ps of open-loop time error. The model's phase step differs from the linear response by at most 5.3 ps at tt and 4.9 ps at ss, over the 60 cycles compared. Those runs used the model as first merged (279fe2b). With the model of f348cb8 the same comparison on the tt run's parameter file gives 4.1 ps (6.8%), from a call of the bench's `model_step` alone.
 
 | part | tt (CPU-s) | ss (CPU-s) |
 |---|---|---|

@@ -5,7 +5,7 @@ lovat supply ripple, small signal: vdd to vreg through the ladder and the LDO, r
 
 .include regulator.spice
 
-* sim/ripple.py runs this deck with KLU, and with SPARSE where the held ring's operating point fails under KLU
+* bench/ripple.py runs this deck with KLU, and with SPARSE where the held ring's operating point fails under KLU
 .options sparse rshunt=1e12
 
 .control

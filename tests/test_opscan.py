@@ -1,6 +1,7 @@
 import pytest
 
-from sim import opscan, spice
+from bench import opscan
+from sim import spice
 
 LOG = """Note: Starting dynamic gmin stepping
 Note: Dynamic gmin stepping completed

@@ -5,7 +5,7 @@ way (gmin stepping, source stepping, the transient fallback) are read for each o
 section steers by measured values are scanned over a grid of their codes instead. Decks that start with uic take no
 operating point and are not scanned.
 
-python3 -m sim.opscan [--deck NAME ...] [--point NAME ...] [--out DIR]"""
+python3 -m bench.opscan [--deck NAME ...] [--point NAME ...] [--out DIR]"""
 
 import argparse
 import concurrent.futures
@@ -16,8 +16,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import deck as bench_deck
-from . import parameters, spice, tuning
+from sim import deck as bench_deck
+from sim import parameters, spice, tuning
 
 MARKER = "opscan_op"
 FALLBACK = "Note: Transient op started"

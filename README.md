@@ -169,7 +169,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | `bash tests/logic/reset.sh` | the reset test of `lovat_top`, which prints reset_x_bits |
 | `make test` | runs the project's own tests beside `signoff run signoff/lovat.toml` (their output in build/unit.log, printed at the end), and prints the open items |
 | `make bench B=dco CORNER=ss` | one block bench at one corner |
-| `.venv/bin/python -m sim.opscan` | each deck's operating points alone at every point that a bench runs it at, and how ngspice found each one, about 45 CPU-minutes (`doc/notes/op-fallback.md`) |
+| `.venv/bin/python -m bench.opscan` | each deck's operating points alone at every point that a bench runs it at, and how ngspice found each one, about 45 CPU-minutes (`doc/notes/op-fallback.md`) |
 | `.venv/bin/python -m sim.deck tb/NAME.sp --crossing slow-cold` | one block bench at a crossing of the specification's ranges (slow-cold, fast-hot, slow-fast-rc, fast-slow-rc; `doc/crossings.md`) |
 | `make wireload` | the whole sign-off with every wire load doubled, outside CI (`doc/wire-load.md`) |
 | `make flow` | the logic through the whole OpenROAD flow with detailed routing, timed on the extracted layout, the logic's power at tt and `doc/logic_layout.png`, about 41 CPU-minutes; CI's `flow` bench runs the same without the picture (`doc/flow.md`) |

@@ -35,7 +35,7 @@ and the runner accepts that line only in a deck that starts its transient with `
 
 ## Where the decks meet it
 
-`sim/opscan.py` runs each deck's operating points alone: every analysis of the deck becomes `op`, and a marker after each one lets the scan read which method found it. Decks whose control section steers by measured values are run over a grid of their codes instead (the tuning deck at bands 0 to 3, taps 0, 32, 64, 96 and 127 and fine words 0, 64 and 127; `tb/dco.sp` at five levels of vreg). Decks that start with `uic` (the TDC, loop, preset, handover and mismatch decks) take no operating point and were not scanned, nor was `tb/cosim_smoke.sp`, which no bench runs. Each deck runs at the points that a bench runs it at: the three corners, the ramp bench's -40, 25 and 125 °C at 0.665 and 0.735 V, and the four crossings of `doc/crossings.md`.
+`bench/opscan.py` (then `sim/opscan.py`) runs each deck's operating points alone: every analysis of the deck becomes `op`, and a marker after each one lets the scan read which method found it. Decks whose control section steers by measured values are run over a grid of their codes instead (the tuning deck at bands 0 to 3, taps 0, 32, 64, 96 and 127 and fine words 0, 64 and 127; `tb/dco.sp` at five levels of vreg). Decks that start with `uic` (the TDC, loop, preset, handover and mismatch decks) take no operating point and were not scanned, nor was `tb/cosim_smoke.sp`, which no bench runs. Each deck runs at the points that a bench runs it at: the three corners, the ramp bench's -40, 25 and 125 °C at 0.665 and 0.735 V, and the four crossings of `doc/crossings.md`.
 
 The scan was `.venv/bin/python -m sim.opscan` on ade0c4c (2,605 CPU-s, two runs at once, 21 min 47 s). A first run on eaa689f, before the decks carried their power-up lines, found the same method for every operating point. The scan also reads each run's log as the runner would: the tuning grid, the DCO grid and the ramp bench's LDO step pass as declared power-ups, and the ripple ac runs under SPARSE, the whole LDO bench at slow-cold and slow-fast-rc, and the tuning grid at ss, 0.735 V and -40 °C (for its failed code) are refused.
 
@@ -58,7 +58,7 @@ The tuning grid's fallbacks were at tt (band 3, tap 64, word 127), ss (band 0, t
 ## Mends
 
 - The tuning deck and every deck that holds the DCO through its operating point (`tb/loop_tune.sp`, `tb/dco.sp`, `tb/dco_carry.sp`, `tb/dco_supply_path.sp`, `tb/ring_kicks.sp`, and the ramp bench's cut of `tb/ldo.sp`) already powered up by design where gmin and source stepping fail: `optran 1 1 1 20p 20n 2n` ramps the supplies over 2 ns with en low, so the ring is held through the ramp (dco-operating-point.md). Each now carries its `* transient power-up:` line. For each of the 18 fallbacks of the tuning and DCO grids that finished, a second op with a `.nodeset` at each node's fallback value and gmin and source stepping off converged by Newton alone, and vreg moved by at most 14 µV. The largest move, 37 mV, was at the held NAND's foot, the node between the last stage's NMOS and the off series device, which only leakage sets and which en pulls to vss at 100 ps. Every other node moved by less than 0.06 mV, most at the pass device's internal node in the LDO (both ops run by hand with ngspice on the scan's decks). The source currents that the fallback leaves are not a dc solution (71 mA from vsup against 9.6 mA at tt, band 3, tap 64, word 127, as `doc/crossings.md` found for the LDO bench), so none of these decks reads a current at its operating point. They read supply currents from 2 ns on in their transients.
-- The ripple bench's ac run needs a true operating point and keeps its fallback unramped, so the runner refuses it and `sim/ripple.py` goes on to the other solver, as it did in its own code before. At the codes scanned KLU converged where SPARSE fell back.
+- The ripple bench's ac run needs a true operating point and keeps its fallback unramped, so the runner refuses it and `bench/ripple.py` goes on to the other solver, as it did in its own code before. At the codes scanned KLU converged where SPARSE fell back.
 - `tb/ldo.sp` at tap 0 at slow-cold and tap 64 at slow-fast-rc has no operating point at all, and the fallback fails there as it did before. Those runs now stop with the runner's message. A nodeset on vreg and on the held ring's nodes at their logic levels did not help at tap 0 at slow-cold. The rows `crossing:ldo:slow-cold` and `crossing:ldo:slow-fast-rc` in `signoff/pending` already stand for them.
 - The tuning code that failed at ss, 0.735 V and -40 °C fails as it did before. The ramp bench runs the tuning deck there at its band probes (tap 64, word 64), its band's curve (taps 0, 64 and 127) and two fine-word steps at the tap for 4.0 GHz, so it meets that code only if band 3, tap 96 is its 4.0 GHz code. We did not check which codes it takes there, and nothing is mended for that code.
 

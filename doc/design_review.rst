@@ -475,7 +475,9 @@ Review of the landing with the loop at every corner, the ramp, the flow and stan
 
 The landing that put the loop bench at every corner in sign-off, with the ramp on measured block files, the logic's
 flow and standby, was read as a design review. R41 to R44 came from reading the sequencer, the calibration and the
-FD against the specification. Each was mended in ``rtl/`` and has a test of its own. Every logic-bench case and
+FD against the specification. Each was mended in ``rtl/`` and has a test of its own. R45 to R52 came from the
+reference path, the TDC's flops, CI's run time, the runner and the power row; R49 to R52 are mended, and R45 to
+R48 stand in ``signoff/pending`` until the reference path and the TDC's sampler are reworked. Every logic-bench case and
 ``standby_tb`` check named below failed on the RTL of a560994. The figures come from
 ``.venv/bin/python -m model.logic_bench`` and ``bash tests/logic/run.sh`` on 5724f82.
 
@@ -534,3 +536,70 @@ FD against the specification. Each was mended in ``rtl/`` and has a test of its 
        ``doc/notes/logic-lock-window-saturation.md``).
      - ``standby_tb``: a wake-up with a window of 20, a lock count of 64, the smallest Kp and the restart 150 ps
        late, with no lock before 64 words in a row in range (lock 398 cycles after the wake-up)
+   * - R45
+     - The ladder's bypass samples vdd onto vref at every handover in lock. At ff and 0.735 V a tap step at the
+       crest of 2 mV of 1 MHz ripple leaves the ring 0.758% fast 20 ns after the bypass opens, and the model's
+       ramp on CI's ff, 0.735 V files with that residual at every opening reaches 64.68 and 60.46 ps against 60.
+     - high
+     - Not mended yet. A handover in lock must not carry vdd's instantaneous ripple onto vref: the tap can step
+       through the filter without the bypass, with the preload spread along the filter's measured exponential.
+     - planned: the ramp bench's case with the worst-phase residual at every handover (ff 0.735 V, tt 0.665 V);
+       until then ``handover-ripple`` in ``signoff/pending``
+   * - R46
+     - The ladder's off bypass and hold PMOS conduct at the top taps at 125 °C: at ss they give 41.9 of vreg's
+       46.8 nV/√Hz at 100 kHz, and at the hot crossings the top tap's pole is 65 to 97 kHz and vref sits 0.13 to
+       0.20 tap off at the bottom taps.
+     - high
+     - Not mended yet. Nine recorded attempts on sizes show that no PMOS with its gate at vdd is off enough
+       there, so the switch needs a gate beyond the rail or a filter whose off path does not lie across its
+       resistor.
+     - planned: the ladder bench at tt, ss, ff and the hot crossings, and a jitter row at ss; until then
+       ``ldo-noise``, ``ladder-top-tap-hot``, ``ladder-vref-leakage``, ``jitter-vreg-bypass`` and the ladder
+       crossings in ``signoff/pending``
+   * - R47
+     - The TDC's kit flops keep their previous bit over 5.0 ps of D timing at tt and 7.7 ps at ss on the even
+       taps, more than a step, so the loop can rest anywhere within that band, and the model, which has no
+       memory, follows the settling run at ss only within 15.5%.
+     - medium
+     - Not mended yet. A sharper sample clock at the flop pins, a sampler that clears its state every cycle, or
+       another kit flop.
+     - planned: hysteresis rows of the mismatch bench and a 10% model row; until then ``tdc-flop-hysteresis``
+       in ``signoff/pending``
+   * - R48
+     - The handover gear (Kp x 2 and Ki x 4 for 64 cycles after every handover step) runs with lock high at 18.1
+       to 23.6 MHz, against the bandwidth row's 14 (R37).
+     - medium
+     - Not mended yet. With a handover that does not sample the supply (R45) the preload should be exact enough
+       for the gear to shrink or go.
+     - planned: bandwidth and peaking judged for every gain set that runs in lock; until then
+       ``handover-gear-bandwidth`` in ``signoff/pending``
+   * - R49
+     - CI's budget of 330 CPU-minutes left the flow bench stopping after global routing, so ``flow_routing`` was
+       never judged in CI.
+     - high
+     - The budget is now 85 minutes and 430 CPU-minutes on eight cores, and the flow bench runs the whole stock
+       flow through detailed routing (``flow/run.py``, ``doc/flow.md``).
+     - ``flow_routing`` in every sign-off run (0 violations from ``signoff sim signoff/lovat.toml flow`` on
+       4ce2f55, 2,444.1 CPU-s)
+   * - R50
+     - ``sim/spice.py`` accepted a run whose operating point came from ngspice's transient fallback, and a ladder
+       run at ss once read vref 63 mV low that way.
+     - medium
+     - The runner refuses such a run unless the deck declares a ramped power-up with its reason, and the decks
+       that hold the DCO declare theirs (``doc/notes/op-fallback.md``).
+     - ``tests/test_spice.py``: a deck that forces the fallback fails, the same deck with a nodeset or an ``.ic``
+       passes; ``bench/opscan.py`` over every deck at every point that a bench runs it at
+   * - R51
+     - The power row judged only the analog supply, and the logic's power was OpenSTA's vectorless estimate
+       with default activity.
+     - medium
+     - The flow bench replays the RTL loop's own switching in lock at 4.0 GHz on the routed netlist and reads
+       its power with the typical Liberty and the routed parasitics (``doc/notes/logic-power-replay.md``).
+     - goal ``total_power_mw`` (``spec.power + spec.logic_power``, at most 32 mW) in every sign-off run; the
+       stretch row ``logic_power`` against the architecture's 0.5 mW
+   * - R52
+     - ``doc/lock_full_tt.png`` plotted the run of 14f6993, which was within 20 ps only from 212 ns, while the
+       text gave a later run.
+     - low
+     - ``make full-loop`` is rerun on the current design and the picture is drawn from that run.
+     - ``doc/full-loop.md``

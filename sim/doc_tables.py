@@ -130,6 +130,8 @@ def source(name, about):
         return "settling run (TDC on transistors, oscillator and divider behavioural)"
     if name.startswith("transistor_") or name == "power":
         return "transistor loop (ten reference cycles)"
+    if name == "logic_power":
+        return "logic layout, with the logic bench's activity"
     if name.startswith("logic_"):
         return "logic bench"
     if name.startswith("flow_"):

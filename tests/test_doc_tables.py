@@ -59,6 +59,8 @@ def test_datasheet_marks_each_source(tmp_path):
     assert lines[4].endswith("|  |  | 7 | model |")
     assert "no figure (fail)" in lines[5]
     assert lines[-1] == "Every figure above is from run X."
+    assert wire_table.source("logic_power", "") == "logic layout, with the logic bench's activity"
+    assert wire_table.source("logic_cases", "") == "logic bench"
 
 
 def test_a_corner_missing_from_values_comes_from_the_bench_log(tmp_path):

@@ -61,7 +61,7 @@ The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD,
 
 ### Logic layout
 
-`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. The bench (`signoff sim signoff/lovat.toml flow` on commit 4ce2f55) routed 12,301 cells in 1,576 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.521 ns at the slow corner and 0.884 ns at the fast one, and its worst hold slack 0.042 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,444.1 CPU-seconds and 22 minutes 30 seconds of wall time on a shared machine, 1,870.3 of them in detailed routing and 160.7 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (49.3 CPU-seconds on a patched copy of commit 4acd0e8). `doc/logic_layout.png` shows the routing layers of this layout, drawn from the bench's run folder by the same script (`.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`, which also times it and takes its power again).
+`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. In the clean-clone CI run of 737af62 the bench routed 12,491 cells in 1,602 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.695 ns at the slow corner and 0.881 ns at the fast one, and its worst hold slack 0.040 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,515.7 CPU-seconds, 1,917.3 of them in detailed routing and 166.7 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (49.3 CPU-seconds on a patched copy of commit 4acd0e8). `doc/logic_layout.png` shows the routing layers of the bench's layout on commit 4ce2f55 (12,301 cells, before the repairs of R41 to R44), drawn from its run folder by the same script (`.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`, which also times it and takes its power again).
 
 ### Power
 
@@ -69,11 +69,11 @@ The specification's 32 mW at 4.0 GHz at tt holds the whole tile, analog and logi
 
 | part | mW at tt | run |
 |---|---|---|
-| analog supply, every block on transistors, last reference period of the ten-cycle run | 6.70 | the loop bench in the clean-clone CI run of 88feded |
-| logic, from its own activity in lock | 0.754 | `signoff sim signoff/lovat.toml flow` on 4ce2f55 |
-| total | 7.45 | the two rows above |
+| analog supply, every block on transistors, last reference period of the ten-cycle run | 6.700 | the loop bench in the clean-clone CI run of 737af62 |
+| logic, from its own activity in lock | 0.766 | the flow bench in the same run |
+| total | 7.466 | the goal `total_power_mw` of the same run |
 
-Sign-off adds the two in every run as the goal `total_power_mw`, which must stay within 32 mW. Of the logic's 0.754 mW, 0.355 are the clock network and 0.360 the flops, because 1,271 flops run at 250 MHz with no clock gating, so the logic misses the architecture's 0.5 mW allocation (the stretch row `logic_power`, pending as logic-power-budget). OpenSTA's vectorless estimate on the same layout, 24.0 mW at the slow corner and 36.7 mW at the fast one, puts its default activity on every input and clocks div_clk at its fastest. It says nothing about the loop's own activity and is printed only as a reference.
+Sign-off adds the two in every run as the goal `total_power_mw`, which must stay within 32 mW. Of the logic's 0.766 mW, 0.358 are the clock network and 0.368 the flops, because about 1,300 flops run at 250 MHz with no clock gating, so the logic misses the architecture's 0.5 mW allocation (the stretch row `logic_power`, pending as logic-power-budget). OpenSTA's vectorless estimate on the same layout, 26.7 mW at the slow corner and 41.0 mW at the fast one, puts its default activity on every input and clocks div_clk at its fastest. It says nothing about the loop's own activity and is printed only as a reference.
 
 ![Routed logic, layers M2 to M7](doc/logic_layout.png)
 
@@ -133,19 +133,19 @@ The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's
 
 The budget is 85 minutes and 430 CPU-minutes on eight cores, the loop bench at most 95 CPU-minutes a corner, and the blocks and mismatch benches at most 25 together. On a two-core machine the loop bench's three corners alone would take about 105 minutes, so this budget holds on eight cores only.
 
-The clean-clone CI run of commit 88feded (`.ci/run` with an empty HOME, alone on an eight-core machine, timed by `/usr/bin/time`) took 57 minutes 36 seconds and 329.3 CPU-minutes (19,655.9 s user and 103.0 s system) and ended in SIGNOFF OPEN, so it fits both budgets. The flow bench stopped after global routing then. Its spec check took 3,218 seconds and the faults check 207 seconds after it, and the unit tests (350 Python tests and 917 checks of the logic benches) ran beside the sign-off. Each bench printed its own `cpu_s`:
+The clean-clone CI run of commit 737af62 (`.ci/run` with an empty HOME on an eight-core machine, timed by `/usr/bin/time`, with one `make full-loop` run of about one core beside it) took 59 minutes 52 seconds and 365.7 CPU-minutes (21,747.3 s user and 192.6 s system) and ended in SIGNOFF PASS, so it fits both budgets. Its spec check took 3,348 seconds with the whole flow among its benches, and the faults check 217 seconds after it; the unit tests (379 Python tests and 927 checks of the logic benches) ran beside the sign-off. Each bench printed its own `cpu_s`:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 4,085.5 | 4,167.3 | 4,346.0 |
-| of which tuning / settling / ten-cycle run | 563.7 / 1,483.4 / 2,021.6 | 692.5 / 1,469.2 / 1,973.5 | 580.9 / 1,447.3 / 2,295.1 |
-| `blocks` | 686.1 | 767.9 | 648.3 |
-| `mismatch` | 217.7 | 242.8 | 188.8 |
-| `ramp` at 0.665 / 0.735 V | 382.7 / 397.2 | 367.9 / 378.3 | 408.7 / 423.2 |
-| `logic` (no corner) | 39.7 | | |
-| `flow` (no corner), to global routing | 392.6 | | |
+| `loop` | 4,089.8 | 4,236.3 | 4,269.5 |
+| of which tuning / settling / ten-cycle run | 587.6 / 1,588.6 / 2,171.3 | 718.6 / 1,605.8 / 2,141.6 | 606.4 / 1,580.0 / 2,341.4 |
+| `blocks` | 682.5 | 758.3 | 643.4 |
+| `mismatch` | 211.5 | 234.8 | 202.2 |
+| `ramp` at 0.665 / 0.735 V | 416.2 / 426.1 | 393.5 / 405.2 | 425.3 / 429.3 |
+| `logic` (no corner) | 41.5 | | |
+| `flow` (no corner), the whole flow and the power step | 2,515.7 | | |
 
-The loop bench stays within its 95 CPU-minutes a corner and the blocks and mismatch benches within their 25 together. The flow bench now runs the whole flow and the logic's power step: `signoff sim signoff/lovat.toml flow` on commit 4ce2f55 took 2,444.1 CPU-seconds, about 34 CPU-minutes more than the bench of 88feded, which puts a CI run near 364 CPU-minutes. signoff starts the flow last of its seventeen runs, about 20 minutes into CI by our estimate, and it should end before the loop benches, so the wall time should not grow (`doc/flow.md`, Run time). No CI run with the whole flow has been timed yet. The model is built once for all the benches of a run (`model.run.shared_build`), and the logic bench's figure leaves out the build that another bench made.
+The loop bench stays within its 95 CPU-minutes a corner and the blocks and mismatch benches within their 25 together. Of the flow's 2,515.7 CPU-seconds, detailed routing took 1,917.3 and the power step 166.7. signoff starts the flow after the runs that the locked rows need, and in this run it ran from 15 to 41 minutes into CI (26 minutes of wall time), beside the loop benches, so it did not lengthen the wall time (`doc/flow.md`, Run time). The model is built once for all the benches of a run (`model.run.shared_build`), and the logic bench's figure leaves out the build that another bench made.
 
 ## Release run
 

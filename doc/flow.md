@@ -133,7 +133,7 @@ The sign-off bench ran the whole flow on commit 4ce2f55 in 2,444.1 CPU-seconds, 
 
 Detailed routing is three quarters of the whole. Its first pass routes every net and takes 550 to 600 CPU-seconds at any utilisation that we tried, and the passes after it clear the violations that it leaves (`doc/notes/logic-flow-routing-cost.md`). With two threads it took 16 minutes of wall time on a shared machine.
 
-The architecture now gives CI 430 CPU-minutes and 85 minutes on eight cores (Simulation time). The clean-clone CI run of 88feded took 329.3 CPU-minutes with the bench at global routing (392.6 CPU-seconds), so the whole flow and the power step add about 34 CPU-minutes, which puts a run near 364. signoff starts the runs of its benches in the order of the first row that needs each, and the locked rows come first, so the flow is the last of seventeen runs and starts when the ninth of the sixteen before it has ended. From the benches' CPU seconds in the run of 88feded we expect that about 20 minutes into CI. The project can't move it ahead without reordering the locked rows. The loop benches set the wall time at about an hour, so a flow of 22 to 30 minutes that starts then should end before them. The bench's limit is 70 minutes, to leave margin on a loaded machine.
+The architecture now gives CI 430 CPU-minutes and 85 minutes on eight cores (Simulation time). signoff starts the runs of its benches in the order of the first row that needs each, and the locked rows come first, so the flow is the last of seventeen runs and starts when the ninth of the sixteen before it has ended. The project can't move it ahead without reordering the locked rows. In the clean-clone CI run of 737af62 (`.ci/run`, 59 minutes 52 seconds and 365.7 CPU-minutes in all, against 329.3 for the run of 88feded with the bench at global routing) the flow started 15 minutes into CI and ended 26 minutes later, while the loop benches ran on to minute 56, so it did not lengthen the wall time. Its stages took 42.2 CPU-seconds in synthesis, 21.3 in floorplan, 74.7 in placement, 17.7 in the clock tree, 192.9 in global routing, 1,917.3 in detailed routing, 38.9 in fill and the final report and 166.7 in the power step, 2,515.7 in all. It gave 0 violations after detailed routing, 12,491 cells in 1,602 um2, setup slack 0.695 / 0.881 ns and hold slack 0.040 / 0.019 ns at the slow / fast corner, and 0.766 mW of logic power at tt, on the RTL with the repairs of the design review's R41 to R44. The bench's limit is 70 minutes, to leave margin on a loaded machine.
 
 ## Planted fault
 

@@ -49,9 +49,9 @@ The loop bench's own runs, `.venv/bin/python -m sim.loop --corner C` on commit c
 
 The settling run closes the loop from the preset codes with a behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors and the logic co-simulated, through the whole track start (HOLD, RESTART, CLOSING, the acquisition gear). The transistor run puts every analog block on transistors for ten reference cycles from 16 ps, after the logic's divider restart. `doc/lock_tt.png` is an older settling run at tt.
 
-The whole loop on transistors for 250 ns at tt (`make full-loop` on commit 50d111c, one run, 9,941 CPU-seconds, `doc/full-loop.md`) locked within 20 ps 60.0 ns from a 62.6 ps start, held 12.48 ps after 160 ns and counted 16 DCO cycles in all 62 periods. Its sign reading gave 2 wrong of 12 judged, one from the deck's placement of the reference after the restart, which was fixed after the run started, and one where the word passed back through its start word; that miss stands in `signoff/pending`.
+The whole loop on transistors for 250 ns at tt (`make full-loop` on commit a560994, which has the circuits of 737af62 and the RTL from before the repairs of R41 to R44, one run, 9,076.5 CPU-seconds and 2 hours 41 minutes, `doc/full-loop.md`) locked within 20 ps 60.0 ns from a 61.8 ps start, held 7.61 ps after 160 ns and counted 16 DCO cycles in all 62 periods. `doc/lock_full_tt.png` plots that run. Its sign reading, which takes each correction as the word against the run's start word, gave 7 wrong of 26 judged, where the integrator carried the word across its start word while the error was -9 to -28 ps; that miss stands in `signoff/pending`.
 
-The loop bench also runs the real-number model on a parameter file made from its own runs (the tuned preset, the fine gain, the TDC run and two fine-step runs for the fine lag) with the codes, Kp and registers of each run, and compares the phase error edge by edge: the settling run from the same 60 ps, and the ten-cycle run from its own first error. The ten-cycle comparison takes the TDC's zero behind the divider's output stage, which the bench measures on the mismatch bench's nominal netlist, since that stage drives div_clk in the run (`doc/notes/loop-model-match.md`). In the clean-clone CI run of 88feded the largest difference was 8.82, 15.46 and 11.21% of the 60 ps step at tt, ss and ff against the settling run, and 6.11, 3.72 and 3.97% against the ten-cycle run, against 20%.
+The loop bench also runs the real-number model on a parameter file made from its own runs (the tuned preset, the fine gain, the TDC run and two fine-step runs for the fine lag) with the codes, Kp and registers of each run, and compares the phase error edge by edge: the settling run from the same 60 ps, and the ten-cycle run from its own first error. The ten-cycle comparison takes the TDC's zero behind the divider's output stage, which the bench measures on the mismatch bench's nominal netlist, since that stage drives div_clk in the run (`doc/notes/loop-model-match.md`). In the clean-clone CI run of 737af62 the largest difference was 8.82, 15.46 and 11.21% of the 60 ps step at tt, ss and ff against the settling run, and 6.11, 3.72 and 3.97% against the ten-cycle run, against 20%, the same as in the run of 88feded.
 
 ### The logic
 

@@ -125,7 +125,7 @@ Every register is 32 bits wide on APB at pclk. The bit-level map, reset values a
 Every figure above is from the clean-clone CI run of commit 737af62 (.ci/run, which runs signoff run signoff/lovat.toml).
 <!-- end of figures table -->
 
-Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt is recorded in `doc/full-loop.md`. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. After every handover step a gear with its own gains (Kp x 2, Ki x 4) runs for 64 cycles while lock stays asserted. It peaks at 1.86 dB at most, but its bandwidth of 18.1 to 23.6 MHz stands open in `signoff/pending` (handover-gear-bandwidth). The flow rows come from CI's flow bench of that run, which stopped after global routing, so flow_routing has no figure there. The bench now runs the whole flow, and on commit 4ce2f55 (`signoff sim signoff/lovat.toml flow`) it left 0 violations after detailed routing, with 0.521 ns of setup slack and 0.019 ns of hold slack at worst (`doc/flow.md`). A row that is not met stands in `signoff/pending` with its figure and reason.
+Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt (`make full-loop`) locked within 20 ps 60.0 ns from a 61.8 ps start and held 7.61 ps after 160 ns, and is recorded in `doc/full-loop.md` with its misses. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. After every handover step a gear with its own gains (Kp x 2, Ki x 4) runs for 64 cycles while lock stays asserted. It peaks at 1.86 dB at most, but its bandwidth of 18.1 to 23.6 MHz stands open in `signoff/pending` (handover-gear-bandwidth). The flow rows come from CI's flow bench of that run, which runs the whole flow through detailed routing (`doc/flow.md`). A row that is not met stands in `signoff/pending` with its figure and reason.
 
 ## Power
 

@@ -1,6 +1,6 @@
 # Logic power: the routed netlist's replay went wrong three ways
 
-The logic's power comes from the RTL loop's port traffic played into the routed netlist at gate level (`doc/flow.md`, Logic power). Three things went wrong on the way, each in a scratch run under /tmp with the netlists of a whole-flow run of a560994 (`python -m flow.run --out build/flow-dev`).
+The logic's power comes from the RTL loop's port traffic played into the routed netlist at gate level (`doc/flow.md`, Logic power). Three things went wrong on the way, each in a scratch run in a folder outside the project with the netlists of a whole-flow run of a560994 (`python -m flow.run --out build/flow-dev`).
 
 ## The netlist left the RTL right after reset
 

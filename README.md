@@ -61,7 +61,7 @@ The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD,
 
 ### Logic layout
 
-`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. In the clean-clone CI run of 737af62 the bench routed 12,491 cells in 1,602 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.695 ns at the slow corner and 0.881 ns at the fast one, and its worst hold slack 0.040 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,515.7 CPU-seconds, 1,917.3 of them in detailed routing and 166.7 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (49.3 CPU-seconds on a patched copy of commit 4acd0e8). `doc/logic_layout.png` shows the routing layers of the bench's layout on commit 4ce2f55 (12,301 cells, before the repairs of R41 to R44), drawn from its run folder by the same script (`.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`, which also times it and takes its power again).
+`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. In the clean-clone CI run of 737af62 the bench routed 12,491 cells in 1,602 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.695 ns at the slow corner and 0.881 ns at the fast one, and its worst hold slack 0.040 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,515.7 CPU-seconds, 1,917.3 of them in detailed routing and 166.7 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (49.3 CPU-seconds on a patched copy of commit 4acd0e8). `doc/logic_layout.png` shows the routing layers of that CI run's layout (12,491 cells), drawn from the run's `build/flow-signoff` folder in the clean clone by the same script (`.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`, which also times it and takes its power again).
 
 ### Power
 

@@ -111,7 +111,7 @@ The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on
 | logic power at tt (mW) | 0.754 | not taken |
 | CPU seconds | 2,444.1 | 410.9 |
 
-The setup path that binds at the slow corner is still the PI's fine word and sigma-delta residue, which the TDC decode reaches through the whole PI in one reference cycle. The same bench on an export of 1fa680d, before the registered lock pin, the reset synchronisers and the handover's landing rule, gave 0.644 / 0.864 ns of setup slack at global routing, 0.045 / 0.022 ns of hold slack and 11,842 cells (`.venv/bin/python -m flow.run --out build/flow-grt --to grt`, 401.5 CPU-seconds). Timed by OpenSTA on the synthesised netlists alone, without wires, the path from the TDC decode to the fine word had 1,136 ps of slack on 1fa680d, 1,076 ps on 51ac503 with the handover of 1fa680d put back and 940 ps on 51ac503, so the handover's landing rule costs about 140 ps of it and the top's changes about 60, although the rule only adds a comparison to the handover's step signal. The fast corner's hold slack (0.019 ns, the release of a div_clk reset) sits near the 20 ps margin that the repair aims at. `doc/logic_layout.png` is written by `make flow` and shows layers M2 to M7 of the routed GDS. The present picture is this run's layout, drawn from its run folder with `.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`.
+The setup path that binds at the slow corner is still the PI's fine word and sigma-delta residue, which the TDC decode reaches through the whole PI in one reference cycle. The same bench on an export of 1fa680d, before the registered lock pin, the reset synchronisers and the handover's landing rule, gave 0.644 / 0.864 ns of setup slack at global routing, 0.045 / 0.022 ns of hold slack and 11,842 cells (`.venv/bin/python -m flow.run --out build/flow-grt --to grt`, 401.5 CPU-seconds). Timed by OpenSTA on the synthesised netlists alone, without wires, the path from the TDC decode to the fine word had 1,136 ps of slack on 1fa680d, 1,076 ps on 51ac503 with the handover of 1fa680d put back and 940 ps on 51ac503, so the handover's landing rule costs about 140 ps of it and the top's changes about 60, although the rule only adds a comparison to the handover's step signal. The fast corner's hold slack (0.019 ns, the release of a div_clk reset) sits near the 20 ps margin that the repair aims at. `doc/logic_layout.png` is written by `make flow` and shows layers M2 to M7 of the routed GDS. The present picture is the layout of the clean-clone CI run of 737af62 (12,491 cells), drawn from that clone's run folder with `.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png` (49.0 CPU-seconds, which read the same slack, 0 violations and 0.7663 mW again).
 
 Nothing beyond the flow's own steps and the power step was run. LVS (`make lvs`) is not run because it fails as installed, the KLayout DRC deck was not run on the GDS, and the flow's own IR-drop analysis in its final report was not read.
 

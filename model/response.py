@@ -168,13 +168,27 @@ def corner_loop(table):
 GAIN_TARGET, DRIVE, SPAN, NORM_MIN, NORM_MAX, UNIT_NORM = 28, 4, 32, 24, 192, 64
 
 
-def logic_norm(unit_gain):
-    """The norm that lovat_cal's gain step sets for a loop gain unit_gain a reference cycle at unit norm, and
-    whether the step succeeds (otherwise the preset 64 stays)."""
+def gain_step(unit_gain):
+    """The norm that lovat_cal's gain step reads for a loop gain unit_gain a reference cycle at unit norm, before its
+    range check, and the cycles of its ramp."""
     if unit_gain <= 0:
         raise spice.SimError("the loop gain at unit norm must be positive")
     cycles = int(SPAN / (DRIVE * unit_gain))
-    norm = cycles * (UNIT_NORM * GAIN_TARGET * DRIVE // SPAN) >> 8
+    return cycles * (UNIT_NORM * GAIN_TARGET * DRIVE // SPAN) >> 8, cycles
+
+
+def norm_margin(norm):
+    """How far a norm that the gain step reads lies inside NORM_MIN to NORM_MAX, as the smaller of the two ratios
+    (below 1 outside the range)."""
+    if norm <= 0:
+        return 0.0
+    return min(norm / NORM_MIN, NORM_MAX / norm)
+
+
+def logic_norm(unit_gain):
+    """The norm that lovat_cal's gain step sets for a loop gain unit_gain a reference cycle at unit norm, and
+    whether the step succeeds (otherwise the preset 64 stays)."""
+    norm, cycles = gain_step(unit_gain)
     if cycles >= 1023 or not NORM_MIN <= norm <= NORM_MAX:
         return UNIT_NORM, False
     return norm, True

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench import loop
-from model.loop import proportional_gain
+from model.loop import proportional_gain, reset_kp
 from sim import edges, spice, tuning
 from tests.test_edges import square
 
@@ -31,6 +31,23 @@ def test_proportional_gain_picks_the_nearest_setting():
     assert wanted == pytest.approx(0.5238, rel=1e-3)
     assert mantissa * 2 ** shift / 16 == pytest.approx(0.5)
     assert proportional_gain(10e-12, -1.05e6, 4e9)[2] == pytest.approx(2 * wanted)
+
+
+def test_reset_kp_reads_the_loop_register(tmp_path):
+    source = tmp_path / "regs.sv"
+    source.write_text("  localparam logic [31:0] LOOP_RESET     = 32'h4040_3536;\n")
+    assert reset_kp(source) == (6, 3)
+    source.write_text("  localparam logic [31:0] LOOP_RESET = 32'h4040_3516;\n")
+    assert reset_kp(source) == (6, 1)
+    for text in ("", "localparam logic [31:0] LOOP_RESET = 32'h4040_3510;", "localparam logic [31:0] LOOP_RESET = 32'hzz;",
+                 "localparam logic [31:0] LOOP_RESET = 32'h4040_3523;\nlocalparam logic [31:0] LOOP_RESET = 32'h4040_3523;"):
+        source.write_text(text)
+        with pytest.raises(spice.SimError):
+            reset_kp(source)
+    with pytest.raises(spice.SimError):
+        reset_kp(tmp_path / "missing.sv")
+    mantissa, shift = reset_kp()
+    assert 1 <= mantissa <= 7 and 0 <= shift <= 7
 
 
 def test_figures_of_a_known_settling_record():

@@ -164,6 +164,17 @@ def test_logic_norm_brings_the_gain_to_its_target():
         response.logic_norm(-0.1)
 
 
+def test_gain_step_reads_the_norm_before_its_range_check():
+    # 0.314 a cycle ramps 32 LSBs in 25 cycles, 25 x 224 / 256 = 21, below NORM_MIN
+    assert response.gain_step(0.314) == (21, 25)
+    assert response.gain_step(0.055) == (126, 145)
+    assert response.norm_margin(48) == pytest.approx(2.0) and response.norm_margin(96) == pytest.approx(2.0)
+    assert response.norm_margin(21) == pytest.approx(21 / 24) and response.norm_margin(240) == pytest.approx(0.8)
+    assert response.norm_margin(0) == 0.0
+    with pytest.raises(spice.SimError):
+        response.gain_step(0.0)
+
+
 def test_loop_at_normalises_each_n_to_the_same_gain():
     gains = [response.loop_at(n, 0.8e6 * (1 + (16 - n) * 0.1), n * 250e6, 5.3e-12, 0.84e-9, 3, 2)[0].gain for n in (12, 16)]
     assert gains[0] == pytest.approx(gains[1], rel=0.1)

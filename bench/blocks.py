@@ -9,11 +9,13 @@ import json
 import os
 import sys
 import threading
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from model import response
+from model.loop import reset_kp
 from sim import edges, parameters, spice
 from sim.tuning import CEILING, TUNE_START, cpu_seconds, frequency, largest_step, parallel, regulator_run, tap_voltage, tune_point
 
@@ -53,20 +55,30 @@ def tap_for(target, tap_low, f_low, tap_high, f_high):
     return int(np.clip(round(tap), 0, 126))
 
 
-def codes_for(target, curves):
-    """Band and tap for a frequency from each band's points at fine word 64: among the bands that reach it, the one
-    whose tap lies nearest mid-range."""
-    choices = []
+def band_taps(target, curves):
+    """Each band's tap for a frequency from its points at fine word 64, {band: tap}, for the bands that reach it."""
+    taps = {}
     for band, points in sorted(curves.items()):
-        taps = [one["tap"] for one in points]
+        if len(points) != len(CURVE_TAPS):
+            raise spice.SimError(f"band {band}'s curve has {len(points)} points where {len(CURVE_TAPS)} were expected")
+        tap_list = [one["tap"] for one in points]
         freqs = [one["f"] for one in points]
+        if not all(np.isfinite(freqs)):
+            raise spice.SimError(f"band {band}'s curve holds a frequency that is not a number")
         if not freqs[0] <= target <= freqs[-1]:
             continue
         k = 0 if target <= freqs[1] else 1
-        choices.append((band, tap_for(target, taps[k], freqs[k], taps[k + 1], freqs[k + 1])))
+        taps[band] = tap_for(target, tap_list[k], freqs[k], tap_list[k + 1], freqs[k + 1])
+    return taps
+
+
+def codes_for(target, curves):
+    """Band and tap for a frequency from each band's points at fine word 64: among the bands that reach it, the one
+    whose tap lies nearest mid-range."""
+    choices = band_taps(target, curves)
     if not choices:
         raise spice.SimError(f"no band reaches {target / 1e9:.3f} GHz at fine word 64")
-    return min(choices, key=lambda choice: abs(choice[1] - 64))
+    return min(choices.items(), key=lambda choice: abs(choice[1] - 64))
 
 
 def fine_word(target, fastest, slowest):
@@ -168,16 +180,33 @@ class Schedule:
         return {name: ledger for name, _, ledger, _ in self.parts if name is not None}
 
 
-def tuning_part(point, folder):
-    run = lambda band, tap, word, guess=None: (lambda: tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word, guess))
+def end_gain(band, tap, fast, slow):
+    """The fine gain at a band and tap from its fine word's ends, word 0 (fast) and 127 (slow)."""
+    if not slow < fast:
+        raise spice.SimError(f"band {band}, tap {tap}: fine word 127 gave {slow / 1e9:.4f} GHz against word 0's "
+                             f"{fast / 1e9:.4f}, not slower")
+    return {"band": band, "tap": tap, "gain": (slow - fast) / 127, "f": (slow + fast) / 2, "fast": fast, "slow": slow}
 
-    # each band's curve at fine word 64 from the top tap down, so that each run's largest step follows the tap above
+
+def point_job(point, folder, band, tap, word, guess=None):
+    return lambda: tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word, guess)
+
+
+def band_curves(point, folder):
+    """Each band's points at fine word 64 and taps 0, 64 and 127, {band: [point, ...]}, from the top tap down so
+    that each run's largest step follows the tap above."""
     found = {}
     for k in reversed(range(len(CURVE_TAPS))):
         above = lambda band: 1.05 * found[(band, CURVE_TAPS[k + 1])]["f"] if k + 1 < len(CURVE_TAPS) else None
-        for band, one in enumerate(parallel([run(band, CURVE_TAPS[k], 64, above(band)) for band in range(4)])):
+        for band, one in enumerate(parallel([point_job(point, folder, band, CURVE_TAPS[k], 64, above(band)) for band in range(4)])):
             found[(band, CURVE_TAPS[k])] = one
-    curves = {band: [found[(band, tap)] for tap in CURVE_TAPS] for band in range(4)}
+    return {band: [found[(band, tap)] for tap in CURVE_TAPS] for band in range(4)}
+
+
+def tuning_part(point, folder):
+    run = lambda band, tap, word, guess=None: point_job(point, folder, band, tap, word, guess)
+
+    curves = band_curves(point, folder)
     fmax, fmin = curves[0][-1]["f"], curves[3][0]["f"]
     if fmax < HIGH or fmin > LOW:
         raise spice.SimError(f"the codes span {fmin / 1e9:.3f} to {fmax / 1e9:.3f} GHz, which misses 3.0 to 4.0 GHz")
@@ -187,10 +216,7 @@ def tuning_part(point, folder):
     wanted = {(band, tap + step, word): 1.1 * ndiv * F_REF for ndiv, (band, tap) in codes.items() for word in (0, 127)
               for step in ((0, 1) if ndiv in (12, 16) else (0,))}
     ends = dict(zip(sorted(wanted), parallel([run(*key, guess) for key, guess in sorted(wanted.items())])))
-    gains = {}
-    for ndiv, (band, tap) in codes.items():
-        fast, slow = ends[(band, tap, 0)]["f"], ends[(band, tap, 127)]["f"]
-        gains[ndiv] = {"band": band, "tap": tap, "gain": (slow - fast) / 127, "f": (slow + fast) / 2, "fast": fast, "slow": slow}
+    gains = {ndiv: end_gain(band, tap, ends[(band, tap, 0)]["f"], ends[(band, tap, 127)]["f"]) for ndiv, (band, tap) in codes.items()}
     shares = {}
     for ndiv in (12, 16):
         band, tap = codes[ndiv]
@@ -200,37 +226,89 @@ def tuning_part(point, folder):
             "points": [one for band in curves.values() for one in band] + list(ends.values())}
 
 
-def exact_runs(point, folder, tuned):
-    """Runs at the codes for 3.0 and 4.0 GHz, and fine-word steps either way at the 4.0 GHz codes for the gates' lag."""
-    exact = {}
-    for ndiv in (12, 16):
-        one = tuned["gains"][ndiv]
-        exact[ndiv] = dict(one, word=fine_word(ndiv * F_REF, one["fast"], one["slow"]))
-    top = exact[16]
+def lag_jobs(point, folder, codes):
+    """Fine-word steps either way at codes (band, tap and word) for the gates' lag: the word pairs and the jobs for
+    parallel."""
     # fine_t0, which the run records, must switch: between the word and 0, or the word and 64 above it below 16
-    other = 0 if top["word"] >= 16 else top["word"] + LAG_WORDS
-    steps = ((top["word"], other), (other, top["word"]))
+    other = 0 if codes["word"] >= 16 else codes["word"] + LAG_WORDS
+    steps = ((codes["word"], other), (other, codes["word"]))
     tmax = largest_step(1.1 * HIGH)
-    jobs = [lambda ndiv=ndiv: regulator_run(point, folder / f"exact{ndiv}", exact[ndiv]["band"], exact[ndiv]["tap"],
-                                            exact[ndiv]["word"], largest_step(1.1 * ndiv * F_REF)) for ndiv in (12, 16)]
-    jobs += [lambda first=first, late=late: regulator_run(point, folder / f"lag_{first}_{late}", top["band"], top["tap"], first,
-                                                          tmax, stop=LAG_STOP, switch=(LAG_SWITCH, late)) for first, late in steps]
-    low_run, high_run, *lag_runs = parallel(jobs)
+    jobs = [lambda first=first, late=late: regulator_run(point, folder / f"lag_{first}_{late}", codes["band"], codes["tap"], first,
+                                                         tmax, stop=LAG_STOP, switch=(LAG_SWITCH, late)) for first, late in steps]
+    return steps, jobs
+
+
+def lag_readings(point, steps, runs):
     lags = []
-    for (first, late), run in zip(steps, lag_runs):
+    for (first, late), run in zip(steps, runs):
         switched = edges.crossings(run["times"], run["fine_t0"], point.vdd / 2, rising=late > first)
         if len(switched) != 1:
             raise edges.MeasureError(f"fine_t0 crossed mid-rail {len(switched)} times in the lag run, not once")
         rising = edges.crossings(run["times"], run["clock"], point.vdd / 2)
         tau, _, shift = parameters.fine_lag(rising[rising >= TUNE_START], switched[0])
         lags.append({"words": (first, late), "tau": tau, "shift": shift})
+    # The gates turn on and off at different points of their RC, so each direction has its own delay. The model
+    # takes one lag, the mean of the two.
+    return {"tau": float(np.mean([one["tau"] for one in lags])), "steps": lags}
+
+
+def exact_runs(point, folder, tuned):
+    """Runs at the codes for 3.0 and 4.0 GHz, and fine-word steps either way at the 4.0 GHz codes for the gates' lag."""
+    exact = {}
+    for ndiv in (12, 16):
+        one = tuned["gains"][ndiv]
+        exact[ndiv] = dict(one, word=fine_word(ndiv * F_REF, one["fast"], one["slow"]))
+    steps, lagged = lag_jobs(point, folder, exact[16])
+    jobs = [lambda ndiv=ndiv: regulator_run(point, folder / f"exact{ndiv}", exact[ndiv]["band"], exact[ndiv]["tap"],
+                                            exact[ndiv]["word"], largest_step(1.1 * ndiv * F_REF)) for ndiv in (12, 16)]
+    low_run, high_run, *lag_runs = parallel(jobs + lagged)
+    lag = lag_readings(point, steps, lag_runs)
     for ndiv, one in ((12, low_run), (16, high_run)):
         exact[ndiv]["f_run"] = frequency(one["times"], one["clock"], point.vdd, TUNE_START)
         exact[ndiv]["vreg"] = one["vreg_avg"]
         exact[ndiv]["record"] = (one["times"], one["clock"])
-    # The gates turn on and off at different points of their RC, so each direction has its own delay. The model
-    # takes one lag, the mean of the two.
-    return exact, {"tau": float(np.mean([one["tau"] for one in lags])), "steps": lags}
+    return exact, lag
+
+
+def band_ends(point, folder, curves, points, target=HIGH):
+    """Every band's tap for target at fine word 64, among the bands whose curve reaches it, and the fine gain there
+    from the fine word's ends. A run that points already holds is not made again. Returns {band: end_gain} and the
+    runs made."""
+    taps = band_taps(target, curves)
+    known = {(one["band"], one["tap"], one["word"]): one for one in points}
+    wanted = [(band, tap, word) for band, tap in taps.items() for word in (0, 127) if (band, tap, word) not in known]
+    made = parallel([point_job(point, folder, *key, 1.1 * target) for key in wanted])
+    known |= dict(zip(wanted, made))
+    gains = {band: end_gain(band, tap, known[(band, tap, 0)]["f"], known[(band, tap, 127)]["f"]) for band, tap in taps.items()}
+    return gains, made
+
+
+def reset_loops(bands, tdc_step, tau, kp, ndiv=16):
+    """The loop at N in each band with Kp (mantissa, shift) as the LOOP register resets it: {band: row} with the norm
+    that lovat_cal's gain step reads, the one that it sets or keeps, and the loop with that norm and with norm 64."""
+    if not bands:
+        raise spice.SimError(f"no band reaches {ndiv * F_REF / 1e9:.1f} GHz at fine word 64")
+    if not (np.isfinite(tdc_step) and tdc_step > 0 and np.isfinite(tau) and tau >= 0):
+        raise spice.SimError(f"a TDC step of {tdc_step} s and a fine lag of {tau} s give no loop")
+    mantissa, shift = kp
+    rows = {}
+    for band, one in sorted(bands.items()):
+        if not (np.isfinite(one["gain"]) and one["gain"] < 0 and np.isfinite(one["f"]) and one["f"] > 0):
+            raise spice.SimError(f"band {band}: a fine gain of {one['gain']} Hz at {one['f']} Hz gives no loop")
+        model, norm, measured = response.loop_at(ndiv, one["gain"], one["f"], tdc_step, tau, mantissa, shift)
+        unit = replace(model, kp=mantissa * 2 ** shift / 16)
+        read, _ = response.gain_step(unit.gain)
+        rows[band] = {key: one[key] for key in ("band", "tap", "gain", "f")} | {
+            "fine_share": abs(one["gain"]) / one["f"], "per_lsb": model.per_lsb, "unit_gain": unit.gain, "read": read,
+            "margin": response.norm_margin(read), "norm": norm, "measured": measured, "loop_gain": model.gain,
+            "bandwidth": response.bandwidth(model), "peaking": response.peaking_db(model),
+            "unit_bandwidth": response.bandwidth(unit), "unit_peaking": response.peaking_db(unit)}
+    return rows
+
+
+def reset_figures(rows):
+    return {"bw_min": min(one["bandwidth"] for one in rows.values()), "bw_max": max(one["bandwidth"] for one in rows.values()),
+            "peaking": max(one["peaking"] for one in rows.values()), "margin": min(one["margin"] for one in rows.values())}
 
 
 def duty_part(point, folder, exact):
@@ -489,6 +567,9 @@ def main(argv=None):
     tdc_found = add("TDC", lambda: parameters.short_run(point, folder / "tdc", "tdc.sp", parameters.TDC_CUT, minutes=30))
     exact = add("exact codes and fine lag", lambda tuned: exact_runs(point, folder / "tune", tuned), tuned)
     linear = add(None, lambda tuned, exact, tdc_found: loop_model(tuned, *exact, tdc_found), tuned, exact, tdc_found)
+    every_band = add("every band at 4.0 GHz", lambda tuned: band_ends(point, folder / "tune", tuned["curves"], tuned["points"]), tuned)
+    at_reset = add(None, lambda every_band, exact, linear: reset_loops(every_band[0], linear["tdc"]["tdc_step"], exact[1]["tau"],
+                                                                       reset_kp()), every_band, exact, linear)
     if point.name == "ss":
         jitter = add("jitter", lambda linear, exact: jitter_part(point, folder, linear["loop_16"], dict(exact[0][16])), linear, exact)
     speed_found = add("divider limit", lambda tuned: divider_limit(point, folder, tuned["fmax"]), tuned)
@@ -519,7 +600,7 @@ def main(argv=None):
     report(point, folder, tuned.result(), exact, lag, written["values"], written["file"], linear["mantissa"], linear["shift"],
            linear["loops"], linear["rows"], rippled.result(), duty.result(), stepped.result(),
            jitter.result() if point.name == "ss" else None, linear["vreg_gain"],
-           carried.result() if point.name in CARRY_CORNERS else None)
+           carried.result() if point.name in CARRY_CORNERS else None, (reset_kp(), at_reset.result(), every_band.result()[1]))
     print("ladder on transistors, one tap up from tap 0 and one down from tap 127, each bypassed for 4 ns: vref less its "
           "tap 4 ns after the bypass opens and 4 ns after the hold switch opens (tap steps): " + ", ".join(
               f"{case} {released['opened_lsb'][case]:+.3f} and {released['held_lsb'][case]:+.3f}" for case in parameters.LADDER_CASES))
@@ -568,8 +649,23 @@ def parameter_values(point, folder, tuned, exact, model, ladder_found, ldo_found
     return {"values": values, "file": parameters.write(folder / "lovat.params", values), "released": released}
 
 
+def reset_lines(tdc_step, tau, kp, rows, made):
+    mantissa, shift = kp
+    figures = reset_figures(rows)
+    lines = [f"loop at N = 16 with the LOOP register's reset Kp, {mantissa} x 2^{shift} / 16, in every band that reaches 4.0 GHz "
+             f"at fine word 64 (model): fine gain from the fine word's ends at the band's tap ({len(made)} runs beside the "
+             f"tuning's), TDC step {tdc_step * 1e12:.2f} ps, fine lag {tau * 1e9:.3f} ns, norm from lovat_cal's gain step"]
+    for band, one in rows.items():
+        lines.append(f"  band {band}, tap {one['tap']}: fine gain {one['fine_share'] * 100:.4f}% of {one['f'] / 1e9:.3f} GHz, loop "
+                     f"gain {one['unit_gain']:.3f} a cycle at unit norm (64), the gain step reads norm {one['read']}, "
+                     f"{'set' if one['measured'] else '64 kept'}, margin {one['margin']:.3f}, bandwidth "
+                     f"{one['bandwidth'] / 1e6:.2f} MHz, peaking {one['peaking']:.2f} dB")
+    return lines + [f"reset_bw_min_mhz = {figures['bw_min'] / 1e6:.3f}", f"reset_bw_max_mhz = {figures['bw_max'] / 1e6:.3f}",
+                    f"reset_peaking_db = {figures['peaking']:.3f}", f"reset_norm_margin = {figures['margin']:.3f}"]
+
+
 def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, shift, loops, rows, rippled, duty, stepped,
-           jitter, vreg_gain, carried=None):
+           jitter, vreg_gain, carried=None, reset=None):
     gains = tuned["gains"]
     print(f"transistor runs at {point.name} ({point.vdd} V, {point.temp:g} C): regulator and DCO with vref at the tap's dc level")
     print(f"range: band 0 at tap 127 and band 3 at tap 0, fine word 64")
@@ -597,6 +693,9 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
     print(f"bw_min_mhz = {min(bandwidths) / 1e6:.3f}")
     print(f"bw_max_mhz = {max(bandwidths) / 1e6:.3f}")
     print(f"peaking_db = {max(row[1] for row in rows.values()):.3f}")
+    if reset is not None:
+        for line in reset_lines(values["tdc_step"], lag["tau"], *reset):
+            print(line)
 
     print(f"supply ripple, 2 mV on vdd, regulator and DCO on transistors at 4.0 GHz's codes (band {exact[16]['band']}, "
           f"tap {exact[16]['tap']}, word {exact[16]['word']}), shaped by the model's error transfer at N = 16")
@@ -650,6 +749,10 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
     summary = {"corner": point.name, "points": [{key: one[key] for key in ("band", "tap", "word", "f", "vreg")} for one in tuned["points"]],
                "gains": {str(ndiv): one for ndiv, one in gains.items()}, "parameters": values,
                "rows": {str(ndiv): list(row) for ndiv, row in rows.items()}}
+    if reset is not None:
+        kp, at_reset, made = reset
+        summary["reset"] = {"kp": list(kp), "bands": {str(band): one for band, one in at_reset.items()},
+                            "runs": [{key: one[key] for key in ("band", "tap", "word", "f", "vreg")} for one in made]} | reset_figures(at_reset)
     (folder / "blocks.json").write_text(json.dumps(summary, indent=1, default=float))
 
 

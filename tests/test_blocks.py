@@ -5,6 +5,7 @@ import pytest
 
 from bench import blocks
 from model import response
+from model.loop import reset_kp
 from sim import edges, spice, tuning
 
 
@@ -54,6 +55,137 @@ def test_fine_word_between_the_ends():
     assert blocks.fine_word(4.1e9, 4.05e9, 3.95e9) == 0
     with pytest.raises(spice.SimError):
         blocks.fine_word(4.0e9, 3.95e9, 4.05e9)
+
+
+def test_band_taps_keep_every_band_that_reaches_the_target():
+    curves = {0: curve(0, 3.6e9, 6.6e9, 10.4e9), 1: curve(1, 2.8e9, 4.6e9, 7.4e9), 2: curve(2, 2.4e9, 3.9e9, 6.0e9),
+              3: curve(3, 4.1e9, 4.8e9, 6.8e9)}
+    # band 0 between taps 0 and 64 (64 x 0.4 / 3.0), band 1 the same (64 x 1.2 / 1.8), band 2 between 64 and 127
+    assert blocks.band_taps(4.0e9, curves) == {0: 9, 1: 43, 2: 67}
+    assert blocks.codes_for(4.0e9, curves) == (2, 67)
+    assert blocks.band_taps(11.0e9, curves) == {}
+
+
+def test_band_taps_refuse_a_short_or_falling_curve():
+    with pytest.raises(spice.SimError):
+        blocks.band_taps(4.0e9, {0: curve(0, 3.6e9, 6.6e9, 10.4e9)[:2]})
+    with pytest.raises(spice.SimError):
+        blocks.band_taps(4.0e9, {0: curve(0, 3.6e9, 6.6e9, 10.4e9), 1: curve(1, 2.8e9, float("nan"), 7.4e9)})
+
+
+def test_end_gain_from_the_fine_words_ends():
+    found = blocks.end_gain(1, 40, 4.0635e9, 3.9365e9)
+    assert found["gain"] == pytest.approx(-1.0e6) and found["f"] == pytest.approx(4.0e9)
+    assert (found["band"], found["tap"], found["fast"], found["slow"]) == (1, 40, 4.0635e9, 3.9365e9)
+    with pytest.raises(spice.SimError):
+        blocks.end_gain(1, 40, 3.9365e9, 4.0635e9)
+
+
+def ends_bench(monkeypatch, share=0.0004):
+    """tune_point on a ring whose word 64 runs at 4.0 GHz x (1 + (tap - 40) / 100) in band 0 and 1% lower a band
+    above, with the fine word share of f an LSB."""
+    made = []
+
+    def tune_point(point, folder, band, tap, word, guess=None):
+        made.append((folder.name, band, tap, word, guess))
+        middle = 4.0e9 * (1 + (tap - 40) / 100) * (1 - 0.01 * band)
+        return {"band": band, "tap": tap, "word": word, "f": middle * (1 - share * (word - 64)), "vreg": 0.45}
+
+    monkeypatch.setattr(blocks, "tune_point", tune_point)
+    return made
+
+
+def test_band_ends_run_each_bands_ends_once_and_reuse_the_tunings(monkeypatch, tmp_path):
+    made = ends_bench(monkeypatch)
+    curves = {0: curve(0, 2.4e9, 4.6e9, 6.8e9), 1: curve(1, 2.0e9, 3.6e9, 5.6e9), 3: curve(3, 1.4e9, 2.6e9, 4.1e9)}
+    taps = blocks.band_taps(4.0e9, curves)
+    # band 0 at 64 x 1.6 / 2.2, band 1 at 64 + 63 x 0.4 / 2.0, band 3 at 64 + 63 x 1.4 / 1.5
+    assert taps == {0: 47, 1: 77, 3: 123}
+    held = [{"band": 1, "tap": 77, "word": 0, "f": 4.3e9}, {"band": 1, "tap": 77, "word": 127, "f": 3.8e9},
+            {"band": 3, "tap": 123, "word": 127, "f": 4.0e9}]
+    gains, runs = blocks.band_ends(None, tmp_path, curves, held)
+    assert sorted(one[:4] for one in made) == [("b0_t47_f0", 0, 47, 0), ("b0_t47_f127", 0, 47, 127), ("b3_t123_f0", 3, 123, 0)]
+    assert [one[4] for one in made] == pytest.approx([4.4e9] * 3) and len(runs) == 3
+    assert list(gains) == [0, 1, 3]
+    middle = 4.0e9 * 1.07
+    assert gains[0]["gain"] == pytest.approx(-0.0004 * middle, rel=1e-9)
+    assert gains[0]["f"] == pytest.approx(middle * (1 + 0.0004 * 0.5), rel=1e-12)
+    assert gains[1]["gain"] == pytest.approx(-0.5e9 / 127) and gains[1]["f"] == pytest.approx(4.05e9)
+    assert gains[3]["slow"] == 4.0e9
+
+
+def test_band_ends_fail_where_the_fine_word_does_not_slow_the_ring(monkeypatch, tmp_path):
+    ends_bench(monkeypatch, share=-0.0004)
+    with pytest.raises(spice.SimError):
+        blocks.band_ends(None, tmp_path, {0: curve(0, 2.4e9, 4.6e9, 6.8e9)}, [])
+
+
+# A fine LSB of 1.6 MHz at 4.0 GHz with a 4 ps TDC step moves the divided edge by 0.4 TDC LSBs in a reference period,
+# and 0.8 MHz by 0.2. At Kp 3 x 2^2 / 16 those are loop gains of 0.3 and 0.15 at unit norm: the gain step ramps
+# int(32 / 1.2) = 26 and int(32 / 0.6) = 53 cycles and reads norm 26 x 224 / 256 = 22 (below 24, 64 kept) and 46.
+RESET_BANDS = {0: {"band": 0, "tap": 9, "gain": -1.6e6, "f": 4.0e9}, 2: {"band": 2, "tap": 67, "gain": -0.8e6, "f": 4.0e9}}
+
+
+def test_reset_loops_read_and_set_the_norm_as_lovat_cal_does():
+    rows = blocks.reset_loops(RESET_BANDS, 4e-12, 0.5e-9, (3, 2))
+    fast, slow = rows[0], rows[2]
+    assert fast["per_lsb"] == pytest.approx(0.4) and slow["per_lsb"] == pytest.approx(0.2)
+    assert fast["unit_gain"] == pytest.approx(0.3) and slow["unit_gain"] == pytest.approx(0.15)
+    assert (fast["read"], fast["norm"], fast["measured"]) == (22, 64, False)
+    assert (slow["read"], slow["norm"], slow["measured"]) == (46, 46, True)
+    assert fast["margin"] == pytest.approx(22 / 24) and slow["margin"] == pytest.approx(46 / 24)
+    assert fast["loop_gain"] == pytest.approx(0.3) and slow["loop_gain"] == pytest.approx(0.15 * 46 / 64)
+    assert fast["fine_share"] == pytest.approx(0.0004) and slow["fine_share"] == pytest.approx(0.0002)
+    normed = response.Loop(dco_gain=0.8e6, tdc_step=4e-12, kp=0.75 * 46 / 64, fine_tau=0.5e-9)
+    assert slow["bandwidth"] == pytest.approx(response.bandwidth(normed), rel=1e-9)
+    assert slow["unit_bandwidth"] == pytest.approx(response.bandwidth(response.Loop(dco_gain=0.8e6, tdc_step=4e-12, kp=0.75,
+                                                                                     fine_tau=0.5e-9)), rel=1e-9)
+    assert fast["bandwidth"] == fast["unit_bandwidth"] > 2 * slow["bandwidth"]
+    assert fast["peaking"] > 2.5 > slow["peaking"]
+
+
+@pytest.mark.parametrize("order", [(0, 2), (2, 0)])
+def test_reset_figures_take_the_worst_band_in_either_order(order):
+    bands = {band: RESET_BANDS[band] for band in order}
+    rows = blocks.reset_loops(bands, 4e-12, 0.5e-9, (3, 2))
+    assert list(rows) == [0, 2] and rows[0]["tap"] == 9 and rows[2]["tap"] == 67
+    figures = blocks.reset_figures(rows)
+    assert figures == {"bw_min": rows[2]["bandwidth"], "bw_max": rows[0]["bandwidth"], "peaking": rows[0]["peaking"],
+                       "margin": pytest.approx(22 / 24)}
+    swapped = {0: RESET_BANDS[0] | {"gain": -0.8e6}, 2: RESET_BANDS[2] | {"gain": -1.6e6}}
+    flipped = blocks.reset_figures(blocks.reset_loops(swapped, 4e-12, 0.5e-9, (3, 2)))
+    assert flipped == figures
+
+
+def test_reset_loops_refuse_missing_or_garbled_inputs():
+    with pytest.raises(spice.SimError):
+        blocks.reset_loops({}, 4e-12, 0.5e-9, (3, 2))
+    with pytest.raises(spice.SimError):
+        blocks.reset_loops(RESET_BANDS, 0.0, 0.5e-9, (3, 2))
+    with pytest.raises(spice.SimError):
+        blocks.reset_loops(RESET_BANDS, 4e-12, float("nan"), (3, 2))
+    with pytest.raises(spice.SimError):
+        blocks.reset_loops({0: RESET_BANDS[0] | {"gain": 1.6e6}}, 4e-12, 0.5e-9, (3, 2))
+    with pytest.raises(spice.SimError):
+        blocks.reset_loops({0: RESET_BANDS[0] | {"f": float("nan")}}, 4e-12, 0.5e-9, (3, 2))
+
+
+def test_reset_lines_give_one_line_a_band_and_the_four_figures():
+    rows = blocks.reset_loops(RESET_BANDS, 4e-12, 0.5e-9, (3, 2))
+    lines = blocks.reset_lines(4e-12, 0.5e-9, (3, 2), rows, [{}, {}])
+    assert "Kp, 3 x 2^2 / 16" in lines[0] and "2 runs" in lines[0] and "TDC step 4.00 ps" in lines[0]
+    assert lines[1].startswith("  band 0, tap 9: fine gain 0.0400% of 4.000 GHz, loop gain 0.300 a cycle at unit norm (64), "
+                               "the gain step reads norm 22, 64 kept, margin 0.917")
+    assert lines[2].startswith("  band 2, tap 67: fine gain 0.0200%") and "norm 46, set, margin 1.917" in lines[2]
+    assert lines[3:] == [f"reset_bw_min_mhz = {rows[2]['bandwidth'] / 1e6:.3f}", f"reset_bw_max_mhz = {rows[0]['bandwidth'] / 1e6:.3f}",
+                         f"reset_peaking_db = {rows[0]['peaking']:.3f}", "reset_norm_margin = 0.917"]
+    # the handover table reads the bench's own Kp from its log, which must name one
+    assert response.KP_LINE.findall("\n".join(lines)) == []
+
+
+def test_lag_steps_switch_the_first_coarse_fine_line():
+    assert blocks.lag_jobs(None, None, {"band": 1, "tap": 40, "word": 70})[0] == ((70, 0), (0, 70))
+    assert blocks.lag_jobs(None, None, {"band": 1, "tap": 40, "word": 9})[0] == ((9, 73), (73, 9))
 
 
 def test_predicted_step_of_a_proportional_loop_has_its_closed_form():
@@ -188,9 +320,10 @@ def test_main_raises_an_error_of_another_kind_after_printing_the_others(tmp_path
 
 
 def test_main_hands_each_part_its_inputs_and_reports_them(tmp_path, monkeypatch, capsys):
-    tuned = {"fmax": 4.36e9}
+    tuned = {"fmax": 4.36e9, "curves": "curves", "points": "points"}
     exact, lag = {16: {"band": 0}}, {"tau": 5.6e-11}
-    linear = {"loop_16": "loop at 16", "vreg_gain": 1.3e10, "mantissa": 5, "shift": 1, "loops": "loops", "rows": "rows"}
+    linear = {"loop_16": "loop at 16", "vreg_gain": 1.3e10, "mantissa": 5, "shift": 1, "loops": "loops", "rows": "rows",
+              "tdc": {"tdc_step": 4e-12}}
     cases = blocks.parameters.LADDER_CASES
     written = {"values": "values", "file": tmp_path / "lovat.params",
                "released": {"opened_lsb": dict.fromkeys(cases, 0.01), "held_lsb": dict.fromkeys(cases, -0.02), "worst_lsb": 0.02}}
@@ -203,6 +336,8 @@ def test_main_hands_each_part_its_inputs_and_reports_them(tmp_path, monkeypatch,
         monkeypatch.setattr(blocks, name, part)
 
     stub("tuning_part", tuned)
+    stub("band_ends", ("every band", "made"))
+    stub("reset_loops", "at reset")
     stub("exact_runs", (exact, lag))
     stub("divider_limit", "speed")
     stub("loop_model", linear)
@@ -221,8 +356,10 @@ def test_main_hands_each_part_its_inputs_and_reports_them(tmp_path, monkeypatch,
     assert seen["ripple_part"][2:] == (exact, "loop at 16", 1.3e10) and seen["jitter_part"][2:] == ("loop at 16", exact[16])
     assert seen["carry_part"][2] is exact and seen["duty_part"][2] is exact
     assert seen["model_step"][1:] == (written["file"], lag["tau"])
+    assert seen["band_ends"][1] == tmp_path / "tune" and seen["band_ends"][2:] == (tuned["curves"], tuned["points"])
+    assert seen["reset_loops"] == ("every band", 4e-12, lag["tau"], reset_kp())
     point, folder, *given = seen["report"]
     assert given == [tuned, exact, lag, "values", written["file"], 5, 1, "loops", "rows", "rippled", "duty", "stepped", "jitter",
-                     1.3e10, "carried"]
+                     1.3e10, "carried", (reset_kp(), "at reset", "made")]
     printed = capsys.readouterr().out
     assert "bypass_release_lsb = 0.0200" in printed and "cpu_s = " in printed

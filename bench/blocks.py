@@ -303,6 +303,10 @@ def reset_loops(bands, tdc_step, tau, kp, ndiv=16):
             "margin": response.norm_margin(read), "norm": norm, "measured": measured, "loop_gain": model.gain,
             "bandwidth": response.bandwidth(model), "peaking": response.peaking_db(model),
             "unit_bandwidth": response.bandwidth(unit), "unit_peaking": response.peaking_db(unit)}
+        # the loop at the norm read, also where the range check refuses it
+        if read > 0:
+            at_read = replace(unit, kp=unit.kp * read / response.UNIT_NORM)
+            rows[band] |= {"read_bandwidth": response.bandwidth(at_read), "read_peaking": response.peaking_db(at_read)}
     return rows
 
 

@@ -141,6 +141,10 @@ def test_reset_loops_read_and_set_the_norm_as_lovat_cal_does():
     assert slow["unit_bandwidth"] == pytest.approx(response.bandwidth(response.Loop(dco_gain=0.8e6, tdc_step=4e-12, kp=0.75,
                                                                                      fine_tau=0.5e-9)), rel=1e-9)
     assert fast["bandwidth"] == fast["unit_bandwidth"] > 2 * slow["bandwidth"]
+    assert slow["read_bandwidth"] == slow["bandwidth"] and slow["read_peaking"] == slow["peaking"]
+    at_read = response.Loop(dco_gain=1.6e6, tdc_step=4e-12, kp=0.75 * 22 / 64, fine_tau=0.5e-9)
+    assert fast["read_bandwidth"] == pytest.approx(response.bandwidth(at_read), rel=1e-9)
+    assert fast["read_bandwidth"] < fast["bandwidth"] / 2
     assert fast["peaking"] > 2.5 > slow["peaking"]
 
 

@@ -17,7 +17,7 @@ import numpy as np
 from model import response
 from model.loop import reset_kp
 from sim import edges, parameters, spice
-from sim.tuning import CEILING, TUNE_START, cpu_seconds, frequency, largest_step, parallel, regulator_run, tap_voltage, tune_point
+from sim.tuning import CEILING, TUNE_START, TUNE_STOP, cpu_seconds, frequency, largest_step, parallel, regulator_run, tap_voltage, tune_point
 
 from . import carry, loop, ripple
 
@@ -188,17 +188,18 @@ def end_gain(band, tap, fast, slow):
     return {"band": band, "tap": tap, "gain": (slow - fast) / 127, "f": (slow + fast) / 2, "fast": fast, "slow": slow}
 
 
-def point_job(point, folder, band, tap, word, guess=None):
-    return lambda: tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word, guess)
+def point_job(point, folder, band, tap, word, guess=None, stop=TUNE_STOP):
+    return lambda: tune_point(point, folder / f"b{band}_t{tap}_f{word}", band, tap, word, guess, stop=stop)
 
 
-def band_curves(point, folder):
+def band_curves(point, folder, stop=TUNE_STOP):
     """Each band's points at fine word 64 and taps 0, 64 and 127, {band: [point, ...]}, from the top tap down so
-    that each run's largest step follows the tap above."""
+    that each run's largest step follows the tap above. Each run's frequency is read from TUNE_START to stop."""
     found = {}
     for k in reversed(range(len(CURVE_TAPS))):
         above = lambda band: 1.05 * found[(band, CURVE_TAPS[k + 1])]["f"] if k + 1 < len(CURVE_TAPS) else None
-        for band, one in enumerate(parallel([point_job(point, folder, band, CURVE_TAPS[k], 64, above(band)) for band in range(4)])):
+        jobs = [point_job(point, folder, band, CURVE_TAPS[k], 64, above(band), stop) for band in range(4)]
+        for band, one in enumerate(parallel(jobs)):
             found[(band, CURVE_TAPS[k])] = one
     return {band: [found[(band, tap)] for tap in CURVE_TAPS] for band in range(4)}
 

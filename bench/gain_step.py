@@ -14,6 +14,10 @@ from sim.tuning import cpu_seconds, parallel
 
 from . import blocks
 
+# At ss and -40 C band 3 runs near 0.65 GHz at tap 0, too slow for four edges between the tuning's 2 and 6 ns, so
+# the curves' runs go on to 12 ns. The fine word's ends, near 4.0 GHz, keep the tuning's window.
+CURVE_STOP = 12e-9
+
 
 def lag_codes(curves, gains, target=blocks.HIGH):
     """Band, tap and fine word for target at which the fine lag is measured: the band that the search's band SAR
@@ -37,7 +41,7 @@ def per_lsb_range(rows):
 def measure(point, folder):
     """Every band's curve at fine word 64, every band's tap for 4.0 GHz with its fine gain, the TDC's step and the
     fine lag, two runs at a time; the loops at the reset Kp, or None where no band reaches 4.0 GHz."""
-    curves = blocks.band_curves(point, folder / "tune")
+    curves = blocks.band_curves(point, folder / "tune", CURVE_STOP)
     points = [one for band in curves.values() for one in band]
     gains, made = blocks.band_ends(point, folder / "tune", curves, points)
     found = {"curves": curves, "fastest": max(points, key=lambda one: one["f"]), "made": made, "rows": None}

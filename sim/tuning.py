@@ -91,21 +91,22 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def tune_point(point, folder, band, tap, word, guess=None):
-    """One regulator and DCO run. guess is an upper estimate of its frequency and sets the largest step.
+def tune_point(point, folder, band, tap, word, guess=None, stop=TUNE_STOP):
+    """One regulator and DCO run. guess is an upper estimate of its frequency and sets the largest step, and the
+    frequency is read from TUNE_START to stop.
 
     A run that turns out to have fewer than STEPS_A_CYCLE steps a cycle is run once more with the step that
     its measured frequency asks for."""
     guess = guess or CEILING.get(point.process, max(CEILING.values()))
-    found = _tune_run(point, folder, band, tap, word, largest_step(guess))
+    found = _tune_run(point, folder, band, tap, word, largest_step(guess), stop=stop)
     if found["f"] * largest_step(guess) > 1.02 / STEPS_A_CYCLE:
-        found = _tune_run(point, folder, band, tap, word, largest_step(found["f"] * 1.05))
+        found = _tune_run(point, folder, band, tap, word, largest_step(found["f"] * 1.05), stop=stop)
     return found
 
 
-def _tune_run(point, folder, band, tap, word, tmax):
+def _tune_run(point, folder, band, tap, word, tmax, stop=TUNE_STOP):
     with SLOTS:
-        run = regulator_run(point, folder, band, tap, word, tmax)
+        run = regulator_run(point, folder, band, tap, word, tmax, stop=stop)
     return {"band": band, "tap": tap, "word": word, "f": frequency(run["times"], run["clock"], point.vdd, TUNE_START),
             "vreg": run["vreg_avg"], "power": -run["ivdd"] * point.vdd, "tmax": tmax}
 

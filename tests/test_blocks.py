@@ -86,8 +86,8 @@ def ends_bench(monkeypatch, share=0.0004):
     above, with the fine word share of f an LSB."""
     made = []
 
-    def tune_point(point, folder, band, tap, word, guess=None):
-        made.append((folder.name, band, tap, word, guess))
+    def tune_point(point, folder, band, tap, word, guess=None, stop=tuning.TUNE_STOP):
+        made.append((folder.name, band, tap, word, guess, stop))
         middle = 4.0e9 * (1 + (tap - 40) / 100) * (1 - 0.01 * band)
         return {"band": band, "tap": tap, "word": word, "f": middle * (1 - share * (word - 64)), "vreg": 0.45}
 
@@ -106,12 +106,21 @@ def test_band_ends_run_each_bands_ends_once_and_reuse_the_tunings(monkeypatch, t
     gains, runs = blocks.band_ends(None, tmp_path, curves, held)
     assert sorted(one[:4] for one in made) == [("b0_t47_f0", 0, 47, 0), ("b0_t47_f127", 0, 47, 127), ("b3_t123_f0", 3, 123, 0)]
     assert [one[4] for one in made] == pytest.approx([4.4e9] * 3) and len(runs) == 3
+    assert {one[5] for one in made} == {tuning.TUNE_STOP}
     assert list(gains) == [0, 1, 3]
     middle = 4.0e9 * 1.07
     assert gains[0]["gain"] == pytest.approx(-0.0004 * middle, rel=1e-9)
     assert gains[0]["f"] == pytest.approx(middle * (1 + 0.0004 * 0.5), rel=1e-12)
     assert gains[1]["gain"] == pytest.approx(-0.5e9 / 127) and gains[1]["f"] == pytest.approx(4.05e9)
     assert gains[3]["slow"] == 4.0e9
+
+
+def test_band_curves_run_each_band_from_the_top_tap_down_over_the_window_given(monkeypatch, tmp_path):
+    made = ends_bench(monkeypatch)
+    curves = blocks.band_curves(None, tmp_path, stop=12e-9)
+    assert [one[2] for one in made] == [127] * 4 + [64] * 4 + [0] * 4 and {one[5] for one in made} == {12e-9}
+    assert [one[4] for one in made[4:8]] == pytest.approx([1.05 * curves[band][2]["f"] for band in range(4)])
+    assert [one["tap"] for one in curves[2]] == [0, 64, 127] and curves[2][1]["f"] == pytest.approx(4.0e9 * 1.24 * 0.98)
 
 
 def test_band_ends_fail_where_the_fine_word_does_not_slow_the_ring(monkeypatch, tmp_path):

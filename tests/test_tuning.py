@@ -45,10 +45,24 @@ def test_the_window_holds_four_edges_at_the_slowest_point():
     assert (tuning.TUNE_STOP - tuning.TUNE_START) * 0.95e9 >= 3
 
 
+def test_a_tuning_run_reads_its_frequency_up_to_the_stop_given(monkeypatch):
+    stops = []
+
+    def run(point, folder, band, tap, word, tmax, stop=tuning.TUNE_STOP):
+        stops.append(stop)
+        return {"f": 1e9}
+
+    monkeypatch.setattr(tuning, "_tune_run", run)
+    point = spice.Corner("ss", "ss", 0.7, -40, 1.0, 1.0)
+    tuning.tune_point(point, "unused", 3, 0, 64, guess=1.2e9)
+    tuning.tune_point(point, "unused", 3, 0, 64, guess=1.2e9, stop=12e-9)
+    assert stops == [tuning.TUNE_STOP, 12e-9]
+
+
 def test_a_run_with_too_few_steps_a_cycle_is_run_again(monkeypatch):
     steps = []
 
-    def run(point, folder, band, tap, word, tmax):
+    def run(point, folder, band, tap, word, tmax, stop=tuning.TUNE_STOP):
         steps.append(tmax)
         return {"f": 6e9}
 

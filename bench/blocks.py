@@ -663,7 +663,7 @@ def reset_lines(tdc_step, tau, kp, rows, made):
     for band, one in rows.items():
         lines.append(f"  band {band}, tap {one['tap']}: fine gain {one['fine_share'] * 100:.4f}% of {one['f'] / 1e9:.3f} GHz, loop "
                      f"gain {one['unit_gain']:.3f} a cycle at unit norm (64), the gain step reads norm {one['read']}, "
-                     f"{'set' if one['measured'] else '64 kept'}, margin {one['margin']:.3f}, bandwidth "
+                     f"norm {one['norm']} set{'' if one['measured'] else ' after a failed step'}, margin {one['margin']:.3f}, bandwidth "
                      f"{one['bandwidth'] / 1e6:.2f} MHz, peaking {one['peaking']:.2f} dB")
     return lines + [f"reset_bw_min_mhz = {figures['bw_min'] / 1e6:.3f}", f"reset_bw_max_mhz = {figures['bw_max'] / 1e6:.3f}",
                     f"reset_peaking_db = {figures['peaking']:.3f}", f"reset_norm_margin = {figures['margin']:.3f}"]
@@ -692,7 +692,7 @@ def report(point, folder, tuned, exact, lag, values, parameter_file, mantissa, s
         one = gains[ndiv]
         bandwidth, peaking = rows[ndiv]
         print(f"  at N {ndiv}: band {one['band']}, tap {one['tap']}, {one['gain'] / 1e6:.3f} MHz per fine LSB at "
-              f"{one['f'] / 1e9:.3f} GHz, norm {norm}{'' if measured else ' (gain step out of range, preset kept)'}, loop gain "
+              f"{one['f'] / 1e9:.3f} GHz, norm {norm}{'' if measured else ' (after a failed gain step)'}, loop gain "
               f"{model.gain:.3f}, bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
     bandwidths = [row[0] for row in rows.values()]
     print(f"bw_min_mhz = {min(bandwidths) / 1e6:.3f}")

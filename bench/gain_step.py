@@ -83,7 +83,7 @@ def report(point, found):
                    else "no loop")
         print(f"  band {band}, tap {one['tap']}: fine gain {one['fine_share'] * 100:.4f}% of {one['f'] / 1e9:.4f} GHz, "
               f"per_lsb {one['per_lsb']:.4f}, loop gain {one['unit_gain']:.4f} at norm 64; the gain step reads norm "
-              f"{one['read']} (margin {one['margin']:.3f}, {'set' if one['measured'] else 'out of range, 64 kept'}): "
+              f"{one['read']} (margin {one['margin']:.3f}, norm {one['norm']} set{'' if one['measured'] else ' after a failed step'}): "
               f"{at_read} at norm {one['read']}, {one['unit_bandwidth'] / 1e6:.2f} MHz and {one['unit_peaking']:.2f} dB "
               "at norm 64")
     low, high = per_lsb_range(found["rows"])

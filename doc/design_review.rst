@@ -603,3 +603,10 @@ R48 stand in ``signoff/pending`` until the reference path and the TDC's sampler 
      - low
      - ``make full-loop`` is rerun on the current design and the picture is drawn from that run.
      - ``doc/full-loop.md``
+   * - R53
+     - With the reset Kp (3 x 2^2 / 16) the gain step read norm 22 at ff, below its range, kept norm 64, and the
+       loop ran at 29.3 MHz and 3.6 dB.
+     - high
+     - Kp resets to 3 x 2^1 / 16, and a norm out of range sets the nearer bound
+       (``doc/notes/logic-cal-norm-range.md``).
+     - ``reset_*`` rows of the ``blocks`` bench; ``tests/logic/cal_tb.sv``

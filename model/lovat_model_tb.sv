@@ -226,6 +226,7 @@ module lovat_model_tb;
   // With flag_limit_us the run then waits that long for the lock flag, which
   // follows the calibration.
   task automatic track_start();
+    logic [31:0] loop_read;
     int  landing_fs;
     bit  moved = $value$plusargs("landing_fs=%d", landing_fs);
     real restart_at, natural;
@@ -256,6 +257,8 @@ module lovat_model_tb;
     $display("lock_falls = %0d", lock_falls);
     $display("cal_failed_seen = %0d", cal_failed_seen);
     $display("dco_mhz = %0.3f", model.frequency / 1e6);
+    read_register(LOOP, loop_read);
+    $display("norm_used = %0d", loop_read[23:16]);
   endtask
 
   // Track start, calibration and lock at start_c; the temperature then runs to

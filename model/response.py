@@ -164,7 +164,7 @@ def corner_loop(table):
 
 
 # lovat_cal's gain step: DRIVE TDC LSBs on the proportional path at unit norm (64), the cycles that the phase takes
-# to cross SPAN LSBs, and norm = cycles x 64 x GAIN_TARGET x DRIVE / SPAN / 256 if it falls in NORM_MIN to NORM_MAX
+# to cross SPAN LSBs, and norm = cycles x 64 x GAIN_TARGET x DRIVE / SPAN / 256, held to NORM_MIN to NORM_MAX
 GAIN_TARGET, DRIVE, SPAN, NORM_MIN, NORM_MAX, UNIT_NORM = 28, 4, 32, 24, 192, 64
 
 
@@ -187,10 +187,13 @@ def norm_margin(norm):
 
 def logic_norm(unit_gain):
     """The norm that lovat_cal's gain step sets for a loop gain unit_gain a reference cycle at unit norm, and
-    whether the step succeeds (otherwise the preset 64 stays)."""
+    whether the step succeeds. A norm outside the range sets the nearer bound, and a ramp that runs out of its
+    cycle count leaves the preset 64."""
     norm, cycles = gain_step(unit_gain)
-    if cycles >= 1023 or not NORM_MIN <= norm <= NORM_MAX:
+    if cycles >= 1023:
         return UNIT_NORM, False
+    if not NORM_MIN <= norm <= NORM_MAX:
+        return min(max(norm, NORM_MIN), NORM_MAX), False
     return norm, True
 
 

@@ -5,8 +5,11 @@
 // GAIN_TARGET. The ratio step reads the settled integrator, steps the tap one
 // way and back, and takes each ratio from the integrator's move. The first step
 // goes the way that moves the integrator towards mid-range, so its preload stays
-// off the rails. A step that times out, lands out of range or reads an
-// integrator that touched a rail raises failed and leaves the value in use.
+// off the rails. A gain step that reads a norm outside NORM_MIN to NORM_MAX
+// sets the nearer bound, the loop gain closest to the target that the range
+// allows, and raises failed. A step that times out, or a ratio step that lands
+// out of range or reads an integrator that touched a rail, raises failed and
+// leaves the value in use.
 module lovat_cal #(
   parameter int GAIN_TARGET    = 28,    // loop gain a reference cycle, in 1/256
   parameter int DRIVE          = 4,     // TDC LSBs fed to the proportional path
@@ -194,11 +197,15 @@ module lovat_cal #(
               counting <= 1'b0;
               timer    <= '0;
               state    <= GAIN_BACK;
-              if (scaled >= 10'(NORM_MIN) && scaled <= 10'(NORM_MAX)) begin
-                norm       <= scaled[7:0];
-                norm_valid <= 1'b1;
-              end else begin
+              norm_valid <= 1'b1;
+              if (scaled < 10'(NORM_MIN)) begin
+                norm   <= 8'(NORM_MIN);
                 failed <= 1'b1;
+              end else if (scaled > 10'(NORM_MAX)) begin
+                norm   <= 8'(NORM_MAX);
+                failed <= 1'b1;
+              end else begin
+                norm <= scaled[7:0];
               end
             end else if (timer == 14'(GAIN_TIMEOUT) || &cycles) begin
               failed <= 1'b1;

@@ -154,8 +154,9 @@ module lovat_logic (
 
   lovat_tap_decode tap_decode (.tap, .sel);
 
-  // The measured norm holds from a good gain step until the next calibration
-  // starts. The register value serves before it and after a failed one.
+  // The norm of a gain step, measured or held to a bound of its range, serves
+  // until the next calibration starts. The register value serves before it and
+  // after a step that timed out.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)          norm_measured <= 1'b0;
     else if (cal_start)  norm_measured <= 1'b0;

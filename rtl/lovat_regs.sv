@@ -98,7 +98,9 @@ module lovat_regs (
   localparam logic [31:0] CTRL_RESET     = 32'h0000_0001;
   localparam logic [31:0] NDIV_RESET     = 32'h0000_0010;
   localparam logic [31:0] PRESET_RESET   = 32'h4040_4601;
-  localparam logic [31:0] LOOP_RESET     = 32'h4040_3523;
+  // Kp 3 x 2^1 / 16 puts the norm that the gain step reads near the middle of
+  // NORM_MIN to NORM_MAX over the loop gains of every corner and band.
+  localparam logic [31:0] LOOP_RESET     = 32'h4040_3513;
   localparam logic [31:0] FD_RESET       = 32'h4008_02b8;
   localparam logic [31:0] HANDOVER_RESET = {1'b0, RATIO_RESET, 1'b0, RATIO_RESET, 16'h5f20};
   localparam logic [31:0] LOCK_RESET     = 32'h0042_2003;

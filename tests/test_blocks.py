@@ -131,7 +131,7 @@ def test_band_ends_fail_where_the_fine_word_does_not_slow_the_ring(monkeypatch, 
 
 # A fine LSB of 1.6 MHz at 4.0 GHz with a 4 ps TDC step moves the divided edge by 0.4 TDC LSBs in a reference period,
 # and 0.8 MHz by 0.2. At Kp 3 x 2^2 / 16 those are loop gains of 0.3 and 0.15 at unit norm: the gain step ramps
-# int(32 / 1.2) = 26 and int(32 / 0.6) = 53 cycles and reads norm 26 x 224 / 256 = 22 (below 24, 64 kept) and 46.
+# int(32 / 1.2) = 26 and int(32 / 0.6) = 53 cycles and reads norm 26 x 224 / 256 = 22 (below 24, so 24 is set) and 46.
 RESET_BANDS = {0: {"band": 0, "tap": 9, "gain": -1.6e6, "f": 4.0e9}, 2: {"band": 2, "tap": 67, "gain": -0.8e6, "f": 4.0e9}}
 
 
@@ -140,21 +140,23 @@ def test_reset_loops_read_and_set_the_norm_as_lovat_cal_does():
     fast, slow = rows[0], rows[2]
     assert fast["per_lsb"] == pytest.approx(0.4) and slow["per_lsb"] == pytest.approx(0.2)
     assert fast["unit_gain"] == pytest.approx(0.3) and slow["unit_gain"] == pytest.approx(0.15)
-    assert (fast["read"], fast["norm"], fast["measured"]) == (22, 64, False)
+    assert (fast["read"], fast["norm"], fast["measured"]) == (22, 24, False)
     assert (slow["read"], slow["norm"], slow["measured"]) == (46, 46, True)
     assert fast["margin"] == pytest.approx(22 / 24) and slow["margin"] == pytest.approx(46 / 24)
-    assert fast["loop_gain"] == pytest.approx(0.3) and slow["loop_gain"] == pytest.approx(0.15 * 46 / 64)
+    assert fast["loop_gain"] == pytest.approx(0.3 * 24 / 64) and slow["loop_gain"] == pytest.approx(0.15 * 46 / 64)
     assert fast["fine_share"] == pytest.approx(0.0004) and slow["fine_share"] == pytest.approx(0.0002)
     normed = response.Loop(dco_gain=0.8e6, tdc_step=4e-12, kp=0.75 * 46 / 64, fine_tau=0.5e-9)
     assert slow["bandwidth"] == pytest.approx(response.bandwidth(normed), rel=1e-9)
     assert slow["unit_bandwidth"] == pytest.approx(response.bandwidth(response.Loop(dco_gain=0.8e6, tdc_step=4e-12, kp=0.75,
                                                                                      fine_tau=0.5e-9)), rel=1e-9)
-    assert fast["bandwidth"] == fast["unit_bandwidth"] > 2 * slow["bandwidth"]
+    assert fast["unit_bandwidth"] > 2 * fast["bandwidth"]
+    held = response.Loop(dco_gain=1.6e6, tdc_step=4e-12, kp=0.75 * 24 / 64, fine_tau=0.5e-9)
+    assert fast["bandwidth"] == pytest.approx(response.bandwidth(held), rel=1e-9)
     assert slow["read_bandwidth"] == slow["bandwidth"] and slow["read_peaking"] == slow["peaking"]
     at_read = response.Loop(dco_gain=1.6e6, tdc_step=4e-12, kp=0.75 * 22 / 64, fine_tau=0.5e-9)
     assert fast["read_bandwidth"] == pytest.approx(response.bandwidth(at_read), rel=1e-9)
-    assert fast["read_bandwidth"] < fast["bandwidth"] / 2
-    assert fast["peaking"] > 2.5 > slow["peaking"]
+    assert fast["read_bandwidth"] < fast["bandwidth"]
+    assert fast["unit_peaking"] > 2.5 > fast["peaking"]
 
 
 @pytest.mark.parametrize("order", [(0, 2), (2, 0)])
@@ -163,7 +165,9 @@ def test_reset_figures_take_the_worst_band_in_either_order(order):
     rows = blocks.reset_loops(bands, 4e-12, 0.5e-9, (3, 2))
     assert list(rows) == [0, 2] and rows[0]["tap"] == 9 and rows[2]["tap"] == 67
     figures = blocks.reset_figures(rows)
-    assert figures == {"bw_min": rows[2]["bandwidth"], "bw_max": rows[0]["bandwidth"], "peaking": rows[0]["peaking"],
+    # the band held to NORM_MIN runs faster, and the slower loop peaks more
+    assert rows[0]["bandwidth"] > rows[2]["bandwidth"] and rows[2]["peaking"] > rows[0]["peaking"]
+    assert figures == {"bw_min": rows[2]["bandwidth"], "bw_max": rows[0]["bandwidth"], "peaking": rows[2]["peaking"],
                        "margin": pytest.approx(22 / 24)}
     swapped = {0: RESET_BANDS[0] | {"gain": -0.8e6}, 2: RESET_BANDS[2] | {"gain": -1.6e6}}
     flipped = blocks.reset_figures(blocks.reset_loops(swapped, 4e-12, 0.5e-9, (3, 2)))
@@ -188,10 +192,10 @@ def test_reset_lines_give_one_line_a_band_and_the_four_figures():
     lines = blocks.reset_lines(4e-12, 0.5e-9, (3, 2), rows, [{}, {}])
     assert "Kp, 3 x 2^2 / 16" in lines[0] and "2 runs" in lines[0] and "TDC step 4.00 ps" in lines[0]
     assert lines[1].startswith("  band 0, tap 9: fine gain 0.0400% of 4.000 GHz, loop gain 0.300 a cycle at unit norm (64), "
-                               "the gain step reads norm 22, 64 kept, margin 0.917")
-    assert lines[2].startswith("  band 2, tap 67: fine gain 0.0200%") and "norm 46, set, margin 1.917" in lines[2]
+                               "the gain step reads norm 22, norm 24 set after a failed step, margin 0.917")
+    assert lines[2].startswith("  band 2, tap 67: fine gain 0.0200%") and "norm 46, norm 46 set, margin 1.917" in lines[2]
     assert lines[3:] == [f"reset_bw_min_mhz = {rows[2]['bandwidth'] / 1e6:.3f}", f"reset_bw_max_mhz = {rows[0]['bandwidth'] / 1e6:.3f}",
-                         f"reset_peaking_db = {rows[0]['peaking']:.3f}", "reset_norm_margin = 0.917"]
+                         f"reset_peaking_db = {rows[2]['peaking']:.3f}", "reset_norm_margin = 0.917"]
     # the handover table reads the bench's own Kp from its log, which must name one
     assert response.KP_LINE.findall("\n".join(lines)) == []
 

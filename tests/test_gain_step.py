@@ -70,5 +70,5 @@ def test_report_gives_a_line_a_band_and_the_per_lsb_range(capsys):
     band_lines = [line for line in printed if line.startswith("  band")]
     assert len(band_lines) == 2
     assert band_lines[0].startswith("  band 0, tap 9: fine gain 0.0400% of 4.0000 GHz, per_lsb 0.4000, loop gain 0.3000 at norm 64; "
-                                    "the gain step reads norm 22 (margin 0.917, out of range, 64 kept)")
-    assert "norm 46 (margin 1.917, set)" in band_lines[1]
+                                    "the gain step reads norm 22 (margin 0.917, norm 24 set after a failed step)")
+    assert "norm 46 (margin 1.917, norm 46 set)" in band_lines[1]

@@ -159,7 +159,10 @@ def test_logic_norm_brings_the_gain_to_its_target():
     assert measured and norm == 126
     assert 0.9 * 28 / 256 < 0.055 * norm / 64 < 1.1 * 28 / 256
     assert response.logic_norm(0.22)[0] == pytest.approx(norm / 4, abs=1)
-    assert response.logic_norm(0.9) == (64, False)
+    # out of range the step sets the nearer bound and fails, and a ramp past 1,023 cycles leaves the preset
+    assert response.logic_norm(0.9) == (24, False)
+    assert response.logic_norm(0.03) == (192, False)
+    assert response.logic_norm(0.0075) == (64, False)
     with pytest.raises(spice.SimError):
         response.logic_norm(-0.1)
 

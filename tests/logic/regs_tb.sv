@@ -112,14 +112,14 @@ module regs_tb;
     expect_read("CTRL reset", CTRL, 32'h0000_0001);
     expect_read("NDIV reset", NDIV, 32'h0000_0010);
     expect_read("PRESET reset", PRESET, 32'h4040_4601);
-    expect_read("LOOP reset with the norm in use", LOOP, 32'h4046_3523);
+    expect_read("LOOP reset with the norm in use", LOOP, 32'h4046_3513);
     expect_read("FD reset", FD, 32'h4008_02b8);
     expect_read("HANDOVER reset with tracked ratios", HANDOVER, 32'h2529_5f20);
     expect_read("LOCK reset", LOCK, 32'h0042_2003);
     expect_read("STATUS reset", STATUS, 32'h4046_1500);
     result.check("ref_clk fields at reset",
                  enable && !track_start && !standby && ndiv == 16 && preset_band == 1 && preset_tap == 70 &&
-                 preset_fine == 64 && bypass_cycles == 64 && kp_mant == 3 && kp_shift == 2 && gear_kp == 1 && gear_ki == 3 &&
+                 preset_fine == 64 && bypass_cycles == 64 && kp_mant == 3 && kp_shift == 1 && gear_kp == 1 && gear_ki == 3 &&
                  gear_cycles == 64 && norm_enable && norm == 64 &&
                  fd_log2m == 8 && fd_log2m_long == 11 && fd_deadzone == 2 && fd_outer == 8 && fd_sleep == 1024 &&
                  window_low == 32 && window_high == 95 && ratio_up == 23 && ratio_down == 23 && lock_window == 3 &&

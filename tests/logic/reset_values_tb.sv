@@ -68,6 +68,9 @@ module reset_values_tb;
   int cycles;
 
   initial begin
+    // the ring's steps at tt: 0.035% of f a fine LSB and 23 fine LSBs a tap
+    h.fine_gain = 0.00035;
+    h.tap_gain = 0.008;
     #3 presetn = 1'b1;
     h.power_up();
     h.wait_lock(60000, cycles);

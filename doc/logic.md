@@ -97,12 +97,12 @@ Calibration first waits for the integrator to settle: averages over 128 cycles, 
 | limit | value |
 |---|---|
 | gain step time-out | 1,024 cycles |
-| accepted norm | 24 to 192 |
+| norm range | 24 to 192, a reading outside sets the nearer bound |
 | settling time-out, and the ratio readings' time-out | 8,192 cycles each |
 | accepted ratio | 2 to 120 fine LSBs |
 | ratio reading whose window saw the integer word at 0 or 127 | fails |
 
-A step that times out or lands out of range raises `cal_failed` and leaves the value in use before it (the register's `norm`, the ratios in use), and the loop goes on to lock. A clamped integrator reads the same average every window and would pass for settled, so a reading taken at a rail fails the same way, after the tap has stepped back. For example, on the blocks bench's ff file at band 0, tap 7 (43.0 fine LSBs a tap), a re-entry with the integrator at 88 used to step up into the rail and store 39.38 up and 38.44 down. It now steps down and stores 43.38 and 42.38 (`calibration_from_reentry_near_top`, `.venv/bin/python -m model.logic_bench` on 5724f82, and the note "Ratio calibration: a first step into the integrator's rail"). `cal_failed` stays until the next calibration starts. The gain step runs only with `norm_enable` high. Calibration runs once after either start, after an N load and after every re-entry.
+A gain step whose reading falls outside the norm range sets the nearer bound, which is the loop gain closest to the target that the range allows, and raises `cal_failed`. Any other step that times out or lands out of range raises `cal_failed` and leaves the value in use before it (the register's `norm`, the ratios in use), and the loop goes on to lock. A clamped integrator reads the same average every window and would pass for settled, so a reading taken at a rail fails the same way, after the tap has stepped back. For example, on the blocks bench's ff file at band 0, tap 7 (43.0 fine LSBs a tap), a re-entry with the integrator at 88 used to step up into the rail and store 39.38 up and 38.44 down. It now steps down and stores 43.38 and 42.38 (`calibration_from_reentry_near_top`, `.venv/bin/python -m model.logic_bench` on 5724f82, and the note "Ratio calibration: a first step into the integrator's rail"). `cal_failed` stays until the next calibration starts. The gain step runs only with `norm_enable` high. Calibration runs once after either start, after an N load and after every re-entry.
 
 Both steps move the phase before lock is asserted. The gain step sweeps it over ±16 TDC LSBs by design, which was 82 to 146 ps on the corner files. The ratio step's first tap step carries the error of the ratio in use. In a track start that is the reset ratio. On the blocks bench's ff file of commit d161109 the ring's ratio at the model's codes for 4.0 GHz (band 2, tap 35) was 50 fine LSBs against the reset of then, 34, and the phase went to -186 ps there (`doc/notes/logic-track-start-calibration.md`). On the files of 50d111c the reset is 23 and the ring's ratio is 24.8 at tt (band 0, tap 45) and 43.0 at ff in band 0 (tap 7), though on the ff file the model's codes for 4.0 GHz are now band 3, tap 46; the logic bench's track-start cases on them pass (756ad7d). Software that keeps the codes of an earlier lock for a track start can write the tracked ratios to HANDOVER with them. No handover is taken while the calibration runs, and a drift fast enough to keep the integrator's averages from settling ends it by the time-out with `cal_failed`. No bench drifts the loop during a calibration.
 
@@ -232,7 +232,7 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, one saturated word in a handover gear, a handover step on the first word back in range after a wind-up, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above, lock lost 9 cycles after the unannounced N change, no saturated word at the handover gear's gains |
 | handover_tb | track start with its calibration, then ratios 25% off each way and a 3% drift ramp each way, then an inner window of 32 to 56 with a ratio of 43 | calibrated 52/52, then 66 to 54 (DCO 53.9) and 38 to 53 (DCO 52.7), at most 1 LSB of phase error after the fourth step, and no step in 2,000 cycles with the narrow window, the integrator held at 59 |
 | ratio_limit_tb | ratios wider than the inner window: 70 loaded against a window of 24 to 80 with a 3% ramp, the ring's 53 against 32 to 76 with a ramp each way, a calibration against 8 to 40 | 7 steps with no reversal and the down ratio tracked to 54 (DCO 53.9), 14 steps with one reversal where the ramp turned, every step landing inside its window, the calibrated ratio held to 39 |
-| cal_tb | gain with 1.3x fine gain and with Kp 30% low, a wandering DCO, a dead tap | loop gain 0.1092 and 0.1075 against 0.1094, both failures flagged |
+| cal_tb | gain with 1.3x fine gain and with Kp 30% low, a gain step below and above the norm range, a wandering DCO, a dead tap | loop gain 0.1092 and 0.1075 against 0.1094; norm 24 and 192 set, both flagged; both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
 | standby_tb | standby across DCO steps of 0.3% and 1.5%, an outage and an N load in standby, requests during a start with the restart 200 ps early and late and 3 cycles after a wake-up, with ±0.6% steps, a wake-up with a lock window of 20 and the restart 150 ps late, and lock against the slew and the acquisition gear over the whole run | codes, ratios and norm held, fine word within 1 LSB of the integrator, wake-up at the PI alone, the linear steps, the outage and the SAR, `lost_cause` 6 and 7, every entry from lock, no lock before 64 words in range, lock never high in the slew or the gear |
 

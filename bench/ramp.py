@@ -1,8 +1,11 @@
 """Temperature ramp from -40 to 125 C in 200 us on the model, with block figures measured on transistors at the
 bench's process and supply. The loop starts cold at -40 C, so the ratio is calibrated once there.
 
+The ramp runs again from a track start at every tap of the cold band that holds 4.0 GHz within the fine range,
+because where the fine word sits when the drift turns decides whether a first step comes late.
+
 At -40 C the runs probe every band at tap 64 as the band SAR does and measure the curve of the band that it takes
-(taps 0, 64 and 127). At -40, 25 and 125 C they measure that band's curve, the fine gain and lag at 4.0 GHz's tap,
+(taps 0, 64 and 127). At -40, 25, 75 and 125 C they measure that band's curve, the fine gain and lag at 4.0 GHz's tap,
 the ladder's levels, drift and pole, and the LDO's offset and settling. The other bands, which the loop uses only if
 it searches again, are the cold fits moved with the loop's band. The TDC, the divider's restart window and its count
 at 1.2 times the fastest run, and the ladder's release after a tap step up are measured once, at the bench's own
@@ -16,7 +19,7 @@ import sys
 from pathlib import Path
 
 from model import params
-from model.ramp import RAMP_US, TEMPS, ramp
+from model.ramp import RAMP_US, TEMPS, ramp, track_starts
 from model.run import N, ROOT, ModelError, shared_build
 from sim import edges, parameters, spice
 from sim.tuning import cpu_seconds, parallel
@@ -46,7 +49,7 @@ def measured_files(point, folder, part):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", action="append", help="parameter file; three, at -40, 25 and 125 C")
+    parser.add_argument("--params", action="append", help="parameter file; one at each of -40, 25, 75 and 125 C")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--out", default=None)
@@ -60,6 +63,8 @@ def main(argv=None):
         files = args.params or measured_files(point, folder, part)
         binary, built = part("model build", shared_build)
         figures, codes, kp = part("model ramp", lambda: ramp(files, folder, binary))
+        starts = part("model ramps from track starts",
+                      lambda: [ramp(files, folder, binary, start) for start in track_starts(files)])
     except (ModelError, params.ParamError, spice.SimError, edges.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -73,6 +78,14 @@ def main(argv=None):
         print(f"handover_step_pct = {figures['handover_step_pct']:.4f}")
     else:
         print("no handover took place, so no handover step can be given")
+    print(f"the same ramp from track starts at {TEMPS[0]} C, one at every tap of band {codes[0]} that holds 4.0 GHz "
+          f"within the fine range, ratio calibrated after the first lock:")
+    for found, (band, tap, fine), _ in starts:
+        print(f"  band {band}, tap {tap}, fine {fine}: {int(found['handovers'])} handovers, {int(found['slips'])} slips, "
+              f"phase error {found['phase_err_ps']:.2f} ps, handover step {found.get('handover_step_pct', 0.0):.4f}%, "
+              f"lock fell {int(found['lock_falls'])} times")
+    print(f"start_slips = {max(int(found['slips']) for found, _, _ in starts)}")
+    print(f"start_phase_err_ps = {max(found['phase_err_ps'] for found, _, _ in starts):.2f}")
     print(f"model binary {'built' if built else 'reused'}: {binary}")
     for name, seconds in part.seconds.items():
         print(f"{name}: {seconds:.1f} CPU-s")

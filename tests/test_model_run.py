@@ -66,6 +66,35 @@ def test_ramp_needs_files_across_the_range(round_file, tmp_path):
         ramp.ramp([round_file], tmp_path)
 
 
+def ramp_files(tmp_path):
+    paths = []
+    for temp in (-40, 25, 75, 125):
+        paths.append(tmp_path / f"t{temp}.txt")
+        params.write(paths[-1], dict(logic_bench.ROUND, temp_c=temp))
+    return paths
+
+
+def test_track_starts_cover_every_tap_that_holds_the_frequency(tmp_path):
+    from model import ramp
+    starts = ramp.track_starts(ramp_files(tmp_path))
+    # on the round values a tap is about 37 fine LSBs at 4.0 GHz in band 0, so three or four taps hold it
+    assert 3 <= len(starts) <= 4
+    assert {band for band, _, _ in starts} == {params.codes(logic_bench.ROUND, 4.0e9)[0]}
+    taps = [tap for _, tap, _ in starts]
+    assert taps == list(range(taps[0], taps[0] + len(taps)))
+    # a faster tap needs a slower, higher fine word
+    steps = np.diff([fine for _, _, fine in starts])
+    assert np.all(steps >= 35) and np.all(steps <= 39)
+    assert all(0 <= fine <= 127 for _, _, fine in starts)
+    table = logic_bench.ROUND
+    for band, tap, fine in starts:
+        assert params.frequency(table, band, tap, fine) == pytest.approx(4.0e9, rel=abs(table["dco_fine_rel"]))
+    # a window between two taps' words gives no start
+    first = starts[0][2]
+    with pytest.raises(run.ModelError, match="no tap of band"):
+        ramp.track_starts(ramp_files(tmp_path), window=(first + 1, first + 2))
+
+
 def test_reader_interpolates_in_temperature_and_holds_the_ends(binary, tmp_path):
     paths = []
     for temp, a0 in ((-40, 4.6e9), (25, 4.4e9), (125, 4.0e9)):

@@ -42,9 +42,9 @@ def test_cold_and_held_figures_reach_every_file_and_the_band_is_checked(monkeypa
     band_taken = band
     files = ramp.measured_files(point, tmp_path, blocks.Parts())
     tables = params.read_all(files)
-    assert [table["temp_c"] for table in tables] == [-40, 25, 125]
+    assert [table["temp_c"] for table in tables] == [-40, 25, 75, 125]
     assert all(table["tdc_step"] == ROUND["tdc_step"] for table in tables)
-    assert [temp for temp, _ in calls] == [-40, 25, 125] and calls[1][1] == {"band": band}
+    assert [temp for temp, _ in calls] == [-40, 25, 75, 125] and calls[1][1] == {"band": band}
 
     band_taken = (band + 1) % 4
     with pytest.raises(ramp.ModelError, match="band SAR"):

@@ -610,3 +610,10 @@ R48 stand in ``signoff/pending`` until the reference path and the TDC's sampler 
      - Kp resets to 3 x 2^1 / 16, and a norm out of range sets the nearer bound
        (``doc/notes/logic-cal-norm-range.md``).
      - ``reset_*`` rows of the ``blocks`` bench; ``tests/logic/cal_tb.sv``
+   * - R54
+     - The first handover each way preloaded the ratio calibrated at lock, 1.6 times too large where the drift
+       turned late: 64.5 ps at ff and 0.665 V.
+     - high
+     - Each tracked step moves both ratios, and a refresh step remeasures them after 4,096 cycles of drift
+       (``doc/notes/logic-ratio-refresh.md``).
+     - ``ramp_start_phase`` row; ``temperature_ramp_turning_drift``; ``handover_tb``

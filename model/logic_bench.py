@@ -60,11 +60,19 @@ HANDOVER_ERROR_PS = 60
 DRIFT_RATE = 0.09 / 200
 CALIBRATION_US = 60
 
+# The ramp bench's block files at ff and 0.665 V, where the ring's drift turns and the first steps down come late in
+# the ramp; a track start at band 2, tap 61 put the first of them 64.5 ps out with the ratio calibrated at -40 C
+TURNING_FILES = tuple(f"ramp_ff_0.665v_{temp}c.params" for temp in (-40, 25, 75, 125))
+TURNING_START = (2, 61)
+
 # Calibration from a re-entry at the PI alone on the ff file, at the codes for 4.0 GHz in band 0 (tap 7, about 43
 # fine LSBs a tap), with the integrator drifted near each end of the inner window first
 REENTRY_CORNER = "ff"
 REENTRY_BAND, REENTRY_TAP = 0, 7
 REENTRY_WORDS = {"top": 88, "bottom": 38}
+# The drift to those words and the 2,000 cycles after it end within the handover's 4,096-cycle refresh time, so that
+# no refresh step moves the tap before the re-entry
+REENTRY_LEG_US = 6
 RATIO_TOLERANCE = 0.05
 
 # FD writes that change log2m while a window runs
@@ -90,10 +98,11 @@ class Case:
     checks: list
     options: dict = field(default_factory=dict)
     changes: dict = field(default_factory=dict)
-    ramp: bool = False
+    ramp: dict = field(default_factory=dict)
     corner: str = ""
     timed: bool = False
     reentry_word: int = 0
+    files: tuple = ()
 
 
 def at_most(limit):
@@ -150,7 +159,7 @@ def cases():
         Case("search_with_divider_limit", "cold_start", cold_checks(), changes={"div_fmax": 4.2e9}),
         Case("temperature_ramp_handovers", "temperature_ramp",
              [("slips", equal(0)), ("phase_err_ps", at_most(RAMP_ERROR_PS)), ("handovers", at_least(RAMP_HANDOVERS)),
-              ("lock_falls", equal(0))], ramp=True),
+              ("lock_falls", equal(0))], ramp=RAMP),
         # the ramp's files, with the temperature stepped while the loop stands by
         Case("standby_temperature_step", "standby_step",
              [("standby_entered", equal(1)), ("codes_kept_at_entry", equal(1)), ("codes_changed", equal(0)), ("pi_cycles_in_standby", equal(0)),
@@ -161,8 +170,13 @@ def cases():
               ("ratios_kept", equal(1)), ("norm_kept", equal(1)), ("slips_after_relock", equal(0)),
               ("error_ps", at_most(LOCK_ERROR_PS)), ("dco_mhz", near(4000, 4000 * FREQUENCY_TOLERANCE)),
               ("cal_failed_seen", equal(0))],
-             {"start_c": STANDBY_STEP_C[0], "end_c": STANDBY_STEP_C[1], "standby_us": 20}, ramp=True),
+             {"start_c": STANDBY_STEP_C[0], "end_c": STANDBY_STEP_C[1], "standby_us": 20}, ramp=RAMP),
     ]
+
+    found.append(Case("temperature_ramp_turning_drift", "temperature_ramp",
+                      [("slips", equal(0)), ("phase_err_ps", at_most(RAMP_ERROR_PS)),
+                       ("handovers", at_least(RAMP_HANDOVERS)), ("lock_falls", equal(0))],
+                      turning_options(), files=TURNING_FILES))
 
     band, tap, fine = params.codes(ROUND, N * ROUND["f_ref"])
     track = {"track_start": 1, "band": band, "tap": tap, "fine": fine}
@@ -213,6 +227,17 @@ def corner_file(corner):
     return CASES / f"blocks_{corner}.params"
 
 
+def turning_options():
+    """Track start at TURNING_START with its fine word for 16 x f_ref on the coldest file, and Kp as the ramp bench
+    chooses it."""
+    cold = params.read(CASES / TURNING_FILES[0])
+    band, tap = TURNING_START
+    fine = round(64 + (N * cold["f_ref"] / params.frequency(cold, band, tap, 64) - 1) / cold["dco_fine_rel"])
+    _, _, (mantissa, shift) = preset_codes(cold, (band, tap, fine))
+    return {"track_start": 1, "band": band, "tap": tap, "fine": fine, "kp_mant": mantissa, "kp_shift": shift,
+            "start_c": -40, "end_c": 125, "ramp_us": 200}
+
+
 def drift_options(table):
     """Codes, Kp and the drift of a corner's track-start case. The oscillator speeds up by enough to cross the inner
     window and three taps more, then comes back, at DRIFT_RATE."""
@@ -246,7 +271,7 @@ def reentry_options(table, word):
     (band, tap, preset), _, (mantissa, shift) = preset_codes(table, (band, tap, round(fine)))
     share = (1 + table["dco_fine_rel"] * (fine - 64)) / (1 + table["dco_fine_rel"] * (word - 64)) - 1
     return {"band": band, "tap": tap, "fine": preset, "kp_mant": mantissa, "kp_shift": shift, "share": share,
-            "leg_us": abs(share) / DRIFT_RATE}
+            "leg_us": REENTRY_LEG_US}
 
 
 def corner_options(case, table):
@@ -258,6 +283,8 @@ def files_for(case, folder):
     corner's file and its drifted copy one degree above it."""
     folder.mkdir(parents=True, exist_ok=True)
     written = []
+    if case.files:
+        return [CASES / name for name in case.files]
     if case.corner:
         table = params.read(corner_file(case.corner))
         share = corner_options(case, table)["share"]
@@ -269,7 +296,7 @@ def files_for(case, folder):
             written.append(folder / f"{case.corner}{k}.txt")
             params.write(written[-1], one)
         return written
-    for temp, (speed, slope) in (RAMP.items() if case.ramp else [(ROUND["temp_c"], (1.0, 1.0))]):
+    for temp, (speed, slope) in (case.ramp.items() if case.ramp else [(ROUND["temp_c"], (1.0, 1.0))]):
         table = dict(ROUND, temp_c=temp, **case.changes)
         for band in range(params.BANDS):
             table[f"dco_b{band}_a0"] *= speed

@@ -7,13 +7,26 @@
 // moves the ratio used by 2^-TRACK_SHIFT of it. A step waits until its preload
 // lands inside the window, so a ratio wider than the window never steps the tap
 // straight back, and every ratio is held to a step the window lets through
-// before the integrator reaches a rail.
+// before the integrator reaches a rail. A tracked step moves the other
+// direction's ratio by the same correction, so both follow the temperature
+// while the tap steps either way. When no step has been measured for
+// REFRESH_CYCLES and the integrator has moved meanwhile, an early step towards
+// the middle of the window measures the ratios again, so the first step after a
+// long stretch without one does not carry a ratio from another temperature.
 module lovat_handover #(
   parameter int HOLDOFF      = 16,
   parameter int TRACK_CYCLES = 256,
   // The whole correction is taken, because the ratio moves by 1.7 times over
   // the temperature range and a fraction of it lags a ramp's handovers.
-  parameter int TRACK_SHIFT  = 0
+  parameter int TRACK_SHIFT  = 0,
+  // At the specification's fastest ramp the ratio moves about 1.1 fine LSBs in
+  // 4,096 cycles. The integrator must also have moved PATH_STEPS x PATH_STEP
+  // fine LSBs, so a loop at a steady temperature takes no refresh step.
+  parameter int REFRESH_CYCLES = 4096,
+  parameter int PATH_STEP      = 2,
+  parameter int PATH_STEPS     = 1,
+  // fine LSBs a refresh step's preload keeps from the window's edges
+  parameter int GUARD          = 8
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -59,6 +72,14 @@ module lovat_handover #(
   logic               lands_down, lands_up;
   logic [11:0]        down_floor, up_ceiling;
   logic signed [12:0] ceiling;
+  logic [12:0]        age;
+  logic [1:0]         path;
+  logic [10:0]        anchor;
+  logic               resync, moved_up, moved_down, refresh_ready, stale, upper_half;
+  logic               clear_up, clear_down, refresh_up, refresh_down, measured_now;
+  logic signed [13:0] other;
+  logic [12:0]        clear_floor, clear_ceiling;
+  logic signed [13:0] guarded;
 
   // values in 1/16 fine LSB, loaded from the register inputs after reset
   assign integral_word = integral_fine[10:4];
@@ -85,8 +106,32 @@ module lovat_handover #(
 
   assign auto_down   = enable && holdoff == 0 && integral_word > window_high && lands_down && tap != 7'd0;
   assign auto_up     = enable && holdoff == 0 && integral_word < window_low && lands_up && tap != 7'd127;
-  assign step_down   = (auto_down || cal_step_down) && tap != 7'd0;
-  assign step_up     = (auto_up || cal_step_up) && !step_down && tap != 7'd127;
+
+  // Refresh: a step towards the middle of the window whose preload lands GUARD
+  // inside it, or the other way if only that one does.
+  assign guarded = $signed({3'b000, window_high, 4'hf}) - $signed(14'(GUARD * 16)) - $signed({3'b000, up_q});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      clear_floor   <= '1;
+      clear_ceiling <= '0;
+    end else begin
+      clear_floor   <= {2'b00, down_q} + {2'b00, window_low, 4'd0} + 13'(GUARD * 16);
+      clear_ceiling <= guarded < 0 ? '0 : guarded[12:0];
+    end
+  end
+
+  assign clear_down    = {2'b00, integral_fine} >= clear_floor;
+  assign clear_up      = {2'b00, integral_fine} <= clear_ceiling;
+  assign stale         = age == 13'(REFRESH_CYCLES - 1) && path == 2'(PATH_STEPS);
+  assign upper_half    = {1'b0, integral_word} + {1'b0, integral_word} >= {1'b0, window_low} + {1'b0, window_high};
+  // A refresh waits for the drift of two full periods, as the tracking that
+  // measures it subtracts that drift.
+  assign refresh_ready = enable && track && holdoff == 0 && !measuring && snapshots == 2'd2;
+  assign refresh_down  = refresh_ready && stale && tap != 7'd0 && clear_down && (upper_half || !clear_up);
+  assign refresh_up    = refresh_ready && stale && tap != 7'd127 && clear_up && (!upper_half || !clear_down);
+  assign step_down   = (auto_down || refresh_down || cal_step_down) && tap != 7'd0;
+  assign step_up     = (auto_up || refresh_up || cal_step_up) && !step_down && tap != 7'd127;
   assign nudge_valid = step_up || step_down;
   assign nudge       = step_down ? -$signed({1'b0, down_q}) : $signed({1'b0, up_q});
 
@@ -147,11 +192,22 @@ module lovat_handover #(
     end else if (cal_load) begin
       up_next   = cal_ratio_up;
       down_next = cal_ratio_down;
-    end else if (measuring && track && elapsed == 9'(TRACK_CYCLES - 1) && !nudge_valid) begin
-      if (measured_up) up_next   = tracked;
-      else             down_next = tracked;
+    end else if (measured_now) begin
+      if (measured_up) begin
+        up_next   = tracked;
+        down_next = clamp_ratio(other);
+      end else begin
+        down_next = tracked;
+        up_next   = clamp_ratio(other);
+      end
     end
   end
+
+  // the other direction moves by the correction just taken
+  assign other = measured_up ? $signed({3'b000, down_q}) + $signed({3'b000, tracked}) - $signed({3'b000, up_q})
+                             : $signed({3'b000, up_q}) + $signed({3'b000, tracked}) - $signed({3'b000, down_q});
+
+  assign measured_now = measuring && track && elapsed == 9'(TRACK_CYCLES - 1) && !nudge_valid;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -160,6 +216,34 @@ module lovat_handover #(
     end else begin
       up_q   <= up_next > limit ? limit : up_next;
       down_q <= down_next > limit ? limit : down_next;
+    end
+  end
+
+  // Cycles since the ratios were last measured, and the integrator's path since
+  // then in steps of PATH_STEP. The anchor follows a step's preload, so the
+  // steps themselves add no path.
+  assign moved_up   = {1'b0, integral_fine} >= {1'b0, anchor} + 12'(PATH_STEP * 16);
+  assign moved_down = {1'b0, integral_fine} + 12'(PATH_STEP * 16) <= {1'b0, anchor};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      anchor <= '0;
+      resync <= 1'b1;
+      age    <= '0;
+      path   <= '0;
+    end else begin
+      resync <= nudge_valid;
+      if (resync || !enable) anchor <= integral_fine;
+      else if (moved_up)     anchor <= anchor + 11'(PATH_STEP * 16);
+      else if (moved_down)   anchor <= anchor - 11'(PATH_STEP * 16);
+
+      if (!loaded || ratio_load || cal_load || measured_now) begin
+        age  <= '0;
+        path <= '0;
+      end else begin
+        if (age != 13'(REFRESH_CYCLES - 1)) age <= age + 1'b1;
+        if (enable && !resync && (moved_up || moved_down) && path != 2'(PATH_STEPS)) path <= path + 1'b1;
+      end
     end
   end
 

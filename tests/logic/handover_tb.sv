@@ -70,7 +70,11 @@ module handover_tb;
     $display("up ramp: %0d handovers, ratio down %0d (the DCO's %0.1f), worst phase error %0d LSB at the first, %0d later",
              handovers, h.ratio_down_tracked, -wanted, worst_first, worst_late);
     h.result.check("down ratio within 10% of the DCO's", h.ratio_down_tracked > -0.9 * wanted && h.ratio_down_tracked < -1.1 * wanted);
-    h.result.check("up ratio untouched by down steps", h.ratio_up_tracked == 38);
+    // the up ratio follows the down steps' corrections and keeps the 28 LSBs by which the presets differ
+    $display("up ratio moved to %0d by the down steps' corrections, down ratio to %0d", h.ratio_up_tracked,
+             h.ratio_down_tracked);
+    h.result.check("up ratio moved with the down ratio", h.ratio_up_tracked + 28 >= h.ratio_down_tracked - 1 &&
+                   h.ratio_up_tracked + 28 <= h.ratio_down_tracked + 1 && h.ratio_up_tracked != 38);
     h.result.check("phase error within 60 ps after tracked handovers", worst_late <= 12);
 
     // slower: the tap steps up and the up ratio is tracked
@@ -81,6 +85,12 @@ module handover_tb;
     h.result.check("up ratio within 10% of the DCO's", h.ratio_up_tracked > 0.9 * wanted && h.ratio_up_tracked < 1.1 * wanted);
     h.result.check("phase error within 60 ps after tracked handovers", worst_late <= 12);
     h.result.check("lock held over both ramps", h.lock === 1'b1 && losses == 0);
+
+    // a steady temperature: no refresh step however old the ratios get
+    handovers = 0;
+    repeat (3 * 8192) @(posedge h.ref_clk);
+    $display("steady loop: %0d tap steps in %0d cycles", handovers, 3 * 8192);
+    h.result.check("no refresh step at a steady temperature", handovers == 0);
 
     // override load
     h.ratio_up = 7'd40;

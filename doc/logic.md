@@ -110,6 +110,8 @@ Both steps move the phase before lock is asserted. The gain step sweeps it over 
 
 When the integrator leaves the inner window the tap steps by one and the integrator is moved by the tracked ratio (1/16 LSB resolution). 256 cycles after a step taken in lock, the integrator's own correction, less its drift over a 256-cycle period just before the step, is added to the ratio used. The whole correction is taken because the ratio changes by about 1.7 times over the temperature range, and a quarter of it left the ratio about 6 LSB behind a ramp (`doc/notes/model-ramp-handover.md`). Every handover step in TRACK also starts the handover gear (above). The up and down ratios are tracked apart and read back as `ratio_up_tracked` and `ratio_down_tracked`. `ratio_load` overrides both from `ratio_up` and `ratio_down`. A preload that lands outside the inner window would step the tap straight back, so a step waits until its preload lands inside: a step down is taken once the integrator is above `window_high` and at least `window_low` plus the down ratio, and a step up once it is below `window_low` and at most `window_high` less the up ratio. While the ratios are narrower than the window, which the register block checks on a HANDOVER write (`doc/registers.md`), both conditions hold where the integrator leaves the window and the rule changes nothing. A calibrated ratio (up to 120) or a tracked one can grow past a narrow window while the loop runs. The fine word then runs past the window's edge before the step, and after it the step back would need the integrator a whole ratio beyond the other edge, so the tap does not step back and forth. For example, with the ring's 53 fine LSBs a tap against a window of 32 to 76, a 3% ramp each way took 14 steps in `ratio_limit_tb`, all landing inside the window and none reversing the one before until the ramp turned.
 
+A step in one direction also moves the other direction's ratio by the same correction, so both follow the temperature while the tap steps either way, and a difference between the two that the calibration measured is kept. A long stretch with no step at all still leaves both behind, and where the drift turns late in a ramp the first step in the new direction came with a ratio from 100 K earlier (`doc/notes/logic-ratio-refresh.md`). So when no step has been measured for 4,096 reference cycles and the integrator has moved by 2 fine LSBs or more since the last measurement, the handover takes a refresh step towards the middle of the window, or the other way if only that one lands. It is taken only in lock, with the drift of the last two 256-cycle periods known, and only where its preload lands 8 fine LSBs inside the window, and it is tracked like any other step. A loop at a steady temperature takes none. At the specification's fastest ramp a ratio moves by about 1.1 fine LSBs in 4,096 cycles.
+
 Every ratio, whether written, calibrated or tracked, is also held to the smaller of `126 - window_low` and `window_high - 1`, so that the integrator can reach the point of a step before the rail rule (below) ends lock. With the reset window of 32 to 95 that is 94 fine LSBs, and the limit binds only for a window near a rail (the note "Handover ratios wider than the inner window").
 
 ## Loss of lock and re-entry
@@ -230,7 +232,7 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | cold_start_tb | cold start, calibration, lock, handovers under a 1.5% drift | ratios 52/52, lock 1,643 cycles after closing |
 | restart_tb | 16 restarts from 199 ps early to 199 ps late | at most 8 frozen cycles, relock within 1,387 cycles |
 | seq_tb | slips, saturation, outage, N 16 to 15 with a load and 15 to 16 without, rail, one saturated word in a handover gear, a handover step on the first word back in range after a wind-up, FD duty-cycling and waking, enable, restart request | every cause and re-entry level as in the table above, lock lost 9 cycles after the unannounced N change, no saturated word at the handover gear's gains |
-| handover_tb | track start with its calibration, then ratios 25% off each way and a 3% drift ramp each way, then an inner window of 32 to 56 with a ratio of 43 | calibrated 52/52, then 66 to 54 (DCO 53.9) and 38 to 53 (DCO 52.7), at most 1 LSB of phase error after the fourth step, and no step in 2,000 cycles with the narrow window, the integrator held at 59 |
+| handover_tb | track start with its calibration, then ratios 25% off each way and a 3% drift ramp each way, a steady loop, then an inner window of 32 to 56 with a ratio of 43 | calibrated 52/52, then 66 to 54 (DCO 53.9) with the up ratio moved by the same correction to 26, and the up ratio to 53 (DCO 52.7); at most 9 LSBs of phase error after the fourth step, from a refresh step up that carried the presets' 28-LSB difference, and 1 LSB on the way back; no refresh step in 24,576 steady cycles, and no step in 2,000 cycles with the narrow window |
 | ratio_limit_tb | ratios wider than the inner window: 70 loaded against a window of 24 to 80 with a 3% ramp, the ring's 53 against 32 to 76 with a ramp each way, a calibration against 8 to 40 | 7 steps with no reversal and the down ratio tracked to 54 (DCO 53.9), 14 steps with one reversal where the ramp turned, every step landing inside its window, the calibrated ratio held to 39 |
 | cal_tb | gain with 1.3x fine gain and with Kp 30% low, a gain step below and above the norm range, a wandering DCO, a dead tap | loop gain 0.1092 and 0.1075 against 0.1094; norm 24 and 192 set, both flagged; both failures flagged |
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |

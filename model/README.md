@@ -56,7 +56,7 @@ One `name value` pair a line in SI units, and `#` starts a comment. `model/param
 
 `python -m model.logic_bench` is the logic's self-checking bench. It builds the model once, runs each case from `model/logic_bench.py` in its own folder with the bench's round block values, or a corner's file where the case says so, prints one line a case and then `failures`, `cases`, the `reset_x_bits` of `tests/logic/reset.sh` and `cpu_s`. A case that fails stays in as a listed miss. Every case also fails on any assertion of the model, among them lock falling in a clean run and the core's lock high during the slew after a restart or the acquisition gear (`model/lovat_model.sv`).
 
-The corner files in `tests/cases/` are copies of the parameter files that the blocks bench wrote at tt, ss and ff, each with a first line that names the command and the commit. `bash tests/cases/blocks_params.sh` runs the blocks bench at each corner in turn on a clean tree and writes them again (about 11 CPU-minutes a corner), and `COPY_ONLY=COMMIT bash tests/cases/blocks_params.sh` copies runs already in `build/blocks/` under the commit given.
+The corner files in `tests/cases/` are copies of the parameter files that the blocks bench wrote at tt, ss and ff, each with a first line that names the command and the commit. `bash tests/cases/blocks_params.sh` runs the blocks bench at each corner in turn on a clean tree and writes them again (about 11 CPU-minutes a corner), and `COPY_ONLY=COMMIT bash tests/cases/blocks_params.sh` copies runs already in `build/blocks/` under the commit given. The ramp bench's files at ff and 0.665 V come the same way from `bash tests/cases/ramp_params.sh` (about 7 CPU-minutes), or `COPY_ONLY=COMMIT` for a run already in `build/ramp/ff_0.665v`.
 
 | case | what is driven | pass conditions |
 |---|---|---|
@@ -70,12 +70,13 @@ The corner files in `tests/cases/` are copies of the parameter files that the bl
 | register_writes_out_of_range | NDIV 17 and 11, LOOP with mantissa 0, HANDOVER with its window reversed, address 0x20 | five pslverr, write_refused in STATUS, NDIV to HANDOVER read back unchanged, lock held |
 | search_with_divider_limit | div_fmax at 4.2 GHz, below the first tap trial of band 0 | as a cold start |
 | temperature_ramp_handovers | blocks at -40, 25 and 125 °C, a cold lock at -40 °C and a ramp to 125 °C in 200 µs | no slip, phase error within 60 ps, at least three handovers, lock held |
+| temperature_ramp_turning_drift | the ramp bench's files at ff and 0.665 V (`tests/cases/ramp_ff_0.665v_*.params`, at -40, 25, 75 and 125 °C), a track start at band 2, tap 61 at -40 °C with Kp as the ramp bench chooses it, and the ramp to 125 °C in 200 µs; the drift turns, so the first steps down come late | no slip, phase error within 60 ps, at least three handovers, lock held |
 | standby_temperature_step | cold lock on the ramp's files at 25 °C, standby for 20 µs while the temperature steps to 35 °C, then wake-up | standby taken with the codes, ratios and norm kept, no PI cycle and no FD window in standby, STATUS shows standby and not lock, the LDO on; relock within one FD window and 250 cycles (plus 0.5 µs) of the wake-up with one divider restart, no search and no calibration, no slip after relock, phase error within 20 ps, 4.0 GHz within 0.1%, no cal_failed |
 | track_start_phase_00 to 15 | track start at the round values' codes for 4.0 GHz with the reset bypass_cycles, the first reference edge at k/16 of a period | phase within 20 ps by 160 ns after the reference edge that takes the restart and within it to 1 µs, lock within 60 µs and held, no slip, no cal_failed |
 | track_start_handovers_tt, _ss, _ff | track start on `tests/cases/blocks_C.params` at its codes for 4.0 GHz, Kp from `model.loop.proportional_gain` and the reset ratio; after lock the oscillator speeds up by the inner window and three taps at 0.045% a µs and comes back | lock and calibration, at least three handovers each way, phase within 60 ps from lock on, lock held, no slip, no unpaired edge, no cal_failed |
 | fd_log2m_8_to_9_in_lock, _8_to_7_in_lock | track start at the round values' codes; in lock, FD.log2m written to 9 or 7 64 cycles into a window | the write lands inside the window, lock held with no loss and no lock_lost in STATUS, at least two windows after it |
 | fd_log2m_8_to_9_in_measure, _8_to_7_in_measure | as above, with a half-period phase kick first and the write 64 cycles into the drift measurement's window | the write lands inside the window, relock with one divider restart and no search |
-| calibration_from_reentry_near_top, _near_bottom | track start on `tests/cases/blocks_ff.params` at band 0, tap 7 (about 43 fine LSBs a tap) and the reset ratio; a drift at 0.045% a µs that moves the integrator to 88 or 38 with no handover, then a half-period kick | re-entry at the PI alone with one restart and the tap kept, the calibration starting within 4 of the integrator word named, no cal_failed, both stored ratios within 5% of the file's own |
+| calibration_from_reentry_near_top, _near_bottom | track start on `tests/cases/blocks_ff.params` at band 0, tap 7 (about 43 fine LSBs a tap) and the reset ratio; a drift over 6 µs that moves the integrator to 88 or 38 with no handover, and before a refresh step is due, then a half-period kick | re-entry at the PI alone with one restart and the tap kept, the calibration starting within 4 of the integrator word named, no cal_failed, both stored ratios within 5% of the file's own |
 | ndiv_16_to_15_in_track_start | NDIV written to 15 in lock after a track start | lock drops within 16 cycles, a calibration after the change, relock within 250 µs at 3.75 GHz within 0.1%, phase error within 20 ps, no cal_failed |
 
 ## Results

@@ -20,10 +20,10 @@ Every analog block is a transistor subcircuit with its own bench, the logic is c
 
 | bench | what it runs | corners |
 |---|---|---|
-| `blocks` (`bench/blocks.py`, `doc/blocks.md`) | every analog block on transistors, the model's parameter file from those runs, the loop rows of the model fed by them, the model from preset codes 0.1% off, supply ripple and the gain from vdd beyond vreg, the ladder's bypass release, the fine carry (tt and ss), spine duty and, at ss, the jitter estimate | tt, ss, ff |
+| `blocks` (`bench/blocks.py`, `doc/blocks.md`) | every analog block on transistors, the model's parameter file from those runs, the loop rows of the model fed by them, the loop at the LOOP register's reset Kp in every band that reaches 4.0 GHz with the norm that its gain step sets, the model from preset codes 0.1% off, supply ripple and the gain from vdd beyond vreg, the ladder's bypass release, the fine carry (tt and ss), spine duty and, at ss, the jitter estimate | tt, ss, ff |
 | `loop` (`bench/loop.py`) | tuning on transistors, the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, side by side | tt, ss, ff |
 | `mismatch` (`bench/mismatch.py`) | the TDC's zero with the divider's output stage over 20 fixed seeds of 10 mV threshold offsets | tt, ss, ff |
-| `ramp` (`bench/ramp.py`, `doc/notes/model-ramp-measured.md`) | the model's ramp from -40 to 125 °C in 200 µs on block figures measured at -40, 25 and 125 °C at the bench's supply | tt, ss, ff at 0.665 and 0.735 V |
+| `ramp` (`bench/ramp.py`, `doc/notes/model-ramp-measured.md`) | the model's ramp from -40 to 125 °C in 200 µs on block figures measured at -40, 25, 75 and 125 °C at the bench's supply, from the cold start and from a track start at every tap of the cold band that holds 4.0 GHz | tt, ss, ff at 0.665 and 0.735 V |
 | `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 59 cases, and the Icarus reset test | none |
 | `flow` (`flow/run.py`, `doc/flow.md`) | `lovat_top` through the stock OpenROAD flow with detailed routing, timed at the kit's slow and fast Liberty corners, and the logic's power at tt from the loop's own switching in lock | none |
 
@@ -35,7 +35,7 @@ With every wire load doubled the margins move as `doc/wire-load.md` gives, and e
 
 ### The loop
 
-The loop bench's own runs, `.venv/bin/python -m sim.loop --corner C` on commit c02ec2d, the three corners side by side (`doc/notes/loop-corners.md`):
+The loop bench's own runs, `.venv/bin/python -m sim.loop --corner C` on commit c02ec2d, the three corners side by side (`doc/notes/loop-corners.md`). Each run sets Kp for its corner from the gains that the bench measured (7 x 2^0 / 16 at tt, 5 x 2^1 / 16 at ss, 5 x 2^0 / 16 at ff), not the LOOP register's reset Kp (3 x 2^1 / 16):
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -69,9 +69,11 @@ The specification's 32 mW at 4.0 GHz at tt holds the whole tile, analog and logi
 
 | part | mW at tt | run |
 |---|---|---|
-| analog supply, every block on transistors, last reference period of the ten-cycle run | 6.700 | the loop bench in the clean-clone CI run of 737af62 |
+| analog supply, every block on transistors, last reference period of the ten-cycle run, at the loop bench's codes for 4.0 GHz (band 0, tap 46, fine word 56) | 6.700 | the loop bench in the clean-clone CI run of 737af62 |
 | logic, from its own activity in lock | 0.766 | the flow bench in the same run |
 | total | 7.466 | the goal `total_power_mw` of the same run |
+
+The same frequency in a higher band runs at a higher vreg and draws more: in the tuning deck at tt (the LDO and DCO with the spine buffer's first inverter and the prescaler's input as load) band 3, tap 116, fine word 40 drew 11.71 mW against 5.80 mW at band 0, tap 46, fine word 56 (`sim.tuning.tune_point` on d6ba8a7). A track start from such presets draws more than the table gives, though far within 32 mW.
 
 Sign-off adds the two in every run as the goal `total_power_mw`, which must stay within 32 mW. Of the logic's 0.766 mW, 0.358 are the clock network and 0.368 the flops, because about 1,300 flops run at 250 MHz with no clock gating, so the logic misses the architecture's 0.5 mW allocation (the stretch row `logic_power`, pending as logic-power-budget). OpenSTA's vectorless estimate on the same layout, 26.7 mW at the slow corner and 41.0 mW at the fast one, puts its default activity on every input and clocks div_clk at its fastest. It says nothing about the loop's own activity and is printed only as a reference.
 
@@ -79,7 +81,7 @@ Sign-off adds the two in every run as the goal `total_power_mw`, which must stay
 
 ## Results
 
-The figures below come from `.venv/bin/python -m sim.blocks --corner C --out build/blocks/C` on commit 50d111c, one run a corner (at ss with the model's landing kick of `doc/notes/model-restart-kick.md` and the noise deck's shunt of `doc/notes/budget-vreg-noise-op.md`); schematic, with the kit cells as described under Layout, and the loop rows from the model fed by those runs.
+The figures below come from `.venv/bin/python -m sim.blocks --corner C --out build/blocks/C` on commit 50d111c, one run a corner (at ss with the model's landing kick of `doc/notes/model-restart-kick.md` and the noise deck's shunt of `doc/notes/budget-vreg-noise-op.md`); schematic, with the kit cells as described under Layout, and the loop rows from the model fed by those runs, with Kp chosen by the bench for each corner from its measured gains, not the LOOP register's reset value.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|

@@ -125,7 +125,7 @@ Every register is 32 bits wide on APB at pclk. The bit-level map, reset values a
 Every figure above is from the clean-clone CI run of commit 737af62 (.ci/run, which runs signoff run signoff/lovat.toml).
 <!-- end of figures table -->
 
-Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt (`make full-loop`) locked within 20 ps 60.0 ns from a 61.8 ps start and held 7.61 ps after 160 ns, and is recorded in `doc/full-loop.md` with its misses. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. After every handover step a gear with its own gains (Kp x 2, Ki x 4) runs for 64 cycles while lock stays asserted. It peaks at 1.86 dB at most, but its bandwidth of 18.1 to 23.6 MHz stands open in `signoff/pending` (handover-gear-bandwidth). The flow rows come from CI's flow bench of that run, which runs the whole flow through detailed routing (`doc/flow.md`). A row that is not met stands in `signoff/pending` with its figure and reason.
+Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt (`make full-loop`) locked within 20 ps 60.0 ns from a 61.8 ps start and held 7.61 ps after 160 ns, and is recorded in `doc/full-loop.md` with its misses. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. They, the ramp rows and the loop bench's rows run with Kp set by the bench from the gains that it measured at the corner (7 x 2^0 / 16 at tt, 5 x 2^1 / 16 at ss, 5 x 2^0 / 16 at ff, and the ramp's from its files at -40 °C), not with the LOOP register's reset Kp, 3 x 2^1 / 16. The rows `reset_bandwidth_low`, `reset_bandwidth_high`, `reset_peaking` and `reset_norm_margin` give the loop at the reset Kp, with the norm that its gain step sets, in every band that reaches 4.0 GHz. After every handover step a gear with its own gains (Kp x 2, Ki x 4) runs for 64 cycles while lock stays asserted. It peaks at 1.86 dB at most, but its bandwidth of 18.1 to 23.6 MHz stands open in `signoff/pending` (handover-gear-bandwidth). The flow rows come from CI's flow bench of that run, which runs the whole flow through detailed routing (`doc/flow.md`). A row that is not met stands in `signoff/pending` with its figure and reason.
 
 ## Power
 
@@ -133,9 +133,11 @@ Power at 4.0 GHz (N = 16) in lock at tt:
 
 | part | mW | from |
 |---|---|---|
-| analog supply, every block on transistors | 6.700 | transistor loop, last reference period of the ten-cycle run (clean-clone CI run of 737af62) |
+| analog supply, every block on transistors, at the loop bench's codes for 4.0 GHz (band 0, tap 46, fine word 56) | 6.700 | transistor loop, last reference period of the ten-cycle run (clean-clone CI run of 737af62) |
 | logic | 0.766 | the RTL loop's switching in lock over four FD periods, replayed on the routed netlist and read with the typical Liberty and the routed parasitics (the flow bench in the same run) |
 | total | 7.466 | the goal `total_power_mw` of the same run, against the specification's 32 mW |
+
+The analog figure holds at those codes. The same frequency in a higher band runs at a higher vreg and draws more. In the tuning deck at tt (`tb/loop_tune.sp`: the LDO and DCO, with the spine buffer's first inverter and the prescaler's input as load), band 3, tap 116, fine word 40 drew 11.71 mW at 3.996 GHz, against 5.80 mW at band 0, tap 46, fine word 56 (`sim.tuning.tune_point` at tt on d6ba8a7, one run each). A track start from presets in a higher band therefore draws more than the table gives, though still far within the specification's 32 mW.
 
 The logic's power is nearly all clocking (0.358 mW in the clock network and 0.368 mW in the flops), because its flops run at 250 MHz with no clock gating. Sign-off adds the analog and logic figures of each run as the goal `total_power_mw` (`doc/flow.md`, Logic power).
 

@@ -44,6 +44,28 @@ module cal_tb;
     end
   endtask
 
+  // A calibration whose gain step reads a norm out of range. The loop closes on
+  // a register norm near the bound but not on it, and normalisation is enabled
+  // once the calibration has started.
+  task automatic out_of_range(input string name, input real fine_scale, input logic [2:0] mantissa,
+                              input logic [7:0] closing_norm, input logic [7:0] bound);
+    h.norm_enable = 1'b0;
+    h.norm = closing_norm;
+    h.fine_gain = fine_scale * FINE_GAIN;
+    h.kp_mant = mantissa;
+    h.pulse_ndiv(5'd16);
+    wait (h.state == 4'd6);
+    h.norm_enable = 1'b1;
+    timed_calibration();
+    h.wait_lock(60000, cycles);
+    gain = loop_gain();
+    $display("%s: norm %0d, loop gain %0.4f against %0.4f, failed %0d", name, h.norm_used, gain, GAIN_TARGET,
+             h.cal_failed);
+    h.result.check($sformatf("%s: the nearer bound of the norm's range, and the step failed", name),
+                   h.norm_used == bound && h.cal_failed == 1'b1);
+    h.result.check($sformatf("%s: the loop locks after the failure", name), cycles >= 0);
+  endtask
+
   initial begin
     // a DCO with 30% more fine gain than the design
     h.norm_enable = 1'b1;
@@ -76,35 +98,10 @@ module cal_tb;
 
     // A fine gain 3.5 times the design needs a norm of 17, below NORM_MIN, and a
     // Kp of 2^2 / 16 with the design's gain one of 437, above NORM_MAX. Each step
-    // sets the nearer bound and fails. The loop closes on a register norm near
-    // that bound but not on it, and normalisation is enabled once the calibration has started.
-    h.norm = 8'd28;
-    h.fine_gain = 3.5 * FINE_GAIN;
-    h.pulse_ndiv(5'd16);
-    wait (h.state == 4'd6);
-    h.norm_enable = 1'b1;
-    timed_calibration();
-    h.wait_lock(60000, cycles);
-    gain = loop_gain();
-    $display("fine gain x3.5: norm %0d, loop gain %0.4f against %0.4f, failed %0d", h.norm_used, gain, GAIN_TARGET,
-             h.cal_failed);
-    h.result.check("a norm below its range sets NORM_MIN", h.norm_used == 8'd24 && h.cal_failed == 1'b1);
-    h.result.check("the loop locks after the failure", cycles >= 0);
-
-    h.norm_enable = 1'b0;
-    h.norm = 8'd160;
+    // sets the nearer bound and fails.
+    out_of_range("fine gain x3.5", 3.5, 3'd7, 8'd28, 8'd24);
+    out_of_range("Kp 2^2/16", 1.0, 3'd1, 8'd160, 8'd192);
     h.fine_gain = FINE_GAIN;
-    h.kp_mant = 3'd1;
-    h.pulse_ndiv(5'd16);
-    wait (h.state == 4'd6);
-    h.norm_enable = 1'b1;
-    timed_calibration();
-    h.wait_lock(60000, cycles);
-    gain = loop_gain();
-    $display("Kp 2^2/16: norm %0d, loop gain %0.4f against %0.4f, failed %0d", h.norm_used, gain, GAIN_TARGET,
-             h.cal_failed);
-    h.result.check("a norm above its range sets NORM_MAX", h.norm_used == 8'd192 && h.cal_failed == 1'b1);
-    h.result.check("the loop locks after the failure", cycles >= 0);
     h.kp_mant = 3'd7;
     h.norm = 8'd64;
     h.norm_enable = 1'b0;

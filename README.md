@@ -24,7 +24,7 @@ Every analog block is a transistor subcircuit with its own bench, the logic is c
 | `loop` (`bench/loop.py`) | tuning on transistors, the settling run (behavioural oscillator and divider fitted to the tuning runs, the TDC on transistors, the logic co-simulated) and ten reference cycles with every analog block on transistors, side by side | tt, ss, ff |
 | `mismatch` (`bench/mismatch.py`) | the TDC's zero with the divider's output stage over 20 fixed seeds of 10 mV threshold offsets | tt, ss, ff |
 | `ramp` (`bench/ramp.py`, `doc/notes/model-ramp-measured.md`) | the model's ramp from -40 to 125 °C in 200 µs on block figures measured at -40, 25, 75 and 125 °C at the bench's supply, from the cold start and from a track start at every tap of the cold band that holds 4.0 GHz | tt, ss, ff at 0.665 and 0.735 V |
-| `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 59 cases, and the Icarus reset test | none |
+| `logic` (`model/logic_bench.py`, `model/README.md`) | `lovat_top`'s RTL around the block models, 60 cases, and the Icarus reset test | none |
 | `flow` (`flow/run.py`, `doc/flow.md`) | `lovat_top` through the stock OpenROAD flow with detailed routing, timed at the kit's slow and fast Liberty corners, and the logic's power at tt from the loop's own switching in lock | none |
 
 Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints.
@@ -51,17 +51,17 @@ The settling run closes the loop from the preset codes with a behavioural oscill
 
 The whole loop on transistors for 250 ns at tt (`make full-loop` on commit a560994, which has the circuits of 737af62 and the RTL from before the repairs of R41 to R44, one run, 9,076.5 CPU-seconds and 2 hours 41 minutes, `doc/full-loop.md`) locked within 20 ps 60.0 ns from a 61.8 ps start, held 7.61 ps after 160 ns and counted 16 DCO cycles in all 62 periods. `doc/lock_full_tt.png` plots that run. Its sign reading, which takes each correction as the word against the run's start word, gave 7 wrong of 26 judged, where the integrator carried the word across its start word while the error was -9 to -28 ps; that miss stands in `signoff/pending`.
 
-The loop bench also runs the real-number model on a parameter file made from its own runs (the tuned preset, the fine gain, the TDC run and two fine-step runs for the fine lag) with the codes, Kp and registers of each run, and compares the phase error edge by edge: the settling run from the same 60 ps, and the ten-cycle run from its own first error. The ten-cycle comparison takes the TDC's zero behind the divider's output stage, which the bench measures on the mismatch bench's nominal netlist, since that stage drives div_clk in the run (`doc/notes/loop-model-match.md`). In the clean-clone CI run of 737af62 the largest difference was 8.82, 15.46 and 11.21% of the 60 ps step at tt, ss and ff against the settling run, and 6.11, 3.72 and 3.97% against the ten-cycle run, against 20%, the same as in the run of 88feded.
+The loop bench also runs the real-number model on a parameter file made from its own runs (the tuned preset, the fine gain, the TDC run and two fine-step runs for the fine lag) with the codes, Kp and registers of each run, and compares the phase error edge by edge: the settling run from the same 60 ps, and the ten-cycle run from its own first error. The ten-cycle comparison takes the TDC's zero behind the divider's output stage, which the bench measures on the mismatch bench's nominal netlist, since that stage drives div_clk in the run (`doc/notes/loop-model-match.md`). In the clean-clone CI run of 89c7383 the largest difference was 8.82, 15.46 and 11.21% of the 60 ps step at tt, ss and ff against the settling run, and 6.11, 3.72 and 3.97% against the ten-cycle run, against 20%, the same as in the runs of 737af62 and 88feded.
 
 ### The logic
 
-The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, or in a track start closes on the preset codes; both starts hold the ladder's bypass, restart the divider from a retimed reference edge and close the PI with the integrator frozen on saturated cycles. The PI starts in an acquisition gear (Kp x 2 and Ki x 8 for 64 cycles by reset) and then runs the tracking gains, and lock is asserted only once the slew and that gear are over; a handover gear with its own gains (Kp x 2 and Ki x 4, at most 1.86 dB of peaking) runs for the same time after every handover step, so a handover's preload error is pulled in about twice as fast (`doc/notes/logic-handover-gear.md`). The handover gear runs in lock, and its bandwidth stays open (`handover-gear-bandwidth`). The logic calibrates the coarse-to-fine ratio (reset 23 fine LSBs a tap, the ring's at tt) and the loop gain before lock, after an N change and after every re-entry, with the first tap step towards the middle of the integrator's range and a reading at a rail failing the calibration, tracks the ratio at every handover with separate up and down values, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift; a handover's excursion does not drop lock. A saturated TDC word keeps the sign of the last in-range word and never counts as within the lock window. The FD takes each window's length and deadzones at its start, so a write to FD takes effect at the next window. Standby (CTRL bit 3, taken only in lock) keeps the band, tap, fine word, ratios and norm, stops the FD and the PI, and on wake-up re-enters at the finest level that covers the drift with a divider restart; it holds the codes and is not a power-down. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys (`read_slang` of `rtl/lovat_*.sv` but the co-simulation wrapper, `synth -top lovat_top`) gives 8,511 generic cells, 1,294 of them flops (5724f82); its layout is described below.
+The loop core (`doc/logic.md`) searches the band, tap and fine word with the FD, or in a track start closes on the preset codes; both starts hold the ladder's bypass, restart the divider from a retimed reference edge and close the PI with the integrator frozen on saturated cycles. The PI starts in an acquisition gear (Kp x 2 and Ki x 8 for 64 cycles by reset) and then runs the tracking gains, and lock is asserted only once the slew and that gear are over; a handover gear with its own gains (Kp x 2 and Ki x 4, at most 1.86 dB of peaking) runs for the same time after every handover step, so a handover's preload error is pulled in about twice as fast (`doc/notes/logic-handover-gear.md`). The handover gear runs in lock, and its bandwidth stays open (`handover-gear-bandwidth`). The logic calibrates the coarse-to-fine ratio (reset 23 fine LSBs a tap, the ring's at tt) and the loop gain (a norm that would fall outside its range is held to the nearer bound) before lock, after an N change and after every re-entry, with the first tap step towards the middle of the integrator's range and a reading at a rail failing the calibration, tracks the ratio at every handover with separate up and down values, each step moving both, and refreshes them with an early step after 4,096 cycles of drift without one, and detects loss of lock (a second slip, the integrator at a rail, a long saturation, the FD outside its outer deadzone, a missing reference, an N change) with re-entry at the finest level that covers the drift; a handover's excursion does not drop lock. A saturated TDC word keeps the sign of the last in-range word and never counts as within the lock window. The FD takes each window's length and deadzones at its start, so a write to FD takes effect at the next window. Standby (CTRL bit 3, taken only in lock) keeps the band, tap, fine word, ratios and norm, stops the FD and the PI, and on wake-up re-enters at the finest level that covers the drift with a divider restart; it holds the codes and is not a power-down. `lovat_top` adds the APB register block and the missing-reference watchdog (`doc/registers.md`). Yosys (`read_slang` of `rtl/lovat_*.sv` but the co-simulation wrapper, `synth -top lovat_top`) gives 8,511 generic cells, 1,294 of them flops (5724f82); its layout is described below.
 
-`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 16 Icarus unit benches: 927 checks, 0 failures, 79.5 CPU-seconds on 5724f82. The logic bench (`.venv/bin/python -m model.logic_bench`, 99.2 CPU-seconds with the model's build on 5724f82) passes all 59 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, the temperature ramp on round values, which holds lock through every handover with at most 48.98 ps, standby across a 10 °C step, which relocks 1.348 µs after the wake-up at the PI alone (model, round values), FD writes of log2m inside a window in lock and in a re-entry's measurement, and ratio calibrations from a re-entry with the integrator near either end of the window on the ff file. In every case the model checks that lock is never high during the slew or the acquisition gear. The reset test gives 0 unknown output bits.
+`bash tests/logic/run.sh` (`make unit`) lints the RTL with Verilator and runs 16 Icarus unit benches: 932 checks, 0 failures, 107.0 CPU-seconds beside the sign-off in the clean-clone CI run of 89c7383. The logic bench (`.venv/bin/python -m model.logic_bench`, 45.5 CPU-seconds in the same run, where another bench had built the model) passes all 60 of its cases: cold starts at 16 reference phases, restart landings across the measured spread, track starts at 16 phases, track starts with three handovers each way on the blocks bench's files at tt, ss and ff, N from 16 to 15 in either start, a missing reference at power-up with runts and an outage in lock, a ratio calibration that can't converge, a forced slip, refused register writes, a search against a divider that fails above 4.2 GHz, the temperature ramp on round values, which holds lock through every handover, the ramp on the ramp bench's files at ff and 0.665 V from a track start whose first steps down come late (10.35 ps, against 64.53 before the ratio refresh), standby across a 10 °C step, which relocks 1.348 µs after the wake-up at the PI alone (model, round values), FD writes of log2m inside a window in lock and in a re-entry's measurement, and ratio calibrations from a re-entry with the integrator near either end of the window on the ff file. In every case the model checks that lock is never high during the slew or the acquisition gear. The reset test gives 0 unknown output bits.
 
 ### Logic layout
 
-`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. In the clean-clone CI run of 737af62 the bench routed 12,491 cells in 1,602 um2 at 54% utilisation with no violation after detailed routing. Its worst setup slack is 0.695 ns at the slow corner and 0.881 ns at the fast one, and its worst hold slack 0.040 ns and 0.019 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,515.7 CPU-seconds, 1,917.3 of them in detailed routing and 166.7 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (49.3 CPU-seconds on a patched copy of commit 4acd0e8). `doc/logic_layout.png` shows the routing layers of that CI run's layout (12,491 cells), drawn from the run's `build/flow-signoff` folder in the clean clone by the same script (`.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`, which also times it and takes its power again).
+`lovat_top` goes through the kit's stock OpenROAD flow on the LVT cells (`doc/flow.md`), and CI's `flow` bench runs the whole of it through detailed routing. In the clean-clone CI run of 89c7383 the bench routed 13,137 cells in 1,678 um2 at 53% utilisation with no violation after detailed routing. Its worst setup slack is 0.673 ns at the slow corner and 0.925 ns at the fast one, and its worst hold slack 0.042 ns and 0.018 ns, with the 5% derate, div_clk at 1,075 ps and every clock crossing declared. It took 2,533.8 CPU-seconds, 1,864.4 of them in detailed routing and 200.9 in the power step. The script checks the constraints right after synthesis and stops there if an endpoint is unconstrained or a clock sits on no port, so a lost clock costs only synthesis and the check (49.3 CPU-seconds on a patched copy of commit 4acd0e8). `doc/logic_layout.png` shows the routing layers of that CI run's layout (13,137 cells), drawn from the run's `build/flow-signoff` folder in the clean clone by the same script (`.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png`, which also times it and takes its power again).
 
 ### Power
 
@@ -69,13 +69,13 @@ The specification's 32 mW at 4.0 GHz at tt holds the whole tile, analog and logi
 
 | part | mW at tt | run |
 |---|---|---|
-| analog supply, every block on transistors, last reference period of the ten-cycle run, at the loop bench's codes for 4.0 GHz (band 0, tap 46, fine word 56) | 6.700 | the loop bench in the clean-clone CI run of 737af62 |
-| logic, from its own activity in lock | 0.766 | the flow bench in the same run |
-| total | 7.466 | the goal `total_power_mw` of the same run |
+| analog supply, every block on transistors, last reference period of the ten-cycle run, at the loop bench's codes for 4.0 GHz (band 0, tap 46, fine word 56) | 6.700 | the loop bench in the clean-clone CI run of 89c7383 |
+| logic, from its own activity in lock | 0.785 | the flow bench in the same run |
+| total | 7.485 | the goal `total_power_mw` of the same run |
 
 The same frequency in a higher band runs at a higher vreg and draws more: in the tuning deck at tt (the LDO and DCO with the spine buffer's first inverter and the prescaler's input as load) band 3, tap 116, fine word 40 drew 11.71 mW against 5.80 mW at band 0, tap 46, fine word 56 (`sim.tuning.tune_point` on d6ba8a7). A track start from such presets draws more than the table gives, though far within 32 mW.
 
-Sign-off adds the two in every run as the goal `total_power_mw`, which must stay within 32 mW. Of the logic's 0.766 mW, 0.358 are the clock network and 0.368 the flops, because about 1,300 flops run at 250 MHz with no clock gating, so the logic misses the architecture's 0.5 mW allocation (the stretch row `logic_power`, pending as logic-power-budget). OpenSTA's vectorless estimate on the same layout, 26.7 mW at the slow corner and 41.0 mW at the fast one, puts its default activity on every input and clocks div_clk at its fastest. It says nothing about the loop's own activity and is printed only as a reference.
+Sign-off adds the two in every run as the goal `total_power_mw`, which must stay within 32 mW. Of the logic's 0.785 mW, 0.361 are the clock network and 0.383 the flops, because about 1,300 flops run at 250 MHz with no clock gating, so the logic misses the architecture's 0.5 mW allocation (the stretch row `logic_power`, pending as logic-power-budget). OpenSTA's vectorless estimate on the same layout, 35.0 mW at the slow corner and 53.5 mW at the fast one, puts its default activity on every input and clocks div_clk at its fastest. It says nothing about the loop's own activity and is printed only as a reference.
 
 ![Routed logic, layers M2 to M7](doc/logic_layout.png)
 
@@ -135,23 +135,23 @@ The LDO figures come from `tb/ldo.sp` with the DCO itself as the load, the TDC's
 
 The budget is 85 minutes and 430 CPU-minutes on eight cores, the loop bench at most 95 CPU-minutes a corner, and the blocks and mismatch benches at most 25 together. On a two-core machine the loop bench's three corners alone would take about 105 minutes, so this budget holds on eight cores only.
 
-The clean-clone CI run of commit 737af62 (`.ci/run` with an empty HOME on an eight-core machine, timed by `/usr/bin/time`, with one `make full-loop` run of about one core beside it) took 59 minutes 52 seconds and 365.7 CPU-minutes (21,747.3 s user and 192.6 s system) and ended in SIGNOFF PASS, so it fits both budgets. Its spec check took 3,348 seconds with the whole flow among its benches, and the faults check 217 seconds after it; the unit tests (379 Python tests and 927 checks of the logic benches) ran beside the sign-off. Each bench printed its own `cpu_s`:
+The clean-clone CI run of commit 89c7383 (`.ci/run` with an empty HOME on an eight-core machine, timed by `/usr/bin/time`, with nothing else running) took 59 minutes 30 seconds and 397.4 CPU-minutes (23,626.4 s user and 218.4 s system) and ended in SIGNOFF PASS, so it fits both budgets. Its spec check took 3,345 seconds with the whole flow among its benches, and the faults check 194 seconds after it; the unit tests (403 Python tests and 932 checks of the logic benches) ran beside the sign-off. Each bench printed its own `cpu_s`:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 4,089.8 | 4,236.3 | 4,269.5 |
-| of which tuning / settling / ten-cycle run | 587.6 / 1,588.6 / 2,171.3 | 718.6 / 1,605.8 / 2,141.6 | 606.4 / 1,580.0 / 2,341.4 |
-| `blocks` | 682.5 | 758.3 | 643.4 |
-| `mismatch` | 211.5 | 234.8 | 202.2 |
-| `ramp` at 0.665 / 0.735 V | 416.2 / 426.1 | 393.5 / 405.2 | 425.3 / 429.3 |
-| `logic` (no corner) | 41.5 | | |
-| `flow` (no corner), the whole flow and the power step | 2,515.7 | | |
+| `loop` | 4,187.6 | 4,294.1 | 4,351.9 |
+| of which tuning / settling / ten-cycle run | 693.2 / 1,437.0 / 2,052.4 | 869.7 / 1,470.9 / 1,939.4 | 716.2 / 1,437.0 / 2,197.4 |
+| `blocks` | 835.8 | 876.8 | 787.2 |
+| `mismatch` | 213.4 | 243.8 | 241.7 |
+| `ramp` at 0.665 / 0.735 V | 607.8 / 639.2 | 591.9 / 613.3 | 651.1 / 601.2 |
+| `logic` (no corner) | 45.5 | | |
+| `flow` (no corner), the whole flow and the power step | 2,533.8 | | |
 
-The loop bench stays within its 95 CPU-minutes a corner and the blocks and mismatch benches within their 25 together. Of the flow's 2,515.7 CPU-seconds, detailed routing took 1,917.3 and the power step 166.7. signoff starts the flow after the runs that the locked rows need, and in this run it ran from 15 to 41 minutes into CI (26 minutes of wall time), beside the loop benches, so it did not lengthen the wall time (`doc/flow.md`, Run time). The model is built once for all the benches of a run (`model.run.shared_build`), and the logic bench's figure leaves out the build that another bench made.
+The loop bench stays within its 95 CPU-minutes a corner and the blocks and mismatch benches within their 25 together. The ramp bench now measures a fourth temperature and runs five more model ramps from track starts, about 190 CPU-seconds a run more than in the run of 737af62, and the blocks bench measures every band at 4.0 GHz for the reset rows. Of the flow's 2,533.8 CPU-seconds, detailed routing took 1,864.4 and the power step 200.9. signoff starts the flow after the runs that the locked rows need, and in this run it ran from 19 to 43 minutes into CI, beside the loop benches, so it did not lengthen the wall time (`doc/flow.md`, Run time). The model is built once for all the benches of a run (`model.run.shared_build`), and the logic bench's figure leaves out the build that another bench made.
 
 ## Release run
 
-`signoff run signoff/lovat.toml --release` on commit d907183 (outside CI, 1 hour 32 minutes of wall time and 378 CPU-minutes on the shared machine) ended in SIGNOFF FAIL: LOCK PASS, faults 4 of 4 caught (542 seconds), and the spec check passed 32 of its 34 items. The two that failed are `flow_routing`, which CI's flow bench leaves without a figure because it stops after global routing (the whole flow gave 0 violations, `doc/flow.md`), and the pending row of `model_match`, under which nothing failed any more (13.51%, 19.84% and 9.58% at tt, ss and ff), so the row has left the list. The stretch row `handover_step` missed at 0.665 V (0.1699% at tt and 0.17% at ff). A release needs an empty pending list, so the verdict is not a pass while `signoff/pending` holds rows. The datasheet's figures table is this run's.
+`signoff run signoff/lovat.toml --release` on commit d907183 (outside CI, 1 hour 32 minutes of wall time and 378 CPU-minutes on the shared machine) ended in SIGNOFF FAIL: LOCK PASS, faults 4 of 4 caught (542 seconds), and the spec check passed 32 of its 34 items. The two that failed are `flow_routing`, which CI's flow bench leaves without a figure because it stops after global routing (the whole flow gave 0 violations, `doc/flow.md`), and the pending row of `model_match`, under which nothing failed any more (13.51%, 19.84% and 9.58% at tt, ss and ff), so the row has left the list. The stretch row `handover_step` missed at 0.665 V (0.1699% at tt and 0.17% at ff). A release needs an empty pending list, so the verdict is not a pass while `signoff/pending` holds rows. No release run was made after it, and the datasheet's figures table comes from the clean-clone CI run of 89c7383.
 
 ## Using it
 
@@ -171,6 +171,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | `bash tests/logic/reset.sh` | the reset test of `lovat_top`, which prints reset_x_bits |
 | `make test` | runs the project's own tests beside `signoff run signoff/lovat.toml` (their output in build/unit.log, printed at the end), and prints the open items |
 | `make bench B=dco CORNER=ss` | one block bench at one corner |
+| `.venv/bin/python -m bench.gain_step --crossing fast-hot` | the loop gain at 4.0 GHz in every band at one point (`--corner C`, `--vdd V`, `--temp T` or `--crossing NAME`) on transistors, and the norm that the gain step reads at the reset Kp, 2.5 to 5.5 CPU-minutes (`doc/notes/logic-cal-norm-range.md`) |
 | `.venv/bin/python -m bench.opscan` | each deck's operating points alone at every point that a bench runs it at, and how ngspice found each one, about 45 CPU-minutes (`doc/notes/op-fallback.md`) |
 | `.venv/bin/python -m sim.deck tb/NAME.sp --crossing slow-cold` | one block bench at a crossing of the specification's ranges (slow-cold, fast-hot, slow-fast-rc, fast-slow-rc; `doc/crossings.md`) |
 | `make wireload` | the whole sign-off with every wire load doubled, outside CI (`doc/wire-load.md`) |

@@ -55,6 +55,8 @@ The file is `lovat.params` in the run folder, one `name value` pair a line in SI
 
 The bandwidth and peaking come from `model/response.py` at each N from 12 to 16. The DCO gain is the one measured at that N's codes, the TDC step and the fine lag are the corner's, and Kp is chosen once for N = 16 by `model.loop.proportional_gain`, as the loop bench sets it. The norm is the one that `lovat_cal`'s gain step would set: it drives four TDC LSBs into the proportional path at unit norm (64), counts the cycles that the phase takes to cross 32 LSBs, and sets norm to that count times 7/8, within 24 to 192. For example, a loop gain of 0.055 a cycle at unit norm crosses in 145 cycles and gets norm 126, which brings the gain to 0.108 against the target of 28/256. The constants are `lovat_cal`'s, written again in `model/response.py`.
 
+A chip out of reset does not get that Kp. The rows `reset_bandwidth_low`, `reset_bandwidth_high`, `reset_peaking` and `reset_norm_margin` take the LOOP register's reset Kp, read from `rtl/lovat_regs.sv`, at N = 16 in every band whose curve reaches 4.0 GHz, since a track start may take another band than the search. The bench measures the fine word's ends at each such band's tap for 4.0 GHz (at most two runs a band beside the tuning's), and a norm that the gain step reads outside 24 to 192 is held to the nearer bound, as `lovat_cal` does. The margin is the smaller of the read norm over 24 and 192 over it (`doc/notes/logic-cal-norm-range.md`).
+
 ## Supply ripple
 
 The regulator and DCO deck runs at the band, tap and fine word for 4.0 GHz, with a 2 mV sine on vdd from 2 ns. From 1 ns after the sine starts, the rising edges of clk_dco over exactly one ripple period are fitted with an offset, a mean period and a sine and cosine at the ripple frequency, which gives the open-loop time error as a phasor against the sine. A run of one period at 1 MHz would last 1 µs, so only 50 and 100 MHz are run as transients. These runs hold vref with a source at the tap's level. With the ladder's 512 devices in, the deck costs about 3.8 CPU-seconds a simulated ns against 0.9 without them, and at 50 MHz a run with the ladder in read 1.50 ps against 1.58 ps without it. The ladder's own path is read by the ac run.

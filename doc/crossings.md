@@ -185,3 +185,7 @@ The vreg noise through the ladder, already open as `ldo-noise` at tt, is 10.6 to
 - The doubled wire load at any crossing.
 - The divider's speed bench at slow-cold, slow-fast-rc and fast-slow-rc, N = 12 on a fine ladder at fast-hot, N = 13 to 15 at any speed above 4 GHz, and the TDC's sweep and the DCO's carry bench at any crossing.
 - A second run of any crossing. The figures marked * in the LDO table come from the noopiter run, which is not the bench as committed.
+
+## Loop gain
+
+`.venv/bin/python -m bench.gain_step` measured the loop gain at 4.0 GHz in every band at the four crossings and at the supply and temperature ends of each corner (`doc/notes/logic-cal-norm-range.md`). Every point lay within the corners' own spread, 0.186 to 0.407 TDC LSBs a fine LSB a reference period, and with the reset Kp the gain step reads norms of 45 to 99 there, inside its range of 24 to 192.

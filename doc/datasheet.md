@@ -99,30 +99,36 @@ Every register is 32 bits wide on APB at pclk. The bit-level map, reset values a
 | jitter | integrated jitter, an estimate from device noise, impulse sensitivity and quantisation | at most 5 ps rms |  | 1.746 |  | model |
 | jitter_stretch | integrated jitter, stretch goal | at most 4 ps rms (stretch) |  | 1.746 |  | model |
 | ramp_slips | cycle slips during the ramp | at most 0 | 0 (vdd=0.665), 0 (vdd=0.735) | 0 (vdd=0.665), 0 (vdd=0.735) | 0 (vdd=0.665), 0 (vdd=0.735) | model |
-| ramp_phase | largest phase error during the ramp, across every coarse handover | at most 60 ps | 51.67 (vdd=0.665), 11.66 (vdd=0.735) | 15.19 (vdd=0.665), 15.08 (vdd=0.735) | 55.34 (vdd=0.665), 15.09 (vdd=0.735) | model |
-| handover_step | largest frequency step at a coarse handover after ratio calibration, stretch goal | at most 0.1 % (stretch) | 0.197 (vdd=0.665), 0.0469 (vdd=0.735) | 0.0487 (vdd=0.665), 0.055 (vdd=0.735) | 0.2481 (vdd=0.665), 0.0796 (vdd=0.735) | model |
+| ramp_phase | largest phase error during the ramp, across every coarse handover | at most 60 ps | 13.42 (vdd=0.665), 8.84 (vdd=0.735) | 8.84 (vdd=0.665), 11.38 (vdd=0.735) | 9.55 (vdd=0.665), 10.59 (vdd=0.735) | model |
+| handover_step | largest frequency step at a coarse handover after ratio calibration, stretch goal | at most 0.1 % (stretch) | 0.0638 (vdd=0.665), 0.0499 (vdd=0.735) | 0.0378 (vdd=0.665), 0.0282 (vdd=0.735) | 0.0807 (vdd=0.665), 0.056 (vdd=0.735) | model |
 | ripple | added peak-to-peak jitter, regulator and DCO transistors shaped by the model's loop response | at most 25 ps pp | 2.79 | 9.217 | 4.093 | schematic, shaped by the model |
 | power | supply power of every analog block in the locked transistor loop | at most 32 mW | 6.7 |  |  | transistor loop (ten reference cycles) |
 | model_match | largest difference of the phase-step responses, model against transistors, as a share of the 60 ps step | at most 20 % | 8.816 | 15.46 | 11.21 | model against transistors |
 | logic_bench | failed checks of the self-checking bench, loops closed around the model | at most 0 | 0 |  |  | logic bench |
-| logic_cases | cases run: cold lock, drift relock, coarse handover, missing reference, failed ratio calibration, registers | at least 6 | 59 |  |  | logic bench |
+| logic_cases | cases run: cold lock, drift relock, coarse handover, missing reference, failed ratio calibration, registers | at least 6 | 60 |  |  | logic bench |
 | logic_reset | output bits still unknown after reset | at most 0 | 0 |  |  | logic bench |
-| flow_setup | worst setup slack at the slow and fast corners with 5% derate | at least 0 ns | 0.6951 |  |  | logic layout |
-| flow_hold | worst hold slack at the slow and fast corners with 5% derate | at least 0 ns | 0.0188 |  |  | logic layout |
+| flow_setup | worst setup slack at the slow and fast corners with 5% derate | at least 0 ns | 0.6732 |  |  | logic layout |
+| flow_hold | worst hold slack at the slow and fast corners with 5% derate | at least 0 ns | 0.0177 |  |  | logic layout |
 | flow_routing | violations left after detailed routing | at most 0 | 0 |  |  | logic layout |
 | duty_cycle_low | lowest duty cycle at the 100 fF spine | at least 45 % (stretch) | 49.33 | 48.39 | 49.69 | schematic |
 | duty_cycle_high | highest duty cycle at the 100 fF spine | at most 55 % (stretch) | 49.62 | 48.61 | 49.93 | schematic |
 | preset_lock_time | time from the first edge at 60 ps after which the phase error stays within 20 ps, presets 0.1% off | at most 160 ns | 72 | 68 | 76 | model |
 | preset_lock_error | largest phase error from 160 ns to 1 us in the same runs | at most 20 ps | 5.397 | 6.837 | 4.173 | model |
 | bypass_release | worst vref error 4 ns after the ladder's bypass opens and 4 ns after its hold switch opens, one tap up from tap 0 and one down from tap 127 | at most 0.1 tap steps | 0.0371 | 0.0558 | 0.0254 | schematic |
+| reset_bandwidth_low | smallest closed-loop bandwidth with the LOOP register at its reset value, N = 16, every band that reaches 4.0 GHz, norm from the gain step | at least 4 MHz | 7.071 | 7.065 | 6.892 | model |
+| reset_bandwidth_high | largest closed-loop bandwidth with the LOOP register at its reset value, N = 16, every band that reaches 4.0 GHz, norm from the gain step | at most 14 MHz | 7.141 | 7.065 | 7.035 | model |
+| reset_peaking | largest jitter-transfer peaking with the LOOP register at its reset value, N = 16, every band that reaches 4.0 GHz, norm from the gain step | at most 2.5 dB | 0.962 | 0.962 | 0.974 | model |
+| reset_norm_margin | smallest ratio of the norm that the gain step reads at the reset Kp to the nearer bound of its range, every band that reaches 4.0 GHz | at least 1.5 | 2.526 | 1.939 | 1.875 | model |
+| ramp_start_slips | cycle slips during the ramp, worst of the track starts at -40 C | at most 0 | 0 (vdd=0.665), 0 (vdd=0.735) | 0 (vdd=0.665), 0 (vdd=0.735) | 0 (vdd=0.665), 0 (vdd=0.735) | model |
+| ramp_start_phase | largest phase error during the ramp across every coarse handover, worst of the track starts at -40 C | at most 60 ps | 16.71 (vdd=0.665), 12.87 (vdd=0.735) | 9.39 (vdd=0.665), 11.89 (vdd=0.735) | 10.46 (vdd=0.665), 12.62 (vdd=0.735) | model |
 | transistor_hold | largest phase error over the ten judged periods of the transistor run, started 16 ps from lock | at most 20 ps | 18.66 | 18.41 | 16.07 | transistor loop (ten reference cycles) |
 | flow_unconstrained | timing endpoints that no clock or delay constrains at both corners, after synthesis and again on the layout | at most 0 | 0 |  |  | logic layout |
 | flow_clock_ports | clocks of the SDC that sit on no port of the synthesised netlist | at most 0 | 0 |  |  | logic layout |
-| logic_power | logic power at tt in lock at 4.0 GHz, from the RTL loop's switching replayed on the routed netlist with its parasitics | at most 0.5 mW (stretch) | 0.7663 |  |  | logic layout, with the logic bench's activity |
+| logic_power | logic power at tt in lock at 4.0 GHz, from the RTL loop's switching replayed on the routed netlist with its parasitics | at most 0.5 mW (stretch) | 0.7853 |  |  | logic layout, with the logic bench's activity |
 | dco_direct_gain | largest gain from vdd to the DCO's frequency outside vreg, from the ripple transients at 50 and 100 MHz | at most 0.1 GHz/V | 0.0252 | 0.034 | 0.0442 | schematic |
 | dco_carry | mean period with the fine word toggled across a carry every reference cycle, against the two static words, worse of 47/48 and 63/64 | at most 0.5 LSB | 0.049 | 0.073 |  | schematic |
 
-Every figure above is from the clean-clone CI run of commit 737af62 (.ci/run, which runs signoff run signoff/lovat.toml).
+Every figure above is from the clean-clone CI run of commit 89c7383 (.ci/run, which runs signoff run signoff/lovat.toml).
 <!-- end of figures table -->
 
 Rows marked "settling run" close the loop with a behavioural oscillator and divider fitted to the transistor tuning runs at the corner, the TDC on transistors and the logic co-simulated. Rows marked "transistor loop" put every analog block on transistors for ten reference cycles started in lock. The whole loop on transistors for 250 ns at tt (`make full-loop`) locked within 20 ps 60.0 ns from a 61.8 ps start and held 7.61 ps after 160 ns, and is recorded in `doc/full-loop.md` with its misses. Jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in a transient (`doc/jitter-budget.md`). The bandwidth and peaking rows are those of the tracking gains. They, the ramp rows and the loop bench's rows run with Kp set by the bench from the gains that it measured at the corner (7 x 2^0 / 16 at tt, 5 x 2^1 / 16 at ss, 5 x 2^0 / 16 at ff, and the ramp's from its files at -40 °C), not with the LOOP register's reset Kp, 3 x 2^1 / 16. The rows `reset_bandwidth_low`, `reset_bandwidth_high`, `reset_peaking` and `reset_norm_margin` give the loop at the reset Kp, with the norm that its gain step sets, in every band that reaches 4.0 GHz. After every handover step a gear with its own gains (Kp x 2, Ki x 4) runs for 64 cycles while lock stays asserted. It peaks at 1.86 dB at most, but its bandwidth of 18.1 to 23.6 MHz stands open in `signoff/pending` (handover-gear-bandwidth). The flow rows come from CI's flow bench of that run, which runs the whole flow through detailed routing (`doc/flow.md`). A row that is not met stands in `signoff/pending` with its figure and reason.
@@ -133,13 +139,13 @@ Power at 4.0 GHz (N = 16) in lock at tt:
 
 | part | mW | from |
 |---|---|---|
-| analog supply, every block on transistors, at the loop bench's codes for 4.0 GHz (band 0, tap 46, fine word 56) | 6.700 | transistor loop, last reference period of the ten-cycle run (clean-clone CI run of 737af62) |
-| logic | 0.766 | the RTL loop's switching in lock over four FD periods, replayed on the routed netlist and read with the typical Liberty and the routed parasitics (the flow bench in the same run) |
-| total | 7.466 | the goal `total_power_mw` of the same run, against the specification's 32 mW |
+| analog supply, every block on transistors, at the loop bench's codes for 4.0 GHz (band 0, tap 46, fine word 56) | 6.700 | transistor loop, last reference period of the ten-cycle run (clean-clone CI run of 89c7383) |
+| logic | 0.785 | the RTL loop's switching in lock over four FD periods, replayed on the routed netlist and read with the typical Liberty and the routed parasitics (the flow bench in the same run) |
+| total | 7.485 | the goal `total_power_mw` of the same run, against the specification's 32 mW |
 
 The analog figure holds at those codes. The same frequency in a higher band runs at a higher vreg and draws more. In the tuning deck at tt (`tb/loop_tune.sp`: the LDO and DCO, with the spine buffer's first inverter and the prescaler's input as load), band 3, tap 116, fine word 40 drew 11.71 mW at 3.996 GHz, against 5.80 mW at band 0, tap 46, fine word 56 (`sim.tuning.tune_point` at tt on d6ba8a7, one run each). A track start from presets in a higher band therefore draws more than the table gives, though still far within the specification's 32 mW.
 
-The logic's power is nearly all clocking (0.358 mW in the clock network and 0.368 mW in the flops), because its flops run at 250 MHz with no clock gating. Sign-off adds the analog and logic figures of each run as the goal `total_power_mw` (`doc/flow.md`, Logic power).
+The logic's power is nearly all clocking (0.361 mW in the clock network and 0.383 mW in the flops), because its flops run at 250 MHz with no clock gating. Sign-off adds the analog and logic figures of each run as the goal `total_power_mw` (`doc/flow.md`, Logic power).
 
 ## Doubled wire loads
 

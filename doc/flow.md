@@ -111,7 +111,7 @@ The bench column is the sign-off bench (`signoff sim signoff/lovat.toml flow` on
 | logic power at tt (mW) | 0.754 | not taken |
 | CPU seconds | 2,444.1 | 410.9 |
 
-The setup path that binds at the slow corner is still the PI's fine word and sigma-delta residue, which the TDC decode reaches through the whole PI in one reference cycle. The same bench on an export of 1fa680d, before the registered lock pin, the reset synchronisers and the handover's landing rule, gave 0.644 / 0.864 ns of setup slack at global routing, 0.045 / 0.022 ns of hold slack and 11,842 cells (`.venv/bin/python -m flow.run --out build/flow-grt --to grt`, 401.5 CPU-seconds). Timed by OpenSTA on the synthesised netlists alone, without wires, the path from the TDC decode to the fine word had 1,136 ps of slack on 1fa680d, 1,076 ps on 51ac503 with the handover of 1fa680d put back and 940 ps on 51ac503, so the handover's landing rule costs about 140 ps of it and the top's changes about 60, although the rule only adds a comparison to the handover's step signal. The fast corner's hold slack (0.019 ns, the release of a div_clk reset) sits near the 20 ps margin that the repair aims at. `doc/logic_layout.png` is written by `make flow` and shows layers M2 to M7 of the routed GDS. The present picture is the layout of the clean-clone CI run of 737af62 (12,491 cells), drawn from that clone's run folder with `.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png` (49.0 CPU-seconds, which read the same slack, 0 violations and 0.7663 mW again).
+The setup path that binds at the slow corner is still the PI's fine word and sigma-delta residue, which the TDC decode reaches through the whole PI in one reference cycle. The same bench on an export of 1fa680d, before the registered lock pin, the reset synchronisers and the handover's landing rule, gave 0.644 / 0.864 ns of setup slack at global routing, 0.045 / 0.022 ns of hold slack and 11,842 cells (`.venv/bin/python -m flow.run --out build/flow-grt --to grt`, 401.5 CPU-seconds). Timed by OpenSTA on the synthesised netlists alone, without wires, the path from the TDC decode to the fine word had 1,136 ps of slack on 1fa680d, 1,076 ps on 51ac503 with the handover of 1fa680d put back and 940 ps on 51ac503, so the handover's landing rule costs about 140 ps of it and the top's changes about 60, although the rule only adds a comparison to the handover's step signal. The fast corner's hold slack (0.019 ns, the release of a div_clk reset) sits near the 20 ps margin that the repair aims at. `doc/logic_layout.png` is written by `make flow` and shows layers M2 to M7 of the routed GDS. The present picture is the layout of the clean-clone CI run of 89c7383 (13,137 cells), drawn from that clone's run folder with `.venv/bin/python -m flow.run --out build/flow-signoff --report --png doc/logic_layout.png` (51.7 CPU-seconds, which read the same slack, 0 violations and 0.7853 mW again).
 
 Nothing beyond the flow's own steps and the power step was run. LVS (`make lvs`) is not run because it fails as installed, the KLayout DRC deck was not run on the GDS, and the flow's own IR-drop analysis in its final report was not read.
 
@@ -133,7 +133,7 @@ The sign-off bench ran the whole flow on commit 4ce2f55 in 2,444.1 CPU-seconds, 
 
 Detailed routing is three quarters of the whole. Its first pass routes every net and takes 550 to 600 CPU-seconds at any utilisation that we tried, and the passes after it clear the violations that it leaves (`doc/notes/logic-flow-routing-cost.md`). With two threads it took 16 minutes of wall time on a shared machine.
 
-The architecture now gives CI 430 CPU-minutes and 85 minutes on eight cores (Simulation time). signoff starts the runs of its benches in the order of the first row that needs each, and the locked rows come first, so the flow is the last of seventeen runs and starts when the ninth of the sixteen before it has ended. The project can't move it ahead without reordering the locked rows. In the clean-clone CI run of 737af62 (`.ci/run`, 59 minutes 52 seconds and 365.7 CPU-minutes in all, against 329.3 for the run of 88feded with the bench at global routing) the flow started 15 minutes into CI and ended 26 minutes later, while the loop benches ran on to minute 56, so it did not lengthen the wall time. Its stages took 42.2 CPU-seconds in synthesis, 21.3 in floorplan, 74.7 in placement, 17.7 in the clock tree, 192.9 in global routing, 1,917.3 in detailed routing, 38.9 in fill and the final report and 166.7 in the power step, 2,515.7 in all. It gave 0 violations after detailed routing, 12,491 cells in 1,602 um2, setup slack 0.695 / 0.881 ns and hold slack 0.040 / 0.019 ns at the slow / fast corner, and 0.766 mW of logic power at tt, on the RTL with the repairs of the design review's R41 to R44. The bench's limit is 70 minutes, to leave margin on a loaded machine.
+The architecture now gives CI 430 CPU-minutes and 85 minutes on eight cores (Simulation time). signoff starts the runs of its benches in the order of the first row that needs each, and the locked rows come first, so the flow is the last of seventeen runs and starts when the ninth of the sixteen before it has ended. The project can't move it ahead without reordering the locked rows. In the clean-clone CI run of 89c7383 (`.ci/run`, 59 minutes 30 seconds and 397.4 CPU-minutes in all) the flow started 19 minutes into CI and ended 24 minutes later, while the loop benches ran on, so it did not lengthen the wall time. Its stages took 47.7 CPU-seconds in synthesis, 20.0 in floorplan, 85.4 in placement, 23.2 in the clock tree, 200.1 in global routing, 1,864.4 in detailed routing, 44.5 in fill and the final report and 200.9 in the power step, 2,533.8 in all. It gave 0 violations after detailed routing, 13,137 cells in 1,678 um2, setup slack 0.673 / 0.925 ns and hold slack 0.042 / 0.018 ns at the slow / fast corner, and 0.785 mW of logic power at tt, on the RTL with the gain step's norm held to its range and the handover's ratio refresh (R53 and R54 of the design review). The bench's limit is 70 minutes, to leave margin on a loaded machine.
 
 ## Planted fault
 

@@ -238,4 +238,4 @@ The search does not trust a divider past its limit. A faster code (band no highe
 | search_tb | divider limits of 4.10 and 4.02 GHz, and none | locked within 0.1%, tap below 127 |
 | standby_tb | standby across DCO steps of 0.3% and 1.5%, an outage and an N load in standby, requests during a start with the restart 200 ps early and late and 3 cycles after a wake-up, with ±0.6% steps, a wake-up with a lock window of 20 and the restart 150 ps late, and lock against the slew and the acquisition gear over the whole run | codes, ratios and norm held, fine word within 1 LSB of the integrator, wake-up at the PI alone, the linear steps, the outage and the SAR, `lost_cause` 6 and 7, every entry from lock, no lock before 64 words in range, lock never high in the slew or the gear |
 
-`bash tests/logic/run.sh` on 5724f82 gave 0 failures in 927 checks over the 16 benches, for 79.5 CPU-seconds, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.
+`bash tests/logic/run.sh` in the clean-clone CI run of 89c7383 gave 0 failures in 932 checks over the 16 benches, for 107.0 CPU-seconds beside the sign-off, and Verilator's lint gave no warning. Track start changed three benches on purpose. `pi_decode_tb` waits for the PI to close after the restart, and for the 64-cycle slew before it drives saturated words at the rails. `handover_tb` lets the track start calibrate and then loads the wrong ratios with `ratio_load`, since the calibration would otherwise replace them. `top_tb` waits up to 5,000 div_clk cycles for lock in track start, because the calibration comes before lock there too.

@@ -87,7 +87,7 @@ Every register is 32 bits wide. Reserved bits read 0. The reset values give a co
 
 The state and cause codes are those of the loop core (START 0 to STANDBY 10, and causes 1 to 7 from a slip to an N load), listed in `doc/logic.md`. In standby STATUS reads state 10, lock 0 and the held band, tap and fine word, and lock_lost is not set, because standby is not a loss. The standby bit of CTRL reads back as written, so software can tell a request that is still waiting for lock (CTRL bit 3 set, state not 10) from one that has been taken. A wake-up that follows an N load made in standby sets cause 7, and one that finds the reference missing sets cause 6. The sticky bits of STATUS are cleared by writing 1 to them. Writing 0, or writing to a read-only bit, does nothing, so STATUS can be written back with the value just read.
 
-A write to FD takes effect at the next FD window. The loop core latches log2m, deadzone and outer at the start of every window, so a window under way, in lock or in a re-entry's drift measurement, keeps the length and deadzones that it started with. A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. A gain step that reads a norm outside 24 to 192 sets the nearer bound and raises cal_failed. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles). Kp resets to 3 x 2^1 / 16 (0.375 fine LSBs a TDC LSB), which is no corner's own choice: it puts the norm that the gain step reads near the middle of its range over every corner, band and crossing measured, 45 to 99 (`doc/notes/logic-cal-norm-range.md`). At norm 64, before the first calibration, it gives 0.64 to 1.40 times the target loop gain over the same points. The acquisition gear's reset (Kp x 2 and Ki x 8 for 64 cycles) is the choice shown in `doc/logic.md`. In `tests/logic/reset_values_tb.sv` the loop core runs on the register block's reset values around the unit benches' behavioural loop, with a DCO of the ring's steps at tt (0.035% of f a fine LSB, 23 fine LSBs a tap). A cold start there locked after 19,149 reference cycles at band 0, tap 58 and fine word 63, and its gain step set the norm to 65.
+A write to FD takes effect at the next FD window. The loop core latches log2m, deadzone and outer at the start of every window, so a window under way, in lock or in a re-entry's drift measurement, keeps the length and deadzones that it started with. A write to HANDOVER overrides the tracked ratios with the written ones, so a read-modify-write of the window also reloads the ratios just read. The norm written to LOOP is used until a gain step replaces it, which happens only with norm_en set. A gain step that reads a norm outside 24 to 192 sets the nearer bound and raises cal_failed. The reset values follow the loop core's unit benches (fd_outer 8, T_dc 1,024 cycles, two slips, four saturated cycles). Kp resets to 3 x 2^1 / 16 (0.375 fine LSBs a TDC LSB), which is no corner's own choice: it puts the norm that the gain step reads near the middle of its range over every corner, band and crossing measured, 45 to 99 (`doc/notes/logic-cal-norm-range.md`). At norm 64, before the first calibration, it gives 0.64 to 1.40 times the target loop gain over the same points. The acquisition gear's reset (Kp x 2 and Ki x 8 for 64 cycles) is the choice shown in `doc/logic.md`. In `tests/logic/reset_values_tb.sv` the loop core runs on the register block's reset values around the unit benches' behavioural loop, with a DCO of the ring's steps at tt (0.035% of f a fine LSB, 23 fine LSBs a tap). A cold start there locked after 19,149 reference cycles at band 0, tap 58 and fine word 63, and its gain step set the norm to 65 (the unit benches in the clean-clone CI run of 89c7383).
 
 The ratio's reset, 23 fine LSBs a tap, is the ring's own at tt. It is the DCO bench's coarse (tap) step over its mean fine step at 4.0 GHz in band 0, 0.864% over 0.0368% (23.5), from the table of results in `doc/notes/dco-design.md` (`tb/dco.sp` at commit 530fa50). The same ratio is 14.2 at ss and 34.0 at ff. It is `RATIO_RESET` in `rtl/lovat_regs.sv`, and the logic bench reads it from there. The ratio also depends on the codes, because the coarse step grows at low vreg. On the blocks bench's parameter files of commit 50d111c it is 24.8 at tt at band 0, tap 45, and 43.0 at ff at band 0, tap 7, the codes for 4.0 GHz in band 0 (on the ff file `model/params.py` itself now picks band 3, tap 46). Every start calibrates it before lock, so the reset value only sets the preload of the calibration's first tap step (`doc/logic.md`).
 

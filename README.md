@@ -171,7 +171,7 @@ The project needs ngspice 45, Verilator, Yosys, Icarus Verilog and the ASAP7 kit
 | `bash tests/logic/reset.sh` | the reset test of `lovat_top`, which prints reset_x_bits |
 | `make test` | runs the project's own tests beside `signoff run signoff/lovat.toml` (their output in build/unit.log, printed at the end), and prints the open items |
 | `make bench B=dco CORNER=ss` | one block bench at one corner |
-| `.venv/bin/python -m bench.gain_step --crossing fast-hot` | the loop gain at 4.0 GHz in every band at one point (`--corner C`, `--vdd V`, `--temp T` or `--crossing NAME`) on transistors, and the norm that the gain step reads at the reset Kp, 2.5 to 5.5 CPU-minutes (`doc/notes/logic-cal-norm-range.md`) |
+| `.venv/bin/python -m bench.gain_step --crossing fast-hot` | the loop gain at 4.0 GHz in every band at one point (`--corner C`, `--vdd V`, `--temp T` or `--crossing NAME`) on transistors, and the norm that the gain step reads at the reset Kp, 2.4 to 5.5 CPU-minutes (`doc/notes/logic-cal-norm-range.md`) |
 | `.venv/bin/python -m bench.opscan` | each deck's operating points alone at every point that a bench runs it at, and how ngspice found each one, about 45 CPU-minutes (`doc/notes/op-fallback.md`) |
 | `.venv/bin/python -m sim.deck tb/NAME.sp --crossing slow-cold` | one block bench at a crossing of the specification's ranges (slow-cold, fast-hot, slow-fast-rc, fast-slow-rc; `doc/crossings.md`) |
 | `make wireload` | the whole sign-off with every wire load doubled, outside CI (`doc/wire-load.md`) |

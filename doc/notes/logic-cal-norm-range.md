@@ -16,7 +16,7 @@ Kp is the same for every corner and band out of reset, and the norm must take up
 - A gain step that reads a norm outside 24 to 192 now sets the nearer bound, the loop gain closest to the target that the range allows, and still raises `cal_failed`. A step that times out leaves the value in use, as before. At norm 64 the new reset Kp gives 0.64 to 1.40 times the target gain over the points below, within the rows, so even a timed-out step leaves the loop inside them.
 - `model.response.logic_norm` follows the RTL. The blocks bench's row `reset_norm_margin` (at least 1.5) holds the margin at every corner.
 
-After the fix the same bench at ff gave norms of 45, 47, 49 and 52 in bands 0 to 3, 6.89 to 7.04 MHz and at most 0.97 dB, and a margin of 1.875 (the same command on the fix, 502.6 CPU-s). `tests/logic/cal_tb.sv` adds a fine gain 3.5 times the design (norm 24 set, loop gain 0.147) and a Kp of 2^2 / 16 (norm 192 set, loop gain 0.048). Both cases failed on the RTL before the fix, which kept the register's norm. `tests/logic/reset_values_tb.sv` now runs the reset values on a DCO with the ring's steps at tt (0.035% a fine LSB, 23 fine LSBs a tap), where the gain step set the norm to 65 and the calibration passed (the unit benches in the clean-clone CI run of 89c7383, which also gave the two cases' norms above).
+After the fix the blocks bench at ff gave norms of 45, 47, 49 and 52 in bands 0 to 3, 6.89 to 7.04 MHz and at most 0.974 dB, and a margin of 1.875, in the clean-clone CI run of 89c7383 (787.2 CPU-s for the whole bench), the same as a run of the same command on the fix before it was committed. `tests/logic/cal_tb.sv` adds a fine gain 3.5 times the design (norm 24 set, loop gain 0.147) and a Kp of 2^2 / 16 (norm 192 set, loop gain 0.048). Both cases failed on the RTL before the fix, which kept the register's norm. `tests/logic/reset_values_tb.sv` now runs the reset values on a DCO with the ring's steps at tt (0.035% a fine LSB, 23 fine LSBs a tap), where the gain step set the norm to 65 and the calibration passed (the unit benches in the clean-clone CI run of 89c7383, which also gave the two cases' norms above).
 
 ## Loop gain over the crossings
 

@@ -162,4 +162,4 @@ The phase stays within its 60 ps, with less room at tt. The stretch row handover
 
 ## Files at 75 °C and ramps from track starts
 
-The bench now measures its files at 75 °C as well, because at 0.735 V the ring's drift at 4.0 GHz's tap turns near there and a line from 25 to 125 °C misses the turn. It also runs the model's ramp again from a track start at -40 °C at every tap of the cold band that holds 4.0 GHz (rows `ramp_start_slips` and `ramp_start_phase`). On the RTL of 2f00e45 a start at ff and 0.665 V reached 64.53 ps. The logic now moves both ratios at every tracked step and refreshes them after 4,096 cycles without one, and the six points gave 8.84 to 13.42 ps from the cold start and at most 16.71 ps from the track starts, with handover steps of at most 0.0807% (`doc/notes/logic-ratio-refresh.md`).
+The bench now measures its files at 75 °C as well, because at 0.735 V the ring's drift at 4.0 GHz's tap turns near there and a line from 25 to 125 °C misses the turn. It also runs the model's ramp again from a track start at -40 °C at every tap of the cold band that holds 4.0 GHz (rows `ramp_start_slips` and `ramp_start_phase`). On the RTL of 2f00e45 a start at ff and 0.665 V reached 64.53 ps. The logic now moves both ratios at every tracked step and refreshes them after 4,096 cycles without one, and in the clean-clone CI run of 89c7383 the six points gave 8.84 to 13.42 ps from the cold start and at most 16.71 ps from the track starts, with handover steps of at most 0.0807% (`doc/notes/logic-ratio-refresh.md`).
